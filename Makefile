@@ -1,0 +1,36 @@
+PYTHON ?= .venv/bin/python
+CELLS := term ctle slicer pi div demux bias
+SCHEMATICS := $(CELLS:%=xschem/agarin_%.sch) xschem/agarin_lane.sch
+NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
+CWIRE ?= 0.15f
+
+.PHONY: all venv netlist channel test lane signoff clean
+
+all: netlist
+
+venv: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.py $(wildcard xschem/symbols/*.sym)
+	python3 scripts/netlist.py $< --out build/netlist --cwire $(CWIRE)
+
+channel: venv
+	$(PYTHON) -m channel.fit
+
+test: venv netlist
+	$(PYTHON) -m pytest -q tests
+
+lane: venv netlist
+	signoff sim signoff/agarin.toml lane --corner tt
+
+signoff: venv netlist
+	signoff run signoff/agarin.toml
+
+clean:
+	rm -rf build

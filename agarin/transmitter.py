@@ -1,0 +1,81 @@
+import numpy as np
+
+from agarin.clocks import CLOCK_ORIGIN as T0
+
+UI = 62.5e-12
+SWING = 0.8
+SOURCE_RESISTANCE = 50.0
+RISE_FRACTION = 0.10
+
+# points per edge, in time constants, dense where the exponential bends
+EDGE_GRID = np.concatenate([np.arange(0.0, 3.0, 0.1), np.arange(3.0, 10.01, 0.25)])
+
+
+def time_constant(ui=UI, rise_fraction=RISE_FRACTION):
+    """RC time constant whose 10-90 % rise is rise_fraction of a UI."""
+    return rise_fraction * ui / np.log(9.0)
+
+
+def crossing_delay(ui=UI, rise_fraction=RISE_FRACTION):
+    """Delay from a bit boundary to the 50 % point of a full edge."""
+    return time_constant(ui, rise_fraction) * np.log(2.0)
+
+
+def edges(bits, ui=UI, t0=T0, rise_fraction=RISE_FRACTION, idle_level=0.0):
+    """Normalised differential drive (+-1 for bits 1 and 0) at the PWL points.
+
+    Bit n is driven from t0 + n ui. Before t0 the drive sits at idle_level and
+    after the last bit it holds that bit.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) == 0 or not np.isin(bits, (0, 1)).all():
+        raise ValueError("bits must be a non-empty sequence of 0 and 1")
+    if ui <= 0 or t0 < 0 or not 0 < rise_fraction < 0.2:
+        raise ValueError("bad UI, time origin or rise fraction")
+
+    levels = 2.0 * bits - 1.0
+    steps = np.diff(np.concatenate([[idle_level], levels]))
+    starts = t0 + ui * np.arange(len(bits))
+    starts, steps = starts[steps != 0], steps[steps != 0]
+    tau = time_constant(ui, rise_fraction)
+
+    # first-order response to each step, summed
+    time = np.unique(np.concatenate([[0.0, t0 + ui * len(bits)], (starts[:, None] + tau * EDGE_GRID).ravel()]))
+    elapsed = np.clip(time[None, :] - starts[:, None], 0.0, None)
+    level = idle_level + (steps[:, None] * (1.0 - np.exp(-elapsed / tau))).sum(axis=0)
+    return time, level
+
+
+def pwl(name, node, time, volts):
+    pairs = [f"{t:.9e} {v:.7f}" for t, v in zip(time, volts)]
+    lines = [f"{name} {node} 0 PWL("]
+    lines += ["+ " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    lines.append("+ )")
+    return lines
+
+
+def source_lines(bits, *, common_mode, ui=UI, t0=T0, swing=SWING, rise_fraction=RISE_FRACTION, idle_level=0.0):
+    """ngspice lines of the bench transmitter driving txp and txn through 50 ohm.
+
+    swing is the differential peak-to-peak into a 100 ohm load, so each side's
+    open-circuit voltage moves swing/2 about the common mode. Data rests at zero
+    differential before t0, because the channel's AC-coupling capacitors charge
+    to the operating point and must hold the centre of the eye.
+    """
+    time, level = edges(bits, ui, t0, rise_fraction, idle_level)
+    amplitude = swing / 2
+    lines = pwl("Vtxp", "txp_s", time, common_mode + amplitude * level)
+    lines.append(f"Rtxp txp_s txp {SOURCE_RESISTANCE:g}")
+    lines += pwl("Vtxn", "txn_s", time, common_mode - amplitude * level)
+    lines.append(f"Rtxn txn_s txn {SOURCE_RESISTANCE:g}")
+    return lines
+
+
+def pulse_lines(*, common_mode, ui=UI, t0=T0, swing=SWING, rise_fraction=RISE_FRACTION):
+    """Single full-swing pulse: bit 1 during [t0, t0 + ui), level 0 before and after.
+
+    The line rests at the 0 level from the start, so an AC-coupled receiver
+    sees a zero baseline and the pulse response rises from it.
+    """
+    return source_lines([1, 0], common_mode=common_mode, ui=ui, t0=t0, swing=swing,
+                        rise_fraction=rise_fraction, idle_level=-1.0)

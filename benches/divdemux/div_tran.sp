@@ -1,0 +1,148 @@
+agarin_div transient: clock-to-output delay and phase order after reset
+* run in a folder that holds header.spice (corner) and the netlists
+* agarin_div.spice and agarin_demux.spice written by scripts/netlist.py
+
+.include header.spice
+.include agarin_div.spice
+.include agarin_demux.spice
+
+* supplies
+vsup vdd 0 {vdd}
+vdiv vdd_div 0 {vdd}
+vdmx vdd_dmx 0 {vdd}
+
+* 8 GHz differential clock, squared up by two CMOS inverters a side
+vckd ckd_src 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
+vckdb ckdb_src 0 pulse({vdd} 0 0 10p 10p 52.5p 125p)
+Ncp1p ckp_n ckd_src vdd vdd pmos_lvt nfin=4 l=20n
+Ncp1n ckp_n ckd_src 0 0 nmos_lvt nfin=4 l=20n
+Ncp2p ckp ckp_n vdd vdd pmos_lvt nfin=6 l=20n
+Ncp2n ckp ckp_n 0 0 nmos_lvt nfin=6 l=20n
+Ncn1p ckn_n ckdb_src vdd vdd pmos_lvt nfin=4 l=20n
+Ncn1n ckn_n ckdb_src 0 0 nmos_lvt nfin=4 l=20n
+Ncn2p ckn ckn_n vdd vdd pmos_lvt nfin=6 l=20n
+Ncn2n ckn ckn_n 0 0 nmos_lvt nfin=6 l=20n
+
+* reset from a static level through a resistor, released at 1 ns
+vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
+rrst rst_src rstb 2k
+
+xdiv ckp ckn ck4i ck4ib ck4q ck4qb ck2 ck2b rstb vdd_div 0 agarin_div
+
+* four demuxes as in the lane, data held low
+Ndp dlow vdd vdd vdd pmos_lvt nfin=2 l=20n
+Ndn dlow vdd 0 0 nmos_lvt nfin=2 l=20n
+xd0 dlow ck4qb ck4q ck2 ck2b d0q3 d0q2 d0q1 d0q0 vdd_dmx 0 agarin_demux
+xe90 dlow ck4i ck4ib ck2 ck2b e90q3 e90q2 e90q1 e90q0 vdd_dmx 0 agarin_demux
+xd180 dlow ck4i ck4ib ck2 ck2b d180q3 d180q2 d180q1 d180q0 vdd_dmx 0 agarin_demux
+xe270 dlow ck4qb ck4q ck2 ck2b e270q3 e270q2 e270q1 e270q0 vdd_dmx 0 agarin_demux
+
+* logic loads: one 2+2 fin flop input on each q, one clock buffer on ck2
+.subckt qload a vdd vss
+Np y a vdd vdd pmos_rvt nfin=2 l=20n
+Nn y a vss vss nmos_rvt nfin=2 l=20n
+.ends
+xl0 d0q0 vdd 0 qload
+xl1 d0q1 vdd 0 qload
+xl2 d0q2 vdd 0 qload
+xl3 d0q3 vdd 0 qload
+xl4 e90q0 vdd 0 qload
+xl5 e90q1 vdd 0 qload
+xl6 e90q2 vdd 0 qload
+xl7 e90q3 vdd 0 qload
+xl8 d180q0 vdd 0 qload
+xl9 d180q1 vdd 0 qload
+xl10 d180q2 vdd 0 qload
+xl11 d180q3 vdd 0 qload
+xl12 e270q0 vdd 0 qload
+xl13 e270q1 vdd 0 qload
+xl14 e270q2 vdd 0 qload
+xl15 e270q3 vdd 0 qload
+xlck ck2 vdd 0 qload
+
+.tran 0.5p 5n
+
+.control
+run
+let tlast = time[length(time) - 1]
+if tlast < 4.99e-9
+  echo "error: transient stopped at $&tlast"
+  quit 1
+end
+
+meas tran vsupply find v(vdd) at=2n
+let half = vsupply / 2
+
+* clock edge rates at the divider input, 10 to 90 percent
+let v10 = vsupply * 0.1
+let v90 = vsupply * 0.9
+meas tran ckp_rise trig v(ckp) val=$&v10 rise=20 targ v(ckp) val=$&v90 rise=20
+meas tran ckp_fall trig v(ckp) val=$&v90 fall=20 targ v(ckp) val=$&v10 fall=20
+
+* first edges after reset release
+meas tran t_i1 when v(ck4i)=$&half rise=1 td=1n
+meas tran t_q1 when v(ck4q)=$&half rise=1 td=1n
+meas tran t_c2f1 when v(ck2)=$&half fall=1 td=1n
+let w = t_i1 - 124p
+meas tran t_ck1 when v(ckp)=$&half rise=1 td=$&w
+let first_gap_q = t_q1 - t_i1
+let first_gap_2 = t_c2f1 - t_q1
+
+* settled edges: a ck4i rise, then the next edge of every other output
+meas tran t_i when v(ck4i)=$&half rise=1 td=3n
+meas tran t_ib when v(ck4ib)=$&half rise=1 td=$&t_i
+meas tran t_q when v(ck4q)=$&half rise=1 td=$&t_i
+meas tran t_qb when v(ck4qb)=$&half rise=1 td=$&t_i
+meas tran t_2f when v(ck2)=$&half fall=1 td=$&t_i
+meas tran t_2r when v(ck2b)=$&half rise=1 td=$&t_i
+let w = t_i - 124p
+meas tran c_i when v(ckp)=$&half rise=1 td=$&w
+let w = t_ib - 124p
+meas tran c_ib when v(ckp)=$&half rise=1 td=$&w
+let w = t_q - 124p
+meas tran c_q when v(ckp)=$&half fall=1 td=$&w
+let w = t_qb - 124p
+meas tran c_qb when v(ckp)=$&half fall=1 td=$&w
+let w = t_2f - 124p
+meas tran c_2f when v(ck4q)=$&half rise=1 td=$&w
+meas tran c_2d when v(ckp)=$&half fall=1 td=$&w
+let td_ck4i = t_i - c_i
+let td_ck4ib = t_ib - c_ib
+let td_ck4q = t_q - c_q
+let td_ck4qb = t_qb - c_qb
+let td_ck2_from_ck4q = t_2f - c_2f
+let td_ck2_from_ckd = t_2f - c_2d
+let ck2_skew = t_2r - t_2f
+let phase_q = t_q - t_i
+let phase_ib = t_ib - t_i
+let phase_qb = t_qb - t_i
+
+* power over four 2 GHz periods
+meas tran i_div avg i(vdiv) from=3n to=5n
+meas tran i_dmx avg i(vdmx) from=3n to=5n
+let p_div_mw = -i_div * vsupply * 1e3
+let p_dmx_mw = -i_dmx * vsupply * 1e3
+
+* order after reset: ck4i starts at the first ckd rise, ck4q half a period later, ck2 falls on that ck4q rise
+let ok = 1
+if abs(first_gap_q - 62.5p) > 20p
+  let ok = 0
+end
+if (first_gap_2 < 0) | (first_gap_2 > 62.5p)
+  let ok = 0
+end
+if (abs(phase_q - 62.5p) > 10p) | (abs(phase_ib - 125p) > 5p) | (abs(phase_qb - 187.5p) > 10p)
+  let ok = 0
+end
+if (td_ck4i > 60p) | (td_ck4q > 60p) | (td_ck4i < 0) | (td_ck4q < 0)
+  let ok = 0
+end
+
+echo "ckp_rise_ps = $&ckp_rise"
+echo "ckp_fall_ps = $&ckp_fall"
+print td_ck4i td_ck4ib td_ck4q td_ck4qb td_ck2_from_ck4q td_ck2_from_ckd ck2_skew
+print phase_q phase_ib phase_qb first_gap_q first_gap_2
+print p_div_mw p_dmx_mw
+echo "order_ok = $&ok"
+.endc
+.end

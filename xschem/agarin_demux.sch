@@ -1,0 +1,519 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=d}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=ck4}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=ck4b}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=ck2}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=ck2b}
+C {opin.sym} -400 200 0 0 {name=p6 lab=q[3:0]}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
+T {first rank, 1:2 on ck4} 0 -260 0 0 0.5 0.5 {}
+T {fa takes d on ck4 rise, fb on ck4b rise; fb2 moves fb's bit onto ck4 rise} 0 -220 0 0 0.25 0.25 {}
+T {after each ck4 rise (b2, a1) hold two serial bits, b2 the earlier, for 250 ps} 0 -202 0 0 0.25 0.25 {}
+T {core fins [2, 2, 2, 3, 3, 3, 2, 2]} 0 -184 0 0 0.25 0.25 {}
+C {asap7_pfet.sym} 60 120 0 0 {name=Nfa1 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 80 90 0 1 {name=l1 sig_type=std_logic lab=fa_a}
+C {lab_pin.sym} 40 120 0 0 {name=l2 sig_type=std_logic lab=d}
+C {lab_pin.sym} 80 150 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 120 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 60 250 0 0 {name=Nfa2 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 80 220 0 1 {name=l5 sig_type=std_logic lab=fa_x}
+C {lab_pin.sym} 40 250 0 0 {name=l6 sig_type=std_logic lab=ck4}
+C {lab_pin.sym} 80 280 0 1 {name=l7 sig_type=std_logic lab=fa_a}
+C {lab_pin.sym} 80 250 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 60 380 0 0 {name=Nfa3 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 80 350 0 1 {name=l9 sig_type=std_logic lab=fa_x}
+C {lab_pin.sym} 40 380 0 0 {name=l10 sig_type=std_logic lab=d}
+C {lab_pin.sym} 80 410 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 380 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 60 510 0 0 {name=Nfa4 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 80 480 0 1 {name=l13 sig_type=std_logic lab=fa_y}
+C {lab_pin.sym} 40 510 0 0 {name=l14 sig_type=std_logic lab=ck4}
+C {lab_pin.sym} 80 540 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 510 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 60 640 0 0 {name=Nfa5 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 80 610 0 1 {name=l17 sig_type=std_logic lab=fa_y}
+C {lab_pin.sym} 40 640 0 0 {name=l18 sig_type=std_logic lab=fa_x}
+C {lab_pin.sym} 80 670 0 1 {name=l19 sig_type=std_logic lab=fa_c}
+C {lab_pin.sym} 80 640 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 60 770 0 0 {name=Nfa6 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 80 740 0 1 {name=l21 sig_type=std_logic lab=fa_c}
+C {lab_pin.sym} 40 770 0 0 {name=l22 sig_type=std_logic lab=ck4}
+C {lab_pin.sym} 80 800 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 770 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 60 900 0 0 {name=Nfa7 model=pmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 80 870 0 1 {name=l25 sig_type=std_logic lab=fa_qn}
+C {lab_pin.sym} 40 900 0 0 {name=l26 sig_type=std_logic lab=fa_y}
+C {lab_pin.sym} 80 930 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 900 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 60 1030 0 0 {name=Nfa8 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 80 1000 0 1 {name=l29 sig_type=std_logic lab=fa_qn}
+C {lab_pin.sym} 40 1030 0 0 {name=l30 sig_type=std_logic lab=ck4}
+C {lab_pin.sym} 80 1060 0 1 {name=l31 sig_type=std_logic lab=fa_e}
+C {lab_pin.sym} 80 1030 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 320 120 0 0 {name=Nfa9 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 340 90 0 1 {name=l33 sig_type=std_logic lab=fa_e}
+C {lab_pin.sym} 300 120 0 0 {name=l34 sig_type=std_logic lab=fa_y}
+C {lab_pin.sym} 340 150 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 120 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 320 250 0 0 {name=Nfaop model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 340 220 0 1 {name=l37 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 300 250 0 0 {name=l38 sig_type=std_logic lab=fa_qn}
+C {lab_pin.sym} 340 280 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 250 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 320 380 0 0 {name=Nfaon model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 340 350 0 1 {name=l41 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 300 380 0 0 {name=l42 sig_type=std_logic lab=fa_qn}
+C {lab_pin.sym} 340 410 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 380 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 320 510 0 0 {name=Nfb1 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 340 480 0 1 {name=l45 sig_type=std_logic lab=fb_a}
+C {lab_pin.sym} 300 510 0 0 {name=l46 sig_type=std_logic lab=d}
+C {lab_pin.sym} 340 540 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 510 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 320 640 0 0 {name=Nfb2 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 340 610 0 1 {name=l49 sig_type=std_logic lab=fb_x}
+C {lab_pin.sym} 300 640 0 0 {name=l50 sig_type=std_logic lab=ck4b}
+C {lab_pin.sym} 340 670 0 1 {name=l51 sig_type=std_logic lab=fb_a}
+C {lab_pin.sym} 340 640 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 320 770 0 0 {name=Nfb3 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 340 740 0 1 {name=l53 sig_type=std_logic lab=fb_x}
+C {lab_pin.sym} 300 770 0 0 {name=l54 sig_type=std_logic lab=d}
+C {lab_pin.sym} 340 800 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 770 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 320 900 0 0 {name=Nfb4 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 340 870 0 1 {name=l57 sig_type=std_logic lab=fb_y}
+C {lab_pin.sym} 300 900 0 0 {name=l58 sig_type=std_logic lab=ck4b}
+C {lab_pin.sym} 340 930 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 900 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 320 1030 0 0 {name=Nfb5 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 340 1000 0 1 {name=l61 sig_type=std_logic lab=fb_y}
+C {lab_pin.sym} 300 1030 0 0 {name=l62 sig_type=std_logic lab=fb_x}
+C {lab_pin.sym} 340 1060 0 1 {name=l63 sig_type=std_logic lab=fb_c}
+C {lab_pin.sym} 340 1030 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 580 120 0 0 {name=Nfb6 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 600 90 0 1 {name=l65 sig_type=std_logic lab=fb_c}
+C {lab_pin.sym} 560 120 0 0 {name=l66 sig_type=std_logic lab=ck4b}
+C {lab_pin.sym} 600 150 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 120 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 580 250 0 0 {name=Nfb7 model=pmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 600 220 0 1 {name=l69 sig_type=std_logic lab=fb_qn}
+C {lab_pin.sym} 560 250 0 0 {name=l70 sig_type=std_logic lab=fb_y}
+C {lab_pin.sym} 600 280 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 250 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 580 380 0 0 {name=Nfb8 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 600 350 0 1 {name=l73 sig_type=std_logic lab=fb_qn}
+C {lab_pin.sym} 560 380 0 0 {name=l74 sig_type=std_logic lab=ck4b}
+C {lab_pin.sym} 600 410 0 1 {name=l75 sig_type=std_logic lab=fb_e}
+C {lab_pin.sym} 600 380 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 580 510 0 0 {name=Nfb9 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 600 480 0 1 {name=l77 sig_type=std_logic lab=fb_e}
+C {lab_pin.sym} 560 510 0 0 {name=l78 sig_type=std_logic lab=fb_y}
+C {lab_pin.sym} 600 540 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 510 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 580 640 0 0 {name=Nfbop model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 600 610 0 1 {name=l81 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 560 640 0 0 {name=l82 sig_type=std_logic lab=fb_qn}
+C {lab_pin.sym} 600 670 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 640 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 580 770 0 0 {name=Nfbon model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 600 740 0 1 {name=l85 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 560 770 0 0 {name=l86 sig_type=std_logic lab=fb_qn}
+C {lab_pin.sym} 600 800 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 770 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 580 900 0 0 {name=Nfb21 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 600 870 0 1 {name=l89 sig_type=std_logic lab=fb2_a}
+C {lab_pin.sym} 560 900 0 0 {name=l90 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 600 930 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 900 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 580 1030 0 0 {name=Nfb22 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 600 1000 0 1 {name=l93 sig_type=std_logic lab=fb2_x}
+C {lab_pin.sym} 560 1030 0 0 {name=l94 sig_type=std_logic lab=ck4}
+C {lab_pin.sym} 600 1060 0 1 {name=l95 sig_type=std_logic lab=fb2_a}
+C {lab_pin.sym} 600 1030 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 840 120 0 0 {name=Nfb23 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 860 90 0 1 {name=l97 sig_type=std_logic lab=fb2_x}
+C {lab_pin.sym} 820 120 0 0 {name=l98 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 860 150 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 120 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 840 250 0 0 {name=Nfb24 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 860 220 0 1 {name=l101 sig_type=std_logic lab=fb2_y}
+C {lab_pin.sym} 820 250 0 0 {name=l102 sig_type=std_logic lab=ck4}
+C {lab_pin.sym} 860 280 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 250 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 840 380 0 0 {name=Nfb25 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 860 350 0 1 {name=l105 sig_type=std_logic lab=fb2_y}
+C {lab_pin.sym} 820 380 0 0 {name=l106 sig_type=std_logic lab=fb2_x}
+C {lab_pin.sym} 860 410 0 1 {name=l107 sig_type=std_logic lab=fb2_c}
+C {lab_pin.sym} 860 380 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 840 510 0 0 {name=Nfb26 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 860 480 0 1 {name=l109 sig_type=std_logic lab=fb2_c}
+C {lab_pin.sym} 820 510 0 0 {name=l110 sig_type=std_logic lab=ck4}
+C {lab_pin.sym} 860 540 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 510 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 840 640 0 0 {name=Nfb27 model=pmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 860 610 0 1 {name=l113 sig_type=std_logic lab=fb2_qn}
+C {lab_pin.sym} 820 640 0 0 {name=l114 sig_type=std_logic lab=fb2_y}
+C {lab_pin.sym} 860 670 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 640 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 840 770 0 0 {name=Nfb28 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 860 740 0 1 {name=l117 sig_type=std_logic lab=fb2_qn}
+C {lab_pin.sym} 820 770 0 0 {name=l118 sig_type=std_logic lab=ck4}
+C {lab_pin.sym} 860 800 0 1 {name=l119 sig_type=std_logic lab=fb2_e}
+C {lab_pin.sym} 860 770 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 840 900 0 0 {name=Nfb29 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {lab_pin.sym} 860 870 0 1 {name=l121 sig_type=std_logic lab=fb2_e}
+C {lab_pin.sym} 820 900 0 0 {name=l122 sig_type=std_logic lab=fb2_y}
+C {lab_pin.sym} 860 930 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 900 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 840 1030 0 0 {name=Nfb2op model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 860 1000 0 1 {name=l125 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 820 1030 0 0 {name=l126 sig_type=std_logic lab=fb2_qn}
+C {lab_pin.sym} 860 1060 0 1 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 1030 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 1100 120 0 0 {name=Nfb2on model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 1120 90 0 1 {name=l129 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 1080 120 0 0 {name=l130 sig_type=std_logic lab=fb2_qn}
+C {lab_pin.sym} 1120 150 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 120 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {second rank, 1:2 on ck2} 1500 -260 0 0 0.5 0.5 {}
+T {the ck2 rank keeps the earlier pair of a 500 ps word, the ck2b rank the later pair} 1500 -220 0 0 0.25 0.25 {}
+T {core fins [1, 1, 1, 2, 2, 2, 1, 1], 2 GHz clock only} 1500 -202 0 0 0.25 0.25 {}
+C {asap7_pfet.sym} 1560 80 0 0 {name=Nfr01 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 1580 50 0 1 {name=l133 sig_type=std_logic lab=fr0_a}
+C {lab_pin.sym} 1540 80 0 0 {name=l134 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 1580 110 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 80 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 1560 210 0 0 {name=Nfr02 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 1580 180 0 1 {name=l137 sig_type=std_logic lab=fr0_x}
+C {lab_pin.sym} 1540 210 0 0 {name=l138 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 1580 240 0 1 {name=l139 sig_type=std_logic lab=fr0_a}
+C {lab_pin.sym} 1580 210 0 1 {name=l140 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 1560 340 0 0 {name=Nfr03 model=nmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 1580 310 0 1 {name=l141 sig_type=std_logic lab=fr0_x}
+C {lab_pin.sym} 1540 340 0 0 {name=l142 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 1580 370 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 340 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1560 470 0 0 {name=Nfr04 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 1580 440 0 1 {name=l145 sig_type=std_logic lab=fr0_y}
+C {lab_pin.sym} 1540 470 0 0 {name=l146 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 1580 500 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 470 0 1 {name=l148 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 1560 600 0 0 {name=Nfr05 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 1580 570 0 1 {name=l149 sig_type=std_logic lab=fr0_y}
+C {lab_pin.sym} 1540 600 0 0 {name=l150 sig_type=std_logic lab=fr0_x}
+C {lab_pin.sym} 1580 630 0 1 {name=l151 sig_type=std_logic lab=fr0_c}
+C {lab_pin.sym} 1580 600 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1560 730 0 0 {name=Nfr06 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 1580 700 0 1 {name=l153 sig_type=std_logic lab=fr0_c}
+C {lab_pin.sym} 1540 730 0 0 {name=l154 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 1580 760 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 730 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1560 860 0 0 {name=Nfr07 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 1580 830 0 1 {name=l157 sig_type=std_logic lab=fr0_qn}
+C {lab_pin.sym} 1540 860 0 0 {name=l158 sig_type=std_logic lab=fr0_y}
+C {lab_pin.sym} 1580 890 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 860 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 1560 990 0 0 {name=Nfr08 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 1580 960 0 1 {name=l161 sig_type=std_logic lab=fr0_qn}
+C {lab_pin.sym} 1540 990 0 0 {name=l162 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 1580 1020 0 1 {name=l163 sig_type=std_logic lab=fr0_e}
+C {lab_pin.sym} 1580 990 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1820 80 0 0 {name=Nfr09 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 1840 50 0 1 {name=l165 sig_type=std_logic lab=fr0_e}
+C {lab_pin.sym} 1800 80 0 0 {name=l166 sig_type=std_logic lab=fr0_y}
+C {lab_pin.sym} 1840 110 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 80 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1820 210 0 0 {name=Nfr0op model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 1840 180 0 1 {name=l169 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 1800 210 0 0 {name=l170 sig_type=std_logic lab=fr0_qn}
+C {lab_pin.sym} 1840 240 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 210 0 1 {name=l172 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 1820 340 0 0 {name=Nfr0on model=nmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 1840 310 0 1 {name=l173 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 1800 340 0 0 {name=l174 sig_type=std_logic lab=fr0_qn}
+C {lab_pin.sym} 1840 370 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 340 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1820 470 0 0 {name=Nfr11 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 1840 440 0 1 {name=l177 sig_type=std_logic lab=fr1_a}
+C {lab_pin.sym} 1800 470 0 0 {name=l178 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 1840 500 0 1 {name=l179 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 470 0 1 {name=l180 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 1820 600 0 0 {name=Nfr12 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 1840 570 0 1 {name=l181 sig_type=std_logic lab=fr1_x}
+C {lab_pin.sym} 1800 600 0 0 {name=l182 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 1840 630 0 1 {name=l183 sig_type=std_logic lab=fr1_a}
+C {lab_pin.sym} 1840 600 0 1 {name=l184 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 1820 730 0 0 {name=Nfr13 model=nmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 1840 700 0 1 {name=l185 sig_type=std_logic lab=fr1_x}
+C {lab_pin.sym} 1800 730 0 0 {name=l186 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 1840 760 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 730 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1820 860 0 0 {name=Nfr14 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 1840 830 0 1 {name=l189 sig_type=std_logic lab=fr1_y}
+C {lab_pin.sym} 1800 860 0 0 {name=l190 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 1840 890 0 1 {name=l191 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 860 0 1 {name=l192 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 1820 990 0 0 {name=Nfr15 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 1840 960 0 1 {name=l193 sig_type=std_logic lab=fr1_y}
+C {lab_pin.sym} 1800 990 0 0 {name=l194 sig_type=std_logic lab=fr1_x}
+C {lab_pin.sym} 1840 1020 0 1 {name=l195 sig_type=std_logic lab=fr1_c}
+C {lab_pin.sym} 1840 990 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 2080 80 0 0 {name=Nfr16 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2100 50 0 1 {name=l197 sig_type=std_logic lab=fr1_c}
+C {lab_pin.sym} 2060 80 0 0 {name=l198 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 2100 110 0 1 {name=l199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 80 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 2080 210 0 0 {name=Nfr17 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2100 180 0 1 {name=l201 sig_type=std_logic lab=fr1_qn}
+C {lab_pin.sym} 2060 210 0 0 {name=l202 sig_type=std_logic lab=fr1_y}
+C {lab_pin.sym} 2100 240 0 1 {name=l203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 210 0 1 {name=l204 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 2080 340 0 0 {name=Nfr18 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2100 310 0 1 {name=l205 sig_type=std_logic lab=fr1_qn}
+C {lab_pin.sym} 2060 340 0 0 {name=l206 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 2100 370 0 1 {name=l207 sig_type=std_logic lab=fr1_e}
+C {lab_pin.sym} 2100 340 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 2080 470 0 0 {name=Nfr19 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2100 440 0 1 {name=l209 sig_type=std_logic lab=fr1_e}
+C {lab_pin.sym} 2060 470 0 0 {name=l210 sig_type=std_logic lab=fr1_y}
+C {lab_pin.sym} 2100 500 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 470 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 2080 600 0 0 {name=Nfr1op model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 2100 570 0 1 {name=l213 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 2060 600 0 0 {name=l214 sig_type=std_logic lab=fr1_qn}
+C {lab_pin.sym} 2100 630 0 1 {name=l215 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 600 0 1 {name=l216 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 2080 730 0 0 {name=Nfr1on model=nmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 2100 700 0 1 {name=l217 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 2060 730 0 0 {name=l218 sig_type=std_logic lab=fr1_qn}
+C {lab_pin.sym} 2100 760 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 730 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 2080 860 0 0 {name=Nff21 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 2100 830 0 1 {name=l221 sig_type=std_logic lab=ff2_a}
+C {lab_pin.sym} 2060 860 0 0 {name=l222 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 2100 890 0 1 {name=l223 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 860 0 1 {name=l224 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 2080 990 0 0 {name=Nff22 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 2100 960 0 1 {name=l225 sig_type=std_logic lab=ff2_x}
+C {lab_pin.sym} 2060 990 0 0 {name=l226 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 2100 1020 0 1 {name=l227 sig_type=std_logic lab=ff2_a}
+C {lab_pin.sym} 2100 990 0 1 {name=l228 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 2340 80 0 0 {name=Nff23 model=nmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 2360 50 0 1 {name=l229 sig_type=std_logic lab=ff2_x}
+C {lab_pin.sym} 2320 80 0 0 {name=l230 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 2360 110 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2360 80 0 1 {name=l232 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 2340 210 0 0 {name=Nff24 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 2360 180 0 1 {name=l233 sig_type=std_logic lab=ff2_y}
+C {lab_pin.sym} 2320 210 0 0 {name=l234 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 2360 240 0 1 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2360 210 0 1 {name=l236 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 2340 340 0 0 {name=Nff25 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2360 310 0 1 {name=l237 sig_type=std_logic lab=ff2_y}
+C {lab_pin.sym} 2320 340 0 0 {name=l238 sig_type=std_logic lab=ff2_x}
+C {lab_pin.sym} 2360 370 0 1 {name=l239 sig_type=std_logic lab=ff2_c}
+C {lab_pin.sym} 2360 340 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 2340 470 0 0 {name=Nff26 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2360 440 0 1 {name=l241 sig_type=std_logic lab=ff2_c}
+C {lab_pin.sym} 2320 470 0 0 {name=l242 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 2360 500 0 1 {name=l243 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2360 470 0 1 {name=l244 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 2340 600 0 0 {name=Nff27 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2360 570 0 1 {name=l245 sig_type=std_logic lab=ff2_qn}
+C {lab_pin.sym} 2320 600 0 0 {name=l246 sig_type=std_logic lab=ff2_y}
+C {lab_pin.sym} 2360 630 0 1 {name=l247 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2360 600 0 1 {name=l248 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 2340 730 0 0 {name=Nff28 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2360 700 0 1 {name=l249 sig_type=std_logic lab=ff2_qn}
+C {lab_pin.sym} 2320 730 0 0 {name=l250 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 2360 760 0 1 {name=l251 sig_type=std_logic lab=ff2_e}
+C {lab_pin.sym} 2360 730 0 1 {name=l252 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 2340 860 0 0 {name=Nff29 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2360 830 0 1 {name=l253 sig_type=std_logic lab=ff2_e}
+C {lab_pin.sym} 2320 860 0 0 {name=l254 sig_type=std_logic lab=ff2_y}
+C {lab_pin.sym} 2360 890 0 1 {name=l255 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2360 860 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 2340 990 0 0 {name=Nff2op model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2360 960 0 1 {name=l257 sig_type=std_logic lab=q[2]}
+C {lab_pin.sym} 2320 990 0 0 {name=l258 sig_type=std_logic lab=ff2_qn}
+C {lab_pin.sym} 2360 1020 0 1 {name=l259 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2360 990 0 1 {name=l260 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 2600 80 0 0 {name=Nff2on model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2620 50 0 1 {name=l261 sig_type=std_logic lab=q[2]}
+C {lab_pin.sym} 2580 80 0 0 {name=l262 sig_type=std_logic lab=ff2_qn}
+C {lab_pin.sym} 2620 110 0 1 {name=l263 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 80 0 1 {name=l264 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 2600 210 0 0 {name=Nff31 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 2620 180 0 1 {name=l265 sig_type=std_logic lab=ff3_a}
+C {lab_pin.sym} 2580 210 0 0 {name=l266 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 2620 240 0 1 {name=l267 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 210 0 1 {name=l268 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 2600 340 0 0 {name=Nff32 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 2620 310 0 1 {name=l269 sig_type=std_logic lab=ff3_x}
+C {lab_pin.sym} 2580 340 0 0 {name=l270 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 2620 370 0 1 {name=l271 sig_type=std_logic lab=ff3_a}
+C {lab_pin.sym} 2620 340 0 1 {name=l272 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 2600 470 0 0 {name=Nff33 model=nmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 2620 440 0 1 {name=l273 sig_type=std_logic lab=ff3_x}
+C {lab_pin.sym} 2580 470 0 0 {name=l274 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 2620 500 0 1 {name=l275 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 470 0 1 {name=l276 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 2600 600 0 0 {name=Nff34 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 2620 570 0 1 {name=l277 sig_type=std_logic lab=ff3_y}
+C {lab_pin.sym} 2580 600 0 0 {name=l278 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 2620 630 0 1 {name=l279 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 600 0 1 {name=l280 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 2600 730 0 0 {name=Nff35 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2620 700 0 1 {name=l281 sig_type=std_logic lab=ff3_y}
+C {lab_pin.sym} 2580 730 0 0 {name=l282 sig_type=std_logic lab=ff3_x}
+C {lab_pin.sym} 2620 760 0 1 {name=l283 sig_type=std_logic lab=ff3_c}
+C {lab_pin.sym} 2620 730 0 1 {name=l284 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 2600 860 0 0 {name=Nff36 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2620 830 0 1 {name=l285 sig_type=std_logic lab=ff3_c}
+C {lab_pin.sym} 2580 860 0 0 {name=l286 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 2620 890 0 1 {name=l287 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 860 0 1 {name=l288 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 2600 990 0 0 {name=Nff37 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2620 960 0 1 {name=l289 sig_type=std_logic lab=ff3_qn}
+C {lab_pin.sym} 2580 990 0 0 {name=l290 sig_type=std_logic lab=ff3_y}
+C {lab_pin.sym} 2620 1020 0 1 {name=l291 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 990 0 1 {name=l292 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 2860 80 0 0 {name=Nff38 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2880 50 0 1 {name=l293 sig_type=std_logic lab=ff3_qn}
+C {lab_pin.sym} 2840 80 0 0 {name=l294 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 2880 110 0 1 {name=l295 sig_type=std_logic lab=ff3_e}
+C {lab_pin.sym} 2880 80 0 1 {name=l296 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 2860 210 0 0 {name=Nff39 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2880 180 0 1 {name=l297 sig_type=std_logic lab=ff3_e}
+C {lab_pin.sym} 2840 210 0 0 {name=l298 sig_type=std_logic lab=ff3_y}
+C {lab_pin.sym} 2880 240 0 1 {name=l299 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 210 0 1 {name=l300 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 2860 340 0 0 {name=Nff3op model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2880 310 0 1 {name=l301 sig_type=std_logic lab=q[3]}
+C {lab_pin.sym} 2840 340 0 0 {name=l302 sig_type=std_logic lab=ff3_qn}
+C {lab_pin.sym} 2880 370 0 1 {name=l303 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2880 340 0 1 {name=l304 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 2860 470 0 0 {name=Nff3on model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 2880 440 0 1 {name=l305 sig_type=std_logic lab=q[3]}
+C {lab_pin.sym} 2840 470 0 0 {name=l306 sig_type=std_logic lab=ff3_qn}
+C {lab_pin.sym} 2880 500 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 470 0 1 {name=l308 sig_type=std_logic lab=vss}
+T {realign rank on ck2b} 3260 -260 0 0 0.5 0.5 {}
+T {q[0] and q[1] are retimed onto ck2b rise, so all four q change together after ck2 falls} 3260 -220 0 0 0.25 0.25 {}
+T {output flops drive one logic flop input plus the wire, core fins [1, 1, 1, 2, 2, 2, 2, 2]} 3260 -202 0 0 0.25 0.25 {}
+C {asap7_pfet.sym} 3320 80 0 0 {name=Nfo01 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 3340 50 0 1 {name=l309 sig_type=std_logic lab=fo0_a}
+C {lab_pin.sym} 3300 80 0 0 {name=l310 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 3340 110 0 1 {name=l311 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3340 80 0 1 {name=l312 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 3320 210 0 0 {name=Nfo02 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 3340 180 0 1 {name=l313 sig_type=std_logic lab=fo0_x}
+C {lab_pin.sym} 3300 210 0 0 {name=l314 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 3340 240 0 1 {name=l315 sig_type=std_logic lab=fo0_a}
+C {lab_pin.sym} 3340 210 0 1 {name=l316 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 3320 340 0 0 {name=Nfo03 model=nmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 3340 310 0 1 {name=l317 sig_type=std_logic lab=fo0_x}
+C {lab_pin.sym} 3300 340 0 0 {name=l318 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 3340 370 0 1 {name=l319 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3340 340 0 1 {name=l320 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 3320 470 0 0 {name=Nfo04 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 3340 440 0 1 {name=l321 sig_type=std_logic lab=fo0_y}
+C {lab_pin.sym} 3300 470 0 0 {name=l322 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 3340 500 0 1 {name=l323 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3340 470 0 1 {name=l324 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 3320 600 0 0 {name=Nfo05 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3340 570 0 1 {name=l325 sig_type=std_logic lab=fo0_y}
+C {lab_pin.sym} 3300 600 0 0 {name=l326 sig_type=std_logic lab=fo0_x}
+C {lab_pin.sym} 3340 630 0 1 {name=l327 sig_type=std_logic lab=fo0_c}
+C {lab_pin.sym} 3340 600 0 1 {name=l328 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 3320 730 0 0 {name=Nfo06 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3340 700 0 1 {name=l329 sig_type=std_logic lab=fo0_c}
+C {lab_pin.sym} 3300 730 0 0 {name=l330 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 3340 760 0 1 {name=l331 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3340 730 0 1 {name=l332 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 3320 860 0 0 {name=Nfo07 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3340 830 0 1 {name=l333 sig_type=std_logic lab=fo0_qn}
+C {lab_pin.sym} 3300 860 0 0 {name=l334 sig_type=std_logic lab=fo0_y}
+C {lab_pin.sym} 3340 890 0 1 {name=l335 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3340 860 0 1 {name=l336 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 3320 990 0 0 {name=Nfo08 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3340 960 0 1 {name=l337 sig_type=std_logic lab=fo0_qn}
+C {lab_pin.sym} 3300 990 0 0 {name=l338 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 3340 1020 0 1 {name=l339 sig_type=std_logic lab=fo0_e}
+C {lab_pin.sym} 3340 990 0 1 {name=l340 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 3580 80 0 0 {name=Nfo09 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3600 50 0 1 {name=l341 sig_type=std_logic lab=fo0_e}
+C {lab_pin.sym} 3560 80 0 0 {name=l342 sig_type=std_logic lab=fo0_y}
+C {lab_pin.sym} 3600 110 0 1 {name=l343 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3600 80 0 1 {name=l344 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 3580 210 0 0 {name=Nfo0op model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3600 180 0 1 {name=l345 sig_type=std_logic lab=q[0]}
+C {lab_pin.sym} 3560 210 0 0 {name=l346 sig_type=std_logic lab=fo0_qn}
+C {lab_pin.sym} 3600 240 0 1 {name=l347 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3600 210 0 1 {name=l348 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 3580 340 0 0 {name=Nfo0on model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3600 310 0 1 {name=l349 sig_type=std_logic lab=q[0]}
+C {lab_pin.sym} 3560 340 0 0 {name=l350 sig_type=std_logic lab=fo0_qn}
+C {lab_pin.sym} 3600 370 0 1 {name=l351 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3600 340 0 1 {name=l352 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 3580 470 0 0 {name=Nfo11 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 3600 440 0 1 {name=l353 sig_type=std_logic lab=fo1_a}
+C {lab_pin.sym} 3560 470 0 0 {name=l354 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 3600 500 0 1 {name=l355 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3600 470 0 1 {name=l356 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 3580 600 0 0 {name=Nfo12 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 3600 570 0 1 {name=l357 sig_type=std_logic lab=fo1_x}
+C {lab_pin.sym} 3560 600 0 0 {name=l358 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 3600 630 0 1 {name=l359 sig_type=std_logic lab=fo1_a}
+C {lab_pin.sym} 3600 600 0 1 {name=l360 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 3580 730 0 0 {name=Nfo13 model=nmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 3600 700 0 1 {name=l361 sig_type=std_logic lab=fo1_x}
+C {lab_pin.sym} 3560 730 0 0 {name=l362 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 3600 760 0 1 {name=l363 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3600 730 0 1 {name=l364 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 3580 860 0 0 {name=Nfo14 model=pmos_lvt nfin=1 l=20n spiceprefix=}
+C {lab_pin.sym} 3600 830 0 1 {name=l365 sig_type=std_logic lab=fo1_y}
+C {lab_pin.sym} 3560 860 0 0 {name=l366 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 3600 890 0 1 {name=l367 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3600 860 0 1 {name=l368 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 3580 990 0 0 {name=Nfo15 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3600 960 0 1 {name=l369 sig_type=std_logic lab=fo1_y}
+C {lab_pin.sym} 3560 990 0 0 {name=l370 sig_type=std_logic lab=fo1_x}
+C {lab_pin.sym} 3600 1020 0 1 {name=l371 sig_type=std_logic lab=fo1_c}
+C {lab_pin.sym} 3600 990 0 1 {name=l372 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 3840 80 0 0 {name=Nfo16 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3860 50 0 1 {name=l373 sig_type=std_logic lab=fo1_c}
+C {lab_pin.sym} 3820 80 0 0 {name=l374 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 3860 110 0 1 {name=l375 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3860 80 0 1 {name=l376 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 3840 210 0 0 {name=Nfo17 model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3860 180 0 1 {name=l377 sig_type=std_logic lab=fo1_qn}
+C {lab_pin.sym} 3820 210 0 0 {name=l378 sig_type=std_logic lab=fo1_y}
+C {lab_pin.sym} 3860 240 0 1 {name=l379 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3860 210 0 1 {name=l380 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 3840 340 0 0 {name=Nfo18 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3860 310 0 1 {name=l381 sig_type=std_logic lab=fo1_qn}
+C {lab_pin.sym} 3820 340 0 0 {name=l382 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 3860 370 0 1 {name=l383 sig_type=std_logic lab=fo1_e}
+C {lab_pin.sym} 3860 340 0 1 {name=l384 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 3840 470 0 0 {name=Nfo19 model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3860 440 0 1 {name=l385 sig_type=std_logic lab=fo1_e}
+C {lab_pin.sym} 3820 470 0 0 {name=l386 sig_type=std_logic lab=fo1_y}
+C {lab_pin.sym} 3860 500 0 1 {name=l387 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3860 470 0 1 {name=l388 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 3840 600 0 0 {name=Nfo1op model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3860 570 0 1 {name=l389 sig_type=std_logic lab=q[1]}
+C {lab_pin.sym} 3820 600 0 0 {name=l390 sig_type=std_logic lab=fo1_qn}
+C {lab_pin.sym} 3860 630 0 1 {name=l391 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3860 600 0 1 {name=l392 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 3840 730 0 0 {name=Nfo1on model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3860 700 0 1 {name=l393 sig_type=std_logic lab=q[1]}
+C {lab_pin.sym} 3820 730 0 0 {name=l394 sig_type=std_logic lab=fo1_qn}
+C {lab_pin.sym} 3860 760 0 1 {name=l395 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3860 730 0 1 {name=l396 sig_type=std_logic lab=vss}
