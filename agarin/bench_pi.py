@@ -86,31 +86,40 @@ def check_log(text, where="ngspice log"):
             raise SpiceError(f"{where}: {line.strip()}")
 
 
-def code_sources(code):
-    setting = pi_code.decode(code)
-    levels = [(f"w[{k}]", bit) for k, bit in zip(range(15, -1, -1), setting.bits())]
-    levels += [("si", setting.si), ("sq", setting.sq)]
-    lines = [f"* code {code}: w = {setting.w:016b}, si = {setting.si}, sq = {setting.sq}"]
-    for net, bit in levels:
+def code_sources(codes, change_times, rise=10e-12):
+    """Bench sources for w[15:0], si and sq, stepping through codes at change_times, each behind its resistor."""
+    settings = [pi_code.decode(code) for code in codes]
+    nets = [f"w[{k}]" for k in range(15, -1, -1)] + ["si", "sq"]
+    bits = [setting.bits() + [setting.si, setting.sq] for setting in settings]
+    lines = [f"* codes {codes[0]} to {codes[-1]}, {len(codes)} steps"]
+    for index, net in enumerate(nets):
+        level = [row[index] for row in bits]
+        points = [f"0 {'{vdd}' if level[0] else '0'}"]
+        for previous, now, time in zip(level, level[1:], change_times):
+            if now != previous:
+                points.append(f"{time * 1e12:.3f}p {'{vdd}' if previous else '0'}")
+                points.append(f"{(time + rise) * 1e12:.3f}p {'{vdd}' if now else '0'}")
         name = net.replace("[", "").replace("]", "")
-        lines.append(f"Vcode_{name} code_{name} 0 {'{vdd}' if bit else '0'}")
+        body = "\n+ ".join(" ".join(points[i:i + 6]) for i in range(0, len(points), 6))
+        lines.append(f"Vcode_{name} code_{name} 0 PWL({body})")
         lines.append(f"Rcode_{name} code_{name} {net} {CODE_RESISTANCE:g}")
     return lines
 
 
-def code_deck(header, netlists, load, code, stop, data_file, cell="agarin_pi", step=0.5e-12):
+def code_deck(header, netlists, load, codes, change_times, stop, data_file, outputs, cell="agarin_pi", step=1e-12):
     ports = " ".join(["ckip ckin ckqp ckqn"] + [f"w[{k}]" for k in range(15, -1, -1)]
                      + ["si sq ibias ckp ckn vdd 0"])
-    lines = [f"agarin_pi curve point, code {code}", f".include {Path(header).resolve()}"]
+    lines = [f"agarin_pi curve, codes stepped in one transient", f".include {Path(header).resolve()}"]
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
     lines += ["", "* supplies and bias", "Vdd vdd 0 {vdd}", "Vddload vddload 0 {vdd}",
               "Ibias 0 ibias {vdd/(7k*rscale)}", ""]
     lines += clocks.clock_sources(stop)
-    lines += [""] + code_sources(code)
+    lines += [""] + code_sources(codes, change_times)
     lines += ["", f"Xpi {ports} {cell}", "", "* clock loads", load.strip(), ""]
+    vectors = " ".join(f"v({output})" for output in outputs)
     lines += [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p", ".option method=gear", "",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {data_file} v(ckp) v(ckn) v(vdd) i(vdd)",
+              f"wrdata {data_file} {vectors} v(vdd) i(vdd)",
               f"echo {DONE_MARKER}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -145,24 +154,27 @@ def rising_crossings(time, value, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def arrival(time, value, threshold, start, cycles, period=PERIOD, origin=clocks.CLOCK_ORIGIN,
-            tolerance=1e-12):
-    """Rising 50 % crossing modulo the period, relative to the clock origin, over the last cycles."""
+def arrival(time, value, threshold, start, stop, period=PERIOD, origin=clocks.CLOCK_ORIGIN, tolerance=0.5e-12):
+    """Rising 50 % crossing in [start, stop), modulo the period from the clock origin, averaged over the window.
+
+    The window must span whole periods and hold exactly one crossing in each.
+    """
+    cycles = int(round((stop - start) / period))
+    if cycles < 1 or abs(stop - start - cycles * period) > 1e-15:
+        raise ValueError("the timing window must span whole clock periods")
     crossings = rising_crossings(time, value, threshold)
-    crossings = crossings[crossings >= start]
-    if len(crossings) < cycles:
-        raise SpiceError(f"{len(crossings)} rising crossings after {start * 1e12:.1f} ps, {cycles} needed")
-    crossings = crossings[-cycles:]
-    spacing = np.diff(crossings)
-    if np.any(np.abs(spacing - period) > 0.05 * period):
-        raise SpiceError(f"rising crossings are not one a period: {np.round(spacing * 1e12, 2)} ps")
+    crossings = crossings[(crossings >= start) & (crossings < stop)]
+    if len(crossings) != cycles:
+        raise SpiceError(f"{len(crossings)} rising crossings between {start * 1e12:.1f} and {stop * 1e12:.1f} ps, "
+                         f"{cycles} expected")
 
     phases = np.mod(crossings - origin, period)
     angle = np.angle(np.mean(np.exp(2j * np.pi * phases / period)))
     mean = np.mod(angle / (2 * np.pi) * period, period)
     spread = np.max(np.abs(np.angle(np.exp(2j * np.pi * (phases - mean) / period)))) * period / (2 * np.pi)
     if spread > tolerance:
-        raise SpiceError(f"arrival moves by {spread * 1e12:.2f} ps over the last cycles: not settled")
+        raise SpiceError(f"arrival moves by {spread * 1e12:.2f} ps within {start * 1e12:.1f} to "
+                         f"{stop * 1e12:.1f} ps: not settled")
     return mean
 
 
@@ -183,44 +195,55 @@ def curve_metrics(arrivals, period=PERIOD):
     return float(np.max(np.abs(residual))), reversals, steps
 
 
-def pi_curve(header, netlists, folder, load, outputs=("ckp",), codes=None, settle_cycles=5, cycles=3,
-             cell="agarin_pi", step=0.5e-12):
-    """Simulate the interpolator at each code (one transient a code) and time the outputs.
+def schedule(count, settle_cycles, dwell_cycles, period=PERIOD, origin=clocks.CLOCK_ORIGIN):
+    """Code change times and the end of each code's dwell.
 
-    Arrival times are in seconds, modulo one clock period from the clock origin. INL and
-    reversals are computed only when all 64 codes are run.
+    Codes change half a period after a rising crossing of ckip, and the first code gets
+    settle_cycles more than the others.
+    """
+    ends = origin + period / 2 + (settle_cycles + dwell_cycles * np.arange(1, count + 1)) * period
+    return ends[:-1], ends
+
+
+def pi_curve(header, netlists, folder, load, outputs=("ckp",), codes=None, settle_cycles=4, dwell_cycles=3,
+             measure_cycles=2, cell="agarin_pi", step=1e-12):
+    """Arrival of each output's rising edge at every code, from one transient that steps through the codes.
+
+    Arrival times are in seconds, modulo one clock period from the clock origin, taken over the last
+    measure_cycles of each code's dwell. INL and reversals are computed when the codes are 0 to 63.
+    The supply current is the mean of the vdd pin over the same windows.
     """
     folder = Path(folder)
     write_spiceinit(folder)
     if isinstance(netlists, (str, Path)):
         netlists = [netlists]
-    codes = list(range(pi_code.CODES)) if codes is None else list(codes)
-    start = clocks.CLOCK_ORIGIN + settle_cycles * PERIOD
-    stop = start + (cycles + 0.5) * PERIOD
+    codes = list(range(pi_code.CODES)) if codes is None else [int(code) for code in codes]
+    if not 1 <= measure_cycles < dwell_cycles:
+        raise ValueError("each code needs at least one cycle to settle before it is timed")
+    changes, ends = schedule(len(codes), settle_cycles, dwell_cycles)
+    stop = ends[-1] + 5e-12
 
-    arrivals = {output: [] for output in outputs}
+    deck, data, log = folder / "pi_curve.cir", folder / "pi_curve.data", folder / "pi_curve.log"
+    data.unlink(missing_ok=True)
+    deck.write_text(code_deck(header, netlists, load, codes, changes, stop, data.name, outputs, cell, step))
+    run_ngspice(deck, log)
+    waves = read_waveforms(data, stop)
+
+    time = waves["time"]
+    threshold = 0.5 * float(np.mean(waves["v(vdd)"]))
+    arrivals = {}
+    for output in outputs:
+        key = f"v({output})"
+        if key not in waves:
+            raise SpiceError(f"{data}: no vector {key}")
+        arrivals[output] = np.array([arrival(time, waves[key], threshold, end - measure_cycles * PERIOD, end)
+                                     for end in ends])
+
     supply = []
-    for code in codes:
-        deck = folder / f"pi_code{code:02d}.cir"
-        data = folder / f"pi_code{code:02d}.data"
-        data.unlink(missing_ok=True)
-        deck.write_text(code_deck(header, netlists, load, code, stop, data.name, cell, step))
-        run_ngspice(deck, folder / f"pi_code{code:02d}.log")
-        waves = read_waveforms(data, stop)
+    for end in ends:
+        window = (time >= end - measure_cycles * PERIOD) & (time <= end)
+        supply.append(-np.trapezoid(waves["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0]))
 
-        time = waves["time"]
-        threshold = 0.5 * float(np.mean(waves["v(vdd)"]))
-        for output in outputs:
-            key = f"v({output})"
-            if key not in waves:
-                raise SpiceError(f"{data}: no vector {key}")
-            arrivals[output].append(arrival(time, waves[key], threshold, start, cycles))
-
-        window = time >= stop - cycles * PERIOD
-        current = -np.trapezoid(waves["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
-        supply.append(current)
-
-    arrivals = {output: np.array(values) for output, values in arrivals.items()}
     inl, reversals, steps = {}, {}, {}
     if codes == list(range(pi_code.CODES)):
         for output, values in arrivals.items():

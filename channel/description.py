@@ -69,10 +69,6 @@ class Section:
         omega = 2 * np.pi * np.asarray(frequency, dtype=float)
         return 1j * omega * self.vacuum_capacitance * self.relative_permittivity(frequency)
 
-    def delay(self):
-        """Lossless delay at the permittivity's reference frequency."""
-        return self.length * np.sqrt(self.permittivity) / SPEED_OF_LIGHT
-
     def media(self, frequency):
         z = self.series_impedance(frequency.f)
         y = self.shunt_admittance(frequency.f)
@@ -84,13 +80,8 @@ def debye_shape(frequency):
     return np.log((DEBYE_HIGH + 1j * frequency) / (DEBYE_LOW + 1j * frequency)) / np.log(DEBYE_HIGH / DEBYE_LOW)
 
 
-# section data
 # The package trace is a narrow build-up stripline, so its conductor loss per
-# metre is three times the board's. The board route is a 3 mil FR-4 stripline
-# whose skin resistance includes copper roughness and the return path. Its
-# length sets the 8.0 dB at 8 GHz. The via stub is the unused barrel below the
-# breakout layer of the BGA via, 1.5 mm long for a quarter-wave notch near
-# 25 GHz.
+# metre is about 2.4 times the board's.
 PACKAGE = Section(
     name="package",
     length=15e-3,
@@ -100,6 +91,9 @@ PACKAGE = Section(
     dc_resistance=64.0,
     skin_resistance=1000.0,
 )
+
+# 3 mil FR-4 stripline. Its skin resistance includes copper roughness and the
+# return path, and its length sets the 8.0 dB at 8 GHz.
 BOARD = Section(
     name="board",
     length=90.5e-3,
@@ -109,6 +103,9 @@ BOARD = Section(
     dc_resistance=13.5,
     skin_resistance=420.0,
 )
+
+# unused barrel of the BGA via below the breakout layer, 1.5 mm long for a
+# quarter-wave notch near 25 GHz
 VIA_STUB = Section(
     name="via_stub",
     length=1.5e-3,

@@ -1,12 +1,13 @@
 """Fit the SPICE ladder of the channel to its scikit-rf description.
 
-Every section is cut into segments. A segment is a lossless T line that
-carries the bulk delay (the external inductance against the infinite-frequency
-capacitance of the dielectric) and a lumped loss cell between two half lines.
-The cell holds the dc resistance, a series inductance, parallel R-L branches
-for the skin effect, a shunt capacitance and series R-C branches for the
-dielectric. The branch values come from a non-negative least-squares fit over
-fixed poles, weighted by the attenuation at each frequency.
+Every section is cut into equal segments, and each segment is a lumped loss
+cell between two halves of a lossless T line. The T line carries the bulk
+delay, that is the external inductance against the capacitance of the
+dielectric at infinite frequency. The cell holds the rest: the dc resistance,
+a series inductance, parallel R-L branches for the skin effect, a shunt
+capacitance and series R-C branches for the dielectric. Branch values come
+from a non-negative least-squares fit over fixed poles, weighted by the
+attenuation at each frequency.
 
 Run as a script to rewrite agarin_channel.spice.
 """
@@ -24,17 +25,17 @@ from channel.description import BOARD, PACKAGE, VIA_STUB, COUPLING_CAPACITANCE, 
 SPICE_PATH = Path(__file__).with_name("agarin_channel.spice")
 
 FIT_FREQUENCIES = np.logspace(np.log10(30e6), np.log10(60e9), 300)
-SKIN_POLES = (0.1e9, 0.7e9, 4e9, 25e9)
+SKIN_POLES = (10e6, 100e6, 700e6, 4.5e9, 30e9)
 DIELECTRIC_POLES = (0.3e9, 2e9, 12e9, 80e9)
 
-# The cell's inductance is raised so that the cell matches the line at this
-# frequency. Without it the cells' extra capacitance reflects in phase at the
-# segment pitch and notches the response near 20 GHz.
+# Inductance is moved from the T line into the cell so that the cell matches
+# the line at this frequency. Without it the cells' extra capacitance reflects
+# in phase at the segment pitch and cuts a notch of several dB there.
 MATCH_FREQUENCY = 15e9
 
-# segments a section, about 23 ps of line each, so the segment pitch stays clear
-# of the 30 GHz band
-SEGMENTS = {"board": 24, "package": 4, "via_stub": 2}
+# The cells reflect a little at the segment pitch, so segments are kept near
+# 16 ps of line to hold that resonance (1 / 2 td) at the top of the 30 GHz band.
+SEGMENTS = {"board": 34, "package": 6, "via_stub": 2}
 
 
 @dataclass(frozen=True)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from agarin import prbs, transmitter
 from channel.description import UNIT_INTERVAL
 from channel.fit import SPICE_PATH
 
@@ -160,3 +161,34 @@ def pulse_agreement(time, reference, candidate, span=30 * UNIT_INTERVAL, thresho
     peak_error = candidate[window].max() / peak - 1
     rms = np.sqrt(np.mean((candidate[window] - reference[window]) ** 2)) / peak
     return peak_error, rms
+
+
+
+def tran_cost(folder, stop=15e-9, max_step=1e-12):
+    """CPU seconds and time points of a PRBS7 transient of the channel alone.
+
+    The bench transmitter drives the channel, which is loaded by 50 ohm a side.
+    """
+    bits = prbs.prbs7(int(stop / UNIT_INTERVAL) + 1)
+    deck = [
+        "agarin channel cost bench",
+        f".include {SPICE_PATH}",
+        "Xchannel txp txn rxp rxn agarin_channel",
+        "Rloadp rxp 0 50",
+        "Rloadn rxn 0 50",
+    ] + transmitter.source_lines(bits, common_mode=0.0) + [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {max_step:g} {stop:g} 0 {max_step:g}",
+        "let response = v(rxp) - v(rxn)",
+        "wrdata tran.txt response",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    cpu = run_ngspice("\n".join(deck) + "\n", folder, ["tran.txt"])
+    table = read_columns(Path(folder) / "tran.txt", 2)
+    if table[-1, 0] < stop * (1 - 1e-6):
+        raise SimulationError(f"the transient stopped at {table[-1, 0]:.4g} s, not {stop:.4g} s")
+    return cpu, len(table)

@@ -517,3 +517,36 @@ C {lab_pin.sym} 3860 700 0 1 {name=l393 sig_type=std_logic lab=q[1]}
 C {lab_pin.sym} 3820 730 0 0 {name=l394 sig_type=std_logic lab=fo1_qn}
 C {lab_pin.sym} 3860 760 0 1 {name=l395 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3860 730 0 1 {name=l396 sig_type=std_logic lab=vss}
+T {clock balance} 4240 -260 0 0 0.5 0.5 {}
+T {ck4b drives one flop against two on ck4, ck2 two against four on ck2b} 4240 -220 0 0 0.25 0.25 {}
+T {gate-only copies of a flop's clock devices even the loads, so the divider's complementary outputs stay matched} 4240 -202 0 0 0.25 0.25 {}
+C {asap7_pfet.sym} 4300 80 0 0 {name=Nmk4b0ap model=pmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4320 50 0 1 {name=l397 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4280 80 0 0 {name=l398 sig_type=std_logic lab=ck4b}
+C {lab_pin.sym} 4320 110 0 1 {name=l399 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4320 80 0 1 {name=l400 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4300 210 0 0 {name=Nmk4b0an model=nmos_lvt nfin=6 l=20n spiceprefix=}
+C {lab_pin.sym} 4320 180 0 1 {name=l401 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4280 210 0 0 {name=l402 sig_type=std_logic lab=ck4b}
+C {lab_pin.sym} 4320 240 0 1 {name=l403 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4320 210 0 1 {name=l404 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4300 340 0 0 {name=Nmk20ap model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4320 310 0 1 {name=l405 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4280 340 0 0 {name=l406 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 4320 370 0 1 {name=l407 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4320 340 0 1 {name=l408 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4300 470 0 0 {name=Nmk20an model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4320 440 0 1 {name=l409 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4280 470 0 0 {name=l410 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 4320 500 0 1 {name=l411 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4320 470 0 1 {name=l412 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4300 600 0 0 {name=Nmk21ap model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4320 570 0 1 {name=l413 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4280 600 0 0 {name=l414 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 4320 630 0 1 {name=l415 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4320 600 0 1 {name=l416 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4300 730 0 0 {name=Nmk21an model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4320 700 0 1 {name=l417 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4280 730 0 0 {name=l418 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 4320 760 0 1 {name=l419 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4320 730 0 1 {name=l420 sig_type=std_logic lab=vss}

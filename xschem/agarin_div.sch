@@ -400,126 +400,229 @@ C {lab_pin.sym} 3020 1000 0 1 {name=l293 sig_type=std_logic lab=c2b}
 C {lab_pin.sym} 2980 1030 0 0 {name=l294 sig_type=std_logic lab=f2b_qn}
 C {lab_pin.sym} 3020 1060 0 1 {name=l295 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 1030 0 1 {name=l296 sig_type=std_logic lab=vss}
-T {output buffers} 3400 -260 0 0 0.5 0.5 {}
-T {two inverters per output, [2, 2] then [6, 6] fins (p, n)} 3400 -220 0 0 0.25 0.25 {}
-T {each output drives up to four demux clock inputs plus the wire} 3400 -202 0 0 0.25 0.25 {}
-C {asap7_pfet.sym} 3460 80 0 0 {name=Nbck4i1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 3480 50 0 1 {name=l297 sig_type=std_logic lab=i4_n}
-C {lab_pin.sym} 3440 80 0 0 {name=l298 sig_type=std_logic lab=i4}
+T {matching loads} 3400 -260 0 0 0.5 0.5 {}
+T {gate-only copies of a stage-1 input, so every flop sees the load of fi and every output net the load of i4} 3400 -220 0 0 0.25 0.25 {}
+T {this keeps the four 4 GHz phases and the two 2 GHz phases within a picosecond of each other} 3400 -202 0 0 0.25 0.25 {}
+C {asap7_pfet.sym} 3460 80 0 0 {name=Nmfib_qn0p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3480 50 0 1 {name=l297 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3440 80 0 0 {name=l298 sig_type=std_logic lab=fib_qn}
 C {lab_pin.sym} 3480 110 0 1 {name=l299 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3480 80 0 1 {name=l300 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3460 210 0 0 {name=Nbck4i1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 3480 180 0 1 {name=l301 sig_type=std_logic lab=i4_n}
-C {lab_pin.sym} 3440 210 0 0 {name=l302 sig_type=std_logic lab=i4}
+C {asap7_nfet.sym} 3460 210 0 0 {name=Nmfib_qn0n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3480 180 0 1 {name=l301 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3440 210 0 0 {name=l302 sig_type=std_logic lab=fib_qn}
 C {lab_pin.sym} 3480 240 0 1 {name=l303 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 210 0 1 {name=l304 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 3460 340 0 0 {name=Nbck4i2p model=pmos_lvt nfin=6 l=20n spiceprefix=}
-C {lab_pin.sym} 3480 310 0 1 {name=l305 sig_type=std_logic lab=ck4i}
-C {lab_pin.sym} 3440 340 0 0 {name=l306 sig_type=std_logic lab=i4_n}
+C {asap7_pfet.sym} 3460 340 0 0 {name=Nmfq_qn0p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3480 310 0 1 {name=l305 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3440 340 0 0 {name=l306 sig_type=std_logic lab=fq_qn}
 C {lab_pin.sym} 3480 370 0 1 {name=l307 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3480 340 0 1 {name=l308 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3460 470 0 0 {name=Nbck4i2n model=nmos_lvt nfin=6 l=20n spiceprefix=}
-C {lab_pin.sym} 3480 440 0 1 {name=l309 sig_type=std_logic lab=ck4i}
-C {lab_pin.sym} 3440 470 0 0 {name=l310 sig_type=std_logic lab=i4_n}
+C {asap7_nfet.sym} 3460 470 0 0 {name=Nmfq_qn0n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3480 440 0 1 {name=l309 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3440 470 0 0 {name=l310 sig_type=std_logic lab=fq_qn}
 C {lab_pin.sym} 3480 500 0 1 {name=l311 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 470 0 1 {name=l312 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 3460 600 0 0 {name=Nbck4ib1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 3480 570 0 1 {name=l313 sig_type=std_logic lab=ib4_n}
-C {lab_pin.sym} 3440 600 0 0 {name=l314 sig_type=std_logic lab=ib4}
+C {asap7_pfet.sym} 3460 600 0 0 {name=Nmfqb_qn0p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3480 570 0 1 {name=l313 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3440 600 0 0 {name=l314 sig_type=std_logic lab=fqb_qn}
 C {lab_pin.sym} 3480 630 0 1 {name=l315 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3480 600 0 1 {name=l316 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3460 730 0 0 {name=Nbck4ib1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 3480 700 0 1 {name=l317 sig_type=std_logic lab=ib4_n}
-C {lab_pin.sym} 3440 730 0 0 {name=l318 sig_type=std_logic lab=ib4}
+C {asap7_nfet.sym} 3460 730 0 0 {name=Nmfqb_qn0n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3480 700 0 1 {name=l317 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3440 730 0 0 {name=l318 sig_type=std_logic lab=fqb_qn}
 C {lab_pin.sym} 3480 760 0 1 {name=l319 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 730 0 1 {name=l320 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 3460 860 0 0 {name=Nbck4ib2p model=pmos_lvt nfin=6 l=20n spiceprefix=}
-C {lab_pin.sym} 3480 830 0 1 {name=l321 sig_type=std_logic lab=ck4ib}
-C {lab_pin.sym} 3440 860 0 0 {name=l322 sig_type=std_logic lab=ib4_n}
+C {asap7_pfet.sym} 3460 860 0 0 {name=Nmib40p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3480 830 0 1 {name=l321 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3440 860 0 0 {name=l322 sig_type=std_logic lab=ib4}
 C {lab_pin.sym} 3480 890 0 1 {name=l323 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3480 860 0 1 {name=l324 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3460 990 0 0 {name=Nbck4ib2n model=nmos_lvt nfin=6 l=20n spiceprefix=}
-C {lab_pin.sym} 3480 960 0 1 {name=l325 sig_type=std_logic lab=ck4ib}
-C {lab_pin.sym} 3440 990 0 0 {name=l326 sig_type=std_logic lab=ib4_n}
+C {asap7_nfet.sym} 3460 990 0 0 {name=Nmib40n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3480 960 0 1 {name=l325 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3440 990 0 0 {name=l326 sig_type=std_logic lab=ib4}
 C {lab_pin.sym} 3480 1020 0 1 {name=l327 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 990 0 1 {name=l328 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 3720 80 0 0 {name=Nbck4q1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 3740 50 0 1 {name=l329 sig_type=std_logic lab=q4_n}
+C {asap7_pfet.sym} 3720 80 0 0 {name=Nmq40p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3740 50 0 1 {name=l329 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3700 80 0 0 {name=l330 sig_type=std_logic lab=q4}
 C {lab_pin.sym} 3740 110 0 1 {name=l331 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3740 80 0 1 {name=l332 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3720 210 0 0 {name=Nbck4q1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 3740 180 0 1 {name=l333 sig_type=std_logic lab=q4_n}
+C {asap7_nfet.sym} 3720 210 0 0 {name=Nmq40n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3740 180 0 1 {name=l333 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3700 210 0 0 {name=l334 sig_type=std_logic lab=q4}
 C {lab_pin.sym} 3740 240 0 1 {name=l335 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3740 210 0 1 {name=l336 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 3720 340 0 0 {name=Nbck4q2p model=pmos_lvt nfin=6 l=20n spiceprefix=}
-C {lab_pin.sym} 3740 310 0 1 {name=l337 sig_type=std_logic lab=ck4q}
-C {lab_pin.sym} 3700 340 0 0 {name=l338 sig_type=std_logic lab=q4_n}
+C {asap7_pfet.sym} 3720 340 0 0 {name=Nmq41p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3740 310 0 1 {name=l337 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3700 340 0 0 {name=l338 sig_type=std_logic lab=q4}
 C {lab_pin.sym} 3740 370 0 1 {name=l339 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3740 340 0 1 {name=l340 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3720 470 0 0 {name=Nbck4q2n model=nmos_lvt nfin=6 l=20n spiceprefix=}
-C {lab_pin.sym} 3740 440 0 1 {name=l341 sig_type=std_logic lab=ck4q}
-C {lab_pin.sym} 3700 470 0 0 {name=l342 sig_type=std_logic lab=q4_n}
+C {asap7_nfet.sym} 3720 470 0 0 {name=Nmq41n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3740 440 0 1 {name=l341 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3700 470 0 0 {name=l342 sig_type=std_logic lab=q4}
 C {lab_pin.sym} 3740 500 0 1 {name=l343 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3740 470 0 1 {name=l344 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 3720 600 0 0 {name=Nbck4qb1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 3740 570 0 1 {name=l345 sig_type=std_logic lab=qb4_n}
+C {asap7_pfet.sym} 3720 600 0 0 {name=Nmqb40p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3740 570 0 1 {name=l345 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3700 600 0 0 {name=l346 sig_type=std_logic lab=qb4}
 C {lab_pin.sym} 3740 630 0 1 {name=l347 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3740 600 0 1 {name=l348 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3720 730 0 0 {name=Nbck4qb1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 3740 700 0 1 {name=l349 sig_type=std_logic lab=qb4_n}
+C {asap7_nfet.sym} 3720 730 0 0 {name=Nmqb40n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3740 700 0 1 {name=l349 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3700 730 0 0 {name=l350 sig_type=std_logic lab=qb4}
 C {lab_pin.sym} 3740 760 0 1 {name=l351 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3740 730 0 1 {name=l352 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 3720 860 0 0 {name=Nbck4qb2p model=pmos_lvt nfin=6 l=20n spiceprefix=}
-C {lab_pin.sym} 3740 830 0 1 {name=l353 sig_type=std_logic lab=ck4qb}
-C {lab_pin.sym} 3700 860 0 0 {name=l354 sig_type=std_logic lab=qb4_n}
+C {asap7_pfet.sym} 3720 860 0 0 {name=Nmqb41p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3740 830 0 1 {name=l353 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3700 860 0 0 {name=l354 sig_type=std_logic lab=qb4}
 C {lab_pin.sym} 3740 890 0 1 {name=l355 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3740 860 0 1 {name=l356 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3720 990 0 0 {name=Nbck4qb2n model=nmos_lvt nfin=6 l=20n spiceprefix=}
-C {lab_pin.sym} 3740 960 0 1 {name=l357 sig_type=std_logic lab=ck4qb}
-C {lab_pin.sym} 3700 990 0 0 {name=l358 sig_type=std_logic lab=qb4_n}
+C {asap7_nfet.sym} 3720 990 0 0 {name=Nmqb41n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 3740 960 0 1 {name=l357 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3700 990 0 0 {name=l358 sig_type=std_logic lab=qb4}
 C {lab_pin.sym} 3740 1020 0 1 {name=l359 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3740 990 0 1 {name=l360 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 3980 80 0 0 {name=Nbck21p model=pmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4000 50 0 1 {name=l361 sig_type=std_logic lab=c2_n}
-C {lab_pin.sym} 3960 80 0 0 {name=l362 sig_type=std_logic lab=c2}
+C {asap7_pfet.sym} 3980 80 0 0 {name=Nmf2b_qn0p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4000 50 0 1 {name=l361 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3960 80 0 0 {name=l362 sig_type=std_logic lab=f2b_qn}
 C {lab_pin.sym} 4000 110 0 1 {name=l363 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4000 80 0 1 {name=l364 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3980 210 0 0 {name=Nbck21n model=nmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4000 180 0 1 {name=l365 sig_type=std_logic lab=c2_n}
-C {lab_pin.sym} 3960 210 0 0 {name=l366 sig_type=std_logic lab=c2}
+C {asap7_nfet.sym} 3980 210 0 0 {name=Nmf2b_qn0n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4000 180 0 1 {name=l365 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3960 210 0 0 {name=l366 sig_type=std_logic lab=f2b_qn}
 C {lab_pin.sym} 4000 240 0 1 {name=l367 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4000 210 0 1 {name=l368 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 3980 340 0 0 {name=Nbck22p model=pmos_lvt nfin=6 l=20n spiceprefix=}
-C {lab_pin.sym} 4000 310 0 1 {name=l369 sig_type=std_logic lab=ck2}
-C {lab_pin.sym} 3960 340 0 0 {name=l370 sig_type=std_logic lab=c2_n}
+C {asap7_pfet.sym} 3980 340 0 0 {name=Nmc2b0p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4000 310 0 1 {name=l369 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3960 340 0 0 {name=l370 sig_type=std_logic lab=c2b}
 C {lab_pin.sym} 4000 370 0 1 {name=l371 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4000 340 0 1 {name=l372 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3980 470 0 0 {name=Nbck22n model=nmos_lvt nfin=6 l=20n spiceprefix=}
-C {lab_pin.sym} 4000 440 0 1 {name=l373 sig_type=std_logic lab=ck2}
-C {lab_pin.sym} 3960 470 0 0 {name=l374 sig_type=std_logic lab=c2_n}
+C {asap7_nfet.sym} 3980 470 0 0 {name=Nmc2b0n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4000 440 0 1 {name=l373 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3960 470 0 0 {name=l374 sig_type=std_logic lab=c2b}
 C {lab_pin.sym} 4000 500 0 1 {name=l375 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4000 470 0 1 {name=l376 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 3980 600 0 0 {name=Nbck2b1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4000 570 0 1 {name=l377 sig_type=std_logic lab=c2b_n}
-C {lab_pin.sym} 3960 600 0 0 {name=l378 sig_type=std_logic lab=c2b}
-C {lab_pin.sym} 4000 630 0 1 {name=l379 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4000 600 0 1 {name=l380 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3980 730 0 0 {name=Nbck2b1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4000 700 0 1 {name=l381 sig_type=std_logic lab=c2b_n}
-C {lab_pin.sym} 3960 730 0 0 {name=l382 sig_type=std_logic lab=c2b}
-C {lab_pin.sym} 4000 760 0 1 {name=l383 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4000 730 0 1 {name=l384 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 3980 860 0 0 {name=Nbck2b2p model=pmos_lvt nfin=6 l=20n spiceprefix=}
-C {lab_pin.sym} 4000 830 0 1 {name=l385 sig_type=std_logic lab=ck2b}
-C {lab_pin.sym} 3960 860 0 0 {name=l386 sig_type=std_logic lab=c2b_n}
-C {lab_pin.sym} 4000 890 0 1 {name=l387 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4000 860 0 1 {name=l388 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3980 990 0 0 {name=Nbck2b2n model=nmos_lvt nfin=6 l=20n spiceprefix=}
-C {lab_pin.sym} 4000 960 0 1 {name=l389 sig_type=std_logic lab=ck2b}
-C {lab_pin.sym} 3960 990 0 0 {name=l390 sig_type=std_logic lab=c2b_n}
-C {lab_pin.sym} 4000 1020 0 1 {name=l391 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4000 990 0 1 {name=l392 sig_type=std_logic lab=vss}
+T {output buffers} 4380 -260 0 0 0.5 0.5 {}
+T {two inverters per output, [2, 2] then [8, 8] fins (p, n) at 4 GHz and [10, 10] at 2 GHz} 4380 -220 0 0 0.25 0.25 {}
+T {each 4 GHz output drives two demux clock inputs, each 2 GHz output four demuxes and the logic} 4380 -202 0 0 0.25 0.25 {}
+C {asap7_pfet.sym} 4440 80 0 0 {name=Nbck4i1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 50 0 1 {name=l377 sig_type=std_logic lab=i4_n}
+C {lab_pin.sym} 4420 80 0 0 {name=l378 sig_type=std_logic lab=i4}
+C {lab_pin.sym} 4460 110 0 1 {name=l379 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4460 80 0 1 {name=l380 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4440 210 0 0 {name=Nbck4i1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 180 0 1 {name=l381 sig_type=std_logic lab=i4_n}
+C {lab_pin.sym} 4420 210 0 0 {name=l382 sig_type=std_logic lab=i4}
+C {lab_pin.sym} 4460 240 0 1 {name=l383 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4460 210 0 1 {name=l384 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4440 340 0 0 {name=Nbck4i2p model=pmos_lvt nfin=8 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 310 0 1 {name=l385 sig_type=std_logic lab=ck4i}
+C {lab_pin.sym} 4420 340 0 0 {name=l386 sig_type=std_logic lab=i4_n}
+C {lab_pin.sym} 4460 370 0 1 {name=l387 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4460 340 0 1 {name=l388 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4440 470 0 0 {name=Nbck4i2n model=nmos_lvt nfin=8 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 440 0 1 {name=l389 sig_type=std_logic lab=ck4i}
+C {lab_pin.sym} 4420 470 0 0 {name=l390 sig_type=std_logic lab=i4_n}
+C {lab_pin.sym} 4460 500 0 1 {name=l391 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4460 470 0 1 {name=l392 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4440 600 0 0 {name=Nbck4ib1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 570 0 1 {name=l393 sig_type=std_logic lab=ib4_n}
+C {lab_pin.sym} 4420 600 0 0 {name=l394 sig_type=std_logic lab=ib4}
+C {lab_pin.sym} 4460 630 0 1 {name=l395 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4460 600 0 1 {name=l396 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4440 730 0 0 {name=Nbck4ib1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 700 0 1 {name=l397 sig_type=std_logic lab=ib4_n}
+C {lab_pin.sym} 4420 730 0 0 {name=l398 sig_type=std_logic lab=ib4}
+C {lab_pin.sym} 4460 760 0 1 {name=l399 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4460 730 0 1 {name=l400 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4440 860 0 0 {name=Nbck4ib2p model=pmos_lvt nfin=8 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 830 0 1 {name=l401 sig_type=std_logic lab=ck4ib}
+C {lab_pin.sym} 4420 860 0 0 {name=l402 sig_type=std_logic lab=ib4_n}
+C {lab_pin.sym} 4460 890 0 1 {name=l403 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4460 860 0 1 {name=l404 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4440 990 0 0 {name=Nbck4ib2n model=nmos_lvt nfin=8 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 960 0 1 {name=l405 sig_type=std_logic lab=ck4ib}
+C {lab_pin.sym} 4420 990 0 0 {name=l406 sig_type=std_logic lab=ib4_n}
+C {lab_pin.sym} 4460 1020 0 1 {name=l407 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4460 990 0 1 {name=l408 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4700 80 0 0 {name=Nbck4q1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 50 0 1 {name=l409 sig_type=std_logic lab=q4_n}
+C {lab_pin.sym} 4680 80 0 0 {name=l410 sig_type=std_logic lab=q4}
+C {lab_pin.sym} 4720 110 0 1 {name=l411 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 80 0 1 {name=l412 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4700 210 0 0 {name=Nbck4q1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 180 0 1 {name=l413 sig_type=std_logic lab=q4_n}
+C {lab_pin.sym} 4680 210 0 0 {name=l414 sig_type=std_logic lab=q4}
+C {lab_pin.sym} 4720 240 0 1 {name=l415 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 210 0 1 {name=l416 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4700 340 0 0 {name=Nbck4q2p model=pmos_lvt nfin=8 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 310 0 1 {name=l417 sig_type=std_logic lab=ck4q}
+C {lab_pin.sym} 4680 340 0 0 {name=l418 sig_type=std_logic lab=q4_n}
+C {lab_pin.sym} 4720 370 0 1 {name=l419 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 340 0 1 {name=l420 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4700 470 0 0 {name=Nbck4q2n model=nmos_lvt nfin=8 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 440 0 1 {name=l421 sig_type=std_logic lab=ck4q}
+C {lab_pin.sym} 4680 470 0 0 {name=l422 sig_type=std_logic lab=q4_n}
+C {lab_pin.sym} 4720 500 0 1 {name=l423 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 470 0 1 {name=l424 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4700 600 0 0 {name=Nbck4qb1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 570 0 1 {name=l425 sig_type=std_logic lab=qb4_n}
+C {lab_pin.sym} 4680 600 0 0 {name=l426 sig_type=std_logic lab=qb4}
+C {lab_pin.sym} 4720 630 0 1 {name=l427 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 600 0 1 {name=l428 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4700 730 0 0 {name=Nbck4qb1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 700 0 1 {name=l429 sig_type=std_logic lab=qb4_n}
+C {lab_pin.sym} 4680 730 0 0 {name=l430 sig_type=std_logic lab=qb4}
+C {lab_pin.sym} 4720 760 0 1 {name=l431 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 730 0 1 {name=l432 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4700 860 0 0 {name=Nbck4qb2p model=pmos_lvt nfin=8 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 830 0 1 {name=l433 sig_type=std_logic lab=ck4qb}
+C {lab_pin.sym} 4680 860 0 0 {name=l434 sig_type=std_logic lab=qb4_n}
+C {lab_pin.sym} 4720 890 0 1 {name=l435 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 860 0 1 {name=l436 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4700 990 0 0 {name=Nbck4qb2n model=nmos_lvt nfin=8 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 960 0 1 {name=l437 sig_type=std_logic lab=ck4qb}
+C {lab_pin.sym} 4680 990 0 0 {name=l438 sig_type=std_logic lab=qb4_n}
+C {lab_pin.sym} 4720 1020 0 1 {name=l439 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 990 0 1 {name=l440 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4960 80 0 0 {name=Nbck21p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 50 0 1 {name=l441 sig_type=std_logic lab=c2_n}
+C {lab_pin.sym} 4940 80 0 0 {name=l442 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 4980 110 0 1 {name=l443 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4980 80 0 1 {name=l444 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4960 210 0 0 {name=Nbck21n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 180 0 1 {name=l445 sig_type=std_logic lab=c2_n}
+C {lab_pin.sym} 4940 210 0 0 {name=l446 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 4980 240 0 1 {name=l447 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 210 0 1 {name=l448 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4960 340 0 0 {name=Nbck22p model=pmos_lvt nfin=10 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 310 0 1 {name=l449 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 4940 340 0 0 {name=l450 sig_type=std_logic lab=c2_n}
+C {lab_pin.sym} 4980 370 0 1 {name=l451 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4980 340 0 1 {name=l452 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4960 470 0 0 {name=Nbck22n model=nmos_lvt nfin=10 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 440 0 1 {name=l453 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 4940 470 0 0 {name=l454 sig_type=std_logic lab=c2_n}
+C {lab_pin.sym} 4980 500 0 1 {name=l455 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 470 0 1 {name=l456 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4960 600 0 0 {name=Nbck2b1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 570 0 1 {name=l457 sig_type=std_logic lab=c2b_n}
+C {lab_pin.sym} 4940 600 0 0 {name=l458 sig_type=std_logic lab=c2b}
+C {lab_pin.sym} 4980 630 0 1 {name=l459 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4980 600 0 1 {name=l460 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4960 730 0 0 {name=Nbck2b1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 700 0 1 {name=l461 sig_type=std_logic lab=c2b_n}
+C {lab_pin.sym} 4940 730 0 0 {name=l462 sig_type=std_logic lab=c2b}
+C {lab_pin.sym} 4980 760 0 1 {name=l463 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 730 0 1 {name=l464 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4960 860 0 0 {name=Nbck2b2p model=pmos_lvt nfin=10 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 830 0 1 {name=l465 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 4940 860 0 0 {name=l466 sig_type=std_logic lab=c2b_n}
+C {lab_pin.sym} 4980 890 0 1 {name=l467 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4980 860 0 1 {name=l468 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4960 990 0 0 {name=Nbck2b2n model=nmos_lvt nfin=10 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 960 0 1 {name=l469 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 4940 990 0 0 {name=l470 sig_type=std_logic lab=c2b_n}
+C {lab_pin.sym} 4980 1020 0 1 {name=l471 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 990 0 1 {name=l472 sig_type=std_logic lab=vss}

@@ -1,5 +1,5 @@
 agarin bias currents, vcm and start-up
-* run in a folder holding corner.spice (models, .temp, vdd, rscale, cscale) and netlist/ from scripts/netlist.py: ngspice -b bias_op.sp
+* run from a folder holding .spiceinit, corner.spice (models, .temp, vdd, rscale, cscale) and netlist/ made by scripts/netlist.py: ngspice -b path/to/bias_op.sp
 
 .include corner.spice
 .include netlist/agarin_term.spice
@@ -65,22 +65,20 @@ echo "sat_margin_ctle_mv = $&sat_ctle_mv"
 echo "sat_margin_pid_mv = $&sat_pid_mv"
 echo "sat_margin_pie_mv = $&sat_pie_mv"
 let final_ctle = i(vmctle)
+set final = "$&final_ctle"
 
 tran 0.1n 400n
-let lo = 0.99*final_ctle
-let hi = 1.01*final_ctle
+let deviation = abs(i(vmctle)/$final - 1)
+meas tran t_settle when deviation=0.01 cross=last
+let settle_ns = 1e9*t_settle
 let ictle_t = i(vmctle)
-meas tran t_enter_lo when ictle_t=lo cross=last
-meas tran t_enter_hi when ictle_t=hi cross=last
-let settle_ns = 1e9*t_enter_lo
-if t_enter_hi > t_enter_lo
-  let settle_ns = 1e9*t_enter_hi
-end
-let end_ratio = ictle_t[length(ictle_t)-1]/final_ctle
+let end_ratio = ictle_t[length(ictle_t)-1]/$final
 let tend_ns = 1e9*time[length(time)-1]
 echo "startup_settle_ns = $&settle_ns"
 echo "startup_end_ratio = $&end_ratio"
 echo "tran_end_ns = $&tend_ns"
-echo "bias_op_done = 1"
+* ngspice can stop short with exit code 0
+let reached_end = tend_ns gt 399.9
+echo "tran_reached_end = $&reached_end"
 .endc
 .end

@@ -1,5 +1,5 @@
 agarin ctle small-signal response with termination and bias
-* run in a folder holding corner.spice (models, .temp, vdd, rscale, cscale) and netlist/ from scripts/netlist.py: ngspice -b ctle_ac.sp
+* run from a folder holding .spiceinit, corner.spice (models, .temp, vdd, rscale, cscale) and netlist/ made by scripts/netlist.py: ngspice -b path/to/ctle_ac.sp
 
 .include corner.spice
 .include netlist/agarin_term.spice
@@ -47,11 +47,11 @@ op
 let outcm = (v(outp)+v(outn))/2
 let ictle = -i(vddctle)
 let pctle = ictle*v(vddc)
-echo "out_cm_v = $&outcm"
 let ictle_ma = ictle*1e3
 let pctle_mw = pctle*1e3
 echo "ctle_supply_ma = $&ictle_ma"
 echo "ctle_power_mw = $&pctle_mw"
+echo "out_cm_v = $&outcm"
 
 ac dec 100 1meg 20g
 let h = (v(outp)-v(outn))/(v(padp)-v(padn))
@@ -60,14 +60,9 @@ let mag2 = mag(h)^2
 let dc_gain_db = gain_db[0]
 let g0sq = mag2[0]
 meas ac gain_8g find gain_db at=8g
-meas ac peak_db max gain_db
-let peak_edge = peak_db - 1e-4
-meas ac peak_freq when gain_db=peak_edge rise=1
 meas ac m1 find mag2 at=0.5g
 meas ac m2 find mag2 at=1g
 let peak_8g_db = gain_8g - dc_gain_db
-let peak_max_db = peak_db - dc_gain_db
-let peak_ghz = peak_freq/1e9
 
 * zero of a one-zero, one-pole fit through two low-frequency points
 let r1 = m1/g0sq
@@ -86,10 +81,7 @@ let cin_ff = cin_8g*1e15 - 0.15
 echo "dc_gain_db = $&dc_gain_db"
 echo "peak_8g_db = $&peak_8g_db"
 echo "zero_ghz = $&zero_ghz"
-echo "peak_max_db = $&peak_max_db"
-echo "peak_max_ghz = $&peak_ghz"
 echo "gain_8g_db = $&gain_8g"
 echo "input_cap_8g_ff = $&cin_ff"
-echo "ctle_ac_done = 1"
 .endc
 .end

@@ -1,0 +1,44 @@
+import os
+import subprocess
+from pathlib import Path
+
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+DONE = "agarin run complete"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def write_spiceinit(folder):
+    """The sign-off tool points SPICE_USERINIT_DIR at its own init file, which then wins."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    user_init = os.environ.get("SPICE_USERINIT_DIR")
+    if not (user_init and Path(user_init, ".spiceinit").is_file()):
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        (folder / ".spiceinit").write_text(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+
+
+def check_log(text, where):
+    # ngspice can give up on a time step and still exit 0, so every deck echoes DONE last
+    for line in text.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith(("error", "fatal")) or "timestep too small" in lowered or "simulation(s) aborted" in lowered:
+            raise SpiceError(f"{where}: {line.strip()}")
+    if DONE not in text:
+        raise SpiceError(f"{where}: the run did not reach its end")
+
+
+def run(deck, folder, name):
+    """Run the deck text as NAME.sp in folder and return its log."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode:
+        raise SpiceError(f"{folder / name}.log: ngspice exit code {done.returncode}")
+    check_log(text, f"{folder / name}.log")
+    return text

@@ -1,0 +1,64 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {agarin_ctle} 60 -560 0 0 0.5 0.5 {}
+C {ipin.sym} 100 -480 0 0 {name=p1 lab=inp}
+C {ipin.sym} 100 -440 0 0 {name=p2 lab=inn}
+C {opin.sym} 100 -400 0 0 {name=p3 lab=outp}
+C {opin.sym} 100 -360 0 0 {name=p4 lab=outn}
+C {ipin.sym} 100 -320 0 0 {name=p5 lab=ibias}
+C {iopin.sym} 100 -280 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 100 -240 0 0 {name=p7 lab=vss}
+C {agarin_res.sym} 400 -300 0 0 {name=R1 value=390}
+C {lab_pin.sym} 400 -330 0 1 {name=l_R1_P sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 -270 0 1 {name=l_R1_M sig_type=std_logic lab=outn}
+C {agarin_res.sym} 800 -300 0 0 {name=R2 value=390}
+C {lab_pin.sym} 800 -330 0 1 {name=l_R2_P sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 -270 0 1 {name=l_R2_M sig_type=std_logic lab=outp}
+C {agarin_res.sym} 600 -200 0 0 {name=R5 value=1k}
+C {lab_pin.sym} 600 -230 0 1 {name=l_R5_P sig_type=std_logic lab=outp}
+C {lab_pin.sym} 600 -170 0 1 {name=l_R5_M sig_type=std_logic lab=outn}
+C {asap7_nfet.sym} 380 -100 0 0 {name=N1 model=nmos_slvt nfin=600 l=20n spiceprefix=""}
+C {lab_pin.sym} 400 -130 0 1 {name=l_N1_d sig_type=std_logic lab=outn}
+C {lab_pin.sym} 360 -100 0 0 {name=l_N1_g sig_type=std_logic lab=inp}
+C {lab_pin.sym} 400 -70 0 1 {name=l_N1_s sig_type=std_logic lab=sp}
+C {lab_pin.sym} 400 -100 0 1 {name=l_N1_b sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 780 -100 0 0 {name=N2 model=nmos_slvt nfin=600 l=20n spiceprefix=""}
+C {lab_pin.sym} 800 -130 0 1 {name=l_N2_d sig_type=std_logic lab=outp}
+C {lab_pin.sym} 760 -100 0 0 {name=l_N2_g sig_type=std_logic lab=inn}
+C {lab_pin.sym} 800 -70 0 1 {name=l_N2_s sig_type=std_logic lab=sn}
+C {lab_pin.sym} 800 -100 0 1 {name=l_N2_b sig_type=std_logic lab=vss}
+C {agarin_res.sym} 600 60 0 0 {name=R3 value=550}
+C {lab_pin.sym} 600 30 0 1 {name=l_R3_P sig_type=std_logic lab=sp}
+C {lab_pin.sym} 600 90 0 1 {name=l_R3_M sig_type=std_logic lab=sn}
+C {agarin_cap.sym} 700 60 0 0 {name=C1 value=150f}
+C {lab_pin.sym} 700 30 0 1 {name=l_C1_p sig_type=std_logic lab=sp}
+C {lab_pin.sym} 700 90 0 1 {name=l_C1_m sig_type=std_logic lab=sn}
+C {asap7_nfet.sym} 380 250 0 0 {name=N3 model=nmos_lvt nfin=2000 l=20n spiceprefix=""}
+C {lab_pin.sym} 400 220 0 1 {name=l_N3_d sig_type=std_logic lab=sp}
+C {lab_pin.sym} 360 250 0 0 {name=l_N3_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 400 280 0 1 {name=l_N3_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 250 0 1 {name=l_N3_b sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 780 250 0 0 {name=N4 model=nmos_lvt nfin=2000 l=20n spiceprefix=""}
+C {lab_pin.sym} 800 220 0 1 {name=l_N4_d sig_type=std_logic lab=sn}
+C {lab_pin.sym} 760 250 0 0 {name=l_N4_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 800 280 0 1 {name=l_N4_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 250 0 1 {name=l_N4_b sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1100 250 0 0 {name=N5 model=nmos_lvt nfin=400 l=20n spiceprefix=""}
+C {lab_pin.sym} 1120 220 0 1 {name=l_N5_d sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1080 250 0 0 {name=l_N5_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1120 280 0 1 {name=l_N5_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 250 0 1 {name=l_N5_b sig_type=std_logic lab=vss}
+T {R1, R2: 390 ohm, so the output common mode is 0.457 to 0.510 V over the five corners (ctle_ac)} 1300 -310 0 0 0.25 0.25 {}
+T {R5: 1k shunt between the outputs lowers the dc gain and the Miller capacitance (27 against 37 fF),} 1300 -220 0 0 0.25 0.25 {}
+T {and keeps the pair out of triode at full swing: tail headroom 56 against 32 mV without it (ss_cold)} 1300 -190 0 0 0.25 0.25 {}
+T {N1, N2: 600 fins slvt near weak inversion, for the lowest Vgs at the 0.47 V input common mode;} 1300 -110 0 0 0.25 0.25 {}
+T {input 27 fF a line at 8 GHz (ctle_ac, ss_cold), so the pad return loss keeps its 10 dB} 1300 -80 0 0 0.25 0.25 {}
+T {R3, C1: 550 ohm with 150 fF gives the zero at 2.0 GHz and 9.4 dB of peaking at 8 GHz (ctle_ac, tt);} 1300 40 0 0 0.25 0.25 {}
+T {Rs stops where the low source would pull the tail out of saturation on long runs} 1300 70 0 0 0.25 0.25 {}
+T {N3, N4: 2000 fins lvt at 5x the diode, 0.5 mA a side at tt; the low current density gives} 1300 220 0 0 0.25 0.25 {}
+T {vdsat 59 mV and a minimum Vds of 116 mV at ss_cold (ctle_tran). Tail Vds is v(sp) and v(sn)} 1300 250 0 0 0.25 0.25 {}
+T {N5: 400 fins, the tail current density, so the mirror ratio is the fin ratio} 1300 280 0 0 0.25 0.25 {}

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 40 -80 40 {}
+L 4 80 -40 100 -40 {}
+L 4 80 0 100 0 {}
+L 4 0 -100 0 -80 {}
+L 4 0 80 0 100 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=inp dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=inn dir=in}
+B 5 97.5 -42.5 102.5 -37.5 {name=outp dir=out}
+B 5 97.5 -2.5 102.5 2.5 {name=outn dir=out}
+B 5 -102.5 37.5 -97.5 42.5 {name=ibias dir=in}
+B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+T {inp} -75 -46 0 0 0.2 0.2 {}
+T {inn} -75 -6 0 0 0.2 0.2 {}
+T {ibias} -75 34 0 0 0.2 0.2 {}
+T {outp} 75 -46 0 1 0.2 0.2 {}
+T {outn} 75 -6 0 1 0.2 0.2 {}
+T {vdd} 5 -76 0 0 0.2 0.2 {}
+T {vss} 5 64 0 0 0.2 0.2 {}
+T {@symname} -50 -6 0 0 0.25 0.25 {}
+T {@name} 85 -95 0 0 0.2 0.2 {}
