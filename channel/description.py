@@ -12,6 +12,9 @@ PAD_CAPACITANCE = 200e-15
 COUPLING_CAPACITANCE = 100e-9
 UNIT_INTERVAL = 62.5e-12
 
+# linear test edge, 0 to 100 %, that rises in 6.25 ps from 10 to 90 %
+PULSE_EDGE = 6.25e-12 / 0.8
+
 # reference frequencies of the loss data
 PERMITTIVITY_FREQUENCY = 1e9
 SKIN_FREQUENCY = 8e9
@@ -179,7 +182,7 @@ def trapezoid_spectrum(frequency, start, width, edge):
             * np.exp(-2j * np.pi * frequency * (start + width / 2)))
 
 
-def pulse_response(amplitude=1.0, start=100e-12, width=UNIT_INTERVAL, edge=6.25e-12 / 0.8,
+def pulse_response(amplitude=1.0, start=100e-12, width=UNIT_INTERVAL, edge=PULSE_EDGE,
                    pads=True, window=40e-9, band=100e9, step=0.25e-12):
     """Differential load voltage for a pulse from a 2 x 50 ohm source into 2 x 50 ohm.
 
@@ -192,7 +195,8 @@ def pulse_response(amplitude=1.0, start=100e-12, width=UNIT_INTERVAL, edge=6.25e
     frequency = np.arange(1, int(band / spacing) + 1) * spacing
     transfer = differential_s21(frequency, pads)
 
-    # the coupling capacitors' corner is near 16 kHz, far below the first bin
+    # The dc bin takes the value of the first bin. The coupling capacitors'
+    # corner is near 16 kHz, so they block nothing within the window.
     transfer = np.concatenate(([np.abs(transfer[0])], transfer))
     frequency = np.concatenate(([0.0], frequency))
 

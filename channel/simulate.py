@@ -7,11 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from agarin import prbs, transmitter
-from channel.description import UNIT_INTERVAL
+from channel.description import PULSE_EDGE, UNIT_INTERVAL
 from channel.fit import SPICE_PATH
 
 NGSPICE = "ngspice"
-PULSE_EDGE = 6.25e-12 / 0.8
 PULSE_START = 100e-12
 
 

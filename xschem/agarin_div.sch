@@ -42,7 +42,7 @@ T {4 GHz in-phase divider} 460 -260 0 0 0.5 0.5 {}
 T {fi toggles on every ckp rise, so it has no stuck state} 460 -220 0 0 0.25 0.25 {}
 T {nand input holds fi at 0 while rstbi is low} 460 -202 0 0 0.25 0.25 {}
 T {fib copies fi one ckp rise later: its output is the exact complement with the same clock-to-q} 460 -184 0 0 0.25 0.25 {}
-T {core fins [2, 2, 2, 3, 3, 4, 2, 2], sized so a clock edge discharges y before d can move} 460 -166 0 0 0.25 0.25 {}
+T {core fins [2, 2, 2, 4, 4, 6, 3, 3], sized so a clock edge discharges y before d can move} 460 -166 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 520 160 0 0 {name=Nfi1 model=pmos_lvt nfin=2 l=20n spiceprefix=}
 C {lab_pin.sym} 540 130 0 1 {name=l17 sig_type=std_logic lab=fi_a}
 C {lab_pin.sym} 500 160 0 0 {name=l18 sig_type=std_logic lab=fi_qn}
@@ -73,37 +73,37 @@ C {lab_pin.sym} 540 780 0 1 {name=l37 sig_type=std_logic lab=fi_y}
 C {lab_pin.sym} 500 810 0 0 {name=l38 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 540 840 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 810 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 520 940 0 0 {name=Nfi5 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_nfet.sym} 520 940 0 0 {name=Nfi5 model=nmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 540 910 0 1 {name=l41 sig_type=std_logic lab=fi_y}
 C {lab_pin.sym} 500 940 0 0 {name=l42 sig_type=std_logic lab=fi_x}
 C {lab_pin.sym} 540 970 0 1 {name=l43 sig_type=std_logic lab=fi_c}
 C {lab_pin.sym} 540 940 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 520 1070 0 0 {name=Nfi6 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_nfet.sym} 520 1070 0 0 {name=Nfi6 model=nmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 540 1040 0 1 {name=l45 sig_type=std_logic lab=fi_c}
 C {lab_pin.sym} 500 1070 0 0 {name=l46 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 540 1100 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1070 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 780 160 0 0 {name=Nfi7 model=pmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_pfet.sym} 780 160 0 0 {name=Nfi7 model=pmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 800 130 0 1 {name=l49 sig_type=std_logic lab=fi_qn}
 C {lab_pin.sym} 760 160 0 0 {name=l50 sig_type=std_logic lab=fi_y}
 C {lab_pin.sym} 800 190 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 160 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 780 290 0 0 {name=Nfi8 model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {asap7_nfet.sym} 780 290 0 0 {name=Nfi8 model=nmos_lvt nfin=6 l=20n spiceprefix=}
 C {lab_pin.sym} 800 260 0 1 {name=l53 sig_type=std_logic lab=fi_qn}
 C {lab_pin.sym} 760 290 0 0 {name=l54 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 800 320 0 1 {name=l55 sig_type=std_logic lab=fi_e}
 C {lab_pin.sym} 800 290 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 780 420 0 0 {name=Nfi9 model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {asap7_nfet.sym} 780 420 0 0 {name=Nfi9 model=nmos_lvt nfin=6 l=20n spiceprefix=}
 C {lab_pin.sym} 800 390 0 1 {name=l57 sig_type=std_logic lab=fi_e}
 C {lab_pin.sym} 760 420 0 0 {name=l58 sig_type=std_logic lab=fi_y}
 C {lab_pin.sym} 800 450 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 420 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 780 550 0 0 {name=Nfiop model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {asap7_pfet.sym} 780 550 0 0 {name=Nfiop model=pmos_lvt nfin=3 l=20n spiceprefix=}
 C {lab_pin.sym} 800 520 0 1 {name=l61 sig_type=std_logic lab=i4}
 C {lab_pin.sym} 760 550 0 0 {name=l62 sig_type=std_logic lab=fi_qn}
 C {lab_pin.sym} 800 580 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 550 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 780 680 0 0 {name=Nfion model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {asap7_nfet.sym} 780 680 0 0 {name=Nfion model=nmos_lvt nfin=3 l=20n spiceprefix=}
 C {lab_pin.sym} 800 650 0 1 {name=l65 sig_type=std_logic lab=i4}
 C {lab_pin.sym} 760 680 0 0 {name=l66 sig_type=std_logic lab=fi_qn}
 C {lab_pin.sym} 800 710 0 1 {name=l67 sig_type=std_logic lab=vss}
@@ -128,37 +128,37 @@ C {lab_pin.sym} 1060 130 0 1 {name=l81 sig_type=std_logic lab=fib_y}
 C {lab_pin.sym} 1020 160 0 0 {name=l82 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 1060 190 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 160 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 1040 290 0 0 {name=Nfib5 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1040 290 0 0 {name=Nfib5 model=nmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 1060 260 0 1 {name=l85 sig_type=std_logic lab=fib_y}
 C {lab_pin.sym} 1020 290 0 0 {name=l86 sig_type=std_logic lab=fib_x}
 C {lab_pin.sym} 1060 320 0 1 {name=l87 sig_type=std_logic lab=fib_c}
 C {lab_pin.sym} 1060 290 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1040 420 0 0 {name=Nfib6 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1040 420 0 0 {name=Nfib6 model=nmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 1060 390 0 1 {name=l89 sig_type=std_logic lab=fib_c}
 C {lab_pin.sym} 1020 420 0 0 {name=l90 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 1060 450 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 420 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 1040 550 0 0 {name=Nfib7 model=pmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_pfet.sym} 1040 550 0 0 {name=Nfib7 model=pmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 1060 520 0 1 {name=l93 sig_type=std_logic lab=fib_qn}
 C {lab_pin.sym} 1020 550 0 0 {name=l94 sig_type=std_logic lab=fib_y}
 C {lab_pin.sym} 1060 580 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 550 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 1040 680 0 0 {name=Nfib8 model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1040 680 0 0 {name=Nfib8 model=nmos_lvt nfin=6 l=20n spiceprefix=}
 C {lab_pin.sym} 1060 650 0 1 {name=l97 sig_type=std_logic lab=fib_qn}
 C {lab_pin.sym} 1020 680 0 0 {name=l98 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 1060 710 0 1 {name=l99 sig_type=std_logic lab=fib_e}
 C {lab_pin.sym} 1060 680 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1040 810 0 0 {name=Nfib9 model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1040 810 0 0 {name=Nfib9 model=nmos_lvt nfin=6 l=20n spiceprefix=}
 C {lab_pin.sym} 1060 780 0 1 {name=l101 sig_type=std_logic lab=fib_e}
 C {lab_pin.sym} 1020 810 0 0 {name=l102 sig_type=std_logic lab=fib_y}
 C {lab_pin.sym} 1060 840 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 810 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 1040 940 0 0 {name=Nfibop model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {asap7_pfet.sym} 1040 940 0 0 {name=Nfibop model=pmos_lvt nfin=3 l=20n spiceprefix=}
 C {lab_pin.sym} 1060 910 0 1 {name=l105 sig_type=std_logic lab=ib4}
 C {lab_pin.sym} 1020 940 0 0 {name=l106 sig_type=std_logic lab=fib_qn}
 C {lab_pin.sym} 1060 970 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 940 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 1040 1070 0 0 {name=Nfibon model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1040 1070 0 0 {name=Nfibon model=nmos_lvt nfin=3 l=20n spiceprefix=}
 C {lab_pin.sym} 1060 1040 0 1 {name=l109 sig_type=std_logic lab=ib4}
 C {lab_pin.sym} 1020 1070 0 0 {name=l110 sig_type=std_logic lab=fib_qn}
 C {lab_pin.sym} 1060 1100 0 1 {name=l111 sig_type=std_logic lab=vss}
@@ -186,37 +186,37 @@ C {lab_pin.sym} 1520 440 0 1 {name=l125 sig_type=std_logic lab=fq_y}
 C {lab_pin.sym} 1480 470 0 0 {name=l126 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 1520 500 0 1 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 470 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 1500 600 0 0 {name=Nfq5 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1500 600 0 0 {name=Nfq5 model=nmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 1520 570 0 1 {name=l129 sig_type=std_logic lab=fq_y}
 C {lab_pin.sym} 1480 600 0 0 {name=l130 sig_type=std_logic lab=fq_x}
 C {lab_pin.sym} 1520 630 0 1 {name=l131 sig_type=std_logic lab=fq_c}
 C {lab_pin.sym} 1520 600 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1500 730 0 0 {name=Nfq6 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1500 730 0 0 {name=Nfq6 model=nmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 1520 700 0 1 {name=l133 sig_type=std_logic lab=fq_c}
 C {lab_pin.sym} 1480 730 0 0 {name=l134 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 1520 760 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 730 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 1500 860 0 0 {name=Nfq7 model=pmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_pfet.sym} 1500 860 0 0 {name=Nfq7 model=pmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 1520 830 0 1 {name=l137 sig_type=std_logic lab=fq_qn}
 C {lab_pin.sym} 1480 860 0 0 {name=l138 sig_type=std_logic lab=fq_y}
 C {lab_pin.sym} 1520 890 0 1 {name=l139 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 860 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 1500 990 0 0 {name=Nfq8 model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1500 990 0 0 {name=Nfq8 model=nmos_lvt nfin=6 l=20n spiceprefix=}
 C {lab_pin.sym} 1520 960 0 1 {name=l141 sig_type=std_logic lab=fq_qn}
 C {lab_pin.sym} 1480 990 0 0 {name=l142 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 1520 1020 0 1 {name=l143 sig_type=std_logic lab=fq_e}
 C {lab_pin.sym} 1520 990 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1760 80 0 0 {name=Nfq9 model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1760 80 0 0 {name=Nfq9 model=nmos_lvt nfin=6 l=20n spiceprefix=}
 C {lab_pin.sym} 1780 50 0 1 {name=l145 sig_type=std_logic lab=fq_e}
 C {lab_pin.sym} 1740 80 0 0 {name=l146 sig_type=std_logic lab=fq_y}
 C {lab_pin.sym} 1780 110 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 80 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 1760 210 0 0 {name=Nfqop model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {asap7_pfet.sym} 1760 210 0 0 {name=Nfqop model=pmos_lvt nfin=3 l=20n spiceprefix=}
 C {lab_pin.sym} 1780 180 0 1 {name=l149 sig_type=std_logic lab=q4}
 C {lab_pin.sym} 1740 210 0 0 {name=l150 sig_type=std_logic lab=fq_qn}
 C {lab_pin.sym} 1780 240 0 1 {name=l151 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 210 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 1760 340 0 0 {name=Nfqon model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1760 340 0 0 {name=Nfqon model=nmos_lvt nfin=3 l=20n spiceprefix=}
 C {lab_pin.sym} 1780 310 0 1 {name=l153 sig_type=std_logic lab=q4}
 C {lab_pin.sym} 1740 340 0 0 {name=l154 sig_type=std_logic lab=fq_qn}
 C {lab_pin.sym} 1780 370 0 1 {name=l155 sig_type=std_logic lab=vss}
@@ -241,37 +241,37 @@ C {lab_pin.sym} 1780 830 0 1 {name=l169 sig_type=std_logic lab=fqb_y}
 C {lab_pin.sym} 1740 860 0 0 {name=l170 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 1780 890 0 1 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 860 0 1 {name=l172 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 1760 990 0 0 {name=Nfqb5 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1760 990 0 0 {name=Nfqb5 model=nmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 1780 960 0 1 {name=l173 sig_type=std_logic lab=fqb_y}
 C {lab_pin.sym} 1740 990 0 0 {name=l174 sig_type=std_logic lab=fqb_x}
 C {lab_pin.sym} 1780 1020 0 1 {name=l175 sig_type=std_logic lab=fqb_c}
 C {lab_pin.sym} 1780 990 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 2020 80 0 0 {name=Nfqb6 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2020 80 0 0 {name=Nfqb6 model=nmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 2040 50 0 1 {name=l177 sig_type=std_logic lab=fqb_c}
 C {lab_pin.sym} 2000 80 0 0 {name=l178 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 2040 110 0 1 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2040 80 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 2020 210 0 0 {name=Nfqb7 model=pmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_pfet.sym} 2020 210 0 0 {name=Nfqb7 model=pmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 2040 180 0 1 {name=l181 sig_type=std_logic lab=fqb_qn}
 C {lab_pin.sym} 2000 210 0 0 {name=l182 sig_type=std_logic lab=fqb_y}
 C {lab_pin.sym} 2040 240 0 1 {name=l183 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 210 0 1 {name=l184 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 2020 340 0 0 {name=Nfqb8 model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2020 340 0 0 {name=Nfqb8 model=nmos_lvt nfin=6 l=20n spiceprefix=}
 C {lab_pin.sym} 2040 310 0 1 {name=l185 sig_type=std_logic lab=fqb_qn}
 C {lab_pin.sym} 2000 340 0 0 {name=l186 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 2040 370 0 1 {name=l187 sig_type=std_logic lab=fqb_e}
 C {lab_pin.sym} 2040 340 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 2020 470 0 0 {name=Nfqb9 model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2020 470 0 0 {name=Nfqb9 model=nmos_lvt nfin=6 l=20n spiceprefix=}
 C {lab_pin.sym} 2040 440 0 1 {name=l189 sig_type=std_logic lab=fqb_e}
 C {lab_pin.sym} 2000 470 0 0 {name=l190 sig_type=std_logic lab=fqb_y}
 C {lab_pin.sym} 2040 500 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2040 470 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 2020 600 0 0 {name=Nfqbop model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {asap7_pfet.sym} 2020 600 0 0 {name=Nfqbop model=pmos_lvt nfin=3 l=20n spiceprefix=}
 C {lab_pin.sym} 2040 570 0 1 {name=l193 sig_type=std_logic lab=qb4}
 C {lab_pin.sym} 2000 600 0 0 {name=l194 sig_type=std_logic lab=fqb_qn}
 C {lab_pin.sym} 2040 630 0 1 {name=l195 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 600 0 1 {name=l196 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 2020 730 0 0 {name=Nfqbon model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2020 730 0 0 {name=Nfqbon model=nmos_lvt nfin=3 l=20n spiceprefix=}
 C {lab_pin.sym} 2040 700 0 1 {name=l197 sig_type=std_logic lab=qb4}
 C {lab_pin.sym} 2000 730 0 0 {name=l198 sig_type=std_logic lab=fqb_qn}
 C {lab_pin.sym} 2040 760 0 1 {name=l199 sig_type=std_logic lab=vss}
@@ -300,27 +300,27 @@ C {lab_pin.sym} 2500 480 0 1 {name=l213 sig_type=std_logic lab=f2_y}
 C {lab_pin.sym} 2460 510 0 0 {name=l214 sig_type=std_logic lab=ck4q}
 C {lab_pin.sym} 2500 540 0 1 {name=l215 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 510 0 1 {name=l216 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 2480 640 0 0 {name=Nf25 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2480 640 0 0 {name=Nf25 model=nmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 2500 610 0 1 {name=l217 sig_type=std_logic lab=f2_y}
 C {lab_pin.sym} 2460 640 0 0 {name=l218 sig_type=std_logic lab=f2_x}
 C {lab_pin.sym} 2500 670 0 1 {name=l219 sig_type=std_logic lab=f2_c}
 C {lab_pin.sym} 2500 640 0 1 {name=l220 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 2480 770 0 0 {name=Nf26 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2480 770 0 0 {name=Nf26 model=nmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 2500 740 0 1 {name=l221 sig_type=std_logic lab=f2_c}
 C {lab_pin.sym} 2460 770 0 0 {name=l222 sig_type=std_logic lab=ck4q}
 C {lab_pin.sym} 2500 800 0 1 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2500 770 0 1 {name=l224 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 2480 900 0 0 {name=Nf27 model=pmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_pfet.sym} 2480 900 0 0 {name=Nf27 model=pmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 2500 870 0 1 {name=l225 sig_type=std_logic lab=f2_qn}
 C {lab_pin.sym} 2460 900 0 0 {name=l226 sig_type=std_logic lab=f2_y}
 C {lab_pin.sym} 2500 930 0 1 {name=l227 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 900 0 1 {name=l228 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 2480 1030 0 0 {name=Nf28 model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2480 1030 0 0 {name=Nf28 model=nmos_lvt nfin=6 l=20n spiceprefix=}
 C {lab_pin.sym} 2500 1000 0 1 {name=l229 sig_type=std_logic lab=f2_qn}
 C {lab_pin.sym} 2460 1030 0 0 {name=l230 sig_type=std_logic lab=ck4q}
 C {lab_pin.sym} 2500 1060 0 1 {name=l231 sig_type=std_logic lab=f2_e}
 C {lab_pin.sym} 2500 1030 0 1 {name=l232 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 2740 120 0 0 {name=Nf29 model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2740 120 0 0 {name=Nf29 model=nmos_lvt nfin=6 l=20n spiceprefix=}
 C {lab_pin.sym} 2760 90 0 1 {name=l233 sig_type=std_logic lab=f2_e}
 C {lab_pin.sym} 2720 120 0 0 {name=l234 sig_type=std_logic lab=f2_y}
 C {lab_pin.sym} 2760 150 0 1 {name=l235 sig_type=std_logic lab=vss}
@@ -330,12 +330,12 @@ C {lab_pin.sym} 2760 220 0 1 {name=l237 sig_type=std_logic lab=f2_qn}
 C {lab_pin.sym} 2720 250 0 0 {name=l238 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 2760 280 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2760 250 0 1 {name=l240 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 2740 380 0 0 {name=Nf2op model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {asap7_pfet.sym} 2740 380 0 0 {name=Nf2op model=pmos_lvt nfin=3 l=20n spiceprefix=}
 C {lab_pin.sym} 2760 350 0 1 {name=l241 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 2720 380 0 0 {name=l242 sig_type=std_logic lab=f2_qn}
 C {lab_pin.sym} 2760 410 0 1 {name=l243 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2760 380 0 1 {name=l244 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 2740 510 0 0 {name=Nf2on model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2740 510 0 0 {name=Nf2on model=nmos_lvt nfin=3 l=20n spiceprefix=}
 C {lab_pin.sym} 2760 480 0 1 {name=l245 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 2720 510 0 0 {name=l246 sig_type=std_logic lab=f2_qn}
 C {lab_pin.sym} 2760 540 0 1 {name=l247 sig_type=std_logic lab=vss}
@@ -360,27 +360,27 @@ C {lab_pin.sym} 2760 1000 0 1 {name=l261 sig_type=std_logic lab=f2b_y}
 C {lab_pin.sym} 2720 1030 0 0 {name=l262 sig_type=std_logic lab=ck4q}
 C {lab_pin.sym} 2760 1060 0 1 {name=l263 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2760 1030 0 1 {name=l264 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3000 120 0 0 {name=Nf2b5 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_nfet.sym} 3000 120 0 0 {name=Nf2b5 model=nmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 3020 90 0 1 {name=l265 sig_type=std_logic lab=f2b_y}
 C {lab_pin.sym} 2980 120 0 0 {name=l266 sig_type=std_logic lab=f2b_x}
 C {lab_pin.sym} 3020 150 0 1 {name=l267 sig_type=std_logic lab=f2b_c}
 C {lab_pin.sym} 3020 120 0 1 {name=l268 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 3000 250 0 0 {name=Nf2b6 model=nmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_nfet.sym} 3000 250 0 0 {name=Nf2b6 model=nmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 3020 220 0 1 {name=l269 sig_type=std_logic lab=f2b_c}
 C {lab_pin.sym} 2980 250 0 0 {name=l270 sig_type=std_logic lab=ck4q}
 C {lab_pin.sym} 3020 280 0 1 {name=l271 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 250 0 1 {name=l272 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 3000 380 0 0 {name=Nf2b7 model=pmos_lvt nfin=3 l=20n spiceprefix=}
+C {asap7_pfet.sym} 3000 380 0 0 {name=Nf2b7 model=pmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 3020 350 0 1 {name=l273 sig_type=std_logic lab=f2b_qn}
 C {lab_pin.sym} 2980 380 0 0 {name=l274 sig_type=std_logic lab=f2b_y}
 C {lab_pin.sym} 3020 410 0 1 {name=l275 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3020 380 0 1 {name=l276 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3000 510 0 0 {name=Nf2b8 model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {asap7_nfet.sym} 3000 510 0 0 {name=Nf2b8 model=nmos_lvt nfin=6 l=20n spiceprefix=}
 C {lab_pin.sym} 3020 480 0 1 {name=l277 sig_type=std_logic lab=f2b_qn}
 C {lab_pin.sym} 2980 510 0 0 {name=l278 sig_type=std_logic lab=ck4q}
 C {lab_pin.sym} 3020 540 0 1 {name=l279 sig_type=std_logic lab=f2b_e}
 C {lab_pin.sym} 3020 510 0 1 {name=l280 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 3000 640 0 0 {name=Nf2b9 model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {asap7_nfet.sym} 3000 640 0 0 {name=Nf2b9 model=nmos_lvt nfin=6 l=20n spiceprefix=}
 C {lab_pin.sym} 3020 610 0 1 {name=l281 sig_type=std_logic lab=f2b_e}
 C {lab_pin.sym} 2980 640 0 0 {name=l282 sig_type=std_logic lab=f2b_y}
 C {lab_pin.sym} 3020 670 0 1 {name=l283 sig_type=std_logic lab=vss}
@@ -390,12 +390,12 @@ C {lab_pin.sym} 3020 740 0 1 {name=l285 sig_type=std_logic lab=f2b_qn}
 C {lab_pin.sym} 2980 770 0 0 {name=l286 sig_type=std_logic lab=rstbi}
 C {lab_pin.sym} 3020 800 0 1 {name=l287 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3020 770 0 1 {name=l288 sig_type=std_logic lab=vdd}
-C {asap7_pfet.sym} 3000 900 0 0 {name=Nf2bop model=pmos_lvt nfin=2 l=20n spiceprefix=}
+C {asap7_pfet.sym} 3000 900 0 0 {name=Nf2bop model=pmos_lvt nfin=3 l=20n spiceprefix=}
 C {lab_pin.sym} 3020 870 0 1 {name=l289 sig_type=std_logic lab=c2b}
 C {lab_pin.sym} 2980 900 0 0 {name=l290 sig_type=std_logic lab=f2b_qn}
 C {lab_pin.sym} 3020 930 0 1 {name=l291 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3020 900 0 1 {name=l292 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 3000 1030 0 0 {name=Nf2bon model=nmos_lvt nfin=2 l=20n spiceprefix=}
+C {asap7_nfet.sym} 3000 1030 0 0 {name=Nf2bon model=nmos_lvt nfin=3 l=20n spiceprefix=}
 C {lab_pin.sym} 3020 1000 0 1 {name=l293 sig_type=std_logic lab=c2b}
 C {lab_pin.sym} 2980 1030 0 0 {name=l294 sig_type=std_logic lab=f2b_qn}
 C {lab_pin.sym} 3020 1060 0 1 {name=l295 sig_type=std_logic lab=vss}
@@ -503,126 +503,146 @@ C {lab_pin.sym} 4000 440 0 1 {name=l373 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3960 470 0 0 {name=l374 sig_type=std_logic lab=c2b}
 C {lab_pin.sym} 4000 500 0 1 {name=l375 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4000 470 0 1 {name=l376 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 3980 600 0 0 {name=Nmck4qb0p model=pmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4000 570 0 1 {name=l377 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3960 600 0 0 {name=l378 sig_type=std_logic lab=ck4qb}
+C {lab_pin.sym} 4000 630 0 1 {name=l379 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4000 600 0 1 {name=l380 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 3980 730 0 0 {name=Nmck4qb0n model=nmos_lvt nfin=10 l=20n spiceprefix=}
+C {lab_pin.sym} 4000 700 0 1 {name=l381 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3960 730 0 0 {name=l382 sig_type=std_logic lab=ck4qb}
+C {lab_pin.sym} 4000 760 0 1 {name=l383 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4000 730 0 1 {name=l384 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 3980 860 0 0 {name=Nmck4qb1p model=pmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4000 830 0 1 {name=l385 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3960 860 0 0 {name=l386 sig_type=std_logic lab=ck4qb}
+C {lab_pin.sym} 4000 890 0 1 {name=l387 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4000 860 0 1 {name=l388 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 3980 990 0 0 {name=Nmck4qb1n model=nmos_lvt nfin=10 l=20n spiceprefix=}
+C {lab_pin.sym} 4000 960 0 1 {name=l389 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3960 990 0 0 {name=l390 sig_type=std_logic lab=ck4qb}
+C {lab_pin.sym} 4000 1020 0 1 {name=l391 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4000 990 0 1 {name=l392 sig_type=std_logic lab=vss}
 T {output buffers} 4380 -260 0 0 0.5 0.5 {}
-T {two inverters per output, [2, 2] then [8, 8] fins (p, n) at 4 GHz and [10, 10] at 2 GHz} 4380 -220 0 0 0.25 0.25 {}
+T {two inverters per output, [4, 4] then [12, 12] fins (p, n) at 4 GHz and [16, 16] at 2 GHz} 4380 -220 0 0 0.25 0.25 {}
 T {each 4 GHz output drives two demux clock inputs, each 2 GHz output four demuxes and the logic} 4380 -202 0 0 0.25 0.25 {}
-C {asap7_pfet.sym} 4440 80 0 0 {name=Nbck4i1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4460 50 0 1 {name=l377 sig_type=std_logic lab=i4_n}
-C {lab_pin.sym} 4420 80 0 0 {name=l378 sig_type=std_logic lab=i4}
-C {lab_pin.sym} 4460 110 0 1 {name=l379 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4460 80 0 1 {name=l380 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 4440 210 0 0 {name=Nbck4i1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4460 180 0 1 {name=l381 sig_type=std_logic lab=i4_n}
-C {lab_pin.sym} 4420 210 0 0 {name=l382 sig_type=std_logic lab=i4}
-C {lab_pin.sym} 4460 240 0 1 {name=l383 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4460 210 0 1 {name=l384 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 4440 340 0 0 {name=Nbck4i2p model=pmos_lvt nfin=8 l=20n spiceprefix=}
-C {lab_pin.sym} 4460 310 0 1 {name=l385 sig_type=std_logic lab=ck4i}
-C {lab_pin.sym} 4420 340 0 0 {name=l386 sig_type=std_logic lab=i4_n}
-C {lab_pin.sym} 4460 370 0 1 {name=l387 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4460 340 0 1 {name=l388 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 4440 470 0 0 {name=Nbck4i2n model=nmos_lvt nfin=8 l=20n spiceprefix=}
-C {lab_pin.sym} 4460 440 0 1 {name=l389 sig_type=std_logic lab=ck4i}
-C {lab_pin.sym} 4420 470 0 0 {name=l390 sig_type=std_logic lab=i4_n}
-C {lab_pin.sym} 4460 500 0 1 {name=l391 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4460 470 0 1 {name=l392 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 4440 600 0 0 {name=Nbck4ib1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4460 570 0 1 {name=l393 sig_type=std_logic lab=ib4_n}
-C {lab_pin.sym} 4420 600 0 0 {name=l394 sig_type=std_logic lab=ib4}
-C {lab_pin.sym} 4460 630 0 1 {name=l395 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4460 600 0 1 {name=l396 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 4440 730 0 0 {name=Nbck4ib1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4460 700 0 1 {name=l397 sig_type=std_logic lab=ib4_n}
-C {lab_pin.sym} 4420 730 0 0 {name=l398 sig_type=std_logic lab=ib4}
-C {lab_pin.sym} 4460 760 0 1 {name=l399 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4460 730 0 1 {name=l400 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 4440 860 0 0 {name=Nbck4ib2p model=pmos_lvt nfin=8 l=20n spiceprefix=}
-C {lab_pin.sym} 4460 830 0 1 {name=l401 sig_type=std_logic lab=ck4ib}
-C {lab_pin.sym} 4420 860 0 0 {name=l402 sig_type=std_logic lab=ib4_n}
-C {lab_pin.sym} 4460 890 0 1 {name=l403 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4460 860 0 1 {name=l404 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 4440 990 0 0 {name=Nbck4ib2n model=nmos_lvt nfin=8 l=20n spiceprefix=}
-C {lab_pin.sym} 4460 960 0 1 {name=l405 sig_type=std_logic lab=ck4ib}
-C {lab_pin.sym} 4420 990 0 0 {name=l406 sig_type=std_logic lab=ib4_n}
-C {lab_pin.sym} 4460 1020 0 1 {name=l407 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4460 990 0 1 {name=l408 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 4700 80 0 0 {name=Nbck4q1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4720 50 0 1 {name=l409 sig_type=std_logic lab=q4_n}
-C {lab_pin.sym} 4680 80 0 0 {name=l410 sig_type=std_logic lab=q4}
-C {lab_pin.sym} 4720 110 0 1 {name=l411 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4720 80 0 1 {name=l412 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 4700 210 0 0 {name=Nbck4q1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4720 180 0 1 {name=l413 sig_type=std_logic lab=q4_n}
-C {lab_pin.sym} 4680 210 0 0 {name=l414 sig_type=std_logic lab=q4}
-C {lab_pin.sym} 4720 240 0 1 {name=l415 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4720 210 0 1 {name=l416 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 4700 340 0 0 {name=Nbck4q2p model=pmos_lvt nfin=8 l=20n spiceprefix=}
-C {lab_pin.sym} 4720 310 0 1 {name=l417 sig_type=std_logic lab=ck4q}
-C {lab_pin.sym} 4680 340 0 0 {name=l418 sig_type=std_logic lab=q4_n}
-C {lab_pin.sym} 4720 370 0 1 {name=l419 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4720 340 0 1 {name=l420 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 4700 470 0 0 {name=Nbck4q2n model=nmos_lvt nfin=8 l=20n spiceprefix=}
-C {lab_pin.sym} 4720 440 0 1 {name=l421 sig_type=std_logic lab=ck4q}
-C {lab_pin.sym} 4680 470 0 0 {name=l422 sig_type=std_logic lab=q4_n}
-C {lab_pin.sym} 4720 500 0 1 {name=l423 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4720 470 0 1 {name=l424 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 4700 600 0 0 {name=Nbck4qb1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4720 570 0 1 {name=l425 sig_type=std_logic lab=qb4_n}
-C {lab_pin.sym} 4680 600 0 0 {name=l426 sig_type=std_logic lab=qb4}
-C {lab_pin.sym} 4720 630 0 1 {name=l427 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4720 600 0 1 {name=l428 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 4700 730 0 0 {name=Nbck4qb1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4720 700 0 1 {name=l429 sig_type=std_logic lab=qb4_n}
-C {lab_pin.sym} 4680 730 0 0 {name=l430 sig_type=std_logic lab=qb4}
-C {lab_pin.sym} 4720 760 0 1 {name=l431 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4720 730 0 1 {name=l432 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 4700 860 0 0 {name=Nbck4qb2p model=pmos_lvt nfin=8 l=20n spiceprefix=}
-C {lab_pin.sym} 4720 830 0 1 {name=l433 sig_type=std_logic lab=ck4qb}
-C {lab_pin.sym} 4680 860 0 0 {name=l434 sig_type=std_logic lab=qb4_n}
-C {lab_pin.sym} 4720 890 0 1 {name=l435 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4720 860 0 1 {name=l436 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 4700 990 0 0 {name=Nbck4qb2n model=nmos_lvt nfin=8 l=20n spiceprefix=}
-C {lab_pin.sym} 4720 960 0 1 {name=l437 sig_type=std_logic lab=ck4qb}
-C {lab_pin.sym} 4680 990 0 0 {name=l438 sig_type=std_logic lab=qb4_n}
-C {lab_pin.sym} 4720 1020 0 1 {name=l439 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4720 990 0 1 {name=l440 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 4960 80 0 0 {name=Nbck21p model=pmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4980 50 0 1 {name=l441 sig_type=std_logic lab=c2_n}
-C {lab_pin.sym} 4940 80 0 0 {name=l442 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 4980 110 0 1 {name=l443 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4980 80 0 1 {name=l444 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 4960 210 0 0 {name=Nbck21n model=nmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4980 180 0 1 {name=l445 sig_type=std_logic lab=c2_n}
-C {lab_pin.sym} 4940 210 0 0 {name=l446 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 4980 240 0 1 {name=l447 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4980 210 0 1 {name=l448 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 4960 340 0 0 {name=Nbck22p model=pmos_lvt nfin=10 l=20n spiceprefix=}
-C {lab_pin.sym} 4980 310 0 1 {name=l449 sig_type=std_logic lab=ck2}
-C {lab_pin.sym} 4940 340 0 0 {name=l450 sig_type=std_logic lab=c2_n}
-C {lab_pin.sym} 4980 370 0 1 {name=l451 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4980 340 0 1 {name=l452 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 4960 470 0 0 {name=Nbck22n model=nmos_lvt nfin=10 l=20n spiceprefix=}
-C {lab_pin.sym} 4980 440 0 1 {name=l453 sig_type=std_logic lab=ck2}
-C {lab_pin.sym} 4940 470 0 0 {name=l454 sig_type=std_logic lab=c2_n}
-C {lab_pin.sym} 4980 500 0 1 {name=l455 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4980 470 0 1 {name=l456 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 4960 600 0 0 {name=Nbck2b1p model=pmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4980 570 0 1 {name=l457 sig_type=std_logic lab=c2b_n}
-C {lab_pin.sym} 4940 600 0 0 {name=l458 sig_type=std_logic lab=c2b}
-C {lab_pin.sym} 4980 630 0 1 {name=l459 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4980 600 0 1 {name=l460 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 4960 730 0 0 {name=Nbck2b1n model=nmos_lvt nfin=2 l=20n spiceprefix=}
-C {lab_pin.sym} 4980 700 0 1 {name=l461 sig_type=std_logic lab=c2b_n}
-C {lab_pin.sym} 4940 730 0 0 {name=l462 sig_type=std_logic lab=c2b}
-C {lab_pin.sym} 4980 760 0 1 {name=l463 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4980 730 0 1 {name=l464 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 4960 860 0 0 {name=Nbck2b2p model=pmos_lvt nfin=10 l=20n spiceprefix=}
-C {lab_pin.sym} 4980 830 0 1 {name=l465 sig_type=std_logic lab=ck2b}
-C {lab_pin.sym} 4940 860 0 0 {name=l466 sig_type=std_logic lab=c2b_n}
-C {lab_pin.sym} 4980 890 0 1 {name=l467 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4980 860 0 1 {name=l468 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 4960 990 0 0 {name=Nbck2b2n model=nmos_lvt nfin=10 l=20n spiceprefix=}
-C {lab_pin.sym} 4980 960 0 1 {name=l469 sig_type=std_logic lab=ck2b}
-C {lab_pin.sym} 4940 990 0 0 {name=l470 sig_type=std_logic lab=c2b_n}
-C {lab_pin.sym} 4980 1020 0 1 {name=l471 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4980 990 0 1 {name=l472 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4440 80 0 0 {name=Nbck4i1p model=pmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 50 0 1 {name=l393 sig_type=std_logic lab=i4_n}
+C {lab_pin.sym} 4420 80 0 0 {name=l394 sig_type=std_logic lab=i4}
+C {lab_pin.sym} 4460 110 0 1 {name=l395 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4460 80 0 1 {name=l396 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4440 210 0 0 {name=Nbck4i1n model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 180 0 1 {name=l397 sig_type=std_logic lab=i4_n}
+C {lab_pin.sym} 4420 210 0 0 {name=l398 sig_type=std_logic lab=i4}
+C {lab_pin.sym} 4460 240 0 1 {name=l399 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4460 210 0 1 {name=l400 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4440 340 0 0 {name=Nbck4i2p model=pmos_lvt nfin=12 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 310 0 1 {name=l401 sig_type=std_logic lab=ck4i}
+C {lab_pin.sym} 4420 340 0 0 {name=l402 sig_type=std_logic lab=i4_n}
+C {lab_pin.sym} 4460 370 0 1 {name=l403 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4460 340 0 1 {name=l404 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4440 470 0 0 {name=Nbck4i2n model=nmos_lvt nfin=12 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 440 0 1 {name=l405 sig_type=std_logic lab=ck4i}
+C {lab_pin.sym} 4420 470 0 0 {name=l406 sig_type=std_logic lab=i4_n}
+C {lab_pin.sym} 4460 500 0 1 {name=l407 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4460 470 0 1 {name=l408 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4440 600 0 0 {name=Nbck4ib1p model=pmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 570 0 1 {name=l409 sig_type=std_logic lab=ib4_n}
+C {lab_pin.sym} 4420 600 0 0 {name=l410 sig_type=std_logic lab=ib4}
+C {lab_pin.sym} 4460 630 0 1 {name=l411 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4460 600 0 1 {name=l412 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4440 730 0 0 {name=Nbck4ib1n model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 700 0 1 {name=l413 sig_type=std_logic lab=ib4_n}
+C {lab_pin.sym} 4420 730 0 0 {name=l414 sig_type=std_logic lab=ib4}
+C {lab_pin.sym} 4460 760 0 1 {name=l415 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4460 730 0 1 {name=l416 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4440 860 0 0 {name=Nbck4ib2p model=pmos_lvt nfin=12 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 830 0 1 {name=l417 sig_type=std_logic lab=ck4ib}
+C {lab_pin.sym} 4420 860 0 0 {name=l418 sig_type=std_logic lab=ib4_n}
+C {lab_pin.sym} 4460 890 0 1 {name=l419 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4460 860 0 1 {name=l420 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4440 990 0 0 {name=Nbck4ib2n model=nmos_lvt nfin=12 l=20n spiceprefix=}
+C {lab_pin.sym} 4460 960 0 1 {name=l421 sig_type=std_logic lab=ck4ib}
+C {lab_pin.sym} 4420 990 0 0 {name=l422 sig_type=std_logic lab=ib4_n}
+C {lab_pin.sym} 4460 1020 0 1 {name=l423 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4460 990 0 1 {name=l424 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4700 80 0 0 {name=Nbck4q1p model=pmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 50 0 1 {name=l425 sig_type=std_logic lab=q4_n}
+C {lab_pin.sym} 4680 80 0 0 {name=l426 sig_type=std_logic lab=q4}
+C {lab_pin.sym} 4720 110 0 1 {name=l427 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 80 0 1 {name=l428 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4700 210 0 0 {name=Nbck4q1n model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 180 0 1 {name=l429 sig_type=std_logic lab=q4_n}
+C {lab_pin.sym} 4680 210 0 0 {name=l430 sig_type=std_logic lab=q4}
+C {lab_pin.sym} 4720 240 0 1 {name=l431 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 210 0 1 {name=l432 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4700 340 0 0 {name=Nbck4q2p model=pmos_lvt nfin=12 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 310 0 1 {name=l433 sig_type=std_logic lab=ck4q}
+C {lab_pin.sym} 4680 340 0 0 {name=l434 sig_type=std_logic lab=q4_n}
+C {lab_pin.sym} 4720 370 0 1 {name=l435 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 340 0 1 {name=l436 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4700 470 0 0 {name=Nbck4q2n model=nmos_lvt nfin=12 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 440 0 1 {name=l437 sig_type=std_logic lab=ck4q}
+C {lab_pin.sym} 4680 470 0 0 {name=l438 sig_type=std_logic lab=q4_n}
+C {lab_pin.sym} 4720 500 0 1 {name=l439 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 470 0 1 {name=l440 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4700 600 0 0 {name=Nbck4qb1p model=pmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 570 0 1 {name=l441 sig_type=std_logic lab=qb4_n}
+C {lab_pin.sym} 4680 600 0 0 {name=l442 sig_type=std_logic lab=qb4}
+C {lab_pin.sym} 4720 630 0 1 {name=l443 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 600 0 1 {name=l444 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4700 730 0 0 {name=Nbck4qb1n model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 700 0 1 {name=l445 sig_type=std_logic lab=qb4_n}
+C {lab_pin.sym} 4680 730 0 0 {name=l446 sig_type=std_logic lab=qb4}
+C {lab_pin.sym} 4720 760 0 1 {name=l447 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 730 0 1 {name=l448 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4700 860 0 0 {name=Nbck4qb2p model=pmos_lvt nfin=12 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 830 0 1 {name=l449 sig_type=std_logic lab=ck4qb}
+C {lab_pin.sym} 4680 860 0 0 {name=l450 sig_type=std_logic lab=qb4_n}
+C {lab_pin.sym} 4720 890 0 1 {name=l451 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 860 0 1 {name=l452 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4700 990 0 0 {name=Nbck4qb2n model=nmos_lvt nfin=12 l=20n spiceprefix=}
+C {lab_pin.sym} 4720 960 0 1 {name=l453 sig_type=std_logic lab=ck4qb}
+C {lab_pin.sym} 4680 990 0 0 {name=l454 sig_type=std_logic lab=qb4_n}
+C {lab_pin.sym} 4720 1020 0 1 {name=l455 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 990 0 1 {name=l456 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4960 80 0 0 {name=Nbck21p model=pmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 50 0 1 {name=l457 sig_type=std_logic lab=c2_n}
+C {lab_pin.sym} 4940 80 0 0 {name=l458 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 4980 110 0 1 {name=l459 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4980 80 0 1 {name=l460 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4960 210 0 0 {name=Nbck21n model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 180 0 1 {name=l461 sig_type=std_logic lab=c2_n}
+C {lab_pin.sym} 4940 210 0 0 {name=l462 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 4980 240 0 1 {name=l463 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 210 0 1 {name=l464 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4960 340 0 0 {name=Nbck22p model=pmos_lvt nfin=16 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 310 0 1 {name=l465 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 4940 340 0 0 {name=l466 sig_type=std_logic lab=c2_n}
+C {lab_pin.sym} 4980 370 0 1 {name=l467 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4980 340 0 1 {name=l468 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4960 470 0 0 {name=Nbck22n model=nmos_lvt nfin=16 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 440 0 1 {name=l469 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 4940 470 0 0 {name=l470 sig_type=std_logic lab=c2_n}
+C {lab_pin.sym} 4980 500 0 1 {name=l471 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 470 0 1 {name=l472 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4960 600 0 0 {name=Nbck2b1p model=pmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 570 0 1 {name=l473 sig_type=std_logic lab=c2b_n}
+C {lab_pin.sym} 4940 600 0 0 {name=l474 sig_type=std_logic lab=c2b}
+C {lab_pin.sym} 4980 630 0 1 {name=l475 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4980 600 0 1 {name=l476 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4960 730 0 0 {name=Nbck2b1n model=nmos_lvt nfin=4 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 700 0 1 {name=l477 sig_type=std_logic lab=c2b_n}
+C {lab_pin.sym} 4940 730 0 0 {name=l478 sig_type=std_logic lab=c2b}
+C {lab_pin.sym} 4980 760 0 1 {name=l479 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 730 0 1 {name=l480 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 4960 860 0 0 {name=Nbck2b2p model=pmos_lvt nfin=16 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 830 0 1 {name=l481 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 4940 860 0 0 {name=l482 sig_type=std_logic lab=c2b_n}
+C {lab_pin.sym} 4980 890 0 1 {name=l483 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4980 860 0 1 {name=l484 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 4960 990 0 0 {name=Nbck2b2n model=nmos_lvt nfin=16 l=20n spiceprefix=}
+C {lab_pin.sym} 4980 960 0 1 {name=l485 sig_type=std_logic lab=ck2b}
+C {lab_pin.sym} 4940 990 0 0 {name=l486 sig_type=std_logic lab=c2b_n}
+C {lab_pin.sym} 4980 1020 0 1 {name=l487 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 990 0 1 {name=l488 sig_type=std_logic lab=vss}
