@@ -205,7 +205,7 @@ def schedule(count, settle_cycles, dwell_cycles, period=PERIOD, origin=clocks.CL
     return ends[:-1], ends
 
 
-def pi_curve(header, netlists, folder, load, outputs=("ckp",), codes=None, settle_cycles=4, dwell_cycles=3,
+def pi_curve(header, netlists, folder, load, outputs=("ckp",), codes=None, settle_cycles=8, dwell_cycles=3,
              measure_cycles=2, cell="agarin_pi", step=1e-12):
     """Arrival of each output's rising edge at every code, from one transient that steps through the codes.
 

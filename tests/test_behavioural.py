@@ -114,16 +114,16 @@ def test_termination_and_bias(tmp_path, corner):
 def test_termination_decoupling(tmp_path):
     body = ["Vsupply vdd 0 {vdd}", "Vground vss 0 0", "Xterm pad_p pad_n vcm vdd vss agarin_term",
             "Iprobe 0 vcm dc 0 ac 1"]
-    control = ["ac lin 1 100meg 100meg", "let reactance = -1 / imag(1 / v(vcm))", "print reactance"]
-    reactance, = printed(simulate(tmp_path, "term_ac", body, control, SS), "reactance")
-    assert 1 / (2 * np.pi * 100e6 * reactance) == pytest.approx(2e-12 * SS["cscale"], rel=1e-3)
+    control = ["ac lin 1 100meg 100meg", "let capacitance = imag(1 / v(vcm)) / (2 * pi * 100e6)", "print capacitance"]
+    capacitance, = printed(simulate(tmp_path, "term_ac", body, control, SS), "capacitance")
+    assert capacitance == pytest.approx(2e-12 * SS["cscale"], rel=1e-3)
 
 
 def test_ctle_response(tmp_path):
     body = ["Vsupply vdd 0 {vdd}", "Vground vss 0 0",
             "Vp inp 0 dc 0.47 ac 0.5", "Vn inn 0 dc 0.47 ac -0.5",
             "Xctle inp inn outp outn ibias vdd vss agarin_ctle", "Ibias vdd ibias 100u",
-            "Vbig_p big_p 0 0.97", "Vbig_n big_n 0 -0.03",
+            "Vbig_p big_p 0 1.47", "Vbig_n big_n 0 -0.53",
             "Xlimit big_p big_n limit_p limit_n limit_bias vdd vss agarin_ctle", "Ilimit vdd limit_bias 100u"]
     control = ["op", "let common = (v(outp) + v(outn)) / 2", "let limited = v(limit_p) - v(limit_n)",
                "let bias = v(ibias)", "print common limited bias",
@@ -215,7 +215,7 @@ def test_interpolator_codes(tmp_path):
 
     steps = np.diff(np.append(arrivals, arrivals[0] + PERIOD))
     steps = (steps + PERIOD / 2) % PERIOD - PERIOD / 2
-    assert np.all(steps > 0.3e-12), f"codes not monotonic: {np.round(steps * 1e12, 2)}"
+    assert np.all(steps > 0.8e-12), f"codes not monotonic: {np.round(steps * 1e12, 2)}"
     assert steps.sum() == pytest.approx(PERIOD, abs=1e-15)
     assert np.all(steps < 4.0e-12)
     slope = np.polyfit(np.arange(pi_code.CODES), np.unwrap(arrivals / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD, 1)[0]
@@ -250,21 +250,60 @@ def test_divider_phases_after_reset(tmp_path):
     for index, (name, release) in enumerate(releases.items()):
         ck4i, ck4ib, ck4q, ck4qb, ck2, ck2b = values[:, 2 + 6 * index:8 + 6 * index].T
         held = time < release
-        assert np.all(ck4i[held] < 0.01) and np.all(ck4q[held] < 0.01) and np.all(ck2[held] < 0.01)
+        assert np.all(ck4i[held] < 0.01) and np.all(ck4q[held] < 0.01)
+        assert np.all(ck2[held] > vdd - 0.01)
         for true, bar in ((ck4i, ck4ib), (ck4q, ck4qb), (ck2, ck2b)):
             assert np.allclose(true + bar, vdd, atol=1e-3)
 
         i_edges = rising(time, ck4i, vdd / 2)
         q_edges = rising(time, ck4q, vdd / 2)
-        half_edges = rising(time, ck2, vdd / 2)
         first_ckp = ckp_edges[ckp_edges > release + 5e-12][0]
         assert i_edges[0] - first_ckp == pytest.approx(20e-12, abs=1.5e-12)
         assert np.allclose(np.diff(i_edges), 2 * PERIOD, atol=1e-12)
         count = min(len(i_edges), len(q_edges))
         assert np.allclose(q_edges[:count] - i_edges[:count], PERIOD / 2, atol=1e-12)
         assert np.all(np.isclose(q_edges[:, None] - ckn_edges[None, :], 20e-12, atol=1.5e-12).any(axis=1))
-        assert half_edges[0] - i_edges[0] == pytest.approx(20e-12, abs=1.5e-12)
-        assert np.allclose(np.diff(half_edges), 4 * PERIOD, atol=1e-12)
+
+        # ck2 falls 20 ps after the first ck4q rise, then toggles on every ck4q rise
+        half_falls = rising(time, vdd - ck2, vdd / 2)
+        half_rises = rising(time, ck2, vdd / 2)
+        assert half_falls[0] - q_edges[0] == pytest.approx(20e-12, abs=1.5e-12)
+        assert half_rises[0] - q_edges[1] == pytest.approx(20e-12, abs=1.5e-12)
+        assert np.allclose(np.diff(half_falls), 4 * PERIOD, atol=1e-12)
+
+
+def check_word_order(time, data, ck4, ck4b, ck2, ck2b, q, vdd, bits):
+    """q[0..3] launched on ck2b rise: the bit before and the bit on the last ck4 rise before ck2 rise, then the next two."""
+    taken = sorted([(edge, "ck4", int(sample(time, data, edge) > vdd / 2)) for edge in rising(time, ck4, vdd / 2)]
+                   + [(edge, "ck4b", int(sample(time, data, edge) > vdd / 2)) for edge in rising(time, ck4b, vdd / 2)])
+    half_rises = rising(time, ck2, vdd / 2)
+    launches = rising(time, ck2b, vdd / 2)
+
+    words = 0
+    for launch in launches:
+        if launch + 500e-12 > time[-1] or not np.any(half_rises < launch):
+            continue
+        previous = half_rises[half_rises < launch][-1]
+        last = max(index for index, (edge, phase, _) in enumerate(taken) if edge < previous and phase == "ck4")
+        word = taken[last - 1:last + 3]
+        assert [phase for _, phase, _ in word] == ["ck4b", "ck4", "ck4b", "ck4"]
+        assert word[-1][0] < launch
+        expected = [bit for _, _, bit in word]
+        settled = [int(sample(time, q[:, k], launch + 40e-12) > vdd / 2) for k in range(4)]
+        held = [int(sample(time, q[:, k], launch + 480e-12) > vdd / 2) for k in range(4)]
+        assert settled == expected
+        assert held == expected
+        words += 1
+    assert words >= 6
+
+    # the first rank took the bits that were sent, in order
+    sent = [bit for _, _, bit in taken]
+    assert any(sent[2:18] == bits[start:start + 16] for start in range(len(bits) - 15))
+
+    # every q edge comes 20 ps after a ck2b rise
+    for k in range(4):
+        for edge in np.concatenate([rising(time, q[:, k], vdd / 2), rising(time, vdd - q[:, k], vdd / 2)]):
+            assert np.isclose(edge - launches, 20e-12, atol=1.5e-12).any()
 
 
 def test_demux_word_order(tmp_path):
@@ -272,40 +311,43 @@ def test_demux_word_order(tmp_path):
     release = 450e-12
     bits = prbs.prbs7(40, seed=0x35).tolist()
 
-    # ck4q and ck4qb rise 20 ps after each ckn crossing (170 ps + n x 125 ps), so bits change 62.5 ps earlier
-    first_edge = 170e-12 + 20e-12 - PERIOD / 2 - 2.5e-12
-    stop = first_edge + len(bits) * PERIOD
+    # the D0 demux runs on ck4qb/ck4q, edges at 190 ps + n x 125 ps, and the E90 demux on
+    # ck4i/ck4ib, edges at 127.5 ps + n x 125 ps, so each pattern changes 62.5 ps before them
+    first_edges = {"d0": 190e-12 - PERIOD / 2 - 2.5e-12, "e90": 127.5e-12 - PERIOD / 2 - 2.5e-12}
+    clocking = {"d0": ("ck4qb", "ck4q"), "e90": ("ck4i", "ck4ib")}
+    stop = 60e-12 + len(bits) * PERIOD
     body = ["Vsupply vdd 0 {vdd}", "Vground vss 0 0", *divider_clocks(vdd),
             f"Vrstb rstb 0 pwl(0 0 {release:g} 0 {release + 10e-12:g} {vdd})",
-            "Xdiv ckp ckn ck4i ck4ib ck4q ck4qb ck2 ck2b rstb vdd vss agarin_div",
-            bit_pwl("data", "d", bits, first_edge, 0, vdd),
-            "Xdemux d ck4q ck4qb ck2 ck2b q[3] q[2] q[1] q[0] vdd vss agarin_demux"]
-    vectors = ["v(d)", "v(ck4q)", "v(ck4qb)", "v(ck2)"] + [f'v("q[{k}]")' for k in range(4)]
+            "Xdiv ckp ckn ck4i ck4ib ck4q ck4qb ck2 ck2b rstb vdd vss agarin_div"]
+    vectors = ["v(ck4i)", "v(ck4ib)", "v(ck4q)", "v(ck4qb)", "v(ck2)", "v(ck2b)"]
+    for name, (ck4, ck4b) in clocking.items():
+        outputs = [f"{name}_q[{k}]" for k in range(4)]
+        body += [bit_pwl(f"data_{name}", f"d_{name}", bits, first_edges[name], 0, vdd),
+                 f"Xdemux_{name} d_{name} {ck4} {ck4b} ck2 ck2b {' '.join(reversed(outputs))} vdd vss agarin_demux"]
+        vectors += [f"v(d_{name})"] + [f'v("{output}")' for output in outputs]
     time, values = transient(tmp_path, "demux", body, stop, vectors)
-    data, ck4, ck4b, ck2 = values[:, :4].T
-    q = values[:, 4:]
+    clocks_by_name = dict(zip(["ck4i", "ck4ib", "ck4q", "ck4qb", "ck2", "ck2b"], values[:, :6].T))
 
-    samples = sorted([(edge, "ck4") for edge in rising(time, ck4, vdd / 2)]
-                     + [(edge, "ck4b") for edge in rising(time, ck4b, vdd / 2)])
-    taken = [(edge, phase, int(sample(time, data, edge) > vdd / 2)) for edge, phase in samples]
-    launches = rising(time, ck2, vdd / 2)
+    for index, (name, (ck4, ck4b)) in enumerate(clocking.items()):
+        columns = values[:, 6 + 5 * index:11 + 5 * index]
+        check_word_order(time, columns[:, 0], clocks_by_name[ck4], clocks_by_name[ck4b], clocks_by_name["ck2"],
+                         clocks_by_name["ck2b"], columns[:, 1:], vdd, bits)
 
-    words = 0
-    for previous, launch in zip(launches[:-1], launches[1:]):
-        if launch + 500e-12 > time[-1]:
-            break
-        first = next(index for index, (edge, phase, _) in enumerate(taken) if edge > previous and phase == "ck4")
-        word = taken[first:first + 4]
-        assert [phase for _, phase, _ in word] == ["ck4", "ck4b", "ck4", "ck4b"]
-        assert word[-1][0] < launch
-        expected = [bit for _, _, bit in word]
-        settled = (sample(time, q[:, k], launch + 40e-12) for k in range(4))
-        held = (sample(time, q[:, k], launch + 480e-12) for k in range(4))
-        assert [int(level > vdd / 2) for level in settled] == expected
-        assert [int(level > vdd / 2) for level in held] == expected
-        words += 1
-    assert words >= 6
 
-    # every taken bit is a bit that was sent, in order
-    sent = [bit for _, _, bit in taken]
-    assert any(sent[:12] == bits[start:start + 12] for start in range(len(bits) - 12))
+def test_error_in_run_fails(tmp_path):
+    body = ["Vsupply vdd 0 {vdd}", "Rload vdd 0 1k"]
+    with pytest.raises(SpiceFailure, match="bad v"):
+        simulate(tmp_path, "bad_vector", body, ["op", "print v(vdd[1])"])
+
+
+def test_run_that_stops_early_fails(tmp_path):
+    body = ["Vsupply vdd 0 {vdd}", "Rload vdd 0 1k"]
+    with pytest.raises(SpiceFailure, match="did not reach its end"):
+        simulate(tmp_path, "early_quit", body, ["op", "quit 0"])
+
+
+def test_missing_value_fails(tmp_path):
+    body = ["Vsupply vdd 0 {vdd}", "Rload vdd 0 1k"]
+    log = simulate(tmp_path, "no_print", body, ["op"])
+    with pytest.raises(SpiceFailure, match="no value printed"):
+        printed(log, "supply")

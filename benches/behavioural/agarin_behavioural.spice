@@ -1,10 +1,8 @@
-* agarin behavioural views: same cells and port order as the schematics, no transistors
-*
-* Needs the deck's .param vdd rscale cscale and the XSPICE code models (loaded by
-* the stock spinit). Every XSPICE delay is written out because the defaults are
-* 1 ns, and ngspice raises any digital delay below 1 ps to 1 ps. adc_bridge
-* sees a threshold crossing at the first time point after it, so decks that
-* use the slicer, divider or demux keep the maximum time step at 1 ps or less.
+* Decks that include these views define vdd, rscale and cscale as parameters.
+* XSPICE delays default to 1 ns, so every one is written out, and ngspice raises
+* any digital delay below 1 ps to 1 ps. adc_bridge sees a threshold crossing at
+* the first time point after it, so a deck that uses the slicer, divider or
+* demux keeps its maximum time step at 1 ps or less.
 
 * shared digital models
 .model agarin_sense adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
@@ -74,13 +72,16 @@ Bweight i_weight 0 v=
 Bisign i_sign 0 v=(v(si)>0.5*(v(vdd)+v(vss)) ? 1 : -1)
 Bqsign q_sign 0 v=(v(sq)>0.5*(v(vdd)+v(vss)) ? 1 : -1)
 Bmix mix 0 v=v(i_sign)*v(i_weight)*v(ckip,ckin)+v(q_sign)*(16-v(i_weight))*v(ckqp,ckqn)
-Bshape shaped 0 v=0.5*(1+tanh(v(mix)/0.02))
 
-* 20 ps buffer delay as a matched lossless line
-Tbuffer shaped 0 delayed 0 z0=50 td=20p
-Rmatch delayed 0 50
-Bp ckp 0 v=v(vss)+v(vdd,vss)*v(delayed)
-Bn ckn 0 v=v(vss)+v(vdd,vss)*(1-v(delayed))
+* a 20 ps pole at the summing node keeps the steps even, and a 5 ps pole after
+* the limiter gives the output an edge that a 1 ps time step can resolve
+Rsum mix summed 1k
+Csum summed 0 20f
+Bshape shaped 0 v=0.5*(1+tanh(v(summed)/0.02))
+Redge shaped buffered 1k
+Cedge buffered 0 5f
+Bp ckp 0 v=v(vss)+v(vdd,vss)*v(buffered)
+Bn ckn 0 v=v(vss)+v(vdd,vss)*(1-v(buffered))
 .ends agarin_pi
 
 .subckt agarin_div ckp ckn ck4i ck4ib ck4q ck4qb ck2 ck2b rstb vdd vss
@@ -89,21 +90,22 @@ Bckn ckn_level 0 v=v(ckn)-0.5*(v(vdd)+v(vss))
 Breset reset_level 0 v=0.5*(v(vdd)+v(vss))-v(rstb)
 Asense [ckp_level ckn_level reset_level] [ckp_digital ckn_digital reset] agarin_sense
 
-* ring of two flops on both edges of ckd: i takes not q on ckp, q takes i on ckn,
-* so ck4q lags ck4i by half an 8 GHz period whatever the phase at reset release
-Ai ck4q_bar ckp_digital NULL reset i_state i_bar agarin_divider_flop
-Aq i_state ckn_digital NULL reset q_state ck4q_bar agarin_divider_flop
-Ahalf half_bar i_state NULL reset half_state half_bar agarin_half_flop
+* i toggles on ckp and q copies it on ckn, so ck4q trails ck4i by half a ckd period
+Ai i_bar ckp_digital NULL reset i_state i_bar agarin_divider_flop
+Aq i_state ckn_digital NULL reset q_state q_bar agarin_divider_flop
+
+* ck2 is held high in reset and toggles on ck4q, so the first ck4q rise makes it fall
+Ahalf half_bar q_state reset NULL half_state half_bar agarin_half_flop
 
 * 1 ps adc + 13 ps + 1 ps + half the ramp gives 20 ps clock to output
 .model agarin_divider_flop d_dff(clk_delay=13p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p
 + data_load=0 clk_load=0 set_load=0 reset_load=0)
 
-* clocked by the digital ck4i, 5 ps ahead of its output crossing
-.model agarin_half_flop d_dff(clk_delay=19p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p
+* clocked by the digital ck4q, 5 ps ahead of its output crossing
+.model agarin_half_flop d_dff(clk_delay=19p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p
 + data_load=0 clk_load=0 set_load=0 reset_load=0)
 
-Adrive [i_state i_bar q_state ck4q_bar half_state half_bar] [i_level ib_level q_level qb_level half_level halfb_level]
+Adrive [i_state i_bar q_state q_bar half_state half_bar] [i_level ib_level q_level qb_level half_level halfb_level]
 + agarin_drive
 Bi ck4i 0 v=v(vss)+v(vdd,vss)*v(i_level)
 Bib ck4ib 0 v=v(vss)+v(vdd,vss)*v(ib_level)
@@ -122,23 +124,26 @@ Bck2b ck2b_level 0 v=v(ck2b)-0.5*(v(vdd)+v(vss))
 Asense [d_level ck4_level ck4b_level ck2_level ck2b_level] [d_digital ck4_digital ck4b_digital ck2_digital ck2b_digital]
 + agarin_sense
 
-* first rank, with the ck4 bit carried to the ck4b edge so each pair is whole
-Arise d_digital ck4_digital NULL NULL first NULL agarin_demux_flop
-Afall d_digital ck4b_digital NULL NULL second NULL agarin_demux_flop
-Apair first ck4b_digital NULL NULL first_paired NULL agarin_demux_flop
+* first rank: after each ck4 rise (b2, a1) hold two serial bits, b2 the earlier
+Aa1 d_digital ck4_digital NULL NULL a1 NULL agarin_demux_flop
+Ab1 d_digital ck4b_digital NULL NULL b1 NULL agarin_demux_flop
+Ab2 b1 ck4_digital NULL NULL b2 NULL agarin_demux_flop
 
-* earlier pair on ck2b, later pair and realign on ck2
-Aearly0 first_paired ck2b_digital NULL NULL early0 NULL agarin_demux_flop
-Aearly1 second ck2b_digital NULL NULL early1 NULL agarin_demux_flop
-Aout0 early0 ck2_digital NULL NULL word0 NULL agarin_output_flop
-Aout1 early1 ck2_digital NULL NULL word1 NULL agarin_output_flop
-Aout2 first_paired ck2_digital NULL NULL word2 NULL agarin_output_flop
-Aout3 second ck2_digital NULL NULL word3 NULL agarin_output_flop
+* second rank keeps the earlier pair of the word on ck2
+As0 b2 ck2_digital NULL NULL s0 NULL agarin_demux_flop
+As1 a1 ck2_digital NULL NULL s1 NULL agarin_demux_flop
 
-.model agarin_demux_flop d_dff(clk_delay=10p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p
+* realign rank: all four q launched on ck2b rise
+Aq0 s0 ck2b_digital NULL NULL word0 NULL agarin_output_flop
+Aq1 s1 ck2b_digital NULL NULL word1 NULL agarin_output_flop
+Aq2 b2 ck2b_digital NULL NULL word2 NULL agarin_output_flop
+Aq3 a1 ck2b_digital NULL NULL word3 NULL agarin_output_flop
+
+* 1 ps adc + 18 ps + 1 ps gives 20 ps clock to output inside the cell
+.model agarin_demux_flop d_dff(clk_delay=18p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p
 + data_load=0 clk_load=0 set_load=0 reset_load=0)
 
-* 1 ps adc + 13 ps + 1 ps + half the ramp gives 20 ps from ck2 to q
+* with half the 10 ps ramp, 20 ps from ck2b to q
 .model agarin_output_flop d_dff(clk_delay=13p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p
 + data_load=0 clk_load=0 set_load=0 reset_load=0)
 

@@ -14,14 +14,14 @@ vdmx vdd_dmx 0 {vdd}
 * 8 GHz differential clock, squared up by two CMOS inverters a side
 vckd ckd_src 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
 vckdb ckdb_src 0 pulse({vdd} 0 0 10p 10p 52.5p 125p)
-Ncp1p ckp_n ckd_src vdd vdd pmos_lvt nfin=4 l=20n
-Ncp1n ckp_n ckd_src 0 0 nmos_lvt nfin=4 l=20n
-Ncp2p ckp ckp_n vdd vdd pmos_lvt nfin=6 l=20n
-Ncp2n ckp ckp_n 0 0 nmos_lvt nfin=6 l=20n
-Ncn1p ckn_n ckdb_src vdd vdd pmos_lvt nfin=4 l=20n
-Ncn1n ckn_n ckdb_src 0 0 nmos_lvt nfin=4 l=20n
-Ncn2p ckn ckn_n vdd vdd pmos_lvt nfin=6 l=20n
-Ncn2n ckn ckn_n 0 0 nmos_lvt nfin=6 l=20n
+Ncp1p ckp_n ckd_src vdd vdd pmos_lvt nfin=1 l=20n
+Ncp1n ckp_n ckd_src 0 0 nmos_lvt nfin=1 l=20n
+Ncp2p ckp ckp_n vdd vdd pmos_lvt nfin=2 l=20n
+Ncp2n ckp ckp_n 0 0 nmos_lvt nfin=2 l=20n
+Ncn1p ckn_n ckdb_src vdd vdd pmos_lvt nfin=1 l=20n
+Ncn1n ckn_n ckdb_src 0 0 nmos_lvt nfin=1 l=20n
+Ncn2p ckn ckn_n vdd vdd pmos_lvt nfin=2 l=20n
+Ncn2n ckn ckn_n 0 0 nmos_lvt nfin=2 l=20n
 
 * reset from a static level through a resistor, released at 1 ns
 vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
@@ -60,7 +60,7 @@ xl14 e270q2 vdd 0 qload
 xl15 e270q3 vdd 0 qload
 xlck ck2 vdd 0 qload
 
-.tran 0.5p 5n
+.tran 1p 5n uic
 
 .control
 run
@@ -76,43 +76,51 @@ let half = vsupply / 2
 * clock edge rates at the divider input, 10 to 90 percent
 let v10 = vsupply * 0.1
 let v90 = vsupply * 0.9
-meas tran ckp_rise trig v(ckp) val=$&v10 rise=20 targ v(ckp) val=$&v90 rise=20
-meas tran ckp_fall trig v(ckp) val=$&v90 fall=20 targ v(ckp) val=$&v10 fall=20
+meas tran ckp_rise trig v(ckp) val=$&v10 rise=1 td=3n targ v(ckp) val=$&v90 rise=1 td=3n
+meas tran ckp_fall trig v(ckp) val=$&v90 fall=1 td=3n targ v(ckp) val=$&v10 fall=1 td=3n
 
 * first edges after reset release
 meas tran t_i1 when v(ck4i)=$&half rise=1 td=1n
 meas tran t_q1 when v(ck4q)=$&half rise=1 td=1n
 meas tran t_c2f1 when v(ck2)=$&half fall=1 td=1n
-let w = t_i1 - 124p
-meas tran t_ck1 when v(ckp)=$&half rise=1 td=$&w
 let first_gap_q = t_q1 - t_i1
 let first_gap_2 = t_c2f1 - t_q1
 
-* settled edges: a ck4i rise, then the next edge of every other output
+* settled rising edges: a ck4i rise, then the next rise of every other output
 meas tran t_i when v(ck4i)=$&half rise=1 td=3n
 meas tran t_ib when v(ck4ib)=$&half rise=1 td=$&t_i
 meas tran t_q when v(ck4q)=$&half rise=1 td=$&t_i
 meas tran t_qb when v(ck4qb)=$&half rise=1 td=$&t_i
-meas tran t_2f when v(ck2)=$&half fall=1 td=$&t_i
-meas tran t_2r when v(ck2b)=$&half rise=1 td=$&t_i
+meas tran t_2r when v(ck2)=$&half rise=1 td=$&t_i
+meas tran t_2br when v(ck2b)=$&half rise=1 td=$&t_i
+meas tran t_if when v(ck4i)=$&half fall=1 td=$&t_i
+
+* the ckd edge that launched each one: ckd rise for the i phases, ckd fall for the rest
 let w = t_i - 124p
 meas tran c_i when v(ckp)=$&half rise=1 td=$&w
 let w = t_ib - 124p
 meas tran c_ib when v(ckp)=$&half rise=1 td=$&w
+let w = t_if - 124p
+meas tran c_if when v(ckp)=$&half rise=1 td=$&w
 let w = t_q - 124p
 meas tran c_q when v(ckp)=$&half fall=1 td=$&w
 let w = t_qb - 124p
 meas tran c_qb when v(ckp)=$&half fall=1 td=$&w
-let w = t_2f - 124p
-meas tran c_2f when v(ck4q)=$&half rise=1 td=$&w
-meas tran c_2d when v(ckp)=$&half fall=1 td=$&w
+let w = t_2r - 124p
+meas tran c_2r when v(ckp)=$&half fall=1 td=$&w
+meas tran k_2r when v(ck4q)=$&half rise=1 td=$&w
+let w = t_2br - 124p
+meas tran c_2br when v(ckp)=$&half fall=1 td=$&w
+meas tran k_2br when v(ck4q)=$&half rise=1 td=$&w
 let td_ck4i = t_i - c_i
 let td_ck4ib = t_ib - c_ib
 let td_ck4q = t_q - c_q
 let td_ck4qb = t_qb - c_qb
-let td_ck2_from_ck4q = t_2f - c_2f
-let td_ck2_from_ckd = t_2f - c_2d
-let ck2_skew = t_2r - t_2f
+let td_ck2 = t_2r - c_2r
+let td_ck2b = t_2br - c_2br
+let td_ck2_from_ck4q = t_2r - k_2r
+let td_ck2b_from_ck4q = t_2br - k_2br
+let td_ck4i_fall = t_if - c_if
 let phase_q = t_q - t_i
 let phase_ib = t_ib - t_i
 let phase_qb = t_qb - t_i
@@ -137,10 +145,12 @@ end
 if (td_ck4i > 60p) | (td_ck4q > 60p) | (td_ck4i < 0) | (td_ck4q < 0)
   let ok = 0
 end
+if abs(t_2br - t_2r) < 200p
+  let ok = 0
+end
 
-echo "ckp_rise_ps = $&ckp_rise"
-echo "ckp_fall_ps = $&ckp_fall"
-print td_ck4i td_ck4ib td_ck4q td_ck4qb td_ck2_from_ck4q td_ck2_from_ckd ck2_skew
+print ckp_rise ckp_fall
+print td_ck4i td_ck4ib td_ck4q td_ck4qb td_ck2 td_ck2b td_ck2_from_ck4q td_ck2b_from_ck4q td_ck4i_fall
 print phase_q phase_ib phase_qb first_gap_q first_gap_2
 print p_div_mw p_dmx_mw
 echo "order_ok = $&ok"
