@@ -244,6 +244,8 @@ def sampling_instant(header, netlist, folder, common_mode, level, span=(-30e-12,
         cleared = decisions_at(time, q, vdd, edges[4::2])
         if np.any(cleared):
             raise SimulationError("the slicer did not return to zero on a clearing cycle")
+        if len(runs) == 1 and not (decided[0] and not decided[-1]):
+            raise SimulationError("an early step must decide high and a late one low")
         return decided
 
     centre, half_width = locate_flip(decide, *span, count=count, rounds=rounds)

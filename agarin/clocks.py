@@ -4,6 +4,7 @@ Every bench that needs absolute timing shares CLOCK_ORIGIN: ckip crosses its
 common mode rising at CLOCK_ORIGIN + n * CLOCK_PERIOD, and the transmitter's
 data source counts its bit times from the same instant.
 """
+import argparse
 import math
 
 import numpy as np
@@ -88,3 +89,17 @@ def clock_sources(stop, common_mode=COMMON_MODE, swing=SWING, rise=RISE_10_90,
         lines.append(f"V{net}_source {net}_source 0 {pwl(times, values)}")
         lines.append(f"R{net}_source {net}_source {net} {SOURCE_RESISTANCE:g}")
     return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="ngspice lines for the bench quadrature clocks")
+    parser.add_argument("stop", type=float, help="stop time, s")
+    parser.add_argument("--common-mode", type=float, default=COMMON_MODE)
+    parser.add_argument("--swing", type=float, default=SWING, help="single-ended peak-to-peak, V")
+    parser.add_argument("--rise", type=float, default=RISE_10_90, help="10-90 %% rise, s")
+    args = parser.parse_args()
+    print("\n".join(clock_sources(args.stop, args.common_mode, args.swing, args.rise)))
+
+
+if __name__ == "__main__":
+    main()

@@ -39,16 +39,24 @@ def subckt_nets(lines):
     return [net for net in dict.fromkeys(nets) if net.lower() not in SUPPLIES]
 
 
+def joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def add_wire_load(text, cwire, keep):
     out, block, name = [], [], None
-    for line in text.splitlines():
+    for line in joined(text):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             name, block = words[1], [line]
             continue
         if name is None:
-            if not line.startswith("**"):
-                out.append(line)
             continue
         if words and words[0].lower() == ".ends":
             if name == keep:

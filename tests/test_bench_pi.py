@@ -1,10 +1,9 @@
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from agarin import bench_pi, clocks
+from agarin import bench_pi
 
 PERIOD = 125e-12
 CODE = PERIOD / 64
@@ -153,17 +152,16 @@ def test_code_sources_step_one_unit_and_the_sign_at_a_quadrant():
 
 
 def test_interpolator_moves_a_quarter_period_between_quadrants(tmp_path):
-    """Short transistor run at the typical corner: codes 0 and 16 with the data clock loads."""
-    netlist = tmp_path / "netlist"
-    subprocess.run(["python3", str(ROOT / "scripts" / "netlist.py"), str(ROOT / "xschem" / "agarin_pi.sch"),
-                    "--out", str(netlist)], check=True)
+    """Short transistor run at the typical corner on the built netlist: codes 0 and 16 with the data clock loads."""
+    netlist = ROOT / "build" / "netlist" / "agarin_pi.spice"
+    assert netlist.exists(), "make netlist first"
     header = tmp_path / "tt.spice"
     header.write_text(".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n"
                       ".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
-    curve = bench_pi.pi_curve(header, [netlist / "agarin_pi.spice"], tmp_path / "run", bench_pi.DATA_LOAD,
-                              outputs=("ckp", "ckn"), codes=[0, 16], settle_cycles=6, dwell_cycles=3)
+    curve = bench_pi.pi_curve(header, [netlist], tmp_path, bench_pi.DATA_LOAD, outputs=("ckp", "ckn"),
+                              codes=[0, 16], settle_cycles=6, dwell_cycles=3)
     ckp, ckn = curve.arrivals["ckp"], curve.arrivals["ckn"]
     assert np.mod(ckp[1] - ckp[0], PERIOD) == pytest.approx(PERIOD / 4, abs=2e-12)
     assert np.mod(ckn - ckp, PERIOD) == pytest.approx([PERIOD / 2] * 2, abs=3e-12)
-    assert 1e-3 < curve.mean_supply_current < 6e-3
+    assert 1.0e-3 < curve.mean_supply_current < 1.6e-3
     assert curve.inl_deg == {}

@@ -10,24 +10,27 @@ agarin_demux transient: four demuxes on the divider, PRBS7 in serial slot order
 .include agarin_div.spice
 .include agarin_demux.spice
 
-.param tdat=39p code=16
+.param tdat=45p code=16
 
 * supplies
 vsup vdd 0 {vdd}
 vdiv vdd_div 0 {vdd}
 vdmx vdd_dmx 0 {vdd}
 
-* 8 GHz differential clock, squared up by two CMOS inverters a side
+* 8 GHz differential clock through two CMOS inverters a side and 0.15 fF of route,
+* sized for 15 to 20 ps edges (10 to 90%) at tt
 vckd ckd_src 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
 vckdb ckdb_src 0 pulse({vdd} 0 0 10p 10p 52.5p 125p)
-Ncp1p ckp_n ckd_src vdd vdd pmos_lvt nfin=1 l=20n
-Ncp1n ckp_n ckd_src 0 0 nmos_lvt nfin=1 l=20n
+Ncp1p ckp_n ckd_src vdd vdd pmos_rvt nfin=1 l=20n
+Ncp1n ckp_n ckd_src 0 0 nmos_rvt nfin=1 l=20n
 Ncp2p ckp ckp_n vdd vdd pmos_lvt nfin=2 l=20n
-Ncp2n ckp ckp_n 0 0 nmos_lvt nfin=2 l=20n
-Ncn1p ckn_n ckdb_src vdd vdd pmos_lvt nfin=1 l=20n
-Ncn1n ckn_n ckdb_src 0 0 nmos_lvt nfin=1 l=20n
+Ncp2n ckp ckp_n 0 0 nmos_rvt nfin=2 l=20n
+Ncn1p ckn_n ckdb_src vdd vdd pmos_rvt nfin=1 l=20n
+Ncn1n ckn_n ckdb_src 0 0 nmos_rvt nfin=1 l=20n
 Ncn2p ckn ckn_n vdd vdd pmos_lvt nfin=2 l=20n
-Ncn2n ckn ckn_n 0 0 nmos_lvt nfin=2 l=20n
+Ncn2n ckn ckn_n 0 0 nmos_rvt nfin=2 l=20n
+cwp ckp 0 0.15f
+cwn ckn 0 0.15f
 
 * reset from a static level through a resistor, released at 1 ns
 vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
@@ -165,61 +168,64 @@ let w = tc0 - 300p
 meas tran t2f when v(ck2)=$&half fall=1 td=$&w
 let w = t2f - 124p
 meas tran tf when v(ckp)=$&half fall=1 td=$&w
-let jf = floor(tf / 31.25p)
+let w = tf - 100p
+meas tran tf_src when v(ckd_src)=$&half fall=1 td=$&w
+let jf = floor(tf_src / 31.25p + 0.5)
 let tc = tc0
 let nerr = 0
+let nshift = 0
 let nbits = 0
 let nwords = 0
 while tc < 11.98e-9
   let idx = floor(mean(time lt tc) * length(time))
   let got = v(d0q0)[idx] gt half
-  let want = xs[jf - 18]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 18])
+  let nshift = nshift + (got ne xs[jf - 14])
   let got = v(d0q1)[idx] gt half
-  let want = xs[jf - 14]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 14])
+  let nshift = nshift + (got ne xs[jf - 10])
   let got = v(d0q2)[idx] gt half
-  let want = xs[jf - 10]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 10])
+  let nshift = nshift + (got ne xs[jf - 6])
   let got = v(d0q3)[idx] gt half
-  let want = xs[jf - 6]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 6])
+  let nshift = nshift + (got ne xs[jf - 2])
   let got = v(e90q0)[idx] gt half
-  let want = xs[jf - 17]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 17])
+  let nshift = nshift + (got ne xs[jf - 13])
   let got = v(e90q1)[idx] gt half
-  let want = xs[jf - 13]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 13])
+  let nshift = nshift + (got ne xs[jf - 9])
   let got = v(e90q2)[idx] gt half
-  let want = xs[jf - 9]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 9])
+  let nshift = nshift + (got ne xs[jf - 5])
   let got = v(e90q3)[idx] gt half
-  let want = xs[jf - 5]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 5])
+  let nshift = nshift + (got ne xs[jf - 1])
   let got = v(d180q0)[idx] gt half
-  let want = xs[jf - 16]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 16])
+  let nshift = nshift + (got ne xs[jf - 12])
   let got = v(d180q1)[idx] gt half
-  let want = xs[jf - 12]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 12])
+  let nshift = nshift + (got ne xs[jf - 8])
   let got = v(d180q2)[idx] gt half
-  let want = xs[jf - 8]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 8])
+  let nshift = nshift + (got ne xs[jf - 4])
   let got = v(d180q3)[idx] gt half
-  let want = xs[jf - 4]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 4])
+  let nshift = nshift + (got ne xs[jf - 0])
   let got = v(e270q0)[idx] gt half
-  let want = xs[jf - 19]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 19])
+  let nshift = nshift + (got ne xs[jf - 15])
   let got = v(e270q1)[idx] gt half
-  let want = xs[jf - 15]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 15])
+  let nshift = nshift + (got ne xs[jf - 11])
   let got = v(e270q2)[idx] gt half
-  let want = xs[jf - 11]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 11])
+  let nshift = nshift + (got ne xs[jf - 7])
   let got = v(e270q3)[idx] gt half
-  let want = xs[jf - 7]
-  let nerr = nerr + (got ne want)
+  let nerr = nerr + (got ne xs[jf - 7])
+  let nshift = nshift + (got ne xs[jf - 3])
   let nbits = nbits + 16
   let nwords = nwords + 1
   let tc = tc + 500p
@@ -238,5 +244,10 @@ print p_div_mw p_dmx_mw
 echo "words = $&nwords"
 echo "bits = $&nbits"
 echo "errors = $&nerr"
+* the same words against the pattern one slicer bit later must disagree often
+echo "errors_one_bit_late = $&nshift"
+if (nbits < 200) | (nshift < nbits / 4)
+  echo "error: too few bits checked or a pattern that cannot show a slip"
+end
 .endc
 .end

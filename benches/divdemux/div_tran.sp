@@ -11,17 +11,20 @@ vsup vdd 0 {vdd}
 vdiv vdd_div 0 {vdd}
 vdmx vdd_dmx 0 {vdd}
 
-* 8 GHz differential clock, squared up by two CMOS inverters a side
+* 8 GHz differential clock through two CMOS inverters a side and 0.15 fF of route,
+* sized for 15 to 20 ps edges (10 to 90%) at tt
 vckd ckd_src 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
 vckdb ckdb_src 0 pulse({vdd} 0 0 10p 10p 52.5p 125p)
-Ncp1p ckp_n ckd_src vdd vdd pmos_lvt nfin=1 l=20n
-Ncp1n ckp_n ckd_src 0 0 nmos_lvt nfin=1 l=20n
+Ncp1p ckp_n ckd_src vdd vdd pmos_rvt nfin=1 l=20n
+Ncp1n ckp_n ckd_src 0 0 nmos_rvt nfin=1 l=20n
 Ncp2p ckp ckp_n vdd vdd pmos_lvt nfin=2 l=20n
-Ncp2n ckp ckp_n 0 0 nmos_lvt nfin=2 l=20n
-Ncn1p ckn_n ckdb_src vdd vdd pmos_lvt nfin=1 l=20n
-Ncn1n ckn_n ckdb_src 0 0 nmos_lvt nfin=1 l=20n
+Ncp2n ckp ckp_n 0 0 nmos_rvt nfin=2 l=20n
+Ncn1p ckn_n ckdb_src vdd vdd pmos_rvt nfin=1 l=20n
+Ncn1n ckn_n ckdb_src 0 0 nmos_rvt nfin=1 l=20n
 Ncn2p ckn ckn_n vdd vdd pmos_lvt nfin=2 l=20n
-Ncn2n ckn ckn_n 0 0 nmos_lvt nfin=2 l=20n
+Ncn2n ckn ckn_n 0 0 nmos_rvt nfin=2 l=20n
+cwp ckp 0 0.15f
+cwn ckn 0 0.15f
 
 * reset from a static level through a resistor, released at 1 ns
 vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
@@ -78,6 +81,8 @@ let v10 = vsupply * 0.1
 let v90 = vsupply * 0.9
 meas tran ckp_rise trig v(ckp) val=$&v10 rise=1 td=3n targ v(ckp) val=$&v90 rise=1 td=3n
 meas tran ckp_fall trig v(ckp) val=$&v90 fall=1 td=3n targ v(ckp) val=$&v10 fall=1 td=3n
+meas tran ck4i_rise trig v(ck4i) val=$&v10 rise=1 td=3n targ v(ck4i) val=$&v90 rise=1 td=3n
+meas tran ck2b_rise trig v(ck2b) val=$&v10 rise=1 td=3n targ v(ck2b) val=$&v90 rise=1 td=3n
 
 * first edges after reset release
 meas tran t_i1 when v(ck4i)=$&half rise=1 td=1n
@@ -149,7 +154,7 @@ if abs(t_2br - t_2r) < 200p
   let ok = 0
 end
 
-print ckp_rise ckp_fall
+print ckp_rise ckp_fall ck4i_rise ck2b_rise
 print td_ck4i td_ck4ib td_ck4q td_ck4qb td_ck2 td_ck2b td_ck2_from_ck4q td_ck2b_from_ck4q td_ck4i_fall
 print phase_q phase_ib phase_qb first_gap_q first_gap_2
 print p_div_mw p_dmx_mw

@@ -158,7 +158,7 @@ def main():
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--seeds", type=int, default=100)
     parser.add_argument("--first-seed", type=int, default=1)
-    parser.add_argument("--batch", type=int, default=25)
+    parser.add_argument("--batch", type=int, default=50)
     parser.add_argument("--common-mode", type=float, default=0.47)
     parser.add_argument("--devices", choices=["all", "input", "others"], default="all")
     args = parser.parse_args()
@@ -180,7 +180,7 @@ def main():
     for start in range(0, len(seeds), args.batch):
         folder = Path(args.folder) / f"seeds{seeds[start]}"
         offsets += list(thresholds(args.header, lines, shifts[start:start + args.batch], args.common_mode, folder,
-                                   span=(-0.08, 0.08), count=10, rounds=3))
+                                   span=(-0.064, 0.064), count=8, rounds=3))
     offsets = np.array(offsets)
 
     mean, spread = offsets.mean(), offsets.std(ddof=1)

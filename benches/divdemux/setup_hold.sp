@@ -1,0 +1,120 @@
+agarin_demux first-rank flop: setup and hold by bisection
+* run in a folder that holds header.spice (corner) and agarin_demux.spice
+*
+* The flop is fa of the demux (d sampled on ck4 rise, output a1). A pass is
+* the right value at a1 100 ps after the edge with clock-to-q within 10% of
+* its value for data that settled 60 ps early. Setup is the smallest time
+* from d to ck4 that passes, hold the smallest time from ck4 to d that passes.
+
+.include header.spice
+.include agarin_demux.spice
+
+.param tx=-60p pol=1 hold=0
+
+vsup vdd 0 {vdd}
+
+* 4 GHz clock with the edge rate of a divider output, loaded by two demuxes
+vck ck_src 0 pulse(0 {vdd} 100p 10p 10p 115p 250p)
+vckb ckb_src 0 pulse({vdd} 0 100p 10p 10p 115p 250p)
+Nc1p ck_n ck_src vdd vdd pmos_lvt nfin=2 l=20n
+Nc1n ck_n ck_src 0 0 nmos_lvt nfin=2 l=20n
+Nc2p ck4 ck_n vdd vdd pmos_lvt nfin=10 l=20n
+Nc2n ck4 ck_n 0 0 nmos_lvt nfin=10 l=20n
+Nb1p ckb_n ckb_src vdd vdd pmos_lvt nfin=2 l=20n
+Nb1n ckb_n ckb_src 0 0 nmos_lvt nfin=2 l=20n
+Nb2p ck4b ckb_n vdd vdd pmos_lvt nfin=10 l=20n
+Nb2n ck4b ckb_n 0 0 nmos_lvt nfin=10 l=20n
+
+* d settles at the old value (not pol) for the first two edges, then moves
+* setup run: to pol at 600 ps + tx; hold run: to pol at 500 ps, back at 600 ps + tx
+.param vnew={pol * vdd} vold={(1 - pol) * vdd}
+.param t1={hold > 0.5 ? 500p : 600p + tx} t2={hold > 0.5 ? 600p + tx : 2n}
+vd d_src 0 pwl(0 {vdd - vold} {t1} {vdd - vold} {t1 + 10p} {vdd - vnew} {t2} {vdd - vnew} {t2 + 10p} {vdd - vold})
+Ndp d d_src vdd vdd pmos_lvt nfin=2 l=20n
+Ndn d d_src 0 0 nmos_lvt nfin=2 l=20n
+
+xd d ck4 ck4b 0 0 q3 q2 q1 q0 vdd 0 agarin_demux
+xl dl ck4 ck4b 0 0 l3 l2 l1 l0 vdd 0 agarin_demux
+vdl dl 0 0
+
+.tran 1p 750p uic
+
+.control
+* control variables, not vectors, carry results across runs: every run opens a new plot
+set case = 0
+foreach kind 0 1
+  foreach p 1 0
+    alterparam pol = $p
+    alterparam hold = $kind
+    if $kind = 0
+      alterparam tx = -60p
+      set good = -60e-12
+      set bad = 20e-12
+    else
+      alterparam tx = 60p
+      set good = 60e-12
+      set bad = -20e-12
+    end
+    * reference clock-to-q with data 60 ps clear of the edge
+    reset
+    run
+    meas tran vsupply find v(vdd) at=100p
+    let half = vsupply / 2
+    set half = "$&half"
+    meas tran t_ck when v(ck4)=$half rise=1 td=550p
+    if $p = 1
+      meas tran t_q when v(xd.a1)=$half rise=1 td=550p
+    else
+      meas tran t_q when v(xd.a1)=$half fall=1 td=550p
+    end
+    let limit = 1.1 * (t_q - t_ck)
+    set limit = "$&limit"
+    set tcq_ref_$case = "$&t_q"
+    * bisection between a passing and a failing data time
+    repeat 8
+      let mid = ($good + $bad) / 2
+      set mid = "$&mid"
+      alterparam tx = $mid
+      reset
+      run
+      meas tran t_ck when v(ck4)=$half rise=1 td=550p
+      meas tran v_end find v(xd.a1) at=700p
+      * a failed meas keeps its old value, so the edge must also land inside this clock period
+      let t_q = 1
+      if $p = 1
+        meas tran t_q when v(xd.a1)=$half rise=1 td=550p
+        let right = v_end gt $half
+      else
+        meas tran t_q when v(xd.a1)=$half fall=1 td=550p
+        let right = v_end lt $half
+      end
+      let fast = ((t_q - t_ck) le $limit) & (t_q gt t_ck) & (t_q lt 700p)
+      if right & fast
+        set good = $mid
+      else
+        set bad = $mid
+      end
+    end
+    * the last passing run, as measured data-to-clock time
+    alterparam tx = $good
+    reset
+    run
+    meas tran t_ck when v(ck4)=$half rise=1 td=550p
+    if $kind = 0
+      meas tran t_d when v(d)=$half cross=1 td=450p
+      let r = t_ck - t_d
+    else
+      meas tran t_d when v(d)=$half cross=2 td=450p
+      let r = t_d - t_ck
+    end
+    set result_$case = "$&r"
+    let case = $case + 1
+    set case = "$&case"
+  end
+end
+echo "setup_rise = $result_0"
+echo "setup_fall = $result_1"
+echo "hold_rise = $result_2"
+echo "hold_fall = $result_3"
+.endc
+.end

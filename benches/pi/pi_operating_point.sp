@@ -1,0 +1,89 @@
+agarin_pi supply split, CML swing and tail headroom at codes 0 and 8
+* run in a folder holding the corner header as corner.spice, the netlist as agarin_pi.spice and the
+* bench clocks as clocks.spice (python3 -m agarin.clocks 1.5e-9 > clocks.spice)
+.include corner.spice
+.include agarin_pi.spice
+.include clocks.spice
+
+* supplies, one a cell, and bias
+Vdd0 vdd0 0 {vdd}
+Vdd8 vdd8 0 {vdd}
+Vddload vddload 0 {vdd}
+Ibias0 0 ibias0 {vdd/(7k*rscale)}
+Ibias8 0 ibias8 {vdd/(7k*rscale)}
+
+* static code levels through the bench resistors
+Vone one_source 0 {vdd}
+Rone one_source one 1k
+Rzero zero 0 1k
+
+* code 0: every unit on I; code 8: w[7:0] on I, w[15:8] on Q, both signs true
+X0 ckip ckin ckqp ckqn one one one one one one one one one one one one one one one one
++ one one ibias0 ckp0 ckn0 vdd0 0 agarin_pi
+X8 ckip ckin ckqp ckqn zero zero zero zero zero zero zero zero one one one one one one one one
++ one one ibias8 ckp8 ckn8 vdd8 0 agarin_pi
+
+* data clock loads: slicer clk as an inverter of 24 + 16 fins, divider input 4 + 4
+.subckt slicer_clock a vdd
+Nn y a 0 0 nmos_lvt nfin=24 l=20n
+Np y a vdd vdd pmos_lvt nfin=16 l=20n
+.ends
+.subckt divider_clock a vdd
+Nn y a 0 0 nmos_lvt nfin=4 l=20n
+Np y a vdd vdd pmos_lvt nfin=4 l=20n
+.ends
+Xs0p ckp0 vddload slicer_clock
+Xs0n ckn0 vddload slicer_clock
+Xd0p ckp0 vddload divider_clock
+Xd0n ckn0 vddload divider_clock
+Xs8p ckp8 vddload slicer_clock
+Xs8n ckn8 vddload slicer_clock
+Xd8p ckp8 vddload divider_clock
+Xd8n ckn8 vddload divider_clock
+
+.tran 1p 1.5n
+.option method=gear
+
+.control
+save all @r.x0.rlp[i] @r.x0.rln[i] @r.x8.rlp[i] @r.x8.rln[i] @n.x0.nbias[vdssat] @n.x8.nbias[vdssat]
+run
+let core0 = @r.x0.rlp[i] + @r.x0.rln[i]
+let core8 = @r.x8.rlp[i] + @r.x8.rln[i]
+let supply0 = -i(vdd0)
+let supply8 = -i(vdd8)
+let vdsat0 = @n.x0.nbias[vdssat]
+let vdsat8 = @n.x8.nbias[vdssat]
+
+* last four cycles, after eight to settle
+meas tran supply0_avg avg supply0 from=1000p to=1500p
+meas tran core0_avg avg core0 from=1000p to=1500p
+meas tran supply8_avg avg supply8 from=1000p to=1500p
+meas tran core8_avg avg core8 from=1000p to=1500p
+meas tran outp0_max max v(x0.outp) from=1000p to=1500p
+meas tran outp0_min min v(x0.outp) from=1000p to=1500p
+meas tran outp8_max max v(x8.outp) from=1000p to=1500p
+meas tran outp8_min min v(x8.outp) from=1000p to=1500p
+meas tran tail0_min min v(x0.ti) from=1000p to=1500p
+meas tran tail8_min min v(x8.tq) from=1000p to=1500p
+meas tran vdsat0_max max vdsat0 from=1000p to=1500p
+meas tran vdsat8_max max vdsat8 from=1000p to=1500p
+meas tran ckp0_rise when v(ckp0)=0.5*v(vdd0) rise=9
+meas tran ckn0_rise when v(ckn0)=0.5*v(vdd0) rise=9
+meas tran ckp8_rise when v(ckp8)=0.5*v(vdd8) rise=9
+
+* code 8 puts half the units on the Q pair, so its tail node tq is the lower one
+let supply_code0_ua = 1e6 * supply0_avg
+let core_code0_ua = 1e6 * core0_avg
+let buffer_code0_ua = 1e6 * (supply0_avg - core0_avg)
+let buffer_code8_ua = 1e6 * (supply8_avg - core8_avg)
+let swing_code0_mv = 1e3 * (outp0_max - outp0_min)
+let swing_code8_mv = 1e3 * (outp8_max - outp8_min)
+let headroom_code0_mv = 1e3 * (tail0_min - vdsat0_max)
+let headroom_code8_mv = 1e3 * (tail8_min - vdsat8_max)
+let ckn_after_ckp_ps = 1e12 * (ckn0_rise - ckp0_rise)
+let code8_after_code0_ps = 1e12 * (ckp8_rise - ckp0_rise)
+print supply_code0_ua core_code0_ua buffer_code0_ua buffer_code8_ua
+print swing_code0_mv swing_code8_mv headroom_code0_mv headroom_code8_mv ckn_after_ckp_ps code8_after_code0_ps
+echo agarin pi operating point complete
+.endc
+.end
