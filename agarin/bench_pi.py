@@ -1,20 +1,16 @@
 """Phase interpolator curve: clock arrival at every code, INL and monotonicity."""
 import argparse
-import math
-import os
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from agarin import clocks, pi_code
+from agarin import clocks, pi_code, spice
+from agarin.spice import SpiceError
 
 PERIOD = clocks.CLOCK_PERIOD
 DEGREES_PER_CODE = 360.0 / pi_code.CODES
 CODE_RESISTANCE = 1e3
-DONE_MARKER = "agarin pi run complete"
-SPICEINIT = "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
 
 # clock loads: a slicer clk input is taken as an inverter of 24 + 16 fins and the divider input as 4 + 4
 SLICER_CLOCK_LOAD = """.subckt pi_slicer_clock_load a vdd vss
@@ -39,10 +35,6 @@ EDGE_LOAD = (SLICER_CLOCK_LOAD
              + "Xslicer_e90 ckn vddload 0 pi_slicer_clock_load\n")
 
 
-class SpiceError(RuntimeError):
-    pass
-
-
 @dataclass
 class PiCurve:
     arrivals: dict
@@ -54,36 +46,6 @@ class PiCurve:
     @property
     def mean_supply_current(self):
         return float(np.mean(self.supply_current))
-
-
-def write_spiceinit(folder):
-    """The sign-off tool sets SPICE_USERINIT_DIR to its own init file, which then wins."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        (folder / ".spiceinit").write_text(SPICEINIT)
-
-
-def run_ngspice(deck_path, log_path):
-    deck_path, log_path = Path(deck_path), Path(log_path)
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                              stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if done.returncode:
-        raise SpiceError(f"ngspice exited with {done.returncode} on {deck_path}, see {log_path}")
-    check_log(text, str(log_path))
-    return text
-
-
-def check_log(text, where="ngspice log"):
-    # ngspice can give up on a time step and still exit 0, so the deck echoes a marker at its end
-    if DONE_MARKER not in text:
-        raise SpiceError(f"{where}: the run did not reach its end")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if "timestep too small" in lowered or lowered.startswith("error"):
-            raise SpiceError(f"{where}: {line.strip()}")
 
 
 def code_sources(codes, change_times, rise=10e-12):
@@ -109,7 +71,7 @@ def code_sources(codes, change_times, rise=10e-12):
 def code_deck(header, netlists, load, codes, change_times, stop, data_file, outputs, cell="agarin_pi", step=1e-12):
     ports = " ".join(["ckip ckin ckqp ckqn"] + [f"w[{k}]" for k in range(15, -1, -1)]
                      + ["si sq ibias ckp ckn vdd 0"])
-    lines = [f"agarin_pi curve, codes stepped in one transient", f".include {Path(header).resolve()}"]
+    lines = ["agarin_pi curve, codes stepped in one transient", f".include {Path(header).resolve()}"]
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
     lines += ["", "* supplies and bias", "Vdd vdd 0 {vdd}", "Vddload vddload 0 {vdd}",
               "Ibias 0 ibias {vdd/(7k*rscale)}", ""]
@@ -120,7 +82,7 @@ def code_deck(header, netlists, load, codes, change_times, stop, data_file, outp
     lines += [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p", ".option method=gear", "",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_file} {vectors} v(vdd) i(vdd)",
-              f"echo {DONE_MARKER}", ".endc", ".end", ""]
+              f"echo {spice.DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -212,9 +174,11 @@ def pi_curve(header, netlists, folder, load, outputs=("ckp",), codes=None, settl
     Arrival times are in seconds, modulo one clock period from the clock origin, taken over the last
     measure_cycles of each code's dwell. INL and reversals are computed when the codes are 0 to 63.
     The supply current is the mean of the vdd pin over the same windows.
+
+    load is SPICE text on the nets ckp, ckn, vddload (its own supply, so that the cell's
+    current excludes it) and 0. A deck that needs other outputs names them in outputs.
     """
     folder = Path(folder)
-    write_spiceinit(folder)
     if isinstance(netlists, (str, Path)):
         netlists = [netlists]
     codes = list(range(pi_code.CODES)) if codes is None else [int(code) for code in codes]
@@ -223,10 +187,10 @@ def pi_curve(header, netlists, folder, load, outputs=("ckp",), codes=None, settl
     changes, ends = schedule(len(codes), settle_cycles, dwell_cycles)
     stop = ends[-1] + 5e-12
 
-    deck, data, log = folder / "pi_curve.cir", folder / "pi_curve.data", folder / "pi_curve.log"
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / "pi_curve.data"
     data.unlink(missing_ok=True)
-    deck.write_text(code_deck(header, netlists, load, codes, changes, stop, data.name, outputs, cell, step))
-    run_ngspice(deck, log)
+    spice.run(code_deck(header, netlists, load, codes, changes, stop, data.name, outputs, cell, step), folder, "pi_curve")
     waves = read_waveforms(data, stop)
 
     time = waves["time"]

@@ -13,13 +13,14 @@ CLOCK_ORIGIN = 0.0
 CLOCK_PERIOD = 125e-12
 QUADRATURE_LAG = CLOCK_PERIOD / 4
 
-# the common mode and swing of a CML stage like the interpolator core
+# a CML driver like the interpolator core at tt: 0.35 V peak-to-peak a side about vdd - 0.175 V.
+# The common mode is held at every corner, high enough to keep the pair tails out of triode at 0.665 V.
 COMMON_MODE = 0.525
 SWING = 0.35
 RISE_10_90 = 20e-12
 SOURCE_RESISTANCE = 50.0
 
-# PWL breakpoints after an ideal edge, in time constants; every breakpoint costs the simulator a time point
+# PWL breakpoints after an ideal edge, in time constants. Each one costs the simulator a time point, so they are few.
 EDGE_SAMPLES = np.array([0, 0.25, 0.5, 0.75, 1, 1.25, 1.5, 2, 2.5, 3, 4, 5, 6.5])
 
 CLOCK_NETS = ("ckip", "ckin", "ckqp", "ckqn")

@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -110,13 +111,16 @@ def pi_loads(corner):
 
 
 def pi_curves(corner):
+    """Both curves, one ngspice process each, run side by side."""
     data_load, edge_load = pi_loads(corner)
-    curves = {}
-    for name, load in (("data", data_load), ("edge", edge_load)):
-        curve = bench_pi.pi_curve(corner.header, [corner.netlist], corner.folder / f"pi_{name}", load,
-                                  outputs=("ckp", "ckn"))
-        curves[name] = curve
-    return curves
+
+    def curve(name, load):
+        return bench_pi.pi_curve(corner.header, [corner.netlist], corner.folder / f"pi_{name}", load,
+                                 outputs=("ckp", "ckn"))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        data, edge = pool.submit(curve, "data", data_load), pool.submit(curve, "edge", edge_load)
+        return {"data": data.result(), "edge": edge.result()}
 
 
 # whole lane
@@ -192,8 +196,11 @@ def run_lane(corner, choice):
 def figures(corner, sent, time, columns, pulse, choice):
     edges, rows = bus_words(time, columns, corner.vdd, RESET_RELEASE + SETTLE_WORDS * WORD)
     data, edge_bits = bits.assemble(rows, BUS_ORDER)
-    compared = bits.compare(sent, data, MAX_LATENCY, minimum_bits=LANE_BITS)
-    checked, edge_errors = bits.edge_errors(sent, edge_bits, compared.latency)
+
+    # received bit k is sent bit first + k - latency, latency counted from the first word's sampling edge
+    first = int(np.floor((edges[0] - transmitter.T0) / UI))
+    compared = bits.compare(sent[first:], data, MAX_LATENCY, minimum_bits=LANE_BITS)
+    checked, edge_errors = bits.edge_errors(sent[first:], edge_bits, compared.latency)
 
     differential = columns["v(xlane.slp)"] - columns["v(xlane.sln)"]
     noiseless = eye.superposition_eye(pulse, sent[:LANE_BITS], UI, transmitter.T0)

@@ -42,7 +42,13 @@ def read_wrdata(path, stop, vectors=None):
     time = data[:, 0]
     if not np.array_equal(data[:, 0::2], np.repeat(time[:, None], width // 2, axis=1)):
         raise WaveformError(f"{path}: vectors are on different time scales")
-    if len(time) < 2 or np.any(np.diff(time) <= 0):
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time does not increase")
+
+    # XSPICE event steps can repeat a time point; the last sample at that time stands
+    last = np.append(np.diff(time) > 0, True)
+    data, time = data[last], time[last]
+    if len(time) < 2:
         raise WaveformError(f"{path}: time does not increase")
 
     # ngspice can abort and still exit with code 0

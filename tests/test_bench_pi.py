@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from agarin import bench_pi
+from agarin import bench_pi, spice
 
 PERIOD = 125e-12
 CODE = PERIOD / 64
@@ -132,13 +132,23 @@ def test_missing_garbled_or_short_waveforms_raise(tmp_path):
         bench_pi.read_waveforms(short, 5e-12)
 
 
-@pytest.mark.parametrize("log", ["Circuit: agarin_pi\nDoing analysis at TEMP = 25\n",
-                                 "Error: no such vector ckp\n" + bench_pi.DONE_MARKER + "\n",
-                                 "doAnalyses: TRAN:  Timestep too small\n" + bench_pi.DONE_MARKER + "\n",
+@pytest.mark.parametrize("log", ["Circuit: agarin_pi curve\nDoing analysis at TEMP = 25\n",
+                                 "Error: no such vector ckp\n" + spice.DONE + "\n",
+                                 "doAnalyses: TRAN:  Timestep too small\n" + spice.DONE + "\n",
                                  ""])
 def test_log_without_a_clean_end_raises(log):
     with pytest.raises(bench_pi.SpiceError):
-        bench_pi.check_log(log)
+        spice.check_log(log, "pi_curve.log")
+
+
+def test_deck_ends_with_the_runner_marker():
+    changes, ends = bench_pi.schedule(2, 8, 3)
+    deck = bench_pi.code_deck("corner.spice", ["agarin_pi.spice"], bench_pi.EDGE_LOAD, [0, 1], changes,
+                              ends[-1] + 5e-12, "pi_curve.data", ("ckp", "ckn"))
+    assert deck.splitlines()[0].startswith("agarin_pi curve")
+    assert f"echo {spice.DONE}" in deck
+    assert "wrdata pi_curve.data v(ckp) v(ckn) v(vdd) i(vdd)" in deck
+    assert "Xpi ckip ckin ckqp ckqn w[15] " in deck and " w[0] si sq ibias ckp ckn vdd 0 agarin_pi" in deck
 
 
 def test_code_sources_step_one_unit_and_the_sign_at_a_quadrant():
@@ -152,14 +162,17 @@ def test_code_sources_step_one_unit_and_the_sign_at_a_quadrant():
 
 
 def test_interpolator_moves_a_quarter_period_between_quadrants(tmp_path):
-    """Short transistor run at the typical corner on the built netlist: codes 0 and 16 with the data clock loads."""
+    """Short transistor run at the typical corner on the built netlist: codes 0 and 16 with the data clock loads.
+
+    A jump of 16 codes needs a longer dwell than the one-code steps of a curve.
+    """
     netlist = ROOT / "build" / "netlist" / "agarin_pi.spice"
     assert netlist.exists(), "make netlist first"
     header = tmp_path / "tt.spice"
     header.write_text(".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n"
                       ".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
     curve = bench_pi.pi_curve(header, [netlist], tmp_path, bench_pi.DATA_LOAD, outputs=("ckp", "ckn"),
-                              codes=[0, 16], settle_cycles=6, dwell_cycles=3)
+                              codes=[0, 16], settle_cycles=6, dwell_cycles=7)
     ckp, ckn = curve.arrivals["ckp"], curve.arrivals["ckn"]
     assert np.mod(ckp[1] - ckp[0], PERIOD) == pytest.approx(PERIOD / 4, abs=2e-12)
     assert np.mod(ckn - ckp, PERIOD) == pytest.approx([PERIOD / 2] * 2, abs=3e-12)

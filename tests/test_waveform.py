@@ -57,7 +57,7 @@ def test_odd_columns(tmp_path):
         read_wrdata(write(tmp_path, "0 1 2\n1 1 2\n"), 1.0)
 
 
-@pytest.mark.parametrize("text", ["0 1\n1 2\n1 3\n2 4\n", "0 1\n2 2\n1 3\n"])
+@pytest.mark.parametrize("text", ["0 1\n2 2\n1 3\n", "1 1\n1 2\n1 3\n"])
 def test_time_must_increase(tmp_path, text):
     with pytest.raises(WaveformError, match="increase"):
         read_wrdata(write(tmp_path, text), 1.0)
@@ -78,3 +78,9 @@ def test_run_short_of_stop_time(tmp_path):
 def test_non_finite_value(tmp_path):
     with pytest.raises(WaveformError, match="non-finite"):
         read_wrdata(write(tmp_path, "0 1\n1 inf\n"), 1.0)
+
+
+def test_repeated_time_keeps_last_sample(tmp_path):
+    time, values = read_wrdata(write(tmp_path, "0 1\n1 2\n1 3\n2 4\n"), 2.0)
+    assert list(time) == [0, 1, 2]
+    assert list(values[:, 0]) == [1, 3, 4]

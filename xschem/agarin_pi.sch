@@ -48,7 +48,8 @@ C {lab_pin.sym} 760 -1110 0 1 {name=l21 sig_type=std_logic lab=sqb}
 C {lab_pin.sym} 720 -1080 0 0 {name=l22 sig_type=std_logic lab=sq}
 C {lab_pin.sym} 760 -1050 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 -1080 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {} 240 -1000 0 0 0.22 0.22 {}
+T {1-fin inverters: w, si and sq are static levels from the code
+sources, so the cell makes its own complements at minimum size.} 240 -1000 0 0 0.22 0.22 {}
 T {bias and unit tail gates} 1040 -1320 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 1100 -1200 0 0 {name=Nbias model=nmos_lvt nfin=32 l=20n spiceprefix=""}
 C {lab_pin.sym} 1120 -1230 0 1 {name=l25 sig_type=std_logic lab=ibias}
@@ -75,7 +76,11 @@ C {lab_pin.sym} 1560 -1110 0 1 {name=l41 sig_type=std_logic lab=gq[15:0]}
 C {lab_pin.sym} 1520 -1080 0 0 {name=l42 sig_type=std_logic lab=w[15:0]}
 C {lab_pin.sym} 1560 -1050 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1560 -1080 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {} 1040 -1000 0 0 0.22 0.22 {}
+T {Nbias 32 fins: ibias (100 uA at tt) at 3.1 uA a fin, the density of
+every 24-fin unit tail, so a unit carries 0.75 ibias and the core 12 ibias.
+Gate switches Nion/Nqon are slvt: they pass the bias (0.31 V at tt) with
+only vdd - 0.31 V of gate drive and must settle within a cycle of a code step.
+w[k] = 1 connects unit k to the I pair and grounds its Q gate.} 1040 -1000 0 0 0.22 0.22 {}
 T {16 unit tails a pair} 1840 -1320 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 1900 -1200 0 0 {name=Nti[15:0] model=nmos_lvt nfin=24 l=20n spiceprefix=""}
 C {lab_pin.sym} 1920 -1230 0 1 {name=l45 sig_type=std_logic lab=ti}
@@ -87,7 +92,9 @@ C {lab_pin.sym} 2140 -1230 0 1 {name=l49 sig_type=std_logic lab=tq}
 C {lab_pin.sym} 2100 -1200 0 0 {name=l50 sig_type=std_logic lab=gq[15:0]}
 C {lab_pin.sym} 2140 -1170 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2140 -1200 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {} 1840 -1120 0 0 0.22 0.22 {}
+T {24 fins a unit: vdsat 0.10 V. Tail node minimum at code 0 is
+vdsat + 87 mV at tt and vdsat + 72 mV at ss_hot
+(pi_operating_point bench), above the 50 mV headroom rule.} 1840 -1120 0 0 0.22 0.22 {}
 T {quadrant select: input polarity muxes} 240 -620 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 300 -500 0 0 {name=Nmian model=nmos_lvt nfin=4 l=20n spiceprefix=""}
 C {lab_pin.sym} 320 -530 0 1 {name=l53 sig_type=std_logic lab=ckip}
@@ -169,7 +176,10 @@ C {lab_pin.sym} 980 -170 0 1 {name=l113 sig_type=std_logic lab=ckqp}
 C {lab_pin.sym} 940 -140 0 0 {name=l114 sig_type=std_logic lab=sq}
 C {lab_pin.sym} 980 -110 0 1 {name=l115 sig_type=std_logic lab=gqb}
 C {lab_pin.sym} 980 -140 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {} 240 -60 0 0 0.22 0.22 {}
+T {Polarity muxes, transmission gates of 4n + 8p fins, one path for
+either sign. si = 1 gives the I pair true polarity (ckip on Nia),
+si = 0 swaps ckip and ckin. The mux of a pair only switches at a code
+where that pair carries no unit.} 240 -60 0 0 0.22 0.22 {}
 T {I and Q pairs, CML loads} 1240 -620 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 1300 -260 0 0 {name=Nia model=nmos_lvt nfin=96 l=20n spiceprefix=""}
 C {lab_pin.sym} 1320 -290 0 1 {name=l117 sig_type=std_logic lab=outn}
@@ -203,7 +213,12 @@ C {lab_pin.sym} 1740 -470 0 1 {name=l138 sig_type=std_logic lab=vss}
 C {agarin_cap.sym} 1960 -500 0 0 {name=Cln value=100f}
 C {lab_pin.sym} 1960 -530 0 1 {name=l139 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1960 -470 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {} 1240 -180 0 0 0.22 0.22 {}
+T {96-fin pairs: 12 uA a fin with all 16 units on one pair (core 1.16 mA at tt,
+pi_operating_point bench), which keeps the tail node up. Loads 290 ohm x 12 ibias
+= 0.5 vdd of DC swing at every rscale (0.34 V at tt). Clp/Cln 100 fF with 290 ohm
+is a 29 ps time constant: the output edges become near triangles, so the weighted
+sum of I and Q moves linearly with the code (INL 2.9 deg tt, 2.5 deg ss_cold,
+4.4 deg ff_hot, pi curve with the data clock loads).} 1240 -180 0 0 0.22 0.22 {}
 T {CML to CMOS and clock buffers} 240 80 0 0 0.3 0.3 {}
 C {agarin_cap.sym} 300 260 0 0 {name=Ccp value=20f}
 C {lab_pin.sym} 300 230 0 1 {name=l141 sig_type=std_logic lab=outp}
@@ -317,4 +332,8 @@ C {lab_pin.sym} 1620 710 0 1 {name=l225 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1580 740 0 0 {name=l226 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1620 770 0 1 {name=l227 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 740 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {} 240 1040 0 0 0.22 0.22 {}
+T {Cc 20 fF and Rf 20 kohm self-bias the first inverter at its trip point,
+so the clock duty cycle does not follow the CML common mode (ckn rises
+62.5 ps after ckp at tt, ss and ff). The 1-fin cross-coupled pair holds
+ckp and ckn complementary. Buffers taper by about 2 to the 12n + 18p
+output stage, sized for a slicer clk and a divider input, 0.11 mA at tt.} 240 1040 0 0 0.22 0.22 {}

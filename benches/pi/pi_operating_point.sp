@@ -71,7 +71,6 @@ meas tran ckp0_rise when v(ckp0)=0.5*v(vdd0) rise=9
 meas tran ckn0_rise when v(ckn0)=0.5*v(vdd0) rise=9
 meas tran ckp8_rise when v(ckp8)=0.5*v(vdd8) rise=9
 
-* code 8 puts half the units on the Q pair, so its tail node tq is the lower one
 let supply_code0_ua = 1e6 * supply0_avg
 let core_code0_ua = 1e6 * core0_avg
 let buffer_code0_ua = 1e6 * (supply0_avg - core0_avg)
