@@ -232,6 +232,64 @@ def figures(corner, sent, time, columns, pulse, choice):
     }
 
 
+def falling(time, wave, level):
+    return rising(time, -wave, -level)
+
+
+def delays_after(events, edges, limit):
+    """Delay from each edge to the first event within limit after it."""
+    found = []
+    for edge in edges:
+        later = events[(events > edge) & (events < edge + limit)]
+        if len(later):
+            found.append(later[0] - edge)
+    if not found:
+        raise RuntimeError("lane: no event follows the clock edges")
+    return np.array(found)
+
+
+def capture_margins(time, columns, vdd, curves, choice, start):
+    """Early and late margins (ps) of each demux capture, with the data offset swept from 0 to 32.
+
+    ts (slicer clock to SR output) and td (divider clock to 4 GHz phase) come from the lane transient.
+    The edge clocks move against ckd by the interpolator curves, so only the edge captures change with
+    the offset. Early uses the slowest ts, late the fastest.
+    """
+    half = vdd / 2
+    late = time > start
+    ckd_rise = rising(time[late], columns["v(xlane.ckd)"][late], half)
+    ckd_fall = falling(time[late], columns["v(xlane.ckd)"][late], half)
+    cke_rise = rising(time[late], columns["v(xlane.cke)"][late], half)
+    cke_fall = falling(time[late], columns["v(xlane.cke)"][late], half)
+
+    def switching(name):
+        wave = columns[f"v(xlane.{name})"][late]
+        return np.sort(np.concatenate([rising(time[late], wave, half), falling(time[late], wave, half)]))
+
+    ts = {"d0": delays_after(switching("d0"), ckd_rise, PERIOD / 2),
+          "d180": delays_after(switching("d180"), ckd_fall, PERIOD / 2),
+          "e270": delays_after(switching("e270"), cke_rise, PERIOD / 2),
+          "e90": delays_after(switching("e90"), cke_fall, PERIOD / 2)}
+    td = np.concatenate([delays_after(switching("ck4i"), ckd_rise, PERIOD / 2),
+                         delays_after(switching("ck4q"), ckd_fall, PERIOD / 2)])
+
+    data_curve = curves["data"].arrivals["ckp"]
+    edge_curve = curves["edge"].arrivals["ckp"]
+    rows = []
+    for offset in range(codes.MAX_OFFSET + 1):
+        lag = (data_curve[(choice.edge_code + offset) % codes.CODES] - edge_curve[choice.edge_code]) % PERIOD
+        fire = {"d0": 0.0, "e90": PERIOD / 2 - lag, "d180": PERIOD / 2, "e270": PERIOD - lag}
+        capture = {"d0": PERIOD / 2 + td.max(), "e90": PERIOD + td.max(),
+                   "d180": PERIOD + td.max(), "e270": 1.5 * PERIOD + td.max()}
+        early_capture = {name: value - td.max() + td.min() for name, value in capture.items()}
+        row = {}
+        for name in fire:
+            row[name] = ((capture[name] - fire[name] - ts[name].max()) * 1e12,
+                         (fire[name] + PERIOD + ts[name].min() - early_capture[name]) * 1e12)
+        rows.append(row)
+    return rows, ts, td
+
+
 def main():
     corner = corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
@@ -256,7 +314,17 @@ def main():
 
     sent, time, columns = run_lane(corner, choice)
     for name, value in figures(corner, sent, time, columns, pulse, choice).items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {float(value):.6g}" if isinstance(value, (float, np.floating)) else f"{name} = {value}")
+
+    rows, ts, td = capture_margins(time, columns, corner.vdd, curves, choice, RESET_RELEASE + SETTLE_WORDS * WORD)
+    print("capture margins (early/late ps) over data offsets 0 to 32; ts and td from this transient")
+    for offset, row in enumerate(rows):
+        print(f"  offset {offset:2d}: " + "  ".join(f"{name} {early:6.1f}/{late:6.1f}" for name, (early, late) in row.items()))
+    for name in ("d0", "e90", "d180", "e270"):
+        print(f"slicer_{name}_ts_ps = {ts[name].max() * 1e12:.2f}")
+        print(f"capture_{name}_early_min_ps = {min(row[name][0] for row in rows):.2f}")
+        print(f"capture_{name}_late_min_ps = {min(row[name][1] for row in rows):.2f}")
+    print(f"divider_td_ps = {td.max() * 1e12:.2f}")
     return 0
 
 

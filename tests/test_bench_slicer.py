@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from agarin import bench_slicer
-from agarin.bench_slicer import SimulationError, check_log, locate_flip, narrow, run_ngspice, sampling_instant
+from agarin.bench_slicer import SimulationError, check_log, locate_flip, narrow, sampling_instant
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -145,7 +145,7 @@ def test_sampling_instant_at_tt(tmp_path):
                       ".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
     timing = sampling_instant(header, tmp_path / "agarin_slicer.spice", tmp_path / "run", 0.47, 0.02,
                               count=6, rounds=2)
-    assert -10e-12 < timing.instant < 10e-12
+    assert 2e-12 < timing.instant < 16e-12
     assert timing.resolution < 1e-12
-    assert 10e-12 < timing.clock_to_q < 45e-12
+    assert 20e-12 < timing.clock_to_q < 45e-12
     assert timing.clock_to_q == max(timing.clock_to_q_rise, timing.clock_to_q_fall)

@@ -84,7 +84,7 @@ C {lab_pin.sym} 1000 760 0 1 {name=l_Ntail_vss_20_0 sig_type=std_logic lab=vss}
 T {7 fins: a small tail keeps
 the pair integrating
 longer, so latch mismatch
-is divided down. 39 ps
+is divided down. 41 ps
 resolve at ss_hot} 1010 800 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2680 100 0 0 {name=Nsrpq1 model=pmos_slvt nfin=5 l=20n spiceprefix=""}
 C {lab_pin.sym} 2700 70 0 1 {name=l_Nsrpq1_q_20_-30 sig_type=std_logic lab=q}
@@ -92,8 +92,9 @@ C {lab_pin.sym} 2660 100 0 0 {name=l_Nsrpq1_outn_-20_0 sig_type=std_logic lab=ou
 C {lab_pin.sym} 2700 130 0 1 {name=l_Nsrpq1_vdd_20_30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2700 100 0 1 {name=l_Nsrpq1_vdd_20_0 sig_type=std_logic lab=vdd}
 T {NAND SR latch, 5 fins
-slvt: early pull-up saves
-5 ps of clk to q at ss_hot} 2710 140 0 0 0.15 0.15 {}
+slvt: the pull-up turns on
+early, 5 ps less clk to q
+at ss_hot than 3 fins lvt} 2710 140 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 3020 100 0 0 {name=Nsrpq2 model=pmos_slvt nfin=5 l=20n spiceprefix=""}
 C {lab_pin.sym} 3040 70 0 1 {name=l_Nsrpq2_q_20_-30 sig_type=std_logic lab=q}
 C {lab_pin.sym} 3000 100 0 0 {name=l_Nsrpq2_qb_-20_0 sig_type=std_logic lab=qb}

@@ -14,10 +14,10 @@ Vbench vdd_bench 0 {vdd}
 
 * clock buffers, clk rises near 100 ps + k 125 ps
 Vck ckin 0 PWL(0 {vdd} 92.5p {vdd} 107.5p 0 155p 0 170p {vdd} 217.5p {vdd}) r=92.5p
-Nckpl clklow ckin vdd_bench vdd_bench pmos_lvt nfin=4 l=20n
-Nckml clklow ckin 0 0 nmos_lvt nfin=3 l=20n
-Nckph clkhigh ckin vdd_bench vdd_bench pmos_lvt nfin=4 l=20n
-Nckmh clkhigh ckin 0 0 nmos_lvt nfin=3 l=20n
+Nckpl clklow ckin vdd_bench vdd_bench pmos_lvt nfin=2 l=20n
+Nckml clklow ckin 0 0 nmos_lvt nfin=2 l=20n
+Nckph clkhigh ckin vdd_bench vdd_bench pmos_lvt nfin=2 l=20n
+Nckmh clkhigh ckin 0 0 nmos_lvt nfin=2 l=20n
 
 * input polarity per cycle (-, +, -, +, -), changed halfway through precharge
 Vsign sign 0 PWL(0 -1 188.75p -1 198.75p 1 313.75p 1 323.75p -1 438.75p -1 448.75p 1 563.75p 1 573.75p -1)
