@@ -21,7 +21,7 @@ RISE_10_90 = 20e-12
 SOURCE_RESISTANCE = 50.0
 
 # PWL breakpoints after an ideal edge, in time constants. Each one costs the simulator a time point, so they are few.
-EDGE_SAMPLES = np.array([0, 0.25, 0.5, 0.75, 1, 1.25, 1.5, 2, 2.5, 3, 4, 5, 6.5])
+EDGE_SAMPLES = np.array([0, 0.3, 0.6, 0.9, 1.25, 1.7, 2.2, 2.9, 3.8, 5, 6.5])
 
 CLOCK_NETS = ("ckip", "ckin", "ckqp", "ckqn")
 

@@ -20,9 +20,9 @@ TX_COMMON_MODE = 0.35
 CODE_RESISTANCE = 1e3
 RESET_RELEASE = 0.4e-9
 PULSE_UIS = 48
-SETTLE_WORDS = 3
+SETTLE_WORDS = 1
 LANE_BITS = 127
-MAX_LATENCY = 64
+MAX_LATENCY = 48
 
 # realigned bus: q[i] of the lane is (kind, serial slot within the 8-UI word)
 BUS_ORDER = ([("data", 2 * k) for k in range(4)] + [("edge", 2 * k) for k in range(4)]
@@ -60,7 +60,7 @@ def includes(corner, *more):
 
 
 def control(stop, data, vectors, step=1e-12):
-    return [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p", ".option method=gear",
+    return [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p", ".option method=gear rshunt=1e9",
             ".control", "run", f"wrdata {data} {' '.join(vectors)}",
             f"echo {spice.DONE}", ".endc", ".end", ""]
 
@@ -180,11 +180,10 @@ def bus_words(time, columns, vdd, start):
 
 
 def run_lane(corner, choice):
-    sent = prbs.prbs7(LANE_BITS)
-    words = int(np.ceil((LANE_BITS + MAX_LATENCY + 8 * SETTLE_WORDS) / 8)) + 4
-    repeats = int(np.ceil(words * 8 / LANE_BITS)) + 1
-    sent = np.tile(sent, repeats)
-    stop = words * WORD + RESET_RELEASE
+    """PRBS7 from T0, long enough that LANE_BITS bits past the latency window reach the bus."""
+    units = MAX_LATENCY + LANE_BITS + 3 * 8
+    sent = np.tile(prbs.prbs7(LANE_BITS), int(np.ceil(units / LANE_BITS)) + 1)
+    stop = transmitter.T0 + units * UI
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
     deck, vectors = lane_deck(corner, sent, choice, stop)
@@ -193,18 +192,27 @@ def run_lane(corner, choice):
     return sent, time, {name: values[:, index] for index, name in enumerate(vectors)}
 
 
+def aligned(stream, first):
+    """The stream placed at its absolute UI index; the leading filler is never scored."""
+    return np.concatenate([np.zeros(first, dtype=np.uint8), stream])
+
+
 def figures(corner, sent, time, columns, pulse, choice):
     edges, rows = bus_words(time, columns, corner.vdd, RESET_RELEASE + SETTLE_WORDS * WORD)
     data, edge_bits = bits.assemble(rows, BUS_ORDER)
 
-    # received bit k is sent bit first + k - latency, latency counted from the first word's sampling edge
-    first = int(np.floor((edges[0] - transmitter.T0) / UI))
-    compared = bits.compare(sent[first:], data, MAX_LATENCY, minimum_bits=LANE_BITS)
-    checked, edge_errors = bits.edge_errors(sent[first:], edge_bits, compared.latency)
+    # slot 0 of the first word sits at the UI that starts a word before its sampling edge
+    first = int(np.floor((edges[0] - transmitter.T0) / UI)) - 8
+    if first > MAX_LATENCY:
+        raise RuntimeError("lane: the first bus word comes after the latency window")
+    data, edge_bits = aligned(data, first), aligned(edge_bits, first)
+    compared = bits.compare(sent, data, MAX_LATENCY, minimum_bits=LANE_BITS)
+    shift = MAX_LATENCY - compared.latency
+    checked, edge_errors = bits.edge_errors(sent[shift:], edge_bits[MAX_LATENCY:], 0)
 
     differential = columns["v(xlane.slp)"] - columns["v(xlane.sln)"]
     noiseless = eye.superposition_eye(pulse, sent[:LANE_BITS], UI, transmitter.T0)
-    skip = int(np.ceil((RESET_RELEASE + 2 * WORD) / UI))
+    skip = int(np.ceil((RESET_RELEASE + 2 * WORD - transmitter.T0) / UI))
     measured = eye.measure(time, differential, UI, noiseless.origin, skip=skip, bits=sent)
     height_error, width_error = eye.agreement(noiseless, measured)
 

@@ -7,8 +7,8 @@ SWING = 0.8
 SOURCE_RESISTANCE = 50.0
 RISE_FRACTION = 0.10
 
-# points per edge, in time constants, dense where the exponential bends
-EDGE_GRID = np.concatenate([np.arange(0.0, 3.0, 0.1), np.arange(3.0, 10.01, 0.25)])
+# points per edge, in time constants; every point is a simulator breakpoint, so they are few
+EDGE_GRID = np.array([0, 0.25, 0.5, 0.75, 1, 1.5, 2, 2.5, 3, 4, 5, 6.5, 8, 10, 12.0])
 
 
 def time_constant(ui=UI, rise_fraction=RISE_FRACTION):

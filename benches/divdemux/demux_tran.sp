@@ -232,6 +232,14 @@ while tc < 11.98e-9
   let jf = jf + 16
 end
 
+* launch on ck2b rise and the time left to the logic's capture on ck2 rise
+meas tran t_q when v(d0q0)=$&half cross=1 td=$&tc0
+let w = t_q - 124p
+meas tran t_l when v(ck2b)=$&half rise=1 td=$&w
+meas tran t_n when v(ck2)=$&half rise=1 td=$&t_q
+let tq_launch = t_q - t_l
+let q_to_capture = t_n - t_q
+
 * power over the checked words
 let tend = tc - 500p
 meas tran i_div avg i(vdiv) from=$&tc0 to=$&tend
@@ -239,7 +247,7 @@ meas tran i_dmx avg i(vdmx) from=$&tc0 to=$&tend
 let p_div_mw = -i_div * vsupply * 1e3
 let p_dmx_mw = -i_dmx * vsupply * 1e3
 
-print ts_bench tf t2f tc0
+print ts_bench tq_launch q_to_capture
 print p_div_mw p_dmx_mw
 echo "words = $&nwords"
 echo "bits = $&nbits"

@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each failure met while designing the first lane, with its cause and the fix that was kept. Figures are from schematic runs in ngspice at the corner named.
+
+Channel
+-------
+
+Negative inductance in the fitted ladder
+   The first fit moved inductance from the lossless lines into the package loss cells, and their inductance came out at about -16 pH, because the package's internal skin inductance is large and its dielectric dispersion small. The .ac response looked right, but the transient diverged to 1e45 V at 0.78 ns and stopped with "timestep too small". The moved inductance is now clamped at zero, and a test holds every R, L and C of the ladder non-negative.
+
+Segments resonating in phase
+   With 24 board segments of 23.6 ps, the extra dielectric capacitance of each cell reflected in phase and cut a 3.7 dB notch near 20 GHz. Inductance is now moved from the T line into each cell to match it at 15 GHz, and segments are about 16 ps long, which pushes the residual resonance to about 30 GHz.
+
+Coarse skin-effect fit
+   Four poles from 100 MHz left the resistance up to 7 % low at 1 to 2 GHz (0.13 dB of loss and 0.7 % of pulse peak). Five poles from 10 MHz to 30 GHz bring the error to about 2 %.
+
+CTLE and bias
+-------------
+
+Compression at full swing
+   The CTLE compresses by 2.2 to 3.3 dB for 200 mV a line, against the 1 dB target. The input common mode (0.7 vdd) equals the output common mode, so at +200 mV the high-side source rises towards its falling drain and the device enters triode. Lower peaking or more gate drive would cost the peaking target or the tail headroom. Not fixed in the first cut; a level shift or another input common mode is an architecture change.
+
+Input capacitance and tail headroom of the first sizing
+   A 1000-fin pair at 1.5 mA a side with 400 ohm degeneration loaded each pad with 62 fF at 8 GHz, mostly Miller capacitance, for a return loss of 9.0 to 9.9 dB, and left 0 mV of tail headroom at ss_cold. The pair is now 600 fins at about 1 uA a fin and 1 mA in all.
+
+Tail headroom at ss_cold without a shunt load
+   With only the two load resistors, the high-side device in triode pushed current through the low side and pulled its source down, leaving 32 mV of headroom at ss_cold. A 1 kohm resistor between outp and outn brings it to 56 mV and lowers the input capacitance from 37 to 27 fF, at the cost of DC gain (from +1.5 to -3.4 dB at ss_cold).
+
+Zero and peaking across corners
+   The zero sits at 2.0 GHz at tt rather than 2.5 GHz, because moving it up at the same peaking needs 1.5 times the degeneration resistance and the headroom at ss_cold. The R x C spread of the corners (0.77 to 1.27) moves the zero, so peaking is 10.6 dB at ss_cold and 7.6 dB at ff_hot, outside 8 to 10 dB. Not fixed in the first cut.
+
+CTLE current below its budget
+   The CTLE draws 1.09 mA at tt instead of about 3 mA. Input capacitance caps the pair near 600 fins and headroom caps the current a fin, and the DC gain depends on the gain per unit current rather than the current.
+
+Comparison operators in a bench
+   In ngspice's control language, ``>`` and ``<`` inside ``let`` and ``if`` are taken as file redirection, so a flag line wrote stray files. The benches use ``gt`` and ``lt``.
+
+Slicer
+------
+
+Latch offset of the first cut
+   With a 48-fin lvt pair, a 32-fin tail and 8-fin latch devices, the devices other than the input pair gave 9.9 mV rms at ss_hot, because the cross-coupled NMOS carried 0.44 to 0.58 of its own sigma to the input. An rvt 64-fin pair, rvt 32-fin latch NMOS and a 7-fin tail let the pair integrate longer, which brings them to 3.7 mV rms.
+
+Resolve time after the offset fix
+   The slower integration raised the resolve time at ss_hot from 28 to about 42 ps, 11 ps of it in the NAND SR latch. An slvt latch of 5 fins recovers about 5 ps (41.2 ps at ss_hot).
+
+Alternating decisions in the offset sweep
+   The previous decision moves the next threshold by up to about 1 mV, so the sweep read 000000010101. Every sweep point now follows a clearing cycle at the low end, and the timing measurement clears between steps in the same way.
+
+Clock edges too fast in the slicer benches
+   An 8+5-fin clock inverter gave 8 to 9 ps edges once the clock load was smaller. A 2+2-fin inverter gives 15.9 ps at tt and costs about 1.5 ps of resolve time.
+
+Phase interpolator
+------------------
+
+Slow bias recovery after a code step
+   The first core chose the sign through two NMOS pass switches in series on the bias lines. After a code step the active bias line dropped 15 mV and took about 150 ps to recover, so the clock edge still moved three cycles later, and the run cost 22 s a nanosecond. The sign select moved to polarity muxes at the inputs, with one slvt pass switch a unit, which settles within a cycle and halves the run time.
+
+Tails in triode
+   With 32-fin pairs and 12-fin units, the tail node sat at 0.10 V against a saturation voltage of 0.12 V, and the supply current moved 16 % with the code. 96-fin pairs, 24-fin units and a 32-fin diode leave at least 72 mV of headroom at ss_hot, and the current moves about 3 %.
+
+Output time constant too short
+   With about 60 fF on each load (22 ps), the steps ranged from 1.4 to 2.7 ps and the tt curve did not settle. 100 fF (29 ps) gives an INL of 3 degrees at tt.
+
+Curve run too long
+   One transient a code took about 40 minutes a curve, much of it at the clock sources' breakpoints. One transient that steps through the codes, with 13 breakpoints an edge, takes about 6 minutes.
+
+Divider and demultiplexer
+-------------------------
+
+Operating point of the TSPC stages
+   With static clocks, the dynamic nodes of a TSPC stage have no DC path, and the lane's operating point failed with a singular matrix in the demux and the divider. Every lane deck now sets ``rshunt=1e9``, which puts 1 Gohm from every node to ground (at most 0.7 nA a node, against microamperes in every device).
+
+Benches and tools
+-----------------
+
+Long subcircuit lines from xschem
+   xschem breaks a long .subckt line with ``+`` continuations, and the netlister first stopped on them. It now joins continuation lines before it adds the wire loads.
+
+Repeated time points
+   ngspice can write the same time point twice where an event lands on a step, and the waveform reader first rejected the file. A repeated time now keeps its last sample, and a time that goes backwards still fails.
+
+Bus names in control blocks
+   In a ``.control`` block, ``v(a[1])`` fails with "bad v() syntax" while ngspice still exits with 0. The lane bench names its top-level nets without brackets.
