@@ -213,7 +213,12 @@ def figures(corner, sent, time, columns, pulse, choice):
     differential = columns["v(xlane.slp)"] - columns["v(xlane.sln)"]
     noiseless = eye.superposition_eye(pulse, sent[:LANE_BITS], UI, transmitter.T0)
     skip = int(np.ceil((RESET_RELEASE + 2 * WORD - transmitter.T0) / UI))
-    measured = eye.measure(time, differential, UI, noiseless.origin, skip=skip, bits=sent)
+
+    # fold the transistor eye on its own mean crossing, the one nearest the model's
+    settled = time > noiseless.origin + skip * UI
+    crossing = eye.crossing_time(time[settled], differential[settled], UI, noiseless.origin)
+    origin = crossing - UI if crossing - noiseless.origin > UI / 2 else crossing
+    measured = eye.measure(time, differential, UI, origin, skip=skip, bits=sent)
     height_error, width_error = eye.agreement(noiseless, measured)
 
     start = edges[0]

@@ -63,6 +63,8 @@ xl14 e270q2 vdd 0 qload
 xl15 e270q3 vdd 0 qload
 xlck ck2 vdd 0 qload
 
+* the TSPC dynamic nodes have no DC path, so the operating point is skipped and
+* reset is held for the first nanosecond instead
 .tran 1p 5n uic
 
 .control
@@ -75,6 +77,17 @@ end
 
 meas tran vsupply find v(vdd) at=2n
 let half = vsupply / 2
+
+* a failed meas keeps the old value, so every time starts out impossible
+foreach name t_i1 t_q1 t_c2f1 t_i t_ib t_q t_qb t_2r t_2br t_if c_i c_ib c_if c_q c_qb c_2r k_2r c_2br k_2br
+  let $name = -1
+end
+
+* levels held in reset
+meas tran r_ck4i find v(ck4i) at=0.9n
+meas tran r_ck4q find v(ck4q) at=0.9n
+meas tran r_ck2 find v(ck2) at=0.9n
+meas tran r_ck2b find v(ck2b) at=0.9n
 
 * clock edge rates at the divider input, 10 to 90 percent
 let v10 = vsupply * 0.1
@@ -136,8 +149,12 @@ meas tran i_dmx avg i(vdmx) from=3n to=5n
 let p_div_mw = -i_div * vsupply * 1e3
 let p_dmx_mw = -i_dmx * vsupply * 1e3
 
-* order after reset: ck4i starts at the first ckd rise, ck4q half a period later, ck2 falls on that ck4q rise
+* order after reset: ck4q rises half a ckd period after ck4i, ck2 falls on that first ck4q rise,
+* then the settled phases are 0, 62.5, 125 and 187.5 ps for ck4i, ck4q, ck4ib, ck4qb
 let ok = 1
+if (r_ck4i > half) | (r_ck4q > half) | (r_ck2 < half) | (r_ck2b > half)
+  let ok = 0
+end
 if abs(first_gap_q - 62.5p) > 20p
   let ok = 0
 end
@@ -147,7 +164,7 @@ end
 if (abs(phase_q - 62.5p) > 10p) | (abs(phase_ib - 125p) > 5p) | (abs(phase_qb - 187.5p) > 10p)
   let ok = 0
 end
-if (td_ck4i > 60p) | (td_ck4q > 60p) | (td_ck4i < 0) | (td_ck4q < 0)
+if (td_ck4i > 60p) | (td_ck4q > 60p) | (td_ck4i < 0) | (td_ck4q < 0) | (td_ck2 < 0) | (td_ck2b < 0)
   let ok = 0
 end
 if abs(t_2br - t_2r) < 200p

@@ -48,13 +48,15 @@ foreach kind 0 1
     alterparam hold = $kind
     if $kind = 0
       alterparam tx = -60p
-      set good = -60e-12
-      set bad = 20e-12
+      set start = -60e-12
+      set limit_bad = 20e-12
     else
       alterparam tx = 60p
-      set good = 60e-12
-      set bad = -20e-12
+      set start = 60e-12
+      set limit_bad = -20e-12
     end
+    set good = $start
+    set bad = $limit_bad
     * reference clock-to-q with data 60 ps clear of the edge
     reset
     run
@@ -67,9 +69,10 @@ foreach kind 0 1
     else
       meas tran t_q when v(xd.a1)=$half fall=1 td=550p
     end
-    let limit = 1.1 * (t_q - t_ck)
+    let tcq = t_q - t_ck
+    let limit = 1.1 * tcq
     set limit = "$&limit"
-    set tcq_ref_$case = "$&t_q"
+    set tcq_$case = "$&tcq"
     * bisection between a passing and a failing data time
     repeat 8
       let mid = ($good + $bad) / 2
@@ -95,6 +98,11 @@ foreach kind 0 1
         set bad = $mid
       end
     end
+    * both ends must have been tried for real: a pass at the start, a fail near the edge
+    let inside = (abs($good - $start) gt 1e-12) & (abs($good - $limit_bad) gt 1e-12)
+    if inside = 0
+      echo "error: bisection in case $case did not find a boundary"
+    end
     * the last passing run, as measured data-to-clock time
     alterparam tx = $good
     reset
@@ -112,9 +120,15 @@ foreach kind 0 1
     set case = "$&case"
   end
 end
-echo "setup_rise = $result_0"
-echo "setup_fall = $result_1"
-echo "hold_rise = $result_2"
-echo "hold_fall = $result_3"
+* names give the direction of the d edge
+echo "clock_to_q_rise = $tcq_0"
+echo "clock_to_q_fall = $tcq_1"
+echo "setup_d_rise = $result_0"
+echo "setup_d_fall = $result_1"
+echo "hold_d_fall = $result_2"
+echo "hold_d_rise = $result_3"
+let setup = ($result_0 gt $result_1) * $result_0 + ($result_0 le $result_1) * $result_1
+let hold = ($result_2 gt $result_3) * $result_2 + ($result_2 le $result_3) * $result_3
+print setup hold
 .endc
 .end

@@ -1,0 +1,167 @@
+import numpy as np
+import pytest
+
+from agarin import lane, prbs, transmitter
+
+UI = lane.UI
+VDD = 0.7
+STEP = 1e-12
+
+
+class Corner:
+    name, vdd = "tt", VDD
+
+
+def square(time, period, rise):
+    """Rail-to-rail clock rising at rise + n period, with 4 ps edges."""
+    phase = np.mod(time - rise, period)
+    high = np.clip(phase / 4e-12, 0, 1) - np.clip((phase - period / 2) / 4e-12, 0, 1)
+    return VDD * high
+
+
+def pulse(swing):
+    """A Gaussian pulse with a post-cursor, so the eye closes about the crossings."""
+    steps = np.arange(48 * 32) / 32 * UI - 300e-12
+    return swing * (np.exp(-((steps - 1.5 * UI) / (0.45 * UI)) ** 2)
+                    + 0.3 * np.exp(-((steps - 2.5 * UI) / (0.6 * UI)) ** 2))
+
+
+def synthetic(latency=20, flips=(), edge_flips=(), order=lane.BUS_ORDER, swing=0.2, stop=12.5e-9):
+    """Columns of a lane run whose bus carries the sent bits latency UIs late."""
+    sent = np.tile(prbs.prbs7(127), 3)
+    time = np.arange(0, stop, STEP)
+    columns = {"v(ck2)": square(time, 4 * lane.PERIOD, 100e-12)}
+
+    # words launched on ck2 fall, so each is stable around the next ck2 rise
+    received = sent.copy()
+    shifted = np.concatenate([np.zeros(latency, dtype=np.uint8), received])
+    edges_bits = shifted.copy()
+    for index in flips:
+        shifted[index] ^= 1
+    for index in edge_flips:
+        edges_bits[index] ^= 1
+    rises = 100e-12 + 4 * lane.PERIOD * np.arange(int(stop / (4 * lane.PERIOD)) + 1)
+    for position, (kind, slot) in enumerate(order):
+        wave = np.zeros_like(time)
+        for rise in rises:
+            word = int(np.floor((rise - transmitter.T0) / UI)) - 8
+            source = shifted if kind == "data" else edges_bits
+            index = word + slot
+            if 0 <= index < len(source):
+                window = (time >= rise - 2 * lane.PERIOD) & (time < rise + 2 * lane.PERIOD)
+                wave[window] = VDD * source[index]
+        columns[f"v(q{position})"] = wave
+
+    # slicer inputs: the sent bits through the pulse below, by superposition
+    grid = np.arange(len(sent) * 32) * UI / 32
+    impulses = np.zeros(len(grid))
+    impulses[::32] = 2.0 * sent - 1.0
+    wave = np.convolve(impulses, pulse(swing))[:len(grid)] / 2
+    differential = np.interp(time, grid, wave)
+    columns["v(xlane.slp)"] = 0.48 + differential / 2
+    columns["v(xlane.sln)"] = 0.48 - differential / 2
+    columns["i(vdd)"] = np.full_like(time, -10e-3)
+    columns["v(xlane.xctle.sp)"] = np.full_like(time, 0.15)
+    columns["v(xlane.xctle.sn)"] = np.full_like(time, 0.12)
+    return sent, time, columns, pulse(swing)
+
+
+def test_clean_lane_has_no_errors_and_finds_the_latency():
+    sent, time, columns, pulse = synthetic(latency=20)
+    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    assert found["errors"] == 0
+    assert found["latency_ui"] == 20
+    assert found["bits"] >= 127
+    assert found["edges_checked"] > 30
+
+
+def test_planted_data_and_edge_errors_are_counted_exactly():
+    sent, time, columns, pulse = synthetic(latency=20, flips=(70, 91, 130))
+    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    assert found["data_errors"] == 3
+
+    # an edge bit between two equal sent bits that disagrees with them is an error
+    shifted = np.concatenate([np.zeros(20, dtype=np.uint8), sent])
+    steady = [k for k in range(60, 150) if shifted[k] == shifted[k + 1]][:2]
+    sent, time, columns, pulse = synthetic(latency=20, edge_flips=steady)
+    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    assert found["data_errors"] == 0
+    assert found["edge_errors"] == 2
+    assert found["errors"] == 2
+
+
+def test_swapped_data_slicers_fail():
+    order = list(lane.BUS_ORDER)
+    order[0:4], order[8:12] = order[8:12], order[0:4]
+    sent, time, columns, pulse = synthetic(order=order)
+    assert lane.figures(Corner, sent, time, columns, pulse, None)["errors"] > 20
+
+
+def test_swapped_edge_slicers_fail():
+    order = list(lane.BUS_ORDER)
+    order[4:8], order[12:16] = order[12:16], order[4:8]
+    sent, time, columns, pulse = synthetic(order=order)
+    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    assert found["data_errors"] == 0
+    assert found["edge_errors"] > 5
+
+
+def test_energy_tail_and_common_mode():
+    sent, time, columns, pulse = synthetic()
+    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    assert found["energy_pj_per_bit"] == pytest.approx(10e-3 * VDD * UI * 1e12, rel=1e-3)
+    assert found["ctle_tail_vds_min_mv"] == pytest.approx(120.0)
+    assert found["ctle_output_cm_v"] == pytest.approx(0.48)
+
+
+def test_eye_of_the_slicer_inputs():
+    sent, time, columns, small = synthetic(swing=0.2)
+    found = lane.figures(Corner, sent, time, columns, small, None)
+    assert found["eye_height_mv"] == pytest.approx(found["model_eye_height_mv"], rel=0.02)
+    assert found["model_height_error_pct"] < 2
+    assert found["model_width_error_pct"] < 3
+    assert 0.6 < found["eye_width_ui"] < 1.0
+
+    # the pulse's cursor less its largest ISI term sets the height
+    assert 0.2 * (1 - 0.3) * 1e3 * 0.9 < found["eye_height_mv"] < 0.2 * 1e3
+
+    sent, time, columns, large = synthetic(swing=0.4)
+    assert lane.figures(Corner, sent, time, columns, large, None)["eye_height_mv"] == pytest.approx(
+        2 * found["eye_height_mv"], rel=0.02)
+
+
+def test_dead_clock_raises():
+    sent, time, columns, pulse = synthetic()
+    columns["v(ck2)"] = np.zeros_like(time)
+    with pytest.raises(RuntimeError, match="ck2"):
+        lane.figures(Corner, sent, time, columns, pulse, None)
+
+
+def test_missing_vector_raises():
+    sent, time, columns, pulse = synthetic()
+    del columns["v(q5)"]
+    with pytest.raises(KeyError):
+        lane.figures(Corner, sent, time, columns, pulse, None)
+
+
+def test_crossings_and_delays():
+    time = np.arange(0, 1e-9, STEP)
+    clock = square(time, lane.PERIOD, 50e-12)
+    rises = lane.rising(time, clock, VDD / 2)
+    falls = lane.falling(time, clock, VDD / 2)
+    assert rises[0] == pytest.approx(52e-12, abs=0.1e-12)
+    assert falls[0] == pytest.approx(52e-12 + lane.PERIOD / 2, abs=0.1e-12)
+    events = np.sort(np.concatenate([rises + 30e-12, falls + 20e-12]))
+    assert lane.delays_after(events, rises, 60e-12) == pytest.approx(30e-12, abs=1e-15)
+    assert lane.delays_after(events, falls, 60e-12) == pytest.approx(20e-12, abs=1e-15)
+    with pytest.raises(RuntimeError):
+        lane.delays_after(events, rises, 10e-12)
+
+
+def test_code_sources_follow_the_code_map():
+    lines = lane.code_lines("wd", 20)
+    levels = {line.split()[0][len("Vcode_"):]: line.split()[3] for line in lines if line.startswith("V")}
+    assert [levels[f"wd{k}"] for k in range(4)] == ["{vdd}"] * 4
+    assert levels["wd4"] == "0"
+    assert levels["sid"] == "0" and levels["sqd"] == "{vdd}"
+    assert all(line.split()[3] == "1000" for line in lines if line.startswith("R"))
