@@ -24,9 +24,10 @@ SETTLE_WORDS = 1
 LANE_BITS = 127
 MAX_LATENCY = 48
 
-# realigned bus: q[i] of the lane is (kind, serial slot within the 8-UI word)
+# realigned bus: q[i] of the lane is (kind, serial slot within the 8-UI word); E270's q[0] is the
+# edge after the previous word's last data bit, so its slot is -1
 BUS_ORDER = ([("data", 2 * k) for k in range(4)] + [("edge", 2 * k) for k in range(4)]
-             + [("data", 2 * k + 1) for k in range(4)] + [("edge", 2 * k + 1) for k in range(4)])
+             + [("data", 2 * k + 1) for k in range(4)] + [("edge", 2 * k - 1) for k in range(4)])
 
 LANE_PORTS = (["padp", "padn", "ckip", "ckin", "ckqp", "ckqn"] + [f"wd{k}" for k in range(15, -1, -1)]
               + ["sid", "sqd"] + [f"we{k}" for k in range(15, -1, -1)] + ["sie", "sqe", "rstb"]
@@ -67,11 +68,11 @@ def control(stop, data, vectors, step=1e-12):
 
 # pulse response at the slicer inputs
 
-def pulse_deck(corner, stop):
-    lines = ["agarin lane front end, pulse response at the slicer inputs"]
+def pulse_deck(corner, stop, sign):
+    lines = [f"agarin lane front end, half pulse of sign {sign:+d} at the slicer inputs"]
     lines += includes(corner, CHANNEL)
     lines += ["Vdd vdd 0 {vdd}", "Vbench vdd_bench 0 {vdd}", ""]
-    lines += transmitter.pulse_lines(common_mode=TX_COMMON_MODE)
+    lines += transmitter.half_pulse_lines(sign, common_mode=TX_COMMON_MODE)
     lines += ["Xchannel txp txn padp padn agarin_channel",
               "Xterm padp padn vcm vdd 0 agarin_term",
               "Xctle padp padn slp sln ibias_ctle vdd 0 agarin_ctle",
@@ -86,14 +87,24 @@ def pulse_deck(corner, stop):
 
 
 def pulse_response(corner):
-    """Differential pulse response from the transmitter to the slicer inputs, 1/32 UI steps from T0."""
+    """Full-swing pulse response from the transmitter to the slicer inputs, 1/32 UI steps from T0.
+
+    It is the difference of a positive and a negative half pulse about the balanced operating point,
+    so the CTLE sees the excursions that data gives it (DR-7).
+    """
     stop = transmitter.T0 + PULSE_UIS * UI
-    folder = corner.folder / "pulse"
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.run("\n".join(pulse_deck(corner, stop)), folder, "pulse")
-    time, values = waveform.read_wrdata(folder / "pulse.txt", stop, vectors=2)
     grid = transmitter.T0 + np.arange(PULSE_UIS * STEPS) * UI / STEPS
-    return np.interp(grid, time, values[:, 0] - values[:, 1])
+
+    def half(sign):
+        folder = corner.folder / f"pulse_{'plus' if sign > 0 else 'minus'}"
+        folder.mkdir(parents=True, exist_ok=True)
+        spice.run("\n".join(pulse_deck(corner, stop, sign)), folder, "pulse")
+        time, values = waveform.read_wrdata(folder / "pulse.txt", stop, vectors=2)
+        return np.interp(grid, time, values[:, 0] - values[:, 1])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        plus, minus = pool.submit(half, 1), pool.submit(half, -1)
+        return plus.result() - minus.result()
 
 
 # interpolator curves with their real loads
@@ -179,6 +190,16 @@ def bus_words(time, columns, vdd, start):
     return edges, rows.astype(np.uint8)
 
 
+def serial(rows, order=BUS_ORDER):
+    """Data and edge streams of the bus words; a slot of -1 is taken from the next word as slot 7."""
+    rows, order = rows.copy(), list(order)
+    for position, (kind, slot) in enumerate(order):
+        if slot == -1:
+            rows[:-1, position] = rows[1:, position]
+            order[position] = (kind, bits.SLOTS - 1)
+    return bits.assemble(rows[:-1], order)
+
+
 def run_lane(corner, choice):
     """PRBS7 from T0, long enough that LANE_BITS bits past the latency window reach the bus."""
     units = MAX_LATENCY + LANE_BITS + 3 * 8
@@ -199,7 +220,7 @@ def aligned(stream, first):
 
 def figures(corner, sent, time, columns, pulse, choice):
     edges, rows = bus_words(time, columns, corner.vdd, RESET_RELEASE + SETTLE_WORDS * WORD)
-    data, edge_bits = bits.assemble(rows, BUS_ORDER)
+    data, edge_bits = serial(rows)
 
     # slot 0 of the first word sits at the UI that starts a word before its sampling edge
     first = int(np.floor((edges[0] - transmitter.T0) / UI)) - 8

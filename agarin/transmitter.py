@@ -30,17 +30,24 @@ def edges(bits, ui=UI, t0=T0, rise_fraction=RISE_FRACTION, idle_level=0.0):
     bits = np.asarray(bits)
     if bits.ndim != 1 or len(bits) == 0 or not np.isin(bits, (0, 1)).all():
         raise ValueError("bits must be a non-empty sequence of 0 and 1")
+    return level_edges(2.0 * bits - 1.0, ui, t0, rise_fraction, idle_level)
+
+
+def level_edges(levels, ui=UI, t0=T0, rise_fraction=RISE_FRACTION, idle_level=0.0):
+    """Normalised drive for any sequence of levels, one a UI from t0."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or len(levels) == 0 or not np.all(np.abs(levels) <= 1):
+        raise ValueError("levels must be a non-empty sequence within -1 to 1")
     if ui <= 0 or t0 < 0 or not 0 < rise_fraction < 0.2:
         raise ValueError("bad UI, time origin or rise fraction")
 
-    levels = 2.0 * bits - 1.0
     steps = np.diff(np.concatenate([[idle_level], levels]))
-    starts = t0 + ui * np.arange(len(bits))
+    starts = t0 + ui * np.arange(len(levels))
     starts, steps = starts[steps != 0], steps[steps != 0]
     tau = time_constant(ui, rise_fraction)
 
     # first-order response to each step, summed
-    time = np.unique(np.concatenate([[0.0, t0 + ui * len(bits)], (starts[:, None] + tau * EDGE_GRID).ravel()]))
+    time = np.unique(np.concatenate([[0.0, t0 + ui * len(levels)], (starts[:, None] + tau * EDGE_GRID).ravel()]))
     elapsed = np.clip(time[None, :] - starts[:, None], 0.0, None)
     level = idle_level + (steps[:, None] * (1.0 - np.exp(-elapsed / tau))).sum(axis=0)
     return time, level
@@ -79,3 +86,21 @@ def pulse_lines(*, common_mode, ui=UI, t0=T0, swing=SWING, rise_fraction=RISE_FR
     """
     return source_lines([1, 0], common_mode=common_mode, ui=ui, t0=t0, swing=swing,
                         rise_fraction=rise_fraction, idle_level=-1.0)
+
+
+def half_pulse_lines(sign, *, common_mode, ui=UI, t0=T0, swing=SWING, rise_fraction=RISE_FRACTION):
+    """One UI at +1 (sign 1) or -1 (sign -1) from zero differential and back.
+
+    The receiver then moves about its balanced operating point, as it does with
+    data, and the difference of the two signs is the response to a full-swing
+    pulse without the offset that a pulse from a resting level would carry.
+    """
+    if sign not in (1, -1):
+        raise ValueError("sign must be +1 or -1")
+    time, level = level_edges([float(sign), 0.0], ui, t0, rise_fraction, 0.0)
+    amplitude = swing / 2
+    lines = pwl("Vtxp", "txp_s", time, common_mode + amplitude * level)
+    lines.append(f"Rtxp txp_s txp {SOURCE_RESISTANCE:g}")
+    lines += pwl("Vtxn", "txn_s", time, common_mode - amplitude * level)
+    lines.append(f"Rtxn txn_s txn {SOURCE_RESISTANCE:g}")
+    return lines

@@ -165,3 +165,11 @@ def test_code_sources_follow_the_code_map():
     assert levels["wd4"] == "0"
     assert levels["sid"] == "0" and levels["sqd"] == "{vdd}"
     assert all(line.split()[3] == "1000" for line in lines if line.startswith("R"))
+
+
+def test_edge_slot_of_the_previous_word():
+    rows = np.zeros((3, 16), dtype=np.uint8)
+    rows[1, 12] = 1
+    data, edges = lane.serial(rows)
+    assert len(data) == 16
+    assert list(np.flatnonzero(edges)) == [7]

@@ -92,3 +92,18 @@ def test_time_constant():
 def test_bad_bits_raise(bits):
     with pytest.raises(ValueError):
         transmitter.source_lines(bits, common_mode=0.0)
+
+
+def test_half_pulses_are_mirror_images_about_zero():
+    plus = transmitter.half_pulse_lines(1, common_mode=0.35)
+    minus = transmitter.half_pulse_lines(-1, common_mode=0.35)
+    assert plus[0].startswith("Vtxp") and minus[0].startswith("Vtxp")
+    time, level = transmitter.level_edges([1.0, 0.0], idle_level=0.0)
+    assert level[0] == 0.0
+    assert np.interp(T0 + 0.95 * UI, time, level) == pytest.approx(1.0, abs=1e-3)
+    assert np.interp(T0 + 1.95 * UI, time, level) == pytest.approx(0.0, abs=1e-3)
+    assert np.max(level) <= 1.0 + 1e-9
+    with pytest.raises(ValueError):
+        transmitter.half_pulse_lines(2, common_mode=0.35)
+    with pytest.raises(ValueError):
+        transmitter.level_edges([1.5])

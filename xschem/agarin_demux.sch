@@ -13,7 +13,7 @@ C {opin.sym} -400 200 0 0 {name=p6 lab=q[3:0]}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
 T {first rank on ck4 and ck4b} 0 -260 0 0 0.5 0.5 {}
-T {every flop is a TSPC: p-latch, precharged stage, n-latch, then an inverter; fins are listed stage 1 p/n, stage 2 p/n, stage 3 p/n, inverter p/n} 0 -220 0 0 0.25 0.25 {}
+T {every flop is a TSPC flop (p-latch, precharged stage, n-latch) with an output inverter, and fins are listed as stage 1 p/n, stage 2 p/n, stage 3 p/n, inverter p/n} 0 -220 0 0 0.25 0.25 {}
 T {fa samples d on ck4 rise, fb on ck4b rise, fb2 moves the fb bit onto ck4 rise} 0 -202 0 0 0.25 0.25 {}
 T {after each ck4 rise b2 and a1 hold two successive bits of this slicer, b2 the earlier, for 250 ps} 0 -184 0 0 0.25 0.25 {}
 T {fins 4/2/2/4/3/3/2/2: 4-fin stage-1 pull-up and 4-fin stage-2 pull-down narrow the aperture} 0 -166 0 0 0.25 0.25 {}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 1120 270 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 240 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {second rank on ck2 and ck2b} 1500 -260 0 0 0.5 0.5 {}
 T {the ck2 flops keep the earlier pair of a word and the ck2b flops the later pair} 1500 -220 0 0 0.25 0.25 {}
-T {ck2 edges fall 62 ps or more from a first-rank change with those ck4 choices} 1500 -202 0 0 0.25 0.25 {}
+T {with those ck4 choices a ck2 edge comes 66 ps or more after a first-rank change at tt (div_tran, setup_hold)} 1500 -202 0 0 0.25 0.25 {}
 T {fins 1/1/1/2/2/2/1/1: the 2 GHz clock leaves 250 ps to settle} 1500 -184 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 1560 120 0 0 {name=Nfr01 model=pmos_lvt nfin=1 l=20n spiceprefix=}
 C {lab_pin.sym} 1580 90 0 1 {name=l133 sig_type=std_logic lab=fr0_a}

@@ -39,7 +39,7 @@ C {lab_pin.sym} 40 470 0 0 {name=l14 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 80 500 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 470 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {ck4i and ck4ib} 607 -260 0 0 0.5 0.5 {}
-T {every flop is a TSPC: p-latch, precharged stage, n-latch, then an inverter; fins are listed stage 1 p/n, stage 2 p/n, stage 3 p/n, inverter p/n} 607 -220 0 0 0.25 0.25 {}
+T {every flop is a TSPC flop (p-latch, precharged stage, n-latch) with an output inverter, and fins are listed as stage 1 p/n, stage 2 p/n, stage 3 p/n, inverter p/n} 607 -220 0 0 0.25 0.25 {}
 T {fi takes d from its own stage-3 node, so it toggles on every ckp rise and has no stuck state} 607 -202 0 0 0.25 0.25 {}
 T {its nand stage 1 holds it at 0 while rstbi is low (ck4i and ck4ib both low in reset)} 607 -184 0 0 0.25 0.25 {}
 T {fib samples i4 on the same edge, so ck4ib is the complement of ck4i with the same delay} 607 -166 0 0 0.25 0.25 {}
@@ -467,7 +467,7 @@ C {lab_pin.sym} 3947 550 0 1 {name=l344 sig_type=std_logic lab=vss}
 T {matching loads} 4327 -260 0 0 0.5 0.5 {}
 T {gate-only copies of a stage-1 input give every stage-3 node and every internal output the load that fi has} 4327 -220 0 0 0.25 0.25 {}
 T {ck4qb carries a copy of the f2 and f2b clock load on ck4q} 4327 -202 0 0 0.25 0.25 {}
-T {phases within 1.5 ps of quadrature at tt (div_tran)} 4327 -184 0 0 0.25 0.25 {}
+T {the four 4 GHz outputs agree within 1.5 ps of clock-to-output at tt (div_tran)} 4327 -184 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 4387 120 0 0 {name=Nmfib_qn0p model=pmos_lvt nfin=2 l=20n spiceprefix=}
 C {lab_pin.sym} 4407 90 0 1 {name=l345 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4367 120 0 0 {name=l346 sig_type=std_logic lab=fib_qn}

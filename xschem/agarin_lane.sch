@@ -109,7 +109,7 @@ C {lab_pin.sym} 1200 -120 0 0 {name=l85 lab=ck2b}
 C {lab_pin.sym} 1400 -200 0 1 {name=l86 lab=q[3:0]}
 C {lab_pin.sym} 1400 -180 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 1400 -160 0 1 {name=l88 lab=vss}
-T {D0 captured on ck4q rise, the phase from ckd fall} 1200 -350 0 0 0.25 0.25 {}
+T {D0 captured on ck4q and ck4qb rise, the phases from ckd fall} 1200 -350 0 0 0.25 0.25 {}
 C {agarin_demux.sym} 1300 100 0 0 {name=xdme90}
 C {lab_pin.sym} 1200 100 0 0 {name=l89 lab=e90}
 C {lab_pin.sym} 1200 120 0 0 {name=l90 lab=ck4i}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1200 180 0 0 {name=l93 lab=ck2b}
 C {lab_pin.sym} 1400 100 0 1 {name=l94 lab=q[7:4]}
 C {lab_pin.sym} 1400 120 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1400 140 0 1 {name=l96 lab=vss}
-T {E90 captured on ck4ib rise, the phase from ckd rise} 1200 -50 0 0 0.25 0.25 {}
+T {E90 captured on ck4ib and ck4i rise, the phases from ckd rise} 1200 -50 0 0 0.25 0.25 {}
 C {agarin_demux.sym} 1300 400 0 0 {name=xdmd180}
 C {lab_pin.sym} 1200 400 0 0 {name=l97 lab=d180}
 C {lab_pin.sym} 1200 420 0 0 {name=l98 lab=ck4i}
@@ -129,17 +129,17 @@ C {lab_pin.sym} 1200 480 0 0 {name=l101 lab=ck2b}
 C {lab_pin.sym} 1400 400 0 1 {name=l102 lab=q[11:8]}
 C {lab_pin.sym} 1400 420 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 1400 440 0 1 {name=l104 lab=vss}
-T {D180 captured on ck4ib rise, the phase from ckd rise} 1200 250 0 0 0.25 0.25 {}
+T {D180 captured on ck4ib and ck4i rise, the phases from ckd rise} 1200 250 0 0 0.25 0.25 {}
 C {agarin_demux.sym} 1300 700 0 0 {name=xdme270}
 C {lab_pin.sym} 1200 700 0 0 {name=l105 lab=e270}
-C {lab_pin.sym} 1200 720 0 0 {name=l106 lab=ck4q}
-C {lab_pin.sym} 1200 740 0 0 {name=l107 lab=ck4qb}
+C {lab_pin.sym} 1200 720 0 0 {name=l106 lab=ck4qb}
+C {lab_pin.sym} 1200 740 0 0 {name=l107 lab=ck4q}
 C {lab_pin.sym} 1200 760 0 0 {name=l108 lab=ck2}
 C {lab_pin.sym} 1200 780 0 0 {name=l109 lab=ck2b}
 C {lab_pin.sym} 1400 700 0 1 {name=l110 lab=q[15:12]}
 C {lab_pin.sym} 1400 720 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1400 740 0 1 {name=l112 lab=vss}
-T {E270 captured on ck4qb rise, the phase from ckd fall} 1200 550 0 0 0.25 0.25 {}
+T {E270 captured on ck4qb and ck4q rise; ck4 = ck4qb keeps the ck2 rank clear of its first-rank change} 1200 550 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -400 0 0 {name=p113 lab=padp}
 C {iopin.sym} -400 -370 0 0 {name=p114 lab=padn}
 C {ipin.sym} -400 -340 0 0 {name=p115 lab=ckip}

@@ -142,6 +142,8 @@ xle2702 e270q2 vdd 0 qload
 xle2703 e270q3 vdd 0 qload
 xlck ck2 vdd 0 qload
 
+* the TSPC dynamic nodes have no DC path, so the operating point is skipped and
+* reset is held for the first nanosecond instead
 .tran 1p 12n uic
 
 .control
@@ -153,6 +155,11 @@ if tlast < 11.99e-9
 end
 meas tran vsupply find v(vdd) at=2n
 let half = vsupply / 2
+
+* a failed meas keeps the old value, so every time starts out impossible
+foreach name t_d t_k tc0 t2f tf tf_src t_q t_l t_n
+  let $name = -1
+end
 
 * slicer clock-to-output seen by the demux: ckp rise to the D0 input edge
 meas tran t_d when v(d0_d)=$&half cross=1 td=3n

@@ -1,0 +1,148 @@
+Agarin receiver slice
+=====================
+
+Agarin is a half-rate 16 Gb/s NRZ receiver slice on ASAP7 at 0.70 V (0.665 to 0.735 V) from -40 to 125 °C. One UI is 62.5 ps. Bench quadrature clocks at 8 GHz feed two 6-bit phase interpolators, one for the data slicers (ckd) and one for the edge slicers (cke). Four StrongARM slicers sample the CTLE output, and four TSPC demultiplexers clocked from a divider on ckd bring their streams to a 16-bit bus at 2 GHz.
+
+Every figure below is from a schematic simulation in ngspice with estimated wire loads (0.15 fF x cscale on every signal net). ASAP7's model cards have no junction section, so drain and source junction capacitance is not modelled. Nothing is drawn, so no figure is extracted.
+
+Lane ports
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - padp, padn
+     - inout
+     - receiver pads, DC-coupled to the CTLE and terminated 2 x 50 ohm to vcm
+   * - ckip, ckin, ckqp, ckqn
+     - in
+     - 8 GHz quadrature clocks (common mode 0.525 V, 0.35 V peak to peak a side)
+   * - wd[15:0], sid, sqd
+     - in
+     - data interpolator code (thermometer weights and quadrant signs)
+   * - we[15:0], sie, sqe
+     - in
+     - edge interpolator code
+   * - rstb
+     - in
+     - divider reset, active low
+   * - q[15:0]
+     - out
+     - realigned bus, launched on ck2 fall (about 10 ps after it at tt)
+   * - ck2, ck2b
+     - out
+     - 2 GHz clock for the logic, which captures q on ck2 rise
+   * - vdd, vss
+     - supply
+     - 0.70 V nominal
+
+Sampling and capture
+--------------------
+
+A code is 1/64 of the 8 GHz period (1.953 ps), and a higher code is a later clock. The data code is the edge code plus the data offset (nominally 16 codes, so ckd rises half a UI after cke). Times below are from ckd rise at the nominal offset. td is the divider's clock-to-output delay (12 to 14 ps at tt, 14 to 16 ps at ss_cold, from the divider's design bench). Each demux captures on both of its 4 GHz phases, and the column gives the first capture of a decision that fires at the time shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slicer
+     - Fires on
+     - Demux clocks (ck4, ck4b)
+     - Captured at
+   * - D0
+     - ckd rise, 0 ps
+     - ck4qb, ck4q
+     - ck4q rise, 62.5 ps + td
+   * - E90
+     - cke fall, 31.25 ps
+     - ck4i, ck4ib
+     - ck4ib rise, 125 ps + td
+   * - D180
+     - ckd fall, 62.5 ps
+     - ck4i, ck4ib
+     - ck4ib rise, 125 ps + td
+   * - E270
+     - cke rise, 93.75 ps
+     - ck4qb, ck4q
+     - ck4qb rise, 187.5 ps + td
+
+Bus order
+---------
+
+Each 2 GHz word holds eight data bits (slots 0 to 7, slot 0 the earliest) and the eight edge samples between them. Edge slot s lies between data slots s and s + 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bus bits
+     - Slicer
+     - Serial slots
+   * - q[3:0]
+     - D0
+     - data 6, 4, 2, 0
+   * - q[7:4]
+     - E90
+     - edge 6, 4, 2, 0
+   * - q[11:8]
+     - D180
+     - data 7, 5, 3, 1
+   * - q[15:12]
+     - E270
+     - edge 5, 3, 1, and edge 7 of the word before
+
+q[12] carries the edge between the previous word's last data bit (slot 7) and this word's slot 0, because E270 fires before D0 in each 125 ps period. Oldest first, a word reads E270 q[12], D0 q[0], E90 q[4], D180 q[8], E270 q[13], D0 q[1], and so on to D180 q[11]. The lane bench takes the bus in this order, so a swapped or late edge capture shows as errors in its count.
+
+Interpolator code
+-----------------
+
+With k = code mod 16, the thermometer weight n sets w[n-1:0] to 1, and a sign bit at 1 gives its pair true polarity. Each sign flips where its pair carries no weight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - I weight
+     - Q weight
+     - si
+     - sq
+   * - 0 to 15
+     - 16 - k
+     - k
+     - 1
+     - 1
+   * - 16 to 31
+     - k
+     - 16 - k
+     - 0
+     - 1
+   * - 32 to 47
+     - 16 - k
+     - k
+     - 0
+     - 0
+   * - 48 to 63
+     - k
+     - 16 - k
+     - 1
+     - 0
+
+Blocks at tt
+------------
+
+Figures of each block's own design bench at tt (0.70 V, 25 °C), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure
+   * - agarin_ctle
+     - DC gain -3.6 dB, peaking 9.4 dB at 8 GHz, zero at 2.0 GHz, output common mode 0.487 V, 1.09 mA, 2.75 dB of compression at 200 mV a line
+   * - agarin_slicer
+     - 31.0 ps from clock to SR output for 20 mV at 0.47 V (41.2 ps at ss_hot), 49.7 uA at 8 GHz, sampling instant 8.3 ps after the clock's 50 % crossing
+   * - agarin_pi
+     - INL 2.95 degrees, no reversal over 64 codes, core 1.16 mA, buffers 0.11 mA
+   * - agarin_bias
+     - three outputs of vdd / (7 kohm x rscale), 100 uA, within 3.5 %
