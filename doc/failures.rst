@@ -70,7 +70,37 @@ Divider and demultiplexer
 -------------------------
 
 Operating point of the TSPC stages
-   With static clocks, the dynamic nodes of a TSPC stage have no DC path, and the lane's operating point failed with a singular matrix in the demux and the divider. Every lane deck now sets ``rshunt=1e9``, which puts 1 Gohm from every node to ground (at most 0.7 nA a node, against microamperes in every device).
+   With static clocks, the storage nodes of a TSPC stage have no DC path, and ngspice failed gmin stepping, source stepping and the transient operating point. The block benches skip the operating point (``uic``) and hold reset for the first nanosecond. The lane cannot start from zero, because the channel's coupling capacitors would take microseconds to charge, so every lane deck sets ``rshunt=1e9``, which puts 1 Gohm from every node to ground (at most 0.7 nA a node, against microamperes in every device).
+
+Mismatched complementary phases
+   In the first cut, ck4i and ck4ib differed by 4.4 ps at tt and ck4q was 5 ps early, because one storage node also drove its own input and another net carried two inputs. Gate-only copies of those loads on every matching node bring the spread to 0.2 ps between complements and 1.4 ps across the four phases.
+
+Divider delay too long for the edge captures
+   A three-inverter output chain gave a td of 21 to 23 ps at tt, which left about 10 ps on the hold side of the edge captures at offset 32 (margin = ts - td - hold). One inverter from each storage node to its pin, with a separate small inverter for the divider's own nets, gives 12 to 13 ps.
+
+First-rank aperture too wide
+   The first-rank flop needed 8.9 ps of setup and 5.3 ps of hold at tt, and 11.1 ps of setup at ss_cold, which left 9.3 ps on the setup side with a 55 ps slicer delay. A 4-fin first-stage pull-up and a 4-fin second-stage pull-down give 7.0 and 3.8 ps at tt and 8.9 and 4.5 ps at ss_cold.
+
+Two-flop ring with two stable states
+   A divider whose two flops sample each other locks at both high or both low if the two reset releases fall in different ckd cycles. This was seen on paper before simulation. fi is a self-toggling divider and fib its copy.
+
+Results lost in the setup and hold deck
+   Each ``reset`` and ``run`` in an ngspice control loop opens a new plot, so vectors were lost and the first deck printed placeholder values. Results are kept in control variables.
+
+Lane
+----
+
+E270 demux on the wrong 4 GHz phase
+   The lane top first gave the E270 demux ck4 = ck4q and ck4b = ck4qb, which puts its 2 GHz rank on its first-rank change. The demux bench showed the clash, and the first transistor lane at tt, read in the corrected bus order, had no data error in 141 bits and 23 errors in 70 checked edges. E270 now takes ck4 = ck4qb, like D0, and its q[0] holds the edge after the previous word's last data bit, which the bus order states.
+
+Pulse response from a resting level
+   The first pulse response rested at the 0 level before the pulse. The coupling capacitors centre that level at zero differential, so the pulse swung the CTLE from zero to twice the data amplitude, where it limits. The noiseless eye came out at 169 mV and 0.62 UI against 357 mV and 0.93 UI on the transistors, 53 % and 33 % apart. The pulse is now the difference of a positive and a negative half pulse about the balanced operating point, which gives 336 mV and 0.88 UI on the same run (6 % and 5 % apart).
+
+Eye folded on the model's crossing
+   The transistor eye was first folded on the noiseless eye's window, and the run stopped when the transistor eye was still open at the window's edge. It is now folded on its own mean crossing, the one nearest the model's, so the bits stay aligned.
+
+Lane cost
+   A lane of 199 UI costs about 2 CPU minutes a nanosecond at tt, against about one CPU second a bit planned. Each time step costs about 13 ms of device evaluation for roughly 950 BSIM-CMG devices, and steps average 0.4 ps. Fewer breakpoints in the clock and data sources and a shorter latency window cut the run from 15.9 to 12.4 ns. The cost is not fixed yet.
 
 Benches and tools
 -----------------
