@@ -24,7 +24,7 @@ First review
      - A 24-fin input pair gives 27.7 to 28.6 mV at 3 sigma for the pair alone, and 65 % of 100-seed sets fail the 30 mV row once the latch adds 4 mV.
      - high
      - Input pair of at least 48 fins a side, latch and precharge devices sized for at most 4 mV rms, sigma from the corner's card geometry, figure taken over at least 100 seeds.
-     - The slicer is drawn with 48-fin pairs. The offset bench is open (``slicer_offset``).
+     - The slicer's input pair is 64 rvt fins a side. Its offset deck (``benches/slicer/slicer_offset.py``) gave 22.5 mV at ss_hot over seeds 1 to 100, run outside CI. ss_cold was not run, and the ``slicer_offset`` row is open.
    * - DR-3
      - The voltage and timing budgets each took the eye's full opening at its centre, so 0.13 UI off centre the eye is 63 to 95 mV high against 121 mV needed.
      - high
@@ -44,12 +44,12 @@ First review
      - A fixed bias current with rscale loads cannot hold the CTLE output common mode in 0.45 to 0.52 V at both process extremes.
      - medium
      - Bias currents are made from vdd over a resistor of the loads' kind, so every drop is a fixed fraction of vdd.
-     - ``agarin_bias``; the lane bench prints the CTLE output common mode at every corner.
+     - ``agarin_bias``. The CTLE's design bench gave an output common mode of 0.457 to 0.510 V over the five corners, and the lane bench prints it at every corner.
    * - DR-7
      - A long run of ones drives the CTLE's low source down by 108 to 136 mV and the tail leaves saturation at 0.665 V, which the operating point does not show and which breaks superposition.
      - medium
      - Within 1 dB of compression for 200 mV a line, and headroom judged by the minimum tail Vds over the lane transient.
-     - The lane bench prints the minimum tail Vds over its transient. The agreement rows ``model_height`` and ``model_width``.
+     - The lane bench prints the minimum tail Vds over its transient, and takes its pulse response about the balanced operating point. The agreement rows ``model_height`` and ``model_width``. Compression is 2.2 to 3.3 dB in the first cut, so the 1 dB target is not met (design failures).
    * - DR-8
      - A dwell of 65,536 words does not fit a 16-bit register, and 64 scan counts fill the whole address space.
      - medium
@@ -107,4 +107,4 @@ Second review
      - The demux-to-logic timing was undefined, so a fast-corner hold failure at the 2 GHz capture could pass a flow with generic input delays.
      - medium
      - The demux launches its bus on the ck2 edge opposite the logic's capture edge, and the flow's input delays come from the demux's measured clock-to-output delay at the slow and fast corners.
-     - Demux launch edge in ``agarin_demux``; the flow is open (``setup_slack_slow`` and the other flow rows).
+     - ``agarin_demux`` launches q on ck2 fall, about 10 ps after it at tt, which leaves about 240 ps to a capture on ck2 rise. The flow is open (``setup_slack_slow`` and the other flow rows).
