@@ -79,7 +79,7 @@ def code_deck(header, netlists, load, codes, change_times, stop, data_file, outp
     lines += [""] + code_sources(codes, change_times)
     lines += ["", f"Xpi {ports} {cell}", "", "* clock loads", load.strip(), ""]
     vectors = " ".join(f"v({output})" for output in outputs)
-    lines += [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p", ".option method=gear", "",
+    lines += [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p", ".option method=gear rshunt=1e7", "",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_file} {vectors} v(vdd) i(vdd)",
               f"echo {spice.DONE}", ".endc", ".end", ""]

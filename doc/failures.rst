@@ -70,7 +70,7 @@ Divider and demultiplexer
 -------------------------
 
 Operating point of the TSPC stages
-   With static clocks, the storage nodes of a TSPC stage have no DC path, and ngspice failed gmin stepping, source stepping and the transient operating point. The block benches skip the operating point (``uic``) and hold reset for the first nanosecond. The lane cannot start from zero, because the channel's coupling capacitors would take microseconds to charge, so every lane deck sets ``rshunt``, a resistor from every node to ground. 1 Gohm was enough at tt, but the operating point still failed at ss_hot and ff_hot on the internal nodes of the gate-only load devices. 10 Mohm converges at all five corners. It draws at most 70 nA a node, against microamperes in every device, and moves a 1 fF storage node by about 4 mV in the 60 ps it holds a bit.
+   With static clocks, the storage nodes of a TSPC stage have no DC path, and ngspice failed gmin stepping, source stepping and the transient operating point. The block benches skip the operating point (``uic``) and hold reset for the first nanosecond. The lane cannot start from zero, because the channel's coupling capacitors would take microseconds to charge, so every lane deck sets ``rshunt``, a resistor from every node to ground. 1 Gohm was enough at tt, but the operating point still failed at ss_hot and ff_hot on the internal nodes of the gate-only load devices. 10 Mohm converges at all five corners. The data interpolator's curve bench loads the interpolator with the real divider, so it takes the same option, after its operating point failed at ss_cold and ff_cold in the first CI run. It draws at most 70 nA a node, against microamperes in every device, and moves a 1 fF storage node by about 4 mV in the 60 ps it holds a bit.
 
 Mismatched complementary phases
    In the first cut, ck4i and ck4ib differed by 4.4 ps at tt and ck4q was 5 ps early, because one storage node also drove its own input and another net carried two inputs. Gate-only copies of those loads on every matching node bring the spread to 0.2 ps between complements and 1.4 ps across the four phases.
