@@ -90,6 +90,9 @@ Results lost in the setup and hold deck
 Lane
 ----
 
+Interpolator curve window at ss_hot (open)
+   The curve bench times each code over two whole periods that end where the code changes, and expects exactly two rising crossings. Over 64 codes the arrival sweeps the whole period, so at one code it lands on the window's edge. At ss_hot in CI the data interpolator's ckp at code 63 (and ckn at code 31) had one crossing in its window, the curve raised, and the lane did not run at that corner. Both outputs still toggle rail to rail there (-0.01 to 0.69 V), so this is the measurement, not the circuit. The window must take the crossings about the arrival rather than fixed edges. Not fixed yet.
+
 E270 demux on the wrong 4 GHz phase
    The lane top first gave the E270 demux ck4 = ck4q and ck4b = ck4qb, which puts its 2 GHz rank on its first-rank change. The demux bench showed the clash, and the first transistor lane at tt, read in the corrected bus order, had no data error in 141 bits and 23 errors in 70 checked edges. E270 now takes ck4 = ck4qb, like D0, and its q[0] holds the edge after the previous word's last data bit, which the bus order states.
 
