@@ -49,7 +49,7 @@ First review
      - A long run of ones drives the CTLE's low source down by 108 to 136 mV and the tail leaves saturation at 0.665 V, which the operating point does not show and which breaks superposition.
      - medium
      - Within 1 dB of compression for 200 mV a line, and headroom judged by the minimum tail Vds over the lane transient.
-     - The lane bench prints the minimum tail Vds over its transient, and takes its pulse response about the balanced operating point. The agreement rows ``model_height`` and ``model_width``. Compression is 2.2 to 3.3 dB in the first cut, so the 1 dB target is not met (design failures).
+     - The lane bench prints the minimum tail Vds over its transient, and takes its pulse response about the balanced operating point. The agreement rows ``model_height`` and ``model_width``. Compression is 2.2 to 3.3 dB in the first cut, and the lane at tt shows a minimum tail Vds of 33 mV, below the tail's saturation voltage, so this finding is not closed.
    * - DR-8
      - A dwell of 65,536 words does not fit a 16-bit register, and 64 scan counts fill the whole address space.
      - medium

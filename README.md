@@ -20,19 +20,22 @@ agarin_bias: currents of vdd / (7 kohm x rscale) for the CTLE and both interpola
 
 ## Results
 
-Figures of the lane bench at tt (0.70 V, 25 °C), schematic, PRBS7 through the channel. The run that made them is `make lane` (`signoff sim signoff/agarin.toml lane --corner tt`); its folder is `build/signoff/agarin.sim.lane/spec/lane/tt`.
+Figures of the lane bench at tt (0.70 V, 25 °C), schematic, PRBS7 through the channel, from the sign-off run of commit df18634 (`signoff run signoff/agarin.toml`, bench `lane`, corner tt). The lane ran 199 UI, the bus was compared over 141 bits, and the eye and energy were taken over the UIs after the first 1.4 ns. The codes came from the first-cut model in the same run (edge code 14, data offset 15). Nothing here shows a low error rate: the transistors are noiseless in ngspice's transient.
 
 | figure | value | kind | bits |
 |---|---|---|---|
-| bits compared at the demux output | LANE_BITS | schematic | LANE_BITS |
-| errors (data and contradicting edge bits) | LANE_ERRORS | schematic | LANE_BITS |
-| eye height at the slicer inputs | LANE_HEIGHT mV | schematic | LANE_EYEBITS |
-| eye width at the slicer inputs | LANE_WIDTH UI | schematic | LANE_EYEBITS |
-| energy, termination to demux output | LANE_ENERGY pJ/bit | schematic | LANE_EYEBITS |
-| noiseless superposition eye height | MODEL_HEIGHT mV | first-cut model | 127 |
-| noiseless superposition eye width | MODEL_WIDTH UI | first-cut model | 127 |
+| bits compared at the demux output | 141 | schematic | 141 |
+| errors (data bits, and edge bits that contradict two equal sent bits) | 0 (0 data, 0 of 70 edges) | schematic | 141 |
+| eye height at the slicer inputs | 383 mV | schematic | about 170 |
+| eye width at the slicer inputs | 0.92 UI | schematic | about 170 |
+| energy, termination to demux output | 0.189 pJ/bit | schematic | about 170 |
+| noiseless superposition eye, height and width | 394 mV, 0.89 UI | first-cut model | 127 |
+| model against transistors, height and width | 2.7 %, 3.0 % | model against schematic | 127 |
+| minimum CTLE tail Vds over the transient | 33 mV | schematic | about 170 |
 
-The other corners run in CI and are open, as are every row of the model, the logic and the flow. `signoff/pending` lists each open item with its reason.
+At ff_hot the same run gave 141 bits with no error, a 366 mV and 0.92 UI eye, 0.259 pJ/bit, and 6.2 % and 0.4 % model agreement. The lane stopped at ss_hot, where the data interpolator's curve measurement lost a crossing at its window edge. The minimum tail Vds is below the tail's saturation voltage, so the CTLE headroom target of the design review is not met yet. `signoff/pending` lists every open row with its reason.
+
+![tt eye](doc/plots/eye_tt.png)
 
 ## Set-up and use
 
