@@ -42,7 +42,11 @@ def check_bits(bits):
 
 
 def fold(time, voltage, ui, origin, skip=0, steps=STEPS):
-    """Samples v(origin + (skip + k + j / steps) ui), one row k a UI."""
+    """Samples v(origin + (skip + k + j / steps) ui) for j = 0 to steps, one row k a UI.
+
+    The last column is the next UI's start, so an eye whose crossings are
+    tighter than a step still closes inside the window.
+    """
     time, voltage = check_waveform(time, voltage)
     if ui <= 0 or skip < 0:
         raise EyeError("UI must be positive and skip not negative")
@@ -50,7 +54,7 @@ def fold(time, voltage, ui, origin, skip=0, steps=STEPS):
     units = int(np.floor((time[-1] - first) / ui + 1e-9))
     if first < time[0] or units < 1:
         raise EyeError("waveform does not cover one UI after the skipped ones")
-    phase = np.arange(steps) / steps
+    phase = np.arange(steps + 1) / steps
     return np.interp(first + (np.arange(units)[:, None] + phase) * ui, time, voltage)
 
 
@@ -61,9 +65,9 @@ def openings(samples, ones):
     return samples[ones].min(axis=0) - samples[~ones].max(axis=0)
 
 
-def open_span(opening, threshold):
+def open_span(opening, threshold, best=None):
     """Edges, in steps, of the open run around the best phase (None if closed)."""
-    best = int(np.argmax(opening))
+    best = int(np.argmax(opening)) if best is None else best
     if opening[best] <= threshold:
         return None
     left, right = best, best
@@ -80,9 +84,9 @@ def open_span(opening, threshold):
 
 def eye_of(samples, ones, threshold, origin, ui):
     opening = openings(samples, ones)
-    steps = samples.shape[1]
-    best = int(np.argmax(opening))
-    span = open_span(opening, threshold)
+    steps = samples.shape[1] - 1
+    best = int(np.argmax(opening[:steps]))
+    span = open_span(opening, threshold, best)
     if span is None:
         width, centre = 0.0, best / steps
     else:
@@ -163,7 +167,7 @@ def superposition_eye(pulse, bits, ui, start, *, threshold=0.0, steps=STEPS):
     peak = int(np.argmax(np.asarray(pulse) - pulse[0]))
     first = int(round(peak - (peak - periodic_crossing(wave, steps)) % steps))
     units = len(wave) // steps
-    index = (first + steps * np.arange(units)[:, None] + np.arange(steps)) % len(wave)
+    index = (first + steps * np.arange(units)[:, None] + np.arange(steps + 1)) % len(wave)
     return eye_of(wave[index], check_bits(bits), threshold, start + first * ui / steps, ui)
 
 

@@ -102,6 +102,12 @@ Pulse response from a resting level
 Eye folded on the model's crossing
    The transistor eye was first folded on the noiseless eye's window, and the run stopped when the transistor eye was still open at the window's edge. It is now folded on its own mean crossing, the one nearest the model's, so the bits stay aligned.
 
+Eye window too tight for a clean eye
+   At ss_cold the transistor eye's crossings were tighter than one fold step, so the eye was still open at the last phase of the window and the measurement stopped the lane bench. The fold now takes one more sample, at the next UI's start, which closes the window for the width but is never taken as the best phase. Rerun offline on that CI run's waveforms, ss_cold gives 141 bits with no error and a 336 mV, 0.95 UI eye, and tt and ff_hot give the figures they gave before.
+
+Lane time-out at ff_cold
+   The cold corners' interpolator curves took about 14 minutes with five corners sharing the machine, and the ff_cold lane reached the bench's 40-minute limit. The limit is now 60 minutes.
+
 Lane cost
    A lane of 199 UI costs about 2 CPU minutes a nanosecond at tt, against about one CPU second a bit planned. Each time step costs about 13 ms of device evaluation for roughly 950 BSIM-CMG devices, and steps average 0.4 ps. Fewer breakpoints in the clock and data sources and a shorter latency window cut the run from 15.9 to 12.4 ns. The cost is not fixed yet.
 
