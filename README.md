@@ -33,7 +33,7 @@ Figures of the lane bench at tt (0.70 V, 25 °C), schematic, PRBS7 through the c
 | model against transistors, height and width | 2.7 %, 3.0 % | model against schematic | 127 |
 | minimum CTLE tail Vds over the transient | 33 mV | schematic | about 170 |
 
-At ff_hot the same run gave 141 bits with no error, a 366 mV and 0.92 UI eye, 0.259 pJ/bit, and 6.2 % and 0.4 % model agreement. The lane stopped at ss_hot, where the data interpolator's curve measurement lost a crossing at its window edge. The minimum tail Vds is below the tail's saturation voltage, so the CTLE headroom target of the design review is not met yet. `signoff/pending` lists every open row with its reason.
+At ff_hot the same run gave 141 bits with no error, a 366 mV and 0.92 UI eye, 0.259 pJ/bit, and 6.2 % and 0.4 % model agreement. At ss_cold the lane ran but its eye measurement stopped on a window that was too tight; rerun offline on that run's waveforms with the corrected fold, it gives 141 bits with no error, a 336 mV and 0.95 UI eye, and a model height 21.4 % above the transistors. The lane stopped at ss_hot, where the data interpolator's curve measurement lost a crossing at its window edge, and ff_cold reached the bench's time limit, which has since been raised. The minimum tail Vds is below the tail's saturation voltage, so the CTLE headroom target of the design review is not met yet. `signoff/pending` lists every open row with its reason.
 
 ![tt eye](doc/plots/eye_tt.png)
 
