@@ -70,22 +70,17 @@ def source_lines(bits, *, common_mode, ui=UI, t0=T0, swing=SWING, rise_fraction=
     to the operating point and must hold the centre of the eye.
     """
     time, level = edges(bits, ui, t0, rise_fraction, idle_level)
+    return drive_lines(time, level, common_mode, swing)
+
+
+def drive_lines(time, level, common_mode, swing):
+    """Both sides' PWL sources behind their 50 ohm, for a normalised drive."""
     amplitude = swing / 2
     lines = pwl("Vtxp", "txp_s", time, common_mode + amplitude * level)
     lines.append(f"Rtxp txp_s txp {SOURCE_RESISTANCE:g}")
     lines += pwl("Vtxn", "txn_s", time, common_mode - amplitude * level)
     lines.append(f"Rtxn txn_s txn {SOURCE_RESISTANCE:g}")
     return lines
-
-
-def pulse_lines(*, common_mode, ui=UI, t0=T0, swing=SWING, rise_fraction=RISE_FRACTION):
-    """Single full-swing pulse: bit 1 during [t0, t0 + ui), level 0 before and after.
-
-    The line rests at the 0 level from the start, so an AC-coupled receiver
-    sees a zero baseline and the pulse response rises from it.
-    """
-    return source_lines([1, 0], common_mode=common_mode, ui=ui, t0=t0, swing=swing,
-                        rise_fraction=rise_fraction, idle_level=-1.0)
 
 
 def half_pulse_lines(sign, *, common_mode, ui=UI, t0=T0, swing=SWING, rise_fraction=RISE_FRACTION):
@@ -98,9 +93,4 @@ def half_pulse_lines(sign, *, common_mode, ui=UI, t0=T0, swing=SWING, rise_fract
     if sign not in (1, -1):
         raise ValueError("sign must be +1 or -1")
     time, level = level_edges([float(sign), 0.0], ui, t0, rise_fraction, 0.0)
-    amplitude = swing / 2
-    lines = pwl("Vtxp", "txp_s", time, common_mode + amplitude * level)
-    lines.append(f"Rtxp txp_s txp {SOURCE_RESISTANCE:g}")
-    lines += pwl("Vtxn", "txn_s", time, common_mode - amplitude * level)
-    lines.append(f"Rtxn txn_s txn {SOURCE_RESISTANCE:g}")
-    return lines
+    return drive_lines(time, level, common_mode, swing)

@@ -75,7 +75,7 @@ def test_first_edge_and_pulse_levels():
     assert np.interp(T0 + 0.9 * UI, time, level) == pytest.approx(1.0, abs=1e-4)
     assert level[-1] == pytest.approx(-1.0, abs=1e-4)
 
-    lines = transmitter.pulse_lines(common_mode=0.3)
+    lines = transmitter.source_lines([1, 0], common_mode=0.3, idle_level=-1.0)
     assert lines[0].startswith("Vtxp txp_s 0 PWL(")
     assert "Rtxp txp_s txp 50" in lines and "Rtxn txn_s txn 50" in lines
     first_pair = lines[1].split()[1:3]
