@@ -173,3 +173,58 @@ def test_edge_slot_of_the_previous_word():
     data, edges = lane.serial(rows)
     assert len(data) == 16
     assert list(np.flatnonzero(edges)) == [7]
+
+
+class Curve:
+    def __init__(self, delay):
+        self.arrivals = {"ckp": delay + np.arange(64) * lane.PERIOD / 64}
+
+
+def margin_columns(ts_data=35e-12, ts_edge=40e-12, td=15e-12, lag=31.25e-12):
+    time = np.arange(0, 3e-9, 0.25e-12)
+    half = lane.PERIOD / 2
+    rise = 10e-12
+    edge_rise = rise - lag + lane.PERIOD
+    return time, {
+        "v(xlane.ckd)": square(time, lane.PERIOD, rise),
+        "v(xlane.cke)": square(time, lane.PERIOD, edge_rise),
+        "v(xlane.d0)": square(time, 2 * lane.PERIOD, rise + ts_data),
+        "v(xlane.d180)": square(time, 2 * lane.PERIOD, rise + half + ts_data),
+        "v(xlane.e270)": square(time, 2 * lane.PERIOD, edge_rise + ts_edge),
+        "v(xlane.e90)": square(time, 2 * lane.PERIOD, edge_rise + half + ts_edge),
+        "v(xlane.ck4i)": square(time, 2 * lane.PERIOD, rise + td),
+        "v(xlane.ck4q)": square(time, 2 * lane.PERIOD, rise + half + td),
+    }
+
+
+def test_capture_margins_over_the_offset():
+    from agarin import codes
+    time, columns = margin_columns()
+    curves = {"data": Curve(0.0), "edge": Curve(0.0)}
+    rows, ts, td = lane.capture_margins(time, columns, VDD, curves, codes.Choice(0, 16, 16, 0, 0), 0.3e-9)
+    assert ts["d0"].max() == pytest.approx(35e-12, abs=0.05e-12)
+    assert ts["e90"].max() == pytest.approx(40e-12, abs=0.05e-12)
+    assert td.max() == pytest.approx(15e-12, abs=0.05e-12)
+
+    # data captures do not move with the offset
+    for row in (rows[0], rows[32]):
+        assert row["d0"] == pytest.approx((62.5 + 15 - 35, 125 + 35 - 62.5 - 15), abs=0.1)
+        assert row["d180"] == pytest.approx((62.5 + 15 - 35, 125 + 35 - 62.5 - 15), abs=0.1)
+
+    # at offset 16 E90 fires 31.25 ps after ckd rise, at offset 32 with it
+    assert rows[16]["e90"] == pytest.approx((125 + 15 - 31.25 - 40, 31.25 + 125 + 40 - 140), abs=0.1)
+    assert rows[32]["e90"] == pytest.approx((125 + 15 - 40, 125 + 40 - 140), abs=0.1)
+    assert rows[0]["e270"] == pytest.approx((187.5 + 15 - 125 - 40, 125 + 125 + 40 - 202.5), abs=0.1)
+
+
+def test_capture_margins_need_every_vector():
+    from agarin import codes
+    time, columns = margin_columns()
+    curves = {"data": Curve(0.0), "edge": Curve(0.0)}
+    choice = codes.Choice(0, 16, 16, 0, 0)
+    quiet = dict(columns, **{"v(xlane.e90)": np.zeros_like(time)})
+    with pytest.raises(RuntimeError):
+        lane.capture_margins(time, quiet, VDD, curves, choice, 0.3e-9)
+    del columns["v(xlane.ck4q)"]
+    with pytest.raises(KeyError):
+        lane.capture_margins(time, columns, VDD, curves, choice, 0.3e-9)
