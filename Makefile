@@ -34,3 +34,5 @@ signoff: venv netlist
 
 clean:
 	rm -rf build
+
+include $(wildcard mk/*.mk)
