@@ -20,8 +20,13 @@ SWING = 0.35
 RISE_10_90 = 20e-12
 SOURCE_RESISTANCE = 50.0
 
-# PWL breakpoints after an ideal edge, in time constants. Each one costs the simulator a time point, so they are few.
-EDGE_SAMPLES = np.array([0, 0.3, 0.6, 0.9, 1.25, 1.7, 2.2, 2.9, 3.8, 5, 6.5])
+# Each net's shunt capacitor is sized with the clock inputs of both interpolators counted in,
+# so the edge at the interpolator pins is RISE_10_90 rather than the unloaded source's.
+INPUT_LOAD = 20e-15
+
+# The source itself switches in RAMP. Its two corners are the only breakpoints of an edge, and
+# ckip/ckin (ckqp/ckqn) share theirs, so the clocks cost four breakpoints a UI.
+RAMP = 2e-12
 
 CLOCK_NETS = ("ckip", "ckin", "ckqp", "ckqn")
 
@@ -32,8 +37,23 @@ def time_constant(rise):
     return rise / math.log(9.0)
 
 
+def shunt_capacitance(rise=RISE_10_90, load=INPUT_LOAD):
+    capacitance = time_constant(rise) / SOURCE_RESISTANCE - load
+    if load < 0 or capacitance <= 0:
+        raise ValueError(f"a load of {load * 1e15:.1f} fF leaves no room for the shunt capacitor")
+    return capacitance
+
+
+def crossing_delay(rise=RISE_10_90, period=CLOCK_PERIOD, ramp=RAMP):
+    """Delay from the middle of a source ramp to the 50 % crossing of the periodic RC response."""
+    tau = time_constant(rise)
+    decay = math.exp(-period / (2 * tau))
+    ramp_term = math.log(2 * tau / ramp * math.sinh(ramp / (2 * tau))) if ramp > 0 else 0.0
+    return tau * (math.log(2 / (1 + decay)) + ramp_term)
+
+
 def waveform(time, delay=0.0, rise=RISE_10_90, period=CLOCK_PERIOD):
-    """Periodic steady-state RC response of a +-1 square wave, crossing 0 rising at delay + n * period."""
+    """Steady-state RC response of a +-1 square wave with ideal steps, crossing 0 rising at delay + n * period."""
     tau = time_constant(rise)
     half = period / 2
     decay = math.exp(-half / tau)
@@ -46,30 +66,23 @@ def waveform(time, delay=0.0, rise=RISE_10_90, period=CLOCK_PERIOD):
     return np.where(high, 1 - settle * np.exp(-phase / tau), -1 + settle * np.exp(-(phase - half) / tau))
 
 
-def sample_times(stop, delay, rise=RISE_10_90, period=CLOCK_PERIOD):
-    """PWL breakpoints: dense after each ideal edge, the exact crossing included, sparse on the flat."""
-    tau = time_constant(rise)
+def pulse(low, high, rising_at, period=CLOCK_PERIOD, ramp=RAMP):
+    """ngspice PULSE whose ramps are centred on rising_at + n * period and half a period later.
+
+    The source starts at the level it holds before its first ramp, so that the operating point
+    sees a settled clock.
+    """
     half = period / 2
-    crossing = tau * math.log(2 / (1 + math.exp(-half / tau)))
-    offsets = np.concatenate([EDGE_SAMPLES * tau, [crossing]])
-    offsets = np.unique(offsets[offsets < half])
-
-    first = delay - crossing - period * math.ceil((delay - crossing) / period)
-    edges = np.arange(first, stop + period, half)
-    times = (edges[:, None] + offsets[None, :]).ravel()
-    times = times[(times > 0) & (times < stop)]
-    return np.unique(np.concatenate([[0.0], times, [stop]]))
-
-
-def pwl(times, values, per_line=6):
-    pairs = [f"{t * 1e12:.4f}p {v:.6f}" for t, v in zip(times, values)]
-    lines = [" ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
-    return "PWL(" + "\n+ ".join(lines) + ")"
+    first = (rising_at - ramp / 2) % half
+    rises_first = round(((rising_at - ramp / 2) - first) / half) % 2 == 0
+    start, end = (low, high) if rises_first else (high, low)
+    return (f"PULSE({start:.6f} {end:.6f} {first * 1e12:.4f}p {ramp * 1e12:g}p {ramp * 1e12:g}p "
+            f"{(half - ramp) * 1e12:.4f}p {period * 1e12:.4f}p)")
 
 
 def clock_sources(stop, common_mode=COMMON_MODE, swing=SWING, rise=RISE_10_90,
-                  origin=CLOCK_ORIGIN, nets=CLOCK_NETS, period=CLOCK_PERIOD):
-    """ngspice lines for the four clock sources, each behind its 50 ohm source resistance.
+                  origin=CLOCK_ORIGIN, nets=CLOCK_NETS, period=CLOCK_PERIOD, load=INPUT_LOAD):
+    """ngspice lines of the four clocks, each a sharp source behind 50 ohm with a shunt capacitor.
 
     swing is the single-ended peak-to-peak value, so the differential swing is 2 * swing.
     """
@@ -80,15 +93,19 @@ def clock_sources(stop, common_mode=COMMON_MODE, swing=SWING, rise=RISE_10_90,
     if len(nets) != 4:
         raise ValueError("four clock nets are needed: I+, I-, Q+, Q-")
 
+    capacitance = shunt_capacitance(rise, load)
+    shift = crossing_delay(rise, period)
+    low, high = common_mode - swing / 2, common_mode + swing / 2
     lines = [f"* bench clocks: {1e-9 / period:.1f} GHz, common mode {common_mode} V, "
-             f"{swing} V peak-to-peak a side, {rise * 1e12:.1f} ps 10-90 %, origin {origin * 1e12:g} ps"]
+             f"{swing} V peak-to-peak a side, {rise * 1e12:.1f} ps 10-90 % with {load * 1e15:g} fF of load, "
+             f"origin {origin * 1e12:g} ps"]
     phases = ((nets[0], origin, 1), (nets[1], origin, -1),
               (nets[2], origin + period / 4, 1), (nets[3], origin + period / 4, -1))
     for net, delay, sign in phases:
-        times = sample_times(stop, delay, rise, period)
-        values = common_mode + sign * swing / 2 * waveform(times, delay, rise, period)
-        lines.append(f"V{net}_source {net}_source 0 {pwl(times, values)}")
+        rising_at = delay - shift if sign > 0 else delay - shift + period / 2
+        lines.append(f"V{net}_source {net}_source 0 {pulse(low, high, rising_at, period)}")
         lines.append(f"R{net}_source {net}_source {net} {SOURCE_RESISTANCE:g}")
+        lines.append(f"C{net}_source {net} 0 {capacitance * 1e15:.3f}f")
     return lines
 
 

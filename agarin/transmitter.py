@@ -7,13 +7,21 @@ SWING = 0.8
 SOURCE_RESISTANCE = 50.0
 RISE_FRACTION = 0.10
 
-# points per edge, in time constants; every point is a simulator breakpoint, so they are few
-EDGE_GRID = np.array([0, 0.25, 0.5, 0.75, 1, 1.5, 2, 2.5, 3, 4, 5, 6.5, 8, 10, 12.0])
+# The open-circuit source switches in RAMP, centred on the bit boundary. An edge at the time
+# origin can't start before it, so that one edge is late by up to half a ramp (0.05 ps).
+RAMP = 0.1e-12
 
 
 def time_constant(ui=UI, rise_fraction=RISE_FRACTION):
     """RC time constant whose 10-90 % rise is rise_fraction of a UI."""
+    if ui <= 0 or not 0.05 <= rise_fraction <= 0.10:
+        raise ValueError(f"transmitter edges of {rise_fraction} UI are outside 0.05 to 0.10 UI")
     return rise_fraction * ui / np.log(9.0)
+
+
+def shunt_capacitance(ui=UI, rise_fraction=RISE_FRACTION):
+    """Capacitor on each output that gives the RC edge into 50 ohm a side (25 ohm behind it)."""
+    return time_constant(ui, rise_fraction) / (SOURCE_RESISTANCE / 2)
 
 
 def crossing_delay(ui=UI, rise_fraction=RISE_FRACTION):
@@ -21,8 +29,8 @@ def crossing_delay(ui=UI, rise_fraction=RISE_FRACTION):
     return time_constant(ui, rise_fraction) * np.log(2.0)
 
 
-def edges(bits, ui=UI, t0=T0, rise_fraction=RISE_FRACTION, idle_level=0.0):
-    """Normalised differential drive (+-1 for bits 1 and 0) at the PWL points.
+def edges(bits, ui=UI, t0=T0, idle_level=0.0, ramp=RAMP):
+    """Normalised open-circuit drive (+-1 for bits 1 and 0) at its PWL points.
 
     Bit n is driven from t0 + n ui. Before t0 the drive sits at idle_level and
     after the last bit it holds that bit.
@@ -30,26 +38,28 @@ def edges(bits, ui=UI, t0=T0, rise_fraction=RISE_FRACTION, idle_level=0.0):
     bits = np.asarray(bits)
     if bits.ndim != 1 or len(bits) == 0 or not np.isin(bits, (0, 1)).all():
         raise ValueError("bits must be a non-empty sequence of 0 and 1")
-    return level_edges(2.0 * bits - 1.0, ui, t0, rise_fraction, idle_level)
+    return level_edges(2.0 * bits - 1.0, ui, t0, idle_level, ramp)
 
 
-def level_edges(levels, ui=UI, t0=T0, rise_fraction=RISE_FRACTION, idle_level=0.0):
-    """Normalised drive for any sequence of levels, one a UI from t0."""
+def level_edges(levels, ui=UI, t0=T0, idle_level=0.0, ramp=RAMP):
+    """Drive for any sequence of levels, one a UI from t0, with two PWL points an edge."""
     levels = np.asarray(levels, dtype=float)
     if levels.ndim != 1 or len(levels) == 0 or not np.all(np.abs(levels) <= 1):
         raise ValueError("levels must be a non-empty sequence within -1 to 1")
-    if ui <= 0 or t0 < 0 or not 0 < rise_fraction < 0.2:
-        raise ValueError("bad UI, time origin or rise fraction")
+    if ui <= 0 or t0 < 0 or not 0 < ramp < ui / 4:
+        raise ValueError("bad UI, time origin or ramp")
 
-    steps = np.diff(np.concatenate([[idle_level], levels]))
-    starts = t0 + ui * np.arange(len(levels))
-    starts, steps = starts[steps != 0], steps[steps != 0]
-    tau = time_constant(ui, rise_fraction)
+    previous = np.concatenate([[idle_level], levels[:-1]])
+    change = np.flatnonzero(levels != previous)
+    starts = np.maximum(t0 + change * ui - ramp / 2, 0.0)
+    time = np.column_stack([starts, starts + ramp]).ravel()
+    level = np.column_stack([previous[change], levels[change]]).ravel()
 
-    # first-order response to each step, summed
-    time = np.unique(np.concatenate([[0.0, t0 + ui * len(levels)], (starts[:, None] + tau * EDGE_GRID).ravel()]))
-    elapsed = np.clip(time[None, :] - starts[:, None], 0.0, None)
-    level = idle_level + (steps[:, None] * (1.0 - np.exp(-elapsed / tau))).sum(axis=0)
+    stop = t0 + ui * len(levels)
+    time = np.concatenate([[0.0], time, [stop]])
+    level = np.concatenate([[idle_level], level, [levels[-1]]])
+    if time[1] == 0.0:
+        time, level = time[1:], level[1:]
     return time, level
 
 
@@ -62,24 +72,27 @@ def pwl(name, node, time, volts):
 
 
 def source_lines(bits, *, common_mode, ui=UI, t0=T0, swing=SWING, rise_fraction=RISE_FRACTION, idle_level=0.0):
-    """ngspice lines of the bench transmitter driving txp and txn through 50 ohm.
+    """ngspice lines of the bench transmitter driving txp and txn.
 
-    swing is the differential peak-to-peak into a 100 ohm load, so each side's
-    open-circuit voltage moves swing/2 about the common mode. Data rests at zero
-    differential before t0, because the channel's AC-coupling capacitors charge
-    to the operating point and must hold the centre of the eye.
+    swing is the differential peak-to-peak into a 100 ohm load. Data rests at
+    zero differential before t0, because the channel's AC-coupling capacitors
+    charge to the operating point and must hold the centre of the eye.
     """
-    time, level = edges(bits, ui, t0, rise_fraction, idle_level)
-    return drive_lines(time, level, common_mode, swing)
+    time, level = edges(bits, ui, t0, idle_level)
+    return drive_lines(time, level, common_mode, swing, shunt_capacitance(ui, rise_fraction))
 
 
-def drive_lines(time, level, common_mode, swing):
-    """Both sides' PWL sources behind their 50 ohm, for a normalised drive."""
+def drive_lines(time, level, common_mode, swing, capacitance):
+    """Both sides' sharp sources behind their 50 ohm, each output with its shunt capacitor.
+
+    The open-circuit source moves swing/2 a side, so that the 100 ohm load sees swing.
+    """
     amplitude = swing / 2
-    lines = pwl("Vtxp", "txp_s", time, common_mode + amplitude * level)
-    lines.append(f"Rtxp txp_s txp {SOURCE_RESISTANCE:g}")
-    lines += pwl("Vtxn", "txn_s", time, common_mode - amplitude * level)
-    lines.append(f"Rtxn txn_s txn {SOURCE_RESISTANCE:g}")
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        lines += pwl(f"Vtx{side}", f"tx{side}_s", time, common_mode + sign * amplitude * level)
+        lines.append(f"Rtx{side} tx{side}_s tx{side} {SOURCE_RESISTANCE:g}")
+        lines.append(f"Ctx{side} tx{side} 0 {capacitance * 1e15:.3f}f")
     return lines
 
 
@@ -92,5 +105,5 @@ def half_pulse_lines(sign, *, common_mode, ui=UI, t0=T0, swing=SWING, rise_fract
     """
     if sign not in (1, -1):
         raise ValueError("sign must be +1 or -1")
-    time, level = level_edges([float(sign), 0.0], ui, t0, rise_fraction, 0.0)
-    return drive_lines(time, level, common_mode, swing)
+    time, level = level_edges([float(sign), 0.0], ui, t0, 0.0)
+    return drive_lines(time, level, common_mode, swing, shunt_capacitance(ui, rise_fraction))

@@ -36,56 +36,76 @@ def simulated(tmp_path_factory):
     return run_ngspice(folder, transmitter.source_lines(PATTERN, common_mode=COMMON_MODE), stop)
 
 
-def test_swing_into_100_ohm(simulated):
+def test_swing_into_100_ohm_with_ones_positive(simulated):
     time, diff = simulated
     settled = lambda n: np.interp(T0 + (n + 0.95) * UI, time, diff)
     high, low = settled(7), settled(3)
-    assert high - low == pytest.approx(0.800, rel=0.02)
-    assert high == pytest.approx(-low, abs=0.004)
+    assert high == pytest.approx(0.400, abs=0.004)
+    assert low == pytest.approx(-0.400, abs=0.004)
     assert diff[0] == pytest.approx(0.0, abs=0.002)
 
 
 def test_rise_time_is_a_tenth_of_a_ui(simulated):
     time, diff = simulated
-    window = (time > T0 + 3.5 * UI) & (time < T0 + 4.5 * UI)
-    t10 = crossings(time[window], diff[window], -0.4 + 0.08)
-    t90 = crossings(time[window], diff[window], 0.4 - 0.08)
-    assert len(t10) == len(t90) == 1
-    assert t90[0] - t10[0] == pytest.approx(0.10 * UI, rel=0.10)
+    for start, sign in ((3.5, 1), (7.5, -1)):
+        window = (time > T0 + start * UI) & (time < T0 + (start + 1) * UI)
+        t10 = crossings(time[window], sign * diff[window], -0.4 + 0.08)
+        t90 = crossings(time[window], sign * diff[window], 0.4 - 0.08)
+        assert len(t10) == len(t90) == 1
+        assert t90[0] - t10[0] == pytest.approx(0.10 * UI, rel=0.03)
 
 
-def test_bit_timing(simulated):
+def test_crossings_lag_the_bit_boundary_by_tau_ln2(simulated):
     time, diff = simulated
     found = crossings(time[time > T0 + 0.5 * UI], diff[time > T0 + 0.5 * UI], 0.0)
     boundaries = [n for n in range(1, len(PATTERN)) if PATTERN[n] != PATTERN[n - 1]]
-    expected = T0 + np.array(boundaries) * UI + transmitter.crossing_delay()
+    tau = 0.10 * UI / np.log(9)
+    expected = T0 + np.array(boundaries) * UI + tau * np.log(2)
     assert len(found) == len(expected)
-    assert np.max(np.abs(found - expected)) < 0.2e-12
+    assert np.max(np.abs(found - expected)) < 0.1e-12
 
 
-def test_data_rests_at_zero_before_the_origin():
-    time, level = transmitter.edges([1, 1, 0], t0=50e-12)
-    assert np.interp(49e-12, time, level) == 0.0
-    assert np.interp(50e-12 + 0.9 * UI, time, level) == pytest.approx(1.0, abs=1e-4)
+def test_each_edge_is_two_points_centred_on_its_boundary():
+    time, level = transmitter.edges([1, 1, 0, 1], t0=50e-12)
+    ramp = transmitter.RAMP
+    assert list(level) == [0, 0, 1, 1, -1, -1, 1, 1]
+    assert time[1:7] == pytest.approx([50e-12 - ramp / 2, 50e-12 + ramp / 2,
+                                       50e-12 + 2 * UI - ramp / 2, 50e-12 + 2 * UI + ramp / 2,
+                                       50e-12 + 3 * UI - ramp / 2, 50e-12 + 3 * UI + ramp / 2])
+    assert time[-1] == pytest.approx(50e-12 + 4 * UI)
 
 
-def test_first_edge_and_pulse_levels():
-    time, level = transmitter.edges([1, 0], idle_level=-1.0)
-    assert level[0] == -1.0
-    assert np.interp(T0 + 0.9 * UI, time, level) == pytest.approx(1.0, abs=1e-4)
-    assert level[-1] == pytest.approx(-1.0, abs=1e-4)
+def test_an_edge_at_time_zero_starts_there():
+    time, level = transmitter.level_edges([1.0, 0.0], t0=0.0)
+    assert time[0] == 0.0 and level[0] == 0.0
+    assert time[1] == pytest.approx(transmitter.RAMP) and level[1] == 1.0
+    assert np.all(np.diff(time) > 0)
 
-    lines = transmitter.source_lines([1, 0], common_mode=0.3, idle_level=-1.0)
+
+def test_source_lines_carry_the_shunt_capacitor():
+    lines = transmitter.source_lines([1, 0], common_mode=0.3)
     assert lines[0].startswith("Vtxp txp_s 0 PWL(")
     assert "Rtxp txp_s txp 50" in lines and "Rtxn txn_s txn 50" in lines
+    capacitors = {line.split()[1]: float(line.split()[3].rstrip("f")) * 1e-15 for line in lines if line.startswith("C")}
+    assert set(capacitors) == {"txp", "txn"}
+
+    # 25 ohm behind each output into the 100 ohm load; 6.25 ps 10-90 % is 114 fF
+    assert capacitors["txp"] * 25 * np.log(9) == pytest.approx(0.10 * UI, rel=1e-3)
     first_pair = lines[1].split()[1:3]
-    assert float(first_pair[0]) == 0.0 and float(first_pair[1]) == pytest.approx(0.3 - 0.4)
+    assert float(first_pair[0]) == 0.0 and float(first_pair[1]) == pytest.approx(0.3)
 
 
-def test_time_constant():
+def test_time_constant_and_crossing_delay():
     tau = transmitter.time_constant()
     assert tau * np.log(9) == pytest.approx(6.25e-12)
     assert transmitter.crossing_delay() == pytest.approx(tau * np.log(2))
+    assert transmitter.time_constant(rise_fraction=0.05) == pytest.approx(tau / 2)
+
+
+@pytest.mark.parametrize("rise_fraction", [0.02, 0.2])
+def test_edges_outside_the_bench_range_raise(rise_fraction):
+    with pytest.raises(ValueError):
+        transmitter.time_constant(rise_fraction=rise_fraction)
 
 
 @pytest.mark.parametrize("bits", [[], [0, 2, 1], [[0, 1]]])
@@ -99,10 +119,8 @@ def test_half_pulses_are_mirror_images_about_zero():
     minus = transmitter.half_pulse_lines(-1, common_mode=0.35)
     assert plus[0].startswith("Vtxp") and minus[0].startswith("Vtxp")
     time, level = transmitter.level_edges([1.0, 0.0], idle_level=0.0)
-    assert level[0] == 0.0
-    assert np.interp(T0 + 0.95 * UI, time, level) == pytest.approx(1.0, abs=1e-3)
-    assert np.interp(T0 + 1.95 * UI, time, level) == pytest.approx(0.0, abs=1e-3)
-    assert np.max(level) <= 1.0 + 1e-9
+    assert level[0] == 0.0 and level.max() == 1.0 and level[-1] == 0.0
+    assert np.interp(T0 + UI, time, level) == pytest.approx(0.5)
     with pytest.raises(ValueError):
         transmitter.half_pulse_lines(2, common_mode=0.35)
     with pytest.raises(ValueError):
