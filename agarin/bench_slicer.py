@@ -1,14 +1,11 @@
-import os
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from agarin import spice
+from agarin.spice import SpiceError
 from agarin.waveform import read_wrdata
-
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
-DONE = "agarin_slicer_run_done"
 
 PERIOD = 125e-12
 FIRST_EDGE = 100e-12
@@ -18,10 +15,6 @@ SOURCE_OHMS = 150
 READ_DELAY = 110e-12
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 @dataclass
 class SlicerTiming:
     instant: float
@@ -29,33 +22,6 @@ class SlicerTiming:
     clock_to_q: float
     clock_to_q_rise: float
     clock_to_q_fall: float
-
-
-def run_ngspice(deck, folder, name):
-    """Run `deck` (text) as NAME.sp in `folder` with ngspice -b and return its log."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    user_init = os.environ.get("SPICE_USERINIT_DIR")
-    if not (user_init and Path(user_init, ".spiceinit").is_file()):
-        (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
-    (folder / f"{name}.sp").write_text(deck)
-
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    check_log(log, f"{folder / name}.log", done.returncode)
-    return log
-
-
-def check_log(log, where, returncode=0):
-    if returncode:
-        raise SimulationError(f"{where}: ngspice exit code {returncode}")
-    for line in log.splitlines():
-        text = line.strip().lower()
-        if text.startswith("error") or "timestep too small" in text or text.startswith("fatal"):
-            raise SimulationError(f"{where}: {line.strip()}")
-    if DONE not in log:
-        raise SimulationError(f"{where}: the run did not reach its end")
 
 
 def rising_crossings(time, wave, level):
@@ -71,7 +37,7 @@ def falling_crossings(time, wave, level):
 def first_after(crossings, start, what):
     later = crossings[crossings > start]
     if not len(later):
-        raise SimulationError(f"no {what} after {start * 1e12:.1f} ps")
+        raise SpiceError(f"no {what} after {start * 1e12:.1f} ps")
     return later[0]
 
 
@@ -180,7 +146,7 @@ def timing_deck(header, netlist, common_mode, vdd, levels, steps, stop):
         ".control",
         f"tran 0.2p {stop * 1e12:.3f}p",
         "wrdata timing.txt v(clk) v(q) v(qb) v(diff)",
-        f"echo {DONE}",
+        f"echo {spice.DONE}",
         ".endc",
         ".end",
         "",
@@ -192,7 +158,7 @@ def corner_vdd(header):
         words = line.replace("=", " = ").split()
         if len(words) >= 4 and words[0].lower() == ".param" and words[1].lower() == "vdd" and words[2] == "=":
             return float(words[3])
-    raise SimulationError(f"{header}: no .param vdd")
+    raise SpiceError(f"{header}: no .param vdd")
 
 
 def simulate_cycles(header, netlist, folder, common_mode, level, offsets, name):
@@ -205,14 +171,14 @@ def simulate_cycles(header, netlist, folder, common_mode, level, offsets, name):
         steps += [offset, None]
     stop = FIRST_EDGE + len(levels) * PERIOD
     deck = timing_deck(header, netlist, common_mode, vdd, levels, steps, stop)
-    run_ngspice(deck, folder, name)
+    spice.run(deck, folder, name)
 
     time, values = read_wrdata(Path(folder) / "timing.txt", stop, vectors=4)
     clock, q, qb = values[:, 0], values[:, 1], values[:, 2]
     edges = rising_crossings(time, clock, vdd / 2)
     nominal = FIRST_EDGE + PERIOD * np.arange(len(levels))
     if len(edges) < len(levels):
-        raise SimulationError(f"{name}: {len(edges)} clock edges, expected {len(levels)}")
+        raise SpiceError(f"{name}: {len(edges)} clock edges, expected {len(levels)}")
     edges = np.array([first_after(edges, start - PERIOD / 4, "clock edge") for start in nominal])
     return vdd, time, q, qb, edges
 
@@ -243,9 +209,9 @@ def sampling_instant(header, netlist, folder, common_mode, level, span=(-30e-12,
         decided = decisions_at(time, q, vdd, measured)
         cleared = decisions_at(time, q, vdd, edges[4::2])
         if np.any(cleared):
-            raise SimulationError("the slicer did not return to zero on a clearing cycle")
+            raise SpiceError("the slicer did not return to zero on a clearing cycle")
         if len(runs) == 1 and not (decided[0] and not decided[-1]):
-            raise SimulationError("an early step must decide high and a late one low")
+            raise SpiceError("an early step must decide high and a late one low")
         return decided
 
     centre, half_width = locate_flip(decide, *span, count=count, rounds=rounds)
@@ -253,11 +219,11 @@ def sampling_instant(header, netlist, folder, common_mode, level, span=(-30e-12,
     # steps are placed against the nominal edge, so move to the buffered clock's crossing
     vdd, time, q, qb, edges, delay = runs[0]
     if np.ptp(np.concatenate([run[5] for run in runs])) > 0.05e-12:
-        raise SimulationError("the buffered clock edge moves between cycles")
+        raise SpiceError("the buffered clock edge moves between cycles")
     instant = centre - float(np.mean(delay))
 
     rise = first_after(rising_crossings(time, q, vdd / 2), edges[1], "q rise") - edges[1]
     fall = first_after(falling_crossings(time, q, vdd / 2), edges[2], "q fall") - edges[2]
     if rise > PERIOD / 2 or fall > PERIOD / 2:
-        raise SimulationError(f"q moved {max(rise, fall) * 1e12:.1f} ps after the edge, not in the same cycle")
+        raise SpiceError(f"q moved {max(rise, fall) * 1e12:.1f} ps after the edge, not in the same cycle")
     return SlicerTiming(instant, half_width, max(rise, fall), rise, fall)

@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -42,3 +44,17 @@ def run(deck, folder, name):
         raise SpiceError(f"{folder / name}.log: ngspice exit code {done.returncode}")
     check_log(text, f"{folder / name}.log")
     return text
+
+
+def figure(log, name):
+    """The one value printed as `name = number` in a run's log."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
+    if len(values) != 1:
+        raise SpiceError(f"expected one line '{name} = value' in the log, found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise SpiceError(f"{name} = {values[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"{name} = {values[0]} is not finite")
+    return value

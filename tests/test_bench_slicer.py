@@ -1,10 +1,12 @@
+import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from agarin import bench_slicer
-from agarin.bench_slicer import SimulationError, check_log, locate_flip, narrow, sampling_instant
+from agarin import bench_slicer, spice
+from agarin.bench_slicer import locate_flip, narrow, sampling_instant
+from agarin.spice import SpiceError, check_log
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -87,30 +89,35 @@ def test_sampling_instant_worst_polarity_in_both_orders(monkeypatch):
 # log checks
 
 def test_check_log_passes_a_complete_run():
-    check_log(f"No. of Data Rows : 3000\n{bench_slicer.DONE}\n", "run.log")
+    check_log(f"No. of Data Rows : 3000\n{spice.DONE}\n", "run.log")
 
 
 @pytest.mark.parametrize("log", [
     "",
     "No. of Data Rows : 3000\n",
-    f"doAnalyses: TRAN:  Timestep too small; time = 1e-10\n{bench_slicer.DONE}\n",
-    f"Error: no such vector v(q)\n{bench_slicer.DONE}\n",
+    f"doAnalyses: TRAN:  Timestep too small; time = 1e-10\n{spice.DONE}\n",
+    f"Error: no such vector v(q)\n{spice.DONE}\n",
     "\x00\x17garbled\n",
 ])
 def test_check_log_rejects_a_failed_run(log):
-    with pytest.raises(SimulationError):
+    with pytest.raises(SpiceError):
         check_log(log, "run.log")
 
 
-def test_check_log_rejects_an_exit_code():
-    with pytest.raises(SimulationError):
-        check_log(bench_slicer.DONE, "run.log", returncode=1)
+def test_run_rejects_an_exit_code(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\necho {spice.DONE}\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    with pytest.raises(SpiceError, match="exit code 1"):
+        spice.run("title\n.end\n", tmp_path / "run", "deck")
 
 
 def test_missing_waveform_raises(tmp_path, monkeypatch):
     header = tmp_path / "corner.spice"
     header.write_text(".param vdd=0.7\n")
-    monkeypatch.setattr(bench_slicer, "run_ngspice", lambda deck, folder, name: bench_slicer.DONE)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: spice.DONE)
     with pytest.raises(FileNotFoundError):
         bench_slicer.simulate_cycles(header, tmp_path / "cell.spice", tmp_path, 0.47, 0.02, [0.0], "run")
 
@@ -121,7 +128,7 @@ def test_truncated_waveform_raises(tmp_path, monkeypatch):
     time = np.linspace(0, 200e-12, 50)
     rows = np.column_stack([time, time, time, time, time, time, time, time])
     np.savetxt(tmp_path / "timing.txt", rows)
-    monkeypatch.setattr(bench_slicer, "run_ngspice", lambda deck, folder, name: bench_slicer.DONE)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: spice.DONE)
     with pytest.raises(ValueError, match="before the stop time"):
         bench_slicer.simulate_cycles(header, tmp_path / "cell.spice", tmp_path, 0.47, 0.02, [0.0], "run")
 
@@ -129,7 +136,7 @@ def test_truncated_waveform_raises(tmp_path, monkeypatch):
 def test_header_without_vdd_raises(tmp_path):
     header = tmp_path / "corner.spice"
     header.write_text(".temp 25\n")
-    with pytest.raises(SimulationError):
+    with pytest.raises(SpiceError):
         bench_slicer.corner_vdd(header)
 
 
