@@ -1,0 +1,207 @@
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from agarin import bench_pi, bench_slicer, cpu, pulse, spice, transmitter
+from model.blocks import Blocks
+
+NOISE_LOW = 1e6
+NOISE_HIGH = 32e9
+NOISE_SWEEP_HIGH = 40e9
+NOISE_POINTS_PER_DECADE = 40
+SLICER_LEVEL = 0.02
+PERIOD_PS = 125.0
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment(environment=None):
+    environment = os.environ if environment is None else environment
+    try:
+        return Corner(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_VDD"]),
+                      Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]),
+                      Path(environment["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise MeasureError(f"measure: {missing} is not set; run it through signoff") from None
+    except ValueError as error:
+        raise MeasureError(f"measure: SIGNOFF_VDD is not a number ({error})") from None
+
+
+def check_corner(corner):
+    for what in ("name", "vdd", "header", "netlist", "folder"):
+        if getattr(corner, what, None) in (None, ""):
+            raise MeasureError(f"measure: the corner has no {what}")
+    for what in ("header", "netlist"):
+        path = Path(getattr(corner, what))
+        if not path.is_file():
+            raise MeasureError(f"measure: no {what} file {path}")
+    if not 0.5 < float(corner.vdd) < 0.9:
+        raise MeasureError(f"measure: vdd {corner.vdd} V is not an ASAP7 core supply")
+
+
+# CTLE output noise
+
+def noise_deck(corner, data):
+    lines = [f"agarin front end, output noise at the slicer inputs, corner {corner.name}"]
+    lines += pulse.front_end_lines(corner)
+    lines += [f"Vtxp txp_s 0 dc {pulse.TX_COMMON_MODE} ac 0.5",
+              f"Rtxp txp_s txp {transmitter.SOURCE_RESISTANCE:g}",
+              f"Vtxn txn_s 0 dc {pulse.TX_COMMON_MODE} ac 0.5 180",
+              f"Rtxn txn_s txn {transmitter.SOURCE_RESISTANCE:g}", ""]
+
+    # .noise gives wrong densities under KLU, so the deck asks for the Sparse solver
+    lines += [".option sparse", ".control",
+              f"noise v(slp,sln) Vtxp dec {NOISE_POINTS_PER_DECADE} {NOISE_LOW:g} {NOISE_SWEEP_HIGH:g}",
+              "setplot noise1", f"wrdata {data} onoise_spectrum",
+              "setplot noise2", "print onoise_total",
+              f"echo {spice.DONE}", ".endc", ".end", ""]
+    return lines
+
+
+def read_spectrum(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no noise spectrum {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled noise spectrum ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected rows of frequency and density")
+    return data[:, 0], data[:, 1]
+
+
+def integrated_noise(frequency, density, low, high):
+    """rms (V) of a density given in V/sqrt(Hz), integrated over low to high Hz."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise MeasureError("frequency and density must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasureError("noise spectrum holds values that are not finite")
+    if np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise MeasureError("noise frequencies must increase and densities must not be negative")
+    if not low < high or frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"the spectrum ({frequency[0]:g} to {frequency[-1]:g} Hz) does not cover "
+                           f"{low:g} to {high:g} Hz")
+    inside = (frequency >= low) & (frequency <= high)
+    grid = np.unique(np.concatenate([[low, high], frequency[inside]]))
+    power = np.interp(grid, frequency, density ** 2)
+    return float(np.sqrt(np.trapezoid(power, grid)))
+
+
+def ctle_noise(corner):
+    folder = Path(corner.folder) / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / "noise.txt"
+    data.unlink(missing_ok=True)
+    spice.run("\n".join(noise_deck(corner, data.name)), folder, "noise")
+    frequency, density = read_spectrum(data)
+    return integrated_noise(frequency, density, NOISE_LOW, NOISE_HIGH)
+
+
+# interpolator curves
+
+def curve_ps(arrivals):
+    return np.mod(np.asarray(arrivals, dtype=float) * 1e12, PERIOD_PS)
+
+
+def pi_curve(corner, name):
+    """One interpolator's curve with its own slicers (and the divider for the data PI) as load."""
+    from agarin import lane
+
+    loads = dict(zip(("data", "edge"), lane.pi_loads(corner)))
+    return bench_pi.pi_curve(corner.header, [corner.netlist], Path(corner.folder) / f"pi_{name}", loads[name],
+                             outputs=("ckp", "ckn"))
+
+
+# everything the model takes from one corner
+
+def front_end(corner):
+    step = pulse.measure_step(corner)
+    timing = bench_slicer.sampling_instant(corner.header, corner.netlist, Path(corner.folder) / "slicer",
+                                           step.output_cm_v, SLICER_LEVEL)
+    noise = ctle_noise(corner)
+    return step, timing, noise
+
+
+def measure_blocks(corner, workers=3):
+    """Block measurements of one corner, one ngspice process for each of up to `workers` parts at a time."""
+    check_corner(corner)
+    Path(corner.folder).mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        parts = {"front": pool.submit(front_end, corner),
+                 "data": pool.submit(pi_curve, corner, "data"),
+                 "edge": pool.submit(pi_curve, corner, "edge")}
+        results = {name: part.result() for name, part in parts.items()}
+
+    step, timing, noise = results["front"]
+    data, edge = results["data"].arrivals, results["edge"].arrivals
+
+    # a slicer fires on its clock pin's rise: ckp for D0 and E270, ckn for D180 and E90
+    return Blocks(
+        corner=corner.name,
+        pulse_start_ps=float(transmitter.T0 * 1e12),
+        pulse_mv=step.pulse * 1e3,
+        data_rise_ps=curve_ps(data["ckp"]),
+        data_fall_ps=curve_ps(data["ckn"]),
+        edge_rise_ps=curve_ps(edge["ckp"]),
+        edge_fall_ps=curve_ps(edge["ckn"]),
+        sampling_instant_ps=float(timing.instant * 1e12),
+        ctle_noise_mv_rms=noise * 1e3,
+        source=f"transistor runs at {corner.name}: full-swing step, both PI curves with their slicer loads, "
+               f"slicer instant at {SLICER_LEVEL * 1e3:g} mV, CTLE .noise over {NOISE_LOW:g} to {NOISE_HIGH:g} Hz",
+        extra={"output_cm_v": step.output_cm_v, "step_swing_mv": step.swing_mv, "step_drift_mv": step.drift_mv,
+               "step_tail_vds_min_mv": step.tail_vds_min_mv, "slicer_clock_to_q_ps": timing.clock_to_q * 1e12,
+               "noise_band_hz": [NOISE_LOW, NOISE_HIGH],
+               "data_inl_deg": results["data"].inl_deg.get("ckp"),
+               "edge_inl_deg": results["edge"].inl_deg.get("ckp")},
+    )
+
+
+def figures(blocks):
+    pulse_mv = blocks.pulse_mv - blocks.pulse_mv[0]
+    return {
+        "pulse_peak_mv": float(pulse_mv.max()),
+        "pulse_peak_ps": float(blocks.pulse_time_ps()[np.argmax(pulse_mv)]),
+        "step_swing_mv": blocks.extra["step_swing_mv"],
+        "ctle_output_cm_v": blocks.extra["output_cm_v"],
+        "ctle_tail_vds_min_mv": blocks.extra["step_tail_vds_min_mv"],
+        "sampling_instant_ps": blocks.sampling_instant_ps,
+        "ctle_noise_mv_rms": blocks.ctle_noise_mv_rms,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="block measurements of one corner for the model")
+    parser.add_argument("--out", type=Path, required=True, help="JSON file of the measurements")
+    parser.add_argument("--workers", type=int, default=3, help="ngspice processes at a time")
+    args = parser.parse_args(argv)
+
+    corner = corner_from_environment()
+    blocks = measure_blocks(corner, workers=args.workers)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    blocks.save(args.out)
+    for name, value in figures(blocks).items():
+        print(f"{name} = {value:.6g}")
+    cpu.report()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
