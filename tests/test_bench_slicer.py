@@ -156,3 +156,43 @@ def test_sampling_instant_at_tt(tmp_path):
     assert timing.resolution < 1e-12
     assert 20e-12 < timing.clock_to_q < 45e-12
     assert timing.clock_to_q == max(timing.clock_to_q_rise, timing.clock_to_q_fall)
+
+
+# resolve deck on stand-in cells
+
+RESOLVE_DECK = ROOT / "benches" / "slicer" / "slicer_resolve.sp"
+STANDINS = ROOT / "tests" / "cases" / "slicer_standins.spice"
+CARD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
+INPUT_RISE = 439.0
+INPUT_FALL = 564.0
+
+
+def run_resolve(folder, qmode, tfast=80, tslow=95, cmratio=2.0):
+    body = RESOLVE_DECK.read_text().splitlines()[1:]
+    text = ["resolve deck on stand-in cells", f".include {CARD}", ".temp 25",
+            f".param vdd=0.7 rscale=1 cscale=1 qmode={qmode} tfast={tfast}p tslow={tslow}p cmratio={cmratio}",
+            f".include {STANDINS}", *body, ""]
+    return spice.run("\n".join(text), folder, "resolve")
+
+
+@pytest.mark.parametrize("qmode, rise_delay, fall_delay", [(0, 95, 80), (1, 80, 95)])
+def test_resolve_deck_known_delays_in_both_orders(tmp_path, qmode, rise_delay, fall_delay):
+    log = run_resolve(tmp_path, qmode)
+    edge = spice.figure(log, "edge4_ps")
+    rise = INPUT_RISE + rise_delay - edge
+    fall = INPUT_FALL + fall_delay - (edge + 125)
+    assert spice.figure(log, "rise_ps") == pytest.approx(rise, abs=0.6)
+    assert spice.figure(log, "fall_ps") == pytest.approx(fall, abs=0.6)
+    assert spice.figure(log, "resolve_ps") == pytest.approx(max(rise, fall), abs=0.6)
+    assert abs(rise - fall) > 10
+
+
+def test_resolve_deck_takes_the_ctle_common_mode(tmp_path):
+    log = run_resolve(tmp_path, 0, cmratio=1.5)
+    assert spice.figure(log, "ctle_out_cm_v") == pytest.approx(0.7 * 1.5 / 2.5, abs=1e-4)
+    assert spice.figure(log, "input_cm_v") == pytest.approx(0.7 * 1.5 / 2.5, abs=1e-3)
+
+
+def test_resolve_deck_fails_when_q_never_rises(tmp_path):
+    with pytest.raises(SpiceError):
+        spice.figure(run_resolve(tmp_path, 0, tslow=2000), "resolve_ps")

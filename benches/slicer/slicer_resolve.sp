@@ -1,68 +1,101 @@
-agarin_slicer resolve time for a 20 mV input at the CTLE output common mode
-* run in a folder that holds the corner header as corner.spice and the netlist as agarin_slicer.spice
-.include corner.spice
-.include agarin_slicer.spice
+agarin_slicer resolve time for a 20 mV input at the ctle output common mode
 
 .param level=0.02
-.param cm_low=0.47
-.param cm_high=0.50
-.param rsource=150
 
-* supplies
 Vdd vdd 0 {vdd}
-Vbench vdd_bench 0 {vdd}
 
-* clock buffers, clk rises near 100 ps + k 125 ps
-Vck ckin 0 PWL(0 {vdd} 92.5p {vdd} 107.5p 0 155p 0 170p {vdd} 217.5p {vdd}) r=92.5p
-Nckpl clklow ckin vdd_bench vdd_bench pmos_lvt nfin=2 l=20n
-Nckml clklow ckin 0 0 nmos_lvt nfin=2 l=20n
-Nckph clkhigh ckin vdd_bench vdd_bench pmos_lvt nfin=2 l=20n
-Nckmh clkhigh ckin 0 0 nmos_lvt nfin=2 l=20n
+* ctle at its operating point, which gives the common mode for the slicer input
+xterm padp padn vcm vdd 0 agarin_term
+xbias ibias_ctle ibias_pid ibias_pie vdd 0 agarin_bias
+xctle padp padn outp outn ibias_ctle vdd 0 agarin_ctle
+npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n
+npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n
 
-* input polarity per cycle (-, +, -, +, -), changed halfway through precharge
-Vsign sign 0 PWL(0 -1 188.75p -1 198.75p 1 313.75p 1 323.75p -1 438.75p -1 448.75p 1 563.75p 1 573.75p -1)
-Bplow splow 0 V={cm_low + level/2*v(sign)}
-Bnlow snlow 0 V={cm_low - level/2*v(sign)}
-Bphigh sphigh 0 V={cm_high + level/2*v(sign)}
-Bnhigh snhigh 0 V={cm_high - level/2*v(sign)}
-Rplow splow inplow {rsource*rscale}
-Rnlow snlow innlow {rsource*rscale}
-Rphigh sphigh inphigh {rsource*rscale}
-Rnhigh snhigh innhigh {rsource*rscale}
+* slicer input. vcm is set to the ctle output common mode before the transient.
+* The polarity flips 10 ps after each ckd fall, so d0 sees +, -, +, - on its rising edges.
+Vcm cm 0 0.45
+Vp sp cm PULSE({-level/2} {level/2} 188.5p 1p 1p 124p 250p)
+Vn sn cm PULSE({level/2} {-level/2} 188.5p 1p 1p 124p 250p)
+Rp sp inp {220*rscale}
+Rn sn inn {220*rscale}
 
-* slicers
-Xlow inplow innlow clklow qlow qblow vdd 0 agarin_slicer
-Xhigh inphigh innhigh clkhigh qhigh qbhigh vdd 0 agarin_slicer
+* 8 GHz data clock: sharp sources, 20 ps rc edges, then the two last stages of the interpolator output
+Vclock clock 0 PULSE(0 {vdd} 100p 1p 1p 61.5p 125p)
+Vclockb clockb 0 PULSE({vdd} 0 100p 1p 1p 61.5p 125p)
+Rck clock ckrc 1k
+Cck ckrc 0 9f
+Rckb clockb ckrcb 1k
+Cckb ckrcb 0 9f
+Nckap ckmid ckrc vdd vdd pmos_lvt nfin=9 l=20n
+Nckan ckmid ckrc 0 0 nmos_lvt nfin=6 l=20n
+Nckbp ckd ckmid vdd vdd pmos_lvt nfin=18 l=20n
+Nckbn ckd ckmid 0 0 nmos_lvt nfin=12 l=20n
+Nckcp ckmidb ckrcb vdd vdd pmos_lvt nfin=9 l=20n
+Nckcn ckmidb ckrcb 0 0 nmos_lvt nfin=6 l=20n
+Nckdp ckdb ckmidb vdd vdd pmos_lvt nfin=18 l=20n
+Nckdn ckdb ckmidb 0 0 nmos_lvt nfin=12 l=20n
+Cwa ckrc 0 {0.15f*cscale}
+Cwb ckrcb 0 {0.15f*cscale}
+Cwc ckmid 0 {0.15f*cscale}
+Cwd ckmidb 0 {0.15f*cscale}
+Cwe ckd 0 {0.15f*cscale}
+Cwf ckdb 0 {0.15f*cscale}
+Cwg cm 0 {0.15f*cscale}
+Cwh inp 0 {0.15f*cscale}
+Cwi inn 0 {0.15f*cscale}
 
-* demux flop inputs
-.subckt flop_input a vdd
-Nlp y a vdd vdd pmos_lvt nfin=2 l=20n
-Nln y a 0 0 nmos_lvt nfin=2 l=20n
-Cwire y 0 {0.15f*cscale}
-.ends
-Xl1 qlow vdd_bench flop_input
-Xl2 qblow vdd_bench flop_input
-Xl3 qhigh vdd_bench flop_input
-Xl4 qbhigh vdd_bench flop_input
+* d0 under test and d180 beside it on the same inputs, the divider on ckd and ckdb and
+* each slicer's own demux, connected as in the lane
+xd0 inp inn ckd d0 d0b vdd 0 agarin_slicer
+xd180 inp inn ckdb d180 d180b vdd 0 agarin_slicer
+xdiv ckd ckdb ck4i ck4ib ck4q ck4qb ck2 ck2b vdd vdd 0 agarin_div
+xdmd0 d0 ck4qb ck4q ck2 ck2b qd0_3 qd0_2 qd0_1 qd0_0 vdd 0 agarin_demux
+xdmd180 d180 ck4i ck4ib ck2 ck2b qd180_3 qd180_2 qd180_1 qd180_0 vdd 0 agarin_demux
 
-.option method=gear
-.tran 0.2p 600p
+* the tspc storage nodes need a dc path at the operating point
+.option method=gear rshunt=1e7
 
-* clock 50 % to q 50 %, q rises on the second edge and falls on the third
-.meas tran rise_low trig v(clklow) val='vdd/2' rise=2 targ v(qlow) val='vdd/2' rise=1 td=220p
-.meas tran fall_low trig v(clklow) val='vdd/2' rise=3 targ v(qlow) val='vdd/2' fall=1 td=345p
-.meas tran rise_high trig v(clkhigh) val='vdd/2' rise=2 targ v(qhigh) val='vdd/2' rise=1 td=220p
-.meas tran fall_high trig v(clkhigh) val='vdd/2' rise=3 targ v(qhigh) val='vdd/2' fall=1 td=345p
-.meas tran resolve_ps param='1e12*max(max(rise_low, fall_low), max(rise_high, fall_high))'
+.control
+op
+let cm_v = (v(outp) + v(outn))/2
+alter vcm dc = cm_v
+echo "ctle_out_cm_v = $&cm_v"
 
-* q must hold through the precharge that follows each decision
-.meas tran held_high min v(qlow) from=290p to=345p
-.meas tran held_low max v(qlow) from=415p to=470p
-.meas tran hold_fraction param='min(held_high, vdd - held_low)/vdd'
+tran 1p 760p 0 1p
+let half = v(vdd)[0]/2
+let low = 0.1*v(vdd)[0]
+let high = 0.9*v(vdd)[0]
+let end_ps = 1e12*time[length(time) - 1]
 
-.meas tran clk_rise_ps trig v(clklow) val='0.1*vdd' rise=2 targ v(clklow) val='0.9*vdd' rise=2
-.meas tran clk_fall_ps trig v(clklow) val='0.9*vdd' fall=2 targ v(clklow) val='0.1*vdd' fall=2
-.meas tran supply avg i(vdd) from=225p to=475p
-.meas tran slicer_ua param='-0.5e6*supply'
+* d0 edges 4 (input +, q rises) and 5 (input -, q falls), after the divider and inputs settle
+meas tran rise_s trig v(ckd) val=$&half rise=4 targ v(d0) val=$&half rise=1 td=480p
+meas tran fall_s trig v(ckd) val=$&half rise=5 targ v(d0) val=$&half fall=1 td=600p
+meas tran edge_s when v(ckd)=$&half rise=4
+meas tran ck_rise_s trig v(ckd) val=$&low rise=4 targ v(ckd) val=$&high rise=4
+meas tran ck_fall_s trig v(ckd) val=$&high fall=4 targ v(ckd) val=$&low fall=4
+meas tran held_min min v(d0) from=560p to=610p
+let input_cm = (v(inp) + v(inn))/2
+meas tran input_cm_avg avg input_cm from=400p to=700p
 
+let rise_ps = 1e12*rise_s
+let fall_ps = 1e12*fall_s
+let resolve = max(rise_ps, fall_ps)
+let edge_ps = 1e12*edge_s
+let ckd_rise_ps = 1e12*ck_rise_s
+let ckd_fall_ps = 1e12*ck_fall_s
+let held = held_min/v(vdd)[0]
+if end_ps lt 759.9
+  echo "the transient stopped at $&end_ps ps"
+else
+  echo "rise_ps = $&rise_ps"
+  echo "fall_ps = $&fall_ps"
+  echo "edge4_ps = $&edge_ps"
+  echo "ckd_rise_ps = $&ckd_rise_ps"
+  echo "ckd_fall_ps = $&ckd_fall_ps"
+  echo "held_fraction = $&held"
+  echo "input_cm_v = $&input_cm_avg"
+  echo "resolve_ps = $&resolve"
+end
+echo agarin run complete
+.endc
 .end
