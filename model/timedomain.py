@@ -1,0 +1,298 @@
+import math
+import time
+from operator import index as as_index
+
+import numpy as np
+
+from agarin import prbs
+from model.assumptions import Assumptions
+from model.blocks import CODES, PERIOD_PS, UI_PS
+from model.histogram import PhaseHistogram
+from model.jitter import Jitter, generator
+from model.stateye import PHASES_PER_UI, CursorTable, eye_centre_ps
+
+PATTERNS = ("prbs7", "prbs15", "zeros")
+SLICERS = ("D0", "E90", "D180", "E270")
+PERIODS = 4
+BUS_WORDS = 2
+SAMPLES = BUS_WORDS * len(SLICERS) * PERIODS
+HISTOGRAM_BIN_PS = 0.05
+BACKLOG_UIS = 64
+LOOKUP_STEPS = 128
+
+# bus bit q[4 s + c] is slicer s in clock period c, so sample j of a 1 GHz word is bit j % 16
+DATA = np.zeros((BUS_WORDS, len(SLICERS), PERIODS), dtype=bool)
+DATA[:, [0, 2], :] = True
+DATA = DATA.ravel()
+
+# sent bit of each data sample, from D0's and D180's bits in the word's first period
+SENT_STEP = np.array([2 * (PERIODS * bus + period) + (slicer == 2) for bus in range(BUS_WORDS)
+                      for slicer in (0, 2) for period in range(PERIODS)])
+FROM_D180 = np.array([slicer == 2 for _ in range(BUS_WORDS) for slicer in (0, 2) for _ in range(PERIODS)])
+
+
+def pattern_bits(pattern):
+    """One period of the pattern's bits."""
+    if pattern == "prbs7":
+        return prbs.prbs7()
+    if pattern == "prbs15":
+        return prbs.prbs15()
+    if pattern == "zeros":
+        return np.zeros(1, dtype=np.uint8)
+    raise ValueError(f"pattern must be one of {', '.join(PATTERNS)}, not {pattern!r}")
+
+
+def worse_offset_sign(bits, lags, cursors):
+    """+1 if the ones of the repeating pattern sit closer to the threshold than the zeros, else -1.
+
+    cursors[i] is h(centre + lags[i] UI), so bit j is decided on sum_i s_(j - lags[i]) cursors[i].
+    A pattern with no ones gives -1.
+    """
+    bits = np.asarray(bits).astype(bool)
+    if not bits.any():
+        return -1
+    if bits.all():
+        return 1
+    signs = 2.0 * bits - 1.0
+    level = np.zeros(len(signs))
+    for lag, cursor in zip(lags, cursors):
+        level += cursor * np.roll(signs, lag)
+    return 1 if level[bits].min() <= -level[~bits].max() else -1
+
+
+def unwrapped(curve):
+    return np.unwrap(curve, period=PERIOD_PS)
+
+
+def nearest(value, target, period=PERIOD_PS):
+    """value moved by whole periods to lie nearest target."""
+    return value + period * np.round((target - value) / period)
+
+
+class LaneModel:
+    """Bit-level model of the lane, one 1 GHz word (two bus words) a call.
+
+    Bits, jitter and noise draws come in blocks of block_words words. Sampling times and decisions
+    are made in word(), from the codes that the logic gives for that word.
+    """
+
+    def __init__(self, blocks, *, pattern="prbs7", ppm=0.0, sj_uipp=0.0, sj_hz=10e6, seed=1,
+                 assumptions=None, block_words=1024, amplitude=1.0, data_skew_ps=0.0):
+        if block_words < 1:
+            raise ValueError("block_words must be at least 1")
+        self.blocks = blocks
+        self.assumptions = assumptions or Assumptions()
+        self.pattern = pattern
+        self.period_bits = pattern_bits(pattern)
+        self.jitter = Jitter(sj_uipp=sj_uipp, sj_hz=sj_hz, ppm=ppm)
+        self.block_words = int(block_words)
+        self.data_skew_ps = float(data_skew_ps)
+        self.table = CursorTable(blocks, amplitude)
+        self.centre_ps = eye_centre_ps(blocks, amplitude)
+        self.sigma_mv = self.assumptions.noise_mv_rms(blocks)
+        self.band_mv = self.assumptions.sensitivity_band_mv
+        centre = self._centre_index()
+        lags = np.arange(-(centre // PHASES_PER_UI), (len(self.table.values) - 1 - centre) // PHASES_PER_UI + 1)
+        sign = worse_offset_sign(self.period_bits, lags, self.table.at_index(centre + lags * PHASES_PER_UI))
+        self.offset_mv = sign * self.assumptions.slicer_offset_mv
+
+        self.rise_data = unwrapped(blocks.data_rise_ps)
+        self._tx_rj = generator(seed, "tx_rj")
+        self._clock_rj = generator(seed, "clock_rj")
+        self._noise = generator(seed, "noise")
+        self._band = generator(seed, "band")
+
+        # Pulse lookup by nearest point at 1/4096 UI (at most 0.008 ps off), with zeros on both
+        # sides wide enough for every lag within one word.
+        fine = CursorTable(blocks, amplitude, LOOKUP_STEPS)
+        self._clock_reach = 12 * self.assumptions.clock_rj_ps_rms
+        spread = 2 * PERIODS * PERIOD_PS + PERIOD_PS + abs(self.data_skew_ps) + 2 * self._clock_reach
+        pad = int(np.ceil(spread / fine.step_ps)) + 2
+        self._fine = np.concatenate([np.zeros(pad), fine.values, np.zeros(pad)])
+        self._scale = 1 / fine.step_ps
+        self._shift = pad + 0.5 - fine.start_ps / fine.step_ps
+
+        # first bit reaches the earliest sample of word 0
+        reach = self.table.end_ps + PERIOD_PS + abs(self.data_skew_ps) + abs(self.jitter.sj_amplitude_ps)
+        self._next_bit = -int(np.ceil(reach / UI_PS)) - 8
+        self._first_bit = self._next_bit
+        self._bits = np.zeros(0, dtype=bool)
+        self._times = np.zeros(0)
+        self._cover(self._first_bit, self._first_bit + 1)
+        self._draw = self.block_words
+        self._patterns = {}
+
+        self.words = 0
+        self.bits_checked = 0
+        self.errors = 0
+        self._data_code = None
+        self._unwrapped_code = 0
+        self._phases = np.zeros((self.block_words, 3))
+        self._recorded = 0
+        self._histograms = {}
+
+    def _centre_index(self):
+        return int(round((self.centre_ps - self.table.start_ps) / self.table.step_ps))
+
+    # code-independent blocks
+
+    def _more_bits(self, count):
+        index = self._next_bit + np.arange(count)
+        bits = self.period_bits[index % len(self.period_bits)].astype(bool)
+        times = self.jitter.bit_times_ps(self._next_bit, count, self.assumptions.tx_rj_ps_rms, self._tx_rj)
+        self._next_bit += count
+        return bits, times
+
+    def _cover(self, low, high):
+        """Keep bits low to high - 1 in the buffer, dropping bits well before low."""
+        if high > self._next_bit:
+            bits, times = self._more_bits(max(high - self._next_bit, 16 * self.block_words) + BACKLOG_UIS)
+            keep = max(0, low - BACKLOG_UIS - self._first_bit)
+            self._first_bit += keep
+            self._bits = np.concatenate([self._bits[keep:], bits])
+            self._times = np.concatenate([self._times[keep:], times])
+            self._signs = 2.0 * self._bits - 1.0
+            self._ticks = np.rint(self._times * self._scale).astype(np.int64)
+        if low < self._first_bit:
+            raise RuntimeError("the data clock moved back beyond the bits kept")
+
+    def _draws(self):
+        if self._draw == self.block_words:
+            shape = (self.block_words, SAMPLES)
+            self._clock_block = self.assumptions.clock_rj_ps_rms * self._clock_rj.standard_normal(shape)
+            self._noise_block = self.sigma_mv * self._noise.standard_normal(shape)
+            self._coin_block = self._band.random(shape) < 0.5
+            self._draw = 0
+        row = self._draw
+        self._draw += 1
+        return self._clock_block[row], self._noise_block[row], self._coin_block[row]
+
+    # sampling times of one word
+
+    def _pattern(self, edge_code, data_code):
+        """Sampling times within a word, in bus-bit order, from the start of its first period."""
+        key = (edge_code, data_code)
+        if key not in self._patterns:
+            blocks = self.blocks
+            offset = (data_code - edge_code + CODES // 4) % CODES - CODES // 4
+            e270 = -nearest(blocks.data_rise_ps[data_code] - blocks.edge_rise_ps[edge_code], offset * PERIOD_PS / CODES)
+            e90 = e270 + (blocks.edge_fall_ps[edge_code] - blocks.edge_rise_ps[edge_code]) % PERIOD_PS
+            d180 = (blocks.data_fall_ps[data_code] - blocks.data_rise_ps[data_code]) % PERIOD_PS
+            skew = self.data_skew_ps
+            within = np.array([skew, e90, d180 + skew, e270])
+            periods = np.arange(2 * PERIODS).reshape(BUS_WORDS, 1, PERIODS) * PERIOD_PS
+            first = self.rise_data[data_code] + blocks.sampling_instant_ps
+            times = (first + periods + within[None, :, None]).ravel()
+            self._patterns[key] = (times, float(times.min()), float(times.max()),
+                                   float(first + skew), float(first + d180 + skew))
+        return self._patterns[key]
+
+    def _start_ps(self, data_code):
+        """Start of the word's first clock period, with the data code unwrapped over the run."""
+        if self._data_code is None:
+            self._unwrapped_code = data_code
+        else:
+            self._unwrapped_code += (data_code - self._data_code + CODES // 2) % CODES - CODES // 2
+        self._data_code = data_code
+        wraps = (self._unwrapped_code - data_code) // CODES
+        return (2 * PERIODS * self.words + PERIODS * wraps) * PERIOD_PS
+
+    def _nominal(self, time_ps):
+        """Nominal send time s with s + delay(s) = time_ps; two fixed-point steps hold it to well
+        under a femtosecond because the delay moves slowly."""
+        delay = self.jitter.delay_at
+        return time_ps - delay(time_ps - delay(time_ps))
+
+    def _sent(self, time_ps):
+        """Bit whose eye holds a sampling time, and the time as a phase of bit 0."""
+        bit = round(self._nominal(time_ps - self.centre_ps) / UI_PS)
+        return bit, time_ps - bit * UI_PS - self.jitter.delay_at(bit * UI_PS)
+
+    def word(self, edge_code, data_code):
+        """The two 16-bit bus words (earlier first) of the next 1 GHz word at these codes."""
+        edge_code, data_code = as_index(edge_code), as_index(data_code)
+        if not (0 <= edge_code < CODES and 0 <= data_code < CODES):
+            raise ValueError(f"codes must lie within 0 to {CODES - 1}")
+        clock, noise, coin = self._draws()
+        start = self._start_ps(data_code)
+        pattern, first, last, d0, d180 = self._pattern(edge_code, data_code)
+        times = (start + pattern) + clock
+
+        # slicer inputs, with a spare bit each side of the bits that reach the samples
+        earliest = start + first - self._clock_reach - self.table.end_ps
+        latest = start + last + self._clock_reach - self.table.start_ps
+        low = math.floor(self._nominal(earliest) / UI_PS) - 1
+        high = math.ceil(self._nominal(latest) / UI_PS) + 2
+        self._cover(low, high)
+        low, high = low - self._first_bit, high - self._first_bit
+        ticks = (times * self._scale + self._shift).astype(np.int64)
+        level = self._fine[ticks[:, None] - self._ticks[low:high]] @ self._signs[low:high]
+        level += noise
+
+        # decisions
+        decision = level > self.offset_mv
+        d0_bit, d0_phase = self._sent(start + d0)
+        d180_bit, d180_phase = self._sent(start + d180)
+        sent_index = SENT_STEP + (d0_bit - self._first_bit)
+        if d180_bit != d0_bit + 1:
+            sent_index += FROM_D180 * (d180_bit - d0_bit - 1)
+        sent = self._bits[sent_index]
+        unsure = np.abs(level - self.offset_mv) < self.band_mv / 2
+        if unsure.any():
+            fallback = coin.copy()
+            fallback[DATA] = ~sent
+            decision = np.where(unsure, fallback, decision)
+        self.errors += int(np.count_nonzero(decision[DATA] != sent))
+        self.bits_checked += len(sent)
+        self._record((data_code - edge_code) % CODES, d0_phase, d180_phase)
+
+        self.words += 1
+        both = int.from_bytes(np.packbits(decision, bitorder="little").tobytes(), "little")
+        return both & 0xFFFF, both >> 16
+
+    # phase histograms
+
+    def _record(self, offset, d0, d180):
+        self._phases[self._recorded] = offset, d0, d180
+        self._recorded += 1
+        if self._recorded == len(self._phases):
+            self._flush()
+
+    def _flush(self):
+        rows = self._phases[:self._recorded]
+        for offset in np.unique(rows[:, 0]).astype(int):
+            chosen = rows[rows[:, 0] == offset, 1:]
+            self._histograms.setdefault(offset, PhaseHistogram(HISTOGRAM_BIN_PS)).add(chosen)
+        self._recorded = 0
+
+    def histogram(self, offset=None):
+        """Data sampling phases of bit 0 (ps from the transmitter origin) of every word so far,
+        or of the words at one data offset."""
+        self._flush()
+        total = PhaseHistogram(HISTOGRAM_BIN_PS)
+        for key, histogram in self._histograms.items():
+            if offset is None or key == offset % CODES:
+                total.merge(histogram)
+        return total
+
+    def error_rate(self):
+        if self.bits_checked == 0:
+            raise RuntimeError("no data bit has been decided")
+        return self.errors / self.bits_checked
+
+    def centred_codes(self, offset=16):
+        """Codes whose D0 samples nearest the eye centre, with the edge code offset codes below."""
+        times = self.blocks.data_rise_ps + self.blocks.sampling_instant_ps + self.data_skew_ps
+        distance = np.abs(nearest(times - self.centre_ps, 0.0, UI_PS))
+        data = int(np.argmin(distance))
+        return (data - offset) % CODES, data
+
+
+def cost_per_word(model, words=20000, edge_code=None, data_code=None):
+    """CPU seconds a word of model.word() over a fixed count of words (the model moves on)."""
+    if edge_code is None or data_code is None:
+        edge_code, data_code = model.centred_codes()
+    start = time.process_time()
+    for _ in range(words):
+        model.word(edge_code, data_code)
+    return (time.process_time() - start) / words
