@@ -1,0 +1,39 @@
+`timescale 1ps/1ps
+
+module rtl_bbpd_tb;
+
+    logic              clk = 1'b0;
+    logic              rst_n = 1'b1;
+    logic [15:0]       data_bits = '0;
+    logic [15:0]       edge_bits = '0;
+    logic signed [5:0] vote;
+    logic [4:0]        transitions;
+    logic [31:0]       words [0:255];
+    integer            count;
+
+    agarin_bbpd bbpd (
+        .clk(clk), .rst_n(rst_n), .data_bits(data_bits), .edge_bits(edge_bits),
+        .vote(vote), .transitions(transitions)
+    );
+
+    always #500 clk = ~clk;
+
+    initial begin
+        string path;
+        if (!$value$plusargs("words=%s", path))
+            $fatal(1, "no +words file");
+        if (!$value$plusargs("count=%d", count))
+            $fatal(1, "no +count");
+        $readmemh(path, words);
+        #100 rst_n = 1'b0;
+        #1300 rst_n = 1'b1;
+        for (int i = 0; i < count; i++) begin
+            @(negedge clk);
+            {edge_bits, data_bits} = words[i];
+            @(posedge clk);
+            #1 $display("vote %0d %0d %0d", i, vote, transitions);
+        end
+        $finish;
+    end
+
+endmodule

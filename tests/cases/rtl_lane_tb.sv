@@ -1,0 +1,167 @@
+`timescale 1ps/1ps
+
+// Behavioural lane for the logic's unit tests: PRBS7 bits of 32 codes each, a channel
+// delay tau and a data-path skew in codes, and a random decision within noise codes of
+// a bit boundary.
+module rtl_lane_tb;
+
+    logic        ck2 = 1'b0;
+    logic        rstb = 1'b0;
+    logic [15:0] q = '0;
+    logic [5:0]  addr = 6'h05;
+    logic [15:0] wdata = '0;
+    logic        we = 1'b0;
+    logic        wck;
+    logic [5:0]  edge_code;
+    logic [5:0]  data_code;
+    logic [15:0] pie_w, pid_w, rdata;
+    logic        pie_si, pie_sq, pid_si, pid_sq, locked, cal_fail;
+
+    agarin_logic dut (
+        .ck2(ck2), .rstb(rstb), .q(q), .wck(wck), .edge_code(edge_code), .data_code(data_code),
+        .pie_w(pie_w), .pie_si(pie_si), .pie_sq(pie_sq), .pid_w(pid_w), .pid_si(pid_si), .pid_sq(pid_sq),
+        .addr(addr), .wdata(wdata), .we(we), .rdata(rdata), .locked(locked), .cal_fail(cal_fail)
+    );
+
+    always #250 ck2 = ~ck2;
+
+    real    tau, drift, skew, noise;
+    integer words, gains, clamp, closed, dead, report_every, seed;
+    integer half = 0;
+    integer word = 0;
+    integer max_edge_step = 0;
+    integer max_data_step = 0;
+    real    edge_phase, data_phase;
+    logic [5:0] last_edge, last_data;
+    logic [126:0] pattern;
+
+    function automatic integer wrap_step(input logic [5:0] current, input logic [5:0] previous);
+        integer d;
+        d = (current - previous) & 63;
+        return d >= 32 ? d - 64 : d;
+    endfunction
+
+    // the later bit is taken with a probability that ramps from 0 to 1 across 2 noise
+    function automatic logic decide(input real t);
+        real x, offset_codes, chance;
+        integer n;
+        x = (t - tau - drift * word) / 32.0;
+        n = $floor(x + 0.5);
+        offset_codes = (x - n) * 32.0;
+        if (dead != 0)
+            return 1'b0;
+        if (closed != 0)
+            return $urandom(seed) & 1;
+        if (noise <= 0.0)
+            chance = offset_codes >= 0.0 ? 1.0 : 0.0;
+        else
+            chance = 0.5 + offset_codes / (2.0 * noise);
+        if (chance < 0.0)
+            chance = 0.0;
+        if (chance > 1.0)
+            chance = 1.0;
+        if (($urandom(seed) % 10000) < chance * 10000.0)
+            return pattern[(n % 127 + 127) % 127];
+        return pattern[((n - 1) % 127 + 127) % 127];
+    endfunction
+
+    // bus word of one 2 GHz period, datasheet bus order
+    always @(negedge ck2) begin
+        if (rstb) begin
+            integer n;
+            logic [7:0] d, e;
+            logic previous_edge;
+            edge_phase = edge_phase + wrap_step(edge_code, last_edge);
+            data_phase = data_phase + wrap_step(data_code, last_data);
+            if (wrap_step(edge_code, last_edge) > max_edge_step || -wrap_step(edge_code, last_edge) > max_edge_step)
+                max_edge_step = wrap_step(edge_code, last_edge) < 0 ? -wrap_step(edge_code, last_edge) : wrap_step(edge_code, last_edge);
+            if (wrap_step(data_code, last_data) > max_data_step || -wrap_step(data_code, last_data) > max_data_step)
+                max_data_step = wrap_step(data_code, last_data) < 0 ? -wrap_step(data_code, last_data) : wrap_step(data_code, last_data);
+            last_edge = edge_code;
+            last_data = data_code;
+            for (int j = 0; j < 8; j++) begin
+                n = 8 * half + j;
+                d[j] = decide(n * 32.0 + data_phase + skew);
+                e[j] = decide(n * 32.0 + 32.0 + edge_phase);
+            end
+            previous_edge = decide((8 * half - 1) * 32.0 + 32.0 + edge_phase);
+            q <= {e[5], e[3], e[1], previous_edge, d[7], d[5], d[3], d[1], e[6], e[4], e[2], e[0], d[6], d[4], d[2], d[0]};
+            half = half + 1;
+        end
+    end
+
+    always @(posedge wck) begin
+        word = word + 1;
+        if (report_every > 0 && word % report_every == 0)
+            $display("word %0d edge %0d data %0d status %h", word, edge_code, data_code, rdata);
+    end
+
+    task automatic read_register(input logic [5:0] address, output logic [15:0] value);
+        @(negedge wck);
+        addr = address;
+        #1;
+        value = rdata;
+    endtask
+
+    task automatic write_register(input logic [5:0] address, input logic [15:0] value);
+        @(negedge wck);
+        addr = address;
+        wdata = value;
+        we = 1'b1;
+        @(negedge wck);
+        we = 1'b0;
+        addr = 6'h05;
+    endtask
+
+    initial begin
+        logic [6:0] lfsr;
+        logic [15:0] value;
+        if (!$value$plusargs("tau=%f", tau)) tau = 10.0;
+        if (!$value$plusargs("drift=%f", drift)) drift = 0.0;
+        if (!$value$plusargs("skew=%f", skew)) skew = 0.0;
+        if (!$value$plusargs("noise=%f", noise)) noise = 1.0;
+        if (!$value$plusargs("words=%d", words)) words = 20000;
+        if (!$value$plusargs("gains=%h", gains)) gains = 'h0c42;
+        if (!$value$plusargs("clamp=%h", clamp)) clamp = 'h2000;
+        if (!$value$plusargs("closed=%d", closed)) closed = 0;
+        if (!$value$plusargs("dead=%d", dead)) dead = 0;
+        if (!$value$plusargs("report=%d", report_every)) report_every = 0;
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        lfsr = '1;
+        for (int i = 0; i < 127; i++) begin
+            pattern[i] = lfsr[0];
+            lfsr = {lfsr[0] ^ lfsr[1], lfsr[6:1]};
+        end
+        edge_phase = 0.0;
+        data_phase = 16.0;
+        last_edge = 6'd0;
+        last_data = 6'd16;
+
+        #2000 rstb = 1'b1;
+        write_register(6'h00, 16'h0000);
+        write_register(6'h01, gains[15:0]);
+        write_register(6'h03, clamp[15:0]);
+        write_register(6'h00, 16'h0001);
+        repeat (words) @(posedge wck);
+
+        read_register(6'h05, value);
+        $display("state = %0d", value[2:0]);
+        $display("locked = %0d", value[3]);
+        $display("synced = %0d", value[4]);
+        $display("cal_fail = %0d", value[5]);
+        $display("cause = %0d", value[11:8]);
+        read_register(6'h04, value);
+        $display("edge_code = %0d", value[5:0]);
+        $display("offset = %0d", value[13:8]);
+        read_register(6'h06, value);
+        $display("errors = %0d", value);
+        read_register(6'h0c, value);
+        $display("range = %0d %0d", value[5:0], value[13:8]);
+        read_register(6'h0d, value);
+        $display("integrator = %0d", $signed(value));
+        $display("max_edge_step = %0d", max_edge_step);
+        $display("max_data_step = %0d", max_data_step);
+        $finish;
+    end
+
+endmodule

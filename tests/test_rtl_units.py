@@ -1,0 +1,346 @@
+import random
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from agarin import pi_code, prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
+    return path
+
+
+def simulate(bench, folder, plusargs=(), rtl=None):
+    folder = Path(folder)
+    image = folder / f"{bench}.vvp"
+    sources = sorted(str(path) for path in Path(rtl or RTL).glob("*.sv"))
+    built = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), "-s", bench, *sources, str(CASES / f"{bench}.sv")],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    ran = subprocess.run([tool("vvp"), "-n", str(image), *plusargs], capture_output=True, text=True, timeout=300)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    return ran.stdout.splitlines()
+
+
+def records(lines, tag):
+    rows = [line.split()[1:] for line in lines if line.startswith(tag + " ")]
+    assert rows, f"no '{tag}' lines in the simulation output"
+    return rows
+
+
+def write_hex(path, values, digits):
+    Path(path).write_text("".join(f"{value:0{digits}x}\n" for value in values))
+
+
+def bits_to_words(bits):
+    return [sum(int(bit) << i for i, bit in enumerate(bits[k:k + 16])) for k in range(0, len(bits) - 15, 16)]
+
+
+def word_bits(word):
+    return [(word >> i) & 1 for i in range(16)]
+
+
+# interpolator decode
+
+def pi_trace(tmp_path, codes):
+    write_hex(tmp_path / "codes.hex", codes, 2)
+    lines = simulate("rtl_pi_decode_tb", tmp_path, [f"+codes={tmp_path / 'codes.hex'}", f"+count={len(codes)}"])
+    return [(int(clk), int(code), int(w, 16), int(si), int(sq)) for clk, code, w, si, sq in records(lines, "pi")]
+
+
+def test_pi_decode_matches_code_table(tmp_path):
+    held = [code for code in range(64) for _ in range(3)]
+    trace = pi_trace(tmp_path, held)
+    checked = 0
+    for code in range(64):
+        # last line while code is still applied: a fall, a full word after the code was taken
+        rows = [row for row in trace if row[1] == code and row[0] == 0]
+        assert len(rows) >= 2, f"code {code} was not held long enough"
+        _, _, w, si, sq = rows[-1]
+        expected = pi_code.decode(code)
+        assert (w, si, sq) == (expected.w, expected.si, expected.sq), f"code {code}"
+        checked += 1
+    assert checked == 64
+
+
+def pair_weights(w):
+    i_weight = bin(w).count("1")
+    return i_weight, 16 - i_weight
+
+
+def walk(codes, target):
+    while codes[-1] != target:
+        codes.append((codes[-1] + (1 if (target - codes[-1]) % 64 < 32 else -1)) % 64)
+
+
+def test_pi_decode_changes_sign_only_without_weight(tmp_path):
+    codes = [0]
+    for _ in range(2):
+        for target in (16, 32, 48, 63, 0):
+            walk(codes, target)
+    for _ in range(2):
+        for target in (48, 32, 16, 0):
+            walk(codes, target)
+    for boundary in (0, 16, 32, 48):
+        walk(codes, boundary)
+        for delta in (-1, 1, 1, -1, -1, 0, 1, 1, 0, -1, -1, 0, 1, -1, 1, 0, 0, -1):
+            codes.append((codes[-1] + delta) % 64)
+    assert all(min((a - b) % 64, (b - a) % 64) <= 1 for a, b in zip(codes, codes[1:]))
+    trace = pi_trace(tmp_path, codes)
+    sign_changes = 0
+    for before, after in zip(trace, trace[1:]):
+        w0, w1 = before[2], after[2]
+        for w in (w0, w1):
+            assert w & (w + 1) == 0, f"w {w:04x} is not a thermometer code"
+        assert abs(bin(w0).count("1") - bin(w1).count("1")) <= 1
+        i0, q0 = pair_weights(w0)
+        i1, q1 = pair_weights(w1)
+        if before[3] != after[3]:
+            assert i0 == 0 and i1 == 0, f"si changed with I weight {i0} -> {i1}"
+            sign_changes += 1
+        if before[4] != after[4]:
+            assert q0 == 0 and q1 == 0, f"sq changed with Q weight {q0} -> {q1}"
+            sign_changes += 1
+        if w0 != w1 and (before[3] != after[3] or before[4] != after[4]):
+            pytest.fail("a weight and a sign changed on the same edge")
+    assert sign_changes >= 8
+
+
+# PRBS generator and checker
+
+@pytest.mark.parametrize("order", [7, 15])
+def test_prbs_generator_sequence(tmp_path, order):
+    words = 40
+    lines = simulate("rtl_prbs_gen_tb", tmp_path, [f"+order={order}", f"+words={words}"])
+    produced = [int(row[0], 16) for row in records(lines, "word")]
+    expected = bits_to_words(prbs.sequence(order, 16 * words))
+    assert produced == expected
+
+
+def check_stream(tmp_path, order, bits):
+    words = bits_to_words(bits)
+    write_hex(tmp_path / "words.hex", words, 4)
+    lines = simulate("rtl_prbs_chk_tb", tmp_path, [f"+words={tmp_path / 'words.hex'}", f"+count={len(words)}", f"+order={order}"])
+    rows = [tuple(int(value) for value in row) for row in records(lines, "check")]
+    assert len(rows) == len(words) + 3
+    return rows
+
+
+@pytest.mark.parametrize("order", [7, 15])
+def test_checker_syncs_on_clean_stream(tmp_path, order):
+    rows = check_stream(tmp_path, order, prbs.sequence(order, 16 * 100, seed=0x35))
+    synced_at = next(index for index, errors, synced, count in rows if synced)
+    # 64 clean words, after the first word whose history is still empty
+    assert 64 <= synced_at <= 68
+    assert all(errors == 0 for index, errors, synced, count in rows[2:100])
+    assert rows[99][2] == 1 and rows[99][3] == 0
+
+
+def isolated_one(bits, start, order):
+    """First one at or after start whose flip leaves every run of zeros shorter than the order."""
+    for index in range(start, len(bits)):
+        if bits[index] != 1:
+            continue
+        left = right = 0
+        while bits[index - 1 - left] == 0:
+            left += 1
+        while bits[index + 1 + right] == 0:
+            right += 1
+        if left + 1 + right < order:
+            return index
+    raise AssertionError("no isolated one")
+
+
+@pytest.mark.parametrize("order,start", [(7, 16 * 80 + 5), (15, 16 * 90 + 11)])
+def test_checker_counts_three_errors_for_one_line_error(tmp_path, order, start):
+    bits = prbs.sequence(order, 16 * 120, seed=0x35).copy()
+    flipped = isolated_one(bits, start, order)
+    bits[flipped] ^= 1
+    rows = check_stream(tmp_path, order, bits)
+    assert rows[119][2] == 1
+    assert rows[119][3] == 3
+    assert sum(errors for index, errors, synced, count in rows[70:120]) == 3
+
+
+@pytest.mark.parametrize("order", [7, 15])
+def test_checker_flags_a_run_of_zeros(tmp_path, order):
+    bits = list(prbs.sequence(order, 16 * 100, seed=0x35)) + [0] * (16 * 10)
+    rows = check_stream(tmp_path, order, bits)
+    assert rows[99][2] == 1
+    # row n reports word n - 1; every bit from the order-th zero on is an error
+    assert rows[101][1] >= 16 - order + 1
+    dead = rows[102:111]
+    assert all(errors == 16 for index, errors, synced, count in dead)
+    assert all(synced == 0 for index, errors, synced, count in dead)
+    assert rows[110][3] >= 16 * 9
+
+
+def test_checker_zero_run_one_short_of_the_order_is_clean(tmp_path):
+    # PRBS7 carries runs of six zeros, which must not count
+    bits = prbs.sequence(7, 16 * 100, seed=0x7F)
+    text = "".join(str(bit) for bit in bits)
+    assert "000000" in text and "0000000" not in text
+    rows = check_stream(tmp_path, 7, bits)
+    assert sum(errors for index, errors, synced, count in rows[2:100]) == 0
+
+
+# deserialiser bus order
+
+def bus_words(data, edges):
+    """2 GHz bus words in the datasheet's bus order; edge s lies between data s and s + 1."""
+    words = []
+    for start in range(8, len(data) - 8, 8):
+        q = 0
+        for m in range(4):
+            q |= data[start + 2 * m] << m
+            q |= edges[start + 2 * m] << (4 + m)
+            q |= data[start + 2 * m + 1] << (8 + m)
+        for m in range(3):
+            q |= edges[start + 2 * m + 1] << (13 + m)
+        q |= edges[start - 1] << 12
+        words.append(q)
+    return words
+
+
+def test_deser_bus_order(tmp_path):
+    generator = random.Random(7)
+    data = [generator.randrange(2) for _ in range(8 * 64)]
+    edges = [generator.randrange(2) for _ in range(8 * 64)]
+    bus = bus_words(data, edges)
+    write_hex(tmp_path / "bus.hex", bus, 4)
+    lines = simulate("rtl_deser_tb", tmp_path, [f"+bus={tmp_path / 'bus.hex'}", f"+count={len(bus)}"])
+    rows = [(int(data_word, 16), int(edge_word, 16)) for _, data_word, edge_word in records(lines, "deser")]
+    assert len(rows) >= 20
+
+    # the first bus word starts at serial bit 8; find where the word clock framed it
+    def expected(base):
+        data_word = sum(data[base + j] << j for j in range(16))
+        edge_word = sum(edges[base + j] << j for j in range(15)) | edges[base - 1] << 15
+        return data_word, edge_word
+
+    matches = [start for start in range(8, 8 * 16, 8) if rows[2] == expected(start)]
+    assert len(matches) == 1, "no unique framing of the bus in the deserialised words"
+    for k, row in enumerate(rows[2:-2]):
+        assert row == expected(matches[0] + 16 * k), f"word {k}"
+
+
+# phase detector
+
+def test_bbpd_votes_later_for_an_early_clock(tmp_path):
+    generator = random.Random(3)
+    words = []
+    for case in range(6):
+        data = [generator.randrange(2) for _ in range(16)]
+        if case < 2:
+            edges = [data[s] for s in range(16)]                  # sample before the transition
+        elif case < 4:
+            edges = [data[(s + 1) % 16] for s in range(16)]       # sample after it
+        else:
+            data = [0, 1] * 8
+            edges = [data[s] if s % 4 == 0 else data[(s + 1) % 16] for s in range(16)]
+        words.append(sum(data[j] << j for j in range(16)) | sum(edges[j] << (16 + j) for j in range(16)))
+    write_hex(tmp_path / "words.hex", words, 8)
+    lines = simulate("rtl_bbpd_tb", tmp_path, [f"+words={tmp_path / 'words.hex'}", f"+count={len(words)}"])
+    rows = [(int(index), int(vote), int(transitions)) for index, vote, transitions in records(lines, "vote")]
+
+    def triples(word, previous):
+        data = word_bits(word & 0xFFFF)
+        return sum(data[s] != data[s + 1] for s in range(15)) + (data[0] != previous)
+
+    previous = 0
+    for (index, vote, transitions), word in zip(rows, words):
+        data = word_bits(word & 0xFFFF)
+        expected_transitions = triples(word, previous)
+        assert transitions == expected_transitions
+        if index < 2:
+            assert vote >= expected_transitions - 1 and vote > 0
+        elif index < 4:
+            assert vote <= -(expected_transitions - 1) and vote < 0
+        else:
+            # 4 early and 12 late triples, the first against the word before
+            assert transitions == 16 and vote == 4 - 12
+        previous = data[15]
+
+
+# loop filter
+
+@pytest.mark.parametrize("kp,ki", [(0, 8), (4, 16), (2, 12)])
+def test_loop_moves_each_code_at_most_one_a_word(tmp_path, kp, ki):
+    words = 600
+    lines = simulate("rtl_loop_tb", tmp_path, [f"+kp={kp}", f"+ki={ki}", f"+words={words}"])
+    rows = [tuple(int(value) for value in row) for row in records(lines, "loop")]
+    assert len(rows) == 4 * words
+    steps = {"edge": 0, "data": 0}
+    for before, after in zip(rows, rows[1:]):
+        for name, column in (("edge", 1), ("data", 2)):
+            step = min((after[column] - before[column]) % 64, (before[column] - after[column]) % 64)
+            assert step <= 1, f"{name} code moved {step} codes in word {after[0]}"
+            steps[name] = max(steps[name], step)
+        assert after[2] == (after[1] + after[3]) % 64
+        assert 0 <= after[3] <= 32
+    assert steps["edge"] == 1 and steps["data"] == 1
+
+    # a positive vote makes a later clock, a higher code
+    assert 0 < (rows[20][1] - rows[0][1]) % 64 < 32
+    assert 0 < (rows[words + 20][1] - rows[words + 40][1]) % 64 < 32
+
+    # integrator in 2^-14 code a word: 2^(16 - ki) / 4 a word, limited to +-0.5 code a word
+    integrator = [row[4] for row in rows]
+    assert integrator[0] == 2 ** (16 - ki) // 4
+    assert integrator[words - 1] == min(words * 2 ** (16 - ki) // 4, 8192)
+    if ki == 8:
+        assert max(integrator) == 8192 and min(integrator) == -8192
+
+
+# bring-up on a behavioural lane
+
+def lane(tmp_path, words, **settings):
+    plusargs = [f"+words={words}"] + [f"+{name}={value}" for name, value in settings.items()]
+    lines = simulate("rtl_lane_tb", tmp_path, plusargs)
+    figures = {}
+    for line in lines:
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = value
+    for name in ("state", "locked", "cal_fail", "cause", "offset", "errors", "max_edge_step", "max_data_step"):
+        assert name in figures, f"{name} missing from the lane bench"
+    assert int(figures["max_edge_step"]) <= 1 and int(figures["max_data_step"]) <= 1
+    return figures
+
+
+def test_bring_up_centres_a_skewed_eye(tmp_path):
+    # data samples 10 codes late: the clean offsets are about 0 to 15, so 16 fails and 12 passes
+    figures = lane(tmp_path, 20000, skew=10, noise=6, gains="0a42", seed=5)
+    assert (figures["state"], figures["locked"], figures["cal_fail"]) == ("3", "1", "0")
+    assert 6 <= int(figures["offset"]) <= 10
+    assert figures["errors"] == "0"
+
+
+def test_bring_up_tracks_200_ppm(tmp_path):
+    figures = lane(tmp_path, 20000, drift=0.1024, noise=3, gains="0a42", seed=6)
+    assert (figures["state"], figures["locked"], figures["cal_fail"]) == ("3", "1", "0")
+    assert 14 <= int(figures["offset"]) <= 18
+    # 0.1024 code a word is 1678 in units of 2^-14
+    assert 1500 <= int(figures["integrator"]) <= 1850
+    assert figures["errors"] == "0"
+
+
+def test_closed_eye_raises_cal_fail(tmp_path):
+    figures = lane(tmp_path, 16000, closed=1, gains="0844", seed=7)
+    assert figures["cal_fail"] == "1"
+    assert figures["cause"] in ("3", "4")
+    assert figures["state"] == "3"
+
+
+def test_dead_input_times_out_acquire(tmp_path):
+    figures = lane(tmp_path, 2000, dead=1, gains="0844", seed=8)
+    assert (figures["state"], figures["cal_fail"], figures["cause"]) == ("5", "1", "2")
