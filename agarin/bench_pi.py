@@ -1,5 +1,6 @@
-"""Phase interpolator curve: clock arrival at every code, INL and monotonicity."""
-import argparse
+"""Phase interpolator curves: clock arrivals at every code at the real loads, INL, monotonicity and duty cycle."""
+import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,46 +11,65 @@ from agarin.spice import SpiceError
 
 PERIOD = clocks.CLOCK_PERIOD
 DEGREES_PER_CODE = 360.0 / pi_code.CODES
-CODE_RESISTANCE = 1e3
+OUTPUTS = ("ckp", "ckn")
 
-# clock loads: a slicer clk input is taken as an inverter of 24 + 16 fins and the divider input as 4 + 4
-SLICER_CLOCK_LOAD = """.subckt pi_slicer_clock_load a vdd vss
-Nn y a vss vss nmos_lvt nfin=24 l=20n
-Np y a vdd vdd pmos_lvt nfin=16 l=20n
-Cwire y 0 {0.15f*cscale}
-.ends
-"""
-DIVIDER_CLOCK_LOAD = """.subckt pi_divider_clock_load a vdd vss
-Nn y a vss vss nmos_lvt nfin=4 l=20n
-Np y a vdd vdd pmos_lvt nfin=4 l=20n
-Cwire y 0 {0.15f*cscale}
-.ends
-"""
-DATA_LOAD = (SLICER_CLOCK_LOAD + DIVIDER_CLOCK_LOAD
-             + "Xslicer_d0 ckp vddload 0 pi_slicer_clock_load\n"
-             + "Xslicer_d180 ckn vddload 0 pi_slicer_clock_load\n"
-             + "Xdivider_p ckp vddload 0 pi_divider_clock_load\n"
-             + "Xdivider_n ckn vddload 0 pi_divider_clock_load\n")
-EDGE_LOAD = (SLICER_CLOCK_LOAD
-             + "Xslicer_e270 ckp vddload 0 pi_slicer_clock_load\n"
-             + "Xslicer_e90 ckn vddload 0 pi_slicer_clock_load\n")
+# code sources: a sharp step behind the code resistor and its own capacitor
+CODE_RESISTANCE = 1e3
+CODE_CAPACITANCE = 10e-15
+CODE_STEP = 1e-12
+
+# a one-code step leaves a tail of about 0.2 ps that halves every cycle or so, and the first crossing
+# after a change can still be the old code's, so each code dwells three cycles and the last two are timed
+SETTLE_CYCLES = 8
+DWELL_CYCLES = 3
+MEASURE_CYCLES = 2
+SETTLED = 0.5e-12
 
 
 @dataclass
 class PiCurve:
+    """Arrivals in seconds modulo the period from the clock origin, one entry a code, for each output."""
+    codes: list
     arrivals: dict
-    inl_deg: dict
-    reversals: dict
-    steps: dict
+    falls: dict
     supply_current: np.ndarray
+    analysis_seconds: float = float("nan")
 
     @property
     def mean_supply_current(self):
         return float(np.mean(self.supply_current))
 
+    def edges(self):
+        """(name, arrivals) of each output's rise and fall."""
+        for output in self.arrivals:
+            yield f"{output} rise", self.arrivals[output]
+            yield f"{output} fall", self.falls[output]
 
-def code_sources(codes, change_times, rise=10e-12):
-    """Bench sources for w[15:0], si and sq, stepping through codes at change_times, each behind its resistor."""
+    def duty_error(self, output):
+        """High time minus half the period at each code (s)."""
+        return duty_error(self.arrivals[output], self.falls[output])
+
+
+# loads
+
+def pi_loads(corner):
+    """The data PI drives D0, D180 and the divider; the edge PI drives E270 and E90."""
+    slicer = "X{name} slp_{name} sln_{name} {clock} q_{name} qb_{name} vddload 0 agarin_slicer"
+    bias = "Vslp_{name} slp_{name} 0 0.48\nVsln_{name} sln_{name} 0 0.47"
+    data = [slicer.format(name="d0", clock="ckp"), bias.format(name="d0"),
+            slicer.format(name="d180", clock="ckn"), bias.format(name="d180"),
+            "Xdiv ckp ckn ck4i ck4ib ck4q ck4qb ck2 ck2b vddload vddload 0 agarin_div"]
+    edge = [slicer.format(name="e270", clock="ckp"), bias.format(name="e270"),
+            slicer.format(name="e90", clock="ckn"), bias.format(name="e90")]
+    return "\n".join(data) + "\n", "\n".join(edge) + "\n"
+
+
+# deck
+
+def code_sources(codes, change_times, step=CODE_STEP):
+    """w[15:0], si and sq stepping through the codes at change_times, each behind its resistor and capacitor."""
+    if len(change_times) != len(codes) - 1:
+        raise ValueError("one change time is needed between each pair of codes")
     settings = [pi_code.decode(code) for code in codes]
     nets = [f"w[{k}]" for k in range(15, -1, -1)] + ["si", "sq"]
     bits = [setting.bits() + [setting.si, setting.sq] for setting in settings]
@@ -60,15 +80,17 @@ def code_sources(codes, change_times, rise=10e-12):
         for previous, now, time in zip(level, level[1:], change_times):
             if now != previous:
                 points.append(f"{time * 1e12:.3f}p {'{vdd}' if previous else '0'}")
-                points.append(f"{(time + rise) * 1e12:.3f}p {'{vdd}' if now else '0'}")
+                points.append(f"{(time + step) * 1e12:.3f}p {'{vdd}' if now else '0'}")
         name = net.replace("[", "").replace("]", "")
         body = "\n+ ".join(" ".join(points[i:i + 6]) for i in range(0, len(points), 6))
         lines.append(f"Vcode_{name} code_{name} 0 PWL({body})")
         lines.append(f"Rcode_{name} code_{name} {net} {CODE_RESISTANCE:g}")
+        lines.append(f"Ccode_{name} {net} 0 {CODE_CAPACITANCE * 1e15:g}f")
     return lines
 
 
-def code_deck(header, netlists, load, codes, change_times, stop, data_file, outputs, cell="agarin_pi", step=1e-12):
+def code_deck(header, netlists, load, codes, change_times, stop, data_file, outputs=OUTPUTS, cell="agarin_pi",
+              step=1e-12):
     ports = " ".join(["ckip ckin ckqp ckqn"] + [f"w[{k}]" for k in range(15, -1, -1)]
                      + ["si sq ibias ckp ckn vdd 0"])
     lines = ["agarin_pi curve, codes stepped in one transient", f".include {Path(header).resolve()}"]
@@ -79,8 +101,8 @@ def code_deck(header, netlists, load, codes, change_times, stop, data_file, outp
     lines += [""] + code_sources(codes, change_times)
     lines += ["", f"Xpi {ports} {cell}", "", "* clock loads", load.strip(), ""]
     vectors = " ".join(f"v({output})" for output in outputs)
-    lines += [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p", ".option method=gear rshunt=1e7", "",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p", ".option method=gear rshunt=1e7", "",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage time",
               f"wrdata {data_file} {vectors} v(vdd) i(vdd)",
               f"echo {spice.DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -103,41 +125,76 @@ def read_waveforms(path, stop):
         raise SpiceError(f"{path}: columns do not match the header {names}")
     if not np.all(np.isfinite(data)):
         raise SpiceError(f"{path}: waveform file holds values that are not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SpiceError(f"{path}: time does not increase")
     if data[-1, 0] < stop * (1 - 1e-6):
         raise SpiceError(f"{path}: run ends at {data[-1, 0] * 1e12:.1f} ps, before {stop * 1e12:.1f} ps")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def rising_crossings(time, value, threshold):
-    below = value[:-1] < threshold
-    above = value[1:] >= threshold
-    index = np.nonzero(below & above)[0]
-    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+# measurement
+
+def crossings(time, value, threshold, rising=True):
+    """Interpolated threshold crossings in one direction."""
+    signed = (value - threshold) if rising else (threshold - value)
+    index = np.nonzero((signed[:-1] < 0) & (signed[1:] >= 0))[0]
+    fraction = -signed[index] / (signed[index + 1] - signed[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def arrival(time, value, threshold, start, stop, period=PERIOD, origin=clocks.CLOCK_ORIGIN, tolerance=0.5e-12):
-    """Rising 50 % crossing in [start, stop), modulo the period from the clock origin, averaged over the window.
-
-    The window must span whole periods and hold exactly one crossing in each.
-    """
-    cycles = int(round((stop - start) / period))
-    if cycles < 1 or abs(stop - start - cycles * period) > 1e-15:
-        raise ValueError("the timing window must span whole clock periods")
-    crossings = rising_crossings(time, value, threshold)
-    crossings = crossings[(crossings >= start) & (crossings < stop)]
-    if len(crossings) != cycles:
-        raise SpiceError(f"{len(crossings)} rising crossings between {start * 1e12:.1f} and {stop * 1e12:.1f} ps, "
-                         f"{cycles} expected")
-
-    phases = np.mod(crossings - origin, period)
-    angle = np.angle(np.mean(np.exp(2j * np.pi * phases / period)))
+def circular_mean(phases, period=PERIOD):
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phases) / period)))
     mean = np.mod(angle / (2 * np.pi) * period, period)
-    spread = np.max(np.abs(np.angle(np.exp(2j * np.pi * (phases - mean) / period)))) * period / (2 * np.pi)
-    if spread > tolerance:
-        raise SpiceError(f"arrival moves by {spread * 1e12:.2f} ps within {start * 1e12:.1f} to "
-                         f"{stop * 1e12:.1f} ps: not settled")
-    return mean
+    return 0.0 if mean >= period else mean
+
+
+def wrapped(difference, period=PERIOD):
+    return np.mod(np.asarray(difference) + period / 2, period) - period / 2
+
+
+def code_arrivals(events, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD, origin=clocks.CLOCK_ORIGIN,
+                  tolerance=SETTLED):
+    """Arrival of one edge at each code, modulo the period from the origin.
+
+    Code k holds from ends[k - 1] (the start of the run for k = 0) up to and including ends[k], and is
+    timed on its last measure_cycles crossings in that span, wherever they fall in the period. The
+    last must come within a period of the change, each must follow the one before by a period, and
+    their phases must agree within tolerance, or the code has not settled.
+    """
+    events = np.sort(np.asarray(events, dtype=float))
+    ends = np.asarray(ends, dtype=float)
+    if measure_cycles < 2:
+        raise ValueError("a settled arrival needs at least two crossings")
+    if np.any(np.diff(ends) < measure_cycles * period):
+        raise ValueError("each code must hold for at least the timed cycles")
+
+    arrivals = []
+    start = -np.inf
+    for code, end in enumerate(ends):
+        held = events[(events > start) & (events <= end)]
+        if len(held) < measure_cycles:
+            raise SpiceError(f"code {code}: {len(held)} crossings before {end * 1e12:.1f} ps, "
+                             f"{measure_cycles} needed")
+        timed = held[-measure_cycles:]
+        if end - timed[-1] > period:
+            raise SpiceError(f"code {code}: no crossing in the period before {end * 1e12:.1f} ps")
+        if np.any(np.abs(np.diff(timed) - period) > period / 4):
+            raise SpiceError(f"code {code}: crossings {', '.join(f'{t * 1e12:.2f}' for t in timed)} ps "
+                             f"are not one period apart")
+        phases = np.mod(timed - origin, period)
+        mean = circular_mean(phases, period)
+        spread = np.max(np.abs(wrapped(phases - mean, period)))
+        if spread > tolerance:
+            raise SpiceError(f"code {code}: arrival moves by {spread * 1e12:.2f} ps before "
+                             f"{end * 1e12:.1f} ps, not settled")
+        arrivals.append(mean)
+        start = end
+    return np.array(arrivals)
+
+
+def duty_error(rises, falls, period=PERIOD):
+    """High time minus half the period, from rise and fall arrivals of the same output."""
+    return np.mod(np.asarray(falls) - np.asarray(rises), period) - period / 2
 
 
 def curve_metrics(arrivals, period=PERIOD):
@@ -147,7 +204,7 @@ def curve_metrics(arrivals, period=PERIOD):
         raise ValueError(f"a curve needs {pi_code.CODES} finite arrival times")
 
     # each step, the wrap from code 63 to 0 included, folded into (-T/2, T/2]
-    steps = np.mod(np.roll(arrivals, -1) - arrivals + period / 2, period) - period / 2
+    steps = wrapped(np.roll(arrivals, -1) - arrivals, period)
     steps[steps == -period / 2] = period / 2
     reversals = int(np.count_nonzero(steps <= 0))
 
@@ -157,7 +214,8 @@ def curve_metrics(arrivals, period=PERIOD):
     return float(np.max(np.abs(residual))), reversals, steps
 
 
-def schedule(count, settle_cycles, dwell_cycles, period=PERIOD, origin=clocks.CLOCK_ORIGIN):
+def schedule(count, settle_cycles=SETTLE_CYCLES, dwell_cycles=DWELL_CYCLES, period=PERIOD,
+             origin=clocks.CLOCK_ORIGIN):
     """Code change times and the end of each code's dwell.
 
     Codes change half a period after a rising crossing of ckip, and the first code gets
@@ -167,72 +225,78 @@ def schedule(count, settle_cycles, dwell_cycles, period=PERIOD, origin=clocks.CL
     return ends[:-1], ends
 
 
-def pi_curve(header, netlists, folder, load, outputs=("ckp",), codes=None, settle_cycles=8, dwell_cycles=3,
-             measure_cycles=2, cell="agarin_pi", step=1e-12):
-    """Arrival of each output's rising edge at every code, from one transient that steps through the codes.
+def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle_cycles=SETTLE_CYCLES,
+             dwell_cycles=DWELL_CYCLES, measure_cycles=MEASURE_CYCLES, cell="agarin_pi", step=1e-12):
+    """Rise and fall arrivals of each output at every code, from one transient that steps through the codes.
 
-    Arrival times are in seconds, modulo one clock period from the clock origin, taken over the last
-    measure_cycles of each code's dwell. INL and reversals are computed when the codes are 0 to 63.
-    The supply current is the mean of the vdd pin over the same windows.
-
-    load is SPICE text on the nets ckp, ckn, vddload (its own supply, so that the cell's
-    current excludes it) and 0. A deck that needs other outputs names them in outputs.
+    load is SPICE text on the nets ckp, ckn, vddload (its own supply, so that the cell's current
+    excludes it) and 0. The supply current is the mean of the vdd pin over each code's timed cycles.
     """
     folder = Path(folder)
     if isinstance(netlists, (str, Path)):
         netlists = [netlists]
     codes = list(range(pi_code.CODES)) if codes is None else [int(code) for code in codes]
-    if not 1 <= measure_cycles < dwell_cycles:
-        raise ValueError("each code needs at least one cycle to settle before it is timed")
+    if not 2 <= measure_cycles < dwell_cycles:
+        raise ValueError("each code needs at least one cycle to settle before two or more are timed")
     changes, ends = schedule(len(codes), settle_cycles, dwell_cycles)
     stop = ends[-1] + 5e-12
 
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / "pi_curve.data"
     data.unlink(missing_ok=True)
-    spice.run(code_deck(header, netlists, load, codes, changes, stop, data.name, outputs, cell, step), folder, "pi_curve")
+    log = spice.run(code_deck(header, netlists, load, codes, changes, stop, data.name, outputs, cell, step),
+                    folder, "pi_curve")
     waves = read_waveforms(data, stop)
 
     time = waves["time"]
     threshold = 0.5 * float(np.mean(waves["v(vdd)"]))
-    arrivals = {}
+    arrivals, falls = {}, {}
     for output in outputs:
         key = f"v({output})"
         if key not in waves:
             raise SpiceError(f"{data}: no vector {key}")
-        arrivals[output] = np.array([arrival(time, waves[key], threshold, end - measure_cycles * PERIOD, end)
-                                     for end in ends])
+        for rising, found in ((True, arrivals), (False, falls)):
+            try:
+                found[output] = code_arrivals(crossings(time, waves[key], threshold, rising), ends, measure_cycles)
+            except SpiceError as error:
+                raise SpiceError(f"{data}: {output} {'rise' if rising else 'fall'}, {error}") from None
 
     supply = []
     for end in ends:
         window = (time >= end - measure_cycles * PERIOD) & (time <= end)
         supply.append(-np.trapezoid(waves["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0]))
-
-    inl, reversals, steps = {}, {}, {}
-    if codes == list(range(pi_code.CODES)):
-        for output, values in arrivals.items():
-            inl[output], reversals[output], steps[output] = curve_metrics(values)
-    return PiCurve(arrivals, inl, reversals, steps, np.array(supply))
+    return PiCurve(codes, arrivals, falls, np.array(supply), analysis_seconds(log))
 
 
-def main():
-    parser = argparse.ArgumentParser(description="interpolator curve at one corner")
-    parser.add_argument("header", type=Path, help="corner header (models, .temp, vdd, rscale, cscale)")
-    parser.add_argument("netlists", type=Path, nargs="+")
-    parser.add_argument("--folder", type=Path, default=Path("build/pi"))
-    parser.add_argument("--load", choices=("data", "edge"), default="data")
-    args = parser.parse_args()
-
-    load = DATA_LOAD if args.load == "data" else EDGE_LOAD
-    curve = pi_curve(args.header, args.netlists, args.folder, load, outputs=("ckp", "ckn"))
-    for code in range(pi_code.CODES):
-        print(f"code {code:2d}  ckp {curve.arrivals['ckp'][code] * 1e12:7.2f} ps"
-              f"  ckn {curve.arrivals['ckn'][code] * 1e12:7.2f} ps"
-              f"  step {curve.steps['ckp'][code] * 1e12:6.2f} ps  supply {curve.supply_current[code] * 1e3:.3f} mA")
-    print(f"inl_deg = {curve.inl_deg['ckp']:.3f}")
-    print(f"reversals = {curve.reversals['ckp']}")
-    print(f"supply_ma = {curve.mean_supply_current * 1e3:.4f}")
+def analysis_seconds(log):
+    found = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", log)
+    if len(found) != 1:
+        raise SpiceError("the curve's log does not give its analysis time once")
+    return float(found[0])
 
 
-if __name__ == "__main__":
-    main()
+def pi_curves(corner):
+    """Both curves, one ngspice process each, run side by side."""
+    data_load, edge_load = pi_loads(corner)
+
+    def curve(name, load):
+        return pi_curve(corner.header, [corner.netlist], corner.folder / f"pi_{name}", load, outputs=OUTPUTS)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        data, edge = pool.submit(curve, "data", data_load), pool.submit(curve, "edge", edge_load)
+        return {"data": data.result(), "edge": edge.result()}
+
+
+def picoseconds(arrivals, period=PERIOD):
+    values = np.mod(np.asarray(arrivals, dtype=float) * 1e12, period * 1e12)
+    values[values >= period * 1e12] = 0.0
+    return values
+
+
+def model_curves(data, edge):
+    """ckp rise and fall of both interpolators in ps, named and ordered as the model's block set takes them."""
+    for curve, name in ((data, "data"), (edge, "edge")):
+        if curve.codes != list(range(pi_code.CODES)):
+            raise ValueError(f"the {name} curve does not hold codes 0 to {pi_code.CODES - 1}")
+    return {"data_rise_ps": picoseconds(data.arrivals["ckp"]), "data_fall_ps": picoseconds(data.falls["ckp"]),
+            "edge_rise_ps": picoseconds(edge.arrivals["ckp"]), "edge_fall_ps": picoseconds(edge.falls["ckp"])}

@@ -14,6 +14,8 @@ def ideal(offset=17e-12):
     return np.mod(offset + CODE * np.arange(64), PERIOD)
 
 
+# curve metrics
+
 def test_ideal_curve_has_no_inl_and_no_reversal():
     inl, reversals, steps = bench_pi.curve_metrics(ideal())
     assert inl == pytest.approx(0.0, abs=1e-9)
@@ -73,38 +75,102 @@ def test_curve_of_wrong_shape_raises(arrivals):
         bench_pi.curve_metrics(arrivals)
 
 
-def sine_clock(delay, cycles=6, step=0.1e-12, vdd=0.7):
-    time = np.arange(0, cycles * PERIOD, step)
-    value = vdd / 2 * (1 + np.sin(2 * np.pi * (time - delay) / PERIOD))
-    return time, value
+# arrivals from a stepped clock
+
+def stepped_clock(rises, high_times, ends, latency=30e-12, edge=10e-12, step=0.1e-12, vdd=0.7):
+    """Trapezoid clock whose rise and high time follow the code in force, a latency after each change."""
+    time = np.arange(0, ends[-1] + 2e-12, step)
+    index = np.searchsorted(np.asarray(ends) + latency, time, side="left").clip(max=len(rises) - 1)
+    rise, high = np.asarray(rises)[index], np.asarray(high_times)[index]
+    phase = np.mod(time - rise + edge / 2, PERIOD)
+    fall_start = high
+    value = np.where(phase < edge, phase / edge,
+                     np.where(phase < fall_start, 1.0,
+                              np.where(phase < fall_start + edge, 1 - (phase - fall_start) / edge, 0.0)))
+    return time, vdd * value
 
 
-def test_arrival_of_a_known_clock():
-    time, value = sine_clock(40e-12)
-    assert bench_pi.arrival(time, value, 0.35, 3 * PERIOD, 5 * PERIOD) == pytest.approx(40e-12, abs=0.01e-12)
-    time, value = sine_clock(-3e-12)
-    assert bench_pi.arrival(time, value, 0.35, 3 * PERIOD, 5 * PERIOD) == pytest.approx(122e-12, abs=0.01e-12)
+def measure(time, value, ends, rising=True):
+    return bench_pi.code_arrivals(bench_pi.crossings(time, value, 0.35, rising), ends)
 
 
-def test_arrival_raises_on_a_missing_crossing():
-    time, value = sine_clock(40e-12)
-    value[(time > 3.2 * PERIOD) & (time < 4.2 * PERIOD)] = 0.0
-    with pytest.raises(bench_pi.SpiceError):
-        bench_pi.arrival(time, value, 0.35, 3 * PERIOD, 5 * PERIOD)
+@pytest.mark.parametrize("nudge", [-0.05e-12, 0.0, 0.05e-12])
+def test_a_crossing_on_the_code_change_is_kept(nudge):
+    # codes change at T/2 from the origin, so a rise at 62.5 ps lands on every change
+    _, ends = bench_pi.schedule(4, settle_cycles=2)
+    rises = [60e-12, PERIOD / 2 + nudge, PERIOD / 2 + nudge + CODE, 70e-12]
+    time, value = stepped_clock(rises, [PERIOD / 2] * 4, ends)
+    assert measure(time, value, ends) == pytest.approx(rises, abs=1e-15)
 
 
-def test_arrival_raises_when_the_edge_still_moves():
-    time, value = sine_clock(40e-12)
-    moved = 0.35 * (1 + np.sin(2 * np.pi * (time - 40e-12 - time / 100) / PERIOD))
-    with pytest.raises(bench_pi.SpiceError):
-        bench_pi.arrival(time, moved, 0.35, 3 * PERIOD, 5 * PERIOD)
+def test_curve_that_sweeps_the_whole_period():
+    _, ends = bench_pi.schedule(64, settle_cycles=2)
+    rises = ideal(60e-12)
+    time, value = stepped_clock(rises, [PERIOD / 2] * 64, ends)
+    assert measure(time, value, ends) == pytest.approx(rises, abs=1e-15)
 
 
-def test_arrival_window_must_be_whole_periods():
-    time, value = sine_clock(40e-12)
+def test_rise_and_fall_are_not_swapped():
+    _, ends = bench_pi.schedule(2, settle_cycles=2)
+    time, value = stepped_clock([20e-12, 22e-12], [50e-12, 70e-12], ends)
+    rises, falls = measure(time, value, ends), measure(time, value, ends, rising=False)
+    assert rises == pytest.approx([20e-12, 22e-12], abs=1e-15)
+    assert falls == pytest.approx([70e-12, 92e-12], abs=1e-15)
+    assert bench_pi.duty_error(rises, falls) == pytest.approx([-12.5e-12, 7.5e-12], abs=1e-15)
+
+
+def test_duty_error_across_the_wrap():
+    assert bench_pi.duty_error([100e-12], [40e-12]) == pytest.approx([2.5e-12])
+    assert bench_pi.duty_error([40e-12], [100e-12]) == pytest.approx([-2.5e-12])
+
+
+def test_an_edge_still_moving_is_not_settled():
+    _, ends = bench_pi.schedule(3, settle_cycles=2)
+    time, value = stepped_clock([20e-12, 22e-12, 24e-12], [PERIOD / 2] * 3, ends)
+    moved = np.interp(time - time / PERIOD * 1.5e-12, time, value)
+    with pytest.raises(spice.SpiceError, match="not settled"):
+        measure(time, moved, ends)
+
+
+@pytest.mark.parametrize("cycle, message", [(1, "one period apart"), (0, "no crossing in the period")])
+def test_a_missing_cycle_raises(cycle, message):
+    _, ends = bench_pi.schedule(3, settle_cycles=2)
+    time, value = stepped_clock([20e-12, 22e-12, 24e-12], [PERIOD / 2] * 3, ends)
+    last = ends[1] - np.mod(ends[1] - 22e-12, PERIOD)
+    blank = time - (last - cycle * PERIOD)
+    value[(blank > -6e-12) & (blank < PERIOD / 2 + 6e-12)] = 0.0
+    with pytest.raises(spice.SpiceError, match=f"code 1: .*{message}"):
+        measure(time, value, ends)
+
+
+def test_a_stopped_clock_raises():
+    _, ends = bench_pi.schedule(3, settle_cycles=2)
+    time, value = stepped_clock([20e-12, 22e-12, 24e-12], [PERIOD / 2] * 3, ends)
+    value[time > ends[1]] = 0.0
+    with pytest.raises(spice.SpiceError, match="code 2: 0 crossings"):
+        measure(time, value, ends)
+
+
+def test_model_curves_are_ckp_rise_and_fall_in_ps():
+    falls = np.mod(ideal() + PERIOD / 2 + 1e-12, PERIOD)
+    data = bench_pi.PiCurve(list(range(64)), {"ckp": ideal(), "ckn": falls}, {"ckp": falls, "ckn": ideal()},
+                            np.ones(64))
+    edge = bench_pi.PiCurve(list(range(64)), {"ckp": ideal(40e-12), "ckn": ideal()},
+                            {"ckp": np.mod(ideal(40e-12) - 1e-18, PERIOD), "ckn": ideal()}, np.ones(64))
+    edge.arrivals["ckp"][0] = -1e-18
+    curves = bench_pi.model_curves(data, edge)
+    assert list(curves) == ["data_rise_ps", "data_fall_ps", "edge_rise_ps", "edge_fall_ps"]
+    assert curves["data_rise_ps"] == pytest.approx(ideal() * 1e12)
+    assert curves["data_fall_ps"] == pytest.approx(falls * 1e12)
+    assert all(np.all((values >= 0) & (values < 125)) for values in curves.values())
+    assert curves["edge_rise_ps"][1] == pytest.approx(40 + 125 / 64)
+
+    partial = bench_pi.PiCurve([0, 16], {"ckp": ideal()[:2]}, {"ckp": ideal()[:2]}, np.ones(2))
     with pytest.raises(ValueError):
-        bench_pi.arrival(time, value, 0.35, 3 * PERIOD, 4.5 * PERIOD)
+        bench_pi.model_curves(partial, edge)
 
+
+# waveform file and deck
 
 def write_data(path, rows):
     path.write_text("time v(ckp) v(vdd) i(vdd)\n" + "\n".join(" ".join(f"{x:.6e}" for x in row) for row in rows))
@@ -126,6 +192,11 @@ def test_missing_garbled_or_short_waveforms_raise(tmp_path):
     with pytest.raises(bench_pi.SpiceError):
         bench_pi.read_waveforms(garbled, 1e-12)
 
+    ragged = tmp_path / "ragged.data"
+    ragged.write_text("time v(ckp) v(vdd) i(vdd)\n0 0.1 0.7 -1e-3\n1e-12 0.2 0.7 -1e-3\n2e-12 0.3 0.7\n")
+    with pytest.raises(bench_pi.SpiceError):
+        bench_pi.read_waveforms(ragged, 1e-12)
+
     short = tmp_path / "short.data"
     write_data(short, [(0, 0.1, 0.7, -1e-3), (1e-12, 0.2, 0.7, -1e-3), (2e-12, 0.3, 0.7, -1e-3)])
     with pytest.raises(bench_pi.SpiceError):
@@ -142,39 +213,52 @@ def test_log_without_a_clean_end_raises(log):
 
 
 def test_deck_ends_with_the_runner_marker():
-    changes, ends = bench_pi.schedule(2, 8, 3)
-    deck = bench_pi.code_deck("corner.spice", ["agarin_pi.spice"], bench_pi.EDGE_LOAD, [0, 1], changes,
-                              ends[-1] + 5e-12, "pi_curve.data", ("ckp", "ckn"))
+    _, edge_load = bench_pi.pi_loads(None)
+    changes, ends = bench_pi.schedule(2)
+    deck = bench_pi.code_deck("corner.spice", ["agarin_pi.spice"], edge_load, [0, 1], changes,
+                              ends[-1] + 5e-12, "pi_curve.data")
     assert deck.splitlines()[0].startswith("agarin_pi curve")
     assert f"echo {spice.DONE}" in deck
     assert "wrdata pi_curve.data v(ckp) v(ckn) v(vdd) i(vdd)" in deck
     assert "Xpi ckip ckin ckqp ckqn w[15] " in deck and " w[0] si sq ibias ckp ckn vdd 0 agarin_pi" in deck
+    assert f".tran 1p {(ends[-1] + 5e-12) * 1e12:.3f}p 0 1p" in deck
+    assert "Xe270 slp_e270 sln_e270 ckp q_e270" in deck and "Xe90 slp_e90 sln_e90 ckn q_e90" in deck
+
+
+def test_data_load_holds_both_slicers_and_the_divider():
+    data_load, _ = bench_pi.pi_loads(None)
+    assert "Xd0 slp_d0 sln_d0 ckp " in data_load and "Xd180 slp_d180 sln_d180 ckn " in data_load
+    assert "Xdiv ckp ckn " in data_load and data_load.count("vddload") == 4
 
 
 def test_code_sources_step_one_unit_and_the_sign_at_a_quadrant():
-    changes = [1e-9]
-    lines = "\n".join(bench_pi.code_sources([15, 16], changes)).replace("\n+", "")
-    assert "Vcode_w0 code_w0 0 PWL(0 {vdd} 1000.000p {vdd} 1010.000p 0)" in lines
-    assert "Vcode_si code_si 0 PWL(0 {vdd} 1000.000p {vdd} 1010.000p 0)" in lines
+    lines = "\n".join(bench_pi.code_sources([15, 16], [1e-9])).replace("\n+", "")
+    assert "Vcode_w0 code_w0 0 PWL(0 {vdd} 1000.000p {vdd} 1001.000p 0)" in lines
+    assert "Vcode_si code_si 0 PWL(0 {vdd} 1000.000p {vdd} 1001.000p 0)" in lines
     assert "Vcode_sq code_sq 0 PWL(0 {vdd})" in lines
     assert "Vcode_w1 code_w1 0 PWL(0 0)" in lines
     assert "Rcode_w15 code_w15 w[15] 1000" in lines
+    assert "Ccode_w15 w[15] 0 10f" in lines
+    with pytest.raises(ValueError):
+        bench_pi.code_sources([15, 16, 17], [1e-9])
 
 
+@pytest.mark.slow
 def test_interpolator_moves_a_quarter_period_between_quadrants(tmp_path):
-    """Short transistor run at the typical corner on the built netlist: codes 0 and 16 with the data clock loads.
+    """Short transistor run at the typical corner on the built netlists: codes 0 and 16 with the data loads.
 
     A jump of 16 codes needs a longer dwell than the one-code steps of a curve.
     """
-    netlist = ROOT / "build" / "netlist" / "agarin_pi.spice"
-    assert netlist.exists(), "make netlist first"
+    netlists = [ROOT / "build" / "netlist" / f"agarin_{cell}.spice" for cell in ("pi", "slicer", "div")]
+    assert all(netlist.exists() for netlist in netlists), "make netlist first"
     header = tmp_path / "tt.spice"
     header.write_text(".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n"
                       ".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
-    curve = bench_pi.pi_curve(header, [netlist], tmp_path, bench_pi.DATA_LOAD, outputs=("ckp", "ckn"),
-                              codes=[0, 16], settle_cycles=6, dwell_cycles=7)
+    data_load, _ = bench_pi.pi_loads(None)
+    curve = bench_pi.pi_curve(header, netlists, tmp_path, data_load, codes=[0, 16], settle_cycles=6,
+                              dwell_cycles=7)
     ckp, ckn = curve.arrivals["ckp"], curve.arrivals["ckn"]
     assert np.mod(ckp[1] - ckp[0], PERIOD) == pytest.approx(PERIOD / 4, abs=2e-12)
     assert np.mod(ckn - ckp, PERIOD) == pytest.approx([PERIOD / 2] * 2, abs=3e-12)
+    assert np.abs(curve.duty_error("ckp")) == pytest.approx([0, 0], abs=3e-12)
     assert 1.0e-3 < curve.mean_supply_current < 1.6e-3
-    assert curve.inl_deg == {}

@@ -1,0 +1,97 @@
+import json
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from agarin import bench_pi, cpu
+from agarin.spice import SpiceError
+
+# the clock each output drives, as the lane names it
+CLOCK_NAMES = {("data", "ckp"): "ckd", ("data", "ckn"): "ckdb", ("edge", "ckp"): "cke", ("edge", "ckn"): "ckeb"}
+
+
+@dataclass
+class Corner:
+    name: str
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment():
+    try:
+        corner = Corner(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]),
+                        Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise SystemExit(f"pi bench: {missing} is not set; run it with signoff sim signoff/agarin.toml pi") from None
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise SystemExit(f"pi bench: no file {path}")
+    return corner
+
+
+def worst(values):
+    """The signed value of largest magnitude."""
+    values = np.asarray(values, dtype=float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def figures(curves):
+    """Worst INL and reversals over the four edges of each interpolator, and the duty-cycle errors."""
+    results = {}
+    for name in ("data", "edge"):
+        metrics = {edge: bench_pi.curve_metrics(arrivals) for edge, arrivals in curves[name].edges()}
+        results[f"{name}_inl_deg"] = max(inl for inl, _, _ in metrics.values())
+        results[f"{name}_reversals"] = max(reversals for _, reversals, _ in metrics.values())
+        for edge, (inl, reversals, steps) in metrics.items():
+            label = edge.replace(" ", "_")
+            results[f"{name}_{label}_inl_deg"] = inl
+            results[f"{name}_{label}_reversals"] = reversals
+            results[f"{name}_{label}_step_min_ps"] = float(np.min(steps)) * 1e12
+    for (name, output), clock in CLOCK_NAMES.items():
+        error = curves[name].duty_error(output) * 1e12
+        results[f"{clock}_duty_error_ps"] = worst(error)
+        results[f"{clock}_duty_error_mean_ps"] = float(np.mean(error))
+    for name, clock in (("data", "ckd"), ("edge", "cke")):
+        curve = curves[name]
+        skew = bench_pi.wrapped(curve.arrivals["ckn"] - curve.falls["ckp"]) * 1e12
+        results[f"{clock}_complement_skew_ps"] = worst(skew)
+        results[f"{name}_supply_ma"] = curve.mean_supply_current * 1e3
+        results[f"{name}_curve_analysis_s"] = curve.analysis_seconds
+    return results
+
+
+def save(curves, corner, path):
+    table = {"corner": corner.name}
+    for name, curve in curves.items():
+        table[name] = {f"{edge.replace(' ', '_')}_ps": [float(value) for value in bench_pi.picoseconds(arrivals)]
+                       for edge, arrivals in curve.edges()}
+    Path(path).write_text(json.dumps(table, indent=1) + "\n")
+
+
+def main():
+    corner = corner_from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    try:
+        curves = bench_pi.pi_curves(corner)
+    except (SpiceError, OSError) as error:
+        print(f"pi bench: {error}", file=sys.stderr)
+        cpu.report()
+        return 1
+
+    for name, curve in curves.items():
+        print(f"{name} interpolator, ps from the clock origin (code: ckp rise, ckp fall, ckn rise, ckn fall)")
+        for code in curve.codes:
+            print(f"  {code:2d}: " + "  ".join(f"{arrivals[code] * 1e12:7.2f}" for _, arrivals in curve.edges()))
+    for name, value in figures(curves).items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    save(curves, corner, corner.folder / "pi_curves.json")
+    cpu.report()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

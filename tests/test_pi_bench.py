@@ -1,0 +1,112 @@
+import json
+
+import numpy as np
+import pytest
+
+from agarin import bench_pi, pi_bench
+
+PERIOD = 125e-12
+CODE = PERIOD / 64
+
+
+def line(offset):
+    return np.mod(offset + CODE * np.arange(64), PERIOD)
+
+
+def curve(rise=20e-12, high=PERIOD / 2, complement=0.0):
+    rises = line(rise)
+    falls = np.mod(rises + high, PERIOD)
+    return bench_pi.PiCurve(list(range(64)), {"ckp": rises, "ckn": np.mod(falls + complement, PERIOD)},
+                            {"ckp": falls, "ckn": rises.copy()}, np.full(64, 1.2e-3), 30.0)
+
+
+def bumped(arrivals, code, degrees):
+    arrivals = arrivals.copy()
+    arrivals[code] += degrees / 360 * PERIOD
+    return arrivals
+
+
+def test_ideal_curves_give_zero_errors():
+    results = pi_bench.figures({"data": curve(), "edge": curve(40e-12)})
+    assert results["data_inl_deg"] == pytest.approx(0, abs=1e-9)
+    assert results["edge_reversals"] == 0
+    assert results["ckd_duty_error_ps"] == pytest.approx(0, abs=1e-9)
+    assert results["data_supply_ma"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("data_bump, edge_bump", [(4.0, 9.0), (9.0, 4.0)])
+def test_inl_is_the_worst_edge_of_each_interpolator(data_bump, edge_bump):
+    data, edge = curve(), curve(40e-12)
+    data.falls["ckn"] = bumped(data.falls["ckn"], 10, data_bump)
+    data.arrivals["ckp"] = bumped(data.arrivals["ckp"], 50, 2.0)
+    edge.arrivals["ckp"] = bumped(edge.arrivals["ckp"], 30, edge_bump)
+    results = pi_bench.figures({"data": data, "edge": edge})
+    assert results["data_inl_deg"] == pytest.approx(data_bump * 63 / 64)
+    assert results["edge_inl_deg"] == pytest.approx(edge_bump * 63 / 64)
+    assert results["data_ckp_rise_inl_deg"] == pytest.approx(2.0 * 63 / 64)
+
+
+def test_reversals_are_counted_on_any_edge():
+    data, edge = curve(), curve(40e-12)
+    data.arrivals["ckn"] = bumped(data.arrivals["ckn"], 12, -1.5 * 5.625)
+    results = pi_bench.figures({"data": data, "edge": edge})
+    assert results["data_reversals"] == 1
+    assert results["data_ckn_rise_reversals"] == 1
+    assert results["edge_reversals"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(-3e-12, 2e-12), (3e-12, -2e-12), (2e-12, -3e-12)])
+def test_duty_error_keeps_the_sign_of_the_worst_code(first, second):
+    data = curve(high=PERIOD / 2 + 1e-12)
+    data.falls["ckp"][5] = np.mod(data.arrivals["ckp"][5] + PERIOD / 2 + first, PERIOD)
+    data.falls["ckp"][40] = np.mod(data.arrivals["ckp"][40] + PERIOD / 2 + second, PERIOD)
+    results = pi_bench.figures({"data": data, "edge": curve(high=PERIOD / 2 - 0.5e-12)})
+    assert results["ckd_duty_error_ps"] == pytest.approx(1e12 * (first if abs(first) > abs(second) else second))
+    assert results["cke_duty_error_ps"] == pytest.approx(-0.5)
+    assert results["ckd_duty_error_mean_ps"] == pytest.approx((62 + 1e12 * (first + second)) / 64)
+
+
+def test_complement_skew_is_ckn_rise_after_ckp_fall():
+    results = pi_bench.figures({"data": curve(complement=1.5e-12), "edge": curve(complement=-0.5e-12)})
+    assert results["ckd_complement_skew_ps"] == pytest.approx(1.5)
+    assert results["cke_complement_skew_ps"] == pytest.approx(-0.5)
+
+
+def test_saved_curves_are_in_ps(tmp_path):
+    corner = pi_bench.Corner("tt", tmp_path, tmp_path, tmp_path)
+    pi_bench.save({"data": curve(), "edge": curve(40e-12)}, corner, tmp_path / "pi_curves.json")
+    table = json.loads((tmp_path / "pi_curves.json").read_text())
+    assert table["corner"] == "tt"
+    assert list(table["edge"]) == ["ckp_rise_ps", "ckp_fall_ps", "ckn_rise_ps", "ckn_fall_ps"]
+    assert table["edge"]["ckp_rise_ps"][0] == pytest.approx(40.0)
+
+
+def test_bench_needs_the_signoff_environment(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_CORNER"):
+        pi_bench.corner_from_environment()
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="no file"):
+        pi_bench.corner_from_environment()
+
+
+def test_a_failed_curve_fails_the_bench(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "corner.spice"
+    header.write_text("* header\n")
+    for name, value in (("SIGNOFF_CORNER", "nokit_corner"), ("SIGNOFF_HEADER", header),
+                        ("SIGNOFF_NETLIST", header), ("SIGNOFF_DIR", tmp_path / "run")):
+        monkeypatch.setenv(name, str(value))
+
+    def failing(corner):
+        raise bench_pi.SpiceError("code 63: 1 crossings before 25000.0 ps, 2 needed")
+
+    monkeypatch.setattr(bench_pi, "pi_curves", failing)
+    assert pi_bench.main() == 1
+    captured = capsys.readouterr()
+    assert "code 63" in captured.err
+    assert "data_inl_deg" not in captured.out
