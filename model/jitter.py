@@ -32,6 +32,8 @@ class Jitter:
                 raise ValueError(f"{name} must be finite")
         if self.sj_uipp < 0 or self.sj_hz <= 0:
             raise ValueError("sj_uipp must not be negative and sj_hz must be positive")
+        object.__setattr__(self, "_radians_per_ps", 2 * math.pi * self.sj_hz * 1e-12)
+        object.__setattr__(self, "_drift", self.ppm * 1e-6)
 
     @property
     def sj_amplitude_ps(self):
@@ -44,8 +46,7 @@ class Jitter:
 
     def delay_at(self, time_ps):
         """delay_ps() of one time, as a float."""
-        return (self.base_ps + self.sj_amplitude_ps * math.sin(2 * math.pi * self.sj_hz * time_ps * 1e-12)
-                + self.ppm * 1e-6 * time_ps)
+        return self.base_ps + self.sj_amplitude_ps * math.sin(self._radians_per_ps * time_ps) + self._drift * time_ps
 
     def bit_times_ps(self, first, count, rj_ps_rms=0.0, rng=None):
         """Send times of bits first to first + count - 1, each bit n nominally at n UI."""

@@ -275,11 +275,12 @@ class StatEye:
         return self.curve.mean_ber(histogram)
 
 
-def code_phases_ps(blocks, edge_code, offsets, centre_ps, delay_ps=0.0, data_skew_ps=0.0):
+def code_phases_ps(blocks, edge_code, offsets, centre_ps, delay_ps=0.0, data_skew_ps=0.0, anchor=None):
     """Sampling phases of D0 and D180 for each data offset, as phases of bit 0 near centre_ps.
 
     The data code is edge_code + offset. Phases are unwrapped along the offsets and moved by whole
-    UIs so that their median lies within half a UI of the centre.
+    UIs so that their median lies within half a UI of the centre. anchor = (offset, phase_ps) pins
+    D0 at that offset to a phase, such as the mean phase that a run recorded there.
     """
     offsets = np.asarray(offsets, dtype=int)
     if offsets.ndim != 1 or len(offsets) == 0 or np.any(np.diff(offsets) <= 0):
@@ -288,13 +289,19 @@ def code_phases_ps(blocks, edge_code, offsets, centre_ps, delay_ps=0.0, data_ske
     rise = np.unwrap(blocks.data_rise_ps[codes], period=PERIOD_PS)
     high = (blocks.data_fall_ps[codes] - blocks.data_rise_ps[codes]) % PERIOD_PS
     d0 = rise + blocks.sampling_instant_ps + data_skew_ps - delay_ps
-    d0 -= UI_PS * np.round((np.median(d0) - centre_ps) / UI_PS)
+    if anchor is None:
+        d0 -= UI_PS * np.round((np.median(d0) - centre_ps) / UI_PS)
+    else:
+        position = np.flatnonzero(offsets == anchor[0])
+        if len(position) != 1:
+            raise BathtubError(f"anchor offset {anchor[0]} is not among the offsets")
+        d0 += anchor[1] - d0[position[0]]
     return d0, d0 + high - UI_PS
 
 
-def bathtub(curve, blocks, edge_code, offsets, centre_ps, delay_ps=0.0, data_skew_ps=0.0):
+def bathtub(curve, blocks, edge_code, offsets, centre_ps, delay_ps=0.0, data_skew_ps=0.0, anchor=None):
     """log10 BER at each data offset, D0 and D180 decisions weighted alike."""
-    d0, d180 = code_phases_ps(blocks, edge_code, offsets, centre_ps, delay_ps, data_skew_ps)
+    d0, d180 = code_phases_ps(blocks, edge_code, offsets, centre_ps, delay_ps, data_skew_ps, anchor)
     return np.log10(np.maximum((curve.ber(d0) + curve.ber(d180)) / 2, SMALLEST))
 
 

@@ -19,6 +19,7 @@ SAMPLES = BUS_WORDS * len(SLICERS) * PERIODS
 HISTOGRAM_BIN_PS = 0.05
 BACKLOG_UIS = 64
 LOOKUP_STEPS = 128
+NEGLIGIBLE_MV = 1e-4
 
 # bus bit q[4 s + c] is slicer s in clock period c, so sample j of a 1 GHz word is bit j % 16
 DATA = np.zeros((BUS_WORDS, len(SLICERS), PERIODS), dtype=bool)
@@ -102,15 +103,21 @@ class LaneModel:
         self._noise = generator(seed, "noise")
         self._band = generator(seed, "band")
 
-        # Pulse lookup by nearest point at 1/4096 UI (at most 0.008 ps off), with zeros on both
-        # sides wide enough for every lag within one word.
+        # Pulse lookup by nearest point at 1/4096 UI (at most 0.008 ps off). The channel delay before
+        # the pulse arrives is cut off, so fewer bits reach each sample, and zeros on both sides
+        # cover every lag within one word.
         fine = CursorTable(blocks, amplitude, LOOKUP_STEPS)
+        alive = np.flatnonzero(np.abs(fine.values) > NEGLIGIBLE_MV)
+        if len(alive) == 0:
+            alive = np.zeros(1, dtype=int)
+        self._reach_start_ps = fine.start_ps + alive[0] * fine.step_ps
+        self._reach_end_ps = fine.start_ps + alive[-1] * fine.step_ps
         self._clock_reach = 12 * self.assumptions.clock_rj_ps_rms
         spread = 2 * PERIODS * PERIOD_PS + PERIOD_PS + abs(self.data_skew_ps) + 2 * self._clock_reach
         pad = int(np.ceil(spread / fine.step_ps)) + 2
-        self._fine = np.concatenate([np.zeros(pad), fine.values, np.zeros(pad)])
+        self._fine = np.concatenate([np.zeros(pad), fine.values[alive[0]:alive[-1] + 1], np.zeros(pad)])
         self._scale = 1 / fine.step_ps
-        self._shift = pad + 0.5 - fine.start_ps / fine.step_ps
+        self._shift = pad + 0.5 - self._reach_start_ps / fine.step_ps
 
         # first bit reaches the earliest sample of word 0
         reach = self.table.end_ps + PERIOD_PS + abs(self.data_skew_ps) + abs(self.jitter.sj_amplitude_ps)
@@ -219,11 +226,12 @@ class LaneModel:
         times = (start + pattern) + clock
 
         # slicer inputs, with a spare bit each side of the bits that reach the samples
-        earliest = start + first - self._clock_reach - self.table.end_ps
-        latest = start + last + self._clock_reach - self.table.start_ps
+        earliest = start + first - self._clock_reach - self._reach_end_ps
+        latest = start + last + self._clock_reach - self._reach_start_ps
         low = math.floor(self._nominal(earliest) / UI_PS) - 1
         high = math.ceil(self._nominal(latest) / UI_PS) + 2
-        self._cover(low, high)
+        if high > self._next_bit or low < self._first_bit:
+            self._cover(low, high)
         low, high = low - self._first_bit, high - self._first_bit
         ticks = (times * self._scale + self._shift).astype(np.int64)
         level = self._fine[ticks[:, None] - self._ticks[low:high]] @ self._signs[low:high]
@@ -237,11 +245,14 @@ class LaneModel:
         if d180_bit != d0_bit + 1:
             sent_index += FROM_D180 * (d180_bit - d0_bit - 1)
         sent = self._bits[sent_index]
+
+        # a decision within the sensitivity band is a coin toss on an edge slicer and wrong on a data slicer
         unsure = np.abs(level - self.offset_mv) < self.band_mv / 2
         if unsure.any():
-            fallback = coin.copy()
-            fallback[DATA] = ~sent
-            decision = np.where(unsure, fallback, decision)
+            decision = np.where(unsure, coin, decision)
+            doubtful = unsure[DATA]
+            if doubtful.any():
+                decision[DATA] = np.where(doubtful, ~sent, decision[DATA])
         self.errors += int(np.count_nonzero(decision[DATA] != sent))
         self.bits_checked += len(sent)
         self._record((data_code - edge_code) % CODES, d0_phase, d180_phase)

@@ -143,3 +143,12 @@ def test_closed_eye_has_no_width_or_height():
     eye = stateye.StatEye(synthetic.rectangle(5.0), Assumptions())
     assert eye.width_ui(1e-12) == 0.0
     assert eye.height_mv(1e-12) == 0.0
+
+
+def test_bathtub_anchor_pins_one_offset():
+    blocks = synthetic.rectangle(100.0)
+    d0, _ = stateye.code_phases_ps(blocks, 5, np.arange(10, 20), 155.0, anchor=(14, 150.0))
+    assert d0[4] == pytest.approx(150.0)
+    assert np.diff(d0) == pytest.approx(np.full(9, 125 / 64))
+    with pytest.raises(stateye.BathtubError):
+        stateye.code_phases_ps(blocks, 5, np.arange(10, 20), 155.0, anchor=(30, 150.0))

@@ -163,3 +163,21 @@ def test_bad_pattern_or_block_size_fails():
         LaneModel(synthetic.rectangle(100.0), block_words=0)
     with pytest.raises(RuntimeError):
         LaneModel(synthetic.rectangle(100.0)).error_rate()
+
+
+def test_error_rate_at_the_eye_edge_matches_the_statistical_eye():
+    from model import stateye
+
+    # clock RJ alone moves every sample as the statistical eye assumes
+    blocks = synthetic.rectangle(100.0)
+    assumptions = Assumptions(tx_rj_ps_rms=0.0, clock_rj_ps_rms=2.5)
+    model = LaneModel(blocks, pattern="prbs15", assumptions=assumptions, seed=7)
+    eye = stateye.StatEye(blocks, assumptions)
+    for _ in range(3000):
+        model.word(50, 2)
+    histogram = model.histogram()
+    assert histogram.mean_ps() == pytest.approx(125 + 2 * 125 / 64, abs=0.05)
+    # 4.9 ps inside the crossing, that is about half of Q(1.96), moved a little by offset and band
+    expected = eye.mean_ber(histogram)
+    assert 0.011 < expected < 0.018
+    assert model.error_rate() == pytest.approx(expected, rel=0.15)
