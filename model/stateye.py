@@ -197,10 +197,8 @@ class StatEye:
         self.centre_ps = eye_centre_ps(blocks, amplitude)
         self.jitter = rj_weights(self.assumptions.rj_ps_rms())
 
-        # phase grid of two UIs about the centre, plus the RJ reach
-        span = int(self.jitter[0][-1])
+        # phase grid of two UIs about the centre
         middle = int(round((self.centre_ps - self.table.start_ps) / self.table.step_ps))
-        self.first = middle - PHASES_PER_UI - span
         self.indices = np.arange(middle - PHASES_PER_UI, middle + PHASES_PER_UI + 1)
         self.phases_ps = self.table.start_ps + self.indices * self.table.step_ps
         self._distributions = {}

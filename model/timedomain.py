@@ -113,7 +113,7 @@ class LaneModel:
         self._reach_start_ps = fine.start_ps + alive[0] * fine.step_ps
         self._reach_end_ps = fine.start_ps + alive[-1] * fine.step_ps
         self._clock_reach = 12 * self.assumptions.clock_rj_ps_rms
-        spread = 2 * PERIODS * PERIOD_PS + PERIOD_PS + abs(self.data_skew_ps) + 2 * self._clock_reach
+        spread = 4 * PERIODS * PERIOD_PS + abs(self.data_skew_ps) + 2 * self._clock_reach + self.jitter.sj_amplitude_ps
         pad = int(np.ceil(spread / fine.step_ps)) + 2
         self._fine = np.concatenate([np.zeros(pad), fine.values[alive[0]:alive[-1] + 1], np.zeros(pad)])
         self._scale = 1 / fine.step_ps

@@ -181,3 +181,28 @@ def test_error_rate_at_the_eye_edge_matches_the_statistical_eye():
     expected = eye.mean_ber(histogram)
     assert 0.011 < expected < 0.018
     assert model.error_rate() == pytest.approx(expected, rel=0.15)
+
+
+def alexander_vote(word):
+    """Early-late vote of one bus word, from the data-edge-data triples within it."""
+    data = [(word >> k) & 1 for k in (0, 8, 1, 9, 2, 10, 3, 11)]
+    edges = [(word >> k) & 1 for k in (4, 13, 5, 14, 6, 15, 7)]
+    return sum((1 if edges[s] == data[s] else -1) for s in range(7) if data[s] != data[s + 1])
+
+
+@pytest.mark.parametrize("ppm", [1000.0, -1000.0])
+def test_tracking_loop_follows_drift_through_code_wraps(ppm):
+    model = LaneModel(synthetic.rectangle(100.0), ppm=ppm, pattern="prbs15")
+    edge, data = model.centred_codes()
+    moved = 0
+    for _ in range(1000):
+        first, second = model.word(edge, data)
+        vote = alexander_vote(first) + alexander_vote(second)
+        step = (vote > 0) - (vote < 0)
+        moved += step
+        edge, data = (edge + step) % 64, (data + step) % 64
+
+    # 1000 words at 1000 ppm is 1000 ps of drift, 512 codes or eight wraps, later for a slower transmitter
+    assert moved == pytest.approx(ppm / 1000 * 512, abs=6)
+    assert model.errors == 0
+    assert model.histogram().peak_to_peak_ps() < 8.0
