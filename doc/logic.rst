@@ -1,7 +1,7 @@
 Agarin logic
 ============
 
-The logic takes the demux bus at 2 GHz, deserialises it to 16 data and 16 edge bits a word on the 1 GHz word clock, and closes the clock and data recovery loop through the two interpolator codes. It is SystemVerilog in ``rtl/``, one module a file, with ``agarin_logic`` as its top.
+The logic takes the demux bus at 2 GHz, deserialises it to 16 data and 16 edge bits a word on the 1 GHz word clock, and closes the clock and data recovery loop through the two interpolator codes. A sequencer brings the lane up by itself after reset: it acquires lock, trains the data offset with the PRBS checker, and then tracks. The same offset walk that trains the lane measures the timing margin on request. The logic is SystemVerilog in ``rtl/``, one module a file, with ``agarin_logic`` as its top.
 
 Ports
 -----
@@ -52,7 +52,197 @@ Ports
    * - locked, cal_fail
      - out
      - 1 each
-     - loop locked; centring found no passing offset
+     - loop locked; bring-up failed (STATUS gives the cause)
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Clock
+     - Function
+   * - agarin_deser
+     - ck2
+     - word clock, word-clock reset, and the last 1:2 stage
+   * - agarin_bbpd
+     - wck
+     - Alexander phase detector, net vote and transition count a word
+   * - agarin_loop
+     - wck
+     - second-order loop filter, phase accumulator and data offset
+   * - agarin_pi_decode
+     - wck
+     - code to thermometer weights and signs, one instance for each interpolator
+   * - agarin_prbs_gen, agarin_prbs_chk
+     - wck
+     - PRBS7 and PRBS15 generator and self-synchronising checker
+   * - agarin_seq
+     - wck
+     - bring-up sequencer, lock detector and time-outs
+   * - agarin_scan
+     - wck
+     - offset walk for centring and the margin scan, with the per-code counts
+   * - agarin_regs
+     - wck
+     - register port
+
+Clocks and reset
+----------------
+
+wck is the output of an AND gate after the divide-by-2 register, and the flow places its generated clock on that gate. The register is held at 0 until two ck2 rises after rstb goes high, so wck starts without a runt pulse. The 2 GHz domain holds only the reset release, the divider and three 16-bit bus registers.
+
+Two bus words make one word. The bus word captured on the ck2 rise where wck rises is the earlier one, and the word captured on the next ck2 rise (where wck falls) is the later one. Both are loaded into the pair register on that second rise, so the word-clock logic samples them half a word after they settle. The phase detector takes the pair register directly, which is a half-word path from ck2 to wck. Every other word-clock path is a full word.
+
+rstb clears every register at once. The word-clock reset is a ck2 register that is cleared by rstb and released on a ck2 rise where wck falls, half a word before the first wck rise. It is made on ck2 so that the word-clock registers are reset while wck is stopped. Every output is known while rstb is low.
+
+Word order
+----------
+
+Inside the logic a word holds data_bits[15:0] and edge_bits[15:0] in serial order, bit 0 the earliest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Serial slot
+   * - data_bits[7:0]
+     - data slots 7 to 0 of the earlier bus word
+   * - data_bits[15:8]
+     - data slots 7 to 0 of the later bus word
+   * - edge_bits[s], s = 0 to 14
+     - the edge between data_bits[s] and data_bits[s + 1]
+   * - edge_bits[15]
+     - the edge between the previous word's data_bits[15] and data_bits[0] (q[12] of the earlier bus word)
+
+Loop
+----
+
+The phase detector looks at each data-edge-data triple that has a transition. An edge sample equal to the earlier bit means the clock is early, and one equal to the later bit means it is late. The net vote is early minus late (-16 to +16), and a positive vote moves both codes up, which is a later clock. The triple of edge_bits[15] uses the previous word's last data bit.
+
+The filter acts on the sign of the vote. Gains are powers of two, Kp = 2^-kp codes a word and Ki = 2^-ki codes a word a word, with kp from 0 to 4 and ki from 8 to 16. The phase accumulator and the integrator carry 16 fraction bits. The integrator saturates at +-0.5 code a word. The step, proportional term plus integrator, is clamped to +-1 code a word, so the edge code never moves by more than one code in a word.
+
+The data offset steps by one code a word towards its target, clamped to OFFSET_CLAMP. It waits in any word where the edge code steps in the same direction, so the data code also moves by at most one code a word. This holds at scan entry and exit, during centring and for the fallback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latency (words of 1 ns)
+     - Value
+   * - capture of the earlier bus word to the vote register
+     - 1
+   * - vote register to edge_code, data_code, si and sq
+     - 1
+   * - si and sq to the weights w
+     - 0.5
+
+The logic therefore adds 2.5 words from the capture of a word's first bus word to new interpolator weights. The demux adds the time from a slicer decision to its launch.
+
+Interpolator decode
+-------------------
+
+Each decoder follows the datasheet's interpolator code table. A sign may change only while its pair carries no weight. The signs are registered on wck rise and the weights on wck fall, half a word later. A sign at a code where its pair has no weight (codes 16 and 48 for si, 0 and 32 for sq) keeps the value of the code it came from for one word, and takes the table's value when the code stays there. With the code held, w, si and sq equal the table, and a unit test compares all 64 codes with the project's Python code map.
+
+Bring-up
+--------
+
+CONTROL.run is 1 after reset, so the sequencer leaves the reset state at the first word after rstb rises. Clearing run returns it to reset from any state, holds both codes, clears the integrator, clears locked and stops the walk. cal_fail and the cause are cleared when run is set again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State (STATUS[2:0])
+     - Name
+     - Loop
+     - Leaves when
+   * - 0
+     - reset
+     - codes held, integrator cleared
+     - run is set
+   * - 1
+     - acquire
+     - tracking kp, integrator free
+     - lock (to centring, or to track with a manual offset), or the acquire time-out (to failed)
+   * - 2
+     - centring
+     - scan kp, integrator held
+     - the walk ends (to track)
+   * - 3
+     - track
+     - tracking kp, integrator free
+     - scan start (to scan)
+   * - 4
+     - scan
+     - scan kp, integrator held
+     - the walk ends back at the trained offset (to track)
+   * - 5
+     - failed
+     - tracking kp, integrator free
+     - run is cleared
+
+Lock is judged over windows of 512 words. A window is good when it holds at least 1024 data transitions and the sum of the vote signs over it lies within +-64. Lock is declared when the good windows in a row have lasted at least 5 Kp/Ki words (5 x 2^(ki - kp) words, with the tracking kp). Only then is the integrator held. Acquire times out after 2^(ki - kp + 4) + 1024 words, that is 16 Kp/Ki words and two windows. The time-out follows the gains in force, so it ranges from 1280 words (kp 4, ki 8) to 1,049,600 words (kp 0, ki 16).
+
+On a time-out or a failed centring, cal_fail is set and the cause is written. locked stays set from lock until run is cleared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause (STATUS[11:8])
+     - Meaning
+     - cal_fail
+   * - 0
+     - none
+     - 0
+   * - 1
+     - acquire time-out with transitions present
+     - 1
+   * - 2
+     - acquire time-out, last window under 1024 transitions (dead or stuck input)
+     - 1
+   * - 3
+     - a centring probe's checker sync timed out
+     - 1 if no probe passed, 0 if a later probe passed
+   * - 4
+     - no probe passed, and at least one probe synchronised but saw errors
+     - 1
+   * - 5
+     - no probe offset lies inside OFFSET_CLAMP
+     - 1
+
+Centring and margin scan
+------------------------
+
+Centring and the margin scan share one walk in agarin_scan. The integrator is held and the proportional path runs at the scan kp. After every move the walk waits 8 words before it counts, so that words sampled at the old offset have left the pipeline.
+
+Centring probes offsets 16, 12, 20, 8, 24, 4 and 28, skipping any outside the clamp. At each probe the checker restarts its synchronisation, must synchronise within 1024 words, and must then see 256 words without an error. A probe that fails counts its checker errors over a fixed window of 1280 words, and with no passing probe the offset is set to the probe with the fewest errors (ties go to the earlier probe).
+
+From a passing probe, or from the trained offset for a margin scan, the walk measures the starting code, then steps up one code at a time, then steps down from one below the start. A side stops at the clamp or at the first code whose line errors (checker errors divided by three) exceed 1 % of its bits, that is when 25 x errors > 12 x dwell words. That code is measured and kept. The passing run lies between the stopping codes, and centring sets the offset to its middle, rounded down. A margin scan returns to the trained offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Walk setting
+     - Centring
+     - Margin scan
+   * - settle after each move
+     - 8 words
+     - 8 words
+   * - dwell a code
+     - 256 words
+     - 2^k words (SCAN_SETUP, default 2^16 = 65,536 words, 1,048,576 bits)
+   * - count a code
+     - saturating 32 bits
+     - saturating 32 bits
+
+The counts of the last walk, centring or scan, are read through SCAN_INDEX and SCAN_COUNT. A code the walk did not measure reads 0, and SCAN_RANGE gives the lowest and highest measured code.
+
+PRBS checker
+------------
+
+The checker predicts each bit from the received bits before it (b[n] = b[n-7] xor b[n-6] for PRBS7, b[n-15] xor b[n-14] for PRBS15), so it needs no seed. One line error gives three checker errors. Every bit that ends a run of zeros as long as the polynomial order is also counted as an error and drops synchronisation, so a dead or stuck input never passes. The checker is synchronised after 64 words in a row without an error, and it loses synchronisation on a zero run, on a word with 6 or more errors, or when a centring probe restarts it. ERRORS is cleared when synchronisation is reached and counts every checker error after that.
+
+The generator produces the same sequence from an all-ones seed, bit 0 first. With CONTROL.loopback set, the checker takes the generator's output instead of the lane's data.
 
 Register map
 ------------
@@ -69,7 +259,7 @@ Fields not listed read as 0. Gains are powers of two: Kp = 2^-kp codes a word fo
    * - 0x00
      - CONTROL
      - rw
-     - [0] run (1), [1] PRBS15 (0 selects PRBS7), [2] manual offset (0), [3] scan start, self-clearing (0)
+     - [0] run (1), [1] PRBS15 (0 selects PRBS7), [2] manual offset (0), [3] scan start, self-clearing (0), [4] loopback (0)
    * - 0x01
      - GAINS
      - rw
@@ -105,7 +295,7 @@ Fields not listed read as 0. Gains are powers of two: Kp = 2^-kp codes a word fo
    * - 0x0a, 0x0b
      - SCAN_COUNT_LO, SCAN_COUNT_HI
      - ro
-     - saturating 32-bit checker error count of that offset in the last scan
+     - saturating 32-bit checker error count of that offset in the last walk
    * - 0x0c
      - SCAN_RANGE
      - ro
@@ -113,4 +303,6 @@ Fields not listed read as 0. Gains are powers of two: Kp = 2^-kp codes a word fo
    * - 0x0d
      - INTEGRATOR
      - ro
-     - loop integrator, signed, 2^-14 codes a word a unit
+     - loop integrator, signed, 2^-14 codes a word a unit (+-8192 at its limits)
+
+A gain written outside its range is stored as the nearest legal value, and GAINS reads back what is stored. With the highest offset below the lowest, the offset is held at the lowest. Scan start is taken only in the track state. With a manual offset, acquire goes straight to track and centring is skipped.
