@@ -202,7 +202,7 @@ class LaneModel:
             self._unwrapped_code += (data_code - self._data_code + CODES // 2) % CODES - CODES // 2
         self._data_code = data_code
         wraps = (self._unwrapped_code - data_code) // CODES
-        return (2 * PERIODS * self.words + PERIODS * wraps) * PERIOD_PS
+        return (2 * PERIODS * self.words + wraps) * PERIOD_PS
 
     def _nominal(self, time_ps):
         """Nominal send time s with s + delay(s) = time_ps; two fixed-point steps hold it to well

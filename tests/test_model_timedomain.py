@@ -195,8 +195,10 @@ def test_tracking_loop_follows_drift_through_code_wraps(ppm):
     model = LaneModel(synthetic.rectangle(100.0), ppm=ppm, pattern="prbs15")
     edge, data = model.centred_codes()
     moved = 0
+    stream = []
     for _ in range(1000):
         first, second = model.word(edge, data)
+        stream += [(word >> k) & 1 for word in (first, second) for k in (0, 8, 1, 9, 2, 10, 3, 11)]
         vote = alexander_vote(first) + alexander_vote(second)
         step = (vote > 0) - (vote < 0)
         moved += step
@@ -206,3 +208,7 @@ def test_tracking_loop_follows_drift_through_code_wraps(ppm):
     assert moved == pytest.approx(ppm / 1000 * 512, abs=6)
     assert model.errors == 0
     assert model.histogram().peak_to_peak_ps() < 8.0
+
+    # the bus stream stays one PRBS15, so no wrap repeats or drops a clock period
+    stream = np.array(stream)
+    assert np.array_equal(stream[15:], stream[:-15] ^ stream[1:-14])
