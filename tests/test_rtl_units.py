@@ -344,3 +344,26 @@ def test_closed_eye_raises_cal_fail(tmp_path):
 def test_dead_input_times_out_acquire(tmp_path):
     figures = lane(tmp_path, 2000, dead=1, gains="0844", seed=8)
     assert (figures["state"], figures["cal_fail"], figures["cause"]) == ("5", "1", "2")
+
+
+def test_margin_scan_stops_each_side_at_its_first_failing_code(tmp_path):
+    dwell_exponent = 6
+    plusargs = ["+words=15000", "+noise=4", "+skew=4", "+gains=0a42", "+seed=9", f"+scan={dwell_exponent}"]
+    lines = simulate("rtl_lane_tb", tmp_path, plusargs)
+    counts = {int(code): int(value) for code, value in records(lines, "count")}
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    low, high = (int(value) for value in figures["range"].split())
+    trained = int(figures["offset"])
+
+    def over(code):
+        return counts[code] * 25 > 12 * 2 ** dwell_exponent
+
+    assert low < trained < high
+    assert low == 0 or over(low)
+    assert high == 32 or over(high)
+    assert not any(over(code) for code in range(low + 1, high))
+    assert all(counts[code] == 0 for code in range(64) if not low <= code <= high)
+    assert figures["state"] == "3" and figures["max_data_step"] == "1"
+    # each code costs its dwell and settling, plus the walk back across the passing run
+    codes = high - low + 1
+    assert codes * 2 ** dwell_exponent <= int(figures["scan_words"]) <= codes * (2 ** dwell_exponent + 8 + 3) + 64

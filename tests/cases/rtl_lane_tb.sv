@@ -26,7 +26,7 @@ module rtl_lane_tb;
     always #250 ck2 = ~ck2;
 
     real    tau, drift, skew, noise;
-    integer words, gains, clamp, closed, dead, report_every, seed;
+    integer words, gains, clamp, closed, dead, report_every, seed, scan;
     integer half = 0;
     integer word = 0;
     integer max_edge_step = 0;
@@ -127,6 +127,7 @@ module rtl_lane_tb;
         if (!$value$plusargs("dead=%d", dead)) dead = 0;
         if (!$value$plusargs("report=%d", report_every)) report_every = 0;
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        if (!$value$plusargs("scan=%d", scan)) scan = -1;
         lfsr = '1;
         for (int i = 0; i < 127; i++) begin
             pattern[i] = lfsr[0];
@@ -143,6 +144,27 @@ module rtl_lane_tb;
         write_register(6'h03, clamp[15:0]);
         write_register(6'h00, 16'h0001);
         repeat (words) @(posedge wck);
+
+        // margin scan from the trained offset, then every count of the walk
+        if (scan >= 0) begin
+            integer scan_words;
+            write_register(6'h08, 16'(scan));
+            write_register(6'h00, 16'h0009);
+            scan_words = 0;
+            value = 16'd4;
+            while (value[2:0] == 3'd4 || scan_words < 4) begin
+                read_register(6'h05, value);
+                scan_words = scan_words + 1;
+            end
+            $display("scan_words = %0d", scan_words);
+            for (int code = 0; code < 64; code++) begin
+                logic [15:0] low, high;
+                write_register(6'h09, 16'(code));
+                read_register(6'h0a, low);
+                read_register(6'h0b, high);
+                $display("count %0d %0d", code, {high, low});
+            end
+        end
 
         read_register(6'h05, value);
         $display("state = %0d", value[2:0]);
