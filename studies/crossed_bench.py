@@ -1,0 +1,368 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from agarin import bench_pi, clocks, cpu, pi_code, spice  # noqa: E402
+from agarin.spice import SpiceError  # noqa: E402
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+FAILED_MEASURE = re.compile(r"^\s*error: measure\s+(\w+)\s", re.IGNORECASE)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+CORNER_FILES = {"corner.spice", "header.spice"}
+
+SLICER_CM_LOW = 0.47
+SLICER_CM_HIGH = 0.50
+PI_CODES = list(range(pi_code.CODES))
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass
+class Bench:
+    deck: str
+    stop: float = None
+    edits: list = field(default_factory=list)
+    may_fail: tuple = ()
+
+
+# return loss at the pad from the differential drive of 1 V behind 2 x 50 ohm
+RETURN_LOSS_LINES = [
+    "let s11 = 2*(v(padp)-v(padn)) - 1",
+    "let return_loss_db = -db(s11)",
+    "meas ac rl_min_db min return_loss_db from=100meg to=8g",
+]
+
+# tail Vds less Vdsat at the operating point, the lower of the two tails
+TAIL_OP_LINES = [
+    "let vds_op = (v(xctle.sp) + v(xctle.sn) - abs(v(xctle.sp) - v(xctle.sn)))/2",
+    "let tail_op_headroom_mv = 1e3*(vds_op - vdsat)",
+    "let tail_op_vds_mv = 1e3*vds_op",
+    'echo "tail_op_vds_mv = $&tail_op_vds_mv"',
+    'echo "tail_op_headroom_mv = $&tail_op_headroom_mv"',
+]
+
+BENCHES = {
+    "bias": Bench("benches/frontend/bias_op.sp", stop=400e-9),
+    "ctle_ac": Bench("benches/frontend/ctle_ac.sp", edits=[("ac dec 100 1meg 20g", RETURN_LOSS_LINES)]),
+    "ctle_tran": Bench("benches/frontend/ctle_tran.sp", stop=8.2e-9,
+                       edits=[("let vdsat = @n.xctle.n3[vdssat]", TAIL_OP_LINES)]),
+    "slicer": Bench("benches/slicer/slicer_resolve.sp", stop=600e-12),
+    "pi_op": Bench("benches/pi/pi_operating_point.sp", stop=1.5e-9),
+    "div": Bench("benches/divdemux/div_tran.sp", stop=5e-9),
+    "demux": Bench("benches/divdemux/demux_tran.sp", stop=12e-9),
+    "setup_hold": Bench("benches/divdemux/setup_hold.sp", stop=750e-12, may_fail=("t_q",)),
+}
+
+
+def figures(text):
+    """name = value lines of a log; a later value under the same name wins."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def need(found, names, where):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise StudyError(f"{where}: no figure {', '.join(missing)}")
+    values = [found[name] for name in names]
+    if not np.all(np.isfinite(values)):
+        raise StudyError(f"{where}: figure that is not finite among {', '.join(names)}")
+    return values
+
+
+def worst_magnitude(values):
+    return float(np.max(np.abs(values)))
+
+
+def corner_deck(text, header, cells, edits=(), stop=None):
+    """The deck with its corner and cell includes replaced by signoff's, a few lines added, and the end marker."""
+    lines = text.splitlines()
+    if not lines or lines[0].lstrip().startswith((".", "*")):
+        raise StudyError("the deck has no title line")
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line.strip())
+        if match:
+            name = Path(match.group(1)).name
+            if name in CORNER_FILES or (name.startswith("agarin_") and name.endswith(".spice")):
+                continue
+        body.append(line)
+
+    for anchor, added in edits:
+        places = [index for index, line in enumerate(body) if line.strip() == anchor]
+        if len(places) != 1:
+            raise StudyError(f"the deck has {len(places)} lines '{anchor}', one expected")
+        body[places[0] + 1:places[0] + 1] = added
+
+    # ngspice can stop a transient early with exit code 0, so the last time point is printed
+    closing = []
+    if stop is not None:
+        closing += ["let study_end = time[length(time) - 1]", "let study_end_ps = 1e12*study_end",
+                    'echo "study_end_ps = $&study_end_ps"']
+    closing.append(f"echo {spice.DONE}")
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".endc"]
+    if ends:
+        body[ends[-1]:ends[-1]] = closing
+    else:
+        finish = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+        if not finish:
+            raise StudyError("the deck has no .end line")
+        body[finish[-1]:finish[-1]] = [".control", "run"] + closing + [".endc"]
+    return "\n".join([lines[0], f".include {header}", f".include {cells}"] + body) + "\n"
+
+
+def expected_line(line, may_fail):
+    """A figure line (error_ctle_pct = 1.4), or a failed measure that the deck tests for itself."""
+    if FIGURE.match(line):
+        return True
+    match = FAILED_MEASURE.match(line)
+    return bool(match) and match.group(1).lower() in may_fail
+
+
+def run_spice(deck, folder, name, may_fail=()):
+    """agarin.spice.run, but with the lines of expected_line not taken for ngspice errors."""
+    folder = Path(folder)
+    spice.write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode:
+        raise SpiceError(f"{folder / name}.log: ngspice exit code {done.returncode}")
+    kept = [line for line in text.splitlines() if not expected_line(line, may_fail)]
+    spice.check_log("\n".join(kept), f"{folder / name}.log")
+    return text
+
+
+def run_deck(name, folder, header, cells, edits=(), text=None):
+    bench = BENCHES[name]
+    source = text if text is not None else (ROOT / bench.deck).read_text()
+    deck = corner_deck(source, header, cells, list(bench.edits) + list(edits), bench.stop)
+    log = run_spice(deck, folder, name, bench.may_fail)
+    found = figures(log)
+    if bench.stop is not None:
+        (end,) = need(found, ["study_end_ps"], name)
+        if end < bench.stop * 1e12 * (1 - 1e-6):
+            raise StudyError(f"{name}: the transient ended at {end:.1f} ps, before {bench.stop * 1e12:.1f} ps")
+    return found
+
+
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+# one command a bench
+
+def bias(corner):
+    found = run_deck("bias", corner.folder, corner.header, corner.netlist)
+    names = ["ideal_ua", "ibias_ctle_ua", "ibias_pid_ua", "ibias_pie_ua", "error_ctle_pct", "error_pid_pct",
+             "error_pie_pct", "sat_margin_ctle_mv", "sat_margin_pid_mv", "sat_margin_pie_mv", "vcm_ratio",
+             "startup_end_ratio", "tran_reached_end"]
+    values = dict(zip(names, need(found, names, "bias")))
+    if values["tran_reached_end"] != 1:
+        raise StudyError("bias: the start-up transient did not reach its end")
+    return {
+        "ideal_ua": values["ideal_ua"],
+        "ibias_ctle_ua": values["ibias_ctle_ua"],
+        "ibias_pid_ua": values["ibias_pid_ua"],
+        "ibias_pie_ua": values["ibias_pie_ua"],
+        "error_pct": worst_magnitude([values["error_ctle_pct"], values["error_pid_pct"], values["error_pie_pct"]]),
+        "sat_margin_mv": min(values["sat_margin_ctle_mv"], values["sat_margin_pid_mv"], values["sat_margin_pie_mv"]),
+        "vcm_ratio": values["vcm_ratio"],
+        "startup_end_ratio": values["startup_end_ratio"],
+    }
+
+
+def ctle_ac(corner):
+    found = run_deck("ctle_ac", corner.folder, corner.header, corner.netlist)
+    names = ["out_cm_v", "ctle_supply_ma", "dc_gain_db", "peak_8g_db", "zero_ghz", "rl_min_db"]
+    return dict(zip(names, need(found, names, "ctle_ac")))
+
+
+def ctle_tran(corner):
+    found = run_deck("ctle_tran", corner.folder, corner.header, corner.netlist)
+    names = ["tail_op_vds_mv", "tail_op_headroom_mv", "tail_vds_min_mv", "tail_vdsat_mv", "tail_headroom_mv",
+             "out_cm_mean_v", "out_cm_min_v", "out_cm_max_v", "compression_db", "tran_reached_end"]
+    values = dict(zip(names, need(found, names, "ctle_tran")))
+    if values.pop("tran_reached_end") != 1:
+        raise StudyError("ctle_tran: the transient did not reach its end")
+    return values
+
+
+def slicer_input_range(common_mode):
+    """Input common modes of the two slicers, widened to take in the CTLE's own."""
+    return min(SLICER_CM_LOW, common_mode), max(SLICER_CM_HIGH, common_mode)
+
+
+def slicer(corner):
+    (common_mode,) = need(run_deck("ctle_ac", corner.folder / "ctle", corner.header, corner.netlist),
+                          ["out_cm_v"], "slicer: ctle operating point")
+    low, high = slicer_input_range(common_mode)
+    text = (ROOT / BENCHES["slicer"].deck).read_text()
+    for name, value in (("cm_low", low), ("cm_high", high)):
+        text, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value:.4f}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise StudyError(f"slicer: the deck has {count} lines '.param {name}=', one expected")
+    found = run_deck("slicer", corner.folder, corner.header, corner.netlist, text=text)
+    names = ["resolve_ps", "rise_low", "fall_low", "rise_high", "fall_high", "hold_fraction", "slicer_ua",
+             "clk_rise_ps", "clk_fall_ps"]
+    values = dict(zip(names, need(found, names, "slicer")))
+    return {
+        "resolve_ps": values["resolve_ps"],
+        "resolve_low_cm_ps": 1e12 * max(values["rise_low"], values["fall_low"]),
+        "resolve_high_cm_ps": 1e12 * max(values["rise_high"], values["fall_high"]),
+        "cm_low_v": low,
+        "cm_high_v": high,
+        "hold_fraction": values["hold_fraction"],
+        "slicer_ua": values["slicer_ua"],
+        "clk_rise_ps": 1e12 * values["clk_rise_ps"],
+    }
+
+
+def pi_op(corner):
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    (corner.folder / "clocks.spice").write_text("\n".join(clocks.clock_sources(1.5e-9)) + "\n")
+    found = run_deck("pi_op", corner.folder, corner.header, corner.netlist)
+    names = ["supply_code0_ua", "core_code0_ua", "buffer_code0_ua", "swing_code0_mv", "swing_code8_mv",
+             "headroom_code0_mv", "headroom_code8_mv", "ckn_after_ckp_ps", "code8_after_code0_ps"]
+    values = dict(zip(names, need(found, names, "pi_op")))
+    values["headroom_mv"] = min(values["headroom_code0_mv"], values["headroom_code8_mv"])
+
+    # the deck counts the ninth rise of each output, which can fall in different periods
+    for name in ("ckn_after_ckp_ps", "code8_after_code0_ps"):
+        values[name] = fold_period(values[name])
+    return values
+
+
+def fold_period(delay_ps, period_ps=1e12 * clocks.CLOCK_PERIOD):
+    """A delay between two clocks of one period, taken into [0, period)."""
+    return float(np.mod(delay_ps, period_ps))
+
+
+def curve_figures(codes, arrivals, period=bench_pi.PERIOD):
+    """Reversals, INL (deg) and steps a code of a curve measured at some or all codes, the wrap included."""
+    codes = np.asarray(codes, dtype=int)
+    arrivals = np.asarray(arrivals, dtype=float)
+    if len(codes) < 2 or codes.shape != arrivals.shape or not np.all(np.isfinite(arrivals)):
+        raise ValueError("a sampled curve needs two or more codes, each with a finite arrival")
+    if np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[-1] >= pi_code.CODES:
+        raise ValueError("codes must rise within one cycle")
+    gaps = np.diff(np.append(codes, codes[0] + pi_code.CODES))
+    if np.any(gaps >= pi_code.CODES // 2):
+        raise ValueError("codes more than half a cycle apart cannot be told from a reversal")
+
+    steps = np.mod(np.roll(arrivals, -1) - arrivals + period / 2, period) - period / 2
+    steps[steps == -period / 2] = period / 2
+    reversals = int(np.count_nonzero(steps <= 0))
+
+    phase = np.concatenate([[0.0], np.cumsum(steps[:-1])]) * 360.0 / period
+    residual = phase - bench_pi.DEGREES_PER_CODE * (codes - codes[0])
+    residual -= np.mean(residual)
+    return reversals, float(np.max(np.abs(residual))), steps / gaps
+
+
+def pi_codes(corner):
+    data_load, _ = bench_pi.pi_loads(corner)
+    curve = bench_pi.pi_curve(corner.header, [corner.netlist], corner.folder, data_load,
+                              outputs=("ckp", "ckn"), codes=PI_CODES)
+    values = {"codes": len(PI_CODES)}
+    for output in ("ckp", "ckn"):
+        reversals, inl, steps = curve_figures(PI_CODES, curve.arrivals[output])
+        values[f"data_{output}_reversals"] = reversals
+        values[f"data_{output}_inl_deg"] = inl
+        values[f"data_{output}_step_min_ps"] = 1e12 * float(np.min(steps))
+        values[f"data_{output}_step_max_ps"] = 1e12 * float(np.max(steps))
+        values[f"data_{output}_duty_error_ps"] = 1e12 * worst_magnitude(curve.duty_error(output))
+    values["supply_ma"] = 1e3 * curve.mean_supply_current
+    return values
+
+
+def div(corner):
+    found = run_deck("div", corner.folder, corner.header, corner.netlist)
+    names = ["order_ok", "td_ck4i", "td_ck4q", "td_ck2", "td_ck2b", "phase_q", "phase_ib", "phase_qb", "p_div_mw"]
+    values = dict(zip(names, need(found, names, "div")))
+    result = {"order_ok": values.pop("order_ok"), "p_div_mw": values.pop("p_div_mw")}
+    result.update({f"{name}_ps": 1e12 * value for name, value in values.items()})
+    return result
+
+
+def demux(corner):
+    found = run_deck("demux", corner.folder, corner.header, corner.netlist)
+    names = ["words", "bits", "errors", "errors_one_bit_late", "ts_bench", "tq_launch", "q_to_capture", "p_dmx_mw"]
+    values = dict(zip(names, need(found, names, "demux")))
+    for name in ("ts_bench", "tq_launch", "q_to_capture"):
+        values[f"{name}_ps"] = 1e12 * values.pop(name)
+    return values
+
+
+def setup_hold(corner):
+    found = run_deck("setup_hold", corner.folder, corner.header, corner.netlist)
+    names = ["setup", "hold", "clock_to_q_rise", "clock_to_q_fall"]
+    values = dict(zip(names, need(found, names, "setup_hold")))
+    result = {f"{name}_ps": 1e12 * value for name, value in values.items()}
+    result["aperture_ps"] = result["setup_ps"] + result["hold_ps"]
+    return result
+
+
+COMMANDS = {"bias": bias, "ctle_ac": ctle_ac, "ctle_tran": ctle_tran, "slicer": slicer, "pi_op": pi_op,
+            "pi_codes": pi_codes, "div": div, "demux": demux, "setup_hold": setup_hold}
+
+
+@dataclass
+class Corner:
+    name: str
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment():
+    try:
+        corner = Corner(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]),
+                        Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise StudyError(f"{missing} is not set; run the study through signoff sim (make crossed)") from None
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise StudyError(f"no file {path}")
+    return corner
+
+
+def main():
+    parser = argparse.ArgumentParser(description="one design bench at one corner of the crossed-corner study")
+    parser.add_argument("bench", choices=sorted(COMMANDS))
+    args = parser.parse_args()
+    try:
+        corner = corner_from_environment()
+        if shutil.which("ngspice") is None:
+            raise StudyError("ngspice is not on the path")
+        values = COMMANDS[args.bench](corner)
+    except (StudyError, SpiceError, ValueError, OSError, subprocess.SubprocessError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        cpu.report()
+        return 1
+    print_figures(values)
+    cpu.report()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
