@@ -16,6 +16,9 @@ RJ_SIGMAS = 12
 KEEP = 1e-40
 SMALLEST = 1e-300
 
+# RJ is cut at 12 sigma (Q(12) = 1.8e-33), so an estimate below 1e-30 is reported as 1e-30
+RESOLVED_BER = 1e-30
+
 
 class EyeError(ValueError):
     pass
@@ -332,8 +335,9 @@ def width_codes(offsets, log_ber, target=1e-4):
 
 
 def ber_estimate(blocks, assumptions, phase_histogram, eye=None):
-    """log10 of the BER averaged over the closed loop's histogram of data sampling phases."""
+    """log10 of the BER averaged over the closed loop's histogram of data sampling phases,
+    at least log10(RESOLVED_BER)."""
     if not isinstance(phase_histogram, PhaseHistogram):
         raise EyeError("the BER estimate needs a phase histogram")
     eye = eye or StatEye(blocks, assumptions)
-    return math.log10(max(eye.mean_ber(phase_histogram), SMALLEST))
+    return math.log10(max(eye.mean_ber(phase_histogram), RESOLVED_BER))

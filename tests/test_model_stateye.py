@@ -152,3 +152,9 @@ def test_bathtub_anchor_pins_one_offset():
     assert np.diff(d0) == pytest.approx(np.full(9, 125 / 64))
     with pytest.raises(stateye.BathtubError):
         stateye.code_phases_ps(blocks, 5, np.arange(10, 20), 155.0, anchor=(30, 150.0))
+
+
+def test_ber_estimate_stops_at_the_resolved_rate():
+    blocks = synthetic.rectangle(100.0)
+    histogram = PhaseHistogram.of([155.0])
+    assert stateye.ber_estimate(blocks, Assumptions(), histogram) == pytest.approx(-30.0)

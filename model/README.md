@@ -30,7 +30,7 @@ The figures below are not measured by any transistor run. `Assumptions.lines(blo
 | `bathtub(curve, blocks, edge_code, offsets, centre_ps)` | log10 BER at each data offset through the measured data curve, D0 and D180 averaged |
 | `width_codes(offsets, log_ber, target)` | bathtub width in codes, edges interpolated in log BER between codes |
 
-Error rates below 1e-300 are held at 1e-300. `width_codes` raises `BathtubError` when a side of the bathtub stays below the target up to the last offset given, because such an edge cannot be placed.
+The RJ is cut at 12 sigma, so `ber_estimate` reports any rate below 1e-30 as 1e-30 (an exponent of 30 means at least 30). Error rates on the curves are held at 1e-300. `width_codes` raises `BathtubError` when a side of the bathtub stays below the target up to the last offset given, because such an edge cannot be placed.
 
 ## Lane model
 
