@@ -8,7 +8,7 @@ CROSSED_SCREEN_BENCHES := bias ctle_ac ctle_tran slicer pi_op
 # one bench at one corner at a time, so that the study holds a single ngspice process
 crossed: venv netlist
 	@mkdir -p build/crossed
-	@{ git rev-parse HEAD; git status --short -- studies benches agarin xschem; date -u; } > build/crossed/run.txt
+	@{ git rev-parse HEAD; git status --short -- studies benches agarin xschem; date -u; md5sum build/netlist/*.spice; } > build/crossed/run.txt
 	@failed=""; \
 	for run in $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),$(corner)/$(bench))) \
 	           $(foreach corner,$(CROSSED_SCREEN_CORNERS),$(foreach bench,$(CROSSED_SCREEN_BENCHES),$(corner)/$(bench))); do \
@@ -18,7 +18,7 @@ crossed: venv netlist
 	  cp build/signoff/crossed.sim.$$bench/spec/table.md build/crossed/$$corner.$$bench.table.md || failed="$$failed $$corner/$$bench"; \
 	  cat $$log; \
 	done; \
-	date -u >> build/crossed/run.txt; \
+	{ date -u; md5sum build/netlist/*.spice; } >> build/crossed/run.txt; \
 	if [ -n "$$failed" ]; then echo "crossed: failed or missed:$$failed"; exit 1; fi
 
 crossed-test: venv
