@@ -158,3 +158,13 @@ def test_ber_estimate_stops_at_the_resolved_rate():
     blocks = synthetic.rectangle(100.0)
     histogram = PhaseHistogram.of([155.0])
     assert stateye.ber_estimate(blocks, Assumptions(), histogram) == pytest.approx(-30.0)
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_phase_curve_width_from_either_side(mirror):
+    phases = np.arange(11) * 1.0
+    log_ber = np.array([-0.3, -1.0, -4.0, -13.0, -20.0, -30.0, -25.0, -14.0, -11.0, -2.0, -0.3])
+    if mirror:
+        log_ber = log_ber[::-1]
+    # 1e-12 is reached 1/9 of a step before phase 3 and 2/3 of a step after phase 7 (or mirrored)
+    assert stateye.PhaseCurve(phases, log_ber).width_ui(1e-12) == pytest.approx((4 + 2 / 3 + 1 / 9) / UI)
