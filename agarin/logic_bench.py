@@ -1,0 +1,252 @@
+import os
+import sys
+import traceback
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from agarin import bring_up, cpu
+from agarin.bring_up import FAILED, TRACK, HarnessError
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SET = ROOT / "tests" / "cases" / "model_tt.json"
+
+SEED = 11
+MAX_WORDS = 60000
+SETTLE_WORDS = 2048
+PPM_WORDS = 8192
+CODES_A_WORD_PER_PPM = 1e-6 * 1000.0 / (125.0 / 64)
+CENTRE_TOLERANCE = 2
+REFERENCE_WORDS = 512
+
+# data samples 26 ps early, so that offset 16 sits on the eye's lower edge and the passing run
+# inside the clamp is centred near 24
+SKEW_PS = -26.0
+SMALL_AMPLITUDE = 0.3
+
+CLOSED_AMPLITUDE = 0.2
+SCAN_EXPONENT = 6
+SCAN_SETTLE_WORDS = 8
+
+RESET_VALUES = {"CONTROL": 0x0001, "GAINS": 0x0C42, "MANUAL_OFFSET": 16, "OFFSET_CLAMP": 0x2000,
+                "SCAN_SETUP": 16, "SCAN_INDEX": 0}
+
+
+@dataclass
+class Outcome:
+    faults: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+    words: int = 0
+    model_seconds: float = 0.0
+    exchange_seconds: float = 0.0
+
+    def check(self, condition, fault):
+        if not condition:
+            self.faults.append(fault)
+
+    def count(self, result):
+        self.words += result.words
+        self.model_seconds += result.model_us_per_word * result.words * 1e-6
+        self.exchange_seconds += result.exchange_us_per_word * result.words * 1e-6
+
+
+class Bench:
+    def __init__(self, folder, blocks):
+        self.folder = Path(folder)
+        self.blocks = blocks
+        self.build = bring_up.compile_rtl(self.folder)
+
+    def run(self, name, outcome, **settings):
+        settings.setdefault("seed", SEED)
+        settings.setdefault("max_words", MAX_WORDS)
+        settings.setdefault("settle_words", SETTLE_WORDS)
+        result = bring_up.bring_up(self.blocks, folder=self.folder / name, build=self.build, **settings)
+        outcome.count(result)
+        outcome.notes.append(f"edge code {result.edge_code}, offset {result.data_offset}, {result.state_name}, "
+                             f"cause {result.cause_name}, {result.words} words")
+        outcome.check(bring_up.largest_step(result.trace) <= 1, "a code moved by more than one a word")
+        return result
+
+
+def trained(outcome, result):
+    """The common ending of a healthy bring-up."""
+    outcome.check(result.done_word is not None, f"no end of bring-up within {result.words} words")
+    outcome.check(result.state == TRACK, f"ended in {result.state_name}, not track")
+    outcome.check(result.locked, "not locked")
+    outcome.check(not result.cal_fail, f"cal_fail ({result.cause_name})")
+    outcome.check(result.synced, "checker not synchronised")
+    outcome.check(not result.settle_lost_sync, "checker lost sync after training")
+    outcome.check(result.settle_errors == 0,
+                  f"{result.settle_errors} checker errors in {result.settle_words} words after training")
+
+
+def reference_errors(blocks, edge_code, offsets, **model_settings):
+    """Data errors that the model counts itself at fixed codes, one fresh model an offset."""
+    from model.timedomain import LaneModel
+
+    errors = []
+    for offset in offsets:
+        model = LaneModel(blocks, seed=SEED, **model_settings)
+        for _ in range(REFERENCE_WORDS):
+            model.word(edge_code, (edge_code + offset) % 64)
+        errors.append(model.errors)
+    return errors
+
+
+def bring_up_at(ppm):
+    def case(bench, outcome):
+        result = bench.run(f"ppm_{ppm:+d}".replace("+", "plus").replace("-", "minus"), outcome, ppm=ppm,
+                           after_words=PPM_WORDS if ppm else 0)
+        trained(outcome, result)
+        if ppm:
+            slope = bring_up.code_slope(result.trace, result.done_word)
+            expected = CODES_A_WORD_PER_PPM * ppm
+            outcome.notes.append(f"edge code drift {slope:+.4f} codes a word, expected {expected:+.4f}")
+            outcome.check(abs(slope - expected) <= 0.25 * abs(expected),
+                          f"edge code drifts {slope:+.4f} codes a word, not {expected:+.4f}")
+        else:
+            offsets = range(0, 33)
+            centre, low, high = bring_up.passing_centre(offsets, reference_errors(
+                bench.blocks, result.edge_code, offsets))
+            outcome.notes.append(f"model passes offsets {low} to {high}")
+            outcome.check(abs(result.data_offset - centre) <= CENTRE_TOLERANCE,
+                          f"offset {result.data_offset} is not within {CENTRE_TOLERANCE} of the centre {centre}")
+    return case
+
+
+def closed_eye(bench, outcome):
+    result = bench.run("closed_eye", outcome, amplitude=CLOSED_AMPLITUDE)
+    outcome.check(result.done_word is not None, f"no end of bring-up within {result.words} words")
+    outcome.check(result.cal_fail, "no cal_fail on a closed eye")
+    outcome.check(result.cause != 0, "cal_fail without a cause")
+
+
+def constant_zero(bench, outcome):
+    result = bench.run("constant_zero", outcome, pattern="zeros", settle_words=256)
+    outcome.check(not result.synced, "the checker synchronised on zeros")
+    outcome.check(not result.locked, "locked on zeros")
+    outcome.check(result.cal_fail and result.state == FAILED, f"ended in {result.state_name} without cal_fail")
+    outcome.check(result.cause == 2, f"cause {result.cause_name}, not no transitions")
+
+
+def trains_to_centre(name, **settings):
+    def case(bench, outcome):
+        result = bench.run(name, outcome, **settings)
+        trained(outcome, result)
+        offsets = range(0, 33)
+        model_settings = {key: settings[key] for key in ("amplitude", "data_skew_ps") if key in settings}
+        errors = reference_errors(bench.blocks, result.edge_code, offsets, **model_settings)
+        centre, low, high = bring_up.passing_centre(offsets, errors)
+        outcome.notes.append(f"model passes offsets {low} to {high}, {errors[16]} errors at offset 16")
+        outcome.check(abs(result.data_offset - centre) <= CENTRE_TOLERANCE,
+                      f"offset {result.data_offset} is not within {CENTRE_TOLERANCE} of the centre {centre}")
+        if "data_skew_ps" in settings:
+            outcome.check(abs(centre - 16) >= 4, f"the skewed eye is centred at {centre}, too near offset 16")
+    return case
+
+
+def prbs15(bench, outcome):
+    result = bench.run("prbs15", outcome, pattern="prbs15", read_at_end=["CONTROL"])
+    trained(outcome, result)
+    outcome.check(result.reads["CONTROL"] & bring_up.PRBS15, "CONTROL does not read back PRBS15")
+
+
+def register_port(bench, outcome):
+    result = bench.run("register_port", outcome, read_at_reset=list(RESET_VALUES), scan_exponent=SCAN_EXPONENT,
+                       scan_max_words=40 * (2 ** SCAN_EXPONENT + 64), read_at_end=["GAINS", "OFFSET_CLAMP", "SCAN_SETUP"])
+    for name, value in RESET_VALUES.items():
+        read = result.reset_values.get(name)
+        outcome.check(read == value, f"{name} reads {read} after reset, not {value:#06x}")
+    trained(outcome, result)
+    outcome.check(result.reads["SCAN_SETUP"] == SCAN_EXPONENT, f"SCAN_SETUP reads {result.reads['SCAN_SETUP']}")
+    outcome.check(result.reads["GAINS"] == RESET_VALUES["GAINS"], "GAINS does not read back")
+    if result.scan_range is None:
+        outcome.check(False, "no scan range")
+        return
+    low, high = result.scan_range
+    codes = high - low + 1
+    dwell = 2 ** SCAN_EXPONENT
+    outcome.notes.append(f"scan {low} to {high} in {result.scan_words} words")
+    outcome.check(low <= result.data_offset <= high, f"trained offset {result.data_offset} outside the scan")
+    outcome.check(codes * dwell <= result.scan_words <= codes * (dwell + SCAN_SETTLE_WORDS + 8) + 64,
+                  f"{result.scan_words} words for {codes} codes of 2^{SCAN_EXPONENT} words")
+    counts = result.scan_counts
+    outcome.check(counts.get(result.data_offset) == 0, f"errors at the trained offset: {counts.get(result.data_offset)}")
+
+    def over(offset):
+        return counts[offset] * 25 > 12 * dwell
+
+    outcome.check(all(not over(offset) for offset in range(low + 1, high)), "a failing code inside the scan")
+    outcome.check(low == 0 or over(low), f"the scan stopped at {low} below a code that passes")
+    outcome.check(high == 32 or over(high), f"the scan stopped at {high} above a code that passes")
+
+
+def bus_order(bench, outcome):
+    # D0's first data slot traded with E90's first edge slot
+    result = bench.run("bus_order", outcome, bus_swaps=[(0, 4)])
+    broken = (not result.locked or result.cal_fail or result.settle_lost_sync or result.settle_errors > 0)
+    outcome.check(broken, "a swapped bus slot trained clean")
+
+
+def gains(tracking_kp, ki, ppm, max_words):
+    def case(bench, outcome):
+        result = bench.run(f"gains_kp{tracking_kp}_ki{ki}", outcome, ppm=ppm, max_words=max_words,
+                           gains={"tracking_kp": tracking_kp, "ki": ki}, read_at_end=["GAINS"])
+        trained(outcome, result)
+        outcome.check(result.reads["GAINS"] & 0x1F07 == tracking_kp | ki << 8, "GAINS does not read back")
+    return case
+
+
+CASES = [
+    ("bring_up_0ppm", bring_up_at(0)),
+    ("bring_up_plus_200ppm", bring_up_at(200)),
+    ("bring_up_minus_200ppm", bring_up_at(-200)),
+    ("closed_eye", closed_eye),
+    ("constant_zero", constant_zero),
+    ("skewed_eye", trains_to_centre("skewed_eye", data_skew_ps=SKEW_PS)),
+    ("small_eye", trains_to_centre("small_eye", amplitude=SMALL_AMPLITUDE)),
+    ("prbs15", prbs15),
+    ("register_port", register_port),
+    ("bus_order", bus_order),
+    ("gains_kp0_ki16", gains(0, 16, 200, 1_200_000)),
+    ("gains_kp4_ki8", gains(4, 8, -200, MAX_WORDS)),
+]
+
+
+def main():
+    from model import blocks as model_blocks
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    blocks = model_blocks.load(MODEL_SET)
+    print(f"model set: {MODEL_SET.relative_to(ROOT)} ({blocks.source})")
+    bench = Bench(folder, blocks)
+
+    failures = crashed = 0
+    total = Outcome()
+    for name, case in CASES:
+        outcome = Outcome()
+        try:
+            case(bench, outcome)
+        except (HarnessError, OSError, ValueError, KeyError) as error:
+            crashed += 1
+            outcome.faults.append(f"did not run: {error}")
+            traceback.print_exc(file=sys.stderr)
+        total.words += outcome.words
+        total.model_seconds += outcome.model_seconds
+        total.exchange_seconds += outcome.exchange_seconds
+        verdict = "fail" if outcome.faults else "pass"
+        failures += bool(outcome.faults)
+        detail = "; ".join(outcome.faults or outcome.notes)
+        print(f"case {name}: {verdict} ({detail})")
+
+    print(f"failures = {failures}")
+    print(f"cases = {len(CASES)}")
+    print(f"words = {total.words}")
+    if total.words:
+        print(f"model_us_per_word = {1e6 * total.model_seconds / total.words:.1f}")
+        print(f"exchange_us_per_word = {1e6 * total.exchange_seconds / total.words:.1f}")
+    cpu.report()
+    return 1 if crashed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from agarin import bring_up, cpu
+from agarin.bring_up import TRACK, HarnessError
+
+ROOT = Path(__file__).resolve().parent.parent
+UI_PS = 62.5
+
+SJ_HZ = 10e6
+SJ_PERIOD_WORDS = 100_000
+AFTER_WORDS = SJ_PERIOD_WORDS + 10_000
+MAX_WORDS = 60_000
+TRACE_EVERY = 16
+SIMULATORS = 2
+
+# (name, ppm, sj_uipp, seed)
+RUNS = [
+    ("plus200_sj020", 200, 0.20, 201),
+    ("minus200_sj020", -200, 0.20, 202),
+    ("plus200_sj035", 200, 0.35, 203),
+    ("minus200_sj035", -200, 0.35, 204),
+]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def worse_exponent(log10_bers):
+    """BER exponent (-log10 BER) of the worse of several estimates."""
+    values = list(log10_bers)
+    if not values:
+        raise BenchError("no BER estimate to pick from")
+    return -max(values)
+
+
+def block_measurements(corner, folder):
+    """Blocks of this corner: from the transistor benches, or from AGARIN_BLOCKS while those are built."""
+    from model import blocks as model_blocks
+
+    path = os.environ.get("AGARIN_BLOCKS")
+    if path:
+        print(f"blocks: {path} (AGARIN_BLOCKS, development only)")
+        measured = model_blocks.load(path)
+    else:
+        from agarin.measure import measure_blocks
+
+        measured = measure_blocks(corner)
+        print(f"blocks: measured at {corner} in this run")
+    if measured.corner != corner:
+        raise BenchError(f"the block measurements are of {measured.corner}, not {corner}")
+    measured.save(folder / "blocks.json")
+    return measured
+
+
+def closed_loop(blocks, folder, build, name, ppm, sj_uipp, seed):
+    result = bring_up.bring_up(blocks, ppm=ppm, sj_uipp=sj_uipp, sj_hz=SJ_HZ, seed=seed, max_words=MAX_WORDS,
+                               folder=folder / name, build=build, after_words=AFTER_WORDS,
+                               trace_every=TRACE_EVERY)
+    if result.state != TRACK or result.cal_fail or not result.locked:
+        raise BenchError(f"{name}: bring-up ended in {result.state_name}, locked {int(result.locked)}, "
+                         f"cal_fail {int(result.cal_fail)}, cause {result.cause_name}")
+    if result.histogram is None or result.histogram.total < AFTER_WORDS:
+        raise BenchError(f"{name}: no phase histogram over the tracking run")
+    return result
+
+
+def main():
+    from model.assumptions import Assumptions
+    from model.stateye import StatEye, ber_estimate
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model_bench" / corner))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    blocks = block_measurements(corner, folder)
+    assumptions = Assumptions()
+    eye = StatEye(blocks, assumptions)
+    build = bring_up.compile_rtl(folder)
+
+    with ThreadPoolExecutor(SIMULATORS) as pool:
+        jobs = [pool.submit(closed_loop, blocks, folder, build, *run) for run in RUNS]
+        results = [job.result() for job in jobs]
+
+    estimates = {}
+    words = model_seconds = exchange_seconds = 0.0
+    for (name, ppm, sj_uipp, seed), result in zip(RUNS, results):
+        log_ber = ber_estimate(blocks, assumptions, result.histogram, eye)
+        estimates[name] = log_ber
+        print(f"edge_code_{name} = {result.edge_code}")
+        print(f"data_offset_{name} = {result.data_offset}")
+        print(f"bring_up_words_{name} = {result.done_word}")
+        print(f"tracked_words_{name} = {result.histogram.total // 2}")
+        print(f"phase_pp_ui_{name} = {result.histogram.peak_to_peak_ps() / UI_PS:.3f}")
+        print(f"phase_rms_ps_{name} = {result.histogram.rms_ps():.2f}")
+        print(f"model_errors_{name} = {result.after_model_errors}")
+        print(f"model_bits_{name} = {result.after_model_bits}")
+        print(f"log10_ber_{name} = {log_ber:.2f}")
+        words += result.words
+        model_seconds += result.model_us_per_word * result.words * 1e-6
+        exchange_seconds += result.exchange_us_per_word * result.words * 1e-6
+
+    for line in assumptions.lines(blocks):
+        print(line)
+    print(f"ber_exponent = {worse_exponent(estimates[name] for name in estimates if name.endswith('sj020')):.2f}")
+    print(f"ber_exponent_sj035 = {worse_exponent(estimates[name] for name in estimates if name.endswith('sj035')):.2f}")
+    print(f"model_us_per_word = {1e6 * model_seconds / words:.1f}")
+    print(f"exchange_us_per_word = {1e6 * exchange_seconds / words:.1f}")
+    cpu.report()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, HarnessError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        cpu.report()
+        sys.exit(1)
