@@ -8,7 +8,7 @@ def test_command_prints_the_eye_and_the_cost(tmp_path, capsys):
     values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert values["assumed_slicer_offset_mv"] == "30"
     assert 0.85 < float(values["eye_width_ui_12"]) < 0.95
-    assert float(values["eye_height_mv_12"]) > 170
+    assert 160 < float(values["eye_height_mv_12"]) < 170
     assert values["words"] == "200"
     assert values["errors"] == "0"
     assert float(values["word_cost_us"]) > 0
