@@ -21,8 +21,6 @@ FAILED_MEASURE = re.compile(r"^\s*error: measure\s+(\w+)\s", re.IGNORECASE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 CORNER_FILES = {"corner.spice", "header.spice"}
 
-SLICER_CM_LOW = 0.47
-SLICER_CM_HIGH = 0.50
 PI_CODES = list(range(pi_code.CODES))
 
 
@@ -38,13 +36,6 @@ class Bench:
     may_fail: tuple = ()
 
 
-# return loss at the pad from the differential drive of 1 V behind 2 x 50 ohm
-RETURN_LOSS_LINES = [
-    "let s11 = 2*(v(padp)-v(padn)) - 1",
-    "let return_loss_db = -db(s11)",
-    "meas ac rl_min_db min return_loss_db from=100meg to=8g",
-]
-
 # tail Vds less Vdsat at the operating point, the lower of the two tails
 TAIL_OP_LINES = [
     "let vds_op = (v(xctle.sp) + v(xctle.sn) - abs(v(xctle.sp) - v(xctle.sn)))/2",
@@ -56,10 +47,9 @@ TAIL_OP_LINES = [
 
 BENCHES = {
     "bias": Bench("benches/frontend/bias_op.sp", stop=400e-9),
-    "ctle_ac": Bench("benches/frontend/ctle_ac.sp", edits=[("ac dec 100 1meg 20g", RETURN_LOSS_LINES)]),
+    "ctle_ac": Bench("benches/frontend/ctle_ac.sp"),
     "ctle_tran": Bench("benches/frontend/ctle_tran.sp", stop=8.2e-9,
                        edits=[("let vdsat = @n.xctle.n3[vdssat]", TAIL_OP_LINES)]),
-    "slicer": Bench("benches/slicer/slicer_resolve.sp", stop=600e-12),
     "pi_op": Bench("benches/pi/pi_operating_point.sp", stop=1.5e-9),
     "div": Bench("benches/divdemux/div_tran.sp", stop=5e-9),
     "demux": Bench("benches/divdemux/demux_tran.sp", stop=12e-9),
@@ -193,7 +183,7 @@ def bias(corner):
 
 def ctle_ac(corner):
     found = run_deck("ctle_ac", corner.folder, corner.header, corner.netlist)
-    names = ["out_cm_v", "ctle_supply_ma", "dc_gain_db", "peak_8g_db", "zero_ghz", "rl_min_db"]
+    names = ["out_cm_v", "ctle_supply_ma", "dc_gain_db", "peak_8g_db", "zero_ghz"]
     return dict(zip(names, need(found, names, "ctle_ac")))
 
 
@@ -205,36 +195,6 @@ def ctle_tran(corner):
     if values.pop("tran_reached_end") != 1:
         raise StudyError("ctle_tran: the transient did not reach its end")
     return values
-
-
-def slicer_input_range(common_mode):
-    """Input common modes of the two slicers, widened to take in the CTLE's own."""
-    return min(SLICER_CM_LOW, common_mode), max(SLICER_CM_HIGH, common_mode)
-
-
-def slicer(corner):
-    (common_mode,) = need(run_deck("ctle_ac", corner.folder / "ctle", corner.header, corner.netlist),
-                          ["out_cm_v"], "slicer: ctle operating point")
-    low, high = slicer_input_range(common_mode)
-    text = (ROOT / BENCHES["slicer"].deck).read_text()
-    for name, value in (("cm_low", low), ("cm_high", high)):
-        text, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value:.4f}", text, flags=re.MULTILINE)
-        if count != 1:
-            raise StudyError(f"slicer: the deck has {count} lines '.param {name}=', one expected")
-    found = run_deck("slicer", corner.folder, corner.header, corner.netlist, text=text)
-    names = ["resolve_ps", "rise_low", "fall_low", "rise_high", "fall_high", "hold_fraction", "slicer_ua",
-             "clk_rise_ps", "clk_fall_ps"]
-    values = dict(zip(names, need(found, names, "slicer")))
-    return {
-        "resolve_ps": values["resolve_ps"],
-        "resolve_low_cm_ps": 1e12 * max(values["rise_low"], values["fall_low"]),
-        "resolve_high_cm_ps": 1e12 * max(values["rise_high"], values["fall_high"]),
-        "cm_low_v": low,
-        "cm_high_v": high,
-        "hold_fraction": values["hold_fraction"],
-        "slicer_ua": values["slicer_ua"],
-        "clk_rise_ps": 1e12 * values["clk_rise_ps"],
-    }
 
 
 def pi_op(corner):
@@ -322,7 +282,7 @@ def setup_hold(corner):
     return result
 
 
-COMMANDS = {"bias": bias, "ctle_ac": ctle_ac, "ctle_tran": ctle_tran, "slicer": slicer, "pi_op": pi_op,
+COMMANDS = {"bias": bias, "ctle_ac": ctle_ac, "ctle_tran": ctle_tran, "pi_op": pi_op,
             "pi_codes": pi_codes, "div": div, "demux": demux, "setup_hold": setup_hold}
 
 

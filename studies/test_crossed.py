@@ -1,4 +1,3 @@
-import math
 import shutil
 import subprocess
 import sys
@@ -111,13 +110,7 @@ def test_failed_measure_passes_only_where_the_deck_expects_it():
     assert not study.expected_line("Error: measure  t_ck  when(WHEN) : out of interval", ("t_q",))
 
 
-# slicer common modes and clock delays
-
-def test_slicer_range_takes_in_the_ctle_common_mode():
-    assert study.slicer_input_range(0.487) == (0.47, 0.50)
-    assert study.slicer_input_range(0.455) == (0.455, 0.50)
-    assert study.slicer_input_range(0.515) == (0.47, 0.515)
-
+# clock delays
 
 def test_fold_period():
     assert study.fold_period(-107.11) == pytest.approx(17.89)
@@ -181,23 +174,12 @@ def test_bad_curve_figuress_fail():
         study.curve_figures([0, 2], [0.0, float("nan")])
 
 
-# the lines added to the design decks, on circuits with a known answer
+# the lines added to a design deck, on a circuit with a known answer
 
 def ngspice_figures(tmp_path, deck):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the path")
     return study.figures(study.run_spice(deck, tmp_path, "known"))
-
-
-@pytest.mark.parametrize("ohms, expected", [(75, -20 * math.log10(0.2)), (25, -20 * math.log10(1 / 3))])
-def test_return_loss_of_a_resistive_termination(tmp_path, ohms, expected):
-    deck = "\n".join([
-        "return loss of two resistors",
-        "vtxp txp 0 dc 0 ac 0.5", "vtxn txn 0 dc 0 ac 0.5 180",
-        "rtxp txp txpc 50", "rtxn txn txnc 50", "ccoupp txpc padp 100n", "ccoupn txnc padn 100n",
-        f"rtp padp vcm {ohms}", f"rtn padn vcm {ohms}", "cvcm vcm 0 2p",
-        ".control", "ac dec 10 1meg 20g", *study.RETURN_LOSS_LINES, f"echo {study.spice.DONE}", ".endc", ".end", ""])
-    assert ngspice_figures(tmp_path, deck)["rl_min_db"] == pytest.approx(expected, abs=0.02)
 
 
 @pytest.mark.parametrize("sp, sn", [(0.30, 0.20), (0.20, 0.30)])
