@@ -103,9 +103,8 @@ class LaneModel:
         self._noise = generator(seed, "noise")
         self._band = generator(seed, "band")
 
-        # Pulse lookup by nearest point at 1/4096 UI (at most 0.008 ps off). The channel delay before
-        # the pulse arrives is cut off, so fewer bits reach each sample, and zeros on both sides
-        # cover every lag within one word.
+        # the pulse is looked up at the nearest 1/4096 UI point (0.008 ps at most), without the
+        # channel delay before it arrives, so fewer bits reach each sample
         fine = CursorTable(blocks, amplitude, LOOKUP_STEPS)
         alive = np.flatnonzero(np.abs(fine.values) > NEGLIGIBLE_MV)
         if len(alive) == 0:
