@@ -15,7 +15,6 @@ NOISE_HIGH = 32e9
 NOISE_SWEEP_HIGH = 40e9
 NOISE_POINTS_PER_DECADE = 40
 SLICER_LEVEL = 0.02
-PERIOD_PS = 125.0
 
 
 class MeasureError(RuntimeError):
@@ -117,17 +116,10 @@ def ctle_noise(corner):
 
 # interpolator curves
 
-def curve_ps(arrivals):
-    return np.mod(np.asarray(arrivals, dtype=float) * 1e12, PERIOD_PS)
-
-
 def pi_curve(corner, name):
     """One interpolator's curve with its own slicers (and the divider for the data PI) as load."""
-    from agarin import lane
-
-    loads = dict(zip(("data", "edge"), lane.pi_loads(corner)))
-    return bench_pi.pi_curve(corner.header, [corner.netlist], Path(corner.folder) / f"pi_{name}", loads[name],
-                             outputs=("ckp", "ckn"))
+    loads = dict(zip(("data", "edge"), bench_pi.pi_loads(corner)))
+    return bench_pi.pi_curve(corner.header, [corner.netlist], Path(corner.folder) / f"pi_{name}", loads[name])
 
 
 # everything the model takes from one corner
@@ -151,26 +143,18 @@ def measure_blocks(corner, workers=3):
         results = {name: part.result() for name, part in parts.items()}
 
     step, timing, noise = results["front"]
-    data, edge = results["data"].arrivals, results["edge"].arrivals
-
-    # a slicer fires on its clock pin's rise: ckp for D0 and E270, ckn for D180 and E90
     return Blocks(
         corner=corner.name,
         pulse_start_ps=float(transmitter.T0 * 1e12),
         pulse_mv=step.pulse * 1e3,
-        data_rise_ps=curve_ps(data["ckp"]),
-        data_fall_ps=curve_ps(data["ckn"]),
-        edge_rise_ps=curve_ps(edge["ckp"]),
-        edge_fall_ps=curve_ps(edge["ckn"]),
+        **bench_pi.model_curves(results["data"], results["edge"]),
         sampling_instant_ps=float(timing.instant * 1e12),
         ctle_noise_mv_rms=noise * 1e3,
         source=f"transistor runs at {corner.name}: full-swing step, both PI curves with their slicer loads, "
                f"slicer instant at {SLICER_LEVEL * 1e3:g} mV, CTLE .noise over {NOISE_LOW:g} to {NOISE_HIGH:g} Hz",
         extra={"output_cm_v": step.output_cm_v, "step_swing_mv": step.swing_mv, "step_drift_mv": step.drift_mv,
-               "step_tail_vds_min_mv": step.tail_vds_min_mv, "slicer_clock_to_q_ps": timing.clock_to_q * 1e12,
-               "noise_band_hz": [NOISE_LOW, NOISE_HIGH],
-               "data_inl_deg": results["data"].inl_deg.get("ckp"),
-               "edge_inl_deg": results["edge"].inl_deg.get("ckp")},
+               "step_tail_vds_min_mv": step.tail_vds_min_mv, "tail_vdsat_mv": step.tail_vdsat_mv,
+               "slicer_clock_to_q_ps": timing.clock_to_q * 1e12, "noise_band_hz": [NOISE_LOW, NOISE_HIGH]},
     )
 
 

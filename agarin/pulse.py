@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -20,8 +21,21 @@ OUTPUTS = ("v(slp)", "v(sln)")
 TAILS = ("v(xctle.sp)", "v(xctle.sn)")
 
 
+VDSAT_LINES = ("op", "let tail_vdsat = 1e3 * @n.xctle.n3[vdssat]", 'echo "tail_vdsat_mv = $&tail_vdsat"')
+
+
 class PulseError(ValueError):
     pass
+
+
+def logged_value(log, name):
+    values = re.findall(rf"^{name} = (\S+)\s*$", log, flags=re.M)
+    if len(values) != 1:
+        raise PulseError(f"the log gives {len(values)} values of {name}, not one")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise PulseError(f"{name} = {values[0]} is not a number") from None
 
 
 def includes(corner, *more):
@@ -51,11 +65,11 @@ def front_end_lines(corner):
     return lines + [""]
 
 
-def transient(stop, data, vectors, step=1e-12):
+def transient(stop, data, vectors, step=1e-12, before=()):
     # no rshunt here: 10 Mohm on each of the channel's several hundred nodes a line pulls the pad
     # common mode from 0.466 V to 0.26 V at ss_cold, and the CTLE tails with it
     return [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p", ".option method=gear",
-            ".control", "run", f"wrdata {data} {' '.join(vectors)}",
+            ".control", *before, "run", f"wrdata {data} {' '.join(vectors)}",
             f"echo {spice.DONE}", ".endc", ".end", ""]
 
 
@@ -71,7 +85,7 @@ def pulse_deck(corner, settle=SETTLE_UIS, length=PULSE_UIS):
     lines = [f"agarin front end, full-swing step after {settle} UI low, corner {corner.name}"]
     lines += front_end_lines(corner)
     lines += transmitter.source_lines(bits, common_mode=TX_COMMON_MODE)
-    return lines + transient(stop, "step.txt", OUTPUTS + TAILS), stop
+    return lines + transient(stop, "step.txt", OUTPUTS + TAILS, before=VDSAT_LINES), stop
 
 
 def pulse_from_step(time, step, edge, ui=UI, length=PULSE_UIS, steps=STEPS):
@@ -97,6 +111,7 @@ class Step(NamedTuple):
     drift_mv: float
     output_cm_v: float
     tail_vds_min_mv: float
+    tail_vdsat_mv: float
 
 
 def measure_step(corner, settle=SETTLE_UIS, length=PULSE_UIS):
@@ -108,7 +123,7 @@ def measure_step(corner, settle=SETTLE_UIS, length=PULSE_UIS):
     folder = Path(corner.folder) / "pulse"
     folder.mkdir(parents=True, exist_ok=True)
     deck, stop = pulse_deck(corner, settle, length)
-    spice.run("\n".join(deck), folder, "step")
+    log = spice.run("\n".join(deck), folder, "step")
     time, values = waveform.read_wrdata(folder / "step.txt", stop, vectors=len(OUTPUTS + TAILS))
     differential = values[:, 0] - values[:, 1]
     edge = T0 + settle * UI
@@ -123,7 +138,7 @@ def measure_step(corner, settle=SETTLE_UIS, length=PULSE_UIS):
                          f"against a swing of {swing * 1e3:.1f} mV")
     settled = time > T0 + 4 * UI
     return Step(pulse, swing * 1e3, drift * 1e3, float((values[0, 0] + values[0, 1]) / 2),
-                float(values[settled][:, 2:].min()) * 1e3)
+                float(values[settled][:, 2:].min()) * 1e3, logged_value(log, "tail_vdsat_mv"))
 
 
 def pulse_response(corner):

@@ -97,6 +97,3 @@ def test_environment(tmp_path):
     with pytest.raises(MeasureError):
         measure.corner_from_environment(told | {"SIGNOFF_VDD": "low"})
 
-
-def test_curve_wraps_into_one_clock_period():
-    assert list(measure.curve_ps([0.0, 62.5e-12, 130e-12, -5e-12])) == pytest.approx([0.0, 62.5, 5.0, 120.0])

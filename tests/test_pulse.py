@@ -88,3 +88,13 @@ def test_deck_has_no_rshunt(tmp_path):
     assert "Xctle padp padn slp sln" in text
     assert stop == pytest.approx(pulse.T0 + (pulse.SETTLE_UIS + pulse.PULSE_UIS + 1) * UI)
     assert Path(pulse.CHANNEL).is_file()
+
+
+def test_logged_value_needs_exactly_one_number():
+    assert pulse.logged_value("x\ntail_vdsat_mv = 59.1\n", "tail_vdsat_mv") == pytest.approx(59.1)
+    with pytest.raises(pulse.PulseError):
+        pulse.logged_value("x\n", "tail_vdsat_mv")
+    with pytest.raises(pulse.PulseError):
+        pulse.logged_value("tail_vdsat_mv = 59.1\ntail_vdsat_mv = 60\n", "tail_vdsat_mv")
+    with pytest.raises(pulse.PulseError):
+        pulse.logged_value("tail_vdsat_mv = nan-ish\n", "tail_vdsat_mv")

@@ -73,6 +73,8 @@ def main():
         "height_error_pct": height_error,
         "width_error_pct": width_error,
         "tail_vds_min_mv": tail * 1e3,
+        "tail_vdsat_mv": step.tail_vdsat_mv,
+        "tail_headroom_mv": tail * 1e3 - step.tail_vdsat_mv,
         "step_tail_vds_min_mv": step.tail_vds_min_mv,
         "step_swing_mv": step.swing_mv,
         "output_cm_v": step.output_cm_v,
