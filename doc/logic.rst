@@ -121,7 +121,7 @@ Loop
 
 The phase detector looks at each data-edge-data triple that has a transition. An edge sample equal to the earlier bit means the clock is early, and one equal to the later bit means it is late. The net vote is early minus late (-16 to +16), and a positive vote moves both codes up, which is a later clock. The triple of edge_bits[15] uses the previous word's last data bit.
 
-The filter acts on the sign of the vote. Gains are powers of two, Kp = 2^-kp codes a word and Ki = 2^-ki codes a word a word, with kp from 0 to 4 and ki from 8 to 16. The phase accumulator and the integrator carry 16 fraction bits. The integrator saturates at +-0.5 code a word. The step, proportional term plus integrator, is clamped to +-1 code a word, so the edge code never moves by more than one code in a word.
+The filter acts on the sign of the vote. Gains are powers of two, Kp = 2^-kp codes a word and Ki = 2^-ki codes a word a word, with kp from 0 to 4 and ki from 8 to 16. The phase accumulator and the integrator carry 16 fraction bits. The integrator saturates at +-0.5 code a word. The step, proportional term plus integrator, is clamped to +-1 code a word, so the edge code never moves by more than one code in a word. When a hold starts, the integrator is loaded with the mean step of the last words (an average with a time constant of 512 words). The hold then keeps the part of the frequency that the proportional path was carrying, which the lower scan gain could not carry on its own.
 
 The data offset steps by one code a word towards its target, clamped to OFFSET_CLAMP. It waits in any word where the edge code steps in the same direction, so the data code also moves by at most one code a word. This holds at scan entry and exit, during centring and for the fallback.
 

@@ -27,6 +27,10 @@ module agarin_loop (
     logic signed [17:0]  integrator;
     logic [FRACTION+5:0] phase_next;
     logic signed [17:0]  integrator_next;
+    logic signed [26:0]  step_average;
+    logic signed [26:0]  step_average_next;
+    logic signed [17:0]  mean_step;
+    logic                held;
     logic [5:0]          offset_next;
 
     // gains
@@ -62,8 +66,20 @@ module agarin_loop (
         end
 
         integrator_sum = 19'(integrator) + 19'(integral);
+        if (step_average >>> 9 > 27'(INTEGRATOR_LIMIT))
+            mean_step = INTEGRATOR_LIMIT;
+        else if (step_average >>> 9 < -27'(INTEGRATOR_LIMIT))
+            mean_step = -INTEGRATOR_LIMIT;
+        else
+            mean_step = 18'(step_average >>> 9);
+
+        // At the start of a hold the integrator takes the mean step of about the last
+        // 512 words, so the frequency that the proportional path was still carrying is
+        // not lost when the gain drops to the scan kp.
         if (clear)
             integrator_next = '0;
+        else if (hold && !held && enable)
+            integrator_next = mean_step;
         else if (hold || !enable)
             integrator_next = integrator;
         else if (integrator_sum > 19'(INTEGRATOR_LIMIT))
@@ -84,6 +100,12 @@ module agarin_loop (
 
         phase_next = enable ? phase + {{(FRACTION-12){step[17]}}, step} : phase;
         edge_code_next = phase_next[FRACTION+5:FRACTION];
+
+        // 512 times the mean step, averaged over about 512 words
+        if (clear || !enable)
+            step_average_next = '0;
+        else
+            step_average_next = step_average + 27'(step) - (step_average >>> 9);
     end
 
     // data offset
@@ -120,17 +142,21 @@ module agarin_loop (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            phase      <= '0;
-            integrator <= '0;
-            offset     <= 6'd16;
-            edge_code  <= 6'd0;
-            data_code  <= 6'd16;
+            phase        <= '0;
+            integrator   <= '0;
+            step_average <= '0;
+            held         <= 1'b0;
+            offset       <= 6'd16;
+            edge_code    <= 6'd0;
+            data_code    <= 6'd16;
         end else begin
-            phase      <= phase_next;
-            integrator <= integrator_next;
-            offset     <= offset_next;
-            edge_code  <= edge_code_next;
-            data_code  <= data_code_next;
+            phase        <= phase_next;
+            integrator   <= integrator_next;
+            step_average <= step_average_next;
+            held         <= hold;
+            offset       <= offset_next;
+            edge_code    <= edge_code_next;
+            data_code    <= data_code_next;
         end
 
 endmodule

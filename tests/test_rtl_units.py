@@ -367,3 +367,15 @@ def test_margin_scan_stops_each_side_at_its_first_failing_code(tmp_path):
     # each code costs its dwell and settling, plus the walk back across the passing run
     codes = high - low + 1
     assert codes * 2 ** dwell_exponent <= int(figures["scan_words"]) <= codes * (2 ** dwell_exponent + 8 + 3) + 64
+
+
+def test_hold_takes_the_mean_step(tmp_path):
+    rows = [tuple(int(value) for value in row) for row in records(simulate("rtl_loop_hold_tb", tmp_path), "hold")]
+    free = rows[2999][2]
+    # ki 16 adds 1/4 unit a word for each + and removes it for each -, so 250 after 3000 words
+    assert free == 250
+    # kp 2 carries 1/4 code a word with a mean sign of 1/3, in units of 2^-14 code a word
+    expected = free + 16384 * 0.25 / 3
+    held = [row[2] for row in rows[3000:]]
+    assert abs(held[0] - expected) < 0.05 * expected
+    assert len(set(held[1:])) == 1 and held[1] == held[0]

@@ -1,0 +1,36 @@
+`timescale 1ps/1ps
+
+module rtl_loop_hold_tb;
+
+    logic              clk = 1'b0;
+    logic              rst_n = 1'b1;
+    logic              hold = 1'b0;
+    logic signed [5:0] vote = '0;
+    logic [5:0]        edge_code, data_code, offset, edge_code_next, data_code_next;
+    logic [15:0]       integrator_word;
+
+    agarin_loop loop (
+        .clk(clk), .rst_n(rst_n), .enable(1'b1), .clear(1'b0), .hold(hold), .kp(3'd2), .ki(5'd16),
+        .vote(vote), .offset_target(6'd16), .clamp_low(6'd0), .clamp_high(6'd32),
+        .edge_code(edge_code), .data_code(data_code), .offset(offset),
+        .edge_code_next(edge_code_next), .data_code_next(data_code_next),
+        .integrator_word(integrator_word)
+    );
+
+    always #500 clk = ~clk;
+
+    // votes of +, +, - for 3000 words, then held for 100 words
+    initial begin
+        #100 rst_n = 1'b0;
+        #1300 rst_n = 1'b1;
+        for (int i = 0; i < 3100; i++) begin
+            @(negedge clk);
+            vote = (i % 3 == 2) ? -6'sd5 : 6'sd7;
+            hold = i >= 3000;
+            @(posedge clk);
+            #1 $display("hold %0d %0d %0d", i, hold, $signed(integrator_word));
+        end
+        $finish;
+    end
+
+endmodule
