@@ -133,8 +133,7 @@ class LaneModel:
         self.errors = 0
         self._data_code = None
         self._unwrapped_code = 0
-        self._phases = np.zeros((self.block_words, 3))
-        self._recorded = 0
+        self._offsets, self._phases = [], []
         self._histograms = {}
 
     def _centre_index(self):
@@ -163,10 +162,11 @@ class LaneModel:
             raise RuntimeError("the data clock moved back beyond the bits kept")
 
     def _draws(self):
+        """Clock RJ in lookup steps, noise less the slicer offset, and the band's coin, for one word."""
         if self._draw == self.block_words:
             shape = (self.block_words, SAMPLES)
-            self._clock_block = self.assumptions.clock_rj_ps_rms * self._clock_rj.standard_normal(shape)
-            self._noise_block = self.sigma_mv * self._noise.standard_normal(shape)
+            self._clock_block = (self.assumptions.clock_rj_ps_rms * self._scale) * self._clock_rj.standard_normal(shape)
+            self._noise_block = self.sigma_mv * self._noise.standard_normal(shape) - self.offset_mv
             self._coin_block = self._band.random(shape) < 0.5
             self._draw = 0
         row = self._draw
@@ -176,7 +176,8 @@ class LaneModel:
     # sampling times of one word
 
     def _pattern(self, edge_code, data_code):
-        """Sampling times within a word, in bus-bit order, from the start of its first period."""
+        """Sampling times within a word from the start of its first period (as lookup positions, in
+        bus-bit order), their first and last, and the times of D0 and D180 in the first period."""
         key = (edge_code, data_code)
         if key not in self._patterns:
             blocks = self.blocks
@@ -189,7 +190,7 @@ class LaneModel:
             periods = np.arange(2 * PERIODS).reshape(BUS_WORDS, 1, PERIODS) * PERIOD_PS
             first = self.rise_data[data_code] + blocks.sampling_instant_ps
             times = (first + periods + within[None, :, None]).ravel()
-            self._patterns[key] = (times, float(times.min()), float(times.max()),
+            self._patterns[key] = (times * self._scale + self._shift, float(times.min()), float(times.max()),
                                    float(first + skew), float(first + d180 + skew))
         return self._patterns[key]
 
@@ -204,14 +205,16 @@ class LaneModel:
         return (2 * PERIODS * self.words + wraps) * PERIOD_PS
 
     def _nominal(self, time_ps):
-        """Nominal send time s with s + delay(s) = time_ps; two fixed-point steps hold it to well
-        under a femtosecond because the delay moves slowly."""
+        """Nominal send time s with s + delay(s) = time_ps. Each fixed-point step shrinks the error by
+        the delay's slope, so two steps leave 0.014 ps after 1.7 million words at 200 ppm."""
         delay = self.jitter.delay_at
         return time_ps - delay(time_ps - delay(time_ps))
 
-    def _sent(self, time_ps):
-        """Bit whose eye holds a sampling time, and the time as a phase of bit 0."""
-        bit = round(self._nominal(time_ps - self.centre_ps) / UI_PS)
+    def _sent(self, time_ps, delay_ps):
+        """Bit whose eye holds a sampling time, and the time as a phase of bit 0. delay_ps is the
+        transmitter delay of bits sent about then."""
+        since = time_ps - self.centre_ps
+        bit = round((since - self.jitter.delay_at(since - delay_ps)) / UI_PS)
         return bit, time_ps - bit * UI_PS - self.jitter.delay_at(bit * UI_PS)
 
     def word(self, edge_code, data_code):
@@ -222,31 +225,29 @@ class LaneModel:
         clock, noise, coin = self._draws()
         start = self._start_ps(data_code)
         pattern, first, last, d0, d180 = self._pattern(edge_code, data_code)
-        times = (start + pattern) + clock
 
-        # slicer inputs, with a spare bit each side of the bits that reach the samples
-        earliest = start + first - self._clock_reach - self._reach_end_ps
-        latest = start + last + self._clock_reach - self._reach_start_ps
-        low = math.floor(self._nominal(earliest) / UI_PS) - 1
-        high = math.ceil(self._nominal(latest) / UI_PS) + 2
+        # slicer inputs, with spare bits each side of those that reach the samples
+        delay = self.jitter.delay_at(self._nominal(start))
+        low = math.floor((start + first - self._clock_reach - self._reach_end_ps - delay) / UI_PS) - 2
+        high = math.ceil((start + last + self._clock_reach - self._reach_start_ps - delay) / UI_PS) + 3
         if high > self._next_bit or low < self._first_bit:
             self._cover(low, high)
         low, high = low - self._first_bit, high - self._first_bit
-        ticks = (times * self._scale + self._shift).astype(np.int64)
+        ticks = ((pattern + start * self._scale) + clock).astype(np.int64)
         level = self._fine[ticks[:, None] - self._ticks[low:high]] @ self._signs[low:high]
         level += noise
 
-        # decisions
-        decision = level > self.offset_mv
-        d0_bit, d0_phase = self._sent(start + d0)
-        d180_bit, d180_phase = self._sent(start + d180)
+        # decisions, level now taken from the threshold
+        decision = level > 0
+        d0_bit, d0_phase = self._sent(start + d0, delay)
+        d180_bit, d180_phase = self._sent(start + d180, delay)
         sent_index = SENT_STEP + (d0_bit - self._first_bit)
         if d180_bit != d0_bit + 1:
             sent_index += FROM_D180 * (d180_bit - d0_bit - 1)
         sent = self._bits[sent_index]
 
         # a decision within the sensitivity band is a coin toss on an edge slicer and wrong on a data slicer
-        unsure = np.abs(level - self.offset_mv) < self.band_mv / 2
+        unsure = np.abs(level) < self.band_mv / 2
         if unsure.any():
             decision = np.where(unsure, coin, decision)
             doubtful = unsure[DATA]
@@ -254,7 +255,10 @@ class LaneModel:
                 decision[DATA] = np.where(doubtful, ~sent, decision[DATA])
         self.errors += int(np.count_nonzero(decision[DATA] != sent))
         self.bits_checked += len(sent)
-        self._record((data_code - edge_code) % CODES, d0_phase, d180_phase)
+        self._offsets.append((data_code - edge_code) % CODES)
+        self._phases.append((d0_phase, d180_phase))
+        if len(self._offsets) == self.block_words:
+            self._flush()
 
         self.words += 1
         both = int.from_bytes(np.packbits(decision, bitorder="little").tobytes(), "little")
@@ -262,18 +266,12 @@ class LaneModel:
 
     # phase histograms
 
-    def _record(self, offset, d0, d180):
-        self._phases[self._recorded] = offset, d0, d180
-        self._recorded += 1
-        if self._recorded == len(self._phases):
-            self._flush()
-
     def _flush(self):
-        rows = self._phases[:self._recorded]
-        for offset in np.unique(rows[:, 0]).astype(int):
-            chosen = rows[rows[:, 0] == offset, 1:]
-            self._histograms.setdefault(offset, PhaseHistogram(HISTOGRAM_BIN_PS)).add(chosen)
-        self._recorded = 0
+        offsets = np.array(self._offsets)
+        phases = np.array(self._phases)
+        for offset in np.unique(offsets):
+            self._histograms.setdefault(int(offset), PhaseHistogram(HISTOGRAM_BIN_PS)).add(phases[offsets == offset])
+        self._offsets, self._phases = [], []
 
     def histogram(self, offset=None):
         """Data sampling phases of bit 0 (ps from the transmitter origin) of every word so far,

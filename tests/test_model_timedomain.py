@@ -212,3 +212,21 @@ def test_tracking_loop_follows_drift_through_code_wraps(ppm):
     # the bus stream stays one PRBS15, so no wrap repeats or drops a clock period
     stream = np.array(stream)
     assert np.array_equal(stream[15:], stream[:-15] ^ stream[1:-14])
+
+
+def test_drift_sweeps_the_eye_and_counts_errors_like_the_statistical_eye():
+    from model import stateye
+
+    # 1000 ppm over 6000 words sweeps the UI 96 times and takes the delay to 6 ns, where picking the
+    # sent bit with the delay of the sampling time instead of the send time would be 6 ps off
+    blocks = synthetic.rectangle(100.0)
+    assumptions = Assumptions(tx_rj_ps_rms=0.0, clock_rj_ps_rms=2.5)
+    model = LaneModel(blocks, ppm=1000.0, pattern="prbs15", assumptions=assumptions, seed=4)
+    for _ in range(6000):
+        model.word(50, 2)
+    histogram = model.histogram()
+    assert histogram.peak_to_peak_ps() == pytest.approx(UI, abs=0.2)
+    assert histogram.mean_ps() == pytest.approx(model.centre_ps, abs=1.0)
+    expected = stateye.StatEye(blocks, assumptions).mean_ber(histogram)
+    assert 0.01 < expected < 0.05
+    assert model.error_rate() == pytest.approx(expected, rel=0.1)
