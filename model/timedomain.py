@@ -283,6 +283,13 @@ class LaneModel:
                 total.merge(histogram)
         return total
 
+    def clear(self):
+        """Start the error count and the phase histograms again, for example after bring-up."""
+        self.errors = 0
+        self.bits_checked = 0
+        self._offsets, self._phases = [], []
+        self._histograms = {}
+
     def error_rate(self):
         if self.bits_checked == 0:
             raise RuntimeError("no data bit has been decided")

@@ -121,6 +121,11 @@ def test_histogram_by_offset():
     assert model.histogram(15).total == 6
     assert model.histogram().total == 16
 
+    model.clear()
+    model.word(edge, data)
+    assert model.histogram().total == 2
+    assert model.bits_checked == 16
+
 
 def test_seed_repeats_and_changes_the_noise():
     blocks = synthetic.rectangle(100.0)

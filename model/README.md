@@ -47,7 +47,7 @@ A bus word is four 125 ps clock periods. In period c the slicers decide at the t
 
 The data code is unwrapped over the run, so a wrap from 63 to 0 moves ckd on by one code and keeps every clock period. `data_skew_ps` delays both data samples. The voltage at a decision is the sum over the sent bits of s_n h(t - t_n), where t_n is the bit's send time moved by the transmitter jitter, plus Gaussian noise. The pulse is looked up at 1/4096 UI.
 
-A data decision inside the sensitivity band is made wrong, and an edge decision inside it is a coin toss from its own seeded stream. The slicer offset takes the sign that brings the threshold nearer the pattern's closer level at the eye centre (negative for the zeros pattern). The model counts its own data errors against the bits sent (`errors`, `bits_checked`), and records the sampling phase of D0 and D180 in each word's first period, as a phase of bit 0, into a histogram per data offset (`histogram()` and `histogram(offset)`).
+A data decision inside the sensitivity band is made wrong, and an edge decision inside it is a coin toss from its own seeded stream. The slicer offset takes the sign that brings the threshold nearer the pattern's closer level at the eye centre (negative for the zeros pattern). The model counts its own data errors against the bits sent (`errors`, `bits_checked`), and records the sampling phase of D0 and D180 in each word's first period, as a phase of bit 0, into a histogram per data offset (`histogram()` and `histogram(offset)`). `clear()` starts the counts and histograms again, for example after bring-up.
 
 `cost_per_word(model, words)` times `word()` over a fixed count of words in CPU seconds.
 
