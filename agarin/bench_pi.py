@@ -1,5 +1,4 @@
 """Phase interpolator curves: clock arrivals at every code at the real loads, INL, monotonicity and duty cycle."""
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -33,7 +32,6 @@ class PiCurve:
     arrivals: dict
     falls: dict
     supply_current: np.ndarray
-    analysis_seconds: float = float("nan")
 
     @property
     def mean_supply_current(self):
@@ -97,13 +95,14 @@ def code_deck(header, netlists, load, codes, change_times, stop, data_file, outp
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
     lines += ["", "* supplies and bias", "Vdd vdd 0 {vdd}", "Vddload vddload 0 {vdd}",
               "Ibias 0 ibias {vdd/(7k*rscale)}", ""]
-    lines += clocks.clock_sources(stop)
+    # one interpolator hangs on the clocks here, so the shunt capacitors also carry the other one's input
+    lines += clocks.clock_sources(stop, load=clocks.INPUT_LOAD / 2)
     lines += [""] + code_sources(codes, change_times)
     lines += ["", f"Xpi {ports} {cell}", "", "* clock loads", load.strip(), ""]
-    vectors = " ".join(f"v({output})" for output in outputs)
-    lines += [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p", ".option method=gear rshunt=1e7", "",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage time",
-              f"wrdata {data_file} {vectors} v(vdd) i(vdd)",
+    vectors = " ".join(f"v({output})" for output in outputs) + " v(vdd) i(vdd)"
+    lines += [f".save {vectors}", f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p",
+              ".option method=gear rshunt=1e7", "",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data_file} {vectors}",
               f"echo {spice.DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -197,21 +196,25 @@ def duty_error(rises, falls, period=PERIOD):
     return np.mod(np.asarray(falls) - np.asarray(rises), period) - period / 2
 
 
-def curve_metrics(arrivals, period=PERIOD):
-    """INL (deg, worst magnitude after the best-fit line of slope 360/64 deg a code) and steps not positive."""
+def inl_profile(arrivals, period=PERIOD):
+    """Phase error of each code (deg) about the best-fit line of slope 360/64 deg a code, and the steps (s).
+
+    Each step, the wrap from code 63 to 0 included, is folded into (-T/2, T/2].
+    """
     arrivals = np.asarray(arrivals, dtype=float)
     if arrivals.shape != (pi_code.CODES,) or not np.all(np.isfinite(arrivals)):
         raise ValueError(f"a curve needs {pi_code.CODES} finite arrival times")
-
-    # each step, the wrap from code 63 to 0 included, folded into (-T/2, T/2]
     steps = wrapped(np.roll(arrivals, -1) - arrivals, period)
     steps[steps == -period / 2] = period / 2
-    reversals = int(np.count_nonzero(steps <= 0))
-
     phase = np.concatenate([[0.0], np.cumsum(steps[:-1])]) * 360.0 / period
     residual = phase - DEGREES_PER_CODE * np.arange(pi_code.CODES)
-    residual -= np.mean(residual)
-    return float(np.max(np.abs(residual))), reversals, steps
+    return residual - np.mean(residual), steps
+
+
+def curve_metrics(arrivals, period=PERIOD):
+    """INL (deg, worst magnitude), the count of steps that are not positive, and the steps."""
+    residual, steps = inl_profile(arrivals, period)
+    return float(np.max(np.abs(residual))), int(np.count_nonzero(steps <= 0)), steps
 
 
 def schedule(count, settle_cycles=SETTLE_CYCLES, dwell_cycles=DWELL_CYCLES, period=PERIOD,
@@ -244,8 +247,7 @@ def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / "pi_curve.data"
     data.unlink(missing_ok=True)
-    log = spice.run(code_deck(header, netlists, load, codes, changes, stop, data.name, outputs, cell, step),
-                    folder, "pi_curve")
+    spice.run(code_deck(header, netlists, load, codes, changes, stop, data.name, outputs, cell, step), folder, "pi_curve")
     waves = read_waveforms(data, stop)
 
     time = waves["time"]
@@ -265,14 +267,7 @@ def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle
     for end in ends:
         window = (time >= end - measure_cycles * PERIOD) & (time <= end)
         supply.append(-np.trapezoid(waves["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0]))
-    return PiCurve(codes, arrivals, falls, np.array(supply), analysis_seconds(log))
-
-
-def analysis_seconds(log):
-    found = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", log)
-    if len(found) != 1:
-        raise SpiceError("the curve's log does not give its analysis time once")
-    return float(found[0])
+    return PiCurve(codes, arrivals, falls, np.array(supply))
 
 
 def pi_curves(corner):

@@ -60,7 +60,6 @@ def figures(curves):
         skew = bench_pi.wrapped(curve.arrivals["ckn"] - curve.falls["ckp"]) * 1e12
         results[f"{clock}_complement_skew_ps"] = worst(skew)
         results[f"{name}_supply_ma"] = curve.mean_supply_current * 1e3
-        results[f"{name}_curve_analysis_s"] = curve.analysis_seconds
     return results
 
 
@@ -72,11 +71,21 @@ def save(curves, corner, path):
     Path(path).write_text(json.dumps(table, indent=1) + "\n")
 
 
+def measure(corner):
+    """Both curves one after the other, so that each one's CPU seconds can be told apart."""
+    curves, seconds = {}, {}
+    for name, load in zip(("data", "edge"), bench_pi.pi_loads(corner)):
+        before = cpu.cpu_seconds()
+        curves[name] = bench_pi.pi_curve(corner.header, [corner.netlist], corner.folder / f"pi_{name}", load)
+        seconds[name] = cpu.cpu_seconds() - before
+    return curves, seconds
+
+
 def main():
     corner = corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     try:
-        curves = bench_pi.pi_curves(corner)
+        curves, seconds = measure(corner)
     except (SpiceError, OSError) as error:
         print(f"pi bench: {error}", file=sys.stderr)
         cpu.report()
@@ -88,6 +97,8 @@ def main():
             print(f"  {code:2d}: " + "  ".join(f"{arrivals[code] * 1e12:7.2f}" for _, arrivals in curve.edges()))
     for name, value in figures(curves).items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    for name, value in seconds.items():
+        print(f"{name}_curve_cpu_seconds = {value:.1f}")
     save(curves, corner, corner.folder / "pi_curves.json")
     cpu.report()
     return 0

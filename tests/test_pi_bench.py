@@ -17,7 +17,7 @@ def curve(rise=20e-12, high=PERIOD / 2, complement=0.0):
     rises = line(rise)
     falls = np.mod(rises + high, PERIOD)
     return bench_pi.PiCurve(list(range(64)), {"ckp": rises, "ckn": np.mod(falls + complement, PERIOD)},
-                            {"ckp": falls, "ckn": rises.copy()}, np.full(64, 1.2e-3), 30.0)
+                            {"ckp": falls, "ckn": rises.copy()}, np.full(64, 1.2e-3))
 
 
 def bumped(arrivals, code, degrees):
@@ -102,10 +102,10 @@ def test_a_failed_curve_fails_the_bench(monkeypatch, tmp_path, capsys):
                         ("SIGNOFF_NETLIST", header), ("SIGNOFF_DIR", tmp_path / "run")):
         monkeypatch.setenv(name, str(value))
 
-    def failing(corner):
+    def failing(*arguments, **options):
         raise bench_pi.SpiceError("code 63: 1 crossings before 25000.0 ps, 2 needed")
 
-    monkeypatch.setattr(bench_pi, "pi_curves", failing)
+    monkeypatch.setattr(bench_pi, "pi_curve", failing)
     assert pi_bench.main() == 1
     captured = capsys.readouterr()
     assert "code 63" in captured.err
