@@ -237,7 +237,7 @@ class LaneModel:
         level = self._fine[ticks[:, None] - self._ticks[low:high]] @ self._signs[low:high]
         level += noise
 
-        # decisions, level now taken from the threshold
+        # decisions, against 0 because the noise draws carry the offset
         decision = level > 0
         d0_bit, d0_phase = self._sent(start + d0, delay)
         d180_bit, d180_phase = self._sent(start + d180, delay)
