@@ -306,6 +306,12 @@ def bathtub(curve, blocks, edge_code, offsets, centre_ps, delay_ps=0.0, data_ske
     return np.log10(np.maximum((curve.ber(d0) + curve.ber(d180)) / 2, SMALLEST))
 
 
+def recorded_bathtub(curve, histograms, offsets):
+    """log10 BER at each data offset, averaged over the sampling phases recorded at that offset
+    (histograms maps an offset to its PhaseHistogram, as LaneModel.histogram(offset) gives)."""
+    return np.log10(np.maximum([curve.mean_ber(histograms[offset]) for offset in offsets], SMALLEST))
+
+
 def width_codes(offsets, log_ber, target=1e-4):
     """Width in codes of the passing run around the best offset, edges interpolated in log BER.
 

@@ -168,3 +168,16 @@ def test_phase_curve_width_from_either_side(mirror):
         log_ber = log_ber[::-1]
     # 1e-12 is reached 1/9 of a step before phase 3 and 2/3 of a step after phase 7 (or mirrored)
     assert stateye.PhaseCurve(phases, log_ber).width_ui(1e-12) == pytest.approx((4 + 2 / 3 + 1 / 9) / UI)
+
+
+def test_recorded_bathtub_needs_every_offset():
+    eye = stateye.StatEye(synthetic.rectangle(100.0), quiet(tx_rj_ps_rms=1.5, clock_rj_ps_rms=2.0))
+    histograms = {4: PhaseHistogram.of([LEFT + 7.5]), 5: PhaseHistogram.of([eye.centre_ps])}
+    log_ber = stateye.recorded_bathtub(eye.curve, histograms, [4, 5])
+    assert 10 ** log_ber[0] == pytest.approx(0.5 * q(3.0), rel=0.08)
+    assert log_ber[1] < -30
+    with pytest.raises(KeyError):
+        stateye.recorded_bathtub(eye.curve, histograms, [4, 5, 6])
+    histograms[6] = PhaseHistogram()
+    with pytest.raises(ValueError):
+        stateye.recorded_bathtub(eye.curve, histograms, [4, 5, 6])

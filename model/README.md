@@ -28,6 +28,7 @@ The figures below are not measured by any transistor run. `Assumptions.lines(blo
 | `eye.mean_ber(histogram)` | error rate averaged over a histogram of absolute sampling phases |
 | `ber_estimate(blocks, assumptions, histogram)` | log10 BER over the closed loop's phase histogram (the exponent printed is its negative) |
 | `bathtub(curve, blocks, edge_code, offsets, centre_ps)` | log10 BER at each data offset through the measured data curve, D0 and D180 averaged |
+| `recorded_bathtub(curve, histograms, offsets)` | log10 BER at each data offset over the phases recorded there |
 | `width_codes(offsets, log_ber, target)` | bathtub width in codes, edges interpolated in log BER between codes |
 
 The RJ is cut at 12 sigma, so `ber_estimate` reports any rate below 1e-30 as 1e-30 (an exponent of 30 means at least 30). Error rates on the curves are held at 1e-300. `width_codes` raises `BathtubError` when a side of the bathtub stays below the target up to the last offset given, because such an edge cannot be placed.
@@ -61,7 +62,7 @@ The margin-scan comparison takes the statistical eye with the phase histogram th
 
 ```
 eye = StatEye(blocks, assumptions)
-log_ber = [math.log10(eye.mean_ber(model.histogram(offset))) for offset in offsets]
+log_ber = recorded_bathtub(eye.curve, {offset: model.histogram(offset) for offset in offsets}, offsets)
 width = width_codes(offsets, log_ber, 1e-4)
 ```
 
