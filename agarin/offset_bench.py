@@ -1,0 +1,320 @@
+import argparse
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from agarin import cpu, spice
+from agarin.bench_slicer import corner_vdd, narrow, rising_crossings, sweep_points
+from agarin.spice import SpiceError
+from agarin.waveform import read_wrdata
+
+A_VT = 1.2e-9
+LENGTH = 20e-9
+CELL = "agarin_slicer"
+FRONT_END = ("agarin_term", "agarin_bias", "agarin_ctle")
+
+PERIOD = 125e-12
+FIRST_EDGE = 100e-12
+READ_DELAY = 110e-12
+STEP = 1e-12
+SPAN = (-0.064, 0.064)
+COUNT = 6
+ROUNDS = 3
+
+# differential output resistance of agarin_ctle: 390 ohm loads with 1 kohm across
+CTLE_OHMS = 220
+
+
+def card_geometry(header, model):
+    """HFIN and TFIN of `model` from the model card that the corner header includes."""
+    header = Path(header)
+    if not header.is_file():
+        raise SpiceError(f"no corner header {header}")
+    for line in header.read_text().splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".include":
+            continue
+        card = Path(words[1].strip("'\""))
+        if not card.is_file():
+            raise SpiceError(f"{header}: the included file {card} is missing")
+        text = card.read_text().lower()
+        match = re.search(rf"^\.model\s+{model.lower()}\s.*?(?=^\.model|\Z)", text, re.M | re.S)
+        if not match:
+            continue
+        values = dict(re.findall(r"\b(hfin|tfin)\s*=\s*([-+0-9.e]+)", match.group(0)))
+        if set(values) == {"hfin", "tfin"}:
+            return float(values["hfin"]), float(values["tfin"])
+    raise SpiceError(f"{header}: no included model card gives hfin and tfin for {model}")
+
+
+def device_sigma(nfin, hfin, tfin):
+    """Threshold sigma in volts for a device of `nfin` fins drawn at LENGTH."""
+    if nfin < 1 or hfin <= 0 or tfin <= 0:
+        raise ValueError(f"bad device geometry: nfin {nfin}, hfin {hfin}, tfin {tfin}")
+    return A_VT / math.sqrt(nfin * (2 * hfin + tfin) * LENGTH)
+
+
+def subckt(netlist, cell):
+    lines, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            inside = True
+        if inside:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                return lines
+    raise SpiceError(f"{netlist}: no complete .subckt {cell}")
+
+
+def devices(lines):
+    """Name, model and fin count of every FinFET in the cell."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0].lower() != "n":
+            continue
+        nfin = re.search(r"\bnfin\s*=\s*(\d+)", line, re.I)
+        if len(words) < 6 or not nfin:
+            raise SpiceError(f"{CELL}: cannot read the device line {line!r}")
+        found.append((words[0], words[5].lower(), int(nfin.group(1))))
+    if not found:
+        raise SpiceError(f"{CELL} holds no devices")
+    return found
+
+
+def shifted_copy(lines, suffix, shifts):
+    """The cell renamed with `suffix`, each device carrying its own threshold shift."""
+    count = sum(1 for line in lines if line.split() and line.split()[0][0].lower() == "n")
+    if count != len(shifts):
+        raise ValueError(f"{len(shifts)} shifts for {count} devices")
+    out, index = [], 0
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line = line.replace(words[1], words[1] + suffix, 1)
+        elif words and words[0][0].lower() == "n":
+            line = f"{line} delvtrand={shifts[index]:.6e}"
+            index += 1
+        out.append(line)
+    return out
+
+
+# common mode of the ctle outputs at this corner
+
+def common_mode_deck(header, netlist):
+    return "\n".join([
+        "agarin ctle output common mode for the offset bench",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        "Vdd vdd 0 {vdd}",
+        "xterm padp padn vcm vdd 0 agarin_term",
+        "xbias ibias_ctle ibias_pid ibias_pie vdd 0 agarin_bias",
+        "xctle padp padn outp outn ibias_ctle vdd 0 agarin_ctle",
+        "npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n",
+        "npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n",
+        ".control",
+        "op",
+        "let cm = (v(outp) + v(outn))/2",
+        'echo "ctle_common_mode = $&cm"',
+        f"echo {spice.DONE}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def ctle_common_mode(header, netlist, folder):
+    text = Path(netlist).read_text().lower()
+    missing = [cell for cell in FRONT_END if f".subckt {cell} " not in text]
+    if missing:
+        raise SpiceError(f"{netlist}: the common mode needs {', '.join(missing)} in the netlist")
+    log = spice.run(common_mode_deck(header, netlist), folder, "common_mode")
+    return spice.figure(log, "ctle_common_mode")
+
+
+# many slicer copies in one transient
+
+def sequence(points, clear):
+    """Input levels cycle by cycle: one clearing cycle, then the points in rising order."""
+    points = np.asarray(points, float)
+    if np.any(np.diff(points, axis=1) <= 0):
+        raise ValueError("the points of each copy must rise")
+    return np.hstack([np.full((points.shape[0], 1), clear), points])
+
+
+def pwl(times, values):
+    return "PWL(" + " ".join(f"{t * 1e12:.3f}p {v:.6g}" for t, v in zip(times, values)) + ")"
+
+
+def input_source(levels):
+    """Breakpoints for one copy: levels[k] from mid-precharge before clock edge k."""
+    times, values = [0.0], [levels[0]]
+    for k in range(1, len(levels)):
+        change = FIRST_EDGE + k * PERIOD - PERIOD / 4
+        times += [change, change + STEP]
+        values += [levels[k - 1], levels[k]]
+    return times, values
+
+
+def offset_deck(header, lines, shifts, common_mode, levels):
+    cycles = levels.shape[1]
+    stop = FIRST_EDGE + cycles * PERIOD
+    text = ["agarin_slicer offset over seeds", f".include {Path(header).resolve()}", "",
+            "Vdd vdd 0 {vdd}",
+            f"Vcm cm 0 {common_mode:.6f}",
+            f"Vclock clock 0 PULSE(0 {{vdd}} {(FIRST_EDGE - 16e-12) * 1e12:.1f}p 1p 1p "
+            f"{PERIOD / 2 * 1e12 - 1:.1f}p {PERIOD * 1e12:.1f}p)", ""]
+    for index, (shift, row) in enumerate(zip(shifts, levels)):
+        times, values = input_source(row)
+        text += shifted_copy(lines, f"_{index}", shift)
+        text += [
+            f"Vp{index} sp{index} cm {pwl(times, [v / 2 for v in values])}",
+            f"Vn{index} sn{index} cm {pwl(times, [-v / 2 for v in values])}",
+            f"Rp{index} sp{index} inp{index} {{{CTLE_OHMS}*rscale}}",
+            f"Rn{index} sn{index} inn{index} {{{CTLE_OHMS}*rscale}}",
+            f"Rck{index} clock ckrc{index} 1k",
+            f"Cck{index} ckrc{index} 0 9f",
+            f"Nckap{index} ckb{index} ckrc{index} vdd vdd pmos_lvt nfin=9 l=20n",
+            f"Nckan{index} ckb{index} ckrc{index} 0 0 nmos_lvt nfin=6 l=20n",
+            f"Nckbp{index} clk{index} ckb{index} vdd vdd pmos_lvt nfin=18 l=20n",
+            f"Nckbn{index} clk{index} ckb{index} 0 0 nmos_lvt nfin=12 l=20n",
+            f"X{index} inp{index} inn{index} clk{index} q{index} qb{index} vdd 0 {CELL}_{index}",
+            f"Nlp{index} yq{index} q{index} vdd vdd pmos_lvt nfin=8 l=20n",
+            f"Nln{index} yq{index} q{index} 0 0 nmos_lvt nfin=4 l=20n",
+            f"Cwb{index} ckb{index} 0 {{0.15f*cscale}}",
+            f"Cwc{index} clk{index} 0 {{0.15f*cscale}}",
+            f"Cwy{index} yq{index} 0 {{0.15f*cscale}}",
+            "",
+        ]
+    vectors = " ".join(["v(clk0)"] + [f"v(q{index})" for index in range(len(shifts))])
+    text += [".option method=gear",
+             ".control",
+             f"tran {STEP * 1e12:g}p {stop * 1e12:.3f}p 0 {STEP * 1e12:g}p",
+             "linearize",
+             f"wrdata offset.txt {vectors}",
+             f"echo {spice.DONE}",
+             ".endc", ".end", ""]
+    return "\n".join(text), stop
+
+
+def read_decisions(time, clock, q, vdd, cycles):
+    """Decision (q high) of every copy in every cycle, read READ_DELAY after each clock rise."""
+    edges = rising_crossings(time, clock, vdd / 2)
+    edges = edges[edges > FIRST_EDGE - PERIOD / 4]
+    if len(edges) < cycles:
+        raise SpiceError(f"{len(edges)} clock edges, expected {cycles}")
+    nominal = FIRST_EDGE + PERIOD * np.arange(cycles)
+    if np.any(np.abs(edges[:cycles] - nominal) > PERIOD / 4):
+        raise SpiceError("the clock edges are not where the source put them")
+    samples = np.array([np.interp(edges[:cycles] + READ_DELAY, time, column) for column in q.T])
+    if np.any((samples > 0.2 * vdd) & (samples < 0.8 * vdd)):
+        raise SpiceError("a slicer output sits between the rails when it is read")
+    return samples > vdd / 2
+
+
+def transistor_decisions(header, lines, shifts, common_mode, vdd, folder):
+    runs = []
+
+    def decide(points):
+        levels = sequence(points, SPAN[0])
+        deck, stop = offset_deck(header, lines, shifts, common_mode, levels)
+        runs.append(stop)
+        spice.run(deck, folder, f"round{len(runs)}")
+        time, values = read_wrdata(Path(folder) / "offset.txt", stop, vectors=1 + len(shifts))
+        decided = read_decisions(time, values[:, 0], values[:, 1:], vdd, levels.shape[1])
+        if np.any(decided[:, 0]):
+            raise SpiceError(f"a copy decided high at the clearing level of {SPAN[0] * 1e3:.0f} mV")
+        return decided[:, 1:]
+    return decide
+
+
+def thresholds(decide, copies, span=SPAN, count=COUNT, rounds=ROUNDS):
+    """Input at which each copy's decision flips, and the half-width of its bracket.
+
+    decide takes a (copies, points) array of rising inputs and returns the decisions, high
+    above the threshold. The first round sweeps `count` points across the span, ends included.
+    Each later round sweeps `count` points strictly inside the bracket left by the one before,
+    so the bracket shrinks by count - 1 and then by count + 1 a round.
+    """
+    low, high = np.full(copies, float(span[0])), np.full(copies, float(span[1]))
+    for round_index in range(rounds):
+        first = round_index == 0
+        points = np.array([sweep_points(a, b, count, ends=first) for a, b in zip(low, high)])
+        decided = np.asarray(decide(points), bool)
+        if decided.shape != points.shape:
+            raise ValueError(f"decide returned shape {decided.shape} for points {points.shape}")
+        if not first:
+            points = np.hstack([low[:, None], points, high[:, None]])
+            decided = np.hstack([np.zeros((copies, 1), bool), decided, np.ones((copies, 1), bool)])
+        for index in range(copies):
+            if decided[index, 0] or not decided[index, -1]:
+                raise ValueError(f"copy {index}: the decision is not low at {points[index, 0] * 1e3:.2f} mV "
+                                 f"and high at {points[index, -1] * 1e3:.2f} mV")
+            try:
+                low[index], high[index] = narrow(points[index], decided[index])
+            except ValueError as error:
+                raise ValueError(f"copy {index}, round {round_index + 1}: {error}") from None
+    return (low + high) / 2, (high - low) / 2
+
+
+def statistics(offsets):
+    offsets = np.asarray(offsets, float)
+    if offsets.ndim != 1 or len(offsets) < 2 or not np.all(np.isfinite(offsets)):
+        raise ValueError("need two or more finite offsets")
+    mean, sigma = float(offsets.mean()), float(offsets.std(ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma
+
+
+def main():
+    parser = argparse.ArgumentParser(description="agarin_slicer input offset over fixed mismatch seeds")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--seeds", type=int, default=100)
+    parser.add_argument("--first-seed", type=int, default=1)
+    parser.add_argument("--batch", type=int, default=50)
+    args = parser.parse_args()
+    if not (args.header and args.netlist and args.folder):
+        parser.error("give --header, --netlist and --folder (or SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR)")
+    folder = Path(args.folder)
+
+    vdd = corner_vdd(args.header)
+    lines = subckt(args.netlist, CELL)
+    found = devices(lines)
+    sigma = np.array([device_sigma(nfin, *card_geometry(args.header, model)) for _, model, nfin in found])
+    common_mode = ctle_common_mode(args.header, args.netlist, folder / "common_mode")
+
+    seeds = list(range(args.first_seed, args.first_seed + args.seeds))
+    shifts = np.array([np.random.default_rng(seed).standard_normal(len(found)) * sigma for seed in seeds])
+
+    offsets, half_widths = [], []
+    for start in range(0, len(seeds), args.batch):
+        batch = shifts[start:start + args.batch]
+        decide = transistor_decisions(args.header, lines, batch, common_mode, vdd, folder / f"seeds{seeds[start]}")
+        found_offsets, found_widths = thresholds(decide, len(batch))
+        offsets += list(found_offsets)
+        half_widths += list(found_widths)
+
+    mean, spread, sigma3 = statistics(offsets)
+    np.savetxt(folder / "offsets.txt", np.column_stack([seeds, np.array(offsets) * 1e3]), fmt=["%d", "%.4f"],
+               header="seed offset_mv")
+    print(f"common_mode_v = {common_mode:.4f}")
+    names = [name.lower() for name, _, _ in found]
+    if "ninp" in names:
+        print(f"input_device_sigma_mv = {sigma[names.index('ninp')] * 1e3:.3f}")
+    print(f"seeds = {len(seeds)}")
+    print(f"first_seed = {seeds[0]}")
+    print(f"mean_mv = {mean * 1e3:.3f}")
+    print(f"sigma_mv = {spread * 1e3:.3f}")
+    print(f"sigma3_mv = {sigma3 * 1e3:.3f}")
+    print(f"worst_mv = {np.abs(offsets).max() * 1e3:.3f}")
+    print(f"resolution_mv = {max(half_widths) * 1e3:.3f}")
+    cpu.report()
+
+
+if __name__ == "__main__":
+    main()

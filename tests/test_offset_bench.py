@@ -1,0 +1,224 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from agarin import offset_bench
+from agarin.offset_bench import (FIRST_EDGE, PERIOD, card_geometry, device_sigma, devices, read_decisions,
+                                 sequence, shifted_copy, statistics, thresholds)
+from agarin.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def comparator(offsets, calls):
+    """A noiseless comparator per copy, high above its own offset."""
+    def decide(points):
+        calls.append(np.array(points))
+        return np.asarray(points) > np.asarray(offsets)[:, None]
+    return decide
+
+
+# threshold search
+
+def test_search_finds_known_offsets():
+    offsets = np.array([0.0123, -0.0217, 0.0004, -0.0499, 0.0333])
+    calls = []
+    found, half_width = thresholds(comparator(offsets, calls), len(offsets))
+    assert np.all(np.abs(found - offsets) <= half_width)
+    assert np.all(half_width < 0.3e-3)
+    assert len(calls) == 3 and all(call.shape == (5, 6) for call in calls)
+    assert all(np.all(np.diff(call, axis=1) > 0) for call in calls)
+
+
+def test_search_keeps_the_sign():
+    found, _ = thresholds(comparator([0.010, -0.010], []), 2)
+    assert found[0] == pytest.approx(0.010, abs=0.3e-3)
+    assert found[1] == pytest.approx(-0.010, abs=0.3e-3)
+
+
+@pytest.mark.parametrize("offsets", [[0.070], [-0.070]])
+def test_search_fails_outside_the_span(offsets):
+    with pytest.raises(ValueError, match="not low"):
+        thresholds(comparator(offsets, []), 1)
+
+
+def test_search_fails_on_an_inverted_comparator():
+    with pytest.raises(ValueError):
+        thresholds(lambda points: np.asarray(points) < 0.001, 1)
+
+
+def test_search_fails_on_a_decision_that_flips_twice():
+    def decide(points):
+        points = np.asarray(points)
+        return (points > 0.001) ^ ((points > 0.020) & (points < 0.040))
+    with pytest.raises(ValueError, match="times"):
+        thresholds(decide, 1)
+
+
+def test_search_fails_on_a_short_answer():
+    with pytest.raises(ValueError, match="shape"):
+        thresholds(lambda points: np.asarray(points)[:, :-1] > 0, 2)
+
+
+def test_sequence_clears_first_and_needs_rising_points():
+    levels = sequence([[0.001, 0.002], [-0.003, 0.004]], -0.064)
+    assert levels.tolist() == [[-0.064, 0.001, 0.002], [-0.064, -0.003, 0.004]]
+    with pytest.raises(ValueError):
+        sequence([[0.002, 0.001]], -0.064)
+
+
+# statistics
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_statistics_magnitude_of_mean_plus_three_sigma(sign):
+    mean, sigma, sigma3 = statistics(sign * np.array([1.0, 2.0, 3.0, 4.0]))
+    assert mean == pytest.approx(sign * 2.5)
+    assert sigma == pytest.approx(math.sqrt(5 / 3))
+    assert sigma3 == pytest.approx(2.5 + 3 * math.sqrt(5 / 3))
+
+
+@pytest.mark.parametrize("offsets", [[], [1.0], [1.0, float("nan")], [[1.0, 2.0]]])
+def test_statistics_rejects_bad_input(offsets):
+    with pytest.raises(ValueError):
+        statistics(offsets)
+
+
+# sigma from the card
+
+def test_device_sigma_by_hand():
+    # 24 fins of the typical card: W = 24 x 70.5 nm = 1.692 um, sqrt(W L) = 0.18396 um
+    assert device_sigma(24, 32e-9, 6.5e-9) == pytest.approx(6.523e-3, rel=1e-3)
+    assert device_sigma(64, 30e-9, 6e-9) == pytest.approx(4.129e-3, rel=1e-3)
+    assert device_sigma(96, 30e-9, 6e-9) == pytest.approx(device_sigma(24, 30e-9, 6e-9) / 2)
+
+
+@pytest.mark.parametrize("nfin, hfin, tfin", [(0, 30e-9, 6e-9), (4, 0, 6e-9), (4, 30e-9, -1e-9)])
+def test_device_sigma_rejects_bad_geometry(nfin, hfin, tfin):
+    with pytest.raises(ValueError):
+        device_sigma(nfin, hfin, tfin)
+
+
+CARD = """* test card
+.model nmos_rvt bsimcmg_va type = 1
++eot     = 1.25e-009       tfin    = 6e-009
++hfin    = 3e-008          deltaw  = 0
+.model pmos_rvt bsimcmg_va type = -1
++tfin = 7e-009 hfin = 3.2e-008
+"""
+
+
+def write_header(folder, card_text):
+    card = folder / "card.pm"
+    card.write_text(card_text)
+    header = folder / "header.spice"
+    header.write_text(f"* corner\n.include {card}\n.temp 125\n.param vdd=0.665\n")
+    return header
+
+
+def test_card_geometry_of_each_model(tmp_path):
+    header = write_header(tmp_path, CARD)
+    assert card_geometry(header, "nmos_rvt") == (30e-9, 6e-9)
+    assert card_geometry(header, "PMOS_RVT") == (32e-9, 7e-9)
+
+
+@pytest.mark.parametrize("card_text, model", [
+    (CARD, "nmos_lvt"),
+    (CARD.replace("+hfin    = 3e-008", "+hfinx   = 3e-008"), "nmos_rvt"),
+    ("", "nmos_rvt"),
+])
+def test_card_geometry_fails_when_not_found(tmp_path, card_text, model):
+    with pytest.raises(SpiceError):
+        card_geometry(write_header(tmp_path, card_text), model)
+
+
+def test_card_geometry_fails_on_a_missing_card(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {tmp_path / 'nokit.pm'}\n")
+    with pytest.raises(SpiceError):
+        card_geometry(header, "nmos_rvt")
+    with pytest.raises(SpiceError):
+        card_geometry(tmp_path / "none.spice", "nmos_rvt")
+
+
+# netlist handling
+
+CELL = """.subckt agarin_slicer inp inn clk q qb vdd vss
+Ninp xn inp tail vss nmos_rvt nfin=64 l=20n
+Ntail tail clk vss vss nmos_lvt nfin=7 l=20n
+Cwire_0 inp 0 {0.15f *cscale}
+.ends
+"""
+
+
+def test_devices_and_shifted_copy():
+    lines = CELL.splitlines()
+    assert devices(lines) == [("Ninp", "nmos_rvt", 64), ("Ntail", "nmos_lvt", 7)]
+    copy = shifted_copy(lines, "_3", [0.004, -0.002])
+    assert copy[0].startswith(".subckt agarin_slicer_3 ")
+    assert copy[1].endswith("delvtrand=4.000000e-03")
+    assert copy[2].endswith("delvtrand=-2.000000e-03")
+    assert copy[3] == lines[3]
+    with pytest.raises(ValueError):
+        shifted_copy(lines, "_3", [0.004])
+
+
+def test_devices_fail_on_a_garbled_line():
+    with pytest.raises(SpiceError):
+        devices(["Ninp xn inp tail vss nmos_rvt l=20n"])
+    with pytest.raises(SpiceError):
+        devices([".subckt agarin_slicer a b", ".ends"])
+
+
+def test_missing_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELL.replace("agarin_slicer", "agarin_other"))
+    with pytest.raises(SpiceError):
+        offset_bench.subckt(netlist, "agarin_slicer")
+
+
+def test_common_mode_needs_the_front_end(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELL)
+    with pytest.raises(SpiceError, match="agarin_ctle"):
+        offset_bench.ctle_common_mode(tmp_path / "header.spice", netlist, tmp_path)
+
+
+# decisions from a waveform
+
+def waveform(decisions, vdd=0.665, delay=12e-12, clock_to_q=35e-12):
+    cycles = decisions.shape[1]
+    time = np.arange(0, FIRST_EDGE + cycles * PERIOD, 0.5e-12)
+    phase = (time - FIRST_EDGE - delay) % PERIOD
+    clock = np.where((time > FIRST_EDGE + delay - PERIOD / 2) & (phase < PERIOD / 2), vdd, 0.0)
+    q = np.zeros((len(time), len(decisions)))
+    for k in range(cycles):
+        after = time >= FIRST_EDGE + delay + k * PERIOD + clock_to_q
+        q[after] = vdd * decisions[:, k]
+    return time, clock, q
+
+
+def test_read_decisions_known_pattern():
+    pattern = np.array([[0, 0, 1, 1, 0], [0, 1, 0, 1, 1]], bool)
+    time, clock, q = waveform(pattern)
+    assert np.array_equal(read_decisions(time, clock, q, 0.665, 5), pattern)
+
+
+def test_read_decisions_fails_on_missing_edges():
+    time, clock, q = waveform(np.zeros((1, 4), bool))
+    with pytest.raises(SpiceError, match="clock edges"):
+        read_decisions(time, clock, q, 0.665, 5)
+
+
+def test_read_decisions_fails_on_a_late_clock():
+    time, clock, q = waveform(np.zeros((1, 4), bool), delay=40e-12)
+    with pytest.raises(SpiceError):
+        read_decisions(time, clock, q, 0.665, 4)
+
+
+def test_read_decisions_fails_between_rails():
+    pattern = np.array([[0, 1, 0, 1]], bool)
+    time, clock, q = waveform(pattern)
+    with pytest.raises(SpiceError, match="between the rails"):
+        read_decisions(time, clock, q * 0.5 + 0.1, 0.665, 4)
