@@ -1,5 +1,5 @@
 CROSSED_CORNERS := ss_high_vdd ff_low_vdd ss_low_rc ff_high_rc ss_cold ff_hot
-CROSSED_BENCHES := bias rl ctle_ac ctle_tran slicer pi_op pi_codes div demux setup_hold
+CROSSED_BENCHES := bias rl ctle_ac ctle_tran slicer pi_op pi_curve div demux setup_hold
 CROSSED_SCREEN_CORNERS := ss_low_rc_hot ff_high_rc_cold
 CROSSED_SCREEN_BENCHES := bias rl ctle_ac ctle_tran slicer pi_op
 

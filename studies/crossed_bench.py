@@ -13,15 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from agarin import bench_pi, clocks, cpu, pi_code, spice  # noqa: E402
+from agarin import bench_pi, clocks, cpu, spice  # noqa: E402
 from agarin.spice import SpiceError  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 FAILED_MEASURE = re.compile(r"^\s*error: measure\s+(\w+)\s", re.IGNORECASE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 CORNER_FILES = {"corner.spice", "header.spice"}
-
-PI_CODES = list(range(pi_code.CODES))
 
 
 class StudyError(RuntimeError):
@@ -141,10 +139,9 @@ def run_spice(deck, folder, name, may_fail=()):
     return text
 
 
-def run_deck(name, folder, header, cells, edits=(), text=None):
+def run_deck(name, folder, header, cells):
     bench = BENCHES[name]
-    source = text if text is not None else (ROOT / bench.deck).read_text()
-    deck = corner_deck(source, header, cells, list(bench.edits) + list(edits), bench.stop)
+    deck = corner_deck((ROOT / bench.deck).read_text(), header, cells, bench.edits, bench.stop)
     log = run_spice(deck, folder, name, bench.may_fail)
     found = figures(log)
     if bench.stop is not None:
@@ -217,35 +214,12 @@ def fold_period(delay_ps, period_ps=1e12 * clocks.CLOCK_PERIOD):
     return float(np.mod(delay_ps, period_ps))
 
 
-def curve_figures(codes, arrivals, period=bench_pi.PERIOD):
-    """Reversals, INL (deg) and steps a code of a curve measured at some or all codes, the wrap included."""
-    codes = np.asarray(codes, dtype=int)
-    arrivals = np.asarray(arrivals, dtype=float)
-    if len(codes) < 2 or codes.shape != arrivals.shape or not np.all(np.isfinite(arrivals)):
-        raise ValueError("a sampled curve needs two or more codes, each with a finite arrival")
-    if np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[-1] >= pi_code.CODES:
-        raise ValueError("codes must rise within one cycle")
-    gaps = np.diff(np.append(codes, codes[0] + pi_code.CODES))
-    if np.any(gaps >= pi_code.CODES // 2):
-        raise ValueError("codes more than half a cycle apart cannot be told from a reversal")
-
-    steps = np.mod(np.roll(arrivals, -1) - arrivals + period / 2, period) - period / 2
-    steps[steps == -period / 2] = period / 2
-    reversals = int(np.count_nonzero(steps <= 0))
-
-    phase = np.concatenate([[0.0], np.cumsum(steps[:-1])]) * 360.0 / period
-    residual = phase - bench_pi.DEGREES_PER_CODE * (codes - codes[0])
-    residual -= np.mean(residual)
-    return reversals, float(np.max(np.abs(residual))), steps / gaps
-
-
-def pi_codes(corner):
+def pi_curve(corner):
     data_load, _ = bench_pi.pi_loads(corner)
-    curve = bench_pi.pi_curve(corner.header, [corner.netlist], corner.folder, data_load,
-                              outputs=("ckp", "ckn"), codes=PI_CODES)
-    values = {"codes": len(PI_CODES)}
+    curve = bench_pi.pi_curve(corner.header, [corner.netlist], corner.folder, data_load, outputs=("ckp", "ckn"))
+    values = {}
     for output in ("ckp", "ckn"):
-        reversals, inl, steps = curve_figures(PI_CODES, curve.arrivals[output])
+        inl, reversals, steps = bench_pi.curve_metrics(curve.arrivals[output])
         values[f"data_{output}_reversals"] = reversals
         values[f"data_{output}_inl_deg"] = inl
         values[f"data_{output}_step_min_ps"] = 1e12 * float(np.min(steps))
@@ -283,7 +257,7 @@ def setup_hold(corner):
 
 
 COMMANDS = {"bias": bias, "ctle_ac": ctle_ac, "ctle_tran": ctle_tran, "pi_op": pi_op,
-            "pi_codes": pi_codes, "div": div, "demux": demux, "setup_hold": setup_hold}
+            "pi_curve": pi_curve, "div": div, "demux": demux, "setup_hold": setup_hold}
 
 
 @dataclass

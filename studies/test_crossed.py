@@ -3,15 +3,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossed_bench as study  # noqa: E402
-
-PERIOD = 125e-12
-CODE = PERIOD / 64
-CODES = list(range(0, 64, 2))
 
 DECK = """agarin test deck
 * run from a folder holding corner.spice
@@ -116,62 +111,6 @@ def test_fold_period():
     assert study.fold_period(-107.11) == pytest.approx(17.89)
     assert study.fold_period(-62.518) == pytest.approx(62.482)
     assert study.fold_period(62.48) == pytest.approx(62.48)
-
-
-# sampled interpolator curve
-
-def ideal(offset=17e-12, slope=CODE):
-    return np.mod(offset + slope * np.array(CODES), PERIOD)
-
-
-def test_ideal_curve_figures():
-    reversals, inl, steps = study.curve_figures(CODES, ideal())
-    assert reversals == 0
-    assert inl == pytest.approx(0.0, abs=1e-9)
-    assert np.allclose(steps, CODE)
-
-
-def test_twice_the_slope_is_caught():
-    reversals, inl, _ = study.curve_figures(CODES, ideal(slope=2 * CODE))
-    assert reversals == 0
-    assert inl == pytest.approx(5.625 * 31, rel=1e-6)
-
-
-def test_swapped_direction_reverses_every_step():
-    reversals, _, _ = study.curve_figures(CODES, ideal(slope=-CODE))
-    assert reversals == len(CODES)
-
-
-def test_one_late_code_is_a_reversal_on_its_far_side():
-    arrivals = ideal()
-    arrivals[10] += 2.5 * CODE
-    reversals, inl, steps = study.curve_figures(CODES, arrivals)
-    assert reversals == 1
-    assert steps[10] < 0 < steps[9]
-    early = ideal()
-    early[10] -= 2.5 * CODE
-    reversals, _, steps = study.curve_figures(CODES, early)
-    assert reversals == 1
-    assert steps[9] < 0 < steps[10]
-
-
-def test_reversal_at_the_wrap_is_counted():
-    arrivals = ideal()
-    arrivals[0] -= 2.5 * CODE
-    reversals, _, steps = study.curve_figures(CODES, arrivals)
-    assert reversals == 1
-    assert steps[-1] < 0 < steps[0]
-
-
-def test_bad_curve_figuress_fail():
-    with pytest.raises(ValueError):
-        study.curve_figures([0, 2, 4], [0.0, 1e-12])
-    with pytest.raises(ValueError):
-        study.curve_figures([0, 4, 2], [0.0, 1e-12, 2e-12])
-    with pytest.raises(ValueError):
-        study.curve_figures([0, 40], [0.0, 70e-12])
-    with pytest.raises(ValueError):
-        study.curve_figures([0, 2], [0.0, float("nan")])
 
 
 # the lines added to a design deck, on a circuit with a known answer
