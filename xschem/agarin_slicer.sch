@@ -84,8 +84,9 @@ C {lab_pin.sym} 1000 760 0 1 {name=l_Ntail_vss_20_0 sig_type=std_logic lab=vss}
 T {7 fins: a small tail keeps
 the pair integrating
 longer, so latch mismatch
-is divided down. 41 ps
-resolve at ss_hot} 1010 800 0 0 0.15 0.15 {}
+is divided down. 39 ps
+resolve at ss_hot, slicer
+deck} 1010 800 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2680 100 0 0 {name=Nsrpq1 model=pmos_slvt nfin=5 l=20n spiceprefix=""}
 C {lab_pin.sym} 2700 70 0 1 {name=l_Nsrpq1_q_20_-30 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2660 100 0 0 {name=l_Nsrpq1_outn_-20_0 sig_type=std_logic lab=outn}
