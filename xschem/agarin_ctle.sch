@@ -59,6 +59,8 @@ T {N1, N2: 600 fins slvt near weak inversion, for the lowest Vgs at the 0.47 V i
 T {input 27 fF a line at 8 GHz (ctle_ac, ss_cold), so the pad return loss keeps its 10 dB} 1300 -80 0 0 0.25 0.25 {}
 T {R3, C1: 550 ohm with 150 fF gives the zero at 2.0 GHz and 9.4 dB of peaking at 8 GHz (ctle_ac, tt);} 1300 40 0 0 0.25 0.25 {}
 T {Rs stops where the low source would pull the tail out of saturation on long runs} 1300 70 0 0 0.25 0.25 {}
-T {N3, N4: 2000 fins lvt at 5x the diode, 0.5 mA a side at tt; the low current density gives} 1300 220 0 0 0.25 0.25 {}
-T {vdsat 59 mV and a minimum Vds of 116 mV at ss_cold (ctle_tran). Tail Vds is v(sp) and v(sn)} 1300 250 0 0 0.25 0.25 {}
-T {N5: 400 fins, the tail current density, so the mirror ratio is the fin ratio} 1300 280 0 0 0.25 0.25 {}
+T {N3, N4: 2000 fins lvt at 5x the diode, 0.5 mA a side at tt; the low current density gives vdsat 59 mV at ss_cold.} 1300 220 0 0 0.25 0.25 {}
+T {Lowest tail Vds, v(sp) and v(sn), over PRBS7 through the channel: 132 mV at ss_cold, 73 mV above vdsat (frontend, 178 UI);} 1300 250 0 0 0.25 0.25 {}
+T {125 mV after a 40-UI run. The pad common mode must come from agarin_term alone: a deck-wide rshunt of 10 Mohm} 1300 280 0 0 0.25 0.25 {}
+T {pulls it through the channel's nodes to 0.26 V at ss_cold and leaves the tail 5 mV} 1300 310 0 0 0.25 0.25 {}
+T {N5: 400 fins, the tail current density, so the mirror ratio is the fin ratio} 1300 340 0 0 0.25 0.25 {}
