@@ -31,8 +31,8 @@ module agarin_deser (
     // the flow puts its generated clock on this gate, not on the register
     assign wck = divide & ready[1];
 
-    // Word-clock reset, released on wck fall. It is made on ck2 so that it also resets
-    // while wck is stopped.
+    // word-clock reset, released on wck fall; made on ck2 so that it also resets while
+    // wck is stopped
     always_ff @(posedge ck2 or negedge rstb)
         if (!rstb)
             word_rst_n <= 1'b0;

@@ -73,9 +73,8 @@ module agarin_loop (
         else
             mean_step = 18'(step_average >>> 9);
 
-        // At the start of a hold the integrator takes the mean step of about the last
-        // 512 words, so the frequency that the proportional path was still carrying is
-        // not lost when the gain drops to the scan kp.
+        // a hold starts from the mean step of about the last 512 words, so the frequency
+        // that the proportional path was still carrying is not lost at the scan kp
         if (clear)
             integrator_next = '0;
         else if (hold && !held && enable)

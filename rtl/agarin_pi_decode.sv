@@ -22,9 +22,9 @@ module agarin_pi_decode #(
         return 16'((17'd1 << count) - 17'd1);
     endfunction
 
-    // A sign may only change while its pair carries no weight. The weights follow on
+    // a sign may only change while its pair carries no weight: the weights follow on
     // wck fall, half a word after the signs, and a sign at a zero-weight code keeps
-    // the value of the code it came from until the code has stayed there a word.
+    // the value of the code it came from until the code has stayed there a word
     logic [5:0] code;
     logic       si_next;
     logic       sq_next;

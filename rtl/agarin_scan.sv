@@ -116,7 +116,7 @@ module agarin_scan #(
         errors_now = error_sum[32] ? '1 : error_sum[31:0];
 
         // line errors (checker errors / 3) above 1 % of the 16 bits a word
-        over = ({3'd0, errors_now} * 35'd25) > (35'd12 << exponent);
+        over = ({8'd0, errors_now} * 40'd25) > (40'd12 << exponent);
 
         if (any_probe)
             fallback = best_offset;
@@ -225,9 +225,8 @@ module agarin_scan #(
                             clean_words <= '0;
                         end
 
-                    // The checker restarts its sync at every probe, and errors are counted
-                    // over the whole window of a failing probe so that failing probes can be
-                    // ranked for the fallback.
+                    // the checker restarts its sync at every probe; a failing probe counts
+                    // over its whole window so that probes can be ranked for the fallback
                     PROBE:
                         if (settling) begin
                             if (timer == 32'(SETTLE_WORDS - 1)) begin

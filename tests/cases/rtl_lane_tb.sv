@@ -1,8 +1,5 @@
 `timescale 1ps/1ps
 
-// Behavioural lane for the logic's unit tests: PRBS7 bits of 32 codes each, a channel
-// delay tau and a data-path skew in codes, and a random decision within noise codes of
-// a bit boundary.
 module rtl_lane_tb;
 
     logic        ck2 = 1'b0;
@@ -25,6 +22,7 @@ module rtl_lane_tb;
 
     always #250 ck2 = ~ck2;
 
+    // times in codes, 32 to a bit
     real    tau, drift, skew, noise;
     integer words, gains, clamp, closed, dead, report_every, seed, scan;
     integer half = 0;
