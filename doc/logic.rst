@@ -306,3 +306,29 @@ Fields not listed read as 0. Gains are powers of two: Kp = 2^-kp codes a word fo
      - loop integrator, signed, 2^-14 codes a word a unit (+-8192 at its limits)
 
 A gain written outside its range is stored as the nearest legal value, and GAINS reads back what is stored. With the highest offset below the lowest, the offset is held at the lowest. Scan start is taken only in the track state. With a manual offset, acquire goes straight to track and centring is skipped.
+
+Checks
+------
+
+The figures below are from RTL runs at commit 385eb70. The closed-loop bench on the model and the OpenROAD flow are separate benches and are not reported here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Run
+     - Result
+   * - reset bench (bench ``reset``)
+     - ``.venv/bin/python tb/reset.py``, Icarus, rstb low from time zero for 16 ck2 cycles, then released for 4 words
+     - 0 unknown of 2150 output bits (every output port, and rdata at all 64 addresses, with rstb held and after release)
+   * - lint
+     - ``make rtl-lint`` (Verilator ``-Wall`` and Icarus)
+     - no warning
+   * - synthesis
+     - ``make rtl-synth`` (Yosys with read_slang, generic cells)
+     - no latch, 14,039 cells of which 2653 are flip-flops (2048 hold the scan counts)
+   * - unit tests
+     - ``.venv/bin/python -m pytest -q tests/test_rtl_units.py tests/test_rtl_synth.py tests/test_rtl_reset.py tests/test_rtl_fault.py``
+     - 40 pass in about 60 CPU seconds
+
+The unit tests drive Icarus with small testbenches in ``tests/cases/``. Their bring-up cases use a behavioural lane (PRBS7, 32 codes a bit, a probability of taking the later bit that ramps across the noise width) for a skewed eye, +200 ppm, a closed eye and a dead input, and one margin scan. The same lane brought the logic up at kp 0 and ki 16 with +200 ppm in 345,000 words: lock came after about 330,000 words, the offset trained to 16, and the walk passed offsets 3 to 29 (``vvp -n build/rtl/lane/lane.vvp +words=345000 +drift=0.1024 +noise=3 +gains=1040``). That run is not part of the tests because it takes about 200 CPU seconds.
