@@ -184,6 +184,8 @@ def bus_order(bench, outcome):
     # D0's first data slot traded with E90's first edge slot
     result = bench.run("bus_order", outcome, bus_swaps=[(0, 4)])
     broken = (not result.locked or result.cal_fail or result.settle_lost_sync or result.settle_errors > 0)
+    outcome.notes.append(f"locked {int(result.locked)}, cal_fail {int(result.cal_fail)}, "
+                         f"{result.settle_errors} checker errors after training")
     outcome.check(broken, "a swapped bus slot trained clean")
 
 

@@ -38,7 +38,7 @@ def worse_exponent(log10_bers):
 
 
 def block_measurements(corner, folder):
-    """Blocks of this corner: from the transistor benches, or from AGARIN_BLOCKS while those are built."""
+    """Blocks of this corner from its transistor runs; AGARIN_BLOCKS names a saved set instead, for development."""
     from model import blocks as model_blocks
 
     path = os.environ.get("AGARIN_BLOCKS")
@@ -46,10 +46,12 @@ def block_measurements(corner, folder):
         print(f"blocks: {path} (AGARIN_BLOCKS, development only)")
         measured = model_blocks.load(path)
     else:
-        from agarin.measure import measure_blocks
+        from agarin import measure
 
-        measured = measure_blocks(corner)
+        measured = measure.measure_blocks(measure.corner_from_environment(), workers=SIMULATORS)
         print(f"blocks: measured at {corner} in this run")
+        for name, value in measure.figures(measured).items():
+            print(f"{name} = {value:.6g}")
     if measured.corner != corner:
         raise BenchError(f"the block measurements are of {measured.corner}, not {corner}")
     measured.save(folder / "blocks.json")

@@ -12,15 +12,6 @@ from agarin.bring_up import REGISTERS, TRACE_COLUMNS
 RESET_CYCLES = 8
 
 
-def swap_bits(word, pairs):
-    for a, b in pairs:
-        bit_a = (word >> a) & 1
-        bit_b = (word >> b) & 1
-        if bit_a != bit_b:
-            word ^= (1 << a) | (1 << b)
-    return word
-
-
 class Loop:
     """One word at a time: codes out of the RTL, the model's bus words back in."""
 
@@ -105,8 +96,8 @@ class Loop:
         first, second = self.model.word(self.edge_code, self.data_code)
         self.model_seconds += time.process_time() - started
         if self.swaps:
-            first = swap_bits(first, self.swaps)
-            second = swap_bits(second, self.swaps)
+            first = bring_up.swap_bits(first, self.swaps)
+            second = bring_up.swap_bits(second, self.swaps)
         self.dut.words.value = (int(second) << 16) | int(first)
 
         self.port()
@@ -156,14 +147,14 @@ async def closed_loop(dut):
         loop.reads.clear()
 
         control = config["control"]
-        loop.write("CONTROL", control & ~1)
+        loop.write("CONTROL", control & ~bring_up.RUN)
         for name, value in config.get("writes", []):
             loop.write(name, value)
         loop.write("CONTROL", control)
         await loop.drain()
         start_word = loop.word
 
-        # bring-up until track, cal_fail, a cause code or the word limit
+        # bring-up until track or failed
         done_word = None
         while loop.word - start_word < config["max_words"]:
             await loop.step()
@@ -171,7 +162,6 @@ async def closed_loop(dut):
                 done_word = loop.word
                 break
         result["done_word"] = done_word
-        result["bring_up_words"] = loop.word - start_word
 
         # errors over a window that starts once the checker has synchronised after bring-up
         waited = 0
@@ -204,7 +194,7 @@ async def closed_loop(dut):
         # margin scan through the register port
         if config.get("scan_exponent") is not None:
             loop.write("SCAN_SETUP", config["scan_exponent"])
-            loop.write("CONTROL", control | 0x8)
+            loop.write("CONTROL", control | bring_up.SCAN_START)
             await loop.drain()
             scan_start = loop.word
             seen_other = False
@@ -215,7 +205,6 @@ async def closed_loop(dut):
                 elif seen_other:
                     break
             result["scan_words"] = loop.word - scan_start
-            result["scan_left_track"] = seen_other
             loop.read("SCAN_RANGE")
             await loop.drain()
             scan_range = loop.reads["SCAN_RANGE"]
