@@ -331,4 +331,4 @@ The figures below are from RTL runs at commit 385eb70. The closed-loop bench on 
      - ``.venv/bin/python -m pytest -q tests/test_rtl_units.py tests/test_rtl_synth.py tests/test_rtl_reset.py tests/test_rtl_fault.py``
      - 40 pass in about 60 CPU seconds
 
-The unit tests drive Icarus with small testbenches in ``tests/cases/``. Their bring-up cases use a behavioural lane (PRBS7, 32 codes a bit, a probability of taking the later bit that ramps across the noise width) for a skewed eye, +200 ppm, a closed eye and a dead input, and one margin scan. The same lane brought the logic up at kp 0 and ki 16 with +200 ppm in 345,000 words: lock came after about 330,000 words, the offset trained to 16, and the walk passed offsets 3 to 29 (``vvp -n build/rtl/lane/lane.vvp +words=345000 +drift=0.1024 +noise=3 +gains=1040``). That run is not part of the tests because it takes about 200 CPU seconds.
+The unit tests drive Icarus with small testbenches in ``tests/cases/``. Their bring-up cases use a behavioural lane (PRBS7, 32 codes a bit, a probability of taking the later bit that ramps across the noise width) for a skewed eye, +200 ppm, a closed eye and a dead input, and one margin scan. The same lane brought the logic up at kp 0 and ki 16 with +200 ppm in 345,000 words: lock came after about 330,000 words, the offset trained to 16, and the walk passed offsets 3 to 29 (``iverilog -g2012 -o build/rtl/lane/lane.vvp -s rtl_lane_tb rtl/*.sv tests/cases/rtl_lane_tb.sv`` and then ``vvp -n build/rtl/lane/lane.vvp +words=345000 +drift=0.1024 +noise=3 +gains=1040``). That run is not part of the tests because it takes about 200 CPU seconds.
