@@ -16,11 +16,9 @@ TX_COMMON_MODE = 0.35
 PULSE_UIS = 48
 SETTLE_UIS = 40
 
-# the front end's own nodes, as the lane names them without the xlane prefix
+# slicer inputs and CTLE tails
 OUTPUTS = ("v(slp)", "v(sln)")
 TAILS = ("v(xctle.sp)", "v(xctle.sn)")
-
-
 VDSAT_LINES = ("op", "let tail_vdsat = 1e3 * @n.xctle.n3[vdssat]", 'echo "tail_vdsat_mv = $&tail_vdsat"')
 
 
@@ -105,6 +103,20 @@ def pulse_from_step(time, step, edge, ui=UI, length=PULSE_UIS, steps=STEPS):
     return np.interp(edge + grid, time, step) - np.interp(edge + grid - ui, time, step)
 
 
+def settled_swing(time, step, edge, ui=UI, tolerance=0.01):
+    """Swing of the step from its level at the edge to its last sample, and how far the level moved
+    over the 4 UIs before the edge. A level that moves more than tolerance of the swing fails."""
+    before = (time > edge - 4 * ui) & (time <= edge)
+    if not before.any() or time[-1] <= edge:
+        raise PulseError("the step waveform does not cover the edge")
+    drift = float(np.ptp(step[before]))
+    swing = float(step[-1] - step[before][-1])
+    if swing <= 0 or drift > tolerance * swing:
+        raise PulseError(f"the low level moves {drift * 1e3:.2f} mV before the edge against a swing of "
+                         f"{swing * 1e3:.1f} mV")
+    return swing, drift
+
+
 class Step(NamedTuple):
     pulse: np.ndarray
     swing_mv: float
@@ -128,14 +140,7 @@ def measure_step(corner, settle=SETTLE_UIS, length=PULSE_UIS):
     differential = values[:, 0] - values[:, 1]
     edge = T0 + settle * UI
     pulse = pulse_from_step(time, differential, edge, UI, length)
-
-    # the low level must hold still over the last UIs before the edge
-    before = (time > edge - 4 * UI) & (time <= edge)
-    drift = float(np.ptp(differential[before]))
-    swing = float(differential[-1] - differential[before][-1])
-    if swing <= 0 or drift > 0.01 * swing:
-        raise PulseError(f"step at {corner.name}: low level moves {drift * 1e3:.2f} mV before the edge "
-                         f"against a swing of {swing * 1e3:.1f} mV")
+    swing, drift = settled_swing(time, differential, edge)
     settled = time > T0 + 4 * UI
     return Step(pulse, swing * 1e3, drift * 1e3, float((values[0, 0] + values[0, 1]) / 2),
                 float(values[settled][:, 2:].min()) * 1e3, logged_value(log, "tail_vdsat_mv"))

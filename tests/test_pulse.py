@@ -98,3 +98,20 @@ def test_logged_value_needs_exactly_one_number():
         pulse.logged_value("tail_vdsat_mv = 59.1\ntail_vdsat_mv = 60\n", "tail_vdsat_mv")
     with pytest.raises(pulse.PulseError):
         pulse.logged_value("tail_vdsat_mv = nan-ish\n", "tail_vdsat_mv")
+
+
+def test_settled_swing_of_an_rc_step():
+    time, step = rc_step()
+    swing, drift = pulse.settled_swing(time, step, EDGE)
+    assert swing == pytest.approx(2 * LEVEL, rel=1e-6)
+    assert drift == pytest.approx(0, abs=1e-12)
+
+
+def test_unsettled_or_falling_step_fails():
+    time, step = rc_step()
+    with pytest.raises(pulse.PulseError):
+        pulse.settled_swing(time, step, EDGE + 2 * UI)
+    with pytest.raises(pulse.PulseError):
+        pulse.settled_swing(time, -step, EDGE)
+    with pytest.raises(pulse.PulseError):
+        pulse.settled_swing(time, step, time[-1] + UI)
