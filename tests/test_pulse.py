@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from agarin import eye, pulse
+from agarin import eye, prbs, pulse
 from agarin.measure import Corner
 
 UI = pulse.UI
@@ -115,3 +115,54 @@ def test_unsettled_or_falling_step_fails():
         pulse.settled_swing(time, -step, EDGE)
     with pytest.raises(pulse.PulseError):
         pulse.settled_swing(time, step, time[-1] + UI)
+
+
+# front-end agreement bench
+
+def nrz_wave(bits, delay, level=LEVEL, rise=0.2 * UI, per_ui=64):
+    signs = 2.0 * np.asarray(bits) - 1
+    times, values = [0.0], [-level]
+    for k, sign in enumerate(signs):
+        start = delay + k * UI
+        times += [start - rise / 2, start + rise / 2]
+        values += [values[-1], level * sign]
+    time = np.arange(0, delay + (len(bits) + 1) * UI, UI / per_ui)
+    return time, np.interp(time, times, values)
+
+
+def model_eye(origin):
+    return eye.Eye(0.0, 0.0, 0.0, 0.0, origin, UI)
+
+
+@pytest.fixture(scope="module")
+def agreement():
+    from benches.frontend import agreement
+    return agreement
+
+
+def test_transistor_eye_of_a_clean_wave(agreement):
+    sent = np.tile(prbs.prbs7(), 2)
+    time, wave = nrz_wave(sent, 0.5e-9)
+    measured, folded = agreement.transistor_eye(time, wave, sent, model_eye(0.5e-9 + 0.3 * UI))
+    assert measured.height_mv == pytest.approx(2e3 * LEVEL, rel=1e-3)
+    assert measured.width_ui == pytest.approx(1.0, abs=0.02)
+    assert folded == len(sent) - agreement.SKIP_UIS
+
+
+def test_transistor_eye_closes_on_inverted_data(agreement):
+    sent = np.tile(prbs.prbs7(), 2)
+    time, wave = nrz_wave(sent, 0.5e-9)
+    measured, _ = agreement.transistor_eye(time, -wave, sent, model_eye(0.5e-9))
+    assert measured.height_mv < 0
+
+
+def test_tail_minimum_either_side(agreement):
+    time = np.linspace(0, 1e-9, 11)
+    tails = np.column_stack([np.full(11, 0.20), np.full(11, 0.25)])
+    tails[1, 0] = 0.05
+    tails[7, 1] = 0.12
+    assert agreement.tail_minimum(time, tails, 0.2e-9) == pytest.approx(0.12)
+    assert agreement.tail_minimum(time, tails[:, ::-1], 0.2e-9) == pytest.approx(0.12)
+    assert agreement.tail_minimum(time, tails, 0.0) == pytest.approx(0.05)
+    with pytest.raises(eye.EyeError):
+        agreement.tail_minimum(time, tails, 2e-9)
