@@ -1,4 +1,4 @@
-MODEL_TT_BLOCKS ?= build/signoff/agarin.sim.model/blocks.json
+MODEL_TT_BLOCKS ?= build/signoff/agarin.sim.model/spec/model/tt/blocks.json
 MODEL_TT_RUN ?= the blocks.json of the model bench at tt
 
 .PHONY: model-tt-set logic training-plot
