@@ -310,7 +310,7 @@ A gain written outside its range is stored as the nearest legal value, and GAINS
 Checks
 ------
 
-The figures below are from RTL runs at commit 385eb70. The closed-loop bench on the model and the OpenROAD flow are separate benches and are not reported here.
+The figures below are from runs of the RTL as it stands at commit 385eb70. The closed-loop bench on the model and the OpenROAD flow are separate benches and are not reported here.
 
 .. list-table::
    :header-rows: 1
@@ -326,9 +326,9 @@ The figures below are from RTL runs at commit 385eb70. The closed-loop bench on 
      - no warning
    * - synthesis
      - ``make rtl-synth`` (Yosys with read_slang, generic cells)
-     - no latch, 14,039 cells of which 2653 are flip-flops (2048 hold the scan counts)
+     - no latch, 14,039 cells of which 2653 are flip-flops (2048 hold the scan counts), and wck driven by an AND of two flip-flops
    * - unit tests
      - ``.venv/bin/python -m pytest -q tests/test_rtl_units.py tests/test_rtl_synth.py tests/test_rtl_reset.py tests/test_rtl_fault.py``
-     - 40 pass in about 60 CPU seconds
+     - 41 pass in about 60 CPU seconds
 
 The unit tests drive Icarus with small testbenches in ``tests/cases/``. Their bring-up cases use a behavioural lane (PRBS7, 32 codes a bit, a probability of taking the later bit that ramps across the noise width) for a skewed eye, +200 ppm, a closed eye and a dead input, and one margin scan. The same lane brought the logic up at kp 0 and ki 16 with +200 ppm in 345,000 words: lock came after about 330,000 words, the offset trained to 16, and the walk passed offsets 3 to 29 (``iverilog -g2012 -o build/rtl/lane/lane.vvp -s rtl_lane_tb rtl/*.sv tests/cases/rtl_lane_tb.sv`` and then ``vvp -n build/rtl/lane/lane.vvp +words=345000 +drift=0.1024 +noise=3 +gains=1040``). That run is not part of the tests because it takes about 200 CPU seconds.

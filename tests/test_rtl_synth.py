@@ -1,3 +1,4 @@
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -24,20 +25,44 @@ def tool(name):
 def synthesise(rtl, folder):
     folder = Path(folder)
     text = SCRIPT.read_text()
-    assert "rtl/*.sv" in text and "build/rtl/synth/stat.txt" in text
+    for path in ("rtl/*.sv", "build/rtl/synth/stat.txt", "build/rtl/synth/agarin_logic.json"):
+        assert path in text
+    text = text.replace("rtl/*.sv", f"{rtl}/*.sv").replace("build/rtl/synth/", f"{folder}/")
     script = folder / "synth.ys"
-    script.write_text(text.replace("rtl/*.sv", f"{rtl}/*.sv").replace("build/rtl/synth/stat.txt", str(folder / "stat.txt")))
+    script.write_text(text)
     return subprocess.run([tool("yosys"), "-q", "-s", str(script)], cwd=ROOT, capture_output=True, text=True, timeout=600)
 
 
-def test_logic_synthesises_without_latches(tmp_path):
-    done = synthesise(ROOT / "rtl", tmp_path)
+@pytest.fixture(scope="module")
+def synthesised(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("synth")
+    done = synthesise(ROOT / "rtl", folder)
     assert done.returncode == 0, done.stdout + done.stderr
-    stat = (tmp_path / "stat.txt").read_text()
+    return folder
+
+
+def test_logic_synthesises_without_latches(synthesised):
+    stat = (synthesised / "stat.txt").read_text()
     assert "cells" in stat
     assert "latch" not in stat.lower() and "_SR_" not in stat
     # the interpolator weights are registered on wck fall
     assert "$_DFF_NN0_" in stat or "$_DFF_NN1_" in stat
+
+
+def test_word_clock_comes_from_a_gate_after_the_divider(synthesised):
+    module = json.loads((synthesised / "agarin_logic.json").read_text())["modules"]["agarin_logic"]
+    wck = module["ports"]["wck"]["bits"]
+    drivers = {}
+    for name, cell in module["cells"].items():
+        for port, bits in cell["connections"].items():
+            if cell["port_directions"][port] == "output":
+                for bit in bits:
+                    drivers[bit] = cell
+    gate = drivers[wck[0]]
+    assert gate["type"] in ("$_AND_", "$_NOR_", "$_ANDNOT_"), gate["type"]
+    sources = [drivers[bits[0]]["type"] for port, bits in gate["connections"].items()
+               if gate["port_directions"][port] == "input"]
+    assert len(sources) == 2 and all(kind.startswith("$_DFF") for kind in sources), sources
 
 
 def test_synthesis_check_catches_a_latch(tmp_path):
