@@ -137,7 +137,7 @@ The data offset steps by one code a word towards its target, clamped to OFFSET_C
    * - si and sq to the weights w
      - 0.5
 
-The logic therefore adds 2.5 words from the capture of a word's first bus word to new interpolator weights. The demux adds the time from a slicer decision to its launch.
+The logic therefore adds 2.5 words from the capture of a word's first bus word to new interpolator weights, and 2 words to new codes. A unit test measures both at the top level. The demux adds the time from a slicer decision to its launch.
 
 Interpolator decode
 -------------------
@@ -329,6 +329,6 @@ The figures below are from runs of the RTL as it stands at commit 385eb70. The c
      - no latch, 14,039 cells of which 2653 are flip-flops (2048 hold the scan counts), and wck driven by an AND of two flip-flops
    * - unit tests
      - ``.venv/bin/python -m pytest -q tests/test_rtl_units.py tests/test_rtl_synth.py tests/test_rtl_reset.py tests/test_rtl_fault.py``
-     - 41 pass in about 60 CPU seconds
+     - 42 pass in about 60 CPU seconds
 
 The unit tests drive Icarus with small testbenches in ``tests/cases/``. Their bring-up cases use a behavioural lane (PRBS7, 32 codes a bit, a probability of taking the later bit that ramps across the noise width) for a skewed eye, +200 ppm, a closed eye and a dead input, and one margin scan. The same lane brought the logic up at kp 0 and ki 16 with +200 ppm in 345,000 words: lock came after about 330,000 words, the offset trained to 16, and the walk passed offsets 3 to 29 (``iverilog -g2012 -o build/rtl/lane/lane.vvp -s rtl_lane_tb rtl/*.sv tests/cases/rtl_lane_tb.sv`` and then ``vvp -n build/rtl/lane/lane.vvp +words=345000 +drift=0.1024 +noise=3 +gains=1040``). That run is not part of the tests because it takes about 200 CPU seconds.

@@ -379,3 +379,18 @@ def test_hold_takes_the_mean_step(tmp_path):
     held = [row[2] for row in rows[3000:]]
     assert abs(held[0] - expected) < 0.05 * expected
     assert len(set(held[1:])) == 1 and held[1] == held[0]
+
+
+def test_latency_from_capture_to_interpolator_code(tmp_path):
+    # kp 0 and an early clock in every triple, so the edge code steps every word once it sees them
+    latencies = []
+    for start in (40, 41):
+        lines = simulate("rtl_latency_tb", tmp_path, [f"+start={start}"])
+        rows = [(int(time), int(early), int(code), int(w, 16)) for time, early, code, w in records(lines, "ck2")]
+        captured = next(row for row in rows if row[1])
+        code_moved = next(row for row in rows if row[0] > captured[0] and row[2] != captured[2])
+        w_moved = next(row for row in rows if row[0] > captured[0] and row[3] != captured[3])
+        assert code_moved[2] == (captured[2] + 1) % 64
+        latencies.append(((code_moved[0] - captured[0]) / 1000, (w_moved[0] - captured[0]) / 1000))
+    # a pattern that starts in the later bus word of a word is half a word closer to the codes
+    assert sorted(latencies) == [(1.5, 2.0), (2.0, 2.5)]
