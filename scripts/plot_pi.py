@@ -36,7 +36,7 @@ def main():
 
     table = read_curves(args.folder)
     codes = np.arange(pi_code.CODES)
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.8))
     colours = {"data": "tab:blue", "edge": "tab:orange"}
 
     for name in ("data", "edge"):
@@ -51,12 +51,13 @@ def main():
     axes[0].set_title("steps, the wrap from 63 to 0 at code 63", fontsize=9)
     axes[1].set_ylabel("INL (deg)")
     axes[1].set_title("INL of every output edge", fontsize=9)
-    axes[1].legend(fontsize=6, ncol=2, loc="lower center")
     for axis in axes:
         axis.set_xlabel("code")
         axis.grid(alpha=0.3)
+    handles, labels = axes[1].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=4, fontsize=7, frameon=False)
     figure.suptitle(args.title, fontsize=9)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
     args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out, dpi=80)
 

@@ -197,6 +197,11 @@ def test_missing_garbled_or_short_waveforms_raise(tmp_path):
     with pytest.raises(bench_pi.SpiceError):
         bench_pi.read_waveforms(ragged, 1e-12)
 
+    backwards = tmp_path / "backwards.data"
+    write_data(backwards, [(0, 0.1, 0.7, -1e-3), (2e-12, 0.2, 0.7, -1e-3), (1e-12, 0.3, 0.7, -1e-3)])
+    with pytest.raises(bench_pi.SpiceError):
+        bench_pi.read_waveforms(backwards, 1e-12)
+
     short = tmp_path / "short.data"
     write_data(short, [(0, 0.1, 0.7, -1e-3), (1e-12, 0.2, 0.7, -1e-3), (2e-12, 0.3, 0.7, -1e-3)])
     with pytest.raises(bench_pi.SpiceError):
