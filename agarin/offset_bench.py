@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from agarin import cpu, spice
-from agarin.bench_slicer import corner_vdd, narrow, rising_crossings, sweep_points
+from agarin.bench_slicer import corner_vdd, rising_crossings, sweep_points
 from agarin.spice import SpiceError
 from agarin.waveform import read_wrdata
 
@@ -23,6 +23,7 @@ STEP = 1e-12
 SPAN = (-0.064, 0.064)
 COUNT = 6
 ROUNDS = 3
+HYSTERESIS = 0.002
 
 # differential output resistance of agarin_ctle: 390 ohm loads with 1 kohm across
 CTLE_OHMS = 220
@@ -163,10 +164,13 @@ def input_source(levels):
 def offset_deck(header, lines, shifts, common_mode, levels):
     cycles = levels.shape[1]
     stop = FIRST_EDGE + cycles * PERIOD
+
+    # The clock starts high, so every copy has decided the clearing level in the operating point.
+    # Started low, the sr latches sit at their balance point and 50 copies fail to converge at ss_cold.
     text = ["agarin_slicer offset over seeds", f".include {Path(header).resolve()}", "",
             "Vdd vdd 0 {vdd}",
             f"Vcm cm 0 {common_mode:.6f}",
-            f"Vclock clock 0 PULSE(0 {{vdd}} {(FIRST_EDGE - 16e-12) * 1e12:.1f}p 1p 1p "
+            f"Vclock clock 0 PULSE({{vdd}} 0 {(FIRST_EDGE - 16e-12 - PERIOD / 2) * 1e12:.1f}p 1p 1p "
             f"{PERIOD / 2 * 1e12 - 1:.1f}p {PERIOD * 1e12:.1f}p)", ""]
     for index, (shift, row) in enumerate(zip(shifts, levels)):
         times, values = input_source(row)
@@ -191,7 +195,7 @@ def offset_deck(header, lines, shifts, common_mode, levels):
             "",
         ]
     vectors = " ".join(["v(clk0)"] + [f"v(q{index})" for index in range(len(shifts))])
-    text += [".option method=gear",
+    text += [".option method=gear rshunt=1e7",
              ".control",
              f"tran {STEP * 1e12:g}p {stop * 1e12:.3f}p 0 {STEP * 1e12:g}p",
              "linearize",
@@ -232,6 +236,22 @@ def transistor_decisions(header, lines, shifts, common_mode, vdd, folder):
     return decide
 
 
+def first_flip(points, decided):
+    """Bracket between the last low decision and the first high one of a rising sweep.
+
+    Only decisions that follow a low one are trusted, because the previous decision moves
+    the threshold. A low decision more than HYSTERESIS above the first high one fails.
+    """
+    points, decided = np.asarray(points, float), np.asarray(decided, bool)
+    if decided[0] or not decided[-1]:
+        raise ValueError(f"the decision is not low at {points[0] * 1e3:.2f} mV and high at {points[-1] * 1e3:.2f} mV")
+    first = int(np.argmax(decided))
+    late = points[~decided & (points > points[first] + HYSTERESIS)]
+    if len(late):
+        raise ValueError(f"low at {late[0] * 1e3:.2f} mV after the first high decision at {points[first] * 1e3:.2f} mV")
+    return points[first - 1], points[first]
+
+
 def thresholds(decide, copies, span=SPAN, count=COUNT, rounds=ROUNDS):
     """Input at which each copy's decision flips, and the half-width of its bracket.
 
@@ -251,11 +271,8 @@ def thresholds(decide, copies, span=SPAN, count=COUNT, rounds=ROUNDS):
             points = np.hstack([low[:, None], points, high[:, None]])
             decided = np.hstack([np.zeros((copies, 1), bool), decided, np.ones((copies, 1), bool)])
         for index in range(copies):
-            if decided[index, 0] or not decided[index, -1]:
-                raise ValueError(f"copy {index}: the decision is not low at {points[index, 0] * 1e3:.2f} mV "
-                                 f"and high at {points[index, -1] * 1e3:.2f} mV")
             try:
-                low[index], high[index] = narrow(points[index], decided[index])
+                low[index], high[index] = first_flip(points[index], decided[index])
             except ValueError as error:
                 raise ValueError(f"copy {index}, round {round_index + 1}: {error}") from None
     return (low + high) / 2, (high - low) / 2

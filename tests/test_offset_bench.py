@@ -49,11 +49,29 @@ def test_search_fails_on_an_inverted_comparator():
         thresholds(lambda points: np.asarray(points) < 0.001, 1)
 
 
-def test_search_fails_on_a_decision_that_flips_twice():
+def hysteretic(offsets, shift):
+    """Each decision's threshold moves up by `shift` after a high decision, as in a slicer with memory."""
+    def decide(points):
+        decided = np.zeros(np.shape(points), bool)
+        for index, row in enumerate(np.asarray(points)):
+            previous = False
+            for k, point in enumerate(row):
+                decided[index, k] = previous = point > offsets[index] + (shift if previous else 0.0)
+        return decided
+    return decide
+
+
+def test_search_trusts_only_decisions_after_a_low_one():
+    offsets = [0.0071, -0.0133]
+    found, half_width = thresholds(hysteretic(offsets, 1e-3), 2)
+    assert np.all(np.abs(found - offsets) <= half_width)
+
+
+def test_search_fails_on_a_low_decision_well_above_the_flip():
     def decide(points):
         points = np.asarray(points)
         return (points > 0.001) ^ ((points > 0.020) & (points < 0.040))
-    with pytest.raises(ValueError, match="times"):
+    with pytest.raises(ValueError, match="after the first high"):
         thresholds(decide, 1)
 
 
