@@ -11,8 +11,9 @@ xctle padp padn outp outn ibias_ctle vdd 0 agarin_ctle
 npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n
 npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n
 
-* slicer input. vcm is set to the ctle output common mode before the transient.
-* The polarity flips 10 ps after each ckd fall, so d0 sees +, -, +, - on its rising edges.
+* slicer input through the ctle's differential output resistance (390 ohm loads with 1 kohm across).
+* vcm is set to the ctle output common mode before the transient. The polarity flips about 5 ps
+* after each ckd fall, so d0 sees +, -, +, - on its rising edges.
 Vcm cm 0 0.45
 Vp sp cm PULSE({-level/2} {level/2} 188.5p 1p 1p 124p 250p)
 Vn sn cm PULSE({level/2} {-level/2} 188.5p 1p 1p 124p 250p)
