@@ -26,7 +26,9 @@ def check_log(text, where):
     # ngspice can give up on a time step and still exit 0, so every deck echoes DONE last
     for line in text.splitlines():
         lowered = line.strip().lower()
-        if lowered.startswith(("error", "fatal")) or "timestep too small" in lowered or "simulation(s) aborted" in lowered:
+        # ngspice can print its error at the end of a progress line
+        if (lowered.startswith(("error", "fatal")) or "error:" in lowered or "timestep too small" in lowered
+                or "simulation(s) aborted" in lowered):
             raise SpiceError(f"{where}: {line.strip()}")
     if DONE not in text:
         raise SpiceError(f"{where}: the run did not reach its end")

@@ -1,0 +1,22 @@
+import pytest
+
+from agarin import spice
+
+
+def test_complete_run_passes():
+    spice.check_log(f"Reference value : 3.5e-09\n{spice.DONE}\n", "run.log")
+
+
+@pytest.mark.parametrize("line", [
+    "Reference value : 3.55e-09Error: bad v() syntax",
+    "Error: no such vector v(x)",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+])
+def test_error_anywhere_in_a_line_fails(line):
+    with pytest.raises(spice.SpiceError):
+        spice.check_log(f"{line}\n{spice.DONE}\n", "run.log")
+
+
+def test_run_without_its_end_marker_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("Reference value : 3.5e-09\n", "run.log")
