@@ -1,4 +1,6 @@
 import math
+import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -240,3 +242,26 @@ def test_read_decisions_fails_between_rails():
     time, clock, q = waveform(pattern)
     with pytest.raises(SpiceError, match="between the rails"):
         read_decisions(time, clock, q * 0.5 + 0.1, 0.665, 4)
+
+
+# transistor run
+
+@pytest.mark.slow
+def test_known_threshold_shifts_at_tt(tmp_path):
+    subprocess.run(["python3", str(ROOT / "scripts" / "netlist.py"), str(ROOT / "xschem" / "agarin_slicer.sch"),
+                    "--out", str(tmp_path)], check=True)
+    card = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
+    header = tmp_path / "tt.spice"
+    header.write_text(f".include {card}\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
+    lines = offset_bench.subckt(tmp_path / "agarin_slicer.spice", offset_bench.CELL)
+    names = [name.lower() for name, _, _ in devices(lines)]
+    shifts = np.zeros((3, len(names)))
+    shifts[1, names.index("ninp")] = 0.010
+    shifts[2, names.index("ninn")] = 0.010
+    decide = offset_bench.transistor_decisions(header, lines, shifts, 0.487, 0.7, tmp_path / "run")
+    found, half_width = thresholds(decide, 3)
+    assert abs(found[0]) < 2e-3
+    assert 8e-3 < abs(found[1] - found[0]) < 12e-3
+    assert 8e-3 < abs(found[2] - found[0]) < 12e-3
+    assert np.sign(found[1] - found[0]) == -np.sign(found[2] - found[0])
+    assert np.all(half_width < 0.3e-3)
