@@ -182,3 +182,47 @@ def test_swap_bits():
     assert bring_up.swap_bits(0b1_0001, [(0, 4)]) == 0b1_0001
     assert bring_up.swap_bits(0x8001, [(0, 15), (1, 2)]) == 0x8001
     assert bring_up.swap_bits(0x0002, [(1, 2)]) == 0x0004
+
+
+# cocotb results
+
+def test_result_without_file_fails(tmp_path):
+    with pytest.raises(HarnessError):
+        bring_up.parse_result(tmp_path)
+
+
+def test_result_of_an_unfinished_run_fails(tmp_path):
+    (tmp_path / "result.json").write_text('{"complete": false}\n')
+    with pytest.raises(HarnessError):
+        bring_up.parse_result(tmp_path)
+
+
+def test_result_fields(tmp_path):
+    write_trace(tmp_path / "trace.csv", rows_of([14, 15], [29, 31]))
+    (tmp_path / "result.json").write_text(
+        '{"complete": true, "words": 2000, "done_word": 1500, "settle_words": 256, "settle_errors": 0,'
+        ' "settle_lost_sync": false, "sync_wait_words": 3, "settle_model_errors": 0, "settle_model_bits": 4096,'
+        ' "model_seconds": 0.2, "loop_seconds": 1.0, "reset_values": {},'
+        ' "reads": {"CODES": 3598, "STATUS": 827}}\n')
+    result = bring_up.parse_result(tmp_path)
+    assert (result.edge_code, result.data_offset) == (14, 14)
+    assert (result.state_name, result.locked, result.synced, result.cal_fail, result.cause) == (
+        "track", True, True, True, 3)
+    assert result.model_us_per_word == pytest.approx(100.0)
+    assert result.exchange_us_per_word == pytest.approx(400.0)
+
+
+@pytest.mark.parametrize("text", [None, "<testsuites></testsuites>",
+                                  '<testsuite><testcase name="closed_loop"><failure/></testcase></testsuite>'])
+def test_bad_results_xml_fails(tmp_path, text):
+    path = tmp_path / "results.xml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(HarnessError):
+        bring_up.check_results_xml(path)
+
+
+def test_good_results_xml(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuite><testcase name="closed_loop"/></testsuite>')
+    bring_up.check_results_xml(path)
