@@ -1,12 +1,11 @@
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from agarin import bench_pi, bench_slicer, bits, clocks, codes, energy, eye, pi_code, prbs, spice, transmitter, waveform
+from agarin import bits, clocks, codes, cpu, energy, eye, pi_code, prbs, spice, transmitter, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "channel" / "agarin_channel.spice"
@@ -19,10 +18,19 @@ WORD = 8 * UI
 TX_COMMON_MODE = 0.35
 CODE_RESISTANCE = 1e3
 RESET_RELEASE = 0.4e-9
-PULSE_UIS = 48
 SETTLE_WORDS = 1
 LANE_BITS = 127
 MAX_LATENCY = 48
+BRING_UP_SEED = 7
+BRING_UP_WORDS = 60_000
+BLOCK_WORKERS = 3
+
+# A TSPC storage node has no DC path, so the operating point needs rshunt. Its current into the
+# channel's RX-side nodes flows from vcm through the termination and pulls the pad common mode
+# down (0.29 V instead of 0.49 V at tt with 10 Mohm). 300 Mohm costs about 11 mV; ss_hot does
+# not converge above 100 Mohm, which costs about 35 mV there.
+RSHUNT = {"ss_hot": 1e8}
+RSHUNT_DEFAULT = 3e8
 
 # realigned bus: q[i] of the lane is (kind, serial slot within the 8-UI word); E270's q[0] is the
 # edge after the previous word's last data bit, so its slot is -1
@@ -60,78 +68,10 @@ def includes(corner, *more):
     return [f".include {Path(path).resolve()}" for path in files]
 
 
-def control(stop, data, vectors, step=1e-12):
-    return [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p", ".option method=gear rshunt=1e7",
+def control(stop, data, vectors, rshunt, step=1e-12):
+    return [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p", f".option method=gear rshunt={rshunt:g}",
             ".control", "run", f"wrdata {data} {' '.join(vectors)}",
             f"echo {spice.DONE}", ".endc", ".end", ""]
-
-
-# pulse response at the slicer inputs
-
-def pulse_deck(corner, stop, sign):
-    lines = [f"agarin lane front end, half pulse of sign {sign:+d} at the slicer inputs"]
-    lines += includes(corner, CHANNEL)
-    lines += ["Vdd vdd 0 {vdd}", "Vbench vdd_bench 0 {vdd}", ""]
-    lines += transmitter.half_pulse_lines(sign, common_mode=TX_COMMON_MODE)
-    lines += ["Xchannel txp txn padp padn agarin_channel",
-              "Xterm padp padn vcm vdd 0 agarin_term",
-              "Xctle padp padn slp sln ibias_ctle vdd 0 agarin_ctle",
-              "Xbias ibias_ctle ibias_pid ibias_pie vdd 0 agarin_bias"]
-
-    # interpolator bias inputs and the four slicers, held in precharge
-    lines += ["Npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=20 l=20n",
-              "Npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=20 l=20n",
-              "Rclk clk 0 100"]
-    lines += [f"Xslicer{k} slp sln clk q{k} qb{k} vdd 0 agarin_slicer" for k in range(4)]
-    return lines + control(stop, "pulse.txt", ["v(slp)", "v(sln)"])
-
-
-def pulse_response(corner):
-    """Full-swing pulse response from the transmitter to the slicer inputs, 1/32 UI steps from T0.
-
-    It is the difference of a positive and a negative half pulse about the balanced operating point,
-    so the CTLE sees the excursions that data gives it (DR-7).
-    """
-    stop = transmitter.T0 + PULSE_UIS * UI
-    grid = transmitter.T0 + np.arange(PULSE_UIS * STEPS) * UI / STEPS
-
-    def half(sign):
-        folder = corner.folder / f"pulse_{'plus' if sign > 0 else 'minus'}"
-        folder.mkdir(parents=True, exist_ok=True)
-        spice.run("\n".join(pulse_deck(corner, stop, sign)), folder, "pulse")
-        time, values = waveform.read_wrdata(folder / "pulse.txt", stop, vectors=2)
-        return np.interp(grid, time, values[:, 0] - values[:, 1])
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        plus, minus = pool.submit(half, 1), pool.submit(half, -1)
-        return plus.result() - minus.result()
-
-
-# interpolator curves with their real loads
-
-def pi_loads(corner):
-    """The data PI drives D0, D180 and the divider; the edge PI drives E270 and E90."""
-    slicer = "X{name} slp_{name} sln_{name} {clock} q_{name} qb_{name} vddload 0 agarin_slicer"
-    bias = "Vslp_{name} slp_{name} 0 0.48\nVsln_{name} sln_{name} 0 0.47"
-    data = [slicer.format(name="d0", clock="ckp"), bias.format(name="d0"),
-            slicer.format(name="d180", clock="ckn"), bias.format(name="d180"),
-            "Xdiv ckp ckn ck4i ck4ib ck4q ck4qb ck2 ck2b vddload vddload 0 agarin_div"]
-    edge = [slicer.format(name="e270", clock="ckp"), bias.format(name="e270"),
-            slicer.format(name="e90", clock="ckn"), bias.format(name="e90")]
-    return "\n".join(data) + "\n", "\n".join(edge) + "\n"
-
-
-def pi_curves(corner):
-    """Both curves, one ngspice process each, run side by side."""
-    data_load, edge_load = pi_loads(corner)
-
-    def curve(name, load):
-        return bench_pi.pi_curve(corner.header, [corner.netlist], corner.folder / f"pi_{name}", load,
-                                 outputs=("ckp", "ckn"))
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        data, edge = pool.submit(curve, "data", data_load), pool.submit(curve, "edge", edge_load)
-        return {"data": data.result(), "edge": edge.result()}
 
 
 # whole lane
@@ -168,10 +108,11 @@ def lane_deck(corner, sent, choice, stop):
               "Nloadck2p ck2load ck2 vdd_bench vdd_bench pmos_lvt nfin=4 l=20n", ""]
 
     vectors = (["v(xlane.slp)", "v(xlane.sln)", "i(vdd)", "v(ck2)", "v(xlane.xctle.sp)", "v(xlane.xctle.sn)",
-                "v(xlane.ckd)", "v(xlane.cke)", "v(xlane.ck4i)", "v(xlane.ck4q)"]
-               + [f"v(xlane.{name})" for name in ("d0", "e90", "d180", "e270")]
+                "v(xlane.vcm)", "v(ckip)", "v(xlane.ckd)", "v(xlane.cke)"]
+               + [f"v(xlane.{name})" for name in ("ck4i", "ck4ib", "ck4q", "ck4qb", "d0", "e90", "d180", "e270")]
                + [f"v(q{k})" for k in range(16)])
-    return lines + control(stop, "lane.txt", vectors), vectors
+    rshunt = RSHUNT.get(corner.name, RSHUNT_DEFAULT)
+    return lines + control(stop, "lane.txt", vectors, rshunt), vectors
 
 
 def rising(time, wave, level):
@@ -200,11 +141,13 @@ def serial(rows, order=BUS_ORDER):
     return bits.assemble(rows[:-1], order)
 
 
+LANE_UNITS = MAX_LATENCY + LANE_BITS + 3 * 8
+
+
 def run_lane(corner, choice):
     """PRBS7 from T0, long enough that LANE_BITS bits past the latency window reach the bus."""
-    units = MAX_LATENCY + LANE_BITS + 3 * 8
-    sent = np.tile(prbs.prbs7(LANE_BITS), int(np.ceil(units / LANE_BITS)) + 1)
-    stop = transmitter.T0 + units * UI
+    sent = np.tile(prbs.prbs7(LANE_BITS), int(np.ceil(LANE_UNITS / LANE_BITS)) + 1)
+    stop = transmitter.T0 + LANE_UNITS * UI
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
     deck, vectors = lane_deck(corner, sent, choice, stop)
@@ -247,6 +190,7 @@ def figures(corner, sent, time, columns, pulse, choice):
     per_bit = energy.energy_per_bit(time, columns["i(vdd)"], corner.vdd, start, count, UI, sign=-1)
     tail = min(columns["v(xlane.xctle.sp)"].min(), columns["v(xlane.xctle.sn)"].min())
     common = np.mean((columns["v(xlane.slp)"] + columns["v(xlane.sln)"]) / 2)
+    pad_common = np.mean(columns["v(xlane.vcm)"][time > start])
     return {
         "bits": compared.bits,
         "errors": compared.errors + edge_errors,
@@ -263,6 +207,7 @@ def figures(corner, sent, time, columns, pulse, choice):
         "energy_pj_per_bit": per_bit,
         "ctle_tail_vds_min_mv": tail * 1e3,
         "ctle_output_cm_v": common,
+        "pad_cm_v": pad_common,
     }
 
 
@@ -282,83 +227,153 @@ def delays_after(events, edges, limit):
     return np.array(found)
 
 
-def capture_margins(time, columns, vdd, curves, choice, start):
-    """Early and late margins (ps) of each demux capture, with the data offset swept from 0 to 32.
+def clock_rise(time, wave, start):
+    """Mean 10-90 % time of the rising edges after start, between the wave's settled extremes."""
+    late = time > start
+    time, wave = time[late], wave[late]
+    low, high = wave.min(), wave.max()
+    begins = rising(time, wave, low + 0.1 * (high - low))
+    ends = rising(time, wave, low + 0.9 * (high - low))
+    spans = [ends[ends > begin][0] - begin for begin in begins[:-1] if np.any(ends > begin)]
+    if not spans:
+        raise RuntimeError("lane: the clock has no whole rising edge")
+    return float(np.mean(spans))
 
-    ts (slicer clock to SR output) and td (divider clock to 4 GHz phase) come from the lane transient.
-    The edge clocks move against ckd by the interpolator curves, so only the edge captures change with
-    the offset. Early uses the slowest ts, late the fastest.
+
+def capture_timing(time, columns, vdd, start):
+    """ts of each slicer and td of the divider's two phases (fastest, slowest; ps) from the transient.
+
+    ts runs from the slicer's clock edge to a change of its SR output. td runs from ckd rise to a
+    rising edge of ck4i or ck4ib and from ckd fall to one of ck4q or ck4qb, since the demux's first
+    flops take those rising edges.
     """
     half = vdd / 2
     late = time > start
-    ckd_rise = rising(time[late], columns["v(xlane.ckd)"][late], half)
-    ckd_fall = falling(time[late], columns["v(xlane.ckd)"][late], half)
-    cke_rise = rising(time[late], columns["v(xlane.cke)"][late], half)
-    cke_fall = falling(time[late], columns["v(xlane.cke)"][late], half)
+    time = time[late]
+    wave = {name: columns[f"v(xlane.{name})"][late] for name in
+            ("ckd", "cke", "d0", "e90", "d180", "e270", "ck4i", "ck4ib", "ck4q", "ck4qb")}
+    edges = {"ckd rise": rising(time, wave["ckd"], half), "ckd fall": falling(time, wave["ckd"], half),
+             "cke rise": rising(time, wave["cke"], half), "cke fall": falling(time, wave["cke"], half)}
 
-    def switching(name):
-        wave = columns[f"v(xlane.{name})"][late]
-        return np.sort(np.concatenate([rising(time[late], wave, half), falling(time[late], wave, half)]))
+    def changes(*names):
+        found = [rising(time, wave[name], half) for name in names]
+        found += [falling(time, wave[name], half) for name in names if name in codes.SLICERS]
+        return np.sort(np.concatenate(found))
 
-    ts = {"d0": delays_after(switching("d0"), ckd_rise, PERIOD / 2),
-          "d180": delays_after(switching("d180"), ckd_fall, PERIOD / 2),
-          "e270": delays_after(switching("e270"), cke_rise, PERIOD / 2),
-          "e90": delays_after(switching("e90"), cke_fall, PERIOD / 2)}
-    td = np.concatenate([delays_after(switching("ck4i"), ckd_rise, PERIOD / 2),
-                         delays_after(switching("ck4q"), ckd_fall, PERIOD / 2)])
+    def span(events, clock):
+        delays = delays_after(events, edges[clock], PERIOD / 2) * 1e12
+        return float(delays.min()), float(delays.max())
 
-    data_curve = curves["data"].arrivals["ckp"]
-    edge_curve = curves["edge"].arrivals["ckp"]
-    rows = []
-    for offset in range(codes.MAX_OFFSET + 1):
-        lag = (data_curve[(choice.edge_code + offset) % codes.CODES] - edge_curve[choice.edge_code]) % PERIOD
-        fire = {"d0": 0.0, "e90": PERIOD / 2 - lag, "d180": PERIOD / 2, "e270": PERIOD - lag}
-        capture = {"d0": PERIOD / 2 + td.max(), "e90": PERIOD + td.max(),
-                   "d180": PERIOD + td.max(), "e270": 1.5 * PERIOD + td.max()}
-        early_capture = {name: value - td.max() + td.min() for name, value in capture.items()}
-        row = {}
-        for name in fire:
-            row[name] = ((capture[name] - fire[name] - ts[name].max()) * 1e12,
-                         (fire[name] + PERIOD + ts[name].min() - early_capture[name]) * 1e12)
-        rows.append(row)
-    return rows, ts, td
+    ts = {"d0": span(changes("d0"), "ckd rise"), "d180": span(changes("d180"), "ckd fall"),
+          "e270": span(changes("e270"), "cke rise"), "e90": span(changes("e90"), "cke fall")}
+    td = {"rise": span(changes("ck4i", "ck4ib"), "ckd rise"), "fall": span(changes("ck4q", "ck4qb"), "ckd fall")}
+    return ts, td
+
+
+def block_curves(blocks):
+    return codes.curves(blocks.data_rise_ps, blocks.data_fall_ps, blocks.edge_rise_ps, blocks.edge_fall_ps)
+
+
+def margin_figures(clock_curves, ts, td, choice, clamp=codes.CLAMP):
+    """Worst capture margins over the logic's clamp and at the trained codes, and this corner's own clamp."""
+    offsets = list(range(codes.MAX_OFFSET + 1))
+    early, late = codes.capture_margins(clock_curves, ts, td, offsets)
+    worst_early, worst_late = codes.worst_by_offset(early, late)
+    inside = slice(clamp[0], clamp[1] + 1)
+    low, high = codes.clamp(early, late, offsets)
+    trained = {name: (early[name][choice.edge_code, choice.data_offset], late[name][choice.edge_code, choice.data_offset])
+               for name in codes.SLICERS}
+    found = {
+        "capture_early_min_ps": float(worst_early[inside].min()),
+        "capture_late_min_ps": float(worst_late[inside].min()),
+        "capture_trained_early_min_ps": float(min(value[0] for value in trained.values())),
+        "capture_trained_late_min_ps": float(min(value[1] for value in trained.values())),
+        "clamp_low": low,
+        "clamp_high": high,
+    }
+    return found, worst_early, worst_late
+
+
+def block_measurements(corner):
+    from agarin import measure
+
+    measured = measure.measure_blocks(measure.Corner(corner.name, corner.vdd, corner.header, corner.netlist,
+                                                     corner.folder), workers=BLOCK_WORKERS)
+    measured.save(corner.folder / "blocks.json")
+    for name, value in measure.figures(measured).items():
+        print(f"blocks_{name} = {value:.6g}")
+    return measured
+
+
+def logic_codes(blocks, corner, clamp=codes.CLAMP):
+    """Edge code and data offset that the RTL ends with after bring-up on this corner's model."""
+    from agarin import bring_up
+
+    folder = corner.folder / "bring_up"
+    result = bring_up.bring_up(blocks, seed=BRING_UP_SEED, clamp=clamp, max_words=BRING_UP_WORDS, folder=folder)
+    if result.state != bring_up.TRACK or not result.locked or result.cal_fail:
+        raise RuntimeError(f"lane: bring-up on the model ended in {result.state_name}, locked {int(result.locked)}, "
+                           f"cal_fail {int(result.cal_fail)}, cause {result.cause}")
+    if not clamp[0] <= result.data_offset <= clamp[1]:
+        raise RuntimeError(f"lane: the logic set offset {result.data_offset}, outside the clamp {clamp}")
+    data = (result.edge_code + result.data_offset) % codes.CODES
+    instant = blocks.sampling_instant_ps
+    return codes.Choice(result.edge_code, result.data_offset, data,
+                        float(codes.sampling_times(blocks.edge_rise_ps, instant)[result.edge_code]),
+                        float(codes.sampling_times(blocks.data_rise_ps, instant)[data])), result
+
+
+def show(name, value):
+    if isinstance(value, (float, np.floating)):
+        print(f"{name} = {float(value):.6g}")
+    else:
+        print(f"{name} = {value}")
 
 
 def main():
     corner = corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
 
-    pulse = pulse_response(corner)
-    curves = pi_curves(corner)
-    timing = bench_slicer.sampling_instant(corner.header, corner.netlist, corner.folder / "slicer", 0.48, 0.02)
+    # blocks, model, logic
+    blocks = block_measurements(corner)
+    choice, result = logic_codes(blocks, corner)
+    print(f"codes from the logic on the model of this corner: edge {choice.edge_code}, "
+          f"data offset {choice.data_offset}, data {choice.data_code} (bring-up seed {BRING_UP_SEED}, "
+          f"done at word {result.done_word}, offset clamp {codes.CLAMP[0]} to {codes.CLAMP[1]})")
+    show("edge_code", choice.edge_code)
+    show("data_offset", choice.data_offset)
+    show("data_code", choice.data_code)
+    show("sampling_instant_ps", blocks.sampling_instant_ps)
 
-    crossing, centre = codes.eye_times(pulse, prbs.prbs7(LANE_BITS), transmitter.T0 * 1e12)
-    data_curve = curves["data"].arrivals["ckp"] * 1e12
-    edge_curve = curves["edge"].arrivals["ckp"] * 1e12
-    choice = codes.choose(data_curve, edge_curve, timing.instant * 1e12, crossing, centre)
-
-    print(f"codes from the first-cut model: edge {choice.edge_code}, data offset {choice.data_offset}, "
-          f"data {choice.data_code}")
-    print(f"sampling_instant_ps = {timing.instant * 1e12:.2f}")
-    print(f"eye_crossing_ps = {crossing:.2f}")
-    print(f"eye_centre_ps = {centre:.2f}")
-    print(f"edge_code = {choice.edge_code}")
-    print(f"data_code = {choice.data_code}")
-    print(f"data_offset = {choice.data_offset}")
-
+    # transistor lane
+    before = cpu.cpu_seconds()
     sent, time, columns = run_lane(corner, choice)
+    lane_seconds = cpu.cpu_seconds() - before
+    pulse = (blocks.pulse_mv - blocks.pulse_mv[0]) * 1e-3
     for name, value in figures(corner, sent, time, columns, pulse, choice).items():
-        print(f"{name} = {float(value):.6g}" if isinstance(value, (float, np.floating)) else f"{name} = {value}")
+        show(name, value)
+    settled = RESET_RELEASE + SETTLE_WORDS * WORD
+    show("clock_rise_10_90_ps", clock_rise(time, columns["v(ckip)"], settled) * 1e12)
 
-    rows, ts, td = capture_margins(time, columns, corner.vdd, curves, choice, RESET_RELEASE + SETTLE_WORDS * WORD)
-    print("capture margins (early/late ps) over data offsets 0 to 32; ts and td from this transient")
-    for offset, row in enumerate(rows):
-        print(f"  offset {offset:2d}: " + "  ".join(f"{name} {early:6.1f}/{late:6.1f}" for name, (early, late) in row.items()))
-    for name in ("d0", "e90", "d180", "e270"):
-        print(f"slicer_{name}_ts_ps = {ts[name].max() * 1e12:.2f}")
-        print(f"capture_{name}_early_min_ps = {min(row[name][0] for row in rows):.2f}")
-        print(f"capture_{name}_late_min_ps = {min(row[name][1] for row in rows):.2f}")
-    print(f"divider_td_ps = {td.max() * 1e12:.2f}")
+    # capture margins over every edge code and offset
+    ts, td = capture_timing(time, columns, corner.vdd, settled)
+    found, worst_early, worst_late = margin_figures(block_curves(blocks), ts, td, choice)
+    print("worst capture margin over the 64 edge codes, early/late ps, by data offset")
+    for offset in range(codes.MAX_OFFSET + 1):
+        print(f"  offset {offset:2d}: {worst_early[offset]:6.1f} / {worst_late[offset]:6.1f}")
+    for name in codes.SLICERS:
+        show(f"slicer_{name}_ts_ps", ts[name][1])
+        show(f"slicer_{name}_ts_fastest_ps", ts[name][0])
+    all_td = [value for pair in td.values() for value in pair]
+    show("divider_td_ps", (td["rise"][0] + td["rise"][1] + td["fall"][0] + td["fall"][1]) / 4)
+    show("divider_td_min_ps", min(all_td))
+    show("divider_td_max_ps", max(all_td))
+    for name, value in found.items():
+        show(name, value)
+
+    show("lane_cpu_seconds", lane_seconds)
+    show("lane_cpu_seconds_per_bit", lane_seconds / LANE_UNITS)
+    cpu.report()
     return 0
 
 

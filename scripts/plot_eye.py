@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from agarin import eye, lane, prbs, transmitter, waveform  # noqa: E402
+from model import blocks  # noqa: E402
 
 
 def read_run(folder):
@@ -25,13 +26,11 @@ def read_run(folder):
 
 
 def read_pulse(folder):
-    stop = transmitter.T0 + lane.PULSE_UIS * lane.UI
-    grid = transmitter.T0 + np.arange(lane.PULSE_UIS * lane.STEPS) * lane.UI / lane.STEPS
-    halves = []
-    for name in ("pulse_plus", "pulse_minus"):
-        time, values = waveform.read_wrdata(folder / name / "pulse.txt", stop, vectors=2)
-        halves.append(np.interp(grid, time, values[:, 0] - values[:, 1]))
-    return halves[0] - halves[1]
+    """The model's pulse (V) from the block measurements that the lane bench saved."""
+    measured = blocks.load(folder / "blocks.json")
+    if abs(measured.pulse_start_ps - transmitter.T0 * 1e12) > 1e-6:
+        raise ValueError(f"{folder}: the pulse does not start at the transmitter's origin")
+    return (measured.pulse_mv - measured.pulse_mv[0]) * 1e-3
 
 
 def fold(time, values, start):

@@ -94,3 +94,91 @@ def test_garbled_curves_raise(curve):
 def test_non_finite_times_raise():
     with pytest.raises(ValueError):
         codes.choose(linear(0.0), linear(0.0), np.nan, 10.0, 41.25)
+
+
+# capture margins
+
+TS = {"d0": (30.0, 35.0), "d180": (30.0, 35.0), "e90": (32.0, 40.0), "e270": (32.0, 40.0)}
+TD = {"rise": (14.0, 16.0), "fall": (20.0, 22.0)}
+
+
+def ideal_curves(delay=3.0):
+    rise = linear(delay)
+    fall = (rise + 62.5) % 125.0
+    return codes.curves(rise, fall, rise, fall)
+
+
+def test_margins_of_ideal_curves_known_answer():
+    early, late = codes.capture_margins(ideal_curves(), TS, TD)
+
+    # D0 is taken 62.5 ps + td(fall) after it fires, D180 125 ps + td(rise) after ckd rise
+    assert np.allclose(early["d0"], 62.5 + 20 - 35) and np.allclose(late["d0"], 125 + 30 - 62.5 - 22)
+    assert np.allclose(early["d180"], 125 + 14 - 62.5 - 35) and np.allclose(late["d180"], 62.5 + 125 + 30 - 125 - 16)
+
+    # E90 fires 62.5 ps less the offset's lag after ckd rise, E270 a half period later
+    lag = np.arange(33) * 125 / 64
+    assert np.allclose(early["e90"], 125 + 14 - (62.5 - lag + 40))
+    assert np.allclose(late["e90"], 62.5 - lag + 125 + 32 - 125 - 16)
+    assert np.allclose(early["e270"], 187.5 + 20 - (125 - lag + 40))
+    assert np.allclose(late["e270"], 125 - lag + 125 + 32 - 187.5 - 22)
+
+
+def test_clamp_from_both_ends():
+    # E90 early 62.5 + 5 - 60 + 1.953 o keeps 10 ps from offset 2; late 62.5 - 1.953 o + 25 - 30 until 24
+    ts = dict(TS, e90=(25.0, 60.0))
+    td = dict(TD, rise=(5.0, 30.0))
+    early, late = codes.capture_margins(ideal_curves(), ts, td)
+    assert codes.clamp(early, late) == (2, 24)
+
+
+def test_clamp_of_a_closed_centre_raises():
+    early, late = codes.capture_margins(ideal_curves(), dict(TS, e90=(25.0, 60.0)), dict(TD, rise=(5.0, 60.0)))
+    with pytest.raises(ValueError, match="offset 16"):
+        codes.clamp(early, late)
+
+
+@pytest.mark.parametrize("code", [5, 40])
+def test_a_late_edge_code_sets_the_worst_whichever_it_is(code):
+    base = ideal_curves()
+    edge_fall = base.edge_fall.copy()
+    edge_fall[code] = (edge_fall[code] - 4.0) % 125
+    early, late = codes.capture_margins(codes.curves(base.data_rise, base.data_fall, base.edge_rise, edge_fall), TS, TD)
+    worst_early, worst_late = codes.worst_by_offset(early, late)
+
+    # E90 of that code fires 4 ps early: 4 ps less late margin at every offset, and only there
+    clean_early, clean_late = codes.capture_margins(base, TS, TD)
+    assert np.allclose(late["e90"][code] - clean_late["e90"][code], -4.0)
+    assert np.allclose(np.delete(late["e90"], code, axis=0), np.delete(clean_late["e90"], code, axis=0))
+    assert worst_late[32] == pytest.approx(min(62.5 - 62.5 + 32 - 16 - 4.0, 62.5 - 62.5 + 32 - 22))
+
+
+def test_duty_error_of_one_data_code_moves_the_d180_window():
+    base = ideal_curves()
+    data_fall = base.data_fall.copy()
+    data_fall[20] = (data_fall[20] + 2.0) % 125
+    early, late = codes.capture_margins(codes.curves(base.data_rise, data_fall, base.edge_rise, base.edge_fall), TS, TD)
+    offsets = np.arange(33)
+    hit = (np.arange(64)[:, None] + offsets[None, :]) % 64 == 20
+    assert np.allclose(early["d180"][hit], 125 + 14 - 62.5 - 35 - 2.0)
+    assert np.allclose(early["d180"][~hit], 125 + 14 - 62.5 - 35)
+    assert np.allclose(early["d0"][hit], 62.5 + 20 - 35 + 2.0)
+
+
+@pytest.mark.parametrize("ts, td", [
+    ({k: v for k, v in TS.items() if k != "e270"}, TD),
+    (dict(TS, d0=(35.0, 30.0)), TD),
+    (dict(TS, d0=(-1.0, 30.0)), TD),
+    (TS, {"rise": (14.0, 16.0)}),
+    (TS, dict(TD, fall=(np.nan, 22.0))),
+])
+def test_garbled_delays_raise(ts, td):
+    with pytest.raises(ValueError):
+        codes.capture_margins(ideal_curves(), ts, td)
+
+
+def test_offsets_outside_the_range_raise():
+    with pytest.raises(ValueError):
+        codes.capture_margins(ideal_curves(), TS, TD, offsets=[16, 33])
+    early, late = codes.capture_margins(ideal_curves(), TS, TD, offsets=range(0, 16))
+    with pytest.raises(ValueError):
+        codes.clamp(early, late, offsets=range(0, 16))

@@ -63,6 +63,7 @@ def synthetic(latency=20, flips=(), edge_flips=(), order=lane.BUS_ORDER, swing=0
     columns["i(vdd)"] = np.full_like(time, -10e-3)
     columns["v(xlane.xctle.sp)"] = np.full_like(time, 0.15)
     columns["v(xlane.xctle.sn)"] = np.full_like(time, 0.12)
+    columns["v(xlane.vcm)"] = np.full_like(time, 0.49)
     return sent, time, columns, pulse(swing)
 
 
@@ -175,56 +176,68 @@ def test_edge_slot_of_the_previous_word():
     assert list(np.flatnonzero(edges)) == [7]
 
 
-class Curve:
-    def __init__(self, delay):
-        self.arrivals = {"ckp": delay + np.arange(64) * lane.PERIOD / 64}
+def steps(time, ups, downs):
+    """Rail-to-rail wave crossing vdd/2 rising at ups and falling at downs, with 4 ps edges."""
+    wave = np.zeros_like(time)
+    for up in ups:
+        wave += np.clip((time - up) / 4e-12 + 0.5, 0, 1)
+    for down in downs:
+        wave -= np.clip((time - down) / 4e-12 + 0.5, 0, 1)
+    return VDD * wave
 
 
-def margin_columns(ts_data=35e-12, ts_edge=40e-12, td=15e-12, lag=31.25e-12):
+def margin_columns(ts_up=35e-12, ts_down=31e-12, td=(15e-12, 17e-12, 20e-12, 22e-12), lag=31.25e-12):
+    """Clocks, slicer outputs and divider phases whose delays are known exactly."""
+    period, half = lane.PERIOD, lane.PERIOD / 2
     time = np.arange(0, 3e-9, 0.25e-12)
-    half = lane.PERIOD / 2
-    rise = 10e-12
-    edge_rise = rise - lag + lane.PERIOD
-    return time, {
-        "v(xlane.ckd)": square(time, lane.PERIOD, rise),
-        "v(xlane.cke)": square(time, lane.PERIOD, edge_rise),
-        "v(xlane.d0)": square(time, 2 * lane.PERIOD, rise + ts_data),
-        "v(xlane.d180)": square(time, 2 * lane.PERIOD, rise + half + ts_data),
-        "v(xlane.e270)": square(time, 2 * lane.PERIOD, edge_rise + ts_edge),
-        "v(xlane.e90)": square(time, 2 * lane.PERIOD, edge_rise + half + ts_edge),
-        "v(xlane.ck4i)": square(time, 2 * lane.PERIOD, rise + td),
-        "v(xlane.ck4q)": square(time, 2 * lane.PERIOD, rise + half + td),
-    }
+    cycles = np.arange(-1, 25)
+    rise = 10e-12 + period * cycles
+    edge_rise = rise + period - lag
+    columns = {"v(xlane.ckd)": steps(time, rise, rise + half), "v(xlane.cke)": steps(time, edge_rise, edge_rise + half)}
+
+    # each slicer toggles on every one of its clock edges, rising after even and falling after odd ones
+    for name, clock in (("d0", rise), ("d180", rise + half), ("e270", edge_rise), ("e90", edge_rise + half)):
+        columns[f"v(xlane.{name})"] = steps(time, clock[::2] + ts_up, clock[1::2] + ts_down)
+    td_i, td_ib, td_q, td_qb = td
+    columns["v(xlane.ck4i)"] = steps(time, rise[::2] + td_i, rise[1::2] + td_ib)
+    columns["v(xlane.ck4ib)"] = steps(time, rise[1::2] + td_ib, rise[2::2] + td_i)
+    columns["v(xlane.ck4q)"] = steps(time, rise[::2] + half + td_q, rise[1::2] + half + td_qb)
+    columns["v(xlane.ck4qb)"] = steps(time, rise[1::2] + half + td_qb, rise[2::2] + half + td_q)
+    return time, columns
 
 
-def test_capture_margins_over_the_offset():
-    from agarin import codes
+def test_capture_timing_known_delays():
     time, columns = margin_columns()
-    curves = {"data": Curve(0.0), "edge": Curve(0.0)}
-    rows, ts, td = lane.capture_margins(time, columns, VDD, curves, codes.Choice(0, 16, 16, 0, 0), 0.3e-9)
-    assert ts["d0"].max() == pytest.approx(35e-12, abs=0.05e-12)
-    assert ts["e90"].max() == pytest.approx(40e-12, abs=0.05e-12)
-    assert td.max() == pytest.approx(15e-12, abs=0.05e-12)
-
-    # data captures do not move with the offset
-    for row in (rows[0], rows[32]):
-        assert row["d0"] == pytest.approx((62.5 + 15 - 35, 125 + 35 - 62.5 - 15), abs=0.1)
-        assert row["d180"] == pytest.approx((62.5 + 15 - 35, 125 + 35 - 62.5 - 15), abs=0.1)
-
-    # at offset 16 E90 fires 31.25 ps after ckd rise, at offset 32 with it
-    assert rows[16]["e90"] == pytest.approx((125 + 15 - 31.25 - 40, 31.25 + 125 + 40 - 140), abs=0.1)
-    assert rows[32]["e90"] == pytest.approx((125 + 15 - 40, 125 + 40 - 140), abs=0.1)
-    assert rows[0]["e270"] == pytest.approx((187.5 + 15 - 125 - 40, 125 + 125 + 40 - 202.5), abs=0.1)
+    ts, td = lane.capture_timing(time, columns, VDD, 0.3e-9)
+    for name in ("d0", "d180", "e90", "e270"):
+        assert ts[name] == pytest.approx((31.0, 35.0), abs=0.05)
+    assert td["rise"] == pytest.approx((15.0, 17.0), abs=0.05)
+    assert td["fall"] == pytest.approx((20.0, 22.0), abs=0.05)
 
 
-def test_capture_margins_need_every_vector():
-    from agarin import codes
+def test_capture_timing_keeps_the_phases_apart():
+    # the ck4q phases are timed from ckd fall, so their delay must not take the ck4i phases' value
+    time, columns = margin_columns(td=(25e-12, 26e-12, 12e-12, 13e-12))
+    ts, td = lane.capture_timing(time, columns, VDD, 0.3e-9)
+    assert td["rise"] == pytest.approx((25.0, 26.0), abs=0.05)
+    assert td["fall"] == pytest.approx((12.0, 13.0), abs=0.05)
+
+
+def test_capture_timing_needs_every_vector():
     time, columns = margin_columns()
-    curves = {"data": Curve(0.0), "edge": Curve(0.0)}
-    choice = codes.Choice(0, 16, 16, 0, 0)
     quiet = dict(columns, **{"v(xlane.e90)": np.zeros_like(time)})
     with pytest.raises(RuntimeError):
-        lane.capture_margins(time, quiet, VDD, curves, choice, 0.3e-9)
-    del columns["v(xlane.ck4q)"]
+        lane.capture_timing(time, quiet, VDD, 0.3e-9)
+    del columns["v(xlane.ck4qb)"]
     with pytest.raises(KeyError):
-        lane.capture_margins(time, columns, VDD, curves, choice, 0.3e-9)
+        lane.capture_timing(time, columns, VDD, 0.3e-9)
+
+
+def test_clock_rise_known_answer():
+    time = np.arange(0, 1e-9, 0.1e-12)
+    tau = 20e-12 / np.log(9)
+    phase = np.mod(time, lane.PERIOD)
+    wave = np.where(phase < lane.PERIOD / 2, 1 - np.exp(-phase / tau), np.exp(-(phase - lane.PERIOD / 2) / tau))
+    assert lane.clock_rise(time, wave, 0.2e-9) == pytest.approx(20e-12, rel=0.01)
+    with pytest.raises(RuntimeError):
+        lane.clock_rise(time, np.zeros_like(time) + np.linspace(0, 1, len(time)), 0.2e-9)
