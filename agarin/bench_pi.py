@@ -289,9 +289,12 @@ def picoseconds(arrivals, period=PERIOD):
 
 
 def model_curves(data, edge):
-    """ckp rise and fall of both interpolators in ps, named and ordered as the model's block set takes them."""
+    """Clock-pin rises of both interpolators in ps, named and ordered as the model's block set takes them.
+
+    D0 and E270 fire on ckp rise, D180 and E90 on ckn rise, which lags ckp fall by 1 to 2 ps.
+    """
     for curve, name in ((data, "data"), (edge, "edge")):
         if curve.codes != list(range(pi_code.CODES)):
             raise ValueError(f"the {name} curve does not hold codes 0 to {pi_code.CODES - 1}")
-    return {"data_rise_ps": picoseconds(data.arrivals["ckp"]), "data_fall_ps": picoseconds(data.falls["ckp"]),
-            "edge_rise_ps": picoseconds(edge.arrivals["ckp"]), "edge_fall_ps": picoseconds(edge.falls["ckp"])}
+    return {"data_rise_ps": picoseconds(data.arrivals["ckp"]), "data_fall_ps": picoseconds(data.arrivals["ckn"]),
+            "edge_rise_ps": picoseconds(edge.arrivals["ckp"]), "edge_fall_ps": picoseconds(edge.arrivals["ckn"])}

@@ -27,9 +27,9 @@ class Blocks:
     settled level before the pulse arrives, and a bit sequence s_n = +-1 gives
     sum_n s_n (pulse(t - n UI) - pulse[0]) / 2.
 
-    Each curve holds, for codes 0 to 63, the 50 % crossing of one interpolator output at the slicer
-    clock pins, in ps modulo 125 ps from the clock origin: ckd rise and fall (data), cke rise and
-    fall (edge). The slicer samples sampling_instant_ps after its clock's crossing.
+    Each curve holds, for codes 0 to 63, the rising 50 % crossing at one slicer clock pin, in ps modulo
+    125 ps from the clock origin: ckd at D0 and ckdb at D180 (data), cke at E270 and ckeb at E90 (edge).
+    The slicer samples sampling_instant_ps after its clock's crossing.
     """
     corner: str
     pulse_start_ps: float

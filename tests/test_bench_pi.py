@@ -151,17 +151,19 @@ def test_a_stopped_clock_raises():
         measure(time, value, ends)
 
 
-def test_model_curves_are_ckp_rise_and_fall_in_ps():
+def test_model_curves_are_the_clock_pin_rises_in_ps():
     falls = np.mod(ideal() + PERIOD / 2 + 1e-12, PERIOD)
-    data = bench_pi.PiCurve(list(range(64)), {"ckp": ideal(), "ckn": falls}, {"ckp": falls, "ckn": ideal()},
+    late = np.mod(falls + 1.5e-12, PERIOD)
+    data = bench_pi.PiCurve(list(range(64)), {"ckp": ideal(), "ckn": late}, {"ckp": falls, "ckn": ideal()},
                             np.ones(64))
-    edge = bench_pi.PiCurve(list(range(64)), {"ckp": ideal(40e-12), "ckn": ideal()},
+    edge = bench_pi.PiCurve(list(range(64)), {"ckp": ideal(40e-12), "ckn": np.mod(ideal(40e-12) + PERIOD / 2, PERIOD)},
                             {"ckp": np.mod(ideal(40e-12) - 1e-18, PERIOD), "ckn": ideal()}, np.ones(64))
     edge.arrivals["ckp"][0] = -1e-18
     curves = bench_pi.model_curves(data, edge)
     assert list(curves) == ["data_rise_ps", "data_fall_ps", "edge_rise_ps", "edge_fall_ps"]
     assert curves["data_rise_ps"] == pytest.approx(ideal() * 1e12)
-    assert curves["data_fall_ps"] == pytest.approx(falls * 1e12)
+    assert curves["data_fall_ps"] == pytest.approx(late * 1e12)
+    assert curves["edge_fall_ps"][0] == pytest.approx(40 + 62.5)
     assert all(np.all((values >= 0) & (values < 125)) for values in curves.values())
     assert curves["edge_rise_ps"][1] == pytest.approx(40 + 125 / 64)
 
