@@ -8,16 +8,18 @@ rl-study-netlist: $(RL_STUDY_CELLS:studies/return_loss/xschem/%.sch=build/rlstud
 build/rlstudy/netlist/%.spice: studies/return_loss/xschem/%.sch studies/return_loss/xschem/agarin_ind.sym scripts/netlist.py
 	python3 scripts/netlist.py $< --out build/rlstudy/netlist --cwire $(CWIRE)
 
-# one corner at a time; each run keeps two ngspice processes busy
+# One corner at a time, each run keeping two ngspice processes busy. signoff exits non-zero when an
+# attempt misses 10 dB, which is a finding here, so a corner counts as run when its bench wrote
+# rl_study.json, and the table stops on any corner without one.
 rl-study: venv netlist rl-study-netlist
-	@failed=""; for corner in $(RL_STUDY_CORNERS); do \
+	@for corner in $(RL_STUDY_CORNERS); do \
 	  rm -rf build/rlstudy/$$corner; \
 	  signoff sim studies/return_loss/rlstudy.toml study --corner $$corner --out build/rlstudy/$$corner \
-	    > build/rlstudy/$$corner.log 2>&1 || failed="$$failed $$corner"; \
+	    > build/rlstudy/$$corner.log 2>&1; \
 	  cat build/rlstudy/$$corner.log; \
-	done; \
-	if [ -n "$$failed" ]; then echo "rl-study: failed at$$failed"; exit 1; fi
-	$(PYTHON) studies/return_loss/rl_study.py --table build/rlstudy | tee build/rlstudy/tables.txt
+	done
+	@$(PYTHON) studies/return_loss/rl_study.py --table build/rlstudy > build/rlstudy/tables.txt; \
+	status=$$?; cat build/rlstudy/tables.txt; exit $$status
 
 rl-study-table: venv
 	$(PYTHON) studies/return_loss/rl_study.py --table build/rlstudy

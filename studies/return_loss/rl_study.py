@@ -304,10 +304,10 @@ def run_corner(corner, attempts=ATTEMPTS):
 
 
 def source_state():
-    """The commit that the committed cells and decks ran from, and whether they differed from it."""
+    """The commit that the cells, decks and the study ran from, and what differed from it."""
     head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     changed = subprocess.run(["git", "status", "--porcelain", "--", "xschem", "benches/rl", "benches/frontend",
-                              "agarin", "channel", "scripts"], cwd=ROOT, capture_output=True, text=True)
+                              "agarin", "channel", "scripts", "studies/return_loss"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode or changed.returncode:
         raise StudyError("git cannot name the commit of the committed cells")
     return head.stdout.strip(), changed.stdout.splitlines()
@@ -358,7 +358,9 @@ def table(runs, figure_name, attempts=ATTEMPTS, digits=2):
 def print_tables(folder):
     runs = load_runs(folder)
     record = runs["tt"]
-    print(f"commit {record['commit']}, changed: {', '.join(record['changed']) or 'none'}, run {record['date']}")
+    print(f"commit {record['commit']}, changed: {', '.join(record['changed']) or 'none'}")
+    for corner in CORNER_ORDER:
+        print(f"{corner}: run {runs[corner]['date']}, {runs[corner].get('cpu_seconds', 'no')} CPU seconds")
     for name, digits in (("min_db", 2), ("rl_8g_db", 2), ("trim_code", 0), ("nearest_code", 0), ("line_ohm", 2),
                          ("min_db_l080", 2), ("min_db_l090", 2), ("min_db_l100", 2), ("min_db_l110", 2), ("min_db_l125", 2), ("pad_cm_v", 3), ("dc_gain_db", 2),
                          ("peak_8g_db", 2), ("zero_ghz", 2), ("ctle_power_mw", 3), ("out_cm_v", 3),
@@ -386,7 +388,8 @@ def main(argv=None):
         print(f"rl study: {error}", file=sys.stderr)
         cpu.report()
         return 1
-    record = {"corner": corner.name, "commit": commit, "changed": changed, "date": date, "results": results}
+    record = {"corner": corner.name, "commit": commit, "changed": changed, "date": date,
+              "cpu_seconds": round(cpu.cpu_seconds(), 1), "results": results}
     (Path(corner.folder) / RESULTS).write_text(json.dumps(record, indent=1) + "\n")
     print_figures(results)
     cpu.report()
