@@ -24,5 +24,5 @@ rl-study: venv netlist rl-study-netlist
 rl-study-table: venv
 	$(PYTHON) studies/return_loss/rl_study.py --table build/rlstudy
 
-rl-study-test: venv
+rl-study-test: venv rl-study-netlist
 	$(PYTHON) -m pytest -q studies/return_loss

@@ -52,6 +52,8 @@ class Attempt:
     target_ohm: float = None
     coil: bool = False
     sizing: tuple = ()
+    # (old, new) text changes to the termination's netlist, each of which must apply
+    term_edits: tuple = ()
 
     @property
     def trimmed(self):
@@ -71,6 +73,11 @@ ATTEMPTS = (
     Attempt("trim_small", "agarin_term_trim", "agarin_ctle_small", target_ohm=50.0),
     Attempt("coil", "agarin_term_coil", "agarin_ctle", coil=True, sizing=SIZING),
     Attempt("trim_coil", "agarin_term_trim_coil", "agarin_ctle", target_ohm=48.0, coil=True),
+    # the coil with twice the assumed resistance and capacitance, the line kept at 50 ohm
+    Attempt("coil_lossy", "agarin_term_coil", "agarin_ctle", coil=True, term_edits=(
+        ("coilp termp {2 *rscale}", "coilp termp {4 *rscale}"), ("coiln termn {2 *rscale}", "coiln termn {4 *rscale}"),
+        ("termp vcm {48 *rscale}", "termp vcm {46 *rscale}"), ("termn vcm {48 *rscale}", "termn vcm {46 *rscale}"),
+        ("{7.5f *cscale}", "{15f *cscale}"))),
 )
 
 
@@ -230,14 +237,26 @@ def pulse_peak(time, differential, edge):
     return float(np.max(shape)) * 1e3, swing * 1e3
 
 
+def edit_netlist(text, edits):
+    for old, new in edits:
+        if old not in text:
+            raise StudyError(f"the netlist has no '{old}' to change")
+        text = text.replace(old, new)
+    return text
+
+
 # runs
 
-def includes_for(corner, attempt):
+def includes_for(corner, attempt, folder):
     paths = [Path(corner.header), Path(corner.netlist)]
     paths += [NETLISTS / f"{cell}.spice" for cell in attempt.cells()]
     for path in paths:
         if not path.is_file():
             raise StudyError(f"no file {path}; make rl-study netlists the study's cells")
+    if attempt.term_edits:
+        edited = Path(folder) / f"{attempt.term}.spice"
+        edited.write_text(edit_netlist((NETLISTS / f"{attempt.term}.spice").read_text(), attempt.term_edits))
+        paths = [edited if path == NETLISTS / f"{attempt.term}.spice" else path for path in paths]
     return [path.resolve() for path in paths]
 
 
@@ -254,7 +273,7 @@ def check_netlists(attempts=ATTEMPTS):
 def run_attempt(corner, attempt):
     folder = Path(corner.folder) / attempt.name
     folder.mkdir(parents=True, exist_ok=True)
-    includes = includes_for(corner, attempt)
+    includes = includes_for(corner, attempt, folder)
     vdd = float(corner.vdd)
     found = {}
 

@@ -194,3 +194,20 @@ def test_table_fails_on_a_missing_corner_or_mixed_commits(tmp_path):
     write_run(tmp_path, "ff_hot", commit="def")
     with pytest.raises(StudyError, match="different commits"):
         rl_study.load_runs(tmp_path)
+
+
+def test_edit_netlist_applies_every_change_or_fails():
+    text = "R5 coilp termp {2 *rscale}\nC2 padp vss {7.5f *cscale}\nC3 coilp vss {7.5f *cscale}\n"
+    edited = rl_study.edit_netlist(text, (("{7.5f *cscale}", "{15f *cscale}"),))
+    assert edited.count("{15f *cscale}") == 2 and "7.5f" not in edited
+    with pytest.raises(StudyError):
+        rl_study.edit_netlist(text, (("{3 *rscale}", "{4 *rscale}"),))
+
+
+def test_lossy_coil_edits_apply_to_the_coil_netlist():
+    netlist = ROOT / "build" / "rlstudy" / "netlist" / "agarin_term_coil.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no {netlist}; make rl-study-netlist first")
+    lossy = next(attempt for attempt in rl_study.ATTEMPTS if attempt.name == "coil_lossy")
+    edited = rl_study.edit_netlist(netlist.read_text(), lossy.term_edits)
+    assert "{46 *rscale}" in edited and "{4 *rscale}" in edited and edited.count("{15f *cscale}") == 4
