@@ -1,4 +1,4 @@
-CROSSED_CORNERS := ss_high_vdd ff_low_vdd ss_low_rc ss_low_rc_hot ff_high_rc ff_high_rc_cold ss_cold ff_hot
+CROSSED_CORNERS := ss_high_vdd ff_low_vdd ss_low_rc ss_low_rc_hot ff_high_rc ff_high_rc_cold ss_cold ss_hot ff_cold ff_hot
 CROSSED_BENCHES := bias rl ctle_ac ctle_tran slicer pi_op pi_curve div demux setup_hold
 
 .PHONY: crossed crossed-test
