@@ -302,6 +302,9 @@ def run_attempt(corner, attempt):
     log = spice.run(study_deck(CTLE_DECK.read_text(), includes, attempt, code, vdd), folder, "ctle_ac")
     for name in ("dc_gain_db", "peak_8g_db", "zero_ghz", "ctle_power_mw", "out_cm_v"):
         found[name] = figure(log, name, f"{attempt.name} ctle_ac")
+    # the deck takes the pad load beyond 200 fF as the ctle's, which holds only with the plain termination
+    if attempt.term == "agarin_term":
+        found["input_cap_8g_ff"] = figure(log, "input_cap_8g_ff", f"{attempt.name} ctle_ac")
 
     lines, stop = pulse.pulse_deck(corner)
     deck = study_deck("\n".join(lines), includes[2:], attempt, code, vdd, keep_includes=True)
@@ -381,7 +384,7 @@ def print_tables(folder):
     for corner in CORNER_ORDER:
         print(f"{corner}: run {runs[corner]['date']}, {runs[corner].get('cpu_seconds', 'no')} CPU seconds")
     for name, digits in (("min_db", 2), ("rl_8g_db", 2), ("trim_code", 0), ("nearest_code", 0), ("line_ohm", 2),
-                         ("min_db_l080", 2), ("min_db_l090", 2), ("min_db_l100", 2), ("min_db_l110", 2), ("min_db_l125", 2), ("pad_cm_v", 3), ("dc_gain_db", 2),
+                         ("min_db_l080", 2), ("min_db_l090", 2), ("min_db_l100", 2), ("min_db_l110", 2), ("min_db_l125", 2), ("pad_cm_v", 3), ("input_cap_8g_ff", 1), ("dc_gain_db", 2),
                          ("peak_8g_db", 2), ("zero_ghz", 2), ("ctle_power_mw", 3), ("out_cm_v", 3),
                          ("pulse_peak_mv", 1), ("step_swing_mv", 1), ("tail_vds_min_mv", 1)):
         print(f"\n{name}\n")
