@@ -325,14 +325,16 @@ def run_corner(corner, attempts=ATTEMPTS):
     return {attempt.name: result for attempt, result in zip(attempts, results)}
 
 
+SOURCES = ["xschem", "benches/rl", "benches/frontend", "agarin", "channel", "scripts", "studies/return_loss"]
+
+
 def source_state():
-    """The commit that the cells, decks and the study ran from, and what differed from it."""
-    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "xschem", "benches/rl", "benches/frontend",
-                              "agarin", "channel", "scripts", "studies/return_loss"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode or changed.returncode:
+    """The last commit that touched the cells, decks or the study, and what differed from it."""
+    last = subprocess.run(["git", "log", "-1", "--format=%H", "--", *SOURCES], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT, capture_output=True, text=True)
+    if last.returncode or changed.returncode or not last.stdout.strip():
         raise StudyError("git cannot name the commit of the committed cells")
-    return head.stdout.strip(), changed.stdout.splitlines()
+    return last.stdout.strip(), changed.stdout.splitlines()
 
 
 def print_figures(results):
