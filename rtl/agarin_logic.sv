@@ -107,6 +107,7 @@ module agarin_logic (
     logic       loop_enable;
     logic       integrator_clear;
     logic       integrator_hold;
+    logic       coast;
     logic [2:0] kp;
     logic [5:0] offset_target;
     logic [5:0] edge_code_next;
@@ -118,6 +119,7 @@ module agarin_logic (
         .enable         (loop_enable),
         .clear          (integrator_clear),
         .hold           (integrator_hold),
+        .coast          (coast),
         .kp             (kp),
         .ki             (ki),
         .vote           (vote),
@@ -199,6 +201,7 @@ module agarin_logic (
         .ki               (ki),
         .vote             (vote),
         .transitions      (transitions),
+        .synced           (synced),
         .walk_done        (walk_done),
         .walk_pass        (walk_pass),
         .walk_cause       (walk_cause),
@@ -240,6 +243,7 @@ module agarin_logic (
         .pass        (walk_pass),
         .cause       (walk_cause),
         .resync      (resync),
+        .coast       (coast),
         .range_low   (range_low),
         .range_high  (range_high),
         .count       (scan_count)

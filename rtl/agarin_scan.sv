@@ -23,6 +23,7 @@ module agarin_scan #(
     output logic        pass,
     output logic [3:0]  cause,
     output logic        resync,
+    output logic        coast,
     output logic [5:0]  range_low,
     output logic [5:0]  range_high,
     output logic [31:0] count
@@ -96,6 +97,7 @@ module agarin_scan #(
     logic [32:0] error_sum;
     logic [31:0] errors_now;
     logic        over;
+    logic        failing;
     logic [5:0]  fallback;
 
     always @* begin
@@ -117,6 +119,10 @@ module agarin_scan #(
 
         // line errors (checker errors / 3) above 1 % of the 16 bits a word
         over = ({8'd0, errors_now} * 40'd25) > (40'd12 << exponent);
+
+        // the same 1 % limit on the words counted so far at this code
+        failing = !settling && (walk == PROBE || walk == MEASURE)
+                  && ({8'd0, errors_now} * 40'd25) > ({8'd0, timer} + 40'd1) * 40'd12;
 
         if (any_probe)
             fallback = best_offset;
@@ -162,9 +168,14 @@ module agarin_scan #(
             pass           <= 1'b0;
             cause          <= CAUSE_NONE;
             resync         <= 1'b0;
+            coast          <= 1'b0;
         end else begin
             done   <= 1'b0;
             resync <= 1'b0;
+
+            // a data sample this far into the crossing lies next to the edge sample, and its
+            // votes turn one-sided, so the proportional path stops until the walk moves on
+            coast <= failing && !abort;
 
             if (abort) begin
                 walk <= IDLE;

@@ -11,6 +11,7 @@ module agarin_seq #(
     input  logic [4:0]        ki,
     input  logic signed [5:0] vote,
     input  logic [4:0]        transitions,
+    input  logic              synced,
     input  logic              walk_done,
     input  logic              walk_pass,
     input  logic [3:0]        walk_cause,
@@ -35,9 +36,11 @@ module agarin_seq #(
     localparam logic [2:0] TRACK    = 3'd3;
     localparam logic [2:0] SCAN     = 3'd4;
     localparam logic [2:0] FAILED   = 3'd5;
+    localparam logic [2:0] CONFIRM  = 3'd6;
 
     localparam logic [3:0] CAUSE_NO_LOCK        = 4'd1;
     localparam logic [3:0] CAUSE_NO_TRANSITIONS = 4'd2;
+    localparam logic [3:0] CAUSE_LOCK_LOST      = 4'd6;
 
     // lock window: at least 2 transitions a word and a mean sign within 1/8
     localparam int WINDOW_BITS = $clog2(WINDOW_WORDS);
@@ -50,6 +53,8 @@ module agarin_seq #(
     logic [20:0]            streak;
     logic [21:0]            timer;
     logic                   quiet;
+    logic                   sync_kept;
+    logic                   retried;
 
     // Kp/Ki in words is 2^(ki - kp) for the gains in force
     logic [4:0]  ki_limited;
@@ -107,6 +112,8 @@ module agarin_seq #(
             streak         <= '0;
             timer          <= '0;
             quiet          <= 1'b0;
+            sync_kept      <= 1'b0;
+            retried        <= 1'b0;
             walk_start     <= 1'b0;
             walk_margin    <= 1'b0;
             walk_abort     <= 1'b0;
@@ -133,6 +140,7 @@ module agarin_seq #(
                         streak         <= '0;
                         timer          <= '0;
                         quiet          <= 1'b0;
+                        retried        <= 1'b0;
                         cal_fail       <= 1'b0;
                         cause          <= '0;
                     end
@@ -176,8 +184,50 @@ module agarin_seq #(
                             cal_fail       <= !walk_pass;
                             if (walk_cause != 4'd0)
                                 cause <= walk_cause;
-                            state <= TRACK;
+                            state          <= walk_pass ? CONFIRM : TRACK;
+                            window_words   <= '0;
+                            sign_sum       <= '0;
+                            transition_sum <= '0;
+                            timer          <= '0;
+                            sync_kept      <= 1'b1;
                         end
+
+                    // lock again at the trained offset, with the checker in sync for a whole window
+                    CONFIRM: begin
+                        timer <= timer + 22'd1;
+                        if (window_end) begin
+                            window_words   <= '0;
+                            sign_sum       <= '0;
+                            transition_sum <= '0;
+                            sync_kept      <= 1'b1;
+                        end else begin
+                            window_words   <= window_words + 1'b1;
+                            sign_sum       <= sign_next;
+                            transition_sum <= transition_next;
+                            sync_kept      <= sync_kept && synced;
+                        end
+
+                        if (window_end && window_good && sync_kept && synced) begin
+                            state <= TRACK;
+                        end else if (timer >= timeout - 22'd1) begin
+                            timer <= '0;
+                            if (retried) begin
+                                state    <= FAILED;
+                                cal_fail <= 1'b1;
+                                cause    <= CAUSE_LOCK_LOST;
+                            end else begin
+                                // a second bring-up from acquire, in case the first lock was false
+                                state          <= ACQUIRE;
+                                retried        <= 1'b1;
+                                locked         <= 1'b0;
+                                window_words   <= '0;
+                                sign_sum       <= '0;
+                                transition_sum <= '0;
+                                streak         <= '0;
+                                quiet          <= 1'b0;
+                            end
+                        end
+                    end
 
                     TRACK:
                         if (scan_request) begin

@@ -311,7 +311,8 @@ def lane(tmp_path, words, **settings):
         if " = " in line:
             name, value = line.split(" = ")
             figures[name] = value
-    for name in ("state", "locked", "cal_fail", "cause", "offset", "errors", "max_edge_step", "max_data_step"):
+    for name in ("state", "locked", "cal_fail", "cause", "offset", "errors", "max_edge_step", "max_data_step",
+                 "walk_phase_error"):
         assert name in figures, f"{name} missing from the lane bench"
     assert int(figures["max_edge_step"]) <= 1 and int(figures["max_data_step"]) <= 1
     return figures
@@ -331,6 +332,22 @@ def test_bring_up_tracks_200_ppm(tmp_path):
     assert 14 <= int(figures["offset"]) <= 18
     # 0.1024 code a word is 1678 in units of 2^-14
     assert 1500 <= int(figures["integrator"]) <= 1850
+    assert figures["errors"] == "0"
+    # track only after at least one lock window at the trained offset
+    assert 512 <= int(figures["confirm_words"]) < 2048
+
+
+@pytest.mark.parametrize("drift", [0.0, 0.1024])
+def test_walk_next_to_the_clamp_end_keeps_the_edge_on_its_crossing(tmp_path, drift):
+    # a clean eye passes offsets 2 to 30, so the walk stops at 1 and 31, a code from the clamp
+    # ends, where the data sample shares the edge sample's crossing; before the proportional
+    # path coasted there it dragged the edge code 10 to 15 codes off the crossing
+    figures = lane(tmp_path, 16000, noise=0.3, jitter=1.5, drift=drift, gains="0a42", seed=4)
+    low, high = (int(value) for value in figures["range"].split())
+    assert low <= 1 and high >= 31
+    assert float(figures["walk_phase_error"]) <= 2.5
+    assert (figures["state"], figures["locked"], figures["cal_fail"]) == ("3", "1", "0")
+    assert 14 <= int(figures["offset"]) <= 18
     assert figures["errors"] == "0"
 
 

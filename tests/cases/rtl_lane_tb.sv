@@ -23,12 +23,14 @@ module rtl_lane_tb;
     always #250 ck2 = ~ck2;
 
     // times in codes, 32 to a bit
-    real    tau, drift, skew, noise;
+    real    tau, drift, skew, noise, jitter;
     integer words, gains, clamp, closed, dead, report_every, seed, scan;
     integer half = 0;
     integer word = 0;
     integer max_edge_step = 0;
     integer max_data_step = 0;
+    real    walk_phase_error = 0.0;
+    integer confirm_words = 0;
     real    edge_phase, data_phase;
     logic [5:0] last_edge, last_data;
     logic [126:0] pattern;
@@ -39,13 +41,23 @@ module rtl_lane_tb;
         return d >= 32 ? d - 64 : d;
     endfunction
 
+    // crossing n moves by up to +-jitter codes, the same for every sample that sees it
+    function automatic real crossing_shift(input integer n);
+        logic [31:0] h;
+        h = 32'(n) * 32'h9e3779b1 ^ 32'(seed) * 32'h85ebca6b;
+        h = h ^ (h >> 15);
+        h = h * 32'hc2b2ae35;
+        h = h ^ (h >> 13);
+        return jitter * ((h % 2001) / 1000.0 - 1.0);
+    endfunction
+
     // the later bit is taken with a probability that ramps from 0 to 1 across 2 noise
     function automatic logic decide(input real t);
         real x, offset_codes, chance;
         integer n;
         x = (t - tau - drift * word) / 32.0;
         n = $floor(x + 0.5);
-        offset_codes = (x - n) * 32.0;
+        offset_codes = (x - n) * 32.0 - crossing_shift(n);
         if (dead != 0)
             return 1'b0;
         if (closed != 0)
@@ -77,6 +89,17 @@ module rtl_lane_tb;
                 max_data_step = wrap_step(data_code, last_data) < 0 ? -wrap_step(data_code, last_data) : wrap_step(data_code, last_data);
             last_edge = edge_code;
             last_data = data_code;
+
+            // edge sample against the nearest crossing while the walk runs
+            if (dut.state == 3'd2 || dut.state == 3'd4) begin
+                real error;
+                error = edge_phase + 32.0 - tau - drift * word;
+                error = error - 32.0 * $floor(error / 32.0 + 0.5);
+                if (error < 0.0)
+                    error = -error;
+                if (error > walk_phase_error)
+                    walk_phase_error = error;
+            end
             for (int j = 0; j < 8; j++) begin
                 n = 8 * half + j;
                 d[j] = decide(n * 32.0 + data_phase + skew);
@@ -90,6 +113,8 @@ module rtl_lane_tb;
 
     always @(posedge wck) begin
         word = word + 1;
+        if (dut.state == 3'd6)
+            confirm_words = confirm_words + 1;
         if (report_every > 0 && word % report_every == 0)
             $display("word %0d edge %0d data %0d status %h", word, edge_code, data_code, rdata);
     end
@@ -118,6 +143,7 @@ module rtl_lane_tb;
         if (!$value$plusargs("drift=%f", drift)) drift = 0.0;
         if (!$value$plusargs("skew=%f", skew)) skew = 0.0;
         if (!$value$plusargs("noise=%f", noise)) noise = 1.0;
+        if (!$value$plusargs("jitter=%f", jitter)) jitter = 0.0;
         if (!$value$plusargs("words=%d", words)) words = 20000;
         if (!$value$plusargs("gains=%h", gains)) gains = 'h0c42;
         if (!$value$plusargs("clamp=%h", clamp)) clamp = 'h2000;
@@ -181,6 +207,8 @@ module rtl_lane_tb;
         $display("integrator = %0d", $signed(value));
         $display("max_edge_step = %0d", max_edge_step);
         $display("max_data_step = %0d", max_data_step);
+        $display("walk_phase_error = %0.2f", walk_phase_error);
+        $display("confirm_words = %0d", confirm_words);
         $finish;
     end
 
