@@ -54,7 +54,6 @@ module agarin_seq #(
     logic [21:0]            timer;
     logic                   quiet;
     logic                   sync_kept;
-    logic                   retried;
 
     // Kp/Ki in words is 2^(ki - kp) for the gains in force
     logic [4:0]  ki_limited;
@@ -62,15 +61,18 @@ module agarin_seq #(
     logic [4:0]  ratio_exp;
     logic [20:0] streak_needed;
     logic [21:0] timeout;
+    logic [21:0] check_timeout;
 
     always @* begin
         ki_limited = (ki < 5'd8) ? 5'd8 : (ki > 5'd16) ? 5'd16 : ki;
         kp_limited = (kp_track > 3'd4) ? 3'd4 : kp_track;
         ratio_exp  = ki_limited - {2'b00, kp_limited};
 
-        // hold after 5 Kp/Ki words of lock, time-out after 16 Kp/Ki words and two windows
+        // hold after 5 Kp/Ki words of lock, time-out after 16 Kp/Ki words and two windows,
+        // and 8 Kp/Ki words and two windows for the lock check
         streak_needed = 21'(5) << ratio_exp;
         timeout       = (22'd1 << (ratio_exp + 5'd4)) + 22'(2 * WINDOW_WORDS);
+        check_timeout = (22'd1 << (ratio_exp + 5'd3)) + 22'(2 * WINDOW_WORDS);
     end
 
     logic signed [11:0] sign_next;
@@ -113,7 +115,6 @@ module agarin_seq #(
             timer          <= '0;
             quiet          <= 1'b0;
             sync_kept      <= 1'b0;
-            retried        <= 1'b0;
             walk_start     <= 1'b0;
             walk_margin    <= 1'b0;
             walk_abort     <= 1'b0;
@@ -140,7 +141,6 @@ module agarin_seq #(
                         streak         <= '0;
                         timer          <= '0;
                         quiet          <= 1'b0;
-                        retried        <= 1'b0;
                         cal_fail       <= 1'b0;
                         cause          <= '0;
                     end
@@ -209,23 +209,10 @@ module agarin_seq #(
 
                         if (window_end && window_good && sync_kept && synced) begin
                             state <= TRACK;
-                        end else if (timer >= timeout - 22'd1) begin
-                            timer <= '0;
-                            if (retried) begin
-                                state    <= FAILED;
-                                cal_fail <= 1'b1;
-                                cause    <= CAUSE_LOCK_LOST;
-                            end else begin
-                                // a second bring-up from acquire, in case the first lock was false
-                                state          <= ACQUIRE;
-                                retried        <= 1'b1;
-                                locked         <= 1'b0;
-                                window_words   <= '0;
-                                sign_sum       <= '0;
-                                transition_sum <= '0;
-                                streak         <= '0;
-                                quiet          <= 1'b0;
-                            end
+                        end else if (timer >= check_timeout - 22'd1) begin
+                            state    <= FAILED;
+                            cal_fail <= 1'b1;
+                            cause    <= CAUSE_LOCK_LOST;
                         end
                     end
 
