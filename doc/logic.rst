@@ -1,7 +1,7 @@
 Agarin logic
 ============
 
-The logic takes the demux bus at 2 GHz, deserialises it to 16 data and 16 edge bits a word on the 1 GHz word clock, and closes the clock and data recovery loop through the two interpolator codes. A sequencer brings the lane up by itself after reset: it acquires lock, trains the data offset with the PRBS checker, and then tracks. The same offset walk that trains the lane measures the timing margin on request. The logic is SystemVerilog in ``rtl/``, one module a file, with ``agarin_logic`` as its top.
+The logic takes the demux bus at 2 GHz, deserialises it to 16 data and 16 edge bits a word on the 1 GHz word clock, and closes the clock and data recovery loop through the two interpolator codes. A sequencer brings the lane up by itself after reset: it acquires lock, trains the data offset with the PRBS checker, checks lock again at the trained offset, and then tracks. The same offset walk that trains the lane measures the timing margin on request. The logic is SystemVerilog in ``rtl/``, one module a file, with ``agarin_logic`` as its top.
 
 Ports
 -----
@@ -167,7 +167,7 @@ CONTROL.run is 1 after reset, so the sequencer leaves the reset state at the fir
    * - 2
      - centring
      - scan kp, integrator held
-     - the walk ends (to track)
+     - the walk ends (to lock check when a probe passed, otherwise to track with cal_fail)
    * - 3
      - track
      - tracking kp, integrator free
@@ -180,8 +180,14 @@ CONTROL.run is 1 after reset, so the sequencer leaves the reset state at the fir
      - failed
      - tracking kp, integrator free
      - run is cleared
+   * - 6
+     - lock check
+     - tracking kp, integrator free
+     - a good window with the checker synchronised in every word of it (to track), or the lock-check time-out (to failed)
 
 Lock is judged over windows of 512 words. A window is good when it holds at least 1024 data transitions and the sum of the vote signs over it lies within +-64. Lock is declared when the good windows in a row have lasted at least 5 Kp/Ki words (5 x 2^(ki - kp) words, with the tracking kp). Only then is the integrator held. Acquire times out after 2^(ki - kp + 4) + 1024 words, that is 16 Kp/Ki words and two windows. The time-out follows the gains in force, so it ranges from 1280 words (kp 4, ki 8) to 1,049,600 words (kp 0, ki 16).
+
+After a centring that passed, the lock check judges the loop again at the trained offset before track is declared. It uses the same windows as acquire, and a single good window is enough when the checker has stayed synchronised through it. The check catches a loop that the walk has pulled off its crossing and a false lock half a UI away, where the mean vote is also near zero but the data samples sit on the crossings. The check times out after 2^(ki - kp + 3) + 1024 words (8 Kp/Ki words and two windows, with the tracking kp), and then ends in the failed state with cause 6. A margin scan returns to track without a lock check.
 
 On a time-out or a failed centring, cal_fail is set and the cause is written. locked stays set from lock until run is cleared.
 
@@ -209,11 +215,18 @@ On a time-out or a failed centring, cal_fail is set and the cause is written. lo
    * - 5
      - no probe offset lies inside OFFSET_CLAMP
      - 1
+   * - 6
+     - the lock check timed out after a centring that passed
+     - 1
 
 Centring and margin scan
 ------------------------
 
 Centring and the margin scan share one walk in agarin_scan. The integrator is held and the proportional path runs at the scan kp. After every move the walk waits 8 words before it counts, so that words sampled at the old offset have left the pipeline.
+
+At a code whose errors exceed the 1 % limit below, counted over the words measured so far at that code, the proportional path is stopped one word later and the phase advances by the held integrator alone. It runs again from the next move. Such a code puts the data sample into the crossing next to an edge sample, where both samples take the same decision. The votes then turn one-sided, and at the scan kp they pull the edge code off its crossing. On the behavioural lane of the unit tests, with offsets 2 to 30 clean, the walk without this rule pulled the edge sample 13 codes off the crossing at 0 ppm and 15 codes at +200 ppm, and in the logic bench two cases lost checker sync after training. The rule follows the errors rather than a fixed range of offsets, because skew and interpolator errors move the crossing against the offset, and it holds for every clamp that can be written. The probes of centring use the same rule.
+
+Note that at the scan's default dwell of 2^16 words the phase coasts for most of the dwell at the last code of each side, and drifts by whatever frequency error the held integrator carries. The proportional path pulls it back once the walk returns to passing codes. No margin scan at that dwell has been run with this rule.
 
 Centring probes offsets 16, 12, 20, 8, 24, 4 and 28, skipping any outside the clamp. At each probe the checker restarts its synchronisation, must synchronise within 1024 words, and must then see 256 words without an error. A probe that fails counts its checker errors over a fixed window of 1280 words, and with no passing probe the offset is set to the probe with the fewest errors (ties go to the earlier probe).
 
@@ -310,7 +323,7 @@ A gain written outside its range is stored as the nearest legal value, and GAINS
 Checks
 ------
 
-The figures below are from runs of the RTL as it stands at commit 385eb70. The closed-loop bench on the model and the OpenROAD flow are separate benches and are not reported here.
+The figures below are from runs of the RTL as it stands at commit ca4d8fe. The OpenROAD flow is a separate bench and is not reported here.
 
 .. list-table::
    :header-rows: 1
@@ -318,17 +331,23 @@ The figures below are from runs of the RTL as it stands at commit 385eb70. The c
    * - Check
      - Run
      - Result
+   * - logic bench (bench ``logic``)
+     - ``signoff sim signoff/agarin.toml logic``, loops closed in Icarus around the model (tt model set ``tests/cases/model_tt.json``), seed 11, 540,901 words in all
+     - 0 failures of 12 cases, 349 CPU seconds
+   * - logic bench with ``tests/faults/logic_inverted_vote.patch``
+     - the patch applied to a copy of the tree, then ``.venv/bin/python -m agarin.logic_bench`` in that copy, 1,095,381 words in all
+     - 9 failures of 12 cases, 702 CPU seconds (closed_eye, constant_zero and bus_order pass, because they expect a failed bring-up)
    * - reset bench (bench ``reset``)
-     - ``.venv/bin/python tb/reset.py``, Icarus, rstb low from time zero for 16 ck2 cycles, then released for 4 words
+     - ``signoff sim signoff/agarin.toml reset`` (``tb/reset.py``), Icarus, rstb low from time zero for 16 ck2 cycles, then released for 4 words
      - 0 unknown of 2150 output bits (every output port, and rdata at all 64 addresses, with rstb held and after release)
    * - lint
      - ``make rtl-lint`` (Verilator ``-Wall`` and Icarus)
      - no warning
    * - synthesis
      - ``make rtl-synth`` (Yosys with read_slang, generic cells)
-     - no latch, 14,039 cells of which 2653 are flip-flops (2048 hold the scan counts), and wck driven by an AND of two flip-flops
+     - no latch, 14,575 cells of which 2655 are flip-flops (2048 hold the scan counts), and wck driven by an AND of two flip-flops
    * - unit tests
      - ``.venv/bin/python -m pytest -q tests/test_rtl_units.py tests/test_rtl_synth.py tests/test_rtl_reset.py tests/test_rtl_fault.py``
-     - 42 pass in about 60 CPU seconds
+     - 44 pass in about 110 CPU seconds
 
-The unit tests drive Icarus with small testbenches in ``tests/cases/``. Their bring-up cases use a behavioural lane (PRBS7, 32 codes a bit, a probability of taking the later bit that ramps across the noise width) for a skewed eye, +200 ppm, a closed eye and a dead input, and one margin scan. The same lane brought the logic up at kp 0 and ki 16 with +200 ppm in 345,000 words: lock came after about 330,000 words, the offset trained to 16, and the walk passed offsets 3 to 29 (``iverilog -g2012 -o build/rtl/lane/lane.vvp -s rtl_lane_tb rtl/*.sv tests/cases/rtl_lane_tb.sv`` and then ``vvp -n build/rtl/lane/lane.vvp +words=345000 +drift=0.1024 +noise=3 +gains=1040``). That run is not part of the tests because it takes about 200 CPU seconds.
+The unit tests drive Icarus with small testbenches in ``tests/cases/``. Their bring-up cases use a behavioural lane (PRBS7, 32 codes a bit, a probability of taking the later bit that ramps across the noise width, and optionally a shift of each crossing that every sample near it sees) for a skewed eye, +200 ppm, a closed eye, a dead input, a clean eye whose walk stops a code from each clamp end, and one margin scan. The same lane brought the logic up at kp 0 and ki 16 with +200 ppm within 340,000 words: lock came between 320,000 and 330,000 words, the offset trained to 16, the walk passed offsets 3 to 29, and the lock check took 1024 words (``iverilog -g2012 -o build/rtl/lane/lane.vvp -s rtl_lane_tb rtl/*.sv tests/cases/rtl_lane_tb.sv`` and then ``vvp -n build/rtl/lane/lane.vvp +words=350000 +drift=0.1024 +noise=3 +gains=1040``). That run is not part of the tests because it takes about 270 CPU seconds.
