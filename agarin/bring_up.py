@@ -21,11 +21,11 @@ PRBS15 = 0x2
 MANUAL = 0x4
 SCAN_START = 0x8
 
-RESET, ACQUIRE, CENTRING, TRACK, SCAN, FAILED = range(6)
+RESET, ACQUIRE, CENTRING, TRACK, SCAN, FAILED, LOCK_CHECK = range(7)
 STATE_NAMES = {RESET: "reset", ACQUIRE: "acquire", CENTRING: "centring", TRACK: "track", SCAN: "scan",
-               FAILED: "failed"}
+               FAILED: "failed", LOCK_CHECK: "lock check"}
 CAUSE_NAMES = {0: "none", 1: "no lock", 2: "no transitions", 3: "sync time-out", 4: "probe errors",
-               5: "no probe inside the clamp"}
+               5: "no probe inside the clamp", 6: "lock check time-out"}
 
 TRACE_COLUMNS = ("word", "edge_code", "data_code", "state", "locked", "synced", "cal_fail", "cause", "errors")
 

@@ -98,6 +98,8 @@ def bring_up_at(ppm):
                            after_words=PPM_WORDS if ppm else 0)
         trained(outcome, result)
         if ppm:
+            if result.done_word is None:
+                return
             slope = bring_up.code_slope(result.trace, result.done_word)
             expected = CODES_A_WORD_PER_PPM * ppm
             outcome.notes.append(f"edge code drift {slope:+.4f} codes a word, expected {expected:+.4f}")

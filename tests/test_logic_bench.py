@@ -59,6 +59,12 @@ def test_ppm_case_fails_on_a_wrong_drift(ppm, slope):
     assert any("drifts" in fault for fault in faults)
 
 
+@pytest.mark.parametrize("ppm", [200, -200])
+def test_ppm_case_without_an_end_of_bring_up_fails_without_a_crash(ppm):
+    faults = verdict(logic_bench.bring_up_at(ppm), make_result(done_word=None, state=bring_up.LOCK_CHECK))
+    assert any("no end of bring-up" in fault for fault in faults)
+
+
 def test_errors_after_training_fail():
     faults = verdict(logic_bench.bring_up_at(200), make_result(trace=drifting(0.1024), settle_errors=3))
     assert faults == ["3 checker errors in 2048 words after training"]
