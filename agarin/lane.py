@@ -27,9 +27,9 @@ BLOCK_WORKERS = 3
 
 # A TSPC storage node has no DC path, so the operating point needs rshunt. Its current into the
 # channel's RX-side nodes flows from vcm through the termination and pulls the pad common mode
-# down (0.29 V instead of 0.49 V at tt with 10 Mohm). 300 Mohm costs about 11 mV; ss_hot does
-# not converge above 100 Mohm, which costs about 35 mV there.
-RSHUNT = {"ss_hot": 1e8}
+# down (0.29 V instead of 0.49 V at tt with 10 Mohm). 300 Mohm costs about 11 mV; the hot corners
+# do not converge above 100 Mohm, which costs about 30 mV there.
+RSHUNT = {"ss_hot": 1e8, "ff_hot": 1e8}
 RSHUNT_DEFAULT = 3e8
 
 # realigned bus: q[i] of the lane is (kind, serial slot within the 8-UI word); E270's q[0] is the
