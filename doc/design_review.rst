@@ -19,52 +19,52 @@ First review
      - With data code = edge code + 16 and a higher code taken as an earlier clock, the cke-rise slicer is captured 11 ps before the end of its window at the slow corner, and late when the offset drops by 10 codes. Edge bits land in the wrong slot and the phase detector votes inverted.
      - high
      - A higher code is a later clock. E90 fires on cke fall and is captured on the phase from ckd rise, E270 fires on cke rise and is captured on the phase from ckd fall. The logic clamps the offset to 0 to 32 codes.
-     - Lane bench (``prbs_tt_errors``, ``prbs_tt_bits``), whose error count includes every edge bit that contradicts two equal neighbours. Capture margins over offsets 0 to 32 printed by the lane bench at tt. The logic's bus-order case is open (``logic_bench``).
+     - Lane bench (``prbs_errors``, ``prbs_bits`` at every corner), whose error count includes every edge bit that contradicts two equal neighbours. Unit tests ``test_deser_bus_order`` and ``test_bbpd_votes_later_for_an_early_clock``. Logic bench case ``bus_order``, where a swapped slot ends in cal_fail.
    * - DR-2
      - A 24-fin input pair gives 27.7 to 28.6 mV at 3 sigma for the pair alone, and 65 % of 100-seed sets fail the 30 mV row once the latch adds 4 mV.
      - high
      - Input pair of at least 48 fins a side, latch and precharge devices sized for at most 4 mV rms, sigma from the corner's card geometry, figure taken over at least 100 seeds.
-     - The slicer's input pair is 64 rvt fins a side. Its offset deck (``benches/slicer/slicer_offset.py``) gave 22.5 mV at ss_hot over seeds 1 to 100, run outside CI. ss_cold was not run, and the ``slicer_offset`` row is open.
+     - The slicer's input pair is 64 rvt fins a side. The ``offset`` bench gives 21.6 mV at ss_hot and 19.9 mV at ss_cold, magnitude of the mean plus 3 sigma over seeds 1 to 100 (``slicer_offset``, ``offset_seeds``).
    * - DR-3
      - The voltage and timing budgets each took the eye's full opening at its centre, so 0.13 UI off centre the eye is 63 to 95 mV high against 121 mV needed.
      - high
      - Both budgets apply together on the 1e-12 contour. Slow-corner targets of 170 mV and 0.50 UI. A decision inside the 20 mV sensitivity band counts as an error.
-     - Open (``ber``), since the model is not built.
+     - The time-domain model counts a decision inside the band as an error (``test_band_and_offset_close_the_single_cursor_eye``, ``test_error_rate_at_the_eye_edge_matches_the_statistical_eye``). The ``ber`` row of the ``model`` bench at every corner.
    * - DR-4
      - The scan keeps the proportional path on, so its bathtub carries loop dither that the statistical eye lacks, 2.3 to 3.2 codes at Kp 1/4. A full-range scan also steps ckd by 180 degrees in one write.
      - high
      - Outward walk of one code a word from a passing code, stopping at the first code above 1 % errors, scan gain 1/16, comparison against the statistical eye convolved with the scan's own phase histogram, magnitudes only.
-     - Open (``margin_scan``).
+     - The walk and its stop rule are in ``agarin_scan`` (``test_margin_scan_stops_each_side_at_its_first_failing_code``, logic bench case ``register_port``). The model convolves with a recorded histogram and interpolates edges in log BER (``test_convolution_with_a_phase_error_histogram``, ``test_width_codes_interpolates_in_log_ber_from_either_side``). The margin bench is open (``margin_scan``).
    * - DR-5
      - 0.2 UIpp at 10 MHz and 200 ppm slew 0.3 code a word. With 4 to 5 words of latency a bang-bang loop at Kp 1/4 tracks to 0.13 to 0.21 UIpp against 0.11 UI budgeted.
      - medium
      - Latency at most 4 words from slicer decision to PI code, tracking Kp 1/4, and the timing budget carries the measured tracking error.
-     - Open (``ber``, ``logic_bench``).
+     - Latency of 2.5 words from capture to interpolator weights (``test_latency_from_capture_to_interpolator_code``). The ``model`` bench records the phase error of the closed loop under +-200 ppm and 0.2 UIpp, 0.15 to 0.19 UI peak to peak over the five corners, and its ``ber`` row.
    * - DR-6
      - A fixed bias current with rscale loads cannot hold the CTLE output common mode in 0.45 to 0.52 V at both process extremes.
      - medium
      - Bias currents are made from vdd over a resistor of the loads' kind, so every drop is a fixed fraction of vdd.
-     - ``agarin_bias``. The CTLE's design bench gave an output common mode of 0.457 to 0.510 V over the five corners, and the lane bench prints it at every corner.
+     - ``agarin_bias``. The ``slicer`` deck and the ``offset`` bench take the CTLE's own output common mode at the corner (0.457 V at ss_hot, 0.476 V at ss_cold), and the lane bench prints it at every corner.
    * - DR-7
      - A long run of ones drives the CTLE's low source down by 108 to 136 mV and the tail leaves saturation at 0.665 V, which the operating point does not show and which breaks superposition.
      - medium
      - Within 1 dB of compression for 200 mV a line, and headroom judged by the minimum tail Vds over the lane transient.
-     - The lane bench prints the minimum tail Vds over its transient, and takes its pulse response about the balanced operating point. The agreement rows ``model_height`` and ``model_width``. Compression is 2.2 to 3.3 dB in the first cut, and the lane at tt shows a minimum tail Vds of 33 mV, below the tail's saturation voltage, so this finding is not closed.
+     - Compression is still 2.2 to 3.3 dB (``ctle_tran``), so the 1 dB target is not met. The model's pulse is now built from the full-swing step between settled levels, which carries the limiting, and the ``frontend`` bench shows 0.2 to 0.6 % height agreement at all five corners with at least 132 mV of tail Vds (73 mV above its saturation voltage at ss_cold). The lane bench prints the minimum tail Vds over its transient.
    * - DR-8
      - A dwell of 65,536 words does not fit a 16-bit register, and 64 scan counts fill the whole address space.
      - medium
      - Dwell of 2^k words with k in a register, counts read through an index and a data register.
-     - Open (``logic_bench``).
+     - Logic bench case ``register_port``: reset values, dwell exponent 16 at reset, a scan at 2^6 words a code and its per-code counts read through SCAN_INDEX.
    * - DR-9
      - Centring from code 16 with 6 codes of skew and a 0.40 UI eye falls back to 16 although 18 to 26 pass.
      - medium
      - Probes at 16, 12, 20, 8, 24, 4 and 28, walk out from the first passing probe, centre of the passing run, cal_fail when none passes.
-     - Open (``logic_bench``).
+     - Logic bench cases ``skewed_eye``, ``small_eye`` and ``closed_eye``, and the unit test ``test_bring_up_centres_a_skewed_eye``.
    * - DR-10
      - A 64-code scan of 65,536 words runs 52 to 84 minutes, outside the CI budget.
      - medium
      - Scan of about 20 codes, cost per word printed, a limit of 5 minutes, a full scan as a make target.
-     - Open (``margin_scan``).
+     - The model costs 100 to 145 us a word and the exchange with Icarus 345 to 490 us, printed by the ``logic`` and ``model`` benches. A scan of 1.7 million words would take 15 to 18 CPU minutes at that rate, so the margin bench and its CI dwell are open (``margin_scan``).
    * - DR-11
      - A signed width or agreement error meets a lone maximum only by being negative.
      - medium
@@ -92,19 +92,94 @@ Second review
      - From reset with 200 ppm, centring can hold the integrator after about 1024 words while it still lacks 0.08 code a word, and at scan gain the loop slips.
      - high
      - The integrator may be held only after the mean vote has stayed near zero for a stated window of at least 5 Kp/Ki words. Bring-up and scan are tested at +200 and -200 ppm.
-     - Open (``logic_bench``).
+     - The hold follows 5 Kp/Ki words of lock, and the integrator is loaded with the mean step when it starts. Logic bench cases ``bring_up_plus_200ppm``, ``bring_up_minus_200ppm``, ``gains_kp0_ki16`` and ``gains_kp4_ki8``.
    * - SR-3
      - With the transmitter off, both data slicers give 0 and the checker's prediction 0 xor 0 = 0 matches, so a dead link trains and scans as fully open.
      - high
      - A run of zeros at least as long as the PRBS order counts as loss of sync and as errors, lock requires transitions, and a constant-zero input is a logic case.
-     - Open (``logic_bench``).
+     - Unit tests of the checker's zero runs, and the logic bench case ``constant_zero``, which ends in cal_fail with cause 2 (no transitions).
    * - SR-4
      - A model that decides 1024 words at a time cannot close a loop whose codes move every word with 4 words of latency.
      - medium
      - Only code-independent data (bits, jitter, noise, waveform segments) is computed in blocks, and each 16-bit word is decided with that word's codes. The CPU budget is set on that basis.
-     - Open (``ber``, ``margin_scan``).
+     - ``model.timedomain.LaneModel.word`` decides each word with its own codes and makes only bits and draws in blocks of 1024 words (``test_bus_words_carry_prbs7_in_the_datasheet_slots``, ``test_tracking_loop_follows_drift_through_code_wraps``).
    * - SR-5
      - The demux-to-logic timing was undefined, so a fast-corner hold failure at the 2 GHz capture could pass a flow with generic input delays.
      - medium
      - The demux launches its bus on the ck2 edge opposite the logic's capture edge, and the flow's input delays come from the demux's measured clock-to-output delay at the slow and fast corners.
      - ``agarin_demux`` launches q on ck2 fall, about 10 ps after it at tt, which leaves about 240 ps to a capture on ck2 rise. The flow is open (``setup_slack_slow`` and the other flow rows).
+
+Review after the first lane
+---------------------------
+
+The first lane's netlists, its clean-clone sign-off run and the tt waveforms were read against the plan, and a reviewer with no part in the revision then worked cases through the revised plan by arithmetic. One finding of the return-loss budget came later, from the ``rl`` deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - At ss_hot the data interpolator's curve found one rising crossing at code 63 in its fixed window, the lane bench raised, and the lane never ran there.
+     - high
+     - Each code is timed on its last two crossings before its code change, wherever they fall in the period. They must come within a period of the change, lie one period apart and agree within 0.5 ps.
+     - Tests in ``tests/test_bench_pi.py`` (a crossing on the change, a missing cycle, a swapped edge, a garbled file). The ``pi`` bench at ss_hot and ff_cold, and the lane bench at ss_hot.
+   * - LR-2
+     - On long runs the CTLE's low source fell to 33 mV (tt) and 4.9 mV (ss_cold), and the superposition eye sat 21.4 % above the transistor eye at ss_cold. The size note claimed 116 mV of tail Vds at ss_cold.
+     - high
+     - The collapse came from the lane deck's rshunt of 10 Mohm on every node, which pulled the pad common mode from 0.466 V to 0.26 V at ss_cold through the channel's nodes. Front-end decks run without rshunt, the lane sets the largest rshunt that lets its operating point converge at each corner, and the model's pulse is built from the full-swing step between settled levels. The size note now gives the measured tail Vds.
+     - The ``frontend`` bench at all five corners (height within 0.7 %, width within 7.8 %), and the lane's ``model_height`` and ``model_width`` rows at every corner.
+   * - LR-3
+     - The edge captures kept 8.2 ps (ff_cold) and 8.8 ps (ff_hot) on the hold side at offset 32, under 10 ps.
+     - medium
+     - The lane bench computes the worst capture margin over every edge code and offset from its own ts and td and the corner's two interpolator curves, and derives from it the offset clamp that the logic is given at bring-up.
+     - Lane bench printout at every corner (``clamp_low``, ``clamp_high`` and the worst margins).
+   * - LR-4
+     - The datasheet's td (12 to 14 ps at tt) came from the divider bench, and the lane measured 22 ps.
+     - medium
+     - One td, measured in the lane transient.
+     - Lane bench printout ``divider_td_ps`` at every corner, and the datasheet's capture table.
+   * - LR-5
+     - The lane's step averaged 0.4 ps because each clock edge was twelve PWL breakpoints, and the lane cost about 4.3 CPU seconds a bit.
+     - medium
+     - Sharp clock and data sources behind the bench's own 50 ohm and a shunt capacitor, with the 1 ps step limit kept. Every command bench prints its CPU seconds.
+     - Lane bench printout of CPU seconds a lane bit, and the README.
+   * - LR-6
+     - ckd's duty-cycle error (+1.2 ps at tt) moves D180 off D0's trained point.
+     - low
+     - The model takes D180's and E90's own clock-pin rise, and the ``pi`` bench prints each output's duty-cycle error.
+     - ``pi`` bench at its four corners (ckd -1.55 ps at ss_hot, +0.60 ps at ff_cold).
+   * - RR-1
+     - With a skewed eye, offset 16 sits on the eye's edge, checker sync before centring times out, and a good lane fails bring-up.
+     - high
+     - Checker sync is part of each centring probe, with its own time-out of 1024 words.
+     - Logic bench case ``skewed_eye`` (offset 16 on the eye's lower edge, trained to within 2 codes of the model's passing centre).
+   * - RR-2
+     - The hold needs 5 Kp/Ki words of lock, 327,680 words at Kp 1 and Ki 2^-16, beyond a fixed time-out, and Kp 1 with a full integrator steps 1.25 codes a word.
+     - medium
+     - Time-outs derived from the gains in force, and the phase step clamped to one code a word.
+     - Logic bench cases ``gains_kp0_ki16`` (trained within 337,890 words) and ``gains_kp4_ki8``. Every case checks that no code moves by more than one a word.
+   * - RR-3
+     - Under 200 ppm the loop visits every edge code, and the two curves' INL difference changes the capture margin code by code.
+     - medium
+     - The lane bench takes the worst margin over every pair of edge code and offset in the clamp.
+     - Lane bench printout at every corner.
+   * - RR-4
+     - A scan of 1.7 to 1.9 million words at 0.75 to 1.2 ms a word takes 21 to 38 minutes.
+     - medium
+     - A Verilog wrapper makes ck2 and takes both bus words of a 1 GHz word, so Python and Icarus exchange once a word, and both benches print the cost a word.
+     - ``logic`` and ``model`` bench printouts (model 100 to 145 us, exchange 345 to 490 us a word, of which Icarus alone takes about 250 us). The margin bench is open.
+   * - RR-5
+     - The plan's CPU figures did not match the measured lane, and the block measurements were unbudgeted.
+     - medium
+     - CPU seconds from rusage in every command bench, ``minutes`` set for each bench, and the CI estimate beside the measured CI time in the README.
+     - Bench printouts and the README.
+   * - RL-1
+     - The first review closed return loss at 11.4 dB at 8 GHz, leaving out cscale on the pad and the CTLE's input. The ``rl`` deck gave 9.78 dB at ss_hot and 9.65 dB at ss_cold.
+     - high
+     - A 460 pH series coil in each termination leg, with 2 ohm and 15 fF of assumed parasitics, chosen over a trimmed termination and a smaller CTLE pair by the return-loss study.
+     - ``return_loss`` row at every corner (12.06 dB at worst, ss_cold), and ``make rl-study``.
