@@ -19,7 +19,7 @@ CTLE and bias
 -------------
 
 Compression at full swing
-   The CTLE compresses by 2.2 to 3.3 dB for 200 mV a line, against the 1 dB target. The input common mode (0.7 vdd) equals the output common mode, so at +200 mV the high-side source rises towards its falling drain and the device enters triode. Lower peaking or more gate drive would cost the peaking target or the tail headroom. Not fixed in the first cut; a level shift or another input common mode is an architecture change.
+   The CTLE compresses by 2.2 to 3.3 dB for 200 mV a line (``ctle_tran`` at the five corners), against the 1 dB target. The input common mode (0.7 vdd) equals the output common mode, so at +200 mV the high-side source rises towards its falling drain and the device enters triode. A more linear stage would lose DC gain, because the output common mode fixes I x R of the load. The model takes its pulse from the full-swing step between settled levels instead, which carries the limiting, and the ``frontend`` bench holds the model's eye within 0.7 % in height of the transistors at all five corners. The 1 dB target stays open.
 
 Input capacitance and tail headroom of the first sizing
    A 1000-fin pair at 1.5 mA a side with 400 ohm degeneration loaded each pad with 62 fF at 8 GHz, mostly Miller capacitance, for a return loss of 9.0 to 9.9 dB, and left 0 mV of tail headroom at ss_cold. The pair is now 600 fins at about 1 uA a fin and 1 mA in all.
@@ -46,7 +46,10 @@ Resolve time after the offset fix
    The slower integration raised the resolve time at ss_hot from 28 to about 42 ps, 11 ps of it in the NAND SR latch. An slvt latch of 5 fins recovers about 5 ps (41.2 ps at ss_hot).
 
 Alternating decisions in the offset sweep
-   The previous decision moves the next threshold by up to about 1 mV, so the sweep read 000000010101. Every sweep point now follows a clearing cycle at the low end, and the timing measurement clears between steps in the same way.
+   The previous decision moves the next threshold by up to about 1 mV, so a sweep read 000000010101. A clearing cycle before every point cost 774 CPU s for 100 seeds at ss_hot. Each sweep now rises after one clearing cycle at -64 mV and takes its first high decision, with a low decision more than 2 mV above it failing the bench, which gives 21.6 mV on the same seeds for about 320 CPU s.
+
+Offset operating point at ss_cold
+   With 50 slicer copies in one deck and the clock low at time zero, the SR latches sat at their balance point and the operating point failed at ss_cold (``offset`` bench, exit code 1). The clock now starts high, so every copy has decided the clearing level, and the deck sets rshunt = 10 Mohm.
 
 Clock edges too fast in the slicer benches
    An 8+5-fin clock inverter gave 8 to 9 ps edges once the clock load was smaller. A 2+2-fin inverter gives 15.9 ps at tt and costs about 1.5 ps of resolve time.
@@ -64,7 +67,7 @@ Output time constant too short
    With about 60 fF on each load (22 ps), the steps ranged from 1.4 to 2.7 ps and the tt curve did not settle. 100 fF (29 ps) gives an INL of 3 degrees at tt.
 
 Curve run too long
-   One transient a code took about 40 minutes a curve, much of it at the clock sources' breakpoints. One transient that steps through the codes, with 13 breakpoints an edge, takes about 6 minutes.
+   One transient a code took about 40 minutes a curve, much of it at the clock sources' breakpoints, and one transient stepping through the codes with 13 breakpoints an edge took about 6 minutes. Sharp clock sources behind an RC, 1 ps code steps behind 1 kohm and 10 fF, and only the measured vectors saved bring the data curve to 220 CPU s and the edge curve to 119 s at ff_cold on a loaded machine (``pi`` bench). Codes still dwell three cycles, because the core needs more than 100 ps to move and the CML-to-CMOS self-bias leaves a 0.2 to 0.4 ps tail after each step.
 
 Divider and demultiplexer
 -------------------------
@@ -90,8 +93,11 @@ Results lost in the setup and hold deck
 Lane
 ----
 
-Interpolator curve window at ss_hot (open)
-   The curve bench times each code over two whole periods that end where the code changes, and expects exactly two rising crossings. Over 64 codes the arrival sweeps the whole period, so at one code it lands on the window's edge. At ss_hot in CI the data interpolator's ckp at code 63 (and ckn at code 31) had one crossing in its window, the curve raised, and the lane did not run at that corner. Both outputs still toggle rail to rail there (-0.01 to 0.69 V), so this is the measurement, not the circuit. The window must take the crossings about the arrival rather than fixed edges. Not fixed yet.
+Deck-wide rshunt pulled the pads down
+   The lane gave a minimum CTLE tail Vds of 33 mV at tt and 4.9 mV at ss_cold, and its superposition eye sat 21.4 % above the transistor eye at ss_cold. The deck's rshunt of 10 Mohm puts a resistor on each of the channel's several hundred nodes a line, which loads the termination's vcm divider and pulled the pad common mode from 0.466 V to 0.26 V at ss_cold. Operating points at rshunt 1e7 to 1e11 moved the pad from 0.260 to 0.4655 V. The front-end decks now run without rshunt, the lane sets the largest value whose operating point converges at each corner, and the ``frontend`` bench gives 132 mV of tail Vds and a 0.56 % height error at ss_cold.
+
+Interpolator curve window at ss_hot
+   The curve bench timed each code over two whole periods ending at its code change and expected exactly two rising crossings. Over 64 codes the arrival sweeps the whole period, so at ss_hot a crossing at code 63 drifted across the window edge, one crossing was left, and the lane did not run at that corner. Each code is now timed on its last two crossings before its change, wherever they fall, which must come within a period of the change, be one period apart and agree within 0.5 ps. The ``pi`` bench at ss_hot timed all 64 codes of both curves with no reversal, and the lane ran there.
 
 E270 demux on the wrong 4 GHz phase
    The lane top first gave the E270 demux ck4 = ck4q and ck4b = ck4qb, which puts its 2 GHz rank on its first-rank change. The demux bench showed the clash, and the first transistor lane at tt, read in the corrected bus order, had no data error in 141 bits and 23 errors in 70 checked edges. E270 now takes ck4 = ck4qb, like D0, and its q[0] holds the edge after the previous word's last data bit, which the bus order states.
@@ -122,3 +128,31 @@ Repeated time points
 
 Bus names in control blocks
    In a ``.control`` block, ``v(a[1])`` fails with "bad v() syntax" while ngspice still exits with 0. The lane bench names its top-level nets without brackets.
+
+Termination
+-----------
+
+Return loss at the slow corners
+   The plain 2 x 50 ohm termination gave 9.65 dB at ss_cold and 9.78 dB at ss_hot in the ``rl`` deck. 57.5 ohm with 220 fF of pad leaves 10.7 dB, and the CTLE pair's 25 to 27 fF a line takes 0.9 to 1.1 dB more. On copies, trimming each line to 50 ohm or halving the CTLE pair reached only 10.4 and 10.2 dB, while a 460 pH series coil a line reached 12.0 dB with twice its assumed loss and capacitance (``make rl-study``). The coil is now in ``agarin_term``, and the ``rl`` deck gives 12.06 dB at ss_cold and 12.29 dB at ss_hot.
+
+Return-loss measure printed twice
+   The first ``rl`` deck named its ngspice measure ``min_db``. ngspice prints every measure, so the figure appeared twice, once even when the band check failed. The measures now have names of their own, and only the checked line prints ``min_db``.
+
+Model
+-----
+
+Word start moved at a data-code wrap
+   When the data code wrapped from 63 to 0, the lane model moved the word start by four clock periods instead of one, so the bus repeated or dropped bits at every wrap and the logic's checker counted 3 to 4 errors a wrap under 200 ppm. The wrap count had been scaled by the periods in a bus word. It is now one 125 ps period a wrap, and ``test_tracking_loop_follows_drift_through_code_wraps`` (1,000 words at +-1000 ppm, the bus checked as one PRBS15 stream) holds it.
+
+Logic
+-----
+
+Word-clock registers unknown after reset
+   With rstb low from time zero, the word-clock reset synchroniser never ran, because wck is stopped during reset, and every code stayed unknown in the first behavioural-lane run. The word-clock reset is now a ck2 register released on wck fall.
+
+Narrow walk after the hold at kp 0
+   At kp 0, ki 8 and -200 ppm the walk passed only offsets 12 to 20, because the held integrator lacked the share of the frequency that the proportional path had carried, which the scan gain of 1/16 could not supply. The integrator is now loaded with the mean step over about 512 words when the hold starts, and the same run passed offsets 3 to 29.
+
+Walk to the clamp end pulled the loop off lock
+   On the tt model set, the logic bench's +200 ppm and PRBS15 cases lost checker sync after training. The centring walk stopped at offsets 1 and 2, where the data sample shares the edge sample's crossing, the votes there turned one-sided and pulled the edge code up to 13 codes off lock at the scan gain, and track was declared without a new lock test. The proportional path now coasts on the held integrator at any walk code over the 1 % error limit, and a lock check with the checker in sync comes before track. The logic bench then gave 0 failures of 12.
+
