@@ -83,8 +83,9 @@ SLICERS = ("d0", "e90", "d180", "e270")
 CENTRE_OFFSET = 16
 MARGIN_PS = 10.0
 
-# offsets the logic may set; every corner's lane checks that this clamp keeps MARGIN_PS
-CLAMP = (2, 30)
+# Offsets the logic may set. The lane's late margin falls below MARGIN_PS above offset 28 at both
+# fast corners (9.9 ps at 29, ff_hot), and the early margin stays above 20 ps down to offset 0.
+CLAMP = (0, 28)
 
 
 class Curves(NamedTuple):
