@@ -24,7 +24,7 @@ channel: venv
 	$(PYTHON) -m channel.fit
 
 test: venv netlist
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests studies
 
 lane: venv netlist
 	signoff sim signoff/agarin.toml lane --corner tt

@@ -27,7 +27,7 @@ def check_log(text, where):
     for line in text.splitlines():
         lowered = line.strip().lower()
         # ngspice can print its error at the end of a progress line
-        if (lowered.startswith(("error", "fatal")) or "error:" in lowered or "timestep too small" in lowered
+        if (lowered.startswith(("error ", "fatal")) or "error:" in lowered or "timestep too small" in lowered
                 or "simulation(s) aborted" in lowered):
             raise SpiceError(f"{where}: {line.strip()}")
     if DONE not in text:

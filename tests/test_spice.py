@@ -17,6 +17,16 @@ def test_error_anywhere_in_a_line_fails(line):
         spice.check_log(f"{line}\n{spice.DONE}\n", "run.log")
 
 
+@pytest.mark.parametrize("line", ["error_ctle_pct = 5.44", "errors = 0"])
+def test_figure_named_error_passes(line):
+    spice.check_log(f"{line}\n{spice.DONE}\n", "run.log")
+
+
+def test_error_on_a_line_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.check_log(f"Error on line 12 : v1 a b\n{spice.DONE}\n", "run.log")
+
+
 def test_run_without_its_end_marker_fails():
     with pytest.raises(spice.SpiceError):
         spice.check_log("Reference value : 3.5e-09\n", "run.log")
