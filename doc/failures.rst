@@ -126,6 +126,9 @@ Long subcircuit lines from xschem
 Repeated time points
    ngspice can write the same time point twice where an event lands on a step, and the waveform reader first rejected the file. A repeated time now keeps its last sample, and a time that goes backwards still fails.
 
+Figure lines taken for ngspice errors
+   The shared log check failed every line that began with "error", and the crossed-corner study's bias deck prints ``error_ctle_pct = 5.44``. An error now needs a colon or a space after the word (``Error:``, ``error on line``), wherever it stands in the line, because ngspice can also print it at the end of a progress line.
+
 Bus names in control blocks
    In a ``.control`` block, ``v(a[1])`` fails with "bad v() syntax" while ngspice still exits with 0. The lane bench names its top-level nets without brackets.
 
@@ -133,7 +136,7 @@ Termination
 -----------
 
 Return loss at the slow corners
-   The plain 2 x 50 ohm termination gave 9.65 dB at ss_cold and 9.78 dB at ss_hot in the ``rl`` deck. 57.5 ohm with 220 fF of pad leaves 10.7 dB, and the CTLE pair's 25 to 27 fF a line takes 0.9 to 1.1 dB more. On copies, trimming each line to 50 ohm or halving the CTLE pair reached only 10.4 and 10.2 dB, while a 460 pH series coil a line reached 12.0 dB with twice its assumed loss and capacitance (``make rl-study``). The coil is now in ``agarin_term``, and the ``rl`` deck gives 12.06 dB at ss_cold and 12.29 dB at ss_hot.
+   The plain 2 x 50 ohm termination gave 9.65 dB at ss_cold and 9.78 dB at ss_hot in the ``rl`` deck. 57.5 ohm with 220 fF of pad leaves 10.7 dB, and the CTLE pair's 25 to 27 fF a line takes 0.9 to 1.1 dB more. On copies, trimming each line to 50 ohm or halving the CTLE pair reached only 10.4 and 10.2 dB, while a 460 pH series coil a line reached 12.0 dB with twice its assumed loss and capacitance (``make rl-study``). The coil is now in ``agarin_term``, and the ``rl`` deck gives 12.06 dB at ss_cold and 12.29 dB at ss_hot. The crossed-corner study saw the same miss at every crossing with rscale 1.15 and cscale 1.10 (9.46 to 9.65 dB) and 11.76 dB or more with the coil.
 
 Return-loss measure printed twice
    The first ``rl`` deck named its ngspice measure ``min_db``. ngspice prints every measure, so the figure appeared twice, once even when the band check failed. The measures now have names of their own, and only the checked line prints ``min_db``.
