@@ -3,7 +3,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from agarin import bring_up, cpu
+from agarin import bring_up, codes, cpu
 from agarin.bring_up import TRACK, HarnessError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,7 +61,7 @@ def block_measurements(corner, folder):
 def closed_loop(blocks, folder, build, name, ppm, sj_uipp, seed):
     result = bring_up.bring_up(blocks, ppm=ppm, sj_uipp=sj_uipp, sj_hz=SJ_HZ, seed=seed, max_words=MAX_WORDS,
                                folder=folder / name, build=build, after_words=AFTER_WORDS,
-                               trace_every=TRACE_EVERY)
+                               trace_every=TRACE_EVERY, clamp=codes.CLAMP)
     if result.state != TRACK or result.cal_fail or not result.locked:
         raise BenchError(f"{name}: bring-up ended in {result.state_name}, locked {int(result.locked)}, "
                          f"cal_fail {int(result.cal_fail)}, cause {result.cause_name}")
