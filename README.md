@@ -1,64 +1,88 @@
 # Agarin
 
-Agarin is a 16 Gb/s NRZ receiver slice for a port of a network-switch or retimer chip, on the ASAP7 predictive FinFET kit at 0.70 V (0.665 to 0.735 V) from -40 to 125 °C. It takes the pad through a 2 x 50 ohm termination, a source-degenerated CTLE and four StrongARM slicers clocked at half rate by two 6-bit phase interpolators, and TSPC demultiplexers bring the four 8 Gb/s streams to a 16-bit bus at 2 GHz. One UI is 62.5 ps. The analog blocks are xschem schematics simulated in ngspice. The logic (CDR, PRBS checker, margin scan, sequencer and registers) and the statistical-eye model are not built yet.
+Agarin is a 16 Gb/s NRZ receiver slice for a port of a network-switch or retimer chip, on the ASAP7 predictive FinFET kit at 0.70 V (0.665 to 0.735 V) from -40 to 125 °C. The pad is terminated 2 x 50 ohm behind a series coil a line, a source-degenerated CTLE drives four StrongARM slicers clocked at half rate by two 6-bit phase interpolators, and TSPC demultiplexers bring the four 8 Gb/s streams to a 16-bit bus at 2 GHz. One UI is 62.5 ps. The analog blocks are xschem schematics simulated in ngspice. The logic (deserialiser, bang-bang CDR, PRBS7 and PRBS15 checker, offset walk and registers) is SystemVerilog, and the statistical-eye and word-by-word model is Python.
 
-The data phase is trained rather than assumed. In this first lane, the lane bench chooses the codes with a first-cut model: the edge code at the transition crossing and the data offset at the middle of the noiseless PRBS7 eye, both taken from block measurements made in the same run.
+The data phase is trained rather than assumed. The lane bench measures the blocks at its corner, builds the model from them, brings the RTL up on that model in Icarus, and then runs the transistor lane with the edge code and data offset that the RTL ended with. The sequencer finds the data offset by walking it with the PRBS checker until errors appear on each side, and the same walk with a longer dwell is the timing-margin scan.
 
 ## Block diagram
 
 ```
-bench TX --- channel ---+-- agarin_term (2 x 50 ohm to vcm)
+bench TX --- channel ---+-- agarin_term (2 x 50 ohm behind 460 pH, to vcm)
  (PRBS7)   (RLGC, stub,  |
            pads, AC cap) +-- agarin_ctle --+-- agarin_slicer D0   (ckd rise) --+
                                            +-- agarin_slicer E90  (cke fall) --+
-                                           +-- agarin_slicer D180 (ckd fall) --+-- agarin_demux x4 -- q[15:0] @ 2 GHz
-                                           +-- agarin_slicer E270 (cke rise) --+   agarin_div (on ckd)  ck2, ck2b
-bench I/Q 8 GHz --+-- agarin_pi data (6 b) -- ckd/ckdb --> D slicers, divider
-                  +-- agarin_pi edge (6 b) -- cke/ckeb --> E slicers
+                                           +-- agarin_slicer D180 (ckd fall) --+-- agarin_demux x4 -- q[15:0] @ 2 GHz -- agarin_logic
+                                           +-- agarin_slicer E270 (cke rise) --+   agarin_div (on ckd)  ck2, ck2b         (RTL, 1 GHz words)
+bench I/Q 8 GHz --+-- agarin_pi data (6 b) -- ckd/ckdb --> D slicers, divider                                              |
+                  +-- agarin_pi edge (6 b) -- cke/ckeb --> E slicers                <-- edge and data codes ---------------+
 agarin_bias: currents of vdd / (7 kohm x rscale) for the CTLE and both interpolators
 ```
 
 ## Results
 
-Figures of the lane bench at tt (0.70 V, 25 °C), schematic, PRBS7 through the channel, from the sign-off run of commit df18634 (`signoff run signoff/agarin.toml`, bench `lane`, corner tt). The lane ran 199 UI, the bus was compared over 141 bits, and the eye and energy were taken over the UIs after the first 1.4 ns. The codes came from the first-cut model in the same run (edge code 14, data offset 15). Nothing here shows a low error rate: the transistors are noiseless in ngspice's transient.
+Lane figures come from the lane bench (`signoff sim signoff/agarin.toml lane --corner C`), schematic, PRBS7 through the channel, with the codes that the RTL found on that corner's model (bring-up seed 7). tt is from the run at commit 81f63bf, ss_hot, ss_cold and ff_cold from commit e346ab6 and ff_hot from commit 757e084. The termination's coil landed while these ran, so the ss_hot run had the plain 2 x 50 ohm termination and the others had the coil. The logic's offset clamp was 2 to 30 in every run but tt's, which had the final 0 to 28. Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate.
 
-| figure | value | kind | bits |
+| corner | codes (edge, offset) | bits, errors | eye at slicer inputs | model against schematic (height, width) | energy | min tail Vds | td | CPU a lane bit |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15, 15 | 141, 0 | 365.6 mV, 0.925 UI | 5.3 %, 3.6 % | 0.194 pJ/bit | 164 mV | 11.1 ps | 2.51 s |
+| ss_cold | 7, 15 | 141, 0 | 397.7 mV, 0.878 UI | 1.7 %, 10.4 % | 0.149 pJ/bit | 126 mV | 12.7 ps | 2.36 s |
+| ss_hot | 7, 15 | 137, 0 | 347.6 mV, 0.907 UI | 7.2 %, 3.7 % | 0.157 pJ/bit | 149 mV | 14.9 ps | 2.80 s |
+| ff_cold | 52, 15 | 141, 0 | 382.9 mV, 0.927 UI | 7.5 %, 4.6 % | 0.253 pJ/bit | 177 mV | 8.9 ps | 2.77 s |
+| ff_hot | 51, 15 | 142, 0 | 309.1 mV, 0.944 UI | 12.9 %, 1.6 % | 0.265 pJ/bit | 214 mV | 10.7 ps | 2.37 s |
+
+The rows limited to one corner are met there: energy at tt (1.0 pJ/bit at most) and both eyes at the slow corners (100 mV and 0.40 UI at least). The worst capture margin over every edge code and every offset of the logic's clamp (0 to 28) is 11.4 ps at ff_hot, and 10 ps is required.
+
+Block and logic figures, from `signoff sim` of each bench at the corner named:
+
+| figure | value | kind and count | run |
 |---|---|---|---|
-| bits compared at the demux output | 141 | schematic | 141 |
-| errors (data bits, and edge bits that contradict two equal sent bits) | 0 (0 data, 0 of 70 edges) | schematic | 141 |
-| eye height at the slicer inputs | 383 mV | schematic | about 170 |
-| eye width at the slicer inputs | 0.92 UI | schematic | about 170 |
-| energy, termination to demux output | 0.189 pJ/bit | schematic | about 170 |
-| noiseless superposition eye, height and width | 394 mV, 0.89 UI | first-cut model | 127 |
-| model against transistors, height and width | 2.7 %, 3.0 % | model against schematic | 127 |
-| minimum CTLE tail Vds over the transient | 33 mV | schematic | about 170 |
+| return loss at the pad, 100 MHz to 8 GHz | 16.05, 12.06, 12.29, 21.82, 21.82 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot) | schematic, .ac | `rl` with the coil of commit 995dad3 |
+| slicer resolve time, 20 mV at the CTLE common mode | 36.2 ps (ss_cold), 39.3 ps (ss_hot) | schematic, worse of two decisions | `slicer` at commit 7a2ab12 |
+| slicer offset, mean plus 3 sigma | 19.9 mV (ss_cold), 21.6 mV (ss_hot) | schematic, 100 seeds | `offset` at commit 6c472c3 |
+| interpolator INL (data, edge) and reversals | 2.92°, 2.90°, none (ss_hot); 7.11°, 7.12°, none (ff_cold) | schematic, 64 codes a curve | `pi` at commits 739b33c and 1a27225 |
+| BER estimate, +-200 ppm with 0.2 UIpp and with 0.35 UIpp at 10 MHz | 1e-30 or lower at every corner (the estimate stops at 1e-30, so 30 is printed) | model, 4 closed loops of 110,000 tracked words a corner | `model`, runs between commits 096dd76 and 58cfa03 |
+| phase error of the closed loop, peak to peak | 0.15 to 0.19 UI at 0.2 UIpp, 0.29 to 0.34 UI at 0.35 UIpp | model, 110,000 words a run | `model`, runs between commits 096dd76 and 58cfa03 |
+| logic bench | 0 failures of 12 cases | RTL in Icarus on the tt model set, 540,901 words | `logic` at commit ca4d8fe |
+| reset test | 0 unknown of 2150 output bits | RTL in Icarus | `reset` at commit ca4d8fe |
 
-At ff_hot the same run gave 141 bits with no error, a 366 mV and 0.92 UI eye, 0.259 pJ/bit, and 6.2 % and 0.4 % model agreement. At ss_cold the lane ran but its eye measurement stopped on a window that was too tight; rerun offline on that run's waveforms with the corrected fold, it gives 141 bits with no error, a 336 mV and 0.95 UI eye, and a model height 21.4 % above the transistors. The lane stopped at ss_hot, where the data interpolator's curve measurement lost a crossing at its window edge, and ff_cold reached the bench's time limit, which has since been raised. The minimum tail Vds is below the tail's saturation voltage, so the CTLE headroom target of the design review is not met yet. `signoff/pending` lists every open row with its reason.
+Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.70 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error.
+
+The margin scan's bench, the OpenROAD flow of the logic and the two circuit faults are not built yet. `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
 
 ![tt eye](doc/plots/eye_tt.png)
 
+## Cost
+
+A transistor lane bit costs 2.35 to 2.80 CPU seconds (199 UI simulated a corner, about 470 to 560 CPU seconds of ngspice), with sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit. A lane bench at one corner costs about 900 CPU seconds in all, of which about 400 are the block measurements (both interpolator curves, the full-swing step and the noise) that the model is built from. The model costs 100 to 145 us a word and the exchange with Icarus 345 to 490 us a word, about 250 us of it in the RTL itself.
+
+The CI estimate is the longest chain at one corner plus the total CPU over 8 cores. The longest chain is a lane bench, about 15 minutes, and the total is about 5 x 900 s (lane) + 5 x 700 s (model) + 4 x 340 s (pi) + 2 x 320 s (offset) + 350 s (logic) + 700 s (logic under its fault) + about 60 s (rl, slicer, reset) = 11,100 CPU seconds, or 23 minutes on 8 cores, so about 38 minutes with the tests and the set-up. CI is held within 60 minutes on 8 cores.
+
 ## Set-up and use
 
-The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Python 3.11 and the `signoff` command, which is the project's sign-off. Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog, Yosys, Python 3.11 and the `signoff` command, which is the project's sign-off. Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Two commands do all the set-up (they make a virtual environment in `.venv` from `requirements.txt` and netlist every schematic first):
 
 ```
-make lane     # the transistor lane at tt, printing its figures (about 40 CPU minutes)
+make lane     # the transistor lane at tt with its block measurements, model and bring-up, printing its figures (about 15 CPU minutes)
 make test     # the tests
 ```
 
-`make signoff` runs `signoff run signoff/agarin.toml` on every row and corner, and `.ci/run` does all of the above on a clean clone.
+`make signoff` runs `signoff run signoff/agarin.toml` on every row and corner, and `.ci/run` does all of the above on a clean clone. Longer sweeps run outside CI and record their results: `make lane-corners` (the lane at every corner), `make crossed` (each block's shortest bench at the crossed corners, doc/crossed_corners.rst), and `make rl-study` (the return-loss attempts, doc/return_loss.rst).
 
 ## Tree
 
 | folder | contents |
 |---|---|
-| `xschem/` | one schematic and symbol a block, the lane top `agarin_lane`, and the project's ASAP7 device symbols |
+| `xschem/` | one schematic and symbol a block, the lane top `agarin_lane`, and the project's ASAP7 device, R, C and L symbols |
 | `scripts/netlist.py` | netlists a schematic with xschem and adds 0.15 fF x cscale from every signal net to ground |
 | `channel/` | the scikit-rf channel description, the fitted RLGC ladder and its generator |
-| `agarin/` | bench sources, block measurements, the lane bench and its measurement code |
-| `benches/` | block design decks, and the behavioural views that closed the lane bench before the transistors |
-| `tests/` | pytest tests of the measurement code, the channel and the behavioural views |
+| `agarin/` | bench sources, block measurements, the lane, model, interpolator, offset and logic benches, and their measurement code |
+| `model/` | statistical eye, word-by-word lane model, jitter and BER estimate |
+| `rtl/` | the logic, one module a file, top `agarin_logic` |
+| `tb/` | the Icarus word bench and cocotb loop around the model, the reset test and the tt model set's generator |
+| `benches/` | plain ngspice decks (return loss, slicer resolve, block design decks) and the front-end agreement bench |
+| `studies/` | the crossed-corner study and the return-loss attempts, run outside CI |
+| `tests/` | pytest tests, test inputs in `tests/cases/` and the planted logic fault in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design failures and plots |
+| `doc/` | datasheet, logic reference, design review, design failures, studies and plots |
