@@ -3,7 +3,14 @@ Agarin receiver slice
 
 Agarin is a half-rate 16 Gb/s NRZ receiver slice on ASAP7 at 0.70 V (0.665 to 0.735 V) from -40 to 125 °C. One UI is 62.5 ps. Bench quadrature clocks at 8 GHz feed two 6-bit phase interpolators, one for the data slicers (ckd) and one for the edge slicers (cke). Four StrongARM slicers sample the CTLE output, and four TSPC demultiplexers clocked from a divider on ckd bring their streams to a 16-bit bus at 2 GHz.
 
-Every figure below is from a schematic simulation in ngspice with estimated wire loads (0.15 fF x cscale on every signal net). ASAP7's model cards have no junction section, so drain and source junction capacitance is not modelled. Nothing is drawn, so no figure is extracted.
+Every figure below is from a schematic simulation in ngspice with estimated wire loads (0.15 fF x cscale on every signal net), unless it is marked as a model estimate. ASAP7's model cards have no junction section, so drain and source junction capacitance is not modelled. Nothing is drawn, so no figure is extracted. The kit has no inductor, so the termination's 460 pH coils are ideal inductors with an assumed 2 ohm and 15 fF each, and their spread of 0.9 to 1.1 is covered by the return-loss study rather than by a corner parameter.
+
+Bench conditions
+----------------
+
+The TSPC storage nodes of the divider and demux have no DC path, so the lane deck sets ngspice's rshunt to 300 Mohm (100 Mohm at ss_hot and ff_hot, where 300 Mohm left the operating point singular). A smaller rshunt loads the termination's vcm divider through the channel's many nodes, and 10 Mohm pulled the pad common mode from 0.466 V to 0.26 V at ss_cold. At the values used, the pad common mode sits 11 mV (tt) to about 34 mV (ss_hot) below its value without rshunt. The front-end decks and the model's step measurement run without rshunt. Clocks and data come from sharp sources behind 50 ohm and a shunt capacitor that shapes their edges (clock 10-90 % rise 18.7 to 19.2 ps at the interpolator inputs, transmitter 0.10 UI), and the time step is limited to 1 ps.
+
+The logic's ports, register map and bring-up sequence are in the logic reference (``doc/logic.rst``).
 
 Lane ports
 ----------
@@ -42,7 +49,7 @@ Lane ports
 Sampling and capture
 --------------------
 
-A code is 1/64 of the 8 GHz period (1.953 ps), and a higher code is a later clock. The data code is the edge code plus the data offset (nominally 16 codes, so ckd rises half a UI after cke). Times below are from ckd rise at the nominal offset. td is the divider's clock-to-output delay (12 to 14 ps at tt, 14 to 16 ps at ss_cold, from the divider's design bench). Each demux captures on both of its 4 GHz phases, and the column gives the first capture of a decision that fires at the time shown.
+A code is 1/64 of the 8 GHz period (1.953 ps), and a higher code is a later clock. The data code is the edge code plus the data offset (nominally 16 codes, so ckd rises half a UI after cke). Times below are from ckd rise at the nominal offset. td is the divider's clock-to-output delay to the rising 4 GHz phases, measured in the lane transient: 11.1 ps at tt (10.0 to 12.3 ps over the run), 12.7 ps at ss_cold, 14.9 ps at ss_hot, 8.9 ps at ff_cold and 10.7 ps at ff_hot. The logic's offset clamp of 0 to 28 codes keeps at least 11.4 ps to each end of every capture window over every edge code at every corner (lane bench). Each demux captures on both of its 4 GHz phases, and the column gives the first capture of a decision that fires at the time shown.
 
 .. list-table::
    :header-rows: 1
@@ -138,11 +145,13 @@ Figures of each block's own design bench at tt (0.70 V, 25 °C), schematic.
 
    * - Block
      - Figure
+   * - agarin_term
+     - return loss at the pad of 16.05 dB over 100 MHz to 8 GHz (12.06 dB at ss_cold, the worst corner), ``rl`` deck
    * - agarin_ctle
      - DC gain -3.6 dB, peaking 9.4 dB at 8 GHz, zero at 2.0 GHz, output common mode 0.487 V, 1.09 mA, 2.75 dB of compression at 200 mV a line
    * - agarin_slicer
-     - 31.0 ps from clock to SR output for 20 mV at 0.47 V (41.2 ps at ss_hot), 49.7 uA at 8 GHz, sampling instant 8.3 ps after the clock's 50 % crossing
+     - 31.0 ps from clock to SR output for 20 mV at 0.47 V, 49.7 uA at 8 GHz, sampling instant 7.9 ps after the clock's 50 % crossing. At the slow corners the ``slicer`` deck gives 36.2 ps (ss_cold) and 39.3 ps (ss_hot) at the CTLE's own common mode, and the ``offset`` bench 19.9 and 21.6 mV (mean plus 3 sigma over 100 seeds)
    * - agarin_pi
-     - INL 2.95 degrees, no reversal over 64 codes, core 1.16 mA, buffers 0.11 mA
+     - INL 2.95 degrees, no reversal over 64 codes, core 1.16 mA, buffers 0.11 mA. The ``pi`` bench gives 2.92 and 2.90 degrees (data, edge) at ss_hot and 7.11 and 7.12 degrees at ff_cold with no reversal, and ckd duty-cycle errors of -1.55 and +0.60 ps
    * - agarin_bias
      - three outputs of vdd / (7 kohm x rscale), 100 uA, within 3.5 %
