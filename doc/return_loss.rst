@@ -3,7 +3,7 @@ Return loss at the pad
 
 The specification asks for at least 10 dB of differential return loss at the pad from 100 MHz to 8 GHz at every corner, on the schematic, and for 11 dB as a stretch. The ``rl`` deck measures it with a 100 ohm differential port behind 100 nF, looking into 200 fF x cscale of pad and ESD on each line, ``agarin_term`` and the CTLE with its bias.
 
-The committed front end misses the row at both slow corners (9.65 dB at ss_cold, 9.78 dB at ss_hot). There, each line sees 57.5 ohm (50 ohm x rscale 1.15) in parallel with 220 fF of pad, which alone leaves 10.7 dB at 8 GHz by calculation. The CTLE input pair adds 25 to 27 fF a line at the slow corners and takes 0.9 to 1.1 dB more. In the committed front end the worst point is always at 8 GHz. The budget in the design review (11.4 dB at 8 GHz with rscale 1.15 and 200 fF) left out both the cscale of the pad and the CTLE input.
+The plain front end missed the row at both slow corners (9.65 dB at ss_cold, 9.78 dB at ss_hot). There, each line sees 57.5 ohm (50 ohm x rscale 1.15) in parallel with 220 fF of pad, which alone leaves 10.7 dB at 8 GHz by calculation. The CTLE input pair adds 25 to 27 fF a line at the slow corners and takes 0.9 to 1.1 dB more. In the plain front end the worst point is always at 8 GHz. The budget in the design review (11.4 dB at 8 GHz with rscale 1.15 and 200 fF) left out both the cscale of the pad and the CTLE input.
 
 Because the row can be met only by a change of the termination or the CTLE, which the lane and front-end benches use as committed, the attempts below were made on copies and are not in the lane.
 
@@ -122,3 +122,9 @@ Running the study
 ``make rl-study`` netlists the copies into ``build/rlstudy/netlist``, runs ``studies/return_loss/rl_study.py`` through ``signoff sim`` with ``studies/return_loss/rlstudy.toml`` at each of the five locked corners, and prints every figure as a table from the runs' ``rl_study.json``. A corner took 79 to 97 CPU seconds in that run, with at most two ngspice processes at a time. signoff reports the base attempt as missed at the slow corners, which is the finding rather than a failure of the study. ``make rl-study-test`` runs the study's tests.
 
 In the ``ctle_ac`` deck, the bias reached a slightly different operating point at two corners after gmin stepping (CTLE supply 0.819 instead of 0.840 mA for trim_coil at ss_cold, and 1.004 instead of 0.997 mW for coil_lossy at ff_cold), although the termination has no DC path to the bias. These are differences in the convergence of the bias loop, not costs of the attempts.
+
+Adoption
+--------
+
+``agarin_term`` now holds the coil (commit 995dad3), and the ``rl`` deck on it gives 16.05, 12.06, 12.29, 21.82 and 21.82 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot. The lane, model and offset benches run on it in every sign-off run. The table above ran against the plain termination of commit 8f025a5, so a new ``make rl-study`` takes the coil as its base row.
+
