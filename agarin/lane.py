@@ -1,11 +1,9 @@
-import os
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from agarin import bits, clocks, codes, cpu, energy, eye, pi_code, prbs, spice, transmitter, waveform
+from agarin import bits, clocks, codes, cpu, energy, eye, measure, pi_code, prbs, spice, transmitter, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "channel" / "agarin_channel.spice"
@@ -40,24 +38,6 @@ BUS_ORDER = ([("data", 2 * k) for k in range(4)] + [("edge", 2 * k) for k in ran
 LANE_PORTS = (["padp", "padn", "ckip", "ckin", "ckqp", "ckqn"] + [f"wd{k}" for k in range(15, -1, -1)]
               + ["sid", "sqd"] + [f"we{k}" for k in range(15, -1, -1)] + ["sie", "sqe", "rstb"]
               + [f"q{k}" for k in range(15, -1, -1)] + ["ck2", "ck2b", "vdd", "0"])
-
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-
-def corner_from_environment():
-    try:
-        return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                      Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                      Path(os.environ["SIGNOFF_DIR"]))
-    except KeyError as missing:
-        raise SystemExit(f"lane: {missing} is not set; run the lane through signoff (make lane)") from None
 
 
 def includes(corner, *more):
@@ -295,10 +275,7 @@ def margin_figures(clock_curves, ts, td, choice, clamp=codes.CLAMP):
 
 
 def block_measurements(corner):
-    from agarin import measure
-
-    measured = measure.measure_blocks(measure.Corner(corner.name, corner.vdd, corner.header, corner.netlist,
-                                                     corner.folder), workers=BLOCK_WORKERS)
+    measured = measure.measure_blocks(corner, workers=BLOCK_WORKERS)
     measured.save(corner.folder / "blocks.json")
     for name, value in measure.figures(measured).items():
         print(f"blocks_{name} = {value:.6g}")
@@ -331,7 +308,7 @@ def show(name, value):
 
 
 def main():
-    corner = corner_from_environment()
+    corner = measure.corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
 
     # blocks, model, logic
