@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from agarin import codes as lane_codes
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 WRAPPER = ROOT / "tb" / "agarin_word_bench.sv"
@@ -223,7 +225,7 @@ def compile_rtl(folder):
     return build
 
 
-def bring_up(blocks, *, ppm=0.0, sj_uipp=0.0, sj_hz=10e6, seed, clamp=(0, 32), pattern="prbs7", max_words,
+def bring_up(blocks, *, ppm=0.0, sj_uipp=0.0, sj_hz=10e6, seed, clamp=lane_codes.CLAMP, pattern="prbs7", max_words,
              folder, build=None, gains=None, amplitude=1.0, data_skew_ps=0.0, block_words=1024,
              settle_words=2048, after_words=0, scan_exponent=None, scan_max_words=0, bus_swaps=(),
              manual_offset=None, read_at_reset=(), read_at_end=(), trace_every=1):
@@ -320,6 +322,23 @@ def code_slope(trace, first_word):
     words = trace.word[keep]
     moved = code_steps(trace.edge_code[keep]).sum()
     return float(moved / (words[-1] - words[0]))
+
+
+def acquire_words(trace, ends):
+    """Words from the start of an acquire to the first word after it in one of the states ends, or None
+    when there is none. The trace must be of every word."""
+    if np.any(np.diff(trace.word) != 1):
+        raise HarnessError("the trace skips words, so the acquire cannot be timed from it")
+    start = None
+    for index, state in enumerate(trace.state):
+        if state == ACQUIRE:
+            if start is None:
+                start = index
+        elif state in ends and start is not None:
+            return int(trace.word[index] - trace.word[start])
+        else:
+            start = None
+    return None
 
 
 def passing_centre(offsets, errors):

@@ -4,8 +4,8 @@ import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from agarin import bring_up, cpu
-from agarin.bring_up import FAILED, TRACK, HarnessError
+from agarin import bring_up, codes, cpu
+from agarin.bring_up import ACQUIRE, CENTRING, FAILED, TRACK, HarnessError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SET = ROOT / "tests" / "cases" / "model_tt.json"
@@ -18,17 +18,21 @@ CODES_A_WORD_PER_PPM = 1e-6 * 1000.0 / (125.0 / 64)
 CENTRE_TOLERANCE = 2
 REFERENCE_WORDS = 512
 
-# data samples 26 ps early, so that offset 16 sits on the eye's lower edge and the passing run
-# inside the clamp is centred near 24
-SKEW_PS = -26.0
+# data samples 27 ps late, which puts offset 16 in the crossing (about 15 to 19 on the tt set), so
+# the first probe fails and the passing run below it ends on the eye rather than on the clamp
+SKEW_PS = 27.0
 SMALL_AMPLITUDE = 0.3
 
 CLOSED_AMPLITUDE = 0.2
 SCAN_EXPONENT = 6
 SCAN_SETTLE_WORDS = 8
 
-RESET_VALUES = {"CONTROL": 0x0001, "GAINS": 0x0C42, "MANUAL_OFFSET": 16, "OFFSET_CLAMP": 0x2000,
+RESET_VALUES = {"CONTROL": 0x0001, "GAINS": 0x0C42, "MANUAL_OFFSET": 16, "OFFSET_CLAMP": 0x1C00,
                 "SCAN_SETUP": 16, "SCAN_INDEX": 0}
+
+DEFAULT_KP = 2
+DEFAULT_KI = 12
+WINDOW_WORDS = 512
 
 
 @dataclass
@@ -79,6 +83,30 @@ def trained(outcome, result):
                   f"{result.settle_errors} checker errors in {result.settle_words} words after training")
 
 
+def hold_words(kp, ki):
+    """Shortest acquire before the hold: 5 Kp/Ki words."""
+    return 5 * 2 ** (ki - kp)
+
+
+def acquire_timeout(kp, ki):
+    """Acquire time-out: 16 Kp/Ki words and two lock windows."""
+    return 2 ** (ki - kp + 4) + 2 * WINDOW_WORDS
+
+
+def holds_late_enough(outcome, result, kp=DEFAULT_KP, ki=DEFAULT_KI):
+    words = bring_up.acquire_words(result.trace, (CENTRING, TRACK))
+    needed = hold_words(kp, ki)
+    if words is None:
+        outcome.check(False, "no centring or track after acquire in the trace")
+        return
+    outcome.notes.append(f"hold after {words} words of acquire")
+    outcome.check(words >= needed, f"hold after {words} words of acquire, not at least {needed}")
+
+
+def clamp_offsets():
+    return range(codes.CLAMP[0], codes.CLAMP[1] + 1)
+
+
 def reference_errors(blocks, edge_code, offsets, **model_settings):
     """Data errors that the model counts itself at fixed codes, one fresh model an offset."""
     from model.timedomain import LaneModel
@@ -97,6 +125,7 @@ def bring_up_at(ppm):
         result = bench.run(f"ppm_{ppm:+d}".replace("+", "plus").replace("-", "minus"), outcome, ppm=ppm,
                            after_words=PPM_WORDS if ppm else 0)
         trained(outcome, result)
+        holds_late_enough(outcome, result)
         if ppm:
             if result.done_word is None:
                 return
@@ -106,7 +135,7 @@ def bring_up_at(ppm):
             outcome.check(abs(slope - expected) <= 0.25 * abs(expected),
                           f"edge code drifts {slope:+.4f} codes a word, not {expected:+.4f}")
         else:
-            offsets = range(0, 33)
+            offsets = clamp_offsets()
             centre, low, high = bring_up.passing_centre(offsets, reference_errors(
                 bench.blocks, result.edge_code, offsets))
             outcome.notes.append(f"model passes offsets {low} to {high}")
@@ -128,21 +157,31 @@ def constant_zero(bench, outcome):
     outcome.check(not result.locked, "locked on zeros")
     outcome.check(result.cal_fail and result.state == FAILED, f"ended in {result.state_name} without cal_fail")
     outcome.check(result.cause == 2, f"cause {result.cause_name}, not no transitions")
+    words = bring_up.acquire_words(result.trace, (FAILED,))
+    timeout = acquire_timeout(DEFAULT_KP, DEFAULT_KI)
+    if words is None:
+        outcome.check(False, "no failed state after acquire in the trace")
+        return
+    outcome.notes.append(f"failed after {words} words of acquire")
+    outcome.check(timeout <= words <= timeout + WINDOW_WORDS,
+                  f"failed after {words} words of acquire, not within a window after the time-out of {timeout}")
 
 
 def trains_to_centre(name, **settings):
     def case(bench, outcome):
         result = bench.run(name, outcome, **settings)
         trained(outcome, result)
-        offsets = range(0, 33)
+        offsets = clamp_offsets()
         model_settings = {key: settings[key] for key in ("amplitude", "data_skew_ps") if key in settings}
         errors = reference_errors(bench.blocks, result.edge_code, offsets, **model_settings)
         centre, low, high = bring_up.passing_centre(offsets, errors)
-        outcome.notes.append(f"model passes offsets {low} to {high}, {errors[16]} errors at offset 16")
+        probe_errors = errors[list(offsets).index(16)]
+        outcome.notes.append(f"model passes offsets {low} to {high}, {probe_errors} errors at offset 16")
         outcome.check(abs(result.data_offset - centre) <= CENTRE_TOLERANCE,
                       f"offset {result.data_offset} is not within {CENTRE_TOLERANCE} of the centre {centre}")
         if "data_skew_ps" in settings:
-            outcome.check(abs(centre - 16) >= 4, f"the skewed eye is centred at {centre}, too near offset 16")
+            outcome.check(probe_errors > 0, "the skewed eye passes at offset 16, so the first probe passes")
+            outcome.check(high < codes.CLAMP[1], f"the skewed eye passes up to the clamp end {codes.CLAMP[1]}")
     return case
 
 
@@ -161,6 +200,9 @@ def register_port(bench, outcome):
     trained(outcome, result)
     outcome.check(result.reads["SCAN_SETUP"] == SCAN_EXPONENT, f"SCAN_SETUP reads {result.reads['SCAN_SETUP']}")
     outcome.check(result.reads["GAINS"] == RESET_VALUES["GAINS"], "GAINS does not read back")
+    clamp_low, clamp_high = result.reads["OFFSET_CLAMP"] & 0x3F, result.reads["OFFSET_CLAMP"] >> 8 & 0x3F
+    outcome.check((clamp_low, clamp_high) == tuple(codes.CLAMP),
+                  f"OFFSET_CLAMP reads {clamp_low} to {clamp_high}, not the clamp written")
     if result.scan_range is None:
         outcome.check(False, "no scan range")
         return
@@ -178,8 +220,9 @@ def register_port(bench, outcome):
         return counts[offset] * 25 > 12 * dwell
 
     outcome.check(all(not over(offset) for offset in range(low + 1, high)), "a failing code inside the scan")
-    outcome.check(low == 0 or over(low), f"the scan stopped at {low} below a code that passes")
-    outcome.check(high == 32 or over(high), f"the scan stopped at {high} above a code that passes")
+    outcome.check(low == clamp_low or over(low), f"the scan stopped at {low} below a code that passes")
+    outcome.check(high == clamp_high or over(high), f"the scan stopped at {high} above a code that passes")
+    outcome.check(clamp_low <= low and high <= clamp_high, f"the scan ran outside the clamp {clamp_low} to {clamp_high}")
 
 
 def bus_order(bench, outcome):
@@ -196,6 +239,7 @@ def gains(tracking_kp, ki, ppm, max_words):
         result = bench.run(f"gains_kp{tracking_kp}_ki{ki}", outcome, ppm=ppm, max_words=max_words,
                            gains={"tracking_kp": tracking_kp, "ki": ki}, read_at_end=["GAINS"])
         trained(outcome, result)
+        holds_late_enough(outcome, result, tracking_kp, ki)
         outcome.check(result.reads["GAINS"] & 0x1F07 == tracking_kp | ki << 8, "GAINS does not read back")
     return case
 
@@ -243,7 +287,7 @@ def main():
         print(f"case {name}: {verdict} ({detail})")
 
     print(f"failures = {failures}")
-    print(f"cases = {len(CASES)}")
+    print(f"cases = {len(CASES) - crashed}")
     print(f"words = {total.words}")
     if total.words:
         print(f"model_us_per_word = {1e6 * total.model_seconds / total.words:.1f}")

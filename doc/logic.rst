@@ -284,7 +284,7 @@ Fields not listed read as 0. Gains are powers of two: Kp = 2^-kp codes a word fo
    * - 0x03
      - OFFSET_CLAMP
      - rw
-     - [5:0] lowest data offset (0), [13:8] highest data offset (32)
+     - [5:0] lowest data offset (0), [13:8] highest data offset (28)
    * - 0x04
      - CODES
      - ro

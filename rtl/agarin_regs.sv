@@ -74,8 +74,9 @@ module agarin_regs (
             kp_scan       <= 3'd4;
             ki            <= 5'd12;
             manual_offset <= 6'd16;
+            // above offset 28 the demux capture margin falls under 10 ps at the fast corners
             clamp_low     <= 6'd0;
-            clamp_high    <= 6'd32;
+            clamp_high    <= 6'd28;
             dwell_exp     <= 5'd16;
             scan_index    <= 6'd0;
         end else begin
