@@ -4,7 +4,6 @@ import re
 import subprocess
 from pathlib import Path
 
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 DONE = "agarin run complete"
 
 

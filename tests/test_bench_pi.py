@@ -1,9 +1,12 @@
+import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from agarin import bench_pi, spice
+
+CARD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
 
 PERIOD = 125e-12
 CODE = PERIOD / 64
@@ -259,7 +262,7 @@ def test_interpolator_moves_a_quarter_period_between_quadrants(tmp_path):
     netlists = [ROOT / "build" / "netlist" / f"agarin_{cell}.spice" for cell in ("pi", "slicer", "div")]
     assert all(netlist.exists() for netlist in netlists), "make netlist first"
     header = tmp_path / "tt.spice"
-    header.write_text(".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n"
+    header.write_text(f".include {CARD}\n.temp 25\n"
                       ".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
     data_load, _ = bench_pi.pi_loads(None)
     curve = bench_pi.pi_curve(header, netlists, tmp_path, data_load, codes=[0, 16], settle_cycles=6,

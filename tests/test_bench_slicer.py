@@ -148,7 +148,7 @@ def test_sampling_instant_at_tt(tmp_path):
     subprocess.run(["python3", str(ROOT / "scripts" / "netlist.py"), str(ROOT / "xschem" / "agarin_slicer.sch"),
                     "--out", str(tmp_path)], check=True)
     header = tmp_path / "tt.spice"
-    header.write_text(".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n"
+    header.write_text(f".include {CARD}\n.temp 25\n"
                       ".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
     timing = sampling_instant(header, tmp_path / "agarin_slicer.spice", tmp_path / "run", 0.47, 0.02,
                               count=6, rounds=2)
