@@ -207,12 +207,12 @@ def register_port(bench, outcome):
         outcome.check(False, "no scan range")
         return
     low, high = result.scan_range
-    codes = high - low + 1
+    measured = high - low + 1
     dwell = 2 ** SCAN_EXPONENT
     outcome.notes.append(f"scan {low} to {high} in {result.scan_words} words")
     outcome.check(low <= result.data_offset <= high, f"trained offset {result.data_offset} outside the scan")
-    outcome.check(codes * dwell <= result.scan_words <= codes * (dwell + SCAN_SETTLE_WORDS + 8) + 64,
-                  f"{result.scan_words} words for {codes} codes of 2^{SCAN_EXPONENT} words")
+    outcome.check(measured * dwell <= result.scan_words <= measured * (dwell + SCAN_SETTLE_WORDS + 8) + 64,
+                  f"{result.scan_words} words for {measured} codes of 2^{SCAN_EXPONENT} words")
     counts = result.scan_counts
     outcome.check(counts.get(result.data_offset) == 0, f"errors at the trained offset: {counts.get(result.data_offset)}")
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from agarin import bring_up, logic_bench
-from agarin.bring_up import FAILED, TRACK, Trace
+from agarin import bring_up, codes, logic_bench
+from agarin.bring_up import ACQUIRE, CENTRING, FAILED, LOCK_CHECK, RESET, TRACK, HarnessError, Trace
 
 
 def make_trace(edge_codes, offset=15):
@@ -13,11 +13,23 @@ def make_trace(edge_codes, offset=15):
                  zeros)
 
 
+def staged_trace(stages, edge_code=14, offset=15):
+    """A trace of every word through the (state, words) stages in order."""
+    state = np.concatenate([np.full(words, value, dtype=np.int64) for value, words in stages])
+    trace = make_trace(np.full(len(state), edge_code), offset)
+    trace.state = state
+    return trace
+
+
+def bring_up_trace(acquire=5120):
+    return staged_trace([(RESET, 5), (ACQUIRE, acquire), (CENTRING, 600), (LOCK_CHECK, 512), (TRACK, 2000)])
+
+
 def make_result(**change):
     values = dict(edge_code=14, data_offset=15, state=TRACK, locked=True, synced=True, cal_fail=False, cause=0,
                   words=20000, done_word=100, settle_words=2048, settle_errors=0, settle_lost_sync=False,
                   sync_wait_words=0, settle_model_errors=0, settle_model_bits=32768,
-                  trace=make_trace(np.full(3000, 14)), model_us_per_word=100.0, exchange_us_per_word=400.0)
+                  trace=bring_up_trace(), model_us_per_word=100.0, exchange_us_per_word=400.0)
     values.update(change)
     return bring_up.Result(**values)
 
@@ -41,8 +53,11 @@ def verdict(case, result):
     return outcome.faults
 
 
-def drifting(slope, words=3000, start=20):
-    return make_trace(np.floor(start + slope * np.arange(words)).astype(int))
+def drifting(slope, start=20, acquire=5120):
+    states = bring_up_trace(acquire).state
+    trace = make_trace(np.floor(start + slope * np.arange(len(states))).astype(int))
+    trace.state = states
+    return trace
 
 
 # bring-up under frequency offset
@@ -75,23 +90,96 @@ def test_lost_sync_fails():
     assert faults == ["checker lost sync after training"]
 
 
+# hold and time-out from the trace
+
+def test_acquire_words_counts_from_the_last_acquire():
+    trace = staged_trace([(RESET, 3), (ACQUIRE, 40), (RESET, 4), (ACQUIRE, 700), (CENTRING, 10)])
+    assert bring_up.acquire_words(trace, (CENTRING, TRACK)) == 700
+    assert bring_up.acquire_words(trace, (FAILED,)) is None
+
+
+def test_acquire_words_needs_every_word():
+    trace = bring_up_trace()
+    trace.word = trace.word * 2
+    with pytest.raises(HarnessError):
+        bring_up.acquire_words(trace, (CENTRING,))
+
+
+def test_hold_rule_of_the_default_gains(monkeypatch):
+    monkeypatch.setattr(logic_bench, "reference_errors", lambda *args, **settings: clamp_errors([0, 1, 28]))
+    case = logic_bench.bring_up_at(0)
+    assert logic_bench.hold_words(2, 12) == 5120
+    assert verdict(case, make_result(trace=bring_up_trace(5119))) == ["hold after 5119 words of acquire, not at least 5120"]
+    assert verdict(case, make_result(trace=bring_up_trace(2560))) == ["hold after 2560 words of acquire, not at least 5120"]
+
+
+def test_hold_rule_of_the_default_gains_under_drift():
+    faults = verdict(logic_bench.bring_up_at(200), make_result(trace=drifting(0.1024, acquire=4608)))
+    assert faults == ["hold after 4608 words of acquire, not at least 5120"]
+
+
+@pytest.mark.parametrize("kp, ki, needed", [(0, 16, 327680), (4, 8, 80)])
+def test_hold_rule_of_the_extreme_gains(kp, ki, needed):
+    case = logic_bench.gains(kp, ki, 200, 1000)
+    reads = {"GAINS": kp | ki << 8}
+    assert verdict(case, make_result(trace=bring_up_trace(needed), reads=reads)) == []
+    assert verdict(case, make_result(trace=bring_up_trace(needed - 1), reads=reads)) == [
+        f"hold after {needed - 1} words of acquire, not at least {needed}"]
+
+
+def test_hold_rule_uses_the_case_gains_not_the_defaults():
+    # 5120 words is enough for the default gains and a fifth of what kp 2, ki 14 needs
+    case = logic_bench.gains(2, 14, 200, 1000)
+    faults = verdict(case, make_result(trace=bring_up_trace(5120), reads={"GAINS": 2 | 14 << 8}))
+    assert faults == ["hold after 5120 words of acquire, not at least 20480"]
+
+
+def test_hold_rule_without_a_centring_fails(monkeypatch):
+    monkeypatch.setattr(logic_bench, "reference_errors", lambda *args, **settings: clamp_errors([0, 1, 28]))
+    trace = staged_trace([(RESET, 5), (ACQUIRE, 9000)])
+    faults = verdict(logic_bench.bring_up_at(0), make_result(trace=trace))
+    assert faults == ["no centring or track after acquire in the trace"]
+
+
 # centring against the model's own passing run
 
+def clamp_errors(failing):
+    return [50 if offset in failing else 0 for offset in logic_bench.clamp_offsets()]
+
+
+def test_reference_offsets_are_the_clamp():
+    assert list(logic_bench.clamp_offsets()) == list(range(codes.CLAMP[0], codes.CLAMP[1] + 1))
+
+
 def test_centring_case(monkeypatch):
-    errors = [0] * 9 + [50] * 7 + [3] + [0] * 16
+    errors = clamp_errors(range(15, 20))
     monkeypatch.setattr(logic_bench, "reference_errors", lambda *args, **settings: errors)
-    case = logic_bench.trains_to_centre("skewed_eye", data_skew_ps=-26.0)
-    assert verdict(case, make_result(data_offset=24)) == []
-    assert verdict(case, make_result(data_offset=26)) == []
-    faults = verdict(case, make_result(data_offset=16))
-    assert faults == ["offset 16 is not within 2 of the centre 24.5"]
+    case = logic_bench.trains_to_centre("skewed_eye", data_skew_ps=27.0)
+    assert verdict(case, make_result(data_offset=7)) == []
+    assert verdict(case, make_result(data_offset=5)) == []
+    faults = verdict(case, make_result(data_offset=24))
+    assert faults == ["offset 24 is not within 2 of the centre 7.0"]
 
 
-def test_skewed_case_needs_a_skewed_eye(monkeypatch):
-    errors = [50] * 6 + [0] * 21 + [50] * 6
+def test_skewed_case_needs_errors_at_16(monkeypatch):
+    errors = clamp_errors(range(9, 15))
     monkeypatch.setattr(logic_bench, "reference_errors", lambda *args, **settings: errors)
-    faults = verdict(logic_bench.trains_to_centre("skewed_eye", data_skew_ps=-2.0), make_result(data_offset=16))
-    assert faults == ["the skewed eye is centred at 16.0, too near offset 16"]
+    faults = verdict(logic_bench.trains_to_centre("skewed_eye", data_skew_ps=-26.0), make_result(data_offset=22))
+    assert faults == ["the skewed eye passes at offset 16, so the first probe passes",
+                      f"the skewed eye passes up to the clamp end {codes.CLAMP[1]}"]
+
+
+def test_skewed_case_needs_a_run_ending_inside_the_clamp(monkeypatch):
+    errors = clamp_errors(range(10, 18))
+    monkeypatch.setattr(logic_bench, "reference_errors", lambda *args, **settings: errors)
+    faults = verdict(logic_bench.trains_to_centre("skewed_eye", data_skew_ps=-30.0), make_result(data_offset=23))
+    assert faults == [f"the skewed eye passes up to the clamp end {codes.CLAMP[1]}"]
+
+
+def test_unskewed_case_does_not_need_errors_at_16(monkeypatch):
+    errors = clamp_errors([0, 1, 28])
+    monkeypatch.setattr(logic_bench, "reference_errors", lambda *args, **settings: errors)
+    assert verdict(logic_bench.trains_to_centre("small_eye", amplitude=0.3), make_result(data_offset=14)) == []
 
 
 # failure cases
@@ -102,13 +190,30 @@ def test_closed_eye_needs_cal_fail_and_cause():
     assert "no cal_fail on a closed eye" in verdict(logic_bench.closed_eye, make_result())
 
 
+def quiet_result(acquire=17408, **change):
+    values = dict(synced=False, locked=False, cal_fail=True, state=FAILED, cause=2,
+                  trace=staged_trace([(RESET, 5), (ACQUIRE, acquire), (FAILED, 256)]))
+    values.update(change)
+    return make_result(**values)
+
+
 def test_constant_zero():
-    quiet = dict(synced=False, locked=False, cal_fail=True, state=FAILED, cause=2)
-    assert verdict(logic_bench.constant_zero, make_result(**quiet)) == []
-    assert verdict(logic_bench.constant_zero, make_result(**dict(quiet, synced=True))) == [
-        "the checker synchronised on zeros"]
-    assert "cause no lock, not no transitions" in verdict(logic_bench.constant_zero,
-                                                          make_result(**dict(quiet, cause=1)))
+    assert logic_bench.acquire_timeout(2, 12) == 17408
+    assert verdict(logic_bench.constant_zero, quiet_result()) == []
+    assert verdict(logic_bench.constant_zero, quiet_result(17408 + 512)) == []
+    assert verdict(logic_bench.constant_zero, quiet_result(synced=True)) == ["the checker synchronised on zeros"]
+    assert "cause no lock, not no transitions" in verdict(logic_bench.constant_zero, quiet_result(cause=1))
+
+
+@pytest.mark.parametrize("acquire", [17408 + 513, 2 * 17408, 17407, 8704])
+def test_constant_zero_fails_outside_its_time_out(acquire):
+    assert verdict(logic_bench.constant_zero, quiet_result(acquire)) == [
+        f"failed after {acquire} words of acquire, not within a window after the time-out of 17408"]
+
+
+def test_constant_zero_without_a_failed_state_fails():
+    faults = verdict(logic_bench.constant_zero, quiet_result(trace=staged_trace([(RESET, 5), (ACQUIRE, 9000)])))
+    assert "no failed state after acquire in the trace" in faults
 
 
 def test_bus_order_case():
@@ -120,16 +225,38 @@ def test_bus_order_case():
 
 def scan_result(counts, low, high, words=None, **change):
     dwell = 2 ** logic_bench.SCAN_EXPONENT
-    codes = high - low + 1
-    reads = {"SCAN_SETUP": logic_bench.SCAN_EXPONENT, "GAINS": 0x0C42}
+    measured = high - low + 1
+    reads = {"SCAN_SETUP": logic_bench.SCAN_EXPONENT, "GAINS": 0x0C42,
+             "OFFSET_CLAMP": codes.CLAMP[0] | codes.CLAMP[1] << 8}
     return make_result(reset_values=dict(logic_bench.RESET_VALUES), reads=reads, scan_range=(low, high),
                        scan_counts=dict(zip(range(low, high + 1), counts)),
-                       scan_words=codes * (dwell + 10) if words is None else words, **change)
+                       scan_words=measured * (dwell + 10) if words is None else words, **change)
 
 
 def test_register_case_passes():
     counts = [40] + [0] * 25 + [90]
     assert verdict(logic_bench.register_port, scan_result(counts, 2, 28)) == []
+
+
+def test_register_case_takes_the_clamp_end_as_a_stop():
+    assert verdict(logic_bench.register_port, scan_result([0] * 27 + [90], 0, 27)) == []
+    assert verdict(logic_bench.register_port, scan_result([40] + [0] * 26, 2, 28)) == []
+
+
+def test_register_case_stopping_at_32_is_past_the_clamp():
+    faults = verdict(logic_bench.register_port, scan_result([40] + [0] * 30, 2, 32))
+    assert faults == ["the scan stopped at 32 above a code that passes", "the scan ran outside the clamp 0 to 28"]
+
+
+def test_register_case_needs_the_clamp_written():
+    result = scan_result([40] + [0] * 25 + [90], 2, 28)
+    result.reads["OFFSET_CLAMP"] = 0x2000
+    faults = verdict(logic_bench.register_port, result)
+    assert faults == ["OFFSET_CLAMP reads 0 to 32, not the clamp written"]
+
+
+def test_register_case_reset_value_of_the_clamp():
+    assert logic_bench.RESET_VALUES["OFFSET_CLAMP"] == codes.CLAMP[0] | codes.CLAMP[1] << 8
 
 
 def test_register_case_catches_an_interior_failure():
@@ -138,9 +265,12 @@ def test_register_case_catches_an_interior_failure():
 
 
 def test_register_case_catches_a_passing_end():
-    counts = [40] + [0] * 26
-    assert verdict(logic_bench.register_port, scan_result(counts, 2, 28)) == [
-        "the scan stopped at 28 above a code that passes"]
+    counts = [40] + [0] * 25
+    assert verdict(logic_bench.register_port, scan_result(counts, 2, 27)) == [
+        "the scan stopped at 27 above a code that passes"]
+    counts = [0] * 25 + [90]
+    assert verdict(logic_bench.register_port, scan_result(counts, 3, 28)) == [
+        "the scan stopped at 3 below a code that passes"]
 
 
 @pytest.mark.parametrize("dwell", [32, 128])
@@ -154,3 +284,23 @@ def test_register_case_catches_a_reset_value():
     result = scan_result([40] + [0] * 25 + [90], 2, 28)
     result.reset_values["SCAN_SETUP"] = 0
     assert verdict(logic_bench.register_port, result) == ["SCAN_SETUP reads 0 after reset, not 0x0010"]
+
+
+# summary lines
+
+def test_cases_counts_only_the_cases_that_ran(monkeypatch, capsys):
+    from model import blocks as model_blocks
+
+    def crashes(bench, outcome):
+        raise HarnessError("no result")
+
+    def passes(bench, outcome):
+        outcome.notes.append("fine")
+
+    monkeypatch.setattr(model_blocks, "load", lambda path: type("Blocks", (), {"source": "test"})())
+    monkeypatch.setattr(logic_bench, "Bench", lambda folder, blocks: None)
+    monkeypatch.setattr(logic_bench, "CASES", [("first", passes), ("second", crashes), ("third", passes)])
+    assert logic_bench.main() == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert "cases = 2" in lines and "failures = 1" in lines
+    assert "case second: fail (did not run: no result)" in lines
