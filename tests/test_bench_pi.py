@@ -259,7 +259,7 @@ def test_interpolator_moves_a_quarter_period_between_quadrants(tmp_path):
 
     A jump of 16 codes needs a longer dwell than the one-code steps of a curve.
     """
-    netlists = [ROOT / "build" / "netlist" / f"agarin_{cell}.spice" for cell in ("pi", "slicer", "div")]
+    netlists = [ROOT / "build" / "netlist" / f"agarin_{cell}.spice" for cell in ("pi", "slicer", "div", "bias")]
     assert all(netlist.exists() for netlist in netlists), "make netlist first"
     header = tmp_path / "tt.spice"
     header.write_text(f".include {CARD}\n.temp 25\n"
