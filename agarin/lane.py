@@ -88,7 +88,7 @@ def lane_deck(corner, sent, choice, stop):
               "Nloadck2p ck2load ck2 vdd_bench vdd_bench pmos_lvt nfin=4 l=20n", ""]
 
     vectors = (["v(xlane.slp)", "v(xlane.sln)", "i(vdd)", "v(ck2)", "v(xlane.xctle.sp)", "v(xlane.xctle.sn)",
-                "v(xlane.vcm)", "v(ckip)", "v(xlane.ckd)", "v(xlane.cke)"]
+                "v(xlane.vcm)", "v(ckip)", "v(xlane.ckd)", "v(xlane.ckdb)", "v(xlane.cke)", "v(xlane.ckeb)"]
                + [f"v(xlane.{name})" for name in ("ck4i", "ck4ib", "ck4q", "ck4qb", "d0", "e90", "d180", "e270")]
                + [f"v(q{k})" for k in range(16)])
     rshunt = RSHUNT.get(corner.name, RSHUNT_DEFAULT)
@@ -223,17 +223,18 @@ def clock_rise(time, wave, start):
 def capture_timing(time, columns, vdd, start):
     """ts of each slicer and td of the divider's two phases (fastest, slowest; ps) from the transient.
 
-    ts runs from the slicer's clock edge to a change of its SR output. td runs from ckd rise to a
-    rising edge of ck4i or ck4ib and from ckd fall to one of ck4q or ck4qb, since the demux's first
-    flops take those rising edges.
+    ts runs from the rise of the slicer's own clock pin to a change of its SR output: ckd for D0,
+    ckdb for D180, cke for E270 and ckeb for E90. td runs from ckd rise to a rising edge of ck4i or
+    ck4ib and from ckdb rise to one of ck4q or ck4qb, since the demux's first flops take those rising
+    edges. The model's curves place D180, E90 and the ck4q phases at the complements' rise, so the
+    complements' skew against ckd and cke fall must not enter ts or td as well.
     """
     half = vdd / 2
     late = time > start
     time = time[late]
     wave = {name: columns[f"v(xlane.{name})"][late] for name in
-            ("ckd", "cke", "d0", "e90", "d180", "e270", "ck4i", "ck4ib", "ck4q", "ck4qb")}
-    edges = {"ckd rise": rising(time, wave["ckd"], half), "ckd fall": falling(time, wave["ckd"], half),
-             "cke rise": rising(time, wave["cke"], half), "cke fall": falling(time, wave["cke"], half)}
+            ("ckd", "ckdb", "cke", "ckeb", "d0", "e90", "d180", "e270", "ck4i", "ck4ib", "ck4q", "ck4qb")}
+    edges = {clock: rising(time, wave[clock], half) for clock in ("ckd", "ckdb", "cke", "ckeb")}
 
     def changes(*names):
         found = [rising(time, wave[name], half) for name in names]
@@ -244,9 +245,9 @@ def capture_timing(time, columns, vdd, start):
         delays = delays_after(events, edges[clock], PERIOD / 2) * 1e12
         return float(delays.min()), float(delays.max())
 
-    ts = {"d0": span(changes("d0"), "ckd rise"), "d180": span(changes("d180"), "ckd fall"),
-          "e270": span(changes("e270"), "cke rise"), "e90": span(changes("e90"), "cke fall")}
-    td = {"rise": span(changes("ck4i", "ck4ib"), "ckd rise"), "fall": span(changes("ck4q", "ck4qb"), "ckd fall")}
+    ts = {"d0": span(changes("d0"), "ckd"), "d180": span(changes("d180"), "ckdb"),
+          "e270": span(changes("e270"), "cke"), "e90": span(changes("e90"), "ckeb")}
+    td = {"rise": span(changes("ck4i", "ck4ib"), "ckd"), "fall": span(changes("ck4q", "ck4qb"), "ckdb")}
     return ts, td
 
 

@@ -186,23 +186,30 @@ def steps(time, ups, downs):
     return VDD * wave
 
 
-def margin_columns(ts_up=35e-12, ts_down=31e-12, td=(15e-12, 17e-12, 20e-12, 22e-12), lag=31.25e-12):
-    """Clocks, slicer outputs and divider phases whose delays are known exactly."""
+def margin_columns(ts_up=35e-12, ts_down=31e-12, td=(15e-12, 17e-12, 20e-12, 22e-12), lag=31.25e-12, skew=0.0):
+    """Clocks, slicer outputs and divider phases whose delays are known exactly.
+
+    The complements ckdb and ckeb rise skew after ckd and cke fall, and D180, E90 and the ck4q
+    phases follow the complements' rise, as their clock pins do.
+    """
     period, half = lane.PERIOD, lane.PERIOD / 2
     time = np.arange(0, 3e-9, 0.25e-12)
     cycles = np.arange(-1, 25)
     rise = 10e-12 + period * cycles
     edge_rise = rise + period - lag
-    columns = {"v(xlane.ckd)": steps(time, rise, rise + half), "v(xlane.cke)": steps(time, edge_rise, edge_rise + half)}
+    data_bar, edge_bar = rise + half + skew, edge_rise + half + skew
+    columns = {"v(xlane.ckd)": steps(time, rise, rise + half), "v(xlane.cke)": steps(time, edge_rise, edge_rise + half),
+               "v(xlane.ckdb)": steps(time, data_bar, data_bar + half - 2 * skew),
+               "v(xlane.ckeb)": steps(time, edge_bar, edge_bar + half - 2 * skew)}
 
     # each slicer toggles on every one of its clock edges, rising after even and falling after odd ones
-    for name, clock in (("d0", rise), ("d180", rise + half), ("e270", edge_rise), ("e90", edge_rise + half)):
+    for name, clock in (("d0", rise), ("d180", data_bar), ("e270", edge_rise), ("e90", edge_bar)):
         columns[f"v(xlane.{name})"] = steps(time, clock[::2] + ts_up, clock[1::2] + ts_down)
     td_i, td_ib, td_q, td_qb = td
     columns["v(xlane.ck4i)"] = steps(time, rise[::2] + td_i, rise[1::2] + td_ib)
     columns["v(xlane.ck4ib)"] = steps(time, rise[1::2] + td_ib, rise[2::2] + td_i)
-    columns["v(xlane.ck4q)"] = steps(time, rise[::2] + half + td_q, rise[1::2] + half + td_qb)
-    columns["v(xlane.ck4qb)"] = steps(time, rise[1::2] + half + td_qb, rise[2::2] + half + td_q)
+    columns["v(xlane.ck4q)"] = steps(time, data_bar[::2] + td_q, data_bar[1::2] + td_qb)
+    columns["v(xlane.ck4qb)"] = steps(time, data_bar[1::2] + td_qb, data_bar[2::2] + td_q)
     return time, columns
 
 
@@ -221,6 +228,17 @@ def test_capture_timing_keeps_the_phases_apart():
     ts, td = lane.capture_timing(time, columns, VDD, 0.3e-9)
     assert td["rise"] == pytest.approx((25.0, 26.0), abs=0.05)
     assert td["fall"] == pytest.approx((12.0, 13.0), abs=0.05)
+
+
+@pytest.mark.parametrize("skew", [1.5e-12, -1.0e-12])
+def test_capture_timing_starts_at_each_clock_pin(skew):
+    # a skewed complement must not add to ts or td, since the curves already place the complement
+    time, columns = margin_columns(skew=skew)
+    ts, td = lane.capture_timing(time, columns, VDD, 0.3e-9)
+    for name in ("d0", "d180", "e90", "e270"):
+        assert ts[name] == pytest.approx((31.0, 35.0), abs=0.05)
+    assert td["rise"] == pytest.approx((15.0, 17.0), abs=0.05)
+    assert td["fall"] == pytest.approx((20.0, 22.0), abs=0.05)
 
 
 def test_capture_timing_needs_every_vector():
