@@ -18,9 +18,10 @@ CODES_A_WORD_PER_PPM = 1e-6 * 1000.0 / (125.0 / 64)
 CENTRE_TOLERANCE = 2
 REFERENCE_WORDS = 512
 
-# data samples 27 ps late, which puts offset 16 in the crossing (about 15 to 19 on the tt set), so
-# the first probe fails and the passing run below it ends on the eye rather than on the clamp
-SKEW_PS = 27.0
+# data samples 25 ps late, so offset 16 sits on the eye's upper edge: its probe times out waiting for
+# sync and probe 12 passes. From 26 ps the data sample at the acquire offset lies in the crossing
+# and acquire cannot lock, and below 24.5 ps offset 16 is clean on the tt set.
+SKEW_PS = 25.0
 SMALL_AMPLITUDE = 0.3
 
 CLOSED_AMPLITUDE = 0.2
