@@ -18,9 +18,9 @@ CODES_A_WORD_PER_PPM = 1e-6 * 1000.0 / (125.0 / 64)
 CENTRE_TOLERANCE = 2
 REFERENCE_WORDS = 512
 
-# data samples 25 ps late, so offset 16 sits on the eye's upper edge: its probe times out waiting for
-# sync and probe 12 passes. From 26 ps the data sample at the acquire offset lies in the crossing
-# and acquire cannot lock, and below 24.5 ps offset 16 is clean on the tt set.
+# data samples 25 ps late, so offset 16 sits on the eye's upper edge, its probe times out waiting
+# for sync and probe 12 passes. The choice is narrow on the tt set. At 24 ps offset 16 is clean, and
+# from 26 ps the data sample at the acquire offset lies in the crossing and acquire cannot lock.
 SKEW_PS = 25.0
 SMALL_AMPLITUDE = 0.3
 

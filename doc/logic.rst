@@ -323,7 +323,7 @@ A gain written outside its range is stored as the nearest legal value, and GAINS
 Checks
 ------
 
-The figures below are from runs of the RTL as it stands at commit ca4d8fe. The OpenROAD flow is a separate bench and is not reported here.
+The checks below were run on the RTL at commit bcfc215, except the logic bench under the fault, which was run at commit ca4d8fe. The OpenROAD flow is a separate bench and is not reported here.
 
 .. list-table::
    :header-rows: 1
@@ -332,8 +332,8 @@ The figures below are from runs of the RTL as it stands at commit ca4d8fe. The O
      - Run
      - Result
    * - logic bench (bench ``logic``)
-     - ``signoff sim signoff/agarin.toml logic``, loops closed in Icarus around the model (tt model set ``tests/cases/model_tt.json``), seed 11, 540,901 words in all
-     - 0 failures of 12 cases, 349 CPU seconds
+     - ``signoff sim signoff/agarin.toml logic``, loops closed in Icarus around the model (tt model set ``tests/cases/model_tt.json``), seed 11, 539,459 words in all
+     - 0 failures of 12 cases, 339 CPU seconds
    * - logic bench with ``tests/faults/logic_inverted_vote.patch``
      - the patch applied to a copy of the tree, then ``.venv/bin/python -m agarin.logic_bench`` in that copy, 1,095,381 words in all
      - 9 failures of 12 cases, 702 CPU seconds (closed_eye, constant_zero and bus_order pass, because they expect a failed bring-up)
@@ -348,6 +348,6 @@ The figures below are from runs of the RTL as it stands at commit ca4d8fe. The O
      - no latch, 14,575 cells of which 2655 are flip-flops (2048 hold the scan counts), and wck driven by an AND of two flip-flops
    * - unit tests
      - ``.venv/bin/python -m pytest -q tests/test_rtl_units.py tests/test_rtl_synth.py tests/test_rtl_reset.py tests/test_rtl_fault.py``
-     - 44 pass in about 110 CPU seconds
+     - 44 pass in about 115 CPU seconds
 
-The unit tests drive Icarus with small testbenches in ``tests/cases/``. Their bring-up cases use a behavioural lane (PRBS7, 32 codes a bit, a probability of taking the later bit that ramps across the noise width, and optionally a shift of each crossing that every sample near it sees) for a skewed eye, +200 ppm, a closed eye, a dead input, a clean eye whose walk stops a code from each clamp end, and one margin scan. The same lane brought the logic up at kp 0 and ki 16 with +200 ppm within 340,000 words: lock came between 320,000 and 330,000 words, the offset trained to 16, the walk passed offsets 3 to 29, and the lock check took 1024 words (``iverilog -g2012 -o build/rtl/lane/lane.vvp -s rtl_lane_tb rtl/*.sv tests/cases/rtl_lane_tb.sv`` and then ``vvp -n build/rtl/lane/lane.vvp +words=350000 +drift=0.1024 +noise=3 +gains=1040``). That run is not part of the tests because it takes about 270 CPU seconds.
+The unit tests drive Icarus with small testbenches in ``tests/cases/``. Their bring-up cases use a behavioural lane (PRBS7, 32 codes a bit, a probability of taking the later bit that ramps across the noise width, and optionally a shift of each crossing that every sample near it sees) for a skewed eye, +200 ppm, a closed eye, a dead input, a clean eye whose walk stops a code from each clamp end, and one margin scan. The same lane brought the logic up at kp 0 and ki 16 with +200 ppm within 340,000 words: lock came between 320,000 and 330,000 words, the offset trained to 16, the walk passed offsets 3 to 29, and the lock check took 1024 words (``iverilog -g2012 -o build/rtl/lane/lane.vvp -s rtl_lane_tb rtl/*.sv tests/cases/rtl_lane_tb.sv`` and then ``vvp -n build/rtl/lane/lane.vvp +words=350000 +drift=0.1024 +noise=3 +gains=1040``). That run is not part of the tests because it takes about 270 CPU seconds. The lane testbench writes OFFSET_CLAMP as 0 to 32 unless told otherwise, so its walks are not limited by the reset clamp of 0 to 28.
