@@ -59,7 +59,7 @@ First review
      - Centring from code 16 with 6 codes of skew and a 0.40 UI eye falls back to 16 although 18 to 26 pass.
      - medium
      - Probes at 16, 12, 20, 8, 24, 4 and 28, walk out from the first passing probe, centre of the passing run, cal_fail when none passes.
-     - Logic bench cases ``skewed_eye``, ``small_eye`` and ``closed_eye``, and the unit test ``test_bring_up_centres_a_skewed_eye``.
+     - Logic bench cases ``skewed_eye`` (offset 16 fails and its probe times out), ``small_eye`` and ``closed_eye``, and the unit test ``test_bring_up_centres_a_skewed_eye``.
    * - DR-10
      - A 64-code scan of 65,536 words runs 52 to 84 minutes, outside the CI budget.
      - medium
@@ -92,7 +92,7 @@ Second review
      - From reset with 200 ppm, centring can hold the integrator after about 1024 words while it still lacks 0.08 code a word, and at scan gain the loop slips.
      - high
      - The integrator may be held only after the mean vote has stayed near zero for a stated window of at least 5 Kp/Ki words. Bring-up and scan are tested at +200 and -200 ppm.
-     - The hold follows 5 Kp/Ki words of lock, and the integrator is loaded with the mean step when it starts. Logic bench cases ``bring_up_plus_200ppm``, ``bring_up_minus_200ppm``, ``gains_kp0_ki16`` and ``gains_kp4_ki8``.
+     - The hold follows 5 Kp/Ki words of lock, and the integrator is loaded with the mean step when it starts. Logic bench cases ``bring_up_plus_200ppm``, ``bring_up_minus_200ppm``, ``gains_kp0_ki16`` and ``gains_kp4_ki8``, each of which fails a hold that comes earlier than 5 Kp/Ki words after run.
    * - SR-3
      - With the transmitter off, both data slicers give 0 and the checker's prediction 0 xor 0 = 0 matches, so a dead link trains and scans as fully open.
      - high
@@ -157,7 +157,7 @@ The first lane's netlists, its clean-clone sign-off run and the tt waveforms wer
      - With a skewed eye, offset 16 sits on the eye's edge, checker sync before centring times out, and a good lane fails bring-up.
      - high
      - Checker sync is part of each centring probe, with its own time-out of 1024 words.
-     - Logic bench case ``skewed_eye`` (offset 16 on the eye's lower edge, trained to within 2 codes of the model's passing centre).
+     - Logic bench case ``skewed_eye``: with 25 ps of data skew, offset 16 fails on the model, its probe times out waiting for sync, a later probe passes, and the offset trains to 7 against the model's passing centre of 7.5.
    * - RR-2
      - The hold needs 5 Kp/Ki words of lock, 327,680 words at Kp 1 and Ki 2^-16, beyond a fixed time-out, and Kp 1 with a full integrator steps 1.25 codes a word.
      - medium

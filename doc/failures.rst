@@ -159,3 +159,6 @@ Narrow walk after the hold at kp 0
 Walk to the clamp end pulled the loop off lock
    On the tt model set, the logic bench's +200 ppm and PRBS15 cases lost checker sync after training. The centring walk stopped at offsets 1 and 2, where the data sample shares the edge sample's crossing, the votes there turned one-sided and pulled the edge code up to 13 codes off lock at the scan gain, and track was declared without a new lock test. The proportional path now coasts on the held integrator at any walk code over the 1 % error limit, and a lock check with the checker in sync comes before track. The logic bench then gave 0 failures of 12.
 
+Skewed-eye case out of reach of acquire
+   With 27 ps of data skew, the data sample at the acquire offset of 16 lay in the crossing, so the phase detector had no good data to vote with and the logic bench's skewed-eye case ended with cause "no lock". With 25 ps, offset 16 sits on the eye's edge, acquire locks, the first probe times out and a later one passes.
+

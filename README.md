@@ -42,8 +42,8 @@ Block and logic figures, from `signoff sim` of each bench at the corner named:
 | interpolator INL (data, edge) and reversals | 2.92°, 2.90°, none (ss_hot); 7.11°, 7.12°, none (ff_cold) | schematic, 64 codes a curve | `pi` at commits 739b33c and 1a27225 |
 | BER estimate, +-200 ppm with 0.2 UIpp and with 0.35 UIpp at 10 MHz | 1e-30 or lower at every corner (the estimate stops at 1e-30, so 30 is printed) | model, 4 closed loops of 110,000 tracked words a corner | `model`, runs between commits 096dd76 and 58cfa03 |
 | phase error of the closed loop, peak to peak | 0.15 to 0.19 UI at 0.2 UIpp, 0.29 to 0.34 UI at 0.35 UIpp | model, 110,000 words a run | `model`, runs between commits 096dd76 and 58cfa03 |
-| logic bench | 0 failures of 12 cases | RTL in Icarus on the tt model set, 540,901 words | `logic` at commit ca4d8fe |
-| reset test | 0 unknown of 2150 output bits | RTL in Icarus | `reset` at commit ca4d8fe |
+| logic bench | 0 failures of 12 cases | RTL in Icarus on the tt model set, 539,459 words | `logic` at commit bcfc215 |
+| reset test | 0 unknown of 2150 output bits | RTL in Icarus | `reset` at commit bcfc215 |
 
 Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.70 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error.
 
