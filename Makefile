@@ -23,7 +23,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.py $(wildcard x
 channel: venv
 	$(PYTHON) -m channel.fit
 
-test: venv netlist
+test: venv netlist rl-study-netlist
 	$(PYTHON) -m pytest -q tests studies
 
 lane: venv netlist
