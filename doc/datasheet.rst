@@ -49,7 +49,7 @@ Lane ports
 Sampling and capture
 --------------------
 
-A code is 1/64 of the 8 GHz period (1.953 ps), and a higher code is a later clock. The data code is the edge code plus the data offset (nominally 16 codes, so ckd rises half a UI after cke). Times below are from ckd rise at the nominal offset. td is the divider's clock-to-output delay to the rising 4 GHz phases, measured in the lane transient: 11.1 ps at tt (10.0 to 12.3 ps over the run), 12.7 ps at ss_cold, 14.9 ps at ss_hot, 8.9 ps at ff_cold and 10.7 ps at ff_hot. The logic's offset clamp of 0 to 28 codes keeps at least 11.4 ps to each end of every capture window over every edge code at every corner (lane bench). Each demux captures on both of its 4 GHz phases, and the column gives the first capture of a decision that fires at the time shown.
+A code is 1/64 of the 8 GHz period (1.953 ps), and a higher code is a later clock. The data code is the edge code plus the data offset (nominally 16 codes, so ckd rises half a UI after cke). Times below are from ckd rise at the nominal offset. td is the divider's clock-to-output delay to the rising 4 GHz phases, measured in the lane transient from the rise of ckd (ck4i phases) and ckdb (ck4q phases): 11.2 ps at tt, 12.6 ps at ss_cold, 14.7 ps at ss_hot, 8.9 ps at ff_cold and 10.4 ps at ff_hot (CI run of commit cb08188). The logic's offset clamp of 0 to 28 codes keeps at least 11.6 ps to each end of every capture window over every edge code at every corner in the same run, with the fast corners' late margins the tightest. Each demux captures on both of its 4 GHz phases, and the column gives the first capture of a decision that fires at the time shown.
 
 .. list-table::
    :header-rows: 1

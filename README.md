@@ -20,17 +20,17 @@ agarin_bias: currents of vdd / (7 kohm x rscale) for the CTLE and both interpola
 
 ## Results
 
-Lane figures come from the lane bench (`signoff sim signoff/agarin.toml lane --corner C`), schematic, PRBS7 through the channel, with the codes that the RTL found on that corner's model (bring-up seed 7). tt is from the run at commit 81f63bf, ss_hot, ss_cold and ff_cold from commit e346ab6 and ff_hot from commit 757e084. The termination's coil landed while these ran, so the ss_hot run had the plain 2 x 50 ohm termination and the others had the coil. The logic's offset clamp was 2 to 30 in every run but tt's, which had the final 0 to 28. Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate.
+Lane figures come from the clean-clone CI run of commit cb08188 (`.ci/run`, `signoff run signoff/agarin.toml`), schematic, PRBS7 through the channel, with the codes that the RTL found on that corner's model (bring-up seed 7, offset clamp 0 to 28). Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate.
 
-| corner | codes (edge, offset) | bits, errors | eye at slicer inputs | model against schematic (height, width) | energy | min tail Vds | td | CPU a lane bit |
-|---|---|---|---|---|---|---|---|---|
-| tt | 15, 15 | 141, 0 | 365.6 mV, 0.925 UI | 5.3 %, 3.6 % | 0.194 pJ/bit | 164 mV | 11.1 ps | 2.51 s |
-| ss_cold | 7, 15 | 141, 0 | 397.7 mV, 0.878 UI | 1.7 %, 10.4 % | 0.149 pJ/bit | 126 mV | 12.7 ps | 2.36 s |
-| ss_hot | 7, 15 | 137, 0 | 347.6 mV, 0.907 UI | 7.2 %, 3.7 % | 0.157 pJ/bit | 149 mV | 14.9 ps | 2.80 s |
-| ff_cold | 52, 15 | 141, 0 | 382.9 mV, 0.927 UI | 7.5 %, 4.6 % | 0.253 pJ/bit | 177 mV | 8.9 ps | 2.77 s |
-| ff_hot | 51, 15 | 142, 0 | 309.1 mV, 0.944 UI | 12.9 %, 1.6 % | 0.265 pJ/bit | 214 mV | 10.7 ps | 2.37 s |
+| corner | codes (edge, offset) | bits, errors | eye at slicer inputs | model against schematic (height, width) | energy | min tail Vds | td | worst capture margin (early, late) | CPU a lane bit |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 14, 15 | 141, 0 | 368.5 mV, 0.922 UI | 6.0 %, 4.0 % | 0.195 pJ/bit | 164 mV | 11.2 ps | 30.7 ps, 14.6 ps | 2.67 s |
+| ss_cold | 7, 15 | 141, 0 | 397.7 mV, 0.878 UI | 1.7 %, 10.4 % | 0.149 pJ/bit | 126 mV | 12.6 ps | 35.0 ps, 18.7 ps | 2.65 s |
+| ss_hot | 6, 15 | 137, 0 | 349.8 mV, 0.903 UI | 8.0 %, 4.5 % | 0.157 pJ/bit | 148 mV | 14.7 ps | 20.1 ps, 17.5 ps | 2.80 s |
+| ff_cold | 52, 15 | 141, 0 | 382.9 mV, 0.927 UI | 7.5 %, 4.6 % | 0.253 pJ/bit | 177 mV | 8.9 ps | 33.2 ps, 11.6 ps | 2.91 s |
+| ff_hot | 50, 15 | 142, 0 | 310.8 mV, 0.939 UI | 13.3 %, 2.1 % | 0.264 pJ/bit | 214 mV | 10.4 ps | 33.6 ps, 12.0 ps | 2.76 s |
 
-The rows limited to one corner are met there: energy at tt (1.0 pJ/bit at most) and both eyes at the slow corners (100 mV and 0.40 UI at least). The worst capture margin over every edge code and every offset of the logic's clamp (0 to 28) is 11.4 ps at ff_hot, and 10 ps is required.
+The rows limited to one corner are met there: energy at tt (1.0 pJ/bit at most) and both eyes at the slow corners (100 mV and 0.40 UI at least). The capture margins are the worst over every edge code and every offset of the logic's clamp, and the project's own rows require 10 ps.
 
 Block and logic figures, from `signoff sim` of each bench at the corner named:
 
@@ -40,12 +40,12 @@ Block and logic figures, from `signoff sim` of each bench at the corner named:
 | slicer resolve time, 20 mV at the CTLE common mode | 36.2 ps (ss_cold), 39.3 ps (ss_hot) | schematic, worse of two decisions | `slicer` at commit 7a2ab12 |
 | slicer offset, mean plus 3 sigma | 19.9 mV (ss_cold), 21.6 mV (ss_hot) | schematic, 100 seeds | `offset` at commit 6c472c3 |
 | interpolator INL (data, edge) and reversals | 2.92°, 2.90°, none (ss_hot); 7.11°, 7.12°, none (ff_cold) | schematic, 64 codes a curve | `pi` at commits 739b33c and 1a27225 |
-| BER estimate, +-200 ppm with 0.2 UIpp and with 0.35 UIpp at 10 MHz | 1e-30 or lower at every corner (the estimate stops at 1e-30, so 30 is printed) | model, 4 closed loops of 110,000 tracked words a corner | `model`, runs between commits 096dd76 and 58cfa03 |
-| phase error of the closed loop, peak to peak | 0.15 to 0.19 UI at 0.2 UIpp, 0.29 to 0.34 UI at 0.35 UIpp | model, 110,000 words a run | `model`, runs between commits 096dd76 and 58cfa03 |
+| BER estimate, +-200 ppm with 0.2 UIpp and with 0.35 UIpp at 10 MHz | 1e-30 or lower at every corner (the estimate stops at 1e-30, so 30 is printed) | model, 4 closed loops of 110,000 tracked words a corner | `model` in the CI run of commit cb08188 |
+| phase error of the closed loop, peak to peak | 0.16 to 0.20 UI at 0.2 UIpp, 0.28 to 0.35 UI at 0.35 UIpp | model, 110,000 words a run | `model` in the CI run of commit cb08188 |
 | logic bench | 0 failures of 12 cases | RTL in Icarus on the tt model set, 539,459 words | `logic` at commit bcfc215 |
 | reset test | 0 unknown of 2150 output bits | RTL in Icarus | `reset` at commit bcfc215 |
 
-Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.70 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error.
+Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.72 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error.
 
 The margin scan's bench, the OpenROAD flow of the logic and the two circuit faults are not built yet. `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
 
@@ -53,9 +53,9 @@ The margin scan's bench, the OpenROAD flow of the logic and the two circuit faul
 
 ## Cost
 
-A transistor lane bit costs 2.35 to 2.80 CPU seconds (199 UI simulated a corner, about 470 to 560 CPU seconds of ngspice), with sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit. A lane bench at one corner costs about 900 CPU seconds in all, of which about 400 are the block measurements (both interpolator curves, the full-swing step and the noise) that the model is built from. The model costs 100 to 145 us a word and the exchange with Icarus 345 to 490 us a word, about 250 us of it in the RTL itself.
+A transistor lane bit costs 2.65 to 2.91 CPU seconds in the CI run of commit cb08188, with five corners sharing the machine (199 UI simulated a corner, 526 to 579 CPU seconds of ngspice), and 2.35 to 2.80 in runs of one corner at a time, with sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit. A lane bench at one corner costs about 900 CPU seconds in all, of which about 400 are the block measurements (both interpolator curves, the full-swing step and the noise) that the model is built from. The model costs 100 to 145 us a word and the exchange with Icarus 345 to 490 us a word, about 250 us of it in the RTL itself.
 
-The CI estimate is the longest chain at one corner plus the total CPU over 8 cores. The longest chain is a lane bench, about 15 minutes, and the total is about 5 x 900 s (lane) + 5 x 700 s (model) + 4 x 340 s (pi) + 2 x 320 s (offset) + 350 s (logic) + 700 s (logic under its fault) + about 60 s (rl, slicer, reset) = 11,100 CPU seconds, or 23 minutes on 8 cores, so about 38 minutes with the tests and the set-up. CI is held within 60 minutes on 8 cores.
+The CI estimate is the longest chain at one corner plus the total CPU over 8 cores. The longest chain is a lane bench, about 15 minutes, and the total is about 5 x 900 s (lane) + 5 x 700 s (model) + 4 x 340 s (pi) + 2 x 320 s (offset) + 350 s (logic) + 700 s (logic under its fault) + about 60 s (rl, slicer, reset) = 11,100 CPU seconds, or 23 minutes on 8 cores, so about 38 minutes with the tests and the set-up. The clean-clone run of `.ci/run` on commit cb08188 took 35.6 minutes on 8 cores (180 CPU minutes), of which the sign-off's rows took 23 minutes and the logic fault's rerun 10 minutes. CI is held within 60 minutes on 8 cores.
 
 ## Set-up and use
 
