@@ -49,6 +49,8 @@ Every BER is a model estimate under the noise and jitter that the model assumes 
 
 The margin scan's bench, the OpenROAD flow of the logic and the two circuit faults are not built yet. `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
 
+The plot below is the slicer-input eye of the tt lane run at commit e346ab6 (schematic, 141 bits compared), made by `make lane-eye`.
+
 ![tt eye](doc/plots/eye_tt.png)
 
 ## Cost
