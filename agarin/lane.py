@@ -168,9 +168,11 @@ def figures(corner, sent, time, columns, pulse, choice):
     start = edges[0]
     count = int((edges[-1] - start) / UI)
     per_bit = energy.energy_per_bit(time, columns["i(vdd)"], corner.vdd, start, count, UI, sign=-1)
-    tail = min(columns["v(xlane.xctle.sp)"].min(), columns["v(xlane.xctle.sn)"].min())
-    common = np.mean((columns["v(xlane.slp)"] + columns["v(xlane.sln)"]) / 2)
-    pad_common = np.mean(columns["v(xlane.vcm)"][time > start])
+    # headroom and common modes over the bus words only, after the operating point and reset
+    running = time > start
+    tail = min(columns["v(xlane.xctle.sp)"][running].min(), columns["v(xlane.xctle.sn)"][running].min())
+    common = np.mean((columns["v(xlane.slp)"][running] + columns["v(xlane.sln)"][running]) / 2)
+    pad_common = np.mean(columns["v(xlane.vcm)"][running])
     return {
         "bits": compared.bits,
         "errors": compared.errors + edge_errors,

@@ -115,6 +115,18 @@ def test_energy_tail_and_common_mode():
     assert found["ctle_output_cm_v"] == pytest.approx(0.48)
 
 
+def test_tail_and_common_mode_leave_out_the_reset_interval():
+    # a dip and a common-mode step before the first bus word must not reach the figures
+    sent, time, columns, pulse = synthetic()
+    before = time < 50e-12
+    columns["v(xlane.xctle.sp)"] = np.where(before, 0.01, columns["v(xlane.xctle.sp)"])
+    columns["v(xlane.slp)"] = np.where(before, 0.70, columns["v(xlane.slp)"])
+    columns["v(xlane.sln)"] = np.where(before, 0.70, columns["v(xlane.sln)"])
+    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    assert found["ctle_tail_vds_min_mv"] == pytest.approx(120.0)
+    assert found["ctle_output_cm_v"] == pytest.approx(0.48, abs=1e-6)
+
+
 def test_eye_of_the_slicer_inputs():
     sent, time, columns, small = synthetic(swing=0.2)
     found = lane.figures(Corner, sent, time, columns, small, None)
