@@ -1,35 +1,22 @@
 import json
-import os
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from agarin import bench_pi, cpu
+from agarin import bench_pi, cpu, measure
 from agarin.spice import SpiceError
 
 # the clock each output drives, as the lane names it
 CLOCK_NAMES = {("data", "ckp"): "ckd", ("data", "ckn"): "ckdb", ("edge", "ckp"): "cke", ("edge", "ckn"): "ckeb"}
 
 
-@dataclass
-class Corner:
-    name: str
-    header: Path
-    netlist: Path
-    folder: Path
-
-
 def corner_from_environment():
     try:
-        corner = Corner(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]),
-                        Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
-    except KeyError as missing:
-        raise SystemExit(f"pi bench: {missing} is not set; run it with signoff sim signoff/agarin.toml pi") from None
-    for path in (corner.header, corner.netlist):
-        if not path.is_file():
-            raise SystemExit(f"pi bench: no file {path}")
+        corner = measure.corner_from_environment()
+        measure.check_corner(corner)
+    except measure.MeasureError as error:
+        raise SystemExit(f"pi bench: {error}") from None
     return corner
 
 

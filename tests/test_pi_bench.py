@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from agarin import bench_pi, pi_bench
+from agarin import bench_pi, measure, pi_bench
 
 PERIOD = 125e-12
 CODE = PERIOD / 64
@@ -73,7 +73,7 @@ def test_complement_skew_is_ckn_rise_after_ckp_fall():
 
 
 def test_saved_curves_are_in_ps(tmp_path):
-    corner = pi_bench.Corner("tt", tmp_path, tmp_path, tmp_path)
+    corner = measure.Corner("tt", 0.7, tmp_path, tmp_path, tmp_path)
     pi_bench.save({"data": curve(), "edge": curve(40e-12)}, corner, tmp_path / "pi_curves.json")
     table = json.loads((tmp_path / "pi_curves.json").read_text())
     assert table["corner"] == "tt"
@@ -82,23 +82,24 @@ def test_saved_curves_are_in_ps(tmp_path):
 
 
 def test_bench_needs_the_signoff_environment(monkeypatch, tmp_path):
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_CORNER"):
         pi_bench.corner_from_environment()
 
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit, match="no file"):
+    with pytest.raises(SystemExit, match="no header file"):
         pi_bench.corner_from_environment()
 
 
 def test_a_failed_curve_fails_the_bench(monkeypatch, tmp_path, capsys):
     header = tmp_path / "corner.spice"
     header.write_text("* header\n")
-    for name, value in (("SIGNOFF_CORNER", "nokit_corner"), ("SIGNOFF_HEADER", header),
+    for name, value in (("SIGNOFF_CORNER", "nokit_corner"), ("SIGNOFF_VDD", 0.7), ("SIGNOFF_HEADER", header),
                         ("SIGNOFF_NETLIST", header), ("SIGNOFF_DIR", tmp_path / "run")):
         monkeypatch.setenv(name, str(value))
 
