@@ -4,7 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from agarin import bench_pi, cpu, measure
+from agarin import bench_pi, cpu
+from agarin.measure import MeasureError, check_corner
+from agarin.measure import corner_from_environment as signoff_corner
 from agarin.spice import SpiceError
 
 # the clock each output drives, as the lane names it
@@ -13,9 +15,9 @@ CLOCK_NAMES = {("data", "ckp"): "ckd", ("data", "ckn"): "ckdb", ("edge", "ckp"):
 
 def corner_from_environment():
     try:
-        corner = measure.corner_from_environment()
-        measure.check_corner(corner)
-    except measure.MeasureError as error:
+        corner = signoff_corner()
+        check_corner(corner)
+    except MeasureError as error:
         raise SystemExit(f"pi bench: {error}") from None
     return corner
 
