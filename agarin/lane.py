@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -67,9 +68,9 @@ def code_lines(prefix, code):
     return lines
 
 
-def lane_deck(corner, sent, choice, stop):
+def lane_deck(corner, sent, choice, stop, top=LANE):
     lines = [f"agarin lane, PRBS7 through the channel, corner {corner.name}"]
-    lines += includes(corner, LANE, CHANNEL)
+    lines += includes(corner, top, CHANNEL)
     lines += ["Vdd vdd 0 {vdd}", "Vbench vdd_bench 0 {vdd}", ""]
     lines += transmitter.source_lines(sent, common_mode=TX_COMMON_MODE)
     lines += ["Xchannel txp txn padp padn agarin_channel", ""]
@@ -124,13 +125,13 @@ def serial(rows, order=BUS_ORDER):
 LANE_UNITS = MAX_LATENCY + LANE_BITS + 3 * 8
 
 
-def run_lane(corner, choice):
+def run_lane(corner, choice, top=LANE):
     """PRBS7 from T0, long enough that LANE_BITS bits past the latency window reach the bus."""
     sent = np.tile(prbs.prbs7(LANE_BITS), int(np.ceil(LANE_UNITS / LANE_BITS)) + 1)
     stop = transmitter.T0 + LANE_UNITS * UI
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
-    deck, vectors = lane_deck(corner, sent, choice, stop)
+    deck, vectors = lane_deck(corner, sent, choice, stop, top)
     spice.run("\n".join(deck), folder, "lane")
     time, values = waveform.read_wrdata(folder / "lane.txt", stop, vectors=len(vectors))
     return sent, time, {name: values[:, index] for index, name in enumerate(vectors)}
@@ -310,7 +311,10 @@ def show(name, value):
         print(f"{name} = {value}")
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="agarin.lane")
+    parser.add_argument("--top", type=Path, default=LANE, help="netlist of agarin_lane")
+    top = parser.parse_args(arguments).top
     corner = measure.corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
 
@@ -326,8 +330,9 @@ def main():
     show("sampling_instant_ps", blocks.sampling_instant_ps)
 
     # transistor lane
+    print(f"lane top: {top}")
     before = cpu.cpu_seconds()
-    sent, time, columns = run_lane(corner, choice)
+    sent, time, columns = run_lane(corner, choice, top)
     lane_seconds = cpu.cpu_seconds() - before
     pulse = (blocks.pulse_mv - blocks.pulse_mv[0]) * 1e-3
     for name, value in figures(corner, sent, time, columns, pulse, choice).items():
