@@ -3,7 +3,7 @@ Agarin receiver slice
 
 Agarin is a half-rate 16 Gb/s NRZ receiver slice on ASAP7 at 0.70 V (0.665 to 0.735 V) from -40 to 125 °C. One UI is 62.5 ps. Bench quadrature clocks at 8 GHz feed two 6-bit phase interpolators, one for the data slicers (ckd) and one for the edge slicers (cke). Four StrongARM slicers sample the CTLE output, and four TSPC demultiplexers clocked from a divider on ckd bring their streams to a 16-bit bus at 2 GHz.
 
-Every figure below is from a schematic simulation in ngspice with estimated wire loads (0.15 fF x cscale on every signal net), unless it is marked as a model estimate. ASAP7's model cards have no junction section, so drain and source junction capacitance is not modelled. Nothing is drawn, so no figure is extracted. The kit has no inductor, so the termination's 460 pH coils are ideal inductors with an assumed 2 ohm and 15 fF each, and their spread of 0.9 to 1.1 is covered by the return-loss study rather than by a corner parameter.
+Every figure below is from a schematic simulation in ngspice with estimated wire loads (0.15 fF x cscale on every signal net), unless it is marked as a model estimate. ASAP7's model cards have no junction section, so drain and source junction capacitance is not modelled. Nothing is drawn, so no figure is extracted, and the project has no layout fault: a layout fault needs a drawn layout to plant it in, and the analog blocks of this kit stop at the schematic. In place of the layout step, a study reruns every bench with the wire load doubled (``doc/wire_load.rst``). The kit has no inductor, so the termination's 460 pH coils are ideal inductors with an assumed 2 ohm and 15 fF each, and their spread of 0.9 to 1.1 is covered by the return-loss study rather than by a corner parameter.
 
 Bench conditions
 ----------------

@@ -47,6 +47,8 @@ Block and logic figures, from `signoff sim` of each bench at the corner named:
 
 Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.72 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error.
 
+No analog layout is drawn on ASAP7, so there is no layout and no layout fault to plant in it. The layout step is replaced by a study that reruns every bench with the wire load doubled (doc/wire_load.rst).
+
 The margin scan's bench, the OpenROAD flow of the logic and the two circuit faults are not built yet. `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
 
 The plot below is the slicer-input eye of the tt lane run at commit e346ab6 (schematic, 141 bits compared), made by `make lane-eye`.
