@@ -31,10 +31,15 @@ class PhaseHistogram:
         histogram.add(values)
         return histogram
 
-    def add(self, values):
+    def add(self, values, counts=None):
+        """Add phases, each counted once or counts[i] times."""
         values = np.asarray(values, dtype=float).ravel()
         if not np.all(np.isfinite(values)):
             raise HistogramError("non-finite phase")
+        if counts is not None:
+            counts = np.asarray(counts).ravel()
+            if counts.shape != values.shape or not np.issubdtype(counts.dtype, np.integer) or np.any(counts < 0):
+                raise HistogramError("counts must be whole numbers of at least 0, one for each phase")
         if len(values) == 0:
             return
         index = np.floor((values - self.shift_ps) / self.bin_ps).astype(np.int64)
@@ -48,7 +53,10 @@ class PhaseHistogram:
                 grown = np.zeros(stop - start, dtype=np.int64)
                 grown[self.first - start:self.first - start + len(self.counts)] = self.counts
                 self.first, self.counts = start, grown
-        self.counts += np.bincount(index - self.first, minlength=len(self.counts))
+        if counts is None:
+            self.counts += np.bincount(index - self.first, minlength=len(self.counts))
+        else:
+            np.add.at(self.counts, index - self.first, counts.astype(np.int64))
 
     def merge(self, other):
         if other.bin_ps != self.bin_ps or other.shift_ps != self.shift_ps:

@@ -25,6 +25,7 @@ NEGLIGIBLE_MV = 1e-4
 DATA = np.zeros((BUS_WORDS, len(SLICERS), PERIODS), dtype=bool)
 DATA[:, [0, 2], :] = True
 DATA = DATA.ravel()
+DATA_BITS = int(np.count_nonzero(DATA))
 
 # sent bit of each data sample, from D0's and D180's bits in the word's first period
 SENT_STEP = np.array([2 * (PERIODS * bus + period) + (slicer == 2) for bus in range(BUS_WORDS)
@@ -68,6 +69,31 @@ def unwrapped(curve):
 def nearest(value, target, period=PERIOD_PS):
     """value moved by whole periods to lie nearest target."""
     return value + period * np.round((target - value) / period)
+
+
+class OffsetRecord:
+    """Sampling phases of D0 and D180 (ps, phases of bit 0), words and data errors at one data offset."""
+
+    def __init__(self, d0=None, d180=None, words=0, errors=0):
+        self.d0 = d0 if d0 is not None else PhaseHistogram(HISTOGRAM_BIN_PS)
+        self.d180 = d180 if d180 is not None else PhaseHistogram(HISTOGRAM_BIN_PS)
+        self.words = int(words)
+        self.errors = int(errors)
+
+    @property
+    def bits(self):
+        return DATA_BITS * self.words
+
+    def to_dict(self):
+        return {"d0": self.d0.to_dict(), "d180": self.d180.to_dict(), "words": self.words, "errors": self.errors}
+
+    @classmethod
+    def from_dict(cls, data):
+        try:
+            return cls(PhaseHistogram.from_dict(data["d0"]), PhaseHistogram.from_dict(data["d180"]),
+                       int(data["words"]), int(data["errors"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"bad offset record: {error}") from None
 
 
 class LaneModel:
@@ -133,8 +159,9 @@ class LaneModel:
         self.errors = 0
         self._data_code = None
         self._unwrapped_code = 0
-        self._offsets, self._phases = [], []
+        self._offsets, self._phases, self._word_errors = [], [], []
         self._histograms = {}
+        self._record = None
 
     def _centre_index(self):
         return int(round((self.centre_ps - self.table.start_ps) / self.table.step_ps))
@@ -253,10 +280,12 @@ class LaneModel:
             doubtful = unsure[DATA]
             if doubtful.any():
                 decision[DATA] = np.where(doubtful, ~sent, decision[DATA])
-        self.errors += int(np.count_nonzero(decision[DATA] != sent))
+        wrong = int(np.count_nonzero(decision[DATA] != sent))
+        self.errors += wrong
         self.bits_checked += len(sent)
         self._offsets.append((data_code - edge_code) % CODES)
         self._phases.append((d0_phase, d180_phase))
+        self._word_errors.append(wrong)
         if len(self._offsets) == self.block_words:
             self._flush()
 
@@ -267,11 +296,34 @@ class LaneModel:
     # phase histograms
 
     def _flush(self):
+        if not self._offsets:
+            return
         offsets = np.array(self._offsets)
         phases = np.array(self._phases)
+        errors = np.array(self._word_errors)
         for offset in np.unique(offsets):
-            self._histograms.setdefault(int(offset), PhaseHistogram(HISTOGRAM_BIN_PS)).add(phases[offsets == offset])
-        self._offsets, self._phases = [], []
+            chosen = offsets == offset
+            self._histograms.setdefault(int(offset), PhaseHistogram(HISTOGRAM_BIN_PS)).add(phases[chosen])
+            if self._record is not None:
+                entry = self._record.setdefault(int(offset), OffsetRecord())
+                entry.d0.add(phases[chosen, 0])
+                entry.d180.add(phases[chosen, 1])
+                entry.words += int(np.count_nonzero(chosen))
+                entry.errors += int(errors[chosen].sum())
+        self._offsets, self._phases, self._word_errors = [], [], []
+
+    def start_record(self):
+        """Keep D0 and D180 phases, words and data errors of each data offset from the next word on."""
+        self._flush()
+        self._record = {}
+
+    def stop_record(self):
+        """What was kept since start_record(), as a dict of OffsetRecord by data offset."""
+        if self._record is None:
+            raise RuntimeError("no record was started")
+        self._flush()
+        record, self._record = self._record, None
+        return record
 
     def histogram(self, offset=None):
         """Data sampling phases of bit 0 (ps from the transmitter origin) of every word so far,
@@ -287,7 +339,7 @@ class LaneModel:
         """Start the error count and the phase histograms again, for example after bring-up."""
         self.errors = 0
         self.bits_checked = 0
-        self._offsets, self._phases = [], []
+        self._offsets, self._phases, self._word_errors = [], [], []
         self._histograms = {}
 
     def error_rate(self):

@@ -18,7 +18,8 @@ module agarin_word_bench (
     output logic        pid_sq,
     output logic [15:0] rdata,
     output logic        locked,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic [29:0] readback
 );
 
     logic [15:0] q;
@@ -31,6 +32,9 @@ module agarin_word_bench (
     end
 
     always #250 ck2 = ~ck2;
+
+    // the harness reads every output it needs in one value a word, which costs less than one read each
+    assign readback = {cal_fail, locked, rdata, data_code, edge_code};
 
     // both bus words are taken at the ck2 fall inside wck high, so a write made at wck fall
     // (where the harness exchanges) lands whole in the next word

@@ -35,6 +35,13 @@ class Loop:
         self.locked = 0
         self.cal_fail = 0
 
+        # handles and the edge trigger are looked up once, and a port input is written only when it changes
+        self.wck_fall = FallingEdge(dut.wck)
+        self.readback = dut.readback
+        self.words = dut.words
+        self.inputs = {"addr": dut.addr, "wdata": dut.wdata, "we": dut.we}
+        self.driven = {"addr": None, "wdata": None, "we": None}
+
     def read(self, name):
         self.operations.append(("read", name, REGISTERS[name], 0))
 
@@ -58,38 +65,42 @@ class Loop:
         return (self.errors_hi << 16) | self.errors_lo
 
     def sample(self):
-        dut = self.dut
-        self.edge_code = int(dut.edge_code.value)
-        self.data_code = int(dut.data_code.value)
-        self.locked = int(dut.locked.value)
-        self.cal_fail = int(dut.cal_fail.value)
+        value = self.readback.value.to_unsigned()
+        self.edge_code = value & 0x3F
+        self.data_code = value >> 6 & 0x3F
+        self.locked = value >> 28 & 1
+        self.cal_fail = value >> 29 & 1
         if self.pending_read is not None:
             name, address = self.pending_read
-            value = int(dut.rdata.value)
+            data = value >> 12 & 0xFFFF
             if name is not None:
-                self.reads[name] = value
+                self.reads[name] = data
             if address == REGISTERS["STATUS"]:
-                self.status = value
+                self.status = data
             elif address == REGISTERS["ERRORS_LO"]:
-                self.errors_lo = value
+                self.errors_lo = data
             elif address == REGISTERS["ERRORS_HI"]:
-                self.errors_hi = value
+                self.errors_hi = data
             self.pending_read = None
 
+    def drive(self, name, value):
+        if self.driven[name] != value:
+            self.inputs[name].value = value
+            self.driven[name] = value
+
     def port(self):
-        dut = self.dut
         if self.operations:
             kind, name, address, value = self.operations.pop(0)
         else:
             kind, name, address, value = "read", None, self.rotation[self.word % len(self.rotation)], 0
-        dut.addr.value = address
-        dut.wdata.value = value & 0xFFFF
-        dut.we.value = 1 if kind == "write" else 0
+        self.drive("addr", address)
+        self.drive("wdata", value & 0xFFFF)
+        self.drive("we", 1 if kind == "write" else 0)
         if kind == "read":
             self.pending_read = (name, address)
 
     async def step(self):
-        await FallingEdge(self.dut.wck)
+        await self.wck_fall
         self.sample()
 
         started = time.process_time()
@@ -98,7 +109,7 @@ class Loop:
         if self.swaps:
             first = bring_up.swap_bits(first, self.swaps)
             second = bring_up.swap_bits(second, self.swaps)
-        self.dut.words.value = (int(second) << 16) | int(first)
+        self.words.value = (int(second) << 16) | int(first)
 
         self.port()
         if self.word % self.trace_every == 0:
@@ -196,15 +207,21 @@ async def closed_loop(dut):
             loop.write("SCAN_SETUP", config["scan_exponent"])
             loop.write("CONTROL", control | bring_up.SCAN_START)
             await loop.drain()
+            model.start_record()
             scan_start = loop.word
             seen_other = False
+            finished = False
             while loop.word - scan_start < config["scan_max_words"]:
                 await loop.step()
                 if loop.state != bring_up.TRACK:
                     seen_other = True
                 elif seen_other:
+                    finished = True
                     break
+            record = model.stop_record()
             result["scan_words"] = loop.word - scan_start
+            result["scan_finished"] = finished
+            result["scan_record"] = {str(offset): entry.to_dict() for offset, entry in sorted(record.items())}
             loop.read("SCAN_RANGE")
             await loop.drain()
             scan_range = loop.reads["SCAN_RANGE"]

@@ -1,0 +1,237 @@
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from agarin import bring_up, codes, cpu
+from agarin.bring_up import SCAN, TRACK, HarnessError
+from agarin.model_bench import BenchError, block_measurements
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SEED = 31
+PPM = 0.0
+SJ_UIPP = 0.0
+GAINS = {"tracking_kp": 2, "scan_kp": 4, "ki": 12}
+BRING_UP_WORDS = 60_000
+TRACE_EVERY = 16
+
+# 2^16 words of 16 bits is 1,048,576 bits a code, and 2^15 would fall short of 1e6
+SCAN_EXPONENT = 16
+SETTLE_WORDS = 8
+MIN_CAPTURE_PS = 10.0
+
+# late capture margin at the tt corner against the data offset, from the lane's capture table
+# (clean-clone CI run of commit 5bc81b5, schematic); every lower offset keeps more
+TT_LATE_MARGIN_PS = {28: 14.6, 29: 12.9, 30: 11.3, 31: 9.8, 32: 8.2}
+
+# the statistical bathtub is taken this many codes each side of the trained offset, which keeps
+# its phases inside the eye's window of one UI each side of the centre
+MODEL_REACH = 24
+
+# random jitter is cut at 12 sigma, so a rate under 1e-30 is printed as 1e-30
+RESOLVED_LOG10_BER = -30.0
+
+
+def scan_clamp(corner, environment=None):
+    """Offset clamp written for the scan, and the reason for it."""
+    environment = os.environ if environment is None else environment
+    text = environment.get("AGARIN_MARGIN_CLAMP")
+    if text:
+        try:
+            low, high = (int(part) for part in text.split(","))
+        except ValueError:
+            raise BenchError(f"AGARIN_MARGIN_CLAMP must read LOW,HIGH, not {text!r}") from None
+        bring_up.clamp_word((low, high))
+        return (low, high), "AGARIN_MARGIN_CLAMP, a scan outside CI"
+    if corner != "tt":
+        return codes.CLAMP, "the reset clamp, which keeps 10 ps of capture margin at every corner"
+    high = max(offset for offset, margin in TT_LATE_MARGIN_PS.items() if margin >= MIN_CAPTURE_PS)
+    return (codes.CLAMP[0], high), (f"the widest clamp whose late capture margin at tt stays at {MIN_CAPTURE_PS:g} ps "
+                                    f"or more ({TT_LATE_MARGIN_PS[high]:g} ps at offset {high}, "
+                                    f"{TT_LATE_MARGIN_PS[high + 1]:g} ps at {high + 1})")
+
+
+def scan_exponent(environment=None):
+    environment = os.environ if environment is None else environment
+    text = environment.get("AGARIN_SCAN_EXPONENT")
+    if not text:
+        return SCAN_EXPONENT, ""
+    try:
+        value = int(text)
+    except ValueError:
+        raise BenchError(f"AGARIN_SCAN_EXPONENT must be a whole number, not {text!r}") from None
+    if not 1 <= value <= 31:
+        raise BenchError(f"AGARIN_SCAN_EXPONENT {value} is outside 1 to 31")
+    return value, " (AGARIN_SCAN_EXPONENT, development only)"
+
+
+def scan_record(folder):
+    """The model's record of the scan, offset by offset, from the cocotb run's result."""
+    from model.timedomain import OffsetRecord
+
+    path = Path(folder) / "result.json"
+    try:
+        data = json.loads(path.read_text())
+        record = {int(offset): OffsetRecord.from_dict(entry) for offset, entry in data["scan_record"].items()}
+        finished = bool(data["scan_finished"])
+    except (OSError, KeyError, ValueError, TypeError, AttributeError) as error:
+        raise BenchError(f"{path}: no record of the scan ({error})") from None
+    return record, finished
+
+
+def scan_edge_code(trace):
+    """Edge code held most often while the scan ran."""
+    during = trace.edge_code[trace.state == SCAN]
+    if len(during) == 0:
+        raise BenchError("the trace holds no word of the scan")
+    return int(np.bincount(during, minlength=codes.CODES).argmax())
+
+
+def check_run(result, clamp, exponent, record, finished):
+    if result.state != TRACK or result.cal_fail or not result.locked:
+        raise BenchError(f"bring-up and scan ended in {result.state_name}, locked {int(result.locked)}, "
+                         f"cal_fail {int(result.cal_fail)}, cause {result.cause_name}")
+    if not finished:
+        raise BenchError(f"the scan did not return to track within {result.scan_words} words")
+    expected = {"SCAN_SETUP": exponent, "OFFSET_CLAMP": bring_up.clamp_word(clamp),
+                "GAINS": bring_up.gains_word(**GAINS)}
+    for name, value in expected.items():
+        if result.reads.get(name) != value:
+            raise BenchError(f"{name} reads back {result.reads.get(name)!r}, not the {value} written")
+    if result.scan_range is None:
+        raise BenchError("no scan range was read")
+    low, high = result.scan_range
+    if not clamp[0] <= low <= result.data_offset <= high <= clamp[1]:
+        raise BenchError(f"scan range {low} to {high} and trained offset {result.data_offset} "
+                         f"do not lie inside the clamp {clamp[0]} to {clamp[1]}")
+    if sorted(result.scan_counts) != list(range(low, high + 1)):
+        raise BenchError(f"the counts read cover {sorted(result.scan_counts)}, not {low} to {high}")
+    short = [offset for offset in range(low, high + 1)
+             if offset not in record or record[offset].words < 2 ** exponent + SETTLE_WORDS]
+    if short:
+        raise BenchError(f"the model spent fewer than {2 ** exponent + SETTLE_WORDS} words at offsets {short}")
+
+
+def describe(edges):
+    return ", ".join("unresolved" if edge is None else f"{edge:.2f}" for edge in edges)
+
+
+def main():
+    from model import margin
+    from model.assumptions import Assumptions
+    from model.stateye import StatEye
+    from model.timedomain import DATA_BITS
+    from tb import plot_bathtub
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "margin" / corner))
+    folder.mkdir(parents=True, exist_ok=True)
+    clamp, reason = scan_clamp(corner)
+    exponent, note = scan_exponent()
+    print(f"offset clamp {clamp[0]} to {clamp[1]}: {reason}")
+    print(f"scan: dwell 2^{exponent} words a code{note}, scan kp {GAINS['scan_kp']}, tracking kp {GAINS['tracking_kp']}, "
+          f"ki {GAINS['ki']}, integrator held by the logic during the scan")
+    print(f"lane model: PRBS7, {PPM:g} ppm, no sinusoidal jitter, seed {SEED}, bring-up within {BRING_UP_WORDS} words")
+    print(f"clamp_low = {clamp[0]}")
+    print(f"clamp_high = {clamp[1]}")
+    print(f"scan_exponent = {exponent}")
+    print(f"seed = {SEED}")
+
+    blocks = block_measurements(corner, folder)
+    assumptions = Assumptions()
+    build = bring_up.compile_rtl(folder)
+
+    # bring-up and scan through the register port
+    scan_folder = folder / "scan"
+    max_words = (clamp[1] - clamp[0] + 3) * (2 ** exponent + 4 * SETTLE_WORDS) + 4096
+    result = bring_up.bring_up(blocks, ppm=PPM, sj_uipp=SJ_UIPP, seed=SEED, clamp=clamp, gains=GAINS,
+                               max_words=BRING_UP_WORDS, folder=scan_folder, build=build, scan_exponent=exponent,
+                               scan_max_words=max_words, read_at_end=["SCAN_SETUP", "OFFSET_CLAMP", "GAINS"],
+                               trace_every=TRACE_EVERY)
+    record, finished = scan_record(scan_folder)
+    check_run(result, clamp, exponent, record, finished)
+    low, high = result.scan_range
+    home = result.data_offset
+    bits = DATA_BITS * 2 ** result.reads["SCAN_SETUP"]
+    print(f"trained offset {home}, edge code {result.edge_code}, bring-up done at word {result.done_word}, "
+          f"scan {low} to {high} in {result.scan_words} words")
+    print(f"trained_offset = {home}")
+    print(f"scan_low = {low}")
+    print(f"scan_high = {high}")
+    print(f"scan_words = {result.scan_words}")
+
+    # scan bathtub from the logic's counts
+    offsets, ber = margin.scan_ber(result.scan_counts, bits)
+    scan_log = margin.floored_log_ber(ber, bits)
+    scan_edges = margin.bathtub_edges(offsets, scan_log)
+
+    # statistical bathtub with the phase errors of the scan
+    eye = StatEye(blocks, assumptions)
+    edge_code = scan_edge_code(result.trace)
+    model_offsets = np.arange(home - MODEL_REACH, home + MODEL_REACH + 1)
+    anchor = (home, record[home].d0.mean_ps())
+    d0, d180 = margin.reference_phases(blocks, edge_code, model_offsets, anchor)
+    errors = margin.phase_errors(record, model_offsets, d0, d180)
+    reach = max(abs(errors.centres_ps()[0]), abs(errors.centres_ps()[-1]))
+    if min(d0.min(), d180.min()) - reach < eye.phases_ps[0] or max(d0.max(), d180.max()) + reach > eye.phases_ps[-1]:
+        raise BenchError("the statistical bathtub's phases leave the eye's window")
+    model_log = margin.statistical_bathtub(eye.curve.convolved(errors), d0, d180)
+    model_edges = margin.bathtub_edges(model_offsets, model_log)
+
+    for offset, value in zip(offsets, ber):
+        print(f"scan_count_{offset} = {result.scan_counts[offset]}")
+        if value > 0:
+            print(f"scan_log10_ber_{offset} = {np.log10(value):.3f}")
+        print(f"model_log10_ber_{offset} = {max(model_log[offset - model_offsets[0]], RESOLVED_LOG10_BER):.3f}")
+        print(f"model_errors_{offset} = {record[offset].errors}")
+    print(f"scan_phase_error_rms_ps = {errors.rms_ps():.3f}")
+    print(f"scan_phase_error_pp_ps = {errors.peak_to_peak_ps():.3f}")
+    print(f"scan_phase_error_mean_ps = {errors.mean_ps():.3f}")
+    print(f"scan_edge_code = {edge_code}")
+    for line in assumptions.lines(blocks):
+        print(line)
+
+    bits_per_code = bits
+    print(f"bits_per_code = {bits_per_code}")
+    print(f"scan_edges_codes = {describe(scan_edges)}")
+    print(f"model_edges_codes = {describe(model_edges)}")
+    for side, edge, end in (("low", scan_edges[0], low), ("high", scan_edges[1], high)):
+        if edge is None:
+            print(f"the scan's {side} edge is unresolved: the walk stopped at offset {end}, the clamp end, "
+                  f"before its line error rate passed {margin.TARGET_BER:g}, so no width is compared")
+    scan_width, model_width = margin.width(scan_edges), margin.width(model_edges)
+    if model_width is not None:
+        print(f"model_width_codes = {model_width:.3f}")
+    if scan_width is not None:
+        print(f"scan_width_codes = {scan_width:.3f}")
+    difference = margin.width_error(scan_edges, model_edges)
+    if difference is not None:
+        print(f"width_error_codes = {difference:.3f}")
+
+    # plot data and picture
+    data = {"corner": corner, "clamp": list(clamp), "scan_exponent": exponent, "bits_per_code": bits_per_code,
+            "seed": SEED, "trained_offset": home, "edge_code": edge_code, "target_ber": margin.TARGET_BER,
+            "scan_offsets": [int(offset) for offset in offsets], "scan_log10_ber": [float(value) for value in scan_log],
+            "scan_counts": [int(result.scan_counts[offset]) for offset in offsets],
+            "model_offsets": [int(offset) for offset in model_offsets],
+            "model_log10_ber": [float(value) for value in model_log],
+            "scan_edges": list(scan_edges), "model_edges": list(model_edges), "width_error_codes": difference}
+    (folder / "bathtub.json").write_text(json.dumps(data, indent=1) + "\n")
+    plot_bathtub.plot(data, folder / "bathtub.png", f"margin bench at {corner}, model, {bits_per_code:,} bits a code")
+
+    print(f"model_us_per_word = {result.model_us_per_word:.1f}")
+    print(f"exchange_us_per_word = {result.exchange_us_per_word:.1f}")
+    print(f"words = {result.words}")
+    cpu.report()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, HarnessError, ValueError) as error:
+        print(f"margin bench: {error}", file=sys.stderr)
+        cpu.report()
+        sys.exit(1)

@@ -1,0 +1,128 @@
+import math
+
+import numpy as np
+
+from model.blocks import UI_PS
+from model.histogram import PhaseHistogram
+from model.stateye import SMALLEST, code_phases_ps
+
+CHECKER_ERRORS_A_LINE_ERROR = 3
+TARGET_BER = 1e-4
+
+
+class MarginError(ValueError):
+    pass
+
+
+def scan_ber(counts, bits):
+    """Offsets and line BER of a scan from its checker counts (offset to count) over bits a code."""
+    if not isinstance(bits, (int, np.integer)) or bits <= 0:
+        raise MarginError(f"bits a code must be a whole number above 0, not {bits!r}")
+    if not counts:
+        raise MarginError("the scan has no counts")
+    offsets = sorted(counts)
+    if any(not isinstance(offset, (int, np.integer)) for offset in offsets):
+        raise MarginError("scan offsets must be whole numbers")
+    if np.any(np.diff(offsets) != 1):
+        raise MarginError(f"scan offsets {offsets[0]} to {offsets[-1]} are not consecutive")
+    values = [counts[offset] for offset in offsets]
+    for offset, value in zip(offsets, values):
+        if not isinstance(value, (int, np.integer)) or isinstance(value, bool) or value < 0:
+            raise MarginError(f"the count of offset {offset} is not a count: {value!r}")
+    lines = np.array(values, dtype=float) / CHECKER_ERRORS_A_LINE_ERROR
+    return np.array(offsets, dtype=int), lines / bits
+
+
+def floored_log_ber(ber, bits):
+    """log10 BER with a code that shows no error taken at half a line error over its bits.
+
+    A zero count has no logarithm, and half an error sits below the rate of a single error,
+    so the passing codes stay under every code that saw one.
+    """
+    ber = np.asarray(ber, dtype=float)
+    if np.any(ber < 0) or not np.all(np.isfinite(ber)):
+        raise MarginError("a BER must be finite and at least 0")
+    return np.log10(np.maximum(ber, 0.5 / bits))
+
+
+def bathtub_edges(offsets, log_ber, target=TARGET_BER):
+    """Offsets where a bathtub passes the target on each side of its best code, interpolated in log BER.
+
+    A side that stays at or below the target up to the last offset given is unresolved and
+    gives None, because the edge cannot be placed without extrapolating.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    log_ber = np.asarray(log_ber, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != log_ber.shape or len(offsets) < 2:
+        raise MarginError("a bathtub needs one BER for each of two offsets or more")
+    if not np.all(np.isfinite(log_ber)) or not np.all(np.isfinite(offsets)):
+        raise MarginError("a bathtub needs finite offsets and BERs")
+    if np.any(np.diff(offsets) <= 0):
+        raise MarginError("bathtub offsets must rise")
+    level = math.log10(target)
+    best = int(np.argmin(log_ber))
+    if log_ber[best] > level:
+        raise MarginError(f"no offset reaches {target:g}")
+
+    left, right = best, best
+    while left > 0 and log_ber[left - 1] <= level:
+        left -= 1
+    while right < len(log_ber) - 1 and log_ber[right + 1] <= level:
+        right += 1
+
+    def crossing(inside, outside):
+        fraction = (level - log_ber[inside]) / (log_ber[outside] - log_ber[inside])
+        return float(offsets[inside] + fraction * (offsets[outside] - offsets[inside]))
+
+    low = None if left == 0 else crossing(left, left - 1)
+    high = None if right == len(log_ber) - 1 else crossing(right, right + 1)
+    return low, high
+
+
+def width(edges):
+    """Width between two edges, or None when either is unresolved."""
+    low, high = edges
+    if low is None or high is None:
+        return None
+    return high - low
+
+
+def width_error(scan_edges, model_edges):
+    """Magnitude of the difference of the two widths, or None when an edge is unresolved."""
+    scan, model = width(scan_edges), width(model_edges)
+    if scan is None or model is None:
+        return None
+    return abs(scan - model)
+
+
+def reference_phases(blocks, edge_code, offsets, anchor):
+    """D0 and D180 sampling phases (ps) of each data offset with the edge held at edge_code,
+    pinned so that D0 at anchor[0] lies at anchor[1]."""
+    return code_phases_ps(blocks, edge_code, offsets, 0.0, anchor=anchor)
+
+
+def phase_errors(record, offsets, d0_ps, d180_ps, bin_ps=0.05):
+    """Histogram of the recorded sampling phases less the reference phase of their offset and slicer.
+
+    record maps a data offset to its OffsetRecord. Each error is folded into one UI about zero,
+    since a phase of bit 0 and its reference may lie a bit apart.
+    """
+    reference = {int(offset): (d0, d180) for offset, d0, d180 in zip(offsets, d0_ps, d180_ps)}
+    errors = PhaseHistogram(bin_ps)
+    for offset, entry in record.items():
+        if offset not in reference:
+            raise MarginError(f"offset {offset} was recorded but has no reference phase")
+        for histogram, phase in zip((entry.d0, entry.d180), reference[offset]):
+            if histogram.total == 0:
+                continue
+            occupied = histogram.counts > 0
+            shifted = histogram.centres_ps()[occupied] - phase
+            errors.add((shifted + UI_PS / 2) % UI_PS - UI_PS / 2, histogram.counts[occupied])
+    if errors.total == 0:
+        raise MarginError("no phase was recorded during the scan")
+    return errors
+
+
+def statistical_bathtub(curve, d0_ps, d180_ps):
+    """log10 BER of each offset from a phase curve, D0 and D180 decisions weighted alike."""
+    return np.log10(np.maximum((curve.ber(np.asarray(d0_ps)) + curve.ber(np.asarray(d180_ps))) / 2, SMALLEST))

@@ -1,0 +1,158 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import margin, synthetic
+from model.histogram import PhaseHistogram
+from model.stateye import PhaseCurve
+from model.timedomain import LaneModel, OffsetRecord
+
+BITS = 1_048_576
+
+
+def test_counts_to_line_ber():
+    offsets, ber = margin.scan_ber({4: 30, 5: 0, 6: 3_000_000}, BITS)
+    assert list(offsets) == [4, 5, 6]
+    assert ber == pytest.approx([10 / BITS, 0.0, 1_000_000 / BITS])
+
+
+@pytest.mark.parametrize("counts", [{}, {4: 3, 6: 3}, {4: 3, 5: -1}, {4: 3, 5: "12"}, {4: 3, 5: 1.5},
+                                    {4: 3, 5: None}, {4: True, 5: 0}])
+def test_garbled_or_missing_counts_fail(counts):
+    with pytest.raises(margin.MarginError):
+        margin.scan_ber(counts, BITS)
+
+
+@pytest.mark.parametrize("bits", [0, -16, 1.5e6, None])
+def test_bits_must_be_a_count(bits):
+    with pytest.raises(margin.MarginError):
+        margin.scan_ber({4: 0}, bits)
+
+
+def test_zero_count_sits_at_half_an_error():
+    assert margin.floored_log_ber([0.0, 1e-3], 1000) == pytest.approx([math.log10(5e-4), -3.0])
+
+
+def test_edges_interpolate_in_log_ber():
+    # low side: -2 at 2, -6 at 3, so -4 is half way; high side: -5 at 7, -3 at 8, so -4 is half way
+    offsets = [1, 2, 3, 4, 5, 6, 7, 8, 9]
+    log_ber = [-1, -2, -6, -9, -9, -8, -5, -3, -1]
+    assert margin.bathtub_edges(offsets, log_ber) == pytest.approx((2.5, 7.5))
+    assert margin.width(margin.bathtub_edges(offsets, log_ber)) == pytest.approx(5.0)
+
+    # a crossing a quarter of the way: -4 from -5 at 7 towards -1 at 8
+    log_ber = [-1, -2, -6, -9, -9, -8, -5, -1, -1]
+    assert margin.bathtub_edges(offsets, log_ber)[1] == pytest.approx(7.25)
+
+
+def test_unresolved_side_gives_none():
+    offsets = np.arange(0, 8)
+    high_open = [-1, -3, -6, -8, -8, -7, -6, -5]
+    low_open = high_open[::-1]
+    low, high = margin.bathtub_edges(offsets, high_open)
+    assert high is None and low == pytest.approx(1 + 1 / 3)
+    low, high = margin.bathtub_edges(offsets, low_open)
+    assert low is None and high == pytest.approx(6 - 1 / 3)
+    assert margin.width((None, 5.0)) is None
+    assert margin.width_error((1.0, None), (1.0, 5.0)) is None
+    assert margin.width_error((1.0, 5.0), (None, 5.0)) is None
+
+
+def test_shut_or_bad_bathtub_fails():
+    with pytest.raises(margin.MarginError):
+        margin.bathtub_edges([1, 2, 3], [-3, -2, -1])
+    with pytest.raises(margin.MarginError):
+        margin.bathtub_edges([1, 2, 3], [-3, float("nan"), -1])
+    with pytest.raises(margin.MarginError):
+        margin.bathtub_edges([1, 3, 2], [-1, -6, -1])
+    with pytest.raises(margin.MarginError):
+        margin.bathtub_edges([1, 2], [-1])
+
+
+@pytest.mark.parametrize("wider", ["scan", "model"])
+def test_width_error_is_a_magnitude_in_either_order(wider):
+    narrow, broad = (3.0, 20.0), (2.0, 22.5)
+    scan, model = (broad, narrow) if wider == "scan" else (narrow, broad)
+    assert margin.width_error(scan, model) == pytest.approx(3.5)
+
+
+def test_phase_errors_take_each_slicer_from_its_own_reference():
+    record = {10: OffsetRecord(PhaseHistogram.of([100.0, 100.0, 101.0]), PhaseHistogram.of([150.0, 150.0, 150.0]), 3),
+              11: OffsetRecord(PhaseHistogram.of([102.0]), PhaseHistogram.of([151.0]), 1)}
+    errors = margin.phase_errors(record, [10, 11], [100.0, 102.0], [149.0, 152.0])
+    # D0 errors 0, 0, 1, 0 and D180 errors 1, 1, 1, -1, at bin centres 0.025 ps off
+    assert errors.total == 8
+    centres, weights = errors.points()
+    assert centres == pytest.approx([-0.975, 0.025, 1.025], abs=1e-9)
+    assert weights == pytest.approx([1 / 8, 3 / 8, 4 / 8])
+
+
+def test_phase_errors_fold_across_a_bit():
+    record = {5: OffsetRecord(PhaseHistogram.of([10.0]), PhaseHistogram(), 1)}
+    errors = margin.phase_errors(record, [5], [10.0 + 62.5 - 0.5], [0.0])
+    assert errors.mean_ps() == pytest.approx(0.525, abs=1e-9)
+
+
+def test_phase_errors_need_a_reference_and_a_phase():
+    record = {5: OffsetRecord(PhaseHistogram.of([10.0]), PhaseHistogram(), 1)}
+    with pytest.raises(margin.MarginError):
+        margin.phase_errors(record, [6], [10.0], [0.0])
+    with pytest.raises(margin.MarginError):
+        margin.phase_errors({5: OffsetRecord()}, [5], [10.0], [0.0])
+
+
+def test_convolved_bathtub_moves_the_late_edge():
+    # steep sides at 20 and 80 ps on a 2.5 ps grid of offsets, then half of the phases 3 ps late:
+    # offset 31 (77.5 ps) now sees 0.05 from its late half, so the edge moves one code earlier
+    phases = np.linspace(0, 100, 1001)
+    log_ber = np.where((phases > 20) & (phases < 80), -12.0, -1.0)
+    curve = PhaseCurve(phases, log_ber)
+    errors = PhaseHistogram.of([0.01, 3.01])
+    offsets = np.arange(0, 41)
+    d0 = offsets * 2.5
+    plain = margin.statistical_bathtub(curve, d0, d0)
+    late = margin.statistical_bathtub(curve.convolved(errors), d0, d0)
+    assert margin.bathtub_edges(offsets, plain)[1] == pytest.approx(31 + 8 / 11, abs=0.01)
+    assert late[31] == pytest.approx(math.log10(0.05), abs=0.01)
+    assert margin.bathtub_edges(offsets, late)[1] == pytest.approx(30 + 8 / (12 + math.log10(0.05)), abs=0.01)
+
+
+def test_model_records_each_offset_and_slicer():
+    model = LaneModel(synthetic.rectangle(100.0))
+    edge, data = model.centred_codes()
+    for _ in range(4):
+        model.word(edge, data)
+    model.start_record()
+    for _ in range(5):
+        model.word(edge, data)
+    for _ in range(3):
+        model.word((edge + 1) % 64, data)
+    record = model.stop_record()
+    assert sorted(record) == [15, 16]
+    assert record[16].words == 5 and record[16].bits == 80
+    assert record[16].d0.total == 5 and record[16].d180.total == 5
+    assert record[15].words == 3
+    assert record[16].errors == 0
+    assert model.histogram().total == 24
+
+    # D180 lies one UI less the clock's high time from D0
+    high = (model.blocks.data_fall_ps[data] - model.blocks.data_rise_ps[data]) % 125
+    assert record[16].d180.mean_ps() - record[16].d0.mean_ps() == pytest.approx(high - 62.5, abs=1.0)
+
+    again = OffsetRecord.from_dict(record[16].to_dict())
+    assert again.words == 5 and again.d0.total == 5
+    with pytest.raises(RuntimeError):
+        model.stop_record()
+    with pytest.raises(ValueError):
+        OffsetRecord.from_dict({"d0": {}, "words": 1})
+
+
+def test_histogram_takes_counts():
+    histogram = PhaseHistogram(0.5)
+    histogram.add([1.1, 2.2, 1.2], np.array([3, 1, 2]))
+    assert histogram.total == 6
+    assert histogram.mean_ps() == pytest.approx((5 * 1.25 + 2.25) / 6)
+    for counts in ([1, 2], [1.5, 1, 1], [-1, 1, 1]):
+        with pytest.raises(ValueError):
+            histogram.add([1.1, 2.2, 1.2], np.array(counts))
