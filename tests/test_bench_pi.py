@@ -53,6 +53,23 @@ def test_equal_arrivals_count_as_a_reversal():
     assert bench_pi.curve_metrics(arrivals)[1] == 1
 
 
+def test_a_late_code_then_a_step_back_in_two_quadrants():
+    arrivals = ideal()
+    for code in (16, 48):
+        arrivals[code] += 1.5 * CODE
+    inl, reversals, steps = bench_pi.curve_metrics(arrivals)
+    assert reversals == 2
+    assert steps[15] == pytest.approx(2.5 * CODE) and steps[16] == pytest.approx(-0.5 * CODE)
+    assert inl == pytest.approx(1.5 * 5.625 * 62 / 64)
+
+
+def test_a_step_of_a_few_femtoseconds_counts_by_its_sign():
+    for nudge, expected in ((-1e-15, 1), (1e-15, 0)):
+        arrivals = ideal()
+        arrivals[40] = arrivals[39] + nudge
+        assert bench_pi.curve_metrics(arrivals)[1] == expected
+
+
 @pytest.mark.parametrize("first, second", [(3.0, -5.0), (-5.0, 3.0), (5.0, -3.0), (-3.0, 5.0)])
 def test_worst_error_is_picked_in_either_order(first, second):
     arrivals = ideal()
@@ -104,6 +121,23 @@ def test_a_crossing_on_the_code_change_is_kept(nudge):
     rises = [60e-12, PERIOD / 2 + nudge, PERIOD / 2 + nudge + CODE, 70e-12]
     time, value = stepped_clock(rises, [PERIOD / 2] * 4, ends)
     assert measure(time, value, ends) == pytest.approx(rises, abs=1e-15)
+
+
+@pytest.mark.parametrize("nudge", [-0.05e-12, 0.0, 0.05e-12])
+def test_a_step_back_and_a_flat_code_at_the_change_are_measured(nudge):
+    _, ends = bench_pi.schedule(5, settle_cycles=2)
+    rises = [60e-12, PERIOD / 2 + nudge, PERIOD / 2 + nudge - 3e-12, PERIOD / 2 + nudge - 3e-12, 70e-12]
+    time, value = stepped_clock(rises, [PERIOD / 2] * 5, ends)
+    assert measure(time, value, ends) == pytest.approx(rises, abs=1e-15)
+
+
+def test_a_step_back_across_the_wrap_is_measured():
+    _, ends = bench_pi.schedule(3, settle_cycles=2)
+    rises = [PERIOD - 1e-12, 0.5e-12, PERIOD - 2.5e-12]
+    time, value = stepped_clock(rises, [PERIOD / 2] * 3, ends)
+    measured = measure(time, value, ends)
+    assert measured == pytest.approx(rises, abs=1e-15)
+    assert bench_pi.wrapped(np.diff(measured)) == pytest.approx([1.5e-12, -3e-12], abs=1e-15)
 
 
 def test_curve_that_sweeps_the_whole_period():

@@ -111,3 +111,30 @@ def test_a_failed_curve_fails_the_bench(monkeypatch, tmp_path, capsys):
     captured = capsys.readouterr()
     assert "code 63" in captured.err
     assert "data_inl_deg" not in captured.out
+
+
+def test_a_reversing_curve_is_printed_and_not_an_error(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "corner.spice"
+    header.write_text("* header\n")
+    for name, value in (("SIGNOFF_CORNER", "nokit_corner"), ("SIGNOFF_VDD", 0.7), ("SIGNOFF_HEADER", header),
+                        ("SIGNOFF_NETLIST", header), ("SIGNOFF_DIR", tmp_path / "run")):
+        monkeypatch.setenv(name, str(value))
+
+    # data rises step back at codes 17 and 49, and one edge-curve code sits on the one before it
+    data, edge = curve(), curve(40e-12)
+    for output in ("ckp", "ckn"):
+        for code in (16, 48):
+            data.arrivals[output] = bumped(data.arrivals[output], code, 1.5 * 5.625)
+    edge.falls["ckp"][21] = edge.falls["ckp"][20]
+
+    def measured(header, netlists, folder, load):
+        return data if folder.name == "pi_data" else edge
+
+    monkeypatch.setattr(bench_pi, "pi_curve", measured)
+    assert pi_bench.main() == 0
+    printed = capsys.readouterr().out
+    assert "data_reversals = 2\n" in printed and "edge_reversals = 1\n" in printed
+    assert "data_ckp_fall_reversals = 0\n" in printed and "edge_ckp_fall_reversals = 1\n" in printed
+    assert "data_ckn_rise_step_min_ps = -0.977\n" in printed
+    assert "edge_ckp_fall_step_min_ps = 0.000\n" in printed
+    assert (tmp_path / "run" / "pi_curves.json").is_file()
