@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -58,13 +59,28 @@ def block_measurements(corner, folder):
     return measured
 
 
+def run_log_ber(eye_log_ber, errors, bits):
+    """log10 BER of one closed loop: the statistical eye over the loop's phase record, or the error
+    rate that the word model counted over the same words where that is higher."""
+    if not math.isfinite(eye_log_ber) or eye_log_ber > 0:
+        raise BenchError(f"log10 BER {eye_log_ber} is not a probability")
+    if bits <= 0 or not 0 <= errors <= bits:
+        raise BenchError(f"{errors} model errors in {bits} bits is not a count")
+    if errors == 0:
+        return eye_log_ber
+    return max(eye_log_ber, math.log10(errors / bits))
+
+
+def settled(result):
+    return result.state == TRACK and result.locked and not result.cal_fail
+
+
 def closed_loop(blocks, folder, build, name, ppm, sj_uipp, seed):
+    # a failed bring-up still runs the tracking words at the codes that it left, so a closed eye
+    # gives a high estimate rather than no figure
     result = bring_up.bring_up(blocks, ppm=ppm, sj_uipp=sj_uipp, sj_hz=SJ_HZ, seed=seed, max_words=MAX_WORDS,
                                folder=folder / name, build=build, after_words=AFTER_WORDS,
                                trace_every=TRACE_EVERY, clamp=codes.CLAMP)
-    if result.state != TRACK or result.cal_fail or not result.locked:
-        raise BenchError(f"{name}: bring-up ended in {result.state_name}, locked {int(result.locked)}, "
-                         f"cal_fail {int(result.cal_fail)}, cause {result.cause_name}")
     if result.histogram is None or result.histogram.total < AFTER_WORDS:
         raise BenchError(f"{name}: no phase histogram over the tracking run")
     return result
@@ -90,16 +106,26 @@ def main():
     estimates = {}
     words = model_seconds = exchange_seconds = 0.0
     for (name, ppm, sj_uipp, seed), result in zip(RUNS, results):
-        log_ber = ber_estimate(blocks, assumptions, result.histogram, eye)
+        eye_log_ber = ber_estimate(blocks, assumptions, result.histogram, eye)
+        log_ber = run_log_ber(eye_log_ber, result.after_model_errors, result.after_model_bits)
         estimates[name] = log_ber
+        if not settled(result):
+            ended = "ran out of words" if result.done_word is None else f"ended in {result.state_name}"
+            print(f"{name}: bring-up {ended} (locked {int(result.locked)}, cal_fail {int(result.cal_fail)}, "
+                  f"cause {result.cause_name}), so the estimate is taken at the codes that it left")
+        print(f"state_{name} = {result.state}")
+        print(f"locked_{name} = {int(result.locked)}")
+        print(f"cal_fail_{name} = {int(result.cal_fail)}")
         print(f"edge_code_{name} = {result.edge_code}")
         print(f"data_offset_{name} = {result.data_offset}")
-        print(f"bring_up_words_{name} = {result.done_word}")
+        if result.done_word is not None:
+            print(f"bring_up_words_{name} = {result.done_word}")
         print(f"tracked_words_{name} = {result.histogram.total // 2}")
         print(f"phase_pp_ui_{name} = {result.histogram.peak_to_peak_ps() / UI_PS:.3f}")
         print(f"phase_rms_ps_{name} = {result.histogram.rms_ps():.2f}")
         print(f"model_errors_{name} = {result.after_model_errors}")
         print(f"model_bits_{name} = {result.after_model_bits}")
+        print(f"log10_ber_eye_{name} = {eye_log_ber:.2f}")
         print(f"log10_ber_{name} = {log_ber:.2f}")
         words += result.words
         model_seconds += result.model_us_per_word * result.words * 1e-6
