@@ -112,6 +112,12 @@ class LaneModel:
         self.pattern = pattern
         self.period_bits = pattern_bits(pattern)
         self.jitter = Jitter(sj_uipp=sj_uipp, sj_hz=sj_hz, ppm=ppm)
+        self._delay_at = self.jitter.delay_at
+        if self.jitter.ppm == 0 and self.jitter.sj_uipp == 0:
+            # with no drift and no SJ every delay is the base (the other terms add exact zeros),
+            # which saves seven calls a word
+            base = float(self.jitter.base_ps)
+            self._delay_at = lambda time_ps: base
         self.block_words = int(block_words)
         self.data_skew_ps = float(data_skew_ps)
         self.table = CursorTable(blocks, amplitude)
@@ -234,15 +240,15 @@ class LaneModel:
     def _nominal(self, time_ps):
         """Nominal send time s with s + delay(s) = time_ps. Each fixed-point step shrinks the error by
         the delay's slope, so two steps leave 0.014 ps after 1.7 million words at 200 ppm."""
-        delay = self.jitter.delay_at
+        delay = self._delay_at
         return time_ps - delay(time_ps - delay(time_ps))
 
     def _sent(self, time_ps, delay_ps):
         """Bit whose eye holds a sampling time, and the time as a phase of bit 0. delay_ps is the
         transmitter delay of bits sent about then."""
         since = time_ps - self.centre_ps
-        bit = round((since - self.jitter.delay_at(since - delay_ps)) / UI_PS)
-        return bit, time_ps - bit * UI_PS - self.jitter.delay_at(bit * UI_PS)
+        bit = round((since - self._delay_at(since - delay_ps)) / UI_PS)
+        return bit, time_ps - bit * UI_PS - self._delay_at(bit * UI_PS)
 
     def word(self, edge_code, data_code):
         """The two 16-bit bus words (earlier first) of the next 1 GHz word at these codes."""
@@ -254,7 +260,7 @@ class LaneModel:
         pattern, first, last, d0, d180 = self._pattern(edge_code, data_code)
 
         # slicer inputs, with spare bits each side of those that reach the samples
-        delay = self.jitter.delay_at(self._nominal(start))
+        delay = self._delay_at(self._nominal(start))
         low = math.floor((start + first - self._clock_reach - self._reach_end_ps - delay) / UI_PS) - 2
         high = math.ceil((start + last + self._clock_reach - self._reach_start_ps - delay) / UI_PS) + 3
         if high > self._next_bit or low < self._first_bit:

@@ -156,3 +156,14 @@ def test_histogram_takes_counts():
     for counts in ([1, 2], [1.5, 1, 1], [-1, 1, 1]):
         with pytest.raises(ValueError):
             histogram.add([1.1, 2.2, 1.2], np.array(counts))
+
+
+def test_static_delay_gives_the_same_words_as_the_full_delay():
+    blocks = synthetic.rectangle(100.0)
+    quick, full = LaneModel(blocks, seed=5), LaneModel(blocks, seed=5)
+    full._delay_at = full.jitter.delay_at
+    edge, data = quick.centred_codes()
+    for step in range(300):
+        codes = (edge + step // 10) % 64, (data + step // 10) % 64
+        assert quick.word(*codes) == full.word(*codes)
+    assert quick.histogram().counts.tolist() == full.histogram().counts.tolist()
