@@ -15,6 +15,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 WIRE = re.compile(r"^Cwire_\d+\s+\S+\s+0\s+\{(\S+)\s*\*cscale\}\s*$", re.M)
 LANE_TOP = re.compile(r"^lane top: (\S+)\s*$", re.M)
 CPU = re.compile(r"^cpu_seconds = (\S+)\s*$", re.M)
+NOT_MEASURED = re.compile(r"^row (\S+), not measured: (.*)$", re.M)
 
 
 class TableError(RuntimeError):
@@ -53,6 +54,8 @@ class Run:
     commit: str
     status: str
     cpu_seconds: float
+    deck: bool
+    not_measured: tuple = ()
 
 
 # configuration
@@ -149,8 +152,9 @@ def read_run(study, bench, corner, cwire):
     commit = record.read_text().split()[0]
     command_log = folder / "spec" / bench / corner / "command.log"
     seconds = CPU.findall(command_log.read_text()) if command_log.is_file() else []
-    return Run(bench, corner, commit, status.read_text().strip(), float(seconds[-1]) if seconds else None), \
-        read_values(folder / "spec" / "values.csv")
+    unmeasured = tuple(name for name, _ in NOT_MEASURED.findall(log.read_text()))
+    return Run(bench, corner, commit, status.read_text().strip(), float(seconds[-1]) if seconds else None,
+               not command_log.is_file(), unmeasured), read_values(folder / "spec" / "values.csv")
 
 
 # table
@@ -164,10 +168,14 @@ def with_unit(value, unit):
 
 
 def collect(rows, benches, base, study, notes, cwire):
-    """Table lines (row, corner, base, study, limit, margin, note), the study's runs and the missed rows."""
+    """Table lines (row, corner, base, study, limit, margin, note), the study's runs and the failed rows.
+
+    A row that the study run did not measure is a failure only when signoff's log says so; a figure
+    that is simply absent is an error.
+    """
     skipped = notes.get("not_run", {})
     base_missing = notes.get("base_missing", {})
-    runs, study_values, lines, missed = {}, {}, [], []
+    runs, study_values, lines, failed = {}, {}, [], []
     for row in rows:
         for corner in row.corners:
             if row.bench in skipped:
@@ -179,15 +187,18 @@ def collect(rows, benches, base, study, notes, cwire):
                 key = (row.bench, corner)
                 if key not in runs:
                     runs[key], study_values[key] = read_run(study, row.bench, corner, cwire)
-                if (row.name, corner) not in study_values[key]:
+                if (row.name, corner) in study_values[key]:
+                    value = study_values[key][(row.name, corner)]
+                    margin = row.margin(value)
+                    study_text, margin_text = with_unit(value, row.unit), with_unit(margin, row.unit)
+                    note = "missed" if margin < 0 else ""
+                elif row.name in runs[key].not_measured:
+                    study_text, margin_text, note = "not measured", "", "not measured"
+                else:
                     raise TableError(f"table: the study run of {row.bench} at {corner} has no figure for "
                                      f"row {row.name}")
-                value = study_values[key][(row.name, corner)]
-                margin = row.margin(value)
-                study_text, margin_text = with_unit(value, row.unit), with_unit(margin, row.unit)
-                note = "missed" if margin < 0 else ""
-                if margin < 0:
-                    missed.append((row, corner))
+                if note:
+                    failed.append((row, corner, note))
             if (row.name, corner) in base:
                 base_text = with_unit(base[(row.name, corner)], row.unit)
             elif row.bench in base_missing or row.bench in skipped:
@@ -199,7 +210,15 @@ def collect(rows, benches, base, study, notes, cwire):
                 note = "; ".join(text for text in ("stretch", note) if text)
             lines.append((row.name, corner, base_text, study_text, f"{row.limit_text()} {row.unit}".strip(),
                           margin_text, note))
-    return lines, list(runs.values()), missed
+    return lines, list(runs.values()), failed
+
+
+def covered(failures, row, corner):
+    """The failure note that covers a row at a corner: keyed by row, by bench/corner or by bench."""
+    for key in (row.name, f"{row.bench}/{corner}", row.bench):
+        if key in failures:
+            return key
+    return None
 
 
 def list_table(header, lines, widths=None):
@@ -213,15 +232,25 @@ def list_table(header, lines, widths=None):
     return out + [""]
 
 
+def cpu_text(run):
+    if run.cpu_seconds is not None:
+        return f"{run.cpu_seconds:.0f}"
+    return "deck" if run.deck else "none printed"
+
+
 def paragraphs(text):
     return [part.strip().replace("\n", " ") for part in text.strip().split("\n\n") if part.strip()]
 
 
-def render(lines, runs, missed, notes, base_run, study_commit):
+def render(lines, runs, failed, notes, base_run, study_commit):
     failures = notes.get("failures", {})
-    absent = sorted({row.name for row, _ in missed} - set(failures))
+    absent = [f"{row.name} at {corner}" for row, corner, _ in failed if covered(failures, row, corner) is None]
     if absent:
-        raise TableError(f"table: rows missed at the doubled wire load with no note in [failures]: {', '.join(absent)}")
+        raise TableError(f"table: failures at the doubled wire load with no note in [failures]: {', '.join(absent)}")
+    used = {covered(failures, row, corner) for row, corner, _ in failed}
+    stale = [key for key in failures if key not in used]
+    if stale:
+        raise TableError(f"table: notes in [failures] that cover no failure: {', '.join(stale)}")
 
     out = ["Wire-load study", "===============", "",
            ".. This file is generated by studies/wire_load/table.py (make wireload-table) from the runs of",
@@ -233,10 +262,9 @@ def render(lines, runs, missed, notes, base_run, study_commit):
     out += [f"The 0.15 fF column is {base_run}. The 0.30 fF column is ``make wireload``, started at commit "
             f"{study_commit[:7]}, with every cell and the lane top netlisted into build/wireload/netlist and each "
             "bench run by ``signoff sim`` at each corner of its rows. The table below gives each study run's "
-            "commit, the sign-off's exit code (1 when a row is missed) and the CPU seconds that a command bench "
-            "printed.", ""]
-    run_lines = [(run.bench, run.corner, run.commit[:7], run.status,
-                  "deck" if run.cpu_seconds is None else f"{run.cpu_seconds:.0f}") for run in runs]
+            "commit, the sign-off's exit code (1 when a row is missed or not measured) and the CPU seconds that "
+            "a command bench printed.", ""]
+    run_lines = [(run.bench, run.corner, run.commit[:7], run.status, cpu_text(run)) for run in runs]
     out += list_table(("Bench", "Corner", "Commit", "Exit", "CPU (s)"), run_lines)
     for part in paragraphs(notes.get("runs", "")):
         out += [part, ""]
@@ -246,13 +274,18 @@ def render(lines, runs, missed, notes, base_run, study_commit):
     out += list_table(("Row", "Corner", "0.15 fF", "0.30 fF", "Limit", "Margin at 0.30 fF", "Note"), lines,
                       widths=(14, 8, 10, 10, 12, 10, 36))
 
-    out += ["Rows missed at 0.30 fF", "----------------------", ""]
-    if not missed:
+    out += ["Failures at 0.30 fF", "-------------------", ""]
+    if not failed:
         out += ["Every rerun row meets its limit at 0.30 fF.", ""]
-    for name in dict.fromkeys(row.name for row, _ in missed):
-        corners = ", ".join(corner for row, corner in missed if row.name == name)
-        out += [f"{name} ({corners})", "~" * len(f"{name} ({corners})"), ""]
-        for part in paragraphs(failures[name]):
+    for key in failures:
+        items = [(row, corner, kind) for row, corner, kind in failed if covered(failures, row, corner) == key]
+        out += [key, "~" * len(key), ""]
+        listed = {}
+        for row, corner, kind in items:
+            listed.setdefault((row.name, kind), []).append(corner)
+        out += ["; ".join(f"{name} {kind} at {', '.join(corners)}" for (name, kind), corners in listed.items())
+                + ".", ""]
+        for part in paragraphs(failures[key]):
             out += [part, ""]
     return "\n".join(out).rstrip() + "\n"
 
@@ -280,8 +313,8 @@ def main(arguments=None):
         rows, _, benches = load_config(args.config)
         with args.notes.open("rb") as handle:
             notes = tomllib.load(handle)
-        lines, runs, missed = collect(rows, benches, read_values(args.base), args.study, notes, args.cwire)
-        text = render(lines, runs, missed, notes, args.base_run, study_commit(args.study))
+        lines, runs, failed = collect(rows, benches, read_values(args.base), args.study, notes, args.cwire)
+        text = render(lines, runs, failed, notes, args.base_run, study_commit(args.study))
     except (TableError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -290,8 +323,8 @@ def main(arguments=None):
         args.out.write_text(text)
     else:
         sys.stdout.write(text)
-    for row, corner in missed:
-        print(f"missed at {args.cwire}: {row.name} at {corner}")
+    for row, corner, kind in failed:
+        print(f"{kind} at {args.cwire}: {row.name} at {corner}")
     return 0
 
 

@@ -130,9 +130,9 @@ def test_collect_finds_the_missed_corner_in_either_order(project, heights):
     study, rows, _, benches, base = project
     study_run(study, "lane", "tt", f"eye_height,tt,{heights[0]},mV,schematic\nenergy,tt,0.3,pJ/bit,schematic\n")
     study_run(study, "lane", "ss_hot", f"eye_height,ss_hot,{heights[1]},mV,schematic\n")
-    lines, runs, missed = table.collect(rows, benches, base, study, NOTES, "0.30f")
+    lines, runs, failed = table.collect(rows, benches, base, study, NOTES, "0.30f")
     missed_corner = "ss_hot" if heights[1] < 100 else "tt"
-    assert [(row.name, corner) for row, corner in missed] == [("eye_height", missed_corner)]
+    assert [(row.name, corner, kind) for row, corner, kind in failed] == [("eye_height", missed_corner, "missed")]
     by_key = {(line[0], line[1]): line for line in lines}
     assert by_key[("eye_height", missed_corner)][5] == "-40 mV"
     assert by_key[("eye_height", missed_corner)][6] == "missed"
@@ -147,6 +147,16 @@ def test_collect_missing_study_figure_fails(project):
     study_run(study, "lane", "ss_hot", "eye_height,ss_hot,140,mV,schematic\n")
     with pytest.raises(table.TableError, match="no figure for row energy"):
         table.collect(rows, benches, base, study, NOTES, "0.30f")
+
+
+def test_collect_row_that_signoff_did_not_measure_is_a_failure(project):
+    study, rows, _, benches, base = project
+    study_run(study, "lane", "tt", "eye_height,tt,140,mV,schematic\n")
+    study_run(study, "lane", "ss_hot", "eye_height,ss_hot,140,mV,schematic\n")
+    write(study / "runs" / "lane" / "tt.log", "row energy, not measured: 1 of 1 runs gave no value\n")
+    lines, _, failed = table.collect(rows, benches, base, study, NOTES, "0.30f")
+    assert [(row.name, corner, kind) for row, corner, kind in failed] == [("energy", "tt", "not measured")]
+    assert {(line[0], line[1]): line for line in lines}[("energy", "tt")][3] == "not measured"
 
 
 def test_collect_missing_base_figure_fails(project):
@@ -190,11 +200,13 @@ def test_render_needs_a_note_for_every_missed_row(project):
     study, rows, _, benches, base = project
     study_run(study, "lane", "tt", "eye_height,tt,60,mV,schematic\nenergy,tt,0.3,pJ/bit,schematic\n")
     study_run(study, "lane", "ss_hot", "eye_height,ss_hot,140,mV,schematic\n")
-    lines, runs, missed = table.collect(rows, benches, base, study, NOTES, "0.30f")
-    with pytest.raises(table.TableError, match="eye_height"):
-        table.render(lines, runs, missed, NOTES, "base run", "cb31422abc")
-    notes = dict(NOTES, failures={"eye_height": "The eye closes."})
-    text = table.render(lines, runs, missed, notes, "base run", "cb31422abc")
-    assert "eye_height (tt)" in text
-    assert "The eye closes." in text
-    assert "     - -40 mV" in text
+    lines, runs, failed = table.collect(rows, benches, base, study, NOTES, "0.30f")
+    with pytest.raises(table.TableError, match="eye_height at tt"):
+        table.render(lines, runs, failed, NOTES, "base run", "cb31422abc")
+    with pytest.raises(table.TableError, match="cover no failure: energy"):
+        table.render(lines, runs, failed, dict(NOTES, failures={"lane/tt": "x", "energy": "y"}), "base run", "cb")
+    for key in ("eye_height", "lane/tt", "lane"):
+        text = table.render(lines, runs, failed, dict(NOTES, failures={key: "The eye closes."}), "base run", "cb")
+        assert "eye_height missed at tt." in text
+        assert "The eye closes." in text
+        assert "     - -40 mV" in text
