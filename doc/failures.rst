@@ -132,6 +132,9 @@ Figure lines taken for ngspice errors
 Bus names in control blocks
    In a ``.control`` block, ``v(a[1])`` fails with "bad v() syntax" while ngspice still exits with 0. The lane bench names its top-level nets without brackets.
 
+Model bench stopped by a failed bring-up
+   The model bench raised an error when bring-up did not end locked in track, so a circuit fault that closes the eye gave no BER figure at all. The bench now runs the tracking words at the codes that bring-up left and estimates from that run's phase record and from the errors that the word model counted, whichever is higher. Under the CTLE bias-diode fault (``tests/faults/ctle_bias_diode_fins.patch``, ``signoff sim`` of ``model`` at commit 98bc9d4) every corner gives a ber_exponent of 0.30 to 0.31, against 30 without it.
+
 Termination
 -----------
 
