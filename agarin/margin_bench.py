@@ -21,6 +21,7 @@ TRACE_EVERY = 16
 # 2^16 words of 16 bits is 1,048,576 bits a code, and 2^15 would fall short of 1e6
 SCAN_EXPONENT = 16
 SETTLE_WORDS = 8
+WALK_LIMIT = 0.01
 MIN_CAPTURE_PS = 10.0
 
 # late capture margin at the tt corner against the data offset, from the lane's capture table
@@ -120,11 +121,7 @@ def describe(edges):
 
 
 def main():
-    from model import margin
     from model.assumptions import Assumptions
-    from model.stateye import StatEye
-    from model.timedomain import DATA_BITS
-    from tb import plot_bathtub
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "margin" / corner))
@@ -153,79 +150,112 @@ def main():
                                trace_every=TRACE_EVERY)
     record, finished = scan_record(scan_folder)
     check_run(result, clamp, exponent, record, finished)
+    print(f"trained offset {result.data_offset}, edge code {result.edge_code}, bring-up done at word "
+          f"{result.done_word}, scan {result.scan_range[0]} to {result.scan_range[1]} in {result.scan_words} words")
+    analyse(blocks, assumptions, result, record, folder, corner, clamp)
+
+    print(f"model_us_per_word = {result.model_us_per_word:.1f}")
+    print(f"exchange_us_per_word = {result.exchange_us_per_word:.1f}")
+    print(f"words = {result.words}")
+    cpu.report()
+
+
+def coast_drift(trace, offset):
+    """Net move of the edge code while the scan sat at one offset (None if traced in fewer than two rows)."""
+    chosen = (trace.state == SCAN) & (trace.data_offset() == offset)
+    if np.count_nonzero(chosen) < 2:
+        return None
+    return int(bring_up.code_steps(trace.edge_code[chosen]).sum())
+
+
+def analyse(blocks, assumptions, result, record, folder, corner, clamp):
+    from model import margin
+    from model.stateye import StatEye
+    from model.timedomain import DATA_BITS
+    from tb import plot_bathtub
+
     low, high = result.scan_range
     home = result.data_offset
     bits = DATA_BITS * 2 ** result.reads["SCAN_SETUP"]
-    print(f"trained offset {home}, edge code {result.edge_code}, bring-up done at word {result.done_word}, "
-          f"scan {low} to {high} in {result.scan_words} words")
-    print(f"trained_offset = {home}")
-    print(f"scan_low = {low}")
-    print(f"scan_high = {high}")
-    print(f"scan_words = {result.scan_words}")
+    for name, value in (("trained_offset", home), ("scan_low", low), ("scan_high", high),
+                        ("scan_words", result.scan_words)):
+        print(f"{name} = {value}")
 
     # scan bathtub from the logic's counts
     offsets, ber = margin.scan_ber(result.scan_counts, bits)
     scan_log = margin.floored_log_ber(ber, bits)
     scan_edges = margin.bathtub_edges(offsets, scan_log)
 
-    # statistical bathtub with the phase errors of the scan
+    # statistical eye with the phase errors recorded at each code of the scan
     eye = StatEye(blocks, assumptions)
+    model_log = margin.recorded_bathtub(eye.curve, record, offsets)
+    model_edges = margin.bathtub_edges(offsets, model_log)
+
+    # for comparison: one histogram pooled over the codes under 1 %, and the eye with no phase error
     edge_code = scan_edge_code(result.trace)
-    model_offsets = np.arange(home - MODEL_REACH, home + MODEL_REACH + 1)
-    anchor = (home, record[home].d0.mean_ps())
-    d0, d180 = margin.reference_phases(blocks, edge_code, model_offsets, anchor)
-    errors = margin.phase_errors(record, model_offsets, d0, d180)
-    reach = max(abs(errors.centres_ps()[0]), abs(errors.centres_ps()[-1]))
+    wide = np.arange(home - MODEL_REACH, home + MODEL_REACH + 1)
+    d0, d180 = margin.reference_phases(blocks, edge_code, wide, (home, record[home].d0.mean_ps()))
+    tracked = {offset: record[offset] for offset, rate in zip(offsets, ber) if rate <= WALK_LIMIT}
+    pooled = margin.phase_errors(tracked, wide, d0, d180)
+    reach = max(abs(pooled.centres_ps()[0]), abs(pooled.centres_ps()[-1]))
     if min(d0.min(), d180.min()) - reach < eye.phases_ps[0] or max(d0.max(), d180.max()) + reach > eye.phases_ps[-1]:
-        raise BenchError("the statistical bathtub's phases leave the eye's window")
-    model_log = margin.statistical_bathtub(eye.curve.convolved(errors), d0, d180)
-    model_edges = margin.bathtub_edges(model_offsets, model_log)
+        raise BenchError("the pooled comparison's phases leave the eye's window")
+    pooled_edges = margin.bathtub_edges(wide, margin.statistical_bathtub(eye.curve.convolved(pooled), d0, d180))
+    plain_log = margin.statistical_bathtub(eye.curve, d0, d180)
+    plain_edges = margin.bathtub_edges(wide, plain_log)
 
     for offset, value in zip(offsets, ber):
+        entry = record[offset]
         print(f"scan_count_{offset} = {result.scan_counts[offset]}")
         if value > 0:
             print(f"scan_log10_ber_{offset} = {np.log10(value):.3f}")
-        print(f"model_log10_ber_{offset} = {max(model_log[offset - model_offsets[0]], RESOLVED_LOG10_BER):.3f}")
-        print(f"model_errors_{offset} = {record[offset].errors}")
-    print(f"scan_phase_error_rms_ps = {errors.rms_ps():.3f}")
-    print(f"scan_phase_error_pp_ps = {errors.peak_to_peak_ps():.3f}")
-    print(f"scan_phase_error_mean_ps = {errors.mean_ps():.3f}")
+        print(f"model_log10_ber_{offset} = {max(model_log[offset - low], RESOLVED_LOG10_BER):.3f}")
+        print(f"model_errors_{offset} = {entry.errors}")
+        print(f"phase_rms_ps_{offset} = {entry.d0.rms_ps():.2f}")
+    for side, offset in (("low", low), ("high", high)):
+        drift = coast_drift(result.trace, offset)
+        if drift is not None:
+            print(f"edge_code_drift_at_{side}_end = {drift}")
     print(f"scan_edge_code = {edge_code}")
+    print(f"pooled_phase_error_rms_ps = {pooled.rms_ps():.3f}")
+    print(f"pooled_phase_error_pp_ps = {pooled.peak_to_peak_ps():.3f}")
     for line in assumptions.lines(blocks):
         print(line)
 
-    bits_per_code = bits
-    print(f"bits_per_code = {bits_per_code}")
+    print(f"bits_per_code = {bits}")
     print(f"scan_edges_codes = {describe(scan_edges)}")
     print(f"model_edges_codes = {describe(model_edges)}")
+    print(f"pooled_edges_codes = {describe(pooled_edges)}")
+    print(f"no_phase_error_edges_codes = {describe(plain_edges)}")
     for side, edge, end in (("low", scan_edges[0], low), ("high", scan_edges[1], high)):
         if edge is None:
             print(f"the scan's {side} edge is unresolved: the walk stopped at offset {end}, the clamp end, "
                   f"before its line error rate passed {margin.TARGET_BER:g}, so no width is compared")
-    scan_width, model_width = margin.width(scan_edges), margin.width(model_edges)
-    if model_width is not None:
-        print(f"model_width_codes = {model_width:.3f}")
-    if scan_width is not None:
-        print(f"scan_width_codes = {scan_width:.3f}")
+    for side, edge in (("low", model_edges[0]), ("high", model_edges[1])):
+        if edge is None:
+            print(f"the model's {side} edge is unresolved: its bathtub stays under {margin.TARGET_BER:g} "
+                  f"to the last scanned offset, so no width is compared")
+    for name, edges in (("scan", scan_edges), ("model", model_edges), ("pooled", pooled_edges),
+                        ("no_phase_error", plain_edges)):
+        value = margin.width(edges)
+        if value is not None:
+            print(f"{name}_width_codes = {value:.3f}")
     difference = margin.width_error(scan_edges, model_edges)
     if difference is not None:
         print(f"width_error_codes = {difference:.3f}")
 
     # plot data and picture
-    data = {"corner": corner, "clamp": list(clamp), "scan_exponent": exponent, "bits_per_code": bits_per_code,
-            "seed": SEED, "trained_offset": home, "edge_code": edge_code, "target_ber": margin.TARGET_BER,
+    data = {"corner": corner, "clamp": list(clamp), "scan_exponent": result.reads["SCAN_SETUP"],
+            "bits_per_code": bits, "seed": SEED, "trained_offset": home, "edge_code": edge_code,
+            "target_ber": margin.TARGET_BER,
             "scan_offsets": [int(offset) for offset in offsets], "scan_log10_ber": [float(value) for value in scan_log],
             "scan_counts": [int(result.scan_counts[offset]) for offset in offsets],
-            "model_offsets": [int(offset) for offset in model_offsets],
+            "model_offsets": [int(offset) for offset in offsets],
             "model_log10_ber": [float(value) for value in model_log],
+            "eye_offsets": [int(offset) for offset in wide], "eye_log10_ber": [float(value) for value in plain_log],
             "scan_edges": list(scan_edges), "model_edges": list(model_edges), "width_error_codes": difference}
     (folder / "bathtub.json").write_text(json.dumps(data, indent=1) + "\n")
-    plot_bathtub.plot(data, folder / "bathtub.png", f"margin bench at {corner}, model, {bits_per_code:,} bits a code")
-
-    print(f"model_us_per_word = {result.model_us_per_word:.1f}")
-    print(f"exchange_us_per_word = {result.exchange_us_per_word:.1f}")
-    print(f"words = {result.words}")
-    cpu.report()
+    plot_bathtub.plot(data, folder / "bathtub.png", f"margin bench at {corner}, model, {bits:,} bits a code")
 
 
 if __name__ == "__main__":

@@ -123,6 +123,26 @@ def phase_errors(record, offsets, d0_ps, d180_ps, bin_ps=0.05):
     return errors
 
 
+def recorded_bathtub(curve, record, offsets):
+    """log10 BER of each offset: the eye convolved with the phase errors recorded at that offset and
+    read at its phase, D0 and D180 decisions weighted alike.
+
+    An error is a recorded phase less the phase of the offset, so the convolution read at that phase is
+    the eye's BER averaged over the recorded phases themselves, which is how it is computed here.
+    The model gives each phase against the bit whose eye holds it, so a phase that has slipped by a
+    bit is read where the checker, which follows the stream, sees it.
+    """
+    rates = []
+    for offset in offsets:
+        if offset not in record:
+            raise MarginError(f"no phase was recorded at offset {offset}")
+        entry = record[offset]
+        if entry.d0.total == 0 or entry.d180.total == 0:
+            raise MarginError(f"offset {offset} has no D0 or no D180 phase")
+        rates.append((curve.mean_ber(entry.d0) + curve.mean_ber(entry.d180)) / 2)
+    return np.log10(np.maximum(rates, SMALLEST))
+
+
 def statistical_bathtub(curve, d0_ps, d180_ps):
     """log10 BER of each offset from a phase curve, D0 and D180 decisions weighted alike."""
     return np.log10(np.maximum((curve.ber(np.asarray(d0_ps)) + curve.ber(np.asarray(d180_ps))) / 2, SMALLEST))

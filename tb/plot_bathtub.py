@@ -31,8 +31,11 @@ def load(path):
 def plot(data, out, title):
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     floor = math.log10(0.5 / data["bits_per_code"])
-    axes.plot(data["model_offsets"], data["model_log10_ber"], lw=1.0, color="tab:blue",
-              label="statistical eye with the scan's phase errors")
+    if "eye_offsets" in data:
+        axes.plot(data["eye_offsets"], data["eye_log10_ber"], lw=0.8, ls=":", color="0.4",
+                  label="statistical eye, no phase error")
+    axes.plot(data["model_offsets"], data["model_log10_ber"], lw=1.2, color="tab:blue",
+              label="statistical eye with the phases recorded at each code")
     axes.plot(data["scan_offsets"], data["scan_log10_ber"], "-", lw=0.8, color="tab:red")
     seen = [(offset, value) for offset, value in zip(data["scan_offsets"], data["scan_log10_ber"]) if value > floor + 1e-9]
     clean = [offset for offset, value in zip(data["scan_offsets"], data["scan_log10_ber"]) if value <= floor + 1e-9]
@@ -47,11 +50,11 @@ def plot(data, out, title):
             axes.axvline(edge, color=color, lw=0.5, alpha=0.6)
     for end in data["clamp"]:
         axes.axvspan(end - 0.5, end + 0.5, color="0.85", lw=0)
-    axes.set_ylim(max(-16.0, min(data["model_log10_ber"]) - 0.5), 0.0)
+    axes.set_ylim(-16.0, 0.0)
     axes.set_xlabel("data offset (code)")
     axes.set_ylabel("log10 BER")
     axes.set_title(title, fontsize=9)
-    axes.legend(loc="center", fontsize=8)
+    axes.legend(loc="lower center", bbox_to_anchor=(0.45, 0.07), fontsize=7)
     axes.text(0.01, 0.02, f"dashed 1e-4, dotted half an error over {data['bits_per_code']:,} bits, shaded clamp ends",
               transform=axes.transAxes, fontsize=7)
     figure.tight_layout()

@@ -167,3 +167,27 @@ def test_static_delay_gives_the_same_words_as_the_full_delay():
         codes = (edge + step // 10) % 64, (data + step // 10) % 64
         assert quick.word(*codes) == full.word(*codes)
     assert quick.histogram().counts.tolist() == full.histogram().counts.tolist()
+
+
+def test_recorded_bathtub_averages_each_code_over_its_own_phases():
+    # BER 1e-2 beyond 80 ps and 1e-12 inside; offset 3 has a quarter of its D0 phases beyond
+    phases = np.linspace(0, 100, 1001)
+    curve = PhaseCurve(phases, np.where(phases < 80, -12.0, -2.0))
+    record = {2: OffsetRecord(PhaseHistogram.of([50.0] * 4), PhaseHistogram.of([50.0] * 4), 4),
+              3: OffsetRecord(PhaseHistogram.of([50.0, 50.0, 50.0, 90.0]), PhaseHistogram.of([50.0] * 4), 4)}
+    log_ber = margin.recorded_bathtub(curve, record, [2, 3])
+    assert log_ber[0] == pytest.approx(-12.0, abs=1e-6)
+    assert log_ber[1] == pytest.approx(math.log10((0.25e-2 + 0.75e-12 + 1e-12) / 2), abs=1e-6)
+
+    swapped = {3: OffsetRecord(record[3].d180, record[3].d0, 4)}
+    assert margin.recorded_bathtub(curve, swapped, [3]) == pytest.approx(log_ber[1:])
+
+
+def test_recorded_bathtub_needs_every_offset_and_both_slicers():
+    phases = np.linspace(0, 100, 1001)
+    curve = PhaseCurve(phases, np.full(len(phases), -12.0))
+    record = {2: OffsetRecord(PhaseHistogram.of([50.0]), PhaseHistogram(), 1)}
+    with pytest.raises(margin.MarginError):
+        margin.recorded_bathtub(curve, record, [2])
+    with pytest.raises(margin.MarginError):
+        margin.recorded_bathtub(curve, record, [3])

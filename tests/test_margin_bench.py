@@ -98,3 +98,11 @@ def test_edge_code_of_the_scan():
     trace.state = np.array([3] * 9)
     with pytest.raises(BenchError):
         margin_bench.scan_edge_code(trace)
+
+
+def test_coast_drift_at_one_offset():
+    trace = SimpleNamespace(edge_code=np.array([14, 60, 62, 63, 1, 3, 14]),
+                            state=np.array([4, 4, 4, 4, 4, 4, 3]),
+                            data_offset=lambda: np.array([28, 29, 29, 29, 29, 29, 29]))
+    assert margin_bench.coast_drift(trace, 29) == 7
+    assert margin_bench.coast_drift(trace, 28) is None
