@@ -102,8 +102,10 @@ def code_deck(header, netlists, load, codes, change_times, stop, data_file, outp
     lines += [""] + code_sources(codes, change_times)
     lines += ["", f"Xpi {ports} {cell}", "", "* clock loads", load.strip(), ""]
     vectors = " ".join(f"v({output})" for output in outputs) + " v(vdd) i(vdd)"
+    # start the operating point with the output latch in one state, because the search from no guess
+    # failed at ff_cold on a netlist one gate connection away from this one
     lines += [f".save {vectors}", f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p",
-              ".option method=gear rshunt=1e7", "",
+              ".option method=gear rshunt=1e7", ".nodeset v(ckp)=0 v(ckn)={vdd}", "",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data_file} {vectors}",
               f"echo {spice.DONE}", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -266,6 +266,7 @@ def test_deck_ends_with_the_runner_marker():
     assert "wrdata pi_curve.data v(ckp) v(ckn) v(vdd) i(vdd)" in deck
     assert "Xpi ckip ckin ckqp ckqn w[15] " in deck and " w[0] si sq ibias ckp ckn vdd 0 agarin_pi" in deck
     assert f".tran 1p {(ends[-1] + 5e-12) * 1e12:.3f}p 0 1p" in deck
+    assert ".nodeset v(ckp)=0 v(ckn)={vdd}" in deck
     assert "Xe270 slp_e270 sln_e270 ckp q_e270" in deck and "Xe90 slp_e90 sln_e90 ckn q_e90" in deck
 
 
