@@ -34,7 +34,8 @@ wireload-runs: $(WIRELOAD_RUNS:%=$(WIRELOAD)/runs/%.done)
 # finding of the study. Delete the .done file to run it again.
 $(WIRELOAD)/runs/%.done: | $(WIRELOAD_NETLISTS) $(WIRELOAD)/run.txt
 	@mkdir -p $(@D)
-	@{ git rev-parse HEAD; date -u; md5sum $(WIRELOAD_NETLISTS); } > $(WIRELOAD)/runs/$*.commit
+	@{ git rev-parse HEAD; date -u; git status --short -- agarin benches channel model signoff; \
+	   md5sum $(WIRELOAD_NETLISTS); } > $(WIRELOAD)/runs/$*.commit
 	@echo "wireload: $(*D) at $(*F)"
 	@signoff sim signoff/agarin.toml $(*D) --corner $(*F) -D netlist=$(WIRELOAD)/netlist \
 	  --out $(WIRELOAD)/sim/$(*D)/$(*F) > $(WIRELOAD)/runs/$*.log 2>&1; echo $$? > $(WIRELOAD)/runs/$*.status

@@ -214,10 +214,11 @@ def collect(rows, benches, base, study, notes, cwire):
 
 
 def covered(failures, row, corner):
-    """The failure note that covers a row at a corner: keyed by row, by bench/corner or by bench."""
-    for key in (row.name, f"{row.bench}/{corner}", row.bench):
-        if key in failures:
-            return key
+    """Title of the first failure note whose covers list names the row, row/corner, bench/corner or bench."""
+    names = {row.name, f"{row.name}/{corner}", f"{row.bench}/{corner}", row.bench}
+    for title, note in failures.items():
+        if names & set(note.get("covers", [])):
+            return title
     return None
 
 
@@ -285,7 +286,7 @@ def render(lines, runs, failed, notes, base_run, study_commit):
             listed.setdefault((row.name, kind), []).append(corner)
         out += ["; ".join(f"{name} {kind} at {', '.join(corners)}" for (name, kind), corners in listed.items())
                 + ".", ""]
-        for part in paragraphs(failures[key]):
+        for part in paragraphs(failures[key]["text"]):
             out += [part, ""]
     return "\n".join(out).rstrip() + "\n"
 

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Interpolator settling after one-code steps, with the doubled wire load taken back off chosen nets."""
+import argparse
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from agarin import bench_pi, cpu, spice  # noqa: E402
+
+CODES = 5
+STUDY_WIRE = "0.30f"
+BASE_WIRE = "0.15f"
+CONVERTER = {"ap", "bp", "cp", "dp", "an", "bn", "cn", "dn", "ckp", "ckn"}
+
+# nets of agarin_pi put back to the base wire load; None is every net of every cell
+VARIANTS = {
+    "all_015": None,
+    "all_030": set(),
+    "pi_015": lambda net: True,
+    "pi_converter_015": lambda net: net in CONVERTER,
+    "pi_switch_gates_015": lambda net: re.fullmatch(r"g[iq]\[\d+\]", net) is not None,
+    "pi_code_nets_015": lambda net: re.fullmatch(r"wb?\[\d+\]", net) is not None,
+}
+WIRE = re.compile(r"^(Cwire_\d+\s+(\S+)\s+0\s+\{)(\S+)(\s*\*cscale\}.*)$")
+
+
+def cells_with(text, keep):
+    """Cells text with the base wire load on the agarin_pi nets that keep selects."""
+    if keep is None:
+        return text.replace(f"{{{STUDY_WIRE} *cscale}}", f"{{{BASE_WIRE} *cscale}}")
+    out, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "agarin_pi"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        match = WIRE.match(line)
+        if inside and match and keep and keep(match.group(2)):
+            if match.group(3) != STUDY_WIRE:
+                raise ValueError(f"pi_settle: {line!r} does not carry {STUDY_WIRE}")
+            line = match.group(1) + BASE_WIRE + match.group(4)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def short_deck(deck, stop):
+    """The curve deck cut to the first codes, saving ckp only."""
+    lines = []
+    for line in deck.splitlines():
+        if line.startswith(".include") and line.endswith("header.spice"):
+            line = ".include header.spice"
+        elif line.startswith(".include") and line.endswith("cells.spice"):
+            line = ".include cells.spice"
+        elif line.startswith(".save"):
+            line = ".save v(ckp)"
+        elif line.startswith(".tran"):
+            line = f".tran 1p {stop * 1e12:.1f}p 0 1p"
+        elif line.startswith("wrdata"):
+            line = "wrdata settle.data v(ckp)"
+        elif line.startswith("echo"):
+            line = f"echo {spice.DONE}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def timed_moves(path, stop, vdd, codes=CODES):
+    """Move of the ckp rise between the two timed cycles of each code (ps)."""
+    names = path.read_text().split("\n", 1)[0].split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or names[:2] != ["time", "v(ckp)"] or data[-1, 0] < stop - 10e-12:
+        raise spice.SpiceError(f"pi_settle: {path} does not hold ckp up to {stop * 1e12:.0f} ps")
+    rises = bench_pi.crossings(data[:, 0], data[:, 1], vdd / 2, True)
+    _, ends = bench_pi.schedule(bench_pi.pi_code.CODES)
+    moves, start = [], -np.inf
+    for end in ends[:codes]:
+        held = rises[(rises > start) & (rises <= end)]
+        if len(held) < 2:
+            raise spice.SpiceError(f"pi_settle: fewer than two ckp rises before {end * 1e12:.1f} ps")
+        moves.append(float(bench_pi.wrapped(held[-1] - held[-2]) * 1e12))
+        start = end
+    return moves
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="pi_settle.py")
+    parser.add_argument("run", type=Path, help="block folder of a study run (holding pi_data, cells.spice)")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(arguments)
+
+    deck = (args.run / "pi_data" / "pi_curve.sp").read_text()
+    cells = (args.run / "cells.spice").read_text()
+    _, ends = bench_pi.schedule(bench_pi.pi_code.CODES)
+    stop = ends[CODES - 1] + 60e-12
+
+    status = 0
+    for name, keep in VARIANTS.items():
+        folder = args.out / name
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(args.run / "header.spice", folder / "header.spice")
+        (folder / "cells.spice").write_text(cells_with(cells, keep))
+        try:
+            spice.run(short_deck(deck, stop), folder, "settle")
+            moves = timed_moves(folder / "settle.data", stop, args.vdd)
+        except (spice.SpiceError, OSError, ValueError) as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        for code, move in enumerate(moves):
+            print(f"{name}_code{code}_move_ps = {move:.3f}")
+        print(f"{name}_worst_step_move_ps = {max(abs(move) for move in moves[1:]):.3f}")
+    cpu.report()
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
