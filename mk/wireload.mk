@@ -13,7 +13,7 @@ WIRELOAD_RUNS ?= $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,lane/$(corner
                  $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,rl/$(corner)) \
                  $(foreach corner,ss_cold ss_hot,slicer/$(corner))
 
-.PHONY: wireload wireload-netlist wireload-runs wireload-table wireload-test
+.PHONY: wireload wireload-netlist wireload-runs wireload-table wireload-test wireload-pi-settle
 
 wireload: venv
 	$(MAKE) -k -j$(WIRELOAD_JOBS) wireload-runs
@@ -56,3 +56,14 @@ wireload-table: venv $(WIRELOAD)/base/values.csv
 
 wireload-test: venv
 	$(PYTHON) -m pytest -q studies/wire_load
+
+# the interpolator's settling at ss_cold with the base wire load put back on chosen nets (about 200 CPU
+# seconds), and the worst timed move over the whole slow-corner curves of the study and of the base run
+WIRELOAD_BASE_LANE ?= $(dir $(WIRELOAD_BASE))lane
+
+wireload-pi-settle: venv
+	$(PYTHON) studies/wire_load/pi_settle.py $(WIRELOAD)/sim/lane/ss_cold/spec/lane/ss_cold --vdd 0.665 \
+	  --out $(WIRELOAD)/pi_settle/ss_cold --curves \
+	  $(WIRELOAD)/sim/lane/ss_cold/spec/lane/ss_cold/pi_data/pi_curve.data \
+	  $(WIRELOAD)/sim/lane/ss_hot/spec/lane/ss_hot/pi_data/pi_curve.data \
+	  $(WIRELOAD_BASE_LANE)/ss_cold/pi_data/pi_curve.data $(WIRELOAD_BASE_LANE)/ss_hot/pi_data/pi_curve.data

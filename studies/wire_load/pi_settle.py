@@ -72,36 +72,76 @@ def short_deck(deck, stop):
 
 
 def timed_moves(path, stop, vdd, codes=CODES):
-    """Move of the ckp rise between the two timed cycles of each code (ps)."""
+    """Move of the ckp rise between the two timed cycles of each code, and its last arrival in the period (ps)."""
     names = path.read_text().split("\n", 1)[0].split()
     data = np.loadtxt(path, skiprows=1)
     if data.ndim != 2 or names[:2] != ["time", "v(ckp)"] or data[-1, 0] < stop - 10e-12:
         raise spice.SpiceError(f"pi_settle: {path} does not hold ckp up to {stop * 1e12:.0f} ps")
     rises = bench_pi.crossings(data[:, 0], data[:, 1], vdd / 2, True)
     _, ends = bench_pi.schedule(bench_pi.pi_code.CODES)
-    moves, start = [], -np.inf
+    moves, arrivals, start = [], [], -np.inf
     for end in ends[:codes]:
         held = rises[(rises > start) & (rises <= end)]
         if len(held) < 2:
             raise spice.SpiceError(f"pi_settle: fewer than two ckp rises before {end * 1e12:.1f} ps")
         moves.append(float(bench_pi.wrapped(held[-1] - held[-2]) * 1e12))
+        arrivals.append(float(np.mod(held[-1], bench_pi.PERIOD) * 1e12))
         start = end
-    return moves
+    return moves, arrivals
+
+
+def curve_moves(path, vdd):
+    """Worst move (ps) between the two timed rises or falls of any code, for each output edge of a whole curve."""
+    _, ends = bench_pi.schedule(bench_pi.pi_code.CODES)
+    waves = bench_pi.read_waveforms(path, ends[-1] + 5e-12)
+    worst = {}
+    for output in bench_pi.OUTPUTS:
+        for rising in (True, False):
+            events = np.sort(bench_pi.crossings(waves["time"], waves[f"v({output})"], vdd / 2, rising))
+            moves, start = [], -np.inf
+            for end in ends:
+                held = events[(events > start) & (events <= end)]
+                if len(held) < 2:
+                    raise spice.SpiceError(f"pi_settle: {path}: fewer than two {output} edges before {end * 1e12:.1f} ps")
+                moves.append(abs(float(bench_pi.wrapped(held[-1] - held[-2]))) * 1e12)
+                start = end
+            worst[f"{output}_{'rise' if rising else 'fall'}"] = (max(moves), int(np.argmax(moves)))
+    return worst
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="pi_settle.py")
-    parser.add_argument("run", type=Path, help="block folder of a study run (holding pi_data, cells.spice)")
+    parser.add_argument("run", type=Path, nargs="?", help="block folder of a study run (holding pi_data, cells.spice)")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--out", type=Path)
+    parser.add_argument("--curves", type=Path, nargs="*", default=[], help="pi_curve.data files to scan whole")
     args = parser.parse_args(arguments)
+    if args.run and not args.out:
+        parser.error("a run needs --out")
+    if not (args.run or args.curves):
+        parser.error("give a run, curves or both")
+
+    status = 0
+    for index, path in enumerate(args.curves):
+        print(f"curve {index}: {path}")
+        try:
+            worst = curve_moves(path, args.vdd)
+        except (spice.SpiceError, OSError, ValueError, KeyError) as error:
+            print(f"curve {index}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        for edge, (move, code) in worst.items():
+            print(f"curve{index}_{edge}_worst_move_ps = {move:.3f}")
+            print(f"curve{index}_{edge}_worst_code = {code}")
+    if not args.run:
+        cpu.report()
+        return status
 
     deck = (args.run / "pi_data" / "pi_curve.sp").read_text()
     cells = (args.run / "cells.spice").read_text()
     _, ends = bench_pi.schedule(bench_pi.pi_code.CODES)
     stop = ends[CODES - 1] + 60e-12
 
-    status = 0
     for name, keep in VARIANTS.items():
         folder = args.out / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -109,13 +149,14 @@ def main(arguments=None):
         (folder / "cells.spice").write_text(cells_with(cells, keep))
         try:
             spice.run(short_deck(deck, stop), folder, "settle")
-            moves = timed_moves(folder / "settle.data", stop, args.vdd)
+            moves, arrivals = timed_moves(folder / "settle.data", stop, args.vdd)
         except (spice.SpiceError, OSError, ValueError) as error:
             print(f"{name}: {error}", file=sys.stderr)
             status = 1
             continue
-        for code, move in enumerate(moves):
+        for code, (move, arrival) in enumerate(zip(moves, arrivals)):
             print(f"{name}_code{code}_move_ps = {move:.3f}")
+            print(f"{name}_code{code}_rise_ps = {arrival:.2f}")
         print(f"{name}_worst_step_move_ps = {max(abs(move) for move in moves[1:]):.3f}")
     cpu.report()
     return status

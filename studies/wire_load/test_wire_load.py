@@ -246,16 +246,42 @@ def test_cells_with_refuses_a_pi_net_without_the_study_load():
         pi_settle.cells_with(CELLS.replace("{0.30f *cscale}", "{0.15f *cscale}"), pi_settle.VARIANTS["pi_015"])
 
 
-def rising_ckp(path, arrivals_ps, stop, ramp=4e-12):
-    """A ckp clock with linear edges whose rise in each period crosses half of 0.7 V at the given arrival."""
+def clock_wave(time, arrivals_ps, ramp=4e-12):
+    """A clock with linear edges whose rise in each period crosses half of 0.7 V at the given arrival."""
     period = pi_settle.bench_pi.PERIOD
-    time = np.arange(0.0, stop, 0.5e-12)
     index = np.minimum((time // period).astype(int), len(arrivals_ps) - 1)
     after = time - index * period - np.asarray(arrivals_ps)[index] * 1e-12
     rise = np.clip(0.5 + after / ramp, 0.0, 1.0)
     fall = np.clip(0.5 - (after - period / 2) / ramp, 0.0, 1.0)
-    wave = 0.7 * np.where(after < period / 4, rise, fall)
+    return 0.7 * np.where(after < period / 4, rise, fall)
+
+
+def rising_ckp(path, arrivals_ps, stop):
+    time = np.arange(0.0, stop, 0.5e-12)
+    wave = clock_wave(time, arrivals_ps)
     path.write_text("time v(ckp)\n" + "\n".join(f"{t:.6e} {v:.5f}" for t, v in zip(time, wave)) + "\n")
+
+
+def test_curve_moves_finds_the_worst_code_of_each_edge(tmp_path):
+    _, ends = pi_settle.bench_pi.schedule(64)
+    stop = ends[-1] + 5e-12
+    period = pi_settle.bench_pi.PERIOD
+    time = np.arange(0.0, stop + 1e-12, 1e-12)
+    periods = int(stop / period) + 2
+    rises = [30.0] * periods
+    late = int((ends[40] - 1e-12) // period)
+    rises[late] = 31.2
+    ckp = clock_wave(time, rises)
+    ckn = 0.7 - ckp
+    columns = np.column_stack([time, ckp, ckn, np.full_like(time, 0.7), np.zeros_like(time)])
+    path = tmp_path / "pi_curve.data"
+    np.savetxt(path, columns, header="time v(ckp) v(ckn) v(vdd) i(vdd)", comments="")
+    worst = pi_settle.curve_moves(path, 0.7)
+    # the moved rise is the last timed rise of code 40; that period's fall is the untimed first fall of code 41
+    assert worst["ckp_rise"] == pytest.approx((1.2, 40), abs=0.02)
+    assert worst["ckn_fall"] == pytest.approx((1.2, 40), abs=0.02)
+    assert worst["ckp_fall"][0] < 0.02
+    assert worst["ckn_rise"][0] < 0.02
 
 
 def test_timed_moves_takes_the_last_two_rises_of_each_code(tmp_path):
@@ -266,8 +292,10 @@ def test_timed_moves_takes_the_last_two_rises_of_each_code(tmp_path):
     # code 1 holds from 1437.5 to 1812.5 ps, so its rises are in periods 12 to 14 and the last two move by 1.5 ps
     arrivals[13], arrivals[14] = 31.0, 32.5
     rising_ckp(tmp_path / "settle.data", arrivals, stop)
-    moves = pi_settle.timed_moves(tmp_path / "settle.data", stop, 0.7)
+    moves, arrivals = pi_settle.timed_moves(tmp_path / "settle.data", stop, 0.7)
     assert moves[1] == pytest.approx(1.5, abs=0.05)
+    assert arrivals[1] == pytest.approx(32.5, abs=0.05)
+    assert arrivals[0] == pytest.approx(30.0, abs=0.05)
     assert moves[0] == pytest.approx(0.0, abs=0.05)
     assert moves[2] == pytest.approx(0.0, abs=0.05)
     assert len(moves) == pi_settle.CODES
