@@ -14,7 +14,7 @@ margin-full: venv netlist
 	@{ git rev-parse HEAD; git status --short -- agarin model tb rtl; date -u; } > $(MARGIN_FULL)/run.txt
 	AGARIN_MARGIN_CLAMP=0,32 signoff sim signoff/agarin.toml margin --corner tt > $(MARGIN_FULL)/tt.log 2>&1; \
 	  status=$$?; rm -rf $(MARGIN_FULL)/run_tt; cp -r $(MARGIN_RUN) $(MARGIN_FULL)/run_tt; \
-	  date -u >> $(MARGIN_FULL)/run.txt; grep " = " $(MARGIN_FULL)/tt.log; exit $$status
+	  date -u >> $(MARGIN_FULL)/run.txt; cat $(MARGIN_FULL)/tt.log; grep -v "^scan_count\|^scan_log\|^model_log\|^model_errors\|^phase_rms" $(MARGIN_FULL)/run_tt/command.log; exit $$status
 
 margin-test: venv
 	$(PYTHON) -m pytest -q tests/test_margin.py tests/test_margin_bench.py
