@@ -135,6 +135,9 @@ Bus names in control blocks
 Model bench stopped by a failed bring-up
    The model bench raised an error when bring-up did not end locked in track, so a circuit fault that closes the eye gave no BER figure at all. The bench now runs the tracking words at the codes that bring-up left and estimates from that run's phase record and from the errors that the word model counted, whichever is higher. Under the CTLE bias-diode fault (``tests/faults/ctle_bias_diode_fins.patch``, ``signoff sim`` of ``model`` at commit 98bc9d4) every corner gives a ber_exponent of 0.30 to 0.31, against 30 without it.
 
+Interpolator operating point lost at ff_cold
+   With unit 0's I tail on the Q gate net (the planted fault ``tests/faults/pi_unit_wrong_gate.patch``), the interpolator curve deck stopped at ff_cold with "Transient op failed, timestep too small" after gmin and source stepping had both failed, so the fault showed as a bench error rather than as reversals. The operating-point search started from no guess and reached a solution only through gmin stepping at every corner, with singular-matrix warnings inside the divider. A ``.nodeset`` of ckp low and ckn high now starts it (commit df020b9). The faulted run then completes with 2 reversals on each curve, and the clean ff_cold figures are unchanged.
+
 Termination
 -----------
 
