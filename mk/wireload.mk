@@ -13,7 +13,7 @@ WIRELOAD_RUNS ?= $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,lane/$(corner
                  $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,rl/$(corner)) \
                  $(foreach corner,ss_cold ss_hot,slicer/$(corner))
 
-.PHONY: wireload wireload-netlist wireload-runs wireload-table wireload-test wireload-pi-settle
+.PHONY: wireload wireload-netlist wireload-runs wireload-table wireload-test wireload-pi-settle wireload-margin-trace
 
 wireload: venv
 	$(MAKE) -k -j$(WIRELOAD_JOBS) wireload-runs
@@ -67,3 +67,9 @@ wireload-pi-settle: venv
 	  $(WIRELOAD)/sim/lane/ss_cold/spec/lane/ss_cold/pi_data/pi_curve.data \
 	  $(WIRELOAD)/sim/lane/ss_hot/spec/lane/ss_hot/pi_data/pi_curve.data \
 	  $(WIRELOAD_BASE_LANE)/ss_cold/pi_data/pi_curve.data $(WIRELOAD_BASE_LANE)/ss_hot/pi_data/pi_curve.data
+
+# the margin bench again on the blocks of the study's margin run, printing the phases of its pooled
+# comparison (about 15 CPU minutes of RTL and model, no ngspice)
+wireload-margin-trace: venv
+	$(PYTHON) studies/wire_load/margin_trace.py $(WIRELOAD)/sim/margin/tt/spec/margin/tt/blocks.json \
+	  --out $(WIRELOAD)/margin_trace
