@@ -29,12 +29,12 @@ First review
      - The voltage and timing budgets each took the eye's full opening at its centre, so 0.13 UI off centre the eye is 63 to 95 mV high against 121 mV needed.
      - high
      - Both budgets apply together on the 1e-12 contour. Slow-corner targets of 170 mV and 0.50 UI. A decision inside the 20 mV sensitivity band counts as an error.
-     - The time-domain model counts a decision inside the band as an error (``test_band_and_offset_close_the_single_cursor_eye``, ``test_error_rate_at_the_eye_edge_matches_the_statistical_eye``). The ``ber`` row of the ``model`` bench at every corner.
+     - The time-domain model counts a decision inside the band as an error (``test_band_and_offset_close_the_single_cursor_eye``, ``test_error_rate_at_the_eye_edge_matches_the_statistical_eye``). The ``ber`` row of the ``model`` bench at every corner, which the planted CTLE bias-diode fault drives to an exponent of 0.30 to 0.31 at every corner.
    * - DR-4
      - The scan keeps the proportional path on, so its bathtub carries loop dither that the statistical eye lacks, 2.3 to 3.2 codes at Kp 1/4. A full-range scan also steps ckd by 180 degrees in one write.
      - high
      - Outward walk of one code a word from a passing code, stopping at the first code above 1 % errors, scan gain 1/16, comparison against the statistical eye convolved with the scan's own phase histogram, magnitudes only.
-     - The walk and its stop rule are in ``agarin_scan`` (``test_margin_scan_stops_each_side_at_its_first_failing_code``, logic bench case ``register_port``). The model convolves with a recorded histogram and interpolates edges in log BER (``test_convolution_with_a_phase_error_histogram``, ``test_width_codes_interpolates_in_log_ber_from_either_side``). The margin bench is open (``margin_scan``).
+     - The walk and its stop rule are in ``agarin_scan`` (``test_margin_scan_stops_each_side_at_its_first_failing_code``, logic bench case ``register_port``). The model convolves with a recorded histogram and interpolates edges in log BER (``test_convolution_with_a_phase_error_histogram``, ``test_width_codes_interpolates_in_log_ber_from_either_side``). The ``margin`` bench at tt takes each code's bathtub from the phases recorded at that code and gives 0.015 codes of width error (``margin_scan``, ``signoff sim`` at commit ef62496), against 1.05 codes for the eye with no phase error.
    * - DR-5
      - 0.2 UIpp at 10 MHz and 200 ppm slew 0.3 code a word. With 4 to 5 words of latency a bang-bang loop at Kp 1/4 tracks to 0.13 to 0.21 UIpp against 0.11 UI budgeted.
      - medium
@@ -64,7 +64,7 @@ First review
      - A 64-code scan of 65,536 words runs 52 to 84 minutes, outside the CI budget.
      - medium
      - Scan of about 20 codes, cost per word printed, a limit of 5 minutes, a full scan as a make target.
-     - The model costs 100 to 145 us a word and the exchange with Icarus 345 to 490 us, printed by the ``logic`` and ``model`` benches. A scan of 1.7 million words would take 15 to 18 CPU minutes at that rate, so the margin bench and its CI dwell are open (``margin_scan``).
+     - The model costs 100 to 145 us a word and the exchange with Icarus 345 to 490 us, printed by the ``logic`` and ``model`` benches. The ``margin`` bench runs the scan at the fewest bits its row allows (2^16 words, 1,048,576 bits a code) over offsets 1 to 29 in 1.9 million words, at 99.6 and 353 us a word and 1283 CPU s in all (``signoff sim`` at commit ef62496). The 5-minute target is not met, because Icarus alone takes about 200 us a word. The full range 0 to 32 is ``make margin-full``.
    * - DR-11
      - A signed width or agreement error meets a lone maximum only by being negative.
      - medium
@@ -172,7 +172,7 @@ The first lane's netlists, its clean-clone sign-off run and the tt waveforms wer
      - A scan of 1.7 to 1.9 million words at 0.75 to 1.2 ms a word takes 21 to 38 minutes.
      - medium
      - A Verilog wrapper makes ck2 and takes both bus words of a 1 GHz word, so Python and Icarus exchange once a word, and both benches print the cost a word.
-     - ``logic`` and ``model`` bench printouts (model 100 to 145 us, exchange 345 to 490 us a word, of which Icarus alone takes about 250 us). The margin bench is open.
+     - ``logic``, ``model`` and ``margin`` bench printouts (model 100 to 145 us, exchange 345 to 490 us a word, of which Icarus alone takes about 200 to 250 us). The ``margin`` bench writes the clamp 0 to 30 at tt, where the late capture margin is 11.3 ps at offset 30, so both 1e-4 edges (2.37 and 27.84 codes) are resolved, and an edge left at a clamp end prints no width error (``tests/test_margin.py``).
    * - RR-5
      - The plan's CPU figures did not match the measured lane, and the block measurements were unbudgeted.
      - medium

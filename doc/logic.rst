@@ -226,7 +226,7 @@ Centring and the margin scan share one walk in agarin_scan. The integrator is he
 
 At a code whose errors exceed the 1 % limit below, counted over the words measured so far at that code, the proportional path is stopped one word later and the phase advances by the held integrator alone. It runs again from the next move. Such a code puts the data sample into the crossing next to an edge sample, where both samples take the same decision. The votes then turn one-sided, and at the scan kp they pull the edge code off its crossing. On the behavioural lane of the unit tests, with offsets 2 to 30 clean, the walk without this rule pulled the edge sample 13 codes off the crossing at 0 ppm and 15 codes at +200 ppm, and in the logic bench two cases lost checker sync after training. The rule follows the errors rather than a fixed range of offsets, because skew and interpolator errors move the crossing against the offset, and it holds for every clamp that can be written. The probes of centring use the same rule.
 
-Note that at the scan's default dwell of 2^16 words the phase coasts for most of the dwell at the last code of each side, and drifts by whatever frequency error the held integrator carries. The proportional path pulls it back once the walk returns to passing codes. No margin scan at that dwell has been run with this rule.
+Note that at the scan's default dwell of 2^16 words the phase coasts for most of the dwell at the last code of each side, and drifts by whatever frequency error the held integrator carries. The proportional path pulls it back once the walk returns to passing codes. In the margin bench at tt (``signoff sim`` at commit ef62496, model, 0 ppm, 2^16 words a code) the edge code moved 67 codes while the walk sat at offset 29 and 5 codes at offset 1, and the data sample's phase spread to 19 ps rms there against about 0.9 ps at the inner codes. The counts of the two end codes therefore do not come from a tracked phase. Both 1e-4 edges of that scan lie at inner codes, and the loop returned to lock at the trained offset.
 
 Centring probes offsets 16, 12, 20, 8, 24, 4 and 28, skipping any outside the clamp. At each probe the checker restarts its synchronisation, must synchronise within 1024 words, and must then see 256 words without an error. A probe that fails counts its checker errors over a fixed window of 1280 words, and with no passing probe the offset is set to the probe with the fewest errors (ties go to the earlier probe).
 
