@@ -153,6 +153,9 @@ Model
 Word start moved at a data-code wrap
    When the data code wrapped from 63 to 0, the lane model moved the word start by four clock periods instead of one, so the bus repeated or dropped bits at every wrap and the logic's checker counted 3 to 4 errors a wrap under 200 ppm. The wrap count had been scaled by the periods in a bus word. It is now one 125 ps period a wrap, and ``test_tracking_loop_follows_drift_through_code_wraps`` (1,000 words at +-1000 ppm, the bus checked as one PRBS15 stream) holds it.
 
+Scan bathtub from one pooled phase histogram
+   The first full tt run of the margin bench (``signoff sim`` at commit 870324a) stopped with "the statistical bathtub's phases leave the eye's window". At the walk's end codes the logic stops the proportional path for the rest of the 2^16-word dwell, the phase coasted on the held integrator (67 codes at offset 29), and a histogram pooled over the whole scan spread across a UI. Each code's statistical BER is now taken from the phases recorded at that code, and the pooled width is printed beside it. The rerun at commit ef62496 gives a width error of 0.015 codes.
+
 Logic
 -----
 
