@@ -44,16 +44,21 @@ Block and logic figures, from `signoff sim` of each bench at the corner named:
 | phase error of the closed loop, peak to peak | 0.16 to 0.20 UI at 0.2 UIpp, 0.28 to 0.35 UI at 0.35 UIpp | model, 110,000 words a run | `model` in the CI run of commit cb08188 |
 | logic bench | 0 failures of 12 cases | RTL in Icarus on the tt model set, 539,459 words | `logic` at commit bcfc215 |
 | reset test | 0 unknown of 2150 output bits | RTL in Icarus | `reset` at commit bcfc215 |
+| timing-margin scan, width at 1e-4 | scan 25.48 codes (edges 2.37, 27.84), statistical eye with the scan's phase errors 25.47 codes, error 0.015 codes | model, 1,048,576 bits a code at offsets 1 to 29 (1,917,289 words, 0 ppm, seed 31, clamp 0 to 30) | `margin` at commit ef62496 |
 
 Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.72 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error.
 
 No analog layout is drawn on ASAP7, so there is no layout and no layout fault to plant in it. The layout step is replaced by a study that reruns every bench with the wire load doubled (doc/wire_load.rst).
 
-The margin scan's bench, the OpenROAD flow of the logic and the two circuit faults are not built yet. `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
+Three planted faults are patches that `signoff run` applies to a copy: the phase detector's vote inverted (caught by `logic_bench`), the CTLE bias diode drawn with 4000 fins instead of 400 (its modelled eye closes, and `ber` falls to an exponent of 0.30 to 0.31 at every corner), and one interpolator unit's I tail on its Q gate net (each curve steps back twice, caught by `pi_data_monotonic`). The OpenROAD flow of the logic is not built yet. `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
 
 The plot below is the slicer-input eye of the tt lane run at commit e346ab6 (schematic, 141 bits compared), made by `make lane-eye`.
 
 ![tt eye](doc/plots/eye_tt.png)
+
+The bathtub below is the margin bench's scan at tt against the statistical eye convolved with the phase errors recorded at each code (model, `signoff sim` at commit ef62496, 1,048,576 bits a code), made by `make margin-plot`.
+
+![tt bathtub](doc/plots/bathtub_tt.png)
 
 ## Cost
 
