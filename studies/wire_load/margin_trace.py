@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from model import margin, stateye  # noqa: E402
 
 reference_phases = margin.reference_phases
@@ -37,6 +39,23 @@ def traced_eye(self, *args, **kwargs):
           flush=True)
 
 
+def edge_codes_by_offset(folder):
+    """Edge codes that the word trace recorded at each data offset of the scan, and around it."""
+    from agarin import bring_up
+
+    trace = bring_up.read_trace(folder / "scan" / "trace.csv")
+    scan = trace.state == bring_up.SCAN
+    if not np.any(scan):
+        raise SystemExit("margin_trace.py: the trace holds no scan")
+    first, last = trace.word[scan][0], trace.word[scan][-1]
+    print(f"trace: edge codes before the scan end with {trace.edge_code[trace.word < first][-4:].tolist()}")
+    offsets = trace.data_offset()[scan]
+    for offset in sorted(set(offsets.tolist())):
+        codes = trace.edge_code[scan][offsets == offset]
+        print(f"trace: offset {offset:2d}: edge code {codes.min()} to {codes.max()}, first {codes[0]}, last {codes[-1]}")
+    print(f"trace: edge codes after the scan end with {trace.edge_code[trace.word > last][-4:].tolist()}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="margin_trace.py")
     parser.add_argument("blocks", type=Path, help="blocks.json of a margin run")
@@ -53,7 +72,10 @@ def main(arguments=None):
     stateye.StatEye.__init__ = traced_eye
 
     from agarin import margin_bench
-    return margin_bench.main()
+    try:
+        return margin_bench.main()
+    finally:
+        edge_codes_by_offset(args.out)
 
 
 if __name__ == "__main__":
