@@ -46,9 +46,10 @@ $(WIRELOAD)/runs/%.done: | $(WIRELOAD_NETLISTS) $(WIRELOAD)/run.txt
 	@echo "wireload: $* done, signoff exit $$(cat $(WIRELOAD)/runs/$*.status)"
 	@touch $@
 
-$(WIRELOAD)/base/values.csv: $(WIRELOAD_BASE)
+# copied once, since a later CI run in the clean clone empties its folder
+$(WIRELOAD)/base/values.csv:
 	@mkdir -p $(@D)
-	cp $< $@
+	cp $(WIRELOAD_BASE) $@
 
 wireload-table: venv $(WIRELOAD)/base/values.csv
 	$(PYTHON) studies/wire_load/table.py signoff/agarin.toml --base $(WIRELOAD)/base/values.csv \
