@@ -168,6 +168,20 @@ def coast_drift(trace, offset):
     return int(bring_up.code_steps(trace.edge_code[chosen]).sum())
 
 
+def pooled_comparison(eye, pooled, offsets, d0, d180):
+    """Edges of the eye convolved with one histogram pooled over the scan, or None where its phases leave
+    the eye's window. It is printed beside the row's figure only, so a loop that wandered during a dwell
+    gives a line of text here rather than stopping the bench."""
+    from model import margin
+
+    reach = max(abs(pooled.centres_ps()[0]), abs(pooled.centres_ps()[-1]))
+    if min(d0.min(), d180.min()) - reach < eye.phases_ps[0] or max(d0.max(), d180.max()) + reach > eye.phases_ps[-1]:
+        print(f"the pooled comparison is not made: its phase errors reach {reach:.1f} ps, "
+              f"outside the eye's window of {eye.phases_ps[0]:.1f} to {eye.phases_ps[-1]:.1f} ps")
+        return None
+    return margin.bathtub_edges(offsets, margin.statistical_bathtub(eye.curve.convolved(pooled), d0, d180))
+
+
 def analyse(blocks, assumptions, result, record, folder, corner, clamp):
     from model import margin
     from model.stateye import StatEye
@@ -197,10 +211,7 @@ def analyse(blocks, assumptions, result, record, folder, corner, clamp):
     d0, d180 = margin.reference_phases(blocks, edge_code, wide, (home, record[home].d0.mean_ps()))
     tracked = {offset: record[offset] for offset, rate in zip(offsets, ber) if rate <= WALK_LIMIT}
     pooled = margin.phase_errors(tracked, wide, d0, d180)
-    reach = max(abs(pooled.centres_ps()[0]), abs(pooled.centres_ps()[-1]))
-    if min(d0.min(), d180.min()) - reach < eye.phases_ps[0] or max(d0.max(), d180.max()) + reach > eye.phases_ps[-1]:
-        raise BenchError("the pooled comparison's phases leave the eye's window")
-    pooled_edges = margin.bathtub_edges(wide, margin.statistical_bathtub(eye.curve.convolved(pooled), d0, d180))
+    pooled_edges = pooled_comparison(eye, pooled, wide, d0, d180)
     plain_log = margin.statistical_bathtub(eye.curve, d0, d180)
     plain_edges = margin.bathtub_edges(wide, plain_log)
 
@@ -225,7 +236,8 @@ def analyse(blocks, assumptions, result, record, folder, corner, clamp):
     print(f"bits_per_code = {bits}")
     print(f"scan_edges_codes = {describe(scan_edges)}")
     print(f"model_edges_codes = {describe(model_edges)}")
-    print(f"pooled_edges_codes = {describe(pooled_edges)}")
+    if pooled_edges is not None:
+        print(f"pooled_edges_codes = {describe(pooled_edges)}")
     print(f"no_phase_error_edges_codes = {describe(plain_edges)}")
     for side, edge, end in (("low", scan_edges[0], low), ("high", scan_edges[1], high)):
         if edge is None:
@@ -237,7 +249,7 @@ def analyse(blocks, assumptions, result, record, folder, corner, clamp):
                   f"to the last scanned offset, so no width is compared")
     for name, edges in (("scan", scan_edges), ("model", model_edges), ("pooled", pooled_edges),
                         ("no_phase_error", plain_edges)):
-        value = margin.width(edges)
+        value = None if edges is None else margin.width(edges)
         if value is not None:
             print(f"{name}_width_codes = {value:.3f}")
     difference = margin.width_error(scan_edges, model_edges)

@@ -106,3 +106,34 @@ def test_coast_drift_at_one_offset():
                             data_offset=lambda: np.array([28, 29, 29, 29, 29, 29, 29]))
     assert margin_bench.coast_drift(trace, 29) == 7
     assert margin_bench.coast_drift(trace, 28) is None
+
+
+def bathtub_eye():
+    phases = np.linspace(600.0, 860.0, 261)
+    log_ber = np.clip(-40 + 2.0 * np.abs(phases - 730.0), -40, 0)
+    curve = margin_bench_curve(phases, log_ber)
+    return SimpleNamespace(phases_ps=phases, curve=curve)
+
+
+def margin_bench_curve(phases, log_ber):
+    from model.stateye import PhaseCurve
+    return PhaseCurve(phases, log_ber)
+
+
+def test_pooled_comparison_with_narrow_phase_errors():
+    eye = bathtub_eye()
+    offsets = np.arange(0, 33)
+    d0 = 700.0 + 2.0 * offsets
+    pooled = PhaseHistogram.of(np.array([-0.5, 0.0, 0.5]))
+    low, high = margin_bench.pooled_comparison(eye, pooled, offsets, d0, d0)
+    assert low == pytest.approx(15 - 9, abs=0.3)
+    assert high == pytest.approx(15 + 9, abs=0.3)
+
+
+def test_pooled_comparison_wider_than_the_window_is_left_out(capsys):
+    eye = bathtub_eye()
+    offsets = np.arange(0, 33)
+    d0 = 700.0 + 2.0 * offsets
+    pooled = PhaseHistogram.of(np.array([-150.0, 0.0, 150.0]))
+    assert margin_bench.pooled_comparison(eye, pooled, offsets, d0, d0) is None
+    assert "pooled comparison is not made" in capsys.readouterr().out
