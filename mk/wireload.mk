@@ -1,7 +1,7 @@
 WIRELOAD := build/wireload
 WIRELOAD_CWIRE ?= 0.30f
 WIRELOAD_JOBS ?= 3
-WIRELOAD_BASE ?= /work/ci_clone/build/signoff/agarin/spec/values.csv
+WIRELOAD_BASE ?= build/signoff/agarin/spec/values.csv
 WIRELOAD_NETLISTS := $(SCHEMATICS:xschem/%.sch=$(WIRELOAD)/netlist/%.spice)
 
 # each bench at the corners of its rows, longest first so that make -j starts them early
@@ -46,7 +46,7 @@ $(WIRELOAD)/runs/%.done: | $(WIRELOAD_NETLISTS) $(WIRELOAD)/run.txt
 	@echo "wireload: $* done, signoff exit $$(cat $(WIRELOAD)/runs/$*.status)"
 	@touch $@
 
-# copied once, since a later CI run in the clean clone empties its folder
+# copied once from the last `make signoff` (or WIRELOAD_BASE), since a later run empties its folder
 $(WIRELOAD)/base/values.csv:
 	@mkdir -p $(@D)
 	cp $(WIRELOAD_BASE) $@
