@@ -1,4 +1,5 @@
 """Phase interpolator curves: clock arrivals at every code at the real loads, INL, monotonicity and duty cycle."""
+import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,6 +24,24 @@ SETTLE_CYCLES = 8
 DWELL_CYCLES = 3
 MEASURE_CYCLES = 2
 SETTLED = 0.5e-12
+
+# a longer dwell for studies whose heavier loads settle more slowly; the logic moves a code at most once
+# a word (eight cycles), and the sign-off keeps three
+DWELL_VARIABLE = "AGARIN_PI_DWELL_CYCLES"
+
+
+def dwell_from_environment(environment=None):
+    environment = os.environ if environment is None else environment
+    text = environment.get(DWELL_VARIABLE)
+    if text is None:
+        return DWELL_CYCLES
+    try:
+        value = int(text)
+    except ValueError:
+        raise ValueError(f"{DWELL_VARIABLE} must be a whole number of cycles, not {text!r}") from None
+    if not MEASURE_CYCLES < value <= 8:
+        raise ValueError(f"{DWELL_VARIABLE} = {value} is outside {MEASURE_CYCLES + 1} to 8 cycles")
+    return value
 
 
 @dataclass
@@ -233,7 +252,7 @@ def schedule(count, settle_cycles=SETTLE_CYCLES, dwell_cycles=DWELL_CYCLES, peri
 
 
 def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle_cycles=SETTLE_CYCLES,
-             dwell_cycles=DWELL_CYCLES, measure_cycles=MEASURE_CYCLES, cell="agarin_pi", step=1e-12):
+             dwell_cycles=None, measure_cycles=MEASURE_CYCLES, cell="agarin_pi", step=1e-12):
     """Rise and fall arrivals of each output at every code, from one transient that steps through the codes.
 
     load is SPICE text on the nets ckp, ckn, vddload (its own supply, so that the cell's current
@@ -243,6 +262,10 @@ def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle
     if isinstance(netlists, (str, Path)):
         netlists = [netlists]
     codes = list(range(pi_code.CODES)) if codes is None else [int(code) for code in codes]
+    if dwell_cycles is None:
+        dwell_cycles = dwell_from_environment()
+        if dwell_cycles != DWELL_CYCLES:
+            print(f"interpolator curve: {dwell_cycles} cycles a code from {DWELL_VARIABLE}, the last {measure_cycles} timed")
     if not 2 <= measure_cycles < dwell_cycles:
         raise ValueError("each code needs at least one cycle to settle before two or more are timed")
     changes, ends = schedule(len(codes), settle_cycles, dwell_cycles)

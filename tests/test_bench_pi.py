@@ -307,3 +307,14 @@ def test_interpolator_moves_a_quarter_period_between_quadrants(tmp_path):
     assert np.mod(ckn - ckp, PERIOD) == pytest.approx([PERIOD / 2] * 2, abs=3e-12)
     assert np.abs(curve.duty_error("ckp")) == pytest.approx([0, 0], abs=3e-12)
     assert 1.0e-3 < curve.mean_supply_current < 1.6e-3
+
+
+def test_dwell_from_the_environment():
+    assert bench_pi.dwell_from_environment({}) == bench_pi.DWELL_CYCLES == 3
+    assert bench_pi.dwell_from_environment({bench_pi.DWELL_VARIABLE: "5"}) == 5
+
+
+@pytest.mark.parametrize("text", ["", "five", "2.5", "2", "9"])
+def test_garbled_or_out_of_range_dwell_fails(text):
+    with pytest.raises(ValueError, match=bench_pi.DWELL_VARIABLE):
+        bench_pi.dwell_from_environment({bench_pi.DWELL_VARIABLE: text})
