@@ -56,6 +56,7 @@ class Run:
     cpu_seconds: float
     deck: bool
     not_measured: tuple = ()
+    dwell_cycles: int = 3
 
 
 # configuration
@@ -150,11 +151,23 @@ def read_run(study, bench, corner, cwire):
             raise TableError(f"table: no study run of {bench} at {corner} ({path} is missing)")
     check_wire_load(folder, cwire, study / "netlist")
     commit = record.read_text().split()[0]
+    dwell_cycles = curve_dwell(record.read_text(), record)
     command_log = folder / "spec" / bench / corner / "command.log"
     seconds = CPU.findall(command_log.read_text()) if command_log.is_file() else []
     unmeasured = tuple(name for name, _ in NOT_MEASURED.findall(log.read_text()))
     return Run(bench, corner, commit, status.read_text().strip(), float(seconds[-1]) if seconds else None,
-               not command_log.is_file(), unmeasured), read_values(folder / "spec" / "values.csv")
+               not command_log.is_file(), unmeasured, dwell_cycles), read_values(folder / "spec" / "values.csv")
+
+
+def curve_dwell(text, record):
+    """Cycles a code of the interpolator curve in a run, from its record (three where it names none)."""
+    lines = [line for line in text.splitlines() if line.startswith("AGARIN_PI_DWELL_CYCLES")]
+    if not lines:
+        return 3
+    found = re.fullmatch(r"AGARIN_PI_DWELL_CYCLES=(\d+)", lines[-1].strip())
+    if not found:
+        raise TableError(f"table: {record}: unreadable curve dwell {lines[-1]!r}")
+    return int(found.group(1))
 
 
 # table
@@ -264,10 +277,12 @@ def render(lines, runs, failed, notes, base_run, study_commit):
     out += [f"The 0.15 fF column is {base_run}. The 0.30 fF column is ``make wireload``, started at commit "
             f"{study_commit[:7]}, with every cell and the lane top netlisted into build/wireload/netlist and each "
             "bench run by ``signoff sim`` at each corner of its rows. The table below gives each study run's "
-            "commit, the sign-off's exit code (1 when a row is missed or not measured) and the CPU seconds that "
+            "commit, the sign-off's exit code (1 when a row is missed or not measured), the cycles that the "
+            "interpolator curve holds each code (three in the sign-off) and the CPU seconds that "
             "a command bench printed.", ""]
-    run_lines = [(run.bench, run.corner, run.commit[:7], run.status, cpu_text(run)) for run in runs]
-    out += list_table(("Bench", "Corner", "Commit", "Exit", "CPU (s)"), run_lines)
+    run_lines = [(run.bench, run.corner, run.commit[:7], run.status, str(run.dwell_cycles), cpu_text(run))
+                 for run in runs]
+    out += list_table(("Bench", "Corner", "Commit", "Exit", "Curve dwell", "CPU (s)"), run_lines)
     for part in paragraphs(notes.get("runs", "")):
         out += [part, ""]
 

@@ -80,6 +80,17 @@ def project(tmp_path):
 
 # values files
 
+def test_curve_dwell_from_a_run_record():
+    assert table.curve_dwell("abc123\nSun Dec 20\n", "run") == 3
+    assert table.curve_dwell("abc123\nAGARIN_PI_DWELL_CYCLES=5\n", "run") == 5
+
+
+@pytest.mark.parametrize("line", ["AGARIN_PI_DWELL_CYCLES=", "AGARIN_PI_DWELL_CYCLES=five", "AGARIN_PI_DWELL_CYCLES 5"])
+def test_curve_dwell_garbled_fails(line):
+    with pytest.raises(table.TableError, match="curve dwell"):
+        table.curve_dwell(f"abc123\n{line}\n", "run")
+
+
 def test_read_values_known_file(tmp_path):
     path = write(tmp_path / "values.csv", HEADER + "eye_height,ss_hot,349.799,mV,schematic\n"
                  "prbs_errors,tt,0.0,,schematic\n")
