@@ -77,7 +77,7 @@ make lane     # the transistor lane at tt with its block measurements, model and
 make test     # the tests
 ```
 
-`make signoff` runs `signoff run signoff/agarin.toml` on every row and corner, and `.ci/run` does all of the above on a clean clone. Longer sweeps run outside CI and record their results: `make lane-corners` (the lane at every corner), `make crossed` (each block's shortest bench at the crossed corners, doc/crossed_corners.rst), and `make rl-study` (the return-loss attempts, doc/return_loss.rst).
+`make signoff` runs `signoff run signoff/agarin.toml` on every row and corner, and `.ci/run` does all of the above on a clean clone. Longer sweeps run outside CI and record their results: `make lane-corners` (the lane at every corner), `make crossed` (each block's shortest bench at the crossed corners, doc/crossed_corners.rst), `make rl-study` (the return-loss attempts, doc/return_loss.rst), `make wireload` (every bench again with the wire load doubled to 0.30 fF, doc/wire_load.rst, about 2.5 CPU hours at three benches at a time) and `make margin-full` (the margin scan over the whole offset range 0 to 32 at tt).
 
 ## Tree
 
@@ -91,7 +91,7 @@ make test     # the tests
 | `rtl/` | the logic, one module a file, top `agarin_logic` |
 | `tb/` | the Icarus word bench and cocotb loop around the model, the reset test and the tt model set's generator |
 | `benches/` | plain ngspice decks (return loss, slicer resolve, block design decks) and the front-end agreement bench |
-| `studies/` | the crossed-corner study and the return-loss attempts, run outside CI |
+| `studies/` | the crossed-corner study, the return-loss attempts and the wire-load study, run outside CI |
 | `tests/` | pytest tests, test inputs in `tests/cases/` and the planted logic fault in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, logic reference, design review, design failures, studies and plots |
