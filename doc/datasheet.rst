@@ -155,3 +155,53 @@ Figures of each block's own design bench at tt (0.70 V, 25 °C), schematic.
      - INL 2.95 degrees, no reversal over 64 codes, core 1.16 mA, buffers 0.11 mA. The ``pi`` bench gives 2.92 and 2.90 degrees (data, edge) at ss_hot and 7.11 and 7.12 degrees at ff_cold with no reversal, and ckd duty-cycle errors of -1.55 and +0.60 ps
    * - agarin_bias
      - three outputs of vdd / (7 kohm x rscale), 100 uA, within 3.5 %
+
+Timing-margin scan
+------------------
+
+The margin scan holds the loop's integrator, keeps the proportional path at the scan gain (1/16 code a word), and walks the data offset outward from the trained offset one code at a time, 2^k words a code (SCAN_SETUP, default k = 16, which is 1,048,576 bits). A side stops at the clamp or at the first code whose line errors exceed 1 %. The per-code checker counts are read through SCAN_INDEX and SCAN_COUNT, and a line error is a third of the checker's count. The width is taken at 1e-4 with the edges interpolated in log BER between codes.
+
+The ``margin`` bench runs the RTL's scan in Icarus on the model of the tt corner, built from block measurements in the same run, at 0 ppm with no sinusoidal jitter. It writes OFFSET_CLAMP as 0 to 30, the widest clamp that keeps 10 ps of late capture margin at tt (11.3 ps at offset 30 and 9.8 ps at 31 in the lane's capture table). At the other corners the reset clamp of 0 to 28 holds. The scan's width is compared with that of the statistical eye convolved, code by code, with the sampling phases that the model recorded at that code during the scan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - offsets scanned
+     - 1 to 29, 1,917,289 words in all (seed 31)
+   * - bits a code
+     - 1,048,576
+   * - scan edges at 1e-4
+     - 2.37 and 27.84 codes (width 25.48 codes)
+   * - statistical-eye edges at 1e-4
+     - 2.22 and 27.68 codes (width 25.47 codes)
+   * - width error
+     - 0.015 codes (the specification allows 2)
+   * - eye with no phase error, for comparison
+     - 26.53 codes wide
+
+These are model figures from ``signoff sim`` of ``margin`` at tt on commit ef62496. Each rate is an estimate under the model's assumed noise and jitter (transmitter and clock-path RJ of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured noise, a 30 mV static offset and a 20 mV sensitivity band). At the two end codes the logic stops the proportional path for the rest of the dwell, so the phase coasts on the held integrator there (67 codes of drift at offset 29 in that run), and their counts are not those of a tracked phase. Both 1e-4 edges lie at inner codes.
+
+Planted faults
+--------------
+
+Three planted faults are patches that the sign-off applies to a copy of the project, each aimed at the row that must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row that fails
+   * - logic_inverted_vote
+     - the phase detector votes late minus early
+     - logic_bench
+   * - ctle_bias_diode_fins
+     - the CTLE bias diode drawn with 4000 fins instead of 400, so each tail mirrors half the bias current instead of five times it
+     - ber (exponent 0.30 to 0.31 at every corner, model)
+   * - pi_unit_wrong_gate
+     - unit 0's I-pair tail switch on the Q gate net, so the interpolator steps back twice a curve
+     - pi_data_monotonic (2 reversals at each slow and fast corner, schematic)
+
+No analog layout is drawn, so there is no layout fault.
