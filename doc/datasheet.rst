@@ -203,5 +203,3 @@ Three planted faults are patches that the sign-off applies to a copy of the proj
    * - pi_unit_wrong_gate
      - unit 0's I-pair tail switch on the Q gate net, so the interpolator steps back twice a curve
      - pi_data_monotonic (2 reversals at each slow and fast corner, schematic)
-
-No analog layout is drawn, so there is no layout fault.
