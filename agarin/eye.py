@@ -82,16 +82,17 @@ def open_span(opening, threshold, best=None):
     return left_edge, right_edge
 
 
-def eye_of(samples, ones, threshold, origin, ui):
+def eye_of(samples, ones, threshold, origin, ui, lead=0):
+    """Eye of folded samples whose window starts lead samples before the origin and ends lead after it."""
     opening = openings(samples, ones)
-    steps = samples.shape[1] - 1
-    best = int(np.argmax(opening[:steps]))
+    steps = samples.shape[1] - 1 - 2 * lead
+    best = lead + int(np.argmax(opening[lead:lead + steps]))
     span = open_span(opening, threshold, best)
     if span is None:
-        width, centre = 0.0, best / steps
+        width, centre = 0.0, (best - lead) / steps
     else:
-        width, centre = (span[1] - span[0]) / steps, (span[0] + span[1]) / 2 / steps
-    return Eye(1e3 * float(opening[best]), float(width), float(centre), best / steps, float(origin), float(ui))
+        width, centre = (span[1] - span[0]) / steps, ((span[0] + span[1]) / 2 - lead) / steps
+    return Eye(1e3 * float(opening[best]), float(width), float(centre), (best - lead) / steps, float(origin), float(ui))
 
 
 def measure(time, voltage, ui, origin, *, skip=0, bits=None, latency=0, threshold=0.0, steps=STEPS):
@@ -167,8 +168,12 @@ def superposition_eye(pulse, bits, ui, start, *, threshold=0.0, steps=STEPS):
     peak = int(np.argmax(np.asarray(pulse) - pulse[0]))
     first = int(round(peak - (peak - periodic_crossing(wave, steps)) % steps))
     units = len(wave) // steps
-    index = (first + steps * np.arange(units)[:, None] + np.arange(steps + 1)) % len(wave)
-    return eye_of(wave[index], check_bits(bits), threshold, start + first * ui / steps, ui)
+
+    # A clean eye closes within a sample of its crossing, and the sample nearest the crossing can then read
+    # open, so the window reaches a quarter UI past each end.
+    lead = steps // 4
+    index = (first - lead + steps * np.arange(units)[:, None] + np.arange(steps + 1 + 2 * lead)) % len(wave)
+    return eye_of(wave[index], check_bits(bits), threshold, start + first * ui / steps, ui, lead)
 
 
 def superposition_crossing(pulse, bits, ui, start, steps=STEPS):

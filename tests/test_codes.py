@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from agarin import codes, prbs
+from agarin import codes, eye, prbs
+from agarin.codes import UI_PS
 
 STEP = 125.0 / 64
 INSTANT = 12.0
@@ -75,10 +76,23 @@ def test_eye_times_from_a_pulse():
     assert codes.distance(choice.data_time_ps, centre) <= STEP / 2
 
 
-def test_closed_eye_raises():
+def test_eye_of_the_peak_cursor():
+    # the 1.5 post-cursor is the peak, and its eye is open by 1.5 - 1.0 a full swing
     x = np.arange(12 * 32) / 32 - 3.0
     pulse = np.where((x >= 0) & (x < 1), 1.0, 0.0) + np.where((x >= 1) & (x < 2), 1.5, 0.0)
-    with pytest.raises(ValueError):
+    crossing, centre = codes.eye_times(pulse, prbs.prbs7(), 0.0)
+    assert (centre - crossing) % UI_PS == pytest.approx(UI_PS / 2, abs=1.0)
+    noiseless = eye.superposition_eye(pulse, prbs.prbs7(), UI_PS, 0.0)
+    assert noiseless.height_mv == pytest.approx(500.0, abs=1.0)
+    assert noiseless.centre_time == pytest.approx((3.0 + 1.5) * UI_PS, abs=2.0)
+
+
+def test_closed_eye_raises():
+    # pre- and post-cursors of 0.7 each beat the main cursor of 1.0
+    x = np.arange(12 * 32) / 32 - 3.0
+    pulse = (np.where((x >= -1) & (x < 0), 0.7, 0.0) + np.where((x >= 0) & (x < 1), 1.0, 0.0)
+             + np.where((x >= 1) & (x < 2), 0.7, 0.0))
+    with pytest.raises(ValueError, match="closed"):
         codes.eye_times(pulse, prbs.prbs7(), 0.0)
 
 

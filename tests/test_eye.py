@@ -171,3 +171,15 @@ def test_garbled_pulse_raises():
         eye.superposition_eye(pulse, BITS, UI, 0.0)
     with pytest.raises(eye.EyeError, match="never crosses"):
         eye.crossing_time(np.arange(5.0), np.ones(5), 1.0, 0.0)
+
+
+@pytest.mark.parametrize("fraction", [0.2, 0.4, 0.6, 0.8])
+def test_clean_superposition_eye_closing_within_a_sample(fraction):
+    # sharp edges between samples: the eye is open for all but a sample of the UI
+    x = np.arange(12 * 32) / 32
+    delay = 3.0 + fraction / 32
+    pulse = -0.3 + 2 * 0.2 * ((x >= delay) & (x < delay + 1))
+    result = eye.superposition_eye(pulse, BITS, UI, 0.0)
+    assert result.height_mv == pytest.approx(400.0, abs=0.5)
+    assert result.width_ui == pytest.approx(1.0, abs=1 / 32 + 1e-9)
+    assert result.centre_time / UI == pytest.approx(delay + 0.5, abs=1 / 32)
