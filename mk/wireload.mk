@@ -2,6 +2,7 @@ WIRELOAD := build/wireload
 WIRELOAD_CWIRE ?= 0.30f
 WIRELOAD_JOBS ?= 3
 WIRELOAD_BASE ?= build/signoff/agarin/spec/values.csv
+WIRELOAD_BASE_RUN ?= the clean-clone CI run of commit babf657 (``.ci/run``, ``signoff run signoff/agarin.toml``)
 WIRELOAD_NETLISTS := $(SCHEMATICS:xschem/%.sch=$(WIRELOAD)/netlist/%.spice)
 
 # each bench at the corners of its rows, longest first so that make -j starts them early
@@ -53,7 +54,7 @@ $(WIRELOAD)/base/values.csv:
 
 wireload-table: venv $(WIRELOAD)/base/values.csv
 	$(PYTHON) studies/wire_load/table.py signoff/agarin.toml --base $(WIRELOAD)/base/values.csv \
-	  --study $(WIRELOAD) --out doc/wire_load.rst
+	  --base-run '$(WIRELOAD_BASE_RUN)' --study $(WIRELOAD) --out doc/wire_load.rst
 
 wireload-test: venv
 	$(PYTHON) -m pytest -q studies/wire_load

@@ -304,6 +304,13 @@ def render(lines, runs, failed, notes, base_run, study_commit):
                 + ".", ""]
         for part in paragraphs(failures[key]["text"]):
             out += [part, ""]
+    findings = notes.get("findings", {})
+    if findings:
+        out += ["Findings", "--------", ""]
+    for title, entry in findings.items():
+        out += [title, "~" * len(title), ""]
+        for part in paragraphs(entry["text"]):
+            out += [part, ""]
     return "\n".join(out).rstrip() + "\n"
 
 
@@ -318,8 +325,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="table.py")
     parser.add_argument("config", type=Path)
     parser.add_argument("--base", type=Path, required=True, help="values.csv of the 0.15 fF run")
-    parser.add_argument("--base-run", default="the clean-clone CI run of commit 5bc81b5 (``.ci/run``, "
-                        "``signoff run signoff/agarin.toml``)")
+    parser.add_argument("--base-run", required=True, help="the run that made the 0.15 fF values, as the page names it")
     parser.add_argument("--study", type=Path, required=True, help="folder of make wireload")
     parser.add_argument("--notes", type=Path, default=HERE / "notes.toml")
     parser.add_argument("--cwire", default="0.30f")

@@ -321,3 +321,14 @@ def test_timed_moves_short_or_garbled_data_fails(tmp_path):
     (tmp_path / "settle.data").write_text("time v(ckn)\n0 0\n1e-9 0.7\n")
     with pytest.raises(pi_settle.spice.SpiceError):
         pi_settle.timed_moves(tmp_path / "settle.data", stop, 0.7)
+
+
+def test_render_puts_findings_under_their_titles():
+    notes = {"summary": "a summary", "findings": {"Slow settling": {"text": "first line\nsame paragraph\n\nsecond paragraph"}}}
+    text = table.render([], [], [], notes, "a base run", "0123456789")
+    lines = text.splitlines()
+    at = lines.index("Slow settling")
+    assert lines[at - 3:at] == ["Findings", "--------", ""]
+    assert lines[at + 1] == "~" * len("Slow settling")
+    assert lines[at + 3] == "first line same paragraph"
+    assert lines[at + 5] == "second paragraph"
