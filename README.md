@@ -20,7 +20,7 @@ agarin_bias: currents of vdd / (7 kohm x rscale) for the CTLE and both interpola
 
 ## Results
 
-Lane figures come from the clean-clone CI run of commit cb08188 (`.ci/run`, `signoff run signoff/agarin.toml`), schematic, PRBS7 through the channel, with the codes that the RTL found on that corner's model (bring-up seed 7, offset clamp 0 to 28). Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate.
+Lane figures come from the clean-clone CI run of commit babf657 (`.ci/run`, `signoff run signoff/agarin.toml`), which gave the same lane figures as the run of commit cb08188, schematic, PRBS7 through the channel, with the codes that the RTL found on that corner's model (bring-up seed 7, offset clamp 0 to 28). Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate.
 
 | corner | codes (edge, offset) | bits, errors | eye at slicer inputs | model against schematic (height, width) | energy | min tail Vds | td | worst capture margin (early, late) | CPU a lane bit |
 |---|---|---|---|---|---|---|---|---|---|
@@ -39,12 +39,12 @@ Block and logic figures, from `signoff sim` of each bench at the corner named:
 | return loss at the pad, 100 MHz to 8 GHz | 16.05, 12.06, 12.29, 21.82, 21.82 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot) | schematic, .ac | `rl` with the coil of commit 995dad3 |
 | slicer resolve time, 20 mV at the CTLE common mode | 36.2 ps (ss_cold), 39.3 ps (ss_hot) | schematic, worse of two decisions | `slicer` at commit 7a2ab12 |
 | slicer offset, mean plus 3 sigma | 19.9 mV (ss_cold), 21.6 mV (ss_hot) | schematic, 100 seeds | `offset` at commit 6c472c3 |
-| interpolator INL (data, edge) and reversals | 2.92°, 2.90°, none (ss_hot); 7.11°, 7.12°, none (ff_cold) | schematic, 64 codes a curve | `pi` at commits 739b33c and 1a27225 |
-| BER estimate, +-200 ppm with 0.2 UIpp and with 0.35 UIpp at 10 MHz | 1e-30 or lower at every corner (the estimate stops at 1e-30, so 30 is printed) | model, 4 closed loops of 110,000 tracked words a corner | `model` in the CI run of commit cb08188 |
+| interpolator INL (data, edge) and reversals | 3.49°, 3.44° (ss_cold); 2.88°, 2.87° (ss_hot); 7.07°, 7.09° (ff_cold); 5.58°, 5.60° (ff_hot); none at any corner | schematic, 64 codes a curve | `pi` in the CI run of commit babf657 |
+| BER estimate, +-200 ppm with 0.2 UIpp and with 0.35 UIpp at 10 MHz | 1e-30 or lower at every corner (the estimate stops at 1e-30, so 30 is printed) | model, 4 closed loops of 110,000 tracked words a corner | `model` in the CI run of commit babf657 |
 | phase error of the closed loop, peak to peak | 0.16 to 0.20 UI at 0.2 UIpp, 0.28 to 0.35 UI at 0.35 UIpp | model, 110,000 words a run | `model` in the CI run of commit cb08188 |
 | logic bench | 0 failures of 12 cases | RTL in Icarus on the tt model set, 539,459 words | `logic` at commit bcfc215 |
 | reset test | 0 unknown of 2150 output bits | RTL in Icarus | `reset` at commit bcfc215 |
-| timing-margin scan, width at 1e-4 | scan 25.48 codes (edges 2.37, 27.84), statistical eye with the scan's phase errors 25.47 codes, error 0.015 codes | model, 1,048,576 bits a code at offsets 1 to 29 (1,917,289 words, 0 ppm, seed 31, clamp 0 to 30) | `margin` at commit ef62496 |
+| timing-margin scan, width at 1e-4 | scan 25.48 codes (edges 2.37, 27.84), statistical eye with the scan's phase errors 25.47 codes, error 0.015 codes | model, 1,048,576 bits a code at offsets 1 to 29 (1,900,871 scan words, 0 ppm, seed 31, clamp 0 to 30) | `margin` at commit ef62496 and in the CI run of commit babf657 |
 
 Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.72 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error.
 
@@ -62,9 +62,9 @@ The bathtub below is the margin bench's scan at tt against the statistical eye c
 
 ## Cost
 
-A transistor lane bit costs 2.65 to 2.91 CPU seconds in the CI run of commit cb08188, with five corners sharing the machine (199 UI simulated a corner, 526 to 579 CPU seconds of ngspice), and 2.35 to 2.80 in runs of one corner at a time, with sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit. A lane bench at one corner costs about 900 CPU seconds in all, of which about 400 are the block measurements (both interpolator curves, the full-swing step and the noise) that the model is built from. The model costs 100 to 145 us a word and the exchange with Icarus 345 to 490 us a word, about 250 us of it in the RTL itself.
+A transistor lane bit costs 2.60 to 2.82 CPU seconds in the CI run of commit babf657, with the whole sign-off sharing the machine (199 UI simulated a corner), and 2.35 to 2.80 in runs of one corner at a time, with sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit. A lane bench at one corner costs about 980 CPU seconds in all, of which about 450 are the block measurements (both interpolator curves, the full-swing step and the noise) that the model is built from. The model costs 100 to 140 us a word and the exchange with Icarus 330 to 400 us a word, about 200 us of it in the RTL itself, so the margin bench's 1.9 million words take about 820 CPU seconds on top of its block measurements (1323 CPU seconds in all).
 
-The CI estimate is the longest chain at one corner plus the total CPU over 8 cores. The longest chain is a lane bench, about 15 minutes, and the total is about 5 x 900 s (lane) + 5 x 700 s (model) + 4 x 340 s (pi) + 2 x 320 s (offset) + 350 s (logic) + 700 s (logic under its fault) + about 60 s (rl, slicer, reset) = 11,100 CPU seconds, or 23 minutes on 8 cores, so about 38 minutes with the tests and the set-up. The clean-clone run of `.ci/run` on commit cb08188 took 35.6 minutes on 8 cores (180 CPU minutes), of which the sign-off's rows took 23 minutes and the logic fault's rerun 10 minutes. CI is held within 60 minutes on 8 cores.
+The CI estimate is the longest chain at one corner plus the total CPU over 8 cores. The longest chain is the margin bench, about 22 minutes. The sign-off's rows take about 5 x 980 s (lane) + 5 x 680 s (model) + 1320 s (margin) + 4 x 400 s (pi) + 2 x 270 s (offset) + 300 s (logic) + 60 s (rl, slicer, reset) = 12,100 CPU seconds, and the three faults' reruns about 5 x 570 s (model under the CTLE fault) + 4 x 350 s (pi under the interpolator fault) + 600 s (logic under its fault) = 4,850 CPU seconds, so the total is 17,000 CPU seconds, or 35 minutes on 8 cores. The bound is therefore 57 minutes with the set-up and tests, and the runs below come in under it because the margin bench runs beside the other rows. The clean-clone run of `.ci/run` on commit babf657 took 61 minutes, of which the sign-off's rows took 43 minutes and the faults' reruns 15 minutes, while four to seven runs of the wire-load study shared the same 8 cores for most of it.
 
 ## Set-up and use
 
