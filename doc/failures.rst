@@ -138,6 +138,12 @@ Model bench stopped by a failed bring-up
 Interpolator operating point lost at ff_cold
    With unit 0's I tail on the Q gate net (the planted fault ``tests/faults/pi_unit_wrong_gate.patch``), the interpolator curve deck stopped at ff_cold with "Transient op failed, timestep too small" after gmin and source stepping had both failed, so the fault showed as a bench error rather than as reversals. The operating-point search started from no guess and reached a solution only through gmin stepping at every corner, with singular-matrix warnings inside the divider. A ``.nodeset`` of ckp low and ckn high now starts it (commit df020b9). The faulted run then completes with 2 reversals on each curve, and the clean ff_cold figures are unchanged.
 
+Model eye open at its fold window's edge
+   In the wire-load study the lane bench at ss_cold stopped after its transient with "the eye is open at the edge of the fold window". The superposition eye was folded on exactly one UI from the sample nearest its mean crossing, and with the extra delay of 0.30 fF that sample fell just after the crossing of a clean eye, where it read open. The window now reaches a quarter UI past each end (commit ea40d34), the rerun completed, and eyes that close inside the old window measure as before.
+
+Pooled margin comparison stopped the bench
+   In the wire-load study the margin bench at tt stopped after its scan because the phase errors pooled over every code under 1 % reached 29.1 ps, outside the statistical eye's window. During the dwell at the lowest code the edge code had wandered over all 64 codes on the held integrator. That comparison is printed beside the row's figure only, so it is now left out with a line of text, and the rerun gave a width error of 0.055 codes.
+
 Termination
 -----------
 
@@ -171,3 +177,8 @@ Walk to the clamp end pulled the loop off lock
 Skewed-eye case out of reach of acquire
    With 27 ps of data skew, the data sample at the acquire offset of 16 lay in the crossing, so the phase detector had no good data to vote with and the logic bench's skewed-eye case ended with cause "no lock". With 25 ps, offset 16 sits on the eye's edge, acquire locks, the first probe times out and a later one passes.
 
+Wire load
+---------
+
+Interpolator settling at 0.30 fF
+   With the wire load doubled, the interpolator curve at ss_cold and ss_hot moved by up to 1.47 ps between the two timed cycles of a code held for three, over the curve bench's 0.5 ps check, so the lane, model and pi benches stopped there. Putting 0.15 fF back on the interpolator's nets alone restored 0.69 ps, and the tail-switch gates and code nets, both driven by one-fin devices, account for most of it. The block was not changed. The study ran those corners with five cycles a code, where every row met its limit, and the item is listed in the pending list.
