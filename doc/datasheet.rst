@@ -181,7 +181,7 @@ The ``margin`` bench runs the RTL's scan in Icarus on the model of the tt corner
    * - eye with no phase error, for comparison
      - 26.53 codes wide
 
-These are model figures from ``signoff sim`` of ``margin`` at tt on commit ef62496. Each rate is an estimate under the model's assumed noise and jitter (transmitter and clock-path RJ of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured noise, a 30 mV static offset and a 20 mV sensitivity band). At the two end codes the logic stops the proportional path for the rest of the dwell, so the phase coasts on the held integrator there (67 codes of drift at offset 29 in that run), and their counts are not those of a tracked phase. Both 1e-4 edges lie at inner codes.
+These are model figures from ``signoff sim`` of ``margin`` at tt on commit ef62496, and the CI run of commit babf657 gave the same. Each rate is an estimate under the model's assumed noise and jitter (transmitter and clock-path RJ of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured noise, a 30 mV static offset and a 20 mV sensitivity band). At the two end codes the logic stops the proportional path for the rest of the dwell, so the phase coasts on the held integrator there (67 codes of drift at offset 29 in that run), and their counts are not those of a tracked phase. Both 1e-4 edges lie at inner codes.
 
 Planted faults
 --------------
@@ -203,3 +203,34 @@ Three planted faults are patches that the sign-off applies to a copy of the proj
    * - pi_unit_wrong_gate
      - unit 0's I-pair tail switch on the Q gate net, so the interpolator steps back twice a curve
      - pi_data_monotonic (2 reversals at each slow and fast corner, schematic)
+
+Wire load
+---------
+
+Every signal net carries 0.15 fF x cscale of estimated wire load. A study outside CI (``make wireload``, doc/wire_load.rst) reran every bench of the sign-off with 0.30 fF x cscale, and every row met its limit at every corner. The figures that moved most are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 0.15 fF
+     - 0.30 fF
+     - Limit
+   * - slicer resolve, ss_hot
+     - 39.3 ps
+     - 43.7 ps
+     - at most 45 ps
+   * - early capture margin, ss_cold
+     - 35.0 ps
+     - 30.2 ps
+     - at least 10 ps
+   * - late capture margin, ff_cold
+     - 11.6 ps
+     - 12.0 ps
+     - at least 10 ps
+   * - margin scan width error, tt
+     - 0.015 codes
+     - 0.055 codes
+     - at most 2 codes
+
+At the slow corners and 0.30 fF the interpolator curve needs five cycles a code, rather than the three of the curve bench, to settle within 0.5 ps, because the one-fin drivers of its tail-switch gates and code nets carry the added load. The logic moves a code at most once a word (eight cycles).

@@ -45,6 +45,7 @@ Block and logic figures, from `signoff sim` of each bench at the corner named:
 | logic bench | 0 failures of 12 cases | RTL in Icarus on the tt model set, 539,459 words | `logic` at commit bcfc215 |
 | reset test | 0 unknown of 2150 output bits | RTL in Icarus | `reset` at commit bcfc215 |
 | timing-margin scan, width at 1e-4 | scan 25.48 codes (edges 2.37, 27.84), statistical eye with the scan's phase errors 25.47 codes, error 0.015 codes | model, 1,048,576 bits a code at offsets 1 to 29 (1,900,871 scan words, 0 ppm, seed 31, clamp 0 to 30) | `margin` at commit ef62496 and in the CI run of commit babf657 |
+| wire-load study, cwire doubled to 0.30 fF | every row meets its limit at every corner; slicer resolve 43.7 ps at ss_hot (limit 45 ps), early capture margin down by up to 4.8 ps, late capture margin 12.0 ps or more, margin scan width error 0.055 codes; the slow-corner interpolator curves need five cycles a code to settle | schematic, and model for the BER and margin rows, with each bench's own bit and word counts | `make wireload`, runs at commits cb31422 to ea40d34 listed in doc/wire_load.rst |
 
 Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.72 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error.
 
