@@ -20,7 +20,7 @@ agarin_bias: currents of vdd / (7 kohm x rscale) for the CTLE and both interpola
 
 ## Results
 
-Lane figures come from the clean-clone CI run of commit babf657 (`.ci/run`, `signoff run signoff/agarin.toml`), which gave the same lane figures as the run of commit cb08188, schematic, PRBS7 through the channel, with the codes that the RTL found on that corner's model (bring-up seed 7, offset clamp 0 to 28). Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate.
+Lane figures come from the clean-clone CI run of commit babf657 (`.ci/run`, `signoff run signoff/agarin.toml`), which gave the same lane figures as the runs of commits cb08188 and 2df145c, schematic, PRBS7 through the channel, with the codes that the RTL found on that corner's model (bring-up seed 7, offset clamp 0 to 28). Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate.
 
 | corner | codes (edge, offset) | bits, errors | eye at slicer inputs | model against schematic (height, width) | energy | min tail Vds | td | worst capture margin (early, late) | CPU a lane bit |
 |---|---|---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The bathtub below is the margin bench's scan at tt against the statistical eye c
 
 A transistor lane bit costs 2.60 to 2.82 CPU seconds in the CI run of commit babf657, with the whole sign-off sharing the machine (199 UI simulated a corner), and 2.35 to 2.80 in runs of one corner at a time, with sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit. A lane bench at one corner costs about 980 CPU seconds in all, of which about 450 are the block measurements (both interpolator curves, the full-swing step and the noise) that the model is built from. The model costs 100 to 140 us a word and the exchange with Icarus 330 to 400 us a word, about 200 us of it in the RTL itself, so the margin bench's 1.9 million words take about 820 CPU seconds on top of its block measurements (1323 CPU seconds in all).
 
-The CI estimate is the longest chain at one corner plus the total CPU over 8 cores. The longest chain is the margin bench, about 22 minutes. The sign-off's rows take about 5 x 980 s (lane) + 5 x 680 s (model) + 1320 s (margin) + 4 x 400 s (pi) + 2 x 270 s (offset) + 300 s (logic) + 60 s (rl, slicer, reset) = 12,100 CPU seconds, and the three faults' reruns about 5 x 570 s (model under the CTLE fault) + 4 x 350 s (pi under the interpolator fault) + 600 s (logic under its fault) = 4,850 CPU seconds, so the total is 17,000 CPU seconds, or 35 minutes on 8 cores. By that rule the estimate is 57 minutes before the set-up and tests (about 4 minutes), which is a bound rather than a forecast: the margin bench runs beside the other rows, and the faults' reruns start after the rows, where their own longest chain is a model bench of about 11 minutes. Counted by phase, the rows need about 27 minutes and the faults about 12, so about 43 minutes in all. The clean-clone run of `.ci/run` on commit 2df145c, alone on the machine, took 54.4 minutes on 8 cores: 3 minutes of set-up and tests, 34 minutes for the sign-off's rows and 17 minutes for the faults' reruns. That is within the 60-minute limit but well over the 30 aimed at, and over the phase estimate, because the model and interpolator benches run two ngspice or Icarus processes each and the machine was loaded past its 8 cores. An earlier run on commit babf657 took 61 minutes while four to seven runs of the wire-load study shared the machine.
+The CI estimate is the longest chain at one corner plus the total CPU over 8 cores. The longest chain is the margin bench, about 22 minutes. The sign-off's rows take about 5 x 980 s (lane) + 5 x 680 s (model) + 1320 s (margin) + 4 x 400 s (pi) + 2 x 270 s (offset) + 300 s (logic) + 60 s (rl, slicer, reset) = 12,100 CPU seconds, and the three faults' reruns about 5 x 570 s (model under the CTLE fault) + 4 x 350 s (pi under the interpolator fault) + 600 s (logic under its fault) = 4,850 CPU seconds, so the total is 17,000 CPU seconds, or 35 minutes on 8 cores. By that rule the estimate is 57 minutes before the set-up and tests (about 4 minutes), which is a bound rather than a forecast: the margin bench runs beside the other rows, and the faults' reruns start after the rows, where their own longest chain is a model bench of about 11 minutes. Counted by phase, the rows need about 27 minutes and the faults about 12, so about 43 minutes in all. The clean-clone run of `.ci/run` on commit 2df145c, alone on the machine, took 54.4 minutes on 8 cores: about 4 minutes of set-up and tests, 34 minutes for the sign-off's rows and 17 minutes for the faults' reruns. That is within the 60-minute limit but well over the 30 aimed at, and over the phase estimate, because the model and interpolator benches run two ngspice or Icarus processes each and the machine was loaded past its 8 cores. An earlier run on commit babf657 took 61 minutes while four to seven runs of the wire-load study shared the machine.
 
 ## Set-up and use
 
