@@ -210,6 +210,34 @@ def delays_after(events, edges, limit):
     return np.array(found)
 
 
+def bus_launch(time, columns, vdd, start):
+    """Earliest and latest change of a q bit (ps) about its nearest ck2 fall, and the number of changes.
+
+    A change before the fall is negative. Every change after start must lie within a quarter of a
+    ck2 period of a fall, so that none comes near the rise on which the logic captures.
+    """
+    late = time > start
+    time = time[late]
+    falls = falling(time, columns["v(ck2)"][late], vdd / 2)
+    if len(falls) < 3:
+        raise RuntimeError("lane: ck2 did not fall after reset")
+    period = float(np.median(np.diff(falls)))
+    changes = []
+    for k in range(16):
+        wave = columns[f"v(q{k})"][late]
+        changes += [rising(time, wave, vdd / 2), falling(time, wave, vdd / 2)]
+    changes = np.sort(np.concatenate(changes))
+    changes = changes[(changes > falls[0] - period / 2) & (changes < falls[-1] + period / 2)]
+    if not len(changes):
+        raise RuntimeError("lane: the bus did not change after reset")
+    nearest = np.abs(changes[:, None] - falls[None, :]).argmin(axis=1)
+    delays = (changes - falls[nearest]) * 1e12
+    stray = int(np.count_nonzero(np.abs(delays) > period / 4 * 1e12))
+    if stray:
+        raise RuntimeError(f"lane: {stray} bus changes lie more than a quarter period from a ck2 fall")
+    return float(delays.min()), float(delays.max()), len(delays)
+
+
 def clock_rise(time, wave, start):
     """Mean 10-90 % time of the rising edges after start, between the wave's settled extremes."""
     late = time > start
@@ -355,6 +383,10 @@ def main(arguments=None):
     show("divider_td_max_ps", max(all_td))
     for name, value in found.items():
         show(name, value)
+    launch_min, launch_max, launches = bus_launch(time, columns, corner.vdd, settled)
+    show("bus_launch_min_ps", launch_min)
+    show("bus_launch_max_ps", launch_max)
+    show("bus_launch_changes", launches)
 
     show("lane_cpu_seconds", lane_seconds)
     show("lane_cpu_seconds_per_bit", lane_seconds / LANE_UNITS)

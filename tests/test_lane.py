@@ -271,3 +271,52 @@ def test_clock_rise_known_answer():
     assert lane.clock_rise(time, wave, 0.2e-9) == pytest.approx(20e-12, rel=0.01)
     with pytest.raises(RuntimeError):
         lane.clock_rise(time, np.zeros_like(time) + np.linspace(0, 1, len(time)), 0.2e-9)
+
+
+def bus_columns(early=-2e-12, late=9e-12, capture_side=None):
+    """ck2 at 2 GHz and a bus whose bits change early or late about each ck2 fall."""
+    period = 500e-12
+    time = np.arange(0, 4e-9, 0.25e-12)
+    rises = 20e-12 + period * np.arange(-1, 9)
+    falls = rises + period / 2
+    columns = {"v(ck2)": steps(time, rises, falls)}
+    for k in range(16):
+        delay = early if k == 3 else late if k == 11 else 4e-12
+        changes = falls[1::2] + delay if k % 2 else falls + delay
+        ups, downs = changes[::2], changes[1::2]
+        if capture_side is not None and k == 5:
+            ups, downs = rises[2::2] + capture_side, rises[3::2] + capture_side
+        columns[f"v(q{k})"] = steps(time, ups, downs)
+    return time, columns
+
+
+def test_bus_launch_known_delays():
+    time, columns = bus_columns()
+    low, high, count = lane.bus_launch(time, columns, VDD, 0.3e-9)
+    assert low == pytest.approx(-2.0, abs=0.05)
+    assert high == pytest.approx(9.0, abs=0.05)
+    assert count > 40
+
+
+def test_bus_launch_order_of_extremes():
+    time, columns = bus_columns(early=12e-12, late=-3e-12)
+    low, high, _ = lane.bus_launch(time, columns, VDD, 0.3e-9)
+    assert (low, high) == pytest.approx((-3.0, 12.0), abs=0.05)
+
+
+def test_bus_launch_on_the_capture_edge_fails():
+    time, columns = bus_columns(capture_side=5e-12)
+    with pytest.raises(RuntimeError):
+        lane.bus_launch(time, columns, VDD, 0.3e-9)
+
+
+def test_bus_launch_needs_a_clock_and_a_bus():
+    time, columns = bus_columns()
+    with pytest.raises(RuntimeError):
+        lane.bus_launch(time, dict(columns, **{"v(ck2)": np.zeros_like(time)}), VDD, 0.3e-9)
+    quiet = dict(columns, **{f"v(q{k})": np.zeros_like(time) for k in range(16)})
+    with pytest.raises(RuntimeError):
+        lane.bus_launch(time, quiet, VDD, 0.3e-9)
+    del columns["v(q7)"]
+    with pytest.raises(KeyError):
+        lane.bus_launch(time, columns, VDD, 0.3e-9)
