@@ -1,0 +1,60 @@
+# times in ps and loads in fF, the asap7 libraries' units
+
+# clocks
+create_clock -name ck2 -period 500 [get_ports ck2]
+
+# the word clock sits on the gate after the divide-by-2 register, because a generated
+# clock on the register's own output crashes the clock-tree builder
+create_generated_clock -name wck -source [get_ports ck2] -divide_by 2 \
+    [get_pins deser.word_clock_gate/Y]
+
+# clock-path random jitter of 0.3 ps rms at 14 sigma, rounded up
+set_clock_uncertainty 5 [all_clocks]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# derates
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
+
+# drivers and loads
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+set_load 1.0 [all_outputs]
+
+# interpolator code pins: 4 gate fins on each weight and 26 on each sign, 0.31 fF and
+# 1.24 fF at worst in a tt AC run, plus 0.15 fF of wire
+set_load 0.5 [get_ports {pie_w[*] pid_w[*]}]
+set_load 1.4 [get_ports {pie_si pie_sq pid_si pid_sq}]
+
+# demux bus, launched on ck2 fall and captured on ck2 rise. The demux is clocked ahead of
+# this block's tree, so q counts from the port. Bus change about the nearest ck2 fall from
+# bus_launch on the lane waveforms of the clean-clone CI run of commit 91f9adf: latest
+# 9.94 ps (ss_hot), earliest -0.59 ps (ff_hot).
+set_input_delay -clock ck2 -clock_fall -max 9.94 [get_ports {q[*]}]
+set_input_delay -clock ck2 -clock_fall -min -0.59 [get_ports {q[*]}]
+
+# word-clock ports count from the tree's mean arrival
+source /opt/signoff/sdc.tcl
+set word [at_mean_arrival wck]
+
+# register port: 300 ps each side of the block leaves 400 ps for the read mux
+set_input_delay {*}$word -max 300 [get_ports {addr[*] wdata[*] we}]
+set_input_delay {*}$word -min 20 [get_ports {addr[*] wdata[*] we}]
+set_output_delay {*}$word -max 300 [get_ports {rdata[*] locked cal_fail edge_code[*] data_code[*]}]
+set_output_delay {*}$word -min 0 [get_ports {rdata[*] locked cal_fail edge_code[*] data_code[*]}]
+
+# each code part counts from the edge that launches it (signs on wck rise, weights on wck
+# fall); 375 ps leaves the interpolator its three 8 GHz cycles to settle inside the word
+set_output_delay {*}$word -max 375 [get_ports {pie_si pie_sq pid_si pid_sq}]
+set_output_delay {*}$word -min 0 [get_ports {pie_si pie_sq pid_si pid_sq}]
+set_output_delay {*}$word -clock_fall -max 375 [get_ports {pie_w[*] pid_w[*]}]
+set_output_delay {*}$word -clock_fall -min 0 [get_ports {pie_w[*] pid_w[*]}]
+
+# rstb is asynchronous (ready in the deserialiser synchronises its release), so it keeps a
+# bound of one ck2 period to every clear pin instead of a hold check
+set_max_delay -ignore_clock_latency 500 -from [get_ports rstb]
+set_false_path -hold -from [get_ports rstb]

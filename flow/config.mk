@@ -1,0 +1,31 @@
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+
+export DESIGN_NAME = agarin_logic
+export DESIGN_NICKNAME = agarin_logic
+export PLATFORM = asap7
+
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/agarin_logic.sdc
+
+# synthesis at the slow corner, repair at both
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# floorplan
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.60
+
+# margins in ps, the SDC's unit
+export HOLD_SLACK_MARGIN = 15
+export SETUP_SLACK_MARGIN = 5
+
+# flow/run.py writes both hooks into the run folder. The SDC is sourced again after cts,
+# because the port budgets count from the built tree's mean arrival.
+export SKIP_CTS_REPAIR_TIMING = 1
+export AGARIN_SDC := $(SDC_FILE)
+export POST_CTS_TCL = $(WORK_HOME)/hooks/post_cts.tcl
+export POST_FINAL_REPORT_TCL = $(WORK_HOME)/hooks/corner_report.tcl
