@@ -8,7 +8,8 @@ CASES = datasheet_results.Path(__file__).parent / "cases" / "datasheet"
 
 
 def rows(tmp_path, *runs, pending=CASES / "pending"):
-    arguments = ["--limits", str(CASES / "limits.toml"), "--pending", str(pending), "--out", str(tmp_path / "r.rst")]
+    (tmp_path / "r.rst").write_text("Results\n\n.. results-begin\nold table\n.. results-end\n\nMore text\n")
+    arguments = ["--limits", str(CASES / "limits.toml"), "--pending", str(pending), "--document", str(tmp_path / "r.rst")]
     for name, folder in runs:
         arguments += ["--run", name, str(folder)]
     datasheet_results.main(arguments)
@@ -24,6 +25,15 @@ def test_margins_both_ways_and_the_stretch_row(tmp_path):
     assert '"10.5", "at least 11 dB", "-0.5", "not met"' in found['"return_loss_11db (stretch)', "tt"]
     assert '"open", "the flow is not run yet"' in found['"route_violations', "tt"]
     assert "1. run A" in text
+    assert "old table" not in text and text.startswith("Results\n") and text.endswith("More text\n")
+
+
+def test_a_document_without_its_markers_fails(tmp_path):
+    document = tmp_path / "bare.rst"
+    document.write_text("Results\n")
+    with pytest.raises(SystemExit):
+        datasheet_results.main(["--limits", str(CASES / "limits.toml"), "--pending", str(CASES / "pending"),
+                                "--document", str(document), "--run", "run A", str(CASES / "run_a")])
 
 
 def test_a_later_run_takes_its_rows(tmp_path):
