@@ -7,6 +7,7 @@ export PLATFORM = asap7
 
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES = -DAGARIN_ASAP7_CELLS
 export SDC_FILE = $(FLOW_DIR)/agarin_logic.sdc
 
 # synthesis at the slow corner, repair at both

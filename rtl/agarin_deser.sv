@@ -28,8 +28,13 @@ module agarin_deser (
         else
             divide <= ready[1] & ~divide;
 
-    // the flow puts its generated clock on this gate, not on the register
+    // the flow puts its generated clock on this gate, not on the register. The flow gets a
+    // named cell, because its mapper otherwise splits the AND into unnamed gates.
+`ifdef AGARIN_ASAP7_CELLS
+    AND2x2_ASAP7_75t_R word_clock_gate (.A(divide), .B(ready[1]), .Y(wck));
+`else
     assign wck = divide & ready[1];
+`endif
 
     // word-clock reset, released on wck fall; made on ck2 so that it also resets while
     // wck is stopped
