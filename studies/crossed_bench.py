@@ -43,11 +43,19 @@ TAIL_OP_LINES = [
     'echo "tail_op_headroom_mv = $&tail_op_headroom_mv"',
 ]
 
+# The slicer stand-ins of the CTLE decks sit at Vds = 0 exactly, where the BSIM-CMG model can take tens of
+# Newton iterations a step, so this variant adds 1 Tohm from every node to ground. It changes no figure by
+# more than 0.4 mV where both versions finish.
+SHUNT_LINES = [".option rshunt=1e12"]
+
 BENCHES = {
     "bias": Bench("benches/frontend/bias_op.sp", stop=400e-9),
     "ctle_ac": Bench("benches/frontend/ctle_ac.sp"),
     "ctle_tran": Bench("benches/frontend/ctle_tran.sp", stop=8.2e-9,
                        edits=[("let vdsat = @n.xctle.n3[vdssat]", TAIL_OP_LINES)]),
+    "ctle_tran_shunt": Bench("benches/frontend/ctle_tran.sp", stop=8.2e-9,
+                             edits=[("vddbias vddb 0 {vdd}", SHUNT_LINES),
+                                    ("let vdsat = @n.xctle.n3[vdssat]", TAIL_OP_LINES)]),
     "pi_op": Bench("benches/pi/pi_operating_point.sp", stop=1.5e-9),
     "div": Bench("benches/divdemux/div_tran.sp", stop=5e-9),
     "demux": Bench("benches/divdemux/demux_tran.sp", stop=12e-9),
@@ -184,13 +192,73 @@ def ctle_ac(corner):
     return dict(zip(names, need(found, names, "ctle_ac")))
 
 
-def ctle_tran(corner):
-    found = run_deck("ctle_tran", corner.folder, corner.header, corner.netlist)
+def ctle_tran(corner, name="ctle_tran"):
+    found = run_deck(name, corner.folder, corner.header, corner.netlist)
     names = ["tail_op_vds_mv", "tail_op_headroom_mv", "tail_vds_min_mv", "tail_vdsat_mv", "tail_headroom_mv",
              "out_cm_mean_v", "out_cm_min_v", "out_cm_max_v", "compression_db", "tran_reached_end"]
-    values = dict(zip(names, need(found, names, "ctle_tran")))
+    values = dict(zip(names, need(found, names, name)))
     if values.pop("tran_reached_end") != 1:
-        raise StudyError("ctle_tran: the transient did not reach its end")
+        raise StudyError(f"{name}: the transient did not reach its end")
+    return values
+
+
+def ctle_tran_shunt(corner):
+    return ctle_tran(corner, "ctle_tran_shunt")
+
+
+# slicer resolve with its input common mode set by hand in place of the CTLE's; an edge that never
+# resolves fails the run
+SLICER_DECK = "benches/slicer/slicer_resolve.sp"
+SLICER_CM_LINE = "alter vcm dc = cm_v"
+SLICER_CM_VOLTS = tuple(round(0.38 + 0.02 * step, 3) for step in range(12))
+SLICER_LIMIT_PS = 45.0
+DESIGN_RANGE = (0.45, 0.52)
+
+
+def slicer_deck_at(text, volts):
+    lines = text.splitlines()
+    places = [index for index, line in enumerate(lines) if line.strip() == SLICER_CM_LINE]
+    if len(places) != 1:
+        raise StudyError(f"the slicer deck has {len(places)} lines '{SLICER_CM_LINE}', one expected")
+    lines[places[0]] = f"alter vcm dc = {volts:.4f}"
+    return "\n".join(lines) + "\n"
+
+
+def passing_span(volts, resolve_ps, limit_ps, inside):
+    """Lowest and highest common mode of the run of passing points that holds every point of inside."""
+    volts = np.asarray(volts, dtype=float)
+    passing = np.asarray(resolve_ps, dtype=float) <= limit_ps
+    if np.any(np.diff(volts) <= 0):
+        raise StudyError("common modes must rise")
+    held = np.flatnonzero((volts >= inside[0] - 1e-9) & (volts <= inside[1] + 1e-9))
+    if held.size == 0:
+        raise StudyError("no common mode inside the design range")
+    if not np.all(passing[held]):
+        return float("nan"), float("nan")
+    low, high = held[0], held[-1]
+    while low > 0 and passing[low - 1]:
+        low -= 1
+    while high < len(volts) - 1 and passing[high + 1]:
+        high += 1
+    return float(volts[low]), float(volts[high])
+
+
+def slicer_cm(corner):
+    text = (ROOT / SLICER_DECK).read_text()
+    values, resolves = {}, []
+    for volts in SLICER_CM_VOLTS:
+        deck = corner_deck(slicer_deck_at(text, volts), corner.header, corner.netlist)
+        name = f"slicer_cm{round(volts * 1000):d}"
+        (resolve,) = need(figures(run_spice(deck, corner.folder, name)), ["resolve_ps"], name)
+        resolves.append(resolve)
+        values[f"resolve_cm{round(volts * 1000):d}_ps"] = resolve
+    low, high = passing_span(SLICER_CM_VOLTS, resolves, SLICER_LIMIT_PS, DESIGN_RANGE)
+    values["resolve_design_max_ps"] = max(value for volts, value in zip(SLICER_CM_VOLTS, resolves)
+                                          if DESIGN_RANGE[0] - 1e-9 <= volts <= DESIGN_RANGE[1] + 1e-9)
+    values["cm_low_v"] = low
+    values["cm_high_v"] = high
+    values["cm_low_at_grid_end"] = float(low == SLICER_CM_VOLTS[0])
+    values["cm_high_at_grid_end"] = float(high == SLICER_CM_VOLTS[-1])
     return values
 
 
@@ -256,7 +324,8 @@ def setup_hold(corner):
     return result
 
 
-COMMANDS = {"bias": bias, "ctle_ac": ctle_ac, "ctle_tran": ctle_tran, "pi_op": pi_op,
+COMMANDS = {"bias": bias, "ctle_ac": ctle_ac, "ctle_tran": ctle_tran, "ctle_tran_shunt": ctle_tran_shunt,
+            "slicer_cm": slicer_cm, "pi_op": pi_op,
             "pi_curve": pi_curve, "div": div, "demux": demux, "setup_hold": setup_hold}
 
 
