@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Interpolator settling after one-code steps, with the doubled wire load taken back off chosen nets."""
+"""Interpolator settling after one-code steps, with the doubled wire load taken back off chosen nets,
+and the curve bench's timing on two code windows for a candidate interpolator netlist."""
 import argparse
 import re
 import shutil
@@ -29,6 +30,11 @@ VARIANTS = {
     "pi_code_nets_015": lambda net: re.fullmatch(r"wb?\[\d+\]", net) is not None,
 }
 WIRE = re.compile(r"^(Cwire_\d+\s+(\S+)\s+0\s+\{)(\S+)(\s*\*cscale\}.*)$")
+
+# screen windows: the worst timed moves sit just after the quadrant changes at codes 0 and 32, and
+# each window is entered from code 0 and jumps, so its first codes only settle that jump
+WINDOWS = {"wrap": [0] + list(range(52, 64)) + [0, 1, 2, 3], "middle": [0] + list(range(22, 36))}
+JUMP_CODES = 4
 
 
 def cells_with(text, keep):
@@ -90,9 +96,10 @@ def timed_moves(path, stop, vdd, codes=CODES):
     return moves, arrivals
 
 
-def curve_moves(path, vdd):
-    """Worst move (ps) between the two timed rises or falls of any code, for each output edge of a whole curve."""
-    _, ends = bench_pi.schedule(bench_pi.pi_code.CODES)
+def edge_moves(path, vdd, count, skip=0):
+    """Worst move (ps) between the two timed rises or falls of any code after the first skip, and its index,
+    for each output edge of a curve deck that stepped through count codes."""
+    _, ends = bench_pi.schedule(count)
     waves = bench_pi.read_waveforms(path, ends[-1] + 5e-12)
     worst = {}
     for output in bench_pi.OUTPUTS:
@@ -105,8 +112,54 @@ def curve_moves(path, vdd):
                     raise spice.SpiceError(f"pi_settle: {path}: fewer than two {output} edges before {end * 1e12:.1f} ps")
                 moves.append(abs(float(bench_pi.wrapped(held[-1] - held[-2]))) * 1e12)
                 start = end
-            worst[f"{output}_{'rise' if rising else 'fall'}"] = (max(moves), int(np.argmax(moves)))
+            timed = moves[skip:]
+            worst[f"{output}_{'rise' if rising else 'fall'}"] = (max(timed), skip + int(np.argmax(timed)))
     return worst
+
+
+def curve_moves(path, vdd):
+    """Worst move (ps) between the two timed rises or falls of any code, for each output edge of a whole curve."""
+    return edge_moves(path, vdd, bench_pi.pi_code.CODES)
+
+
+def swap_cell(cells, replacement, name="agarin_pi"):
+    """cells text with subckt name replaced by the one in replacement."""
+    def span(lines):
+        starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+        if len(starts) != 1:
+            raise ValueError(f"pi_settle: {len(starts)} definitions of {name}, one needed")
+        for index in range(starts[0] + 1, len(lines)):
+            words = lines[index].split()
+            if words[:1] == [".subckt"]:
+                break
+            if words[:1] == [".ends"]:
+                return starts[0], index + 1
+        raise ValueError(f"pi_settle: {name} has no .ends")
+
+    lines, new = cells.splitlines(), replacement.splitlines()
+    begin, end = span(lines)
+    new_begin, new_end = span(new)
+    return "\n".join(lines[:begin] + new[new_begin:new_end] + lines[end:]) + "\n"
+
+
+def screen(run, out, vdd, pi=None):
+    """The curve deck on each screen window at the bench's dwell, with agarin_pi taken from pi if given."""
+    cells = (run / "cells.spice").read_text()
+    if pi is not None:
+        cells = swap_cell(cells, pi.read_text())
+    load, _ = bench_pi.pi_loads(None)
+    results = {}
+    for window, codes in WINDOWS.items():
+        folder = out / window
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text(cells)
+        changes, ends = bench_pi.schedule(len(codes))
+        deck = bench_pi.code_deck(run / "header.spice", [folder / "cells.spice"], load, codes, changes,
+                                  ends[-1] + 5e-12, "screen.data")
+        spice.run(deck, folder, "screen")
+        for edge, (move, index) in edge_moves(folder / "screen.data", vdd, len(codes), JUMP_CODES).items():
+            results[f"{window}_{edge}"] = (move, codes[index])
+    return results
 
 
 def main(arguments=None):
@@ -115,11 +168,17 @@ def main(arguments=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--out", type=Path)
     parser.add_argument("--curves", type=Path, nargs="*", default=[], help="pi_curve.data files to scan whole")
+    parser.add_argument("--screen", action="store_true", help="run the screen windows rather than the load variants")
+    parser.add_argument("--pi", type=Path, help="agarin_pi netlist for the screen in place of the run's")
     args = parser.parse_args(arguments)
     if args.run and not args.out:
         parser.error("a run needs --out")
     if not (args.run or args.curves):
         parser.error("give a run, curves or both")
+    if (args.screen or args.pi) and not args.run:
+        parser.error("the screen needs a run")
+    if args.pi and not args.screen:
+        parser.error("--pi is used by the screen only")
 
     status = 0
     for index, path in enumerate(args.curves):
@@ -134,6 +193,20 @@ def main(arguments=None):
             print(f"curve{index}_{edge}_worst_move_ps = {move:.3f}")
             print(f"curve{index}_{edge}_worst_code = {code}")
     if not args.run:
+        cpu.report()
+        return status
+
+    if args.screen:
+        try:
+            results = screen(args.run, args.out, args.vdd, args.pi)
+        except (spice.SpiceError, OSError, ValueError) as error:
+            print(f"screen: {error}", file=sys.stderr)
+            cpu.report()
+            return 1
+        for name, (move, code) in results.items():
+            print(f"screen_{name}_worst_move_ps = {move:.3f}")
+            print(f"screen_{name}_worst_code = {code}")
+        print(f"screen_worst_move_ps = {max(move for move, _ in results.values()):.3f}")
         cpu.report()
         return status
 
