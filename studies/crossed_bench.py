@@ -210,7 +210,7 @@ def ctle_tran_shunt(corner):
 # resolves fails the run
 SLICER_DECK = "benches/slicer/slicer_resolve.sp"
 SLICER_CM_LINE = "alter vcm dc = cm_v"
-SLICER_CM_VOLTS = tuple(round(0.38 + 0.02 * step, 3) for step in range(12))
+SLICER_CM_VOLTS = tuple(sorted({round(0.38 + 0.02 * step, 3) for step in range(12)} | {0.45}))
 SLICER_LIMIT_PS = 45.0
 DESIGN_RANGE = (0.45, 0.52)
 
