@@ -16,6 +16,14 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
+# a port buffer on wck makes the tree builder take the word clock as already buffered and
+# skip it, so only inputs get port buffers
+export BUFFER_PORTS_ARGS = -inputs
+
+# timing-driven global placement aborts in OpenSTA's required-time search (an out-of-range
+# index during rebuffering, open upstream), so placement is wirelength-driven
+export GPL_TIMING_DRIVEN = 0
+
 # floorplan
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.60
@@ -23,6 +31,10 @@ export PLACE_DENSITY = 0.60
 # margins in ps, the SDC's unit
 export HOLD_SLACK_MARGIN = 15
 export SETUP_SLACK_MARGIN = 5
+
+# setup repair works on the worst 5 % of the failing endpoints. Over all of them it ran for
+# more than ten minutes after cts and moved the worst slack by 0.1 ns.
+export TNS_END_PERCENT = 5
 
 # flow/run.py writes both hooks into the run folder. The SDC is sourced again after cts,
 # because the port budgets count from the built tree's mean arrival.

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 import json
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,7 +69,8 @@ def read_corner_slack(path):
             if words[0] == "time_unit" and len(words) == 2:
                 unit = float(words[1])
                 continue
-            if len(words) == 3 and words[0] in CORNERS and words[1] in CHECKS:
+            # an infinite slack means no path was timed, which is never a pass
+            if len(words) == 3 and words[0] in CORNERS and words[1] in CHECKS and math.isfinite(float(words[2])):
                 slack[words[0], words[1]] = float(words[2])
                 continue
         except ValueError:
@@ -86,15 +87,17 @@ def read_corner_slack(path):
     return figures
 
 
-def read_route_violations(path):
-    """Violations in the detailed router's DRC report."""
+def read_route_violations(report, metrics):
+    """Violations in the detailed router's DRC report, which must agree with the router's own count."""
     count = 0
-    for number, line in enumerate(read_text(path).splitlines(), 1):
-        text = line.strip()
-        if text.startswith("violation type:"):
+    for number, line in enumerate(read_text(report).splitlines(), 1):
+        if line.startswith("violation type:"):
             count += 1
-        elif text and not re.match(r"(srcs:|bbox = |cell )", text):
-            raise FlowError(f"{path}:{number}: unparsed line {line!r}")
+        elif line.strip() and not line[0].isspace():
+            raise FlowError(f"{report}:{number}: unparsed line {line!r}")
+    routed = read_metrics(metrics, ["detailedroute__route__drc_errors"])["detailedroute__route__drc_errors"]
+    if routed != count:
+        raise FlowError(f"{report} lists {count} violations, the router counted {routed}")
     return count
 
 
@@ -195,7 +198,7 @@ def main():
         tail = Path("asap7") / "agarin_logic" / "base"
         reports, results, logs = (work / kind / tail for kind in ("reports", "results", "logs"))
         figures = read_corner_slack(reports / "6_corner_slack.rpt")
-        figures["route_violations"] = read_route_violations(reports / "5_route_drc.rpt")
+        figures["route_violations"] = read_route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.json")
         figures["derate_pct"] = read_derate_pct(results / "6_final.sdc")
         extra = read_metrics(logs / "6_report.json", ["finish__design__instance__count__stdcell",
                                                       "finish__design__core__area"])

@@ -1,0 +1,7 @@
+current_design agarin_logic
+create_clock -name ck2 -period 500.0000 [get_ports {ck2}]
+set_timing_derate -net_delay -late 1.0600
+set_timing_derate -cell_delay -late 1.0500
+set_timing_derate -cell_delay -early 0.9500
+set_timing_derate -net_delay -early 0.9700
+set_timing_derate -cell_check -early 0.9900
