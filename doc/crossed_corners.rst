@@ -73,12 +73,12 @@ Corners
      - 1.10
      - ff_hot
 
-The two supply crossings keep the R and C spread and the temperature of their process's locked corner. No single supply and temperature is worst for every figure of the two R and C crossings. Each was therefore run at both temperatures with every bench, and at the other supply with the short benches (bias, return loss, CTLE, slicer and interpolator operating point). With low R and C, slow transistors are worst at 125 °C for the slicer, the interpolator tail and the bias output devices, and at -40 °C for the CTLE tail. With high R and C, fast transistors are worst at -40 °C for return loss, and at 125 °C for the bias current error. The CTLE output common mode follows the supply, so the high supply sets its upper end and the low supply its lower end.
+The configuration also holds the typical corner (tt, 0.70 V, 25 °C, rscale and cscale 1.00), so that an attempt can be compared at all five locked corners. The two supply crossings keep the R and C spread and the temperature of their process's locked corner. No single supply and temperature is worst for every figure of the two R and C crossings. Each was therefore run at both temperatures with every bench, and at the other supply with the short benches (bias, return loss, CTLE, slicer and interpolator operating point). With low R and C, slow transistors are worst at 125 °C for the slicer, the interpolator tail and the bias output devices, and at -40 °C for the CTLE tail. With high R and C, fast transistors are worst at -40 °C for return loss, and at 125 °C for the bias current error. The CTLE output common mode follows the supply, so the high supply sets its upper end and the low supply its lower end.
 
 Benches and rows
 ----------------
 
-The configuration ``studies/crossed.toml`` holds the corners above and the locked corners named in the table. ``signoff sim`` runs one bench at one corner and writes the corner header (models, temperature, vdd, rscale and cscale) and the cell netlists. The return-loss and slicer benches are the sign-off decks themselves. The other design decks are run by ``studies/crossed_bench.py``, which replaces each deck's own corner and netlist includes with the signoff header and cells, checks that the transient reached its stop time, and prints the deck's figures. It adds two lines to the CTLE transient deck, which print the tail Vds less Vdsat at the operating point, and stops that bench after five minutes. Every row below is judged by ``signoff sim`` and applies at every corner of the study.
+The configuration ``studies/crossed.toml`` holds the corners above and the locked corners named in the table. ``signoff sim`` runs one bench at one corner and writes the corner header (models, temperature, vdd, rscale and cscale) and the cell netlists. The return-loss and slicer benches are the sign-off decks themselves. The other design decks are run by ``studies/crossed_bench.py``, which replaces each deck's own corner and netlist includes with the signoff header and cells, checks that the transient reached its stop time, and prints the deck's figures. It adds two lines to the CTLE transient deck, which print the tail Vds less Vdsat at the operating point, and stops that bench after five minutes. Two benches were added for the attempts below and are not part of ``make crossed``. The ``ctle_tran_shunt`` bench is the CTLE transient with 1 Tohm from every node to ground, which lets the deck finish where the slicer stand-ins stall it. The ``slicer_cm`` bench runs the slicer deck once for each input common mode in place of the CTLE's, and prints the resolve time at each and the span of common modes around 0.45 to 0.52 V that resolves within 45 ps. Every row below is judged by ``signoff sim`` and applies at every corner of the study.
 
 .. list-table::
    :header-rows: 1
@@ -99,9 +99,17 @@ The configuration ``studies/crossed.toml`` holds the corners above and the locke
      - ``benches/frontend/ctle_ac.sp``, ``benches/frontend/ctle_tran.sp``
      - output common mode, and tail Vds less Vdsat, both at the operating point
      - 0.45 to 0.52 V (the slicer's range), at least 0 mV
+   * - CTLE
+     - ``benches/frontend/ctle_tran.sp`` with ``.option rshunt=1e12`` (``ctle_tran_shunt``)
+     - tail Vds less Vdsat at the operating point
+     - at least 0 mV
    * - slicer
      - ``benches/slicer/slicer_resolve.sp``
      - clock to SR output for 20 mV at the CTLE's common mode
+     - at most 45 ps (specification)
+   * - slicer
+     - ``benches/slicer/slicer_resolve.sp``, input common mode set by hand (``slicer_cm``)
+     - clock to SR output for 20 mV at input common modes of 0.38 to 0.60 V in steps of 20 mV and at 0.45 V, worst of 0.45 to 0.52 V
      - at most 45 ps (specification)
    * - interpolator
      - ``benches/pi/pi_operating_point.sp``, data curve
@@ -121,7 +129,7 @@ The data curve steps the data interpolator through its 64 codes in one transient
 Results
 -------
 
-All figures are schematic. The demultiplexer bench compares 272 bits (17 words), and 288 bits at ff_high_rc_cold. A result of fails means that a row of the table above was missed or not measured at that crossing.
+All figures are schematic. The tail figure at ff_high_rc_low_vdd comes from the ``ctle_tran_shunt`` run of the attempts, and every other figure from ``make crossed``. The demultiplexer bench compares 272 bits (17 words), and 288 bits at ff_high_rc_cold. A result of fails means that a row of the table above was missed or not measured at that crossing.
 
 .. csv-table::
    :header: "Block", "Bench", "Crossing", "Figure", "Nearest locked corner", "Result"
@@ -150,7 +158,7 @@ All figures are schematic. The demultiplexer bench compares 272 bits (17 words),
    "CTLE", "ctle_ac, ctle_tran", "ss_low_rc_high_vdd", "common mode 0.523 V, tail 220 mV", "common mode 0.477 V, tail 186 mV (ss_cold)", "fails"
    "CTLE", "ctle_ac, ctle_tran", "ff_high_rc", "common mode 0.481 V, tail 279 mV", "common mode 0.488 V, tail 267 mV (ff_hot)", "works"
    "CTLE", "ctle_ac, ctle_tran", "ff_high_rc_cold", "common mode 0.506 V, tail 255 mV", "common mode 0.510 V, tail 246 mV (ff_cold)", "works"
-   "CTLE", "ctle_ac, ctle_tran", "ff_high_rc_low_vdd", "common mode 0.441 V, transient did not finish", "common mode 0.488 V, tail 267 mV (ff_hot)", "fails"
+   "CTLE", "ctle_ac, ctle_tran", "ff_high_rc_low_vdd", "common mode 0.441 V, tail 237 mV (ctle_tran_shunt)", "common mode 0.488 V, tail 267 mV (ff_hot)", "fails"
    "slicer", "slicer_resolve", "ss_high_vdd", "resolve 29.9 ps", "resolve 36.2 ps (ss_cold)", "works"
    "slicer", "slicer_resolve", "ff_low_vdd", "resolve 28.7 ps", "resolve 25.9 ps (ff_hot)", "works"
    "slicer", "slicer_resolve", "ss_low_rc", "resolve 35.5 ps", "resolve 36.2 ps (ss_cold)", "works"
@@ -200,4 +208,128 @@ CTLE bias current more than 5 % high on fast transistors
    The CTLE output of the bias runs 6.1 % above vdd / (7 kohm x rscale) at ff_high_rc and 5.4 % at ff_high_rc_low_vdd, as it does at the locked ff_hot (5.4 %), while the interpolator outputs stay within 2.2 %. The CTLE output stack drains into the CTLE's diode, which sits at 0.16 V at ff_hot, while the reference stack's drain sits at vdd / 2, so the output stack sees more Vds and carries more current. The 5 % bound is the study's own. The common mode at ff_high_rc stays within range (0.481 V). Listed.
 
 CTLE transient at ff_high_rc_low_vdd
-   The CTLE transient deck does not finish at ff_high_rc_low_vdd. Its operating point gives 237 mV of tail headroom, but the 8.2 ns transient, which takes 3 to 6 CPU seconds at every other corner, was stopped after 11.7 CPU minutes on the first termination netlist and reached the bench's five-minute limit on the new one. The cause was not found, so the transient figures at that corner are not measured. Listed.
+   The CTLE transient deck does not finish at ff_high_rc_low_vdd. Its operating point gives 237 mV of tail headroom, but the 8.2 ns transient, which takes 3 to 6 CPU seconds at most other corners, was stopped after 11.7 CPU minutes on the first termination netlist and reached the bench's five-minute limit on the new one. The cause is the deck's slicer stand-ins and not the CTLE (see Attempts). With ``.option rshunt=1e12`` the deck finishes at every corner of the study, and the figures at that corner are a tail headroom of 237 mV at the operating point and 75 mV over the transient.
+
+Attempts
+--------
+
+The three open items were worked on after the study. Each design attempt is a patch of ``agarin_bias.sch`` or ``agarin_ctle.sch`` in ``studies/crossed/attempts/``. The script ``studies/crossed/attempt.sh NAME BENCH CORNER...`` copies the schematics and scripts to ``build/crossed_attempts/NAME/``, applies the patch there, netlists the copy with 0.15 fF of wire load into its own folder, and runs one study bench a corner through ``signoff sim`` with ``-D netlist=`` set to that folder. The name ``base`` runs the product schematics the same way. The product schematics are not changed by any attempt, and ``studies/crossed/summary.py`` lists the figures of the runs. The 166 bench runs of the attempts printed about 1,100 CPU seconds, 793 of them in the six ``slicer_cm`` sweeps, and the slicer and return-loss decks print no CPU figure. The diagnosis of the transient and the hand-edited netlists took about 800 CPU seconds more, most of it in runs stopped at their limits. Every figure below is schematic, from runs made on 2026-12-20 with at most two ngspice processes at a time, at commit 440d7c3 or later of the study files and on the netlists of commit 995dad3.
+
+CTLE bias current
+~~~~~~~~~~~~~~~~~
+
+The error of the CTLE output is positive at every corner, from +1.6 % (ss_low_rc) to +6.1 % (ff_high_rc), so it is a systematic offset that grows with the output device's excess Vds and with the fast process. Three patches were run with the bias and ``ctle_ac`` benches at the eight crossings and the four locked corners ss_cold, ss_hot, ff_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst bias error
+     - Least saturation margin
+     - Output common mode
+   * - ``bias_trim``
+     - N11 and N12 (the CTLE output) at 62 fins in place of 64
+     - 2.8 % (ff_high_rc)
+     - 81 mV (ss_low_rc_hot)
+     - 0.448 to 0.529 V, out of range at ss_high_vdd, ss_low_rc_high_vdd and ff_high_rc_low_vdd
+   * - ``bias_long``
+     - N9 to N16 (every device on pgate) at l=40n
+     - 2.6 % (ss_low_rc_hot)
+     - 38 mV (ss_low_rc_hot)
+     - 0.449 to 0.526 V, out of range at the same three corners
+   * - ``ctle_follower``
+     - the CTLE's diode N5 and tails driven from a follower (N6, slvt, 8 fins) and its load (N7, 40 fins), so that N5 drains one Vgs above its gate
+     - 6.1 % (ss_low_rc)
+     - 29 mV (ss_low_rc)
+     - 0.470 to 0.560 V, out of range at four corners
+
+Both ``bias_trim`` and ``bias_long`` meet the 5 % bound at every corner run. The trim centres the offset and leaves the spread of 4.5 %, while the longer devices shrink the offset itself, since a device of l=40n changes its current by about 8 % for a Vds step that changes a device of l=20n by 13 % (nmos_lvt at ff_hot, Vgs 0.2 V, Vds 0.16 against 0.35 V). Both lower the CTLE current, so the common mode rises and ss_high_vdd, which was within range, goes over 0.52 V. The follower overshoots at the slow corners: the diode's drain rises to 0.47 V at ss_cold, so the CTLE output of the bias sees less Vds than the reference and runs 4.9 % low there and 6.1 % low at ss_low_rc. Neither bias attempt is offered alone, because each moves the common-mode item further out. The combined attempt ``cm_long`` below carries ``bias_long`` unchanged.
+
+CTLE output common mode
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every drop in the CTLE is a fixed fraction of vdd, so the common mode is r x vdd with r set by the loads and the mirror ratios. A single r meets 0.45 to 0.52 V over 0.665 to 0.735 V only between 0.677 and 0.707, a window of 0.030, and the product spreads r from 0.654 (ff_high_rc) to 0.720 (ss_low_rc). No change of a load or a ratio alone can fit, so the spread itself must shrink. Most of it is the tail mirror: the CTLE's supply current against ten times its bias input is 1.00 at ss_cold and 1.15 at ff_hot and ff_high_rc_low_vdd, because the diode drains at 0.16 V at ff_hot while the tails sit at 0.36 V. The bias adds its +1.6 to +6.1 %.
+
+The slicer's own range was measured with ``slicer_cm`` on the product netlists, 13 runs a corner and 110 to 158 CPU seconds a corner. It was run at the four slow and fast locked corners, at tt and at ss_low_rc_hot, the slowest crossing for the slicer. A 20 mV input resolves within 45 ps from 0.40 V at ss_cold and ss_hot (51.5 and 45.1 ps at 0.38 V), and from 0.38 V or lower at the other four corners, up to 0.60 V, the top of the sweep, at all six. The worst resolve within 0.45 to 0.52 V is 39.4 ps, at ss_hot and 0.45 V. The slicer therefore leaves at least 50 mV below and 80 mV above the 0.45 to 0.52 V range, which is kept as the study's design range.
+
+Three attempts were made on the spread:
+
+#. ``ctle_follower`` (above) moves the diode's drain toward the tails' Vds, but a follower's Vgs grows at the slow corners, where the tails need it least. r spreads from 0.698 (ff_high_rc) to 0.774 (ss_low_rc), wider than the product's, and the common mode runs 0.470 to 0.560 V.
+#. The CTLE tails and diode at l=40n, on hand-edited netlists run with the study's runner outside ``signoff sim`` at ss_cold, ff_hot, ss_low_rc_high_vdd and ff_high_rc_low_vdd. r spreads from 0.688 to 0.719 there, about half of the product's spread. At l=60n r moved by less than 0.004 more, so l=40n was kept.
+#. ``cm_long`` joins ``bias_long`` with the CTLE tails N3 and N4 and the diode N5 at l=40n, and sets N5 at 378 fins (a mirror ratio of 5.29 in place of 5.00) to centre r in its window. With the tails at l=40n and N5 at 400 fins, on hand-edited netlists run with the study's runner, r spread from 0.694 to 0.725 over the twelve corners, and the corners of each supply then asked for 4.2 to 7.0 % more tail current. The common mode is 0.453 V (ff_high_rc_low_vdd) to 0.517 V (ss_low_rc_high_vdd) at every crossing and every locked corner.
+
+The ``cm_long`` attempt meets the bias row (at most 2.6 %, margin at least 38 mV), the common-mode row, the tail rows, the slicer row and the return-loss row at all eight crossings and all five locked corners. The transient was run with ``ctle_tran_shunt`` at all thirteen corners and with the plain deck at ss_cold, ss_hot, ff_hot, ff_cold and ff_high_rc_low_vdd, where it stopped at ff_cold with a time step too small at the node ``vslicer#branch`` after 0.25 ps and a singular matrix at an internal node of the stand-in ``nsp3``. Its figures at the locked corners, against the product:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - Peaking at 8 GHz (dB)
+     - Common mode (V)
+     - CTLE bias (uA)
+     - Tail headroom, transient (mV)
+     - Slicer resolve (ps)
+   * - tt
+     - -3.58 to -3.88
+     - 9.39 to 9.70
+     - 0.487 to 0.487
+     - 103.5 to 100.8
+     - 82 to 68
+     - 28.9 to 28.9
+   * - ss_cold
+     - -3.38 to -3.58
+     - 10.64 to 10.98
+     - 0.477 to 0.470
+     - 84.2 to 82.8
+     - 56 to 34
+     - 36.2 to 36.4
+   * - ss_hot
+     - -4.42 to -4.63
+     - 9.26 to 9.47
+     - 0.457 to 0.459
+     - 85.4 to 83.3
+     - 61 to 44
+     - 39.3 to 39.2
+   * - ff_cold
+     - -3.02 to -3.44
+     - 8.49 to 8.92
+     - 0.510 to 0.512
+     - 128.8 to 124.6
+     - 108 to 97
+     - 22.3 to 22.3
+   * - ff_hot
+     - -4.35 to -4.61
+     - 7.62 to 7.97
+     - 0.488 to 0.500
+     - 130.2 to 125.3
+     - 128 to 118
+     - 25.9 to 25.8
+
+The product's figures at tt and the transient headroom at every corner are from the ``base`` runs above, and the others are from ``make crossed``. The longer tails raise Vdsat from 59 to 70 mV at ss_cold, which takes 22 mV from the lowest tail headroom over the transient of the CTLE deck. The lane's own headroom, the interpolator curve on the new bias and the eye were not run with the attempt.
+
+CTLE transient
+~~~~~~~~~~~~~~
+
+The plain deck at ff_high_rc_low_vdd takes 7,963 Newton iterations for its first 20 ps (309 time points), against 174 iterations (34 points) at ff_hot, and ngspice reports a singular matrix at the internal node ``nsn3#t``. Run with stops every 0.25 ns, it had not reached 0.25 ns after 60 CPU seconds. The same 20 ps take 58 iterations with the eight slicer stand-ins removed, and 59 with their sources held 1 mV below their drains. The stand-ins are nmos_lvt devices whose drain and source are both ``slicertail``, so they sit at exactly zero Vds, and the BSIM-CMG model converges badly there. The stall is therefore in the bench and the simulator, not a state of the CTLE or the bias. The operating point is ordinary (237 mV of tail headroom), and the trouble moves from corner to corner: the plain deck took 59 CPU seconds at ff_cold and 29 s at ff_high_rc in these runs, against 37.5 and 24.2 s in the study, and it aborted at ff_cold on the ``cm_long`` netlists.
+
+Deck options were tried on copies of the deck at ff_high_rc_low_vdd, ff_hot, ff_cold and ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Result
+   * - ``method=gear``
+     - 20 ps not reached in 100 CPU s at ff_high_rc_low_vdd
+   * - ``reltol=1e-4``
+     - 3,213 iterations for the first 20 ps, still slow
+   * - ``gmin=1e-15``
+     - finishes at ff_high_rc_low_vdd (4.6 s), stops at the 120 s limit at ff_hot
+   * - ``rshunt=1e10``
+     - finishes at ff_high_rc_low_vdd (4.6 s), stops at the 120 s limit at ff_cold
+   * - ``rshunt=1e12``
+     - finishes at every corner tried, in 3.7 to 28 CPU s
+
+With ``rshunt=1e12`` the figures of ff_hot, ff_high_rc, ff_cold, ss_cold and ff_low_vdd agree with the plain deck within 0.4 mV of tail headroom and 0.5 mV of common mode. The study's runner therefore has the ``ctle_tran_shunt`` bench, which finishes at all thirteen corners in 3.4 to 26.5 CPU s and gives 237 mV of headroom at the operating point and 75 mV over the transient at ff_high_rc_low_vdd. The option only changes which corner is slow, so the plain deck is left as it is. The fix belongs in the CTLE decks, where the stand-ins can be given a real Vds.
