@@ -7,15 +7,18 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$root"
 work=build/crossed_attempts/$name
 
-# patched copy, netlisted once
-if [ ! -f "$work/netlist/agarin_bias.spice" ]; then
+# patched copy, netlisted again whenever the patch or a schematic is newer than the last netlist
+patch_file=studies/crossed/attempts/$name.patch
+stamp=$work/netlist/done
+if [ ! -f "$stamp" ] || [ -n "$(find xschem scripts/netlist.py $([ "$name" = base ] || echo "$patch_file") -newer "$stamp" 2>/dev/null | head -1)" ]; then
   rm -rf "$work/tree" "$work/netlist"
   mkdir -p "$work/tree"
   cp -r xschem scripts "$work/tree/"
   if [ "$name" != base ]; then
-    patch -p1 -d "$work/tree" < "studies/crossed/attempts/$name.patch"
+    patch -p1 -d "$work/tree" < "$patch_file"
   fi
   python3 "$work/tree/scripts/netlist.py" "$work"/tree/xschem/agarin_*.sch --out "$work/netlist" --cwire 0.15f
+  touch "$stamp"
 fi
 
 # one signoff run a corner; the figures land in the corner's folder

@@ -6,17 +6,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
-ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (.*) at (\w+)$")
+PAIR = re.compile(r"^(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b")
 
 
 def read_log(path):
     figures, rows = {}, {}
     for line in path.read_text(errors="replace").splitlines():
         match = FIGURES.match(line)
-        if match and "=" in match.group(3) and not line.startswith("row "):
-            for item in match.group(3).split(", "):
-                name, _, value = item.partition("=")
-                figures[name.strip()] = float(value)
+        if match and not line.startswith("row "):
+            items = [PAIR.match(item) for item in match.group(3).split(", ")]
+            if all(items):
+                figures.update((item.group(1), float(item.group(2))) for item in items)
         match = ROW.match(line)
         if match:
             rows[match.group(1)] = match.group(2)
@@ -43,7 +44,7 @@ def main():
             failed = 1
             continue
         shown = " ".join(f"{name}={figures[name]:.4g}" for name in args.names)
-        missed = [name for name, verdict in rows.items() if verdict == "missed"]
+        missed = [name for name, verdict in rows.items() if verdict != "met"]
         print(f"{log.stem:20s} {shown}  missed: {', '.join(missed) or 'none'}")
     return failed
 
