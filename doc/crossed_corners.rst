@@ -213,7 +213,7 @@ CTLE transient at ff_high_rc_low_vdd
 Attempts
 --------
 
-The three open items were worked on after the study. Each design attempt is a patch of ``agarin_bias.sch`` or ``agarin_ctle.sch`` in ``studies/crossed/attempts/``. The script ``studies/crossed/attempt.sh NAME BENCH CORNER...`` copies the schematics and scripts to ``build/crossed_attempts/NAME/``, applies the patch there, netlists the copy with 0.15 fF of wire load into its own folder, and runs one study bench a corner through ``signoff sim`` with ``-D netlist=`` set to that folder. The name ``base`` runs the product schematics the same way. The product schematics are not changed by any attempt, and ``studies/crossed/summary.py`` lists the figures of the runs. The 166 bench runs of the attempts printed about 1,100 CPU seconds, 793 of them in the six ``slicer_cm`` sweeps, and the slicer and return-loss decks print no CPU figure. The diagnosis of the transient and the hand-edited netlists took about 800 CPU seconds more, most of it in runs stopped at their limits. Every figure below is schematic, from runs made on 2026-12-20 with at most two ngspice processes at a time, at commit 440d7c3 or later of the study files and on the netlists of commit 995dad3.
+The three open items were worked on after the study. Each design attempt is a patch of ``agarin_bias.sch`` or ``agarin_ctle.sch`` in ``studies/crossed/attempts/``. The script ``studies/crossed/attempt.sh NAME BENCH CORNER...`` copies the schematics and scripts to ``build/crossed_attempts/NAME/``, applies the patch there, netlists the copy with 0.15 fF of wire load into its own folder, and runs one study bench a corner through ``signoff sim`` with ``-D netlist=`` set to that folder. The name ``base`` runs the product schematics the same way. ``make crossed-attempts`` repeats every run below, one ngspice process at a time. The product schematics are not changed by any attempt, and ``studies/crossed/summary.py`` lists the figures of the runs. The 166 bench runs of the attempts printed about 1,100 CPU seconds, 793 of them in the six ``slicer_cm`` sweeps, and the slicer and return-loss decks print no CPU figure. The diagnosis of the transient and the hand-edited netlists took about 800 CPU seconds more, most of it in runs stopped at their limits. Every figure below is schematic, from runs made on 2026-12-20 with at most two ngspice processes at a time, at commit 440d7c3 or later of the study files and on the netlists of commit 995dad3.
 
 CTLE bias current
 ~~~~~~~~~~~~~~~~~
@@ -332,4 +332,4 @@ Deck options were tried on copies of the deck at ff_high_rc_low_vdd, ff_hot, ff_
    * - ``rshunt=1e12``
      - finishes at every corner tried, in 3.7 to 28 CPU s
 
-With ``rshunt=1e12`` the figures of ff_hot, ff_high_rc, ff_cold, ss_cold and ff_low_vdd agree with the plain deck within 0.4 mV of tail headroom and 0.5 mV of common mode. The study's runner therefore has the ``ctle_tran_shunt`` bench, which finishes at all thirteen corners in 3.4 to 26.5 CPU s and gives 237 mV of headroom at the operating point and 75 mV over the transient at ff_high_rc_low_vdd. The option only changes which corner is slow, so the plain deck is left as it is. The fix belongs in the CTLE decks, where the stand-ins can be given a real Vds.
+With ``rshunt=1e12`` the figures of ff_hot, ff_high_rc, ff_cold, ss_cold and ff_low_vdd agree with the plain deck within 0.4 mV of tail headroom and 0.5 mV of common mode. The study's runner therefore has the ``ctle_tran_shunt`` bench, which finishes at all thirteen corners in 3.4 to 26.5 CPU s and gives 237 mV of headroom at the operating point and 75 mV over the transient at ff_high_rc_low_vdd. The option only changes which corner is slow, so the plain deck is left as it is. The fix belongs in the CTLE decks, where the stand-ins can be given a real Vds. On copies of the full deck with the stand-ins' sources on a second source 1 mV below ``slicertail``, the transient finished in 3.1 to 4.9 CPU s at ff_high_rc_low_vdd, ff_high_rc, ff_hot, ff_cold and ss_cold, and every figure agreed with the plain deck's within 0.02 mV where the plain deck finishes.
