@@ -307,7 +307,7 @@ The ``cm_long`` attempt meets the bias row (at most 2.6 %, margin at least 38 mV
      - 128 to 118
      - 25.9 to 25.8
 
-The product's figures at tt and the transient headroom at every corner are from the ``base`` runs above, and the others are from ``make crossed``. The longer tails raise Vdsat from 59 to 70 mV at ss_cold, which takes 22 mV from the lowest tail headroom over the transient of the CTLE deck. The data interpolator's curve, which takes its bias from ``agarin_bias``, was run at the five locked corners with the attempt: no reversal, and an INL within 0.02 degrees of the product's (1.80 to 5.68 degrees). The lane's own headroom and the eye were not run with the attempt.
+The product's figures at tt and the transient headroom at every corner are from the ``base`` runs above, and the others are from ``make crossed``. The longer tails raise Vdsat from 59 to 70 mV at ss_cold, which takes 22 mV from the lowest tail headroom over the transient of the CTLE deck. The data interpolator's curve, which takes its bias from ``agarin_bias``, was run at the five locked corners with the attempt: no reversal, and an INL within 0.02 degrees of the product's (1.77 to 5.68 degrees). The lane's own headroom and the eye were not run with the attempt.
 
 CTLE transient
 ~~~~~~~~~~~~~~
