@@ -213,7 +213,7 @@ CTLE transient at ff_high_rc_low_vdd
 Attempts
 --------
 
-The three open items were worked on after the study. Each design attempt is a patch of ``agarin_bias.sch`` or ``agarin_ctle.sch`` in ``studies/crossed/attempts/``. The script ``studies/crossed/attempt.sh NAME BENCH CORNER...`` copies the schematics and scripts to ``build/crossed_attempts/NAME/``, applies the patch there, netlists the copy with 0.15 fF of wire load into its own folder, and runs one study bench a corner through ``signoff sim`` with ``-D netlist=`` set to that folder. The name ``base`` runs the product schematics the same way. ``make crossed-attempts`` repeats every run below, one ngspice process at a time. The product schematics are not changed by any attempt, and ``studies/crossed/summary.py`` lists the figures of the runs. The 166 bench runs of the attempts printed about 1,100 CPU seconds, 793 of them in the six ``slicer_cm`` sweeps, and the slicer and return-loss decks print no CPU figure. The diagnosis of the transient and the hand-edited netlists took about 800 CPU seconds more, most of it in runs stopped at their limits. Every figure below is schematic, from runs made on 2026-12-20 with at most two ngspice processes at a time, at commit 440d7c3 or later of the study files and on the netlists of commit 995dad3.
+The three open items were worked on after the study. Each design attempt is a patch of ``agarin_bias.sch`` or ``agarin_ctle.sch`` in ``studies/crossed/attempts/``. The script ``studies/crossed/attempt.sh NAME BENCH CORNER...`` copies the schematics and scripts to ``build/crossed_attempts/NAME/``, applies the patch there, netlists the copy with 0.15 fF of wire load into its own folder, and runs one study bench a corner through ``signoff sim`` with ``-D netlist=`` set to that folder. The name ``base`` runs the product schematics the same way. ``make crossed-attempts`` repeats every run below, one ngspice process at a time. The product schematics are not changed by any attempt, and ``studies/crossed/summary.py`` lists the figures of the runs. The 172 bench runs kept under ``build/crossed_attempts`` printed about 2,300 CPU seconds, 1,180 of them in six interpolator curves and 793 in six ``slicer_cm`` sweeps, and the slicer and return-loss decks print no CPU figure. Runs that were repeated (five ``slicer_cm`` sweeps before 0.45 V was added to the grid, and two interpolator curves whose logs were lost when the runner script was edited during the run) took about 1,000 CPU seconds more. The diagnosis of the transient and the hand-edited netlists took about 800 CPU seconds more, most of it in runs stopped at their limits. Every figure below is schematic, from runs made on 2026-12-20 with at most two ngspice processes at a time, at commit 440d7c3 or later of the study files and on the netlists of commit 995dad3.
 
 CTLE bias current
 ~~~~~~~~~~~~~~~~~
