@@ -24,6 +24,9 @@ SETTLE_CYCLES = 8
 DWELL_CYCLES = 3
 MEASURE_CYCLES = 2
 SETTLED = 0.5e-12
+# an edge this soon after a code change still carries the old code, because the code source's own
+# RC (1 kohm, 10 fF) is slower than that
+CODE_GUARD = 5e-12
 
 # a longer dwell for studies whose heavier loads settle more slowly; the logic moves a code at most once
 # a word (eight cycles), and the sign-off keeps three
@@ -175,11 +178,12 @@ def wrapped(difference, period=PERIOD):
 
 
 def code_arrivals(events, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD, origin=clocks.CLOCK_ORIGIN,
-                  tolerance=SETTLED):
+                  tolerance=SETTLED, guard=CODE_GUARD):
     """Arrival of one edge at each code, modulo the period from the origin.
 
-    Code k holds from ends[k - 1] (the start of the run for k = 0) up to and including ends[k], and is
-    timed on its last measure_cycles crossings in that span, wherever they fall in the period. The
+    Code k holds from ends[k - 1] (the start of the run for k = 0) up to and including ends[k], each
+    moved later by the guard, and is timed on its last measure_cycles crossings in that span,
+    wherever they fall in the period. The
     last must come within a period of the change, each must follow the one before by a period, and
     their phases must agree within tolerance, or the code has not settled.
     """
@@ -192,7 +196,7 @@ def code_arrivals(events, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD, or
 
     arrivals = []
     start = -np.inf
-    for code, end in enumerate(ends):
+    for code, end in enumerate(ends + guard):
         held = events[(events > start) & (events <= end)]
         if len(held) < measure_cycles:
             raise SpiceError(f"code {code}: {len(held)} crossings before {end * 1e12:.1f} ps, "

@@ -318,3 +318,16 @@ def test_dwell_from_the_environment():
 def test_garbled_or_out_of_range_dwell_fails(text):
     with pytest.raises(ValueError, match=bench_pi.DWELL_VARIABLE):
         bench_pi.dwell_from_environment({bench_pi.DWELL_VARIABLE: text})
+
+
+def test_an_edge_just_after_the_change_belongs_to_the_old_code():
+    # the ss_cold data curve once had its last old-code fall 0.08 ps after the change and the one
+    # before it 125.01 ps before, which left the old code with no crossing in its last period
+    ends = np.array([3.5, 6.5, 9.5]) * PERIOD
+    events = [10e-12 + k * PERIOD for k in range(4)]
+    events += [ends[1] - 250.0e-12, ends[1] - 125.01e-12, ends[1] + 0.08e-12]
+    events += [900e-12, 1025e-12, 1150e-12]
+    arrivals = bench_pi.code_arrivals(events, ends)
+    assert arrivals == pytest.approx([10e-12, 62.535e-12, 25e-12], abs=1e-15)
+    with pytest.raises(bench_pi.SpiceError):
+        bench_pi.code_arrivals(events, ends, guard=0.0)
