@@ -41,15 +41,18 @@ xbias ibias_ctle ibias_pid ibias_pie vddb 0 agarin_bias
 npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=20 l=20n
 npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=20 l=20n
 
+* the pairs sit in saturation as in evaluation, drains held at the precharge level; with drain and source
+* both on slicertail the BSIM-CMG devices sit at zero Vds and the transient stalls at some corners
 vslicer slicertail 0 0.1
-nsp1 slicertail outp slicertail 0 nmos_lvt nfin=48 l=20n
-nsp2 slicertail outp slicertail 0 nmos_lvt nfin=48 l=20n
-nsp3 slicertail outp slicertail 0 nmos_lvt nfin=48 l=20n
-nsp4 slicertail outp slicertail 0 nmos_lvt nfin=48 l=20n
-nsn1 slicertail outn slicertail 0 nmos_lvt nfin=48 l=20n
-nsn2 slicertail outn slicertail 0 nmos_lvt nfin=48 l=20n
-nsn3 slicertail outn slicertail 0 nmos_lvt nfin=48 l=20n
-nsn4 slicertail outn slicertail 0 nmos_lvt nfin=48 l=20n
+vslicerdrain slicerdrain 0 {vdd}
+nsp1 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n
+nsp2 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n
+nsp3 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n
+nsp4 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n
+nsn1 slicerdrain outn slicertail 0 nmos_lvt nfin=48 l=20n
+nsn2 slicerdrain outn slicertail 0 nmos_lvt nfin=48 l=20n
+nsn3 slicerdrain outn slicertail 0 nmos_lvt nfin=48 l=20n
+nsn4 slicerdrain outn slicertail 0 nmos_lvt nfin=48 l=20n
 
 .control
 op
