@@ -19,4 +19,11 @@ crossed-attempts: venv
 	done; \
 	$(CROSSED_ATTEMPT_RUN) base ctle_tran_shunt $(CROSSED_ALL_CORNERS) || failed="$$failed base/ctle_tran_shunt"; \
 	$(CROSSED_ATTEMPT_RUN) base slicer_cm ss_cold ss_hot ss_low_rc_hot ff_hot ff_cold tt || failed="$$failed base/slicer_cm"; \
+	for bench in bias ctle_ac ctle_tran ctle_tran_shunt slicer rl; do \
+	  $(CROSSED_ATTEMPT_RUN) cm_stack $$bench $(CROSSED_ALL_CORNERS) tt || failed="$$failed cm_stack/$$bench"; \
+	done; \
+	$(CROSSED_ATTEMPT_RUN) cm_stack pi_curve ss_cold ss_hot tt ff_cold ff_hot || failed="$$failed cm_stack/pi_curve"; \
+	for bench in bias ctle_ac ctle_tran; do \
+	  $(CROSSED_ATTEMPT_RUN) base $$bench $(CROSSED_ALL_CORNERS) tt || failed="$$failed base/$$bench"; \
+	done; \
 	if [ -n "$$failed" ]; then echo "crossed-attempts: a row missed or a run failed in:$$failed"; exit 1; fi

@@ -43,9 +43,8 @@ TAIL_OP_LINES = [
     'echo "tail_op_headroom_mv = $&tail_op_headroom_mv"',
 ]
 
-# The slicer stand-ins of the CTLE decks sit at Vds = 0 exactly, where the BSIM-CMG model can take tens of
-# Newton iterations a step, so this variant adds 1 Tohm from every node to ground. It changes no figure by
-# more than 0.4 mV where both versions finish.
+# 1 Tohm from every node to ground, kept to compare with the plain deck. It served while the slicer
+# stand-ins sat at zero Vds and stalled the plain deck at ff_high_rc_low_vdd.
 SHUNT_LINES = [".option rshunt=1e12"]
 
 BENCHES = {

@@ -7,16 +7,29 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$root"
 work=build/crossed_attempts/$name
 
-# patched copy, netlisted again whenever the patch or a schematic is newer than the last netlist
+# the patches apply to the schematics of commit de14bed, from before cm_stack was adopted; base is that
+# commit as it stands and product is the working tree's schematics
+base_commit=de14bed
 patch_file=studies/crossed/attempts/$name.patch
 stamp=$work/netlist/done
-if [ ! -f "$stamp" ] || [ -n "$(find xschem scripts/netlist.py $([ "$name" = base ] || echo "$patch_file") -newer "$stamp" 2>/dev/null | head -1)" ]; then
+case $name in
+  product) inputs="xschem scripts/netlist.py" ;;
+  base) inputs="scripts/netlist.py" ;;
+  *) inputs="scripts/netlist.py $patch_file" ;;
+esac
+if [ ! -f "$stamp" ] || [ -n "$(find $inputs -newer "$stamp" 2>/dev/null | head -1)" ]; then
   rm -rf "$work/tree" "$work/netlist"
   mkdir -p "$work/tree"
-  cp -r xschem scripts "$work/tree/"
-  if [ "$name" != base ]; then
-    patch -p1 -d "$work/tree" < "$patch_file"
+  cp -r scripts "$work/tree/"
+  if [ "$name" = product ]; then
+    cp -r xschem "$work/tree/"
+  else
+    git archive "$base_commit" xschem | tar -x -C "$work/tree"
   fi
+  case $name in
+    product|base) ;;
+    *) patch -p1 -d "$work/tree" < "$patch_file" ;;
+  esac
   python3 "$work/tree/scripts/netlist.py" "$work"/tree/xschem/agarin_*.sch --out "$work/netlist" --cwire 0.15f
   touch "$stamp"
 fi
