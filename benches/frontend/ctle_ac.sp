@@ -32,8 +32,8 @@ npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=20 l=20n
 npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=20 l=20n
 
 * four slicer input pairs a line, first-cut stand-in
-* the pairs sit in saturation as in evaluation, drains held at the precharge level; with drain and source
-* both on slicertail the BSIM-CMG devices sit at zero Vds and the transient stalls at some corners
+* drains on their own source at the precharge level, so the pairs sit in saturation as in evaluation
+* and not at zero vds, where the transient stalled at some corners
 vslicer slicertail 0 0.1
 vslicerdrain slicerdrain 0 {vdd}
 nsp1 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n
