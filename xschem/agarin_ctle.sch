@@ -38,29 +38,45 @@ C {agarin_cap.sym} 700 60 0 0 {name=C1 value=150f}
 C {lab_pin.sym} 700 30 0 1 {name=l_C1_p sig_type=std_logic lab=sp}
 C {lab_pin.sym} 700 90 0 1 {name=l_C1_m sig_type=std_logic lab=sn}
 C {asap7_nfet.sym} 380 250 0 0 {name=N3 model=nmos_lvt nfin=2000 l=20n spiceprefix=""}
-C {lab_pin.sym} 400 220 0 1 {name=l_N3_d sig_type=std_logic lab=sp}
+C {lab_pin.sym} 400 220 0 1 {name=l_N3_d sig_type=std_logic lab=mid_n3}
 C {lab_pin.sym} 360 250 0 0 {name=l_N3_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 400 280 0 1 {name=l_N3_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 250 0 1 {name=l_N3_b sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 380 950 0 0 {name=N6 model=nmos_lvt nfin=2000 l=20n spiceprefix=""}
+C {lab_pin.sym} 400 920 0 1 {name=l_N6_d sig_type=std_logic lab=sp}
+C {lab_pin.sym} 360 950 0 0 {name=l_N6_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 400 980 0 1 {name=l_N6_s sig_type=std_logic lab=mid_n3}
+C {lab_pin.sym} 400 950 0 1 {name=l_N6_b sig_type=std_logic lab=vss}
 C {asap7_nfet.sym} 780 250 0 0 {name=N4 model=nmos_lvt nfin=2000 l=20n spiceprefix=""}
-C {lab_pin.sym} 800 220 0 1 {name=l_N4_d sig_type=std_logic lab=sn}
+C {lab_pin.sym} 800 220 0 1 {name=l_N4_d sig_type=std_logic lab=mid_n4}
 C {lab_pin.sym} 760 250 0 0 {name=l_N4_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 800 280 0 1 {name=l_N4_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 250 0 1 {name=l_N4_b sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1100 250 0 0 {name=N5 model=nmos_lvt nfin=400 l=20n spiceprefix=""}
-C {lab_pin.sym} 1120 220 0 1 {name=l_N5_d sig_type=std_logic lab=ibias}
+C {asap7_nfet.sym} 780 950 0 0 {name=N7 model=nmos_lvt nfin=2000 l=20n spiceprefix=""}
+C {lab_pin.sym} 800 920 0 1 {name=l_N7_d sig_type=std_logic lab=sn}
+C {lab_pin.sym} 760 950 0 0 {name=l_N7_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 800 980 0 1 {name=l_N7_s sig_type=std_logic lab=mid_n4}
+C {lab_pin.sym} 800 950 0 1 {name=l_N7_b sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1100 250 0 0 {name=N5 model=nmos_lvt nfin=378 l=20n spiceprefix=""}
+C {lab_pin.sym} 1120 220 0 1 {name=l_N5_d sig_type=std_logic lab=mid_n5}
 C {lab_pin.sym} 1080 250 0 0 {name=l_N5_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1120 280 0 1 {name=l_N5_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 250 0 1 {name=l_N5_b sig_type=std_logic lab=vss}
-T {R1, R2: 390 ohm, so the output common mode is 0.457 to 0.510 V over the five corners (ctle_ac)} 1300 -310 0 0 0.25 0.25 {}
+C {asap7_nfet.sym} 1100 950 0 0 {name=N8 model=nmos_lvt nfin=378 l=20n spiceprefix=""}
+C {lab_pin.sym} 1120 920 0 1 {name=l_N8_d sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1080 950 0 0 {name=l_N8_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1120 980 0 1 {name=l_N8_s sig_type=std_logic lab=mid_n5}
+C {lab_pin.sym} 1120 950 0 1 {name=l_N8_b sig_type=std_logic lab=vss}
+T {R1, R2: 390 ohm, so the output common mode is 0.463 to 0.512 V over the five corners and 0.455 to 0.518 V over the crossed corners (ctle_ac)} 1300 -310 0 0 0.25 0.25 {}
 T {R5: 1k shunt between the outputs lowers the dc gain and the Miller capacitance (27 against 37 fF),} 1300 -220 0 0 0.25 0.25 {}
-T {and keeps the pair out of triode at full swing: tail headroom 56 against 32 mV without it (ss_cold)} 1300 -190 0 0 0.25 0.25 {}
+T {and keeps the pair out of triode at full swing (tail headroom 56 against 32 mV without it at ss_cold, with single-device tails)} 1300 -190 0 0 0.25 0.25 {}
 T {N1, N2: 600 fins slvt near weak inversion, for the lowest Vgs at the 0.47 V input common mode;} 1300 -110 0 0 0.25 0.25 {}
 T {input 27 fF a line at 8 GHz (ctle_ac, ss_cold), so the pad return loss keeps its 10 dB} 1300 -80 0 0 0.25 0.25 {}
-T {R3, C1: 550 ohm with 150 fF gives the zero at 2.0 GHz and 9.4 dB of peaking at 8 GHz (ctle_ac, tt);} 1300 40 0 0 0.25 0.25 {}
+T {R3, C1: 550 ohm with 150 fF gives the zero at 1.9 GHz and 9.8 dB of peaking at 8 GHz (ctle_ac, tt);} 1300 40 0 0 0.25 0.25 {}
 T {Rs stops where the low source would pull the tail out of saturation on long runs} 1300 70 0 0 0.25 0.25 {}
-T {N3, N4: 2000 fins lvt at 5x the diode, 0.5 mA a side at tt; the low current density gives vdsat 59 mV at ss_cold.} 1300 220 0 0 0.25 0.25 {}
-T {Lowest tail Vds, v(sp) and v(sn), over PRBS7 through the channel: 132 mV at ss_cold, 73 mV above vdsat (frontend, 178 UI);} 1300 250 0 0 0.25 0.25 {}
-T {125 mV after a 40-UI run. The pad common mode must come from agarin_term alone: a deck-wide rshunt of 10 Mohm} 1300 280 0 0 0.25 0.25 {}
+T {N3/N6, N4/N7: two 2000-fin lvt devices in series a side, for the output resistance of a longer device, so the tail current follows the diode when the tails sit higher than it does (crossed corners); 0.54 mA a side at tt, vdsat 63 mV at ss_cold} 1300 220 0 0 0.25 0.25 {}
+T {Lowest tail Vds over the full-swing transient: 37 mV above vdsat at ss_cold (ctle_tran). With single-device tails it was 73 mV over PRBS7 through the channel (frontend, 178 UI),} 1300 250 0 0 0.25 0.25 {}
+T {125 mV of Vds after a 40-UI run. The pad common mode must come from agarin_term alone: a deck-wide rshunt of 10 Mohm} 1300 280 0 0 0.25 0.25 {}
 T {pulls it through the channel's nodes to 0.26 V at ss_cold and leaves the tail 5 mV} 1300 310 0 0 0.25 0.25 {}
-T {N5: 400 fins, the tail current density, so the mirror ratio is the fin ratio} 1300 340 0 0 0.25 0.25 {}
+T {N6, N7, N8: upper devices of the tail and diode stacks} 1300 950 0 0 0.25 0.25 {}
+T {N5/N8: two 378-fin devices in series like the tails, gates on the top drain; the ratio of 5.29 centres the output common mode in 0.45 to 0.52 V over the crossed corners} 1300 340 0 0 0.25 0.25 {}
