@@ -78,7 +78,7 @@ The configuration also holds the typical corner (tt, 0.70 V, 25 °C, rscale and 
 Benches and rows
 ----------------
 
-The configuration ``studies/crossed.toml`` holds the corners above and the locked corners named in the table. ``signoff sim`` runs one bench at one corner and writes the corner header (models, temperature, vdd, rscale and cscale) and the cell netlists. The return-loss and slicer benches are the sign-off decks themselves. The other design decks are run by ``studies/crossed_bench.py``, which replaces each deck's own corner and netlist includes with the signoff header and cells, checks that the transient reached its stop time, and prints the deck's figures. It adds two lines to the CTLE transient deck, which print the tail Vds less Vdsat at the operating point, and stops that bench after five minutes. Two benches were added for the attempts below and are not part of ``make crossed``. The ``ctle_tran_shunt`` bench is the CTLE transient with 1 Tohm from every node to ground, which lets the deck finish where the slicer stand-ins stall it. The ``slicer_cm`` bench runs the slicer deck once for each input common mode in place of the CTLE's, and prints the resolve time at each and the span of common modes around 0.45 to 0.52 V that resolves within 45 ps. Every row below is judged by ``signoff sim`` and applies at every corner of the study.
+The configuration ``studies/crossed.toml`` holds the corners above and the locked corners named in the table. ``signoff sim`` runs one bench at one corner and writes the corner header (models, temperature, vdd, rscale and cscale) and the cell netlists. The return-loss and slicer benches are the sign-off decks themselves. The other design decks are run by ``studies/crossed_bench.py``, which replaces each deck's own corner and netlist includes with the signoff header and cells, checks that the transient reached its stop time, and prints the deck's figures. It adds two lines to the CTLE transient deck, which print the tail Vds less Vdsat at the operating point, and stops that bench after five minutes. Two benches were added for the attempts below and are not part of ``make crossed``. The ``ctle_tran_shunt`` bench is the CTLE transient with 1 Tohm from every node to ground. It let the deck finish where the first slicer stand-ins stalled it, and it is kept to compare with the plain deck. The ``slicer_cm`` bench runs the slicer deck once for each input common mode in place of the CTLE's, and prints the resolve time at each and the span of common modes around 0.45 to 0.52 V that resolves within 45 ps. Every row below is judged by ``signoff sim`` and applies at every corner of the study.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ The data curve steps the data interpolator through its 64 codes in one transient
 Results
 -------
 
-All figures are schematic. The tail figure at ff_high_rc_low_vdd comes from the ``ctle_tran_shunt`` run of the attempts, and every other figure from ``make crossed``. The demultiplexer bench compares 272 bits (17 words), and 288 bits at ff_high_rc_cold. A result of fails means that a row of the table above was missed or not measured at that crossing.
+All figures are schematic. The table gives the product as it was before ``cm_stack`` was adopted (commit de14bed and earlier). The tail figure at ff_high_rc_low_vdd comes from the ``ctle_tran_shunt`` run of the attempts, and every other figure from ``make crossed``. The demultiplexer bench compares 272 bits (17 words), and 288 bits at ff_high_rc_cold. A result of fails means that a row of the table above was missed or not measured at that crossing.
 
 .. csv-table::
    :header: "Block", "Bench", "Crossing", "Figure", "Nearest locked corner", "Result"
@@ -188,6 +188,8 @@ All figures are schematic. The tail figure at ff_high_rc_low_vdd comes from the 
    "demux", "demux_tran, setup_hold", "ff_high_rc", "0 errors, setup 5.9 ps, hold 3.3 ps", "0 errors, setup 5.4 ps, hold 3.3 ps (ff_hot)", "works"
    "demux", "demux_tran, setup_hold", "ff_high_rc_cold", "0 errors, setup 5.6 ps, hold 3.1 ps", "0 errors, setup 5.4 ps, hold 3.1 ps (ff_cold)", "works"
 
+Since commit 6b5675f the product carries ``cm_stack``. With it, the bias, CTLE, slicer and return-loss rows were run again at every corner of the study and are met there, and the data interpolator's curve was run at the five locked corners with no reversal (see Attempts). On the product netlists, ``signoff sim`` of the sign-off configuration then gave a slicer resolve of 36.4 ps at ss_cold and 39.2 ps at ss_hot, a return loss of 12.04 dB at ss_cold, and a slicer offset (mean plus 3 sigma over 100 seeds) of 21.8 mV at ss_hot. The model bench at ss_cold (four closed loops of 110,000 tracked words, 608 CPU seconds) gave a BER exponent of 30 in both jitter cases, the cap of the estimate, with a CTLE output common mode of 0.470 V, a lowest tail Vds of 111 mV and 0.765 mV rms of CTLE output noise. The CTLE bias-diode fault, redrawn for the stacked diode (N5 and N8 at 3780 fins), was run with the model bench at ss_cold on a patched copy of the tree (520 CPU seconds). The CTLE output common mode rose to 0.645 V, the pulse peak fell to 39 mV, and the BER exponent fell to 0.3 in both jitter cases, so the ``ber`` row catches it. The interpolator operating point, divider and demultiplexer rows were not run again. The divider and demultiplexer contain no changed cell, and the interpolators only take their bias from ``agarin_bias``.
+
 Run
 ---
 
@@ -202,18 +204,18 @@ Return loss with rscale 1.15 and cscale 1.10
    On the first termination netlist the return loss was 9.62 dB at ss_high_vdd, 9.64 dB at ff_high_rc and 9.46 dB at ff_high_rc_cold, against the specification's 10 dB, and 9.65 dB at the locked ss_cold. It followed the R and C spread rather than the process or the supply, because 57.5 ohm terminations and 220 fF of pad (the deck scales the 200 fF by cscale) left too little at 8 GHz. The series coil of 460 pH a line added to the termination mends it, and on that netlist the return loss is 11.76 dB or more at every corner of the study.
 
 CTLE output common mode outside the slicer's range
-   The common mode is 0.447 V at ff_low_vdd and 0.441 V at ff_high_rc_low_vdd, under 0.45 V, and 0.523 V at ss_low_rc_high_vdd, over 0.52 V. The bias makes every I x R drop a fixed fraction of vdd, so the common mode follows the supply. At the locked corners the slow process comes with the low supply and the fast process with the high supply, and their shifts partly cancel, while the crossings add them. The slicer still resolves 20 mV at these common modes (28.7 ps at 0.447 V, 29.3 ps at 0.441 V and 29.3 ps at 0.523 V), so the 0.45 to 0.52 V range is a design target rather than a measured limit of the slicer. Listed.
+   The common mode is 0.447 V at ff_low_vdd and 0.441 V at ff_high_rc_low_vdd, under 0.45 V, and 0.523 V at ss_low_rc_high_vdd, over 0.52 V. The bias makes every I x R drop a fixed fraction of vdd, so the common mode follows the supply. At the locked corners the slow process comes with the low supply and the fast process with the high supply, and their shifts partly cancel, while the crossings add them. The slicer still resolves 20 mV at these common modes (28.7 ps at 0.447 V, 29.3 ps at 0.441 V and 29.3 ps at 0.523 V), so the 0.45 to 0.52 V range is a design target rather than a measured limit of the slicer. Mended by ``cm_stack`` (see Attempts), which brings the common mode to 0.455 to 0.518 V at every corner of the study and is in the product since commit 6b5675f.
 
 CTLE bias current more than 5 % high on fast transistors
-   The CTLE output of the bias runs 6.1 % above vdd / (7 kohm x rscale) at ff_high_rc and 5.4 % at ff_high_rc_low_vdd, as it does at the locked ff_hot (5.4 %), while the interpolator outputs stay within 2.2 %. The CTLE output stack drains into the CTLE's diode, which sits at 0.16 V at ff_hot, while the reference stack's drain sits at vdd / 2, so the output stack sees more Vds and carries more current. The 5 % bound is the study's own. The common mode at ff_high_rc stays within range (0.481 V). Listed.
+   The CTLE output of the bias runs 6.1 % above vdd / (7 kohm x rscale) at ff_high_rc and 5.4 % at ff_high_rc_low_vdd, as it does at the locked ff_hot (5.4 %), while the interpolator outputs stay within 2.2 %. The CTLE output stack drains into the CTLE's diode, which sits at 0.16 V at ff_hot, while the reference stack's drain sits at vdd / 2, so the output stack sees more Vds and carries more current. The 5 % bound is the study's own. The common mode at ff_high_rc stays within range (0.481 V). Mended by ``cm_stack``, with which the CTLE output runs at most 1.3 % above the ideal and the worst output of the three 3.7 % below it (ss_low_rc_hot).
 
 CTLE transient at ff_high_rc_low_vdd
-   The CTLE transient deck does not finish at ff_high_rc_low_vdd. Its operating point gives 237 mV of tail headroom, but the 8.2 ns transient, which takes 3 to 6 CPU seconds at most other corners, was stopped after 11.7 CPU minutes on the first termination netlist and reached the bench's five-minute limit on the new one. The cause is the deck's slicer stand-ins and not the CTLE (see Attempts). With ``.option rshunt=1e12`` the deck finishes at every corner of the study, and the figures at that corner are a tail headroom of 237 mV at the operating point and 75 mV over the transient.
+   The CTLE transient deck does not finish at ff_high_rc_low_vdd. Its operating point gives 237 mV of tail headroom, but the 8.2 ns transient, which takes 3 to 6 CPU seconds at most other corners, was stopped after 11.7 CPU minutes on the first termination netlist and reached the bench's five-minute limit on the new one. The cause is the deck's slicer stand-ins and not the CTLE (see Attempts). With ``.option rshunt=1e12`` the deck finishes at every corner of the study, and the figures at that corner are a tail headroom of 237 mV at the operating point and 75 mV over the transient. Mended in the decks by stand-ins in saturation (see CTLE transient under Attempts), with which the plain deck finishes at every corner of the study.
 
 Attempts
 --------
 
-The three open items were worked on after the study. Each design attempt is a patch of ``agarin_bias.sch`` or ``agarin_ctle.sch`` in ``studies/crossed/attempts/``. The script ``studies/crossed/attempt.sh NAME BENCH CORNER...`` copies the schematics and scripts to ``build/crossed_attempts/NAME/``, applies the patch there, netlists the copy with 0.15 fF of wire load into its own folder, and runs one study bench a corner through ``signoff sim`` with ``-D netlist=`` set to that folder. The name ``base`` runs the product schematics the same way. ``make crossed-attempts`` repeats every run below, one ngspice process at a time. The product schematics are not changed by any attempt, and ``studies/crossed/summary.py`` lists the figures of the runs. The 172 bench runs kept under ``build/crossed_attempts`` printed about 2,300 CPU seconds, 1,180 of them in six interpolator curves and 793 in six ``slicer_cm`` sweeps, and the slicer and return-loss decks print no CPU figure. Runs that were repeated (five ``slicer_cm`` sweeps before 0.45 V was added to the grid, and two interpolator curves whose logs were lost when the runner script was edited during the run) took about 1,000 CPU seconds more. The diagnosis of the transient and the hand-edited netlists took about 800 CPU seconds more, most of it in runs stopped at their limits. Every figure below is schematic, from runs made on 2026-12-20 with at most two ngspice processes at a time, at commit 440d7c3 or later of the study files and on the netlists of commit 995dad3.
+The three open items were worked on after the study. Each design attempt is a patch of ``agarin_bias.sch`` or ``agarin_ctle.sch`` in ``studies/crossed/attempts/``. The script ``studies/crossed/attempt.sh NAME BENCH CORNER...`` copies the schematics and scripts to ``build/crossed_attempts/NAME/``, applies the patch there, netlists the copy with 0.15 fF of wire load into its own folder, and runs one study bench a corner through ``signoff sim`` with ``-D netlist=`` set to that folder. Every patch applies to the schematics of commit de14bed, which the runner takes from git, so the attempts can still be run after ``cm_stack`` was adopted. The name ``base`` runs the schematics of that commit without a patch, and ``product`` runs the working tree's schematics. ``make crossed-attempts`` repeats every run below, one ngspice process at a time. ``studies/crossed/summary.py`` lists the figures of the runs. The 172 bench runs kept under ``build/crossed_attempts`` printed about 2,300 CPU seconds, 1,180 of them in six interpolator curves and 793 in six ``slicer_cm`` sweeps, and the slicer and return-loss decks print no CPU figure. Runs that were repeated (five ``slicer_cm`` sweeps before 0.45 V was added to the grid, and two interpolator curves whose logs were lost when the runner script was edited during the run) took about 1,000 CPU seconds more. The diagnosis of the transient and the hand-edited netlists took about 800 CPU seconds more, most of it in runs stopped at their limits. Every figure below is schematic, from runs made on 2026-12-20 with at most two ngspice processes at a time, at commit 440d7c3 or later of the study files and on the netlists of commit 995dad3.
 
 CTLE bias current
 ~~~~~~~~~~~~~~~~~
@@ -309,6 +311,180 @@ The ``cm_long`` attempt meets the bias row (at most 2.6 %, margin at least 38 mV
 
 The product's figures at tt and the transient headroom at every corner are from the ``base`` runs above, and the others are from ``make crossed``. The longer tails raise Vdsat from 59 to 70 mV at ss_cold, which takes 22 mV from the lowest tail headroom over the transient of the CTLE deck. The data interpolator's curve, which takes its bias from ``agarin_bias``, was run at the five locked corners with the attempt: no reversal, and an INL within 0.02 degrees of the product's (1.77 to 5.68 degrees). The lane's own headroom and the eye were not run with the attempt.
 
+Not drawable in ASAP7
+~~~~~~~~~~~~~~~~~~~~~
+
+ASAP7 has a single drawn gate length. Its cells and every device of this project are drawn at l=20n, and the model card's L is 21 nm. A device of l=40n or l=60n cannot be drawn in this kit, so ``bias_long``, ``cm_long`` and the hand-edited l=40n and l=60n runs above are not adoptable as they stand. They remain studies of how much output resistance the mirrors need, and ``cm_stack`` below draws the same idea in l=20n devices.
+
+Stacked devices (cm_stack)
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``cm_stack`` replaces each long device of ``cm_long`` by two devices of l=20n and the same fins in series, with their gates tied. The bias pgate devices N9 to N16 become eight stacks, with N17 to N24 as their upper devices, so each output of the bias is four devices of 64 fins in series. The CTLE tails N3 and N4 get N6 and N7 above them at 2000 fins. The diode N5 gets N8 above it, both at 378 fins, with both gates on the drain of N8, so the mirror ratio stays at 5.29 as in ``cm_long``. The patch is written by ``studies/crossed/stack_patch.py``. The stacks reached the target at the first sizing, so no cascode was tried. The tail Vdsat of the CTLE decks is read from N3, the lower tail device, against v(sp), the drain of the whole stack. The bias margin is likewise read across the lower two devices of each output (stack node to output) with the Vdsat of N12, N14 or N16.
+
+The attempt was run with the bias, ``ctle_ac``, ``ctle_tran``, ``ctle_tran_shunt``, slicer and return-loss benches at all thirteen corners, and the product of commit de14bed (``base``) with the bias, ``ctle_ac`` and ``ctle_tran`` benches at the same corners, all with the slicer stand-ins of the CTLE decks described under CTLE transient below. Figures of the attempt, with the product's in parentheses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode (V)
+     - Bias error (%)
+     - Bias margin (mV)
+     - Tail headroom, operating point (mV)
+     - Tail headroom, transient (mV)
+     - Slicer resolve (ps)
+     - Return loss (dB)
+   * - ss_high_vdd
+     - 0.516 (0.519)
+     - 0.6 (2.7)
+     - 190 (228)
+     - 225 (231)
+     - 68 (80)
+     - 29.9
+     - 11.99
+   * - ff_low_vdd
+     - 0.458 (0.447)
+     - 1.3 (4.8)
+     - 131 (169)
+     - 225 (225)
+     - 90 (90)
+     - 28.5
+     - 21.82
+   * - ss_low_rc
+     - 0.472 (0.479)
+     - 1.8 (1.6)
+     - 92 (136)
+     - 169 (176)
+     - 46 (62)
+     - 35.6
+     - 21.82
+   * - ss_low_rc_hot
+     - 0.467 (0.462)
+     - 3.7 (3.1)
+     - 24 (81)
+     - 192 (196)
+     - 68 (72)
+     - 38.2
+     - 21.82
+   * - ff_high_rc
+     - 0.499 (0.481)
+     - 1.7 (6.1)
+     - 229 (260)
+     - 281 (279)
+     - 114 (112)
+     - 26.2
+     - 12.09
+   * - ff_high_rc_cold
+     - 0.510 (0.506)
+     - 1.5 (4.9)
+     - 265 (289)
+     - 253 (255)
+     - 85 (91)
+     - 22.6
+     - 11.76
+   * - ss_low_rc_high_vdd
+     - 0.518 (0.523)
+     - 1.0 (2.3)
+     - 145 (192)
+     - 213 (220)
+     - 80 (92)
+     - 29.3
+     - 21.82
+   * - ff_high_rc_low_vdd
+     - 0.455 (0.441)
+     - 1.2 (5.4)
+     - 173 (203)
+     - 238 (237)
+     - 76 (74)
+     - 29.1
+     - 12.14
+   * - ss_cold
+     - 0.470 (0.477)
+     - 1.1 (2.0)
+     - 134 (171)
+     - 181 (186)
+     - 37 (56)
+     - 36.4
+     - 12.04
+   * - ss_hot
+     - 0.463 (0.457)
+     - 1.8 (3.4)
+     - 78 (127)
+     - 207 (210)
+     - 57 (60)
+     - 39.2
+     - 12.30
+   * - ff_cold
+     - 0.512 (0.510)
+     - 1.2 (4.3)
+     - 232 (262)
+     - 243 (246)
+     - 102 (108)
+     - 22.3
+     - 21.82
+   * - ff_hot
+     - 0.503 (0.488)
+     - 1.3 (5.4)
+     - 184 (224)
+     - 268 (267)
+     - 128 (128)
+     - 25.8
+     - 21.82
+   * - tt
+     - 0.488 (0.487)
+     - 0.8 (3.5)
+     - 162 (200)
+     - 222 (225)
+     - 75 (82)
+     - 28.9
+     - 16.05
+
+The attempt meets the common-mode row (0.455 to 0.518 V), the bias row (at most 3.7 %, margin at least 24 mV, both at ss_low_rc_hot), the tail rows, the slicer row and the return-loss row at every corner of the study. The stacks make the CTLE output of the bias follow the reference, so its error falls from +1.6 to +6.1 % to at most +1.3 %. The interpolator outputs of the bias carry 0.2 to 2.4 % less current than in the product, and the data interpolator's curve was therefore run at the five locked corners. The plain ``ctle_tran`` and ``ctle_tran_shunt`` agree within 0.3 mV of tail headroom and 0.1 mV of common mode at every corner. At the locked corners the DC gain is 0.26 to 0.42 dB lower and the peaking at 8 GHz 0.21 to 0.43 dB higher than the product's, both within 0.5 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - Peaking at 8 GHz (dB)
+     - CTLE bias (uA)
+     - Tail Vdsat (mV)
+     - Data interpolator INL (degrees)
+   * - tt
+     - -3.58 to -3.91
+     - 9.43 to 9.76
+     - 103.5 to 100.7
+     - 71 to 75
+     - 3.05 to 3.05
+   * - ss_cold
+     - -3.38 to -3.64
+     - 10.68 to 11.08
+     - 84.2 to 82.7
+     - 59 to 63
+     - 2.72 to 2.73
+   * - ss_hot
+     - -4.42 to -4.68
+     - 9.29 to 9.50
+     - 85.4 to 82.6
+     - 89 to 93
+     - 1.80 to 1.80
+   * - ff_cold
+     - -3.02 to -3.44
+     - 8.54 to 8.97
+     - 128.8 to 125.0
+     - 59 to 62
+     - 5.69 to 5.67
+   * - ff_hot
+     - -4.35 to -4.60
+     - 7.66 to 8.01
+     - 130.2 to 125.1
+     - 90 to 93
+     - 4.51 to 4.49
+
+The product's INL is from ``make crossed``, and at tt from the earlier ``base`` run. Every other product figure is from the ``base`` runs made with this attempt. Neither interpolator output reverses at any of the five corners. The stacked tails raise the tail Vdsat by 3 to 4 mV, and the lowest tail headroom over the transient falls from 56 to 37 mV at ss_cold. Its common mode still lies 0.45 to 0.52 V. The attempt was adopted into the product schematics in commit 6b5675f, and its checks with the sign-off benches are under Results.
+
+The runs were made on 2026-12-20 between 20:51 and 21:14 UTC with at most three ngspice processes at a time, on the schematics of commit de14bed with the patch applied and 0.15 fF of wire load. The ``ctle_ac`` and ``ctle_tran_shunt`` benches of the attempt were first run with the old stand-ins. The operating points were the same, and the peaking differed by at most 0.08 dB. The command benches of the attempt printed about 1,350 CPU seconds, 1,056 of them in the five interpolator curves, and the ``base`` runs 65 CPU seconds. The slicer and return-loss decks print no CPU figure.
+
 CTLE transient
 ~~~~~~~~~~~~~~
 
@@ -333,3 +509,5 @@ Deck options were tried on copies of the deck at ff_high_rc_low_vdd, ff_hot, ff_
      - finishes at every corner tried, in 3.7 to 28 CPU s
 
 With ``rshunt=1e12`` the figures of ff_hot, ff_high_rc, ff_cold, ss_cold and ff_low_vdd agree with the plain deck within 0.4 mV of tail headroom and 0.5 mV of common mode. The study's runner therefore has the ``ctle_tran_shunt`` bench, which finishes at all thirteen corners in 3.4 to 26.5 CPU s and gives 237 mV of headroom at the operating point and 75 mV over the transient at ff_high_rc_low_vdd. The option only changes which corner is slow, so the plain deck is left as it is. The fix belongs in the CTLE decks, where the stand-ins can be given a real Vds. On copies of the full deck with the stand-ins' sources on a second source 1 mV below ``slicertail``, the transient finished in 3.1 to 4.9 CPU s at ff_high_rc_low_vdd, ff_high_rc, ff_hot, ff_cold and ss_cold, and every figure agreed with the plain deck's within 0.02 mV where the plain deck finishes.
+
+The stand-ins of both CTLE decks (``ctle_tran.sp`` and ``ctle_ac.sp``) now have their drains on a source of their own at vdd, the slicer's precharge level, with their sources on ``slicertail`` at 0.1 V. They sit in saturation, as the slicer's input pair does early in evaluation, and their current does not pass through the CTLE's supply. With this change the plain deck finished at all thirteen corners of the study on the product of commit de14bed, in 2.6 to 3.4 CPU seconds a corner (2.8 s at ff_high_rc_low_vdd), and on the ``cm_stack`` netlists in 3.9 to 7.5 s. At ff_high_rc_low_vdd the product's tail headroom is 237 mV at the operating point and 74 mV over the transient, against 237 and 75 mV with the shunt and the old stand-ins. The operating point of the CTLE is unchanged, and the peaking at 8 GHz of ``ctle_ac`` rises by at most 0.08 dB, because the gate capacitance of a device in saturation is lower than at zero Vds. The ``ctle_tran_shunt`` bench is kept to compare with the plain deck, and the plain ``ctle_tran`` is the study's transient row again.
