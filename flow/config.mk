@@ -32,9 +32,16 @@ export PLACE_DENSITY = 0.60
 export HOLD_SLACK_MARGIN = 15
 export SETUP_SLACK_MARGIN = 5
 
-# setup repair works on the worst 5 % of the failing endpoints. Over all of them it ran for
-# more than ten minutes after cts and moved the worst slack by 0.1 ns.
-export TNS_END_PERCENT = 5
+# after cts only hold is repaired, and the repair after global routing is skipped. With this
+# RTL setup fails by about 1.9 ns at the slow corner, and setup repair after cts, over every
+# failing endpoint, over the worst 5 % or over the worst one, ran for more than five minutes
+# and moved the worst slack by less than 0.1 ns.
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# rstb clears the registers that gate wck, so it reaches the clock ahead of the port budgets'
+# reference pin, and the stock metrics' report_checks -from the inputs runs for minutes at
+# every step. The final hook writes the area metrics instead.
+export SKIP_REPORT_METRICS = 1
 
 # flow/run.py writes both hooks into the run folder. The SDC is sourced again after cts,
 # because the port budgets count from the built tree's mean arrival.

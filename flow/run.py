@@ -21,13 +21,14 @@ CHECKS = ("setup", "hold")
 POST_CTS_TCL = """set ::clock_tree_built 1
 source $::env(AGARIN_SDC)
 estimate_parasitics -placement
-repair_timing_helper
+repair_timing_helper -hold
 detailed_placement
 check_placement -verbose
 """
 
 # the flow's metrics hold the worst slack over both corners only
-CORNER_REPORT_TCL = """set channel [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+CORNER_REPORT_TCL = """report_design_area_metrics
+set channel [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
 puts $channel "time_unit [sta::unit_scale time]"
 foreach corner $::env(CORNERS) {
     puts $channel "$corner setup [worst_slack -corner $corner -max]"
