@@ -54,6 +54,13 @@ set_output_delay {*}$word -min 0 [get_ports {pie_si pie_sq pid_si pid_sq}]
 set_output_delay {*}$word -clock_fall -max 375 [get_ports {pie_w[*] pid_w[*]}]
 set_output_delay {*}$word -clock_fall -min 0 [get_ports {pie_w[*] pid_w[*]}]
 
+# the word reset and the pair registers change only on the ck2 rise where wck falls, never on
+# the rise that coincides with a wck rise, so their hold and removal checks into rising wck
+# registers start half a word later, from the rise that really launches them
+set_multicycle_path -hold 1 -start \
+    -from [get_cells {deser.word_rst_n* deser.early_word* deser.late_word*}] \
+    -rise_to [get_clocks wck]
+
 # rstb is asynchronous (ready in the deserialiser synchronises its release), so it keeps a
 # bound of one ck2 period to every clear pin instead of a hold check
 set_max_delay -ignore_clock_latency 500 -from [get_ports rstb]

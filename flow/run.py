@@ -43,7 +43,7 @@ view = lay.LayoutView()
 view.load_layout(sys.argv[1], True)
 view.max_hier()
 view.zoom_fit()
-view.save_image(sys.argv[2], 1000, 1000)
+view.save_image(sys.argv[2], 800, 800)
 """
 
 
