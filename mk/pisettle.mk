@@ -1,5 +1,5 @@
 PI_SCREEN := build/wireload/pi_screen
-PI_SCREEN_ATTEMPTS := current $(basename $(notdir $(wildcard studies/wire_load/attempts/*.patch)))
+PI_SCREEN_ATTEMPTS := original $(basename $(notdir $(wildcard studies/wire_load/attempts/*.patch)))
 
 .PHONY: wireload-pi-screen
 
@@ -9,7 +9,7 @@ wireload-pi-screen: venv
 	@failed=""; \
 	for name in $(PI_SCREEN_ATTEMPTS); do \
 	  rm -rf $(PI_SCREEN)/$$name && mkdir -p $(PI_SCREEN)/$$name && cp -r xschem $(PI_SCREEN)/$$name/; \
-	  if [ $$name != current ]; then \
+	  if [ $$name != original ]; then \
 	    (cd $(PI_SCREEN)/$$name && patch -p1 -s < $(CURDIR)/studies/wire_load/attempts/$$name.patch) || { failed="$$failed $$name"; continue; }; \
 	  fi; \
 	  python3 scripts/netlist.py $(PI_SCREEN)/$$name/xschem/agarin_pi.sch --out $(PI_SCREEN)/$$name/netlist \

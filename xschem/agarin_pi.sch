@@ -49,15 +49,14 @@ C {lab_pin.sym} 720 -1080 0 0 {name=l22 sig_type=std_logic lab=sq}
 C {lab_pin.sym} 760 -1050 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 -1080 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {1-fin inverters: w, si and sq are static levels from the code
-sources, so the cell makes its own complements at minimum size.
-A code pin sees 5 fins: this inverter (1n + 1p), Nion 2, Nqoff 1.} 240 -1000 0 0 0.22 0.22 {}
+sources, so the cell makes its own complements at minimum size.} 240 -1000 0 0 0.22 0.22 {}
 T {bias and unit tail gates} 1040 -1320 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 1100 -1200 0 0 {name=Nbias model=nmos_lvt nfin=32 l=20n spiceprefix=""}
 C {lab_pin.sym} 1120 -1230 0 1 {name=l25 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1080 -1200 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1120 -1170 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 -1200 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1320 -1200 0 0 {name=Nion[15:0] model=nmos_slvt nfin=2 l=20n spiceprefix=""}
+C {asap7_nfet.sym} 1320 -1200 0 0 {name=Nion[15:0] model=nmos_slvt nfin=1 l=20n spiceprefix=""}
 C {lab_pin.sym} 1340 -1230 0 1 {name=l29 sig_type=std_logic lab=gi[15:0]}
 C {lab_pin.sym} 1300 -1200 0 0 {name=l30 sig_type=std_logic lab=w[15:0]}
 C {lab_pin.sym} 1340 -1170 0 1 {name=l31 sig_type=std_logic lab=ibias}
@@ -67,7 +66,7 @@ C {lab_pin.sym} 1340 -1110 0 1 {name=l33 sig_type=std_logic lab=gi[15:0]}
 C {lab_pin.sym} 1300 -1080 0 0 {name=l34 sig_type=std_logic lab=wb[15:0]}
 C {lab_pin.sym} 1340 -1050 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1340 -1080 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1540 -1200 0 0 {name=Nqon[15:0] model=nmos_slvt nfin=2 l=20n spiceprefix=""}
+C {asap7_nfet.sym} 1540 -1200 0 0 {name=Nqon[15:0] model=nmos_slvt nfin=1 l=20n spiceprefix=""}
 C {lab_pin.sym} 1560 -1230 0 1 {name=l37 sig_type=std_logic lab=gq[15:0]}
 C {lab_pin.sym} 1520 -1200 0 0 {name=l38 sig_type=std_logic lab=wb[15:0]}
 C {lab_pin.sym} 1560 -1170 0 1 {name=l39 sig_type=std_logic lab=ibias}
@@ -81,17 +80,7 @@ T {Nbias 32 fins: ibias (100 uA at tt) at 3.1 uA a fin, the density of
 every 24-fin unit tail, so a unit carries 0.75 ibias and the core 12 ibias.
 Gate switches Nion/Nqon are slvt: they pass the bias (0.31 V at tt) with
 only vdd - 0.31 V of gate drive and must settle within a cycle of a code step.
-2 fins each: with Cbias, a code's edge moved by 0.82 ps between its timed
-cycles at 1 fin and by 0.37 ps at 2 fins (ss_cold, 0.30 fF, wire-load study).
-w[k] = 1 connects unit k to the I pair and grounds its Q gate.
-Cbias 1 pF holds the line while a code step charges a tail gate from it.
-Without it the line sags, the held gates follow, the core current dips for
-a cycle, and the AC-coupled converter turns that common-mode step into a
-slow timing tail. With 4-fin switches and no Cbias a code's edge moved by
-2.1 ps between the timed cycles of a code (ss_cold, 0.30 fF). No DC current.} 1040 -1000 0 0 0.22 0.22 {}
-C {agarin_cap.sym} 1100 -1080 0 0 {name=Cbias value=1p}
-C {lab_pin.sym} 1100 -1110 0 1 {name=l229 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1100 -1050 0 1 {name=l230 sig_type=std_logic lab=vss}
+w[k] = 1 connects unit k to the I pair and grounds its Q gate.} 1040 -1000 0 0 0.22 0.22 {}
 T {16 unit tails a pair} 1840 -1320 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 1900 -1200 0 0 {name=Nti[15:0] model=nmos_lvt nfin=24 l=20n spiceprefix=""}
 C {lab_pin.sym} 1920 -1230 0 1 {name=l45 sig_type=std_logic lab=ti}
