@@ -196,8 +196,8 @@ def code_arrivals(events, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD, or
 
     arrivals = []
     start = -np.inf
-    for code, end in enumerate(ends + guard):
-        held = events[(events > start) & (events <= end)]
+    for code, end in enumerate(ends):
+        held = events[(events > start) & (events <= end + guard)]
         if len(held) < measure_cycles:
             raise SpiceError(f"code {code}: {len(held)} crossings before {end * 1e12:.1f} ps, "
                              f"{measure_cycles} needed")
@@ -214,7 +214,7 @@ def code_arrivals(events, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD, or
             raise SpiceError(f"code {code}: arrival moves by {spread * 1e12:.2f} ps before "
                              f"{end * 1e12:.1f} ps, not settled")
         arrivals.append(mean)
-        start = end
+        start = end + guard
     return np.array(arrivals)
 
 

@@ -331,3 +331,14 @@ def test_an_edge_just_after_the_change_belongs_to_the_old_code():
     assert arrivals == pytest.approx([10e-12, 62.535e-12, 25e-12], abs=1e-15)
     with pytest.raises(bench_pi.SpiceError):
         bench_pi.code_arrivals(events, ends, guard=0.0)
+
+
+@pytest.mark.parametrize("after", [4.9e-12, 5.1e-12])
+def test_an_edge_about_the_guard_is_taken_either_way(after):
+    # the old code's last edge lands just inside or just outside the guard after the change
+    ends = np.array([3.5, 6.5, 9.5]) * PERIOD
+    events = [10e-12 + k * PERIOD for k in range(4)]
+    events += [ends[1] + after - 250e-12, ends[1] + after - 125e-12, ends[1] + after]
+    events += [900e-12, 1025e-12, 1150e-12]
+    arrivals = bench_pi.code_arrivals(events, ends)
+    assert arrivals[1] == pytest.approx(np.mod(ends[1] + after, PERIOD), abs=1e-15)
