@@ -188,7 +188,7 @@ All figures are schematic. The table gives the product as it was before ``cm_sta
    "demux", "demux_tran, setup_hold", "ff_high_rc", "0 errors, setup 5.9 ps, hold 3.3 ps", "0 errors, setup 5.4 ps, hold 3.3 ps (ff_hot)", "works"
    "demux", "demux_tran, setup_hold", "ff_high_rc_cold", "0 errors, setup 5.6 ps, hold 3.1 ps", "0 errors, setup 5.4 ps, hold 3.1 ps (ff_cold)", "works"
 
-Since commit 6b5675f the product carries ``cm_stack``. With it, the bias, CTLE, slicer and return-loss rows were run again at every corner of the study and are met there, and the data interpolator's curve was run at the five locked corners with no reversal (see Attempts). On the product netlists, ``signoff sim`` of the sign-off configuration then gave a slicer resolve of 36.4 ps at ss_cold and 39.2 ps at ss_hot, a return loss of 12.04 dB at ss_cold, and a slicer offset (mean plus 3 sigma over 100 seeds) of 21.8 mV at ss_hot. The model bench at ss_cold (four closed loops of 110,000 tracked words, 608 CPU seconds) gave a BER exponent of 30 in both jitter cases, the cap of the estimate, with a CTLE output common mode of 0.470 V, a lowest tail Vds of 111 mV and 0.765 mV rms of CTLE output noise. The CTLE bias-diode fault, redrawn for the stacked diode (N5 and N8 at 3780 fins), was run with the model bench at ss_cold on a patched copy of the tree (520 CPU seconds). The CTLE output common mode rose to 0.645 V, the pulse peak fell to 39 mV, and the BER exponent fell to 0.3 in both jitter cases, so the ``ber`` row catches it. The interpolator operating point, divider and demultiplexer rows were not run again. The divider and demultiplexer contain no changed cell, and the interpolators only take their bias from ``agarin_bias``.
+Since commit 6b5675f the product carries ``cm_stack``. With it, the bias, CTLE, slicer and return-loss rows were run again at every corner of the study and are met there, and the data interpolator's curve was run at the five locked corners with no reversal (see Attempts). On the product netlists, ``signoff sim`` of the sign-off configuration then gave a slicer resolve of 36.4 ps at ss_cold and 39.2 ps at ss_hot, a return loss of 12.04 dB at ss_cold, and a slicer offset (mean plus 3 sigma over 100 seeds) of 21.8 mV at ss_hot. The model bench at ss_cold (four closed loops of 110,000 tracked words, 719 CPU seconds, with the interpolator of commit cb267ed) gave a BER exponent of 30 in both jitter cases, the cap of the estimate, with a CTLE output common mode of 0.470 V, a lowest tail Vds of 111 mV and 0.765 mV rms of CTLE output noise. A first run with the interpolator of commit de14bed (608 CPU seconds) gave the same figures. The CTLE bias-diode fault, redrawn for the stacked diode (N5 and N8 at 3780 fins), was run with the model bench at ss_cold on a patched copy of commit 22641e0 (596 CPU seconds, and the first run on a copy with the interpolator of commit de14bed gave the same figures). The CTLE output common mode rose to 0.645 V, the pulse peak fell to 39 mV, and the BER exponent fell to 0.3 in both jitter cases, so the ``ber`` row catches it. The interpolator operating point, divider and demultiplexer rows were not run again. The divider and demultiplexer contain no changed cell, and the interpolators only take their bias from ``agarin_bias``.
 
 Run
 ---
