@@ -181,4 +181,25 @@ Wire load
 ---------
 
 Interpolator settling at 0.30 fF
-   With the wire load doubled, the interpolator curve at ss_cold and ss_hot moved by up to 1.47 ps between the two timed cycles of a code held for three, over the curve bench's 0.5 ps check, so the lane, model and pi benches stopped there. Putting 0.15 fF back on the interpolator's nets alone restored 0.69 ps, and the tail-switch gates and code nets, both driven by one-fin devices, account for most of it. The block was not changed. The study ran those corners with five cycles a code, where every row met its limit, and the item is listed in the pending list.
+   With the wire load doubled, the interpolator curve at ss_cold and ss_hot moved by up to 1.47 ps between the two timed cycles of a code held for three, over the curve bench's 0.5 ps check, so the lane, model and pi benches stopped there. Putting 0.15 fF back on the interpolator's nets alone restored 0.69 ps, and the tail-switch gates and code nets, both driven by one-fin devices, account for most of it. The block was not changed. The study ran those corners with five cycles a code, where every row met its limit, and the item is listed in the pending list. Four design attempts followed, described in the wire-load study.
+
+Stronger interpolator code path
+   With every code-path inverter and tail-gate switch at 4 fins, the worst move at ss_cold and 0.30 fF grew from 1.47 to 2.07 ps (``make wireload-pi-screen``, schematic), because the held tail gates follow the bias line more closely when a new gate charges from it. A 1 pF capacitor on the bias line with 2-fin switches gave 0.37 ps, and its curves met every pi row, but the lane's operating point at ss_hot did not converge with it, so the block was left as it was.
+
+Curve bench at a code change
+   The pi bench at ss_cold on that attempt stopped with "ckp fall, code 34: no crossing in the period before 14187.5 ps", because a fall landed 0.08 ps after the code change and counted as the new code's. An edge within 5 ps after a change now belongs to the old code, since the code source's own RC is slower than that, and the last timed edge is still checked against the change itself (commits 96c68c4 and fa633a0, with tests).
+
+Crossed corners
+---------------
+
+CTLE common mode outside its range
+   The CTLE output common mode was 0.447 V at ff with 0.665 V and 125 °C, 0.441 V with rscale 1.15 and cscale 1.10 added, and 0.523 V at ss with rscale 0.85, cscale 0.90 and 0.735 V, outside the 0.45 to 0.52 V design range. The single-device tail mirror had too little output resistance, and the diode drained at 0.16 V while the tails sat at 0.36 V, so the tail current rose 15 % from ss_cold to ff_hot on top of the supply. The tails, the diode and the bias mirrors are now series stacks of two l=20n devices (commit 6b5675f), and the common mode is 0.455 to 0.518 V at every corner of the crossed-corner study.
+
+CTLE bias current high on fast transistors
+   The bias's CTLE output ran 6.1 % above vdd / (7 kohm x rscale) at ff with rscale 1.15 and cscale 1.10, because its output device saw more Vds than the reference device. The stacked mirrors of the same commit bring it within 1.3 %.
+
+Stalled CTLE transient
+   The CTLE transient deck stalled at ff with rscale 1.15, cscale 1.10 and 0.665 V, and later aborted at ff_cold on other netlists. Its eight slicer stand-ins had drain and source both on slicertail, so they sat at exactly zero Vds, where the BSIM-CMG model needed thousands of Newton iterations (7,963 for the first 20 ps, against 58 without them). The stand-ins now sit in saturation with their drains on their own source at vdd, and the deck finishes at every corner of the crossed-corner study.
+
+Long devices that the kit cannot draw
+   The first attempts on the CTLE common mode and the bias current put the bias mirrors and the CTLE tails and diode at l=40n. ASAP7 has one drawn gate length, so those devices cannot be drawn. The adopted design stacks two l=20n devices in series in their place (crossed-corner study, attempt cm_stack).
