@@ -51,7 +51,7 @@ Every BER is a model estimate under the noise and jitter that the model assumes 
 
 No analog layout is drawn on ASAP7, so there is no layout and no layout fault to plant in it. The layout step is replaced by a study that reruns every bench with the wire load doubled (doc/wire_load.rst).
 
-Three planted faults are patches that `signoff run` applies to a copy: the phase detector's vote inverted (caught by `logic_bench`), the CTLE bias diode drawn with 4000 fins instead of 400 (its modelled eye closes, and `ber` falls to an exponent of 0.30 to 0.31 at every corner), and one interpolator unit's I tail on its Q gate net (each curve steps back twice, caught by `pi_data_monotonic`). The OpenROAD flow of the logic is not built yet. `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
+Three planted faults are patches that `signoff run` applies to a copy: the phase detector's vote inverted (caught by `logic_bench`), the CTLE bias diode (N5 and N8 in series) drawn with 3780 fins a device instead of 378 (its modelled eye closes, and `ber` falls to an exponent of 0.3 at ss_cold in a run on a copy of commit 22641e0), and one interpolator unit's I tail on its Q gate net (each curve steps back twice, caught by `pi_data_monotonic`). The OpenROAD flow of the logic is not built yet. `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
 
 The plot below is the slicer-input eye of the tt lane run at commit e346ab6 (schematic, 141 bits compared), made by `make lane-eye`.
 
@@ -69,7 +69,7 @@ The CI estimate is the longest chain at one corner plus the total CPU over 8 cor
 
 ## Set-up and use
 
-The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog, Yosys, Python 3.11 and the `signoff` command, which is the project's sign-off. Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE`, Python 3.11 and the `signoff` command, which is the project's sign-off. Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Two commands do all the set-up (they make a virtual environment in `.venv` from `requirements.txt` and netlist every schematic first):
 
@@ -78,7 +78,7 @@ make lane     # the transistor lane at tt with its block measurements, model and
 make test     # the tests
 ```
 
-`make signoff` runs `signoff run signoff/agarin.toml` on every row and corner, and `.ci/run` does all of the above on a clean clone. Longer sweeps run outside CI and record their results: `make lane-corners` (the lane at every corner), `make crossed` (each block's shortest bench at the crossed corners, doc/crossed_corners.rst), `make rl-study` (the return-loss attempts, doc/return_loss.rst), `make wireload` (every bench again with the wire load doubled to 0.30 fF, doc/wire_load.rst, about 2.5 CPU hours at three benches at a time) and `make margin-full` (the margin scan over the whole offset range 0 to 32 at tt).
+`make signoff` runs `signoff run signoff/agarin.toml` on every row and corner, and `.ci/run` does all of the above on a clean clone. Longer sweeps run outside CI and record their results: `make lane-corners` (the lane at every corner), `make crossed` (each block's shortest bench at the crossed corners, doc/crossed_corners.rst), `make rl-study` (the return-loss attempts, doc/return_loss.rst), `make wireload` (every bench again with the wire load doubled to 0.30 fF, doc/wire_load.rst, about 2.5 CPU hours at three benches at a time) `make margin-full` (the margin scan over the whole offset range 0 to 32 at tt), `make crossed-attempts` (the crossed-corner design attempts) and `make wireload-pi-screen` (the interpolator settling attempts). `make flow` runs the logic through the flow on its own. The flow's own `make lvs` fails as installed, so the script does not call it, and the routed logic has no LVS.
 
 ## Tree
 
@@ -90,6 +90,7 @@ make test     # the tests
 | `agarin/` | bench sources, block measurements, the lane, model, interpolator, offset and logic benches, and their measurement code |
 | `model/` | statistical eye, word-by-word lane model, jitter and BER estimate |
 | `rtl/` | the logic, one module a file, top `agarin_logic` |
+| `flow/` | the logic through the stock OpenROAD flow on asap7: its configuration, SDC and run script |
 | `tb/` | the Icarus word bench and cocotb loop around the model, the reset test and the tt model set's generator |
 | `benches/` | plain ngspice decks (return loss, slicer resolve, block design decks) and the front-end agreement bench |
 | `studies/` | the crossed-corner study, the return-loss attempts and the wire-load study, run outside CI |
