@@ -107,7 +107,7 @@ Second review
      - The demux-to-logic timing was undefined, so a fast-corner hold failure at the 2 GHz capture could pass a flow with generic input delays.
      - medium
      - The demux launches its bus on the ck2 edge opposite the logic's capture edge, and the flow's input delays come from the demux's measured clock-to-output delay at the slow and fast corners.
-     - ``agarin_demux`` launches q on ck2 fall, about 10 ps after it at tt, which leaves about 240 ps to a capture on ck2 rise. The flow is open (``setup_slack_slow`` and the other flow rows).
+     - The lane bench prints the bus launch about the nearest ck2 fall (``bus_launch_min_ps``, ``bus_launch_max_ps``, with tests in ``tests/test_lane.py``). On the lane waveforms of the clean-clone CI run of commit 91f9adf it was -0.01 to 9.94 ps at ss_hot and -0.59 to 5.34 ps at ff_hot, and the flow's SDC sets q's input delays to 9.94 ps (max) and -0.59 ps (min) on ck2 fall. The ``flow`` bench routes the logic with those delays, and its hold figures come from both corners (``hold_slack_slow``, ``hold_slack_fast``, open for other paths).
 
 Review after the first lane
 ---------------------------
