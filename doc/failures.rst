@@ -177,6 +177,24 @@ Walk to the clamp end pulled the loop off lock
 Skewed-eye case out of reach of acquire
    With 27 ps of data skew, the data sample at the acquire offset of 16 lay in the crossing, so the phase detector had no good data to vote with and the logic bench's skewed-eye case ended with cause "no lock". With 25 ps, offset 16 sits on the eye's edge, acquire locks, the first probe times out and a later one passes.
 
+Flow
+----
+
+Word clock without a tree
+   The first flow run left wck without a clock tree (CTS-0105). The flow's buffer on the wck output port looked like an existing tree, so the tree builder skipped all 2602 sinks. Only inputs now get port buffers (``BUFFER_PORTS_ARGS = -inputs``, commit 7a51549).
+
+No pin for the word clock
+   Synthesis in the flow mapped the word clock's AND into three gates with generated names, so the generated clock had no pin to sit on. Under a define that only the flow passes, the gate is a named asap7 AND2 cell (commit c8b1db2). Icarus, Verilator and the Yosys test still read the plain assignment.
+
+Timing-driven placement stopped
+   Timing-driven global placement aborted on an out-of-range index in OpenSTA's required-time search. Placement is now wirelength-driven (``GPL_TIMING_DRIVEN = 0``).
+
+Metric reports ran for minutes
+   The flow's stock metric reports took about 6 minutes at each step, because rstb clears the registers that gate wck and so reaches the clock ahead of the port budgets' reference pin. They are skipped (``SKIP_REPORT_METRICS = 1``), and the final hook writes the area and each corner's worst slack.
+
+Setup at the slow corner
+   The routed logic misses setup by 2.19 ns at the slow corner and 0.45 ns at the fast one (flow run at commit 8a1cada). The scan walk's 1 % error-limit multiply and compare, the interpolator decode, the loop and the PRBS checker's error count take up to 3.2 ns at the slow corner, against a 1 ns word. Setup repair after the tree, over every failing endpoint, over the worst 5 % and over the worst one, moved the slow-corner slack only from -1.98 to -1.87 ns in more than five minutes each. The RTL needs pipelining, which was not done, and the rows are open.
+
 Wire load
 ---------
 
