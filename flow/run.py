@@ -174,7 +174,10 @@ def run_flow(run_dir):
     (work / "hooks" / "post_cts.tcl").write_text(POST_CTS_TCL)
     (work / "hooks" / "corner_report.tcl").write_text(CORNER_REPORT_TCL)
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-    cores = subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
+    # nproc honours OMP_NUM_THREADS, which the sign-off sets to 1 for every bench, so the flow
+    # would route on one thread; the cores this process may run on are what the flow gets
+    environment = {key: value for key, value in os.environ.items() if key not in ("OMP_NUM_THREADS", "OMP_THREAD_LIMIT")}
+    cores = subprocess.run(["nproc"], capture_output=True, text=True, check=True, env=environment).stdout.strip()
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
                f"WORK_HOME={work}", f"FLOW_HOME={flow_home}", f"NUM_CORES={cores}"]
     with open(run_dir / "flow.log", "w") as log:
