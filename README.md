@@ -20,52 +20,72 @@ agarin_bias: currents of vdd / (7 kohm x rscale) for the CTLE and both interpola
 
 ## Results
 
-Lane figures come from the clean-clone CI run of commit babf657 (`.ci/run`, `signoff run signoff/agarin.toml`), which gave the same lane figures as the runs of commits cb08188 and 2df145c, schematic, PRBS7 through the channel, with the codes that the RTL found on that corner's model (bring-up seed 7, offset clamp 0 to 28). Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate.
+Every row of the specification at every corner, with its limit, is below, from the clean-clone CI run of commit fea486b (`.ci/run`, `signoff run signoff/agarin.toml`). The datasheet (doc/datasheet.rst) gives each figure's margin, the kind of simulation and the bits behind it. Lane, eye and capture rows are schematic, with PRBS7 through the channel and the codes that the RTL found on that corner's model. ber and margin rows are model estimates. The flow rows are the routed logic at the flow's own slow and fast corners, with the slow figure in the slow row and the fast one in the fast row. Open means not met, and every open row is on the pending list with its reason.
 
-| corner | codes (edge, offset) | bits, errors | eye at slicer inputs | model against schematic (height, width) | energy | min tail Vds | td | worst capture margin (early, late) | CPU a lane bit |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 14, 15 | 141, 0 | 368.5 mV, 0.922 UI | 6.0 %, 4.0 % | 0.195 pJ/bit | 164 mV | 11.2 ps | 30.7 ps, 14.6 ps | 2.67 s |
-| ss_cold | 7, 15 | 141, 0 | 397.7 mV, 0.878 UI | 1.7 %, 10.4 % | 0.149 pJ/bit | 126 mV | 12.6 ps | 35.0 ps, 18.7 ps | 2.65 s |
-| ss_hot | 6, 15 | 137, 0 | 349.8 mV, 0.903 UI | 8.0 %, 4.5 % | 0.157 pJ/bit | 148 mV | 14.7 ps | 20.1 ps, 17.5 ps | 2.80 s |
-| ff_cold | 52, 15 | 141, 0 | 382.9 mV, 0.927 UI | 7.5 %, 4.6 % | 0.253 pJ/bit | 177 mV | 8.9 ps | 33.2 ps, 11.6 ps | 2.91 s |
-| ff_hot | 50, 15 | 142, 0 | 310.8 mV, 0.939 UI | 13.3 %, 2.1 % | 0.264 pJ/bit | 214 mV | 10.4 ps | 33.6 ps, 12.0 ps | 2.76 s |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | kind |
+|---|---|---|---|---|---|---|---|
+| prbs_tt_errors | ≤ 0 | 0 |  |  |  |  | schematic |
+| prbs_tt_bits | ≥ 127 | 141 |  |  |  |  | schematic |
+| prbs_errors | ≤ 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| prbs_bits | ≥ 127 | 141 | 141 | 137 | 141 | 142 | schematic |
+| eye_height | ≥ 100 mV |  | 398.8 | 344.8 |  |  | schematic |
+| eye_width | ≥ 0.4 UI |  | 0.867 | 0.901 |  |  | schematic |
+| energy | ≤ 1 pJ/bit | 0.193 |  |  |  |  | schematic |
+| model_height | ≤ 20 % | 6.1 | 2.27 | 7.98 | 7.36 | 13.2 | model against schematic |
+| model_width | ≤ 20 % | 4.22 | 11.2 | 4.4 | 4.45 | 2.37 | model against schematic |
+| ber | ≥ 12 | 30 | 30 | 30 | 30 | 30 | model estimate, BER = 10^-x |
+| ber_sj035 (stretch) | ≥ 12 | 30 | 30 | 30 | 30 | 30 | model estimate, BER = 10^-x |
+| margin_bits | ≥ 1,000,000 | 1,048,576 |  |  |  |  | model |
+| margin_scan | ≤ 2 codes | 0.262 |  |  |  |  | model |
+| return_loss | ≥ 10 dB | 16 | 12 | 12.3 | 21.8 | 21.8 | schematic |
+| return_loss_11db (stretch) | ≥ 11 dB | 16 | 12 | 12.3 | 21.8 | 21.8 | schematic |
+| slicer_resolve | ≤ 45 ps |  | 36.4 | 39.2 |  |  | schematic |
+| slicer_offset | ≤ 30 mV |  | 19.6 | 21.8 |  |  | schematic, untrimmed |
+| offset_seeds | ≥ 100 |  | 100 | 100 |  |  | schematic |
+| pi_data_inl | ≤ 20 deg |  | 3.47 | 2.94 | 7.08 | 5.58 | schematic |
+| pi_edge_inl | ≤ 20 deg |  | 3.42 | 2.93 | 7.09 | 5.6 | schematic |
+| pi_data_monotonic | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic |
+| pi_edge_monotonic | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic |
+| logic_bench | ≤ 0 | 0 |  |  |  |  | RTL self-checking bench, loops closed around the model |
+| logic_cases | ≥ 6 | 12 |  |  |  |  | cases run, calibration failure among them |
+| reset_unknowns | ≤ 0 | 0 |  |  |  |  | Icarus reset test |
+| reset_outputs | ≥ 1 | 2,150 |  |  |  |  | Icarus reset test |
+| setup_slack_slow | ≥ 0 ns | -2.19 (open) |  |  |  |  | routed logic, stock OpenROAD flow, 5 % derate |
+| setup_slack_fast | ≥ 0 ns | -0.448 (open) |  |  |  |  | routed logic, stock OpenROAD flow, 5 % derate |
+| hold_slack_slow | ≥ 0 ns | -0.153 (open) |  |  |  |  | routed logic, stock OpenROAD flow, 5 % derate |
+| hold_slack_fast | ≥ 0 ns | -0.261 (open) |  |  |  |  | routed logic, stock OpenROAD flow, 5 % derate |
+| route_violations | ≤ 0 | 0 |  |  |  |  | routed logic |
+| flow_derate | ≥ 5 % | 5 |  |  |  |  | derate applied, early and late, in the flow's timing |
 
-The rows limited to one corner are met there: energy at tt (1.0 pJ/bit at most) and both eyes at the slow corners (100 mV and 0.40 UI at least). The capture margins are the worst over every edge code and every offset of the logic's clamp, and the project's own rows require 10 ps.
+The lane bench at each corner, from the clean-clone CI run of commit fea486b (schematic), whose lane figures equal those of the run of commit fa63a9f. Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate. The capture margins are the worst over every edge code and every offset of the logic's clamp, and the bus launch is q's change about the nearest ck2 fall.
 
-Block and logic figures, from `signoff sim` of each bench at the corner named:
+| corner | codes (edge, offset) | bits, errors | eye at slicer inputs | model against schematic (height, width) | energy | min tail Vds | td | worst capture margin (early, late) | bus launch | CPU a lane bit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14, 15 | 141, 0 | 360.5 mV, 0.915 UI | 6.1 %, 4.2 % | 0.193 pJ/bit | 163 mV | 11.2 ps | 31.4 ps, 14.5 ps | 0.2 to 6.6 ps | 2.87 s |
+| ss_cold | 7, 15 | 141, 0 | 398.8 mV, 0.867 UI | 2.3 %, 11.2 % | 0.150 pJ/bit | 118 mV | 12.6 ps | 15.9 ps, 18.7 ps | 1.0 to 8.6 ps | 2.92 s |
+| ss_hot | 7, 15 | 137, 0 | 344.8 mV, 0.901 UI | 8.0 %, 4.4 % | 0.155 pJ/bit | 149 mV | 14.6 ps | 16.9 ps, 17.4 ps | 0.0 to 9.9 ps | 3.18 s |
+| ff_cold | 53, 14 | 141, 0 | 371.6 mV, 0.925 UI | 7.4 %, 4.5 % | 0.250 pJ/bit | 175 mV | 8.9 ps | 49.0 ps, 11.7 ps | -0.4 to 4.5 ps | 3.04 s |
+| ff_hot | 50, 15 | 142, 0 | 309.0 mV, 0.935 UI | 13.2 %, 2.4 % | 0.257 pJ/bit | 219 mV | 10.4 ps | 36.7 ps, 12.0 ps | -0.6 to 5.3 ps | 2.94 s |
 
-| figure | value | kind and count | run |
-|---|---|---|---|
-| return loss at the pad, 100 MHz to 8 GHz | 16.05, 12.06, 12.29, 21.82, 21.82 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot) | schematic, .ac | `rl` with the coil of commit 995dad3 |
-| slicer resolve time, 20 mV at the CTLE common mode | 36.2 ps (ss_cold), 39.3 ps (ss_hot) | schematic, worse of two decisions | `slicer` at commit 7a2ab12 |
-| slicer offset, mean plus 3 sigma | 19.9 mV (ss_cold), 21.6 mV (ss_hot) | schematic, 100 seeds | `offset` at commit 6c472c3 |
-| interpolator INL (data, edge) and reversals | 3.49°, 3.44° (ss_cold); 2.88°, 2.87° (ss_hot); 7.07°, 7.09° (ff_cold); 5.58°, 5.60° (ff_hot); none at any corner | schematic, 64 codes a curve | `pi` in the CI run of commit babf657 |
-| BER estimate, +-200 ppm with 0.2 UIpp and with 0.35 UIpp at 10 MHz | 1e-30 or lower at every corner (the estimate stops at 1e-30, so 30 is printed) | model, 4 closed loops of 110,000 tracked words a corner | `model` in the CI run of commit babf657 |
-| phase error of the closed loop, peak to peak | 0.16 to 0.20 UI at 0.2 UIpp, 0.28 to 0.35 UI at 0.35 UIpp | model, 110,000 words a run | `model` in the CI run of commit cb08188 |
-| logic bench | 0 failures of 12 cases | RTL in Icarus on the tt model set, 539,459 words | `logic` at commit bcfc215 |
-| reset test | 0 unknown of 2150 output bits | RTL in Icarus | `reset` at commit bcfc215 |
-| timing-margin scan, width at 1e-4 | scan 25.48 codes (edges 2.37, 27.84), statistical eye with the scan's phase errors 25.47 codes, error 0.015 codes | model, 1,048,576 bits a code at offsets 1 to 29 (1,900,871 scan words, 0 ppm, seed 31, clamp 0 to 30) | `margin` at commit ef62496 and in the CI run of commit babf657 |
-| wire-load study, cwire doubled to 0.30 fF | every row meets its limit at every corner; slicer resolve 43.7 ps at ss_hot (limit 45 ps), early capture margin down by up to 4.8 ps, late capture margin 12.0 ps or more, margin scan width error 0.055 codes; the slow-corner interpolator curves need five cycles a code to settle | schematic, and model for the BER and margin rows, with each bench's own bit and word counts | `make wireload`, runs at commits cb31422 to ea40d34 listed in doc/wire_load.rst |
+Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.73 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error. The estimate stops at 1e-30, so 30 is printed at every corner, for +-200 ppm with 0.2 UIpp and with 0.35 UIpp of sinusoidal jitter at 10 MHz (4 closed loops of 110,000 tracked words a corner, phase error 0.15 to 0.19 UIpp at 0.2 UIpp and 0.29 to 0.34 UIpp at 0.35 UIpp). The stretch rows are met: return loss at least 11 dB at every corner (12.04 dB at ss_cold is the least) and the BER estimate under 0.35 UIpp.
 
-Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.72 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error.
+The logic goes through the kit's stock OpenROAD flow on asap7 by `flow/run.py` (the `flow` bench, `make flow`), with ck2 at 2 GHz, the word clock generated after the divide-by-2 register and a 5 % derate early and late. In the CI run of commit fea486b it routed 21,699 cells on 5,201 um2 with no routing violation, and missed setup by 2.19 ns at the slow corner and 0.45 ns at the fast one, and hold by 0.15 and 0.26 ns. The scan walk's error-limit compare, the interpolator decode, the loop and the PRBS checker take up to 3.2 ns at the slow corner against the 1 ns word, so the RTL needs pipelining, which has not been done. The hold misses are the word reset's removal into the decoders' falling-edge registers and the rdata output hold. The flow's own `make lvs` fails as installed, so it is not run.
 
-No analog layout is drawn on ASAP7, so there is no layout and no layout fault to plant in it. The layout step is replaced by a study that reruns every bench with the wire load doubled (doc/wire_load.rst).
+The crossed-corner study (doc/crossed_corners.rst) found the CTLE output common mode outside its 0.45 to 0.52 V design range and the CTLE bias current 6.1 % high at crossings of process, supply and R and C spread. The CTLE tails and diode and the bias mirrors are now series stacks of two l=20n devices, and every study row is met at every crossing. The wire-load study (doc/wire_load.rst, cwire doubled to 0.30 fF) found every row met, with the slow-corner interpolator curves needing five cycles a code to settle, which four design attempts did not mend without other harm.
 
-Three planted faults are patches that `signoff run` applies to a copy: the phase detector's vote inverted (caught by `logic_bench`), the CTLE bias diode (N5 and N8 in series) drawn with 3780 fins a device instead of 378 (its modelled eye closes, and `ber` falls to an exponent of 0.3 at ss_cold in a run on a copy of commit 22641e0), and one interpolator unit's I tail on its Q gate net (each curve steps back twice, caught by `pi_data_monotonic`). The OpenROAD flow of the logic is not built yet. `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
+No analog layout is drawn on ASAP7, so there is no layout and no layout fault to plant in it. The layout step of the analog blocks is replaced by the wire-load study.
 
-The plot below is the slicer-input eye of the tt lane run at commit e346ab6 (schematic, 141 bits compared), made by `make lane-eye`.
+Three planted faults are patches that `signoff run` applies to a copy: the phase detector's vote inverted (caught by `logic_bench`), the CTLE bias diode (N5 and N8 in series) drawn with 3780 fins a device instead of 378 (its modelled eye closes, and `ber` falls to an exponent of 0.3 at ss_cold in a run on a copy of commit 22641e0), and one interpolator unit's I tail on its Q gate net (each curve steps back twice, caught by `pi_data_monotonic`). `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
 
 ![tt eye](doc/plots/eye_tt.png)
 
-The bathtub below is the margin bench's scan at tt against the statistical eye convolved with the phase errors recorded at each code (model, `signoff sim` at commit ef62496, 1,048,576 bits a code), made by `make margin-plot`.
-
-![tt bathtub](doc/plots/bathtub_tt.png)
+![routed logic](doc/plots/routed_logic.png)
 
 ## Cost
 
-A transistor lane bit costs 2.60 to 2.82 CPU seconds in the CI run of commit babf657, with the whole sign-off sharing the machine (199 UI simulated a corner), and 2.35 to 2.80 in runs of one corner at a time, with sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit. A lane bench at one corner costs about 980 CPU seconds in all, of which about 450 are the block measurements (both interpolator curves, the full-swing step and the noise) that the model is built from. The model costs 100 to 140 us a word and the exchange with Icarus 330 to 400 us a word, about 200 us of it in the RTL itself, so the margin bench's 1.9 million words take about 820 CPU seconds on top of its block measurements (1323 CPU seconds in all).
+A transistor lane bit costs 2.87 to 3.18 CPU seconds in the lane benches of the clean-clone CI run of commit fea486b (2.98 to 3.35 in the run of fa63a9f), with the whole sign-off sharing the machine (199 UI simulated a corner), against the architecture's target of 3, which ss_hot and ff_cold exceed. Sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit are used throughout. A lane bench at one corner costs about 1,000 CPU seconds in all, of which about 450 are the block measurements (both interpolator curves, the full-swing step and the noise) that the model is built from. The model costs about 100 us a word and the exchange with Icarus about 360 us a word, so the margin bench's 1.9 million words take about 880 CPU seconds on top of its block measurements (1,386 and 1,438 CPU seconds in all in two CI runs).
 
-The CI estimate is the longest chain at one corner plus the total CPU over 8 cores. The longest chain is the margin bench, about 22 minutes. The sign-off's rows take about 5 x 980 s (lane) + 5 x 680 s (model) + 1320 s (margin) + 4 x 400 s (pi) + 2 x 270 s (offset) + 300 s (logic) + 60 s (rl, slicer, reset) = 12,100 CPU seconds, and the three faults' reruns about 5 x 570 s (model under the CTLE fault) + 4 x 350 s (pi under the interpolator fault) + 600 s (logic under its fault) = 4,850 CPU seconds, so the total is 17,000 CPU seconds, or 35 minutes on 8 cores. By that rule the estimate is 57 minutes before the set-up and tests (about 4 minutes), which is a bound rather than a forecast: the margin bench runs beside the other rows, and the faults' reruns start after the rows, where their own longest chain is a model bench of about 11 minutes. Counted by phase, the rows need about 27 minutes and the faults about 12, so about 43 minutes in all. The clean-clone run of `.ci/run` on commit 2df145c, alone on the machine, took 54.4 minutes on 8 cores: about 4 minutes of set-up and tests, 34 minutes for the sign-off's rows and 17 minutes for the faults' reruns. That is within the 60-minute limit but well over the 30 aimed at, and over the phase estimate, because the model and interpolator benches run two ngspice or Icarus processes each and the machine was loaded past its 8 cores. An earlier run on commit babf657 took 61 minutes while four to seven runs of the wire-load study shared the machine.
+The flow is the other large cost. Its detailed routing of about 21,700 cells takes about 75 CPU minutes, and the whole flow about 5,800 CPU seconds (37 minutes at three cores). The sign-off's rows take about 12,100 CPU seconds without the flow, and the three faults' reruns about 4,850, so CI needs about 22,750 CPU seconds, 47 minutes of the 8 cores, before the set-up. The flow is queued last among the rows, after the lanes, so it runs beside the interpolator, offset and margin benches. In the clean-clone CI run of commit fea486b the set-up took under a minute (the tests run beside the sign-off), the rows 49 minutes (the flow 21 minutes of them, started 25 minutes in, after the lanes and the model benches), and the faults' reruns took 17 minutes in earlier runs, so CI takes about 67 minutes on 8 cores. That is over the 60-minute limit and more than twice the 30 aimed at, and it is listed as an open item. The flow's routing and its place at the end of the rows are the cause, and a smaller or pipelined logic is the likely cure.
 
 ## Set-up and use
 
