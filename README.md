@@ -85,7 +85,7 @@ Three planted faults are patches that `signoff run` applies to a copy: the phase
 
 A transistor lane bit costs 2.87 to 3.18 CPU seconds in the lane benches of the clean-clone CI run of commit fea486b (2.98 to 3.35 in the run of fa63a9f), with the whole sign-off sharing the machine (199 UI simulated a corner), against the architecture's target of 3, which ss_hot and ff_cold exceed. Sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit are used throughout. A lane bench at one corner costs about 1,000 CPU seconds in all, of which about 450 are the block measurements (both interpolator curves, the full-swing step and the noise) that the model is built from. The model costs about 100 us a word and the exchange with Icarus about 360 us a word, so the margin bench's 1.9 million words take about 880 CPU seconds on top of its block measurements (1,386 and 1,438 CPU seconds in all in two CI runs).
 
-The flow is the other large cost. Its detailed routing of about 21,700 cells takes about 75 CPU minutes, and the whole flow about 5,800 CPU seconds (37 minutes at three cores). The sign-off's rows take about 12,100 CPU seconds without the flow, and the three faults' reruns about 4,850, so CI needs about 22,750 CPU seconds, 47 minutes of the 8 cores, before the set-up. The flow is queued last among the rows, after the lanes, so it runs beside the interpolator, offset and margin benches. In the clean-clone CI run of commit fea486b the set-up took under a minute (the tests run beside the sign-off), the rows 49 minutes (the flow 21 minutes of them, started 25 minutes in, after the lanes and the model benches), and the faults' reruns took 17 minutes in earlier runs, so CI takes about 67 minutes on 8 cores. That is over the 60-minute limit and more than twice the 30 aimed at, and it is listed as an open item. The flow's routing and its place at the end of the rows are the cause, and a smaller or pipelined logic is the likely cure.
+The flow is the other large cost. Its detailed routing of about 21,700 cells takes about 75 CPU minutes, and the whole flow about 5,800 CPU seconds (37 minutes at three cores). The sign-off's rows take about 12,100 CPU seconds without the flow, and the three faults' reruns about 4,850, so CI needs about 22,750 CPU seconds, 47 minutes of the 8 cores, before the set-up. The flow is queued last among the rows, after the lanes, so it runs beside the interpolator, offset and margin benches. In the clean-clone CI run of commit fea486b the set-up took under a minute (the tests run beside the sign-off), the rows 49 minutes (the flow 21 minutes of them, started 25 minutes in, after the lanes and the model benches), and the faults' reruns 18 minutes, so the whole run took 64.9 minutes on 8 cores (exit 0, SIGNOFF OPEN, 813 tests passed). That is over the 60-minute limit and more than twice the 30 aimed at, and it is listed as an open item. The flow's routing and its place at the end of the rows are the cause, and a smaller or pipelined logic is the likely cure.
 
 ## Set-up and use
 
