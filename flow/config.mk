@@ -32,10 +32,14 @@ export PLACE_DENSITY = 0.60
 export HOLD_SLACK_MARGIN = 15
 export SETUP_SLACK_MARGIN = 5
 
-# after cts only hold is repaired, and the repair after global routing is skipped. With this
-# RTL setup fails by about 1.9 ns at the slow corner, and setup repair after cts, over every
-# failing endpoint, over the worst 5 % or over the worst one, ran for more than five minutes
-# and moved the worst slack by less than 0.1 ns.
+# setup repair after cts runs ahead of hold repair, and 0 leaves hold repair alone. The RTL
+# of commit ea4a09b (21,699 cells in the CI run of commit fea486b) was routed with hold
+# repair alone, because it failed setup by about 1.9 ns at the slow corner, and setup repair
+# after cts, over every failing endpoint, over the worst 5 % or over the worst one, ran for
+# more than five minutes and moved the worst slack by less than 0.1 ns.
+export AGARIN_CTS_REPAIR_SETUP ?= 1
+
+# no repair after global routing
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # rstb clears the registers that gate wck, so it reaches the clock ahead of the port budgets'

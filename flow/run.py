@@ -21,6 +21,9 @@ CHECKS = ("setup", "hold")
 POST_CTS_TCL = """set ::clock_tree_built 1
 source $::env(AGARIN_SDC)
 estimate_parasitics -placement
+if {$::env(AGARIN_CTS_REPAIR_SETUP)} {
+    repair_timing_helper -setup
+}
 repair_timing_helper -hold
 detailed_placement
 check_placement -verbose
@@ -34,6 +37,31 @@ foreach corner $::env(CORNERS) {
     puts $channel "$corner setup [worst_slack -corner $corner -max]"
     puts $channel "$corner hold [worst_slack -corner $corner -min]"
 }
+close $channel
+"""
+
+# one corner's liberty in a session of its own, because with both corners loaded a generated
+# clock's latency mixes them; parasitics are the flow's own extraction (6_final.spef)
+CORNER_ALONE_TCL = """source $::env(PLATFORM_TCL)
+set corner $::env(AGARIN_CORNER)
+define_corners $corner
+foreach library $::env([string toupper $corner]_LIB_FILES) {
+    read_liberty -corner $corner $library
+}
+read_db $::env(RESULTS_DIR)/6_final.odb
+read_sdc $::env(RESULTS_DIR)/6_final.sdc
+set_propagated_clock [all_clocks]
+read_spef $::env(RESULTS_DIR)/6_final.spef
+
+set lines [list "time_unit [sta::unit_scale time]" "corner $corner"]
+lappend lines "setup [worst_slack -corner $corner -max]" "hold [worst_slack -corner $corner -min]"
+foreach end [find_timing_paths -path_delay min -group_path_count 5 -endpoint_path_count 1] {
+    lappend lines "hold_endpoint [sta::time_sta_ui [$end slack]] [get_full_name [$end pin]]"
+}
+
+# written in one piece, so a session that stops early leaves no report
+set channel [open $::env(AGARIN_REPORT) w]
+puts $channel [join $lines \\n]
 close $channel
 """
 
@@ -86,6 +114,50 @@ def read_corner_slack(path):
                 raise FlowError(f"{path}: no {check} slack at the {corner} corner")
             figures[f"{check}_slack_{corner}_ns"] = slack[corner, check] * unit / 1e-9
     return figures
+
+
+def read_alone_slack(path, corner):
+    """Worst setup and hold slack in ns and the five worst hold endpoints, from one corner's own session."""
+    unit = None
+    named = None
+    slack = {}
+    endpoints = {}
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "time_unit" and len(words) == 2 and unit is None:
+                unit = float(words[1])
+                continue
+            if words[0] == "corner" and len(words) == 2 and named is None:
+                named = words[1]
+                continue
+            if len(words) == 2 and words[0] in CHECKS and words[0] not in slack and math.isfinite(float(words[1])):
+                slack[words[0]] = float(words[1])
+                continue
+            if len(words) == 3 and words[0] == "hold_endpoint" and math.isfinite(float(words[1])):
+                endpoints[words[2]] = min(float(words[1]), endpoints.get(words[2], math.inf))
+                continue
+        except ValueError:
+            pass
+        raise FlowError(f"{path}:{number}: unparsed line {line!r}")
+    if unit is None or not unit > 0:
+        raise FlowError(f"{path}: no time unit")
+    if named != corner:
+        raise FlowError(f"{path}: the {named} corner where the {corner} corner was expected")
+    for check in CHECKS:
+        if check not in slack:
+            raise FlowError(f"{path}: no {check} slack")
+    if not endpoints:
+        raise FlowError(f"{path}: no hold endpoints")
+    worst = sorted((value, pin) for pin, value in endpoints.items())[:5]
+    # the list must hold the endpoint behind the worst hold slack
+    if abs(worst[0][0] - slack["hold"]) > 1e-6 * max(1.0, abs(slack["hold"])):
+        raise FlowError(f"{path}: worst hold endpoint {worst[0][0]} against worst hold slack {slack['hold']}")
+    scale = unit / 1e-9
+    figures = {f"{check}_slack_{corner}_alone_ns": slack[check] * scale for check in CHECKS}
+    return figures, [(value * scale, pin) for value, pin in worst]
 
 
 def read_route_violations(report, metrics):
@@ -166,7 +238,7 @@ def read_elapsed(log_dir):
     return total
 
 
-def run_flow(run_dir):
+def run_flow(run_dir, config=ROOT / "flow" / "config.mk", cores=None):
     work = run_dir / "orfs"
     if work.exists():
         shutil.rmtree(work)
@@ -177,14 +249,32 @@ def run_flow(run_dir):
     # nproc honours OMP_NUM_THREADS, which the sign-off sets to 1 for every bench, so the flow
     # would route on one thread; the cores this process may run on are what the flow gets
     environment = {key: value for key, value in os.environ.items() if key not in ("OMP_NUM_THREADS", "OMP_THREAD_LIMIT")}
-    cores = subprocess.run(["nproc"], capture_output=True, text=True, check=True, env=environment).stdout.strip()
-    command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+    cores = cores or subprocess.run(["nproc"], capture_output=True, text=True, check=True, env=environment).stdout.strip()
+    command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={config}",
                f"WORK_HOME={work}", f"FLOW_HOME={flow_home}", f"NUM_CORES={cores}"]
     with open(run_dir / "flow.log", "w") as log:
         status = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
     if status:
         raise FlowError(f"the flow failed with status {status}, see {run_dir / 'flow.log'}")
     return work
+
+
+def run_corner_alone(work, corner, report, config=ROOT / "flow" / "config.mk"):
+    """One corner's timing of the routed design in a session of its own; the report is read by read_alone_slack."""
+    script = work / "hooks" / "corner_alone.tcl"
+    script.write_text(CORNER_ALONE_TCL)
+    report.unlink(missing_ok=True)
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
+               f"FLOW_HOME={flow_home}", "NUM_CORES=1", "run", f"RUN_SCRIPT={script}",
+               f"RUN_LOG_NAME_STEM=6_{corner}_alone"]
+    log_path = work.parent / f"{corner}_alone.log"
+    with open(log_path, "w") as log:
+        status = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                                env={**os.environ, "AGARIN_CORNER": corner, "AGARIN_REPORT": str(report)}).returncode
+    if status:
+        raise FlowError(f"the {corner} corner's own session failed with status {status}, see {log_path}")
+    return read_alone_slack(report, corner)
 
 
 def plot(gds, png):
@@ -202,6 +292,10 @@ def main():
         tail = Path("asap7") / "agarin_logic" / "base"
         reports, results, logs = (work / kind / tail for kind in ("reports", "results", "logs"))
         figures = read_corner_slack(reports / "6_corner_slack.rpt")
+        hold_endpoints = {}
+        for corner in CORNERS:
+            alone, hold_endpoints[corner] = run_corner_alone(work, corner, reports / f"6_{corner}_alone.rpt")
+            figures.update(alone)
         figures["route_violations"] = read_route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.json")
         figures["derate_pct"] = read_derate_pct(results / "6_final.sdc")
         extra = read_metrics(logs / "6_report.json", ["finish__design__instance__count__stdcell",
@@ -212,8 +306,14 @@ def main():
         print(f"flow: {error}", file=sys.stderr)
         cpu.report()
         return 1
-    for name in ("setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns", "hold_slack_fast_ns"):
-        print(f"{name} = {figures[name]:.4f}")
+    for check in CHECKS:
+        for corner in CORNERS:
+            print(f"{check}_slack_{corner}_ns = {figures[f'{check}_slack_{corner}_ns']:.4f}")
+            print(f"{check}_slack_{corner}_alone_ns = {figures[f'{check}_slack_{corner}_alone_ns']:.4f}")
+    for corner in CORNERS:
+        print(f"worst hold endpoints with the {corner} corner alone, ns")
+        for value, pin in hold_endpoints[corner]:
+            print(f"  {value:8.4f}  {pin}")
     print(f"route_violations = {figures['route_violations']}")
     print(f"derate_pct = {figures['derate_pct']:.2f}")
     print(f"cells = {extra['finish__design__instance__count__stdcell']}")

@@ -48,6 +48,58 @@ def test_corner_slack_fails(name):
         flow.read_corner_slack(CASES / name)
 
 
+# each corner alone
+SLOW_ALONE_WORST = [
+    (-0.00725, "deser.word_rst_n_reg/RESETN"),
+    (0.00075, "loop.code_reg_1_/D"),
+    (0.0025, "rdata[3]"),
+    (0.012, "dec.w_reg_0_/D"),
+    (0.018, "regs.ctrl_reg_0_/D"),
+]
+
+
+@pytest.mark.parametrize("name", ["slow_alone.rpt", "slow_alone_reversed.rpt"])
+def test_alone_slack_in_ns_and_worst_endpoints(name):
+    figures, worst = flow.read_alone_slack(CASES / name, "slow")
+    assert figures == pytest.approx({"setup_slack_slow_alone_ns": -0.0125, "hold_slack_slow_alone_ns": -0.00725})
+    assert [pin for _, pin in worst] == [pin for _, pin in SLOW_ALONE_WORST]
+    assert [value for value, _ in worst] == pytest.approx([value for value, _ in SLOW_ALONE_WORST])
+
+
+def test_alone_slack_fast_corner():
+    figures, worst = flow.read_alone_slack(CASES / "fast_alone.rpt", "fast")
+    assert figures == pytest.approx({"setup_slack_fast_alone_ns": 0.140, "hold_slack_fast_alone_ns": 0.03125})
+    assert worst == [(pytest.approx(0.03125), "loop.code_reg_1_/D"), (pytest.approx(0.033), "rdata[3]")]
+
+
+def test_alone_slack_in_ns_units(tmp_path):
+    path = tmp_path / "slow_alone_ns.rpt"
+    path.write_text((CASES / "slow_alone.rpt").read_text().replace("time_unit 1e-12", "time_unit 1e-09"))
+    figures, worst = flow.read_alone_slack(path, "slow")
+    assert figures["setup_slack_slow_alone_ns"] == pytest.approx(-12.5)
+    assert worst[0][0] == pytest.approx(-7.25)
+
+
+@pytest.mark.parametrize("name, corner", [("slow_alone.rpt", "fast"), ("fast_alone.rpt", "slow")])
+def test_alone_slack_other_corner_fails(name, corner):
+    with pytest.raises(flow.FlowError):
+        flow.read_alone_slack(CASES / name, corner)
+
+
+@pytest.mark.parametrize("name", ["slow_alone_garbled.rpt", "slow_alone_inf.rpt", "slow_alone_no_hold.rpt",
+                                  "slow_alone_no_endpoints.rpt", "slow_alone_endpoint_mismatch.rpt", "absent.rpt"])
+def test_alone_slack_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.read_alone_slack(CASES / name, "slow")
+
+
+def test_alone_slack_twice_fails(tmp_path):
+    path = tmp_path / "slow_alone_twice.rpt"
+    path.write_text((CASES / "slow_alone.rpt").read_text() + "setup 3.0\n")
+    with pytest.raises(flow.FlowError):
+        flow.read_alone_slack(path, "slow")
+
+
 # route violations
 def test_route_violations_counted():
     assert flow.read_route_violations(CASES / "route_drc.rpt", CASES / "route_3.json") == 3

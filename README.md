@@ -69,7 +69,7 @@ The lane bench at each corner, from the clean-clone CI run of commit fea486b (sc
 
 Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.73 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error. The estimate stops at 1e-30, so 30 is printed at every corner, for +-200 ppm with 0.2 UIpp and with 0.35 UIpp of sinusoidal jitter at 10 MHz (4 closed loops of 110,000 tracked words a corner, phase error 0.15 to 0.19 UIpp at 0.2 UIpp and 0.29 to 0.34 UIpp at 0.35 UIpp). The stretch rows are met: return loss at least 11 dB at every corner (12.04 dB at ss_cold is the least) and the BER estimate under 0.35 UIpp.
 
-The logic goes through the kit's stock OpenROAD flow on asap7 by `flow/run.py` (the `flow` bench, `make flow`), with ck2 at 2 GHz, the word clock generated after the divide-by-2 register and a 5 % derate early and late. In the CI run of commit fea486b it routed 21,699 cells on 5,201 um2 with no routing violation, and missed setup by 2.19 ns at the slow corner and 0.45 ns at the fast one, and hold by 0.15 and 0.26 ns. The scan walk's error-limit compare, the interpolator decode, the loop and the PRBS checker take up to 3.2 ns at the slow corner against the 1 ns word, so the RTL needs pipelining, which has not been done. The hold misses are the word reset's removal into the decoders' falling-edge registers and the rdata output hold. The flow's own `make lvs` fails as installed, so it is not run.
+The logic goes through the kit's stock OpenROAD flow on asap7 by `flow/run.py` (the `flow` bench, `make flow`), with ck2 at 2 GHz, the word clock generated after the divide-by-2 register and a 5 % derate early and late. Because a generated clock's latency mixes the corners when both are loaded in one timing session, the script then times the final layout again at each corner alone and prints those slacks and each corner's five worst hold endpoints beside the rows' figures. In the CI run of commit fea486b it routed 21,699 cells on 5,201 um2 with no routing violation, and missed setup by 2.19 ns at the slow corner and 0.45 ns at the fast one, and hold by 0.15 and 0.26 ns. The scan walk's error-limit compare, the interpolator decode, the loop and the PRBS checker take up to 3.2 ns at the slow corner against the 1 ns word, so the RTL needs pipelining, which has not been done. The hold misses are the word reset's removal into the decoders' falling-edge registers and the rdata output hold. The flow's own `make lvs` fails as installed, so it is not run.
 
 The crossed-corner study (doc/crossed_corners.rst) found the CTLE output common mode outside its 0.45 to 0.52 V design range and the CTLE bias current 6.1 % high at crossings of process, supply and R and C spread. The CTLE tails and diode and the bias mirrors are now series stacks of two l=20n devices, and every study row is met at every crossing. The wire-load study (doc/wire_load.rst, cwire doubled to 0.30 fF) found every row met, with the slow-corner interpolator curves needing five cycles a code to settle, which four design attempts did not mend without other harm.
 
