@@ -40,8 +40,8 @@ foreach corner $::env(CORNERS) {
 close $channel
 """
 
-# one corner's liberty in a session of its own, because with both corners loaded a generated
-# clock's latency mixes them; parasitics are the flow's own extraction (6_final.spef)
+# each corner is timed again with its own liberty alone, because with both corners loaded a
+# generated clock's latency mixes them. The parasitics are the flow's extraction (6_final.spef).
 CORNER_ALONE_TCL = """source $::env(PLATFORM_TCL)
 set corner $::env(AGARIN_CORNER)
 define_corners $corner
@@ -260,7 +260,7 @@ def run_flow(run_dir, config=ROOT / "flow" / "config.mk", cores=None):
 
 
 def run_corner_alone(work, corner, report, config=ROOT / "flow" / "config.mk"):
-    """One corner's timing of the routed design in a session of its own; the report is read by read_alone_slack."""
+    """One corner's slacks and worst hold endpoints on the routed design, from a session of its own."""
     script = work / "hooks" / "corner_alone.tcl"
     script.write_text(CORNER_ALONE_TCL)
     report.unlink(missing_ok=True)
