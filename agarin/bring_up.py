@@ -15,8 +15,12 @@ TOP = "agarin_word_bench"
 REGISTERS = {
     "CONTROL": 0x00, "GAINS": 0x01, "MANUAL_OFFSET": 0x02, "OFFSET_CLAMP": 0x03, "CODES": 0x04,
     "STATUS": 0x05, "ERRORS_LO": 0x06, "ERRORS_HI": 0x07, "SCAN_SETUP": 0x08, "SCAN_INDEX": 0x09,
-    "SCAN_COUNT_LO": 0x0A, "SCAN_COUNT_HI": 0x0B, "SCAN_RANGE": 0x0C, "INTEGRATOR": 0x0D,
+    "SCAN_COUNT": 0x0A, "SCAN_RANGE": 0x0C, "INTEGRATOR": 0x0D,
 }
+
+# the walk compares the data with its own reference, so each line error adds one to a scan count
+SCAN_ERRORS_PER_LINE_ERROR = 1
+SCAN_COUNT_LIMIT = 0xFFFF
 
 RUN = 0x1
 PRBS15 = 0x2
@@ -27,7 +31,7 @@ RESET, ACQUIRE, CENTRING, TRACK, SCAN, FAILED, LOCK_CHECK = range(7)
 STATE_NAMES = {RESET: "reset", ACQUIRE: "acquire", CENTRING: "centring", TRACK: "track", SCAN: "scan",
                FAILED: "failed", LOCK_CHECK: "lock check"}
 CAUSE_NAMES = {0: "none", 1: "no lock", 2: "no transitions", 3: "sync time-out", 4: "probe errors",
-               5: "no probe inside the clamp", 6: "lock check time-out"}
+               5: "no probe inside the clamp", 6: "lock check time-out", 7: "reference time-out"}
 
 TRACE_COLUMNS = ("word", "edge_code", "data_code", "state", "locked", "synced", "cal_fail", "cause", "errors")
 

@@ -4,8 +4,10 @@ import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from agarin import bring_up, codes, cpu
-from agarin.bring_up import ACQUIRE, CENTRING, FAILED, TRACK, HarnessError
+from agarin.bring_up import ACQUIRE, CENTRING, FAILED, SCAN, TRACK, HarnessError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SET = ROOT / "tests" / "cases" / "model_tt.json"
@@ -27,6 +29,18 @@ SMALL_AMPLITUDE = 0.3
 CLOSED_AMPLITUDE = 0.2
 SCAN_EXPONENT = 6
 SCAN_SETTLE_WORDS = 8
+
+# the tracking scans run from the reset clamp's low end to offset 32, a bit's width from the edge
+# sample, so each side ends where the data sample reaches the crossing. 2^10 words a code resolve
+# 10 % of the bits to about 2 % of itself.
+TRACKING_SCAN_EXPONENT = 10
+TRACKING_SCAN_CLAMP = (0, 32)
+END_CODE_BER = (0.10, 0.50)
+
+# the edge code may leave the drift line by its own quantisation and the loop's dither at the scan
+# kp: one code of quantisation, one code of limit cycle (1/16 code a word over a loop delay of two
+# to three words, rounded up) and one code for the spread of the crossing it tracks
+DRIFT_LINE_CODES = 3
 
 RESET_VALUES = {"CONTROL": 0x0001, "GAINS": 0x0C42, "MANUAL_OFFSET": 16, "OFFSET_CLAMP": 0x1C00,
                 "SCAN_SETUP": 16, "SCAN_INDEX": 0}
@@ -218,12 +232,69 @@ def register_port(bench, outcome):
     outcome.check(counts.get(result.data_offset) == 0, f"errors at the trained offset: {counts.get(result.data_offset)}")
 
     def over(offset):
-        return counts[offset] * 25 > 12 * dwell
+        return line_errors(counts[offset]) * 25 > 4 * dwell
 
     outcome.check(all(not over(offset) for offset in range(low + 1, high)), "a failing code inside the scan")
     outcome.check(low == clamp_low or over(low), f"the scan stopped at {low} below a code that passes")
     outcome.check(high == clamp_high or over(high), f"the scan stopped at {high} above a code that passes")
     outcome.check(clamp_low <= low and high <= clamp_high, f"the scan ran outside the clamp {clamp_low} to {clamp_high}")
+
+
+def line_errors(count):
+    """Line errors behind one scan count; a saturated count is never read as a number."""
+    if count >= bring_up.SCAN_COUNT_LIMIT:
+        raise HarnessError(f"scan count {count} is saturated")
+    return count / bring_up.SCAN_ERRORS_PER_LINE_ERROR
+
+
+def drift_line_stray(trace, ppm, start, stop):
+    """Largest distance in codes of the edge code from the ppm drift line over words start to stop,
+    with the line placed on the mean of the 512 words before start. The trace must be of every word."""
+    if np.any(np.diff(trace.word) != 1):
+        raise HarnessError("the trace skips words, so the drift line cannot be read from it")
+    first = int(np.searchsorted(trace.word, start))
+    last = int(np.searchsorted(trace.word, stop))
+    if first < REFERENCE_WORDS or last <= first or last > len(trace.word):
+        raise HarnessError(f"the trace does not hold the words {start} to {stop} and the {REFERENCE_WORDS} before")
+    unwrapped = np.concatenate(([0], np.cumsum(bring_up.code_steps(trace.edge_code))))
+    residual = unwrapped - CODES_A_WORD_PER_PPM * ppm * trace.word
+    centre = residual[first - REFERENCE_WORDS:first].mean()
+    return float(np.abs(residual[first:last] - centre).max())
+
+
+def scan_states(trace):
+    """First and last word of the first margin scan in the trace."""
+    inside = np.flatnonzero(trace.state == SCAN)
+    if len(inside) == 0:
+        raise HarnessError("no margin scan in the trace")
+    breaks = np.flatnonzero(np.diff(inside) != 1)
+    end = inside[breaks[0]] if len(breaks) else inside[-1]
+    return int(trace.word[inside[0]]), int(trace.word[end])
+
+
+def tracking_scan(ppm):
+    def case(bench, outcome):
+        dwell = 2 ** TRACKING_SCAN_EXPONENT
+        name = f"tracking_scan_{ppm:+d}ppm".replace("+", "plus_").replace("-", "minus_")
+        result = bench.run(name, outcome, ppm=ppm, clamp=TRACKING_SCAN_CLAMP, scan_exponent=TRACKING_SCAN_EXPONENT,
+                           scan_max_words=36 * (dwell + 64), max_words=MAX_WORDS)
+        trained(outcome, result)
+        if result.scan_range is None:
+            outcome.check(False, "no scan range")
+            return
+        low, high = result.scan_range
+        counts = result.scan_counts
+        for end in (low, high):
+            ber = line_errors(counts[end]) / (16 * dwell)
+            outcome.notes.append(f"offset {end} at a BER of {ber:.3f}")
+            outcome.check(END_CODE_BER[0] <= ber <= END_CODE_BER[1],
+                          f"offset {end} ends the scan at a BER of {ber:.3f}, outside {END_CODE_BER[0]} to {END_CODE_BER[1]}")
+        start, stop = scan_states(result.trace)
+        stray = drift_line_stray(result.trace, ppm, start, stop)
+        outcome.notes.append(f"scan {low} to {high}, edge code within {stray:.2f} codes of the drift line")
+        outcome.check(stray <= DRIFT_LINE_CODES,
+                      f"the edge code left the drift line by {stray:.2f} codes during the scan, over {DRIFT_LINE_CODES}")
+    return case
 
 
 def bus_order(bench, outcome):
@@ -258,11 +329,20 @@ CASES = [
     ("bus_order", bus_order),
     ("gains_kp0_ki16", gains(0, 16, 200, 1_200_000)),
     ("gains_kp4_ki8", gains(4, 8, -200, MAX_WORDS)),
+    ("tracking_scan_plus_200ppm", tracking_scan(200)),
+    ("tracking_scan_minus_200ppm", tracking_scan(-200)),
 ]
 
 
-def main():
+def main(argv=None):
     from model import blocks as model_blocks
+
+    names = list(argv or ())
+    unknown = [name for name in names if name not in dict(CASES)]
+    if unknown:
+        print(f"no case named {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    cases = [(name, case) for name, case in CASES if not names or name in names]
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     blocks = model_blocks.load(MODEL_SET)
@@ -271,7 +351,7 @@ def main():
 
     failures = crashed = 0
     total = Outcome()
-    for name, case in CASES:
+    for name, case in cases:
         outcome = Outcome()
         try:
             case(bench, outcome)
@@ -288,7 +368,7 @@ def main():
         print(f"case {name}: {verdict} ({detail})")
 
     print(f"failures = {failures}")
-    print(f"cases = {len(CASES) - crashed}")
+    print(f"cases = {len(cases) - crashed}")
     print(f"words = {total.words}")
     if total.words:
         print(f"model_us_per_word = {1e6 * total.model_seconds / total.words:.1f}")
@@ -298,4 +378,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

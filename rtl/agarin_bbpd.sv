@@ -3,13 +3,15 @@ module agarin_bbpd (
     input  logic              rst_n,
     input  logic [15:0]       data_bits,
     input  logic [15:0]       edge_bits,
-    output logic signed [5:0] vote,
+    output logic              vote_up,
+    output logic              vote_down,
     output logic [4:0]        transitions
 );
 
     logic       last_data;
     logic [4:0] early;
     logic [4:0] late;
+    logic [4:0] transitions_now;
 
     // edge_bits[15] sits between the previous word's data_bits[15] and data_bits[0]
     always @* begin
@@ -28,16 +30,20 @@ module agarin_bbpd (
         end
     end
 
-    // a positive vote asks for a later clock, which is a higher code
+    // vote_up asks for a later clock, which is a higher code
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            last_data   <= 1'b0;
-            vote        <= '0;
-            transitions <= '0;
+            last_data       <= 1'b0;
+            vote_up         <= 1'b0;
+            vote_down       <= 1'b0;
+            transitions_now <= '0;
+            transitions     <= '0;
         end else begin
-            last_data   <= data_bits[15];
-            vote        <= $signed({1'b0, early}) - $signed({1'b0, late});
-            transitions <= early + late;
+            last_data       <= data_bits[15];
+            vote_up         <= early > late;
+            vote_down       <= late > early;
+            transitions_now <= early + late;
+            transitions     <= transitions_now;
         end
 
 endmodule

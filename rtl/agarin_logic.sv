@@ -51,7 +51,7 @@ module agarin_logic (
     logic               synced;
     logic [3:0]         cause;
     logic [31:0]        error_count;
-    logic [31:0]        scan_count;
+    logic [15:0]        scan_count;
     logic [5:0]         range_low;
     logic [5:0]         range_high;
     logic [15:0]        integrator_word;
@@ -91,23 +91,33 @@ module agarin_logic (
         .integrator    (integrator_word)
     );
 
-    // phase detector and loop
+    // phase detector and loop; during a walk the detector takes its data bits from the
+    // reference, so it keeps tracking at offsets where the data decisions fail
+    logic              reference_active;
+    logic [15:0]       reference_bits;
+    logic [15:0]       detector_bits;
+    logic              vote_up;
+    logic              vote_down;
     logic signed [5:0] vote;
     logic [4:0]        transitions;
+
+    assign detector_bits = reference_active ? reference_bits : data_bits;
 
     agarin_bbpd bbpd (
         .clk         (wck),
         .rst_n       (rst_n),
-        .data_bits   (data_bits),
+        .data_bits   (detector_bits),
         .edge_bits   (edge_bits),
-        .vote        (vote),
+        .vote_up     (vote_up),
+        .vote_down   (vote_down),
         .transitions (transitions)
     );
+
+    assign vote = vote_up ? 6'sd1 : vote_down ? -6'sd1 : 6'sd0;
 
     logic       loop_enable;
     logic       integrator_clear;
     logic       integrator_hold;
-    logic       coast;
     logic [2:0] kp;
     logic [5:0] offset_target;
     logic [5:0] edge_code_next;
@@ -119,7 +129,6 @@ module agarin_logic (
         .enable         (loop_enable),
         .clear          (integrator_clear),
         .hold           (integrator_hold),
-        .coast          (coast),
         .kp             (kp),
         .ki             (ki),
         .vote           (vote),
@@ -157,6 +166,8 @@ module agarin_logic (
     logic [15:0] checked;
     logic        resync;
     logic [4:0]  word_errors;
+    logic [15:0] checker_word;
+    logic        checker_clean;
 
     agarin_prbs_gen prbs_generator (
         .clk       (wck),
@@ -175,7 +186,24 @@ module agarin_logic (
         .data_bits   (checked),
         .word_errors (word_errors),
         .synced      (synced),
-        .error_count (error_count)
+        .error_count (error_count),
+        .state_word  (checker_word),
+        .state_clean (checker_clean)
+    );
+
+    // walk reference
+    logic       reference_load;
+    logic [4:0] reference_errors;
+
+    agarin_prbs_ref walk_reference (
+        .clk            (wck),
+        .rst_n          (rst_n),
+        .prbs15         (prbs15),
+        .load           (reference_load),
+        .seed_word      (checker_word),
+        .data_bits      (checked),
+        .reference_bits (reference_bits),
+        .word_errors    (reference_errors)
     );
 
     // sequencer and walk
@@ -199,7 +227,8 @@ module agarin_logic (
         .kp_track         (kp_track),
         .kp_scan          (kp_scan),
         .ki               (ki),
-        .vote             (vote),
+        .vote_up          (vote_up),
+        .vote_down        (vote_down),
         .transitions      (transitions),
         .synced           (synced),
         .walk_done        (walk_done),
@@ -224,29 +253,32 @@ module agarin_logic (
     assign offset_target = walk_busy ? walk_target : home;
 
     agarin_scan scan (
-        .clk         (wck),
-        .rst_n       (rst_n),
-        .start       (walk_start),
-        .margin      (walk_margin),
-        .abort       (walk_abort),
-        .home        (home),
-        .clamp_low   (clamp_low),
-        .clamp_high  (clamp_high),
-        .dwell_exp   (dwell_exp),
-        .offset      (offset),
-        .word_errors (word_errors),
-        .synced      (synced),
-        .count_index (scan_index),
-        .target      (walk_target),
-        .busy        (walk_busy),
-        .done        (walk_done),
-        .pass        (walk_pass),
-        .cause       (walk_cause),
-        .resync      (resync),
-        .coast       (coast),
-        .range_low   (range_low),
-        .range_high  (range_high),
-        .count       (scan_count)
+        .clk              (wck),
+        .rst_n            (rst_n),
+        .start            (walk_start),
+        .margin           (walk_margin),
+        .abort            (walk_abort),
+        .home             (home),
+        .clamp_low        (clamp_low),
+        .clamp_high       (clamp_high),
+        .dwell_exp        (dwell_exp),
+        .offset           (offset),
+        .word_errors      (word_errors),
+        .synced           (synced),
+        .checker_clean    (checker_clean),
+        .reference_errors (reference_errors),
+        .count_index      (scan_index),
+        .target           (walk_target),
+        .busy             (walk_busy),
+        .done             (walk_done),
+        .pass             (walk_pass),
+        .cause            (walk_cause),
+        .resync           (resync),
+        .reference_load   (reference_load),
+        .reference_active (reference_active),
+        .range_low        (range_low),
+        .range_high       (range_high),
+        .count            (scan_count)
     );
 
 endmodule

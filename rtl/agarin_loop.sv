@@ -4,7 +4,6 @@ module agarin_loop (
     input  logic               enable,
     input  logic               clear,
     input  logic               hold,
-    input  logic               coast,
     input  logic [2:0]         kp,
     input  logic [4:0]         ki,
     input  logic signed [5:0]  vote,
@@ -65,8 +64,6 @@ module agarin_loop (
             proportional = -$signed(18'd1 << kp_shift);
             integral     = -$signed(18'd1 << ki_shift);
         end
-        if (coast)
-            proportional = 18'sd0;
 
         integrator_sum = 19'(integrator) + 19'(integral);
         if (step_average >>> 9 > 27'(INTEGRATOR_LIMIT))

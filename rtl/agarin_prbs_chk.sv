@@ -9,7 +9,9 @@ module agarin_prbs_chk #(
     input  logic [15:0] data_bits,
     output logic [4:0]  word_errors,
     output logic        synced,
-    output logic [31:0] error_count
+    output logic [31:0] error_count,
+    output logic [15:0] state_word,
+    output logic        state_clean
 );
 
     logic [15:0] received;
@@ -34,13 +36,17 @@ module agarin_prbs_chk #(
         end
     end
 
+    // the last received word, for the reference to load while it is clean
+    assign state_word  = received;
+    assign state_clean = synced && wrong == 16'd0;
+
     // synchronisation
     localparam int COUNT_BITS = $clog2(SYNC_WORDS + 1);
     logic [COUNT_BITS-1:0] clean_words;
     logic                  counting;
     logic [32:0]           error_sum;
 
-    assign error_sum = {1'b0, error_count} + {28'd0, errors};
+    assign error_sum = {1'b0, error_count} + {28'd0, word_errors};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -70,7 +76,8 @@ module agarin_prbs_chk #(
                 end
             end
 
-            // errors since the last synchronisation
+            // errors since the last synchronisation, summed a word after they are found, so
+            // the word that completes the sync (always clean) is the first one added
             if (!synced && !resync && !zero_run && errors == 5'd0 && clean_words == COUNT_BITS'(SYNC_WORDS - 1)) begin
                 counting    <= 1'b1;
                 error_count <= '0;

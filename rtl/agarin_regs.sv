@@ -33,7 +33,7 @@ module agarin_regs (
     input  logic               cal_fail,
     input  logic [3:0]         cause,
     input  logic [31:0]        error_count,
-    input  logic [31:0]        scan_count,
+    input  logic [15:0]        scan_count,
     input  logic [5:0]         range_low,
     input  logic [5:0]         range_high,
     input  logic [15:0]        integrator
@@ -49,8 +49,7 @@ module agarin_regs (
     localparam logic [5:0] ERRORS_HI     = 6'h07;
     localparam logic [5:0] SCAN_SETUP    = 6'h08;
     localparam logic [5:0] SCAN_INDEX    = 6'h09;
-    localparam logic [5:0] SCAN_COUNT_LO = 6'h0a;
-    localparam logic [5:0] SCAN_COUNT_HI = 6'h0b;
+    localparam logic [5:0] SCAN_COUNT    = 6'h0a;
     localparam logic [5:0] SCAN_RANGE    = 6'h0c;
     localparam logic [5:0] INTEGRATOR    = 6'h0d;
 
@@ -60,6 +59,16 @@ module agarin_regs (
 
     function automatic logic [4:0] limit_ki(input logic [4:0] value);
         return (value < 5'd8) ? 5'd8 : (value > 5'd16) ? 5'd16 : value;
+    endfunction
+
+    // past offset 32 the data clock samples the next bit, and the count store ends there
+    function automatic logic [5:0] limit_offset(input logic [5:0] value);
+        return (value > 6'd32) ? 6'd32 : value;
+    endfunction
+
+    // a dwell of 2^16 words fills the 16-bit counts at 6 % of the bits
+    function automatic logic [4:0] limit_dwell(input logic [4:0] value);
+        return (value > 5'd16) ? 5'd16 : value;
     endfunction
 
     // writes
@@ -98,16 +107,26 @@ module agarin_regs (
                     MANUAL_OFFSET:
                         manual_offset <= wdata[5:0];
                     OFFSET_CLAMP: begin
-                        clamp_low  <= wdata[5:0];
-                        clamp_high <= wdata[13:8];
+                        clamp_low  <= limit_offset(wdata[5:0]);
+                        clamp_high <= limit_offset(wdata[13:8]);
                     end
                     SCAN_SETUP:
-                        dwell_exp <= wdata[4:0];
+                        dwell_exp <= limit_dwell(wdata[4:0]);
                     SCAN_INDEX:
                         scan_index <= wdata[5:0];
                     default: ;
                 endcase
         end
+
+    // the high half is taken in every word that addresses the low half, so a read of
+    // ERRORS_LO and then ERRORS_HI gives one value even though the count moves between them
+    logic [15:0] errors_high;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            errors_high <= '0;
+        else if (addr == ERRORS_LO)
+            errors_high <= error_count[31:16];
 
     // reads
     always @*
@@ -119,11 +138,10 @@ module agarin_regs (
             CODES:         rdata = {2'd0, offset, 2'd0, edge_code};
             STATUS:        rdata = {4'd0, cause, 2'd0, cal_fail, synced, locked, state};
             ERRORS_LO:     rdata = error_count[15:0];
-            ERRORS_HI:     rdata = error_count[31:16];
+            ERRORS_HI:     rdata = errors_high;
             SCAN_SETUP:    rdata = {11'd0, dwell_exp};
             SCAN_INDEX:    rdata = {10'd0, scan_index};
-            SCAN_COUNT_LO: rdata = scan_count[15:0];
-            SCAN_COUNT_HI: rdata = scan_count[31:16];
+            SCAN_COUNT:    rdata = scan_count;
             SCAN_RANGE:    rdata = {2'd0, range_high, 2'd0, range_low};
             INTEGRATOR:    rdata = integrator;
             default:       rdata = 16'd0;

@@ -2,7 +2,8 @@ module agarin_scan #(
     parameter int SETTLE_WORDS       = 8,
     parameter int SYNC_TIMEOUT_WORDS = 1024,
     parameter int PROBE_DWELL_WORDS  = 256,
-    parameter int CENTRE_DWELL_EXP   = 8
+    parameter int CENTRE_DWELL_EXP   = 8,
+    parameter int MAX_DWELL_EXP      = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -16,6 +17,8 @@ module agarin_scan #(
     input  logic [5:0]  offset,
     input  logic [4:0]  word_errors,
     input  logic        synced,
+    input  logic        checker_clean,
+    input  logic [4:0]  reference_errors,
     input  logic [5:0]  count_index,
     output logic [5:0]  target,
     output logic        busy,
@@ -23,31 +26,36 @@ module agarin_scan #(
     output logic        pass,
     output logic [3:0]  cause,
     output logic        resync,
-    output logic        coast,
+    output logic        reference_load,
+    output logic        reference_active,
     output logic [5:0]  range_low,
     output logic [5:0]  range_high,
-    output logic [31:0] count
+    output logic [15:0] count
 );
 
     localparam int PROBE_WINDOW_WORDS = SYNC_TIMEOUT_WORDS + PROBE_DWELL_WORDS;
     localparam int PROBES = 7;
+    localparam int CODES  = 33;
 
-    localparam logic [3:0] CAUSE_NONE          = 4'd0;
-    localparam logic [3:0] CAUSE_SYNC_TIMEOUT  = 4'd3;
-    localparam logic [3:0] CAUSE_PROBE_ERRORS  = 4'd4;
-    localparam logic [3:0] CAUSE_NO_PROBE      = 4'd5;
+    localparam logic [3:0] CAUSE_NONE              = 4'd0;
+    localparam logic [3:0] CAUSE_SYNC_TIMEOUT      = 4'd3;
+    localparam logic [3:0] CAUSE_PROBE_ERRORS      = 4'd4;
+    localparam logic [3:0] CAUSE_NO_PROBE          = 4'd5;
+    localparam logic [3:0] CAUSE_REFERENCE_TIMEOUT = 4'd7;
 
     localparam logic [1:0] SIDE_HOME = 2'd0;
     localparam logic [1:0] SIDE_UP   = 2'd1;
     localparam logic [1:0] SIDE_DOWN = 2'd2;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         IDLE,
         PROBE_NEXT,
         PROBE_MOVE,
         PROBE,
+        LOAD,
         MEASURE_MOVE,
         MEASURE,
+        JUDGE,
         FINISH,
         FINAL_MOVE
     } walk_state_t;
@@ -73,8 +81,11 @@ module agarin_scan #(
     logic [5:0]       pass_low;
     logic [5:0]       pass_high;
     logic [5:0]       result;
-    logic [31:0]      timer;
-    logic [31:0]      errors;
+    logic [15:0]      timer;
+    logic [15:0]      dwell_last;
+    logic [18:0]      limit;
+    logic [15:0]      errors;
+    logic [18:0]      scaled;
     logic             settling;
     logic             seen_sync;
     logic             dirty;
@@ -82,10 +93,10 @@ module agarin_scan #(
     logic             any_probe;
     logic             any_synced;
     logic             any_timeout;
-    logic [31:0]      best_errors;
+    logic [15:0]      best_errors;
     logic [5:0]       best_offset;
     logic             measured;
-    logic [63:0][31:0] counts;
+    logic [CODES-1:0] written;
 
     // limits in force
     logic [5:0]  ceiling;
@@ -93,11 +104,6 @@ module agarin_scan #(
     logic [5:0]  probe;
     logic        probe_inside;
     logic [4:0]  exponent;
-    logic [31:0] dwell_last;
-    logic [32:0] error_sum;
-    logic [31:0] errors_now;
-    logic        over;
-    logic        failing;
     logic [5:0]  fallback;
 
     always @* begin
@@ -112,17 +118,12 @@ module agarin_scan #(
         probe = probe_offset(probe_index);
         probe_inside = probe >= clamp_low && probe <= ceiling;
 
-        exponent   = measure_margin ? dwell_exp : 5'(CENTRE_DWELL_EXP);
-        dwell_last = 32'((33'd1 << exponent) - 33'd1);
-        error_sum  = {1'b0, errors} + {28'd0, word_errors};
-        errors_now = error_sum[32] ? '1 : error_sum[31:0];
-
-        // line errors (checker errors / 3) above 1 % of the 16 bits a word
-        over = ({8'd0, errors_now} * 40'd25) > (40'd12 << exponent);
-
-        // the same 1 % limit on the words counted so far at this code
-        failing = !settling && (walk == PROBE || walk == MEASURE)
-                  && ({8'd0, errors_now} * 40'd25) > ({8'd0, timer} + 40'd1) * 40'd12;
+        if (!margin)
+            exponent = 5'(CENTRE_DWELL_EXP);
+        else if (dwell_exp > 5'(MAX_DWELL_EXP))
+            exponent = 5'(MAX_DWELL_EXP);
+        else
+            exponent = dwell_exp;
 
         if (any_probe)
             fallback = best_offset;
@@ -134,57 +135,96 @@ module agarin_scan #(
             fallback = 6'd16;
     end
 
+    // running sums, each a small add on registered inputs
+    logic [16:0] checker_sum;
+    logic [16:0] reference_sum;
+    logic [8:0]  reference_scaled;
+    logic [19:0] scaled_sum;
+    logic        over;
+
+    always @* begin
+        checker_sum      = {1'b0, errors} + {12'd0, word_errors};
+        reference_sum    = {1'b0, errors} + {12'd0, reference_errors};
+        reference_scaled = 9'(reference_errors) * 9'd25;
+        scaled_sum       = {1'b0, scaled} + {11'd0, reference_scaled};
+
+        // line errors above 1 % of the 16 bits a word: 25 x errors > 4 x dwell words
+        over = scaled > limit;
+    end
+
     assign busy   = walk != IDLE;
-    assign count  = counts[count_index];
     assign target = (walk == IDLE || walk == FINAL_MOVE) ? result : code;
 
+    // count store, without reset: a code reads 0 until the walk writes it
+    logic [15:0] store [CODES];
+    logic        store_write;
+
+    assign store_write = walk == JUDGE && !abort && code < 6'(CODES);
+
+    always_ff @(posedge clk)
+        if (store_write)
+            store[code] <= errors;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            count <= '0;
+        else if (count_index < 6'(CODES) && written[count_index])
+            count <= store[count_index];
+        else
+            count <= '0;
+
+    // walk
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            walk           <= IDLE;
-            side           <= SIDE_HOME;
-            measure_margin <= 1'b0;
-            probe_index    <= '0;
-            code           <= 6'd16;
-            home_code      <= 6'd16;
-            pass_low       <= 6'd16;
-            pass_high      <= 6'd16;
-            result         <= 6'd16;
-            timer          <= '0;
-            errors         <= '0;
-            settling       <= 1'b0;
-            seen_sync      <= 1'b0;
-            dirty          <= 1'b0;
-            clean_words    <= '0;
-            any_probe      <= 1'b0;
-            any_synced     <= 1'b0;
-            any_timeout    <= 1'b0;
-            best_errors    <= '1;
-            best_offset    <= 6'd16;
-            measured       <= 1'b0;
-            counts         <= '0;
-            range_low      <= '0;
-            range_high     <= '0;
-            done           <= 1'b0;
-            pass           <= 1'b0;
-            cause          <= CAUSE_NONE;
-            resync         <= 1'b0;
-            coast          <= 1'b0;
+            walk             <= IDLE;
+            side             <= SIDE_HOME;
+            measure_margin   <= 1'b0;
+            probe_index      <= '0;
+            code             <= 6'd16;
+            home_code        <= 6'd16;
+            pass_low         <= 6'd16;
+            pass_high        <= 6'd16;
+            result           <= 6'd16;
+            timer            <= '0;
+            dwell_last       <= '0;
+            limit            <= '0;
+            errors           <= '0;
+            scaled           <= '0;
+            settling         <= 1'b0;
+            seen_sync        <= 1'b0;
+            dirty            <= 1'b0;
+            clean_words      <= '0;
+            any_probe        <= 1'b0;
+            any_synced       <= 1'b0;
+            any_timeout      <= 1'b0;
+            best_errors      <= '1;
+            best_offset      <= 6'd16;
+            measured         <= 1'b0;
+            written          <= '0;
+            range_low        <= '0;
+            range_high       <= '0;
+            done             <= 1'b0;
+            pass             <= 1'b0;
+            cause            <= CAUSE_NONE;
+            resync           <= 1'b0;
+            reference_load   <= 1'b0;
+            reference_active <= 1'b0;
         end else begin
-            done   <= 1'b0;
-            resync <= 1'b0;
-
-            // a data sample this far into the crossing lies next to the edge sample, and its
-            // votes turn one-sided, so the proportional path stops until the walk moves on
-            coast <= failing && !abort;
+            done           <= 1'b0;
+            resync         <= 1'b0;
+            reference_load <= 1'b0;
 
             if (abort) begin
-                walk <= IDLE;
+                walk             <= IDLE;
+                reference_active <= 1'b0;
             end else begin
                 case (walk)
                     IDLE:
                         if (start) begin
                             measure_margin <= margin;
-                            counts         <= '0;
+                            dwell_last     <= 16'((17'd1 << exponent) - 17'd1);
+                            limit          <= 19'd4 << exponent;
+                            written        <= '0;
                             measured       <= 1'b0;
                             range_low      <= '0;
                             range_high     <= '0;
@@ -196,11 +236,11 @@ module agarin_scan #(
                             cause          <= CAUSE_NONE;
                             probe_index    <= '0;
                             code           <= offset;
+                            timer          <= '0;
                             if (margin) begin
                                 home_code <= home_clamped;
                                 code      <= home_clamped;
-                                side      <= SIDE_HOME;
-                                walk      <= MEASURE_MOVE;
+                                walk      <= LOAD;
                             end else begin
                                 walk <= PROBE_NEXT;
                             end
@@ -240,21 +280,21 @@ module agarin_scan #(
                     // over its whole window so that probes can be ranked for the fallback
                     PROBE:
                         if (settling) begin
-                            if (timer == 32'(SETTLE_WORDS - 1)) begin
+                            if (timer == 16'(SETTLE_WORDS - 1)) begin
                                 settling <= 1'b0;
                                 timer    <= '0;
                                 resync   <= 1'b1;
                             end else begin
-                                timer <= timer + 32'd1;
+                                timer <= timer + 16'd1;
                             end
                         end else begin
-                            timer  <= timer + 32'd1;
-                            errors <= errors_now;
+                            timer  <= timer + 16'd1;
+                            errors <= checker_sum[16] ? '1 : checker_sum[15:0];
                             if (seen_sync) begin
                                 clean_words <= clean_words + 16'd1;
                                 if (word_errors != 5'd0)
                                     dirty <= 1'b1;
-                            end else if (synced && !resync && timer < 32'(SYNC_TIMEOUT_WORDS)) begin
+                            end else if (synced && !resync && timer < 16'(SYNC_TIMEOUT_WORDS)) begin
                                 seen_sync <= 1'b1;
                             end
 
@@ -263,21 +303,39 @@ module agarin_scan #(
                                 any_probe  <= 1'b1;
                                 any_synced <= 1'b1;
                                 home_code  <= code;
-                                side       <= SIDE_HOME;
-                                walk       <= MEASURE_MOVE;
-                            end else if (timer == 32'(PROBE_WINDOW_WORDS - 1)) begin
+                                timer      <= '0;
+                                walk       <= LOAD;
+                            end else if (timer == 16'(PROBE_WINDOW_WORDS - 1)) begin
                                 any_probe   <= 1'b1;
                                 any_synced  <= any_synced | seen_sync;
                                 probe_index <= probe_index + 3'd1;
-                                if (errors_now < best_errors) begin
-                                    best_errors <= errors_now;
+                                if (errors < best_errors) begin
+                                    best_errors <= errors;
                                     best_offset <= code;
                                 end
                                 walk <= PROBE_NEXT;
                             end
 
-                            if (!seen_sync && !synced && timer == 32'(SYNC_TIMEOUT_WORDS - 1))
+                            if (!seen_sync && !synced && timer == 16'(SYNC_TIMEOUT_WORDS - 1))
                                 any_timeout <= 1'b1;
+                        end
+
+                    // the reference is loaded at the home code from a clean checker word and
+                    // then runs free for the rest of the walk, because the checker loses its
+                    // sync at failing codes
+                    LOAD:
+                        if (offset == code && checker_clean) begin
+                            reference_load   <= 1'b1;
+                            reference_active <= 1'b1;
+                            side             <= SIDE_HOME;
+                            walk             <= MEASURE_MOVE;
+                        end else if (timer == 16'(SYNC_TIMEOUT_WORDS - 1)) begin
+                            result <= home_code;
+                            pass   <= 1'b0;
+                            cause  <= CAUSE_REFERENCE_TIMEOUT;
+                            walk   <= FINAL_MOVE;
+                        end else begin
+                            timer <= timer + 16'd1;
                         end
 
                     // the walk, shared by centring and the margin scan
@@ -287,64 +345,70 @@ module agarin_scan #(
                             settling <= 1'b1;
                             timer    <= '0;
                             errors   <= '0;
+                            scaled   <= '0;
                         end
 
                     MEASURE:
                         if (settling) begin
-                            if (timer == 32'(SETTLE_WORDS - 1)) begin
+                            if (timer == 16'(SETTLE_WORDS - 1)) begin
                                 settling <= 1'b0;
                                 timer    <= '0;
                             end else begin
-                                timer <= timer + 32'd1;
+                                timer <= timer + 16'd1;
                             end
-                        end else if (timer != dwell_last) begin
-                            timer  <= timer + 32'd1;
-                            errors <= errors_now;
                         end else begin
-                            counts[code] <= errors_now;
-                            measured     <= 1'b1;
-                            if (!measured || code < range_low)
-                                range_low <= code;
-                            if (!measured || code > range_high)
-                                range_high <= code;
-
-                            walk <= MEASURE_MOVE;
-                            case (side)
-                                SIDE_HOME: begin
-                                    pass_low  <= code;
-                                    pass_high <= code;
-                                    if (code < ceiling) begin
-                                        code <= code + 6'd1;
-                                        side <= SIDE_UP;
-                                    end else if (code > clamp_low) begin
-                                        code <= code - 6'd1;
-                                        side <= SIDE_DOWN;
-                                    end else begin
-                                        walk <= FINISH;
-                                    end
-                                end
-                                SIDE_UP: begin
-                                    if (!over)
-                                        pass_high <= code;
-                                    if (!over && code < ceiling) begin
-                                        code <= code + 6'd1;
-                                    end else if (home_code > clamp_low) begin
-                                        code <= home_code - 6'd1;
-                                        side <= SIDE_DOWN;
-                                    end else begin
-                                        walk <= FINISH;
-                                    end
-                                end
-                                default: begin
-                                    if (!over)
-                                        pass_low <= code;
-                                    if (!over && code > clamp_low)
-                                        code <= code - 6'd1;
-                                    else
-                                        walk <= FINISH;
-                                end
-                            endcase
+                            timer  <= timer + 16'd1;
+                            errors <= reference_sum[16] ? '1 : reference_sum[15:0];
+                            scaled <= scaled_sum[19] ? '1 : scaled_sum[18:0];
+                            if (timer == dwell_last)
+                                walk <= JUDGE;
                         end
+
+                    JUDGE: begin
+                        written[code] <= 1'b1;
+                        measured      <= 1'b1;
+                        if (!measured || code < range_low)
+                            range_low <= code;
+                        if (!measured || code > range_high)
+                            range_high <= code;
+
+                        walk <= MEASURE_MOVE;
+                        case (side)
+                            SIDE_HOME: begin
+                                pass_low  <= code;
+                                pass_high <= code;
+                                if (code < ceiling) begin
+                                    code <= code + 6'd1;
+                                    side <= SIDE_UP;
+                                end else if (code > clamp_low) begin
+                                    code <= code - 6'd1;
+                                    side <= SIDE_DOWN;
+                                end else begin
+                                    walk <= FINISH;
+                                end
+                            end
+                            SIDE_UP: begin
+                                if (!over)
+                                    pass_high <= code;
+                                if (!over && code < ceiling) begin
+                                    code <= code + 6'd1;
+                                end else if (home_code > clamp_low) begin
+                                    code <= home_code - 6'd1;
+                                    side <= SIDE_DOWN;
+                                end else begin
+                                    walk <= FINISH;
+                                end
+                            end
+                            default: begin
+                                if (!over)
+                                    pass_low <= code;
+                                if (!over && code > clamp_low)
+                                    code <= code - 6'd1;
+                                else
+                                    walk <= FINISH;
+                            end
+                        endcase
+                    end
 
                     // the middle of the passing run, or back home after a margin scan
                     FINISH: begin
@@ -360,8 +424,9 @@ module agarin_scan #(
 
                     FINAL_MOVE:
                         if (offset == result) begin
-                            walk <= IDLE;
-                            done <= 1'b1;
+                            walk             <= IDLE;
+                            done             <= 1'b1;
+                            reference_active <= 1'b0;
                         end
 
                     default:

@@ -9,7 +9,8 @@ module agarin_seq #(
     input  logic [2:0]        kp_track,
     input  logic [2:0]        kp_scan,
     input  logic [4:0]        ki,
-    input  logic signed [5:0] vote,
+    input  logic              vote_up,
+    input  logic              vote_down,
     input  logic [4:0]        transitions,
     input  logic              synced,
     input  logic              walk_done,
@@ -83,9 +84,9 @@ module agarin_seq #(
     logic [21:0]        streak_sum;
 
     always @* begin
-        if (vote > 6'sd0)
+        if (vote_up)
             sign_next = sign_sum + 12'sd1;
-        else if (vote < 6'sd0)
+        else if (vote_down)
             sign_next = sign_sum - 12'sd1;
         else
             sign_next = sign_sum;
@@ -224,8 +225,11 @@ module agarin_seq #(
                         end
 
                     SCAN:
-                        if (walk_done)
+                        if (walk_done) begin
                             state <= TRACK;
+                            if (walk_cause != 4'd0)
+                                cause <= walk_cause;
+                        end
 
                     default:
                         state <= FAILED;

@@ -227,12 +227,15 @@ async def closed_loop(dut):
             scan_range = loop.reads["SCAN_RANGE"]
             low, high = scan_range & 0x3F, (scan_range >> 8) & 0x3F
             counts = {}
+            # SCAN_COUNT follows SCAN_INDEX a word later, so one read sits between them
             for offset in range(low, high + 1):
                 loop.write("SCAN_INDEX", offset)
-                loop.read("SCAN_COUNT_LO")
-                loop.read("SCAN_COUNT_HI")
+                loop.read("SCAN_INDEX")
+                loop.read("SCAN_COUNT")
                 await loop.drain()
-                counts[offset] = loop.reads["SCAN_COUNT_HI"] << 16 | loop.reads["SCAN_COUNT_LO"]
+                if loop.reads["SCAN_INDEX"] != offset:
+                    raise RuntimeError(f"SCAN_INDEX reads {loop.reads['SCAN_INDEX']} after {offset} was written")
+                counts[offset] = loop.reads["SCAN_COUNT"]
             result["scan_range"] = [low, high]
             result["scan_counts"] = counts
 

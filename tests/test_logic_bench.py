@@ -260,8 +260,22 @@ def test_register_case_reset_value_of_the_clamp():
 
 
 def test_register_case_catches_an_interior_failure():
-    counts = [40] + [0] * 10 + [31] + [0] * 14 + [90]
+    # one count a line error: 1 % of 64 words is 10.24 errors
+    counts = [40] + [0] * 10 + [11] + [0] * 14 + [90]
     assert verdict(logic_bench.register_port, scan_result(counts, 2, 28)) == ["a failing code inside the scan"]
+    counts = [40] + [0] * 10 + [10] + [0] * 14 + [90]
+    assert verdict(logic_bench.register_port, scan_result(counts, 2, 28)) == []
+
+
+def test_register_case_reads_ends_in_line_errors():
+    assert verdict(logic_bench.register_port, scan_result([11] + [0] * 25 + [11], 2, 28)) == []
+    assert len(verdict(logic_bench.register_port, scan_result([10] + [0] * 25 + [11], 2, 28))) == 1
+
+
+def test_saturated_count_is_not_a_number():
+    assert logic_bench.line_errors(65534) == 65534
+    with pytest.raises(HarnessError):
+        logic_bench.line_errors(65535)
 
 
 def test_register_case_catches_a_passing_end():
@@ -304,3 +318,70 @@ def test_cases_counts_only_the_cases_that_ran(monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert "cases = 2" in lines and "failures = 1" in lines
     assert "case second: fail (did not run: no result)" in lines
+
+
+# tracking scan under frequency offset
+
+def scan_trace(ppm, before=1000, scan=3000, after=200, bump=0):
+    slope = logic_bench.CODES_A_WORD_PER_PPM * ppm
+    words = np.arange(before + scan + after)
+    edge = np.floor(20.5 + slope * words).astype(int)
+    edge[before + scan // 2:before + scan // 2 + 50] += bump
+    trace = make_trace(edge)
+    trace.state = np.where((words >= before) & (words < before + scan), bring_up.SCAN, TRACK)
+    return trace
+
+
+@pytest.mark.parametrize("ppm", [200, -200])
+def test_drift_line_stray_of_a_clean_drift(ppm):
+    trace = scan_trace(ppm)
+    start, stop = logic_bench.scan_states(trace)
+    assert (start, stop) == (1000, 3999)
+    assert logic_bench.drift_line_stray(trace, ppm, start, stop) <= 1.0
+
+
+@pytest.mark.parametrize("bump", [4, -4])
+def test_drift_line_stray_sees_a_step_either_way(bump):
+    trace = scan_trace(200, bump=bump)
+    stray = logic_bench.drift_line_stray(trace, 200, *logic_bench.scan_states(trace))
+    assert 3.4 <= stray <= 4.6
+
+
+def test_drift_line_of_the_wrong_sign_strays():
+    trace = scan_trace(-200)
+    assert logic_bench.drift_line_stray(trace, 200, *logic_bench.scan_states(trace)) > 100
+
+
+def test_drift_line_needs_the_words_before_the_scan():
+    trace = scan_trace(200, before=100)
+    with pytest.raises(HarnessError):
+        logic_bench.drift_line_stray(trace, 200, *logic_bench.scan_states(trace))
+
+
+def tracking_result(ppm, low_count, high_count, bump=0):
+    counts = dict(zip(range(3, 31), [low_count] + [0] * 26 + [high_count]))
+    return make_result(trace=scan_trace(ppm, bump=bump), scan_range=(3, 30), scan_counts=counts)
+
+
+def test_tracking_scan_passes_with_ends_inside_the_ber_band():
+    bits = 16 * 2 ** logic_bench.TRACKING_SCAN_EXPONENT
+    result = tracking_result(200, int(0.11 * bits), int(0.49 * bits))
+    assert verdict(logic_bench.tracking_scan(200), result) == []
+
+
+@pytest.mark.parametrize("low,high", [(0.09, 0.3), (0.3, 0.51)])
+def test_tracking_scan_catches_an_end_outside_the_band(low, high):
+    bits = 16 * 2 ** logic_bench.TRACKING_SCAN_EXPONENT
+    faults = verdict(logic_bench.tracking_scan(200), tracking_result(200, int(low * bits), int(high * bits)))
+    assert len(faults) == 1 and "outside 0.1 to 0.5" in faults[0]
+
+
+def test_tracking_scan_catches_a_stray_edge_code():
+    bits = 16 * 2 ** logic_bench.TRACKING_SCAN_EXPONENT
+    faults = verdict(logic_bench.tracking_scan(-200), tracking_result(-200, bits // 4, bits // 4, bump=5))
+    assert len(faults) == 1 and "left the drift line" in faults[0]
+
+
+def test_tracking_scan_without_a_scan_fails():
+    faults = verdict(logic_bench.tracking_scan(200), make_result(scan_range=None))
+    assert faults == ["no scan range"]

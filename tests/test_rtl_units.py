@@ -181,7 +181,8 @@ def test_checker_flags_a_run_of_zeros(tmp_path, order):
     dead = rows[102:111]
     assert all(errors == 16 for index, errors, synced, count in dead)
     assert all(synced == 0 for index, errors, synced, count in dead)
-    assert rows[110][3] >= 16 * 9
+    # ERRORS adds each word's errors a word after they are found
+    assert rows[111][3] >= 16 * 9
 
 
 def test_checker_zero_run_one_short_of_the_order_is_clean(tmp_path):
@@ -250,24 +251,26 @@ def test_bbpd_votes_later_for_an_early_clock(tmp_path):
         words.append(sum(data[j] << j for j in range(16)) | sum(edges[j] << (16 + j) for j in range(16)))
     write_hex(tmp_path / "words.hex", words, 8)
     lines = simulate("rtl_bbpd_tb", tmp_path, [f"+words={tmp_path / 'words.hex'}", f"+count={len(words)}"])
-    rows = [(int(index), int(vote), int(transitions)) for index, vote, transitions in records(lines, "vote")]
+    rows = [tuple(int(value) for value in row) for row in records(lines, "vote")]
+    assert len(rows) == len(words) + 1
 
     def triples(word, previous):
         data = word_bits(word & 0xFFFF)
         return sum(data[s] != data[s + 1] for s in range(15)) + (data[0] != previous)
 
+    # the transition count of a word comes a word after its vote
     previous = 0
-    for (index, vote, transitions), word in zip(rows, words):
+    for (index, up, down, _), (_, _, _, transitions), word in zip(rows, rows[1:], words):
         data = word_bits(word & 0xFFFF)
-        expected_transitions = triples(word, previous)
-        assert transitions == expected_transitions
+        assert transitions == triples(word, previous)
+        assert not (up and down)
         if index < 2:
-            assert vote >= expected_transitions - 1 and vote > 0
+            assert (up, down) == (1, 0)
         elif index < 4:
-            assert vote <= -(expected_transitions - 1) and vote < 0
+            assert (up, down) == (0, 1)
         else:
             # 4 early and 12 late triples, the first against the word before
-            assert transitions == 16 and vote == 4 - 12
+            assert transitions == 16 and (up, down) == (0, 1)
         previous = data[15]
 
 
@@ -411,3 +414,74 @@ def test_latency_from_capture_to_interpolator_code(tmp_path):
         latencies.append(((code_moved[0] - captured[0]) / 1000, (w_moved[0] - captured[0]) / 1000))
     # a pattern that starts in the later bus word of a word is half a word closer to the codes
     assert sorted(latencies) == [(1.5, 2.0), (2.0, 2.5)]
+
+
+# walk reference and count store
+
+@pytest.mark.parametrize("order", [7, 15])
+def test_reference_meets_the_data_in_the_same_word(tmp_path, order):
+    bits = prbs.sequence(order, 16 * 300, seed=0x35).copy()
+    clean = bits_to_words(bits)
+    flipped = isolated_one(bits, 16 * 120 + 3, order)
+    bits[flipped] ^= 1
+    # a garbled stretch that drops the checker's sync must not move the reference
+    generator = random.Random(5)
+    for index in range(16 * 160, 16 * 180):
+        bits[index] = generator.randrange(2)
+    words = bits_to_words(bits)
+    write_hex(tmp_path / "words.hex", words, 4)
+    lines = simulate("rtl_prbs_ref_tb", tmp_path, [f"+words={tmp_path / 'words.hex'}", f"+count={len(words)}",
+                                                   f"+order={order}", "+load=80"])
+    rows = [(int(index), int(data, 16), int(reference, 16), int(load), int(synced), int(checked), int(compared))
+            for index, data, reference, load, synced, checked, compared in records(lines, "ref")]
+    loads = [row[0] for row in rows if row[3]]
+    assert len(loads) == 1 and 80 <= loads[0] <= 82
+    after = rows[loads[0] + 1:]
+    assert any(row[4] == 0 for row in after), "the garbled stretch did not drop the checker's sync"
+    for index, data, reference, *_ in after:
+        assert reference == clean[index], f"word {index}"
+        if not (index == flipped // 16 or 160 <= index < 180):
+            assert reference == data, f"word {index}"
+    # one count a line error, two words after the word that carries it
+    compared = [row[6] for row in rows]
+    assert compared[flipped // 16 + 2] == 1
+    assert sum(compared[loads[0] + 3:150]) == 1
+    # a reference a word late would miss
+    assert sum(clean[index] != clean[index - 1] for index, *_ in after) == len(after)
+
+
+def test_count_store_saturates_and_reads_unwritten_codes_as_zero(tmp_path):
+    lines = simulate("rtl_scan_store_tb", tmp_path)
+    walk = records(lines, "walk")[0]
+    assert [int(value) for value in walk] == [9, 21, 1, 0]
+    counts = {int(code): int(value) for code, value in records(lines, "count")}
+    before = [(int(code), int(value)) for code, value in records(lines, "before")]
+    # offsets 10 to 20 see 256 errors in 4096 words; 9 and 21 see 65,536 and stop the walk
+    assert counts[9] == counts[21] == 65535
+    assert all(counts[code] == 256 for code in range(10, 21))
+    assert all(counts[code] == 0 for code in (*range(0, 9), *range(22, 40), 63))
+    # the count register holds the previous index's count until the next word
+    assert before[0] == (30, 0)
+    order = [0] + list(range(40)) + [63]
+    for (code, value), previous in zip(before[1:], order):
+        assert value == counts[previous] if previous in counts else True
+    assert (10, 65535) in before and (22, 65535) in before
+
+
+def test_latency_in_scan_mode(tmp_path):
+    # a late clock walks the edge code down a code a word at scan kp 0 while the walk's reference
+    # drives the detector; the edge samples then turn early, and the code turns up
+    latencies = []
+    for start in (40, 41):
+        lines = simulate("rtl_latency_scan_tb", tmp_path, [f"+start={start}"])
+        assert records(lines, "state")[0] == ["4"], "the margin scan ended before the edge samples turned"
+        rows = [(int(time), int(early), int(code)) for time, early, code, _, _ in records(lines, "ck2")]
+        captured = next(index for index, row in enumerate(rows) if row[1])
+        assert all((rows[k - 1][2] - rows[k][2]) % 64 in (0, 1) for k in range(captured - 20, captured + 1))
+        turned = next(row for previous, row in zip(rows[captured:], rows[captured + 1:])
+                      if row[2] == (previous[2] + 1) % 64)
+        latencies.append((turned[0] - rows[captured][0]) / 1000)
+    # from an earlier bus word this is the tracking latency of 2 words; a turn in the later bus word
+    # shares its word with a late bus word, which outvotes it or ties, so the code turns a word later
+    assert sorted(latencies) == [2.0, 2.5]
+    assert max(latencies) <= 4

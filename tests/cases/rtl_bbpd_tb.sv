@@ -6,14 +6,15 @@ module rtl_bbpd_tb;
     logic              rst_n = 1'b1;
     logic [15:0]       data_bits = '0;
     logic [15:0]       edge_bits = '0;
-    logic signed [5:0] vote;
+    logic              vote_up;
+    logic              vote_down;
     logic [4:0]        transitions;
     logic [31:0]       words [0:255];
     integer            count;
 
     agarin_bbpd bbpd (
         .clk(clk), .rst_n(rst_n), .data_bits(data_bits), .edge_bits(edge_bits),
-        .vote(vote), .transitions(transitions)
+        .vote_up(vote_up), .vote_down(vote_down), .transitions(transitions)
     );
 
     always #500 clk = ~clk;
@@ -27,11 +28,11 @@ module rtl_bbpd_tb;
         $readmemh(path, words);
         #100 rst_n = 1'b0;
         #1300 rst_n = 1'b1;
-        for (int i = 0; i < count; i++) begin
+        for (int i = 0; i < count + 1; i++) begin
             @(negedge clk);
-            {edge_bits, data_bits} = words[i];
+            {edge_bits, data_bits} = i < count ? words[i] : '0;
             @(posedge clk);
-            #1 $display("vote %0d %0d %0d", i, vote, transitions);
+            #1 $display("vote %0d %0d %0d %0d", i, vote_up, vote_down, transitions);
         end
         $finish;
     end
