@@ -30,9 +30,8 @@ CLOSED_AMPLITUDE = 0.2
 SCAN_EXPONENT = 6
 SCAN_SETTLE_WORDS = 8
 
-# the tracking scans run from the reset clamp's low end to offset 32, a bit's width from the edge
-# sample, so each side ends where the data sample reaches the crossing. 2^10 words a code resolve
-# 10 % of the bits to about 2 % of itself.
+# the tracking scans run over the widest clamp, 0 to 32, so each side stops at the first code over
+# 1 % and never at the clamp. 2^10 words a code resolve 10 % of the bits to about 2 % of itself.
 TRACKING_SCAN_EXPONENT = 10
 TRACKING_SCAN_CLAMP = (0, 32)
 END_CODE_BER = (0.10, 0.50)

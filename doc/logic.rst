@@ -32,12 +32,15 @@ Modules
    * - agarin_prbs_gen, agarin_prbs_chk
      - wck
      - PRBS7 and PRBS15 generator and self-synchronising checker
+   * - agarin_prbs_ref
+     - wck
+     - free-running reference of the walk, loaded from the checker
    * - agarin_seq
      - wck
      - bring-up sequencer, lock detector and time-outs
    * - agarin_scan
      - wck
-     - offset walk for centring and the margin scan, with the per-code counts
+     - offset walk for centring and the margin scan, with the count store
    * - agarin_regs
      - wck
      - register port
@@ -143,7 +146,7 @@ Lock is judged over windows of 512 words. A window is good when it holds at leas
 
 After a centring that passed, the lock check judges the loop again at the trained offset before track is declared. It uses the same windows as acquire, and a single good window is enough when the checker has stayed synchronised through it. The check catches a loop that the walk has pulled off its crossing and a false lock half a UI away, where the mean vote is also near zero but the data samples sit on the crossings. The check times out after 2^(ki - kp + 3) + 1024 words (8 Kp/Ki words and two windows, with the tracking kp), and then ends in the failed state with cause 6. A margin scan returns to track without a lock check.
 
-On a time-out or a failed centring, cal_fail is set and the cause is written. locked stays set from lock until run is cleared.
+On a time-out or a failed centring, cal_fail is set and the cause is written. A margin scan that ends with a cause writes it without setting cal_fail. locked stays set from lock until run is cleared.
 
 .. list-table::
    :header-rows: 1
@@ -172,19 +175,24 @@ On a time-out or a failed centring, cal_fail is set and the cause is written. lo
    * - 6
      - the lock check timed out after a centring that passed
      - 1
+   * - 7
+     - the walk's reference found no clean checker word at the home offset within 1024 words
+     - 1 after centring, unchanged after a margin scan
 
 Centring and margin scan
 ------------------------
 
-Centring and the margin scan share one walk in agarin_scan. The integrator is held and the proportional path runs at the scan kp. After every move the walk waits 8 words before it counts, so that words sampled at the old offset have left the pipeline.
+Centring and the margin scan share one walk in agarin_scan. The integrator is held and the proportional path runs at the scan kp at every code. After every move the walk waits 8 words before it counts, so that words sampled at the old offset have left the pipeline.
 
-At a code whose errors exceed the 1 % limit below, counted over the words measured so far at that code, the proportional path is stopped one word later and the phase advances by the held integrator alone. It runs again from the next move. Such a code puts the data sample into the crossing next to an edge sample, where both samples take the same decision. The votes then turn one-sided, and at the scan kp they pull the edge code off its crossing. On the behavioural lane of the unit tests, with offsets 2 to 30 clean, the walk without this rule pulled the edge sample 13 codes off the crossing at 0 ppm and 15 codes at +200 ppm, and in the logic bench two cases lost checker sync after training. The rule follows the errors rather than a fixed range of offsets, because skew and interpolator errors move the crossing against the offset, and it holds for every clamp that can be written. The probes of centring use the same rule.
+The walk measures against a reference, not against the checker. At its home code (the passing probe for centring, the trained offset for a margin scan) it waits for a word that the synchronised checker found clean and loads agarin_prbs_ref from that word. The reference then steps the PRBS on its own and is never loaded again during the walk, because the checker loses its sync at failing codes. From the load to the end of the walk the phase detector takes its data bits from the reference (the previous word's last bit included), so the votes stay those of the crossing at every data offset and the loop keeps tracking there. The reference meets data_bits in the same word, so the detector's latency does not change. If no clean word comes within 1024 words, the walk ends at its home code with cause 7.
 
-Note that at the scan's default dwell of 2^16 words the phase coasts for most of the dwell at the last code of each side, and drifts by whatever frequency error the held integrator carries. The proportional path pulls it back once the walk returns to passing codes. In the margin bench at tt (``signoff sim`` at commit ef62496, model, 0 ppm, 2^16 words a code) the edge code moved 67 codes while the walk sat at offset 29 and 5 codes at offset 1, and the data sample's phase spread to 19 ps rms there against about 0.9 ps at the inner codes. The counts of the two end codes therefore do not come from a tracked phase. Both 1e-4 edges of that scan lie at inner codes, and the loop returned to lock at the trained offset.
+Each scan count is in line errors. The walk counts every bit where the data and the reference differ, that is one error for each line error, where the checker counts three. A side stops at the clamp or at the first code whose line errors exceed 1 % of its bits, that is when 25 x errors > 4 x dwell words. That code is measured and kept. The passing run lies between the stopping codes, and centring sets the offset to its middle, rounded down. A margin scan returns to the trained offset.
+
+The sums are running registers, off the loop path. Every counted word adds its registered mismatch count to the count and 25 times it to a second register, and both saturate. The threshold 4 x 2^k is worked out once when the walk starts, and the compare takes one word after the dwell.
 
 Centring probes offsets 16, 12, 20, 8, 24, 4 and 28, skipping any outside the clamp. At each probe the checker restarts its synchronisation, must synchronise within 1024 words, and must then see 256 words without an error. A probe that fails counts its checker errors over a fixed window of 1280 words, and with no passing probe the offset is set to the probe with the fewest errors (ties go to the earlier probe).
 
-From a passing probe, or from the trained offset for a margin scan, the walk measures the starting code, then steps up one code at a time, then steps down from one below the start. A side stops at the clamp or at the first code whose line errors (checker errors divided by three) exceed 1 % of its bits, that is when 25 x errors > 12 x dwell words. That code is measured and kept. The passing run lies between the stopping codes, and centring sets the offset to its middle, rounded down. A margin scan returns to the trained offset.
+From a passing probe, or from the trained offset for a margin scan, the walk measures the starting code, then steps up one code at a time, then steps down from one below the start.
 
 .. list-table::
    :header-rows: 1
@@ -197,17 +205,19 @@ From a passing probe, or from the trained offset for a margin scan, the walk mea
      - 8 words
    * - dwell a code
      - 256 words
-     - 2^k words (SCAN_SETUP, default 2^16 = 65,536 words, 1,048,576 bits)
+     - 2^k words (SCAN_SETUP, k from 0 to 16, default 2^16 = 65,536 words, 1,048,576 bits)
    * - count a code
-     - saturating 32 bits
-     - saturating 32 bits
+     - saturating 16 bits, line errors
+     - saturating 16 bits, line errors
 
-The counts of the last walk, centring or scan, are read through SCAN_INDEX and SCAN_COUNT. A code the walk did not measure reads 0, and SCAN_RANGE gives the lowest and highest measured code.
+The dwell exponent is capped at 16 because the 1 % decision then needs at most 10,486 errors, well inside 16 bits, and the count of a code saturates only above 6 % of its bits.
+
+The counts of the last walk, centring or scan, are kept in a store of 33 counts (offsets 0 to 32), so OFFSET_CLAMP is limited to 32 on write. The store has no reset. A mask of written codes, cleared when a walk starts, makes an unwritten code read 0. SCAN_COUNT is registered from the store at the index in SCAN_INDEX, so a read of SCAN_COUNT must come at least a word after the write of SCAN_INDEX. SCAN_RANGE gives the lowest and highest measured code.
 
 PRBS checker
 ------------
 
-The checker predicts each bit from the received bits before it (b[n] = b[n-7] xor b[n-6] for PRBS7, b[n-15] xor b[n-14] for PRBS15), so it needs no seed. One line error gives three checker errors. Every bit that ends a run of zeros as long as the polynomial order is also counted as an error and drops synchronisation, so a dead or stuck input never passes. The checker is synchronised after 64 words in a row without an error, and it loses synchronisation on a zero run, on a word with 6 or more errors, or when a centring probe restarts it. ERRORS is cleared when synchronisation is reached and counts every checker error after that.
+The checker predicts each bit from the received bits before it (b[n] = b[n-7] xor b[n-6] for PRBS7, b[n-15] xor b[n-14] for PRBS15), so it needs no seed. One line error gives three checker errors. Every bit that ends a run of zeros as long as the polynomial order is also counted as an error and drops synchronisation, so a dead or stuck input never passes. The checker is synchronised after 64 words in a row without an error, and it loses synchronisation on a zero run, on a word with 6 or more errors, or when a centring probe restarts it. ERRORS is cleared when synchronisation is reached and counts every checker error after that. It adds each word's registered error count a word after the word was checked. ERRORS_HI is latched in every word that addresses ERRORS_LO, so a read of the low half and then the high half gives one value.
 
 The generator produces the same sequence from an all-ones seed, bit 0 first. With CONTROL.loopback set, the checker takes the generator's output instead of the lane's data.
 

@@ -17,15 +17,22 @@ module agarin_prbs_ref (
         return stream[31:16];
     endfunction
 
-    // seed_word is the word received before the one now at data_bits, so the load
-    // steps it twice to meet data_bits in the next word
+    // seed_word is the word received two words before the one now at data_bits, so the
+    // load steps it three times to meet data_bits in the next word
     logic [15:0] mismatch;
     logic [4:0]  mismatches;
 
     always @* begin
-        mismatches = '0;
-        for (int i = 0; i < 16; i++)
-            mismatches = mismatches + {4'd0, mismatch[i]};
+        logic [1:0] pairs [8];
+        logic [2:0] fours [4];
+        logic [3:0] eights [2];
+        for (int i = 0; i < 8; i++)
+            pairs[i] = {1'b0, mismatch[2*i]} + {1'b0, mismatch[2*i+1]};
+        for (int i = 0; i < 4; i++)
+            fours[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
+        for (int i = 0; i < 2; i++)
+            eights[i] = {1'b0, fours[2*i]} + {1'b0, fours[2*i+1]};
+        mismatches = {1'b0, eights[0]} + {1'b0, eights[1]};
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -35,7 +42,7 @@ module agarin_prbs_ref (
             word_errors    <= '0;
         end else begin
             if (load)
-                reference_bits <= next_word(next_word(seed_word, prbs15), prbs15);
+                reference_bits <= next_word(next_word(next_word(seed_word, prbs15), prbs15), prbs15);
             else
                 reference_bits <= next_word(reference_bits, prbs15);
             mismatch    <= reference_bits ^ data_bits;

@@ -135,17 +135,27 @@ module agarin_scan #(
             fallback = 6'd16;
     end
 
-    // running sums, each a small add on registered inputs
+    // running sums, each a small add on registered inputs; the reference errors and 25 times
+    // them are registered here first, so both sums lag the reference by one more word
+    logic [4:0]  reference_word;
+    logic [8:0]  reference_scaled;
     logic [16:0] checker_sum;
     logic [16:0] reference_sum;
-    logic [8:0]  reference_scaled;
     logic [19:0] scaled_sum;
     logic        over;
 
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            reference_word   <= '0;
+            reference_scaled <= '0;
+        end else begin
+            reference_word   <= reference_errors;
+            reference_scaled <= 9'(reference_errors) * 9'd25;
+        end
+
     always @* begin
         checker_sum      = {1'b0, errors} + {12'd0, word_errors};
-        reference_sum    = {1'b0, errors} + {12'd0, reference_errors};
-        reference_scaled = 9'(reference_errors) * 9'd25;
+        reference_sum    = {1'b0, errors} + {12'd0, reference_word};
         scaled_sum       = {1'b0, scaled} + {11'd0, reference_scaled};
 
         // line errors above 1 % of the 16 bits a word: 25 x errors > 4 x dwell words

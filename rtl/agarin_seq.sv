@@ -64,24 +64,39 @@ module agarin_seq #(
     logic [21:0] timeout;
     logic [21:0] check_timeout;
 
+    // the limits are registered a word after the gains, off the compare paths
     always @* begin
         ki_limited = (ki < 5'd8) ? 5'd8 : (ki > 5'd16) ? 5'd16 : ki;
         kp_limited = (kp_track > 3'd4) ? 3'd4 : kp_track;
         ratio_exp  = ki_limited - {2'b00, kp_limited};
-
-        // hold after 5 Kp/Ki words of lock, time-out after 16 Kp/Ki words and two windows,
-        // and 8 Kp/Ki words and two windows for the lock check
-        streak_needed = 21'(5) << ratio_exp;
-        timeout       = (22'd1 << (ratio_exp + 5'd4)) + 22'(2 * WINDOW_WORDS);
-        check_timeout = (22'd1 << (ratio_exp + 5'd3)) + 22'(2 * WINDOW_WORDS);
     end
+
+    // hold after 5 Kp/Ki words of lock, time-out after 16 Kp/Ki words and two windows,
+    // and 8 Kp/Ki words and two windows for the lock check
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            streak_needed <= '0;
+            timeout       <= '0;
+            check_timeout <= '0;
+        end else begin
+            streak_needed <= 21'(5) << ratio_exp;
+            timeout       <= (22'd1 << (ratio_exp + 5'd4)) + 22'(2 * WINDOW_WORDS) - 22'd1;
+            check_timeout <= (22'd1 << (ratio_exp + 5'd3)) + 22'(2 * WINDOW_WORDS) - 22'd1;
+        end
 
     logic signed [11:0] sign_next;
     logic [13:0]        transition_next;
     logic               window_end;
     logic               window_good;
+    logic               window_quiet;
     logic [20:0]        streak_next;
     logic [21:0]        streak_sum;
+
+    // a window is judged in the word after its last one, from its registered sums
+    logic               judged;
+    logic signed [11:0] window_sign;
+    logic [13:0]        window_transitions;
+    logic               window_synced;
 
     always @* begin
         if (vote_up)
@@ -91,12 +106,12 @@ module agarin_seq #(
         else
             sign_next = sign_sum;
         transition_next = transition_sum + {9'd0, transitions};
+        window_end      = window_words == WINDOW_BITS'(WINDOW_WORDS - 1);
 
-        window_end  = window_words == WINDOW_BITS'(WINDOW_WORDS - 1);
-        window_good = transition_next >= MIN_TRANSITIONS
-                      && sign_next <= MAX_SIGN_SUM && sign_next >= -MAX_SIGN_SUM;
-        streak_sum  = {1'b0, streak} + 22'(WINDOW_WORDS);
-        streak_next = window_good ? (streak_sum[21] ? '1 : streak_sum[20:0]) : '0;
+        window_quiet = window_transitions < MIN_TRANSITIONS;
+        window_good  = !window_quiet && window_sign <= MAX_SIGN_SUM && window_sign >= -MAX_SIGN_SUM;
+        streak_sum   = {1'b0, streak} + 22'(WINDOW_WORDS);
+        streak_next  = window_good ? (streak_sum[21] ? '1 : streak_sum[20:0]) : '0;
     end
 
     always @* begin
@@ -116,6 +131,10 @@ module agarin_seq #(
             timer          <= '0;
             quiet          <= 1'b0;
             sync_kept      <= 1'b0;
+            judged             <= 1'b0;
+            window_sign        <= '0;
+            window_transitions <= '0;
+            window_synced      <= 1'b0;
             walk_start     <= 1'b0;
             walk_margin    <= 1'b0;
             walk_abort     <= 1'b0;
@@ -126,6 +145,13 @@ module agarin_seq #(
         end else begin
             walk_start <= 1'b0;
             walk_abort <= 1'b0;
+
+            judged <= window_end && (state == ACQUIRE || state == CONFIRM);
+            if (window_end) begin
+                window_sign        <= sign_next;
+                window_transitions <= transition_next;
+                window_synced      <= sync_kept && synced;
+            end
 
             if (!run) begin
                 if (state != RESET)
@@ -152,15 +178,17 @@ module agarin_seq #(
                             window_words   <= '0;
                             sign_sum       <= '0;
                             transition_sum <= '0;
-                            streak         <= streak_next;
-                            quiet          <= transition_next < MIN_TRANSITIONS;
                         end else begin
                             window_words   <= window_words + 1'b1;
                             sign_sum       <= sign_next;
                             transition_sum <= transition_next;
                         end
+                        if (judged) begin
+                            streak <= streak_next;
+                            quiet  <= window_quiet;
+                        end
 
-                        if (window_end && streak_next >= streak_needed) begin
+                        if (judged && streak_next >= streak_needed) begin
                             locked <= 1'b1;
                             if (manual) begin
                                 state <= TRACK;
@@ -169,10 +197,10 @@ module agarin_seq #(
                                 walk_start  <= 1'b1;
                                 walk_margin <= 1'b0;
                             end
-                        end else if (timer >= timeout - 22'd1) begin
+                        end else if (timer >= timeout) begin
                             state    <= FAILED;
                             cal_fail <= 1'b1;
-                            if (window_end ? transition_next < MIN_TRANSITIONS : quiet)
+                            if (judged ? window_quiet : quiet)
                                 cause <= CAUSE_NO_TRANSITIONS;
                             else
                                 cause <= CAUSE_NO_LOCK;
@@ -208,9 +236,9 @@ module agarin_seq #(
                             sync_kept      <= sync_kept && synced;
                         end
 
-                        if (window_end && window_good && sync_kept && synced) begin
+                        if (judged && window_good && window_synced) begin
                             state <= TRACK;
-                        end else if (timer >= check_timeout - 22'd1) begin
+                        end else if (timer >= check_timeout) begin
                             state    <= FAILED;
                             cal_fail <= 1'b1;
                             cause    <= CAUSE_LOCK_LOST;

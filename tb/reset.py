@@ -86,7 +86,7 @@ def run(rtl, folder):
         if shutil.which(name) is None:
             raise ResetBenchError(f"{name} is not installed")
     rtl = Path(rtl)
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sources = sorted(str(path) for path in rtl.glob("*.sv"))
     if not sources:

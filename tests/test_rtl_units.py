@@ -141,7 +141,8 @@ def test_checker_syncs_on_clean_stream(tmp_path, order):
     synced_at = next(index for index, errors, synced, count in rows if synced)
     # 64 clean words, after the first word whose history is still empty
     assert 64 <= synced_at <= 68
-    assert all(errors == 0 for index, errors, synced, count in rows[2:100])
+    # row n reports the errors of word n - 2, and word 0 has no history
+    assert all(errors == 0 for index, errors, synced, count in rows[3:100])
     assert rows[99][2] == 1 and rows[99][3] == 0
 
 
@@ -176,13 +177,13 @@ def test_checker_flags_a_run_of_zeros(tmp_path, order):
     bits = list(prbs.sequence(order, 16 * 100, seed=0x35)) + [0] * (16 * 10)
     rows = check_stream(tmp_path, order, bits)
     assert rows[99][2] == 1
-    # row n reports word n - 1; every bit from the order-th zero on is an error
-    assert rows[101][1] >= 16 - order + 1
-    dead = rows[102:111]
+    # row n reports word n - 2; every bit from the order-th zero on is an error
+    assert rows[102][1] >= 16 - order + 1
+    dead = rows[103:112]
     assert all(errors == 16 for index, errors, synced, count in dead)
     assert all(synced == 0 for index, errors, synced, count in dead)
-    # ERRORS adds each word's errors a word after they are found
-    assert rows[111][3] >= 16 * 9
+    # ERRORS adds each word's errors a word after they are counted
+    assert rows[112][3] >= 16 * 9
 
 
 def test_checker_zero_run_one_short_of_the_order_is_clean(tmp_path):
@@ -191,7 +192,7 @@ def test_checker_zero_run_one_short_of_the_order_is_clean(tmp_path):
     text = "".join(str(bit) for bit in bits)
     assert "000000" in text and "0000000" not in text
     rows = check_stream(tmp_path, 7, bits)
-    assert sum(errors for index, errors, synced, count in rows[2:100]) == 0
+    assert sum(errors for index, errors, synced, count in rows[3:100]) == 0
 
 
 # deserialiser bus order
@@ -343,8 +344,8 @@ def test_bring_up_tracks_200_ppm(tmp_path):
 @pytest.mark.parametrize("drift", [0.0, 0.1024])
 def test_walk_next_to_the_clamp_end_keeps_the_edge_on_its_crossing(tmp_path, drift):
     # a clean eye passes offsets 2 to 30, so the walk stops at 1 and 31, a code from the clamp
-    # ends, where the data sample shares the edge sample's crossing; before the proportional
-    # path coasted there it dragged the edge code 10 to 15 codes off the crossing
+    # ends, where the data sample shares the edge sample's crossing; with the detector on the
+    # data slicers there, the scan kp dragged the edge code 10 to 15 codes off the crossing
     figures = lane(tmp_path, 16000, noise=0.3, jitter=1.5, drift=drift, gains="0a42", seed=4)
     low, high = (int(value) for value in figures["range"].split())
     assert low <= 1 and high >= 31
