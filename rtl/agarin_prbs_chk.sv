@@ -55,17 +55,21 @@ module agarin_prbs_chk #(
     logic [COUNT_BITS-1:0] clean_words;
     logic                  counting;
 
-    // ERRORS as an 8-bit add and a 24-bit step. A word adds at most 16, so a carry comes at
-    // most every 15 words, and the step's sum and full flag are registered between carries.
-    logic [7:0]  count_low;
-    logic [23:0] count_high;
-    logic [23:0] count_high_next;
-    logic        count_high_full;
-    logic        count_full;
-    logic [8:0]  low_sum;
+    logic count_clear;
 
-    assign low_sum     = {1'b0, count_low} + {4'd0, word_errors};
-    assign error_count = count_full ? '1 : {count_high, count_low};
+    // errors since the last synchronisation, summed a word after they are counted, so the
+    // word that completes the sync (always clean) is the first one added
+    assign count_clear = !synced && !resync && !zero_run && wrong_bits == 16'd0
+                         && clean_words == COUNT_BITS'(SYNC_WORDS - 1);
+
+    agarin_sum #(.WIDTH(32), .LOW(8), .STEP_BITS(5)) error_sum (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .clear (count_clear),
+        .add   (counting),
+        .step  (word_errors),
+        .sum   (error_count)
+    );
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -78,12 +82,7 @@ module agarin_prbs_chk #(
             word_errors <= '0;
             synced      <= 1'b0;
             clean_words <= '0;
-            counting        <= 1'b0;
-            count_low       <= '0;
-            count_high      <= '0;
-            count_high_next <= 24'd1;
-            count_high_full <= 1'b0;
-            count_full      <= 1'b0;
+            counting    <= 1'b0;
         end else begin
             received    <= data_bits;
             history     <= received[15:1];
@@ -98,7 +97,7 @@ module agarin_prbs_chk #(
             if (resync || zero_run || errors >= 5'(LOSS_ERRORS)) begin
                 synced      <= 1'b0;
                 clean_words <= '0;
-            end else if (errors != 5'd0) begin
+            end else if (wrong_bits != 16'd0) begin
                 clean_words <= '0;
             end else if (!synced) begin
                 if (clean_words == COUNT_BITS'(SYNC_WORDS - 1)) begin
@@ -109,23 +108,8 @@ module agarin_prbs_chk #(
                 end
             end
 
-            // errors since the last synchronisation, summed a word after they are counted, so
-            // the word that completes the sync (always clean) is the first one added
-            count_high_next <= count_high + 24'd1;
-            count_high_full <= count_high == '1;
-            if (!synced && !resync && !zero_run && errors == 5'd0 && clean_words == COUNT_BITS'(SYNC_WORDS - 1)) begin
-                counting   <= 1'b1;
-                count_low  <= '0;
-                count_high <= '0;
-                count_full <= 1'b0;
-            end else if (counting && !count_full) begin
-                count_low <= low_sum[7:0];
-                if (low_sum[8]) begin
-                    if (count_high_full)
-                        count_full <= 1'b1;
-                    count_high <= count_high_next;
-                end
-            end
+            if (count_clear)
+                counting <= 1'b1;
         end
 
 endmodule

@@ -55,6 +55,7 @@ module agarin_scan #(
         LOAD,
         MEASURE_MOVE,
         MEASURE,
+        COMPARE,
         JUDGE,
         FINISH,
         FINAL_MOVE
@@ -135,32 +136,52 @@ module agarin_scan #(
             fallback = 6'd16;
     end
 
-    // running sums, each a small add on registered inputs; the reference errors and 25 times
-    // them are registered here first, so both sums lag the reference by one more word
+    // running sums on registered inputs. The reference errors and 25 times them are
+    // registered here first, so both sums lag the reference by one more word.
     logic [4:0]  reference_word;
     logic [8:0]  reference_scaled;
-    logic [16:0] checker_sum;
-    logic [16:0] reference_sum;
-    logic [19:0] scaled_sum;
+    logic        counting;
+    logic        sums_clear;
+    logic [4:0]  error_step;
     logic        over;
+    logic        fewer;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             reference_word   <= '0;
             reference_scaled <= '0;
+            over             <= 1'b0;
+            fewer            <= 1'b0;
         end else begin
             reference_word   <= reference_errors;
             reference_scaled <= 9'(reference_errors) * 9'd25;
+
+            // line errors above 1 % of the 16 bits a word: 25 x errors > 4 x dwell words
+            over  <= scaled > limit;
+            fewer <= errors < best_errors;
         end
 
-    always @* begin
-        checker_sum      = {1'b0, errors} + {12'd0, word_errors};
-        reference_sum    = {1'b0, errors} + {12'd0, reference_word};
-        scaled_sum       = {1'b0, scaled} + {11'd0, reference_scaled};
+    assign counting   = !settling && (walk == PROBE || walk == MEASURE);
+    assign sums_clear = (walk == PROBE_MOVE || walk == MEASURE_MOVE) && offset == code;
+    assign error_step = walk == PROBE ? word_errors : reference_word;
 
-        // line errors above 1 % of the 16 bits a word: 25 x errors > 4 x dwell words
-        over = scaled > limit;
-    end
+    agarin_sum #(.WIDTH(16), .LOW(8), .STEP_BITS(5)) error_sum (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .clear (sums_clear),
+        .add   (counting),
+        .step  (error_step),
+        .sum   (errors)
+    );
+
+    agarin_sum #(.WIDTH(19), .LOW(12), .STEP_BITS(9)) scaled_sum (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .clear (sums_clear),
+        .add   (counting && walk == MEASURE),
+        .step  (reference_scaled),
+        .sum   (scaled)
+    );
 
     assign busy   = walk != IDLE;
     assign target = (walk == IDLE || walk == FINAL_MOVE) ? result : code;
@@ -198,8 +219,6 @@ module agarin_scan #(
             timer            <= '0;
             dwell_last       <= '0;
             limit            <= '0;
-            errors           <= '0;
-            scaled           <= '0;
             settling         <= 1'b0;
             seen_sync        <= 1'b0;
             dirty            <= 1'b0;
@@ -280,7 +299,6 @@ module agarin_scan #(
                             walk        <= PROBE;
                             settling    <= 1'b1;
                             timer       <= '0;
-                            errors      <= '0;
                             seen_sync   <= 1'b0;
                             dirty       <= 1'b0;
                             clean_words <= '0;
@@ -298,8 +316,7 @@ module agarin_scan #(
                                 timer <= timer + 16'd1;
                             end
                         end else begin
-                            timer  <= timer + 16'd1;
-                            errors <= checker_sum[16] ? '1 : checker_sum[15:0];
+                            timer <= timer + 16'd1;
                             if (seen_sync) begin
                                 clean_words <= clean_words + 16'd1;
                                 if (word_errors != 5'd0)
@@ -319,7 +336,7 @@ module agarin_scan #(
                                 any_probe   <= 1'b1;
                                 any_synced  <= any_synced | seen_sync;
                                 probe_index <= probe_index + 3'd1;
-                                if (errors < best_errors) begin
+                                if (fewer) begin
                                     best_errors <= errors;
                                     best_offset <= code;
                                 end
@@ -354,8 +371,6 @@ module agarin_scan #(
                             walk     <= MEASURE;
                             settling <= 1'b1;
                             timer    <= '0;
-                            errors   <= '0;
-                            scaled   <= '0;
                         end
 
                     MEASURE:
@@ -367,12 +382,14 @@ module agarin_scan #(
                                 timer <= timer + 16'd1;
                             end
                         end else begin
-                            timer  <= timer + 16'd1;
-                            errors <= reference_sum[16] ? '1 : reference_sum[15:0];
-                            scaled <= scaled_sum[19] ? '1 : scaled_sum[18:0];
+                            timer <= timer + 16'd1;
                             if (timer == dwell_last)
-                                walk <= JUDGE;
+                                walk <= COMPARE;
                         end
+
+                    // the last word's errors reach the sums, and over follows a word later
+                    COMPARE:
+                        walk <= JUDGE;
 
                     JUDGE: begin
                         written[code] <= 1'b1;

@@ -91,6 +91,8 @@ module agarin_seq #(
     logic               window_quiet;
     logic [20:0]        streak_next;
     logic [21:0]        streak_sum;
+    logic [20:0]        streak_longer;
+    logic               streak_enough;
 
     // a window is judged in the word after its last one, from its registered sums
     logic               judged;
@@ -111,8 +113,19 @@ module agarin_seq #(
         window_quiet = window_transitions < MIN_TRANSITIONS;
         window_good  = !window_quiet && window_sign <= MAX_SIGN_SUM && window_sign >= -MAX_SIGN_SUM;
         streak_sum   = {1'b0, streak} + 22'(WINDOW_WORDS);
-        streak_next  = window_good ? (streak_sum[21] ? '1 : streak_sum[20:0]) : '0;
+        streak_next  = window_good ? streak_longer : '0;
     end
+
+    // the streak after one more good window and then its lock test, registered ahead of the
+    // judgement; the streak changes only when a window is judged, 512 words apart
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            streak_longer <= '0;
+            streak_enough <= 1'b0;
+        end else begin
+            streak_longer <= streak_sum[21] ? '1 : streak_sum[20:0];
+            streak_enough <= streak_longer >= streak_needed;
+        end
 
     always @* begin
         loop_enable      = state != RESET;
@@ -188,7 +201,7 @@ module agarin_seq #(
                             quiet  <= window_quiet;
                         end
 
-                        if (judged && streak_next >= streak_needed) begin
+                        if (judged && window_good && streak_enough) begin
                             locked <= 1'b1;
                             if (manual) begin
                                 state <= TRACK;

@@ -486,3 +486,20 @@ def test_latency_in_scan_mode(tmp_path):
     # shares its word with a late bus word, which outvotes it or ties, so the code turns a word later
     assert sorted(latencies) == [2.0, 2.5]
     assert max(latencies) <= 4
+
+
+def test_running_sum_adds_exactly_and_saturates(tmp_path):
+    # steps of 0 to 7 on a 20-bit sum: about 2.6 a word, so it saturates after some 400,000 words
+    words = 420_000
+    rows = [tuple(int(value) for value in row) for row in records(simulate("rtl_sum_tb", tmp_path, [f"+words={words}"]), "sum")]
+    assert len(rows) == words
+    expected = 0
+    limit = 2 ** 20 - 1
+    for (index, clear, add, step, value), following in zip(rows, rows[1:]):
+        assert value == expected, f"word {index}"
+        if clear:
+            expected = 0
+        elif add:
+            expected = min(expected + step, limit)
+    assert rows[-1][4] == limit
+    assert any(row[4] == limit for row in rows[-1000:]) and rows[500][4] > 0
