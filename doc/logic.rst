@@ -35,6 +35,9 @@ Modules
    * - agarin_prbs_ref
      - wck
      - free-running reference of the walk, loaded from the checker
+   * - agarin_sum
+     - wck
+     - saturating running sum for ERRORS and the walk's counts
    * - agarin_seq
      - wck
      - bring-up sequencer, lock detector and time-outs
@@ -142,7 +145,7 @@ CONTROL.run is 1 after reset, so the sequencer leaves the reset state at the fir
      - tracking kp, integrator free
      - a good window with the checker synchronised in every word of it (to track), or the lock-check time-out (to failed)
 
-Lock is judged over windows of 512 words. A window is good when it holds at least 1024 data transitions and the sum of the vote signs over it lies within +-64. Lock is declared when the good windows in a row have lasted at least 5 Kp/Ki words (5 x 2^(ki - kp) words, with the tracking kp). Only then is the integrator held. Acquire times out after 2^(ki - kp + 4) + 1024 words, that is 16 Kp/Ki words and two windows. The time-out follows the gains in force, so it ranges from 1280 words (kp 4, ki 8) to 1,049,600 words (kp 0, ki 16).
+Lock is judged over windows of 512 words, each in the word after its last. A window is good when it holds at least 1024 data transitions and the sum of the vote signs over it lies within +-64. Lock is declared when the good windows in a row have lasted at least 5 Kp/Ki words (5 x 2^(ki - kp) words, with the tracking kp). Only then is the integrator held. Acquire times out after 2^(ki - kp + 4) + 1024 words, that is 16 Kp/Ki words and two windows. The time-out follows the gains in force, so it ranges from 1280 words (kp 4, ki 8) to 1,049,600 words (kp 0, ki 16).
 
 After a centring that passed, the lock check judges the loop again at the trained offset before track is declared. It uses the same windows as acquire, and a single good window is enough when the checker has stayed synchronised through it. The check catches a loop that the walk has pulled off its crossing and a false lock half a UI away, where the mean vote is also near zero but the data samples sit on the crossings. The check times out after 2^(ki - kp + 3) + 1024 words (8 Kp/Ki words and two windows, with the tracking kp), and then ends in the failed state with cause 6. A margin scan returns to track without a lock check.
 
@@ -188,7 +191,7 @@ The walk measures against a reference, not against the checker. At its home code
 
 Each scan count is in line errors. The walk counts every bit where the data and the reference differ, that is one error for each line error, where the checker counts three. A side stops at the clamp or at the first code whose line errors exceed 1 % of its bits, that is when 25 x errors > 4 x dwell words. That code is measured and kept. The passing run lies between the stopping codes, and centring sets the offset to its middle, rounded down. A margin scan returns to the trained offset.
 
-The sums are running registers, off the loop path. Every counted word adds its registered mismatch count to the count and 25 times it to a second register, and both saturate. The threshold 4 x 2^k is worked out once when the walk starts, and the compare takes one word after the dwell.
+The sums are running registers, off the loop path. Every counted word adds its registered mismatch count to the count and 25 times it to a second register, and both saturate. The threshold 4 x 2^k is worked out once when the walk starts, and the compare takes one word after the dwell. Each sum (agarin_sum) is a short add with registered 8-bit increments above it, which holds only while a step is under half the short add's range, so a carry never comes in two words running.
 
 Centring probes offsets 16, 12, 20, 8, 24, 4 and 28, skipping any outside the clamp. At each probe the checker restarts its synchronisation, must synchronise within 1024 words, and must then see 256 words without an error. A probe that fails counts its checker errors over a fixed window of 1280 words, and with no passing probe the offset is set to the probe with the fewest errors (ties go to the earlier probe).
 
@@ -229,7 +232,7 @@ The register map is in the datasheet.
 Checks
 ------
 
-The checks below were run on the RTL at commit bcfc215, except the logic bench under the fault, which was run at commit ca4d8fe. The OpenROAD flow is a separate bench and is not reported here.
+The checks below were run on the RTL at commit 8e3ab4c, except the logic bench under the fault, which was last run at commit ca4d8fe on the earlier phase detector and was not run again. The OpenROAD flow is a separate bench and is not reported here.
 
 .. list-table::
    :header-rows: 1
@@ -237,23 +240,26 @@ The checks below were run on the RTL at commit bcfc215, except the logic bench u
    * - Check
      - Run
      - Result
-   * - logic bench (bench ``logic``)
-     - ``signoff sim signoff/agarin.toml logic``, loops closed in Icarus around the model (tt model set ``tests/cases/model_tt.json``), seed 11, 539,459 words in all
-     - 0 failures of 12 cases, 339 CPU seconds
+   * - logic bench
+     - ``.venv/bin/python -m agarin.logic_bench``, loops closed in Icarus around the model (tt model set ``tests/cases/model_tt.json``), seed 11, 634,225 words in all
+     - 2 failures of 14 cases, 958 CPU seconds on a shared machine. Both tracking scans miss the end-code band: their end codes ran at 5.9 % and 1.3 % BER (+200 ppm) and at 5.9 % and 2.7 % (-200 ppm), below the case's band of 10 to 50 %. In both the edge code stayed within 1.39 and 1.38 codes of the drift line over the 30,000-word scan.
    * - logic bench with ``tests/faults/logic_inverted_vote.patch``
      - the patch applied to a copy of the tree, then ``.venv/bin/python -m agarin.logic_bench`` in that copy, 1,095,381 words in all
      - 9 failures of 12 cases, 702 CPU seconds (closed_eye, constant_zero and bus_order pass, because they expect a failed bring-up)
-   * - reset bench (bench ``reset``)
-     - ``signoff sim signoff/agarin.toml reset`` (``tb/reset.py``), Icarus, rstb low from time zero for 16 ck2 cycles, then released for 4 words
+   * - reset bench
+     - ``.venv/bin/python tb/reset.py`` (Icarus, rstb low from time zero for 16 ck2 cycles, then released for 4 words)
      - 0 unknown of 2150 output bits (every output port, and rdata at all 64 addresses, with rstb held and after release)
    * - lint
      - ``make rtl-lint`` (Verilator ``-Wall`` and Icarus)
      - no warning
    * - synthesis
      - ``make rtl-synth`` (Yosys with read_slang, generic cells)
-     - no latch, 14,575 cells of which 2655 are flip-flops (2048 hold the scan counts), and wck driven by an AND of two flip-flops
+     - no latch, 7,182 cells of which 1,395 are flip-flops (528 hold the scan counts, without reset)
+   * - synthesis at the flow's settings
+     - the flow's ``synth`` step alone (ASAP7, slow corner), then OpenSTA on its netlist with ideal clocks and the flow's SDC
+     - 8,858 cells. Worst setup slack to the registers of agarin_scan +49.7 ps, agarin_prbs_chk +74.1 ps, agarin_prbs_ref +111.2 ps, agarin_seq +148.0 ps, agarin_regs +295.4 ps, and +10.7 ps to rdata. The paths into agarin_bbpd, agarin_loop and both decoders still fail by 1.0 to 1.7 ns.
    * - unit tests
      - ``.venv/bin/python -m pytest -q tests/test_rtl_units.py tests/test_rtl_synth.py tests/test_rtl_reset.py tests/test_rtl_fault.py``
-     - 44 pass in about 115 CPU seconds
+     - 49 pass in about 245 seconds
 
-The unit tests drive Icarus with small testbenches in ``tests/cases/``. Their bring-up cases use a behavioural lane (PRBS7, 32 codes a bit, a probability of taking the later bit that ramps across the noise width, and optionally a shift of each crossing that every sample near it sees) for a skewed eye, +200 ppm, a closed eye, a dead input, a clean eye whose walk stops a code from each clamp end, and one margin scan. The same lane brought the logic up at kp 0 and ki 16 with +200 ppm within 340,000 words: lock came between 320,000 and 330,000 words, the offset trained to 16, the walk passed offsets 3 to 29, and the lock check took 1024 words (``iverilog -g2012 -o build/rtl/lane/lane.vvp -s rtl_lane_tb rtl/*.sv tests/cases/rtl_lane_tb.sv`` and then ``vvp -n build/rtl/lane/lane.vvp +words=350000 +drift=0.1024 +noise=3 +gains=1040``). That run is not part of the tests because it takes about 270 CPU seconds. The lane testbench writes OFFSET_CLAMP as 0 to 32 unless told otherwise, so its walks are not limited by the reset clamp of 0 to 28.
+The unit tests drive Icarus with small testbenches in ``tests/cases/``. Besides the blocks and the lane, they check that the walk's reference equals the data in the same word and stays loaded through a stretch that drops the checker's sync, that a scan count saturates at 65,535 and an unwritten code reads 0 through the registered index, that a running sum follows a random stream word by word up to saturation, and the latency in scan mode. That latency is 2 words from a turn in the earlier bus word of a word, the same as in tracking. From a turn in the later bus word it is 2.5 words, because that word still holds a late bus word that outvotes or ties the early one. Their bring-up cases use a behavioural lane (PRBS7, 32 codes a bit, a probability of taking the later bit that ramps across the noise width, and optionally a shift of each crossing that every sample near it sees) for a skewed eye, +200 ppm, a closed eye, a dead input, a clean eye whose walk stops a code from each clamp end, and one margin scan. The same lane brought the logic up at kp 0 and ki 16 with +200 ppm within 340,000 words: lock came between 320,000 and 330,000 words, the offset trained to 16, the walk passed offsets 3 to 29, and the lock check took 1024 words (``iverilog -g2012 -o build/rtl/lane/lane.vvp -s rtl_lane_tb rtl/*.sv tests/cases/rtl_lane_tb.sv`` and then ``vvp -n build/rtl/lane/lane.vvp +words=350000 +drift=0.1024 +noise=3 +gains=1040``). That run is not part of the tests because it takes about 270 CPU seconds. The lane testbench writes OFFSET_CLAMP as 0 to 32 unless told otherwise, so its walks are not limited by the reset clamp of 0 to 28.
