@@ -9,7 +9,8 @@ module agarin_seq #(
     input  logic [2:0]        kp_track,
     input  logic [2:0]        kp_scan,
     input  logic [4:0]        ki,
-    input  logic signed [5:0] vote,
+    input  logic              vote_up,
+    input  logic              vote_down,
     input  logic [4:0]        transitions,
     input  logic              synced,
     input  logic              walk_done,
@@ -63,40 +64,68 @@ module agarin_seq #(
     logic [21:0] timeout;
     logic [21:0] check_timeout;
 
+    // the limits are registered a word after the gains, off the compare paths
     always @* begin
         ki_limited = (ki < 5'd8) ? 5'd8 : (ki > 5'd16) ? 5'd16 : ki;
         kp_limited = (kp_track > 3'd4) ? 3'd4 : kp_track;
         ratio_exp  = ki_limited - {2'b00, kp_limited};
-
-        // hold after 5 Kp/Ki words of lock, time-out after 16 Kp/Ki words and two windows,
-        // and 8 Kp/Ki words and two windows for the lock check
-        streak_needed = 21'(5) << ratio_exp;
-        timeout       = (22'd1 << (ratio_exp + 5'd4)) + 22'(2 * WINDOW_WORDS);
-        check_timeout = (22'd1 << (ratio_exp + 5'd3)) + 22'(2 * WINDOW_WORDS);
     end
+
+    // hold after 5 Kp/Ki words of lock, time-out after 16 Kp/Ki words and two windows,
+    // and 8 Kp/Ki words and two windows for the lock check
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            streak_needed <= '0;
+            timeout       <= '0;
+            check_timeout <= '0;
+        end else begin
+            streak_needed <= 21'(5) << ratio_exp;
+            timeout       <= (22'd1 << (ratio_exp + 5'd4)) + 22'(2 * WINDOW_WORDS) - 22'd1;
+            check_timeout <= (22'd1 << (ratio_exp + 5'd3)) + 22'(2 * WINDOW_WORDS) - 22'd1;
+        end
 
     logic signed [11:0] sign_next;
     logic [13:0]        transition_next;
     logic               window_end;
     logic               window_good;
+    logic               window_quiet;
     logic [20:0]        streak_next;
     logic [21:0]        streak_sum;
+    logic [20:0]        streak_longer;
+    logic               streak_enough;
+
+    // a window is judged in the word after its last one, from its registered sums
+    logic               judged;
+    logic signed [11:0] window_sign;
+    logic [13:0]        window_transitions;
+    logic               window_synced;
 
     always @* begin
-        if (vote > 6'sd0)
+        if (vote_up)
             sign_next = sign_sum + 12'sd1;
-        else if (vote < 6'sd0)
+        else if (vote_down)
             sign_next = sign_sum - 12'sd1;
         else
             sign_next = sign_sum;
         transition_next = transition_sum + {9'd0, transitions};
+        window_end      = window_words == WINDOW_BITS'(WINDOW_WORDS - 1);
 
-        window_end  = window_words == WINDOW_BITS'(WINDOW_WORDS - 1);
-        window_good = transition_next >= MIN_TRANSITIONS
-                      && sign_next <= MAX_SIGN_SUM && sign_next >= -MAX_SIGN_SUM;
-        streak_sum  = {1'b0, streak} + 22'(WINDOW_WORDS);
-        streak_next = window_good ? (streak_sum[21] ? '1 : streak_sum[20:0]) : '0;
+        window_quiet = window_transitions < MIN_TRANSITIONS;
+        window_good  = !window_quiet && window_sign <= MAX_SIGN_SUM && window_sign >= -MAX_SIGN_SUM;
+        streak_sum   = {1'b0, streak} + 22'(WINDOW_WORDS);
+        streak_next  = window_good ? streak_longer : '0;
     end
+
+    // the streak after one more good window and then its lock test, registered ahead of the
+    // judgement; the streak changes only when a window is judged, 512 words apart
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            streak_longer <= '0;
+            streak_enough <= 1'b0;
+        end else begin
+            streak_longer <= streak_sum[21] ? '1 : streak_sum[20:0];
+            streak_enough <= streak_longer >= streak_needed;
+        end
 
     always @* begin
         loop_enable      = state != RESET;
@@ -115,6 +144,10 @@ module agarin_seq #(
             timer          <= '0;
             quiet          <= 1'b0;
             sync_kept      <= 1'b0;
+            judged             <= 1'b0;
+            window_sign        <= '0;
+            window_transitions <= '0;
+            window_synced      <= 1'b0;
             walk_start     <= 1'b0;
             walk_margin    <= 1'b0;
             walk_abort     <= 1'b0;
@@ -125,6 +158,13 @@ module agarin_seq #(
         end else begin
             walk_start <= 1'b0;
             walk_abort <= 1'b0;
+
+            judged <= window_end && (state == ACQUIRE || state == CONFIRM);
+            if (window_end) begin
+                window_sign        <= sign_next;
+                window_transitions <= transition_next;
+                window_synced      <= sync_kept && synced;
+            end
 
             if (!run) begin
                 if (state != RESET)
@@ -151,15 +191,17 @@ module agarin_seq #(
                             window_words   <= '0;
                             sign_sum       <= '0;
                             transition_sum <= '0;
-                            streak         <= streak_next;
-                            quiet          <= transition_next < MIN_TRANSITIONS;
                         end else begin
                             window_words   <= window_words + 1'b1;
                             sign_sum       <= sign_next;
                             transition_sum <= transition_next;
                         end
+                        if (judged) begin
+                            streak <= streak_next;
+                            quiet  <= window_quiet;
+                        end
 
-                        if (window_end && streak_next >= streak_needed) begin
+                        if (judged && window_good && streak_enough) begin
                             locked <= 1'b1;
                             if (manual) begin
                                 state <= TRACK;
@@ -168,10 +210,10 @@ module agarin_seq #(
                                 walk_start  <= 1'b1;
                                 walk_margin <= 1'b0;
                             end
-                        end else if (timer >= timeout - 22'd1) begin
+                        end else if (timer >= timeout) begin
                             state    <= FAILED;
                             cal_fail <= 1'b1;
-                            if (window_end ? transition_next < MIN_TRANSITIONS : quiet)
+                            if (judged ? window_quiet : quiet)
                                 cause <= CAUSE_NO_TRANSITIONS;
                             else
                                 cause <= CAUSE_NO_LOCK;
@@ -207,9 +249,9 @@ module agarin_seq #(
                             sync_kept      <= sync_kept && synced;
                         end
 
-                        if (window_end && window_good && sync_kept && synced) begin
+                        if (judged && window_good && window_synced) begin
                             state <= TRACK;
-                        end else if (timer >= check_timeout - 22'd1) begin
+                        end else if (timer >= check_timeout) begin
                             state    <= FAILED;
                             cal_fail <= 1'b1;
                             cause    <= CAUSE_LOCK_LOST;
@@ -224,8 +266,11 @@ module agarin_seq #(
                         end
 
                     SCAN:
-                        if (walk_done)
+                        if (walk_done) begin
                             state <= TRACK;
+                            if (walk_cause != 4'd0)
+                                cause <= walk_cause;
+                        end
 
                     default:
                         state <= FAILED;
