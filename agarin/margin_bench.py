@@ -55,11 +55,11 @@ def scan_clamp(corner, environment=None):
                                     f"{TT_LATE_MARGIN_PS[high + 1]:g} ps at {high + 1})")
 
 
-def scan_exponent(environment=None):
+def scan_exponent(environment=None, default=SCAN_EXPONENT):
     environment = os.environ if environment is None else environment
     text = environment.get("AGARIN_SCAN_EXPONENT")
     if not text:
-        return SCAN_EXPONENT, ""
+        return default, ""
     try:
         value = int(text)
     except ValueError:
@@ -168,7 +168,7 @@ def coast_drift(trace, offset):
     return int(bring_up.code_steps(trace.edge_code[chosen]).sum())
 
 
-def pooled_comparison(eye, pooled, offsets, d0, d180):
+def pooled_comparison(eye, pooled, offsets, d0, d180, bits):
     """Edges of the eye convolved with one histogram pooled over the scan, or None where its phases leave
     the eye's window. It is printed beside the row's figure only, so a loop that wandered during a dwell
     gives a line of text here rather than stopping the bench."""
@@ -179,7 +179,8 @@ def pooled_comparison(eye, pooled, offsets, d0, d180):
         print(f"the pooled comparison is not made: its phase errors reach {reach:.1f} ps, "
               f"outside the eye's window of {eye.phases_ps[0]:.1f} to {eye.phases_ps[-1]:.1f} ps")
         return None
-    return margin.bathtub_edges(offsets, margin.statistical_bathtub(eye.curve.convolved(pooled), d0, d180))
+    return margin.bathtub_edges(offsets, margin.floored_model(
+        margin.statistical_bathtub(eye.curve.convolved(pooled), d0, d180), bits))
 
 
 def analyse(blocks, assumptions, result, record, folder, corner, clamp):
@@ -196,14 +197,14 @@ def analyse(blocks, assumptions, result, record, folder, corner, clamp):
         print(f"{name} = {value}")
 
     # scan bathtub from the logic's counts
-    offsets, ber = margin.scan_ber(result.scan_counts, bits)
+    offsets, ber = margin.scan_ber(result.scan_counts, bits, bring_up.SCAN_ERRORS_PER_LINE_ERROR)
     scan_log = margin.floored_log_ber(ber, bits)
     scan_edges = margin.bathtub_edges(offsets, scan_log)
 
-    # statistical eye with the phase errors recorded at each code of the scan
+    # statistical eye with the phase errors recorded at each code of the scan, floored as the scan is
     eye = StatEye(blocks, assumptions)
     model_log = margin.recorded_bathtub(eye.curve, record, offsets)
-    model_edges = margin.bathtub_edges(offsets, model_log)
+    model_edges = margin.bathtub_edges(offsets, margin.floored_model(model_log, bits))
 
     # for comparison: one histogram pooled over the codes under 1 %, and the eye with no phase error
     edge_code = scan_edge_code(result.trace)
@@ -211,9 +212,9 @@ def analyse(blocks, assumptions, result, record, folder, corner, clamp):
     d0, d180 = margin.reference_phases(blocks, edge_code, wide, (home, record[home].d0.mean_ps()))
     tracked = {offset: record[offset] for offset, rate in zip(offsets, ber) if rate <= WALK_LIMIT}
     pooled = margin.phase_errors(tracked, wide, d0, d180)
-    pooled_edges = pooled_comparison(eye, pooled, wide, d0, d180)
+    pooled_edges = pooled_comparison(eye, pooled, wide, d0, d180, bits)
     plain_log = margin.statistical_bathtub(eye.curve, d0, d180)
-    plain_edges = margin.bathtub_edges(wide, plain_log)
+    plain_edges = margin.bathtub_edges(wide, margin.floored_model(plain_log, bits))
 
     for offset, value in zip(offsets, ber):
         entry = record[offset]
@@ -234,6 +235,7 @@ def analyse(blocks, assumptions, result, record, folder, corner, clamp):
         print(line)
 
     print(f"bits_per_code = {bits}")
+    print(f"floor_log10_ber = {margin.floor_log10(bits):.3f}")
     print(f"scan_edges_codes = {describe(scan_edges)}")
     print(f"model_edges_codes = {describe(model_edges)}")
     if pooled_edges is not None:
@@ -259,7 +261,7 @@ def analyse(blocks, assumptions, result, record, folder, corner, clamp):
     # plot data and picture
     data = {"corner": corner, "clamp": list(clamp), "scan_exponent": result.reads["SCAN_SETUP"],
             "bits_per_code": bits, "seed": SEED, "trained_offset": home, "edge_code": edge_code,
-            "target_ber": margin.TARGET_BER,
+            "target_ber": margin.TARGET_BER, "scan_errors_per_line_error": bring_up.SCAN_ERRORS_PER_LINE_ERROR,
             "scan_offsets": [int(offset) for offset in offsets], "scan_log10_ber": [float(value) for value in scan_log],
             "scan_counts": [int(result.scan_counts[offset]) for offset in offsets],
             "model_offsets": [int(offset) for offset in offsets],

@@ -2,10 +2,14 @@ MARGIN_FULL := build/margin/full
 MARGIN_RUN := build/signoff/agarin.sim.margin/spec/margin/tt
 MARGIN_COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: margin margin-full margin-test margin-plot
+.PHONY: margin margin-ppm margin-full margin-test margin-plot
 
 margin: venv netlist
 	signoff sim signoff/agarin.toml margin --corner tt
+
+# the +200 ppm width from two short walks across the edges, printed only
+margin-ppm: venv netlist
+	signoff sim signoff/agarin.toml margin_ppm --corner tt
 
 # the scan over offsets 0 to 32 at tt, outside CI; offsets 31 and 32 keep under 10 ps of late
 # capture margin at tt, so this run is for the record and never for a row
@@ -17,7 +21,7 @@ margin-full: venv netlist
 	  date -u >> $(MARGIN_FULL)/run.txt; cat $(MARGIN_FULL)/tt.log; grep -v "^scan_count\|^scan_log\|^model_log\|^model_errors\|^phase_rms" $(MARGIN_FULL)/run_tt/command.log; exit $$status
 
 margin-test: venv
-	$(PYTHON) -m pytest -q tests/test_margin.py tests/test_margin_bench.py
+	$(PYTHON) -m pytest -q tests/test_margin.py tests/test_margin_bench.py tests/test_margin_ppm_bench.py
 
 # MARGIN_COMMIT names the commit that the plotted run was made from
 margin-plot: venv

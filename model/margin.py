@@ -6,7 +6,6 @@ from model.blocks import UI_PS
 from model.histogram import PhaseHistogram
 from model.stateye import SMALLEST, code_phases_ps
 
-CHECKER_ERRORS_A_LINE_ERROR = 3
 TARGET_BER = 1e-4
 
 
@@ -14,10 +13,14 @@ class MarginError(ValueError):
     pass
 
 
-def scan_ber(counts, bits):
-    """Offsets and line BER of a scan from its checker counts (offset to count) over bits a code."""
+def scan_ber(counts, bits, errors_per_line_error):
+    """Offsets and line BER of a scan from its counts (offset to count) over bits a code, with
+    errors_per_line_error counts for each wrong line bit."""
     if not isinstance(bits, (int, np.integer)) or bits <= 0:
         raise MarginError(f"bits a code must be a whole number above 0, not {bits!r}")
+    if (not isinstance(errors_per_line_error, (int, np.integer)) or isinstance(errors_per_line_error, bool)
+            or errors_per_line_error <= 0):
+        raise MarginError(f"scan counts a line error must be a whole number above 0, not {errors_per_line_error!r}")
     if not counts:
         raise MarginError("the scan has no counts")
     offsets = sorted(counts)
@@ -29,8 +32,15 @@ def scan_ber(counts, bits):
     for offset, value in zip(offsets, values):
         if not isinstance(value, (int, np.integer)) or isinstance(value, bool) or value < 0:
             raise MarginError(f"the count of offset {offset} is not a count: {value!r}")
-    lines = np.array(values, dtype=float) / CHECKER_ERRORS_A_LINE_ERROR
+    lines = np.array(values, dtype=float) / errors_per_line_error
     return np.array(offsets, dtype=int), lines / bits
+
+
+def floor_log10(bits):
+    """log10 of half a line error over bits, the rate given to a code that shows no error."""
+    if not isinstance(bits, (int, np.integer)) or isinstance(bits, bool) or bits <= 0:
+        raise MarginError(f"bits a code must be a whole number above 0, not {bits!r}")
+    return math.log10(0.5 / bits)
 
 
 def floored_log_ber(ber, bits):
@@ -42,7 +52,21 @@ def floored_log_ber(ber, bits):
     ber = np.asarray(ber, dtype=float)
     if np.any(ber < 0) or not np.all(np.isfinite(ber)):
         raise MarginError("a BER must be finite and at least 0")
+    floor_log10(bits)
     return np.log10(np.maximum(ber, 0.5 / bits))
+
+
+def floored_model(log_ber, bits):
+    """A model bathtub (log10 BER) held at or above the scan's floor for the same bits a code.
+
+    The edge is interpolated between the last code under the target and the first above it.
+    A scan's last passing code usually shows no error and sits at the floor, so the model's
+    code is raised to the same floor; otherwise the two edges would come from unlike anchors.
+    """
+    log_ber = np.asarray(log_ber, dtype=float)
+    if log_ber.ndim != 1 or np.any(np.isnan(log_ber)) or np.any(log_ber > 0):
+        raise MarginError("a model bathtub must be a list of log10 BERs at or below 0")
+    return np.maximum(log_ber, floor_log10(bits))
 
 
 def bathtub_edges(offsets, log_ber, target=TARGET_BER):

@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 KEYS = ("scan_offsets", "scan_log10_ber", "model_offsets", "model_log10_ber", "scan_edges", "model_edges",
-        "target_ber", "bits_per_code", "clamp")
+        "target_ber", "bits_per_code", "clamp", "scan_errors_per_line_error")
 
 
 def load(path):
@@ -34,13 +34,14 @@ def plot(data, out, title):
     if "eye_offsets" in data:
         axes.plot(data["eye_offsets"], data["eye_log10_ber"], lw=0.8, ls=":", color="0.4",
                   label="statistical eye, no phase error")
-    axes.plot(data["model_offsets"], data["model_log10_ber"], lw=1.2, color="tab:blue",
-              label="statistical eye with the phases recorded at each code")
+    # the model's edges are taken with its codes held at the scan's floor, and its line is drawn so
+    axes.plot(data["model_offsets"], [max(value, floor) for value in data["model_log10_ber"]], lw=1.2,
+              color="tab:blue", label="statistical eye with the phases recorded at each code")
     axes.plot(data["scan_offsets"], data["scan_log10_ber"], "-", lw=0.8, color="tab:red")
     seen = [(offset, value) for offset, value in zip(data["scan_offsets"], data["scan_log10_ber"]) if value > floor + 1e-9]
     clean = [offset for offset, value in zip(data["scan_offsets"], data["scan_log10_ber"]) if value <= floor + 1e-9]
     axes.plot([offset for offset, _ in seen], [value for _, value in seen], "o", ms=3, color="tab:red",
-              label="RTL scan, line errors (checker errors / 3)")
+              label=f"RTL scan, line errors (scan counts / {data['scan_errors_per_line_error']})")
     axes.plot(clean, [floor] * len(clean), "o", ms=3, mfc="white", color="tab:red",
               label="RTL scan, no error (drawn at half an error)")
     axes.axhline(math.log10(data["target_ber"]), color="k", lw=0.6, ls="--")

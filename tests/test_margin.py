@@ -12,26 +12,84 @@ BITS = 1_048_576
 
 
 def test_counts_to_line_ber():
-    offsets, ber = margin.scan_ber({4: 30, 5: 0, 6: 3_000_000}, BITS)
+    offsets, ber = margin.scan_ber({4: 30, 5: 0, 6: 3_000_000}, BITS, 3)
     assert list(offsets) == [4, 5, 6]
     assert ber == pytest.approx([10 / BITS, 0.0, 1_000_000 / BITS])
+
+
+def test_count_unit_is_taken_as_given():
+    counts = {4: 30, 5: 0, 6: 300}
+    assert margin.scan_ber(counts, BITS, 1)[1] == pytest.approx([30 / BITS, 0.0, 300 / BITS])
+    assert margin.scan_ber(counts, BITS, 3)[1] == pytest.approx([10 / BITS, 0.0, 100 / BITS])
+
+
+@pytest.mark.parametrize("unit", [0, -3, 1.5, "3", None, True])
+def test_count_unit_must_be_a_count(unit):
+    with pytest.raises(margin.MarginError):
+        margin.scan_ber({4: 3}, BITS, unit)
 
 
 @pytest.mark.parametrize("counts", [{}, {4: 3, 6: 3}, {4: 3, 5: -1}, {4: 3, 5: "12"}, {4: 3, 5: 1.5},
                                     {4: 3, 5: None}, {4: True, 5: 0}])
 def test_garbled_or_missing_counts_fail(counts):
     with pytest.raises(margin.MarginError):
-        margin.scan_ber(counts, BITS)
+        margin.scan_ber(counts, BITS, 3)
 
 
 @pytest.mark.parametrize("bits", [0, -16, 1.5e6, None])
 def test_bits_must_be_a_count(bits):
     with pytest.raises(margin.MarginError):
-        margin.scan_ber({4: 0}, bits)
+        margin.scan_ber({4: 0}, bits, 3)
 
 
 def test_zero_count_sits_at_half_an_error():
     assert margin.floored_log_ber([0.0, 1e-3], 1000) == pytest.approx([math.log10(5e-4), -3.0])
+
+
+def test_model_floor_moves_an_edge_by_the_computed_amount():
+    # 100,000 bits a code put the floor at log10(5e-6) = -5.301; the model's code 2 at -9 is raised
+    # to it, so the low crossing towards -2 at code 1 moves from 5/7 to 1.301/3.301 of a code
+    offsets = [0, 1, 2, 3, 4, 5, 6]
+    log_ber = [-1.0, -2.0, -9.0, -9.5, -9.0, -3.0, -1.0]
+    floor = math.log10(5e-6)
+    assert margin.floor_log10(100_000) == pytest.approx(floor)
+    raw = margin.bathtub_edges(offsets, log_ber)
+    floored = margin.bathtub_edges(offsets, margin.floored_model(log_ber, 100_000))
+    assert raw == pytest.approx((2 - 5 / 7, 4 + 5 / 6))
+    assert floored[0] == pytest.approx(2 - (-4 - floor) / (-2 - floor))
+    assert floored[1] == pytest.approx(4 + (-4 - floor) / (-3 - floor))
+    assert floored[0] - raw[0] == pytest.approx(0.320, abs=0.001)
+    assert raw[1] - floored[1] == pytest.approx(0.268, abs=0.001)
+
+
+def test_floor_leaves_a_model_code_above_it_alone():
+    floor = margin.floor_log10(100_000)
+    assert margin.floored_model([-5.0, -9.0, -2.0], 100_000) == pytest.approx([-5.0, floor, -2.0])
+    assert margin.floored_model([-9.0, -5.0, -2.0], 100_000) == pytest.approx([floor, -5.0, -2.0])
+
+
+def test_floored_scan_and_model_give_like_edges():
+    # a scan with no error at its inner codes and a model far under the floor there cross alike
+    bits = 262_144
+    offsets = [1, 2, 3, 4, 5]
+    scan = margin.floored_log_ber([3e-2, 2e-3, 0.0, 0.0, 0.0], bits)
+    model = margin.floored_model(np.log10([3e-2, 2e-3, 1e-12, 1e-20, 1e-25]), bits)
+    assert scan == pytest.approx(model)
+    assert margin.bathtub_edges(offsets, scan) == pytest.approx(margin.bathtub_edges(offsets, model))
+
+
+@pytest.mark.parametrize("log_ber", [[-3.0, float("nan")], [-3.0, 0.5], [[-3.0, -4.0]]])
+def test_garbled_model_bathtub_fails(log_ber):
+    with pytest.raises(margin.MarginError):
+        margin.floored_model(log_ber, BITS)
+
+
+@pytest.mark.parametrize("bits", [0, -5, 2.5, None, True])
+def test_floor_needs_a_bit_count(bits):
+    with pytest.raises(margin.MarginError):
+        margin.floor_log10(bits)
+    with pytest.raises(margin.MarginError):
+        margin.floored_model([-5.0, -3.0], bits)
 
 
 def test_edges_interpolate_in_log_ber():

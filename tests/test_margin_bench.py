@@ -125,7 +125,7 @@ def test_pooled_comparison_with_narrow_phase_errors():
     offsets = np.arange(0, 33)
     d0 = 700.0 + 2.0 * offsets
     pooled = PhaseHistogram.of(np.array([-0.5, 0.0, 0.5]))
-    low, high = margin_bench.pooled_comparison(eye, pooled, offsets, d0, d0)
+    low, high = margin_bench.pooled_comparison(eye, pooled, offsets, d0, d0, 1_048_576)
     assert low == pytest.approx(15 - 9, abs=0.3)
     assert high == pytest.approx(15 + 9, abs=0.3)
 
@@ -135,5 +135,5 @@ def test_pooled_comparison_wider_than_the_window_is_left_out(capsys):
     offsets = np.arange(0, 33)
     d0 = 700.0 + 2.0 * offsets
     pooled = PhaseHistogram.of(np.array([-150.0, 0.0, 150.0]))
-    assert margin_bench.pooled_comparison(eye, pooled, offsets, d0, d0) is None
+    assert margin_bench.pooled_comparison(eye, pooled, offsets, d0, d0, 1_048_576) is None
     assert "pooled comparison is not made" in capsys.readouterr().out
