@@ -136,6 +136,7 @@ def main():
     print(f"pilot at 0 ppm: dwell 2^{PILOT_EXPONENT} words a code, seed {SEED}, to place the walks")
 
     blocks = block_measurements(corner, folder)
+    cpu.report("block_cpu_seconds")
     assumptions = Assumptions()
     eye = StatEye(blocks, assumptions)
     build = bring_up.compile_rtl(folder)
@@ -162,15 +163,17 @@ def main():
     # figures, once every check has passed
     print(f"pilot_trained_offset = {pilot.data_offset}")
     print(f"pilot_edge_code = {edge_code}")
-    print(f"zero_ppm_eye_edges_codes = {margin_bench.describe(placement)}")
+    print(f"zero_ppm_eye_low_edge_codes = {placement[0]:.3f}")
+    print(f"zero_ppm_eye_high_edge_codes = {placement[1]:.3f}")
     for side in SIDES:
         window, home = placed[side]
         result, record, model_raw = kept[side]
-        low, high = result.scan_range
-        print(f"{side}_clamp = {window[0]},{window[1]}")
-        print(f"{side}_home = {home}")
-        print(f"{side}_scan_range = {low},{high}")
-        print(f"{side}_scan_words = {result.scan_words}")
+        print(f"{side}_walk_clamp_low = {window[0]}")
+        print(f"{side}_walk_clamp_high = {window[1]}")
+        print(f"{side}_walk_home = {home}")
+        print(f"{side}_walk_scan_low = {result.scan_range[0]}")
+        print(f"{side}_walk_scan_high = {result.scan_range[1]}")
+        print(f"{side}_walk_scan_words = {result.scan_words}")
         for offset, scan_value, model_value in zip(walks[side][0], walks[side][1], model_raw):
             print(f"scan_count_{offset} = {result.scan_counts[offset]}")
             print(f"scan_log10_ber_{offset} = {scan_value:.3f}")
@@ -180,8 +183,9 @@ def main():
         print(line)
     print(f"bits_per_code = {bits}")
     print(f"floor_log10_ber = {margin.floor_log10(bits):.3f}")
-    print(f"scan_edges_codes = {margin_bench.describe(scan_edges)}")
-    print(f"model_edges_codes = {margin_bench.describe(model_edges)}")
+    for side, scan_edge, model_edge in zip(SIDES, scan_edges, model_edges):
+        print(f"scan_{side}_edge_codes = {scan_edge:.3f}")
+        print(f"model_{side}_edge_codes = {model_edge:.3f}")
     print(f"scan_width_codes = {margin.width(scan_edges):.3f}")
     print(f"model_width_codes = {margin.width(model_edges):.3f}")
     print(f"width_error_codes = {difference:.3f}")
