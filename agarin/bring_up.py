@@ -36,7 +36,6 @@ CAUSE_NAMES = {0: "none", 1: "no lock", 2: "no transitions", 3: "sync time-out",
 TRACE_COLUMNS = ("word", "edge_code", "data_code", "state", "locked", "synced", "cal_fail", "cause", "errors")
 
 CODES = 64
-SCAN_ERRORS_PER_LINE_ERROR = 3
 
 
 class HarnessError(RuntimeError):
