@@ -36,12 +36,21 @@ module agarin_deser (
     assign wck = divide & ready[1];
 `endif
 
-    // word-clock reset, released on wck fall; made on ck2 so that it also resets while
-    // wck is stopped
+    // word-clock reset, released on the first wck rise. word_clear_n is a copy of rstb on ck2,
+    // so the clear also reaches the wck register while wck is stopped. One register is enough
+    // because wck starts two ck2 rises after word_clear_n is released.
+    logic word_clear_n;
+
     always_ff @(posedge ck2 or negedge rstb)
         if (!rstb)
+            word_clear_n <= 1'b0;
+        else
+            word_clear_n <= 1'b1;
+
+    always_ff @(posedge wck or negedge word_clear_n)
+        if (!word_clear_n)
             word_rst_n <= 1'b0;
-        else if (divide)
+        else
             word_rst_n <= 1'b1;
 
     // word pairing

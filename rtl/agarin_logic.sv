@@ -92,64 +92,73 @@ module agarin_logic (
     );
 
     // phase detector and loop
-    logic signed [5:0] vote;
-    logic [4:0]        transitions;
+    logic       vote_up;
+    logic       vote_down;
+    logic [4:0] transitions;
 
     agarin_bbpd bbpd (
         .clk         (wck),
         .rst_n       (rst_n),
         .data_bits   (data_bits),
         .edge_bits   (edge_bits),
-        .vote        (vote),
+        .vote_up     (vote_up),
+        .vote_down   (vote_down),
         .transitions (transitions)
     );
 
     logic       loop_enable;
     logic       integrator_clear;
     logic       integrator_hold;
-    logic       coast;
     logic [2:0] kp;
     logic [5:0] offset_target;
-    logic [5:0] edge_code_next;
-    logic [5:0] data_code_next;
+    logic       edge_up;
+    logic       edge_down;
+    logic       data_up;
+    logic       data_down;
 
     agarin_loop loop (
-        .clk            (wck),
-        .rst_n          (rst_n),
-        .enable         (loop_enable),
-        .clear          (integrator_clear),
-        .hold           (integrator_hold),
-        .coast          (coast),
-        .kp             (kp),
-        .ki             (ki),
-        .vote           (vote),
-        .offset_target  (offset_target),
-        .clamp_low      (clamp_low),
-        .clamp_high     (clamp_high),
-        .edge_code      (edge_code),
-        .data_code      (data_code),
-        .offset         (offset),
-        .edge_code_next (edge_code_next),
-        .data_code_next (data_code_next),
+        .clk             (wck),
+        .rst_n           (rst_n),
+        .enable          (loop_enable),
+        .clear           (integrator_clear),
+        .hold            (integrator_hold),
+        .kp              (kp),
+        .ki              (ki),
+        .vote_up         (vote_up),
+        .vote_down       (vote_down),
+        .offset_target   (offset_target),
+        .clamp_low       (clamp_low),
+        .clamp_high      (clamp_high),
+        .edge_code       (edge_code),
+        .data_code       (data_code),
+        .offset          (offset),
+        .edge_up         (edge_up),
+        .edge_down       (edge_down),
+        .data_up         (data_up),
+        .data_down       (data_down),
         .integrator_word (integrator_word)
     );
 
     agarin_pi_decode #(.RESET_CODE(6'd0)) edge_decode (
-        .clk       (wck),
-        .rst_n     (rst_n),
-        .code_next (edge_code_next),
-        .w         (pie_w),
-        .si        (pie_si),
-        .sq        (pie_sq)
+        .clk   (wck),
+        .rst_n (rst_n),
+        .code  (edge_code),
+        .up    (edge_up),
+        .down  (edge_down),
+        .w     (pie_w),
+        .si    (pie_si),
+        .sq    (pie_sq)
     );
 
     agarin_pi_decode #(.RESET_CODE(6'd16)) data_decode (
-        .clk       (wck),
-        .rst_n     (rst_n),
-        .code_next (data_code_next),
-        .w         (pid_w),
-        .si        (pid_si),
-        .sq        (pid_sq)
+        .clk   (wck),
+        .rst_n (rst_n),
+        .code  (data_code),
+        .up    (data_up),
+        .down  (data_down),
+        .w     (pid_w),
+        .si    (pid_si),
+        .sq    (pid_sq)
     );
 
     // PRBS generator and checker, with a loopback for self-test
@@ -199,7 +208,7 @@ module agarin_logic (
         .kp_track         (kp_track),
         .kp_scan          (kp_scan),
         .ki               (ki),
-        .vote             (vote),
+        .vote             (vote_up ? 6'sd1 : vote_down ? -6'sd1 : 6'sd0),
         .transitions      (transitions),
         .synced           (synced),
         .walk_done        (walk_done),
@@ -222,6 +231,11 @@ module agarin_logic (
 
     assign home          = manual ? manual_offset : trained_offset;
     assign offset_target = walk_busy ? walk_target : home;
+
+    // the loop keeps its proportional path during the walk, so the scan's coast goes nowhere
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic coast;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     agarin_scan scan (
         .clk         (wck),

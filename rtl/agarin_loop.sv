@@ -1,22 +1,24 @@
 module agarin_loop (
-    input  logic               clk,
-    input  logic               rst_n,
-    input  logic               enable,
-    input  logic               clear,
-    input  logic               hold,
-    input  logic               coast,
-    input  logic [2:0]         kp,
-    input  logic [4:0]         ki,
-    input  logic signed [5:0]  vote,
-    input  logic [5:0]         offset_target,
-    input  logic [5:0]         clamp_low,
-    input  logic [5:0]         clamp_high,
-    output logic [5:0]         edge_code,
-    output logic [5:0]         data_code,
-    output logic [5:0]         offset,
-    output logic [5:0]         edge_code_next,
-    output logic [5:0]         data_code_next,
-    output logic [15:0]        integrator_word
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              enable,
+    input  logic              clear,
+    input  logic              hold,
+    input  logic [2:0]        kp,
+    input  logic [4:0]        ki,
+    input  logic              vote_up,
+    input  logic              vote_down,
+    input  logic [5:0]        offset_target,
+    input  logic [5:0]        clamp_low,
+    input  logic [5:0]        clamp_high,
+    output logic [5:0]        edge_code,
+    output logic [5:0]        data_code,
+    output logic [5:0]        offset,
+    output logic              edge_up,
+    output logic              edge_down,
+    output logic              data_up,
+    output logic              data_down,
+    output logic [15:0]       integrator_word
 );
 
     // phase and integrator in units of 2^-16 code
@@ -26,17 +28,16 @@ module agarin_loop (
 
     logic [FRACTION+5:0] phase;
     logic signed [17:0]  integrator;
-    logic [FRACTION+5:0] phase_next;
-    logic signed [17:0]  integrator_next;
     logic signed [26:0]  step_average;
-    logic signed [26:0]  step_average_next;
     logic signed [17:0]  mean_step;
+    logic signed [17:0]  step;
     logic                held;
-    logic [5:0]          offset_next;
 
-    // gains
-    logic [4:0] kp_shift;
-    logic [4:0] ki_shift;
+    // gain magnitudes
+    logic [17:0] proportional;
+    logic [17:0] integral;
+    logic [4:0]  kp_shift;
+    logic [4:0]  ki_shift;
 
     always @* begin
         kp_shift = 5'd16 - ((kp > 3'd4) ? 5'd4 : {2'b00, kp});
@@ -48,33 +49,95 @@ module agarin_loop (
             ki_shift = 5'd16 - ki;
     end
 
-    // filter
-    logic signed [17:0] proportional;
-    logic signed [17:0] integral;
-    logic signed [18:0] integrator_sum;
-    logic signed [18:0] step_sum;
-    logic signed [17:0] step;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            proportional <= '0;
+            integral     <= '0;
+        end else begin
+            proportional <= 18'd1 << kp_shift;
+            integral     <= 18'd1 << ki_shift;
+        end
+
+    // step candidates, one word behind the integrator, clamped to one code a word
+    function automatic logic signed [17:0] clamp_step(input logic signed [18:0] sum);
+        if (sum > 19'(STEP_LIMIT))
+            return STEP_LIMIT;
+        else if (sum < -19'(STEP_LIMIT))
+            return -STEP_LIMIT;
+        else
+            return 18'(sum);
+    endfunction
+
+    logic signed [17:0] step_later;
+    logic signed [17:0] step_earlier;
+    logic signed [17:0] step_coast;
+
+    always_ff @(posedge clk) begin
+        step_later   <= clamp_step(19'(integrator) + 19'($signed(proportional)));
+        step_earlier <= clamp_step(19'(integrator) - 19'($signed(proportional)));
+        step_coast   <= clamp_step(19'(integrator));
+    end
+
+    // phase sums for each vote, and the code move that each one makes
+    logic [FRACTION+5:0] phase_later;
+    logic [FRACTION+5:0] phase_earlier;
+    logic [FRACTION+5:0] phase_coast;
+    logic [FRACTION+5:0] phase_next;
+
+    function automatic logic [1:0] code_move(input logic [5:0] from, input logic [5:0] to);
+        return {to == from + 6'd1, to == from - 6'd1};
+    endfunction
+
+    logic [1:0] move_later;
+    logic [1:0] move_earlier;
+    logic [1:0] move_coast;
+    logic [1:0] move;
 
     always @* begin
-        proportional = 18'sd0;
-        integral     = 18'sd0;
-        if (vote > 6'sd0) begin
-            proportional = $signed(18'd1 << kp_shift);
-            integral     = $signed(18'd1 << ki_shift);
-        end else if (vote < 6'sd0) begin
-            proportional = -$signed(18'd1 << kp_shift);
-            integral     = -$signed(18'd1 << ki_shift);
-        end
-        if (coast)
-            proportional = 18'sd0;
+        phase_later   = phase + {{(FRACTION-12){step_later[17]}}, step_later};
+        phase_earlier = phase + {{(FRACTION-12){step_earlier[17]}}, step_earlier};
+        phase_coast   = phase + {{(FRACTION-12){step_coast[17]}}, step_coast};
+        move_later    = code_move(edge_code, phase_later[FRACTION+5:FRACTION]);
+        move_earlier  = code_move(edge_code, phase_earlier[FRACTION+5:FRACTION]);
+        move_coast    = code_move(edge_code, phase_coast[FRACTION+5:FRACTION]);
+    end
 
-        integrator_sum = 19'(integrator) + 19'(integral);
-        if (step_average >>> 9 > 27'(INTEGRATOR_LIMIT))
-            mean_step = INTEGRATOR_LIMIT;
-        else if (step_average >>> 9 < -27'(INTEGRATOR_LIMIT))
-            mean_step = -INTEGRATOR_LIMIT;
-        else
-            mean_step = 18'(step_average >>> 9);
+    // sign select
+    always @* begin
+        if (!enable) begin
+            phase_next = phase;
+            move       = 2'b00;
+            step       = '0;
+        end else if (vote_up) begin
+            phase_next = phase_later;
+            move       = move_later;
+            step       = step_later;
+        end else if (vote_down) begin
+            phase_next = phase_earlier;
+            move       = move_earlier;
+            step       = step_earlier;
+        end else begin
+            phase_next = phase_coast;
+            move       = move_coast;
+            step       = step_coast;
+        end
+    end
+
+    assign edge_code = phase[FRACTION+5:FRACTION];
+    assign edge_up   = move[1];
+    assign edge_down = move[0];
+
+    // integrator
+    logic signed [17:0] integrator_up;
+    logic signed [17:0] integrator_down;
+    logic signed [17:0] integrator_next;
+
+    always @* begin
+        logic signed [18:0] sum_up, sum_down;
+        sum_up   = 19'(integrator) + 19'($signed(integral));
+        sum_down = 19'(integrator) - 19'($signed(integral));
+        integrator_up   = (sum_up > 19'(INTEGRATOR_LIMIT)) ? INTEGRATOR_LIMIT : 18'(sum_up);
+        integrator_down = (sum_down < -19'(INTEGRATOR_LIMIT)) ? -INTEGRATOR_LIMIT : 18'(sum_down);
 
         // a hold starts from the mean step of about the last 512 words, so the frequency
         // that the proportional path was still carrying is not lost at the scan kp
@@ -84,37 +147,30 @@ module agarin_loop (
             integrator_next = mean_step;
         else if (hold || !enable)
             integrator_next = integrator;
-        else if (integrator_sum > 19'(INTEGRATOR_LIMIT))
-            integrator_next = INTEGRATOR_LIMIT;
-        else if (integrator_sum < -19'(INTEGRATOR_LIMIT))
-            integrator_next = -INTEGRATOR_LIMIT;
+        else if (vote_up)
+            integrator_next = integrator_up;
+        else if (vote_down)
+            integrator_next = integrator_down;
         else
-            integrator_next = 18'(integrator_sum);
+            integrator_next = integrator;
+    end
 
-        // one code a word at most, whatever the gains
-        step_sum = 19'(proportional) + 19'(integrator);
-        if (step_sum > 19'(STEP_LIMIT))
-            step = STEP_LIMIT;
-        else if (step_sum < -19'(STEP_LIMIT))
-            step = -STEP_LIMIT;
-        else
-            step = 18'(step_sum);
+    // 512 times the mean step over about 512 words, a word behind the phase
+    logic signed [17:0] step_taken;
+    logic signed [26:0] step_average_next;
 
-        phase_next = enable ? phase + {{(FRACTION-12){step[17]}}, step} : phase;
-        edge_code_next = phase_next[FRACTION+5:FRACTION];
-
-        // 512 times the mean step, averaged over about 512 words
+    always @* begin
         if (clear || !enable)
             step_average_next = '0;
         else
-            step_average_next = step_average + 27'(step) - (step_average >>> 9);
+            step_average_next = step_average + 27'(step_taken) - (step_average >>> 9);
     end
 
     // data offset
     logic [5:0] ceiling;
     logic [5:0] goal;
-    logic       edge_up;
-    logic       edge_down;
+    logic       goal_up;
+    logic       goal_down;
 
     always @* begin
         ceiling = (clamp_high < clamp_low) ? clamp_low : clamp_high;
@@ -124,20 +180,19 @@ module agarin_loop (
             goal = ceiling;
         else
             goal = offset_target;
-
-        // the offset waits while the edge code moves the same way, so the data code
-        // never moves two codes in one word
-        edge_up   = edge_code_next == edge_code + 6'd1;
-        edge_down = edge_code_next == edge_code - 6'd1;
-        if (goal > offset && !edge_up)
-            offset_next = offset + 6'd1;
-        else if (goal < offset && !edge_down)
-            offset_next = offset - 6'd1;
-        else
-            offset_next = offset;
-
-        data_code_next = edge_code_next + offset_next;
+        goal_up   = goal > offset;
+        goal_down = goal < offset;
     end
+
+    // the offset waits while the edge code moves the same way, so the data code never
+    // moves two codes in one word
+    logic offset_up;
+    logic offset_down;
+
+    assign offset_up   = goal_up && !edge_up;
+    assign offset_down = goal_down && !edge_down;
+    assign data_up     = edge_up ? !goal_down : !edge_down && goal_up;
+    assign data_down   = edge_down ? !goal_up : !edge_up && goal_down;
 
     // read back in units of 2^-14 code a word
     assign integrator_word = integrator[17:2];
@@ -146,19 +201,32 @@ module agarin_loop (
         if (!rst_n) begin
             phase        <= '0;
             integrator   <= '0;
+            step_taken   <= '0;
             step_average <= '0;
+            mean_step    <= '0;
             held         <= 1'b0;
             offset       <= 6'd16;
-            edge_code    <= 6'd0;
             data_code    <= 6'd16;
         end else begin
             phase        <= phase_next;
             integrator   <= integrator_next;
+            step_taken   <= step;
             step_average <= step_average_next;
             held         <= hold;
-            offset       <= offset_next;
-            edge_code    <= edge_code_next;
-            data_code    <= data_code_next;
+            if (step_average >>> 9 > 27'(INTEGRATOR_LIMIT))
+                mean_step <= INTEGRATOR_LIMIT;
+            else if (step_average >>> 9 < -27'(INTEGRATOR_LIMIT))
+                mean_step <= -INTEGRATOR_LIMIT;
+            else
+                mean_step <= 18'(step_average >>> 9);
+            if (offset_up)
+                offset <= offset + 6'd1;
+            else if (offset_down)
+                offset <= offset - 6'd1;
+            if (data_up)
+                data_code <= data_code + 6'd1;
+            else if (data_down)
+                data_code <= data_code - 6'd1;
         end
 
 endmodule

@@ -3,7 +3,9 @@ module agarin_pi_decode #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [5:0]  code_next,
+    input  logic [5:0]  code,
+    input  logic        up,
+    input  logic        down,
     output logic [15:0] w,
     output logic        si,
     output logic        sq
@@ -23,35 +25,46 @@ module agarin_pi_decode #(
     endfunction
 
     // a sign may only change while its pair carries no weight: the weights follow on
-    // wck fall, half a word after the signs, and a sign at a zero-weight code keeps
-    // the value of the code it came from until the code has stayed there a word
-    logic [5:0] code;
-    logic       si_next;
-    logic       sq_next;
+    // wck fall, half a word after the signs, and a sign at a zero-weight code keeps the
+    // value of the code it came from until the code has stayed there a word
+    function automatic logic [1:0] signs(input logic [5:0] from, input logic [5:0] to);
+        logic next_si, next_sq;
+        if (i_weight(to[4:0]) != 5'd0 || i_weight(from[4:0]) == 5'd0)
+            next_si = i_sign(to[5:4]);
+        else
+            next_si = i_sign(from[5:4]);
+        if (i_weight(to[4:0]) != 5'd16 || i_weight(from[4:0]) == 5'd16)
+            next_sq = ~to[5];
+        else
+            next_sq = ~from[5];
+        return {next_si, next_sq};
+    endfunction
+
+    // signs for each neighbour, selected by the loop's move
+    logic [1:0] signs_up;
+    logic [1:0] signs_down;
+    logic [1:0] signs_stay;
+    logic [1:0] signs_next;
 
     always @* begin
-        if (i_weight(code_next[4:0]) != 5'd0 || i_weight(code[4:0]) == 5'd0)
-            si_next = i_sign(code_next[5:4]);
+        signs_up   = signs(code, code + 6'd1);
+        signs_down = signs(code, code - 6'd1);
+        signs_stay = signs(code, code);
+        if (up)
+            signs_next = signs_up;
+        else if (down)
+            signs_next = signs_down;
         else
-            si_next = i_sign(code[5:4]);
-
-        if (i_weight(code_next[4:0]) != 5'd16 || i_weight(code[4:0]) == 5'd16)
-            sq_next = ~code_next[5];
-        else
-            sq_next = ~code[5];
+            signs_next = signs_stay;
     end
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            code <= RESET_CODE;
-            si   <= i_sign(RESET_CODE[5:4]);
-            sq   <= ~RESET_CODE[5];
-        end else begin
-            code <= code_next;
-            si   <= si_next;
-            sq   <= sq_next;
-        end
+        if (!rst_n)
+            {si, sq} <= signs(RESET_CODE, RESET_CODE);
+        else
+            {si, sq} <= signs_next;
 
+    // the code has been steady since wck rise
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)
             w <= thermometer(i_weight(RESET_CODE[4:0]));

@@ -238,36 +238,45 @@ def test_deser_bus_order(tmp_path):
 def test_bbpd_votes_later_for_an_early_clock(tmp_path):
     generator = random.Random(3)
     words = []
-    for case in range(6):
+    for case in range(7):
         data = [generator.randrange(2) for _ in range(16)]
         if case < 2:
             edges = [data[s] for s in range(16)]                  # sample before the transition
         elif case < 4:
             edges = [data[(s + 1) % 16] for s in range(16)]       # sample after it
-        else:
+        elif case < 6:
             data = [0, 1] * 8
             edges = [data[s] if s % 4 == 0 else data[(s + 1) % 16] for s in range(16)]
+        else:
+            data = [0, 1] * 8
+            edges = [data[s] if s % 2 == 0 else data[(s + 1) % 16] for s in range(16)]
         words.append(sum(data[j] << j for j in range(16)) | sum(edges[j] << (16 + j) for j in range(16)))
     write_hex(tmp_path / "words.hex", words, 8)
     lines = simulate("rtl_bbpd_tb", tmp_path, [f"+words={tmp_path / 'words.hex'}", f"+count={len(words)}"])
-    rows = [(int(index), int(vote), int(transitions)) for index, vote, transitions in records(lines, "vote")]
+    rows = [tuple(int(value) for value in row) for row in records(lines, "vote")]
+    assert [row[0] for row in rows] == list(range(len(words)))
 
     def triples(word, previous):
         data = word_bits(word & 0xFFFF)
         return sum(data[s] != data[s + 1] for s in range(15)) + (data[0] != previous)
 
     previous = 0
-    for (index, vote, transitions), word in zip(rows, words):
+    for (index, net, transitions, up, down), word in zip(rows, words):
         data = word_bits(word & 0xFFFF)
         expected_transitions = triples(word, previous)
         assert transitions == expected_transitions
+        # only the sign leaves the detector for the loop
+        assert (up, down) == (int(net > 0), int(net < 0)), f"word {index}"
         if index < 2:
-            assert vote >= expected_transitions - 1 and vote > 0
+            assert net >= expected_transitions - 1 and net > 0
         elif index < 4:
-            assert vote <= -(expected_transitions - 1) and vote < 0
-        else:
+            assert net <= -(expected_transitions - 1) and net < 0
+        elif index < 6:
             # 4 early and 12 late triples, the first against the word before
-            assert transitions == 16 and vote == 4 - 12
+            assert transitions == 16 and net == 4 - 12
+        else:
+            # 8 early and 8 late triples: a tie asks for neither direction
+            assert transitions == 16 and net == 0 and (up, down) == (0, 0)
         previous = data[15]
 
 
@@ -409,5 +418,7 @@ def test_latency_from_capture_to_interpolator_code(tmp_path):
         w_moved = next(row for row in rows if row[0] > captured[0] and row[3] != captured[3])
         assert code_moved[2] == (captured[2] + 1) % 64
         latencies.append(((code_moved[0] - captured[0]) / 1000, (w_moved[0] - captured[0]) / 1000))
+    print(f"capture to codes and to weights, in words: {sorted(latencies)}")
+    assert all(code <= 4 and weights <= 4 for code, weights in latencies)
     # a pattern that starts in the later bus word of a word is half a word closer to the codes
     assert sorted(latencies) == [(1.5, 2.0), (2.0, 2.5)]

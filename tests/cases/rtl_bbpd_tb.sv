@@ -2,24 +2,28 @@
 
 module rtl_bbpd_tb;
 
-    logic              clk = 1'b0;
-    logic              rst_n = 1'b1;
-    logic [15:0]       data_bits = '0;
-    logic [15:0]       edge_bits = '0;
-    logic signed [5:0] vote;
-    logic [4:0]        transitions;
-    logic [31:0]       words [0:255];
-    integer            count;
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic [15:0] data_bits = '0;
+    logic [15:0] edge_bits = '0;
+    logic        vote_up, vote_down;
+    logic [4:0]  transitions;
+    logic [31:0] words [0:255];
+    integer      count;
 
     agarin_bbpd bbpd (
         .clk(clk), .rst_n(rst_n), .data_bits(data_bits), .edge_bits(edge_bits),
-        .vote(vote), .transitions(transitions)
+        .vote_up(vote_up), .vote_down(vote_down), .transitions(transitions)
     );
 
     always #500 clk = ~clk;
 
+    // one line a word: the net count from the detector's own count registers, the
+    // transition count a word later, and the registered sign
     initial begin
         string path;
+        integer net;
+        logic up, down;
         if (!$value$plusargs("words=%s", path))
             $fatal(1, "no +words file");
         if (!$value$plusargs("count=%d", count))
@@ -27,11 +31,16 @@ module rtl_bbpd_tb;
         $readmemh(path, words);
         #100 rst_n = 1'b0;
         #1300 rst_n = 1'b1;
-        for (int i = 0; i < count; i++) begin
+        for (int i = 0; i <= count; i++) begin
             @(negedge clk);
-            {edge_bits, data_bits} = words[i];
+            {edge_bits, data_bits} = (i < count) ? words[i] : '0;
             @(posedge clk);
-            #1 $display("vote %0d %0d %0d", i, vote, transitions);
+            #1;
+            if (i > 0)
+                $display("vote %0d %0d %0d %0d %0d", i - 1, net, transitions, up, down);
+            net = $signed({1'b0, bbpd.early_total}) - $signed({1'b0, bbpd.late_total});
+            up = vote_up;
+            down = vote_down;
         end
         $finish;
     end
