@@ -45,11 +45,13 @@ Modules
 Clocks and reset
 ----------------
 
-wck is the output of an AND gate after the divide-by-2 register, and the flow places its generated clock on that gate. The register is held at 0 until two ck2 rises after rstb goes high, so wck starts without a runt pulse. The 2 GHz domain holds only the reset release, the divider and three 16-bit bus registers.
+wck is the output of an AND gate after the divide-by-2 register, and the flow places its generated clock on that gate. The register is held at 0 until two ck2 rises after rstb goes high, so wck starts without a runt pulse. The 2 GHz domain holds only the reset release, the divider, a copy of rstb and three 16-bit bus registers.
 
-Two bus words make one word. The bus word captured on the ck2 rise where wck rises is the earlier one, and the word captured on the next ck2 rise (where wck falls) is the later one. Both are loaded into the pair register on that second rise, so the word-clock logic samples them half a word after they settle. The phase detector takes the pair register directly, which is a half-word path from ck2 to wck. Every other word-clock path is a full word.
+Two bus words make one word. The bus word captured on the ck2 rise where wck rises is the earlier one, and the word captured on the next ck2 rise (where wck falls) is the later one. Both are loaded into the pair register on that second rise, so the word-clock logic samples them half a word after they settle. The phase detector takes the pair register directly, which is a half-word path from ck2 to wck, and registers only the net of each pair of triples there. Every other word-clock path is a full word.
 
-rstb clears every register at once. The word-clock reset is a ck2 register that is cleared by rstb and released on a ck2 rise where wck falls, half a word before the first wck rise. It is made on ck2 so that the word-clock registers are reset while wck is stopped. Every output is known while rstb is low.
+rstb clears every ck2 register at once. The word-clock reset is a wck register, cleared by the ck2 copy of rstb and released on the first wck rise. The copy runs on ck2, so the word-clock registers are reset while wck is stopped and every output is known while rstb is low. The first wck rise still finds the reset asserted, and the word-clock logic runs from the second rise.
+
+The word-clock reset clears only control state, that is every register whose value reaches an output or steers control. The phase detector's history and registered triples and the loop's step candidates have no reset. They are loaded from cleared registers on the first wck rise, while every register that uses them is still held in reset. The reset bench (``tb/reset.py``) finds no unknown bit in 2150 output bits, with rstb held and four words after its release, rdata included at all 64 addresses.
 
 Word order
 ----------
@@ -73,30 +75,36 @@ Inside the logic a word holds data_bits[15:0] and edge_bits[15:0] in serial orde
 Loop
 ----
 
-The phase detector looks at each data-edge-data triple that has a transition. An edge sample equal to the earlier bit means the clock is early, and one equal to the later bit means it is late. The net vote is early minus late (-16 to +16), and a positive vote moves both codes up, which is a later clock. The triple of edge_bits[15] uses the previous word's last data bit.
+The phase detector looks at each data-edge-data triple that has a transition. An edge sample equal to the earlier bit means the clock is early, and one equal to the later bit means it is late. The triple of edge_bits[15] uses the previous word's last data bit. In the half word after the pair register the detector registers the net early minus late count of each pair of triples (-2 to 2). In the next word it adds the eight nets in a tree and compares the two halves, which gives vote_up (more early than late triples, a later clock is asked for) and vote_down (the reverse). Neither is asserted on a tie. The votes are decided from registers only and are valid from the wck rise on which the net counts change, but they are not flip-flop outputs, because the whole sum and compare do not fit the half word at the slow corner. The transition count of a word is registered one word after its votes.
 
-The filter acts on the sign of the vote. Gains are powers of two, Kp = 2^-kp codes a word and Ki = 2^-ki codes a word a word, with kp from 0 to 4 and ki from 8 to 16. The phase accumulator and the integrator carry 16 fraction bits. The integrator saturates at +-0.5 code a word. The step, proportional term plus integrator, is clamped to +-1 code a word, so the edge code never moves by more than one code in a word. When a hold starts, the integrator is loaded with the mean step of the last words (an average with a time constant of 512 words). The hold then keeps the part of the frequency that the proportional path was carrying, which the lower scan gain could not carry on its own.
+The filter acts on the vote sign only. Gains are powers of two, Kp = 2^-kp codes a word and Ki = 2^-ki codes a word a word, with kp from 0 to 4 and ki from 8 to 16. The gain magnitudes are registered, so a new kp or ki takes effect one word later. The integrator carries 16 fraction bits and saturates at +-0.5 code a word. Because Ki is at most 2^-8 code, a vote moves the integrator's upper part (bit 9 and up) by at most one, and the upper part's neighbours are kept in registers.
 
-The data offset steps by one code a word towards its target, clamped to OFFSET_CLAMP. It waits in any word where the edge code steps in the same direction, so the data code also moves by at most one code a word. This holds at scan entry and exit, during centring and for the fallback.
+Three step candidates are registered every word: the integrator plus Kp, the integrator minus Kp, and the integrator alone, each clamped to +-1 code a word. They are computed from the integrator of the word before, so the integral term of the step lags the integrator by one word. In each word the vote selects one candidate, and the phase fraction (16 bits) takes it in one short add. The fraction is split at bit 8, and the lower part's carry enters the upper part one word later. The edge code moves by the step's whole part plus the carry out of the fraction, that is by -1, 0 or +1 code. Every next value (fraction, codes, offset and the decoders' signs) is prepared for each of the three votes, and the vote selects among them.
+
+When a hold starts, the integrator is loaded with the mean step of the last words, a first-order average with a time constant of 512 words. The average is updated from the registered step a word late and its sum is split at bit 14, so it is off the loop path. The hold keeps the part of the frequency that the proportional path was carrying, which the lower scan gain could not carry on its own.
+
+The data offset steps by one code a word towards its target, clamped to OFFSET_CLAMP. The clamped target is registered, so the offset follows a new target one word later. The offset waits in any word where the edge code steps in the same direction, so the data code also moves by at most one code a word. This holds at scan entry and exit, during centring and for the fallback.
 
 .. list-table::
    :header-rows: 1
 
    * - Latency (words of 1 ns)
      - Value
-   * - capture of the earlier bus word to the vote register
+   * - capture of the earlier bus word to the registered pair nets (votes valid)
      - 1
-   * - vote register to edge_code, data_code, si and sq
+   * - votes to edge_code, data_code, si and sq
      - 1
    * - si and sq to the weights w
      - 0.5
 
-The logic therefore adds 2.5 words from the capture of a word's first bus word to new interpolator weights, and 2 words to new codes. A unit test measures both at the top level. The demux adds the time from a slicer decision to its launch.
+The logic therefore adds 2.5 words from the capture of a word's first bus word to new interpolator weights, and 2 words to new codes. A unit test measures both at the top level (1.5 and 2 words for a pattern that starts in the later bus word, 2 and 2.5 words for one that starts in the earlier) and requires at most 4 words. The demux adds the time from a slicer decision to its launch.
 
 Interpolator decode
 -------------------
 
-Each decoder follows the datasheet's interpolator code table. A sign may change only while its pair carries no weight. The signs are registered on wck rise and the weights on wck fall, half a word later. A sign at a code where its pair has no weight (codes 16 and 48 for si, 0 and 32 for sq) keeps the value of the code it came from for one word, and takes the table's value when the code stays there. With the code held, w, si and sq equal the table, and a unit test compares all 64 codes with the project's Python code map.
+Each decoder follows the datasheet's interpolator code table. It takes the loop's code register and the loop's move for the word. The signs for the code and for its two neighbours are prepared from the code register, and the move selects one on wck rise. The weights are decoded from the code register on wck fall, half a word after the signs, each bit a compare of k with a constant.
+
+A sign may change only while its pair carries no weight. A sign at a code where its pair has no weight (codes 16 and 48 for si, 0 and 32 for sq) keeps the value of the code it came from for one word, and takes the table's value when the code stays there. The flow times this order: each code group must settle within half a word of the edge that launches it. With the code held, w, si and sq equal the table, and a unit test compares all 64 codes with the project's Python code map.
 
 Bring-up
 --------

@@ -47,18 +47,20 @@ set_input_delay {*}$word -min 20 [get_ports {addr[*] wdata[*] we}]
 set_output_delay {*}$word -max 300 [get_ports {rdata[*] locked cal_fail edge_code[*] data_code[*]}]
 set_output_delay {*}$word -min 0 [get_ports {rdata[*] locked cal_fail edge_code[*] data_code[*]}]
 
-# each code part counts from the edge that launches it (signs on wck rise, weights on wck
-# fall); 375 ps leaves the interpolator its three 8 GHz cycles to settle inside the word
-set_output_delay {*}$word -max 375 [get_ports {pie_si pie_sq pid_si pid_sq}]
+# each code group must settle within half a word of the edge that launches it (signs on wck
+# rise, weights on wck fall), so a sign is steady before its weights move and the weights
+# before the next sign; this times the order that keeps quadrant changes glitch-free
+set_output_delay {*}$word -max 500 [get_ports {pie_si pie_sq pid_si pid_sq}]
 set_output_delay {*}$word -min 0 [get_ports {pie_si pie_sq pid_si pid_sq}]
-set_output_delay {*}$word -clock_fall -max 375 [get_ports {pie_w[*] pid_w[*]}]
+set_output_delay {*}$word -clock_fall -max 500 [get_ports {pie_w[*] pid_w[*]}]
 set_output_delay {*}$word -clock_fall -min 0 [get_ports {pie_w[*] pid_w[*]}]
 
-# the word reset and the pair registers change only on the ck2 rise where wck falls, never on
-# the rise that coincides with a wck rise, so their hold and removal checks into rising wck
-# registers start half a word later, from the rise that really launches them
+# the pair registers change only on the ck2 rise where wck falls, never on the rise that
+# coincides with a wck rise, so their hold checks into rising wck registers start half a word
+# later, from the rise that really launches them. The word reset is now a wck register and
+# needs no exception.
 set_multicycle_path -hold 1 -start \
-    -from [get_cells {deser.word_rst_n* deser.early_word* deser.late_word*}] \
+    -from [get_cells {deser.early_word* deser.late_word*}] \
     -rise_to [get_clocks wck]
 
 # rstb is asynchronous (ready in the deserialiser synchronises its release), so it keeps a

@@ -8,6 +8,12 @@ module agarin_bbpd (
     output logic [4:0]  transitions
 );
 
+    // net early minus late of two triples, -2 to 2
+    function automatic logic signed [2:0] pair_net(input logic [1:0] early, input logic [1:0] late);
+        return $signed({2'b00, early[0]}) + $signed({2'b00, early[1]})
+               - $signed({2'b00, late[0]}) - $signed({2'b00, late[1]});
+    endfunction
+
     // balanced adder tree, so synthesis never sees a chain of 16 increments
     function automatic logic [4:0] count_ones(input logic [15:0] bits);
         logic [1:0] pairs [8];
@@ -22,13 +28,15 @@ module agarin_bbpd (
         return {1'b0, octets[0]} + {1'b0, octets[1]};
     endfunction
 
-    logic        last_data;
-    logic [15:0] early;
-    logic [15:0] late;
-    logic [4:0]  early_count;
-    logic [4:0]  late_count;
-    logic [4:0]  early_total;
-    logic [4:0]  late_total;
+    logic              last_data;
+    logic [15:0]       early;
+    logic [15:0]       late;
+    logic signed [2:0] pair [8];
+    logic signed [3:0] group [4];
+    logic signed [4:0] first_half;
+    logic signed [4:0] second_half_negated;
+    logic [15:0]       early_seen;
+    logic [15:0]       late_seen;
 
     // triples; edge_bits[15] sits between the previous word's data_bits[15] and data_bits[0]
     always @* begin
@@ -39,28 +47,46 @@ module agarin_bbpd (
             early[s] = (older ^ newer) & ~(edge_bits[s] ^ older);
             late[s]  = (older ^ newer) & (edge_bits[s] ^ older);
         end
-        early_count = count_ones(early);
-        late_count  = count_ones(late);
     end
 
-    // vote_up asks for a later clock, which is a higher code
+    // The half word from the pair register holds only the triples and the net of each pair
+    // of them; the second half's nets are kept negated. The sign is decided from these
+    // registers early in the word where the loop uses it, because the whole sum and its
+    // compare do not fit the half word at the slow corner.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            vote_up     <= 1'b0;
-            vote_down   <= 1'b0;
-            transitions <= '0;
+            for (int k = 0; k < 8; k++)
+                pair[k] <= '0;
         end else begin
-            vote_up     <= early_count > late_count;
-            vote_down   <= late_count > early_count;
-            transitions <= early_total + late_total;
+            for (int k = 0; k < 4; k++)
+                pair[k] <= pair_net(early[2*k+1 -: 2], late[2*k+1 -: 2]);
+            for (int k = 4; k < 8; k++)
+                pair[k] <= pair_net(late[2*k+1 -: 2], early[2*k+1 -: 2]);
         end
 
-    // history and counts; the pair register is cleared by rstb, so these hold known values
+    // vote_up asks for a later clock, which is a higher code
+    always @* begin
+        for (int k = 0; k < 4; k++)
+            group[k] = 4'(pair[2*k]) + 4'(pair[2*k+1]);
+        first_half          = 5'(group[0]) + 5'(group[1]);
+        second_half_negated = 5'(group[2]) + 5'(group[3]);
+    end
+
+    assign vote_up   = first_half > second_half_negated;
+    assign vote_down = first_half < second_half_negated;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            transitions <= '0;
+        else
+            transitions <= count_ones(early_seen | late_seen);
+
+    // history and triples; the pair register is cleared by rstb, so these hold known values
     // from the first word clock on
     always_ff @(posedge clk) begin
-        last_data   <= data_bits[15];
-        early_total <= early_count;
-        late_total  <= late_count;
+        last_data  <= data_bits[15];
+        early_seen <= early;
+        late_seen  <= late;
     end
 
 endmodule

@@ -20,8 +20,12 @@ module agarin_pi_decode #(
         return ~(quadrant[1] ^ quadrant[0]);
     endfunction
 
-    function automatic logic [15:0] thermometer(input logic [4:0] count);
-        return 16'((17'd1 << count) - 17'd1);
+    // weights as a thermometer, each bit a compare of k with a constant
+    function automatic logic [15:0] weights(input logic [4:0] low);
+        logic [15:0] result;
+        for (int j = 0; j < 16; j++)
+            result[j] = low[4] ? {1'b0, low[3:0]} > 5'(j) : {1'b0, low[3:0]} < 5'(16 - j);
+        return result;
     endfunction
 
     // a sign may only change while its pair carries no weight: the weights follow on
@@ -40,15 +44,24 @@ module agarin_pi_decode #(
         return {next_si, next_sq};
     endfunction
 
-    // signs for each neighbour, selected by the loop's move
+    // signs for each neighbour, selected by the loop's move. The neighbours are written as
+    // gates, because synthesis would otherwise put one adder behind the select.
+    function automatic logic [5:0] neighbour(input logic [5:0] value, input logic above);
+        logic [5:0] result;
+        for (int i = 0; i < 6; i++)
+            result[i] = value[i] ^ ((i == 0) ? 1'b1
+                                   : above ? &(value | ~6'((1 << i) - 1)) : ~|(value & 6'((1 << i) - 1)));
+        return result;
+    endfunction
+
     logic [1:0] signs_up;
     logic [1:0] signs_down;
     logic [1:0] signs_stay;
     logic [1:0] signs_next;
 
     always @* begin
-        signs_up   = signs(code, code + 6'd1);
-        signs_down = signs(code, code - 6'd1);
+        signs_up   = signs(code, neighbour(code, 1'b1));
+        signs_down = signs(code, neighbour(code, 1'b0));
         signs_stay = signs(code, code);
         if (up)
             signs_next = signs_up;
@@ -67,8 +80,8 @@ module agarin_pi_decode #(
     // the code has been steady since wck rise
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)
-            w <= thermometer(i_weight(RESET_CODE[4:0]));
+            w <= weights(RESET_CODE[4:0]);
         else
-            w <= thermometer(i_weight(code[4:0]));
+            w <= weights(code[4:0]);
 
 endmodule

@@ -18,7 +18,7 @@ module rtl_bbpd_tb;
 
     always #500 clk = ~clk;
 
-    // one line a word: the net count from the detector's own count registers, the
+    // one line a word: the net count of the triples the detector registered, the
     // transition count a word later, and the registered sign
     initial begin
         string path;
@@ -38,7 +38,7 @@ module rtl_bbpd_tb;
             #1;
             if (i > 0)
                 $display("vote %0d %0d %0d %0d %0d", i - 1, net, transitions, up, down);
-            net = $signed({1'b0, bbpd.early_total}) - $signed({1'b0, bbpd.late_total});
+            net = $countones(bbpd.early_seen) - $countones(bbpd.late_seen);
             up = vote_up;
             down = vote_down;
         end
