@@ -1,49 +1,92 @@
 module agarin_bbpd (
-    input  logic              clk,
-    input  logic              rst_n,
-    input  logic [15:0]       data_bits,
-    input  logic [15:0]       edge_bits,
-    output logic              vote_up,
-    output logic              vote_down,
-    output logic [4:0]        transitions
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:0] data_bits,
+    input  logic [15:0] edge_bits,
+    output logic        vote_up,
+    output logic        vote_down,
+    output logic [4:0]  transitions
 );
 
-    logic       last_data;
-    logic [4:0] early;
-    logic [4:0] late;
-    logic [4:0] transitions_now;
+    // net early minus late of two triples, -2 to 2
+    function automatic logic signed [2:0] pair_net(input logic [1:0] early, input logic [1:0] late);
+        return $signed({2'b00, early[0]}) + $signed({2'b00, early[1]})
+               - $signed({2'b00, late[0]}) - $signed({2'b00, late[1]});
+    endfunction
 
-    // edge_bits[15] sits between the previous word's data_bits[15] and data_bits[0]
+    // balanced adder tree, so synthesis never sees a chain of 16 increments
+    function automatic logic [4:0] count_ones(input logic [15:0] bits);
+        logic [1:0] pairs [8];
+        logic [2:0] quads [4];
+        logic [3:0] octets [2];
+        for (int k = 0; k < 8; k++)
+            pairs[k] = {1'b0, bits[2*k]} + {1'b0, bits[2*k+1]};
+        for (int k = 0; k < 4; k++)
+            quads[k] = {1'b0, pairs[2*k]} + {1'b0, pairs[2*k+1]};
+        for (int k = 0; k < 2; k++)
+            octets[k] = {1'b0, quads[2*k]} + {1'b0, quads[2*k+1]};
+        return {1'b0, octets[0]} + {1'b0, octets[1]};
+    endfunction
+
+    logic              last_data;
+    logic [15:0]       early;
+    logic [15:0]       late;
+    logic signed [2:0] pair [8];
+    logic signed [3:0] group [4];
+    logic signed [4:0] first_half;
+    logic signed [4:0] second_half_negated;
+    logic [15:0]       early_seen;
+    logic [15:0]       late_seen;
+
+    // triples; edge_bits[15] sits between the previous word's data_bits[15] and data_bits[0]
     always @* begin
-        early = '0;
-        late  = '0;
         for (int s = 0; s < 16; s++) begin
             logic older, newer;
             older = (s == 15) ? last_data : data_bits[s];
-            newer  = (s == 15) ? data_bits[0] : data_bits[s+1];
-            if (older != newer) begin
-                if (edge_bits[s] == older)
-                    early = early + 5'd1;
-                else
-                    late = late + 5'd1;
-            end
+            newer = (s == 15) ? data_bits[0] : data_bits[s+1];
+            early[s] = (older ^ newer) & ~(edge_bits[s] ^ older);
+            late[s]  = (older ^ newer) & (edge_bits[s] ^ older);
         end
     end
 
-    // vote_up asks for a later clock, which is a higher code
+    // The half word from the pair register holds only the triples and the net of each pair
+    // of them; the second half's nets are kept negated. The sign is decided from these
+    // registers early in the word where the loop uses it, because the whole sum and its
+    // compare do not fit the half word at the slow corner.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            last_data       <= 1'b0;
-            vote_up         <= 1'b0;
-            vote_down       <= 1'b0;
-            transitions_now <= '0;
-            transitions     <= '0;
+            for (int k = 0; k < 8; k++)
+                pair[k] <= '0;
         end else begin
-            last_data       <= data_bits[15];
-            vote_up         <= early > late;
-            vote_down       <= late > early;
-            transitions_now <= early + late;
-            transitions     <= transitions_now;
+            for (int k = 0; k < 4; k++)
+                pair[k] <= pair_net(early[2*k+1 -: 2], late[2*k+1 -: 2]);
+            for (int k = 4; k < 8; k++)
+                pair[k] <= pair_net(late[2*k+1 -: 2], early[2*k+1 -: 2]);
         end
+
+    // vote_up asks for a later clock, which is a higher code
+    always @* begin
+        for (int k = 0; k < 4; k++)
+            group[k] = 4'(pair[2*k]) + 4'(pair[2*k+1]);
+        first_half          = 5'(group[0]) + 5'(group[1]);
+        second_half_negated = 5'(group[2]) + 5'(group[3]);
+    end
+
+    assign vote_up   = first_half > second_half_negated;
+    assign vote_down = first_half < second_half_negated;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            transitions <= '0;
+        else
+            transitions <= count_ones(early_seen | late_seen);
+
+    // history and triples; the pair register is cleared by rstb, so these hold known values
+    // from the first word clock on
+    always_ff @(posedge clk) begin
+        last_data  <= data_bits[15];
+        early_seen <= early;
+        late_seen  <= late;
+    end
 
 endmodule

@@ -98,7 +98,6 @@ module agarin_logic (
     logic [15:0]       detector_bits;
     logic              vote_up;
     logic              vote_down;
-    logic signed [5:0] vote;
     logic [4:0]        transitions;
 
     assign detector_bits = reference_active ? reference_bits : data_bits;
@@ -113,52 +112,59 @@ module agarin_logic (
         .transitions (transitions)
     );
 
-    assign vote = vote_up ? 6'sd1 : vote_down ? -6'sd1 : 6'sd0;
-
     logic       loop_enable;
     logic       integrator_clear;
     logic       integrator_hold;
     logic [2:0] kp;
     logic [5:0] offset_target;
-    logic [5:0] edge_code_next;
-    logic [5:0] data_code_next;
+    logic       edge_up;
+    logic       edge_down;
+    logic       data_up;
+    logic       data_down;
 
     agarin_loop loop (
-        .clk            (wck),
-        .rst_n          (rst_n),
-        .enable         (loop_enable),
-        .clear          (integrator_clear),
-        .hold           (integrator_hold),
-        .kp             (kp),
-        .ki             (ki),
-        .vote           (vote),
-        .offset_target  (offset_target),
-        .clamp_low      (clamp_low),
-        .clamp_high     (clamp_high),
-        .edge_code      (edge_code),
-        .data_code      (data_code),
-        .offset         (offset),
-        .edge_code_next (edge_code_next),
-        .data_code_next (data_code_next),
+        .clk             (wck),
+        .rst_n           (rst_n),
+        .enable          (loop_enable),
+        .clear           (integrator_clear),
+        .hold            (integrator_hold),
+        .kp              (kp),
+        .ki              (ki),
+        .vote_up         (vote_up),
+        .vote_down       (vote_down),
+        .offset_target   (offset_target),
+        .clamp_low       (clamp_low),
+        .clamp_high      (clamp_high),
+        .edge_code       (edge_code),
+        .data_code       (data_code),
+        .offset          (offset),
+        .edge_up         (edge_up),
+        .edge_down       (edge_down),
+        .data_up         (data_up),
+        .data_down       (data_down),
         .integrator_word (integrator_word)
     );
 
     agarin_pi_decode #(.RESET_CODE(6'd0)) edge_decode (
-        .clk       (wck),
-        .rst_n     (rst_n),
-        .code_next (edge_code_next),
-        .w         (pie_w),
-        .si        (pie_si),
-        .sq        (pie_sq)
+        .clk   (wck),
+        .rst_n (rst_n),
+        .code  (edge_code),
+        .up    (edge_up),
+        .down  (edge_down),
+        .w     (pie_w),
+        .si    (pie_si),
+        .sq    (pie_sq)
     );
 
     agarin_pi_decode #(.RESET_CODE(6'd16)) data_decode (
-        .clk       (wck),
-        .rst_n     (rst_n),
-        .code_next (data_code_next),
-        .w         (pid_w),
-        .si        (pid_si),
-        .sq        (pid_sq)
+        .clk   (wck),
+        .rst_n (rst_n),
+        .code  (data_code),
+        .up    (data_up),
+        .down  (data_down),
+        .w     (pid_w),
+        .si    (pid_si),
+        .sq    (pid_sq)
     );
 
     // PRBS generator and checker, with a loopback for self-test
