@@ -47,5 +47,5 @@ def test_patched_detector_votes_the_other_way(tmp_path):
     clean = units.records(units.simulate("rtl_bbpd_tb", tmp_path, plusargs), "vote")
     faulty = units.records(units.simulate("rtl_bbpd_tb", tmp_path, plusargs, rtl=patched_copy(tmp_path)), "vote")
     # the second word has every triple early, the first one is against a zero before it
-    assert [int(value) for value in clean[1][1:3]] == [1, 0]
-    assert [int(value) for value in faulty[1][1:3]] == [0, 1]
+    assert int(clean[1][1]) == 16 and [int(value) for value in clean[1][3:5]] == [1, 0]
+    assert int(faulty[1][1]) == -16 and [int(value) for value in faulty[1][3:5]] == [0, 1]

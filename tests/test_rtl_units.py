@@ -384,8 +384,9 @@ def test_margin_scan_stops_each_side_at_its_first_failing_code(tmp_path):
     low, high = (int(value) for value in figures["range"].split())
     trained = int(figures["offset"])
 
+    # the walk counts one error a line error against its reference, and stops past 1 % of 16 bits a word
     def over(code):
-        return counts[code] * 25 > 12 * 2 ** dwell_exponent
+        return counts[code] * 25 > 4 * 2 ** dwell_exponent
 
     assert low < trained < high
     assert low == 0 or over(low)
@@ -393,9 +394,10 @@ def test_margin_scan_stops_each_side_at_its_first_failing_code(tmp_path):
     assert not any(over(code) for code in range(low + 1, high))
     assert all(counts[code] == 0 for code in range(64) if not low <= code <= high)
     assert figures["state"] == "3" and figures["max_data_step"] == "1"
-    # each code costs its dwell and settling, plus the walk back across the passing run
+    # each code costs its dwell, settling, three words of registered sums and compare, and one word
+    # for the loop's registered offset target, plus the walk back across the passing run
     codes = high - low + 1
-    assert codes * 2 ** dwell_exponent <= int(figures["scan_words"]) <= codes * (2 ** dwell_exponent + 8 + 3) + 64
+    assert codes * 2 ** dwell_exponent <= int(figures["scan_words"]) <= codes * (2 ** dwell_exponent + 8 + 3 + 1) + 64
 
 
 def test_hold_takes_the_mean_step(tmp_path):

@@ -182,11 +182,10 @@ module rtl_lane_tb;
             end
             $display("scan_words = %0d", scan_words);
             for (int code = 0; code < 64; code++) begin
-                logic [15:0] low, high;
+                logic [15:0] count;
                 write_register(6'h09, 16'(code));
-                read_register(6'h0a, low);
-                read_register(6'h0b, high);
-                $display("count %0d %0d", code, {high, low});
+                read_register(6'h0a, count);
+                $display("count %0d %0d", code, count);
             end
         end
 
