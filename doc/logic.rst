@@ -232,10 +232,24 @@ The checker predicts each bit from the received bits before it (b[n] = b[n-7] xo
 
 The generator produces the same sequence from an all-ones seed, bit 0 first. With CONTROL.loopback set, the checker takes the generator's output instead of the lane's data.
 
-Register map
-------------
+Registers
+---------
 
-The register map is in the datasheet.
+The register port samples addr, wdata and we on wck rise. The read is registered on the same rise, which loads rdata with the value of the addressed register. rdata therefore gives a value one word after its address is given and holds it through that word. The word reset clears rdata, so it reads 0 while rstb is low. The register map is in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Access, with addr given in word n
+     - Result
+   * - write
+     - the register holds wdata from word n + 1
+   * - read
+     - rdata holds the value in word n + 1, and a register written in word n - 1 reads its new value
+   * - read of ERRORS_HI
+     - the high half as it was in the last word that addressed ERRORS_LO, so ERRORS_LO and then ERRORS_HI read one value
+   * - read of SCAN_COUNT
+     - the count at the SCAN_INDEX held in word n - 1, because the count register is loaded from the index a word after the index is written. SCAN_INDEX must therefore be written in word n - 2 or earlier.
 
 Checks
 ------

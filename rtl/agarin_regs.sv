@@ -118,8 +118,8 @@ module agarin_regs (
                 endcase
         end
 
-    // the high half is taken in every word that addresses the low half, so a read of
-    // ERRORS_LO and then ERRORS_HI gives one value even though the count moves between them
+    // the high half is taken on the same edge that loads rdata with the low half, so a read
+    // of ERRORS_LO and then ERRORS_HI gives one value even though the count moves between them
     logic [15:0] errors_high;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -128,23 +128,31 @@ module agarin_regs (
         else if (addr == ERRORS_LO)
             errors_high <= error_count[31:16];
 
-    // reads
+    // reads, one word after the address
+    logic [15:0] read_value;
+
     always @*
         case (addr)
-            CONTROL:       rdata = {11'd0, loopback, 1'b0, manual, prbs15, run};
-            GAINS:         rdata = {3'd0, ki, 1'b0, kp_scan, 1'b0, kp_track};
-            MANUAL_OFFSET: rdata = {10'd0, manual_offset};
-            OFFSET_CLAMP:  rdata = {2'd0, clamp_high, 2'd0, clamp_low};
-            CODES:         rdata = {2'd0, offset, 2'd0, edge_code};
-            STATUS:        rdata = {4'd0, cause, 2'd0, cal_fail, synced, locked, state};
-            ERRORS_LO:     rdata = error_count[15:0];
-            ERRORS_HI:     rdata = errors_high;
-            SCAN_SETUP:    rdata = {11'd0, dwell_exp};
-            SCAN_INDEX:    rdata = {10'd0, scan_index};
-            SCAN_COUNT:    rdata = scan_count;
-            SCAN_RANGE:    rdata = {2'd0, range_high, 2'd0, range_low};
-            INTEGRATOR:    rdata = integrator;
-            default:       rdata = 16'd0;
+            CONTROL:       read_value = {11'd0, loopback, 1'b0, manual, prbs15, run};
+            GAINS:         read_value = {3'd0, ki, 1'b0, kp_scan, 1'b0, kp_track};
+            MANUAL_OFFSET: read_value = {10'd0, manual_offset};
+            OFFSET_CLAMP:  read_value = {2'd0, clamp_high, 2'd0, clamp_low};
+            CODES:         read_value = {2'd0, offset, 2'd0, edge_code};
+            STATUS:        read_value = {4'd0, cause, 2'd0, cal_fail, synced, locked, state};
+            ERRORS_LO:     read_value = error_count[15:0];
+            ERRORS_HI:     read_value = errors_high;
+            SCAN_SETUP:    read_value = {11'd0, dwell_exp};
+            SCAN_INDEX:    read_value = {10'd0, scan_index};
+            SCAN_COUNT:    read_value = scan_count;
+            SCAN_RANGE:    read_value = {2'd0, range_high, 2'd0, range_low};
+            INTEGRATOR:    read_value = integrator;
+            default:       read_value = 16'd0;
         endcase
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            rdata <= '0;
+        else
+            rdata <= read_value;
 
 endmodule

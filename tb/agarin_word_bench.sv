@@ -24,7 +24,6 @@ module agarin_word_bench (
 
     logic [15:0] q;
     logic [15:0] later;
-    logic [15:0] rdata_taken;
 
     initial begin
         ck2 = 1'b0;
@@ -34,13 +33,8 @@ module agarin_word_bench (
 
     always #250 ck2 = ~ck2;
 
-    // the harness reads every output it needs in one value a word, which costs less than one read each.
-    // rdata is taken at wck rise, where the register port samples it, because ERRORS_HI is latched
-    // on the rise that ends a read of ERRORS_LO
-    always @(posedge wck)
-        rdata_taken <= rdata;
-
-    assign readback = {cal_fail, locked, rdata_taken, data_code, edge_code};
+    // the harness reads every output it needs in one value a word, which costs less than one read each
+    assign readback = {cal_fail, locked, rdata, data_code, edge_code};
 
     // both bus words are taken at the ck2 fall inside wck high, so a write made at wck fall
     // (where the harness exchanges) lands whole in the next word

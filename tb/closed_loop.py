@@ -1,6 +1,7 @@
 import json
 import os
 import time
+from collections import deque
 from pathlib import Path
 
 import cocotb
@@ -10,6 +11,10 @@ from agarin import bring_up
 from agarin.bring_up import REGISTERS, TRACE_COLUMNS
 
 RESET_CYCLES = 8
+
+# an address driven at one exchange is loaded into rdata on the next wck rise and sampled at
+# the exchange after that
+READ_WORDS = 1
 
 
 class Loop:
@@ -24,7 +29,8 @@ class Loop:
         self.word = 0
         self.model_seconds = 0.0
         self.operations = []
-        self.pending_read = None
+        self.read_words = READ_WORDS
+        self.pending_reads = deque()
         self.reads = {}
         self.rotation = [REGISTERS["STATUS"], REGISTERS["ERRORS_LO"], REGISTERS["STATUS"], REGISTERS["ERRORS_HI"]]
         self.status = 0
@@ -70,8 +76,10 @@ class Loop:
         self.data_code = value >> 6 & 0x3F
         self.locked = value >> 28 & 1
         self.cal_fail = value >> 29 & 1
-        if self.pending_read is not None:
-            name, address = self.pending_read
+        if self.pending_reads and self.pending_reads[0][0] < self.word:
+            raise RuntimeError(f"the read due at exchange {self.pending_reads[0][0]} was missed")
+        if self.pending_reads and self.pending_reads[0][0] == self.word:
+            _, name, address = self.pending_reads.popleft()
             data = value >> 12 & 0xFFFF
             if name is not None:
                 self.reads[name] = data
@@ -81,7 +89,6 @@ class Loop:
                 self.errors_lo = data
             elif address == REGISTERS["ERRORS_HI"]:
                 self.errors_hi = data
-            self.pending_read = None
 
     def drive(self, name, value):
         if self.driven[name] != value:
@@ -97,7 +104,7 @@ class Loop:
         self.drive("wdata", value & 0xFFFF)
         self.drive("we", 1 if kind == "write" else 0)
         if kind == "read":
-            self.pending_read = (name, address)
+            self.pending_reads.append((self.word + self.read_words, name, address))
 
     async def step(self):
         await self.wck_fall
@@ -119,7 +126,7 @@ class Loop:
         self.word += 1
 
     async def drain(self):
-        while self.operations or (self.pending_read is not None and self.pending_read[0] is not None):
+        while self.operations or any(name is not None for _, name, _ in self.pending_reads):
             await self.step()
 
 
@@ -130,12 +137,7 @@ def make_model(config):
     return timedomain.LaneModel(model_blocks.load(config["blocks"]), **config["model"])
 
 
-@cocotb.test()
-async def closed_loop(dut):
-    config = json.loads(Path(os.environ["AGARIN_LOOP_CONFIG"]).read_text())
-    folder = Path(config["folder"])
-    model = make_model(config)
-
+async def reset(dut):
     dut.rstb.value = 0
     dut.words.value = 0
     dut.addr.value = REGISTERS["STATUS"]
@@ -143,6 +145,15 @@ async def closed_loop(dut):
     dut.we.value = 0
     await ClockCycles(dut.ck2, RESET_CYCLES)
     dut.rstb.value = 1
+
+
+@cocotb.test()
+async def closed_loop(dut):
+    config = json.loads(Path(os.environ["AGARIN_LOOP_CONFIG"]).read_text())
+    folder = Path(config["folder"])
+    model = make_model(config)
+
+    await reset(dut)
 
     result = {"reset_values": {}, "reads": {}}
     started = time.process_time()

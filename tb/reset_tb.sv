@@ -41,10 +41,25 @@ module reset_tb;
         $display("out %s pid_sq %b", phase, pid_sq);
         $display("out %s locked %b", phase, locked);
         $display("out %s cal_fail %b", phase, cal_fail);
+    endtask
+
+    // wck is stopped while rstb is low, so the read register shows its reset value at every address
+    task automatic report_held_reads;
         for (int a = 0; a < 64; a++) begin
             addr = 6'(a);
             #1;
-            $display("out %s rdata@%h %b", phase, addr, rdata);
+            $display("out held rdata@%h %b", addr, rdata);
+        end
+        addr = '0;
+    endtask
+
+    // each address is read a word after it is given
+    task automatic report_released_reads;
+        for (int a = 0; a < 64; a++) begin
+            @(negedge wck);
+            addr = 6'(a);
+            @(negedge wck);
+            $display("out released rdata@%h %b", addr, rdata);
         end
         addr = '0;
     endtask
@@ -59,12 +74,14 @@ module reset_tb;
 
         repeat (held_cycles) @(posedge ck2);
         #100 report("held");
+        report_held_reads();
 
         @(negedge ck2);
         rstb = 1'b1;
         repeat (released_words) @(posedge wck);
         @(negedge ck2);
         #100 report("released");
+        report_released_reads();
 
         $display("reset_tb done");
         $finish;

@@ -72,8 +72,20 @@ def test_reset_bench_finds_a_register_without_reset(tmp_path):
     assert text.count("            manual_offset <= 6'd16;\n") == 1
     regs.write_text(text.replace("            manual_offset <= 6'd16;\n", ""))
     unknown, checked = reset_bench.run(rtl, tmp_path / "run")
-    # MANUAL_OFFSET[5:0], held and released
-    assert (unknown, checked) == (12, 2 * (51 + 16 * 64))
+    # MANUAL_OFFSET[5:0] after release; with rstb held the read register shows its own reset value
+    assert (unknown, checked) == (6, 2 * (51 + 16 * 64))
+
+
+def test_reset_bench_finds_a_read_register_without_reset(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    regs = rtl / "agarin_regs.sv"
+    text = regs.read_text()
+    assert text.count("            rdata <= '0;\n") == 1
+    regs.write_text(text.replace("            rdata <= '0;\n", "            rdata <= rdata;\n"))
+    unknown, checked = reset_bench.run(rtl, tmp_path / "run")
+    # rdata at all 64 addresses while rstb is held, and known once wck loads it
+    assert (unknown, checked) == (16 * 64, 2 * (51 + 16 * 64))
 
 
 def test_missing_icarus_fails(tmp_path, monkeypatch, capsys):

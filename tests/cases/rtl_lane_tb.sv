@@ -119,10 +119,11 @@ module rtl_lane_tb;
             $display("word %0d edge %0d data %0d status %h", word, edge_code, data_code, rdata);
     end
 
+    // rdata is loaded on the wck rise after the address
     task automatic read_register(input logic [5:0] address, output logic [15:0] value);
         @(negedge wck);
         addr = address;
-        #1;
+        @(negedge wck);
         value = rdata;
     endtask
 
@@ -176,8 +177,10 @@ module rtl_lane_tb;
             write_register(6'h00, 16'h0009);
             scan_words = 0;
             value = 16'd4;
+            // STATUS stays addressed, so rdata gives the state of the word before at every fall
             while (value[2:0] == 3'd4 || scan_words < 4) begin
-                read_register(6'h05, value);
+                @(negedge wck);
+                value = rdata;
                 scan_words = scan_words + 1;
             end
             $display("scan_words = %0d", scan_words);

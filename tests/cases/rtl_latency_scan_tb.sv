@@ -97,11 +97,12 @@ module rtl_latency_scan_tb;
         write(6'h00, 16'h0004);
         write(6'h01, 16'h0804);
         write(6'h00, 16'h0005);
+        // STATUS stays addressed, and each fall shows the state of the word before
         waited = 0;
-        while (rdata[2:0] != 3'd3 && waited < 4000) begin
+        do begin
             @(negedge wck);
             waited++;
-        end
+        end while (rdata[2:0] != 3'd3 && waited < 4000);
         if (rdata[2:0] != 3'd3)
             $fatal(1, "no track after %0d words", waited);
         mode = 1;
