@@ -283,11 +283,14 @@ def tracking_scan(ppm):
             return
         low, high = result.scan_range
         counts = result.scan_counts
-        for end in (low, high):
+        for end, inner in ((low, low + 1), (high, high - 1)):
             ber = line_errors(counts[end]) / (16 * dwell)
-            outcome.notes.append(f"offset {end} at a BER of {ber:.3f}")
+            # the last passing code beside the end shows how steep the eye's wall is over one code
+            beside = f", offset {inner} at {line_errors(counts[inner]) / (16 * dwell):.4f}" if inner in counts else ""
+            outcome.notes.append(f"offset {end} at a BER of {ber:.3f}{beside}")
             outcome.check(END_CODE_BER[0] <= ber <= END_CODE_BER[1],
-                          f"offset {end} ends the scan at a BER of {ber:.3f}, outside {END_CODE_BER[0]} to {END_CODE_BER[1]}")
+                          f"offset {end} ends the scan at a BER of {ber:.3f}, outside {END_CODE_BER[0]} to "
+                          f"{END_CODE_BER[1]}{beside}")
         start, stop = scan_states(result.trace)
         stray = drift_line_stray(result.trace, ppm, start, stop)
         outcome.notes.append(f"scan {low} to {high}, edge code within {stray:.2f} codes of the drift line")

@@ -385,3 +385,24 @@ def test_tracking_scan_catches_a_stray_edge_code():
 def test_tracking_scan_without_a_scan_fails():
     faults = verdict(logic_bench.tracking_scan(200), make_result(scan_range=None))
     assert faults == ["no scan range"]
+
+
+def test_tracking_scan_gives_the_code_beside_each_end():
+    bits = 16 * 2 ** logic_bench.TRACKING_SCAN_EXPONENT
+    result = tracking_result(200, int(0.06 * bits), int(0.3 * bits))
+    result.scan_counts[4] = 70
+    result.scan_counts[29] = 17
+    faults = verdict(logic_bench.tracking_scan(200), result)
+    assert faults == ["offset 3 ends the scan at a BER of 0.060, outside 0.1 to 0.5, offset 4 at 0.0043"]
+    result = tracking_result(200, int(0.3 * bits), int(0.06 * bits))
+    result.scan_counts[4] = 17
+    result.scan_counts[29] = 70
+    faults = verdict(logic_bench.tracking_scan(200), result)
+    assert faults == ["offset 30 ends the scan at a BER of 0.060, outside 0.1 to 0.5, offset 29 at 0.0043"]
+
+
+def test_tracking_scan_of_a_single_code_has_nothing_beside_its_end():
+    bits = 16 * 2 ** logic_bench.TRACKING_SCAN_EXPONENT
+    result = make_result(trace=scan_trace(200), scan_range=(16, 16), scan_counts={16: int(0.05 * bits)})
+    faults = verdict(logic_bench.tracking_scan(200), result)
+    assert faults == ["offset 16 ends the scan at a BER of 0.050, outside 0.1 to 0.5"] * 2
