@@ -240,7 +240,7 @@ The register map is in the datasheet.
 Checks
 ------
 
-The checks below were run on the RTL at commit 8e3ab4c, except the logic bench under the fault, which was last run at commit ca4d8fe on the earlier phase detector and was not run again. The OpenROAD flow is a separate bench and is not reported here.
+The checks below were run on the RTL at commit 8e3ab4c, except the logic bench, which was run at commit 2c566a9, and the logic bench under the fault, which was last run at commit ca4d8fe on the earlier phase detector and was not run again. The OpenROAD flow is a separate bench and is not reported here.
 
 .. list-table::
    :header-rows: 1
@@ -249,8 +249,8 @@ The checks below were run on the RTL at commit 8e3ab4c, except the logic bench u
      - Run
      - Result
    * - logic bench
-     - ``.venv/bin/python -m agarin.logic_bench``, loops closed in Icarus around the model (tt model set ``tests/cases/model_tt.json``), seed 11, 634,225 words in all
-     - 2 failures of 14 cases, 958 CPU seconds on a shared machine. Both tracking scans miss the end-code band: their end codes ran at 5.9 % and 1.3 % BER (+200 ppm) and at 5.9 % and 2.7 % (-200 ppm), below the case's band of 10 to 50 %. In both the edge code stayed within 1.39 and 1.38 codes of the drift line over the 30,000-word scan.
+     - ``.venv/bin/python -m agarin.logic_bench``, loops closed in Icarus around the model (tt model set ``tests/cases/model_tt.json``), seed 11, 634,589 words in all
+     - 2 failures of 14 cases, 1,613 CPU seconds on a heavily shared machine. Both tracking scans miss the end-code band of 10 to 50 % BER. At +200 ppm the ends ran at 6.2 % (offset 1) and 1.1 % (offset 29) with the passing codes beside them at 0.43 % and 0.006 % (one error). At -200 ppm they ran at 6.0 % and 2.3 % beside 0.05 % and 0.10 %. The edge code stayed within 1.41 (+200 ppm) and 1.43 codes (-200 ppm) of the drift line over the 30,100-word scans, inside the bound of 3.
    * - logic bench with ``tests/faults/logic_inverted_vote.patch``
      - the patch applied to a copy of the tree, then ``.venv/bin/python -m agarin.logic_bench`` in that copy, 1,095,381 words in all
      - 9 failures of 12 cases, 702 CPU seconds (closed_eye, constant_zero and bus_order pass, because they expect a failed bring-up)
@@ -269,5 +269,7 @@ The checks below were run on the RTL at commit 8e3ab4c, except the logic bench u
    * - unit tests
      - ``.venv/bin/python -m pytest -q tests/test_rtl_units.py tests/test_rtl_synth.py tests/test_rtl_reset.py tests/test_rtl_fault.py``
      - 49 pass in about 245 seconds
+
+The tracking scans miss their band because the eye's wall is soft on the scale of one code. The walk stops a side at the first code over 1 %, and on the tt model set a code just under 1 % is followed by one at no more than about 12 %, so the first failing code runs at 1 % to about 12 % depending on where the wall falls between codes. The wall is spread by the drift, which moves the data sample by about a code between the loop's code steps, by the two interpolator curves' nonlinearity, which changes the time that an offset spans as the codes turn through the circle (by 0.6 ps rms at offset 2 and 1.1 ps rms at offset 28), and by the intersymbol spread of the PRBS7 crossings. A replay through the model of the edge codes of both scans as run at commit e7c7d83 (16,384 bits a code, outside the bench) with data skews of -3 to +3 ps in 0.25 ps steps, at 1.0 and 1.2 times the transmitter's swing, found no skew that puts both ends in the band. Each side peaked at 7 to 12 % at a skew where the other side lay below 10 %. Both sides reached the band only from 3.5 times the swing at +200 ppm and 4.5 times at -200 ppm, inside skew windows of about 0.1 to 0.3 ps and with the lower end BER at 10 to 14 %, so the cases keep the nominal swing and no skew and are listed as misses.
 
 The unit tests drive Icarus with small testbenches in ``tests/cases/``. Besides the blocks and the lane, they check that the walk's reference equals the data in the same word and stays loaded through a stretch that drops the checker's sync, that a scan count saturates at 65,535 and an unwritten code reads 0 through the registered index, that a running sum follows a random stream word by word up to saturation, and the latency in scan mode. That latency is 2 words from a turn in the earlier bus word of a word, the same as in tracking. From a turn in the later bus word it is 2.5 words, because that word still holds a late bus word that outvotes or ties the early one. Their bring-up cases use a behavioural lane (PRBS7, 32 codes a bit, a probability of taking the later bit that ramps across the noise width, and optionally a shift of each crossing that every sample near it sees) for a skewed eye, +200 ppm, a closed eye, a dead input, a clean eye whose walk stops a code from each clamp end, and one margin scan. The same lane brought the logic up at kp 0 and ki 16 with +200 ppm within 340,000 words: lock came between 320,000 and 330,000 words, the offset trained to 16, the walk passed offsets 3 to 29, and the lock check took 1024 words (``iverilog -g2012 -o build/rtl/lane/lane.vvp -s rtl_lane_tb rtl/*.sv tests/cases/rtl_lane_tb.sv`` and then ``vvp -n build/rtl/lane/lane.vvp +words=350000 +drift=0.1024 +noise=3 +gains=1040``). That run is not part of the tests because it takes about 270 CPU seconds. The lane testbench writes OFFSET_CLAMP as 0 to 32 unless told otherwise, so its walks are not limited by the reset clamp of 0 to 28.
