@@ -53,6 +53,14 @@ def verdict(case, result):
     return outcome.faults
 
 
+def misses(case, result):
+    """Listed misses of a case whose logic checks all pass."""
+    outcome = logic_bench.Outcome()
+    case(FakeBench(result), outcome)
+    assert outcome.faults == []
+    return outcome.misses
+
+
 def drifting(slope, start=20, acquire=5120):
     states = bring_up_trace(acquire).state
     trace = make_trace(np.floor(start + slope * np.arange(len(states))).astype(int))
@@ -366,14 +374,14 @@ def tracking_result(ppm, low_count, high_count, bump=0):
 def test_tracking_scan_passes_with_ends_inside_the_ber_band():
     bits = 16 * 2 ** logic_bench.TRACKING_SCAN_EXPONENT
     result = tracking_result(200, int(0.11 * bits), int(0.49 * bits))
-    assert verdict(logic_bench.tracking_scan(200), result) == []
+    assert misses(logic_bench.tracking_scan(200), result) == []
 
 
 @pytest.mark.parametrize("low,high", [(0.09, 0.3), (0.3, 0.51)])
-def test_tracking_scan_catches_an_end_outside_the_band(low, high):
+def test_tracking_scan_lists_an_end_outside_the_band(low, high):
     bits = 16 * 2 ** logic_bench.TRACKING_SCAN_EXPONENT
-    faults = verdict(logic_bench.tracking_scan(200), tracking_result(200, int(low * bits), int(high * bits)))
-    assert len(faults) == 1 and "outside 0.1 to 0.5" in faults[0]
+    listed = misses(logic_bench.tracking_scan(200), tracking_result(200, int(low * bits), int(high * bits)))
+    assert len(listed) == 1 and "outside 0.1 to 0.5" in listed[0]
 
 
 def test_tracking_scan_catches_a_stray_edge_code():
@@ -392,17 +400,35 @@ def test_tracking_scan_gives_the_code_beside_each_end():
     result = tracking_result(200, int(0.06 * bits), int(0.3 * bits))
     result.scan_counts[4] = 70
     result.scan_counts[29] = 17
-    faults = verdict(logic_bench.tracking_scan(200), result)
-    assert faults == ["offset 3 ends the scan at a BER of 0.060, outside 0.1 to 0.5, offset 4 at 0.0043"]
+    assert misses(logic_bench.tracking_scan(200), result) == ["offset 3 ends the scan at a BER of 0.060, outside 0.1 to 0.5, offset 4 at 0.0043"]
     result = tracking_result(200, int(0.3 * bits), int(0.06 * bits))
     result.scan_counts[4] = 17
     result.scan_counts[29] = 70
-    faults = verdict(logic_bench.tracking_scan(200), result)
-    assert faults == ["offset 30 ends the scan at a BER of 0.060, outside 0.1 to 0.5, offset 29 at 0.0043"]
+    assert misses(logic_bench.tracking_scan(200), result) == ["offset 30 ends the scan at a BER of 0.060, outside 0.1 to 0.5, offset 29 at 0.0043"]
 
 
 def test_tracking_scan_of_a_single_code_has_nothing_beside_its_end():
     bits = 16 * 2 ** logic_bench.TRACKING_SCAN_EXPONENT
     result = make_result(trace=scan_trace(200), scan_range=(16, 16), scan_counts={16: int(0.05 * bits)})
-    faults = verdict(logic_bench.tracking_scan(200), result)
-    assert faults == ["offset 16 ends the scan at a BER of 0.050, outside 0.1 to 0.5"] * 2
+    assert misses(logic_bench.tracking_scan(200), result) == ["offset 16 ends the scan at a BER of 0.050, outside 0.1 to 0.5"] * 2
+
+
+def test_a_listed_miss_is_printed_and_counted_apart_from_failures(monkeypatch, capsys):
+    from model import blocks as model_blocks
+
+    def misses_its_stress(bench, outcome):
+        outcome.listed_miss(False, "end code at 0.05")
+        outcome.notes.append("tracked")
+
+    def fails_and_misses(bench, outcome):
+        outcome.listed_miss(False, "end code at 0.02")
+        outcome.check(False, "left the drift line")
+
+    monkeypatch.setattr(model_blocks, "load", lambda path: type("Blocks", (), {"source": "test"})())
+    monkeypatch.setattr(logic_bench, "Bench", lambda folder, blocks: None)
+    monkeypatch.setattr(logic_bench, "CASES", [("first", misses_its_stress), ("second", fails_and_misses)])
+    assert logic_bench.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "failures = 1" in lines and "listed_misses = 1" in lines and "cases = 2" in lines
+    assert "case first: listed miss (end code at 0.05; tracked)" in lines
+    assert "case second: fail (left the drift line; end code at 0.02)" in lines
