@@ -35,6 +35,8 @@ MODEL_REACH = 24
 # random jitter is cut at 12 sigma, so a rate under 1e-30 is printed as 1e-30
 RESOLVED_LOG10_BER = -30.0
 
+REFERENCE_TIMEOUT = 7
+
 
 def scan_clamp(corner, environment=None):
     """Offset clamp written for the scan, and the reason for it."""
@@ -97,6 +99,11 @@ def check_run(result, clamp, exponent, record, finished):
                          f"cal_fail {int(result.cal_fail)}, cause {result.cause_name}")
     if not finished:
         raise BenchError(f"the scan did not return to track within {result.scan_words} words")
+
+    # the walk returns home on a reference time-out with no counts of its own
+    if result.cause == REFERENCE_TIMEOUT:
+        raise BenchError(f"the walk's reference was not loaded at its home offset {result.data_offset} "
+                         f"(cause {result.cause}, {result.cause_name})")
     expected = {"SCAN_SETUP": exponent, "OFFSET_CLAMP": bring_up.clamp_word(clamp),
                 "GAINS": bring_up.gains_word(**GAINS)}
     for name, value in expected.items():
@@ -160,15 +167,7 @@ def main():
     cpu.report()
 
 
-def coast_drift(trace, offset):
-    """Net move of the edge code while the scan sat at one offset (None if traced in fewer than two rows)."""
-    chosen = (trace.state == SCAN) & (trace.data_offset() == offset)
-    if np.count_nonzero(chosen) < 2:
-        return None
-    return int(bring_up.code_steps(trace.edge_code[chosen]).sum())
-
-
-def pooled_comparison(eye, pooled, offsets, d0, d180, bits):
+def pooled_comparison(eye, pooled, offsets, d0, d180, bits, ceiling):
     """Edges of the eye convolved with one histogram pooled over the scan, or None where its phases leave
     the eye's window. It is printed beside the row's figure only, so a loop that wandered during a dwell
     gives a line of text here rather than stopping the bench."""
@@ -179,8 +178,8 @@ def pooled_comparison(eye, pooled, offsets, d0, d180, bits):
         print(f"the pooled comparison is not made: its phase errors reach {reach:.1f} ps, "
               f"outside the eye's window of {eye.phases_ps[0]:.1f} to {eye.phases_ps[-1]:.1f} ps")
         return None
-    return margin.bathtub_edges(offsets, margin.floored_model(
-        margin.statistical_bathtub(eye.curve.convolved(pooled), d0, d180), bits))
+    return margin.bathtub_edges(offsets, margin.capped(margin.floored_model(
+        margin.statistical_bathtub(eye.curve.convolved(pooled), d0, d180), bits), ceiling))
 
 
 def analyse(blocks, assumptions, result, record, folder, corner, clamp):
@@ -196,15 +195,18 @@ def analyse(blocks, assumptions, result, record, folder, corner, clamp):
                         ("scan_words", result.scan_words)):
         print(f"{name} = {value}")
 
-    # scan bathtub from the logic's counts
-    offsets, ber = margin.scan_ber(result.scan_counts, bits, bring_up.SCAN_ERRORS_PER_LINE_ERROR)
-    scan_log = margin.floored_log_ber(ber, bits)
+    # scan bathtub from the logic's counts, floored and capped
+    unit, limit = bring_up.SCAN_ERRORS_PER_LINE_ERROR, bring_up.SCAN_COUNT_LIMIT
+    offsets, ber = margin.scan_ber(result.scan_counts, bits, unit, limit)
+    full = margin.saturated(result.scan_counts, limit)
+    ceiling = margin.ceiling_log10(bits, unit, limit)
+    scan_log = margin.capped(margin.floored_log_ber(ber, bits), ceiling)
     scan_edges = margin.bathtub_edges(offsets, scan_log)
 
-    # statistical eye with the phase errors recorded at each code of the scan, floored as the scan is
+    # statistical eye with the phase errors recorded at each code of the scan, bounded as the scan is
     eye = StatEye(blocks, assumptions)
     model_log = margin.recorded_bathtub(eye.curve, record, offsets)
-    model_edges = margin.bathtub_edges(offsets, margin.floored_model(model_log, bits))
+    model_edges = margin.bathtub_edges(offsets, margin.capped(margin.floored_model(model_log, bits), ceiling))
 
     # for comparison: one histogram pooled over the codes under 1 %, and the eye with no phase error
     edge_code = scan_edge_code(result.trace)
@@ -212,9 +214,9 @@ def analyse(blocks, assumptions, result, record, folder, corner, clamp):
     d0, d180 = margin.reference_phases(blocks, edge_code, wide, (home, record[home].d0.mean_ps()))
     tracked = {offset: record[offset] for offset, rate in zip(offsets, ber) if rate <= WALK_LIMIT}
     pooled = margin.phase_errors(tracked, wide, d0, d180)
-    pooled_edges = pooled_comparison(eye, pooled, wide, d0, d180, bits)
+    pooled_edges = pooled_comparison(eye, pooled, wide, d0, d180, bits, ceiling)
     plain_log = margin.statistical_bathtub(eye.curve, d0, d180)
-    plain_edges = margin.bathtub_edges(wide, margin.floored_model(plain_log, bits))
+    plain_edges = margin.bathtub_edges(wide, margin.capped(margin.floored_model(plain_log, bits), ceiling))
 
     for offset, value in zip(offsets, ber):
         entry = record[offset]
@@ -224,10 +226,6 @@ def analyse(blocks, assumptions, result, record, folder, corner, clamp):
         print(f"model_log10_ber_{offset} = {max(model_log[offset - low], RESOLVED_LOG10_BER):.3f}")
         print(f"model_errors_{offset} = {entry.errors}")
         print(f"phase_rms_ps_{offset} = {entry.d0.rms_ps():.2f}")
-    for side, offset in (("low", low), ("high", high)):
-        drift = coast_drift(result.trace, offset)
-        if drift is not None:
-            print(f"edge_code_drift_at_{side}_end = {drift}")
     print(f"scan_edge_code = {edge_code}")
     print(f"pooled_phase_error_rms_ps = {pooled.rms_ps():.3f}")
     print(f"pooled_phase_error_pp_ps = {pooled.peak_to_peak_ps():.3f}")
@@ -236,6 +234,11 @@ def analyse(blocks, assumptions, result, record, folder, corner, clamp):
 
     print(f"bits_per_code = {bits}")
     print(f"floor_log10_ber = {margin.floor_log10(bits):.3f}")
+    print(f"ceiling_log10_ber = {ceiling:.3f}")
+    print(f"saturated_codes = {len(full)}")
+    if full:
+        print(f"saturated counts ({limit}) at offsets {', '.join(str(offset) for offset in full)}: each is a lower "
+              f"bound, so both bathtubs are cut at a line rate of {10 ** ceiling:.4f}")
     print(f"scan_edges_codes = {describe(scan_edges)}")
     print(f"model_edges_codes = {describe(model_edges)}")
     if pooled_edges is not None:
@@ -261,7 +264,8 @@ def analyse(blocks, assumptions, result, record, folder, corner, clamp):
     # plot data and picture
     data = {"corner": corner, "clamp": list(clamp), "scan_exponent": result.reads["SCAN_SETUP"],
             "bits_per_code": bits, "seed": SEED, "trained_offset": home, "edge_code": edge_code,
-            "target_ber": margin.TARGET_BER, "scan_errors_per_line_error": bring_up.SCAN_ERRORS_PER_LINE_ERROR,
+            "target_ber": margin.TARGET_BER, "scan_errors_per_line_error": unit,
+            "ceiling_log10_ber": ceiling, "saturated_offsets": [int(offset) for offset in full],
             "scan_offsets": [int(offset) for offset in offsets], "scan_log10_ber": [float(value) for value in scan_log],
             "scan_counts": [int(result.scan_counts[offset]) for offset in offsets],
             "model_offsets": [int(offset) for offset in offsets],

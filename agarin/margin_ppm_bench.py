@@ -18,10 +18,10 @@ BRING_UP_WORDS = 60_000
 # 2^14 words of 16 bits is 262,144 bits a code, which puts the floor at 1.9e-6, under the 1e-4 edges
 SCAN_EXPONENT = 14
 
-# the walk of the 0 ppm pilot only places the two windows, so a short dwell serves
+# the pilot's walk only places the two windows and shows that each home passes, so a short dwell serves
 PILOT_EXPONENT = 6
 
-# each walk starts this many codes inside an edge of the 0 ppm eye and walks out through it
+# each walk starts this many codes inside an edge of the pilot's eye and walks out through it
 INSIDE_CODES = 3
 
 SIDES = ("low", "high")
@@ -42,6 +42,19 @@ def windows(edges, clamp, inside=INSIDE_CODES):
     return {"low": ((clamp[0], home_low), home_low), "high": ((home_high, clamp[1]), home_high)}
 
 
+def check_homes(placed, pilot):
+    """Each home must have passed in the pilot's walk at the walks' own ppm, because the walk loads its
+    reference there from a synchronised checker and times out at a failing code."""
+    low, high = pilot.scan_range
+    for side in SIDES:
+        home = placed[side][1]
+        if not low <= home <= high:
+            raise BenchError(f"the {side} walk's home {home} lies outside the pilot's walk over {low} to {high}")
+        if pilot.scan_counts.get(home) != 0:
+            raise BenchError(f"the {side} walk's home {home} counted {pilot.scan_counts.get(home)!r} errors in the "
+                             f"pilot, so it is not a passing code")
+
+
 def side_edge(offsets, log_ber, side):
     """The edge that one walk was placed to cross, or None when the walk stayed under the target."""
     if side not in SIDES:
@@ -53,6 +66,8 @@ def side_edge(offsets, log_ber, side):
 
 
 def check_manual(result, home):
+    if result.cause != 0:
+        raise BenchError(f"the walk from home {home} ended with cause {result.cause} ({result.cause_name})")
     control = result.reads.get("CONTROL")
     if control is None or not control & bring_up.MANUAL:
         raise BenchError(f"CONTROL reads back {control!r}, without the manual offset bit written")
@@ -77,26 +92,30 @@ def run_walk(blocks, build, folder, clamp, exponent, *, ppm, seed, home=None):
     return result, record
 
 
-def pilot_edges(blocks, eye, result, record, bits):
-    """Edges of the 0 ppm eye with no phase error, on the edge code and phase that the pilot locked to."""
+def pilot_edges(blocks, eye, result, record, bits, ceiling):
+    """Edges of the eye with no phase error, on the edge code and phase that the pilot locked to."""
     from model import margin
 
     home = result.data_offset
     edge_code = margin_bench.scan_edge_code(result.trace)
     wide = np.arange(home - MODEL_REACH, home + MODEL_REACH + 1)
     d0, d180 = margin.reference_phases(blocks, edge_code, wide, (home, record[home].d0.mean_ps()))
-    log_ber = margin.floored_model(margin.statistical_bathtub(eye.curve, d0, d180), bits)
+    log_ber = margin.capped(margin.floored_model(margin.statistical_bathtub(eye.curve, d0, d180), bits), ceiling)
     return margin.bathtub_edges(wide, log_ber), edge_code
 
 
 def walk_bathtubs(eye, result, record, bits):
-    """Offsets, scan and model bathtubs (log10 BER, both floored alike) of one walk."""
+    """Offsets, scan and model bathtubs (log10 BER, both floored and capped alike) of one walk, the model's
+    own bathtub and the offsets whose counts saturated."""
     from model import margin
 
-    offsets, ber = margin.scan_ber(result.scan_counts, bits, bring_up.SCAN_ERRORS_PER_LINE_ERROR)
-    scan_log = margin.floored_log_ber(ber, bits)
+    unit, limit = bring_up.SCAN_ERRORS_PER_LINE_ERROR, bring_up.SCAN_COUNT_LIMIT
+    offsets, ber = margin.scan_ber(result.scan_counts, bits, unit, limit)
+    ceiling = margin.ceiling_log10(bits, unit, limit)
+    scan_log = margin.capped(margin.floored_log_ber(ber, bits), ceiling)
     model_raw = margin.recorded_bathtub(eye.curve, record, offsets)
-    return offsets, scan_log, margin.floored_model(model_raw, bits), model_raw
+    model_log = margin.capped(margin.floored_model(model_raw, bits), ceiling)
+    return offsets, scan_log, model_log, model_raw, margin.saturated(result.scan_counts, limit)
 
 
 def compare(walks):
@@ -132,8 +151,8 @@ def main():
     bits = DATA_BITS * 2 ** exponent
     print(f"offset clamp {clamp[0]} to {clamp[1]}: {reason}")
     print(f"walks at {PPM:+g} ppm: dwell 2^{exponent} words a code{note}, manual home {INSIDE_CODES} codes inside "
-          f"each edge of the 0 ppm eye, seeds {SEED + 1} (low) and {SEED + 2} (high)")
-    print(f"pilot at 0 ppm: dwell 2^{PILOT_EXPONENT} words a code, seed {SEED}, to place the walks")
+          f"each edge of the pilot's eye, seeds {SEED + 1} (low) and {SEED + 2} (high)")
+    print(f"pilot at {PPM:+g} ppm: dwell 2^{PILOT_EXPONENT} words a code, seed {SEED}, to place the walks")
 
     blocks = block_measurements(corner, folder)
     cpu.report("block_cpu_seconds")
@@ -142,11 +161,13 @@ def main():
     build = bring_up.compile_rtl(folder)
     runs = []
 
-    # pilot at 0 ppm to place the walks
-    pilot, pilot_record = run_walk(blocks, build, folder / "pilot", clamp, PILOT_EXPONENT, ppm=0.0, seed=SEED)
+    # pilot at the walks' ppm to place them on passing homes
+    ceiling = margin.ceiling_log10(bits, bring_up.SCAN_ERRORS_PER_LINE_ERROR, bring_up.SCAN_COUNT_LIMIT)
+    pilot, pilot_record = run_walk(blocks, build, folder / "pilot", clamp, PILOT_EXPONENT, ppm=PPM, seed=SEED)
     runs.append(pilot)
-    placement, edge_code = pilot_edges(blocks, eye, pilot, pilot_record, bits)
+    placement, edge_code = pilot_edges(blocks, eye, pilot, pilot_record, bits, ceiling)
     placed = windows(placement, clamp)
+    check_homes(placed, pilot)
 
     # one short walk across each edge at +200 ppm
     walks, kept = {}, {}
@@ -155,25 +176,29 @@ def main():
         result, record = run_walk(blocks, build, folder / side, window, exponent, ppm=PPM, seed=SEED + number,
                                   home=home)
         runs.append(result)
-        offsets, scan_log, model_log, model_raw = walk_bathtubs(eye, result, record, bits)
+        offsets, scan_log, model_log, model_raw, full = walk_bathtubs(eye, result, record, bits)
         walks[side] = (offsets, scan_log, model_log)
-        kept[side] = (result, record, model_raw)
+        kept[side] = (result, record, model_raw, full)
     scan_edges, model_edges, difference = compare(walks)
 
     # figures, once every check has passed
     print(f"pilot_trained_offset = {pilot.data_offset}")
     print(f"pilot_edge_code = {edge_code}")
-    print(f"zero_ppm_eye_low_edge_codes = {placement[0]:.3f}")
-    print(f"zero_ppm_eye_high_edge_codes = {placement[1]:.3f}")
+    print(f"pilot_eye_low_edge_codes = {placement[0]:.3f}")
+    print(f"pilot_eye_high_edge_codes = {placement[1]:.3f}")
     for side in SIDES:
         window, home = placed[side]
-        result, record, model_raw = kept[side]
+        result, record, model_raw, full = kept[side]
         print(f"{side}_walk_clamp_low = {window[0]}")
         print(f"{side}_walk_clamp_high = {window[1]}")
         print(f"{side}_walk_home = {home}")
         print(f"{side}_walk_scan_low = {result.scan_range[0]}")
         print(f"{side}_walk_scan_high = {result.scan_range[1]}")
         print(f"{side}_walk_scan_words = {result.scan_words}")
+        print(f"{side}_walk_saturated_codes = {len(full)}")
+        if full:
+            print(f"the {side} walk's counts saturated at offsets {', '.join(str(offset) for offset in full)}, "
+                  f"which are lower bounds")
         for offset, scan_value, model_value in zip(walks[side][0], walks[side][1], model_raw):
             print(f"scan_count_{offset} = {result.scan_counts[offset]}")
             print(f"scan_log10_ber_{offset} = {scan_value:.3f}")
@@ -183,6 +208,8 @@ def main():
         print(line)
     print(f"bits_per_code = {bits}")
     print(f"floor_log10_ber = {margin.floor_log10(bits):.3f}")
+    print(f"ceiling_log10_ber = {ceiling:.3f}")
+    print(f"saturated_codes = {sum(len(kept[side][3]) for side in SIDES)}")
     for side, scan_edge, model_edge in zip(SIDES, scan_edges, model_edges):
         print(f"scan_{side}_edge_codes = {scan_edge:.3f}")
         print(f"model_{side}_edge_codes = {model_edge:.3f}")

@@ -13,14 +13,15 @@ class MarginError(ValueError):
     pass
 
 
-def scan_ber(counts, bits, errors_per_line_error):
+def scan_ber(counts, bits, errors_per_line_error, limit):
     """Offsets and line BER of a scan from its counts (offset to count) over bits a code, with
-    errors_per_line_error counts for each wrong line bit."""
+    errors_per_line_error counts for each wrong line bit and every count saturating at limit."""
     if not isinstance(bits, (int, np.integer)) or bits <= 0:
         raise MarginError(f"bits a code must be a whole number above 0, not {bits!r}")
     if (not isinstance(errors_per_line_error, (int, np.integer)) or isinstance(errors_per_line_error, bool)
             or errors_per_line_error <= 0):
         raise MarginError(f"scan counts a line error must be a whole number above 0, not {errors_per_line_error!r}")
+    check_limit(limit)
     if not counts:
         raise MarginError("the scan has no counts")
     offsets = sorted(counts)
@@ -32,8 +33,50 @@ def scan_ber(counts, bits, errors_per_line_error):
     for offset, value in zip(offsets, values):
         if not isinstance(value, (int, np.integer)) or isinstance(value, bool) or value < 0:
             raise MarginError(f"the count of offset {offset} is not a count: {value!r}")
+        if value > limit:
+            raise MarginError(f"the count of offset {offset} ({value}) lies above the counter's limit of {limit}")
     lines = np.array(values, dtype=float) / errors_per_line_error
     return np.array(offsets, dtype=int), lines / bits
+
+
+def check_limit(limit):
+    if not isinstance(limit, (int, np.integer)) or isinstance(limit, bool) or limit <= 0:
+        raise MarginError(f"a count limit must be a whole number above 0, not {limit!r}")
+
+
+def saturated(counts, limit):
+    """Offsets whose count stands at the limit, where the count is only a lower bound."""
+    check_limit(limit)
+    return sorted(offset for offset, value in counts.items() if value >= limit)
+
+
+def ceiling_log10(bits, errors_per_line_error, limit, target=TARGET_BER):
+    """log10 of the line rate at which a count saturates, the highest rate a scan code can show.
+
+    Both bathtubs are cut there before their edges are taken. A saturated count says only that the
+    rate is at least this, so a model code above it is brought down to the same anchor.
+    """
+    if not isinstance(bits, (int, np.integer)) or isinstance(bits, bool) or bits <= 0:
+        raise MarginError(f"bits a code must be a whole number above 0, not {bits!r}")
+    if (not isinstance(errors_per_line_error, (int, np.integer)) or isinstance(errors_per_line_error, bool)
+            or errors_per_line_error <= 0):
+        raise MarginError(f"scan counts a line error must be a whole number above 0, not {errors_per_line_error!r}")
+    check_limit(limit)
+    rate = limit / errors_per_line_error / bits
+    if rate <= target:
+        raise MarginError(f"a count saturates at a line rate of {rate:.3g}, not above the target of {target:g}, "
+                          f"so no edge can be placed")
+    return math.log10(rate)
+
+
+def capped(log_ber, ceiling):
+    """A bathtub (log10 BER) held at or below the saturation ceiling, scan and model alike."""
+    log_ber = np.asarray(log_ber, dtype=float)
+    if log_ber.ndim != 1 or not np.all(np.isfinite(log_ber)):
+        raise MarginError("a bathtub must be a list of finite log10 BERs")
+    if not math.isfinite(ceiling):
+        raise MarginError(f"the ceiling must be a finite log10 BER, not {ceiling!r}")
+    return np.minimum(log_ber, ceiling)
 
 
 def floor_log10(bits):

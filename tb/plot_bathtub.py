@@ -31,11 +31,12 @@ def load(path):
 def plot(data, out, title):
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     floor = math.log10(0.5 / data["bits_per_code"])
+    ceiling = data.get("ceiling_log10_ber", 0.0)
     if "eye_offsets" in data:
         axes.plot(data["eye_offsets"], data["eye_log10_ber"], lw=0.8, ls=":", color="0.4",
                   label="statistical eye, no phase error")
-    # the model's edges are taken with its codes held at the scan's floor, and its line is drawn so
-    axes.plot(data["model_offsets"], [max(value, floor) for value in data["model_log10_ber"]], lw=1.2,
+    # the model's edges are taken with its codes held between the scan's floor and ceiling, and its line is drawn so
+    axes.plot(data["model_offsets"], [min(max(value, floor), ceiling) for value in data["model_log10_ber"]], lw=1.2,
               color="tab:blue", label="statistical eye with the phases recorded at each code")
     axes.plot(data["scan_offsets"], data["scan_log10_ber"], "-", lw=0.8, color="tab:red")
     seen = [(offset, value) for offset, value in zip(data["scan_offsets"], data["scan_log10_ber"]) if value > floor + 1e-9]
@@ -46,6 +47,8 @@ def plot(data, out, title):
               label="RTL scan, no error (drawn at half an error)")
     axes.axhline(math.log10(data["target_ber"]), color="k", lw=0.6, ls="--")
     axes.axhline(floor, color="tab:red", lw=0.5, ls=":")
+    if "ceiling_log10_ber" in data:
+        axes.axhline(ceiling, color="tab:red", lw=0.5, ls="-.")
     for edge, color in [(edge, "tab:red") for edge in data["scan_edges"]] + [(edge, "tab:blue") for edge in data["model_edges"]]:
         if edge is not None:
             axes.axvline(edge, color=color, lw=0.5, alpha=0.6)
@@ -56,7 +59,8 @@ def plot(data, out, title):
     axes.set_ylabel("log10 BER")
     axes.set_title(title, fontsize=9)
     axes.legend(loc="lower center", bbox_to_anchor=(0.45, 0.07), fontsize=7)
-    axes.text(0.01, 0.02, f"dashed 1e-4, dotted half an error over {data['bits_per_code']:,} bits, shaded clamp ends",
+    axes.text(0.01, 0.02, f"dashed 1e-4, dotted half an error over {data['bits_per_code']:,} bits, "
+              f"dash-dot saturated count, shaded clamp ends",
               transform=axes.transAxes, fontsize=7)
     figure.tight_layout()
     figure.savefig(out, dpi=120)

@@ -9,37 +9,78 @@ from model.stateye import PhaseCurve
 from model.timedomain import LaneModel, OffsetRecord
 
 BITS = 1_048_576
+LIMIT = 0xFFFF
 
 
 def test_counts_to_line_ber():
-    offsets, ber = margin.scan_ber({4: 30, 5: 0, 6: 3_000_000}, BITS, 3)
+    offsets, ber = margin.scan_ber({4: 30, 5: 0, 6: 3_000}, BITS, 3, LIMIT)
     assert list(offsets) == [4, 5, 6]
-    assert ber == pytest.approx([10 / BITS, 0.0, 1_000_000 / BITS])
+    assert ber == pytest.approx([10 / BITS, 0.0, 1_000 / BITS])
 
 
 def test_count_unit_is_taken_as_given():
     counts = {4: 30, 5: 0, 6: 300}
-    assert margin.scan_ber(counts, BITS, 1)[1] == pytest.approx([30 / BITS, 0.0, 300 / BITS])
-    assert margin.scan_ber(counts, BITS, 3)[1] == pytest.approx([10 / BITS, 0.0, 100 / BITS])
+    assert margin.scan_ber(counts, BITS, 1, LIMIT)[1] == pytest.approx([30 / BITS, 0.0, 300 / BITS])
+    assert margin.scan_ber(counts, BITS, 3, LIMIT)[1] == pytest.approx([10 / BITS, 0.0, 100 / BITS])
 
 
 @pytest.mark.parametrize("unit", [0, -3, 1.5, "3", None, True])
 def test_count_unit_must_be_a_count(unit):
     with pytest.raises(margin.MarginError):
-        margin.scan_ber({4: 3}, BITS, unit)
+        margin.scan_ber({4: 3}, BITS, unit, LIMIT)
 
 
 @pytest.mark.parametrize("counts", [{}, {4: 3, 6: 3}, {4: 3, 5: -1}, {4: 3, 5: "12"}, {4: 3, 5: 1.5},
-                                    {4: 3, 5: None}, {4: True, 5: 0}])
+                                    {4: 3, 5: None}, {4: True, 5: 0}, {4: 3, 5: LIMIT + 1},
+                                    {4: 3_000_000, 5: 0}])
 def test_garbled_or_missing_counts_fail(counts):
     with pytest.raises(margin.MarginError):
-        margin.scan_ber(counts, BITS, 3)
+        margin.scan_ber(counts, BITS, 3, LIMIT)
 
 
 @pytest.mark.parametrize("bits", [0, -16, 1.5e6, None])
 def test_bits_must_be_a_count(bits):
     with pytest.raises(margin.MarginError):
-        margin.scan_ber({4: 0}, bits, 3)
+        margin.scan_ber({4: 0}, bits, 3, LIMIT)
+
+
+@pytest.mark.parametrize("limit", [0, -1, 65535.0, "65535", None, True])
+def test_count_limit_must_be_a_count(limit):
+    with pytest.raises(margin.MarginError):
+        margin.scan_ber({4: 0}, BITS, 1, limit)
+    with pytest.raises(margin.MarginError):
+        margin.saturated({4: 0}, limit)
+    with pytest.raises(margin.MarginError):
+        margin.ceiling_log10(BITS, 1, limit)
+
+
+def test_a_count_at_the_limit_is_taken_at_the_saturation_rate():
+    offsets, ber = margin.scan_ber({3: LIMIT, 4: 12, 5: 0, 6: LIMIT}, BITS, 1, LIMIT)
+    assert ber == pytest.approx([LIMIT / BITS, 12 / BITS, 0.0, LIMIT / BITS])
+    assert margin.saturated({3: LIMIT, 4: 12, 5: 0, 6: LIMIT}, LIMIT) == [3, 6]
+    assert margin.saturated({4: 12, 5: 0}, LIMIT) == []
+
+
+def test_ceiling_is_the_saturation_rate():
+    # 65,535 over 1,048,576 bits is 6.25 %, and with three counts a line error a third of it
+    assert margin.ceiling_log10(BITS, 1, LIMIT) == pytest.approx(math.log10(65535 / 1048576))
+    assert 10 ** margin.ceiling_log10(BITS, 1, LIMIT) == pytest.approx(0.0625, abs=1e-5)
+    assert margin.ceiling_log10(BITS, 3, LIMIT) == pytest.approx(math.log10(65535 / 3 / 1048576))
+    assert margin.ceiling_log10(262_144, 1, LIMIT) == pytest.approx(math.log10(0.25), abs=1e-4)
+
+
+@pytest.mark.parametrize("bits, unit", [(0, 1), (1.5e6, 1), (BITS, 0), (BITS, 1.0), (BITS, None)])
+def test_ceiling_needs_bits_and_a_unit(bits, unit):
+    with pytest.raises(margin.MarginError):
+        margin.ceiling_log10(bits, unit, LIMIT)
+
+
+def test_a_ceiling_at_or_under_the_target_fails():
+    # a count that saturates at 1e-4 or below could not be told from a passing code
+    with pytest.raises(margin.MarginError):
+        margin.ceiling_log10(10 ** 9, 1, 100_000)
+    with pytest.raises(margin.MarginError):
+        margin.ceiling_log10(2 ** 30, 1, LIMIT)
 
 
 def test_zero_count_sits_at_half_an_error():
@@ -76,6 +117,43 @@ def test_floored_scan_and_model_give_like_edges():
     model = margin.floored_model(np.log10([3e-2, 2e-3, 1e-12, 1e-20, 1e-25]), bits)
     assert scan == pytest.approx(model)
     assert margin.bathtub_edges(offsets, scan) == pytest.approx(margin.bathtub_edges(offsets, model))
+
+
+def test_ceiling_moves_an_edge_by_the_computed_amount():
+    # a saturated count at code 0 sits at log10(65535 / 2^20) = -1.204 and the model's code there at -0.5;
+    # with the floor at log10(0.5 / 2^20) = -6.322 at code 1 the low crossing of -4 lies a fraction
+    # 2.322/5.822 of a code out without the ceiling and 2.322/5.118 with it, 0.0549 codes further out
+    offsets = [0, 1, 2, 3, 4]
+    ceiling = margin.ceiling_log10(BITS, 1, LIMIT)
+    floor = margin.floor_log10(BITS)
+    model = margin.floored_model([-0.5, -12.0, -14.0, -12.0, -0.5], BITS)
+    raw = margin.bathtub_edges(offsets, model)
+    capped = margin.bathtub_edges(offsets, margin.capped(model, ceiling))
+    assert raw == pytest.approx((1 - (-4 - floor) / (-0.5 - floor), 3 + (-4 - floor) / (-0.5 - floor)))
+    assert capped == pytest.approx((1 - (-4 - floor) / (ceiling - floor), 3 + (-4 - floor) / (ceiling - floor)))
+    assert raw[0] - capped[0] == pytest.approx(0.0549, abs=0.0002)
+    assert capped[1] - raw[1] == pytest.approx(0.0549, abs=0.0002)
+
+    # the scan with both end codes saturated gives the capped model's edges
+    _, ber = margin.scan_ber({0: LIMIT, 1: 0, 2: 0, 3: 0, 4: LIMIT}, BITS, 1, LIMIT)
+    scan = margin.capped(margin.floored_log_ber(ber, BITS), ceiling)
+    assert margin.bathtub_edges(offsets, scan) == pytest.approx(capped)
+
+
+@pytest.mark.parametrize("above", ["low", "high"])
+def test_ceiling_cuts_only_the_code_above_it(above):
+    ceiling = margin.ceiling_log10(BITS, 1, LIMIT)
+    low, high = (-0.3, -2.0) if above == "low" else (-2.0, -0.3)
+    capped = margin.capped([low, -9.0, high], ceiling)
+    expected = [ceiling, -9.0, -2.0] if above == "low" else [-2.0, -9.0, ceiling]
+    assert capped == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("log_ber, ceiling", [([-3.0, float("nan")], -1.2), ([[-3.0, -4.0]], -1.2),
+                                              ([-3.0, -4.0], float("nan")), ([-3.0, float("inf")], -1.2)])
+def test_garbled_input_to_the_ceiling_fails(log_ber, ceiling):
+    with pytest.raises(margin.MarginError):
+        margin.capped(log_ber, ceiling)
 
 
 @pytest.mark.parametrize("log_ber", [[-3.0, float("nan")], [-3.0, 0.5], [[-3.0, -4.0]]])

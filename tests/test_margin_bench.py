@@ -62,7 +62,7 @@ def test_missing_or_garbled_record_fails(tmp_path, text):
 
 def result_of(**change):
     values = dict(state=bring_up.TRACK, cal_fail=False, locked=True, scan_words=1000, scan_range=(3, 6),
-                  data_offset=4, state_name="track", cause_name="none",
+                  data_offset=4, state_name="track", cause=0, cause_name="none",
                   scan_counts={3: 900, 4: 0, 5: 0, 6: 700},
                   reads={"SCAN_SETUP": 4, "OFFSET_CLAMP": bring_up.clamp_word((0, 30)),
                          "GAINS": bring_up.gains_word(**margin_bench.GAINS)})
@@ -72,6 +72,18 @@ def result_of(**change):
 
 def test_a_good_run_passes():
     margin_bench.check_run(result_of(), (0, 30), 4, record_of({3: 30, 4: 40, 5: 24, 6: 24}), True)
+
+
+def test_a_cause_left_by_centring_passes():
+    # a probe's sync time-out during a passing centring stays in STATUS, and the scan does not clear it
+    margin_bench.check_run(result_of(cause=3, cause_name="sync time-out"), (0, 30), 4,
+                           record_of({3: 30, 4: 40, 5: 24, 6: 24}), True)
+
+
+def test_a_reference_time_out_fails():
+    with pytest.raises(BenchError, match="reference"):
+        margin_bench.check_run(result_of(cause=7, cause_name="reference time-out"), (0, 30), 4,
+                               record_of({3: 30, 4: 40, 5: 24, 6: 24}), True)
 
 
 @pytest.mark.parametrize("change, words, finished", [
@@ -100,14 +112,6 @@ def test_edge_code_of_the_scan():
         margin_bench.scan_edge_code(trace)
 
 
-def test_coast_drift_at_one_offset():
-    trace = SimpleNamespace(edge_code=np.array([14, 60, 62, 63, 1, 3, 14]),
-                            state=np.array([4, 4, 4, 4, 4, 4, 3]),
-                            data_offset=lambda: np.array([28, 29, 29, 29, 29, 29, 29]))
-    assert margin_bench.coast_drift(trace, 29) == 7
-    assert margin_bench.coast_drift(trace, 28) is None
-
-
 def bathtub_eye():
     phases = np.linspace(600.0, 860.0, 261)
     log_ber = np.clip(-40 + 2.0 * np.abs(phases - 730.0), -40, 0)
@@ -125,7 +129,7 @@ def test_pooled_comparison_with_narrow_phase_errors():
     offsets = np.arange(0, 33)
     d0 = 700.0 + 2.0 * offsets
     pooled = PhaseHistogram.of(np.array([-0.5, 0.0, 0.5]))
-    low, high = margin_bench.pooled_comparison(eye, pooled, offsets, d0, d0, 1_048_576)
+    low, high = margin_bench.pooled_comparison(eye, pooled, offsets, d0, d0, 1_048_576, -1.204)
     assert low == pytest.approx(15 - 9, abs=0.3)
     assert high == pytest.approx(15 + 9, abs=0.3)
 
@@ -135,5 +139,5 @@ def test_pooled_comparison_wider_than_the_window_is_left_out(capsys):
     offsets = np.arange(0, 33)
     d0 = 700.0 + 2.0 * offsets
     pooled = PhaseHistogram.of(np.array([-150.0, 0.0, 150.0]))
-    assert margin_bench.pooled_comparison(eye, pooled, offsets, d0, d0, 1_048_576) is None
+    assert margin_bench.pooled_comparison(eye, pooled, offsets, d0, d0, 1_048_576, -1.204) is None
     assert "pooled comparison is not made" in capsys.readouterr().out

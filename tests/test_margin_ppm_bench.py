@@ -13,6 +13,7 @@ from model.timedomain import OffsetRecord
 
 BITS = 262_144
 FLOOR = math.log10(0.5 / BITS)
+CEILING = math.log10(0xFFFF / BITS)
 CODE_PS = 125 / 64
 
 
@@ -95,7 +96,8 @@ def test_an_unresolved_edge_stops_the_bench(which):
 
 
 def manual_result(**change):
-    values = dict(reads={"CONTROL": bring_up.RUN | bring_up.MANUAL, "MANUAL_OFFSET": 5}, data_offset=5)
+    values = dict(reads={"CONTROL": bring_up.RUN | bring_up.MANUAL, "MANUAL_OFFSET": 5}, data_offset=5, cause=0,
+                  cause_name="none")
     values.update(change)
     return SimpleNamespace(**values)
 
@@ -110,6 +112,8 @@ def test_manual_home_reads_back():
     {"reads": {"CONTROL": bring_up.RUN | bring_up.MANUAL, "MANUAL_OFFSET": 16}},
     {"reads": {"CONTROL": bring_up.RUN | bring_up.MANUAL}},
     {"data_offset": 4},
+    {"cause": 7, "cause_name": "reference time-out"},
+    {"cause": 3, "cause_name": "sync time-out"},
 ])
 def test_a_wrong_manual_read_back_fails(change):
     with pytest.raises(BenchError):
@@ -127,12 +131,61 @@ def test_walk_bathtubs_take_the_count_unit_and_floor_both_alike():
     record = {offset: OffsetRecord(PhaseHistogram.of([phase] * 4), PhaseHistogram.of([phase] * 4), 4)
               for offset, phase in ((3, 100.0), (4, 112.0), (5, 114.0))}
     result = SimpleNamespace(scan_counts={3: 0, 4: 6, 5: 3 * 2621})
-    offsets, scan_log, model_log, model_raw = margin_ppm_bench.walk_bathtubs(eye, result, record, BITS)
+    offsets, scan_log, model_log, model_raw, full = margin_ppm_bench.walk_bathtubs(eye, result, record, BITS)
     unit = bring_up.SCAN_ERRORS_PER_LINE_ERROR
     assert list(offsets) == [3, 4, 5]
     assert scan_log == pytest.approx([FLOOR, math.log10(6 / unit / BITS), math.log10(3 * 2621 / unit / BITS)])
     assert model_raw == pytest.approx([-30.0, -6.0, -2.0], abs=0.11)
     assert model_log == pytest.approx([FLOOR, FLOOR, -2.0], abs=0.11)
+    assert full == []
+
+
+def test_walk_bathtubs_cap_both_at_a_saturated_count():
+    # offset 6 sits at 115 ps, where the eye gives 1e0; the count saturates at 65,535 of 262,144 bits
+    eye = v_eye()
+    record = {offset: OffsetRecord(PhaseHistogram.of([phase] * 4), PhaseHistogram.of([phase] * 4), 4)
+              for offset, phase in ((4, 100.0), (5, 112.0), (6, 115.0))}
+    result = SimpleNamespace(scan_counts={4: 0, 5: 6, 6: 0xFFFF})
+    offsets, scan_log, model_log, model_raw, full = margin_ppm_bench.walk_bathtubs(eye, result, record, BITS)
+    assert full == [6]
+    assert scan_log[2] == pytest.approx(CEILING)
+    assert model_raw[2] == pytest.approx(0.0, abs=0.01)
+    assert model_log[2] == pytest.approx(CEILING)
+    assert CEILING == pytest.approx(math.log10(0.25), abs=1e-4)
+
+
+def test_walk_bathtubs_fail_on_a_count_above_the_limit():
+    record = {offset: OffsetRecord(PhaseHistogram.of([100.0]), PhaseHistogram.of([100.0]), 1) for offset in (3, 4)}
+    with pytest.raises(margin.MarginError):
+        margin_ppm_bench.walk_bathtubs(v_eye(), SimpleNamespace(scan_counts={3: 0, 4: 0x10000}), record, BITS)
+
+
+def pilot_of(low, high, counts):
+    return SimpleNamespace(scan_range=(low, high), scan_counts=counts)
+
+
+def test_homes_that_passed_in_the_pilot():
+    placed = margin_ppm_bench.windows((2.26, 27.79), (0, 30))
+    counts = {offset: 0 for offset in range(2, 29)}
+    counts.update({2: 40, 28: 33})
+    margin_ppm_bench.check_homes(placed, pilot_of(2, 28, counts))
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_a_home_with_errors_in_the_pilot_fails(side):
+    placed = margin_ppm_bench.windows((2.26, 27.79), (0, 30))
+    counts = {offset: 0 for offset in range(2, 29)}
+    counts[5 if side == "low" else 25] = 1
+    with pytest.raises(BenchError, match=side):
+        margin_ppm_bench.check_homes(placed, pilot_of(2, 28, counts))
+
+
+@pytest.mark.parametrize("low, high", [(6, 28), (2, 24)])
+def test_a_home_outside_the_pilot_walk_fails(low, high):
+    placed = margin_ppm_bench.windows((2.26, 27.79), (0, 30))
+    counts = {offset: 0 for offset in range(low, high + 1)}
+    with pytest.raises(BenchError):
+        margin_ppm_bench.check_homes(placed, pilot_of(low, high, counts))
 
 
 def test_walk_bathtubs_need_a_record_at_every_code():
@@ -148,7 +201,7 @@ def test_pilot_places_the_eye_about_its_lock():
     trace = SimpleNamespace(edge_code=np.array([30, 31, 31, 31]), state=np.array([bring_up.SCAN] * 4))
     result = SimpleNamespace(data_offset=15, trace=trace)
     record = {15: OffsetRecord(PhaseHistogram.of([100.0] * 4), PhaseHistogram.of([100.0] * 4), 4)}
-    (low, high), edge_code = margin_ppm_bench.pilot_edges(blocks, v_eye(), result, record, BITS)
+    (low, high), edge_code = margin_ppm_bench.pilot_edges(blocks, v_eye(), result, record, BITS, CEILING)
     inside = max(-30.0 + 2.0 * 6 * CODE_PS, FLOOR)
     outside = -30.0 + 2.0 * 7 * CODE_PS
     reach = 6 + (-4 - inside) / (outside - inside)
