@@ -7,7 +7,7 @@ MARGIN_COMMIT ?= $(shell git rev-parse --short HEAD)
 margin: venv netlist
 	signoff sim signoff/agarin.toml margin --corner tt
 
-# the +200 ppm width from two short walks across the edges, printed only
+# the +200 ppm width from two short walks across the edges (row margin_scan_ppm)
 margin-ppm: venv netlist
 	signoff sim signoff/agarin.toml margin_ppm --corner tt
 
