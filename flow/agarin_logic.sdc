@@ -41,7 +41,8 @@ set_input_delay -clock ck2 -clock_fall -min -0.59 [get_ports {q[*]}]
 source /opt/signoff/sdc.tcl
 set word [at_mean_arrival wck]
 
-# register port: 300 ps each side of the block leaves 400 ps for the read mux
+# register port: the host launches addr, wdata and we 300 ps after wck rise and takes rdata
+# 300 ps before the next rise; the read mux ends at the rdata register
 set_input_delay {*}$word -max 300 [get_ports {addr[*] wdata[*] we}]
 set_input_delay {*}$word -min 20 [get_ports {addr[*] wdata[*] we}]
 set_output_delay {*}$word -max 300 [get_ports {rdata[*] locked cal_fail edge_code[*] data_code[*]}]
