@@ -22,7 +22,7 @@ Modules
      - word clock, word-clock reset, and the last 1:2 stage
    * - agarin_bbpd
      - wck
-     - Alexander phase detector, net vote and transition count a word
+     - Alexander phase detector, the sign of the net vote and the transition count a word
    * - agarin_loop
      - wck
      - second-order loop filter, phase accumulator and data offset
@@ -57,7 +57,7 @@ Two bus words make one word. The bus word captured on the ck2 rise where wck ris
 
 rstb clears every ck2 register at once. The word-clock reset is a wck register, cleared by the ck2 copy of rstb and released on the first wck rise. The copy runs on ck2, so the word-clock registers are reset while wck is stopped and every output is known while rstb is low. The first wck rise still finds the reset asserted, and the word-clock logic runs from the second rise.
 
-The word-clock reset clears only control state, that is every register whose value reaches an output or steers control. The phase detector's history and registered triples and the loop's step candidates have no reset. They are loaded from cleared registers on the first wck rise, while every register that uses them is still held in reset. The reset bench (``tb/reset.py``) finds no unknown bit in 2150 output bits, with rstb held and four words after its release, rdata included at all 64 addresses.
+The word-clock reset clears only control state, that is every register whose value reaches an output or steers control. The phase detector's history and registered triples and the loop's step candidates have no reset. They are loaded from cleared registers on the first wck rise, while every register that uses them is still held in reset. The reset bench (``tb/reset.py``) finds no unknown bit in 2150 output bits, with rstb held and after its release, rdata included at all 64 addresses (each read a word after its address).
 
 Word order
 ----------
@@ -269,7 +269,7 @@ The checks below were run on the RTL at commit 8e3ab4c, except the logic bench, 
      - the patch applied to a copy of the tree, then ``.venv/bin/python -m agarin.logic_bench`` in that copy, 1,095,381 words in all
      - 9 failures of 12 cases, 702 CPU seconds (closed_eye, constant_zero and bus_order pass, because they expect a failed bring-up)
    * - reset bench
-     - ``.venv/bin/python tb/reset.py`` (Icarus, rstb low from time zero for 16 ck2 cycles, then released for 4 words)
+     - ``.venv/bin/python tb/reset.py`` (Icarus, rstb low from time zero for 16 ck2 cycles, then released, with every output checked four words after release and rdata read at each address a word after it is given)
      - 0 unknown of 2150 output bits (every output port, and rdata at all 64 addresses, with rstb held and after release)
    * - lint
      - ``make rtl-lint`` (Verilator ``-Wall`` and Icarus)
