@@ -36,8 +36,10 @@ export SETUP_SLACK_MARGIN = 5
 # of commit ea4a09b (21,699 cells in the CI run of commit fea486b) was routed with hold
 # repair alone, because it failed setup by about 1.9 ns at the slow corner, and setup repair
 # after cts, over every failing endpoint, over the worst 5 % or over the worst one, ran for
-# more than five minutes and moved the worst slack by less than 0.1 ns.
-export AGARIN_CTS_REPAIR_SETUP ?= 1
+# more than five minutes and moved the worst slack by less than 0.1 ns. The restructured RTL
+# of commit abfca7b gave the same: after 827 iterations in about six minutes, setup repair
+# after cts had moved the worst slack at the slow corner from -181 to -177 ps, so it stays off.
+export AGARIN_CTS_REPAIR_SETUP ?= 0
 
 # no repair after global routing
 export SKIP_INCREMENTAL_REPAIR = 1
