@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and by arithmetic, with no circuit simulation. Each finding below holds a failing case that was worked through the plan, the fix that the plan now carries, and the run or test that covers it. Findings whose part is not built yet name their open row in ``signoff/pending``.
+The plan was reviewed twice before design work, by reading and by arithmetic, with no circuit simulation, and again after the first lane and after the first full pass. Each finding below holds a failing case that was worked through the plan, the fix that the plan now carries, and the run or test that covers it. Findings whose part is not built yet name their open row in ``signoff/pending``.
 
 First review
 ------------
@@ -183,3 +183,58 @@ The first lane's netlists, its clean-clone sign-off run and the tt waveforms wer
      - high
      - A 460 pH series coil in each termination leg, with 2 ohm and 15 fF of assumed parasitics, chosen over a trimmed termination and a smaller CTLE pair by the return-loss study.
      - ``return_loss`` row at every corner (12.06 dB at worst, ss_cold), and ``make rl-study``.
+
+Review after the first full pass
+--------------------------------
+
+Once every part existed, the whole design was read again: a clean-clone sign-off run, the schematics and their flattened netlists, the benches, and the RTL with a Yosys synthesis and an OpenSTA run at the slow corner. The logic, model and budget findings that the logic's restructuring answers are below. The analog findings of the same review (PL-1, AN-1 to AN-5, PR-1, PR-3, PR-4) and the model's MD-1, MD-3 and MD-4 belong to work that is not done yet and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LG-1
+     - The scan's 64 counts of 32 bits were reset flops behind a 64:1 read mux, 10,300 of 13,434 synthesised cells, and the routed 21,699 cells cost about 6,500 CPU s of flow.
+     - high
+     - 33 saturating 16-bit counts (offsets 0 to 32) in a store without reset, cleared by a mask of written codes at walk start and read through a registered index. Both clamp ends are limited to 32.
+     - ``test_count_store_saturates_and_reads_unwritten_codes_as_zero``, logic bench case ``register_port``, and the ``flow`` bench's cell count and CPU seconds ({FLOWCELLS}).
+   * - LG-2
+     - The scan's 33-bit add and 40-bit multiply-compare and the checker's 16-term popcount into a 33-bit add ran in one word, -3.38 and -1.96 ns at the slow corner.
+     - high
+     - Running sums of short adds with registered increments (``agarin_sum``) for the checker's error count, the scan count and 25 times it, the 1 % limit worked out at walk start, the checker's wrong bits registered before they are counted, and the dwell exponent capped at 16.
+     - ``test_running_sum_adds_exactly_and_saturates``, the checker tests, and the ``flow`` bench's slack rows.
+   * - LG-3
+     - The phase detector's vote was a 16-deep chain of increments in the half word between the pair registers and the vote register, -1.04 ns.
+     - high
+     - In the half word from the pair register the detector only decodes the triples and registers the net of each pair of them. In the word the eight nets are summed by a balanced tree, and only the sign (vote_up, vote_down) goes to the loop. The transition count is registered a word later.
+     - ``test_bbpd_votes_later_for_an_early_clock``, the latency tests, and the ``flow`` bench's slack rows.
+   * - LG-4
+     - State, gain shift, step add, clamp, phase add, offset add and decode ran in one word, -2.15 ns, and one more register stage would break the four-word latency.
+     - high
+     - Registered gain magnitudes and three clamped step candidates from the previous word's integrator, every next value prepared for each of the three votes so that the vote only selects, the phase fraction split at bit 8 with the lower carry entering a word later, and the edge code moving by -1, 0 or +1. Each decoder prepares the signs of its code and both neighbours, and the weights are decoded on wck fall.
+     - ``test_loop_moves_each_code_at_most_one_a_word``, ``test_pi_decode_matches_code_table``, ``test_latency_from_capture_to_interpolator_code`` (2 words to the codes, 2.5 to the weights, bound 4) and the ``flow`` bench's slack rows.
+   * - LG-5
+     - The word reset was released on the ck2 rise that makes wck fall, which clocks the weight registers, and the SDC let each code group arrive 625 ps after its edge.
+     - medium
+     - A word-reset synchroniser on wck, released on the first wck rise, the word reset on control state only, the word reset taken out of the hold multicycle, and both code groups' output delays at 500 ps, so the sign-before-weight order is timed.
+     - The reset test (``reset_unknowns``), ``test_pi_decode_changes_sign_only_without_weight``, and the ``flow`` bench's hold rows with each corner also timed alone.
+   * - MD-2
+     - The scan's end codes were counted while the loop coasted on the held integrator, so their counts were not of a tracked phase, and the scan ran at 0 ppm only.
+     - medium
+     - During a walk the phase detector takes its data bits from a reference, so the proportional path stays on at every code. A short bench scans about 11 codes near the two edges at +200 ppm.
+     - ``test_latency_in_scan_mode``, logic bench cases ``tracking_scan_plus_200ppm`` and ``tracking_scan_minus_200ppm`` (edge code within the drift-line bound of 3 codes; their end-code band is a listed miss), the ``margin`` bench and the ``margin_ppm`` bench (``margin_scan_ppm`` row).
+   * - PR-2
+     - The checker drops sync at 6 errors a word and needs 64 clean words to regain it, so it cannot be the detector's reference at a failing code.
+     - high
+     - ``agarin_prbs_ref`` is loaded from a clean word of the synchronised checker at the walk's home, runs free for the whole walk, drives the detector's data input and gives the walk's error comparison, one count a line error. With no clean word within 1,024 words the walk ends with cause 7.
+     - ``test_reference_meets_the_data_in_the_same_word`` (PRBS7 and PRBS15, through a garbled stretch that drops the checker's sync) and ``test_latency_in_scan_mode``.
+   * - PR-5
+     - A +200 ppm scan inside the margin bench would add about 880 CPU s, and the plan's estimate put CI near 80 minutes before the later work adds anything.
+     - medium
+     - The +200 ppm width comes from its own short bench (two walks of about 5 codes at 2^14 words), and the README's cost section gives each bench's and fault's CPU seconds, the CI estimate and the room left for the later work.
+     - ``margin_ppm`` bench printout and the README.

@@ -177,6 +177,24 @@ Walk to the clamp end pulled the loop off lock
 Skewed-eye case out of reach of acquire
    With 27 ps of data skew, the data sample at the acquire offset of 16 lay in the crossing, so the phase detector had no good data to vote with and the logic bench's skewed-eye case ended with cause "no lock". With 25 ps, offset 16 sits on the eye's edge, acquire locks, the first probe times out and a later one passes.
 
+Coasting at the walk's end codes
+   While the walk sat at a code over the 1 % limit, the proportional path stopped and the phase coasted on the held integrator, 61 to 67 codes of drift at the lowest code of the margin scan at tt, so the end codes' counts were not of a tracked phase. The phase detector now takes its data bits from a free-running PRBS reference loaded at the walk's home, the proportional path stays on, and in the logic bench's tracking-scan cases the edge code stayed within 1.41 codes of the drift line at +200 ppm and 1.43 codes at -200 ppm (commit 2c566a9).
+
+End codes of the tracking scans under their band
+   The tracking-scan cases were written for end codes at 10 to 50 % BER, and their end codes came at 1.1 to 6.2 %. The walk stops at the first code over 1 %, and on the tt model set the PRBS7 eye's wall, smeared by one code of drift between code steps, rises from under 1 % to about 12 % at most over one code. A replay of the scans' edge codes through the model found both ends in the band only at 3.5 to 4.5 times the specified swing, which was not adopted. The band stays in both cases as a listed miss on the pending list, and their logic checks pass.
+
+Vote and loop select too deep for the word
+   The first restructured loop path missed setup by 367 ps at placement at the slow corner (ideal clocks): the vote's sum of eight registered pair nets took about 700 ps through ten levels of full adders, and synthesis folded adds behind the vote select, leaving about 500 ps of logic after it. The adopted RTL keeps the pair nets in the half word and the balanced tree in the word. A second attempt (branch looptiming, commit 82ffba5, not adopted) registered the pair nets as thermometer codes, summed them in AND-OR terms, and prepared every next state of the loop and decoders for each of three one-hot votes: the vote and decoder paths then met at placement (+0.9 to +85 ps), but the integrator's candidate adds still missed by 231 ps, the cells rose to 9,993, and the rtl_lane_tb testbench took 335 CPU s for 20,000 words against 42 s for the adopted RTL, which would have put the logic and margin benches far past their time-outs.
+
+Combinational read port
+   The register port read combinationally, so addr to rdata had the 400 ps left between the host's 300 ps budgets on each side. It missed by 52 ps at placement, and the flow's setup repair after the clock tree stayed at -360 ps on rdata for more than 1,300 iterations. rdata is now a register loaded on wck rise, so a read returns a word after its address.
+
+Scan counts past the 1 % stop
+   With the loop tracking at the end codes, the first code past the 1 % stop can sit at up to about 50 %, while a 16-bit count at a 2^16-word dwell saturates at about 6.25 %. A saturated count is a lower bound, so the counted and the model's bathtubs are both held at the saturation rate, as both are floored at half an error at the low end.
+
+Walk words with the registered offset target
+   The loop registers its clamped offset target, so the offset follows a new target a word later, and the scan unit test's word count rose by one word a code. Its bound now counts that word.
+
 Flow
 ----
 
@@ -193,7 +211,10 @@ Metric reports ran for minutes
    The flow's stock metric reports took about 6 minutes at each step, because rstb clears the registers that gate wck and so reaches the clock ahead of the port budgets' reference pin. They are skipped (``SKIP_REPORT_METRICS = 1``), and the final hook writes the area and each corner's worst slack.
 
 Setup at the slow corner
-   The routed logic misses setup by 2.19 ns at the slow corner and 0.45 ns at the fast one (flow run at commit 8a1cada). The scan walk's 1 % error-limit multiply and compare, the interpolator decode, the loop and the PRBS checker's error count take up to 3.2 ns at the slow corner, against a 1 ns word. Setup repair after the tree, over every failing endpoint, over the worst 5 % and over the worst one, moved the slow-corner slack only from -1.98 to -1.87 ns in more than five minutes each. The RTL needs pipelining, which was not done, and the rows are open.
+   The routed logic missed setup by 2.19 ns at the slow corner and 0.45 ns at the fast one (flow run at commit 8a1cada). The scan walk's 1 % error-limit multiply and compare, the interpolator decode, the loop and the PRBS checker's error count took up to 3.2 ns at the slow corner, against a 1 ns word. Setup repair after the tree, over every failing endpoint, over the worst 5 % and over the worst one, moved the slow-corner slack only from -1.98 to -1.87 ns in more than five minutes each. The statistics were then taken off the loop path and the loop path was restructured (see Logic above).
+
+Setup repair after the tree on the restructured RTL
+   With setup repair after the tree switched on (commit abfca7b), the flow's repair stayed at -181 to -177 ps on loop.data_code and loop.high_below for 827 iterations in about six minutes. It was switched off again, since it bought 4 ps at the cost of the flow's run time.
 
 Wire load
 ---------

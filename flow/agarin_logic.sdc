@@ -64,6 +64,11 @@ set_multicycle_path -hold 1 -start \
     -from [get_cells {deser.early_word* deser.late_word*}] \
     -rise_to [get_clocks wck]
 
+# the word reset's clear (a ck2 copy of rstb) is released two ck2 rises before wck first rises,
+# so the removal check against a wck edge at that ck2 rise describes an edge that does not exist;
+# its recovery check stays
+set_false_path -hold -to [get_pins {deser.word_rst_n*/RESETN}]
+
 # rstb is asynchronous (ready in the deserialiser synchronises its release), so it keeps a
 # bound of one ck2 period to every clear pin instead of a hold check
 set_max_delay -ignore_clock_latency 500 -from [get_ports rstb]
