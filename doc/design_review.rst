@@ -202,12 +202,12 @@ Once every part existed, the whole design was read again: a clean-clone sign-off
      - The scan's 64 counts of 32 bits were reset flops behind a 64:1 read mux, 10,300 of 13,434 synthesised cells, and the routed 21,699 cells cost about 6,500 CPU s of flow.
      - high
      - 33 saturating 16-bit counts (offsets 0 to 32) in a store without reset, cleared by a mask of written codes at walk start and read through a registered index. Both clamp ends are limited to 32.
-     - ``test_count_store_saturates_and_reads_unwritten_codes_as_zero``, logic bench case ``register_port``, and the ``flow`` bench's cell count and CPU seconds ({FLOWCELLS}).
+     - ``test_count_store_saturates_and_reads_unwritten_codes_as_zero``, logic bench case ``register_port``, and the ``flow`` bench's cell count and CPU seconds (11,602 routed cells and 5,673 CPU seconds in the flow run at commit 991da96, against 21,699 cells and 6,542 CPU seconds before; the flow is still over its 2,000 CPU second budget).
    * - LG-2
      - The scan's 33-bit add and 40-bit multiply-compare and the checker's 16-term popcount into a 33-bit add ran in one word, -3.38 and -1.96 ns at the slow corner.
      - high
      - Running sums of short adds with registered increments (``agarin_sum``) for the checker's error count, the scan count and 25 times it, the 1 % limit worked out at walk start, the checker's wrong bits registered before they are counted, and the dwell exponent capped at 16.
-     - ``test_running_sum_adds_exactly_and_saturates``, the checker tests, and the ``flow`` bench's slack rows.
+     - ``test_running_sum_adds_exactly_and_saturates``, the checker tests, and the ``flow`` bench's slack rows (the statistics' paths met at the flow run of commit 991da96).
    * - LG-3
      - The phase detector's vote was a 16-deep chain of increments in the half word between the pair registers and the vote register, -1.04 ns.
      - high

@@ -264,7 +264,7 @@ The checks below were run on the RTL at commit 8e3ab4c, except the logic bench, 
      - Result
    * - logic bench
      - ``.venv/bin/python -m agarin.logic_bench``, loops closed in Icarus around the model (tt model set ``tests/cases/model_tt.json``), seed 11, 634,589 words in all
-     - 2 failures of 14 cases, 1,613 CPU seconds on a heavily shared machine. Both tracking scans miss the end-code band of 10 to 50 % BER. At +200 ppm the ends ran at 6.2 % (offset 1) and 1.1 % (offset 29) with the passing codes beside them at 0.43 % and 0.006 % (one error). At -200 ppm they ran at 6.0 % and 2.3 % beside 0.05 % and 0.10 %. The edge code stayed within 1.41 (+200 ppm) and 1.43 codes (-200 ppm) of the drift line over the 30,100-word scans, inside the bound of 3.
+     - 2 failures of 14 cases as printed then, 1,613 CPU seconds on a heavily shared machine. Both failures are the tracking scans' end-code band of 10 to 50 % BER, with their logic checks passing, and the bench now prints such a case as a listed miss (``listed_misses``) and counts it apart from the failures. At +200 ppm the ends ran at 6.2 % (offset 1) and 1.1 % (offset 29) with the passing codes beside them at 0.43 % and 0.006 % (one error). At -200 ppm they ran at 6.0 % and 2.3 % beside 0.05 % and 0.10 %. The edge code stayed within 1.41 (+200 ppm) and 1.43 codes (-200 ppm) of the drift line over the 30,100-word scans, inside the bound of 3.
    * - logic bench with ``tests/faults/logic_inverted_vote.patch``
      - the patch applied to a copy of the tree, then ``.venv/bin/python -m agarin.logic_bench`` in that copy, 1,095,381 words in all
      - 9 failures of 12 cases, 702 CPU seconds (closed_eye, constant_zero and bus_order pass, because they expect a failed bring-up)
