@@ -50,15 +50,15 @@ Every row of the specification at every corner, with its limit, is below, from t
 | logic_cases | ≥ 6 | 14 * |  |  |  |  | cases run, calibration failure among them |
 | reset_unknowns | ≤ 0 | 0 |  |  |  |  | Icarus reset test |
 | reset_outputs | ≥ 1 | 2,150 |  |  |  |  | Icarus reset test |
-| setup_slack_slow | ≥ 0 ns | -0.344 (open) * |  |  |  |  | routed logic, stock OpenROAD flow, 5 % derate |
-| setup_slack_fast | ≥ 0 ns | -0.056 (open) * |  |  |  |  | routed logic, stock OpenROAD flow, 5 % derate |
-| hold_slack_slow | ≥ 0 ns | 0.035 * |  |  |  |  | routed logic, stock OpenROAD flow, 5 % derate |
-| hold_slack_fast | ≥ 0 ns | 0.017 * |  |  |  |  | routed logic, stock OpenROAD flow, 5 % derate |
+| setup_slack_slow | ≥ 0 ns | -0.345 (open) * |  |  |  |  | routed logic, stock OpenROAD flow, 5 % derate |
+| setup_slack_fast | ≥ 0 ns | -0.057 (open) * |  |  |  |  | routed logic, stock OpenROAD flow, 5 % derate |
+| hold_slack_slow | ≥ 0 ns | 0.034 * |  |  |  |  | routed logic, stock OpenROAD flow, 5 % derate |
+| hold_slack_fast | ≥ 0 ns | 0.020 * |  |  |  |  | routed logic, stock OpenROAD flow, 5 % derate |
 | route_violations | ≤ 0 | 0 * |  |  |  |  | routed logic |
 | flow_derate | ≥ 5 % | 5 |  |  |  |  | derate applied, early and late, in the flow's timing |
 | margin_scan_ppm (project) | ≤ 2 codes | 0.100 * |  |  |  |  | model, +200 ppm, 262,144 bits a code |
 
-Starred figures: logic_bench and logic_cases from the logic bench at commit f16c388 (14 cases over 634,589 words; that run printed 2 failures, the two tracking scans short of their end-code band with their logic checks passing, and the bench now prints such a case as a listed miss rather than a failure); the flow rows from the flow run at commit 991da96 (11,602 cells, 2,986 um2, 0 route violations), with the hold slacks timed again on that layout with the word reset's removal check taken out, as the SDC of commit 415cfd5 does (-0.408 and -0.448 ns before, all of it on that one endpoint); margin_scan_ppm from the `margin_ppm` bench at commit e21d83b. The margin bench was not run to its end on the restructured logic: a run at commit 8cbef2d stopped at its 50-minute time-out on a machine shared with four other jobs.
+Starred figures: logic_bench and logic_cases from the logic bench at commit f16c388 (14 cases over 634,589 words; that run printed 2 failures, the two tracking scans short of their end-code band with their logic checks passing, and the bench now prints such a case as a listed miss rather than a failure); the flow rows from the flow run at commit 415cfd5 (11,597 cells, 2,986 um2, 0 route violations; the run at commit 991da96, without the SDC's exception on the word reset's removal check, had hold at -0.408 and -0.448 ns, all of it on that one endpoint); margin_scan_ppm from the `margin_ppm` bench at commit e21d83b. The margin bench was not run to its end on the restructured logic: a run at commit 8cbef2d stopped at its 50-minute time-out on a machine shared with four other jobs.
 
 The lane bench at each corner, from the clean-clone CI run of commit fea486b (schematic), whose lane figures equal those of the run of commit fa63a9f. Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate. The capture margins are the worst over every edge code and every offset of the logic's clamp, and the bus launch is q's change about the nearest ck2 fall.
 
@@ -72,7 +72,7 @@ The lane bench at each corner, from the clean-clone CI run of commit fea486b (sc
 
 Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.73 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error. The estimate stops at 1e-30, so 30 is printed at every corner, for +-200 ppm with 0.2 UIpp and with 0.35 UIpp of sinusoidal jitter at 10 MHz (4 closed loops of 110,000 tracked words a corner, phase error 0.15 to 0.19 UIpp at 0.2 UIpp and 0.29 to 0.34 UIpp at 0.35 UIpp). The stretch rows are met: return loss at least 11 dB at every corner (12.04 dB at ss_cold is the least) and the BER estimate under 0.35 UIpp.
 
-The logic goes through the kit's stock OpenROAD flow on asap7 by `flow/run.py` (the `flow` bench, `make flow`), with ck2 at 2 GHz, the word clock generated after the divide-by-2 register and a 5 % derate early and late. Because a generated clock's latency mixes the corners when both are loaded in one timing session, the script then times the final layout again at each corner alone and prints those slacks and each corner's five worst hold endpoints beside the rows' figures. The logic was restructured so that every statistic (scan counts, the 1 % limit, the checker's error count) is a registered running sum off the loop path, the scan keeps 33 saturating 16-bit counts without reset, the phase detector registers pair nets in the half word and gives only its vote's sign to the loop, the loop selects precomputed next states, and the register read is registered. In the flow run at commit 991da96 it routed 11,602 cells on 2,986 um2 with no routing violation (21,699 cells and 5,201 um2 before), with setup slack -0.344 ns at the slow corner and -0.056 ns at the fast one (-2.19 and -0.45 ns before). The remaining setup misses are the loop's candidate adds (integrator and phase fraction) behind the vote. Hold missed only at the word reset's removal check, whose clear is released while wck is stopped. The SDC of commit 415cfd5 takes that check out, and the same layout then gives +0.035 and +0.017 ns. The flow's own `make lvs` fails as installed, so it is not run.
+The logic goes through the kit's stock OpenROAD flow on asap7 by `flow/run.py` (the `flow` bench, `make flow`), with ck2 at 2 GHz, the word clock generated after the divide-by-2 register and a 5 % derate early and late. Because a generated clock's latency mixes the corners when both are loaded in one timing session, the script then times the final layout again at each corner alone and prints those slacks and each corner's five worst hold endpoints beside the rows' figures. The logic was restructured so that every statistic (scan counts, the 1 % limit, the checker's error count) is a registered running sum off the loop path, the scan keeps 33 saturating 16-bit counts without reset, the phase detector registers pair nets in the half word and gives only its vote's sign to the loop, the loop selects precomputed next states, and the register read is registered. In the flow run at commit 415cfd5 it routed 11,597 cells on 2,986 um2 with no routing violation (21,699 cells and 5,201 um2 before), with setup slack -0.345 ns at the slow corner and -0.057 ns at the fast one (-2.19 and -0.45 ns before), and hold slack +0.034 and +0.020 ns (with each corner alone: setup -0.345 and -0.071 ns, hold +0.034 and +0.021 ns). The remaining setup misses are the loop's candidate adds (integrator and phase fraction) behind the vote. In the run at commit 991da96 hold missed only at the word reset's removal check, whose clear is released while wck is stopped, and the SDC now takes that check out. The flow's own `make lvs` fails as installed, so it is not run.
 
 The crossed-corner study (doc/crossed_corners.rst) found the CTLE output common mode outside its 0.45 to 0.52 V design range and the CTLE bias current 6.1 % high at crossings of process, supply and R and C spread. The CTLE tails and diode and the bias mirrors are now series stacks of two l=20n devices, and every study row is met at every crossing. The wire-load study (doc/wire_load.rst, cwire doubled to 0.30 fF) found every row met, with the slow-corner interpolator curves needing five cycles a code to settle, which four design attempts did not mend without other harm.
 
@@ -88,7 +88,7 @@ Three planted faults are patches that `signoff run` applies to a copy: the phase
 
 A transistor lane bit costs 2.87 to 3.18 CPU seconds in the lane benches of the clean-clone CI run of commit fea486b (2.98 to 3.35 in the run of fa63a9f), with the whole sign-off sharing the machine (199 UI simulated a corner), against the architecture's target of 3, which ss_hot and ff_cold exceed. Sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit are used throughout. A lane bench at one corner costs about 1,000 CPU seconds in all, of which about 450 are the block measurements (both interpolator curves, the full-swing step and the noise) that the model is built from. The model costs about 100 us a word and the exchange with Icarus about 360 us a word, so the margin bench's 1.9 million words take about 880 CPU seconds on top of its block measurements (1,386 and 1,438 CPU seconds in all in two CI runs).
 
-The flow is the other large cost. On the restructured logic (flow run at commit 991da96, 11,602 cells) it took 1,149 s of flow steps and 5,673 CPU seconds, most of it in detailed routing, against the budget of 2,000 CPU seconds, so halving the cells did not halve the routing. The restructured logic also costs about twice as much a word in Icarus: the RTL lane testbench (`tests/cases/rtl_lane_tb.sv`, 20,000 words) takes 42 CPU seconds against 22 for the RTL of commit 5057e6a, and the cocotb exchange rose from about 360 to 900 to 2,200 us a word on a shared machine, which lengthens every bench that closes the loop in Icarus.
+The flow is the other large cost. On the restructured logic (flow run at commit 991da96, 11,602 cells) it took 1,149 s of flow steps and 5,673 CPU seconds on an otherwise quiet machine (6,061 CPU seconds at commit 415cfd5 beside a CI run), most of it in detailed routing, against the budget of 2,000 CPU seconds, so halving the cells did not halve the routing. The restructured logic also costs about twice as much a word in Icarus: the RTL lane testbench (`tests/cases/rtl_lane_tb.sv`, 20,000 words) takes 42 CPU seconds against 22 for the RTL of commit 5057e6a, and the cocotb exchange rose from about 360 to 900 to 2,200 us a word on a shared machine, which lengthens every bench that closes the loop in Icarus.
 
 CPU seconds of each bench and fault, as last measured (the run is named; figures from the clean-clone CI run of commit fea486b are for the logic before its restructuring):
 
