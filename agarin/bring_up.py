@@ -200,12 +200,24 @@ def parse_result(folder):
         reset_values=data["reset_values"], reads=reads, folder=folder)
 
 
-def _runner():
+SIMULATORS = ("verilator", "icarus")
+
+# Verilator runs the closed loop about eighteen times faster than Icarus a word (140 against
+# 2,550 us of exchange on the tt model set), and gives the same codes word for word. Icarus
+# stays for the unit tests and the reset test, which need four-state values.
+SIMULATOR = "verilator"
+
+VERILATOR_ARGS = ["--timing", "--x-assign", "0", "--x-initial", "0", "-Wno-fatal"]
+
+
+def _runner(simulator):
     from cocotb_tools.runner import get_runner
 
+    if simulator not in SIMULATORS:
+        raise HarnessError(f"unknown simulator {simulator}")
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
-    return get_runner("icarus")
+    return get_runner(simulator)
 
 
 def sources():
@@ -217,23 +229,38 @@ def sources():
     return files + [WRAPPER]
 
 
-def compile_rtl(folder):
+def compile_rtl(folder, simulator=SIMULATOR):
     """Build the word bench with the RTL once into folder/build; returns that folder."""
     build = Path(folder) / "build"
     build.mkdir(parents=True, exist_ok=True)
+    marker = build / "simulator"
+    marker.unlink(missing_ok=True)
     log = build / "build.log"
+    options = {"build_args": VERILATOR_ARGS, "timescale": ("1ps", "1ps")} if simulator == "verilator" else {}
     try:
-        _runner().build(sources=sources(), hdl_toplevel=TOP, build_dir=build, always=True, log_file=log)
+        _runner(simulator).build(sources=sources(), hdl_toplevel=TOP, build_dir=build, always=True, log_file=log,
+                                 **options)
     except (RuntimeError, SystemExit) as error:
-        raise HarnessError(f"Icarus could not build the word bench ({error}); see {log}") from None
+        raise HarnessError(f"{simulator} could not build the word bench ({error}); see {log}") from None
+    marker.write_text(simulator + "\n")
     return build
+
+
+def built_with(build):
+    marker = Path(build) / "simulator"
+    if not marker.is_file():
+        raise HarnessError(f"{build} holds no built word bench")
+    simulator = marker.read_text().strip()
+    if simulator not in SIMULATORS:
+        raise HarnessError(f"{marker}: unknown simulator {simulator!r}")
+    return simulator
 
 
 def bring_up(blocks, *, ppm=0.0, sj_uipp=0.0, sj_hz=10e6, seed, clamp=lane_codes.CLAMP, pattern="prbs7", max_words,
              folder, build=None, gains=None, amplitude=1.0, data_skew_ps=0.0, block_words=1024,
              settle_words=2048, after_words=0, scan_exponent=None, scan_max_words=0, bus_swaps=(),
              manual_offset=None, read_at_reset=(), read_at_end=(), trace_every=1):
-    """Bring the RTL up on the model of one corner in Icarus and return what it ended with.
+    """Bring the RTL up on the model of one corner and return what it ended with.
 
     blocks is a model.blocks.Blocks or the path of its JSON. The loop exchanges once a word, so
     the codes that the RTL drives set the model's next word with the RTL's own latency.
@@ -281,9 +308,10 @@ def bring_up(blocks, *, ppm=0.0, sj_uipp=0.0, sj_hz=10e6, seed, clamp=lane_codes
 
     log = folder / "sim.log"
     try:
-        _runner().test(test_module="tb.closed_loop", hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build, test_dir=folder,
-                       extra_env={"AGARIN_LOOP_CONFIG": str(config_path.resolve())}, seed=seed,
-                       results_xml=str((folder / "results.xml").resolve()), log_file=log)
+        _runner(built_with(build)).test(test_module="tb.closed_loop", hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
+                                        build_dir=build, test_dir=folder,
+                                        extra_env={"AGARIN_LOOP_CONFIG": str(config_path.resolve())}, seed=seed,
+                                        results_xml=str((folder / "results.xml").resolve()), log_file=log)
     except (RuntimeError, SystemExit) as error:
         raise HarnessError(f"the cocotb run failed ({error}); see {log}") from None
     check_results_xml(folder / "results.xml")

@@ -2,7 +2,7 @@ import resource
 
 
 def cpu_seconds():
-    """User plus system CPU of this process and of every child it has waited for (ngspice, Icarus)."""
+    """User plus system CPU of this process and of every child it has waited for (ngspice, the logic simulator)."""
     total = 0.0
     for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
         usage = resource.getrusage(who)

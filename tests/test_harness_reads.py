@@ -9,20 +9,27 @@ from agarin import bring_up
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("Icarus (iverilog, vvp) is not installed")
-    return bring_up.compile_rtl(tmp_path_factory.mktemp("reads"))
+TOOLS = {"verilator": ("verilator",), "icarus": ("iverilog", "vvp")}
+
+
+@pytest.fixture(scope="module", params=bring_up.SIMULATORS)
+def build(request, tmp_path_factory):
+    missing = [tool for tool in TOOLS[request.param] if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"{request.param} is not installed ({', '.join(missing)})")
+    return bring_up.compile_rtl(tmp_path_factory.mktemp("reads"), simulator=request.param)
 
 
 def session(build, folder, read_words):
     result = folder / "reads.json"
     try:
-        bring_up._runner().test(test_module="tests.cases.harness_reads", hdl_toplevel=bring_up.TOP,
-                                hdl_toplevel_lang="verilog", build_dir=build, test_dir=folder,
-                                extra_env={"AGARIN_READS_RESULT": str(result), "AGARIN_READ_WORDS": str(read_words)},
-                                results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
+        bring_up._runner(bring_up.built_with(build)).test(test_module="tests.cases.harness_reads", hdl_toplevel=bring_up.TOP,
+                                                         hdl_toplevel_lang="verilog", build_dir=build,
+                                                         test_dir=folder,
+                                                         extra_env={"AGARIN_READS_RESULT": str(result),
+                                                                    "AGARIN_READ_WORDS": str(read_words)},
+                                                         results_xml=str(folder / "results.xml"),
+                                                         log_file=folder / "sim.log")
     except (RuntimeError, SystemExit) as error:
         raise bring_up.HarnessError(f"the cocotb run failed ({error})") from None
     bring_up.check_results_xml(folder / "results.xml")
