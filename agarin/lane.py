@@ -307,7 +307,9 @@ def margin_figures(clock_curves, ts, td, choice, clamp=codes.CLAMP):
 
 
 def block_measurements(corner):
-    measured = measure.measure_blocks(corner, workers=BLOCK_WORKERS)
+    measured, source = measure.shared_blocks(corner, workers=BLOCK_WORKERS)
+    print(f"blocks: measured at {corner.name} in this run" if source is None
+          else f"blocks: {source}, measured at {corner.name} by another bench of this run")
     measured.save(corner.folder / "blocks.json")
     for name, value in measure.figures(measured).items():
         print(f"blocks_{name} = {value:.6g}")

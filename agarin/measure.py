@@ -1,4 +1,6 @@
 import argparse
+import fcntl
+import hashlib
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from agarin import bench_pi, bench_slicer, cpu, pulse, spice, transmitter
+from model import blocks as model_blocks
 from model.blocks import Blocks
 
 NOISE_LOW = 1e6
@@ -156,6 +159,54 @@ def measure_blocks(corner, workers=3):
                "step_tail_vds_min_mv": step.tail_vds_min_mv, "tail_vdsat_mv": step.tail_vdsat_mv,
                "slicer_clock_to_q_ps": timing.clock_to_q * 1e12, "noise_band_hz": [NOISE_LOW, NOISE_HIGH]},
     )
+
+
+# shared measurements
+
+ROOT = Path(__file__).resolve().parent.parent
+STORE = "blocks"
+
+
+def netlist_text(path):
+    """The netlist without its comment lines, which name the bench that wrote it."""
+    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*"))
+
+
+def blocks_key(corner):
+    digest = hashlib.sha256()
+    digest.update(f"{corner.name} {float(corner.vdd)!r}\n".encode())
+    digest.update(Path(corner.header).read_bytes())
+    digest.update(netlist_text(corner.netlist).encode())
+    for source in sorted((ROOT / "agarin").glob("*.py")) + sorted((ROOT / "model").glob("*.py")):
+        digest.update(source.name.encode() + b"\0" + source.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def shared_blocks(corner, workers=3, store=None):
+    """Block measurements of a corner, made once for all the benches of one sign-off run.
+
+    The benches of a run sit side by side under one folder, so the first bench at a corner
+    measures and the others wait on its lock and read its file. The key covers the header, the
+    cells and the measurement code. Returns the blocks and the file they were read from, or
+    None when this call measured them.
+    """
+    check_corner(corner)
+    folder = Path(store) if store is not None else Path(corner.folder).resolve().parent.parent / STORE
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = f"{corner.name}_{blocks_key(corner)}"
+    path = folder / f"{stem}.json"
+    with open(folder / f"{stem}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            measured = model_blocks.load(path)
+            if measured.corner != corner.name:
+                raise MeasureError(f"{path} holds blocks of {measured.corner}, not {corner.name}")
+            return measured, path
+        measured = measure_blocks(corner, workers=workers)
+        partial = folder / f"{stem}.partial"
+        measured.save(partial)
+        partial.rename(path)
+        return measured, None
 
 
 def figures(blocks):

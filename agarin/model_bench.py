@@ -49,8 +49,9 @@ def block_measurements(corner, folder):
     else:
         from agarin import measure
 
-        measured = measure.measure_blocks(measure.corner_from_environment(), workers=SIMULATORS)
-        print(f"blocks: measured at {corner} in this run")
+        measured, source = measure.shared_blocks(measure.corner_from_environment(), workers=SIMULATORS)
+        print(f"blocks: measured at {corner} in this run" if source is None
+              else f"blocks: {source}, measured at {corner} by another bench of this run")
         for name, value in measure.figures(measured).items():
             print(f"{name} = {value:.6g}")
     if measured.corner != corner:
