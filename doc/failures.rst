@@ -195,6 +195,9 @@ Scan counts past the 1 % stop
 Walk words with the registered offset target
    The loop registers its clamped offset target, so the offset follows a new target a word later, and the scan unit test's word count rose by one word a code. Its bound now counts that word.
 
+Margin bench past its time-out
+   In the clean-clone CI run of commit 415cfd5 the margin bench had not finished after its 90 minutes, and the run passed its two-hour limit. The restructured logic cost about 2.4 ms a word in the exchange with Icarus, besides about 0.34 ms in the model, so the scan's 1.9 million words needed more than an hour alone. The closed-loop benches now build the word bench with Verilator, which gave the same trace word for word over a 6,065-word bring-up and costs 124 to 142 us a word in the exchange. The margin bench then took 1,386 CPU seconds and the logic bench 381 (``signoff sim`` at commits 0033636 and 757c4d3).
+
 Flow
 ----
 
