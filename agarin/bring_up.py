@@ -318,6 +318,18 @@ def bring_up(blocks, *, ppm=0.0, sj_uipp=0.0, sj_hz=10e6, seed, clamp=lane_codes
     return parse_result(folder)
 
 
+def print_costs(results):
+    """Words of a set of bring-ups and their model and exchange cost a word, as the benches print them."""
+    words = sum(result.words for result in results)
+    if words <= 0:
+        raise HarnessError("no words were run, so there is no cost a word")
+    model_seconds = sum(result.model_us_per_word * result.words for result in results) * 1e-6
+    exchange_seconds = sum(result.exchange_us_per_word * result.words for result in results) * 1e-6
+    print(f"words = {words}")
+    print(f"model_us_per_word = {1e6 * model_seconds / words:.1f}")
+    print(f"exchange_us_per_word = {1e6 * exchange_seconds / words:.1f}")
+
+
 def check_results_xml(path):
     path = Path(path)
     if not path.is_file():

@@ -161,9 +161,7 @@ def main():
           f"{result.done_word}, scan {result.scan_range[0]} to {result.scan_range[1]} in {result.scan_words} words")
     analyse(blocks, assumptions, result, record, folder, corner, clamp)
 
-    print(f"model_us_per_word = {result.model_us_per_word:.1f}")
-    print(f"exchange_us_per_word = {result.exchange_us_per_word:.1f}")
-    print(f"words = {result.words}")
+    bring_up.print_costs([result])
     cpu.report()
 
 

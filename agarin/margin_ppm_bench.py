@@ -217,13 +217,8 @@ def main():
     print(f"model_width_codes = {margin.width(model_edges):.3f}")
     print(f"width_error_codes = {difference:.3f}")
 
-    words = sum(result.words for result in runs)
-    model_seconds = sum(result.model_us_per_word * result.words for result in runs) * 1e-6
-    exchange_seconds = sum(result.exchange_us_per_word * result.words for result in runs) * 1e-6
     print(f"scan_words = {sum(kept[side][0].scan_words for side in SIDES)}")
-    print(f"words = {words}")
-    print(f"model_us_per_word = {1e6 * model_seconds / words:.1f}")
-    print(f"exchange_us_per_word = {1e6 * exchange_seconds / words:.1f}")
+    bring_up.print_costs(runs)
     cpu.report()
 
 

@@ -105,7 +105,6 @@ def main():
         results = [job.result() for job in jobs]
 
     estimates = {}
-    words = model_seconds = exchange_seconds = 0.0
     for (name, ppm, sj_uipp, seed), result in zip(RUNS, results):
         eye_log_ber = ber_estimate(blocks, assumptions, result.histogram, eye)
         log_ber = run_log_ber(eye_log_ber, result.after_model_errors, result.after_model_bits)
@@ -128,16 +127,12 @@ def main():
         print(f"model_bits_{name} = {result.after_model_bits}")
         print(f"log10_ber_eye_{name} = {eye_log_ber:.2f}")
         print(f"log10_ber_{name} = {log_ber:.2f}")
-        words += result.words
-        model_seconds += result.model_us_per_word * result.words * 1e-6
-        exchange_seconds += result.exchange_us_per_word * result.words * 1e-6
 
     for line in assumptions.lines(blocks):
         print(line)
     print(f"ber_exponent = {worse_exponent(estimates[name] for name in estimates if name.endswith('sj020')):.2f}")
     print(f"ber_exponent_sj035 = {worse_exponent(estimates[name] for name in estimates if name.endswith('sj035')):.2f}")
-    print(f"model_us_per_word = {1e6 * model_seconds / words:.1f}")
-    print(f"exchange_us_per_word = {1e6 * exchange_seconds / words:.1f}")
+    bring_up.print_costs(results)
     cpu.report()
 
 

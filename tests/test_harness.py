@@ -226,3 +226,23 @@ def test_good_results_xml(tmp_path):
     path = tmp_path / "results.xml"
     path.write_text('<testsuite><testcase name="closed_loop"/></testsuite>')
     bring_up.check_results_xml(path)
+
+
+def test_costs_weigh_each_run_by_its_words(capsys):
+    from types import SimpleNamespace
+
+    runs = [SimpleNamespace(words=1000, model_us_per_word=100.0, exchange_us_per_word=50.0),
+            SimpleNamespace(words=3000, model_us_per_word=200.0, exchange_us_per_word=10.0)]
+    for order in (runs, runs[::-1]):
+        bring_up.print_costs(order)
+        printed = capsys.readouterr().out.splitlines()
+        assert printed == ["words = 4000", "model_us_per_word = 175.0", "exchange_us_per_word = 20.0"]
+
+
+def test_costs_of_no_words_fail():
+    from types import SimpleNamespace
+
+    with pytest.raises(bring_up.HarnessError):
+        bring_up.print_costs([])
+    with pytest.raises(bring_up.HarnessError):
+        bring_up.print_costs([SimpleNamespace(words=0, model_us_per_word=1.0, exchange_us_per_word=1.0)])
