@@ -1,5 +1,8 @@
 """Phase interpolator curves: clock arrivals at every code at the real loads, INL, monotonicity and duty cycle."""
+import fcntl
+import hashlib
 import os
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -54,6 +57,7 @@ class PiCurve:
     arrivals: dict
     falls: dict
     supply_current: np.ndarray
+    stored: Path = None
 
     @property
     def mean_supply_current(self):
@@ -255,12 +259,92 @@ def schedule(count, settle_cycles=SETTLE_CYCLES, dwell_cycles=DWELL_CYCLES, peri
     return ends[:-1], ends
 
 
+# shared curves
+
+SOURCES = ("bench_pi.py", "clocks.py", "pi_code.py", "spice.py")
+
+
+def subcircuits(netlists):
+    """Each .subckt block of the netlists, by name."""
+    found = {}
+    for netlist in netlists:
+        name, lines = None, []
+        for line in Path(netlist).read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".subckt" and len(words) > 1:
+                name, lines = words[1], [line]
+            elif name is not None:
+                lines.append(line)
+                if words and words[0].lower() == ".ends":
+                    found[name] = "\n".join(lines)
+                    name = None
+        if name is not None:
+            raise SpiceError(f"{netlist}: .subckt {name} has no .ends")
+    return found
+
+
+def instantiated(text):
+    """Subcircuit names of the X lines of a netlist text."""
+    names = set()
+    for line in text.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "Xx":
+            names.add(words[-1])
+    return names
+
+
+def deck_key(deck, header, netlists):
+    """A key of what a deck simulates: its own lines, the header and each subcircuit it reaches."""
+    cells = subcircuits(netlists)
+    own = "\n".join(line for line in deck.splitlines() if not line.lower().startswith(".include"))
+    reached, pending = {}, instantiated(own)
+    while pending:
+        name = pending.pop()
+        if name in reached:
+            continue
+        if name not in cells:
+            raise SpiceError(f"the deck uses {name}, which no netlist defines")
+        reached[name] = cells[name]
+        pending |= instantiated(cells[name]) - set(reached)
+    digest = hashlib.sha256(Path(header).read_bytes())
+    digest.update(own.encode())
+    for name in sorted(reached):
+        digest.update(reached[name].encode())
+    here = Path(__file__).resolve().parent
+    for source in SOURCES:
+        digest.update((here / source).read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def simulate_shared(deck, header, netlists, folder, data, store):
+    """Run a curve deck once for every bench of a sign-off run that needs it.
+
+    The first bench to take the lock simulates and leaves the waveform file in the store, and
+    the others copy it. Returns the stored file when it was simulated by another bench.
+    """
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    key = deck_key(deck, header, netlists)
+    kept = store / f"{key}.data"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file():
+            shutil.copyfile(kept, data)
+            return kept
+        spice.run(deck, folder, "pi_curve")
+        partial = store / f"{key}.partial"
+        shutil.copyfile(data, partial)
+        partial.rename(kept)
+        return None
+
+
 def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle_cycles=SETTLE_CYCLES,
-             dwell_cycles=None, measure_cycles=MEASURE_CYCLES, cell="agarin_pi", step=1e-12):
+             dwell_cycles=None, measure_cycles=MEASURE_CYCLES, cell="agarin_pi", step=1e-12, store=None):
     """Rise and fall arrivals of each output at every code, from one transient that steps through the codes.
 
     load is SPICE text on the nets ckp, ckn, vddload (its own supply, so that the cell's current
     excludes it) and 0. The supply current is the mean of the vdd pin over each code's timed cycles.
+    With a store folder, the transient is shared with the other benches that use the same store.
     """
     folder = Path(folder)
     if isinstance(netlists, (str, Path)):
@@ -278,7 +362,12 @@ def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / "pi_curve.data"
     data.unlink(missing_ok=True)
-    spice.run(code_deck(header, netlists, load, codes, changes, stop, data.name, outputs, cell, step), folder, "pi_curve")
+    deck = code_deck(header, netlists, load, codes, changes, stop, data.name, outputs, cell, step)
+    stored = None
+    if store is None:
+        spice.run(deck, folder, "pi_curve")
+    else:
+        stored = simulate_shared(deck, header, netlists, folder, data, store)
     waves = read_waveforms(data, stop)
 
     time = waves["time"]
@@ -298,7 +387,7 @@ def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle
     for end in ends:
         window = (time >= end - measure_cycles * PERIOD) & (time <= end)
         supply.append(-np.trapezoid(waves["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0]))
-    return PiCurve(codes, arrivals, falls, np.array(supply))
+    return PiCurve(codes, arrivals, falls, np.array(supply), stored)
 
 
 def pi_curves(corner):

@@ -119,10 +119,19 @@ def ctle_noise(corner):
 
 # interpolator curves
 
+def curve_store(corner):
+    """The folder beside the run's benches where their interpolator transients are kept."""
+    return Path(corner.folder).resolve().parent.parent / "curves"
+
+
 def pi_curve(corner, name):
     """One interpolator's curve with its own slicers (and the divider for the data PI) as load."""
     loads = dict(zip(("data", "edge"), bench_pi.pi_loads(corner)))
-    return bench_pi.pi_curve(corner.header, [corner.netlist], Path(corner.folder) / f"pi_{name}", loads[name])
+    curve = bench_pi.pi_curve(corner.header, [corner.netlist], Path(corner.folder) / f"pi_{name}", loads[name],
+                              store=curve_store(corner))
+    if curve.stored is not None:
+        print(f"blocks: the {name} interpolator's transient is {curve.stored}, simulated by another bench of this run")
+    return curve
 
 
 # everything the model takes from one corner

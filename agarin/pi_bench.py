@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from agarin import bench_pi, cpu
-from agarin.measure import MeasureError, check_corner
+from agarin.measure import MeasureError, check_corner, curve_store
 from agarin.measure import corner_from_environment as signoff_corner
 from agarin.spice import SpiceError
 
@@ -65,8 +65,12 @@ def measure(corner):
     curves, seconds = {}, {}
     for name, load in zip(("data", "edge"), bench_pi.pi_loads(corner)):
         before = cpu.cpu_seconds()
-        curves[name] = bench_pi.pi_curve(corner.header, [corner.netlist], corner.folder / f"pi_{name}", load)
+        curves[name] = bench_pi.pi_curve(corner.header, [corner.netlist], corner.folder / f"pi_{name}", load,
+                                         store=curve_store(corner))
         seconds[name] = cpu.cpu_seconds() - before
+        if curves[name].stored is not None:
+            print(f"{name} interpolator: transient {curves[name].stored}, simulated by another bench of this run, "
+                  f"so its CPU seconds are not in this bench")
     return curves, seconds
 
 

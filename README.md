@@ -2,7 +2,7 @@
 
 Agarin is a 16 Gb/s NRZ receiver slice for a port of a network-switch or retimer chip, on the ASAP7 predictive FinFET kit at 0.70 V (0.665 to 0.735 V) from -40 to 125 °C. The pad is terminated 2 x 50 ohm behind a series coil a line, a source-degenerated CTLE drives four StrongARM slicers clocked at half rate by two 6-bit phase interpolators, and TSPC demultiplexers bring the four 8 Gb/s streams to a 16-bit bus at 2 GHz. One UI is 62.5 ps. The analog blocks are xschem schematics simulated in ngspice. The logic (deserialiser, bang-bang CDR, PRBS7 and PRBS15 checker, offset walk and registers) is SystemVerilog, and the statistical-eye and word-by-word model is Python.
 
-The data phase is trained rather than assumed. The lane bench measures the blocks at its corner, builds the model from them, brings the RTL up on that model in Icarus, and then runs the transistor lane with the edge code and data offset that the RTL ended with. The sequencer finds the data offset by walking it with the PRBS checker until errors appear on each side, and the same walk with a longer dwell is the timing-margin scan.
+The data phase is trained rather than assumed. The lane bench measures the blocks at its corner, builds the model from them, brings the RTL up on that model in Verilator, and then runs the transistor lane with the edge code and data offset that the RTL ended with. The sequencer finds the data offset by walking it with the PRBS checker until errors appear on each side, and the same walk with a longer dwell is the timing-margin scan.
 
 ## Block diagram
 
@@ -110,7 +110,7 @@ By the architecture's rule (longest chain at one corner plus the total CPU over 
 
 ## Set-up and use
 
-The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE`, Python 3.11 and the `signoff` command, which is the project's sign-off. Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog, Verilator with a C++ compiler, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE`, Python 3.11 and the `signoff` command, which is the project's sign-off. Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Two commands do all the set-up (they make a virtual environment in `.venv` from `requirements.txt` and netlist every schematic first):
 
@@ -132,7 +132,7 @@ make test     # the tests
 | `model/` | statistical eye, word-by-word lane model, jitter and BER estimate |
 | `rtl/` | the logic, one module a file, top `agarin_logic` |
 | `flow/` | the logic through the stock OpenROAD flow on asap7: its configuration, SDC and run script |
-| `tb/` | the Icarus word bench and cocotb loop around the model, the reset test and the tt model set's generator |
+| `tb/` | the word bench and cocotb loop around the model (built with Verilator), the Icarus reset test and the tt model set's generator |
 | `benches/` | plain ngspice decks (return loss, slicer resolve, block design decks) and the front-end agreement bench |
 | `studies/` | the crossed-corner study, the return-loss attempts and the wire-load study, run outside CI |
 | `tests/` | pytest tests, test inputs in `tests/cases/` and the planted logic fault in `tests/faults/` |
