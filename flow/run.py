@@ -40,8 +40,10 @@ foreach corner $::env(CORNERS) {
 close $channel
 """
 
-# each corner is timed again with its own liberty alone, because with both corners loaded a
-# generated clock's latency mixes them. The parasitics are the flow's extraction (6_final.spef).
+# The rows take each corner timed in a session of its own. With both corners loaded, wck's
+# capture path through the gating register took fast-corner delays against slow-corner data
+# (commit 95d5527), so the mixed session's slacks are printed only beside them. The parasitics
+# are the flow's extraction (6_final.spef).
 CORNER_ALONE_TCL = """source $::env(PLATFORM_TCL)
 set corner $::env(AGARIN_CORNER)
 define_corners $corner
@@ -112,7 +114,7 @@ def read_corner_slack(path):
         for check in CHECKS:
             if (corner, check) not in slack:
                 raise FlowError(f"{path}: no {check} slack at the {corner} corner")
-            figures[f"{check}_slack_{corner}_ns"] = slack[corner, check] * unit / 1e-9
+            figures[f"{check}_slack_{corner}_mixed_ns"] = slack[corner, check] * unit / 1e-9
     return figures
 
 
@@ -156,7 +158,7 @@ def read_alone_slack(path, corner):
     if abs(worst[0][0] - slack["hold"]) > 1e-6 * max(1.0, abs(slack["hold"])):
         raise FlowError(f"{path}: worst hold endpoint {worst[0][0]} against worst hold slack {slack['hold']}")
     scale = unit / 1e-9
-    figures = {f"{check}_slack_{corner}_alone_ns": slack[check] * scale for check in CHECKS}
+    figures = {f"{check}_slack_{corner}_ns": slack[check] * scale for check in CHECKS}
     return figures, [(value * scale, pin) for value, pin in worst]
 
 
@@ -309,7 +311,7 @@ def main():
     for check in CHECKS:
         for corner in CORNERS:
             print(f"{check}_slack_{corner}_ns = {figures[f'{check}_slack_{corner}_ns']:.4f}")
-            print(f"{check}_slack_{corner}_alone_ns = {figures[f'{check}_slack_{corner}_alone_ns']:.4f}")
+            print(f"{check}_slack_{corner}_mixed_ns = {figures[f'{check}_slack_{corner}_mixed_ns']:.4f}")
     for corner in CORNERS:
         print(f"worst hold endpoints with the {corner} corner alone, ns")
         for value, pin in hold_endpoints[corner]:

@@ -14,25 +14,25 @@ spec.loader.exec_module(flow)
 # corner slack
 def test_corner_slack_in_ns_with_sign():
     figures = flow.read_corner_slack(CASES / "corner_slack.rpt")
-    assert figures["setup_slack_slow_ns"] == pytest.approx(0.0125)
-    assert figures["hold_slack_slow_ns"] == pytest.approx(0.03125)
-    assert figures["setup_slack_fast_ns"] == pytest.approx(0.140)
-    assert figures["hold_slack_fast_ns"] == pytest.approx(-0.0075)
+    assert figures["setup_slack_slow_mixed_ns"] == pytest.approx(0.0125)
+    assert figures["hold_slack_slow_mixed_ns"] == pytest.approx(0.03125)
+    assert figures["setup_slack_fast_mixed_ns"] == pytest.approx(0.140)
+    assert figures["hold_slack_fast_mixed_ns"] == pytest.approx(-0.0075)
 
 
 def test_corner_slack_follows_the_corner_not_the_order():
     figures = flow.read_corner_slack(CASES / "corner_slack_swapped.rpt")
-    assert figures["setup_slack_fast_ns"] == pytest.approx(0.0125)
-    assert figures["hold_slack_fast_ns"] == pytest.approx(0.03125)
-    assert figures["setup_slack_slow_ns"] == pytest.approx(0.140)
-    assert figures["hold_slack_slow_ns"] == pytest.approx(-0.0075)
+    assert figures["setup_slack_fast_mixed_ns"] == pytest.approx(0.0125)
+    assert figures["hold_slack_fast_mixed_ns"] == pytest.approx(0.03125)
+    assert figures["setup_slack_slow_mixed_ns"] == pytest.approx(0.140)
+    assert figures["hold_slack_slow_mixed_ns"] == pytest.approx(-0.0075)
 
 
 def test_corner_slack_in_ns_units(tmp_path):
     text = (CASES / "corner_slack.rpt").read_text().replace("time_unit 1e-12", "time_unit 1e-09")
     path = tmp_path / "corner_slack_ns.rpt"
     path.write_text(text)
-    assert flow.read_corner_slack(path)["setup_slack_fast_ns"] == pytest.approx(140)
+    assert flow.read_corner_slack(path)["setup_slack_fast_mixed_ns"] == pytest.approx(140)
 
 
 def test_corner_slack_unconstrained_fails(tmp_path):
@@ -61,14 +61,14 @@ SLOW_ALONE_WORST = [
 @pytest.mark.parametrize("name", ["slow_alone.rpt", "slow_alone_reversed.rpt"])
 def test_alone_slack_in_ns_and_worst_endpoints(name):
     figures, worst = flow.read_alone_slack(CASES / name, "slow")
-    assert figures == pytest.approx({"setup_slack_slow_alone_ns": -0.0125, "hold_slack_slow_alone_ns": -0.00725})
+    assert figures == pytest.approx({"setup_slack_slow_ns": -0.0125, "hold_slack_slow_ns": -0.00725})
     assert [pin for _, pin in worst] == [pin for _, pin in SLOW_ALONE_WORST]
     assert [value for value, _ in worst] == pytest.approx([value for value, _ in SLOW_ALONE_WORST])
 
 
 def test_alone_slack_fast_corner():
     figures, worst = flow.read_alone_slack(CASES / "fast_alone.rpt", "fast")
-    assert figures == pytest.approx({"setup_slack_fast_alone_ns": 0.140, "hold_slack_fast_alone_ns": 0.03125})
+    assert figures == pytest.approx({"setup_slack_fast_ns": 0.140, "hold_slack_fast_ns": 0.03125})
     assert worst == [(pytest.approx(0.03125), "loop.code_reg_1_/D"), (pytest.approx(0.033), "rdata[3]")]
 
 
@@ -76,7 +76,7 @@ def test_alone_slack_in_ns_units(tmp_path):
     path = tmp_path / "slow_alone_ns.rpt"
     path.write_text((CASES / "slow_alone.rpt").read_text().replace("time_unit 1e-12", "time_unit 1e-09"))
     figures, worst = flow.read_alone_slack(path, "slow")
-    assert figures["setup_slack_slow_alone_ns"] == pytest.approx(-12.5)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(-12.5)
     assert worst[0][0] == pytest.approx(-7.25)
 
 
