@@ -69,6 +69,9 @@ set_multicycle_path -hold 1 -start \
 # its recovery check stays
 set_false_path -hold -to [get_pins {deser.word_rst_n*/RESETN}]
 
+# the interpolator decoders are cleared by the same copy of rstb, for the same reason
+set_false_path -hold -to [get_pins {edge_decode.*/RESETN edge_decode.*/SETN data_decode.*/RESETN data_decode.*/SETN}]
+
 # rstb is asynchronous (ready in the deserialiser synchronises its release), so it keeps a
 # bound of one ck2 period to every clear pin instead of a hold check
 set_max_delay -ignore_clock_latency 500 -from [get_ports rstb]

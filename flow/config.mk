@@ -16,6 +16,11 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
+# Adders are left to abc's speed mapping, without the platform's full-adder cells. Those
+# cells are slow at the slow corner and abc cannot restructure across them, and they held
+# the phase detector's sums and the vote's compare, the word clock's longest paths.
+export ADDER_MAP_FILE =
+
 # a port buffer on wck makes the tree builder take the word clock as already buffered and
 # skip it, so only inputs get port buffers
 export BUFFER_PORTS_ARGS = -inputs

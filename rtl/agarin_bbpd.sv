@@ -14,6 +14,10 @@ module agarin_bbpd (
                - $signed({2'b00, late[0]}) - $signed({2'b00, late[1]});
     endfunction
 
+    function automatic logic signed [3:0] group_net(input logic [3:0] early, input logic [3:0] late);
+        return 4'(pair_net(early[1:0], late[1:0])) + 4'(pair_net(early[3:2], late[3:2]));
+    endfunction
+
     // balanced adder tree, so synthesis never sees a chain of 16 increments
     function automatic logic [4:0] count_ones(input logic [15:0] bits);
         logic [1:0] pairs [8];
@@ -31,8 +35,6 @@ module agarin_bbpd (
     logic              last_data;
     logic [15:0]       early;
     logic [15:0]       late;
-    logic signed [2:0] pair [8];
-    logic signed [3:0] group [4];
     logic signed [4:0] first_half;
     logic signed [4:0] second_half_negated;
     logic [15:0]       early_seen;
@@ -49,29 +51,18 @@ module agarin_bbpd (
         end
     end
 
-    // The half word from the pair register holds only the triples and the net of each pair
-    // of them; the second half's nets are kept negated. The sign is decided from these
-    // registers early in the word where the loop uses it, because the whole sum and its
-    // compare do not fit the half word at the slow corner.
+    // The half word before the register holds the triples and the sum of each half of them,
+    // the second half's kept negated, so only their compare and the loop's selects follow it.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            for (int k = 0; k < 8; k++)
-                pair[k] <= '0;
+            first_half          <= '0;
+            second_half_negated <= '0;
         end else begin
-            for (int k = 0; k < 4; k++)
-                pair[k] <= pair_net(early[2*k+1 -: 2], late[2*k+1 -: 2]);
-            for (int k = 4; k < 8; k++)
-                pair[k] <= pair_net(late[2*k+1 -: 2], early[2*k+1 -: 2]);
+            first_half          <= 5'(group_net(early[3:0], late[3:0])) + 5'(group_net(early[7:4], late[7:4]));
+            second_half_negated <= 5'(group_net(late[11:8], early[11:8])) + 5'(group_net(late[15:12], early[15:12]));
         end
 
     // vote_up asks for a later clock, which is a higher code
-    always @* begin
-        for (int k = 0; k < 4; k++)
-            group[k] = 4'(pair[2*k]) + 4'(pair[2*k+1]);
-        first_half          = 5'(group[0]) + 5'(group[1]);
-        second_half_negated = 5'(group[2]) + 5'(group[3]);
-    end
-
     assign vote_up   = first_half > second_half_negated;
     assign vote_down = first_half < second_half_negated;
 
@@ -81,8 +72,8 @@ module agarin_bbpd (
         else
             transitions <= count_ones(early_seen | late_seen);
 
-    // history and triples; the pair register is cleared by rstb, so these hold known values
-    // from the first word clock on
+    // history and triples; the half register is cleared by the word reset, so these hold
+    // known values from the first word clock on
     always_ff @(posedge clk) begin
         last_data  <= data_bits[15];
         early_seen <= early;

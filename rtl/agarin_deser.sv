@@ -3,6 +3,7 @@ module agarin_deser (
     input  logic        rstb,
     input  logic [15:0] q,
     output logic        wck,
+    output logic        word_clear_n,
     output logic        word_rst_n,
     output logic [15:0] data_bits,
     output logic [15:0] edge_bits
@@ -39,8 +40,6 @@ module agarin_deser (
     // word-clock reset, released on the first wck rise. word_clear_n is a copy of rstb on ck2,
     // so the clear also reaches the wck register while wck is stopped. One register is enough
     // because wck starts two ck2 rises after word_clear_n is released.
-    logic word_clear_n;
-
     always_ff @(posedge ck2 or negedge rstb)
         if (!rstb)
             word_clear_n <= 1'b0;

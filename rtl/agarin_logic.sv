@@ -19,18 +19,20 @@ module agarin_logic (
     output logic        cal_fail
 );
 
+    logic        clear_n;
     logic        rst_n;
     logic [15:0] data_bits;
     logic [15:0] edge_bits;
 
     agarin_deser deser (
-        .ck2        (ck2),
-        .rstb       (rstb),
-        .q          (q),
-        .wck        (wck),
-        .word_rst_n (rst_n),
-        .data_bits  (data_bits),
-        .edge_bits  (edge_bits)
+        .ck2          (ck2),
+        .rstb         (rstb),
+        .q            (q),
+        .wck          (wck),
+        .word_clear_n (clear_n),
+        .word_rst_n   (rst_n),
+        .data_bits    (data_bits),
+        .edge_bits    (edge_bits)
     );
 
     // registers
@@ -145,9 +147,12 @@ module agarin_logic (
         .integrator_word (integrator_word)
     );
 
+    // The decoders take the word reset's ck2 clear, which is released while wck is stopped. The
+    // word reset itself is released on a wck rise and reaches every word-clock register through
+    // a long tree, too late for the weight registers that take the following wck fall.
     agarin_pi_decode #(.RESET_CODE(6'd0)) edge_decode (
         .clk   (wck),
-        .rst_n (rst_n),
+        .rst_n (clear_n),
         .code  (edge_code),
         .up    (edge_up),
         .down  (edge_down),
@@ -158,7 +163,7 @@ module agarin_logic (
 
     agarin_pi_decode #(.RESET_CODE(6'd16)) data_decode (
         .clk   (wck),
-        .rst_n (rst_n),
+        .rst_n (clear_n),
         .code  (data_code),
         .up    (data_up),
         .down  (data_down),

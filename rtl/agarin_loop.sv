@@ -146,6 +146,32 @@ module agarin_loop (
         return {edge_move[1] ? !down : !edge_move[0] && up, edge_move[0] ? !up : !edge_move[1] && down};
     endfunction
 
+    // the offset waits while the edge code moves the same way, so the data code never
+    // moves two codes in one word
+    function automatic logic [1:0] offset_move(input logic [1:0] edge_move, input logic up, input logic down);
+        return {up && !edge_move[1], down && !edge_move[0]};
+    endfunction
+
+    function automatic logic [5:0] code_next(input logic [5:0] code, input logic [5:0] above,
+                                             input logic [5:0] below, input logic [1:0] change);
+        return change[1] ? above : change[0] ? below : code;
+    endfunction
+
+    // each code register selects between its neighbours
+    logic [5:0] edge_above;
+    logic [5:0] edge_below;
+    logic [5:0] data_above;
+    logic [5:0] data_below;
+    logic [5:0] offset_above;
+    logic [5:0] offset_below;
+
+    assign edge_above   = 6'(increment({3'b000, edge_code}));
+    assign edge_below   = 6'(decrement({3'b000, edge_code}));
+    assign data_above   = 6'(increment({3'b000, data_code}));
+    assign data_below   = 6'(decrement({3'b000, data_code}));
+    assign offset_above = 6'(increment({3'b000, offset}));
+    assign offset_below = 6'(decrement({3'b000, offset}));
+
     logic [1:0]         move_later;
     logic [1:0]         move_earlier;
     logic [1:0]         move_coast;
@@ -154,10 +180,16 @@ module agarin_loop (
     logic [1:0]         data_move_earlier;
     logic [1:0]         data_move_coast;
     logic [1:0]         data_moves;
-    logic [7:0]         fraction_next;
-    logic [8:0]         low_next;
+    logic [16:0]        phase;
+    logic [16:0]        phase_next;
     logic signed [17:0] step;
+    logic [5:0]         edge_next;
+    logic [5:0]         data_next;
+    logic [5:0]         offset_next;
 
+    assign phase = {fraction, pending, fraction_low};
+
+    // the enable is applied ahead of the select, because the vote arrives late in the word
     always @* begin
         move_later        = enable ? code_move(high_later[8], step_later[17:16]) : 2'b00;
         move_earlier      = enable ? code_move(high_earlier[8], step_earlier[17:16]) : 2'b00;
@@ -166,25 +198,27 @@ module agarin_loop (
         data_move_earlier = data_move(move_earlier, goal_up, goal_down);
         data_move_coast   = data_move(move_coast, goal_up, goal_down);
 
-        if (vote_up) begin
-            move          = move_later;
-            data_moves    = data_move_later;
-            fraction_next = high_later[7:0];
-            low_next      = low_later;
-            step          = step_later;
-        end else if (vote_down) begin
-            move          = move_earlier;
-            data_moves    = data_move_earlier;
-            fraction_next = high_earlier[7:0];
-            low_next      = low_earlier;
-            step          = step_earlier;
-        end else begin
-            move          = move_coast;
-            data_moves    = data_move_coast;
-            fraction_next = high_coast[7:0];
-            low_next      = low_coast;
-            step          = step_coast;
-        end
+        if (vote_up)
+            {move, data_moves, step, phase_next, edge_next, data_next, offset_next} = {
+                move_later, data_move_later, step_later,
+                enable ? {high_later[7:0], low_later} : phase,
+                code_next(edge_code, edge_above, edge_below, move_later),
+                code_next(data_code, data_above, data_below, data_move_later),
+                code_next(offset, offset_above, offset_below, offset_move(move_later, goal_up, goal_down))};
+        else if (vote_down)
+            {move, data_moves, step, phase_next, edge_next, data_next, offset_next} = {
+                move_earlier, data_move_earlier, step_earlier,
+                enable ? {high_earlier[7:0], low_earlier} : phase,
+                code_next(edge_code, edge_above, edge_below, move_earlier),
+                code_next(data_code, data_above, data_below, data_move_earlier),
+                code_next(offset, offset_above, offset_below, offset_move(move_earlier, goal_up, goal_down))};
+        else
+            {move, data_moves, step, phase_next, edge_next, data_next, offset_next} = {
+                move_coast, data_move_coast, step_coast,
+                enable ? {high_coast[7:0], low_coast} : phase,
+                code_next(edge_code, edge_above, edge_below, move_coast),
+                code_next(data_code, data_above, data_below, data_move_coast),
+                code_next(offset, offset_above, offset_below, offset_move(move_coast, goal_up, goal_down))};
     end
 
     assign edge_up   = move[1];
@@ -241,6 +275,8 @@ module agarin_loop (
     logic [35:0] integrator_lowered;
     logic [35:0] integrator_loaded;
     logic [35:0] integrator_still;
+    logic [35:0] integrator_after_up;
+    logic [35:0] integrator_after_down;
     logic [35:0] integrator_chosen;
     logic        integrating;
 
@@ -272,10 +308,13 @@ module agarin_loop (
             integrator_still = integrator_kept;
         integrating = !clear && !hold && enable;
 
-        if (vote_up && integrating)
-            integrator_chosen = integrator_raised;
-        else if (vote_down && integrating)
-            integrator_chosen = integrator_lowered;
+        // the mode is applied to each candidate, so only the vote's select sits behind the vote
+        integrator_after_up   = integrating ? integrator_raised : integrator_still;
+        integrator_after_down = integrating ? integrator_lowered : integrator_still;
+        if (vote_up)
+            integrator_chosen = integrator_after_up;
+        else if (vote_down)
+            integrator_chosen = integrator_after_down;
         else
             integrator_chosen = integrator_still;
     end
@@ -338,32 +377,10 @@ module agarin_loop (
                 mean_step <= average;
         end
 
-    // the offset waits while the edge code moves the same way, so the data code never
-    // moves two codes in one word
-    logic offset_up;
-    logic offset_down;
-
-    assign offset_up   = goal_up && !edge_up;
-    assign offset_down = goal_down && !edge_down;
-
     // read back in units of 2^-14 code a word
     assign integrator_word = integrator[17:2];
 
-    // codes and state; each code register selects between its neighbours
-    logic [5:0] edge_above;
-    logic [5:0] edge_below;
-    logic [5:0] data_above;
-    logic [5:0] data_below;
-    logic [5:0] offset_above;
-    logic [5:0] offset_below;
-
-    assign edge_above   = 6'(increment({3'b000, edge_code}));
-    assign edge_below   = 6'(decrement({3'b000, edge_code}));
-    assign data_above   = 6'(increment({3'b000, data_code}));
-    assign data_below   = 6'(decrement({3'b000, data_code}));
-    assign offset_above = 6'(increment({3'b000, offset}));
-    assign offset_below = 6'(decrement({3'b000, offset}));
-
+    // codes and state
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             fraction   <= '0;
@@ -373,23 +390,9 @@ module agarin_loop (
             offset     <= 6'd16;
             data_code  <= 6'd16;
         end else begin
-            if (enable) begin
-                fraction                <= fraction_next;
-                {pending, fraction_low} <= low_next;
-            end
-            held       <= hold;
-            if (edge_up)
-                edge_code <= edge_above;
-            else if (edge_down)
-                edge_code <= edge_below;
-            if (offset_up)
-                offset <= offset_above;
-            else if (offset_down)
-                offset <= offset_below;
-            if (data_up)
-                data_code <= data_above;
-            else if (data_down)
-                data_code <= data_below;
+            held                                  <= hold;
+            {fraction, pending, fraction_low}     <= phase_next;
+            {edge_code, data_code, offset}        <= {edge_next, data_next, offset_next};
         end
 
 endmodule

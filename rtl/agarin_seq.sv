@@ -100,11 +100,21 @@ module agarin_seq #(
     logic [13:0]        window_transitions;
     logic               window_synced;
 
+    // the neighbours are written as gates, because synthesis otherwise shares one adder
+    // behind the vote's select
+    function automatic logic [11:0] neighbour(input logic [11:0] value, input logic above);
+        logic [11:0] result;
+        for (int i = 0; i < 12; i++)
+            result[i] = value[i] ^ ((i == 0) ? 1'b1
+                                   : above ? &(value | ~12'((1 << i) - 1)) : ~|(value & 12'((1 << i) - 1)));
+        return result;
+    endfunction
+
     always @* begin
         if (vote_up)
-            sign_next = sign_sum + 12'sd1;
+            sign_next = neighbour(sign_sum, 1'b1);
         else if (vote_down)
-            sign_next = sign_sum - 12'sd1;
+            sign_next = neighbour(sign_sum, 1'b0);
         else
             sign_next = sign_sum;
         transition_next = transition_sum + {9'd0, transitions};
