@@ -202,27 +202,27 @@ Once every part existed, the whole design was read again: a clean-clone sign-off
      - The scan's 64 counts of 32 bits were reset flops behind a 64:1 read mux, 10,300 of 13,434 synthesised cells, and the routed 21,699 cells cost about 6,500 CPU s of flow.
      - high
      - 33 saturating 16-bit counts (offsets 0 to 32) in a store without reset, cleared by a mask of written codes at walk start and read through a registered index. Both clamp ends are limited to 32.
-     - ``test_count_store_saturates_and_reads_unwritten_codes_as_zero``, logic bench case ``register_port``, and the ``flow`` bench's cell count and CPU seconds (11,602 routed cells and 5,673 CPU seconds in the flow run at commit 991da96, against 21,699 cells and 6,542 CPU seconds before; the flow is still over its 2,000 CPU second budget).
+     - ``test_count_store_saturates_and_reads_unwritten_codes_as_zero``, logic bench case ``register_port``, and the ``flow`` bench's cell count and CPU seconds (11,622 routed cells and 6,266 CPU seconds in the flow run at commit 95d5527, against 21,699 cells and 6,542 CPU seconds before; the flow is still over its budget of 7,000 cells and 2,000 CPU seconds, which is on the pending list).
    * - LG-2
      - The scan's 33-bit add and 40-bit multiply-compare and the checker's 16-term popcount into a 33-bit add ran in one word, -3.38 and -1.96 ns at the slow corner.
      - high
      - Running sums of short adds with registered increments (``agarin_sum``) for the checker's error count, the scan count and 25 times it, the 1 % limit worked out at walk start, the checker's wrong bits registered before they are counted, and the dwell exponent capped at 16.
-     - ``test_running_sum_adds_exactly_and_saturates``, the checker tests, and the ``flow`` bench's slack rows (the statistics' paths met at the flow run of commit 991da96).
+     - ``test_running_sum_adds_exactly_and_saturates``, the checker tests, and the ``flow`` bench's slack rows (the statistics' paths met in the flow runs of commits 991da96 and 95d5527).
    * - LG-3
      - The phase detector's vote was a 16-deep chain of increments in the half word between the pair registers and the vote register, -1.04 ns.
      - high
-     - In the half word from the pair register the detector only decodes the triples and registers the net of each pair of them. In the word the eight nets are summed by a balanced tree, and only the sign (vote_up, vote_down) goes to the loop. The transition count is registered a word later.
-     - ``test_bbpd_votes_later_for_an_early_clock``, the latency tests, and the ``flow`` bench's slack rows.
+     - In the half word before its register the detector decodes the triples and sums each half of them, the second half negated, with the adders left to abc's speed mapping rather than the platform's full-adder cells. In the word only the two half sums are compared, and only the sign (vote_up, vote_down) goes to the loop. The transition count is registered a word later.
+     - ``test_bbpd_votes_later_for_an_early_clock``, the latency tests, and the ``flow`` bench's slack rows (setup +44.5 ps at the slow corner and +210.4 ps at the fast one, each corner timed alone, in the flow run at commit 95d5527).
    * - LG-4
      - State, gain shift, step add, clamp, phase add, offset add and decode ran in one word, -2.15 ns, and one more register stage would break the four-word latency.
      - high
      - Registered gain magnitudes and three clamped step candidates from the previous word's integrator, every next value prepared for each of the three votes so that the vote only selects, the phase fraction split at bit 8 with the lower carry entering a word later, and the edge code moving by -1, 0 or +1. Each decoder prepares the signs of its code and both neighbours, and the weights are decoded on wck fall.
-     - ``test_loop_moves_each_code_at_most_one_a_word``, ``test_pi_decode_matches_code_table``, ``test_latency_from_capture_to_interpolator_code`` (2 words to the codes, 2.5 to the weights, bound 4) and the ``flow`` bench's slack rows.
+     - ``test_loop_moves_each_code_at_most_one_a_word``, ``test_pi_decode_matches_code_table``, ``test_latency_from_capture_to_interpolator_code`` (2 words to the codes, 2.5 to the weights, bound 4) and the ``flow`` bench's slack rows (met at both corners in the flow run at commit 95d5527).
    * - LG-5
      - The word reset was released on the ck2 rise that makes wck fall, which clocks the weight registers, and the SDC let each code group arrive 625 ps after its edge.
      - medium
-     - A word-reset synchroniser on wck, released on the first wck rise, the word reset on control state only, the word reset taken out of the hold multicycle, and both code groups' output delays at 500 ps, so the sign-before-weight order is timed.
-     - The reset test (``reset_unknowns``), ``test_pi_decode_changes_sign_only_without_weight``, and the ``flow`` bench's hold rows with each corner also timed alone.
+     - A word-reset synchroniser on wck, released on the first wck rise, the word reset on control state only, the word reset taken out of the hold multicycle, and both code groups' output delays at 500 ps, so the sign-before-weight order is timed. The interpolator decoders are cleared by word_clear_n, the ck2 copy of rstb that is released while wck is stopped, so their falling-edge weight registers have no half-word recovery path.
+     - The reset test (``reset_unknowns``), ``test_pi_decode_changes_sign_only_without_weight``, and the ``flow`` bench's hold rows (+29.1 ps slow, +17.5 ps fast, each corner timed alone, flow run at commit 95d5527).
    * - MD-2
      - The scan's end codes were counted while the loop coasted on the held integrator, so their counts were not of a tracked phase, and the scan ran at 0 ppm only.
      - medium

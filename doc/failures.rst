@@ -195,6 +195,18 @@ Scan counts past the 1 % stop
 Walk words with the registered offset target
    The loop registers its clamped offset target, so the offset follows a new target a word later, and the scan unit test's word count rose by one word a code. Its bound now counts that word.
 
+Loop selects behind full-adder cells
+   Flattening the loop's next-state selects left the codes about 290 ps behind the vote at placement (slow corner, ideal clocks). The flow's adder extraction had mapped the phase detector's sums and the vote's compare to the platform's full-adder cells, about 720 ps from the register to the vote, and abc could not restructure across them. It also folded the per-vote code candidates into an increment enable and an XOR, so several gate levels still followed the vote. The adders are now left to abc's speed mapping (``ADDER_MAP_FILE`` empty in the flow configuration), which moved the worst slack after the register from -203 to +30 ps with the group sums registered.
+
+Group sums in the detector's register
+   Registering the sums of four triples instead of pairs, with the full-adder cells still in place, gave -203 ps after the register (from -289 ps) and -177 ps on the register's own input at placement. Four full-adder levels became two, but each level cost 60 to 170 ps at the slow corner. With the adders left to abc, both half sums now sit in front of the register (commit 95d5527).
+
+Window sign sum behind the vote
+   In the sequencer, sign_sum + 1 and sign_sum - 1 feeding one select were merged by synthesis into one 12-bit adder behind the vote. Both neighbours are now written as gates, as the loop's code neighbours already were.
+
+Decoder weights against the word reset's recovery
+   The interpolator decoders' falling-edge weight registers were cleared by the word reset, which is released on a wck rise and spreads through a buffer tree of about 450 ps to every word-clock register, against half a word. Their recovery check failed by 147 ps at placement and 345 ps routed (commit 415cfd5). Clearing them from rstb itself met the check (+342 ps at placement) but left the four sign outputs unknown in the Icarus reset bench, which holds rstb low from time zero with wck stopped, so the sign registers never saw an event while held. The decoders now take word_clear_n, the ck2 copy of rstb that the word reset already used, and its removal check gets the same false hold path as the word reset's clear, because it is released while wck is stopped (commit 95d5527).
+
 Margin bench past its time-out
    In the clean-clone CI run of commit 415cfd5 the margin bench had not finished after its 90 minutes, and the run passed its two-hour limit. The restructured logic cost about 2.4 ms a word in the exchange with Icarus, besides about 0.34 ms in the model, so the scan's 1.9 million words needed more than an hour alone. The closed-loop benches now build the word bench with Verilator, which gave the same trace word for word over a 6,065-word bring-up and costs 124 to 142 us a word in the exchange. The margin bench then took 1,386 CPU seconds and the logic bench 381 (``signoff sim`` at commits 0033636 and 757c4d3).
 
@@ -218,6 +230,9 @@ Setup at the slow corner
 
 Setup repair after the tree on the restructured RTL
    With setup repair after the tree switched on (commit abfca7b), the flow's repair stayed at -181 to -177 ps on loop.data_code and loop.high_below for 827 iterations in about six minutes. It was switched off again, since it bought 4 ps at the cost of the flow's run time.
+
+Mixed corners on the word clock
+   In the flow run at commit 95d5527 the final report, with both corners loaded in one session, gave -65.8 ps of setup slack at the slow corner, on the phase detector's half-sum register. Its capture clock ran from ck2 through the gating register deser.ready[1] to the word clock's AND gate with fast-corner delays (4.4 ps at the port against 12.9 ps on the launch side, 35.4 ps clock-to-output against 76.6 ps), so slow data met a fast strobe, as the sign-off's notes on a divided clock in a mixed session warn. With each corner timed in a session of its own the same layout gives +44.5 ps (slow) and +210.4 ps (fast). The rows now take the one-corner sessions, and the mixed figures are printed beside them.
 
 Wire load
 ---------

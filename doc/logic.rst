@@ -254,7 +254,7 @@ The register port samples addr, wdata and we on wck rise. The read is registered
 Checks
 ------
 
-The checks below were run on the RTL at commit 8e3ab4c, except the logic bench, which was run at commit 2c566a9, and the logic bench under the fault, which was last run at commit ca4d8fe on the earlier phase detector and was not run again. The OpenROAD flow is a separate bench and is not reported here.
+The checks below were run on the RTL of commit 95d5527 (merged as aa21fc3), except the logic bench under the fault, which was last run at commit ca4d8fe on the earlier phase detector and was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -263,8 +263,8 @@ The checks below were run on the RTL at commit 8e3ab4c, except the logic bench, 
      - Run
      - Result
    * - logic bench
-     - ``.venv/bin/python -m agarin.logic_bench``, loops closed in Icarus around the model (tt model set ``tests/cases/model_tt.json``), seed 11, 634,589 words in all
-     - 2 failures of 14 cases as printed then, 1,613 CPU seconds on a heavily shared machine. Both failures are the tracking scans' end-code band of 10 to 50 % BER, with their logic checks passing, and the bench now prints such a case as a listed miss (``listed_misses``) and counts it apart from the failures. At +200 ppm the ends ran at 6.2 % (offset 1) and 1.1 % (offset 29) with the passing codes beside them at 0.43 % and 0.006 % (one error). At -200 ppm they ran at 6.0 % and 2.3 % beside 0.05 % and 0.10 %. The edge code stayed within 1.41 (+200 ppm) and 1.43 codes (-200 ppm) of the drift line over the 30,100-word scans, inside the bound of 3.
+     - ``signoff sim signoff/agarin.toml logic``, loops closed in Verilator around the model (tt model set ``tests/cases/model_tt.json``), seed 11, 634,589 words in all
+     - 0 failures and 2 listed misses of 14 cases, 399.9 CPU seconds (model 214 us and exchange 152 us a word). The misses are the tracking scans' end-code band of 10 to 50 % BER, with their logic checks passing. At +200 ppm the ends ran at 6.2 % (offset 1) and 1.1 % (offset 29) with the passing codes beside them at 0.43 % and 0.01 %. At -200 ppm they ran at 6.0 % and 2.3 % beside 0.05 % and 0.10 %. The edge code stayed within 1.41 (+200 ppm) and 1.43 codes (-200 ppm) of the drift line over the 30,100-word scans, inside the bound of 3. The Icarus run of commit 2c566a9 counted the same 634,589 words in 1,613 CPU seconds.
    * - logic bench with ``tests/faults/logic_inverted_vote.patch``
      - the patch applied to a copy of the tree, then ``.venv/bin/python -m agarin.logic_bench`` in that copy, 1,095,381 words in all
      - 9 failures of 12 cases, 702 CPU seconds (closed_eye, constant_zero and bus_order pass, because they expect a failed bring-up)
@@ -276,13 +276,13 @@ The checks below were run on the RTL at commit 8e3ab4c, except the logic bench, 
      - no warning
    * - synthesis
      - ``make rtl-synth`` (Yosys with read_slang, generic cells)
-     - no latch, 7,182 cells of which 1,395 are flip-flops (528 hold the scan counts, without reset)
-   * - synthesis at the flow's settings
-     - the flow's ``synth`` step alone (ASAP7, slow corner), then OpenSTA on its netlist with ideal clocks and the flow's SDC
-     - 8,858 cells. Worst setup slack to the registers of agarin_scan +49.7 ps, agarin_prbs_chk +74.1 ps, agarin_prbs_ref +111.2 ps, agarin_seq +148.0 ps, agarin_regs +295.4 ps, and +10.7 ps to rdata. The paths into agarin_bbpd, agarin_loop and both decoders still fail by 1.0 to 1.7 ns.
+     - no latch, 8,178 cells of which 1,612 are flip-flops (528 hold the scan counts, without reset)
+   * - flow
+     - ``flow/run.py`` (the ``flow`` bench), stock OpenROAD flow on asap7 with the adders left to abc
+     - 11,622 routed cells on 3,049 um2, no routing violation. Each corner timed alone: setup +44.5 ps (slow) and +210.4 ps (fast), hold +29.1 and +17.5 ps. 6,266 CPU seconds, 5,012 of them in detailed routing.
    * - unit tests
      - ``.venv/bin/python -m pytest -q tests/test_rtl_units.py tests/test_rtl_synth.py tests/test_rtl_reset.py tests/test_rtl_fault.py``
-     - 49 pass in about 245 seconds
+     - 50 pass (with the flow script's and the harness's tests, 96 in 488 seconds beside a logic bench)
 
 The tracking scans miss their band because the eye's wall is soft on the scale of one code. The walk stops a side at the first code over 1 %, and on the tt model set a code just under 1 % is followed by one at no more than about 12 %, so the first failing code runs at 1 % to about 12 % depending on where the wall falls between codes. The wall is spread by the drift, which moves the data sample by about a code between the loop's code steps, by the two interpolator curves' nonlinearity, which changes the time that an offset spans as the codes turn through the circle (by 0.6 ps rms at offset 2 and 1.1 ps rms at offset 28), and by the intersymbol spread of the PRBS7 crossings. A replay through the model of the edge codes of both scans as run at commit e7c7d83 (16,384 bits a code, outside the bench) with data skews of -3 to +3 ps in 0.25 ps steps, at 1.0 and 1.2 times the transmitter's swing, found no skew that puts both ends in the band. Each side peaked at 7 to 12 % at a skew where the other side lay below 10 %. Both sides reached the band only from 3.5 times the swing at +200 ppm and 4.5 times at -200 ppm, inside skew windows of about 0.1 to 0.3 ps and with the lower end BER at 10 to 14 %, so the cases keep the nominal swing and no skew and are listed as misses.
 
