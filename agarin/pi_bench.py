@@ -1,10 +1,11 @@
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from agarin import bench_pi, cpu
+from agarin import bench_pi, cpu, spice
 from agarin.measure import MeasureError, check_corner, curve_store
 from agarin.measure import corner_from_environment as signoff_corner
 from agarin.spice import SpiceError
@@ -61,17 +62,22 @@ def save(curves, corner, path):
 
 
 def measure(corner):
-    """Both curves one after the other, so that each one's CPU seconds can be told apart."""
-    curves, seconds = {}, {}
-    for name, load in zip(("data", "edge"), bench_pi.pi_loads(corner)):
-        before = cpu.cpu_seconds()
-        curves[name] = bench_pi.pi_curve(corner.header, [corner.netlist], corner.folder / f"pi_{name}", load,
-                                         store=curve_store(corner))
-        seconds[name] = cpu.cpu_seconds() - before
-        if curves[name].stored is not None:
-            print(f"{name} interpolator: transient {curves[name].stored}, simulated by another bench of this run, "
+    """Both curves side by side, each one's CPU seconds taken from its own ngspice run."""
+    loads = dict(zip(("data", "edge"), bench_pi.pi_loads(corner)))
+
+    def curve(name):
+        folder = corner.folder / f"pi_{name}"
+        found = bench_pi.pi_curve(corner.header, [corner.netlist], folder, loads[name], store=curve_store(corner))
+        if found.stored is not None:
+            print(f"{name} interpolator: transient {found.stored}, simulated by another bench of this run, "
                   f"so its CPU seconds are not in this bench")
-    return curves, seconds
+            return found, 0.0
+        return found, spice.run_cpu_seconds(folder, "pi_curve")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(curve, name) for name in loads}
+        done = {name: job.result() for name, job in jobs.items()}
+    return {name: found for name, (found, _) in done.items()}, {name: seconds for name, (_, seconds) in done.items()}
 
 
 def main():

@@ -33,18 +33,33 @@ def check_log(text, where):
         raise SpiceError(f"{where}: the run did not reach its end")
 
 
+# CPU seconds of each finished run, by its folder and name, so runs side by side can be told apart
+RUN_CPU_SECONDS = {}
+
+
 def run(deck, folder, name):
     """Run the deck text as NAME.sp in folder and return its log."""
     folder = Path(folder)
     write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    RUN_CPU_SECONDS[str(folder.resolve()), name] = usage.ru_utime + usage.ru_stime
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode:
-        raise SpiceError(f"{folder / name}.log: ngspice exit code {done.returncode}")
+    if process.returncode:
+        raise SpiceError(f"{folder / name}.log: ngspice exit code {process.returncode}")
     check_log(text, f"{folder / name}.log")
     return text
+
+
+def run_cpu_seconds(folder, name):
+    """CPU seconds of the last run of NAME in folder; a run that never finished in this process fails."""
+    key = str(Path(folder).resolve()), name
+    if key not in RUN_CPU_SECONDS:
+        raise SpiceError(f"no finished run {name} in {folder}")
+    return RUN_CPU_SECONDS[key]
 
 
 def figure(log, name):

@@ -127,12 +127,18 @@ def test_a_reversing_curve_is_printed_and_not_an_error(monkeypatch, tmp_path, ca
             data.arrivals[output] = bumped(data.arrivals[output], code, 1.5 * 5.625)
     edge.falls["ckp"][21] = edge.falls["ckp"][20]
 
-    def measured(header, netlists, folder, load):
+    # the data curve comes from another bench's run, the edge curve is simulated here
+    data.stored = tmp_path / "curves" / "shared.data"
+
+    def measured(header, netlists, folder, load, store=None):
         return data if folder.name == "pi_data" else edge
 
     monkeypatch.setattr(bench_pi, "pi_curve", measured)
+    monkeypatch.setitem(pi_bench.spice.RUN_CPU_SECONDS, (str((tmp_path / "run" / "pi_edge").resolve()), "pi_curve"), 12.5)
     assert pi_bench.main() == 0
     printed = capsys.readouterr().out
+    assert "data_curve_cpu_seconds = 0.0\n" in printed and "edge_curve_cpu_seconds = 12.5\n" in printed
+    assert "data interpolator: transient" in printed and "edge interpolator: transient" not in printed
     assert "data_reversals = 2\n" in printed and "edge_reversals = 1\n" in printed
     assert "data_ckp_fall_reversals = 0\n" in printed and "edge_ckp_fall_reversals = 1\n" in printed
     assert "data_ckn_rise_step_min_ps = -0.977\n" in printed

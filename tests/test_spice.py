@@ -30,3 +30,17 @@ def test_error_on_a_line_fails():
 def test_run_without_its_end_marker_fails():
     with pytest.raises(spice.SpiceError):
         spice.check_log("Reference value : 3.5e-09\n", "run.log")
+
+
+def test_each_run_keeps_its_own_cpu_seconds(tmp_path):
+    deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\necho {done}\n.endc\n.end\n"
+    log = spice.run(deck.format(done=spice.DONE), tmp_path, "divider")
+    assert "v(b) = 5.000000e-01" in log
+    assert 0.0 <= spice.run_cpu_seconds(tmp_path, "divider") < 30.0
+    with pytest.raises(spice.SpiceError):
+        spice.run_cpu_seconds(tmp_path, "never_run")
+
+
+def test_failed_run_fails_with_its_exit_code(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run("broken\n.control\nquit 3\n.endc\n.end\n", tmp_path, "broken")
