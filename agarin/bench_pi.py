@@ -316,15 +316,21 @@ def deck_key(deck, header, netlists):
     return digest.hexdigest()[:20]
 
 
-def simulate_shared(deck, header, netlists, folder, data, store):
+def simulate_shared(deck, header, netlists, folder, data, store, earlier=()):
     """Run a curve deck once for every bench of a sign-off run that needs it.
 
     The first bench to take the lock simulates and leaves the waveform file in the store, and
-    the others copy it. Returns the stored file when it was simulated by another bench.
+    the others copy it. earlier names finished stores that are only read, such as the main run's
+    beside a fault's run. Returns the stored file when it was simulated by another bench.
     """
     store = Path(store)
     store.mkdir(parents=True, exist_ok=True)
     key = deck_key(deck, header, netlists)
+    for other in earlier:
+        kept = Path(other) / f"{key}.data"
+        if kept.is_file():
+            shutil.copyfile(kept, data)
+            return kept
     kept = store / f"{key}.data"
     with open(store / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
@@ -339,7 +345,8 @@ def simulate_shared(deck, header, netlists, folder, data, store):
 
 
 def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle_cycles=SETTLE_CYCLES,
-             dwell_cycles=None, measure_cycles=MEASURE_CYCLES, cell="agarin_pi", step=1e-12, store=None):
+             dwell_cycles=None, measure_cycles=MEASURE_CYCLES, cell="agarin_pi", step=1e-12, store=None,
+             earlier=()):
     """Rise and fall arrivals of each output at every code, from one transient that steps through the codes.
 
     load is SPICE text on the nets ckp, ckn, vddload (its own supply, so that the cell's current
@@ -367,7 +374,7 @@ def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle
     if store is None:
         spice.run(deck, folder, "pi_curve")
     else:
-        stored = simulate_shared(deck, header, netlists, folder, data, store)
+        stored = simulate_shared(deck, header, netlists, folder, data, store, earlier)
     waves = read_waveforms(data, stop)
 
     time = waves["time"]

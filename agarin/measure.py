@@ -124,11 +124,25 @@ def curve_store(corner):
     return Path(corner.folder).resolve().parent.parent / "curves"
 
 
+def earlier_curve_stores(corner):
+    """The main run's store, for a fault's run that sign-off keeps under faults/NAME/run beside it.
+
+    A fault's patch changes the key of every transient whose cells it touches, so only the others
+    are read from there.
+    """
+    spec = Path(corner.folder).resolve().parent.parent
+    if spec.name == "spec" and spec.parent.name == "run" and spec.parent.parent.parent.name == "faults":
+        main = spec.parent.parent.parent.parent / "spec" / "curves"
+        if main.is_dir():
+            return [main]
+    return []
+
+
 def pi_curve(corner, name):
     """One interpolator's curve with its own slicers (and the divider for the data PI) as load."""
     loads = dict(zip(("data", "edge"), bench_pi.pi_loads(corner)))
     curve = bench_pi.pi_curve(corner.header, [corner.netlist], Path(corner.folder) / f"pi_{name}", loads[name],
-                              store=curve_store(corner))
+                              store=curve_store(corner), earlier=earlier_curve_stores(corner))
     if curve.stored is not None:
         print(f"blocks: the {name} interpolator's transient is {curve.stored}, simulated by another bench of this run")
     return curve

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from agarin import bench_pi, cpu, spice
-from agarin.measure import MeasureError, check_corner, curve_store
+from agarin.measure import MeasureError, check_corner, curve_store, earlier_curve_stores
 from agarin.measure import corner_from_environment as signoff_corner
 from agarin.spice import SpiceError
 
@@ -67,7 +67,8 @@ def measure(corner):
 
     def curve(name):
         folder = corner.folder / f"pi_{name}"
-        found = bench_pi.pi_curve(corner.header, [corner.netlist], folder, loads[name], store=curve_store(corner))
+        found = bench_pi.pi_curve(corner.header, [corner.netlist], folder, loads[name], store=curve_store(corner),
+                                  earlier=earlier_curve_stores(corner))
         if found.stored is not None:
             print(f"{name} interpolator: transient {found.stored}, simulated by another bench of this run, "
                   f"so its CPU seconds are not in this bench")

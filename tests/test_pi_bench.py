@@ -130,7 +130,7 @@ def test_a_reversing_curve_is_printed_and_not_an_error(monkeypatch, tmp_path, ca
     # the data curve comes from another bench's run, the edge curve is simulated here
     data.stored = tmp_path / "curves" / "shared.data"
 
-    def measured(header, netlists, folder, load, store=None):
+    def measured(header, netlists, folder, load, store=None, earlier=()):
         return data if folder.name == "pi_data" else edge
 
     monkeypatch.setattr(bench_pi, "pi_curve", measured)

@@ -102,3 +102,36 @@ def test_failed_run_leaves_nothing_stored(tmp_path, monkeypatch):
         bench_pi.simulate_shared(deck, header, cells, tmp_path / "lane", tmp_path / "lane" / "pi_curve.data",
                                  tmp_path / "curves")
     assert not list((tmp_path / "curves").glob("*.data"))
+
+
+def test_a_fault_run_reads_untouched_curves_from_the_main_run(tmp_path, runs):
+    main, fault = tmp_path / "main" / "curves", tmp_path / "fault" / "curves"
+    deck, header, cells = files(tmp_path, "lane")
+    bench_pi.simulate_shared(deck, header, cells, tmp_path / "lane", tmp_path / "lane" / "pi_curve.data", main)
+
+    # the patch touches a cell that the deck does not reach, so the main run's curve serves
+    deck, header, cells = files(tmp_path, "model", ctle="9k")
+    stored = bench_pi.simulate_shared(deck, header, cells, tmp_path / "model", tmp_path / "model" / "pi_curve.data",
+                                      fault, earlier=[main])
+    assert stored.parent == main and len(runs) == 1
+
+    # a patch inside the interpolator's cells is simulated again
+    deck, header, cells = files(tmp_path, "pi", unit="9k")
+    assert bench_pi.simulate_shared(deck, header, cells, tmp_path / "pi", tmp_path / "pi" / "pi_curve.data",
+                                    fault, earlier=[main]) is None
+    assert len(runs) == 2 and len(list(main.glob("*.data"))) == 1
+
+
+def test_main_store_is_found_only_from_a_fault_run(tmp_path):
+    from agarin.measure import Corner, earlier_curve_stores
+
+    agarin = tmp_path / "signoff" / "agarin"
+    (agarin / "spec" / "curves").mkdir(parents=True)
+    fault = agarin / "faults" / "ctle_fault" / "run" / "spec" / "model" / "tt"
+    main = agarin / "spec" / "model" / "tt"
+    for folder in (fault, main):
+        folder.mkdir(parents=True)
+    assert earlier_curve_stores(Corner("tt", 0.7, None, None, fault)) == [(agarin / "spec" / "curves").resolve()]
+    assert earlier_curve_stores(Corner("tt", 0.7, None, None, main)) == []
+    (agarin / "spec" / "curves").rmdir()
+    assert earlier_curve_stores(Corner("tt", 0.7, None, None, fault)) == []
