@@ -80,10 +80,12 @@ def basis(row, corner, folder, values):
         return "schematic, 64 codes a curve"
     if row.startswith("logic"):
         log = log_figures(folder, "logic", corner)
-        return f"RTL in Icarus on the model, {figure(log, 'words'):,.0f} words"
+        return f"RTL in Verilator on the model, {figure(log, 'words'):,.0f} words"
     if row.startswith("reset"):
         return "RTL in Icarus"
-    return "routed logic, the flow's timing at its slow and fast corners"
+    if row.startswith(("setup", "hold")):
+        return "routed logic, the corner timed alone on the flow's parasitics"
+    return "routed logic, the flow's slow and fast corners together"
 
 
 def limit_text(spec):
