@@ -144,6 +144,9 @@ Model eye open at its fold window's edge
 Pooled margin comparison stopped the bench
    In the wire-load study the margin bench at tt stopped after its scan because the phase errors pooled over every code under 1 % reached 29.1 ps, outside the statistical eye's window. During the dwell at the lowest code the edge code had wandered over all 64 codes on the held integrator. That comparison is printed beside the row's figure only, so it is now left out with a line of text, and the rerun gave a width error of 0.055 codes.
 
+Devices without junction capacitance
+   The netlister wrote only nfin and l on each FinFET, and the ASAP7 cards have no junction lines, which was read as the kit having no junction capacitance. The cards run BSIM-CMG with BULKMOD = 1 and its default unit capacitances, which act only through an instance's ADEJ, ASEJ, PDEJ and PSEJ, so every device of the first full pass ran without drain or source junctions. A 10-fin nmos_rvt's drain measures 0.113 fF at 1 GHz without them and 0.250 fF with the netlister's values at zero bias. The netlister now writes all four on every FinFET from its fins and fingers, and a check deck compares the rise with the areas by hand (commit 50a1114).
+
 Termination
 -----------
 
