@@ -54,6 +54,9 @@ Offset operating point at ss_cold
 Clock edges too fast in the slicer benches
    An 8+5-fin clock inverter gave 8 to 9 ps edges once the clock load was smaller. A 2+2-fin inverter gives 15.9 ps at tt and costs about 1.5 ps of resolve time.
 
+Resolve time with junction capacitance
+   With the netlister's junction areas the slicer resolves in 51.0 ps at ss_cold and 54.2 ps at ss_hot, against 36.4 and 39.2 ps on the same bench without them, so slicer_resolve misses its 45 ps limit at both slow corners (``signoff sim`` of ``slicer``, schematic, commit 928712e). The areas add 1.41 fF at zero bias to each integration node (0.88 fF from the input pair's drain, 0.48 fF from the latch NMOS source) and 0.75 fF to each output node. No fix is in place yet.
+
 Phase interpolator
 ------------------
 
