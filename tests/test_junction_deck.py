@@ -1,19 +1,15 @@
-import importlib.util
 import os
 import re
 from pathlib import Path
 
 import pytest
 
-from agarin import spice
+from agarin import finfet, spice
 from agarin.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "junction" / "drain_cap.sp"
 CARD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
-SPEC = importlib.util.spec_from_file_location("netlist", ROOT / "scripts" / "netlist.py")
-netlist = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(netlist)
 
 # bsim-cmg's default drain junction, which the cards keep
 CJ, CJSW, MJ, MJSW, PB = 5e-4, 5e-10, 0.5, 0.33, 1.0
@@ -35,13 +31,13 @@ def deck_parameters():
 
 def test_deck_uses_the_netlister_areas():
     given = deck_parameters()
-    for word, value in netlist.junction_areas(10).items():
+    for word, value in finfet.junction_areas(10).items():
         assert given[word] == pytest.approx(value, rel=1e-6), word
 
 
 def test_drain_capacitance_rises_by_the_junction(tmp_path):
     log = run_deck(tmp_path)
-    areas = netlist.junction_areas(10)
+    areas = finfet.junction_areas(10)
     area, perimeter = areas["adej"], areas["pdej"]
     assert spice.figure(log, "drain_bare_0v_f") == pytest.approx(0.113e-15, rel=0.05)
     assert spice.figure(log, "rise_0v_f") == pytest.approx(CJ * area + CJSW * perimeter, rel=0.03)
@@ -52,7 +48,7 @@ def test_drain_capacitance_rises_by_the_junction(tmp_path):
 
 def test_hand_worked_rise():
     # 4.59e-15 m2 and 270 nm: 2.295 aF of area and 135 fF/um x 270 nm of sidewall
-    areas = netlist.junction_areas(10)
+    areas = finfet.junction_areas(10)
     assert CJ * areas["adej"] + CJSW * areas["pdej"] == pytest.approx(137.295e-18, rel=1e-4)
 
 

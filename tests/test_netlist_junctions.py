@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from agarin import finfet
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("netlist", ROOT / "scripts" / "netlist.py")
 netlist = importlib.util.module_from_spec(SPEC)
@@ -40,12 +42,12 @@ HAND = {
 
 def values(line):
     return {key.lower(): float(value) for key, value in re.findall(r"(\w+)=([-+.\deE]+)(?=\s|$)", line)
-            if key.lower() in netlist.JUNCTION_WORDS}
+            if key.lower() in finfet.JUNCTION_WORDS}
 
 
 @pytest.mark.parametrize("nfin", sorted(HAND))
 def test_areas_match_hand_worked_values(nfin):
-    found = netlist.junction_areas(nfin)
+    found = finfet.junction_areas(nfin)
     for word, expected in HAND[nfin].items():
         assert found[word] == pytest.approx(expected, rel=1e-4), word
 
@@ -54,7 +56,7 @@ def test_written_line_carries_the_four_values():
     line = netlist.with_junctions("Nin b a mid vss nmos_rvt nfin=10 l=20n")
     assert line.startswith("Nin b a mid vss nmos_rvt nfin=10 l=20n ")
     found = values(line)
-    assert sorted(found) == sorted(netlist.JUNCTION_WORDS)
+    assert sorted(found) == sorted(finfet.JUNCTION_WORDS)
     for word, expected in HAND[10].items():
         assert found[word] == pytest.approx(expected, rel=1e-4), word
 
@@ -111,4 +113,4 @@ def test_schematic_netlists_with_every_device_complete(tmp_path):
     devices = [line for line in (tmp_path / "agarin_slicer.spice").read_text().splitlines() if line.startswith("N")]
     assert devices
     for line in devices:
-        assert sorted(values(line)) == sorted(netlist.JUNCTION_WORDS), line
+        assert sorted(values(line)) == sorted(finfet.JUNCTION_WORDS), line
