@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from agarin import clocks, pi_code, spice
+from agarin.finfet import with_junctions
 from agarin.spice import SpiceError
 
 PERIOD = clocks.CLOCK_PERIOD
@@ -121,8 +122,8 @@ def code_deck(header, netlists, load, codes, change_times, stop, data_file, outp
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
     lines += ["", "* supplies and bias", "Vdd vdd 0 {vdd}", "Vddload vddload 0 {vdd}", "Vddbias vddbias 0 {vdd}",
               "Xbias ibias_ctle ibias ibias_other vddbias 0 agarin_bias",
-              "Nctle ibias_ctle ibias_ctle 0 0 nmos_lvt nfin=400 l=20n",
-              "Nother ibias_other ibias_other 0 0 nmos_lvt nfin=32 l=20n", ""]
+              with_junctions("Nctle ibias_ctle ibias_ctle 0 0 nmos_lvt nfin=400 l=20n"),
+              with_junctions("Nother ibias_other ibias_other 0 0 nmos_lvt nfin=32 l=20n"), ""]
     # one interpolator hangs on the clocks here, so the shunt capacitors also carry the other one's input
     lines += clocks.clock_sources(stop, load=clocks.INPUT_LOAD / 2)
     lines += [""] + code_sources(codes, change_times)

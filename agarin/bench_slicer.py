@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from agarin import spice
+from agarin.finfet import with_junctions
 from agarin.spice import SpiceError
 from agarin.waveform import read_wrdata
 
@@ -123,8 +124,8 @@ def timing_deck(header, netlist, common_mode, vdd, levels, steps, stop):
         "",
         "* clock buffer",
         f"Vck ckin 0 {pwl(clock_source(len(levels) + 1, vdd))}",
-        "Nckp clk ckin vdd_bench vdd_bench pmos_lvt nfin=2 l=20n",
-        "Nckn clk ckin 0 0 nmos_lvt nfin=2 l=20n",
+        with_junctions("Nckp clk ckin vdd_bench vdd_bench pmos_lvt nfin=2 l=20n"),
+        with_junctions("Nckn clk ckin 0 0 nmos_lvt nfin=2 l=20n"),
         "",
         "* input from the ctle load resistance",
         f"Vdiff diff 0 {pwl(differential)}",
@@ -136,10 +137,10 @@ def timing_deck(header, netlist, common_mode, vdd, levels, steps, stop):
         "Xdut inp inn clk q qb vdd 0 agarin_slicer",
         "",
         "* demux flop inputs",
-        "Nlqp yq q vdd_bench vdd_bench pmos_lvt nfin=2 l=20n",
-        "Nlqn yq q 0 0 nmos_lvt nfin=2 l=20n",
-        "Nlbp yqb qb vdd_bench vdd_bench pmos_lvt nfin=2 l=20n",
-        "Nlbn yqb qb 0 0 nmos_lvt nfin=2 l=20n",
+        with_junctions("Nlqp yq q vdd_bench vdd_bench pmos_lvt nfin=2 l=20n"),
+        with_junctions("Nlqn yq q 0 0 nmos_lvt nfin=2 l=20n"),
+        with_junctions("Nlbp yqb qb vdd_bench vdd_bench pmos_lvt nfin=2 l=20n"),
+        with_junctions("Nlbn yqb qb 0 0 nmos_lvt nfin=2 l=20n"),
         "Cyq yq 0 {0.15f*cscale}",
         "Cyqb yqb 0 {0.15f*cscale}",
         "",

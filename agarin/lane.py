@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from agarin import bits, clocks, codes, cpu, energy, eye, measure, pi_code, prbs, spice, transmitter, waveform
+from agarin.finfet import with_junctions
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "channel" / "agarin_channel.spice"
@@ -83,10 +84,10 @@ def lane_deck(corner, sent, choice, stop, top=LANE):
 
     # the logic's capture flops, as their input inverters
     for k in range(16):
-        lines += [f"Nloadn{k} qload{k} q{k} 0 0 nmos_lvt nfin=2 l=20n",
-                  f"Nloadp{k} qload{k} q{k} vdd_bench vdd_bench pmos_lvt nfin=2 l=20n"]
-    lines += ["Nloadck2n ck2load ck2 0 0 nmos_lvt nfin=4 l=20n",
-              "Nloadck2p ck2load ck2 vdd_bench vdd_bench pmos_lvt nfin=4 l=20n", ""]
+        lines += [with_junctions(f"Nloadn{k} qload{k} q{k} 0 0 nmos_lvt nfin=2 l=20n"),
+                  with_junctions(f"Nloadp{k} qload{k} q{k} vdd_bench vdd_bench pmos_lvt nfin=2 l=20n")]
+    lines += [with_junctions("Nloadck2n ck2load ck2 0 0 nmos_lvt nfin=4 l=20n"),
+              with_junctions("Nloadck2p ck2load ck2 vdd_bench vdd_bench pmos_lvt nfin=4 l=20n"), ""]
 
     vectors = (["v(xlane.slp)", "v(xlane.sln)", "i(vdd)", "v(ck2)", "v(xlane.xctle.sp)", "v(xlane.xctle.sn)",
                 "v(xlane.vcm)", "v(ckip)", "v(xlane.ckd)", "v(xlane.ckdb)", "v(xlane.cke)", "v(xlane.ckeb)"]

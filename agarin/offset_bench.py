@@ -8,6 +8,7 @@ import numpy as np
 
 from agarin import cpu, spice
 from agarin.bench_slicer import corner_vdd, rising_crossings, sweep_points
+from agarin.finfet import with_junctions
 from agarin.spice import SpiceError
 from agarin.waveform import read_wrdata
 
@@ -115,8 +116,8 @@ def common_mode_deck(header, netlist):
         "xterm padp padn vcm vdd 0 agarin_term",
         "xbias ibias_ctle ibias_pid ibias_pie vdd 0 agarin_bias",
         "xctle padp padn outp outn ibias_ctle vdd 0 agarin_ctle",
-        "npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n",
-        "npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n",
+        with_junctions("npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n"),
+        with_junctions("npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n"),
         ".control",
         "op",
         "let cm = (v(outp) + v(outn))/2",
@@ -182,13 +183,13 @@ def offset_deck(header, lines, shifts, common_mode, levels):
             f"Rn{index} sn{index} inn{index} {{{CTLE_OHMS}*rscale}}",
             f"Rck{index} clock ckrc{index} 1k",
             f"Cck{index} ckrc{index} 0 9f",
-            f"Nckap{index} ckb{index} ckrc{index} vdd vdd pmos_lvt nfin=9 l=20n",
-            f"Nckan{index} ckb{index} ckrc{index} 0 0 nmos_lvt nfin=6 l=20n",
-            f"Nckbp{index} clk{index} ckb{index} vdd vdd pmos_lvt nfin=18 l=20n",
-            f"Nckbn{index} clk{index} ckb{index} 0 0 nmos_lvt nfin=12 l=20n",
+            with_junctions(f"Nckap{index} ckb{index} ckrc{index} vdd vdd pmos_lvt nfin=9 l=20n"),
+            with_junctions(f"Nckan{index} ckb{index} ckrc{index} 0 0 nmos_lvt nfin=6 l=20n"),
+            with_junctions(f"Nckbp{index} clk{index} ckb{index} vdd vdd pmos_lvt nfin=18 l=20n"),
+            with_junctions(f"Nckbn{index} clk{index} ckb{index} 0 0 nmos_lvt nfin=12 l=20n"),
             f"X{index} inp{index} inn{index} clk{index} q{index} qb{index} vdd 0 {CELL}_{index}",
-            f"Nlp{index} yq{index} q{index} vdd vdd pmos_lvt nfin=8 l=20n",
-            f"Nln{index} yq{index} q{index} 0 0 nmos_lvt nfin=4 l=20n",
+            with_junctions(f"Nlp{index} yq{index} q{index} vdd vdd pmos_lvt nfin=8 l=20n"),
+            with_junctions(f"Nln{index} yq{index} q{index} 0 0 nmos_lvt nfin=4 l=20n"),
             f"Cwb{index} ckb{index} 0 {{0.15f*cscale}}",
             f"Cwc{index} clk{index} 0 {{0.15f*cscale}}",
             f"Cwy{index} yq{index} 0 {{0.15f*cscale}}",

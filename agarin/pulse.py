@@ -5,6 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 from agarin import eye, spice, transmitter, waveform
+from agarin.finfet import with_junctions
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "channel" / "agarin_channel.spice"
@@ -54,8 +55,8 @@ def front_end_lines(corner):
               "Xbias ibias_ctle ibias_pid ibias_pie vdd 0 agarin_bias", ""]
 
     # interpolator bias inputs as their 32-fin diodes
-    lines += ["Npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n",
-              "Npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n", ""]
+    lines += [with_junctions("Npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n"),
+              with_junctions("Npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n"), ""]
 
     # slicers with clk held low through the buffer's on-resistance
     lines += ["Rclk clk 0 100"]

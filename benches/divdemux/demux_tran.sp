@@ -21,14 +21,14 @@ vdmx vdd_dmx 0 {vdd}
 * sized for 15 to 20 ps edges (10 to 90%) at tt
 vckd ckd_src 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
 vckdb ckdb_src 0 pulse({vdd} 0 0 10p 10p 52.5p 125p)
-Ncp1p ckp_n ckd_src vdd vdd pmos_rvt nfin=1 l=20n
-Ncp1n ckp_n ckd_src 0 0 nmos_rvt nfin=1 l=20n
-Ncp2p ckp ckp_n vdd vdd pmos_lvt nfin=2 l=20n
-Ncp2n ckp ckp_n 0 0 nmos_rvt nfin=2 l=20n
-Ncn1p ckn_n ckdb_src vdd vdd pmos_rvt nfin=1 l=20n
-Ncn1n ckn_n ckdb_src 0 0 nmos_rvt nfin=1 l=20n
-Ncn2p ckn ckn_n vdd vdd pmos_lvt nfin=2 l=20n
-Ncn2n ckn ckn_n 0 0 nmos_rvt nfin=2 l=20n
+Ncp1p ckp_n ckd_src vdd vdd pmos_rvt nfin=1 l=20n adej=6.75e-16 asej=6.75e-16 pdej=5.4e-08 psej=5.4e-08
+Ncp1n ckp_n ckd_src 0 0 nmos_rvt nfin=1 l=20n adej=6.75e-16 asej=6.75e-16 pdej=5.4e-08 psej=5.4e-08
+Ncp2p ckp ckp_n vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Ncp2n ckp ckp_n 0 0 nmos_rvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Ncn1p ckn_n ckdb_src vdd vdd pmos_rvt nfin=1 l=20n adej=6.75e-16 asej=6.75e-16 pdej=5.4e-08 psej=5.4e-08
+Ncn1n ckn_n ckdb_src 0 0 nmos_rvt nfin=1 l=20n adej=6.75e-16 asej=6.75e-16 pdej=5.4e-08 psej=5.4e-08
+Ncn2p ckn ckn_n vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Ncn2n ckn ckn_n 0 0 nmos_rvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 cwp ckp 0 0.15f
 cwn ckn 0 0.15f
 
@@ -56,8 +56,8 @@ vd0 d0_src 0 pwl(
 + 11250.00p {vdd} 11260.00p 0 11750.00p 0 11760.00p {vdd} 12000.00p {vdd} 12010.00p 0 12125.00p 0
 + 12135.00p {vdd}
 + ) td={tdat}
-Nd0p d0_d d0_src vdd vdd pmos_lvt nfin=2 l=20n
-Nd0n d0_d d0_src 0 0 nmos_lvt nfin=2 l=20n
+Nd0p d0_d d0_src vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Nd0n d0_d d0_src 0 0 nmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 xd0 d0_d ck4qb ck4q ck2 ck2b d0q3 d0q2 d0q1 d0q0 vdd_dmx 0 agarin_demux
 ve90 e90_src 0 pwl(
 + 0 0 281.25p 0 291.25p {vdd} 406.25p {vdd} 416.25p 0 531.25p 0 541.25p {vdd} 781.25p {vdd}
@@ -75,8 +75,8 @@ ve90 e90_src 0 pwl(
 + 11031.25p 0 11041.25p {vdd} 11156.25p {vdd} 11166.25p 0 11281.25p 0 11291.25p {vdd}
 + 11781.25p {vdd} 11791.25p 0 12156.25p 0 12166.25p {vdd}
 + ) td={tdat + (16 - code) * 1.953125p}
-Ne90p e90_d e90_src vdd vdd pmos_lvt nfin=2 l=20n
-Ne90n e90_d e90_src 0 0 nmos_lvt nfin=2 l=20n
+Ne90p e90_d e90_src vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Ne90n e90_d e90_src 0 0 nmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 xe90 e90_d ck4i ck4ib ck2 ck2b e90q3 e90q2 e90q1 e90q0 vdd_dmx 0 agarin_demux
 vd180 d180_src 0 pwl(
 + 0 0 312.50p 0 322.50p {vdd} 1062.50p {vdd} 1072.50p 0 1187.50p 0 1197.50p {vdd} 1812.50p {vdd}
@@ -94,8 +94,8 @@ vd180 d180_src 0 pwl(
 + 10697.50p 0 11187.50p 0 11197.50p {vdd} 11312.50p {vdd} 11322.50p 0 11562.50p 0 11572.50p {vdd}
 + 11937.50p {vdd} 11947.50p 0 12187.50p 0 12197.50p {vdd}
 + ) td={tdat}
-Nd180p d180_d d180_src vdd vdd pmos_lvt nfin=2 l=20n
-Nd180n d180_d d180_src 0 0 nmos_lvt nfin=2 l=20n
+Nd180p d180_d d180_src vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Nd180n d180_d d180_src 0 0 nmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 xd180 d180_d ck4i ck4ib ck2 ck2b d180q3 d180q2 d180q1 d180q0 vdd_dmx 0 agarin_demux
 ve270 e270_src 0 pwl(
 + 0 0 218.75p 0 228.75p {vdd} 593.75p {vdd} 603.75p 0 718.75p 0 728.75p {vdd} 843.75p {vdd}
@@ -115,14 +115,14 @@ ve270 e270_src 0 pwl(
 + 11093.75p {vdd} 11103.75p 0 11218.75p 0 11228.75p {vdd} 11343.75p {vdd} 11353.75p 0 12218.75p 0
 + 12228.75p {vdd}
 + ) td={tdat + (16 - code) * 1.953125p}
-Ne270p e270_d e270_src vdd vdd pmos_lvt nfin=2 l=20n
-Ne270n e270_d e270_src 0 0 nmos_lvt nfin=2 l=20n
+Ne270p e270_d e270_src vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Ne270n e270_d e270_src 0 0 nmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 xe270 e270_d ck4qb ck4q ck2 ck2b e270q3 e270q2 e270q1 e270q0 vdd_dmx 0 agarin_demux
 
 * logic loads: one 2+2 fin flop input on each q, one clock buffer on ck2
 .subckt qload a vdd vss
-Np y a vdd vdd pmos_rvt nfin=2 l=20n
-Nn y a vss vss nmos_rvt nfin=2 l=20n
+Np y a vdd vdd pmos_rvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Nn y a vss vss nmos_rvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 .ends
 xld00 d0q0 vdd 0 qload
 xld01 d0q1 vdd 0 qload

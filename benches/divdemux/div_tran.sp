@@ -15,14 +15,14 @@ vdmx vdd_dmx 0 {vdd}
 * sized for 15 to 20 ps edges (10 to 90%) at tt
 vckd ckd_src 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
 vckdb ckdb_src 0 pulse({vdd} 0 0 10p 10p 52.5p 125p)
-Ncp1p ckp_n ckd_src vdd vdd pmos_rvt nfin=1 l=20n
-Ncp1n ckp_n ckd_src 0 0 nmos_rvt nfin=1 l=20n
-Ncp2p ckp ckp_n vdd vdd pmos_lvt nfin=2 l=20n
-Ncp2n ckp ckp_n 0 0 nmos_rvt nfin=2 l=20n
-Ncn1p ckn_n ckdb_src vdd vdd pmos_rvt nfin=1 l=20n
-Ncn1n ckn_n ckdb_src 0 0 nmos_rvt nfin=1 l=20n
-Ncn2p ckn ckn_n vdd vdd pmos_lvt nfin=2 l=20n
-Ncn2n ckn ckn_n 0 0 nmos_rvt nfin=2 l=20n
+Ncp1p ckp_n ckd_src vdd vdd pmos_rvt nfin=1 l=20n adej=6.75e-16 asej=6.75e-16 pdej=5.4e-08 psej=5.4e-08
+Ncp1n ckp_n ckd_src 0 0 nmos_rvt nfin=1 l=20n adej=6.75e-16 asej=6.75e-16 pdej=5.4e-08 psej=5.4e-08
+Ncp2p ckp ckp_n vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Ncp2n ckp ckp_n 0 0 nmos_rvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Ncn1p ckn_n ckdb_src vdd vdd pmos_rvt nfin=1 l=20n adej=6.75e-16 asej=6.75e-16 pdej=5.4e-08 psej=5.4e-08
+Ncn1n ckn_n ckdb_src 0 0 nmos_rvt nfin=1 l=20n adej=6.75e-16 asej=6.75e-16 pdej=5.4e-08 psej=5.4e-08
+Ncn2p ckn ckn_n vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Ncn2n ckn ckn_n 0 0 nmos_rvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 cwp ckp 0 0.15f
 cwn ckn 0 0.15f
 
@@ -33,8 +33,8 @@ rrst rst_src rstb 2k
 xdiv ckp ckn ck4i ck4ib ck4q ck4qb ck2 ck2b rstb vdd_div 0 agarin_div
 
 * four demuxes as in the lane, data held low
-Ndp dlow vdd vdd vdd pmos_lvt nfin=2 l=20n
-Ndn dlow vdd 0 0 nmos_lvt nfin=2 l=20n
+Ndp dlow vdd vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Ndn dlow vdd 0 0 nmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 xd0 dlow ck4qb ck4q ck2 ck2b d0q3 d0q2 d0q1 d0q0 vdd_dmx 0 agarin_demux
 xe90 dlow ck4i ck4ib ck2 ck2b e90q3 e90q2 e90q1 e90q0 vdd_dmx 0 agarin_demux
 xd180 dlow ck4i ck4ib ck2 ck2b d180q3 d180q2 d180q1 d180q0 vdd_dmx 0 agarin_demux
@@ -42,8 +42,8 @@ xe270 dlow ck4qb ck4q ck2 ck2b e270q3 e270q2 e270q1 e270q0 vdd_dmx 0 agarin_demu
 
 * logic loads: one 2+2 fin flop input on each q, one clock buffer on ck2
 .subckt qload a vdd vss
-Np y a vdd vdd pmos_rvt nfin=2 l=20n
-Nn y a vss vss nmos_rvt nfin=2 l=20n
+Np y a vdd vdd pmos_rvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Nn y a vss vss nmos_rvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 .ends
 xl0 d0q0 vdd 0 qload
 xl1 d0q1 vdd 0 qload

@@ -16,22 +16,22 @@ vsup vdd 0 {vdd}
 * 4 GHz clock with the edge rate of a divider output, loaded by two demuxes
 vck ck_src 0 pulse(0 {vdd} 100p 10p 10p 115p 250p)
 vckb ckb_src 0 pulse({vdd} 0 100p 10p 10p 115p 250p)
-Nc1p ck_n ck_src vdd vdd pmos_lvt nfin=2 l=20n
-Nc1n ck_n ck_src 0 0 nmos_lvt nfin=2 l=20n
-Nc2p ck4 ck_n vdd vdd pmos_lvt nfin=10 l=20n
-Nc2n ck4 ck_n 0 0 nmos_lvt nfin=10 l=20n
-Nb1p ckb_n ckb_src vdd vdd pmos_lvt nfin=2 l=20n
-Nb1n ckb_n ckb_src 0 0 nmos_lvt nfin=2 l=20n
-Nb2p ck4b ckb_n vdd vdd pmos_lvt nfin=10 l=20n
-Nb2n ck4b ckb_n 0 0 nmos_lvt nfin=10 l=20n
+Nc1p ck_n ck_src vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Nc1n ck_n ck_src 0 0 nmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Nc2p ck4 ck_n vdd vdd pmos_lvt nfin=10 l=20n adej=4.59e-15 asej=5.67e-15 pdej=2.7e-07 psej=4.05e-07
+Nc2n ck4 ck_n 0 0 nmos_lvt nfin=10 l=20n adej=4.59e-15 asej=5.67e-15 pdej=2.7e-07 psej=4.05e-07
+Nb1p ckb_n ckb_src vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Nb1n ckb_n ckb_src 0 0 nmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Nb2p ck4b ckb_n vdd vdd pmos_lvt nfin=10 l=20n adej=4.59e-15 asej=5.67e-15 pdej=2.7e-07 psej=4.05e-07
+Nb2n ck4b ckb_n 0 0 nmos_lvt nfin=10 l=20n adej=4.59e-15 asej=5.67e-15 pdej=2.7e-07 psej=4.05e-07
 
 * d settles at the old value (not pol) for the first two edges, then moves
 * setup run: to pol at 600 ps + tx; hold run: to pol at 500 ps, back at 600 ps + tx
 .param vnew={pol * vdd} vold={(1 - pol) * vdd}
 .param t1={hold > 0.5 ? 500p : 600p + tx} t2={hold > 0.5 ? 600p + tx : 2n}
 vd d_src 0 pwl(0 {vdd - vold} {t1} {vdd - vold} {t1 + 10p} {vdd - vnew} {t2} {vdd - vnew} {t2 + 10p} {vdd - vold})
-Ndp d d_src vdd vdd pmos_lvt nfin=2 l=20n
-Ndn d d_src 0 0 nmos_lvt nfin=2 l=20n
+Ndp d d_src vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
+Ndn d d_src 0 0 nmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 
 xd d ck4 ck4b 0 0 q3 q2 q1 q0 vdd 0 agarin_demux
 xl dl ck4 ck4b 0 0 l3 l2 l1 l0 vdd 0 agarin_demux

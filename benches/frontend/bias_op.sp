@@ -19,8 +19,8 @@ vmctle ibias_ctle ctle_bias 0
 vmpid ibias_pid pid_bias 0
 vmpie ibias_pie pie_bias 0
 xctle padp padn outp outn ctle_bias vddc 0 agarin_ctle
-npid pid_bias pid_bias 0 0 nmos_lvt nfin=20 l=20n
-npie pie_bias pie_bias 0 0 nmos_lvt nfin=20 l=20n
+npid pid_bias pid_bias 0 0 nmos_lvt nfin=20 l=20n adej=9.7971e-15 asej=9.7971e-15 pdej=6.1714e-07 psej=6.1714e-07
+npie pie_bias pie_bias 0 0 nmos_lvt nfin=20 l=20n adej=9.7971e-15 asej=9.7971e-15 pdej=6.1714e-07 psej=6.1714e-07
 
 * target current vdd/(7k x rscale) for reference
 videal ideal 0 {vdd}

@@ -38,21 +38,21 @@ xterm padp padn vcm vddt 0 agarin_term
 xctle padp padn outp outn ibias_ctle vddc 0 agarin_ctle
 xbias ibias_ctle ibias_pid ibias_pie vddb 0 agarin_bias
 
-npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=20 l=20n
-npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=20 l=20n
+npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=20 l=20n adej=9.7971e-15 asej=9.7971e-15 pdej=6.1714e-07 psej=6.1714e-07
+npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=20 l=20n adej=9.7971e-15 asej=9.7971e-15 pdej=6.1714e-07 psej=6.1714e-07
 
 * drains on their own source at the precharge level, so the pairs sit in saturation as in evaluation
 * and not at zero vds, where the transient stalled at some corners
 vslicer slicertail 0 0.1
 vslicerdrain slicerdrain 0 {vdd}
-nsp1 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n
-nsp2 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n
-nsp3 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n
-nsp4 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n
-nsn1 slicerdrain outn slicertail 0 nmos_lvt nfin=48 l=20n
-nsn2 slicerdrain outn slicertail 0 nmos_lvt nfin=48 l=20n
-nsn3 slicerdrain outn slicertail 0 nmos_lvt nfin=48 l=20n
-nsn4 slicerdrain outn slicertail 0 nmos_lvt nfin=48 l=20n
+nsp1 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n adej=2.2032e-14 asej=2.3328e-14 pdej=1.296e-06 psej=1.458e-06
+nsp2 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n adej=2.2032e-14 asej=2.3328e-14 pdej=1.296e-06 psej=1.458e-06
+nsp3 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n adej=2.2032e-14 asej=2.3328e-14 pdej=1.296e-06 psej=1.458e-06
+nsp4 slicerdrain outp slicertail 0 nmos_lvt nfin=48 l=20n adej=2.2032e-14 asej=2.3328e-14 pdej=1.296e-06 psej=1.458e-06
+nsn1 slicerdrain outn slicertail 0 nmos_lvt nfin=48 l=20n adej=2.2032e-14 asej=2.3328e-14 pdej=1.296e-06 psej=1.458e-06
+nsn2 slicerdrain outn slicertail 0 nmos_lvt nfin=48 l=20n adej=2.2032e-14 asej=2.3328e-14 pdej=1.296e-06 psej=1.458e-06
+nsn3 slicerdrain outn slicertail 0 nmos_lvt nfin=48 l=20n adej=2.2032e-14 asej=2.3328e-14 pdej=1.296e-06 psej=1.458e-06
+nsn4 slicerdrain outn slicertail 0 nmos_lvt nfin=48 l=20n adej=2.2032e-14 asej=2.3328e-14 pdej=1.296e-06 psej=1.458e-06
 
 .control
 op

@@ -25,12 +25,12 @@ X8 ckip ckin ckqp ckqn zero zero zero zero zero zero zero zero one one one one o
 
 * data clock loads: slicer clk as an inverter of 24 + 16 fins, divider input 4 + 4
 .subckt slicer_clock a vdd
-Nn y a 0 0 nmos_lvt nfin=24 l=20n
-Np y a vdd vdd pmos_lvt nfin=16 l=20n
+Nn y a 0 0 nmos_lvt nfin=24 l=20n adej=1.1016e-14 asej=1.2312e-14 pdej=6.48e-07 psej=8.1e-07
+Np y a vdd vdd pmos_lvt nfin=16 l=20n adej=7.344e-15 asej=8.496e-15 pdej=4.32e-07 psej=5.76e-07
 .ends
 .subckt divider_clock a vdd
-Nn y a 0 0 nmos_lvt nfin=4 l=20n
-Np y a vdd vdd pmos_lvt nfin=4 l=20n
+Nn y a 0 0 nmos_lvt nfin=4 l=20n adej=1.836e-15 asej=2.7e-15 pdej=1.08e-07 psej=2.16e-07
+Np y a vdd vdd pmos_lvt nfin=4 l=20n adej=1.836e-15 asej=2.7e-15 pdej=1.08e-07 psej=2.16e-07
 .ends
 Xs0p ckp0 vddload slicer_clock
 Xs0n ckn0 vddload slicer_clock

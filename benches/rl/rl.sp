@@ -9,8 +9,8 @@ cpadp padp 0 {200f*cscale}
 cpadn padn 0 {200f*cscale}
 
 * interpolator bias inputs, each the 32-fin diode that agarin_pi puts on ibias
-npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n
-npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n
+npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n adej=1.5316e-14 asej=1.5316e-14 pdej=9.4255e-07 psej=9.4255e-07
+npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n adej=1.5316e-14 asej=1.5316e-14 pdej=9.4255e-07 psej=9.4255e-07
 
 * 100 ohm differential port. Its resistors are the reference impedance and its 100 nF dc block keeps
 * the pads at vcm, so neither is scaled by the corner.

@@ -8,8 +8,8 @@ Vdd vdd 0 {vdd}
 xterm padp padn vcm vdd 0 agarin_term
 xbias ibias_ctle ibias_pid ibias_pie vdd 0 agarin_bias
 xctle padp padn outp outn ibias_ctle vdd 0 agarin_ctle
-npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n
-npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n
+npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n adej=1.5316e-14 asej=1.5316e-14 pdej=9.4255e-07 psej=9.4255e-07
+npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n adej=1.5316e-14 asej=1.5316e-14 pdej=9.4255e-07 psej=9.4255e-07
 
 * slicer input through the ctle's differential output resistance (390 ohm loads with 1 kohm across).
 * vcm is set to the ctle output common mode before the transient. The polarity flips about 5 ps
@@ -27,14 +27,14 @@ Rck clock ckrc 1k
 Cck ckrc 0 9f
 Rckb clockb ckrcb 1k
 Cckb ckrcb 0 9f
-Nckap ckmid ckrc vdd vdd pmos_lvt nfin=9 l=20n
-Nckan ckmid ckrc 0 0 nmos_lvt nfin=6 l=20n
-Nckbp ckd ckmid vdd vdd pmos_lvt nfin=18 l=20n
-Nckbn ckd ckmid 0 0 nmos_lvt nfin=12 l=20n
-Nckcp ckmidb ckrcb vdd vdd pmos_lvt nfin=9 l=20n
-Nckcn ckmidb ckrcb 0 0 nmos_lvt nfin=6 l=20n
-Nckdp ckdb ckmidb vdd vdd pmos_lvt nfin=18 l=20n
-Nckdn ckdb ckmidb 0 0 nmos_lvt nfin=12 l=20n
+Nckap ckmid ckrc vdd vdd pmos_lvt nfin=9 l=20n adej=4.779e-15 asej=4.779e-15 pdej=3.24e-07 psej=3.24e-07
+Nckan ckmid ckrc 0 0 nmos_lvt nfin=6 l=20n adej=2.754e-15 asej=4.05e-15 pdej=1.62e-07 psej=3.24e-07
+Nckbp ckd ckmid vdd vdd pmos_lvt nfin=18 l=20n adej=8.262e-15 asej=9.558e-15 pdej=4.86e-07 psej=6.48e-07
+Nckbn ckd ckmid 0 0 nmos_lvt nfin=12 l=20n adej=5.508e-15 asej=6.804e-15 pdej=3.24e-07 psej=4.86e-07
+Nckcp ckmidb ckrcb vdd vdd pmos_lvt nfin=9 l=20n adej=4.779e-15 asej=4.779e-15 pdej=3.24e-07 psej=3.24e-07
+Nckcn ckmidb ckrcb 0 0 nmos_lvt nfin=6 l=20n adej=2.754e-15 asej=4.05e-15 pdej=1.62e-07 psej=3.24e-07
+Nckdp ckdb ckmidb vdd vdd pmos_lvt nfin=18 l=20n adej=8.262e-15 asej=9.558e-15 pdej=4.86e-07 psej=6.48e-07
+Nckdn ckdb ckmidb 0 0 nmos_lvt nfin=12 l=20n adej=5.508e-15 asej=6.804e-15 pdej=3.24e-07 psej=4.86e-07
 Cwa ckrc 0 {0.15f*cscale}
 Cwb ckrcb 0 {0.15f*cscale}
 Cwc ckmid 0 {0.15f*cscale}
