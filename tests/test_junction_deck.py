@@ -32,24 +32,24 @@ def deck_parameters():
 def test_deck_uses_the_netlister_areas():
     given = deck_parameters()
     for word, value in finfet.junction_areas(10).items():
-        assert given[word] == pytest.approx(value, rel=1e-6), word
+        assert given[word] == pytest.approx(value, rel=1e-6, abs=0), word
 
 
 def test_drain_capacitance_rises_by_the_junction(tmp_path):
     log = run_deck(tmp_path)
     areas = finfet.junction_areas(10)
     area, perimeter = areas["adej"], areas["pdej"]
-    assert spice.figure(log, "drain_bare_0v_f") == pytest.approx(0.113e-15, rel=0.05)
-    assert spice.figure(log, "rise_0v_f") == pytest.approx(CJ * area + CJSW * perimeter, rel=0.03)
+    assert spice.figure(log, "drain_bare_0v_f") == pytest.approx(0.113e-15, rel=0.05, abs=0)
+    assert spice.figure(log, "rise_0v_f") == pytest.approx(CJ * area + CJSW * perimeter, rel=0.03, abs=0)
     graded = CJ * area * (1 + 0.35 / PB) ** -MJ + CJSW * perimeter * (1 + 0.35 / PB) ** -MJSW
-    assert spice.figure(log, "rise_035v_f") == pytest.approx(graded, rel=0.03)
+    assert spice.figure(log, "rise_035v_f") == pytest.approx(graded, rel=0.03, abs=0)
     assert spice.figure(log, "rise_035v_f") < 0.95 * spice.figure(log, "rise_0v_f")
 
 
 def test_hand_worked_rise():
     # 4.59e-15 m2 and 270 nm: 2.295 aF of area and 135 fF/um x 270 nm of sidewall
     areas = finfet.junction_areas(10)
-    assert CJ * areas["adej"] + CJSW * areas["pdej"] == pytest.approx(137.295e-18, rel=1e-4)
+    assert CJ * areas["adej"] + CJSW * areas["pdej"] == pytest.approx(137.295e-18, rel=1e-4, abs=0)
 
 
 def test_missing_card_fails(tmp_path):

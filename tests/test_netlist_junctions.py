@@ -49,7 +49,7 @@ def values(line):
 def test_areas_match_hand_worked_values(nfin):
     found = finfet.junction_areas(nfin)
     for word, expected in HAND[nfin].items():
-        assert found[word] == pytest.approx(expected, rel=1e-4), word
+        assert found[word] == pytest.approx(expected, rel=1e-4, abs=0), word
 
 
 def test_written_line_carries_the_four_values():
@@ -58,16 +58,16 @@ def test_written_line_carries_the_four_values():
     found = values(line)
     assert sorted(found) == sorted(finfet.JUNCTION_WORDS)
     for word, expected in HAND[10].items():
-        assert found[word] == pytest.approx(expected, rel=1e-4), word
+        assert found[word] == pytest.approx(expected, rel=1e-4, abs=0), word
 
 
 def test_cell_gets_junctions_and_keeps_its_other_lines():
     lines = netlist.add_wire_load(CELL, "0.15f", "agarin_test").splitlines()
     devices = [line for line in lines if line.startswith("N")]
     assert len(devices) == 2
-    assert values(devices[0]) == pytest.approx(HAND[10], rel=1e-4)
+    assert values(devices[0]) == pytest.approx(HAND[10], rel=1e-4, abs=0)
     assert devices[1].startswith("Nup b a vdd vdd pmos_lvt nfin=64 l=20n ")
-    assert values(devices[1]) == pytest.approx(HAND[64], rel=1e-4)
+    assert values(devices[1]) == pytest.approx(HAND[64], rel=1e-4, abs=0)
     for line in ("Rload b vdd {1k *rscale}", "Cload b vss {2f *cscale}", "xbuf b c vdd vss agarin_buf"):
         assert line in lines
     assert "Cwire_0 a 0 {0.15f *cscale}" in lines
