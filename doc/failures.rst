@@ -55,7 +55,7 @@ Clock edges too fast in the slicer benches
    An 8+5-fin clock inverter gave 8 to 9 ps edges once the clock load was smaller. A 2+2-fin inverter gives 15.9 ps at tt and costs about 1.5 ps of resolve time.
 
 Resolve time with junction capacitance
-   With the netlister's junction areas the slicer resolves in 51.0 ps at ss_cold and 54.2 ps at ss_hot, against 36.4 and 39.2 ps on the same bench without them, so slicer_resolve misses its 45 ps limit at both slow corners (``signoff sim`` of ``slicer``, schematic, commit 928712e). The areas add 1.41 fF at zero bias to each integration node (0.88 fF from the input pair's drain, 0.48 fF from the latch NMOS source) and 0.75 fF to each output node. No fix is in place yet.
+   With the netlister's junction areas the slicer resolves in 51.0 ps at ss_cold and 54.2 ps at ss_hot, against 36.4 and 39.2 ps on the same bench without them, so slicer_resolve misses its 45 ps limit at both slow corners (``signoff sim`` of ``slicer``, schematic, commit 928712e). The areas add 1.41 fF at zero bias to each integration node (0.88 fF from the input pair's drain, 0.48 fF from the latch NMOS source) and 0.75 fF to each output node. Junctions on the bench's own clock buffer and bias diodes add 0.1 and 0.2 ps (51.1 and 54.4 ps, commit bbf74cd). No fix is in place yet.
 
 Phase interpolator
 ------------------
@@ -149,6 +149,12 @@ Pooled margin comparison stopped the bench
 
 Devices without junction capacitance
    The netlister wrote only nfin and l on each FinFET, and the ASAP7 cards have no junction lines, which was read as the kit having no junction capacitance. The cards run BSIM-CMG with BULKMOD = 1 and its default unit capacitances, which act only through an instance's ADEJ, ASEJ, PDEJ and PSEJ, so every device of the first full pass ran without drain or source junctions. A 10-fin nmos_rvt's drain measures 0.113 fF at 1 GHz without them and 0.250 fF with the netlister's values at zero bias. The netlister now writes all four on every FinFET from its fins and fingers, and a check deck compares the rise with the areas by hand (commit 50a1114).
+
+Bench devices without junction capacitance
+   Once the netlister wrote junction areas in the cells, the FinFETs that the benches place themselves (clock buffers, demux-input loads and the bias diodes that stand in for the interpolators) still carried none. Their lines now take the values from the same geometry, the Python benches through the function that the netlister uses and the plain decks through a script that rewrites them in place, and a test checks every deck. The slicer's resolve time moved by 0.25 % at ss_cold and 0.33 % at ss_hot, and the return loss at ss_cold did not move (commit bbf74cd).
+
+Junction tests that passed any area
+   The netlister's unit tests and the drain capacitance test compared areas of about 1e-15 m2 with ``pytest.approx`` given only a relative tolerance, which keeps its default absolute tolerance of 1e-12, so any area at all would have passed. Every such comparison now sets the absolute tolerance to zero, and the values were right.
 
 Termination
 -----------
