@@ -1,5 +1,5 @@
 PYTHON ?= .venv/bin/python
-CELLS := term ctle slicer pi div demux bias
+CELLS := term ctle slicer pi div demux bias ckbuf
 SCHEMATICS := $(CELLS:%=xschem/agarin_%.sch) xschem/agarin_lane.sch
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 CWIRE ?= 0.15f
@@ -19,6 +19,9 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.py $(wildcard xschem/symbols/*.sym)
 	python3 scripts/netlist.py $< --out build/netlist --cwire $(CWIRE)
+
+# the lane top takes its port lists from the cells' symbols
+build/netlist/agarin_lane.spice: $(CELLS:%=xschem/agarin_%.sym)
 
 channel: venv
 	$(PYTHON) -m channel.fit

@@ -31,6 +31,14 @@ SETTLED = 0.5e-12
 # RC (1 kohm, 10 fF) is slower than that
 CODE_GUARD = 5e-12
 
+# the other interpolator's code on the buffer: eight units on each pair
+OTHER_CODE = 8
+
+# input tail nodes of the measured interpolator and the saturation voltage of its bias diode, whose fin
+# density the unit tails share
+TAIL_VDSAT = "@n.xpi.nbias[vdssat]"
+TAIL_VECTORS = ("v(xpi.ti)", "v(xpi.tq)", "tail_vdsat")
+
 # a longer dwell for studies whose heavier loads settle more slowly; the logic moves a code at most once
 # a word (eight cycles), and the sign-off keeps three
 DWELL_VARIABLE = "AGARIN_PI_DWELL_CYCLES"
@@ -58,6 +66,7 @@ class PiCurve:
     falls: dict
     supply_current: np.ndarray
     stored: Path = None
+    tail_headroom: np.ndarray = None
 
     @property
     def mean_supply_current(self):
@@ -113,27 +122,42 @@ def code_sources(codes, change_times, step=CODE_STEP):
     return lines
 
 
+def fixed_code(prefix, code):
+    """Static code levels through 1 kohm, and the net of each of w[15:0], si and sq in port order."""
+    setting = pi_code.decode(code)
+    levels = setting.bits() + [setting.si, setting.sq]
+    lines = [f"V{prefix}_one {prefix}_one_source 0 {{vdd}}", f"R{prefix}_one {prefix}_one_source {prefix}_one 1k",
+             f"R{prefix}_zero {prefix}_zero 0 1k"]
+    return lines, [f"{prefix}_one" if level else f"{prefix}_zero" for level in levels]
+
+
 def code_deck(header, netlists, load, codes, change_times, stop, data_file, outputs=OUTPUTS, cell="agarin_pi",
               step=1e-12):
-    ports = " ".join(["ckip ckin ckqp ckqn"] + [f"w[{k}]" for k in range(15, -1, -1)]
-                     + ["si sq ibias ckp ckn vdd 0"])
+    pins = [f"w[{k}]" for k in range(15, -1, -1)] + ["si sq ibias ckp ckn vdd 0"]
     lines = ["agarin_pi curve, codes stepped in one transient", f".include {Path(header).resolve()}"]
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
     lines += ["", "* supplies and bias", "Vdd vdd 0 {vdd}", "Vddload vddload 0 {vdd}", "Vddbias vddbias 0 {vdd}",
-              "Xbias ibias_ctle ibias ibias_other vddbias 0 agarin_bias",
-              "Nctle ibias_ctle ibias_ctle 0 0 nmos_lvt nfin=400 l=20n",
-              "Nother ibias_other ibias_other 0 0 nmos_lvt nfin=32 l=20n", ""]
-    # one interpolator hangs on the clocks here, so the shunt capacitors also carry the other one's input
-    lines += clocks.clock_sources(stop, load=clocks.INPUT_LOAD / 2)
+              "Vddbuffer vddbuffer 0 {vdd}",
+              "Xbias ibias_ctle ibias ibias_other ibias_buffer vddbias 0 agarin_bias",
+              "Nctle ibias_ctle ibias_ctle 0 0 nmos_lvt nfin=400 l=20n", ""]
+    lines += clocks.clock_sources(stop)
+    lines += ["", "Xbuffer ckip ckin ckqp ckqn bufip bufin bufqp bufqn ibias_buffer vddbuffer 0 agarin_ckbuf"]
     lines += [""] + code_sources(codes, change_times)
-    lines += ["", f"Xpi {ports} {cell}", "", "* clock loads", load.strip(), ""]
-    vectors = " ".join(f"v({output})" for output in outputs) + " v(vdd) i(vdd)"
+    lines += ["", f"Xpi {' '.join(['bufip bufin bufqp bufqn'] + pins)} {cell}", ""]
+
+    # the lane's other interpolator, with eight units on each pair, so that the buffer drives both
+    levels, nets = fixed_code("other", OTHER_CODE)
+    lines += [f"* the lane's other interpolator on the buffer, held at code {OTHER_CODE}"] + levels
+    lines += [f"Xother bufip bufin bufqp bufqn {' '.join(nets)} ibias_other other_ckp other_ckn vddload 0 {cell}"]
+    lines += ["", "* clock loads", load.strip(), ""]
+    vectors = " ".join(f"v({output})" for output in outputs) + " v(vdd) i(vdd) " + " ".join(TAIL_VECTORS)
+    saved = " ".join(f"v({output})" for output in outputs) + " v(vdd) i(vdd) v(xpi.ti) v(xpi.tq) " + TAIL_VDSAT
     # start the operating point with the output latch in one state, because the search from no guess
     # failed at ff_cold on a netlist one gate connection away from this one
-    lines += [f".save {vectors}", f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p",
+    lines += [f".save {saved}", f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p",
               ".option method=gear rshunt=1e7", ".nodeset v(ckp)=0 v(ckn)={vdd}", "",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data_file} {vectors}",
-              f"echo {spice.DONE}", ".endc", ".end", ""]
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", f"let tail_vdsat = {TAIL_VDSAT}",
+              f"wrdata {data_file} {vectors}", f"echo {spice.DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -220,6 +244,25 @@ def code_arrivals(events, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD, or
         arrivals.append(mean)
         start = end + guard
     return np.array(arrivals)
+
+
+def tail_headroom(time, tails, vdsat, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD):
+    """Lowest Vds of the input tails less the highest vdsat (V) over each code's timed cycles."""
+    time = np.asarray(time, dtype=float)
+    tails = [np.asarray(tail, dtype=float) for tail in tails]
+    vdsat = np.asarray(vdsat, dtype=float)
+    if not tails or any(array.shape != time.shape for array in tails + [vdsat]):
+        raise SpiceError("tail voltages and vdsat must match the time axis")
+    if not all(np.all(np.isfinite(array)) for array in tails + [vdsat]):
+        raise SpiceError("tail voltages or vdsat hold values that are not finite")
+    lowest = np.min(tails, axis=0)
+    found = []
+    for code, end in enumerate(ends):
+        window = (time >= end - measure_cycles * period) & (time <= end)
+        if not np.any(window):
+            raise SpiceError(f"code {code}: no tail samples before {end * 1e12:.1f} ps")
+        found.append(lowest[window].min() - vdsat[window].max())
+    return np.array(found)
 
 
 def duty_error(rises, falls, period=PERIOD):
@@ -394,7 +437,16 @@ def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle
     for end in ends:
         window = (time >= end - measure_cycles * PERIOD) & (time <= end)
         supply.append(-np.trapezoid(waves["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0]))
-    return PiCurve(codes, arrivals, falls, np.array(supply), stored)
+
+    missing = [name for name in TAIL_VECTORS if name not in waves]
+    if missing:
+        raise SpiceError(f"{data}: no vector {', '.join(missing)}")
+    try:
+        headroom = tail_headroom(time, [waves[name] for name in TAIL_VECTORS[:-1]], waves[TAIL_VECTORS[-1]], ends,
+                                 measure_cycles)
+    except SpiceError as error:
+        raise SpiceError(f"{data}: tail headroom, {error}") from None
+    return PiCurve(codes, arrivals, falls, np.array(supply), stored, headroom)
 
 
 def pi_curves(corner):

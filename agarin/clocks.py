@@ -13,16 +13,17 @@ CLOCK_ORIGIN = 0.0
 CLOCK_PERIOD = 125e-12
 QUADRATURE_LAG = CLOCK_PERIOD / 4
 
-# a CML driver like the interpolator core at tt: 0.35 V peak-to-peak a side about vdd - 0.175 V.
-# The common mode is held at every corner, high enough to keep the pair tails out of triode at 0.665 V.
-COMMON_MODE = 0.525
-SWING = 0.35
+# The levels are those of a CML driver on the lane's own supply, high at vdd and 0.5 vdd a side like the
+# interpolator core's loads, so they follow the corner's vdd (0.525 V common mode at tt). A fixed level
+# would sit above vdd at the slow corners, which no driver on that supply can give.
+SWING = 0.5
+SUPPLY = "vdd"
 RISE_10_90 = 20e-12
 SOURCE_RESISTANCE = 50.0
 
-# Each net's shunt capacitor is sized with the clock inputs of both interpolators counted in,
-# so the edge at the interpolator pins is RISE_10_90 rather than the unloaded source's.
-INPUT_LOAD = 20e-15
+# Each net's shunt capacitor is sized with the clock buffer's input counted in, so the edge at the
+# buffer pins is RISE_10_90 rather than the unloaded source's.
+INPUT_LOAD = 3e-15
 
 # The source itself switches in RAMP. Its two corners are the only breakpoints of an edge, and
 # ckip/ckin (ckqp/ckqn) share theirs, so the clocks cost four breakpoints a UI.
@@ -66,39 +67,43 @@ def waveform(time, delay=0.0, rise=RISE_10_90, period=CLOCK_PERIOD):
     return np.where(high, 1 - settle * np.exp(-phase / tau), -1 + settle * np.exp(-(phase - half) / tau))
 
 
+def level(value):
+    return value if isinstance(value, str) else f"{value:.6f}"
+
+
 def pulse(low, high, rising_at, period=CLOCK_PERIOD, ramp=RAMP):
     """ngspice PULSE whose ramps are centred on rising_at + n * period and half a period later.
 
     The source starts at the level it holds before its first ramp, so that the operating point
-    sees a settled clock.
+    sees a settled clock. A level is a number in volts or a SPICE expression such as {vdd}.
     """
     half = period / 2
     first = (rising_at - ramp / 2) % half
     rises_first = round(((rising_at - ramp / 2) - first) / half) % 2 == 0
     start, end = (low, high) if rises_first else (high, low)
-    return (f"PULSE({start:.6f} {end:.6f} {first * 1e12:.4f}p {ramp * 1e12:g}p {ramp * 1e12:g}p "
+    return (f"PULSE({level(start)} {level(end)} {first * 1e12:.4f}p {ramp * 1e12:g}p {ramp * 1e12:g}p "
             f"{(half - ramp) * 1e12:.4f}p {period * 1e12:.4f}p)")
 
 
-def clock_sources(stop, common_mode=COMMON_MODE, swing=SWING, rise=RISE_10_90,
-                  origin=CLOCK_ORIGIN, nets=CLOCK_NETS, period=CLOCK_PERIOD, load=INPUT_LOAD):
+def clock_sources(stop, swing=SWING, rise=RISE_10_90, origin=CLOCK_ORIGIN, nets=CLOCK_NETS,
+                  period=CLOCK_PERIOD, load=INPUT_LOAD, supply=SUPPLY):
     """ngspice lines of the four clocks, each a sharp source behind 50 ohm with a shunt capacitor.
 
-    swing is the single-ended peak-to-peak value, so the differential swing is 2 * swing.
+    Each side swings from supply down to (1 - swing) x supply, where supply names the deck's
+    parameter, so the differential swing is twice swing x supply.
     """
     if stop <= 0:
         raise ValueError("stop time must be positive")
-    if swing <= 0 or common_mode <= swing / 2:
-        raise ValueError(f"clock swing {swing} V does not fit about {common_mode} V")
+    if not 0 < swing < 1:
+        raise ValueError(f"a clock swing of {swing} of the supply does not fit between it and ground")
     if len(nets) != 4:
         raise ValueError("four clock nets are needed: I+, I-, Q+, Q-")
 
     capacitance = shunt_capacitance(rise, load)
     shift = crossing_delay(rise, period)
-    low, high = common_mode - swing / 2, common_mode + swing / 2
-    lines = [f"* bench clocks: {1e-9 / period:.1f} GHz, common mode {common_mode} V, "
-             f"{swing} V peak-to-peak a side, {rise * 1e12:.1f} ps 10-90 % with {load * 1e15:g} fF of load, "
-             f"origin {origin * 1e12:g} ps"]
+    high, low = f"{{{supply}}}", f"{{{1 - swing:g}*{supply}}}"
+    lines = [f"* bench clocks: {1e-9 / period:.1f} GHz from {supply} down to {1 - swing:g} {supply} a side, "
+             f"{rise * 1e12:.1f} ps 10-90 % with {load * 1e15:g} fF of load, origin {origin * 1e12:g} ps"]
     phases = ((nets[0], origin, 1), (nets[1], origin, -1),
               (nets[2], origin + period / 4, 1), (nets[3], origin + period / 4, -1))
     for net, delay, sign in phases:
@@ -112,11 +117,10 @@ def clock_sources(stop, common_mode=COMMON_MODE, swing=SWING, rise=RISE_10_90,
 def main():
     parser = argparse.ArgumentParser(description="ngspice lines for the bench quadrature clocks")
     parser.add_argument("stop", type=float, help="stop time, s")
-    parser.add_argument("--common-mode", type=float, default=COMMON_MODE)
-    parser.add_argument("--swing", type=float, default=SWING, help="single-ended peak-to-peak, V")
+    parser.add_argument("--swing", type=float, default=SWING, help="peak-to-peak a side, as a fraction of vdd")
     parser.add_argument("--rise", type=float, default=RISE_10_90, help="10-90 %% rise, s")
     args = parser.parse_args()
-    print("\n".join(clock_sources(args.stop, args.common_mode, args.swing, args.rise)))
+    print("\n".join(clock_sources(args.stop, args.swing, args.rise)))
 
 
 if __name__ == "__main__":

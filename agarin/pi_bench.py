@@ -50,6 +50,14 @@ def figures(curves):
         skew = bench_pi.wrapped(curve.arrivals["ckn"] - curve.falls["ckp"]) * 1e12
         results[f"{clock}_complement_skew_ps"] = worst(skew)
         results[f"{name}_supply_ma"] = curve.mean_supply_current * 1e3
+
+        # input tails behind the clock buffer, lowest over every code's timed cycles
+        headroom = curve.tail_headroom
+        if headroom is None or len(headroom) != len(curve.codes) or not np.all(np.isfinite(headroom)):
+            raise SpiceError(f"the {name} curve has no tail headroom for each of its codes")
+        lowest = int(np.argmin(headroom))
+        results[f"{name}_tail_headroom_mv"] = float(headroom[lowest]) * 1e3
+        results[f"{name}_tail_headroom_code"] = int(curve.codes[lowest])
     return results
 
 

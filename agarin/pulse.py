@@ -51,11 +51,12 @@ def front_end_lines(corner):
     lines += ["Xchannel txp txn padp padn agarin_channel",
               "Xterm padp padn vcm vdd 0 agarin_term",
               "Xctle padp padn slp sln ibias_ctle vdd 0 agarin_ctle",
-              "Xbias ibias_ctle ibias_pid ibias_pie vdd 0 agarin_bias", ""]
+              "Xbias ibias_ctle ibias_pid ibias_pie ibias_ckb vdd 0 agarin_bias", ""]
 
     # interpolator bias inputs as their 32-fin diodes
     lines += ["Npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n",
-              "Npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n", ""]
+              "Npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n",
+              "Nckb ibias_ckb ibias_ckb 0 0 nmos_lvt nfin=32 l=20n", ""]
 
     # slicers with clk held low through the buffer's on-resistance
     lines += ["Rclk clk 0 100"]

@@ -95,19 +95,19 @@ def test_termination_and_bias(tmp_path, corner):
             "Xopen open_p open_n open_cm vdd vss agarin_term",
             "Xloaded pad_p pad_n loaded_cm vdd vss agarin_term",
             "Itest 0 pad_p 1m",
-            "Xbias bias_ctle bias_pid bias_pie vdd vss agarin_bias",
-            "Rctle bias_ctle 0 1k", "Rpid bias_pid 0 1k", "Rpie bias_pie 0 1k"]
+            "Xbias bias_ctle bias_pid bias_pie bias_ckb vdd vss agarin_bias",
+            "Rctle bias_ctle 0 1k", "Rpid bias_pid 0 1k", "Rpie bias_pie 0 1k", "Rckb bias_ckb 0 1k"]
     control = ["op", "let cm = v(open_cm)", "let pad = v(pad_p) - v(loaded_cm)", "let pad_n = v(pad_n) - v(loaded_cm)",
-               "let ctle = v(bias_ctle)", "let pid = v(bias_pid)", "let pie = v(bias_pie)",
-               "print cm pad pad_n ctle pid pie"]
+               "let ctle = v(bias_ctle)", "let pid = v(bias_pid)", "let pie = v(bias_pie)", "let ckb = v(bias_ckb)",
+               "print cm pad pad_n ctle pid pie ckb"]
     log = simulate(tmp_path, "term_bias", body, control, corner)
-    common, pad, pad_n, ctle, pid, pie = printed(log, "cm", "pad", "pad_n", "ctle", "pid", "pie")
+    common, pad, pad_n, ctle, pid, pie, ckb = printed(log, "cm", "pad", "pad_n", "ctle", "pid", "pie", "ckb")
 
     vdd, rscale = corner["vdd"], corner["rscale"]
     assert common == pytest.approx(0.70 * vdd, abs=1e-4)
     assert pad == pytest.approx(50 * rscale * 1e-3, rel=1e-3)
     assert pad_n == pytest.approx(0.0, abs=1e-9)
-    for voltage in (ctle, pid, pie):
+    for voltage in (ctle, pid, pie, ckb):
         assert voltage == pytest.approx(1e3 * vdd / (7e3 * rscale), rel=1e-4)
 
 

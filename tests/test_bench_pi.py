@@ -263,11 +263,28 @@ def test_deck_ends_with_the_runner_marker():
                               ends[-1] + 5e-12, "pi_curve.data")
     assert deck.splitlines()[0].startswith("agarin_pi curve")
     assert f"echo {spice.DONE}" in deck
-    assert "wrdata pi_curve.data v(ckp) v(ckn) v(vdd) i(vdd)" in deck
-    assert "Xpi ckip ckin ckqp ckqn w[15] " in deck and " w[0] si sq ibias ckp ckn vdd 0 agarin_pi" in deck
+    assert "wrdata pi_curve.data v(ckp) v(ckn) v(vdd) i(vdd) v(xpi.ti) v(xpi.tq) tail_vdsat" in deck
+    assert "let tail_vdsat = @n.xpi.nbias[vdssat]" in deck
+    assert "Xpi bufip bufin bufqp bufqn w[15] " in deck and " w[0] si sq ibias ckp ckn vdd 0 agarin_pi" in deck
+    assert "Xbuffer ckip ckin ckqp ckqn bufip bufin bufqp bufqn ibias_buffer vddbuffer 0 agarin_ckbuf" in deck
+    assert "Xbias ibias_ctle ibias ibias_other ibias_buffer vddbias 0 agarin_bias" in deck
     assert f".tran 1p {(ends[-1] + 5e-12) * 1e12:.3f}p 0 1p" in deck
     assert ".nodeset v(ckp)=0 v(ckn)={vdd}" in deck
     assert "Xe270 slp_e270 sln_e270 ckp q_e270" in deck and "Xe90 slp_e90 sln_e90 ckn q_e90" in deck
+
+
+def test_the_other_interpolator_sits_on_the_buffer_at_code_8():
+    _, edge_load = bench_pi.pi_loads(None)
+    changes, ends = bench_pi.schedule(2)
+    deck = bench_pi.code_deck("corner.spice", ["agarin_pi.spice"], edge_load, [0, 1], changes,
+                              ends[-1] + 5e-12, "pi_curve.data")
+    other = [line for line in deck.splitlines() if line.startswith("Xother ")]
+    assert len(other) == 1
+    words = other[0].split()
+    assert words[1:5] == ["bufip", "bufin", "bufqp", "bufqn"]
+    assert words[5:21] == ["other_zero"] * 8 + ["other_one"] * 8
+    assert words[21:] == ["other_one", "other_one", "ibias_other", "other_ckp", "other_ckn", "vddload", "0",
+                          "agarin_pi"]
 
 
 def test_data_load_holds_both_slicers_and_the_divider():
@@ -294,7 +311,7 @@ def test_interpolator_moves_a_quarter_period_between_quadrants(tmp_path):
 
     A jump of 16 codes needs a longer dwell than the one-code steps of a curve.
     """
-    netlists = [ROOT / "build" / "netlist" / f"agarin_{cell}.spice" for cell in ("pi", "slicer", "div", "bias")]
+    netlists = [ROOT / "build" / "netlist" / f"agarin_{cell}.spice" for cell in ("pi", "slicer", "div", "bias", "ckbuf")]
     assert all(netlist.exists() for netlist in netlists), "make netlist first"
     header = tmp_path / "tt.spice"
     header.write_text(f".include {CARD}\n.temp 25\n"
@@ -342,3 +359,86 @@ def test_an_edge_about_the_guard_is_taken_either_way(after):
     events += [900e-12, 1025e-12, 1150e-12]
     arrivals = bench_pi.code_arrivals(events, ends)
     assert arrivals[1] == pytest.approx(np.mod(ends[1] + after, PERIOD), abs=1e-15)
+
+
+# input tail headroom
+
+def tail_case(lows):
+    """Two tail nodes over two codes of two cycles each, with a dip of each given depth (V)."""
+    changes, ends = bench_pi.schedule(2, settle_cycles=2)
+    time = np.linspace(0, ends[-1] + 5e-12, 20001)
+    first, second = np.full_like(time, 0.30), np.full_like(time, 0.32)
+    vdsat = np.full_like(time, 0.10)
+    for end, (node, low) in zip(ends, lows):
+        dip = np.argmin(np.abs(time - (end - PERIOD)))
+        (first if node == 0 else second)[dip] = low
+    return time, [first, second], vdsat, ends
+
+
+@pytest.mark.parametrize("lows", [((0, 0.16), (1, 0.19)), ((1, 0.16), (0, 0.19))])
+def test_tail_headroom_takes_the_lower_tail_of_each_code(lows):
+    time, tails, vdsat, ends = tail_case(lows)
+    headroom = bench_pi.tail_headroom(time, tails, vdsat, ends)
+    assert headroom == pytest.approx([0.06, 0.09])
+
+
+def test_tail_headroom_takes_the_highest_vdsat():
+    time, tails, vdsat, ends = tail_case(((0, 0.30), (1, 0.32)))
+    vdsat[np.argmin(np.abs(time - (ends[0] - PERIOD)))] = 0.15
+    headroom = bench_pi.tail_headroom(time, tails, vdsat, ends)
+    assert headroom == pytest.approx([0.15, 0.20])
+
+
+def test_tail_headroom_ignores_dips_outside_the_timed_cycles():
+    time, tails, vdsat, ends = tail_case(((0, 0.30), (1, 0.32)))
+    tails[0][np.argmin(np.abs(time - (ends[0] - 2.5 * PERIOD)))] = 0.0
+    assert bench_pi.tail_headroom(time, tails, vdsat, ends) == pytest.approx([0.20, 0.20])
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "empty"])
+def test_garbled_tail_waveforms_fail(garble):
+    time, tails, vdsat, ends = tail_case(((0, 0.2), (1, 0.2)))
+    if garble == "short":
+        tails[1] = tails[1][:-1]
+    elif garble == "nan":
+        vdsat[5] = np.nan
+    else:
+        tails = []
+    with pytest.raises(bench_pi.SpiceError):
+        bench_pi.tail_headroom(time, tails, vdsat, ends)
+
+
+def test_a_code_with_no_samples_fails():
+    time, tails, vdsat, ends = tail_case(((0, 0.2), (1, 0.2)))
+    with pytest.raises(bench_pi.SpiceError):
+        bench_pi.tail_headroom(time[:100], [tail[:100] for tail in tails], vdsat[:100], ends)
+
+
+def fake_curve_run(with_tails):
+    def run(deck, folder, name):
+        changes, ends = bench_pi.schedule(2)
+        time = np.arange(0, ends[-1] + 6e-12, 0.25e-12)
+        columns = {"time": time, "v(ckp)": 0.35 + 0.3 * np.sin(2 * np.pi * time / PERIOD),
+                   "v(ckn)": 0.35 - 0.3 * np.sin(2 * np.pi * time / PERIOD), "v(vdd)": np.full_like(time, 0.7),
+                   "i(vdd)": np.full_like(time, -1.2e-3)}
+        if with_tails:
+            columns.update({"v(xpi.ti)": np.full_like(time, 0.25), "v(xpi.tq)": np.full_like(time, 0.27),
+                            "tail_vdsat": np.full_like(time, 0.10)})
+        rows = np.column_stack(list(columns.values()))
+        text = " ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows)
+        (folder / "pi_curve.data").write_text(text + "\n")
+        return ""
+    return run
+
+
+def test_curve_carries_the_tail_headroom_of_each_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench_pi.spice, "run", fake_curve_run(True))
+    curve = bench_pi.pi_curve(tmp_path / "corner.spice", [], tmp_path, "", codes=[0, 1])
+    assert curve.tail_headroom == pytest.approx([0.15, 0.15])
+    assert curve.supply_current == pytest.approx([1.2e-3, 1.2e-3])
+
+
+def test_curve_without_tail_vectors_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench_pi.spice, "run", fake_curve_run(False))
+    with pytest.raises(bench_pi.SpiceError, match="tail_vdsat"):
+        bench_pi.pi_curve(tmp_path / "corner.spice", [], tmp_path, "", codes=[0, 1])

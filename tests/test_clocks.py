@@ -17,8 +17,8 @@ def crossings(time, value, level, rising=True):
     return time[index] + (level - value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
 
 
-def run_ngspice(folder, lines, load):
-    deck = ["* bench clocks into their interpolator load", *lines]
+def run_ngspice(folder, lines, load, vdd=0.7):
+    deck = ["* bench clocks into the clock buffer's load", f".param vdd={vdd}", *lines]
     deck += [f"Cload_{net} {net} 0 {load * 1e15:g}f" for net in clocks.CLOCK_NETS]
     deck += [".control", "set num_threads=1", f"tran 0.05p {STOP:.6e} 0 0.2p",
              "wrdata clocks.txt " + " ".join(f"v({net})" for net in clocks.CLOCK_NETS), "quit", ".endc", ".end"]
@@ -32,7 +32,7 @@ def run_ngspice(folder, lines, load):
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    lines = clocks.clock_sources(STOP, common_mode=0.5, swing=0.3)
+    lines = clocks.clock_sources(STOP, swing=0.4)
     return run_ngspice(tmp_path_factory.mktemp("clocks"), lines, clocks.INPUT_LOAD)
 
 
@@ -45,17 +45,17 @@ def ten_ninety(time, wave, low, high, after):
 
 def test_edges_have_the_stated_10_90_time(simulated):
     time, value = simulated
-    assert ten_ninety(time, value["ckip"], 0.35, 0.65, 400e-12) == pytest.approx(clocks.RISE_10_90, rel=0.02)
-    assert ten_ninety(time, -value["ckin"], -0.65, -0.35, 400e-12) == pytest.approx(clocks.RISE_10_90, rel=0.02)
+    assert ten_ninety(time, value["ckip"], 0.42, 0.70, 400e-12) == pytest.approx(clocks.RISE_10_90, rel=0.02)
+    assert ten_ninety(time, -value["ckin"], -0.70, -0.42, 400e-12) == pytest.approx(clocks.RISE_10_90, rel=0.02)
 
 
 def test_crossings_sit_on_the_origin_and_q_lags_by_90_degrees(simulated):
     time, value = simulated
     late = (time > 200e-12) & (time < 980e-12)
-    rise_i = crossings(time[late], value["ckip"][late], 0.5)
-    rise_q = crossings(time[late], value["ckqp"][late], 0.5)
-    fall_n = crossings(time[late], value["ckin"][late], 0.5, rising=False)
-    fall_qn = crossings(time[late], value["ckqn"][late], 0.5, rising=False)
+    rise_i = crossings(time[late], value["ckip"][late], 0.56)
+    rise_q = crossings(time[late], value["ckqp"][late], 0.56)
+    fall_n = crossings(time[late], value["ckin"][late], 0.56, rising=False)
+    fall_qn = crossings(time[late], value["ckqn"][late], 0.56, rising=False)
     assert np.allclose(rise_i, PERIOD * np.arange(2, 8), atol=0.1e-12)
     assert np.allclose(rise_q, 31.25e-12 + PERIOD * np.arange(2, 8), atol=0.1e-12)
     assert np.allclose(fall_n, rise_i, atol=0.1e-12)
@@ -66,9 +66,21 @@ def test_common_mode_and_swing(simulated):
     time, value = simulated
     late = time > 300e-12
     for net in clocks.CLOCK_NETS:
-        assert value[net][late].max() == pytest.approx(0.65, abs=0.002)
-        assert value[net][late].min() == pytest.approx(0.35, abs=0.002)
-    assert np.allclose(value["ckip"] + value["ckin"], 1.0, atol=1e-3)
+        assert value[net][late].max() == pytest.approx(0.70, abs=0.002)
+        assert value[net][late].min() == pytest.approx(0.42, abs=0.002)
+    assert np.allclose(value["ckip"] + value["ckin"], 1.12, atol=1e-3)
+
+
+def test_levels_follow_the_supply_parameter(tmp_path):
+    time, value = run_ngspice(tmp_path, clocks.clock_sources(STOP), clocks.INPUT_LOAD, vdd=0.665)
+    late = time > 300e-12
+    assert value["ckqn"][late].max() == pytest.approx(0.665, abs=0.002)
+    assert value["ckqn"][late].min() == pytest.approx(0.3325, abs=0.002)
+
+
+def test_sources_name_the_supply_parameter():
+    sources = [line for line in clocks.clock_sources(STOP, swing=0.4, supply="vclock") if line.startswith("V")]
+    assert all("{vclock}" in line and "{0.6*vclock}" in line for line in sources)
 
 
 def test_sources_are_sharp_and_behind_their_own_rc():
@@ -105,7 +117,7 @@ def test_edges_outside_the_bench_range_raise(rise):
 
 
 @pytest.mark.parametrize("arguments", [dict(stop=0.0), dict(stop=1e-9, swing=-0.1),
-                                       dict(stop=1e-9, common_mode=0.1, swing=0.3),
+                                       dict(stop=1e-9, swing=1.0), dict(stop=1e-9, swing=0.0),
                                        dict(stop=1e-9, nets=("a", "b")),
                                        dict(stop=1e-9, load=200e-15), dict(stop=1e-9, load=-1e-15)])
 def test_bad_arguments_raise(arguments):

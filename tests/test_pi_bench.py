@@ -13,11 +13,12 @@ def line(offset):
     return np.mod(offset + CODE * np.arange(64), PERIOD)
 
 
-def curve(rise=20e-12, high=PERIOD / 2, complement=0.0):
+def curve(rise=20e-12, high=PERIOD / 2, complement=0.0, headroom=0.08):
     rises = line(rise)
     falls = np.mod(rises + high, PERIOD)
     return bench_pi.PiCurve(list(range(64)), {"ckp": rises, "ckn": np.mod(falls + complement, PERIOD)},
-                            {"ckp": falls, "ckn": rises.copy()}, np.full(64, 1.2e-3))
+                            {"ckp": falls, "ckn": rises.copy()}, np.full(64, 1.2e-3),
+                            tail_headroom=np.full(64, headroom))
 
 
 def bumped(arrivals, code, degrees):
@@ -144,3 +145,23 @@ def test_a_reversing_curve_is_printed_and_not_an_error(monkeypatch, tmp_path, ca
     assert "data_ckn_rise_step_min_ps = -0.977\n" in printed
     assert "edge_ckp_fall_step_min_ps = 0.000\n" in printed
     assert (tmp_path / "run" / "pi_curves.json").is_file()
+
+
+@pytest.mark.parametrize("data_low, edge_low", [(0.041, 0.073), (0.073, 0.041)])
+def test_tail_headroom_is_the_lowest_code_of_each_curve(data_low, edge_low):
+    data, edge = curve(), curve(40e-12)
+    data.tail_headroom[9] = data_low
+    edge.tail_headroom[50] = edge_low
+    data.tail_headroom[20] = data_low + 0.02
+    results = pi_bench.figures({"data": data, "edge": edge})
+    assert results["data_tail_headroom_mv"] == pytest.approx(data_low * 1e3)
+    assert results["edge_tail_headroom_mv"] == pytest.approx(edge_low * 1e3)
+    assert (results["data_tail_headroom_code"], results["edge_tail_headroom_code"]) == (9, 50)
+
+
+@pytest.mark.parametrize("headroom", [None, np.full(63, 0.08), np.array([np.nan] + [0.08] * 63)])
+def test_missing_tail_headroom_fails(headroom):
+    data = curve()
+    data.tail_headroom = headroom
+    with pytest.raises(bench_pi.SpiceError):
+        pi_bench.figures({"data": data, "edge": curve(40e-12)})

@@ -8,6 +8,7 @@ T {agarin_bias} 60 -560 0 0 0.5 0.5 {}
 C {opin.sym} 100 -480 0 0 {name=p1 lab=ibias_ctle}
 C {opin.sym} 100 -440 0 0 {name=p2 lab=ibias_pid}
 C {opin.sym} 100 -400 0 0 {name=p3 lab=ibias_pie}
+C {opin.sym} 100 -280 0 0 {name=p6 lab=ibias_ckb}
 C {iopin.sym} 100 -360 0 0 {name=p4 lab=vdd}
 C {iopin.sym} 100 -320 0 0 {name=p5 lab=vss}
 C {agarin_res.sym} 400 -300 0 0 {name=R1 value=50k}
@@ -145,13 +146,33 @@ C {lab_pin.sym} 2220 490 0 1 {name=l_N24_d sig_type=std_logic lab=ibias_pie}
 C {lab_pin.sym} 2180 520 0 0 {name=l_N24_g sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2220 550 0 1 {name=l_N24_s sig_type=std_logic lab=mid_n16}
 C {lab_pin.sym} 2220 520 0 1 {name=l_N24_b sig_type=std_logic lab=vdd}
-T {R1, R2: vref = vdd/2; R4 = 14k carries vref/(14k x rscale) = 25 uA at tt, a quarter of each output} 2450 -310 0 0 0.25 0.25 {}
-T {N3, N4, N5 to N8: five-transistor OTA forces sense to vref; stacked loads at the reference current} 2450 -270 0 0 0.25 0.25 {}
-T {density hold the offset near -1 mV at every corner (bias_op)} 2450 -240 0 0 0.25 0.25 {}
-T {R3, N1, N2: OTA tail current comes from vdd through 100k, so the loop has no zero-current state} 2450 -200 0 0 0.25 0.25 {}
-T {and needs no start-up devices; it settles within 80 ns of a 10 ns supply ramp (bias_op, ss_cold)} 2450 -170 0 0 0.25 0.25 {}
-T {C1: 1 pF on pgate sets the dominant pole of the loop} 2450 -130 0 0 0.25 0.25 {}
-T {N9 to N24: four-device stacks of 16 and 64 fins act as longer devices for a 1:4 mirror with a} 2450 -90 0 0 0.25 0.25 {}
-T {higher output resistance; outputs into 20-fin diodes land within -1.8 to -0.2% of vdd/(7k x rscale)} 2450 -60 0 0 0.25 0.25 {}
-T {and into the ctle within +0.0 to +1.3% (bias_op, five corners); four devices rather than two keep the ctle output within 5 % over the crossed corners} 2450 -30 0 0 0.25 0.25 {}
-T {N17 to N24: upper devices of the N9 to N16 stacks} 1300 620 0 0 0.25 0.25 {}
+C {asap7_pfet.sym} 2500 -300 0 0 {name=N25 model=pmos_lvt nfin=64 l=20n spiceprefix=""}
+C {lab_pin.sym} 2520 -330 0 1 {name=l_N25_d sig_type=std_logic lab=mid_n25}
+C {lab_pin.sym} 2480 -300 0 0 {name=l_N25_g sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2520 -270 0 1 {name=l_N25_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 -300 0 1 {name=l_N25_b sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 2500 400 0 0 {name=N27 model=pmos_lvt nfin=64 l=20n spiceprefix=""}
+C {lab_pin.sym} 2520 370 0 1 {name=l_N27_d sig_type=std_logic lab=stack_ckb}
+C {lab_pin.sym} 2480 400 0 0 {name=l_N27_g sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2520 430 0 1 {name=l_N27_s sig_type=std_logic lab=mid_n25}
+C {lab_pin.sym} 2520 400 0 1 {name=l_N27_b sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 2500 -180 0 0 {name=N26 model=pmos_lvt nfin=64 l=20n spiceprefix=""}
+C {lab_pin.sym} 2520 -210 0 1 {name=l_N26_d sig_type=std_logic lab=mid_n26}
+C {lab_pin.sym} 2480 -180 0 0 {name=l_N26_g sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2520 -150 0 1 {name=l_N26_s sig_type=std_logic lab=stack_ckb}
+C {lab_pin.sym} 2520 -180 0 1 {name=l_N26_b sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 2500 520 0 0 {name=N28 model=pmos_lvt nfin=64 l=20n spiceprefix=""}
+C {lab_pin.sym} 2520 490 0 1 {name=l_N28_d sig_type=std_logic lab=ibias_ckb}
+C {lab_pin.sym} 2480 520 0 0 {name=l_N28_g sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2520 550 0 1 {name=l_N28_s sig_type=std_logic lab=mid_n26}
+C {lab_pin.sym} 2520 520 0 1 {name=l_N28_b sig_type=std_logic lab=vdd}
+T {R1, R2: vref = vdd/2; R4 = 14k carries vref/(14k x rscale) = 25 uA at tt, a quarter of each of the four outputs} 2800 -310 0 0 0.25 0.25 {}
+T {N3, N4, N5 to N8: five-transistor OTA forces sense to vref; stacked loads at the reference current} 2800 -270 0 0 0.25 0.25 {}
+T {density hold the offset near -1 mV at every corner (bias_op)} 2800 -240 0 0 0.25 0.25 {}
+T {R3, N1, N2: OTA tail current comes from vdd through 100k, so the loop has no zero-current state} 2800 -200 0 0 0.25 0.25 {}
+T {and needs no start-up devices; it settles within 80 ns of a 10 ns supply ramp (bias_op, ss_cold)} 2800 -170 0 0 0.25 0.25 {}
+T {C1: 1 pF on pgate sets the dominant pole of the loop} 2800 -130 0 0 0.25 0.25 {}
+T {N9 to N28: four-device stacks of 16 and 64 fins act as longer devices for a 1:4 mirror with a} 2800 -90 0 0 0.25 0.25 {}
+T {higher output resistance; outputs into 20-fin diodes land within -1.8 to -0.2% of vdd/(7k x rscale)} 2800 -60 0 0 0.25 0.25 {}
+T {and into the ctle within +0.0 to +1.3% (bias_op, five corners); four devices rather than two keep the ctle output within 5 % over the crossed corners} 2800 -30 0 0 0.25 0.25 {}
+T {N17 to N24, N27, N28: upper devices of the N9 to N16, N25 and N26 stacks} 1300 620 0 0 0.25 0.25 {}

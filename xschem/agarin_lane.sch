@@ -15,7 +15,8 @@ C {lab_pin.sym} 100 360 0 1 {name=l6 lab=ibias_ctle}
 C {lab_pin.sym} 100 400 0 1 {name=l7 lab=ibias_pid}
 C {lab_pin.sym} 100 440 0 1 {name=l8 lab=ibias_pie}
 C {lab_pin.sym} 0 300 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 0 500 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 100 480 0 1 {name=l131 lab=ibias_ckb}
+C {lab_pin.sym} 0 540 0 1 {name=l10 lab=vss}
 C {agarin_ctle.sym} 400 0 0 0 {name=xctle}
 C {lab_pin.sym} 300 -40 0 0 {name=l11 lab=padp}
 C {lab_pin.sym} 300 0 0 0 {name=l12 lab=padn}
@@ -24,11 +25,24 @@ C {lab_pin.sym} 500 0 0 1 {name=l14 lab=sln}
 C {lab_pin.sym} 300 40 0 0 {name=l15 lab=ibias_ctle}
 C {lab_pin.sym} 400 -100 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 400 100 0 1 {name=l17 lab=vss}
+C {agarin_ckbuf.sym} -500 1200 0 0 {name=xckbuf}
+C {lab_pin.sym} -600 1140 0 0 {name=l132 lab=ckip}
+C {lab_pin.sym} -600 1160 0 0 {name=l133 lab=ckin}
+C {lab_pin.sym} -600 1180 0 0 {name=l134 lab=ckqp}
+C {lab_pin.sym} -600 1200 0 0 {name=l135 lab=ckqn}
+C {lab_pin.sym} -600 1240 0 0 {name=l136 lab=ibias_ckb}
+C {lab_pin.sym} -400 1140 0 1 {name=l137 lab=bufip}
+C {lab_pin.sym} -400 1160 0 1 {name=l138 lab=bufin}
+C {lab_pin.sym} -400 1180 0 1 {name=l139 lab=bufqp}
+C {lab_pin.sym} -400 1200 0 1 {name=l140 lab=bufqn}
+C {lab_pin.sym} -500 1080 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} -500 1320 0 1 {name=l142 lab=vss}
+T {clock buffer: the bench quadrature clocks reach both interpolators through it} -640 1040 0 0 0.25 0.25 {}
 C {agarin_pi.sym} 0 900 0 0 {name=xpid}
-C {lab_pin.sym} -100 820 0 0 {name=l18 lab=ckip}
-C {lab_pin.sym} -100 840 0 0 {name=l19 lab=ckin}
-C {lab_pin.sym} -100 860 0 0 {name=l20 lab=ckqp}
-C {lab_pin.sym} -100 880 0 0 {name=l21 lab=ckqn}
+C {lab_pin.sym} -100 820 0 0 {name=l18 lab=bufip}
+C {lab_pin.sym} -100 840 0 0 {name=l19 lab=bufin}
+C {lab_pin.sym} -100 860 0 0 {name=l20 lab=bufqp}
+C {lab_pin.sym} -100 880 0 0 {name=l21 lab=bufqn}
 C {lab_pin.sym} -100 900 0 0 {name=l22 lab=wd[15:0]}
 C {lab_pin.sym} -100 920 0 0 {name=l23 lab=sid}
 C {lab_pin.sym} -100 940 0 0 {name=l24 lab=sqd}
@@ -39,10 +53,10 @@ C {lab_pin.sym} 0 780 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 0 1020 0 1 {name=l29 lab=vss}
 T {data interpolator: ckd rises at the edge code plus the data offset} -100 750 0 0 0.25 0.25 {}
 C {agarin_pi.sym} 0 1500 0 0 {name=xpie}
-C {lab_pin.sym} -100 1420 0 0 {name=l30 lab=ckip}
-C {lab_pin.sym} -100 1440 0 0 {name=l31 lab=ckin}
-C {lab_pin.sym} -100 1460 0 0 {name=l32 lab=ckqp}
-C {lab_pin.sym} -100 1480 0 0 {name=l33 lab=ckqn}
+C {lab_pin.sym} -100 1420 0 0 {name=l30 lab=bufip}
+C {lab_pin.sym} -100 1440 0 0 {name=l31 lab=bufin}
+C {lab_pin.sym} -100 1460 0 0 {name=l32 lab=bufqp}
+C {lab_pin.sym} -100 1480 0 0 {name=l33 lab=bufqn}
 C {lab_pin.sym} -100 1500 0 0 {name=l34 lab=we[15:0]}
 C {lab_pin.sym} -100 1520 0 0 {name=l35 lab=sie}
 C {lab_pin.sym} -100 1540 0 0 {name=l36 lab=sqe}

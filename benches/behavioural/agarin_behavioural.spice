@@ -35,10 +35,11 @@ Bp outp 0 v=(v(vss)+0.48/0.70*v(vdd,vss))+0.175*tanh(v(linear,vss)/0.35)
 Bn outn 0 v=(v(vss)+0.48/0.70*v(vdd,vss))-0.175*tanh(v(linear,vss)/0.35)
 .ends agarin_ctle
 
-.subckt agarin_bias ibias_ctle ibias_pid ibias_pie vdd vss
+.subckt agarin_bias ibias_ctle ibias_pid ibias_pie ibias_ckb vdd vss
 Bctle vdd ibias_ctle i=v(vdd,vss)/(7k*rscale)
 Bpid vdd ibias_pid i=v(vdd,vss)/(7k*rscale)
 Bpie vdd ibias_pie i=v(vdd,vss)/(7k*rscale)
+Bckb vdd ibias_ckb i=v(vdd,vss)/(7k*rscale)
 .ends agarin_bias
 
 .subckt agarin_slicer inp inn clk q qb vdd vss

@@ -12,15 +12,17 @@ vddctle vddc 0 dc {vdd} pwl(0 0 10n {vdd})
 vddbias vddb 0 dc {vdd} pwl(0 0 10n {vdd})
 
 xterm padp padn vcm vddt 0 agarin_term
-xbias ibias_ctle ibias_pid ibias_pie vddb 0 agarin_bias
+xbias ibias_ctle ibias_pid ibias_pie ibias_ckb vddb 0 agarin_bias
 
-* consumers: the ctle itself, diode stand-ins for the interpolators
+* consumers: the ctle itself, diode stand-ins for the interpolators and the clock buffer
 vmctle ibias_ctle ctle_bias 0
 vmpid ibias_pid pid_bias 0
 vmpie ibias_pie pie_bias 0
+vmckb ibias_ckb ckb_bias 0
 xctle padp padn outp outn ctle_bias vddc 0 agarin_ctle
 npid pid_bias pid_bias 0 0 nmos_lvt nfin=20 l=20n
 npie pie_bias pie_bias 0 0 nmos_lvt nfin=20 l=20n
+nckb ckb_bias ckb_bias 0 0 nmos_lvt nfin=20 l=20n
 
 * target current vdd/(7k x rscale) for reference
 videal ideal 0 {vdd}
@@ -33,9 +35,11 @@ let ideal_ua = ideal*1e6
 let ictle_ua = i(vmctle)*1e6
 let ipid_ua = i(vmpid)*1e6
 let ipie_ua = i(vmpie)*1e6
+let ickb_ua = i(vmckb)*1e6
 let error_ctle = 100*(i(vmctle)/ideal - 1)
 let error_pid = 100*(i(vmpid)/ideal - 1)
 let error_pie = 100*(i(vmpie)/ideal - 1)
+let error_ckb = 100*(i(vmckb)/ideal - 1)
 let ibias_supply_ua = -i(vddbias)*1e6
 let iterm_supply_ua = -i(vddterm)*1e6
 let power_uw = (ibias_supply_ua + iterm_supply_ua)*v(vddb)
@@ -46,14 +50,17 @@ let sense_error_mv = 1e3*(v(xbias.sense) - v(xbias.vref))
 let sat_ctle_mv = 1e3*(v(xbias.stack_ctle) - v(ibias_ctle) - @n.xbias.n12[vdssat])
 let sat_pid_mv = 1e3*(v(xbias.stack_pid) - v(ibias_pid) - @n.xbias.n14[vdssat])
 let sat_pie_mv = 1e3*(v(xbias.stack_pie) - v(ibias_pie) - @n.xbias.n16[vdssat])
+let sat_ckb_mv = 1e3*(v(xbias.stack_ckb) - v(ibias_ckb) - @n.xbias.n26[vdssat])
 
 echo "ideal_ua = $&ideal_ua"
 echo "ibias_ctle_ua = $&ictle_ua"
 echo "ibias_pid_ua = $&ipid_ua"
 echo "ibias_pie_ua = $&ipie_ua"
+echo "ibias_ckb_ua = $&ickb_ua"
 echo "error_ctle_pct = $&error_ctle"
 echo "error_pid_pct = $&error_pid"
 echo "error_pie_pct = $&error_pie"
+echo "error_ckb_pct = $&error_ckb"
 echo "sense_error_mv = $&sense_error_mv"
 echo "bias_supply_ua = $&ibias_supply_ua"
 echo "term_supply_ua = $&iterm_supply_ua"
@@ -64,6 +71,7 @@ echo "ctle_bias_v = $&v(ctle_bias)"
 echo "sat_margin_ctle_mv = $&sat_ctle_mv"
 echo "sat_margin_pid_mv = $&sat_pid_mv"
 echo "sat_margin_pie_mv = $&sat_pie_mv"
+echo "sat_margin_ckb_mv = $&sat_ckb_mv"
 let final_ctle = i(vmctle)
 set final = "$&final_ctle"
 

@@ -25,11 +25,12 @@ cpadn padn 0 200f
 
 xterm padp padn vcm vddt 0 agarin_term
 xctle padp padn outp outn ibias_ctle vddc 0 agarin_ctle
-xbias ibias_ctle ibias_pid ibias_pie vddb 0 agarin_bias
+xbias ibias_ctle ibias_pid ibias_pie ibias_ckb vddb 0 agarin_bias
 
 * interpolator bias inputs
 npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=20 l=20n
 npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=20 l=20n
+nckb ibias_ckb ibias_ckb 0 0 nmos_lvt nfin=20 l=20n
 
 * four slicer input pairs a line, first-cut stand-in
 * drains on their own source at the precharge level, so the pairs sit in saturation as in evaluation

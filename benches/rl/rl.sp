@@ -3,7 +3,7 @@ agarin differential return loss at the pad, 100 MHz to 8 GHz
 * receiver: termination, ctle with its bias, pad and esd
 Vdd vdd 0 {vdd}
 xterm padp padn vcm vdd 0 agarin_term
-xbias ibias_ctle ibias_pid ibias_pie vdd 0 agarin_bias
+xbias ibias_ctle ibias_pid ibias_pie ibias_ckb vdd 0 agarin_bias
 xctle padp padn outp outn ibias_ctle vdd 0 agarin_ctle
 cpadp padp 0 {200f*cscale}
 cpadn padn 0 {200f*cscale}
@@ -11,6 +11,7 @@ cpadn padn 0 {200f*cscale}
 * interpolator bias inputs, each the 32-fin diode that agarin_pi puts on ibias
 npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n
 npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n
+nckb ibias_ckb ibias_ckb 0 0 nmos_lvt nfin=32 l=20n
 
 * 100 ohm differential port. Its resistors are the reference impedance and its 100 nF dc block keeps
 * the pads at vcm, so neither is scaled by the corner.

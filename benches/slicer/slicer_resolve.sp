@@ -6,10 +6,11 @@ Vdd vdd 0 {vdd}
 
 * ctle at its operating point, which gives the common mode for the slicer input
 xterm padp padn vcm vdd 0 agarin_term
-xbias ibias_ctle ibias_pid ibias_pie vdd 0 agarin_bias
+xbias ibias_ctle ibias_pid ibias_pie ibias_ckb vdd 0 agarin_bias
 xctle padp padn outp outn ibias_ctle vdd 0 agarin_ctle
 npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n
 npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n
+nckb ibias_ckb ibias_ckb 0 0 nmos_lvt nfin=32 l=20n
 
 * slicer input through the ctle's differential output resistance (390 ohm loads with 1 kohm across).
 * vcm is set to the ctle output common mode before the transient. The polarity flips about 5 ps
