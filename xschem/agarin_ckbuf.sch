@@ -66,3 +66,16 @@ C {lab_pin.sym} 1710 -230 0 1 {name=l33 sig_type=std_logic lab=tq}
 C {lab_pin.sym} 1670 -200 0 0 {name=l34 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1710 -170 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1710 -200 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {Nbias 32 fins: ibias (100 uA at tt) at 3.1 uA a fin, the density of the
+interpolator's unit tails. Nti, Ntq 192 fins: 6 ibias a stage, 0.59 mA at tt,
+1.19 mA for both stages (pi_operating_point at commit 10a5691).} 300 -440 0 0 0.22 0.22 {}
+T {Loads 490 ohm x 6 ibias = 0.42 vdd a side at every rscale, so the interpolator
+inputs swing from vdd down to 0.58 vdd. Their tails keep 75 mV above vdsat at ss_hot
+and 88 mV at ss_cold (code 0), what the earlier 0.70 V bench clocks gave them.
+583 ohm (0.5 vdd) left 53 mV at ss_hot with no better settling of the curve. The
+interpolator's pairs steer 90 % of their current at 0.25 V of input at ss_hot.
+Edges 10-90 % of 24 ps at tt and 27 ps at ss_hot into both interpolators
+(pi_operating_point and curve runs at commit 10a5691).} 700 -120 0 0 0.22 0.22 {}
+T {96-fin pairs at 3 uA a fin (balanced): with the bench clocks at 0.75 vdd common mode
+the buffer's own tails keep 98 mV above vdsat at ss_hot and 92 mV at ss_cold.
+48-fin pairs left 46 mV at ss_hot in the first sizing, made without junction areas.} 1500 -120 0 0 0.22 0.22 {}

@@ -1,6 +1,6 @@
 # Agarin
 
-Agarin is a 16 Gb/s NRZ receiver slice for a port of a network-switch or retimer chip, on the ASAP7 predictive FinFET kit at 0.70 V (0.665 to 0.735 V) from -40 to 125 °C. The pad is terminated 2 x 50 ohm behind a series coil a line, a source-degenerated CTLE drives four StrongARM slicers clocked at half rate by two 6-bit phase interpolators, and TSPC demultiplexers bring the four 8 Gb/s streams to a 16-bit bus at 2 GHz. One UI is 62.5 ps. The analog blocks are xschem schematics simulated in ngspice. The logic (deserialiser, bang-bang CDR, PRBS7 and PRBS15 checker, offset walk and registers) is SystemVerilog, and the statistical-eye and word-by-word model is Python.
+Agarin is a 16 Gb/s NRZ receiver slice for a port of a network-switch or retimer chip, on the ASAP7 predictive FinFET kit at 0.70 V (0.665 to 0.735 V) from -40 to 125 °C. The pad is terminated 2 x 50 ohm behind a series coil a line, a source-degenerated CTLE drives four StrongARM slicers clocked at half rate by two 6-bit phase interpolators behind a CML clock buffer, and TSPC demultiplexers bring the four 8 Gb/s streams to a 16-bit bus at 2 GHz. One UI is 62.5 ps. The analog blocks are xschem schematics simulated in ngspice. The logic (deserialiser, bang-bang CDR, PRBS7 and PRBS15 checker, offset walk and registers) is SystemVerilog, and the statistical-eye and word-by-word model is Python.
 
 The data phase is trained rather than assumed. The lane bench measures the blocks at its corner, builds the model from them, brings the RTL up on that model in Verilator, and then runs the transistor lane with the edge code and data offset that the RTL ended with. The sequencer finds the data offset by walking it with the PRBS checker until errors appear on each side, and the same walk with a longer dwell is the timing-margin scan.
 
@@ -13,9 +13,9 @@ bench TX --- channel ---+-- agarin_term (2 x 50 ohm behind 460 pH, to vcm)
                                            +-- agarin_slicer E90  (cke fall) --+
                                            +-- agarin_slicer D180 (ckd fall) --+-- agarin_demux x4 -- q[15:0] @ 2 GHz -- agarin_logic
                                            +-- agarin_slicer E270 (cke rise) --+   agarin_div (on ckd)  ck2, ck2b         (RTL, 1 GHz words)
-bench I/Q 8 GHz --+-- agarin_pi data (6 b) -- ckd/ckdb --> D slicers, divider                                              |
-                  +-- agarin_pi edge (6 b) -- cke/ckeb --> E slicers                <-- edge and data codes ---------------+
-agarin_bias: currents of vdd / (7 kohm x rscale) for the CTLE and both interpolators
+bench I/Q 8 GHz -- agarin_ckbuf --+-- agarin_pi data (6 b) -- ckd/ckdb --> D slicers, divider                              |
+                                  +-- agarin_pi edge (6 b) -- cke/ckeb --> E slicers        <-- edge and data codes -------+
+agarin_bias: currents of vdd / (7 kohm x rscale) for the CTLE, both interpolators and the clock buffer
 ```
 
 ## Results
