@@ -187,7 +187,7 @@ The first lane's netlists, its clean-clone sign-off run and the tt waveforms wer
 Review after the first full pass
 --------------------------------
 
-Once every part existed, the whole design was read again: a clean-clone sign-off run, the schematics and their flattened netlists, the benches, and the RTL with a Yosys synthesis and an OpenSTA run at the slow corner. The logic, model and budget findings that the logic's restructuring answers are below. The analog findings of the same review (PL-1, AN-1 to AN-5, PR-1, PR-3, PR-4) and the model's MD-1, MD-3 and MD-4 belong to work that is not done yet and stand on the pending list.
+Once every part existed, the whole design was read again: a clean-clone sign-off run, the schematics and their flattened netlists, the benches, and the RTL with a Yosys synthesis and an OpenSTA run at the slow corner. The logic, model and budget findings that the logic's restructuring answers are below. AN-1 is answered by the clock buffer, in the last row. The other analog findings of the same review (PL-1, AN-2 to AN-5, PR-1, PR-3, PR-4) and the model's MD-1, MD-3 and MD-4 belong to work that is not done yet and stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +238,8 @@ Once every part existed, the whole design was read again: a clean-clone sign-off
      - medium
      - The +200 ppm width comes from its own short bench (two walks of about 5 codes at 2^14 words), and the README's cost section gives each bench's and fault's CPU seconds, the CI estimate and the room left for the later work.
      - ``margin_ppm`` bench printout and the README.
+   * - AN-1
+     - The bench clocks sat at a 0.525 V common mode with 0.35 V a side at every corner, so their high level was 0.70 V at the slow corners (vdd 0.665 V), and the interpolators' input tails kept their headroom only because of it. The clock drivers sat outside the energy figure.
+     - high
+     - ``agarin_ckbuf``, two CML stages on the lane's vdd biased from a fourth output of ``agarin_bias``, drives both interpolators from vdd down to 0.58 vdd. The bench clocks reach the buffer from vdd down to 0.5 vdd, following the corner's supply. The curve decks carry the buffer and the lane's other interpolator, and each code dwells four cycles.
+     - The ``pi`` bench's tail headroom printout (data_tail_headroom_mv and edge_tail_headroom_mv), its rows at the slow and fast corners, ``test_levels_follow_the_supply_parameter``, the tail headroom tests of the curve measurement, and the lane's energy row, which counts the buffer because it is on the lane's vdd.

@@ -69,6 +69,24 @@ Output time constant too short
 Curve run too long
    One transient a code took about 40 minutes a curve, much of it at the clock sources' breakpoints, and one transient stepping through the codes with 13 breakpoints an edge took about 6 minutes. Sharp clock sources behind an RC, 1 ps code steps behind 1 kohm and 10 fF, and only the measured vectors saved bring the data curve to 220 CPU s and the edge curve to 119 s at ff_cold on a loaded machine (``pi`` bench). Codes still dwell three cycles, because the core needs more than 100 ps to move and the CML-to-CMOS self-bias leaves a 0.2 to 0.4 ps tail after each step.
 
+Clock buffer
+------------
+
+Bench clocks above the supply
+   The bench clocks reached both interpolators directly at a 0.525 V common mode with 0.35 V a side at every corner, so their high level was 0.70 V at the slow corners, where vdd is 0.665 V, and the interpolators' input tails kept their headroom only because of it. The clock drivers also sat outside the energy figure. ``agarin_ckbuf`` now drives both interpolators from the lane's vdd, and the bench clocks reach it with levels that follow the corner's supply.
+
+Buffer pairs of 48 fins
+   With 48-fin input pairs, the buffer's own tails kept only 46 mV above vdsat at ss_hot, because the bench clocks' common mode falls to 0.499 V there. 96-fin pairs keep 98 mV (``pi_operating_point``, schematic).
+
+Half the supply of clock swing
+   Loads of 583 ohm give the interpolators 0.5 vdd a side, the swing of their own loads and of the bench clocks. It lowered the common mode at the interpolator inputs, and the input tails kept 53 mV above vdsat at ss_hot over the data curve, against 77 mV with 490 ohm (0.42 vdd), with no better settling. 490 ohm was kept, and the interpolator's pairs still steer 90 % of their current at 0.25 V of input at ss_hot.
+
+Curve not settled behind the buffer
+   The first pi bench at ss_hot with the buffer and junction areas (``signoff sim`` at commit 10a5691) stopped with "ckp rise, code 60: arrival moves by 0.57 ps, not settled". A one-code step still moves the arrival by about 1 ps in the second cycle after the change. Where the first crossing after a change falls just past the 5 ps guard, a code held three cycles is timed on the crossings one and two cycles after its change. The buffer's delay moved that alignment from code 0, which settles for eight cycles, to codes 60 to 62. With the earlier fixed 0.70 V clocks and no buffer, the data curve on the same netlists failed at code 63 with 25 ps clock edges (0.55 ps) and passed with 20 ps edges (0.43 ps), so the margin was already small. Swing and edge rate did not help. Each code now dwells four cycles, and at ss_hot the curves meet every interpolator row (3.19 and 3.16 degrees of INL, no reversal), at 660 and 504 CPU seconds for the two curves.
+
+A capacitor in place of the other interpolator
+   The curve decks first hung a 10 fF capacitor a net on the buffer in place of the lane's other interpolator. Against a real interpolator at code 8, it moved the data curve's arrivals by 2.6 to 2.8 ps at tt, and a 3 fF capacitor still left 0.36 ps at code 0 against 0.10 ps at code 16, because the real input also couples the I and Q clocks through its core. The curve decks now carry the other interpolator, which costs about 60 % more CPU a curve (33 against 21 CPU seconds on a two-code run at tt).
+
 Divider and demultiplexer
 -------------------------
 

@@ -93,8 +93,8 @@ C {lab_pin.sym} 2100 -1200 0 0 {name=l50 sig_type=std_logic lab=gq[15:0]}
 C {lab_pin.sym} 2140 -1170 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2140 -1200 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {24 fins a unit: vdsat 0.10 V. Tail node minimum at code 0 is
-vdsat + 87 mV at tt and vdsat + 72 mV at ss_hot
-(pi_operating_point bench), above the 50 mV headroom rule.} 1840 -1120 0 0 0.22 0.22 {}
+vdsat + 115 mV at tt and vdsat + 75 mV at ss_hot behind agarin_ckbuf
+(pi_operating_point at commit 10a5691), above the 50 mV headroom rule.} 1840 -1120 0 0 0.22 0.22 {}
 T {quadrant select: input polarity muxes} 240 -620 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 300 -500 0 0 {name=Nmian model=nmos_lvt nfin=4 l=20n spiceprefix=""}
 C {lab_pin.sym} 320 -530 0 1 {name=l53 sig_type=std_logic lab=ckip}

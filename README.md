@@ -98,13 +98,15 @@ CPU seconds of each bench and fault, as last measured (the run is named; figures
 | model | 5 | about 1,300 | CI run of fea486b |
 | margin | tt | 1,386 and 1,438 (2,760 at commit 43659e6 on a shared machine) | CI runs of fa63a9f and fea486b; the restructured logic's run stopped at its time-out |
 | margin_ppm | tt | 1,201, of which 648 are block measurements | commit e21d83b |
-| pi | 4 | about 800 | two curves of 345 to 395 CPU s each |
+| pi | 4 | 1,128 to 1,165 | curves of 660 and 504 CPU s at ss_hot and 648 and 479 at ff_cold, behind the clock buffer with four cycles a code (`signoff sim` at commits b84fc80 and 8b487c3); 345 to 395 CPU s a curve before |
 | logic | none | 1,613 to 1,666 | commits 2c566a9 and f16c388 |
 | flow | none | 5,673 | commit 991da96 |
 | offset, slicer, rl, reset | 2, 2, 5, none | a few minutes together | CI run of fea486b |
 | fault ctle_bias_diode_fins (model bench) | 5 | 552 to 605 | fault runs before commit 91f9adf |
-| fault pi_unit_wrong_gate (pi bench) | 4 | about 800 | as the pi bench |
+| fault pi_unit_wrong_gate (pi bench) | 4 | about 1,150 | as the pi bench, not run since the clock buffer |
 | fault logic_inverted_vote (logic bench) | none | 702 on the earlier logic (1,095,381 words) | commit ca4d8fe |
+
+The clock buffer doubled the cost of an interpolator curve. Each curve deck now carries the buffer and the lane's other interpolator on it, about 60 % more a curve, and with junction areas each code dwells four cycles rather than three (doc/failures.rst, Clock buffer). On the same netlists the data curve at ss_hot took about 330 CPU seconds in the earlier deck and 660 in the new one. The curves run once a corner in a sign-off run and again under the pi fault, so they add about 5,000 CPU seconds to a run and about 330 seconds to the longest chain. The lane, model, margin and margin_ppm figures above were measured before that.
 
 By the architecture's rule (longest chain at one corner plus the total CPU over 8 cores, faults included) the rows take about 23,000 CPU seconds and the faults about 7,000, so the estimate is well over the 60-minute limit before any of the later work on junction areas, capture and the model adds to it. There is no room left for that work: the flow's routing (about 5,700 CPU seconds against its 2,000 budget), the doubled Icarus cost a word (the margin bench's 1.9 million words, the logic bench and its fault rerun) and the fault reruns must win time back first. The clean-clone CI run of commit fea486b took 64.9 minutes; the run of commit 415cfd5, the first of the restructured logic, had not finished when this was written. `ci_time` stays on the pending list.
 
