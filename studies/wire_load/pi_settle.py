@@ -16,6 +16,8 @@ if str(ROOT) not in sys.path:
 from agarin import bench_pi, cpu, spice  # noqa: E402
 
 CODES = 5
+# the study's curves and screens held each code three cycles, the curve bench's dwell at the time
+DWELL_CYCLES = 3
 STUDY_WIRE = "0.30f"
 BASE_WIRE = "0.15f"
 CONVERTER = {"ap", "bp", "cp", "dp", "an", "bn", "cn", "dn", "ckp", "ckn"}
@@ -84,7 +86,7 @@ def timed_moves(path, stop, vdd, codes=CODES):
     if data.ndim != 2 or names[:2] != ["time", "v(ckp)"] or data[-1, 0] < stop - 10e-12:
         raise spice.SpiceError(f"pi_settle: {path} does not hold ckp up to {stop * 1e12:.0f} ps")
     rises = bench_pi.crossings(data[:, 0], data[:, 1], vdd / 2, True)
-    _, ends = bench_pi.schedule(bench_pi.pi_code.CODES)
+    _, ends = bench_pi.schedule(bench_pi.pi_code.CODES, dwell_cycles=DWELL_CYCLES)
     moves, arrivals, start = [], [], -np.inf
     for end in ends[:codes]:
         held = rises[(rises > start) & (rises <= end)]
@@ -99,7 +101,7 @@ def timed_moves(path, stop, vdd, codes=CODES):
 def edge_moves(path, vdd, count, skip=0):
     """Worst move (ps) between the two timed rises or falls of any code after the first skip, and its index,
     for each output edge of a curve deck that stepped through count codes."""
-    _, ends = bench_pi.schedule(count)
+    _, ends = bench_pi.schedule(count, dwell_cycles=DWELL_CYCLES)
     waves = bench_pi.read_waveforms(path, ends[-1] + 5e-12)
     worst = {}
     for output in bench_pi.OUTPUTS:
@@ -153,7 +155,7 @@ def screen(run, out, vdd, pi=None):
         folder = out / window
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cells.spice").write_text(cells)
-        changes, ends = bench_pi.schedule(len(codes))
+        changes, ends = bench_pi.schedule(len(codes), dwell_cycles=DWELL_CYCLES)
         deck = bench_pi.code_deck(run / "header.spice", [folder / "cells.spice"], load, codes, changes,
                                   ends[-1] + 5e-12, "screen.data")
         spice.run(deck, folder, "screen")
@@ -212,7 +214,7 @@ def main(arguments=None):
 
     deck = (args.run / "pi_data" / "pi_curve.sp").read_text()
     cells = (args.run / "cells.spice").read_text()
-    _, ends = bench_pi.schedule(bench_pi.pi_code.CODES)
+    _, ends = bench_pi.schedule(bench_pi.pi_code.CODES, dwell_cycles=DWELL_CYCLES)
     stop = ends[CODES - 1] + 60e-12
 
     for name, keep in VARIANTS.items():

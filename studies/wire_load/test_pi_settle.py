@@ -53,7 +53,7 @@ def test_swap_cell_refuses_a_missing_or_broken_definition(cells, replacement, me
 
 def curve_file(path, count, moved):
     """ckp with rises at 30 ps in every period except the last timed rise of each code in moved (index: ps)."""
-    _, ends = pi_settle.bench_pi.schedule(count)
+    _, ends = pi_settle.bench_pi.schedule(count, dwell_cycles=pi_settle.DWELL_CYCLES)
     stop = ends[-1] + 5e-12
     time = np.arange(0.0, stop + 1e-12, 0.5e-12)
     periods = int(stop / PERIOD) + 2

@@ -274,7 +274,7 @@ def rising_ckp(path, arrivals_ps, stop):
 
 
 def test_curve_moves_finds_the_worst_code_of_each_edge(tmp_path):
-    _, ends = pi_settle.bench_pi.schedule(64)
+    _, ends = pi_settle.bench_pi.schedule(64, dwell_cycles=pi_settle.DWELL_CYCLES)
     stop = ends[-1] + 5e-12
     period = pi_settle.bench_pi.PERIOD
     time = np.arange(0.0, stop + 1e-12, 1e-12)
@@ -296,7 +296,7 @@ def test_curve_moves_finds_the_worst_code_of_each_edge(tmp_path):
 
 
 def test_timed_moves_takes_the_last_two_rises_of_each_code(tmp_path):
-    _, ends = pi_settle.bench_pi.schedule(64)
+    _, ends = pi_settle.bench_pi.schedule(64, dwell_cycles=pi_settle.DWELL_CYCLES)
     stop = ends[pi_settle.CODES - 1] + 60e-12
     periods = int(stop / pi_settle.bench_pi.PERIOD) + 1
     arrivals = [30.0] * periods
@@ -313,7 +313,7 @@ def test_timed_moves_takes_the_last_two_rises_of_each_code(tmp_path):
 
 
 def test_timed_moves_short_or_garbled_data_fails(tmp_path):
-    _, ends = pi_settle.bench_pi.schedule(64)
+    _, ends = pi_settle.bench_pi.schedule(64, dwell_cycles=pi_settle.DWELL_CYCLES)
     stop = ends[pi_settle.CODES - 1] + 60e-12
     rising_ckp(tmp_path / "settle.data", [30.0] * 10, stop / 2)
     with pytest.raises(pi_settle.spice.SpiceError, match="does not hold ckp"):
