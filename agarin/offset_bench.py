@@ -8,8 +8,8 @@ import numpy as np
 
 from agarin import cpu, spice
 from agarin.bench_slicer import corner_vdd, rising_crossings, sweep_points
-from agarin.finfet import with_junctions
 from agarin.spice import SpiceError
+from agarin.finfet import with_junctions
 from agarin.waveform import read_wrdata
 
 A_VT = 1.2e-9
@@ -114,10 +114,11 @@ def common_mode_deck(header, netlist):
         f".include {Path(netlist).resolve()}",
         "Vdd vdd 0 {vdd}",
         "xterm padp padn vcm vdd 0 agarin_term",
-        "xbias ibias_ctle ibias_pid ibias_pie vdd 0 agarin_bias",
+        "xbias ibias_ctle ibias_pid ibias_pie ibias_ckb vdd 0 agarin_bias",
         "xctle padp padn outp outn ibias_ctle vdd 0 agarin_ctle",
         with_junctions("npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n"),
         with_junctions("npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n"),
+        with_junctions("nckb ibias_ckb ibias_ckb 0 0 nmos_lvt nfin=32 l=20n"),
         ".control",
         "op",
         "let cm = (v(outp) + v(outn))/2",
