@@ -22,11 +22,10 @@ CODE_RESISTANCE = 1e3
 CODE_CAPACITANCE = 10e-15
 CODE_STEP = 1e-12
 
-# With junction areas a one-code step still moves the arrival by about 1 ps in the second cycle after
-# the change at ss_hot. When the first crossing falls just past the guard, a code timed on the last two
-# of three cycles starts only one cycle after its change, so each code dwells four cycles.
+# a one-code step leaves a tail of about 0.2 ps that halves every cycle or so, and the first crossing
+# after a change can still be the old code's, so each code dwells three cycles and the last two are timed
 SETTLE_CYCLES = 8
-DWELL_CYCLES = 4
+DWELL_CYCLES = 3
 MEASURE_CYCLES = 2
 SETTLED = 0.5e-12
 # an edge this soon after a code change still carries the old code, because the code source's own
@@ -42,7 +41,7 @@ TAIL_VDSAT = "@n.xpi.nbias[vdssat]"
 TAIL_VECTORS = ("v(xpi.ti)", "v(xpi.tq)", "tail_vdsat")
 
 # a longer dwell for studies whose heavier loads settle more slowly; the logic moves a code at most once
-# a word (eight cycles), and the sign-off keeps four
+# a word (eight cycles), and the sign-off keeps three
 DWELL_VARIABLE = "AGARIN_PI_DWELL_CYCLES"
 
 

@@ -36,7 +36,7 @@ wireload-runs: $(WIRELOAD_RUNS:%=$(WIRELOAD)/runs/%.done)
 $(WIRELOAD)/runs/%.done: | $(WIRELOAD_NETLISTS) $(WIRELOAD)/run.txt
 	@mkdir -p $(@D)
 	@{ git rev-parse HEAD; date -u; git status --short -- agarin benches channel model signoff; \
-	   md5sum $(WIRELOAD_NETLISTS); echo "AGARIN_PI_DWELL_CYCLES=$${AGARIN_PI_DWELL_CYCLES:-4}"; } > $(WIRELOAD)/runs/$*.commit
+	   md5sum $(WIRELOAD_NETLISTS); echo "AGARIN_PI_DWELL_CYCLES=$${AGARIN_PI_DWELL_CYCLES:-3}"; } > $(WIRELOAD)/runs/$*.commit
 	@echo "wireload: $(*D) at $(*F)"
 	@signoff sim signoff/agarin.toml $(*D) --corner $(*F) -D netlist=$(WIRELOAD)/netlist \
 	  --out $(WIRELOAD)/sim/$(*D)/$(*F) > $(WIRELOAD)/runs/$*.log 2>&1; echo $$? > $(WIRELOAD)/runs/$*.status

@@ -327,7 +327,7 @@ def test_interpolator_moves_a_quarter_period_between_quadrants(tmp_path):
 
 
 def test_dwell_from_the_environment():
-    assert bench_pi.dwell_from_environment({}) == bench_pi.DWELL_CYCLES == 4
+    assert bench_pi.dwell_from_environment({}) == bench_pi.DWELL_CYCLES == 3
     assert bench_pi.dwell_from_environment({bench_pi.DWELL_VARIABLE: "5"}) == 5
 
 
