@@ -50,9 +50,16 @@ def includes(corner, *more):
     return [f".include {Path(path).resolve()}" for path in files]
 
 
+# vdsat of the CTLE's upper tail devices, whose drains are the pair's sources
+UPPER_TAILS = (("p", "n6", "sp", "mid_n3"), ("n", "n7", "sn", "mid_n4"))
+UPPER_VDSAT = [f"ctle_upper_vdsat_{side}" for side, *_ in UPPER_TAILS]
+
+
 def control(stop, data, vectors, rshunt, step=1e-12):
+    saved = " ".join(f"@n.xlane.xctle.{device}[vdssat]" for _, device, *_ in UPPER_TAILS)
+    derived = [f"let ctle_upper_vdsat_{side} = @n.xlane.xctle.{device}[vdssat]" for side, device, *_ in UPPER_TAILS]
     return [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p", f".option method=gear rshunt={rshunt:g}",
-            ".control", "run", f"wrdata {data} {' '.join(vectors)}",
+            ".control", f"save all {saved}", "run", *derived, f"wrdata {data} {' '.join(vectors)}",
             f"echo {spice.DONE}", ".endc", ".end", ""]
 
 
@@ -90,7 +97,7 @@ def lane_deck(corner, sent, choice, stop, top=LANE):
               with_junctions("Nloadck2p ck2load ck2 vdd_bench vdd_bench pmos_lvt nfin=4 l=20n"), ""]
 
     vectors = (["v(xlane.slp)", "v(xlane.sln)", "i(vdd)", "v(ck2)", "v(xlane.xctle.sp)", "v(xlane.xctle.sn)",
-                "v(xlane.vcm)", "v(ckip)", "v(xlane.ckd)", "v(xlane.ckdb)", "v(xlane.cke)", "v(xlane.ckeb)"]
+                "v(xlane.xctle.mid_n3)", "v(xlane.xctle.mid_n4)", *UPPER_VDSAT, "v(xlane.vcm)", "v(ckip)", "v(xlane.ckd)", "v(xlane.ckdb)", "v(xlane.cke)", "v(xlane.ckeb)"]
                + [f"v(xlane.{name})" for name in ("ck4i", "ck4ib", "ck4q", "ck4qb", "d0", "e90", "d180", "e270")]
                + [f"v(q{k})" for k in range(16)])
     rshunt = RSHUNT.get(corner.name, RSHUNT_DEFAULT)
@@ -143,6 +150,16 @@ def aligned(stream, first):
     return np.concatenate([np.zeros(first, dtype=np.uint8), stream])
 
 
+def upper_tail(columns, running):
+    """Lowest Vds, and lowest Vds minus vdsat, of the CTLE's upper tail devices over the running words."""
+    vds, headroom = [], []
+    for side, _, source, middle in UPPER_TAILS:
+        across = columns[f"v(xlane.xctle.{source})"][running] - columns[f"v(xlane.xctle.{middle})"][running]
+        vds.append(across.min())
+        headroom.append((across - columns[f"ctle_upper_vdsat_{side}"][running]).min())
+    return float(min(vds)), float(min(headroom))
+
+
 def figures(corner, sent, time, columns, pulse, choice):
     edges, rows = bus_words(time, columns, corner.vdd, RESET_RELEASE + SETTLE_WORDS * WORD)
     data, edge_bits = serial(rows)
@@ -173,6 +190,7 @@ def figures(corner, sent, time, columns, pulse, choice):
     # headroom and common modes over the bus words only, after the operating point and reset
     running = time > start
     tail = min(columns["v(xlane.xctle.sp)"][running].min(), columns["v(xlane.xctle.sn)"][running].min())
+    upper_vds, upper_headroom = upper_tail(columns, running)
     common = np.mean((columns["v(xlane.slp)"][running] + columns["v(xlane.sln)"][running]) / 2)
     pad_common = np.mean(columns["v(xlane.vcm)"][running])
     return {
@@ -190,6 +208,8 @@ def figures(corner, sent, time, columns, pulse, choice):
         "model_width_error_pct": width_error,
         "energy_pj_per_bit": per_bit,
         "ctle_tail_vds_min_mv": tail * 1e3,
+        "ctle_upper_tail_vds_min_mv": upper_vds * 1e3,
+        "ctle_upper_tail_headroom_mv": upper_headroom * 1e3,
         "ctle_output_cm_v": common,
         "pad_cm_v": pad_common,
     }

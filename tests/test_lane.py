@@ -63,6 +63,10 @@ def synthetic(latency=20, flips=(), edge_flips=(), order=lane.BUS_ORDER, swing=0
     columns["i(vdd)"] = np.full_like(time, -10e-3)
     columns["v(xlane.xctle.sp)"] = np.full_like(time, 0.15)
     columns["v(xlane.xctle.sn)"] = np.full_like(time, 0.12)
+    columns["v(xlane.xctle.mid_n3)"] = np.full_like(time, 0.07)
+    columns["v(xlane.xctle.mid_n4)"] = np.full_like(time, 0.06)
+    columns["ctle_upper_vdsat_p"] = np.full_like(time, 0.05)
+    columns["ctle_upper_vdsat_n"] = np.full_like(time, 0.03)
     columns["v(xlane.vcm)"] = np.full_like(time, 0.49)
     return sent, time, columns, pulse(swing)
 
@@ -113,6 +117,32 @@ def test_energy_tail_and_common_mode():
     assert found["energy_pj_per_bit"] == pytest.approx(10e-3 * VDD * UI * 1e12, rel=1e-3)
     assert found["ctle_tail_vds_min_mv"] == pytest.approx(120.0)
     assert found["ctle_output_cm_v"] == pytest.approx(0.48)
+
+
+def test_upper_tail_headroom_takes_the_upper_device_alone():
+    sent, time, columns, pulse = synthetic()
+    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    # sp side 0.15 - 0.07 - 0.05, sn side 0.12 - 0.06 - 0.03
+    assert found["ctle_upper_tail_vds_min_mv"] == pytest.approx(60.0)
+    assert found["ctle_upper_tail_headroom_mv"] == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("low_side", ["p", "n"])
+def test_upper_tail_headroom_is_the_worse_side(low_side):
+    sent, time, columns, pulse = synthetic()
+    for side, middle in (("p", "mid_n3"), ("n", "mid_n4")):
+        columns[f"v(xlane.xctle.{middle})"] = np.full_like(time, 0.05)
+        columns[f"v(xlane.xctle.{'sp' if side == 'p' else 'sn'})"] = np.full_like(time, 0.15)
+        columns[f"ctle_upper_vdsat_{side}"] = np.full_like(time, 0.07 if side == low_side else 0.02)
+    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    assert found["ctle_upper_tail_headroom_mv"] == pytest.approx(30.0)
+
+
+def test_upper_tail_headroom_needs_its_vectors():
+    sent, time, columns, pulse = synthetic()
+    del columns["ctle_upper_vdsat_n"]
+    with pytest.raises(KeyError):
+        lane.figures(Corner, sent, time, columns, pulse, None)
 
 
 def test_tail_and_common_mode_leave_out_the_reset_interval():
