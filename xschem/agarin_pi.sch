@@ -49,7 +49,8 @@ C {lab_pin.sym} 720 -1080 0 0 {name=l22 sig_type=std_logic lab=sq}
 C {lab_pin.sym} 760 -1050 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 -1080 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {1-fin inverters: w, si and sq are static levels from the code
-sources, so the cell makes its own complements at minimum size.} 240 -1000 0 0 0.22 0.22 {}
+sources, so the cell makes its own complements at minimum size.
+A code pin sees 4 fins: this inverter (1n + 1p), Nion 1, Nqoff 1.} 240 -1000 0 0 0.22 0.22 {}
 T {bias and unit tail gates} 1040 -1320 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 1100 -1200 0 0 {name=Nbias model=nmos_lvt nfin=32 l=20n spiceprefix=""}
 C {lab_pin.sym} 1120 -1230 0 1 {name=l25 sig_type=std_logic lab=ibias}
@@ -79,8 +80,17 @@ C {lab_pin.sym} 1560 -1080 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {Nbias 32 fins: ibias (100 uA at tt) at 3.1 uA a fin, the density of
 every 24-fin unit tail, so a unit carries 0.75 ibias and the core 12 ibias.
 Gate switches Nion/Nqon are slvt: they pass the bias (0.31 V at tt) with
-only vdd - 0.31 V of gate drive and must settle within a cycle of a code step.
-w[k] = 1 connects unit k to the I pair and grounds its Q gate.} 1040 -1000 0 0 0.22 0.22 {}
+only vdd - 0.31 V of gate drive, so a 1-fin switch moves a held gate slowly.
+w[k] = 1 connects unit k to the I pair and grounds its Q gate.
+Cbias 1 pF holds the line while a code step charges a new tail gate from it.
+Without it the line sagged 2 mV over the cycle after a step at ss_hot, the
+held gates followed through their switches, the core current was still low
+a cycle later, and the AC-coupled converter moved the first timed edge
+1.2 ps from the second. It carries no DC current, so the operating point
+is unchanged.} 1040 -1000 0 0 0.22 0.22 {}
+C {agarin_cap.sym} 1100 -1080 0 0 {name=Cbias value=1p}
+C {lab_pin.sym} 1100 -1110 0 1 {name=l229 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1100 -1050 0 1 {name=l230 sig_type=std_logic lab=vss}
 T {16 unit tails a pair} 1840 -1320 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 1900 -1200 0 0 {name=Nti[15:0] model=nmos_lvt nfin=24 l=20n spiceprefix=""}
 C {lab_pin.sym} 1920 -1230 0 1 {name=l45 sig_type=std_logic lab=ti}
