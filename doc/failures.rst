@@ -72,6 +72,75 @@ Output time constant too short
 Curve run too long
    One transient a code took about 40 minutes a curve, much of it at the clock sources' breakpoints, and one transient stepping through the codes with 13 breakpoints an edge took about 6 minutes. Sharp clock sources behind an RC, 1 ps code steps behind 1 kohm and 10 fF, and only the measured vectors saved bring the data curve to 220 CPU s and the edge curve to 119 s at ff_cold on a loaded machine (``pi`` bench). Codes still dwell three cycles, because the core needs more than 100 ps to move and the CML-to-CMOS self-bias leaves a 0.2 to 0.4 ps tail after each step.
 
+Curve not settled with junction areas
+   With junction areas on every device and three cycles a code, the pi bench at ss_hot stopped with "code 60: arrival moves by 0.57 ps, not settled". When the first crossing after a code change falls just past the 5 ps guard, the code is timed on the crossings about 130 and 255 ps after the change. A one-off deck held codes 59, 60 and 61 for eight cycles each with internal nodes saved (schematic at commit 59259ab, 75 CPU s at ss_hot, the changes below on copies of the block). After the step to code 60 the new tail gate charged from the bias line within the first cycle, and the line sagged by 1.9 mV on average over that cycle. The held tail gates followed it through their 1-fin switches, which pass the bias with about 0.3 V of gate drive, and the core current was still about 9 uA low in the next cycle, 1.2 mV of common mode on each output. Both AC-coupled converter inputs took that step, and the converter's self-bias restores them over several cycles. The ckp rise 130 ps after the change therefore came 1.2 ps before the next one (1.5 ps at ss_cold) and then overshot its final arrival by 0.3 ps, while the code nets, the new gate and the differential output had settled. The junction areas load the tail-switch gates and code nets, which the wire-load study had already found slow at 0.30 fF (see Interpolator settling at 0.30 fF).
+
+   The same decks were run on three changes, with the code changes moved so that the first timed rise came about 130 ps after its step, the earliest that the bench times. The table gives the difference between the two timed rises of code 60 (ss_hot) and code 61 (ss_cold), where the bench allows 1.0 ps. The screen is ``pi_settle.py --screen`` at ss_cold (codes 52 to 3 and 22 to 35, three cycles a code, all four edges).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - ss_hot (ps)
+        - ss_cold (ps)
+        - Screen at ss_cold (ps)
+      * - None
+        - 1.20
+        - 1.48
+        - not run
+      * - Cbias 1 pF on the bias line
+        - 0.29
+        - 0.47
+        - 0.85
+      * - Cbias 300 fF
+        - not run
+        - 0.53
+        - not run
+      * - Cbias 1 pF and 2-fin Nion and Nqon
+        - 0.05
+        - 0.11
+        - 0.58
+
+   The capacitor holds the line, so the held gates no longer sag. A 300 fF capacitor did nearly as well, because the rest comes from the new gate charging through its 1-fin switch, which the 2-fin switches shorten. The capacitor alone was adopted (commit bdc54c9). It carries no DC current and leaves the operating point, the supply current and the load on the code pins (4 fins each) as they were, while the 2-fin switches raise that load to 5 fins and, in the wire-load study, were the change that kept the lane's operating point at ss_hot from converging. With the capacitor the pi bench (``signoff sim``, schematic, both curves of 64 codes, three cycles a code) met every row at the four corners below, at commit bdc54c9 for the fast corners and on the same netlist before it was committed for the slow ones. The worst settle is the largest distance of a timed crossing from its code's mean over the four edges of both curves, where the bench allows 0.5 ps. The worst timed arrival lies within 0.42 ps of its mean at ss_cold (ckn rise, code 33), so the 0.5 ps check passes with little margin there, and the worst codes now follow the quadrant changes, where a pair takes its first unit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - INL data / edge (deg)
+        - Reversals
+        - Tail headroom (mV)
+        - Worst settle (ps)
+        - CPU s (data / edge)
+      * - ss_cold
+        - 3.51 / 3.50
+        - 0
+        - 89.7
+        - 0.42
+        - 498 / 348
+      * - ss_hot
+        - 3.23 / 3.22
+        - 0
+        - 76.6
+        - 0.25
+        - 537 / 427
+      * - ff_cold
+        - 6.83 / 6.84
+        - 0
+        - 153.4
+        - 0.08
+        - 568 / 413
+      * - ff_hot
+        - 5.29 / 5.29
+        - 0
+        - 136.7
+        - 0.08
+        - 409 / 314
+
+   The operating point of the lane deck at ss_hot (one-off decks cut from the lane bench's deck, its rshunt of 100 Mohm, edge and data codes 6 and 21 and 7 and 22, ``.op`` only) converged by source stepping after both gmin methods failed, as it does without the capacitor, with the pad at 0.431 V in both. The 2-fin variant converged there as well.
+
+   The remaining worst codes, 1 and 33, are the first steps after a quadrant change, where a pair that carried no unit takes its first one. A trace of codes 0, 1 and 2 at ss_cold (one-off deck, schematic, 62 CPU s) showed that pair's idle tail node at 445 mV, 82 mV above its level with one unit, so the new unit spent part of the first cycle discharging it. The output common mode rose by 2 to 3 mV over that cycle, and the converter inputs were still 1.2 mV below their final level in the next one. A small standing current on each pair's tail, or a converter that does not see the common mode, would address it. Neither was tried.
+
 Clock buffer
 ------------
 
@@ -85,7 +154,7 @@ Half the supply of clock swing
    Loads of 583 ohm give the interpolators 0.5 vdd a side, the swing of their own loads and of the bench clocks. It lowered the common mode at the interpolator inputs, and the input tails kept 53 mV above vdsat at ss_hot over the data curve, against 77 mV with 490 ohm (0.42 vdd), with no better settling. 490 ohm was kept, and the interpolator's pairs still steer 90 % of their current at 0.25 V of input at ss_hot.
 
 Curve not settled behind the buffer
-   The first pi bench at ss_hot with the buffer and junction areas (``signoff sim`` at commit 10a5691) stopped with "ckp rise, code 60: arrival moves by 0.57 ps, not settled". A one-code step still moves the arrival by about 1 ps in the second cycle after the change. Where the first crossing after a change falls just past the 5 ps guard, a code held three cycles is timed on the crossings one and two cycles after its change. The buffer's delay moved that alignment from code 0, which settles for eight cycles, to codes 60 to 62. With the earlier fixed 0.70 V clocks and no buffer, the data curve on the same netlists failed at code 63 with 25 ps clock edges (0.55 ps) and passed with 20 ps edges (0.43 ps), so the margin was already small. Swing and edge rate did not help. Each code now dwells four cycles, and at ss_hot the curves meet every interpolator row (3.19 and 3.16 degrees of INL, no reversal), at 660 and 504 CPU seconds for the two curves.
+   The first pi bench at ss_hot with the buffer and junction areas (``signoff sim`` at commit 10a5691) stopped with "ckp rise, code 60: arrival moves by 0.57 ps, not settled". A one-code step still moves the arrival by about 1 ps in the second cycle after the change. Where the first crossing after a change falls just past the 5 ps guard, a code held three cycles is timed on the crossings one and two cycles after its change. The buffer's delay moved that alignment from code 0, which settles for eight cycles, to codes 60 to 62. With the earlier fixed 0.70 V clocks and no buffer, the data curve on the same netlists failed at code 63 with 25 ps clock edges (0.55 ps) and passed with 20 ps edges (0.43 ps), so the margin was already small. Swing and edge rate did not help. Each code then dwelt four cycles, and at ss_hot the curves met every interpolator row (3.19 and 3.16 degrees of INL, no reversal), at 660 and 504 CPU seconds for the two curves. The dwell is back at three cycles, and the interpolator settles within it with a capacitor on its bias line (see Curve not settled with junction areas).
 
 A capacitor in place of the other interpolator
    The curve decks first hung a 10 fF capacitor a net on the buffer in place of the lane's other interpolator. Against a real interpolator at code 8, it moved the data curve's arrivals by 2.6 to 2.8 ps at tt, and a 3 fF capacitor still left 0.36 ps at code 0 against 0.10 ps at code 16, because the real input also couples the I and Q clocks through its core. The curve decks now carry the other interpolator, which costs about 60 % more CPU a curve (33 against 21 CPU seconds on a two-code run at tt).
