@@ -98,7 +98,7 @@ CPU seconds of each bench and fault, as last measured (the run is named; figures
 | model | 5 | about 1,300 | CI run of fea486b |
 | margin | tt | 1,386 and 1,438 (2,760 at commit 43659e6 on a shared machine) | CI runs of fa63a9f and fea486b; the restructured logic's run stopped at its time-out |
 | margin_ppm | tt | 1,201, of which 648 are block measurements | commit e21d83b |
-| pi | 4 | 1,128 to 1,254 | curves of 660 and 504 CPU s at ss_hot, 726 and 527 at ss_cold and 648 and 479 at ff_cold, behind the clock buffer with four cycles a code (`signoff sim` at commits b84fc80 and 8b487c3); 345 to 395 CPU s a curve before |
+| pi | 4 | 724 to 982 | curves of 537 and 427 CPU s at ss_hot, 498 and 348 at ss_cold, 568 and 413 at ff_cold and 409 and 314 at ff_hot, behind the clock buffer with three cycles a code (`signoff sim` on the netlist of commit bdc54c9); 660 and 504 at ss_hot with four cycles a code before |
 | logic | none | 1,613 to 1,666 | commits 2c566a9 and f16c388 |
 | flow | none | 5,673 | commit 991da96 |
 | offset, slicer, rl, reset | 2, 2, 5, none | a few minutes together | CI run of fea486b |
