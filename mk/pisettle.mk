@@ -1,5 +1,7 @@
 PI_SCREEN := build/wireload/pi_screen
 PI_SCREEN_ATTEMPTS := original $(basename $(notdir $(wildcard studies/wire_load/attempts/*.patch)))
+# the attempts apply to the block before its bias-line capacitor
+PI_SCREEN_BLOCK := 81f8c41
 
 .PHONY: wireload-pi-screen
 
@@ -9,6 +11,7 @@ wireload-pi-screen: venv
 	@failed=""; \
 	for name in $(PI_SCREEN_ATTEMPTS); do \
 	  rm -rf $(PI_SCREEN)/$$name && mkdir -p $(PI_SCREEN)/$$name && cp -r xschem $(PI_SCREEN)/$$name/; \
+	  git show $(PI_SCREEN_BLOCK):xschem/agarin_pi.sch > $(PI_SCREEN)/$$name/xschem/agarin_pi.sch || { failed="$$failed $$name"; continue; }; \
 	  if [ $$name != original ]; then \
 	    (cd $(PI_SCREEN)/$$name && patch -p1 -s < $(CURDIR)/studies/wire_load/attempts/$$name.patch) || { failed="$$failed $$name"; continue; }; \
 	  fi; \
