@@ -139,6 +139,8 @@ Curve not settled with junction areas
 
    The operating point of the lane deck at ss_hot (one-off decks cut from the lane bench's deck, its rshunt of 100 Mohm, edge and data codes 6 and 21 and 7 and 22, ``.op`` only) converged by source stepping after both gmin methods failed, as it does without the capacitor, with the pad at 0.431 V in both. The 2-fin variant converged there as well.
 
+   The 2-fin switches on top of the capacitor are kept as a patch (studies/pi_junctions/two_fin_switches.patch). On the pi bench at the slow corners (schematic, both curves of 64 codes, 728 and 776 CPU s) their worst settle was 0.29 ps at ss_cold and 0.28 ps at ss_hot, with INL of 3.33 and 3.32 degrees at ss_cold and 3.18 and 3.16 at ss_hot, no reversal, and tail headroom of 85.4 and 73.8 mV, 4 and 3 mV less than with 1-fin switches. They were not run at the fast corners.
+
    The remaining worst codes, 1 and 33, are the first steps after a quadrant change, where a pair that carried no unit takes its first one. A trace of codes 0, 1 and 2 at ss_cold (one-off deck, schematic, 62 CPU s) showed that pair's idle tail node at 445 mV, 82 mV above its level with one unit, so the new unit spent part of the first cycle discharging it. The output common mode rose by 2 to 3 mV over that cycle, and the converter inputs were still 1.2 mV below their final level in the next one. A small standing current on each pair's tail, or a converter that does not see the common mode, would address it. Neither was tried.
 
 Clock buffer
