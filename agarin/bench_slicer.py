@@ -227,3 +227,295 @@ def sampling_instant(header, netlist, folder, common_mode, level, span=(-30e-12,
     if rise > PERIOD / 2 or fall > PERIOD / 2:
         raise SpiceError(f"q moved {max(rise, fall) * 1e12:.1f} ps after the edge, not in the same cycle")
     return SlicerTiming(instant, half_width, max(rise, fall), rise, fall)
+
+
+
+# four slicers on the ctle, each on its own clock as in the lane
+
+SLICERS = ("d0", "e90", "d180", "e270")
+CODE_STEP = PERIOD / 64
+ORIGIN = 150e-12
+START = 300e-12
+GAP = 10e-12
+SOURCE_RAMP = 1e-12
+PAD_OHMS = 50.0
+PAD_FARADS = 200e-15
+WIRE = "{0.15f*cscale}"
+IDLE = "{vdd}"
+GAIN_PROBE = 0.01
+BEFORE_CLOCK = 10e-12
+FRONT_END = ("agarin_term", "agarin_bias", "agarin_ctle", "agarin_slicer")
+
+# The source's steps pass an RC at the CTLE's zero (its 550 ohm and 150 fF of degeneration, scaled
+# with the corner), so the slicer inputs approach each new level from below instead of through the
+# CTLE's peaking. They are then within about 0.5 mV of 20 mV 100 ps after a flip, at tt and ss_cold.
+FILTER_OHMS = 1e3
+FILTER_FARADS = "{82.5f*rscale*cscale}"
+
+# Clock buffers are the interpolator's last three stages behind a sharp source and an RC. The
+# divider's clock gates load a data clock like an inverter of 4 + 12 fins, which gives the data
+# interpolator's edge (5.9 ps 10-90 % at tt against 5.9 to 6.0 here, edge clocks 4.0 against 4.3).
+CLOCK_OHMS = 1e3
+CLOCK_FARADS = 9e-15
+BUFFER_FINS = ((6, 4), (9, 6), (18, 12))
+DIVIDER_FINS = (4, 12)
+DEMUX_FINS = (8, 4)
+
+# each polarity of each slicer once; every flip changes the sign, so the list alternates from +1
+TARGETS = (("d0", 1), ("e90", -1), ("d180", 1), ("e270", -1), ("e90", 1), ("d0", -1), ("e270", 1), ("d180", -1))
+
+# The small-input delay is taken on E90 with the other three slicers held in precharge, because with
+# all four clocking the differential kickback just before a clock (1 to 2.5 mV at tt) outweighs 1 mV
+# and the decisions no longer follow the input. E270 is the same cell with the same clock and load.
+SMALL_TARGETS = (("e90", 1), ("e90", -1))
+
+
+@dataclass
+class Schedule:
+    offset: int
+    flips: list
+    measured: list
+    stop: float
+
+
+@dataclass
+class Decision:
+    offset: int
+    slicer: str
+    polarity: int
+    delay: float
+    input_before: float
+
+    def label(self):
+        return f"{self.slicer} with q {'rising' if self.polarity > 0 else 'falling'} at data offset {self.offset}"
+
+
+def firing_times(offset, cycles, origin=ORIGIN):
+    """Source times of each slicer's clock rises: D0 at origin, the edge clock `offset` codes earlier."""
+    if int(offset) != offset or not 0 <= offset <= 32:
+        raise ValueError(f"data offset {offset} is not a whole code from 0 to 32")
+    lag = offset * CODE_STEP
+    base = origin + PERIOD * np.arange(cycles)
+    return {"d0": base, "d180": base + PERIOD / 2, "e270": base - lag, "e90": base - lag + PERIOD / 2}
+
+
+def schedule(offset, targets=TARGETS, start=START, gap=GAP):
+    """Input flips that give each target one decision on a settled input of the new sign.
+
+    A flip comes `gap` after the target's previous clock, so that decision still sees the old
+    sign, and the target decides the new sign one period later. The next flip waits half a
+    period after each measured clock, which is as long as a decision may take.
+    """
+    polarities = [polarity for _, polarity in targets]
+    if not targets or polarities[0] != 1 or any(p not in (1, -1) for p in polarities) \
+            or any(a == b for a, b in zip(polarities, polarities[1:])):
+        raise ValueError("target polarities must alternate, starting from +1")
+    if not 0 < gap < PERIOD / 2:
+        raise ValueError("the gap must lie within half a period")
+    fires = firing_times(offset, int(np.ceil((start - ORIGIN) / PERIOD)) + 3 * len(targets) + 3)
+    flips, measured, last = [], [], start - PERIOD - PERIOD / 2
+    for slicer, polarity in targets:
+        if slicer not in fires:
+            raise ValueError(f"no slicer {slicer}")
+        edge = float(fires[slicer][fires[slicer] >= last + PERIOD + PERIOD / 2 - gap][0])
+        flips.append((edge - PERIOD + gap, polarity))
+        measured.append((slicer, polarity, edge))
+        last = edge
+    return Schedule(int(offset), flips, measured, last + PERIOD)
+
+
+def input_points(flips, level, ramp=SOURCE_RAMP):
+    """Differential source points: -level at the operating point, then a ramp to each flip's sign."""
+    points, value = [(0.0, -level)], -level
+    for time, polarity in flips:
+        points += [(time, value), (time + ramp, polarity * level)]
+        value = polarity * level
+    return points
+
+
+def clock_pulse(first, ramp=SOURCE_RAMP, period=PERIOD):
+    """Sharp source for a three-stage buffer whose output starts high and rises at first + n period."""
+    start = first - period / 2 - ramp / 2
+    if start < 0:
+        raise ValueError(f"a first clock rise at {first * 1e12:.1f} ps leaves no low half before it")
+    return (f"PULSE(0 {{vdd}} {start * 1e12:.4f}p {ramp * 1e12:g}p {ramp * 1e12:g}p "
+            f"{(period / 2 - ramp) * 1e12:.4f}p {period * 1e12:g}p)")
+
+
+# deck pieces
+
+def device(name, drain, gate, source, bulk, model, nfin):
+    return f"{name} {drain} {gate} {source} {bulk} {model} nfin={nfin} l=20n"
+
+
+def inverter(name, output, source, fins):
+    pfins, nfins = fins
+    return [device(f"N{name}p", output, source, "vdd", "vdd", "pmos_lvt", pfins),
+            device(f"N{name}n", output, source, "0", "0", "nmos_lvt", nfins)]
+
+
+def wires(nets):
+    return [f"Cw_{net} {net} 0 {WIRE}" for net in nets]
+
+
+def front_end(suffix="", bias=None):
+    """Termination, CTLE and the pad source, 50 ohm a side with the pad capacitance.
+
+    The pad source rides on the termination's vcm, so the pads keep the common mode of the lane's
+    AC-coupled channel and the operating point already holds the first input level. bias names a
+    node whose voltage the CTLE's bias input copies; without it the copy has its own bias block.
+    """
+    s = suffix
+    lines = [f"Xterm{s} padp{s} padn{s} vcm{s} vdd 0 agarin_term",
+             f"Xctle{s} padp{s} padn{s} slp{s} sln{s} ibias_ctle{s} vdd 0 agarin_ctle",
+             f"Rf{s} dsrc{s} dfil{s} {FILTER_OHMS:g}",
+             f"Cf{s} dfil{s} 0 {FILTER_FARADS}",
+             f"Ecm{s} srccm{s} 0 vcm{s} 0 1",
+             f"Ep{s} srcp{s} srccm{s} dfil{s} 0 0.5",
+             f"En{s} srcn{s} srccm{s} dfil{s} 0 -0.5",
+             f"Rp{s} srcp{s} padp{s} {PAD_OHMS:g}",
+             f"Rn{s} srcn{s} padn{s} {PAD_OHMS:g}",
+             f"Cp{s} padp{s} 0 {{{PAD_FARADS * 1e15:g}f*cscale}}",
+             f"Cn{s} padn{s} 0 {{{PAD_FARADS * 1e15:g}f*cscale}}"]
+    if bias is None:
+        lines += [f"Xbias{s} ibias_ctle{s} ibias_pid{s} ibias_pie{s} vdd 0 agarin_bias",
+                  device(f"Npid{s}", f"ibias_pid{s}", f"ibias_pid{s}", "0", "0", "nmos_lvt", 32),
+                  device(f"Npie{s}", f"ibias_pie{s}", f"ibias_pie{s}", "0", "0", "nmos_lvt", 32)]
+    else:
+        lines += [f"Ebias{s} ibias_ctle{s} 0 {bias} 0 1"]
+    return lines + wires([f"dfil{s}", f"srccm{s}", f"srcp{s}", f"srcn{s}"])
+
+
+def lane_slicers(clocks, suffix="", cells=None):
+    """The four slicers on the CTLE outputs, each with its own clock buffer and the lane's loads.
+
+    clocks maps each slicer to its clock source (a PULSE, or IDLE to hold it in precharge), and
+    cells to a subcircuit other than agarin_slicer.
+    """
+    cells = cells or {}
+    lines = []
+    for name in SLICERS:
+        n = f"{name}{suffix}"
+        stages = [f"ckrc_{n}", f"cka_{n}", f"ckb_{n}", f"clk_{n}"]
+        lines += [f"Vck_{n} cksrc_{n} 0 {clocks[name]}",
+                  f"Rck_{n} cksrc_{n} ckrc_{n} {CLOCK_OHMS:g}",
+                  f"Cck_{n} ckrc_{n} 0 {CLOCK_FARADS * 1e15:g}f"]
+        for index, fins in enumerate(BUFFER_FINS):
+            lines += inverter(f"ck{index}_{n}", stages[index + 1], stages[index], fins)
+        nets = stages + [f"q_{n}", f"qb_{n}", f"qload_{n}"]
+        if name.startswith("d"):
+            lines += inverter(f"div_{n}", f"divload_{n}", f"clk_{n}", DIVIDER_FINS)
+            nets.append(f"divload_{n}")
+        lines += [f"X{n} slp{suffix} sln{suffix} clk_{n} q_{n} qb_{n} vdd 0 {cells.get(name, 'agarin_slicer')}"]
+        lines += inverter(f"dmx_{n}", f"qload_{n}", f"q_{n}", DEMUX_FINS)
+        lines += wires(nets)
+    return lines
+
+
+def check_cells(netlist, cells=FRONT_END):
+    text = Path(netlist).read_text().lower()
+    missing = [cell for cell in cells if f".subckt {cell} " not in text]
+    if missing:
+        raise SpiceError(f"{netlist}: the four-slicer benches need {', '.join(missing)}")
+
+
+def gain_deck(header, netlist):
+    """Operating points of the front end at -GAIN_PROBE and +GAIN_PROBE of source differential."""
+    return "\n".join([
+        "agarin front end, dc gain from the pad source to the slicer inputs",
+        f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+        "Vdd vdd 0 {vdd}", *front_end(), "Vdiff dsrc 0 0", "",
+        ".control",
+        f"alter Vdiff dc = {-GAIN_PROBE:g}", "op", "let low = v(slp) - v(sln)",
+        f"alter Vdiff dc = {GAIN_PROBE:g}", "op",
+        f"let gain = (v(slp) - v(sln) - op1.low)/{2 * GAIN_PROBE:g}",
+        "let cm = (v(slp) + v(sln))/2",
+        'echo "front_end_gain = $&gain"',
+        'echo "slicer_input_cm_v = $&cm"',
+        f"echo {spice.DONE}", ".endc", ".end", ""])
+
+
+def front_end_gain(header, netlist, folder):
+    """DC gain from the source's differential to the slicer inputs, and their common mode."""
+    check_cells(netlist)
+    log = spice.run(gain_deck(header, netlist), folder, "gain")
+    gain = spice.figure(log, "front_end_gain")
+    if not 0.05 < gain < 20:
+        raise SpiceError(f"a gain of {gain:.3g} from the pad source to the slicer inputs is not credible")
+    return gain, spice.figure(log, "slicer_input_cm_v")
+
+
+VECTORS = tuple(f"v(clk_{name})" for name in SLICERS) + tuple(f"v(q_{name})" for name in SLICERS) + ("v(slp)", "v(sln)")
+
+
+def resolve_deck(header, netlist, plan, source_level, data="resolve.txt", clocked=SLICERS):
+    fires = firing_times(plan.offset, 1)
+    clocks = {name: clock_pulse(float(fires[name][0])) if name in clocked else IDLE for name in SLICERS}
+    return "\n".join([
+        f"agarin four slicers on the ctle, data offset {plan.offset}",
+        f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+        "Vdd vdd 0 {vdd}", "",
+        *front_end(), f"Vdiff dsrc 0 {pwl(input_points(plan.flips, source_level))}", "",
+        *lane_slicers(clocks), "",
+        ".option method=gear",
+        ".control",
+        f"tran 1p {plan.stop * 1e12:.3f}p 0 1p",
+        f"wrdata {data} {' '.join(VECTORS)}",
+        f"echo {spice.DONE}", ".endc", ".end", ""])
+
+
+# measurements on the four-slicer run
+
+def transition_times(time, wave, vdd, rising=True):
+    """10-90 % times of every full transition of the wave."""
+    if not rising:
+        wave = vdd - wave
+    low, high = rising_crossings(time, wave, 0.1 * vdd), rising_crossings(time, wave, 0.9 * vdd)
+    spans = []
+    for end in high:
+        start = low[low < end]
+        if len(start) and (not spans or start[-1] > spans[-1][1]):
+            spans.append((start[-1], end))
+    return np.array([end - start for start, end in spans])
+
+
+def decisions(time, waves, vdd, plan):
+    """Clock-to-q delay of each measured decision, and the input over the 10 ps before its clock."""
+    found = []
+    difference = waves["v(slp)"] - waves["v(sln)"]
+    for slicer, polarity, fire in plan.measured:
+        clock, q = waves[f"v(clk_{slicer})"], waves[f"v(q_{slicer})"]
+        edges = rising_crossings(time, clock, vdd / 2)
+        near = edges[np.abs(edges - fire) < PERIOD / 4]
+        if len(near) != 1:
+            raise SpiceError(f"{slicer}: {len(near)} clock edges within a quarter period of {fire * 1e12:.1f} ps")
+        edge = float(near[0])
+        before = float(np.interp(edge, time, q))
+        if (polarity > 0 and before > 0.2 * vdd) or (polarity < 0 and before < 0.8 * vdd):
+            raise SpiceError(f"{slicer}: q is at {before:.3f} V at its clock edge of {edge * 1e12:.1f} ps, "
+                             f"so the decision before it did not hold the old sign")
+        crossings = rising_crossings(time, q, vdd / 2) if polarity > 0 else falling_crossings(time, q, vdd / 2)
+        later = crossings[crossings > edge]
+        if not len(later) or later[0] - edge > PERIOD / 2:
+            raise SpiceError(f"{slicer}: q did not resolve within half a period of its clock at {edge * 1e12:.1f} ps")
+        window = np.linspace(edge - BEFORE_CLOCK, edge, 21)
+        found.append(Decision(plan.offset, slicer, polarity, float(later[0] - edge),
+                              float(np.mean(np.interp(window, time, difference)))))
+    return found
+
+
+def slowest(found):
+    """The decision with the longest clock-to-q delay; the first of equal ones."""
+    if not found:
+        raise ValueError("no decisions")
+    return max(found, key=lambda decision: decision.delay)
+
+
+def run_four_slicers(header, netlist, folder, offset, level, gain, targets=TARGETS, name="resolve", clocked=SLICERS):
+    """One transient: the decisions of the targets at `level` (volts at the slicer inputs), and the waves."""
+    plan = schedule(offset, targets)
+    spice.run(resolve_deck(header, netlist, plan, level / gain, f"{name}.txt", clocked), folder, name)
+    time, values = read_wrdata(Path(folder) / f"{name}.txt", plan.stop, vectors=len(VECTORS))
+    waves = {vector: values[:, index] for index, vector in enumerate(VECTORS)}
+    vdd = corner_vdd(header)
+    return decisions(time, waves, vdd, plan), time, waves

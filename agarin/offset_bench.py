@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from agarin import cpu, spice
+from agarin import bench_slicer, cpu, spice
 from agarin.bench_slicer import corner_vdd, rising_crossings, sweep_points
 from agarin.spice import SpiceError
 from agarin.waveform import read_wrdata
@@ -14,10 +14,9 @@ from agarin.waveform import read_wrdata
 A_VT = 1.2e-9
 LENGTH = 20e-9
 CELL = "agarin_slicer"
-FRONT_END = ("agarin_term", "agarin_bias", "agarin_ctle")
 
-PERIOD = 125e-12
-FIRST_EDGE = 100e-12
+PERIOD = bench_slicer.PERIOD
+FIRST_EDGE = bench_slicer.ORIGIN
 READ_DELAY = 110e-12
 STEP = 1e-12
 SPAN = (-0.064, 0.064)
@@ -25,8 +24,10 @@ COUNT = 6
 ROUNDS = 3
 HYSTERESIS = 0.002
 
-# differential output resistance of agarin_ctle: 390 ohm loads with 1 kohm across
-CTLE_OHMS = 220
+# data offsets at which the neighbours fire: the ends and the middle of the clamp's 0 to 30 codes,
+# and None for the neighbours held in precharge
+OFFSETS = (0, 16, 30)
+IDLE = None
 
 
 def card_geometry(header, model):
@@ -104,98 +105,59 @@ def shifted_copy(lines, suffix, shifts):
     return out
 
 
-# common mode of the ctle outputs at this corner
-
-def common_mode_deck(header, netlist):
-    return "\n".join([
-        "agarin ctle output common mode for the offset bench",
-        f".include {Path(header).resolve()}",
-        f".include {Path(netlist).resolve()}",
-        "Vdd vdd 0 {vdd}",
-        "xterm padp padn vcm vdd 0 agarin_term",
-        "xbias ibias_ctle ibias_pid ibias_pie vdd 0 agarin_bias",
-        "xctle padp padn outp outn ibias_ctle vdd 0 agarin_ctle",
-        "npid ibias_pid ibias_pid 0 0 nmos_lvt nfin=32 l=20n",
-        "npie ibias_pie ibias_pie 0 0 nmos_lvt nfin=32 l=20n",
-        ".control",
-        "op",
-        "let cm = (v(outp) + v(outn))/2",
-        'echo "ctle_common_mode = $&cm"',
-        f"echo {spice.DONE}",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def ctle_common_mode(header, netlist, folder):
-    text = Path(netlist).read_text().lower()
-    missing = [cell for cell in FRONT_END if f".subckt {cell} " not in text]
-    if missing:
-        raise SpiceError(f"{netlist}: the common mode needs {', '.join(missing)} in the netlist")
-    log = spice.run(common_mode_deck(header, netlist), folder, "common_mode")
-    return spice.figure(log, "ctle_common_mode")
-
-
-# many slicer copies in one transient
+# many copies of the front end and four slicers in one transient
 
 def sequence(points, clear):
-    """Input levels cycle by cycle: one clearing cycle, then the points in rising order."""
+    """Input levels cycle by cycle: the clearing level, an approach level, then the points in rising order.
+
+    The approach sits one spacing below the first point, or at the clearing level if the points
+    start there, so the first point follows a small step and a low decision.
+    """
     points = np.asarray(points, float)
-    if np.any(np.diff(points, axis=1) <= 0):
+    if points.ndim != 2 or points.shape[1] < 2 or np.any(np.diff(points, axis=1) <= 0):
         raise ValueError("the points of each copy must rise")
-    return np.hstack([np.full((points.shape[0], 1), clear), points])
+    approach = np.maximum(2 * points[:, 0] - points[:, 1], clear)
+    return np.column_stack([np.full(points.shape[0], clear), approach, points])
 
 
-def pwl(times, values):
-    return "PWL(" + " ".join(f"{t * 1e12:.3f}p {v:.6g}" for t, v in zip(times, values)) + ")"
-
-
-def input_source(levels):
-    """Breakpoints for one copy: levels[k] from mid-precharge before clock edge k."""
+def input_points(levels):
+    """Source breakpoints for one copy: levels[k] from GAP after D0's clock edge k - 1."""
     times, values = [0.0], [levels[0]]
     for k in range(1, len(levels)):
-        change = FIRST_EDGE + k * PERIOD - PERIOD / 4
+        change = FIRST_EDGE + (k - 1) * PERIOD + bench_slicer.GAP
         times += [change, change + STEP]
         values += [levels[k - 1], levels[k]]
-    return times, values
+    return list(zip(times, values))
 
 
-def offset_deck(header, lines, shifts, common_mode, levels):
+def copy_clocks(offset):
+    """Clock sources of one copy: D0 always, the neighbours at the data offset or held in precharge."""
+    fires = bench_slicer.firing_times(0 if offset is IDLE else offset, 1)
+    return {name: bench_slicer.clock_pulse(float(fires[name][0])) if name == "d0" or offset is not IDLE
+            else bench_slicer.IDLE for name in bench_slicer.SLICERS}
+
+
+def offset_deck(header, netlist, lines, shifts, offsets, levels, gain):
+    """One copy a row of shifts: D0 carries the shifts, and its neighbours fire at that row's offset.
+
+    The first copy has the bias block, and every other copy's CTLE copies its bias voltage.
+    """
+    if not len(shifts) == len(offsets) == len(levels):
+        raise ValueError("one offset and one row of levels are needed for each copy")
     cycles = levels.shape[1]
-    stop = FIRST_EDGE + cycles * PERIOD
-
-    # The clock starts high, so every copy has decided the clearing level in the operating point.
-    # Started low, the sr latches sit at their balance point and 50 copies fail to converge at ss_cold.
-    text = ["agarin_slicer offset over seeds", f".include {Path(header).resolve()}", "",
-            "Vdd vdd 0 {vdd}",
-            f"Vcm cm 0 {common_mode:.6f}",
-            f"Vclock clock 0 PULSE({{vdd}} 0 {(FIRST_EDGE - 16e-12 - PERIOD / 2) * 1e12:.1f}p 1p 1p "
-            f"{PERIOD / 2 * 1e12 - 1:.1f}p {PERIOD * 1e12:.1f}p)", ""]
-    for index, (shift, row) in enumerate(zip(shifts, levels)):
-        times, values = input_source(row)
-        text += shifted_copy(lines, f"_{index}", shift)
-        text += [
-            f"Vp{index} sp{index} cm {pwl(times, [v / 2 for v in values])}",
-            f"Vn{index} sn{index} cm {pwl(times, [-v / 2 for v in values])}",
-            f"Rp{index} sp{index} inp{index} {{{CTLE_OHMS}*rscale}}",
-            f"Rn{index} sn{index} inn{index} {{{CTLE_OHMS}*rscale}}",
-            f"Rck{index} clock ckrc{index} 1k",
-            f"Cck{index} ckrc{index} 0 9f",
-            f"Nckap{index} ckb{index} ckrc{index} vdd vdd pmos_lvt nfin=9 l=20n",
-            f"Nckan{index} ckb{index} ckrc{index} 0 0 nmos_lvt nfin=6 l=20n",
-            f"Nckbp{index} clk{index} ckb{index} vdd vdd pmos_lvt nfin=18 l=20n",
-            f"Nckbn{index} clk{index} ckb{index} 0 0 nmos_lvt nfin=12 l=20n",
-            f"X{index} inp{index} inn{index} clk{index} q{index} qb{index} vdd 0 {CELL}_{index}",
-            f"Nlp{index} yq{index} q{index} vdd vdd pmos_lvt nfin=8 l=20n",
-            f"Nln{index} yq{index} q{index} 0 0 nmos_lvt nfin=4 l=20n",
-            f"Cwb{index} ckb{index} 0 {{0.15f*cscale}}",
-            f"Cwc{index} clk{index} 0 {{0.15f*cscale}}",
-            f"Cwy{index} yq{index} 0 {{0.15f*cscale}}",
-            "",
-        ]
-    vectors = " ".join(["v(clk0)"] + [f"v(q{index})" for index in range(len(shifts))])
-    text += [".option method=gear rshunt=1e7",
+    stop = FIRST_EDGE + (cycles - 1) * PERIOD + READ_DELAY + 5e-12
+    text = [f"agarin_slicer offset over seeds, {len(shifts)} copies", f".include {Path(header).resolve()}",
+            f".include {Path(netlist).resolve()}", "",
+            "Vdd vdd 0 {vdd}", ""]
+    for index, (shift, offset, row) in enumerate(zip(shifts, offsets, levels)):
+        suffix = f"_{index}"
+        text += shifted_copy(lines, suffix, shift)
+        text += bench_slicer.front_end(suffix, bias=None if index == 0 else "ibias_ctle_0")
+        text += [f"Vdiff{suffix} dsrc{suffix} 0 {bench_slicer.pwl(input_points(row / gain))}"]
+        text += bench_slicer.lane_slicers(copy_clocks(offset), suffix, cells={"d0": f"{CELL}{suffix}"})
+        text += [""]
+    vectors = " ".join(["v(clk_d0_0)"] + [f"v(q_d0_{index})" for index in range(len(shifts))])
+    text += [".option method=gear",
              ".control",
              f"tran {STEP * 1e12:g}p {stop * 1e12:.3f}p 0 {STEP * 1e12:g}p",
              "linearize",
@@ -220,19 +182,20 @@ def read_decisions(time, clock, q, vdd, cycles):
     return samples > vdd / 2
 
 
-def transistor_decisions(header, lines, shifts, common_mode, vdd, folder):
+def transistor_decisions(header, netlist, lines, shifts, offsets, gain, vdd, folder):
     runs = []
 
     def decide(points):
         levels = sequence(points, SPAN[0])
-        deck, stop = offset_deck(header, lines, shifts, common_mode, levels)
+        deck, stop = offset_deck(header, netlist, lines, shifts, offsets, levels, gain)
         runs.append(stop)
         spice.run(deck, folder, f"round{len(runs)}")
         time, values = read_wrdata(Path(folder) / "offset.txt", stop, vectors=1 + len(shifts))
         decided = read_decisions(time, values[:, 0], values[:, 1:], vdd, levels.shape[1])
-        if np.any(decided[:, 0]):
-            raise SpiceError(f"a copy decided high at the clearing level of {SPAN[0] * 1e3:.0f} mV")
-        return decided[:, 1:]
+        if np.any(decided[:, :2]):
+            raise SpiceError(f"a copy decided high at the clearing level of {SPAN[0] * 1e3:.0f} mV "
+                             "or one spacing below its sweep")
+        return decided[:, 2:]
     return decide
 
 
