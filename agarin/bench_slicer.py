@@ -1,3 +1,4 @@
+import importlib.util
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -236,7 +237,7 @@ SLICERS = ("d0", "e90", "d180", "e270")
 CODE_STEP = PERIOD / 64
 ORIGIN = 150e-12
 START = 300e-12
-GAP = 10e-12
+GAP = 35e-12
 SOURCE_RAMP = 1e-12
 PAD_OHMS = 50.0
 PAD_FARADS = 200e-15
@@ -246,19 +247,22 @@ GAIN_PROBE = 0.01
 BEFORE_CLOCK = 10e-12
 FRONT_END = ("agarin_term", "agarin_bias", "agarin_ctle", "agarin_slicer")
 
-# The source's steps pass an RC at the CTLE's zero (its 550 ohm and 150 fF of degeneration, scaled
-# with the corner), so the slicer inputs approach each new level from below instead of through the
-# CTLE's peaking. They are then within about 0.5 mV of 20 mV 100 ps after a flip, at tt and ss_cold.
+# The source's steps pass an RC at the CTLE's zero: its 550 ohm and 150 fF of degeneration, with the
+# junction capacitance of the pair and tail at each degeneration node (about 36 fF against the 300 fF
+# that Cs gives a node). The slicer inputs then reach a new level without the CTLE's peaking, within
+# 1 mV of 20 mV from 110 ps after a flip at tt, ss_cold and ss_hot.
 FILTER_OHMS = 1e3
-FILTER_FARADS = "{82.5f*rscale*cscale}"
+FILTER_FARADS = "{88f*rscale*cscale}"
 
 # Clock buffers are the interpolator's last three stages behind a sharp source and an RC. The
-# divider's clock gates load a data clock like an inverter of 4 + 12 fins, which gives the data
-# interpolator's edge (5.9 ps 10-90 % at tt against 5.9 to 6.0 here, edge clocks 4.0 against 4.3).
+# divider's clock gates load a data clock like an inverter of 6 + 18 fins: with junction areas the
+# interpolators give 6.3 to 6.4 ps 10-90 % on the data clocks and 4.4 to 4.6 ps on the edge clocks at
+# tt (6.7 to 6.8 and 4.7 to 4.9 at ss_cold), and these buffers 6.4 and 4.4 to 4.6 (6.6 to 6.8 and
+# 4.6 to 4.9).
 CLOCK_OHMS = 1e3
 CLOCK_FARADS = 9e-15
 BUFFER_FINS = ((6, 4), (9, 6), (18, 12))
-DIVIDER_FINS = (4, 12)
+DIVIDER_FINS = (6, 18)
 DEMUX_FINS = (8, 4)
 
 # each polarity of each slicer once; every flip changes the sign, so the list alternates from +1
@@ -324,12 +328,12 @@ def schedule(offset, targets=TARGETS, start=START, gap=GAP):
     return Schedule(int(offset), flips, measured, last + PERIOD)
 
 
-def input_points(flips, level, ramp=SOURCE_RAMP):
-    """Differential source points: -level at the operating point, then a ramp to each flip's sign."""
-    points, value = [(0.0, -level)], -level
+def input_points(flips, high, low, ramp=SOURCE_RAMP):
+    """Differential source points: low at the operating point, then a ramp to high or low at each flip."""
+    points, value = [(0.0, low)], low
     for time, polarity in flips:
-        points += [(time, value), (time + ramp, polarity * level)]
-        value = polarity * level
+        points += [(time, value), (time + ramp, high if polarity > 0 else low)]
+        value = points[-1][1]
     return points
 
 
@@ -344,8 +348,20 @@ def clock_pulse(first, ramp=SOURCE_RAMP, period=PERIOD):
 
 # deck pieces
 
+def netlister():
+    """The netlister's module, whose junction rule every bench device shares."""
+    path = Path(__file__).resolve().parent.parent / "scripts" / "netlist.py"
+    spec = importlib.util.spec_from_file_location("agarin_netlister", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+NETLISTER = netlister()
+
+
 def device(name, drain, gate, source, bulk, model, nfin):
-    return f"{name} {drain} {gate} {source} {bulk} {model} nfin={nfin} l=20n"
+    return NETLISTER.with_junctions(f"{name} {drain} {gate} {source} {bulk} {model} nfin={nfin} l=20n")
 
 
 def inverter(name, output, source, fins):
@@ -358,16 +374,18 @@ def wires(nets):
     return [f"Cw_{net} {net} 0 {WIRE}" for net in nets]
 
 
-def front_end(suffix="", bias=None):
-    """Termination, CTLE and the pad source, 50 ohm a side with the pad capacitance.
+def front_end(suffix=""):
+    """Bias, termination, CTLE and the pad source, 50 ohm a side with the pad capacitance.
 
     The pad source rides on the termination's vcm, so the pads keep the common mode of the lane's
-    AC-coupled channel and the operating point already holds the first input level. bias names a
-    node whose voltage the CTLE's bias input copies; without it the copy has its own bias block.
+    AC-coupled channel and the operating point already holds the first input level.
     """
     s = suffix
     lines = [f"Xterm{s} padp{s} padn{s} vcm{s} vdd 0 agarin_term",
              f"Xctle{s} padp{s} padn{s} slp{s} sln{s} ibias_ctle{s} vdd 0 agarin_ctle",
+             f"Xbias{s} ibias_ctle{s} ibias_pid{s} ibias_pie{s} vdd 0 agarin_bias",
+             device(f"Npid{s}", f"ibias_pid{s}", f"ibias_pid{s}", "0", "0", "nmos_lvt", 32),
+             device(f"Npie{s}", f"ibias_pie{s}", f"ibias_pie{s}", "0", "0", "nmos_lvt", 32),
              f"Rf{s} dsrc{s} dfil{s} {FILTER_OHMS:g}",
              f"Cf{s} dfil{s} 0 {FILTER_FARADS}",
              f"Ecm{s} srccm{s} 0 vcm{s} 0 1",
@@ -377,12 +395,6 @@ def front_end(suffix="", bias=None):
              f"Rn{s} srcn{s} padn{s} {PAD_OHMS:g}",
              f"Cp{s} padp{s} 0 {{{PAD_FARADS * 1e15:g}f*cscale}}",
              f"Cn{s} padn{s} 0 {{{PAD_FARADS * 1e15:g}f*cscale}}"]
-    if bias is None:
-        lines += [f"Xbias{s} ibias_ctle{s} ibias_pid{s} ibias_pie{s} vdd 0 agarin_bias",
-                  device(f"Npid{s}", f"ibias_pid{s}", f"ibias_pid{s}", "0", "0", "nmos_lvt", 32),
-                  device(f"Npie{s}", f"ibias_pie{s}", f"ibias_pie{s}", "0", "0", "nmos_lvt", 32)]
-    else:
-        lines += [f"Ebias{s} ibias_ctle{s} 0 {bias} 0 1"]
     return lines + wires([f"dfil{s}", f"srccm{s}", f"srcp{s}", f"srcn{s}"])
 
 
@@ -448,16 +460,16 @@ def front_end_gain(header, netlist, folder):
 VECTORS = tuple(f"v(clk_{name})" for name in SLICERS) + tuple(f"v(q_{name})" for name in SLICERS) + ("v(slp)", "v(sln)")
 
 
-def resolve_deck(header, netlist, plan, source_level, data="resolve.txt", clocked=SLICERS):
+def resolve_deck(header, netlist, plan, high, low, data="resolve.txt", clocked=SLICERS):
     fires = firing_times(plan.offset, 1)
     clocks = {name: clock_pulse(float(fires[name][0])) if name in clocked else IDLE for name in SLICERS}
     return "\n".join([
         f"agarin four slicers on the ctle, data offset {plan.offset}",
         f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
         "Vdd vdd 0 {vdd}", "",
-        *front_end(), f"Vdiff dsrc 0 {pwl(input_points(plan.flips, source_level))}", "",
+        *front_end(), f"Vdiff dsrc 0 {pwl(input_points(plan.flips, high, low))}", "",
         *lane_slicers(clocks), "",
-        ".option method=gear",
+        ".option method=gear klu",
         ".control",
         f"tran 1p {plan.stop * 1e12:.3f}p 0 1p",
         f"wrdata {data} {' '.join(VECTORS)}",
@@ -511,11 +523,14 @@ def slowest(found):
     return max(found, key=lambda decision: decision.delay)
 
 
-def run_four_slicers(header, netlist, folder, offset, level, gain, targets=TARGETS, name="resolve", clocked=SLICERS):
-    """One transient: the decisions of the targets at `level` (volts at the slicer inputs), and the waves."""
+def run_four_slicers(header, netlist, folder, offset, levels, gain, targets=TARGETS, clocked=SLICERS, name="resolve"):
+    """One transient of the targets with the inputs flipping between levels (high, low) at the slicer inputs.
+
+    Returns the decisions and the waves.
+    """
     plan = schedule(offset, targets)
-    spice.run(resolve_deck(header, netlist, plan, level / gain, f"{name}.txt", clocked), folder, name)
+    high, low = (level / gain for level in levels)
+    spice.run(resolve_deck(header, netlist, plan, high, low, f"{name}.txt", clocked), folder, name)
     time, values = read_wrdata(Path(folder) / f"{name}.txt", plan.stop, vectors=len(VECTORS))
     waves = {vector: values[:, index] for index, vector in enumerate(VECTORS)}
-    vdd = corner_vdd(header)
-    return decisions(time, waves, vdd, plan), time, waves
+    return decisions(time, waves, corner_vdd(header), plan), time, waves

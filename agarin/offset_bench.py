@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +29,11 @@ HYSTERESIS = 0.002
 # and None for the neighbours held in precharge
 OFFSETS = (0, 16, 30)
 IDLE = None
+
+# The kickback shift is a paired difference on the first SHIFT_SEEDS seeds at each offset and idle.
+# The seeds' own spread then cancels, and all the seeds are run at the offset whose mean is largest.
+SHIFT_SEEDS = 20
+WORKERS = 3
 
 
 def card_geometry(header, model):
@@ -107,57 +113,63 @@ def shifted_copy(lines, suffix, shifts):
 
 # many copies of the front end and four slicers in one transient
 
-def sequence(points, clear):
-    """Input levels cycle by cycle: the clearing level, an approach level, then the points in rising order.
+def sequence(points, floor):
+    """Input levels cycle by cycle: a clearing level, an approach level, then the points in rising order.
 
-    The approach sits one spacing below the first point, or at the clearing level if the points
-    start there, so the first point follows a small step and a low decision.
+    The clearing level sits four spacings below the first point and the approach one spacing below
+    it, neither below floor. Every step is then a few spacings at most, and the CTLE's settling
+    tail after a step stays a small part of a spacing.
     """
     points = np.asarray(points, float)
     if points.ndim != 2 or points.shape[1] < 2 or np.any(np.diff(points, axis=1) <= 0):
         raise ValueError("the points of each copy must rise")
-    approach = np.maximum(2 * points[:, 0] - points[:, 1], clear)
-    return np.column_stack([np.full(points.shape[0], clear), approach, points])
+    spacing = points[:, 1] - points[:, 0]
+    clear = np.maximum(points[:, 0] - 4 * spacing, floor)
+    approach = np.maximum(points[:, 0] - spacing, floor)
+    return np.column_stack([clear, approach, points])
 
 
-def input_points(levels):
-    """Source breakpoints for one copy: levels[k] from GAP after D0's clock edge k - 1."""
+def first_clock(offset, subject="d0"):
+    return float(bench_slicer.firing_times(0 if offset is IDLE else offset, 1)[subject][0])
+
+
+def input_points(levels, first=FIRST_EDGE):
+    """Source breakpoints for one copy: levels[k] from GAP after the tested slicer's clock edge k - 1."""
     times, values = [0.0], [levels[0]]
     for k in range(1, len(levels)):
-        change = FIRST_EDGE + (k - 1) * PERIOD + bench_slicer.GAP
+        change = first + (k - 1) * PERIOD + bench_slicer.GAP
         times += [change, change + STEP]
         values += [levels[k - 1], levels[k]]
     return list(zip(times, values))
 
 
-def copy_clocks(offset):
-    """Clock sources of one copy: D0 always, the neighbours at the data offset or held in precharge."""
+def copy_clocks(offset, subject="d0"):
+    """Clock sources of one copy: the tested slicer always, the others at the data offset or held in precharge."""
     fires = bench_slicer.firing_times(0 if offset is IDLE else offset, 1)
-    return {name: bench_slicer.clock_pulse(float(fires[name][0])) if name == "d0" or offset is not IDLE
+    return {name: bench_slicer.clock_pulse(float(fires[name][0])) if name == subject or offset is not IDLE
             else bench_slicer.IDLE for name in bench_slicer.SLICERS}
 
 
-def offset_deck(header, netlist, lines, shifts, offsets, levels, gain):
-    """One copy a row of shifts: D0 carries the shifts, and its neighbours fire at that row's offset.
-
-    The first copy has the bias block, and every other copy's CTLE copies its bias voltage.
-    """
+def offset_deck(header, netlist, lines, shifts, offsets, levels, gain, subject="d0"):
+    """One copy a row of shifts: the tested slicer carries the shifts, its neighbours fire at that row's offset."""
     if not len(shifts) == len(offsets) == len(levels):
         raise ValueError("one offset and one row of levels are needed for each copy")
+    first = first_clock(offsets[0], subject)
+    if any(first_clock(offset, subject) != first for offset in offsets):
+        raise ValueError(f"every copy's {subject} must clock at the same times")
     cycles = levels.shape[1]
-    stop = FIRST_EDGE + (cycles - 1) * PERIOD + READ_DELAY + 5e-12
+    stop = first + (cycles - 1) * PERIOD + READ_DELAY + 5e-12
     text = [f"agarin_slicer offset over seeds, {len(shifts)} copies", f".include {Path(header).resolve()}",
-            f".include {Path(netlist).resolve()}", "",
-            "Vdd vdd 0 {vdd}", ""]
+            f".include {Path(netlist).resolve()}", "", "Vdd vdd 0 {vdd}", ""]
     for index, (shift, offset, row) in enumerate(zip(shifts, offsets, levels)):
         suffix = f"_{index}"
         text += shifted_copy(lines, suffix, shift)
-        text += bench_slicer.front_end(suffix, bias=None if index == 0 else "ibias_ctle_0")
-        text += [f"Vdiff{suffix} dsrc{suffix} 0 {bench_slicer.pwl(input_points(row / gain))}"]
-        text += bench_slicer.lane_slicers(copy_clocks(offset), suffix, cells={"d0": f"{CELL}{suffix}"})
+        text += bench_slicer.front_end(suffix)
+        text += [f"Vdiff{suffix} dsrc{suffix} 0 {bench_slicer.pwl(input_points(row / gain, first))}"]
+        text += bench_slicer.lane_slicers(copy_clocks(offset, subject), suffix, cells={subject: f"{CELL}{suffix}"})
         text += [""]
-    vectors = " ".join(["v(clk_d0_0)"] + [f"v(q_d0_{index})" for index in range(len(shifts))])
-    text += [".option method=gear",
+    vectors = " ".join([f"v(clk_{subject}_0)"] + [f"v(q_{subject}_{index})" for index in range(len(shifts))])
+    text += [".option method=gear klu",
              ".control",
              f"tran {STEP * 1e12:g}p {stop * 1e12:.3f}p 0 {STEP * 1e12:g}p",
              "linearize",
@@ -167,13 +179,13 @@ def offset_deck(header, netlist, lines, shifts, offsets, levels, gain):
     return "\n".join(text), stop
 
 
-def read_decisions(time, clock, q, vdd, cycles):
+def read_decisions(time, clock, q, vdd, cycles, first=FIRST_EDGE):
     """Decision (q high) of every copy in every cycle, read READ_DELAY after each clock rise."""
     edges = rising_crossings(time, clock, vdd / 2)
-    edges = edges[edges > FIRST_EDGE - PERIOD / 4]
+    edges = edges[edges > first - PERIOD / 4]
     if len(edges) < cycles:
         raise SpiceError(f"{len(edges)} clock edges, expected {cycles}")
-    nominal = FIRST_EDGE + PERIOD * np.arange(cycles)
+    nominal = first + PERIOD * np.arange(cycles)
     if np.any(np.abs(edges[:cycles] - nominal) > PERIOD / 4):
         raise SpiceError("the clock edges are not where the source put them")
     samples = np.array([np.interp(edges[:cycles] + READ_DELAY, time, column) for column in q.T])
@@ -182,19 +194,25 @@ def read_decisions(time, clock, q, vdd, cycles):
     return samples > vdd / 2
 
 
-def transistor_decisions(header, netlist, lines, shifts, offsets, gain, vdd, folder):
+def transistor_decisions(header, netlist, lines, shifts, offsets, gain, vdd, folder, subject="d0", sign=1):
+    """A decide function for thresholds(): the tested slicer's decisions on rising sweeps of its input.
+
+    With sign -1 every level is negated and every decision inverted, so the search finds minus the
+    threshold of decisions that follow a high one.
+    """
     runs = []
 
     def decide(points):
-        levels = sequence(points, SPAN[0])
-        deck, stop = offset_deck(header, netlist, lines, shifts, offsets, levels, gain)
+        levels = sign * sequence(points, SPAN[0])
+        deck, stop = offset_deck(header, netlist, lines, shifts, offsets, levels, gain, subject)
         runs.append(stop)
         spice.run(deck, folder, f"round{len(runs)}")
         time, values = read_wrdata(Path(folder) / "offset.txt", stop, vectors=1 + len(shifts))
-        decided = read_decisions(time, values[:, 0], values[:, 1:], vdd, levels.shape[1])
+        decided = read_decisions(time, values[:, 0], values[:, 1:], vdd, levels.shape[1],
+                                 first_clock(offsets[0], subject)) != (sign < 0)
         if np.any(decided[:, :2]):
-            raise SpiceError(f"a copy decided high at the clearing level of {SPAN[0] * 1e3:.0f} mV "
-                             "or one spacing below its sweep")
+            raise SpiceError(f"a copy decided {'high' if sign > 0 else 'low'} at the clearing or approach "
+                             "level before its sweep")
         return decided[:, 2:]
     return decide
 
@@ -249,50 +267,98 @@ def statistics(offsets):
     return mean, sigma, abs(mean) + 3 * sigma
 
 
+def shifts_by_seed(seeds, sigma):
+    """Each seed's threshold shifts, one a device in the cell's order."""
+    return np.array([np.random.default_rng(seed).standard_normal(len(sigma)) * sigma for seed in seeds])
+
+
+def kickback_shift(firing, idle):
+    """Mean of the paired differences between offsets with the neighbours firing and idle, and its standard error."""
+    firing, idle = np.asarray(firing, float), np.asarray(idle, float)
+    if firing.shape != idle.shape or firing.ndim != 1 or len(firing) < 2:
+        raise ValueError("the firing and idle offsets must pair up, two or more")
+    difference = firing - idle
+    return float(difference.mean()), float(difference.std(ddof=1) / math.sqrt(len(difference)))
+
+
+def worst_offset(means):
+    """The data offset whose mean offset has the largest magnitude; the first of equal ones."""
+    if not means:
+        raise ValueError("no offsets")
+    return max(means, key=lambda offset: abs(means[offset]))
+
+
 def main():
-    parser = argparse.ArgumentParser(description="agarin_slicer input offset over fixed mismatch seeds")
+    parser = argparse.ArgumentParser(description="agarin_slicer input offset over fixed mismatch seeds, "
+                                                 "driven by the CTLE with its three neighbours")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--seeds", type=int, default=100)
     parser.add_argument("--first-seed", type=int, default=1)
-    parser.add_argument("--batch", type=int, default=50)
+    parser.add_argument("--shift-seeds", type=int, default=SHIFT_SEEDS)
+    parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args()
     if not (args.header and args.netlist and args.folder):
         parser.error("give --header, --netlist and --folder (or SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR)")
+    if not 2 <= args.shift_seeds <= args.seeds:
+        parser.error("the shift seeds must be two or more and no more than the seeds")
     folder = Path(args.folder)
 
     vdd = corner_vdd(args.header)
     lines = subckt(args.netlist, CELL)
     found = devices(lines)
     sigma = np.array([device_sigma(nfin, *card_geometry(args.header, model)) for _, model, nfin in found])
-    common_mode = ctle_common_mode(args.header, args.netlist, folder / "common_mode")
-
+    gain, common_mode = bench_slicer.front_end_gain(args.header, args.netlist, folder / "gain")
     seeds = list(range(args.first_seed, args.first_seed + args.seeds))
-    shifts = np.array([np.random.default_rng(seed).standard_normal(len(found)) * sigma for seed in seeds])
+    shifts = dict(zip(seeds, shifts_by_seed(seeds, sigma)))
 
-    offsets, half_widths = [], []
-    for start in range(0, len(seeds), args.batch):
-        batch = shifts[start:start + args.batch]
-        decide = transistor_decisions(args.header, lines, batch, common_mode, vdd, folder / f"seeds{seeds[start]}")
-        found_offsets, found_widths = thresholds(decide, len(batch))
-        offsets += list(found_offsets)
-        half_widths += list(found_widths)
+    def measure(seed, offset):
+        name = "idle" if offset is IDLE else f"offset{offset}"
+        decide = transistor_decisions(args.header, args.netlist, lines, shifts[seed][None, :], [offset], gain, vdd,
+                                      folder / name / f"seed{seed}")
+        found_offsets, found_widths = thresholds(decide, 1)
+        return float(found_offsets[0]), float(found_widths[0])
 
+    def measure_all(pairs):
+        with ThreadPoolExecutor(max_workers=args.workers) as pool:
+            return dict(zip(pairs, pool.map(lambda pair: measure(*pair), pairs)))
+
+    # the first seeds at every offset and idle, then the other seeds at the worst offset
+    first = seeds[:args.shift_seeds]
+    results = measure_all([(seed, offset) for offset in (IDLE, *OFFSETS) for seed in first])
+    means = {offset: float(np.mean([results[seed, offset][0] for seed in first])) for offset in OFFSETS}
+    chosen = worst_offset(means)
+    results.update(measure_all([(seed, chosen) for seed in seeds[args.shift_seeds:]]))
+
+    offsets = np.array([results[seed, chosen][0] for seed in seeds])
     mean, spread, sigma3 = statistics(offsets)
-    np.savetxt(folder / "offsets.txt", np.column_stack([seeds, np.array(offsets) * 1e3]), fmt=["%d", "%.4f"],
-               header="seed offset_mv")
+    idle = [results[seed, IDLE][0] for seed in first]
+    np.savetxt(folder / "offsets.txt", np.column_stack([seeds, offsets * 1e3]), fmt=["%d", "%.4f"],
+               header=f"seed offset_mv, neighbours firing at data offset {chosen}")
+
+    print(f"front_end_gain = {gain:.4f}")
     print(f"common_mode_v = {common_mode:.4f}")
     names = [name.lower() for name, _, _ in found]
     if "ninp" in names:
         print(f"input_device_sigma_mv = {sigma[names.index('ninp')] * 1e3:.3f}")
+    shifts_mv = {}
+    for offset in OFFSETS:
+        shift, error = kickback_shift([results[seed, offset][0] for seed in first], idle)
+        shifts_mv[offset] = shift * 1e3
+        print(f"kickback_shift_offset{offset}_mv = {shift * 1e3:.3f}")
+        print(f"kickback_shift_offset{offset}_error_mv = {error * 1e3:.3f}")
+    print(f"kickback_shift_mv = {max(shifts_mv.values(), key=abs):.3f}")
+    print(f"idle_mean_mv = {np.mean(idle) * 1e3:.3f}")
+    print(f"shift_seeds = {len(first)}")
+    print(f"data_offset = {chosen}")
     print(f"seeds = {len(seeds)}")
     print(f"first_seed = {seeds[0]}")
     print(f"mean_mv = {mean * 1e3:.3f}")
     print(f"sigma_mv = {spread * 1e3:.3f}")
     print(f"sigma3_mv = {sigma3 * 1e3:.3f}")
     print(f"worst_mv = {np.abs(offsets).max() * 1e3:.3f}")
-    print(f"resolution_mv = {max(half_widths) * 1e3:.3f}")
+    print(f"resolution_mv = {max(width for _, width in results.values()) * 1e3:.3f}")
     cpu.report()
 
 

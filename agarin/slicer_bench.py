@@ -1,0 +1,119 @@
+import argparse
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from agarin import bench_slicer, cpu, offset_bench
+from agarin.bench_slicer import SLICERS, corner_vdd, slowest, transition_times
+
+# the ends of the clamp's 0 to 30 codes, the nominal offset of 16 and the points between
+OFFSETS = (0, 8, 16, 24, 30)
+LEVEL = 0.02
+SMALL_LEVEL = 0.001
+SMALL_ROUNDS = 4
+WORKERS = 3
+
+
+def common_mode(time, waves, start=bench_slicer.START):
+    """Mean and peak-to-peak of the slicer inputs' common mode after start."""
+    later = time >= start
+    if np.count_nonzero(later) < 2:
+        raise ValueError("no samples after the start")
+    mode = (waves["v(slp)"][later] + waves["v(sln)"][later]) / 2
+    return float(mode.mean()), float(np.ptp(mode))
+
+
+def clock_edges(time, waves, vdd, start=bench_slicer.START):
+    """Mean 10-90 % rise and fall of the data and edge clocks after start."""
+    later = time >= start
+    edges = {}
+    for kind, names in (("data", ("d0", "d180")), ("edge", ("e90", "e270"))):
+        for rising, direction in ((True, "rise"), (False, "fall")):
+            spans = np.concatenate([transition_times(time[later], waves[f"v(clk_{name})"][later], vdd, rising)
+                                    for name in names])
+            if not len(spans):
+                raise ValueError(f"no full {direction} of the {kind} clocks")
+            edges[f"{kind}_clock_{direction}_ps"] = float(spans.mean()) * 1e12
+    return edges
+
+
+def edge_thresholds(header, netlist, folder, gain, vdd, rounds=SMALL_ROUNDS):
+    """E90's thresholds for a decision after a low one and after a high one, the others in precharge."""
+    lines = offset_bench.subckt(netlist, offset_bench.CELL)
+    nominal = np.zeros((1, len(offset_bench.devices(lines))))
+    found = []
+    for sign, name in ((1, "rise"), (-1, "fall")):
+        decide = offset_bench.transistor_decisions(header, netlist, lines, nominal, [offset_bench.IDLE], gain, vdd,
+                                                   Path(folder) / name, subject="e90", sign=sign)
+        threshold, _ = offset_bench.thresholds(decide, 1, rounds=rounds)
+        found.append(sign * float(threshold[0]))
+    return tuple(found)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="agarin_slicer resolve time with the CTLE driving all four "
+                                                 "slicers, and the edge slicers' delay at a small input")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--offsets", type=int, nargs="+", default=list(OFFSETS))
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    args = parser.parse_args()
+    if not (args.header and args.netlist and args.folder):
+        parser.error("give --header, --netlist and --folder (or SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR)")
+    folder = Path(args.folder)
+    vdd = corner_vdd(args.header)
+    gain, mode = bench_slicer.front_end_gain(args.header, args.netlist, folder / "gain")
+
+    def resolve(offset):
+        return bench_slicer.run_four_slicers(args.header, args.netlist, folder / f"offset{offset}", offset,
+                                             (LEVEL, -LEVEL), gain)
+
+    def small():
+        rise, fall = edge_thresholds(args.header, args.netlist, folder / "thresholds", gain, vdd)
+        found, _, _ = bench_slicer.run_four_slicers(
+            args.header, args.netlist, folder / "small", 16, (rise + SMALL_LEVEL, fall - SMALL_LEVEL), gain,
+            bench_slicer.SMALL_TARGETS, clocked=("e90",))
+        return rise, fall, found
+
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        small_run = pool.submit(small)
+        runs = dict(zip(args.offsets, pool.map(resolve, args.offsets)))
+        rise, fall, small_found = small_run.result()
+
+    print(f"front_end_gain = {gain:.4f}")
+    print(f"slicer_input_cm_v = {mode:.4f}")
+    found = []
+    for offset, (decided, time, waves) in runs.items():
+        found += decided
+        print(f"resolve_offset{offset}_ps = {slowest(decided).delay * 1e12:.2f}")
+        mean, swing = common_mode(time, waves)
+        print(f"input_cm_offset{offset}_v = {mean:.4f}")
+        print(f"input_cm_swing_offset{offset}_mv = {swing * 1e3:.2f}")
+    for name in SLICERS:
+        for polarity, direction in ((1, "rise"), (-1, "fall")):
+            delay = max(d.delay for d in found if d.slicer == name and d.polarity == polarity)
+            print(f"resolve_{name}_{direction}_ps = {delay * 1e12:.2f}")
+    seen = np.array([d.input_before * d.polarity for d in found]) * 1e3
+    print(f"input_before_clock_min_mv = {seen.min():.2f}")
+    print(f"input_before_clock_max_mv = {seen.max():.2f}")
+    _, time, waves = runs[args.offsets[0]]
+    for name, value in clock_edges(time, waves, vdd).items():
+        print(f"{name} = {value:.2f}")
+    worst = slowest(found)
+    print(f"slowest decision: {worst.label()}")
+    print(f"resolve_ps = {worst.delay * 1e12:.2f}")
+
+    print(f"edge_threshold_rise_mv = {rise * 1e3:.3f}")
+    print(f"edge_threshold_fall_mv = {fall * 1e3:.3f}")
+    for decision in small_found:
+        direction = "rise" if decision.polarity > 0 else "fall"
+        print(f"edge_delay_1mv_{direction}_ps = {decision.delay * 1e12:.2f}")
+    print(f"edge_delay_1mv_ps = {slowest(small_found).delay * 1e12:.2f}")
+    cpu.report()
+
+
+if __name__ == "__main__":
+    main()
