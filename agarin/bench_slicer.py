@@ -307,8 +307,8 @@ def schedule(offset, targets=TARGETS, start=START, gap=GAP):
     """Input flips that give each target one decision on a settled input of the new sign.
 
     A flip comes `gap` after the target's previous clock, so that decision still sees the old
-    sign, and the target decides the new sign one period later. The next flip waits half a
-    period after each measured clock, which is as long as a decision may take.
+    sign, and the target decides the new sign one period later. The next flip waits a period
+    after each measured clock, so the input holds for as long as a decision may take.
     """
     polarities = [polarity for _, polarity in targets]
     if not targets or polarities[0] != 1 or any(p not in (1, -1) for p in polarities) \
@@ -317,15 +317,15 @@ def schedule(offset, targets=TARGETS, start=START, gap=GAP):
     if not 0 < gap < PERIOD / 2:
         raise ValueError("the gap must lie within half a period")
     fires = firing_times(offset, int(np.ceil((start - ORIGIN) / PERIOD)) + 3 * len(targets) + 3)
-    flips, measured, last = [], [], start - PERIOD - PERIOD / 2
+    flips, measured, last = [], [], start - PERIOD
     for slicer, polarity in targets:
         if slicer not in fires:
             raise ValueError(f"no slicer {slicer}")
-        edge = float(fires[slicer][fires[slicer] >= last + PERIOD + PERIOD / 2 - gap][0])
+        edge = float(fires[slicer][fires[slicer] >= last + 2 * PERIOD - gap][0])
         flips.append((edge - PERIOD + gap, polarity))
         measured.append((slicer, polarity, edge))
         last = edge
-    return Schedule(int(offset), flips, measured, last + PERIOD)
+    return Schedule(int(offset), flips, measured, last + PERIOD + PERIOD / 4)
 
 
 def input_points(flips, high, low, ramp=SOURCE_RAMP):
@@ -492,7 +492,11 @@ def transition_times(time, wave, vdd, rising=True):
 
 
 def decisions(time, waves, vdd, plan):
-    """Clock-to-q delay of each measured decision, and the input over the 10 ps before its clock."""
+    """Clock-to-q delay of each measured decision, and the input over the 10 ps before its clock.
+
+    A delay over half a period means that the latch had not resolved when its clock fell, and q
+    moved on the precharge edge.
+    """
     found = []
     difference = waves["v(slp)"] - waves["v(sln)"]
     for slicer, polarity, fire in plan.measured:
@@ -508,8 +512,8 @@ def decisions(time, waves, vdd, plan):
                              f"so the decision before it did not hold the old sign")
         crossings = rising_crossings(time, q, vdd / 2) if polarity > 0 else falling_crossings(time, q, vdd / 2)
         later = crossings[crossings > edge]
-        if not len(later) or later[0] - edge > PERIOD / 2:
-            raise SpiceError(f"{slicer}: q did not resolve within half a period of its clock at {edge * 1e12:.1f} ps")
+        if not len(later) or later[0] - edge > PERIOD:
+            raise SpiceError(f"{slicer}: q did not change within a period of its clock at {edge * 1e12:.1f} ps")
         window = np.linspace(edge - BEFORE_CLOCK, edge, 21)
         found.append(Decision(plan.offset, slicer, polarity, float(later[0] - edge),
                               float(np.mean(np.interp(window, time, difference)))))

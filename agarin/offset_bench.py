@@ -24,6 +24,7 @@ SPAN = (-0.064, 0.064)
 COUNT = 6
 ROUNDS = 3
 HYSTERESIS = 0.002
+LADDER = 8
 
 # data offsets at which the neighbours fire: the ends and the middle of the clamp's 0 to 30 codes,
 # and None for the neighbours held in precharge
@@ -113,20 +114,23 @@ def shifted_copy(lines, suffix, shifts):
 
 # many copies of the front end and four slicers in one transient
 
-def sequence(points, floor):
-    """Input levels cycle by cycle: a clearing level, an approach level, then the points in rising order.
+def sequence(points, floor, ratio=LADDER):
+    """Input levels cycle by cycle: floor, a ladder up to the sweep, then the points in rising order.
 
-    The clearing level sits four spacings below the first point and the approach one spacing below
-    it, neither below floor. Every step is then a few spacings at most, and the CTLE's settling
-    tail after a step stays a small part of a spacing.
+    The ladder's rungs sit 2, 2 ratio, 2 ratio^2 ... spacings below the first point, above floor.
+    Each step is then a few times the gap that is left, so the CTLE's settling tail after a step
+    never reaches the sweep, and the last rung is a spacing below the previous round's low end.
+    Returns the levels and the number of cycles before the sweep.
     """
     points = np.asarray(points, float)
     if points.ndim != 2 or points.shape[1] < 2 or np.any(np.diff(points, axis=1) <= 0):
         raise ValueError("the points of each copy must rise")
     spacing = points[:, 1] - points[:, 0]
-    clear = np.maximum(points[:, 0] - 4 * spacing, floor)
-    approach = np.maximum(points[:, 0] - spacing, floor)
-    return np.column_stack([clear, approach, points])
+    gaps = [2 * spacing * ratio ** k for k in range(64)]
+    rungs = sum(1 for gap in gaps if np.all(points[:, 0] - gap > floor + 1e-12))
+    ladder = [points[:, 0] - gaps[k] for k in reversed(range(rungs))]
+    floor_column = np.full(points.shape[0], float(floor))
+    return np.column_stack([floor_column, *ladder, points]), 1 + rungs
 
 
 def first_clock(offset, subject="d0"):
@@ -203,17 +207,17 @@ def transistor_decisions(header, netlist, lines, shifts, offsets, gain, vdd, fol
     runs = []
 
     def decide(points):
-        levels = sign * sequence(points, SPAN[0])
+        levels, before = sequence(points, SPAN[0])
+        levels = sign * levels
         deck, stop = offset_deck(header, netlist, lines, shifts, offsets, levels, gain, subject)
         runs.append(stop)
         spice.run(deck, folder, f"round{len(runs)}")
         time, values = read_wrdata(Path(folder) / "offset.txt", stop, vectors=1 + len(shifts))
         decided = read_decisions(time, values[:, 0], values[:, 1:], vdd, levels.shape[1],
                                  first_clock(offsets[0], subject)) != (sign < 0)
-        if np.any(decided[:, :2]):
-            raise SpiceError(f"a copy decided {'high' if sign > 0 else 'low'} at the clearing or approach "
-                             "level before its sweep")
-        return decided[:, 2:]
+        if np.any(decided[:, :before]):
+            raise SpiceError(f"a copy decided {'high' if sign > 0 else 'low'} on the ladder before its sweep")
+        return decided[:, before:]
     return decide
 
 

@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from agarin import offset_bench
-from agarin.offset_bench import (FIRST_EDGE, PERIOD, card_geometry, device_sigma, devices, read_decisions,
-                                 sequence, shifted_copy, statistics, thresholds)
+from agarin import bench_slicer, offset_bench, spice
+from agarin.offset_bench import (FIRST_EDGE, IDLE, PERIOD, card_geometry, copy_clocks, device_sigma, devices,
+                                 input_points, kickback_shift, offset_deck, read_decisions, sequence,
+                                 shifted_copy, shifts_by_seed, statistics, thresholds, worst_offset)
 from agarin.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,11 +83,29 @@ def test_search_fails_on_a_short_answer():
         thresholds(lambda points: np.asarray(points)[:, :-1] > 0, 2)
 
 
-def test_sequence_clears_first_and_needs_rising_points():
-    levels = sequence([[0.001, 0.002], [-0.003, 0.004]], -0.064)
-    assert levels.tolist() == [[-0.064, 0.001, 0.002], [-0.064, -0.003, 0.004]]
+def test_sequence_ladder_below_later_rounds():
+    levels, before = sequence([[0.0010, 0.0012, 0.0014]], -0.064)
+    assert before == 4
+    assert levels[0].tolist() == pytest.approx([-0.064, 0.0010 - 0.0256, 0.0010 - 0.0032, 0.0006,
+                                                0.0010, 0.0012, 0.0014])
+    steps = np.diff(levels[0, 1:before + 1])
+    gaps = 0.0010 - levels[0, 1:before + 1]
+    assert np.all(steps[:-1] <= 7 * gaps[1:-1] + 1e-12)
+    assert steps[-1] == pytest.approx(0.0004)
+
+
+def test_sequence_first_round_starts_at_the_floor():
+    levels, before = sequence([[-0.064, -0.0384, 0.0], [-0.064, -0.01, 0.02]], -0.064)
+    assert before == 1
+    assert levels[:, 0].tolist() == [-0.064, -0.064]
+    assert levels[:, 1:].tolist() == [[-0.064, -0.0384, 0.0], [-0.064, -0.01, 0.02]]
+
+
+def test_sequence_needs_rising_points():
     with pytest.raises(ValueError):
         sequence([[0.002, 0.001]], -0.064)
+    with pytest.raises(ValueError):
+        sequence([0.001, 0.002], -0.064)
 
 
 # statistics
@@ -198,11 +217,143 @@ def test_missing_cell_fails(tmp_path):
         offset_bench.subckt(netlist, "agarin_slicer")
 
 
-def test_common_mode_needs_the_front_end(tmp_path):
+def test_gain_needs_the_front_end(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CELL)
     with pytest.raises(SpiceError, match="agarin_ctle"):
-        offset_bench.ctle_common_mode(tmp_path / "header.spice", netlist, tmp_path)
+        bench_slicer.front_end_gain(tmp_path / "header.spice", netlist, tmp_path)
+
+
+# copies in one deck
+
+def test_input_points_change_after_the_tested_clock():
+    points = input_points([0.1, 0.2, 0.3], first=200e-12)
+    change = 200e-12 + bench_slicer.GAP
+    assert np.allclose(points, [(0.0, 0.1), (change, 0.1), (change + 1e-12, 0.2),
+                                (change + PERIOD, 0.2), (change + PERIOD + 1e-12, 0.3)], rtol=0, atol=1e-15)
+
+
+def test_copy_clocks_idle_and_firing():
+    idle = copy_clocks(IDLE)
+    assert idle["d0"].startswith("PULSE(") and all(idle[name] == bench_slicer.IDLE for name in ("e90", "d180", "e270"))
+    firing = copy_clocks(16)
+    assert all(firing[name].startswith("PULSE(") for name in bench_slicer.SLICERS)
+    alone = copy_clocks(IDLE, subject="e90")
+    assert [name for name, source in alone.items() if source != bench_slicer.IDLE] == ["e90"]
+
+
+def test_copy_clocks_follow_the_offset():
+    def first_rise(source):
+        words = source[len("PULSE("):-1].split()
+        return float(words[2][:-1]) * 1e-12 + PERIOD / 2 + 0.5e-12
+    for offset in (0, 16, 30):
+        clocks = copy_clocks(offset)
+        assert first_rise(clocks["d0"]) == pytest.approx(FIRST_EDGE)
+        assert first_rise(clocks["d0"]) - first_rise(clocks["e270"]) == pytest.approx(offset * PERIOD / 64)
+        assert first_rise(clocks["e90"]) - first_rise(clocks["d0"]) == pytest.approx(PERIOD / 2 - offset * PERIOD / 64)
+
+
+def test_offset_deck_copies(tmp_path):
+    lines = CELL.splitlines()
+    levels = np.array([[-0.064, 0.0, 0.01], [-0.064, 0.002, 0.004]])
+    deck, stop = offset_deck(tmp_path / "h.spice", tmp_path / "n.spice", lines, [[0.004, -0.002], [0.0, 0.0]],
+                             [IDLE, 16], levels, 0.5)
+    assert ".subckt agarin_slicer_0 " in deck and ".subckt agarin_slicer_1 " in deck
+    assert "Xd0_0 slp_0 sln_0 clk_d0_0 q_d0_0 qb_d0_0 vdd 0 agarin_slicer_0" in deck
+    assert "Xe90_1 slp_1 sln_1 clk_e90_1 q_e90_1 qb_e90_1 vdd 0 agarin_slicer" in deck
+    assert "Vck_e90_0 cksrc_e90_0 0 {vdd}" in deck
+    assert "-0.128" in deck.split("Vdiff_0")[1].splitlines()[0]
+    for line in deck.splitlines():
+        if line.startswith("N") and not line.startswith(("Ninp", "Ntail")):
+            assert all(f"{word}=" in line for word in ("adej", "asej", "pdej", "psej")), line
+    assert stop == pytest.approx(FIRST_EDGE + 2 * PERIOD + offset_bench.READ_DELAY + 5e-12)
+
+
+def test_offset_deck_rejects_copies_that_clock_apart(tmp_path):
+    levels = np.zeros((2, 3))
+    with pytest.raises(ValueError, match="same times"):
+        offset_deck(tmp_path / "h.spice", tmp_path / "n.spice", CELL.splitlines(), np.zeros((2, 2)), [0, 16],
+                    levels, 0.5, subject="e90")
+    with pytest.raises(ValueError):
+        offset_deck(tmp_path / "h.spice", tmp_path / "n.spice", CELL.splitlines(), np.zeros((2, 2)), [0],
+                    levels, 0.5)
+
+
+def hysteretic_pipeline(monkeypatch, after_low, after_high):
+    """decide() through transistor_decisions with a made-up slicer whose threshold follows its last decision."""
+    seen = {}
+
+    def deck(header, netlist, lines, shifts, offsets, levels, gain, subject):
+        seen["levels"] = np.asarray(levels)
+        return "deck", 1e-9
+
+    def decisions(time, clock, q, vdd, cycles, first):
+        levels = seen["levels"]
+        decided = np.zeros(levels.shape, bool)
+        for row, copy in zip(levels, decided):
+            state = row[0] > 0
+            for k, level in enumerate(row):
+                state = copy[k] = level > (after_high if state else after_low)
+        return decided
+
+    monkeypatch.setattr(offset_bench, "offset_deck", deck)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: spice.DONE)
+    monkeypatch.setattr(offset_bench, "read_wrdata", lambda path, stop, vectors: (np.zeros(2), np.zeros((2, vectors))))
+    monkeypatch.setattr(offset_bench, "read_decisions", decisions)
+
+
+@pytest.mark.parametrize("after_low, after_high", [(0.0031, -0.0007), (-0.0007, 0.0031)])
+def test_transistor_decisions_each_direction(monkeypatch, tmp_path, after_low, after_high):
+    hysteretic_pipeline(monkeypatch, after_low, after_high)
+    found = {}
+    for sign in (1, -1):
+        decide = offset_bench.transistor_decisions("h", "n", [], np.zeros((1, 2)), [IDLE], 0.5, 0.7, tmp_path,
+                                                   sign=sign)
+        threshold, half_width = thresholds(decide, 1, rounds=4)
+        found[sign] = (sign * threshold[0], half_width[0])
+    assert found[1][0] == pytest.approx(after_low, abs=found[1][1])
+    assert found[-1][0] == pytest.approx(after_high, abs=found[-1][1])
+
+
+def test_transistor_decisions_fail_high_on_the_ladder(monkeypatch, tmp_path):
+    hysteretic_pipeline(monkeypatch, -0.070, -0.070)
+    decide = offset_bench.transistor_decisions("h", "n", [], np.zeros((1, 2)), [IDLE], 0.5, 0.7, tmp_path)
+    with pytest.raises(SpiceError, match="ladder"):
+        decide(np.array([[-0.01, 0.0, 0.01]]))
+
+
+# kickback shift and the worst offset
+
+def test_kickback_shift_pairs_the_seeds():
+    idle = np.array([0.004, -0.011, 0.002])
+    shift, error = kickback_shift(idle + [0.0005, 0.0007, 0.0006], idle)
+    assert shift == pytest.approx(0.0006)
+    assert error == pytest.approx(0.0001 / math.sqrt(3))
+    shift, _ = kickback_shift(idle, idle + [0.0005, 0.0007, 0.0006])
+    assert shift == pytest.approx(-0.0006)
+
+
+@pytest.mark.parametrize("firing, idle", [([0.001, 0.002], [0.001]), ([0.001], [0.002]), ([[0.001, 0.002]], [[0.0, 0.0]])])
+def test_kickback_shift_rejects_unpaired_offsets(firing, idle):
+    with pytest.raises(ValueError):
+        kickback_shift(firing, idle)
+
+
+def test_worst_offset_by_magnitude_in_both_orders():
+    assert worst_offset({0: -0.0031, 16: 0.0012, 30: 0.0024}) == 0
+    assert worst_offset({30: 0.0024, 16: 0.0012, 0: -0.0031}) == 0
+    assert worst_offset({0: 0.0012, 16: -0.0009, 30: 0.0024}) == 30
+    assert worst_offset({30: 0.0024, 16: -0.0009, 0: 0.0012}) == 30
+    with pytest.raises(ValueError):
+        worst_offset({})
+
+
+def test_shifts_by_seed_are_fixed():
+    sigma = np.array([0.004, 0.001, 0.002])
+    shifts = shifts_by_seed([1, 2], sigma)
+    assert np.array_equal(shifts[0], np.random.default_rng(1).standard_normal(3) * sigma)
+    assert np.array_equal(shifts_by_seed([2], sigma)[0], shifts[1])
+    assert not np.allclose(shifts[0], shifts[1])
 
 
 # decisions from a waveform
@@ -248,17 +399,23 @@ def test_read_decisions_fails_between_rails():
 
 @pytest.mark.slow
 def test_known_threshold_shifts_at_tt(tmp_path):
-    subprocess.run(["python3", str(ROOT / "scripts" / "netlist.py"), str(ROOT / "xschem" / "agarin_slicer.sch"),
-                    "--out", str(tmp_path)], check=True)
+    for cell in ("agarin_slicer", "agarin_term", "agarin_ctle", "agarin_bias"):
+        subprocess.run(["python3", str(ROOT / "scripts" / "netlist.py"), str(ROOT / "xschem" / f"{cell}.sch"),
+                        "--out", str(tmp_path)], check=True)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((tmp_path / f"{cell}.spice").read_text()
+                               for cell in ("agarin_slicer", "agarin_term", "agarin_ctle", "agarin_bias")))
     card = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
     header = tmp_path / "tt.spice"
     header.write_text(f".include {card}\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
-    lines = offset_bench.subckt(tmp_path / "agarin_slicer.spice", offset_bench.CELL)
+    gain, _ = bench_slicer.front_end_gain(header, netlist, tmp_path / "gain")
+    lines = offset_bench.subckt(netlist, offset_bench.CELL)
     names = [name.lower() for name, _, _ in devices(lines)]
     shifts = np.zeros((3, len(names)))
     shifts[1, names.index("ninp")] = 0.010
     shifts[2, names.index("ninn")] = 0.010
-    decide = offset_bench.transistor_decisions(header, lines, shifts, 0.487, 0.7, tmp_path / "run")
+    decide = offset_bench.transistor_decisions(header, netlist, lines, shifts, [IDLE, 16, 16], gain, 0.7,
+                                               tmp_path / "run")
     found, half_width = thresholds(decide, 3)
     assert abs(found[0]) < 2e-3
     assert 8e-3 < abs(found[1] - found[0]) < 12e-3
