@@ -469,7 +469,7 @@ def resolve_deck(header, netlist, plan, high, low, data="resolve.txt", clocked=S
         "Vdd vdd 0 {vdd}", "",
         *front_end(), f"Vdiff dsrc 0 {pwl(input_points(plan.flips, high, low))}", "",
         *lane_slicers(clocks), "",
-        ".option method=gear klu",
+        ".option method=gear",
         ".control",
         f"tran 1p {plan.stop * 1e12:.3f}p 0 1p",
         f"wrdata {data} {' '.join(VECTORS)}",

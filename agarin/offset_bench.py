@@ -173,7 +173,7 @@ def offset_deck(header, netlist, lines, shifts, offsets, levels, gain, subject="
         text += bench_slicer.lane_slicers(copy_clocks(offset, subject), suffix, cells={subject: f"{CELL}{suffix}"})
         text += [""]
     vectors = " ".join([f"v(clk_{subject}_0)"] + [f"v(q_{subject}_{index})" for index in range(len(shifts))])
-    text += [".option method=gear klu",
+    text += [".option method=gear",
              ".control",
              f"tran {STEP * 1e12:g}p {stop * 1e12:.3f}p 0 {STEP * 1e12:g}p",
              "linearize",

@@ -39,6 +39,22 @@ def clock_edges(time, waves, vdd, start=bench_slicer.START):
     return edges
 
 
+def resolve_figures(found):
+    """Slowest delay of each slicer and polarity (ps), the range of inputs seen before the clocks (mV,
+    signed with the new decision), and the slowest decision of all."""
+    figures = {}
+    for name in SLICERS:
+        for polarity, direction in ((1, "rise"), (-1, "fall")):
+            mine = [decision for decision in found if decision.slicer == name and decision.polarity == polarity]
+            if not mine:
+                raise ValueError(f"no decision of {name} with q {direction}")
+            figures[f"resolve_{name}_{direction}_ps"] = slowest(mine).delay * 1e12
+    seen = [decision.input_before * decision.polarity * 1e3 for decision in found]
+    figures["input_before_clock_min_mv"] = min(seen)
+    figures["input_before_clock_max_mv"] = max(seen)
+    return figures, slowest(found)
+
+
 def edge_thresholds(header, netlist, folder, gain, vdd, rounds=SMALL_ROUNDS):
     """E90's thresholds for a decision after a low one and after a high one, the others in precharge."""
     lines = offset_bench.subckt(netlist, offset_bench.CELL)
@@ -92,17 +108,11 @@ def main():
         mean, swing = common_mode(time, waves)
         print(f"input_cm_offset{offset}_v = {mean:.4f}")
         print(f"input_cm_swing_offset{offset}_mv = {swing * 1e3:.2f}")
-    for name in SLICERS:
-        for polarity, direction in ((1, "rise"), (-1, "fall")):
-            delay = max(d.delay for d in found if d.slicer == name and d.polarity == polarity)
-            print(f"resolve_{name}_{direction}_ps = {delay * 1e12:.2f}")
-    seen = np.array([d.input_before * d.polarity for d in found]) * 1e3
-    print(f"input_before_clock_min_mv = {seen.min():.2f}")
-    print(f"input_before_clock_max_mv = {seen.max():.2f}")
+    figures, worst = resolve_figures(found)
     _, time, waves = runs[args.offsets[0]]
-    for name, value in clock_edges(time, waves, vdd).items():
+    figures.update(clock_edges(time, waves, vdd))
+    for name, value in figures.items():
         print(f"{name} = {value:.2f}")
-    worst = slowest(found)
     print(f"slowest decision: {worst.label()}")
     print(f"resolve_ps = {worst.delay * 1e12:.2f}")
 

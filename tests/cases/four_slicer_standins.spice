@@ -1,14 +1,18 @@
-* stand-ins for the four-slicer decks. The slicer tracks the sign of its input while clk is low,
-* holds it from the clock's 50 % rise, and passes it through two ideal delay lines of tfast and
-* tslow; q takes their minimum (qmode 0) or maximum (qmode 1), so it rises after one delay and
+* stand-ins for the four-slicer decks. The slicer's master tracks its input while clk is low and
+* its slave takes the master's value while clk is high, so the sign at the clock's 50 % rise goes
+* through two ideal delay lines of tfast and tslow; q takes their minimum (qmode 0) or maximum (qmode 1), so it rises after one delay and
 * falls after the other. The CTLE is linear with a gain of ctlegain from pad to output at DC and
 * a zero of 88 ps, as the bench's source filter expects, and a common mode of 0.49 V.
 .subckt agarin_slicer inp inn clk q qb vdd vss
-Strackp inp heldp vdd clk track
-Strackn inn heldn vdd clk track
-Cheldp heldp vss 10f
-Cheldn heldn vss 10f
-Bsign sign vss V=2*v(vdd)*u(v(heldp) - v(heldn))
+Smasterp inp masterp vdd clk half
+Smastern inn mastern vdd clk half
+Cmasterp masterp vss 10f
+Cmastern mastern vss 10f
+Sslavep masterp slavep clk vss half
+Sslaven mastern slaven clk vss half
+Cslavep slavep vss 10f
+Cslaven slaven vss 10f
+Bsign sign vss V=2*v(vdd)*u(v(slavep) - v(slaven))
 Rfs sign fs 50
 Tfast fs vss fd vss Z0=50 TD={tfast}
 Rfd fd vss 50
@@ -18,7 +22,7 @@ Rsd sd vss 50
 Bq q vss V={qmode} > 0.5 ? max(v(fd), v(sd)) : min(v(fd), v(sd))
 Bqb qb vss V=v(vdd) - v(q)
 Rclk clk vss 100k
-.model track sw vt={vdd/2} vh=0.01 ron=10 roff=1e12
+.model half sw vt={vdd/2} vh=0.01 ron=10 roff=1e12
 .ends
 .subckt agarin_term padp padn vcm vdd vss
 R1 padp vcm 50
