@@ -8,8 +8,10 @@ Smasterp inp masterp vdd clk half
 Smastern inn mastern vdd clk half
 Cmasterp masterp vss 10f
 Cmastern mastern vss 10f
-Sslavep masterp slavep clk vss half
-Sslaven mastern slaven clk vss half
+Ebufferp bufferp vss masterp vss 1
+Ebuffern buffern vss mastern vss 1
+Sslavep bufferp slavep clk vss half
+Sslaven buffern slaven clk vss half
 Cslavep slavep vss 10f
 Cslaven slaven vss 10f
 Bsign sign vss V=2*v(vdd)*u(v(slavep) - v(slaven))
