@@ -398,14 +398,23 @@ def front_end(suffix=""):
     return lines + wires([f"dfil{s}", f"srccm{s}", f"srcp{s}", f"srcn{s}"])
 
 
-def lane_slicers(clocks, suffix="", cells=None):
+def lane_slicers(clocks, suffix="", cells=None, vdd=None, high=False):
     """The four slicers on the CTLE outputs, each with its own clock buffer and the lane's loads.
 
     clocks maps each slicer to its clock source (a PULSE, or IDLE to hold it in precharge), and
-    cells to a subcircuit other than agarin_slicer.
+    cells to a subcircuit other than agarin_slicer. Given vdd, the operating point starts from
+    every latch holding the decision that the first input level gives, high or low.
     """
     cells = cells or {}
     lines = []
+    if vdd is not None:
+        same, other = (vdd, 0) if high else (0, vdd)
+        for name in SLICERS:
+            n = f"{name}{suffix}"
+            guess = f".nodeset v(q_{n})={same:g} v(qb_{n})={other:g}"
+            if clocks[name] != IDLE:
+                guess += f" v(x{n}.outp)={same:g} v(x{n}.outn)={other:g}"
+            lines.append(guess)
     for name in SLICERS:
         n = f"{name}{suffix}"
         stages = [f"ckrc_{n}", f"cka_{n}", f"ckb_{n}", f"clk_{n}"]
@@ -468,7 +477,7 @@ def resolve_deck(header, netlist, plan, high, low, data="resolve.txt", clocked=S
         f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
         "Vdd vdd 0 {vdd}", "",
         *front_end(), f"Vdiff dsrc 0 {pwl(input_points(plan.flips, high, low))}", "",
-        *lane_slicers(clocks), "",
+        *lane_slicers(clocks, vdd=corner_vdd(header), high=low > 0), "",
         ".option method=gear",
         ".control",
         f"tran 1p {plan.stop * 1e12:.3f}p 0 1p",

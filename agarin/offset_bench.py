@@ -170,7 +170,8 @@ def offset_deck(header, netlist, lines, shifts, offsets, levels, gain, subject="
         text += shifted_copy(lines, suffix, shift)
         text += bench_slicer.front_end(suffix)
         text += [f"Vdiff{suffix} dsrc{suffix} 0 {bench_slicer.pwl(input_points(row / gain, first))}"]
-        text += bench_slicer.lane_slicers(copy_clocks(offset, subject), suffix, cells={subject: f"{CELL}{suffix}"})
+        text += bench_slicer.lane_slicers(copy_clocks(offset, subject), suffix, cells={subject: f"{CELL}{suffix}"},
+                                          vdd=corner_vdd(header), high=row[0] > 0)
         text += [""]
     vectors = " ".join([f"v(clk_{subject}_0)"] + [f"v(q_{subject}_{index})" for index in range(len(shifts))])
     text += [".option method=gear",
@@ -338,8 +339,10 @@ def main():
     offsets = np.array([results[seed, chosen][0] for seed in seeds])
     mean, spread, sigma3 = statistics(offsets)
     idle = [results[seed, IDLE][0] for seed in first]
-    np.savetxt(folder / "offsets.txt", np.column_stack([seeds, offsets * 1e3]), fmt=["%d", "%.4f"],
-               header=f"seed offset_mv, neighbours firing at data offset {chosen}")
+    with open(folder / "offsets.txt", "w") as table:
+        table.write("# seed, data offset at which the neighbours fired (idle: held in precharge), offset in mV\n")
+        for (seed, offset), (value, _) in sorted(results.items(), key=lambda item: (str(item[0][1]), item[0][0])):
+            table.write(f"{seed} {'idle' if offset is IDLE else offset} {value * 1e3:.4f}\n")
 
     print(f"front_end_gain = {gain:.4f}")
     print(f"common_mode_v = {common_mode:.4f}")

@@ -255,9 +255,14 @@ def test_copy_clocks_follow_the_offset():
 
 def test_offset_deck_copies(tmp_path):
     lines = CELL.splitlines()
-    levels = np.array([[-0.064, 0.0, 0.01], [-0.064, 0.002, 0.004]])
-    deck, stop = offset_deck(tmp_path / "h.spice", tmp_path / "n.spice", lines, [[0.004, -0.002], [0.0, 0.0]],
+    header = tmp_path / "h.spice"
+    header.write_text(".param vdd=0.665\n")
+    levels = np.array([[-0.064, 0.0, 0.01], [0.064, 0.002, 0.004]])
+    deck, stop = offset_deck(header, tmp_path / "n.spice", lines, [[0.004, -0.002], [0.0, 0.0]],
                              [IDLE, 16], levels, 0.5)
+    assert ".nodeset v(q_d0_0)=0 v(qb_d0_0)=0.665 v(xd0_0.outp)=0 v(xd0_0.outn)=0.665" in deck
+    assert ".nodeset v(q_e90_0)=0 v(qb_e90_0)=0.665" in deck.splitlines()
+    assert ".nodeset v(q_e90_1)=0.665 v(qb_e90_1)=0 v(xe90_1.outp)=0.665 v(xe90_1.outn)=0" in deck
     assert ".subckt agarin_slicer_0 " in deck and ".subckt agarin_slicer_1 " in deck
     assert "Xd0_0 slp_0 sln_0 clk_d0_0 q_d0_0 qb_d0_0 vdd 0 agarin_slicer_0" in deck
     assert "Xe90_1 slp_1 sln_1 clk_e90_1 q_e90_1 qb_e90_1 vdd 0 agarin_slicer" in deck
@@ -270,6 +275,7 @@ def test_offset_deck_copies(tmp_path):
 
 
 def test_offset_deck_rejects_copies_that_clock_apart(tmp_path):
+    (tmp_path / "h.spice").write_text(".param vdd=0.665\n")
     levels = np.zeros((2, 3))
     with pytest.raises(ValueError, match="same times"):
         offset_deck(tmp_path / "h.spice", tmp_path / "n.spice", CELL.splitlines(), np.zeros((2, 2)), [0, 16],
