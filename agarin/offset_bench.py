@@ -31,8 +31,9 @@ LADDER = 8
 OFFSETS = (0, 16, 30)
 IDLE = None
 
-# The kickback shift is a paired difference on the first SHIFT_SEEDS seeds at each offset and idle.
-# The seeds' own spread then cancels, and all the seeds are run at the offset whose mean is largest.
+# The kickback shift is a paired difference on the first SHIFT_SEEDS seeds at each offset and idle, so
+# the seeds' own spread cancels. Kickback also scales each seed's offset, which the paired slope gives.
+# All the seeds then run at the offset whose first seeds give the largest mean plus 3 sigma.
 SHIFT_SEEDS = 20
 WORKERS = 3
 
@@ -286,11 +287,19 @@ def kickback_shift(firing, idle):
     return float(difference.mean()), float(difference.std(ddof=1) / math.sqrt(len(difference)))
 
 
-def worst_offset(means):
-    """The data offset whose mean offset has the largest magnitude; the first of equal ones."""
-    if not means:
+def kickback_gain(firing, idle):
+    """Slope of the offsets with the neighbours firing against the same seeds' offsets idle."""
+    firing, idle = np.asarray(firing, float), np.asarray(idle, float)
+    if firing.shape != idle.shape or firing.ndim != 1 or len(firing) < 2 or np.ptp(idle) == 0:
+        raise ValueError("the firing and idle offsets must pair up, two or more, with a spread")
+    return float(np.polyfit(idle, firing, 1)[0])
+
+
+def worst_offset(offsets):
+    """The data offset whose seeds give the largest magnitude of mean plus 3 sigma; the first of equal ones."""
+    if not offsets:
         raise ValueError("no offsets")
-    return max(means, key=lambda offset: abs(means[offset]))
+    return max(offsets, key=lambda offset: statistics(offsets[offset])[2])
 
 
 def main():
@@ -332,8 +341,7 @@ def main():
     # the first seeds at every offset and idle, then the other seeds at the worst offset
     first = seeds[:args.shift_seeds]
     results = measure_all([(seed, offset) for offset in (IDLE, *OFFSETS) for seed in first])
-    means = {offset: float(np.mean([results[seed, offset][0] for seed in first])) for offset in OFFSETS}
-    chosen = worst_offset(means)
+    chosen = worst_offset({offset: [results[seed, offset][0] for seed in first] for offset in OFFSETS})
     results.update(measure_all([(seed, chosen) for seed in seeds[args.shift_seeds:]]))
 
     offsets = np.array([results[seed, chosen][0] for seed in seeds])
@@ -351,12 +359,16 @@ def main():
         print(f"input_device_sigma_mv = {sigma[names.index('ninp')] * 1e3:.3f}")
     shifts_mv = {}
     for offset in OFFSETS:
-        shift, error = kickback_shift([results[seed, offset][0] for seed in first], idle)
+        firing = [results[seed, offset][0] for seed in first]
+        shift, error = kickback_shift(firing, idle)
         shifts_mv[offset] = shift * 1e3
         print(f"kickback_shift_offset{offset}_mv = {shift * 1e3:.3f}")
         print(f"kickback_shift_offset{offset}_error_mv = {error * 1e3:.3f}")
+        print(f"kickback_gain_offset{offset} = {kickback_gain(firing, idle):.3f}")
+        print(f"shift_seeds_sigma3_offset{offset}_mv = {statistics(firing)[2] * 1e3:.3f}")
     print(f"kickback_shift_mv = {max(shifts_mv.values(), key=abs):.3f}")
     print(f"idle_mean_mv = {np.mean(idle) * 1e3:.3f}")
+    print(f"shift_seeds_sigma3_idle_mv = {statistics(idle)[2] * 1e3:.3f}")
     print(f"shift_seeds = {len(first)}")
     print(f"data_offset = {chosen}")
     print(f"seeds = {len(seeds)}")

@@ -345,13 +345,26 @@ def test_kickback_shift_rejects_unpaired_offsets(firing, idle):
         kickback_shift(firing, idle)
 
 
-def test_worst_offset_by_magnitude_in_both_orders():
-    assert worst_offset({0: -0.0031, 16: 0.0012, 30: 0.0024}) == 0
-    assert worst_offset({30: 0.0024, 16: 0.0012, 0: -0.0031}) == 0
-    assert worst_offset({0: 0.0012, 16: -0.0009, 30: 0.0024}) == 30
-    assert worst_offset({30: 0.0024, 16: -0.0009, 0: 0.0012}) == 30
+def test_worst_offset_by_mean_plus_three_sigma_in_both_orders():
+    wide = [0.001, -0.009, 0.011, -0.002]
+    shifted = [0.004, 0.005, 0.006, 0.005]
+    narrow = [0.0, -0.001, 0.001, 0.0]
+    assert worst_offset({0: shifted, 16: narrow, 30: wide}) == 30
+    assert worst_offset({30: wide, 16: narrow, 0: shifted}) == 30
+    assert worst_offset({0: [-x for x in wide], 16: narrow}) == 0
+    assert worst_offset({16: narrow, 0: [-x for x in wide]}) == 0
     with pytest.raises(ValueError):
         worst_offset({})
+
+
+def test_kickback_gain_known_slope():
+    idle = np.array([0.004, -0.011, 0.002, 0.019])
+    assert offset_bench.kickback_gain(1.12 * idle + 0.0003, idle) == pytest.approx(1.12)
+    assert offset_bench.kickback_gain(0.5 * idle, idle) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        offset_bench.kickback_gain(idle[:3], idle)
+    with pytest.raises(ValueError):
+        offset_bench.kickback_gain([0.001, 0.002], [0.003, 0.003])
 
 
 def test_shifts_by_seed_are_fixed():
