@@ -115,23 +115,25 @@ def shifted_copy(lines, suffix, shifts):
 
 # many copies of the front end and four slicers in one transient
 
-def sequence(points, floor, ratio=LADDER):
-    """Input levels cycle by cycle: floor, a ladder up to the sweep, then the points in rising order.
-
-    The ladder's rungs sit 2, 2 ratio, 2 ratio^2 ... spacings below the first point, above floor.
-    Each step is then a few times the gap that is left, so the CTLE's settling tail after a step
-    never reaches the sweep, and the last rung is a spacing below the previous round's low end.
-    Returns the levels and the number of cycles before the sweep.
-    """
+def sequence(points, floor):
+    """Input levels cycle by cycle: the floor, then the points in rising order."""
     points = np.asarray(points, float)
-    if points.ndim != 2 or points.shape[1] < 2 or np.any(np.diff(points, axis=1) <= 0):
-        raise ValueError("the points of each copy must rise")
-    spacing = points[:, 1] - points[:, 0]
-    gaps = [2 * spacing * ratio ** k for k in range(64)]
-    rungs = sum(1 for gap in gaps if np.all(points[:, 0] - gap > floor + 1e-12))
-    ladder = [points[:, 0] - gaps[k] for k in reversed(range(rungs))]
-    floor_column = np.full(points.shape[0], float(floor))
-    return np.column_stack([floor_column, *ladder, points]), 1 + rungs
+    if points.ndim != 2 or points.shape[1] < 2 or np.any(np.diff(points, axis=1) <= 0) or np.any(points[:, 0] < floor):
+        raise ValueError("the points of each copy must rise from the floor")
+    return np.column_stack([np.full(points.shape[0], float(floor)), points])
+
+
+def ladder(inner, spacing, floor, ratio=LADDER):
+    """Rungs 1, ratio, ratio^2 ... spacings below each copy's first inner point, as many as stay above floor.
+
+    The first rung is the low end of the last bracket. Each step up the ladder is a few times the
+    gap that it leaves, so the CTLE's settling tail after a step never reaches the sweep.
+    """
+    inner = np.asarray(inner, float)
+    gaps = []
+    while np.all(inner[:, 0] - spacing * ratio ** len(gaps) > floor):
+        gaps.append(spacing * ratio ** len(gaps))
+    return np.column_stack([inner[:, 0] - gap for gap in reversed(gaps)]) if gaps else np.zeros((len(inner), 0))
 
 
 def first_clock(offset, subject="d0"):
@@ -209,17 +211,16 @@ def transistor_decisions(header, netlist, lines, shifts, offsets, gain, vdd, fol
     runs = []
 
     def decide(points):
-        levels, before = sequence(points, SPAN[0])
-        levels = sign * levels
+        levels = sign * sequence(points, SPAN[0])
         deck, stop = offset_deck(header, netlist, lines, shifts, offsets, levels, gain, subject)
         runs.append(stop)
         spice.run(deck, folder, f"round{len(runs)}")
         time, values = read_wrdata(Path(folder) / "offset.txt", stop, vectors=1 + len(shifts))
         decided = read_decisions(time, values[:, 0], values[:, 1:], vdd, levels.shape[1],
                                  first_clock(offsets[0], subject)) != (sign < 0)
-        if np.any(decided[:, :before]):
-            raise SpiceError(f"a copy decided {'high' if sign > 0 else 'low'} on the ladder before its sweep")
-        return decided[:, before:]
+        if np.any(decided[:, 0]):
+            raise SpiceError(f"a copy decided {'high' if sign > 0 else 'low'} at {sign * SPAN[0] * 1e3:.0f} mV")
+        return decided[:, 1:]
     return decide
 
 
@@ -245,18 +246,23 @@ def thresholds(decide, copies, span=SPAN, count=COUNT, rounds=ROUNDS):
     decide takes a (copies, points) array of rising inputs and returns the decisions, high
     above the threshold. The first round sweeps `count` points across the span, ends included.
     Each later round sweeps `count` points strictly inside the bracket left by the one before,
-    so the bracket shrinks by count - 1 and then by count + 1 a round.
+    so the bracket shrinks by count - 1 and then by count + 1 a round, after a ladder of rungs
+    from well below the bracket. The rungs' decisions count, because the previous decisions can
+    move a threshold that sits near those of the neighbours below the last round's bracket.
     """
     low, high = np.full(copies, float(span[0])), np.full(copies, float(span[1]))
     for round_index in range(rounds):
         first = round_index == 0
         points = np.array([sweep_points(a, b, count, ends=first) for a, b in zip(low, high)])
+        if not first:
+            spacing = float(np.mean(points[:, 1] - points[:, 0]))
+            points = np.hstack([ladder(points, spacing, span[0]), points])
         decided = np.asarray(decide(points), bool)
         if decided.shape != points.shape:
             raise ValueError(f"decide returned shape {decided.shape} for points {points.shape}")
         if not first:
-            points = np.hstack([low[:, None], points, high[:, None]])
-            decided = np.hstack([np.zeros((copies, 1), bool), decided, np.ones((copies, 1), bool)])
+            points = np.hstack([points, high[:, None]])
+            decided = np.hstack([decided, np.ones((copies, 1), bool)])
         for index in range(copies):
             try:
                 low[index], high[index] = first_flip(points[index], decided[index])

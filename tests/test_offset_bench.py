@@ -31,7 +31,8 @@ def test_search_finds_known_offsets():
     found, half_width = thresholds(comparator(offsets, calls), len(offsets))
     assert np.all(np.abs(found - offsets) <= half_width)
     assert np.all(half_width < 0.3e-3)
-    assert len(calls) == 3 and all(call.shape == (5, 6) for call in calls)
+    assert len(calls) == 3 and calls[0].shape == (5, 6)
+    assert all(call.shape[0] == 5 and call.shape[1] >= 6 for call in calls[1:])
     assert all(np.all(np.diff(call, axis=1) > 0) for call in calls)
 
 
@@ -83,29 +84,25 @@ def test_search_fails_on_a_short_answer():
         thresholds(lambda points: np.asarray(points)[:, :-1] > 0, 2)
 
 
-def test_sequence_ladder_below_later_rounds():
-    levels, before = sequence([[0.0010, 0.0012, 0.0014]], -0.064)
-    assert before == 4
-    assert levels[0].tolist() == pytest.approx([-0.064, 0.0010 - 0.0256, 0.0010 - 0.0032, 0.0006,
-                                                0.0010, 0.0012, 0.0014])
-    steps = np.diff(levels[0, 1:before + 1])
-    gaps = 0.0010 - levels[0, 1:before + 1]
-    assert np.all(steps[:-1] <= 7 * gaps[1:-1] + 1e-12)
-    assert steps[-1] == pytest.approx(0.0004)
-
-
-def test_sequence_first_round_starts_at_the_floor():
-    levels, before = sequence([[-0.064, -0.0384, 0.0], [-0.064, -0.01, 0.02]], -0.064)
-    assert before == 1
-    assert levels[:, 0].tolist() == [-0.064, -0.064]
-    assert levels[:, 1:].tolist() == [[-0.064, -0.0384, 0.0], [-0.064, -0.01, 0.02]]
-
-
-def test_sequence_needs_rising_points():
+def test_sequence_starts_at_the_floor():
+    levels = sequence([[-0.064, -0.0384, 0.0], [-0.02, -0.01, 0.02]], -0.064)
+    assert levels.tolist() == [[-0.064, -0.064, -0.0384, 0.0], [-0.064, -0.02, -0.01, 0.02]]
     with pytest.raises(ValueError):
         sequence([[0.002, 0.001]], -0.064)
     with pytest.raises(ValueError):
         sequence([0.001, 0.002], -0.064)
+    with pytest.raises(ValueError):
+        sequence([[-0.07, 0.002]], -0.064)
+
+
+def test_ladder_rungs_below_the_sweep():
+    rungs = offset_bench.ladder([[0.0010, 0.0012, 0.0014], [0.0050, 0.0052, 0.0054]], 0.0002, -0.064)
+    assert np.allclose(rungs, [[0.0010 - 0.0128, 0.0010 - 0.0016, 0.0008], [0.0050 - 0.0128, 0.0050 - 0.0016, 0.0048]],
+                       rtol=0, atol=1e-12)
+    steps = np.diff(np.hstack([rungs, [[0.0010], [0.0050]]]), axis=1)
+    gaps = np.array([[0.0010], [0.0050]]) - rungs
+    assert np.all(steps[:, :-1] <= 7 * gaps[:, 1:] + 1e-12)
+    assert offset_bench.ladder([[-0.0635, -0.06]], 0.001, -0.064).shape == (1, 0)
 
 
 # statistics
@@ -321,11 +318,25 @@ def test_transistor_decisions_each_direction(monkeypatch, tmp_path, after_low, a
     assert found[-1][0] == pytest.approx(after_high, abs=found[-1][1])
 
 
-def test_transistor_decisions_fail_high_on_the_ladder(monkeypatch, tmp_path):
+def test_transistor_decisions_fail_high_at_the_floor(monkeypatch, tmp_path):
     hysteretic_pipeline(monkeypatch, -0.070, -0.070)
     decide = offset_bench.transistor_decisions("h", "n", [], np.zeros((1, 2)), [IDLE], 0.5, 0.7, tmp_path)
-    with pytest.raises(SpiceError, match="ladder"):
+    with pytest.raises(SpiceError, match="-64 mV"):
         decide(np.array([[-0.01, 0.0, 0.01]]))
+
+
+def test_search_follows_a_threshold_that_moves_below_its_bracket():
+    rounds = []
+
+    def decide(points):
+        rounds.append(points)
+        threshold = 0.0066 if len(rounds) < 3 else 0.0053
+        return np.asarray(points) > threshold
+
+    # the third round's lowest rungs sit 1 and 8 spacings below the bracket (5.49, 9.14) mV
+    found, half_width = thresholds(decide, 1)
+    assert found[0] == pytest.approx(0.0053, abs=half_width[0])
+    assert half_width[0] == pytest.approx(25.6e-3 / 7 / 2)
 
 
 # kickback shift and the worst offset
