@@ -187,8 +187,13 @@ def offset_deck(header, netlist, lines, shifts, offsets, levels, gain, subject="
     return "\n".join(text), stop
 
 
-def read_decisions(time, clock, q, vdd, cycles, first=FIRST_EDGE):
-    """Decision (q high) of every copy in every cycle, read READ_DELAY after each clock rise."""
+def read_decisions(time, clock, q, vdd, cycles, first=FIRST_EDGE, unresolved=None):
+    """Decision (q high) of every copy in every cycle, read READ_DELAY after each clock rise.
+
+    A decision at the threshold can leave the SR latch between the rails when its clock falls, and
+    then it is read by the side of vdd / 2 that it is on. One such reading a copy is allowed, and
+    their count is appended to unresolved; more than one is taken for a broken run.
+    """
     edges = rising_crossings(time, clock, vdd / 2)
     edges = edges[edges > first - PERIOD / 4]
     if len(edges) < cycles:
@@ -197,12 +202,16 @@ def read_decisions(time, clock, q, vdd, cycles, first=FIRST_EDGE):
     if np.any(np.abs(edges[:cycles] - nominal) > PERIOD / 4):
         raise SpiceError("the clock edges are not where the source put them")
     samples = np.array([np.interp(edges[:cycles] + READ_DELAY, time, column) for column in q.T])
-    if np.any((samples > 0.2 * vdd) & (samples < 0.8 * vdd)):
-        raise SpiceError("a slicer output sits between the rails when it is read")
+    between = np.count_nonzero((samples > 0.2 * vdd) & (samples < 0.8 * vdd), axis=1)
+    if np.any(between > 1):
+        raise SpiceError("a slicer output sits between the rails at more than one reading")
+    if unresolved is not None:
+        unresolved.append(int(between.sum()))
     return samples > vdd / 2
 
 
-def transistor_decisions(header, netlist, lines, shifts, offsets, gain, vdd, folder, subject="d0", sign=1):
+def transistor_decisions(header, netlist, lines, shifts, offsets, gain, vdd, folder, subject="d0", sign=1,
+                         unresolved=None):
     """A decide function for thresholds(): the tested slicer's decisions on rising sweeps of its input.
 
     With sign -1 every level is negated and every decision inverted, so the search finds minus the
@@ -217,7 +226,7 @@ def transistor_decisions(header, netlist, lines, shifts, offsets, gain, vdd, fol
         spice.run(deck, folder, f"round{len(runs)}")
         time, values = read_wrdata(Path(folder) / "offset.txt", stop, vectors=1 + len(shifts))
         decided = read_decisions(time, values[:, 0], values[:, 1:], vdd, levels.shape[1],
-                                 first_clock(offsets[0], subject)) != (sign < 0)
+                                 first_clock(offsets[0], subject), unresolved) != (sign < 0)
         if np.any(decided[:, 0]):
             raise SpiceError(f"a copy decided {'high' if sign > 0 else 'low'} at {sign * SPAN[0] * 1e3:.0f} mV")
         return decided[:, 1:]
@@ -333,16 +342,23 @@ def main():
     seeds = list(range(args.first_seed, args.first_seed + args.seeds))
     shifts = dict(zip(seeds, shifts_by_seed(seeds, sigma)))
 
+    unresolved = []
+
     def measure(seed, offset):
         name = "idle" if offset is IDLE else f"offset{offset}"
         decide = transistor_decisions(args.header, args.netlist, lines, shifts[seed][None, :], [offset], gain, vdd,
-                                      folder / name / f"seed{seed}")
+                                      folder / name / f"seed{seed}", unresolved=unresolved)
         found_offsets, found_widths = thresholds(decide, 1)
         return float(found_offsets[0]), float(found_widths[0])
 
     def measure_all(pairs):
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
-            return dict(zip(pairs, pool.map(lambda pair: measure(*pair), pairs)))
+            futures = [pool.submit(measure, *pair) for pair in pairs]
+            try:
+                return {pair: future.result() for pair, future in zip(pairs, futures)}
+            except BaseException:
+                pool.shutdown(cancel_futures=True)
+                raise
 
     # the first seeds at every offset and idle, then the other seeds at the worst offset
     first = seeds[:args.shift_seeds]
@@ -384,6 +400,7 @@ def main():
     print(f"sigma3_mv = {sigma3 * 1e3:.3f}")
     print(f"worst_mv = {np.abs(offsets).max() * 1e3:.3f}")
     print(f"resolution_mv = {max(width for _, width in results.values()) * 1e3:.3f}")
+    print(f"unresolved_reads = {sum(unresolved)}")
     cpu.report()
 
 

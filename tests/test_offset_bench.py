@@ -290,7 +290,7 @@ def hysteretic_pipeline(monkeypatch, after_low, after_high):
         seen["levels"] = np.asarray(levels)
         return "deck", 1e-9
 
-    def decisions(time, clock, q, vdd, cycles, first):
+    def decisions(time, clock, q, vdd, cycles, first, unresolved):
         levels = seen["levels"]
         decided = np.zeros(levels.shape, bool)
         for row, copy in zip(levels, decided):
@@ -423,6 +423,18 @@ def test_read_decisions_fails_between_rails():
     time, clock, q = waveform(pattern)
     with pytest.raises(SpiceError, match="between the rails"):
         read_decisions(time, clock, q * 0.5 + 0.1, 0.665, 4)
+
+
+def test_read_decisions_takes_one_reading_between_rails_by_its_side():
+    pattern = np.array([[0, 0, 1, 1, 0], [0, 1, 0, 1, 1]], bool)
+    time, clock, q = waveform(pattern)
+    stuck = (time > FIRST_EDGE + 2 * PERIOD + 60e-12) & (time < FIRST_EDGE + 3 * PERIOD)
+    q[stuck, 0] = 0.31
+    q[stuck, 1] = 0.36
+    unresolved = []
+    decided = read_decisions(time, clock, q, 0.665, 5, unresolved=unresolved)
+    assert decided.tolist() == [[0, 0, 0, 1, 0], [0, 1, 1, 1, 1]]
+    assert unresolved == [2]
 
 
 # transistor run
