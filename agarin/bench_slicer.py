@@ -289,6 +289,7 @@ class Decision:
     polarity: int
     delay: float
     input_before: float
+    latch: float = float("nan")
 
     def label(self):
         return f"{self.slicer} with q {'rising' if self.polarity > 0 else 'falling'} at data offset {self.offset}"
@@ -466,7 +467,8 @@ def front_end_gain(header, netlist, folder):
     return gain, spice.figure(log, "slicer_input_cm_v")
 
 
-VECTORS = tuple(f"v(clk_{name})" for name in SLICERS) + tuple(f"v(q_{name})" for name in SLICERS) + ("v(slp)", "v(sln)")
+VECTORS = (tuple(f"v(clk_{name})" for name in SLICERS) + tuple(f"v(q_{name})" for name in SLICERS) + ("v(slp)", "v(sln)")
+           + tuple(f"v(x{name}.{side})" for name in SLICERS for side in ("outp", "outn")))
 
 
 def resolve_deck(header, netlist, plan, high, low, data="resolve.txt", clocked=SLICERS):
@@ -501,7 +503,8 @@ def transition_times(time, wave, vdd, rising=True):
 
 
 def decisions(time, waves, vdd, plan):
-    """Clock-to-q delay of each measured decision, and the input over the 10 ps before its clock.
+    """Clock-to-q delay of each measured decision, the input over the 10 ps before its clock, and the
+    time from the clock to the half-rail fall of the StrongARM output that falls (outn for a rising q).
 
     A delay over half a period means that the latch had not resolved when its clock fell, and q
     moved on the precharge edge.
@@ -524,8 +527,13 @@ def decisions(time, waves, vdd, plan):
         if not len(later) or later[0] - edge > PERIOD:
             raise SpiceError(f"{slicer}: q did not change within a period of its clock at {edge * 1e12:.1f} ps")
         window = np.linspace(edge - BEFORE_CLOCK, edge, 21)
+        side = waves[f"v(x{slicer}.{'outn' if polarity > 0 else 'outp'})"]
+        falls = falling_crossings(time, side, vdd / 2)
+        falls = falls[(falls > edge) & (falls <= later[0])]
+        if not len(falls):
+            raise SpiceError(f"{slicer}: no output of its latch fell before q moved at {later[0] * 1e12:.1f} ps")
         found.append(Decision(plan.offset, slicer, polarity, float(later[0] - edge),
-                              float(np.mean(np.interp(window, time, difference)))))
+                              float(np.mean(np.interp(window, time, difference))), float(falls[0] - edge)))
     return found
 
 

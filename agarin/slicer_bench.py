@@ -114,6 +114,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.2f}")
     print(f"slowest decision: {worst.label()}")
+    print(f"slowest_latch_output_ps = {worst.latch * 1e12:.2f}")
+    print(f"slowest_sr_latch_ps = {(worst.delay - worst.latch) * 1e12:.2f}")
     print(f"resolve_ps = {worst.delay * 1e12:.2f}")
 
     print(f"edge_threshold_rise_mv = {rise * 1e3:.3f}")

@@ -275,9 +275,10 @@ def test_bench_devices_carry_junctions():
 
 # four slicers on the ctle: measurements
 
-def made_up_run(plan, delays, vdd=0.7, chain=22e-12, level=0.02):
+def made_up_run(plan, delays, vdd=0.7, chain=22e-12, level=0.02, latch=0.6):
     """Waves of a made-up run: each clock 22 ps after its source, q moving delays[(slicer, polarity)] after
-    each measured clock, the input flipping 25 ps after each flip."""
+    each measured clock and the latch output that falls at `latch` of that, the input flipping 25 ps
+    after each flip."""
     time = np.arange(0, plan.stop, 0.25e-12)
     fires = bench_slicer.firing_times(plan.offset, 40)
     waves = {}
@@ -286,9 +287,14 @@ def made_up_run(plan, delays, vdd=0.7, chain=22e-12, level=0.02):
         waves[f"v(clk_{name})"] = np.where(phase < bench_slicer.PERIOD / 2, vdd, 0.0)
         mine = [(polarity, edge) for slicer, polarity, edge in plan.measured if slicer == name]
         q = np.full_like(time, 0.0 if mine[0][0] > 0 else vdd)
+        outputs = {"outp": np.full_like(time, vdd), "outn": np.full_like(time, vdd)}
         for polarity, edge in mine:
             q[time >= edge + chain + delays[name, polarity]] = vdd if polarity > 0 else 0.0
+            start = edge + chain + latch * delays[name, polarity]
+            outputs["outn" if polarity > 0 else "outp"][(time >= start) & (time < start + 30e-12)] = 0.0
         waves[f"v(q_{name})"] = q
+        for side, wave in outputs.items():
+            waves[f"v(x{name}.{side})"] = wave
     difference = np.full_like(time, -level)
     for flip, polarity in plan.flips:
         difference[time >= flip + 25e-12] = polarity * level
@@ -307,6 +313,7 @@ def test_decisions_known_delays():
     assert [(d.slicer, d.polarity) for d in found] == list(bench_slicer.TARGETS)
     for decision in found:
         assert decision.delay == pytest.approx(DELAYS[decision.slicer, decision.polarity], abs=0.3e-12)
+        assert decision.latch == pytest.approx(0.6 * DELAYS[decision.slicer, decision.polarity], abs=0.3e-12)
         assert decision.input_before == pytest.approx(0.02 * decision.polarity, abs=1e-6)
     worst = bench_slicer.slowest(found)
     assert (worst.slicer, worst.polarity) == ("e270", 1)
@@ -346,6 +353,14 @@ def test_decisions_fail_when_q_never_moves():
         bench_slicer.decisions(time, waves, 0.7, plan)
 
 
+def test_decisions_take_the_side_that_falls():
+    plan = bench_slicer.schedule(16)
+    time, waves = made_up_run(plan, DELAYS)
+    waves["v(xd0.outn)"], waves["v(xd0.outp)"] = waves["v(xd0.outp)"], waves["v(xd0.outn)"]
+    with pytest.raises(SpiceError, match="latch"):
+        bench_slicer.decisions(time, waves, 0.7, plan)
+
+
 def test_decisions_fail_without_the_clock_edge():
     plan = bench_slicer.schedule(16)
     time, waves = made_up_run(plan, DELAYS, chain=50e-12)
@@ -367,11 +382,11 @@ def test_transition_times_known_edges():
 FOUR_STANDINS = ROOT / "tests" / "cases" / "four_slicer_standins.spice"
 
 
-def standin_header(folder, qmode=0, tfast=27, tslow=38, ctlegain=0.8):
+def standin_header(folder, qmode=0, tfast=27, tslow=38, ctlegain=0.8, tout=15):
     header = Path(folder) / "tt.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
     header.write_text(f".include {CARD}\n.temp 25\n.param vdd=0.7 rscale=1 cscale=1\n"
-                      f".param qmode={qmode} tfast={tfast}p tslow={tslow}p ctlegain={ctlegain}\n")
+                      f".param qmode={qmode} tfast={tfast}p tslow={tslow}p ctlegain={ctlegain} tout={tout}p\n")
     return header
 
 
@@ -388,6 +403,7 @@ def test_four_slicers_on_stand_ins_in_both_orders(tmp_path, qmode, rise, fall):
                                                        0.4)
     for decision in found:
         assert decision.delay == pytest.approx(rise if decision.polarity > 0 else fall, abs=1e-12)
+        assert decision.latch == pytest.approx(15e-12, abs=1e-12)
         assert decision.input_before == pytest.approx(0.02 * decision.polarity, abs=1e-3)
     assert bench_slicer.slowest(found).polarity == (1 if rise > fall else -1)
 

@@ -1,8 +1,10 @@
 * stand-ins for the four-slicer decks. The slicer's master tracks its input while clk is low and
 * its slave takes the master's value while clk is high, so the sign at the clock's 50 % rise goes
-* through two ideal delay lines of tfast and tslow; q takes their minimum (qmode 0) or maximum (qmode 1), so it rises after one delay and
-* falls after the other. The CTLE is linear with a gain of ctlegain from pad to output at DC and
-* a zero of 88 ps, as the bench's source filter expects, and a common mode of 0.49 V.
+* through two ideal delay lines of tfast and tslow. q takes their minimum (qmode 0) or maximum
+* (qmode 1), so it rises after one delay and falls after the other. outp and outn follow a third
+* line of tout, so the side that falls does so at tout. The CTLE is linear with a gain of ctlegain
+* from pad to output at DC and a zero of 88 ps, as the bench's source filter expects, and a common
+* mode of 0.49 V.
 .subckt agarin_slicer inp inn clk q qb vdd vss
 Smasterp inp masterp vdd clk half
 Smastern inn mastern vdd clk half
@@ -22,6 +24,11 @@ Rss sign ss 50
 Tslow ss vss sd vss Z0=50 TD={tslow}
 Rsd sd vss 50
 Bq q vss V={qmode} > 0.5 ? max(v(fd), v(sd)) : min(v(fd), v(sd))
+Ros sign os 50
+Tout os vss od vss Z0=50 TD={tout}
+Rod od vss 50
+Boutp outp vss V=v(od)
+Boutn outn vss V=v(vdd) - v(od)
 Bqb qb vss V=v(vdd) - v(q)
 Rclk clk vss 100k
 .model half sw vt={vdd/2} vh=0.01 ron=10 roff=1e12
