@@ -1,0 +1,16 @@
+SIZING_RUN := studies/slicer_sizing/attempt.sh
+
+.PHONY: slicer-sizing
+
+# one attempt at a time, each bench on three cores; a missed row is expected of most attempts, so only a
+# run that gave no figure fails the target
+slicer-sizing: venv
+	@failed=""; \
+	run() { $(SIZING_RUN) "$$@" | tee -a build/slicer_sizing/summary.txt; \
+	  if grep -q "not measured\|ERROR" build/slicer_sizing/$$1/$$2/*.log; then failed="$$failed $$1/$$2"; fi; }; \
+	mkdir -p build/slicer_sizing; : > build/slicer_sizing/summary.txt; \
+	for name in base tail10 tail14 tail16 tail20 tail14_latch24 nand8; do run $$name slicer ss_hot || true; done; \
+	for name in base tail14 tail16; do run $$name slicer ss_cold || true; done; \
+	for name in base tail14 tail16 tail20; do run $$name screen ss_hot || true; done; \
+	run tail16 offset ss_hot ss_cold || true; \
+	if [ -n "$$failed" ]; then echo "slicer-sizing: no figure from:$$failed"; exit 1; fi
