@@ -51,3 +51,15 @@ def test_tail_attempts_by_name():
         if patch.stem.startswith("tail"):
             assert added["Ntail"] == ("nmos_lvt", int(re.match(r"tail(\d+)", patch.stem).group(1)))
             assert removed["Ntail"] == ("nmos_lvt", 7)
+
+
+def test_screen_runs_from_anywhere(tmp_path):
+    done = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), str(ROOT / "studies" / "slicer_sizing" / "screen.py"),
+                           "--help"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+
+def test_screen_fails_without_a_corner(tmp_path):
+    done = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), str(ROOT / "studies" / "slicer_sizing" / "screen.py")],
+                          cwd=tmp_path, capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0 and "--header" in done.stderr

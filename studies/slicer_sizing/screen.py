@@ -1,11 +1,16 @@
 import argparse
 import os
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from agarin import bench_slicer, cpu, offset_bench
+ROOT = Path(__file__).resolve().parent.parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from agarin import bench_slicer, cpu, offset_bench  # noqa: E402
 
 
 def main():
