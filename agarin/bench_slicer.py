@@ -271,6 +271,8 @@ TARGETS = (("d0", 1), ("e90", -1), ("d180", 1), ("e270", -1), ("e90", 1), ("d0",
 # The small-input delay is taken on E90 with the other three slicers held in precharge, because with
 # all four clocking the differential kickback just before a clock (1 to 2.5 mV at tt) outweighs 1 mV
 # and the decisions no longer follow the input. E270 is the same cell with the same clock and load.
+# A threshold moves with the last few decisions, so the step that E90 just follows is found in these
+# same flips, and the small input is 1 mV past it.
 SMALL_TARGETS = (("e90", 1), ("e90", -1))
 
 
@@ -502,6 +504,28 @@ def transition_times(time, wave, vdd, rising=True):
     return np.array([end - start for start, end in spans])
 
 
+def measured_edge(time, clock, vdd, slicer, fire):
+    edges = rising_crossings(time, clock, vdd / 2)
+    near = edges[np.abs(edges - fire) < PERIOD / 4]
+    if len(near) != 1:
+        raise SpiceError(f"{slicer}: {len(near)} clock edges within a quarter period of {fire * 1e12:.1f} ps")
+    return float(near[0])
+
+
+def follows(time, waves, vdd, plan):
+    """Whether each measured decision took the new sign within a period, after one that held the old sign."""
+    for slicer, polarity, fire in plan.measured:
+        q = waves[f"v(q_{slicer})"]
+        edge = measured_edge(time, waves[f"v(clk_{slicer})"], vdd, slicer, fire)
+        before = float(np.interp(edge, time, q))
+        if (polarity > 0 and before > 0.2 * vdd) or (polarity < 0 and before < 0.8 * vdd):
+            return False
+        crossings = rising_crossings(time, q, vdd / 2) if polarity > 0 else falling_crossings(time, q, vdd / 2)
+        if not np.any((crossings > edge) & (crossings <= edge + PERIOD)):
+            return False
+    return True
+
+
 def decisions(time, waves, vdd, plan):
     """Clock-to-q delay of each measured decision, the input over the 10 ps before its clock, and the
     time from the clock to the half-rail fall of the StrongARM output that falls (outn for a rising q).
@@ -512,12 +536,8 @@ def decisions(time, waves, vdd, plan):
     found = []
     difference = waves["v(slp)"] - waves["v(sln)"]
     for slicer, polarity, fire in plan.measured:
-        clock, q = waves[f"v(clk_{slicer})"], waves[f"v(q_{slicer})"]
-        edges = rising_crossings(time, clock, vdd / 2)
-        near = edges[np.abs(edges - fire) < PERIOD / 4]
-        if len(near) != 1:
-            raise SpiceError(f"{slicer}: {len(near)} clock edges within a quarter period of {fire * 1e12:.1f} ps")
-        edge = float(near[0])
+        q = waves[f"v(q_{slicer})"]
+        edge = measured_edge(time, waves[f"v(clk_{slicer})"], vdd, slicer, fire)
         before = float(np.interp(edge, time, q))
         if (polarity > 0 and before > 0.2 * vdd) or (polarity < 0 and before < 0.8 * vdd):
             raise SpiceError(f"{slicer}: q is at {before:.3f} V at its clock edge of {edge * 1e12:.1f} ps, "
@@ -544,14 +564,20 @@ def slowest(found):
     return max(found, key=lambda decision: decision.delay)
 
 
-def run_four_slicers(header, netlist, folder, offset, levels, gain, targets=TARGETS, clocked=SLICERS, name="resolve"):
+def simulate_four_slicers(header, netlist, folder, offset, levels, gain, targets=TARGETS, clocked=SLICERS,
+                          name="resolve"):
     """One transient of the targets with the inputs flipping between levels (high, low) at the slicer inputs.
 
-    Returns the decisions and the waves.
+    Returns the schedule, the time and the waves.
     """
     plan = schedule(offset, targets)
     high, low = (level / gain for level in levels)
     spice.run(resolve_deck(header, netlist, plan, high, low, f"{name}.txt", clocked), folder, name)
     time, values = read_wrdata(Path(folder) / f"{name}.txt", plan.stop, vectors=len(VECTORS))
-    waves = {vector: values[:, index] for index, vector in enumerate(VECTORS)}
+    return plan, time, {vector: values[:, index] for index, vector in enumerate(VECTORS)}
+
+
+def run_four_slicers(header, netlist, folder, offset, levels, gain, targets=TARGETS, clocked=SLICERS, name="resolve"):
+    """The decisions of one transient of the targets, and its waves."""
+    plan, time, waves = simulate_four_slicers(header, netlist, folder, offset, levels, gain, targets, clocked, name)
     return decisions(time, waves, corner_vdd(header), plan), time, waves

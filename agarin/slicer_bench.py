@@ -5,14 +5,15 @@ from pathlib import Path
 
 import numpy as np
 
-from agarin import bench_slicer, cpu, offset_bench
+from agarin import bench_slicer, cpu
 from agarin.bench_slicer import SLICERS, corner_vdd, slowest, transition_times
 
 # the ends of the clamp's 0 to 30 codes, the nominal offset of 16 and the points between
 OFFSETS = (0, 8, 16, 24, 30)
 LEVEL = 0.02
 SMALL_LEVEL = 0.001
-SMALL_ROUNDS = 4
+SMALL_SPAN = 0.008
+SMALL_RESOLUTION = 0.02e-3
 WORKERS = 3
 
 
@@ -55,17 +56,31 @@ def resolve_figures(found):
     return figures, slowest(found)
 
 
-def edge_thresholds(header, netlist, folder, gain, vdd, rounds=SMALL_ROUNDS):
-    """E90's thresholds for a decision after a low one and after a high one, the others in precharge."""
-    lines = offset_bench.subckt(netlist, offset_bench.CELL)
-    nominal = np.zeros((1, len(offset_bench.devices(lines))))
-    found = []
-    for sign, name in ((1, "rise"), (-1, "fall")):
-        decide = offset_bench.transistor_decisions(header, netlist, lines, nominal, [offset_bench.IDLE], gain, vdd,
-                                                   Path(folder) / name, subject="e90", sign=sign)
-        threshold, _ = offset_bench.thresholds(decide, 1, rounds=rounds)
-        found.append(sign * float(threshold[0]))
-    return tuple(found)
+def smallest_step(follows, low=0.0, high=SMALL_SPAN, resolution=SMALL_RESOLUTION):
+    """Smallest level at which follows(level) holds, by bisection between low and high."""
+    if not follows(high):
+        raise ValueError(f"the slicer does not follow a step of {high * 1e3:.1f} mV")
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if follows(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def edge_step(header, netlist, folder, gain, vdd):
+    """Smallest level whose sign E90 follows when the input flips between plus and minus that level."""
+    runs = []
+
+    def follows(level):
+        runs.append(level)
+        plan, time, waves = bench_slicer.simulate_four_slicers(
+            header, netlist, Path(folder) / f"step{len(runs)}", 16, (level, -level), gain,
+            bench_slicer.SMALL_TARGETS, clocked=("e90",))
+        return bench_slicer.follows(time, waves, vdd, plan)
+
+    return smallest_step(follows)
 
 
 def main():
@@ -88,16 +103,16 @@ def main():
                                              (LEVEL, -LEVEL), gain)
 
     def small():
-        rise, fall = edge_thresholds(args.header, args.netlist, folder / "thresholds", gain, vdd)
+        step = edge_step(args.header, args.netlist, folder / "step", gain, vdd)
         found, _, _ = bench_slicer.run_four_slicers(
-            args.header, args.netlist, folder / "small", 16, (rise + SMALL_LEVEL, fall - SMALL_LEVEL), gain,
+            args.header, args.netlist, folder / "small", 16, (step + SMALL_LEVEL, -step - SMALL_LEVEL), gain,
             bench_slicer.SMALL_TARGETS, clocked=("e90",))
-        return rise, fall, found
+        return step, found
 
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         small_run = pool.submit(small)
         runs = dict(zip(args.offsets, pool.map(resolve, args.offsets)))
-        rise, fall, small_found = small_run.result()
+        step, small_found = small_run.result()
 
     print(f"front_end_gain = {gain:.4f}")
     print(f"slicer_input_cm_v = {mode:.4f}")
@@ -118,8 +133,7 @@ def main():
     print(f"slowest_sr_latch_ps = {(worst.delay - worst.latch) * 1e12:.2f}")
     print(f"resolve_ps = {worst.delay * 1e12:.2f}")
 
-    print(f"edge_threshold_rise_mv = {rise * 1e3:.3f}")
-    print(f"edge_threshold_fall_mv = {fall * 1e3:.3f}")
+    print(f"edge_step_mv = {step * 1e3:.3f}")
     for decision in small_found:
         direction = "rise" if decision.polarity > 0 else "fall"
         print(f"edge_delay_1mv_{direction}_ps = {decision.delay * 1e12:.2f}")

@@ -382,11 +382,12 @@ def test_transition_times_known_edges():
 FOUR_STANDINS = ROOT / "tests" / "cases" / "four_slicer_standins.spice"
 
 
-def standin_header(folder, qmode=0, tfast=27, tslow=38, ctlegain=0.8, tout=15):
+def standin_header(folder, qmode=0, tfast=27, tslow=38, ctlegain=0.8, tout=15, vos=0.0):
     header = Path(folder) / "tt.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
     header.write_text(f".include {CARD}\n.temp 25\n.param vdd=0.7 rscale=1 cscale=1\n"
-                      f".param qmode={qmode} tfast={tfast}p tslow={tslow}p ctlegain={ctlegain} tout={tout}p\n")
+                      f".param qmode={qmode} tfast={tfast}p tslow={tslow}p ctlegain={ctlegain} tout={tout}p "
+                      f"vos={vos}\n")
     return header
 
 
@@ -485,21 +486,45 @@ def test_resolve_figures_need_every_slicer_and_polarity():
         slicer_bench.resolve_figures(found)
 
 
-@pytest.mark.parametrize("after_low, after_high", [(0.0013, -0.0004), (-0.0004, 0.0013)])
-def test_edge_thresholds_keep_each_direction(monkeypatch, tmp_path, after_low, after_high):
+def test_smallest_step_known_answer():
     calls = []
 
-    def decisions(header, netlist, lines, shifts, offsets, gain, vdd, folder, subject, sign):
-        calls.append((subject, sign, list(offsets)))
-        threshold = after_low if sign > 0 else after_high
-        return lambda points: (sign * np.asarray(points) > threshold) != (sign < 0)
+    def follows(level):
+        calls.append(level)
+        return level > 1.37e-3
 
-    monkeypatch.setattr(slicer_bench.offset_bench, "subckt", lambda netlist, cell: CELL_LINES)
-    monkeypatch.setattr(slicer_bench.offset_bench, "transistor_decisions", decisions)
-    rise, fall = slicer_bench.edge_thresholds("h", "n", tmp_path, 0.35, 0.665)
-    assert rise == pytest.approx(after_low, abs=0.05e-3)
-    assert fall == pytest.approx(after_high, abs=0.05e-3)
-    assert calls == [("e90", 1, [None]), ("e90", -1, [None])]
+    step = slicer_bench.smallest_step(follows)
+    assert 1.37e-3 < step <= 1.37e-3 + slicer_bench.SMALL_RESOLUTION
+    assert calls[0] == slicer_bench.SMALL_SPAN and len(calls) <= 12
 
 
-CELL_LINES = [".subckt agarin_slicer inp inn clk q qb vdd vss", "Ninp xn inp tail vss nmos_rvt nfin=64 l=20n", ".ends"]
+def test_smallest_step_fails_when_the_span_is_not_followed():
+    with pytest.raises(ValueError, match="does not follow"):
+        slicer_bench.smallest_step(lambda level: False)
+
+
+def test_follows_on_made_up_runs():
+    plan = bench_slicer.schedule(16)
+    time, waves = made_up_run(plan, DELAYS)
+    assert bench_slicer.follows(time, waves, 0.7, plan)
+    waves["v(q_e90)"] = np.full_like(time, 0.7)
+    assert not bench_slicer.follows(time, waves, 0.7, plan)
+    time, waves = made_up_run(plan, DELAYS)
+    waves["v(q_d180)"] = np.where(time > 200e-12, 0.7, 0.0)
+    assert not bench_slicer.follows(time, waves, 0.7, plan)
+
+
+def test_follows_needs_the_clock():
+    plan = bench_slicer.schedule(16)
+    time, waves = made_up_run(plan, DELAYS, chain=50e-12)
+    with pytest.raises(SpiceError, match="clock edges"):
+        bench_slicer.follows(time, waves, 0.7, plan)
+
+
+@pytest.mark.parametrize("vos", [0.0013, -0.0021])
+def test_edge_step_on_stand_ins(tmp_path, vos):
+    header = standin_header(tmp_path, vos=vos)
+    step = slicer_bench.edge_step(header, FOUR_STANDINS, tmp_path / "step", 0.4, 0.7)
+    assert abs(vos) < step <= abs(vos) + slicer_bench.SMALL_RESOLUTION + 0.05e-3
+
+

@@ -1,10 +1,10 @@
 * stand-ins for the four-slicer decks. The slicer's master tracks its input while clk is low and
-* its slave takes the master's value while clk is high, so the sign at the clock's 50 % rise goes
-* through two ideal delay lines of tfast and tslow. q takes their minimum (qmode 0) or maximum
-* (qmode 1), so it rises after one delay and falls after the other. outp and outn follow a third
-* line of tout, so the side that falls does so at tout. The CTLE is linear with a gain of ctlegain
-* from pad to output at DC and a zero of 88 ps, as the bench's source filter expects, and a common
-* mode of 0.49 V.
+* its slave takes the master's value while clk is high, so the sign at the clock's 50 % rise, less
+* an input offset of vos, goes through two ideal delay lines of tfast and tslow. q takes their
+* minimum (qmode 0) or maximum (qmode 1), so it rises after one delay and falls after the other.
+* outp and outn follow a third line of tout, so the side that falls does so at tout. The CTLE is
+* linear with a gain of ctlegain from pad to output at DC and a zero of 88 ps, as the bench's source
+* filter expects, and a common mode of 0.49 V.
 .subckt agarin_slicer inp inn clk q qb vdd vss
 Smasterp inp masterp vdd clk half
 Smastern inn mastern vdd clk half
@@ -16,7 +16,7 @@ Sslavep bufferp slavep clk vss half
 Sslaven buffern slaven clk vss half
 Cslavep slavep vss 10f
 Cslaven slaven vss 10f
-Bsign sign vss V=2*v(vdd)*u(v(slavep) - v(slaven))
+Bsign sign vss V=2*v(vdd)*u(v(slavep) - v(slaven) - {vos})
 Rfs sign fs 50
 Tfast fs vss fd vss Z0=50 TD={tfast}
 Rfd fd vss 50
