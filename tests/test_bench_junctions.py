@@ -161,13 +161,14 @@ def python_decks(corner):
     changes, ends = bench_pi.schedule(2)
     _, edge_load = bench_pi.pi_loads(None)
     choice = codes.Choice(10, 32, 42, 20.0, 82.5)
-    levels = offset_bench.sequence(np.array([[-0.01, 0.01], [-0.02, 0.02]]), offset_bench.SPAN[0])
+    levels = np.array([[-0.064, 0.0, 0.01], [0.064, 0.002, 0.004]])
     shifts = [[0.001, -0.001], [0.002, -0.002]]
     return {
         "slicer timing": bench_slicer.timing_deck(corner.header, corner.netlist, 0.45, 0.7, [-0.02, 0.02, -0.02],
                                                   [None, None, None], 500e-12),
-        "offset common mode": offset_bench.common_mode_deck(corner.header, corner.netlist),
-        "offset copies": offset_bench.offset_deck(corner.header, slicer_cell(), shifts, 0.45, levels)[0],
+        "front end gain": bench_slicer.gain_deck(corner.header, corner.netlist),
+        "offset copies": offset_bench.offset_deck(corner.header, corner.netlist, slicer_cell(), shifts,
+                                                  [offset_bench.IDLE, 16], levels, 0.5)[0],
         "pi curve": bench_pi.code_deck(corner.header, [corner.netlist], edge_load, [0, 1], changes,
                                        ends[-1] + 5e-12, "pi_curve.data"),
         "lane": "\n".join(lane.lane_deck(corner, np.zeros(8, dtype=np.uint8), choice, 1e-9, corner.netlist)[0]),
@@ -176,7 +177,7 @@ def python_decks(corner):
     }
 
 
-@pytest.mark.parametrize("name", ["slicer timing", "offset common mode", "offset copies", "pi curve", "lane",
+@pytest.mark.parametrize("name", ["slicer timing", "front end gain", "offset copies", "pi curve", "lane",
                                   "pulse", "ctle noise"])
 def test_python_deck_devices_carry_their_junctions(corner, name):
     devices, wrong = audit(python_decks(corner)[name])

@@ -39,10 +39,11 @@ R2 padn vcm 50
 R3 vdd vcm 9k
 R4 vcm vss 21k
 .ends
-.subckt agarin_bias ibias_ctle ibias_pid ibias_pie vdd vss
+.subckt agarin_bias ibias_ctle ibias_pid ibias_pie ibias_ckb vdd vss
 R1 vdd ibias_ctle 10k
 R2 vdd ibias_pid 10k
 R3 vdd ibias_pie 10k
+R4 vdd ibias_ckb 10k
 .ends
 .subckt agarin_ctle inp inn outp outn ibias vdd vss
 Ein din vss inp inn 1
