@@ -269,10 +269,10 @@ def drift_line_stray(trace, ppm, start, stop):
 
 
 def scan_states(trace):
-    """First and last word of the first margin scan in the trace."""
+    """First and last word of the first margin scan in the trace, or None where the logic never scanned."""
     inside = np.flatnonzero(trace.state == SCAN)
     if len(inside) == 0:
-        raise HarnessError("no margin scan in the trace")
+        return None
     breaks = np.flatnonzero(np.diff(inside) != 1)
     end = inside[breaks[0]] if len(breaks) else inside[-1]
     return int(trace.word[inside[0]]), int(trace.word[end])
@@ -298,8 +298,12 @@ def tracking_scan(ppm):
             outcome.listed_miss(END_CODE_BER[0] <= ber <= END_CODE_BER[1],
                                 f"offset {end} ends the scan at a BER of {ber:.3f}, outside {END_CODE_BER[0]} to "
                                 f"{END_CODE_BER[1]}{beside}")
-        start, stop = scan_states(result.trace)
-        stray = drift_line_stray(result.trace, ppm, start, stop)
+        # a bring-up that never reaches the scan is the logic's failure, not the harness's
+        span = scan_states(result.trace)
+        if span is None:
+            outcome.check(False, "the logic never entered the margin scan")
+            return
+        stray = drift_line_stray(result.trace, ppm, *span)
         outcome.notes.append(f"scan {low} to {high}, edge code within {stray:.2f} codes of the drift line")
         outcome.check(stray <= DRIFT_LINE_CODES,
                       f"the edge code left the drift line by {stray:.2f} codes during the scan, over {DRIFT_LINE_CODES}")

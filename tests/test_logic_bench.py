@@ -395,6 +395,19 @@ def test_tracking_scan_without_a_scan_fails():
     assert faults == ["no scan range"]
 
 
+def test_a_trace_without_a_scan_has_no_span():
+    trace = scan_trace(200)
+    trace.state = np.full(len(trace.word), TRACK)
+    assert logic_bench.scan_states(trace) is None
+
+
+def test_tracking_scan_fails_where_the_logic_never_scanned():
+    bits = 16 * 2 ** logic_bench.TRACKING_SCAN_EXPONENT
+    result = tracking_result(200, bits // 4, bits // 4)
+    result.trace.state = np.full(len(result.trace.word), TRACK)
+    assert verdict(logic_bench.tracking_scan(200), result) == ["the logic never entered the margin scan"]
+
+
 def test_tracking_scan_gives_the_code_beside_each_end():
     bits = 16 * 2 ** logic_bench.TRACKING_SCAN_EXPONENT
     result = tracking_result(200, int(0.06 * bits), int(0.3 * bits))
