@@ -226,7 +226,7 @@ Once every part existed, the whole design was read again: a clean-clone sign-off
    * - MD-2
      - The scan's end codes were counted while the loop coasted on the held integrator, so their counts were not of a tracked phase, and the scan ran at 0 ppm only.
      - medium
-     - During a walk the phase detector takes its data bits from a reference, so the proportional path stays on at every code. A short bench scans about 11 codes near the two edges at +200 ppm.
+     - During a walk the phase detector takes its data bits from a reference, so the proportional path stays on at every code. A short bench scans about 11 codes near the two edges at +200 ppm. The make target that would run the transistor lane at codes where the bathtub predicts errors and at codes where it predicts none is not built, and stands on the pending list.
      - ``test_latency_in_scan_mode``, logic bench cases ``tracking_scan_plus_200ppm`` and ``tracking_scan_minus_200ppm`` (edge code within the drift-line bound of 3 codes; their end-code band is a listed miss), the ``margin`` bench and the ``margin_ppm`` bench (``margin_scan_ppm`` row).
    * - PR-2
      - The checker drops sync at 6 errors a word and needs 64 clean words to regain it, so it cannot be the detector's reference at a failing code.
