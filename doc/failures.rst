@@ -144,6 +144,9 @@ Model eye open at its fold window's edge
 Pooled margin comparison stopped the bench
    In the wire-load study the margin bench at tt stopped after its scan because the phase errors pooled over every code under 1 % reached 29.1 ps, outside the statistical eye's window. During the dwell at the lowest code the edge code had wandered over all 64 codes on the held integrator. That comparison is printed beside the row's figure only, so it is now left out with a line of text, and the rerun gave a width error of 0.055 codes.
 
+Logic bench stopped under the inverted-vote fault
+   In the clean-clone CI run of commit 83b6bcb the planted fault ``logic_inverted_vote`` was not caught. With the vote inverted, the +200 ppm tracking scan's bring-up ended in failed before any walk, and the bench raised a harness error on the missing scan in the trace, so it exited with no figure, which the sign-off takes as no catch. A trace without a scan now fails that case ("the logic never entered the margin scan"), and under the fault 11 of 14 cases fail (commit 1743342).
+
 Termination
 -----------
 
