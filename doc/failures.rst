@@ -245,6 +245,9 @@ Bench devices without junction capacitance
 Junction tests that passed any area
    The netlister's unit tests and the drain capacitance test compared areas of about 1e-15 m2 with ``pytest.approx`` given only a relative tolerance, which keeps its default absolute tolerance of 1e-12, so any area at all would have passed. Every such comparison now sets the absolute tolerance to zero, and the values were right.
 
+Logic bench stopped under the inverted-vote fault
+   In the clean-clone CI run of commit 83b6bcb the planted fault ``logic_inverted_vote`` was not caught. With the vote inverted, the +200 ppm tracking scan's bring-up ended in failed before any walk, and the bench raised a harness error on the missing scan in the trace, so it exited with no figure, which the sign-off takes as no catch. A trace without a scan now fails that case ("the logic never entered the margin scan"), and under the fault 11 of 14 cases fail (commit 1743342).
+
 Termination
 -----------
 
