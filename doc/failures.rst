@@ -54,6 +54,27 @@ Offset operating point at ss_cold
 Clock edges too fast in the slicer benches
    An 8+5-fin clock inverter gave 8 to 9 ps edges once the clock load was smaller. A 2+2-fin inverter gives 15.9 ps at tt and costs about 1.5 ps of resolve time.
 
+Resolve time with junction capacitance
+   Once every FinFET carried its junction areas (merge of the junction work at commit 513ad0c), the first pass's single-slicer deck gave 51.0 and 54.2 ps at ss_cold and ss_hot, against 36.4 and 39.2 ps without them and a limit of 45 ps. The four-slicer bench driven by the CTLE gives 52.0 and 55.8 ps. At ss_hot and offset 16, D0 takes 36 ps from its clock to the half-rail fall of outp or outn, 19 ps of it before xn or xp reaches half rail, and the NAND latch then takes 12 ps for a rising q and 20 ps for a falling one, which needs qb to rise first. The 7-fin tail discharges the junctions of the 64-fin pair and the 32-fin latch NMOS at xn and xp, and those of the latch at outp and outn. Not mended. The attempts below were made on patched copies of the netlist, and the proposal is a tail of 16 fins.
+
+Tail sweep and a latch NMOS of 24 fins
+   Tails of 10, 14 and 20 fins gave 48.3, 43.1 and 39.1 ps at ss_hot and offset 16 (the breakdown deck at commit f94e1d6), and a 14-fin tail with 24-fin latch NMOS 41.7 ps. Over seeds 1 to 20 with the neighbours idle at ss_hot, the offsets grew from mean 4.36 and sigma 7.18 mV to 5.85 and 7.62 (14 fins) and to 6.69 and 7.72 (20 fins). With 14 fins the full ``slicer`` bench gives 43.2 ps at ss_hot and 39.0 ps at ss_cold, 1.8 ps inside the limit, which leaves too little for the capture work's changes.
+
+SR latch NMOS of 8 fins
+   The four NMOS of the NAND latch at 8 fins in place of 5 gave 57.3 ps at ss_hot and offset 16, against 55.8 ps. The falling q gains less than the larger gates at outp and outn cost the StrongARM.
+
+Tail of 16 fins
+   With the tail at 16 fins and nothing else changed, the ``slicer`` bench gives 41.6 ps at ss_hot and 37.3 ps at ss_cold, and E90 resolves 1 mV past its thresholds in 54.1 and 49.1 ps, inside the half period. The ``offset`` bench gives OFFSET_T16_HOT mV at ss_hot and OFFSET_T16_COLD mV at ss_cold. This is the proposed sizing, not yet in the schematic.
+
+Edge slicer at a small input
+   At 1 mV past its thresholds after a low and after a high decision, E90 takes 58.6 and 65.1 ps at ss_cold and 63.2 and 71.0 ps at ss_hot for a rising and a falling q. Past 62.5 ps the latch has not resolved when its clock falls, and q moves on the precharge edge. The thresholds themselves move with the previous decision, by +-0.30 mV at ss_cold and +-1.34 mV at ss_hot. The capture timing takes these delays. A 16-fin tail brings them to 49.1 and 54.1 ps (falling q) with thresholds of +-0.22 and +-2.9 mV.
+
+SR latch left between the rails
+   At ss_hot with the neighbours firing at offset 30, one offset seed's decision at its threshold left q at 0.31 V from 70 ps after its clock until the next clock. When the StrongARM has not resolved as its clock falls, precharge lifts both inputs of the NAND latch and leaves it at its balance point. In the lane such a bit reaches the demux's first rank undecided. Not mended. The offset bench reads such a decision by its side (see Benches and tools).
+
+Kickback scales the offset
+   With the neighbours firing at offsets 0 and 30, each seed's offset grows by 10 and 13 % at ss_cold and by 4 and 7 % at ss_hot (the slope against the same seed idle, seeds 1 to 20), while the mean moves by at most 0.42 mV. At offset 16 neither changes. A neighbour that fires with D0 (E270 at offset 0) or a few picoseconds after it (E90 at offset 30) sees the same input and kicks it back in the direction of its own decision while D0 regenerates. sigma3_mv is taken at offset 30, 21.1 and 22.6 mV against 19.6 and 21.8 mV on the first pass's single-slicer bench.
+
 Phase interpolator
 ------------------
 
@@ -146,6 +167,21 @@ Pooled margin comparison stopped the bench
 
 Devices without junction capacitance
    The netlister wrote only nfin and l on each FinFET, and the ASAP7 cards have no junction lines, which was read as the kit having no junction capacitance. The cards run BSIM-CMG with BULKMOD = 1 and its default unit capacitances, which act only through an instance's ADEJ, ASEJ, PDEJ and PSEJ, so every device of the first full pass ran without drain or source junctions. A 10-fin nmos_rvt's drain measures 0.113 fF at 1 GHz without them and 0.250 fF with the netlister's values at zero bias. The netlister now writes all four on every FinFET from its fins and fingers, and a check deck compares the rise with the areas by hand (commit 50a1114).
+
+Flip inside a measured decision
+   The four-slicer resolve bench first let the next input flip come 10 ps after a measured clock. At ss_cold and offset 0, E90's input then reversed while it regenerated, and it read 44.6 ps against 36.1 ps for E270 in the same place (without junction areas). The next flip now waits a full period after each measured clock.
+
+Operating point of a four-slicer copy
+   With KLU, one offset copy (seed 18 at offset 0, ss_cold) found no operating point. With the default solver another (seed 97 at offset 30) still failed gmin and source stepping, because four slicers evaluating at time zero, and their SR latches, can each settle either way. The four-slicer decks now use the default solver and a .nodeset that puts every latch on the decision of the first input level.
+
+Kickback outweighs 1 mV
+   With all four slicers clocking at 1 mV, the differential input over the 10 ps before a clock ranged from 1 to 2.5 mV at tt, and E90's decisions followed the neighbours' kickback rather than the input. The small-input delay is taken with the other three slicers in precharge.
+
+Threshold moving between rounds
+   With the neighbours firing at offset 30 at ss_hot, seed 27's decision at 1.31 mV came out high in the offset search's third round, although the second had placed its threshold above 1.83 mV, and the bench stopped on its check that the rungs below the sweep decide low. That threshold lies near the nominal neighbours' own (+-1.34 mV at ss_hot), so their slow decisions and kickback move it with the history of the input. The rungs' decisions now count as sweep points, and such a bracket widens (to 1.83 mV at most at both slow corners).
+
+Reading an unresolved decision
+   The offset bench stopped at ss_hot on a q at 0.31 V when it was read 110 ps after its clock (SR latch left between the rails, under Slicer). Such a decision lies at the threshold within the sweep's spacing, so one a copy is now read by its side of vdd / 2 and counted (unresolved_reads), and a second in the same copy still fails the run.
 
 Termination
 -----------

@@ -10,7 +10,7 @@ slicer-sizing: venv
 	  if grep -q "not measured\|ERROR" build/slicer_sizing/$$1/$$2/*.log; then failed="$$failed $$1/$$2"; fi; }; \
 	mkdir -p build/slicer_sizing; : > build/slicer_sizing/summary.txt; \
 	for name in base tail10 tail14 tail16 tail20 tail14_latch24 nand8; do run $$name slicer ss_hot || true; done; \
-	for name in base tail14 tail16; do run $$name slicer ss_cold || true; done; \
-	for name in base tail14 tail16 tail20; do run $$name screen ss_hot || true; done; \
-	run tail16 offset ss_hot ss_cold || true; \
+	for name in base tail14 tail16 tail14_latch24; do run $$name slicer ss_cold || true; done; \
+	for name in base tail14 tail16 tail20 tail14_latch24; do run $$name screen ss_hot || true; done; \
+	for name in tail16 tail14_latch24; do run $$name offset ss_hot ss_cold || true; done; \
 	if [ -n "$$failed" ]; then echo "slicer-sizing: no figure from:$$failed"; exit 1; fi

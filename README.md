@@ -101,12 +101,14 @@ CPU seconds of each bench and fault, as last measured (the run is named; figures
 | pi | 4 | about 800 | two curves of 345 to 395 CPU s each |
 | logic | none | 1,613 to 1,666 | commits 2c566a9 and f16c388 |
 | flow | none | 5,673 | commit 991da96 |
-| offset, slicer, rl, reset | 2, 2, 5, none | a few minutes together | CI run of fea486b |
-| fault ctle_bias_diode_fins (model bench) | 5 | 552 to 605 | fault runs before commit 91f9adf |
+| offset | 2 | 3,050 and 3,209, in 160 runs of one front end and four slicers, three at a time | commits f94e1d6 (ss_hot) and 3906d3c (ss_cold) |
+| slicer | 2 | about 100 | commit c92881b |
+| rl, reset | 5, none | a few minutes together | CI run of fea486b |
+| fault ctle_bias_diode_fins (offset bench) | 2 | as the offset bench; not yet run on the four-slicer bench | |
 | fault pi_unit_wrong_gate (pi bench) | 4 | about 800 | as the pi bench |
 | fault logic_inverted_vote (logic bench) | none | 702 on the earlier logic (1,095,381 words) | commit ca4d8fe |
 
-By the architecture's rule (longest chain at one corner plus the total CPU over 8 cores, faults included) the rows take about 23,000 CPU seconds and the faults about 7,000, so the estimate is well over the 60-minute limit before any of the later work on junction areas, capture and the model adds to it. There is no room left for that work: the flow's routing (about 5,700 CPU seconds against its 2,000 budget), the doubled Icarus cost a word (the margin bench's 1.9 million words, the logic bench and its fault rerun) and the fault reruns must win time back first. The clean-clone CI run of commit fea486b took 64.9 minutes; the run of commit 415cfd5, the first of the restructured logic, had not finished when this was written. `ci_time` stays on the pending list.
+By the architecture's rule (longest chain at one corner plus the total CPU over 8 cores, faults included) the rows take about 23,000 CPU seconds and the faults about 7,000, so the estimate is well over the 60-minute limit before any of the later work on junction areas, capture and the model adds to it. The slicer and offset benches driven by the CTLE with all four slicers take about 6,500 CPU seconds at the two slow corners, about 5,800 more than the first pass's single-slicer benches, and the CTLE bias-diode fault, which reruns the offset bench at both, about 5,600 more. There is no room left for that work: the flow's routing (about 5,700 CPU seconds against its 2,000 budget), the doubled Icarus cost a word (the margin bench's 1.9 million words, the logic bench and its fault rerun) and the fault reruns must win time back first. The clean-clone CI run of commit fea486b took 64.9 minutes; the run of commit 415cfd5, the first of the restructured logic, had not finished when this was written. `ci_time` stays on the pending list.
 
 ## Set-up and use
 
