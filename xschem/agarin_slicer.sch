@@ -76,17 +76,17 @@ C {lab_pin.sym} 1340 510 0 1 {name=l_Ninn_xp_20_-30 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1300 540 0 0 {name=l_Ninn_inn_-20_0 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1340 570 0 1 {name=l_Ninn_tail_20_30 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1340 540 0 1 {name=l_Ninn_vss_20_0 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 980 760 0 0 {name=Ntail model=nmos_lvt nfin=7 l=20n spiceprefix=""}
+C {asap7_nfet.sym} 980 760 0 0 {name=Ntail model=nmos_lvt nfin=16 l=20n spiceprefix=""}
 C {lab_pin.sym} 1000 730 0 1 {name=l_Ntail_tail_20_-30 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 960 760 0 0 {name=l_Ntail_clk_-20_0 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1000 790 0 1 {name=l_Ntail_vss_20_30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 760 0 1 {name=l_Ntail_vss_20_0 sig_type=std_logic lab=vss}
-T {7 fins: a small tail keeps
-the pair integrating
-longer, so latch mismatch
-is divided down. 39 ps
-resolve at ss_hot, slicer
-deck} 1010 800 0 0 0.15 0.15 {}
+T {16 fins: discharges the
+junctions on xn, xp within
+the limit. 41.6 ps resolve
+at ss_hot, 37.3 at ss_cold;
+3 sigma offset 24.0 and
+20.6 mV (7 fins: 55.8 ps)} 1010 800 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2680 100 0 0 {name=Nsrpq1 model=pmos_slvt nfin=5 l=20n spiceprefix=""}
 C {lab_pin.sym} 2700 70 0 1 {name=l_Nsrpq1_q_20_-30 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2660 100 0 0 {name=l_Nsrpq1_outn_-20_0 sig_type=std_logic lab=outn}
