@@ -92,7 +92,6 @@ CPU seconds of each bench and fault in the clean-clone CI run of commit 83b6bcb,
 
 | bench or fault | runs | CPU seconds a run | note |
 |---|---|---|---|
-<<<<<<< HEAD
 | lane | 5 corners | 916 to 967 | 484 to 524 of lane transient, the rest block measurements |
 | model | 5 corners | 137 to 142 | blocks from the lane's measurement at the same corner |
 | margin | tt | 379 | 1.9 million words |
@@ -108,23 +107,6 @@ CPU seconds of each bench and fault in the clean-clone CI run of commit 83b6bcb,
 | fault logic_inverted_vote (logic bench) | one | 376 | 1.2 million words, run of commit 1743342 beside other simulations |
 
 The rows take about 10,400 CPU seconds, the faults about 2,400 and the tests beside them (`make test`) about 500. By the architecture's rule (the longest chain at one corner, the lane at 967 s, plus the total CPU over 8 cores) the estimate is about 43 minutes. The clean-clone CI run of commit 83b6bcb took 37.4 minutes (the rows 29 minutes, the faults 8) with only short runs beside it, and ended in SIGNOFF FAIL because the logic bench stopped under the inverted-vote fault instead of counting its failures. The run of commit 1743342 passed (SIGNOFF PASS, exit 0) and took 71.1 minutes, because other simulations used four to five more cores of the machine throughout, which also raised every bench's CPU seconds by about a third (the flow took 5,171 CPU seconds and 1,710 s of flow steps). Before CI reaches 60 minutes by the architecture's rule, later work may add about 7,900 CPU seconds at 8 cores, or less where it lengthens the lane's chain. The junction areas, the clock buffer and the four-slicer benches land on the lane, pi and slicer benches (a lane costs 967 CPU seconds at worst now), the capture work on the lane and the margin bench, and the model work on the model and margin benches, and each states what it adds here.
-=======
-| lane | 5 | about 1,000 | CI run of fea486b |
-| model | 5 | about 1,300 | CI run of fea486b |
-| margin | tt | 1,386 and 1,438 (2,760 at commit 43659e6 on a shared machine) | CI runs of fa63a9f and fea486b; the restructured logic's run stopped at its time-out |
-| margin_ppm | tt | 1,201, of which 648 are block measurements | commit e21d83b |
-| pi | 4 | about 800 | two curves of 345 to 395 CPU s each |
-| logic | none | 1,613 to 1,666 | commits 2c566a9 and f16c388 |
-| flow | none | 5,673 | commit 991da96 |
-| offset | 2 | 3,050 and 3,209, in 160 runs of one front end and four slicers, three at a time | commits f94e1d6 (ss_hot) and 3906d3c (ss_cold) |
-| slicer | 2 | about 100 | commit c92881b |
-| rl, reset | 5, none | a few minutes together | CI run of fea486b |
-| fault ctle_bias_diode_fins (offset bench) | 2 | as the offset bench; not yet run on the four-slicer bench | |
-| fault pi_unit_wrong_gate (pi bench) | 4 | about 800 | as the pi bench |
-| fault logic_inverted_vote (logic bench) | none | 702 on the earlier logic (1,095,381 words) | commit ca4d8fe |
-
-By the architecture's rule (longest chain at one corner plus the total CPU over 8 cores, faults included) the rows take about 23,000 CPU seconds and the faults about 7,000, so the estimate is well over the 60-minute limit before any of the later work on junction areas, capture and the model adds to it. The slicer and offset benches driven by the CTLE with all four slicers take about 6,500 CPU seconds at the two slow corners, about 5,800 more than the first pass's single-slicer benches, and the CTLE bias-diode fault, which reruns the offset bench at both, about 5,600 more. There is no room left for that work: the flow's routing (about 5,700 CPU seconds against its 2,000 budget), the doubled Icarus cost a word (the margin bench's 1.9 million words, the logic bench and its fault rerun) and the fault reruns must win time back first. The clean-clone CI run of commit fea486b took 64.9 minutes; the run of commit 415cfd5, the first of the restructured logic, had not finished when this was written. `ci_time` stays on the pending list.
->>>>>>> slicerbench
 
 ## Set-up and use
 
