@@ -3,6 +3,8 @@ Crossed corners
 
 The locked corners move process, supply and the R and C spread together. Slow transistors meet the low supply with rscale 1.15 and cscale 1.10, and fast transistors meet the high supply with rscale 0.85 and cscale 0.90. The crossed corners break these pairings, so that a block which works only because its spreads move together is found. Each block's shortest design bench is run once at each crossing and at the nearest locked corner. The study runs outside CI, with ``make crossed``, and nothing in the sign-off configuration depends on it.
 
+Every figure on this page predates the junction areas, the clock buffer and the 16-fin slicer tail. The crossed-corner runs were made on netlists without ADEJ, ASEJ, PDEJ or PSEJ on any device and have not been run again since, so they describe the earlier design.
+
 Corners
 -------
 

@@ -3,6 +3,8 @@ Return loss at the pad
 
 The specification asks for at least 10 dB of differential return loss at the pad from 100 MHz to 8 GHz at every corner, on the schematic, and for 11 dB as a stretch. The ``rl`` deck measures it with a 100 ohm differential port behind 100 nF, looking into 200 fF x cscale of pad and ESD on each line, ``agarin_term`` and the CTLE with its bias.
 
+The attempts on this page predate the junction areas and the clock buffer: their runs were made on netlists without ADEJ, ASEJ, PDEJ or PSEJ on any device and have not been run again. The row itself is taken by the ``rl`` bench of the sign-off on the current netlists.
+
 The plain front end missed the row at both slow corners (9.65 dB at ss_cold, 9.78 dB at ss_hot). There, each line sees 57.5 ohm (50 ohm x rscale 1.15) in parallel with 220 fF of pad, which alone leaves 10.7 dB at 8 GHz by calculation. The CTLE input pair adds 25 to 27 fF a line at the slow corners and takes 0.9 to 1.1 dB more. In the plain front end the worst point is always at 8 GHz. The budget in the design review (11.4 dB at 8 GHz with rscale 1.15 and 200 fF) left out both the cscale of the pad and the CTLE input.
 
 Because the row can be met only by a change of the termination or the CTLE, which the lane and front-end benches use as committed, the attempts below were made on copies and are not in the lane.
