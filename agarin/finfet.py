@@ -25,6 +25,13 @@ FINS_A_FINGER = 3
 JUNCTION_WORDS = ("adej", "asej", "pdej", "psej")
 
 
+def geometry_text():
+    """One line of the geometry behind the junction areas, for a netlist's header."""
+    return (f"fin pitch {FIN_PITCH * 1e9:g} nm, gate pitch {GATE_PITCH * 1e9:g} nm, gate {GATE_LENGTH * 1e9:g} nm, "
+            f"{INNER_LENGTH * 1e9:g} nm of diffusion between gates and {END_LENGTH * 1e9:g} nm past the last, "
+            f"at most {FINS_A_FINGER} fins a finger, diffusion shared between fingers")
+
+
 class FinfetError(ValueError):
     pass
 

@@ -97,8 +97,10 @@ def netlist(schematic, folder, cwire):
     if done.returncode or not raw.exists():
         sys.stderr.write(done.stdout + done.stderr)
         raise SystemExit(f"netlist.py: xschem failed on {schematic}")
-    (folder / f"{cell}.spice").write_text(f"* {cell}: netlisted from {schematic.name} by scripts/netlist.py\n"
-                                          + add_wire_load(raw.read_text(), cwire, cell))
+    header = (f"* {cell}: netlisted from {schematic.name} by scripts/netlist.py\n"
+              f"* junction areas from the ASAP7 design rules: {finfet.geometry_text()}\n"
+              f"* wire load {cwire} x cscale on every signal net\n")
+    (folder / f"{cell}.spice").write_text(header + add_wire_load(raw.read_text(), cwire, cell))
     raw.unlink()
 
 

@@ -114,3 +114,7 @@ def test_schematic_netlists_with_every_device_complete(tmp_path):
     assert devices
     for line in devices:
         assert sorted(values(line)) == sorted(finfet.JUNCTION_WORDS), line
+    header = (tmp_path / "agarin_slicer.spice").read_text().splitlines()[:3]
+    assert "fin pitch 27 nm, gate pitch 54 nm, gate 20 nm" in header[1]
+    assert "34 nm of diffusion between gates and 25 nm past the last" in header[1]
+    assert header[2].startswith("* wire load 0.15f")
