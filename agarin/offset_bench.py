@@ -21,14 +21,14 @@ FIRST_EDGE = bench_slicer.ORIGIN
 READ_DELAY = 110e-12
 STEP = 1e-12
 SPAN = (-0.064, 0.064)
-COUNT = 6
-ROUNDS = 3
+COUNT = 8
+ROUNDS = 2
 HYSTERESIS = 0.002
 LADDER = 8
 
-# data offsets at which the neighbours fire: the ends and the middle of the clamp's 0 to 30 codes,
-# and None for the neighbours held in precharge
-OFFSETS = (0, 16, 30)
+# data offsets at which the neighbours fire, the ends of the clamp's 0 to 30 codes, where E270 fires
+# with D0 or E90 a few picoseconds after it, and None for the neighbours held in precharge
+OFFSETS = (0, 30)
 IDLE = None
 
 # The kickback shift is a paired difference on the first SHIFT_SEEDS seeds at each offset and idle, so

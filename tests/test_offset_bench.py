@@ -30,9 +30,9 @@ def test_search_finds_known_offsets():
     calls = []
     found, half_width = thresholds(comparator(offsets, calls), len(offsets))
     assert np.all(np.abs(found - offsets) <= half_width)
-    assert np.all(half_width < 0.3e-3)
-    assert len(calls) == 3 and calls[0].shape == (5, 6)
-    assert all(call.shape[0] == 5 and call.shape[1] >= 6 for call in calls[1:])
+    assert np.all(half_width < 1.1e-3)
+    assert len(calls) == 2 and calls[0].shape == (5, 8)
+    assert all(call.shape[0] == 5 and call.shape[1] >= 8 for call in calls[1:])
     assert all(np.all(np.diff(call, axis=1) > 0) for call in calls)
 
 
@@ -305,7 +305,7 @@ def hysteretic_pipeline(monkeypatch, after_low, after_high):
     monkeypatch.setattr(offset_bench, "read_decisions", decisions)
 
 
-@pytest.mark.parametrize("after_low, after_high", [(0.0031, -0.0007), (-0.0007, 0.0031)])
+@pytest.mark.parametrize("after_low, after_high", [(0.0011, -0.0007), (-0.0007, 0.0011)])
 def test_transistor_decisions_each_direction(monkeypatch, tmp_path, after_low, after_high):
     hysteretic_pipeline(monkeypatch, after_low, after_high)
     found = {}
@@ -330,13 +330,13 @@ def test_search_follows_a_threshold_that_moves_below_its_bracket():
 
     def decide(points):
         rounds.append(points)
-        threshold = 0.0066 if len(rounds) < 3 else 0.0053
+        threshold = 0.0066 if len(rounds) < 2 else -0.012
         return np.asarray(points) > threshold
 
-    # the third round's lowest rungs sit 1 and 8 spacings below the bracket (5.49, 9.14) mV
+    # the second round's rungs sit 1 and 8 spacings below the first round's bracket (-9.14, 9.14) mV
     found, half_width = thresholds(decide, 1)
-    assert found[0] == pytest.approx(0.0053, abs=half_width[0])
-    assert half_width[0] == pytest.approx(25.6e-3 / 7 / 2)
+    assert found[0] == pytest.approx(-0.012, abs=half_width[0])
+    assert half_width[0] == pytest.approx(128e-3 / 7 / 9 * 3.5)
 
 
 # kickback shift and the worst offset
@@ -463,4 +463,4 @@ def test_known_threshold_shifts_at_tt(tmp_path):
     assert 8e-3 < abs(found[1] - found[0]) < 12e-3
     assert 8e-3 < abs(found[2] - found[0]) < 12e-3
     assert np.sign(found[1] - found[0]) == -np.sign(found[2] - found[0])
-    assert np.all(half_width < 0.3e-3)
+    assert np.all(half_width < 1.1e-3)
