@@ -3,7 +3,6 @@ import fcntl
 import hashlib
 import os
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -32,8 +31,11 @@ SETTLED = 0.5e-12
 # RC (1 kohm, 10 fF) is slower than that
 CODE_GUARD = 5e-12
 
-# the other interpolator's code on the buffer: eight units on each pair
+# the other interpolator's code on the buffer in a one-interpolator deck: eight units on each pair
 OTHER_CODE = 8
+
+# lane names of each interpolator: instance, clock outputs, code-net suffix and bias output
+LANE = {"data": ("pid", "ckd", "ckdb", "d", "ibias_pid"), "edge": ("pie", "cke", "ckeb", "e", "ibias_pie")}
 
 # input tail nodes of the measured interpolator and the saturation voltage of its bias diode, whose fin
 # density the unit tails share
@@ -68,6 +70,7 @@ class PiCurve:
     supply_current: np.ndarray
     stored: Path = None
     tail_headroom: np.ndarray = None
+    spreads: dict = None
 
     @property
     def mean_supply_current(self):
@@ -83,29 +86,44 @@ class PiCurve:
         """High time minus half the period at each code (s)."""
         return duty_error(self.arrivals[output], self.falls[output])
 
+    def worst_settle(self):
+        """(s, edge, code) of the timed crossing farthest from its code's mean over every edge."""
+        if not self.spreads or any(len(values) != len(self.codes) for values in self.spreads.values()):
+            raise SpiceError("the curve has no settling spread for each of its codes")
+        edge = max(self.spreads, key=lambda name: np.max(self.spreads[name]))
+        index = int(np.argmax(self.spreads[edge]))
+        return float(self.spreads[edge][index]), edge, self.codes[index]
+
 
 # loads
 
-def pi_loads(corner):
+def pi_loads(corner, data_clocks=OUTPUTS, edge_clocks=OUTPUTS):
     """The data PI drives D0, D180 and the divider; the edge PI drives E270 and E90."""
     slicer = "X{name} slp_{name} sln_{name} {clock} q_{name} qb_{name} vddload 0 agarin_slicer"
     bias = "Vslp_{name} slp_{name} 0 0.48\nVsln_{name} sln_{name} 0 0.47"
-    data = [slicer.format(name="d0", clock="ckp"), bias.format(name="d0"),
-            slicer.format(name="d180", clock="ckn"), bias.format(name="d180"),
-            "Xdiv ckp ckn ck4i ck4ib ck4q ck4qb ck2 ck2b vddload vddload 0 agarin_div"]
-    edge = [slicer.format(name="e270", clock="ckp"), bias.format(name="e270"),
-            slicer.format(name="e90", clock="ckn"), bias.format(name="e90")]
+    positive, negative = data_clocks
+    data = [slicer.format(name="d0", clock=positive), bias.format(name="d0"),
+            slicer.format(name="d180", clock=negative), bias.format(name="d180"),
+            f"Xdiv {positive} {negative} ck4i ck4ib ck4q ck4qb ck2 ck2b vddload vddload 0 agarin_div"]
+    positive, negative = edge_clocks
+    edge = [slicer.format(name="e270", clock=positive), bias.format(name="e270"),
+            slicer.format(name="e90", clock=negative), bias.format(name="e90")]
     return "\n".join(data) + "\n", "\n".join(edge) + "\n"
 
 
 # deck
 
-def code_sources(codes, change_times, step=CODE_STEP):
+def code_nets(suffix=""):
+    """w[15:0], si and sq in port order, with the lane's suffix (wd[15], sid) where one is given."""
+    return [f"w{suffix}[{k}]" for k in range(15, -1, -1)] + [f"si{suffix}", f"sq{suffix}"]
+
+
+def code_sources(codes, change_times, step=CODE_STEP, suffix=""):
     """w[15:0], si and sq stepping through the codes at change_times, each behind its resistor and capacitor."""
     if len(change_times) != len(codes) - 1:
         raise ValueError("one change time is needed between each pair of codes")
     settings = [pi_code.decode(code) for code in codes]
-    nets = [f"w[{k}]" for k in range(15, -1, -1)] + ["si", "sq"]
+    nets = code_nets(suffix)
     bits = [setting.bits() + [setting.si, setting.sq] for setting in settings]
     lines = [f"* codes {codes[0]} to {codes[-1]}, {len(codes)} steps"]
     for index, net in enumerate(nets):
@@ -132,18 +150,37 @@ def fixed_code(prefix, code):
     return lines, [f"{prefix}_one" if level else f"{prefix}_zero" for level in levels]
 
 
-def code_deck(header, netlists, load, codes, change_times, stop, data_file, outputs=OUTPUTS, cell="agarin_pi",
-              step=1e-12):
-    pins = [f"w[{k}]" for k in range(15, -1, -1)] + ["si sq ibias ckp ckn vdd 0"]
-    lines = ["agarin_pi curve, codes stepped in one transient", f".include {Path(header).resolve()}"]
+def buffer_lines(header, netlists, stop, interpolator_biases):
+    """Includes, the load and bias supplies, the bias block, the bench clocks and the clock buffer."""
+    lines = [f".include {Path(header).resolve()}"]
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
-    lines += ["", "* supplies and bias", "Vdd vdd 0 {vdd}", "Vddload vddload 0 {vdd}", "Vddbias vddbias 0 {vdd}",
+    lines += ["", "* supplies and bias", "Vddload vddload 0 {vdd}", "Vddbias vddbias 0 {vdd}",
               "Vddbuffer vddbuffer 0 {vdd}",
-              "Xbias ibias_ctle ibias ibias_other ibias_buffer vddbias 0 agarin_bias",
+              f"Xbias ibias_ctle {' '.join(interpolator_biases)} ibias_buffer vddbias 0 agarin_bias",
               with_junctions("Nctle ibias_ctle ibias_ctle 0 0 nmos_lvt nfin=400 l=20n"), ""]
     lines += clocks.clock_sources(stop)
     lines += ["", "Xbuffer ckip ckin ckqp ckqn bufip bufin bufqp bufqn ibias_buffer vddbuffer 0 agarin_ckbuf"]
-    lines += [""] + code_sources(codes, change_times)
+    return lines
+
+
+def run_lines(saved, lets, vectors, nodesets, stop, data_file, step):
+    # start the operating point with each output latch in one state, because the search from no guess
+    # failed at ff_cold on a netlist one gate connection away from this one
+    lines = [f".save {' '.join(saved)}", f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p",
+             ".option method=gear rshunt=1e7", f".nodeset {' '.join(nodesets)}", "",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run"]
+    lines += [f"let {name} = {value}" for name, value in lets]
+    lines += [f"wrdata {data_file} {' '.join(vectors)}", f"echo {spice.DONE}", ".endc", ".end", ""]
+    return lines
+
+
+def code_deck(header, netlists, load, codes, change_times, stop, data_file, outputs=OUTPUTS, cell="agarin_pi",
+              step=1e-12):
+    """One interpolator stepping through the codes, with the lane's other one held on the buffer."""
+    pins = code_nets() + ["ibias ckp ckn vdd 0"]
+    lines = ["agarin_pi curve, codes stepped in one transient"]
+    lines += buffer_lines(header, netlists, stop, ["ibias", "ibias_other"])
+    lines += ["Vdd vdd 0 {vdd}", ""] + code_sources(codes, change_times)
     lines += ["", f"Xpi {' '.join(['bufip bufin bufqp bufqn'] + pins)} {cell}", ""]
 
     # the lane's other interpolator, with eight units on each pair, so that the buffer drives both
@@ -151,14 +188,42 @@ def code_deck(header, netlists, load, codes, change_times, stop, data_file, outp
     lines += [f"* the lane's other interpolator on the buffer, held at code {OTHER_CODE}"] + levels
     lines += [f"Xother bufip bufin bufqp bufqn {' '.join(nets)} ibias_other other_ckp other_ckn vddload 0 {cell}"]
     lines += ["", "* clock loads", load.strip(), ""]
-    vectors = " ".join(f"v({output})" for output in outputs) + " v(vdd) i(vdd) " + " ".join(TAIL_VECTORS)
-    saved = " ".join(f"v({output})" for output in outputs) + " v(vdd) i(vdd) v(xpi.ti) v(xpi.tq) " + TAIL_VDSAT
-    # start the operating point with the output latch in one state, because the search from no guess
-    # failed at ff_cold on a netlist one gate connection away from this one
-    lines += [f".save {saved}", f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p",
-              ".option method=gear rshunt=1e7", ".nodeset v(ckp)=0 v(ckn)={vdd}", "",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run", f"let tail_vdsat = {TAIL_VDSAT}",
-              f"wrdata {data_file} {vectors}", f"echo {spice.DONE}", ".endc", ".end", ""]
+    probes = [f"v({output})" for output in outputs] + ["v(vdd)", "i(vdd)"]
+    lines += run_lines(probes + list(TAIL_VECTORS[:-1]) + [TAIL_VDSAT], [("tail_vdsat", TAIL_VDSAT)],
+                       probes + list(TAIL_VECTORS), ["v(ckp)=0", "v(ckn)={vdd}"], stop, data_file, step)
+    return "\n".join(lines)
+
+
+def curve_vectors(name):
+    """Vectors of one interpolator in a deck of both: outputs by port, supply voltage and current, and tails."""
+    instance, positive, negative = LANE[name][:3]
+    outputs = {"ckp": f"v({positive})", "ckn": f"v({negative})"}
+    tails = (f"v(x{instance}.ti)", f"v(x{instance}.tq)", f"{instance}_tail_vdsat")
+    return outputs, (f"v(vdd{instance})", f"i(vdd{instance})"), tails
+
+
+def tail_vdsat(instance):
+    return f"@n.x{instance}.nbias[vdssat]"
+
+
+def curves_deck(header, netlists, codes, change_times, stop, data_file, cell="agarin_pi", step=1e-12):
+    """Both interpolators of the lane on the buffer, each stepping through the codes at its own loads."""
+    lines = ["agarin_pi curves, data and edge interpolators stepped together in one transient"]
+    lines += buffer_lines(header, netlists, stop, [LANE[name][4] for name in LANE])
+    loads = dict(zip(LANE, pi_loads(None, *(LANE[name][1:3] for name in LANE))))
+    saved, lets, vectors, nodesets = [], [], [], []
+    for name, (instance, positive, negative, suffix, bias) in LANE.items():
+        pins = code_nets(suffix) + [bias, positive, negative, f"vdd{instance}", "0"]
+        lines += ["", f"* {name} interpolator", f"Vdd{instance} vdd{instance} 0 {{vdd}}"]
+        lines += code_sources(codes, change_times, suffix=suffix)
+        lines += [f"X{instance} {' '.join(['bufip bufin bufqp bufqn'] + pins)} {cell}", loads[name].strip()]
+        outputs, supply, tails = curve_vectors(name)
+        probes = list(outputs.values()) + list(supply)
+        saved += probes + list(tails[:-1]) + [tail_vdsat(instance)]
+        lets.append((tails[-1], tail_vdsat(instance)))
+        vectors += probes + list(tails)
+        nodesets += [f"v({positive})=0", f"v({negative})={{vdd}}"]
+    lines += [""] + run_lines(saved, lets, vectors, nodesets, stop, data_file, step)
     return "\n".join(lines)
 
 
@@ -208,7 +273,13 @@ def wrapped(difference, period=PERIOD):
 
 def code_arrivals(events, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD, origin=clocks.CLOCK_ORIGIN,
                   tolerance=SETTLED, guard=CODE_GUARD):
-    """Arrival of one edge at each code, modulo the period from the origin.
+    """Arrival of one edge at each code, modulo the period from the origin (see code_phases)."""
+    return code_phases(events, ends, measure_cycles, period, origin, tolerance, guard)[0]
+
+
+def code_phases(events, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD, origin=clocks.CLOCK_ORIGIN,
+                tolerance=SETTLED, guard=CODE_GUARD):
+    """Arrival of one edge at each code, and the largest distance of a timed crossing from it.
 
     Code k holds from ends[k - 1] (the start of the run for k = 0) up to and including ends[k], each
     moved later by the guard, and is timed on its last measure_cycles crossings in that span,
@@ -223,7 +294,7 @@ def code_arrivals(events, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD, or
     if np.any(np.diff(ends) < measure_cycles * period):
         raise ValueError("each code must hold for at least the timed cycles")
 
-    arrivals = []
+    arrivals, spreads = [], []
     start = -np.inf
     for code, end in enumerate(ends):
         held = events[(events > start) & (events <= end + guard)]
@@ -243,8 +314,9 @@ def code_arrivals(events, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD, or
             raise SpiceError(f"code {code}: arrival moves by {spread * 1e12:.2f} ps before "
                              f"{end * 1e12:.1f} ps, not settled")
         arrivals.append(mean)
+        spreads.append(spread)
         start = end + guard
-    return np.array(arrivals)
+    return np.array(arrivals), np.array(spreads)
 
 
 def tail_headroom(time, tails, vdsat, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD):
@@ -360,7 +432,7 @@ def deck_key(deck, header, netlists):
     return digest.hexdigest()[:20]
 
 
-def simulate_shared(deck, header, netlists, folder, data, store, earlier=()):
+def simulate_shared(deck, header, netlists, folder, data, store, earlier=(), name="pi_curve"):
     """Run a curve deck once for every bench of a sign-off run that needs it.
 
     The first bench to take the lock simulates and leaves the waveform file in the store, and
@@ -381,25 +453,14 @@ def simulate_shared(deck, header, netlists, folder, data, store, earlier=()):
         if kept.is_file():
             shutil.copyfile(kept, data)
             return kept
-        spice.run(deck, folder, "pi_curve")
+        spice.run(deck, folder, name)
         partial = store / f"{key}.partial"
         shutil.copyfile(data, partial)
         partial.rename(kept)
         return None
 
 
-def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle_cycles=SETTLE_CYCLES,
-             dwell_cycles=None, measure_cycles=MEASURE_CYCLES, cell="agarin_pi", step=1e-12, store=None,
-             earlier=()):
-    """Rise and fall arrivals of each output at every code, from one transient that steps through the codes.
-
-    load is SPICE text on the nets ckp, ckn, vddload (its own supply, so that the cell's current
-    excludes it) and 0. The supply current is the mean of the vdd pin over each code's timed cycles.
-    With a store folder, the transient is shared with the other benches that use the same store.
-    """
-    folder = Path(folder)
-    if isinstance(netlists, (str, Path)):
-        netlists = [netlists]
+def curve_schedule(codes, settle_cycles, dwell_cycles, measure_cycles):
     codes = list(range(pi_code.CODES)) if codes is None else [int(code) for code in codes]
     if dwell_cycles is None:
         dwell_cycles = dwell_from_environment()
@@ -408,58 +469,103 @@ def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle
     if not 2 <= measure_cycles < dwell_cycles:
         raise ValueError("each code needs at least one cycle to settle before two or more are timed")
     changes, ends = schedule(len(codes), settle_cycles, dwell_cycles)
-    stop = ends[-1] + 5e-12
+    return codes, changes, ends, ends[-1] + 5e-12
+
+
+def run_curve_deck(deck, header, netlists, folder, data, name, store, earlier):
+    if store is None:
+        spice.run(deck, folder, name)
+        return None
+    return simulate_shared(deck, header, netlists, folder, data, store, earlier, name)
+
+
+def read_curve(waves, data, codes, ends, measure_cycles, outputs, supply, tails, label=""):
+    """One interpolator's curve from the waveforms of a run, by the names of its vectors.
+
+    outputs maps each port (ckp, ckn) to its vector, supply is the vdd pin's voltage and current, and
+    tails are the two input tail nodes and the bias diode's vdsat.
+    """
+    where = f"{data}: {label}" if label else f"{data}: "
+    wanted = list(outputs.values()) + list(supply) + list(tails)
+    missing = [name for name in wanted if name not in waves]
+    if missing:
+        raise SpiceError(f"{where}no vector {', '.join(missing)}")
+
+    time = waves["time"]
+    threshold = 0.5 * float(np.mean(waves[supply[0]]))
+    arrivals, falls, spreads = {}, {}, {}
+    for output, vector in outputs.items():
+        for rising, found in ((True, arrivals), (False, falls)):
+            edge = f"{output} {'rise' if rising else 'fall'}"
+            try:
+                found[output], spreads[edge] = code_phases(crossings(time, waves[vector], threshold, rising), ends,
+                                                           measure_cycles)
+            except SpiceError as error:
+                raise SpiceError(f"{where}{edge}, {error}") from None
+
+    current = []
+    for end in ends:
+        window = (time >= end - measure_cycles * PERIOD) & (time <= end)
+        current.append(-np.trapezoid(waves[supply[1]][window], time[window]) / (time[window][-1] - time[window][0]))
+
+    try:
+        headroom = tail_headroom(time, [waves[name] for name in tails[:-1]], waves[tails[-1]], ends, measure_cycles)
+    except SpiceError as error:
+        raise SpiceError(f"{where}tail headroom, {error}") from None
+    return PiCurve(codes, arrivals, falls, np.array(current), tail_headroom=headroom, spreads=spreads)
+
+
+def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle_cycles=SETTLE_CYCLES,
+             dwell_cycles=None, measure_cycles=MEASURE_CYCLES, cell="agarin_pi", step=1e-12, store=None,
+             earlier=()):
+    """Rise and fall arrivals of each output of one interpolator at every code, from one transient.
+
+    load is SPICE text on the nets ckp, ckn, vddload (its own supply, so that the cell's current
+    excludes it) and 0. The supply current is the mean of the vdd pin over each code's timed cycles.
+    With a store folder, the transient is shared with the other benches that use the same store.
+    """
+    folder = Path(folder)
+    if isinstance(netlists, (str, Path)):
+        netlists = [netlists]
+    codes, changes, ends, stop = curve_schedule(codes, settle_cycles, dwell_cycles, measure_cycles)
 
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / "pi_curve.data"
     data.unlink(missing_ok=True)
     deck = code_deck(header, netlists, load, codes, changes, stop, data.name, outputs, cell, step)
-    stored = None
-    if store is None:
-        spice.run(deck, folder, "pi_curve")
-    else:
-        stored = simulate_shared(deck, header, netlists, folder, data, store, earlier)
+    stored = run_curve_deck(deck, header, netlists, folder, data, "pi_curve", store, earlier)
     waves = read_waveforms(data, stop)
-
-    time = waves["time"]
-    threshold = 0.5 * float(np.mean(waves["v(vdd)"]))
-    arrivals, falls = {}, {}
-    for output in outputs:
-        key = f"v({output})"
-        if key not in waves:
-            raise SpiceError(f"{data}: no vector {key}")
-        for rising, found in ((True, arrivals), (False, falls)):
-            try:
-                found[output] = code_arrivals(crossings(time, waves[key], threshold, rising), ends, measure_cycles)
-            except SpiceError as error:
-                raise SpiceError(f"{data}: {output} {'rise' if rising else 'fall'}, {error}") from None
-
-    supply = []
-    for end in ends:
-        window = (time >= end - measure_cycles * PERIOD) & (time <= end)
-        supply.append(-np.trapezoid(waves["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0]))
-
-    missing = [name for name in TAIL_VECTORS if name not in waves]
-    if missing:
-        raise SpiceError(f"{data}: no vector {', '.join(missing)}")
-    try:
-        headroom = tail_headroom(time, [waves[name] for name in TAIL_VECTORS[:-1]], waves[TAIL_VECTORS[-1]], ends,
-                                 measure_cycles)
-    except SpiceError as error:
-        raise SpiceError(f"{data}: tail headroom, {error}") from None
-    return PiCurve(codes, arrivals, falls, np.array(supply), stored, headroom)
+    curve = read_curve(waves, data, codes, ends, measure_cycles, {output: f"v({output})" for output in outputs},
+                       ("v(vdd)", "i(vdd)"), TAIL_VECTORS)
+    curve.stored = stored
+    return curve
 
 
-def pi_curves(corner):
-    """Both curves, one ngspice process each, run side by side."""
-    data_load, edge_load = pi_loads(corner)
+def pi_curves(header, netlists, folder, codes=None, settle_cycles=SETTLE_CYCLES, dwell_cycles=None,
+              measure_cycles=MEASURE_CYCLES, cell="agarin_pi", step=1e-12, store=None, earlier=()):
+    """The data and edge curves, by name, from one transient in which both interpolators step together.
 
-    def curve(name, load):
-        return pi_curve(corner.header, [corner.netlist], corner.folder / f"pi_{name}", load, outputs=OUTPUTS)
+    Each interpolator drives its own loads (pi_loads) and has its own code sources and vdd source, so
+    its supply current is that of its own pin. With a store folder, the transient is shared with the
+    other benches that use the same store, and each curve's stored names the file.
+    """
+    folder = Path(folder)
+    if isinstance(netlists, (str, Path)):
+        netlists = [netlists]
+    codes, changes, ends, stop = curve_schedule(codes, settle_cycles, dwell_cycles, measure_cycles)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        data, edge = pool.submit(curve, "data", data_load), pool.submit(curve, "edge", edge_load)
-        return {"data": data.result(), "edge": edge.result()}
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / "pi_curves.data"
+    data.unlink(missing_ok=True)
+    deck = curves_deck(header, netlists, codes, changes, stop, data.name, cell, step)
+    stored = run_curve_deck(deck, header, netlists, folder, data, "pi_curves", store, earlier)
+    waves = read_waveforms(data, stop)
+    curves = {}
+    for name in LANE:
+        curves[name] = read_curve(waves, data, codes, ends, measure_cycles, *curve_vectors(name),
+                                  label=f"{name} interpolator, ")
+        curves[name].stored = stored
+    return curves
 
 
 def picoseconds(arrivals, period=PERIOD):

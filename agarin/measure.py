@@ -138,14 +138,14 @@ def earlier_curve_stores(corner):
     return []
 
 
-def pi_curve(corner, name):
-    """One interpolator's curve with its own slicers (and the divider for the data PI) as load."""
-    loads = dict(zip(("data", "edge"), bench_pi.pi_loads(corner)))
-    curve = bench_pi.pi_curve(corner.header, [corner.netlist], Path(corner.folder) / f"pi_{name}", loads[name],
-                              store=curve_store(corner), earlier=earlier_curve_stores(corner))
-    if curve.stored is not None:
-        print(f"blocks: the {name} interpolator's transient is {curve.stored}, simulated by another bench of this run")
-    return curve
+def pi_curves(corner):
+    """Both interpolators' curves from one transient, each with its own slicers (and the divider for data) as load."""
+    curves = bench_pi.pi_curves(corner.header, [corner.netlist], Path(corner.folder) / "pi_curves",
+                                store=curve_store(corner), earlier=earlier_curve_stores(corner))
+    stored = curves["data"].stored
+    if stored is not None:
+        print(f"blocks: the interpolators' transient is {stored}, simulated by another bench of this run")
+    return curves
 
 
 # everything the model takes from one corner
@@ -163,17 +163,16 @@ def measure_blocks(corner, workers=3):
     check_corner(corner)
     Path(corner.folder).mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        parts = {"front": pool.submit(front_end, corner),
-                 "data": pool.submit(pi_curve, corner, "data"),
-                 "edge": pool.submit(pi_curve, corner, "edge")}
+        parts = {"front": pool.submit(front_end, corner), "curves": pool.submit(pi_curves, corner)}
         results = {name: part.result() for name, part in parts.items()}
 
     step, timing, noise = results["front"]
+    curves = results["curves"]
     return Blocks(
         corner=corner.name,
         pulse_start_ps=float(transmitter.T0 * 1e12),
         pulse_mv=step.pulse * 1e3,
-        **bench_pi.model_curves(results["data"], results["edge"]),
+        **bench_pi.model_curves(curves["data"], curves["edge"]),
         sampling_instant_ps=float(timing.instant * 1e12),
         ctle_noise_mv_rms=noise * 1e3,
         source=f"transistor runs at {corner.name}: full-swing step, both PI curves with their slicer loads, "

@@ -1,6 +1,5 @@
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -58,6 +57,11 @@ def figures(curves):
         lowest = int(np.argmin(headroom))
         results[f"{name}_tail_headroom_mv"] = float(headroom[lowest]) * 1e3
         results[f"{name}_tail_headroom_code"] = int(curve.codes[lowest])
+
+        # timed crossing farthest from its code's mean, against the curve's settling check
+        spread, edge, code = curve.worst_settle()
+        results[f"{name}_settle_worst_ps"] = spread * 1e12
+        results[f"{name}_settle_worst_code"] = int(code)
     return results
 
 
@@ -70,23 +74,16 @@ def save(curves, corner, path):
 
 
 def measure(corner):
-    """Both curves side by side, each one's CPU seconds taken from its own ngspice run."""
-    loads = dict(zip(("data", "edge"), bench_pi.pi_loads(corner)))
-
-    def curve(name):
-        folder = corner.folder / f"pi_{name}"
-        found = bench_pi.pi_curve(corner.header, [corner.netlist], folder, loads[name], store=curve_store(corner),
-                                  earlier=earlier_curve_stores(corner))
-        if found.stored is not None:
-            print(f"{name} interpolator: transient {found.stored}, simulated by another bench of this run, "
-                  f"so its CPU seconds are not in this bench")
-            return found, 0.0
-        return found, spice.run_cpu_seconds(folder, "pi_curve")
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(curve, name) for name in loads}
-        done = {name: job.result() for name, job in jobs.items()}
-    return {name: found for name, (found, _) in done.items()}, {name: seconds for name, (_, seconds) in done.items()}
+    """Both curves from their one transient, and that run's CPU seconds."""
+    folder = corner.folder / "pi_curves"
+    curves = bench_pi.pi_curves(corner.header, [corner.netlist], folder, store=curve_store(corner),
+                                earlier=earlier_curve_stores(corner))
+    stored = {curve.stored for curve in curves.values()}
+    if stored != {None}:
+        print(f"interpolators: transient {', '.join(str(path) for path in stored)}, simulated by another bench "
+              f"of this run, so its CPU seconds are not in this bench")
+        return curves, 0.0
+    return curves, spice.run_cpu_seconds(folder, "pi_curves")
 
 
 def main():
@@ -103,10 +100,18 @@ def main():
         print(f"{name} interpolator, ps from the clock origin (code: ckp rise, ckp fall, ckn rise, ckn fall)")
         for code in curve.codes:
             print(f"  {code:2d}: " + "  ".join(f"{arrivals[code] * 1e12:7.2f}" for _, arrivals in curve.edges()))
-    for name, value in figures(curves).items():
+    try:
+        results = figures(curves)
+    except SpiceError as error:
+        print(f"pi bench: {error}", file=sys.stderr)
+        cpu.report()
+        return 1
+    for name, curve in curves.items():
+        spread, edge, code = curve.worst_settle()
+        print(f"{name} interpolator: worst settle {spread * 1e12:.3f} ps on {edge} at code {code}")
+    for name, value in results.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
-    for name, value in seconds.items():
-        print(f"{name}_curve_cpu_seconds = {value:.1f}")
+    print(f"curves_cpu_seconds = {seconds:.1f}")
     save(curves, corner, corner.folder / "pi_curves.json")
     cpu.report()
     return 0
