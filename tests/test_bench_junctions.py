@@ -171,13 +171,15 @@ def python_decks(corner):
                                                   [offset_bench.IDLE, 16], levels, 0.5)[0],
         "pi curve": bench_pi.code_deck(corner.header, [corner.netlist], edge_load, [0, 1], changes,
                                        ends[-1] + 5e-12, "pi_curve.data"),
+        "pi curves": bench_pi.curves_deck(corner.header, [corner.netlist], [0, 1], changes, ends[-1] + 5e-12,
+                                          "pi_curves.data"),
         "lane": "\n".join(lane.lane_deck(corner, np.zeros(8, dtype=np.uint8), choice, 1e-9, corner.netlist)[0]),
         "pulse": "\n".join(pulse.pulse_deck(corner)[0]),
         "ctle noise": "\n".join(measure.noise_deck(corner, "noise.data")),
     }
 
 
-@pytest.mark.parametrize("name", ["slicer timing", "front end gain", "offset copies", "pi curve", "lane",
+@pytest.mark.parametrize("name", ["slicer timing", "front end gain", "offset copies", "pi curve", "pi curves", "lane",
                                   "pulse", "ctle noise"])
 def test_python_deck_devices_carry_their_junctions(corner, name):
     devices, wrong = audit(python_decks(corner)[name])

@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -442,3 +443,129 @@ def test_curve_without_tail_vectors_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench_pi.spice, "run", fake_curve_run(False))
     with pytest.raises(bench_pi.SpiceError, match="tail_vdsat"):
         bench_pi.pi_curve(tmp_path / "corner.spice", [], tmp_path, "", codes=[0, 1])
+
+
+# both interpolators in one deck
+
+def curves_deck():
+    changes, ends = bench_pi.schedule(2)
+    return bench_pi.curves_deck("corner.spice", ["agarin_pi.spice"], [0, 1], changes, ends[-1] + 5e-12,
+                                "pi_curves.data")
+
+
+def test_one_deck_steps_both_interpolators_at_their_own_loads():
+    lines = curves_deck().splitlines()
+    assert lines[0].startswith("agarin_pi curves")
+    instances = {line.split()[0]: line.split() for line in lines if line.split()[-1:] == ["agarin_pi"]}
+    assert sorted(instances) == ["Xpid", "Xpie"]
+    for name, suffix, positive, negative in (("Xpid", "d", "ckd", "ckdb"), ("Xpie", "e", "cke", "ckeb")):
+        words = instances[name]
+        assert words[1:5] == ["bufip", "bufin", "bufqp", "bufqn"]
+        assert words[5:23] == [f"w{suffix}[{k}]" for k in range(15, -1, -1)] + [f"si{suffix}", f"sq{suffix}"]
+        assert words[23:28] == [f"ibias_pi{suffix}", positive, negative, f"vddpi{suffix}", "0"]
+        assert f"Vddpi{suffix} vddpi{suffix} 0 {{vdd}}" in lines
+        for net in words[5:23]:
+            source = net.replace("[", "").replace("]", "")
+            assert f"Rcode_{source} code_{source} {net} 1000" in lines
+            assert sum(line.startswith(f"Vcode_{source} code_{source} 0 PWL(") for line in lines) == 1
+    stepped = [line for line in lines if line.startswith(("Vcode_wd15 ", "Vcode_we15 "))]
+    assert stepped[0].split()[3:] == stepped[1].split()[3:]
+    assert "Xbias ibias_ctle ibias_pid ibias_pie ibias_buffer vddbias 0 agarin_bias" in lines
+    assert not any(line.startswith("Xother") for line in lines)
+
+
+def test_each_interpolator_drives_only_its_own_load():
+    deck = curves_deck()
+    clocks = {line.split()[0]: line.split()[3] for line in deck.splitlines() if line.endswith("agarin_slicer")}
+    assert clocks == {"Xd0": "ckd", "Xd180": "ckdb", "Xe270": "cke", "Xe90": "ckeb"}
+    assert "Xdiv ckd ckdb ck4i ck4ib ck4q ck4qb ck2 ck2b vddload vddload 0 agarin_div" in deck
+    assert ("wrdata pi_curves.data v(ckd) v(ckdb) v(vddpid) i(vddpid) v(xpid.ti) v(xpid.tq) pid_tail_vdsat "
+            "v(cke) v(ckeb) v(vddpie) i(vddpie) v(xpie.ti) v(xpie.tq) pie_tail_vdsat") in deck
+    assert "let pie_tail_vdsat = @n.xpie.nbias[vdssat]" in deck
+    assert ".nodeset v(ckd)=0 v(ckdb)={vdd} v(cke)=0 v(ckeb)={vdd}" in deck
+
+
+def fake_curves_run(drop=None, garble=None):
+    """Sine clocks with the data rise 10 ps after the origin and the edge rise 40 ps later, and unequal supplies."""
+    def run(deck, folder, name):
+        changes, ends = bench_pi.schedule(2)
+        time = np.arange(0, ends[-1] + 6e-12, 0.25e-12)
+        columns = {"time": time}
+        for instance, positive, negative, delay, current, tail in (("pid", "ckd", "ckdb", 10e-12, 1.3e-3, 0.25),
+                                                                   ("pie", "cke", "ckeb", 50e-12, 0.9e-3, 0.22)):
+            wave = 0.3 * np.sin(2 * np.pi * (time - delay) / PERIOD)
+            columns.update({f"v({positive})": 0.35 + wave, f"v({negative})": 0.35 - wave,
+                            f"v(vdd{instance})": np.full_like(time, 0.7),
+                            f"i(vdd{instance})": np.full_like(time, -current),
+                            f"v(x{instance}.ti)": np.full_like(time, tail),
+                            f"v(x{instance}.tq)": np.full_like(time, tail + 0.02),
+                            f"{instance}_tail_vdsat": np.full_like(time, 0.10)})
+        columns.pop(drop, None)
+        rows = [" ".join(f"{value:.9g}" for value in row) for row in np.column_stack(list(columns.values()))]
+        if garble is not None:
+            index = list(columns).index(garble)
+            words = rows[100].split()
+            words[index] = "nonsense"
+            rows[100] = " ".join(words)
+        (folder / "pi_curves.data").write_text(" ".join(columns) + "\n" + "\n".join(rows) + "\n")
+        return ""
+    return run
+
+
+def test_both_curves_are_read_from_the_one_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench_pi.spice, "run", fake_curves_run())
+    curves = bench_pi.pi_curves(tmp_path / "corner.spice", [], tmp_path, codes=[0, 1])
+    assert list(curves) == ["data", "edge"]
+    data, edge = curves["data"], curves["edge"]
+    assert data.arrivals["ckp"] == pytest.approx([10e-12, 10e-12], abs=0.05e-12)
+    assert edge.arrivals["ckp"] == pytest.approx([50e-12, 50e-12], abs=0.05e-12)
+    assert edge.falls["ckn"] == pytest.approx([50e-12, 50e-12], abs=0.05e-12)
+    assert edge.arrivals["ckn"] == pytest.approx([50e-12 + PERIOD / 2] * 2, abs=0.05e-12)
+    assert data.supply_current == pytest.approx([1.3e-3, 1.3e-3])
+    assert edge.supply_current == pytest.approx([0.9e-3, 0.9e-3])
+    assert data.tail_headroom == pytest.approx([0.15, 0.15]) and edge.tail_headroom == pytest.approx([0.12, 0.12])
+    assert data.worst_settle()[0] < 0.01e-12 and data.stored is None
+
+
+@pytest.mark.parametrize("vector", ["v(ckd)", "v(ckeb)", "i(vddpid)", "v(vddpie)", "v(xpid.tq)", "pie_tail_vdsat"])
+def test_a_missing_vector_of_either_curve_fails(tmp_path, monkeypatch, vector):
+    monkeypatch.setattr(bench_pi.spice, "run", fake_curves_run(drop=vector))
+    curve = "data" if "pid" in vector or vector.startswith("v(ckd") else "edge"
+    with pytest.raises(bench_pi.SpiceError, match=rf"{curve} interpolator, no vector {re.escape(vector)}"):
+        bench_pi.pi_curves(tmp_path / "corner.spice", [], tmp_path, codes=[0, 1])
+
+
+@pytest.mark.parametrize("vector", ["v(ckdb)", "v(cke)"])
+def test_a_garbled_vector_of_either_curve_fails(tmp_path, monkeypatch, vector):
+    monkeypatch.setattr(bench_pi.spice, "run", fake_curves_run(garble=vector))
+    with pytest.raises(bench_pi.SpiceError, match="garbled"):
+        bench_pi.pi_curves(tmp_path / "corner.spice", [], tmp_path, codes=[0, 1])
+
+
+def test_a_stopped_clock_of_either_curve_names_it(tmp_path, monkeypatch):
+    run = fake_curves_run()
+
+    def stopped(deck, folder, name):
+        run(deck, folder, name)
+        path = folder / "pi_curves.data"
+        lines = path.read_text().splitlines()
+        index = lines[0].split().index("v(cke)")
+        held = [line.split() for line in lines[1:]]
+        _, ends = bench_pi.schedule(2)
+        for words in held:
+            if float(words[0]) > ends[0] + 20e-12:
+                words[index] = "0.05"
+        path.write_text("\n".join([lines[0]] + [" ".join(words) for words in held]) + "\n")
+        return ""
+
+    monkeypatch.setattr(bench_pi.spice, "run", stopped)
+    with pytest.raises(bench_pi.SpiceError, match="edge interpolator, ckp rise, code 1"):
+        bench_pi.pi_curves(tmp_path / "corner.spice", [], tmp_path, codes=[0, 1])
+
+
+def test_spread_is_the_farthest_timed_crossing_from_the_mean():
+    ends = np.array([3.5, 6.5]) * PERIOD
+    events = [10e-12 + k * PERIOD for k in range(6)] + [10.3e-12 + 6 * PERIOD]
+    arrivals, spreads = bench_pi.code_phases(events, ends)
+    assert arrivals == pytest.approx([10e-12, 10.15e-12], abs=1e-16)
+    assert spreads == pytest.approx([0.0, 0.15e-12], abs=1e-16)

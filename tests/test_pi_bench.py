@@ -13,12 +13,13 @@ def line(offset):
     return np.mod(offset + CODE * np.arange(64), PERIOD)
 
 
-def curve(rise=20e-12, high=PERIOD / 2, complement=0.0, headroom=0.08):
+def curve(rise=20e-12, high=PERIOD / 2, complement=0.0, headroom=0.08, spread=0.1e-12):
     rises = line(rise)
     falls = np.mod(rises + high, PERIOD)
+    spreads = {edge: np.full(64, spread) for edge in ("ckp rise", "ckp fall", "ckn rise", "ckn fall")}
     return bench_pi.PiCurve(list(range(64)), {"ckp": rises, "ckn": np.mod(falls + complement, PERIOD)},
                             {"ckp": falls, "ckn": rises.copy()}, np.full(64, 1.2e-3),
-                            tail_headroom=np.full(64, headroom))
+                            tail_headroom=np.full(64, headroom), spreads=spreads)
 
 
 def bumped(arrivals, code, degrees):
@@ -105,9 +106,9 @@ def test_a_failed_curve_fails_the_bench(monkeypatch, tmp_path, capsys):
         monkeypatch.setenv(name, str(value))
 
     def failing(*arguments, **options):
-        raise bench_pi.SpiceError("code 63: 1 crossings before 25000.0 ps, 2 needed")
+        raise bench_pi.SpiceError("edge interpolator, code 63: 1 crossings before 25000.0 ps, 2 needed")
 
-    monkeypatch.setattr(bench_pi, "pi_curve", failing)
+    monkeypatch.setattr(bench_pi, "pi_curves", failing)
     assert pi_bench.main() == 1
     captured = capsys.readouterr()
     assert "code 63" in captured.err
@@ -128,18 +129,16 @@ def test_a_reversing_curve_is_printed_and_not_an_error(monkeypatch, tmp_path, ca
             data.arrivals[output] = bumped(data.arrivals[output], code, 1.5 * 5.625)
     edge.falls["ckp"][21] = edge.falls["ckp"][20]
 
-    # the data curve comes from another bench's run, the edge curve is simulated here
-    data.stored = tmp_path / "curves" / "shared.data"
+    def measured(header, netlists, folder, store=None, earlier=()):
+        assert folder.name == "pi_curves"
+        return {"data": data, "edge": edge}
 
-    def measured(header, netlists, folder, load, store=None, earlier=()):
-        return data if folder.name == "pi_data" else edge
-
-    monkeypatch.setattr(bench_pi, "pi_curve", measured)
-    monkeypatch.setitem(pi_bench.spice.RUN_CPU_SECONDS, (str((tmp_path / "run" / "pi_edge").resolve()), "pi_curve"), 12.5)
+    monkeypatch.setattr(bench_pi, "pi_curves", measured)
+    monkeypatch.setitem(pi_bench.spice.RUN_CPU_SECONDS, (str((tmp_path / "run" / "pi_curves").resolve()), "pi_curves"),
+                        12.5)
     assert pi_bench.main() == 0
     printed = capsys.readouterr().out
-    assert "data_curve_cpu_seconds = 0.0\n" in printed and "edge_curve_cpu_seconds = 12.5\n" in printed
-    assert "data interpolator: transient" in printed and "edge interpolator: transient" not in printed
+    assert "curves_cpu_seconds = 12.5\n" in printed and "interpolators: transient" not in printed
     assert "data_reversals = 2\n" in printed and "edge_reversals = 1\n" in printed
     assert "data_ckp_fall_reversals = 0\n" in printed and "edge_ckp_fall_reversals = 1\n" in printed
     assert "data_ckn_rise_step_min_ps = -0.977\n" in printed
@@ -157,6 +156,37 @@ def test_tail_headroom_is_the_lowest_code_of_each_curve(data_low, edge_low):
     assert results["data_tail_headroom_mv"] == pytest.approx(data_low * 1e3)
     assert results["edge_tail_headroom_mv"] == pytest.approx(edge_low * 1e3)
     assert (results["data_tail_headroom_code"], results["edge_tail_headroom_code"]) == (9, 50)
+
+
+def test_a_stored_transient_costs_this_bench_nothing(monkeypatch, tmp_path):
+    corner = measure.Corner("nokit_corner", 0.7, tmp_path / "corner.spice", tmp_path / "cells.spice", tmp_path / "run")
+    data, edge = curve(), curve(40e-12)
+    data.stored = edge.stored = tmp_path / "curves" / "shared.data"
+    monkeypatch.setattr(bench_pi, "pi_curves", lambda *arguments, **options: {"data": data, "edge": edge})
+    curves, seconds = pi_bench.measure(corner)
+    assert curves == {"data": data, "edge": edge}
+    assert seconds == 0.0
+
+
+@pytest.mark.parametrize("data_worst, edge_worst", [(0.42e-12, 0.25e-12), (0.25e-12, 0.42e-12)])
+def test_worst_settle_is_the_largest_spread_of_each_curve(data_worst, edge_worst):
+    data, edge = curve(), curve(40e-12)
+    data.spreads["ckn rise"][33] = data_worst
+    data.spreads["ckp fall"][1] = data_worst / 2
+    edge.spreads["ckp rise"][1] = edge_worst
+    results = pi_bench.figures({"data": data, "edge": edge})
+    assert results["data_settle_worst_ps"] == pytest.approx(data_worst * 1e12)
+    assert results["edge_settle_worst_ps"] == pytest.approx(edge_worst * 1e12)
+    assert (results["data_settle_worst_code"], results["edge_settle_worst_code"]) == (33, 1)
+    assert data.worst_settle()[1] == "ckn rise" and edge.worst_settle()[1] == "ckp rise"
+
+
+@pytest.mark.parametrize("spreads", [None, {"ckp rise": np.zeros(63)}])
+def test_missing_settling_spread_fails(spreads):
+    data = curve()
+    data.spreads = spreads
+    with pytest.raises(bench_pi.SpiceError):
+        pi_bench.figures({"data": data, "edge": curve(40e-12)})
 
 
 @pytest.mark.parametrize("headroom", [None, np.full(63, 0.08), np.array([np.nan] + [0.08] * 63)])
