@@ -108,6 +108,17 @@ CPU seconds of each bench and fault in the clean-clone CI run of commit 83b6bcb,
 
 The rows take about 10,400 CPU seconds, the faults about 2,400 and the tests beside them (`make test`) about 500. By the architecture's rule (the longest chain at one corner, the lane at 967 s, plus the total CPU over 8 cores) the estimate is about 43 minutes. The clean-clone CI run of commit 83b6bcb took 37.4 minutes (the rows 29 minutes, the faults 8) with only short runs beside it, and ended in SIGNOFF FAIL because the logic bench stopped under the inverted-vote fault instead of counting its failures. The run of commit 1743342 passed (SIGNOFF PASS, exit 0) and took 71.1 minutes, because other simulations used four to five more cores of the machine throughout, which also raised every bench's CPU seconds by about a third (the flow took 5,171 CPU seconds and 1,710 s of flow steps). Before CI reaches 60 minutes by the architecture's rule, later work may add about 7,900 CPU seconds at 8 cores, or less where it lengthens the lane's chain. The junction areas, the clock buffer and the four-slicer benches land on the lane, pi and slicer benches (a lane costs 967 CPU seconds at worst now), the capture work on the lane and the margin bench, and the model work on the model and margin benches, and each states what it adds here.
 
+Both interpolator curves now come from one transient, in which the data and edge interpolators step through their codes together on the clock buffer, each with its own code sources, loads and supply. On the pi bench (`signoff sim` at commit 1f71d16, schematic, 64 codes a curve, on a machine shared with other simulations) that transient took 554 CPU seconds at ss_hot and 599 at ff_cold, where the two transients before it took 537 and 427 (ss_hot) and 568 and 413 (ff_cold) on the same netlist. The fault that reruns the pi bench therefore costs about 40 % less, and the lane's block measurements run one curve process beside the front end instead of two, so the lane's chain is about as long as before. ss_cold and ff_hot were not run with the one transient.
+
+| corner | INL data / edge (deg) | reversals | worst settle (ps) | tail headroom (mV) | CPU seconds of the curves |
+|---|---|---|---|---|---|
+| ss_hot, two transients | 3.23 / 3.22 | 0 | 0.25 | 76.6 | 537 + 427 |
+| ss_hot, one transient | 3.20 / 3.19 | 0 | 0.26 | 76.9 | 554 |
+| ff_cold, two transients | 6.83 / 6.84 | 0 | 0.08 | 153.4 | 568 + 413 |
+| ff_cold, one transient | 6.44 / 6.45 | 0 | 0.08 | 154.4 | 599 |
+
+The worst settle is checked against 0.5 ps. In the one transient the other interpolator on the buffer steps with the measured one instead of sitting at code 8, and the INL at ff_cold moved by 0.39 degrees with it. The cause was not traced.
+
 ## Set-up and use
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog, Verilator with a C++ compiler, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE`, Python 3.11 and the `signoff` command, which is the project's sign-off. Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
