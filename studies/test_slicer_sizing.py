@@ -22,7 +22,7 @@ def changed_fins(patch):
 
 
 def test_every_attempt_is_listed():
-    assert {patch.stem for patch in ATTEMPTS} == {"tail10", "tail14", "tail16", "tail20", "tail14_latch24", "nand8"}
+    assert {patch.stem for patch in ATTEMPTS} == {"tail7", "tail10", "tail14", "tail20", "tail14_latch24", "nand8"}
 
 
 @pytest.mark.parametrize("patch", ATTEMPTS, ids=lambda patch: patch.stem)
@@ -50,7 +50,7 @@ def test_tail_attempts_by_name():
         removed, added = changed_fins(patch)
         if patch.stem.startswith("tail"):
             assert added["Ntail"] == ("nmos_lvt", int(re.match(r"tail(\d+)", patch.stem).group(1)))
-            assert removed["Ntail"] == ("nmos_lvt", 7)
+            assert removed["Ntail"] == ("nmos_lvt", 16)
 
 
 def test_screen_runs_from_anywhere(tmp_path):
