@@ -55,7 +55,7 @@ Clock edges too fast in the slicer benches
    An 8+5-fin clock inverter gave 8 to 9 ps edges once the clock load was smaller. A 2+2-fin inverter gives 15.9 ps at tt and costs about 1.5 ps of resolve time.
 
 Resolve time with junction capacitance
-   Once every FinFET carried its junction areas (merge of the junction work at commit 513ad0c), the first pass's single-slicer deck gave 51.0 and 54.2 ps at ss_cold and ss_hot, against 36.4 and 39.2 ps without them and a limit of 45 ps. The four-slicer bench driven by the CTLE gives 52.0 and 55.8 ps. At ss_hot and offset 16, D0 takes 36 ps from its clock to the half-rail fall of outp or outn, 19 ps of it before xn or xp reaches half rail, and the NAND latch then takes 12 ps for a rising q and 20 ps for a falling one, which needs qb to rise first. The 7-fin tail discharges the junctions of the 64-fin pair and the 32-fin latch NMOS at xn and xp, and those of the latch at outp and outn. Not mended. The attempts below were made on patched copies of the netlist, and the proposal is a tail of 16 fins.
+   Once every FinFET carried its junction areas (merge of the junction work at commit 513ad0c), the first pass's single-slicer deck gave 51.0 and 54.2 ps at ss_cold and ss_hot, against 36.4 and 39.2 ps without them and a limit of 45 ps. The four-slicer bench driven by the CTLE gives 52.0 and 55.8 ps. At ss_hot and offset 16, D0 takes 36 ps from its clock to the half-rail fall of outp or outn, 19 ps of it before xn or xp reaches half rail, and the NAND latch then takes 12 ps for a rising q and 20 ps for a falling one, which needs qb to rise first. The 7-fin tail discharges the junctions of the 64-fin pair and the 32-fin latch NMOS at xn and xp, and those of the latch at outp and outn. The attempts below were made on patched copies of the netlist (``make slicer-sizing``), and the tail of 16 fins was adopted.
 
 Tail sweep and a latch NMOS of 24 fins
    Tails of 10, 14 and 20 fins gave 48.3, 43.1 and 39.1 ps at ss_hot and offset 16 (the breakdown deck at commit f94e1d6), and a 14-fin tail with 24-fin latch NMOS 41.7 ps. Over seeds 1 to 20 with the neighbours idle at ss_hot, the offsets grew from mean 4.36 and sigma 7.18 mV to 5.85 and 7.62 (14 fins) and to 6.69 and 7.72 (20 fins). With 14 fins the full ``slicer`` bench gives 43.2 ps at ss_hot and 39.0 ps at ss_cold, 1.8 ps inside the limit, which leaves too little for the capture work's changes.
@@ -64,7 +64,7 @@ SR latch NMOS of 8 fins
    The four NMOS of the NAND latch at 8 fins in place of 5 gave 57.3 ps at ss_hot and offset 16, against 55.8 ps. The falling q gains less than the larger gates at outp and outn cost the StrongARM.
 
 Tail of 16 fins
-   With the tail at 16 fins and nothing else changed, the ``slicer`` bench gives 41.6 ps at ss_hot and 37.3 ps at ss_cold, and E90 resolves 1 mV past its thresholds in 54.1 and 49.1 ps, inside the half period. The ``offset`` bench gives OFFSET_T16_HOT mV at ss_hot and OFFSET_T16_COLD mV at ss_cold. This is the proposed sizing, not yet in the schematic.
+   With the tail at 16 fins and nothing else changed, the ``slicer`` bench gives 41.56 ps at ss_hot and 37.29 ps at ss_cold, and E90 resolves 1 mV past its thresholds in 51.7 and 48.8 ps, inside the half period (``signoff sim`` at commit 1ccad62, schematic). The ``offset`` bench of the sizing study, with the three-round search of that time, gave 23.96 mV at ss_hot and 20.61 mV at ss_cold (100 seeds), against 21.8 and 19.6 mV on the first pass's single-slicer bench with the 7-fin tail. The larger tail spends its current sooner, so the pair integrates for less time and more of the latch's mismatch reaches the input. This sizing is in the schematic from commit 1ccad62.
 
 Edge slicer at a small input
    At 1 mV past its thresholds after a low and after a high decision, E90 takes 58.6 and 65.1 ps at ss_cold and 63.2 and 71.0 ps at ss_hot for a rising and a falling q. Past 62.5 ps the latch has not resolved when its clock falls, and q moves on the precharge edge. The thresholds themselves move with the previous decision, by +-0.30 mV at ss_cold and +-1.34 mV at ss_hot. The capture timing takes these delays. A 16-fin tail brings them to 49.1 and 54.1 ps (falling q) with thresholds of +-0.22 and +-2.9 mV.
