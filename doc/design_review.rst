@@ -187,7 +187,7 @@ The first lane's netlists, its clean-clone sign-off run and the tt waveforms wer
 Review after the first full pass
 --------------------------------
 
-Once every part existed, the whole design was read again: a clean-clone sign-off run, the schematics and their flattened netlists, the benches, and the RTL with a Yosys synthesis and an OpenSTA run at the slow corner. The logic, model and budget findings that the logic's restructuring answers are below. AN-1 is answered by the clock buffer, in the last row. The other analog findings of the same review (PL-1, AN-2 to AN-5, PR-1, PR-3, PR-4) and the model's MD-1, MD-3 and MD-4 belong to work that is not done yet and stand on the pending list.
+Once every part existed, the whole design was read again: a clean-clone sign-off run, the schematics and their flattened netlists, the benches, and the RTL with a Yosys synthesis and an OpenSTA run at the slow corner. The logic, model and budget findings that the logic's restructuring answers are below. PL-1, AN-1, AN-3, AN-4 and PR-3 are answered by the junction areas, the clock buffer and the four-slicer benches, in the last rows. The other analog findings of the same review (AN-2, AN-5, PR-1, PR-4) and the model's MD-1, MD-3 and MD-4 belong to work that is not done yet and stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -241,5 +241,25 @@ Once every part existed, the whole design was read again: a clean-clone sign-off
    * - AN-1
      - The bench clocks sat at a 0.525 V common mode with 0.35 V a side at every corner, so their high level was 0.70 V at the slow corners (vdd 0.665 V), and the interpolators' input tails kept their headroom only because of it. The clock drivers sat outside the energy figure.
      - high
-     - ``agarin_ckbuf``, two CML stages on the lane's vdd biased from a fourth output of ``agarin_bias``, drives both interpolators from vdd down to 0.58 vdd. The bench clocks reach the buffer from vdd down to 0.5 vdd, following the corner's supply. The curve decks carry the buffer and the lane's other interpolator, and each code dwells four cycles.
+     - ``agarin_ckbuf``, two CML stages on the lane's vdd biased from a fourth output of ``agarin_bias``, drives both interpolators from vdd down to 0.58 vdd. The bench clocks reach the buffer from vdd down to 0.5 vdd, following the corner's supply. Both interpolators step through their codes in one curve deck on the buffer, each with its own load, and each code dwells three cycles. A 1 pF capacitor on the interpolator's bias line keeps a code step from sagging the held tail gates, so the curve settles within those three cycles with junction areas.
      - The ``pi`` bench's tail headroom printout (data_tail_headroom_mv and edge_tail_headroom_mv), its rows at the slow and fast corners, ``test_levels_follow_the_supply_parameter``, the tail headroom tests of the curve measurement, and the lane's energy row, which counts the buffer because it is on the lane's vdd.
+   * - PL-1
+     - The plan said that ASAP7's cards have no junction section, so no device carried junction capacitance, although the specification asks for schematics simulated with junction areas. The cards run BSIM-CMG with BULKMOD = 1 and its default unit capacitances, which act through an instance's ADEJ, ASEJ, PDEJ and PSEJ.
+     - high
+     - The netlister writes all four on every FinFET from its fins and fingers (fin pitch 27 nm, contacted gate pitch 54 nm, 34 nm of diffusion between gates and 25 nm past the last, at most 3 fins a finger, diffusion shared between fingers), states the geometry in each netlist's header, and the benches' own devices carry the same values. Every row was run again. The slicer's resolve time then missed its limit, and its tail went from 7 to 16 fins (PR-3).
+     - ``test_netlist_junctions`` (hand-worked areas, every device of a netlisted cell), ``test_bench_junctions`` (every FinFET line of the benches' decks), the drain capacitance deck (a 10-fin nmos_rvt drain from 0.113 to 0.250 fF, the rise equal to CJ A + CJSW P), and every row at every corner in the clean-clone CI run named in the README.
+   * - AN-3
+     - The resolve and offset benches drove one slicer from ideal sources behind 220 ohm with one neighbour, while in the lane four slicers share the CTLE's outputs and E90 fires 8 to 31 ps after D0, inside its evaluation.
+     - medium
+     - Both benches drive the slicers from the CTLE, with the termination and a pad source in front, and all four slicers on their own interpolator-like clocks over the clamp's offsets. The ``slicer`` bench prints the worst resolve time over offsets 0, 8, 16, 24 and 30 and E90's delay 1 mV past its thresholds. The ``offset`` bench prints the kickback's shift and gain against the same seeds idle, at the clamp's ends, and takes the 100 seeds at the worse end.
+     - ``slicer_resolve`` and ``slicer_offset`` at both slow corners, with kickback_shift_mv, kickback_gain_offset0 and kickback_gain_offset30 printed beside them, and the offset bench's tests (known thresholds on a transistor deck at tt, the search in both directions, the paired shift and the worst offset in both orders).
+   * - AN-4
+     - Size notes contradicted the figures: the interpolator's INL note, its switch note and the CTLE tail note, which took the lower stacked device's vdsat from the whole stack.
+     - medium
+     - The notes state the figures of this design's runs, each naming its run. The lane prints the CTLE's upper tail devices' lowest Vds and Vds minus vdsat over the running words (ctle_upper_tail_vds_min_mv, ctle_upper_tail_headroom_mv), and the CTLE's tail note takes that figure.
+     - Reading agarin_pi.sch, agarin_ctle.sch and agarin_slicer.sch against the ``pi`` and lane benches' printouts, and the tests of the lane's headroom figure.
+   * - PR-3
+     - Resizing the slicer for junction areas on the single-slicer deck would have been undone by the capture work, which judges it with the CTLE's drive, kickback and a small-input edge delay, and halving the input pair for speed would put the offset near 30.8 mV.
+     - medium
+     - The four-slicer benches and the small-input delay came first, and the slicer was sized once against resolve, offset and that delay together, on patched copies (``make slicer-sizing``): tails of 10, 14, 16 and 20 fins, a 14-fin tail with 24-fin latch NMOS, and 8-fin SR latch NMOS. The 16-fin tail was taken, and the input pair kept its 64 fins.
+     - ``slicer_resolve``, ``slicer_offset`` and E90's small-input delay at both slow corners, the sizing study's runs in doc/failures.rst (Slicer), and ``studies/test_slicer_sizing.py``.
