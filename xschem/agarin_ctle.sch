@@ -75,7 +75,7 @@ T {input 27 fF a line at 8 GHz (ctle_ac, ss_cold), so the pad return loss keeps 
 T {R3, C1: 550 ohm with 150 fF gives the zero at 1.9 GHz and 9.8 dB of peaking at 8 GHz (ctle_ac, tt);} 1300 40 0 0 0.25 0.25 {}
 T {Rs stops where the low source would pull the tail out of saturation on long runs} 1300 70 0 0 0.25 0.25 {}
 T {N3/N6, N4/N7: two 2000-fin lvt devices in series a side, for the output resistance of a longer device, so the tail current follows the diode when the tails sit higher than it does (crossed corners); 0.54 mA a side at tt, vdsat 63 mV at ss_cold} 1300 220 0 0 0.25 0.25 {}
-T {Lowest tail Vds over the full-swing transient: 37 mV above vdsat at ss_cold (ctle_tran). With single-device tails it was 73 mV over PRBS7 through the channel (frontend, 178 UI),} 1300 250 0 0 0.25 0.25 {}
+T {Upper tail devices N6, N7 over the lane's running words: Vds at least 103 mV and 44 mV above their own vdsat at ss_cold, 123 and 34 mV at ss_hot, 142 and 71 mV at tt (lane bench, commit 1ccad62). With single-device tails it was 73 mV over PRBS7 through the channel (frontend, 178 UI),} 1300 250 0 0 0.25 0.25 {}
 T {125 mV of Vds after a 40-UI run. The pad common mode must come from agarin_term alone: a deck-wide rshunt of 10 Mohm} 1300 280 0 0 0.25 0.25 {}
 T {pulls it through the channel's nodes to 0.26 V at ss_cold and leaves the tail 5 mV} 1300 310 0 0 0.25 0.25 {}
 T {N6, N7, N8: upper devices of the tail and diode stacks} 1300 950 0 0 0.25 0.25 {}
