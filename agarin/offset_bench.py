@@ -23,6 +23,10 @@ STEP = 1e-12
 SPAN = (-0.064, 0.064)
 COUNT = 8
 ROUNDS = 2
+# the kickback shift is a fraction of a millivolt, below the two-round search's 1 mV half-width, so
+# the paired seeds take a third round of six points
+SHIFT_COUNT = 6
+SHIFT_ROUNDS = 3
 HYSTERESIS = 0.002
 LADDER = 8
 
@@ -280,6 +284,14 @@ def thresholds(decide, copies, span=SPAN, count=COUNT, rounds=ROUNDS):
     return (low + high) / 2, (high - low) / 2
 
 
+def search(decide, copies, fine=False):
+    """thresholds() in two rounds of COUNT points, or, for the kickback study's paired seeds, in
+    SHIFT_ROUNDS rounds of SHIFT_COUNT points."""
+    if fine:
+        return thresholds(decide, copies, count=SHIFT_COUNT, rounds=SHIFT_ROUNDS)
+    return thresholds(decide, copies)
+
+
 def statistics(offsets):
     offsets = np.asarray(offsets, float)
     if offsets.ndim != 1 or len(offsets) < 2 or not np.all(np.isfinite(offsets)):
@@ -344,11 +356,13 @@ def main():
 
     unresolved = []
 
+    first = seeds[:args.shift_seeds]
+
     def measure(seed, offset):
         name = "idle" if offset is IDLE else f"offset{offset}"
         decide = transistor_decisions(args.header, args.netlist, lines, shifts[seed][None, :], [offset], gain, vdd,
                                       folder / name / f"seed{seed}", unresolved=unresolved)
-        found_offsets, found_widths = thresholds(decide, 1)
+        found_offsets, found_widths = search(decide, 1, fine=seed in first)
         return float(found_offsets[0]), float(found_widths[0])
 
     def measure_all(pairs):
@@ -361,7 +375,6 @@ def main():
                 raise
 
     # the first seeds at every offset and idle, then the other seeds at the worst offset
-    first = seeds[:args.shift_seeds]
     results = measure_all([(seed, offset) for offset in (IDLE, *OFFSETS) for seed in first])
     chosen = worst_offset({offset: [results[seed, offset][0] for seed in first] for offset in OFFSETS})
     results.update(measure_all([(seed, chosen) for seed in seeds[args.shift_seeds:]]))
@@ -400,6 +413,7 @@ def main():
     print(f"sigma3_mv = {sigma3 * 1e3:.3f}")
     print(f"worst_mv = {np.abs(offsets).max() * 1e3:.3f}")
     print(f"resolution_mv = {max(width for _, width in results.values()) * 1e3:.3f}")
+    print(f"shift_resolution_mv = {max(width for (seed, _), (_, width) in results.items() if seed in first) * 1e3:.3f}")
     print(f"unresolved_reads = {sum(unresolved)}")
     cpu.report()
 

@@ -464,3 +464,14 @@ def test_known_threshold_shifts_at_tt(tmp_path):
     assert 8e-3 < abs(found[2] - found[0]) < 12e-3
     assert np.sign(found[1] - found[0]) == -np.sign(found[2] - found[0])
     assert np.all(half_width < 1.1e-3)
+
+
+def test_paired_seeds_search_finer_than_the_others():
+    offsets = np.array([0.0123, -0.0217])
+    coarse_calls, fine_calls = [], []
+    coarse, coarse_width = offset_bench.search(comparator(offsets, coarse_calls), 2)
+    fine, fine_width = offset_bench.search(comparator(offsets, fine_calls), 2, fine=True)
+    assert np.all(np.abs(coarse - offsets) <= coarse_width) and np.all(np.abs(fine - offsets) <= fine_width)
+    assert len(coarse_calls) == 2 and len(fine_calls) == 3
+    assert np.all(coarse_width == pytest.approx(128e-3 / 7 / 9 / 2))
+    assert np.all(fine_width == pytest.approx(128e-3 / 5 / 7 / 7 / 2))
