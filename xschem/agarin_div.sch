@@ -43,8 +43,8 @@ T {every flop is a TSPC flop (p-latch, precharged stage, n-latch) with an output
 T {fi takes d from its own stage-3 node, so it toggles on every ckp rise and has no stuck state} 607 -202 0 0 0.25 0.25 {}
 T {its nand stage 1 holds it at 0 while rstbi is low (ck4i and ck4ib both low in reset)} 607 -184 0 0 0.25 0.25 {}
 T {fib samples i4 on the same edge, so ck4ib is the complement of ck4i with the same delay} 607 -166 0 0 0.25 0.25 {}
-T {fins 2/2/2/4/4/8/2/2: the 4/8 stage-3 pull-up/pull-down makes the rising output edge that clocks the demux} 607 -148 0 0 0.25 0.25 {}
-T {one 10-fin inverter from the stage-3 node to the pin: td 13.3 ps at tt (div_tran)} 607 -130 0 0 0.25 0.25 {}
+T {fins 2/2/2/4/4/12/2/2: the 4/12 stage-3 pull-up/pull-down makes the rising output edge that clocks the demux; 12 fins rather than 8, with the 14-fin pin inverters, take 1.7 ps off td at ff_cold, so the edge slicers' captures keep 10 ps of late margin at the clamp's end (lane bench)} 607 -148 0 0 0.25 0.25 {}
+T {one 14-fin inverter from the stage-3 node to the pin: td 7.5 to 8.9 ps at ff_cold and 11.0 to 12.7 ps at ss_cold over the lane's edges (lane bench on a patched copy of commit 1ccad62)} 607 -130 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 667 240 0 0 {name=Nfi1 model=pmos_lvt nfin=2 l=20n spiceprefix=}
 C {lab_pin.sym} 687 210 0 1 {name=l17 sig_type=std_logic lab=fi_a}
 C {lab_pin.sym} 647 240 0 0 {name=l18 sig_type=std_logic lab=fi_qn}
@@ -90,12 +90,12 @@ C {lab_pin.sym} 947 210 0 1 {name=l49 sig_type=std_logic lab=fi_qn}
 C {lab_pin.sym} 907 240 0 0 {name=l50 sig_type=std_logic lab=fi_y}
 C {lab_pin.sym} 947 270 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 947 240 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 927 370 0 0 {name=Nfi8 model=nmos_lvt nfin=8 l=20n spiceprefix=}
+C {asap7_nfet.sym} 927 370 0 0 {name=Nfi8 model=nmos_lvt nfin=12 l=20n spiceprefix=}
 C {lab_pin.sym} 947 340 0 1 {name=l53 sig_type=std_logic lab=fi_qn}
 C {lab_pin.sym} 907 370 0 0 {name=l54 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 947 400 0 1 {name=l55 sig_type=std_logic lab=fi_e}
 C {lab_pin.sym} 947 370 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 927 500 0 0 {name=Nfi9 model=nmos_lvt nfin=8 l=20n spiceprefix=}
+C {asap7_nfet.sym} 927 500 0 0 {name=Nfi9 model=nmos_lvt nfin=12 l=20n spiceprefix=}
 C {lab_pin.sym} 947 470 0 1 {name=l57 sig_type=std_logic lab=fi_e}
 C {lab_pin.sym} 907 500 0 0 {name=l58 sig_type=std_logic lab=fi_y}
 C {lab_pin.sym} 947 530 0 1 {name=l59 sig_type=std_logic lab=vss}
@@ -110,12 +110,12 @@ C {lab_pin.sym} 947 730 0 1 {name=l65 sig_type=std_logic lab=i4}
 C {lab_pin.sym} 907 760 0 0 {name=l66 sig_type=std_logic lab=fi_qn}
 C {lab_pin.sym} 947 790 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 947 760 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 927 890 0 0 {name=Nfidp model=pmos_lvt nfin=10 l=20n spiceprefix=}
+C {asap7_pfet.sym} 927 890 0 0 {name=Nfidp model=pmos_lvt nfin=14 l=20n spiceprefix=}
 C {lab_pin.sym} 947 860 0 1 {name=l69 sig_type=std_logic lab=ck4i}
 C {lab_pin.sym} 907 890 0 0 {name=l70 sig_type=std_logic lab=fi_qn}
 C {lab_pin.sym} 947 920 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 947 890 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 927 1020 0 0 {name=Nfidn model=nmos_lvt nfin=10 l=20n spiceprefix=}
+C {asap7_nfet.sym} 927 1020 0 0 {name=Nfidn model=nmos_lvt nfin=14 l=20n spiceprefix=}
 C {lab_pin.sym} 947 990 0 1 {name=l73 sig_type=std_logic lab=ck4i}
 C {lab_pin.sym} 907 1020 0 0 {name=l74 sig_type=std_logic lab=fi_qn}
 C {lab_pin.sym} 947 1050 0 1 {name=l75 sig_type=std_logic lab=vss}
@@ -155,12 +155,12 @@ C {lab_pin.sym} 1207 860 0 1 {name=l101 sig_type=std_logic lab=fib_qn}
 C {lab_pin.sym} 1167 890 0 0 {name=l102 sig_type=std_logic lab=fib_y}
 C {lab_pin.sym} 1207 920 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1207 890 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 1187 1020 0 0 {name=Nfib8 model=nmos_lvt nfin=8 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1187 1020 0 0 {name=Nfib8 model=nmos_lvt nfin=12 l=20n spiceprefix=}
 C {lab_pin.sym} 1207 990 0 1 {name=l105 sig_type=std_logic lab=fib_qn}
 C {lab_pin.sym} 1167 1020 0 0 {name=l106 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 1207 1050 0 1 {name=l107 sig_type=std_logic lab=fib_e}
 C {lab_pin.sym} 1207 1020 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1187 1150 0 0 {name=Nfib9 model=nmos_lvt nfin=8 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1187 1150 0 0 {name=Nfib9 model=nmos_lvt nfin=12 l=20n spiceprefix=}
 C {lab_pin.sym} 1207 1120 0 1 {name=l109 sig_type=std_logic lab=fib_e}
 C {lab_pin.sym} 1167 1150 0 0 {name=l110 sig_type=std_logic lab=fib_y}
 C {lab_pin.sym} 1207 1180 0 1 {name=l111 sig_type=std_logic lab=vss}
@@ -175,12 +175,12 @@ C {lab_pin.sym} 1467 340 0 1 {name=l117 sig_type=std_logic lab=ib4}
 C {lab_pin.sym} 1427 370 0 0 {name=l118 sig_type=std_logic lab=fib_qn}
 C {lab_pin.sym} 1467 400 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1467 370 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 1447 500 0 0 {name=Nfibdp model=pmos_lvt nfin=10 l=20n spiceprefix=}
+C {asap7_pfet.sym} 1447 500 0 0 {name=Nfibdp model=pmos_lvt nfin=14 l=20n spiceprefix=}
 C {lab_pin.sym} 1467 470 0 1 {name=l121 sig_type=std_logic lab=ck4ib}
 C {lab_pin.sym} 1427 500 0 0 {name=l122 sig_type=std_logic lab=fib_qn}
 C {lab_pin.sym} 1467 530 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1467 500 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 1447 630 0 0 {name=Nfibdn model=nmos_lvt nfin=10 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1447 630 0 0 {name=Nfibdn model=nmos_lvt nfin=14 l=20n spiceprefix=}
 C {lab_pin.sym} 1467 600 0 1 {name=l125 sig_type=std_logic lab=ck4ib}
 C {lab_pin.sym} 1427 630 0 0 {name=l126 sig_type=std_logic lab=fib_qn}
 C {lab_pin.sym} 1467 660 0 1 {name=l127 sig_type=std_logic lab=vss}
@@ -224,12 +224,12 @@ C {lab_pin.sym} 1927 870 0 1 {name=l153 sig_type=std_logic lab=fq_qn}
 C {lab_pin.sym} 1887 900 0 0 {name=l154 sig_type=std_logic lab=fq_y}
 C {lab_pin.sym} 1927 930 0 1 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1927 900 0 1 {name=l156 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 1907 1030 0 0 {name=Nfq8 model=nmos_lvt nfin=8 l=20n spiceprefix=}
+C {asap7_nfet.sym} 1907 1030 0 0 {name=Nfq8 model=nmos_lvt nfin=12 l=20n spiceprefix=}
 C {lab_pin.sym} 1927 1000 0 1 {name=l157 sig_type=std_logic lab=fq_qn}
 C {lab_pin.sym} 1887 1030 0 0 {name=l158 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 1927 1060 0 1 {name=l159 sig_type=std_logic lab=fq_e}
 C {lab_pin.sym} 1927 1030 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 2167 120 0 0 {name=Nfq9 model=nmos_lvt nfin=8 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2167 120 0 0 {name=Nfq9 model=nmos_lvt nfin=12 l=20n spiceprefix=}
 C {lab_pin.sym} 2187 90 0 1 {name=l161 sig_type=std_logic lab=fq_e}
 C {lab_pin.sym} 2147 120 0 0 {name=l162 sig_type=std_logic lab=fq_y}
 C {lab_pin.sym} 2187 150 0 1 {name=l163 sig_type=std_logic lab=vss}
@@ -244,12 +244,12 @@ C {lab_pin.sym} 2187 350 0 1 {name=l169 sig_type=std_logic lab=q4}
 C {lab_pin.sym} 2147 380 0 0 {name=l170 sig_type=std_logic lab=fq_qn}
 C {lab_pin.sym} 2187 410 0 1 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2187 380 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 2167 510 0 0 {name=Nfqdp model=pmos_lvt nfin=10 l=20n spiceprefix=}
+C {asap7_pfet.sym} 2167 510 0 0 {name=Nfqdp model=pmos_lvt nfin=14 l=20n spiceprefix=}
 C {lab_pin.sym} 2187 480 0 1 {name=l173 sig_type=std_logic lab=ck4q}
 C {lab_pin.sym} 2147 510 0 0 {name=l174 sig_type=std_logic lab=fq_qn}
 C {lab_pin.sym} 2187 540 0 1 {name=l175 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2187 510 0 1 {name=l176 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 2167 640 0 0 {name=Nfqdn model=nmos_lvt nfin=10 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2167 640 0 0 {name=Nfqdn model=nmos_lvt nfin=14 l=20n spiceprefix=}
 C {lab_pin.sym} 2187 610 0 1 {name=l177 sig_type=std_logic lab=ck4q}
 C {lab_pin.sym} 2147 640 0 0 {name=l178 sig_type=std_logic lab=fq_qn}
 C {lab_pin.sym} 2187 670 0 1 {name=l179 sig_type=std_logic lab=vss}
@@ -289,12 +289,12 @@ C {lab_pin.sym} 2447 480 0 1 {name=l205 sig_type=std_logic lab=fqb_qn}
 C {lab_pin.sym} 2407 510 0 0 {name=l206 sig_type=std_logic lab=fqb_y}
 C {lab_pin.sym} 2447 540 0 1 {name=l207 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2447 510 0 1 {name=l208 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 2427 640 0 0 {name=Nfqb8 model=nmos_lvt nfin=8 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2427 640 0 0 {name=Nfqb8 model=nmos_lvt nfin=12 l=20n spiceprefix=}
 C {lab_pin.sym} 2447 610 0 1 {name=l209 sig_type=std_logic lab=fqb_qn}
 C {lab_pin.sym} 2407 640 0 0 {name=l210 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 2447 670 0 1 {name=l211 sig_type=std_logic lab=fqb_e}
 C {lab_pin.sym} 2447 640 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 2427 770 0 0 {name=Nfqb9 model=nmos_lvt nfin=8 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2427 770 0 0 {name=Nfqb9 model=nmos_lvt nfin=12 l=20n spiceprefix=}
 C {lab_pin.sym} 2447 740 0 1 {name=l213 sig_type=std_logic lab=fqb_e}
 C {lab_pin.sym} 2407 770 0 0 {name=l214 sig_type=std_logic lab=fqb_y}
 C {lab_pin.sym} 2447 800 0 1 {name=l215 sig_type=std_logic lab=vss}
@@ -309,12 +309,12 @@ C {lab_pin.sym} 2447 1000 0 1 {name=l221 sig_type=std_logic lab=qb4}
 C {lab_pin.sym} 2407 1030 0 0 {name=l222 sig_type=std_logic lab=fqb_qn}
 C {lab_pin.sym} 2447 1060 0 1 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2447 1030 0 1 {name=l224 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 2687 120 0 0 {name=Nfqbdp model=pmos_lvt nfin=10 l=20n spiceprefix=}
+C {asap7_pfet.sym} 2687 120 0 0 {name=Nfqbdp model=pmos_lvt nfin=14 l=20n spiceprefix=}
 C {lab_pin.sym} 2707 90 0 1 {name=l225 sig_type=std_logic lab=ck4qb}
 C {lab_pin.sym} 2667 120 0 0 {name=l226 sig_type=std_logic lab=fqb_qn}
 C {lab_pin.sym} 2707 150 0 1 {name=l227 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2707 120 0 1 {name=l228 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 2687 250 0 0 {name=Nfqbdn model=nmos_lvt nfin=10 l=20n spiceprefix=}
+C {asap7_nfet.sym} 2687 250 0 0 {name=Nfqbdn model=nmos_lvt nfin=14 l=20n spiceprefix=}
 C {lab_pin.sym} 2707 220 0 1 {name=l229 sig_type=std_logic lab=ck4qb}
 C {lab_pin.sym} 2667 250 0 0 {name=l230 sig_type=std_logic lab=fqb_qn}
 C {lab_pin.sym} 2707 280 0 1 {name=l231 sig_type=std_logic lab=vss}
