@@ -192,7 +192,7 @@ Divider delay too long for the edge captures
    A three-inverter output chain gave a td of 21 to 23 ps at tt, which left about 10 ps on the hold side of the edge captures at offset 32 (margin = ts - td - hold). One inverter from each storage node to its pin, with a separate small inverter for the divider's own nets, gives 12 to 13 ps.
 
 Late capture margin at ff_cold with junction areas
-   With junction areas and the 16-fin slicer tail the lane at ff_cold missed capture_late: 9.28 ps at the clamp's end (offset 28) against 10 ps (``signoff sim`` of ``lane`` at commit 1ccad62, schematic, 142 bits), and 9.35 ps with both interpolator curves from one deck. The late margin runs from the latest capture to the fastest change of the next edge decision, so it shrinks when the slicer gets faster or the divider slower. The larger tail took the edge slicers' fastest clock-to-output from 16.75 to 15.00 ps, and the junctions took the divider's longest td from 9.89 to 10.64 ps (CI run of commit 1743342 against the run above). Two attempts were run on patched copies of the schematics (``studies/capture_timing/attempt.sh``, lane bench at ff_cold and ss_cold). The NAND SR latch at 4 fins a device in place of 5 slowed the fastest clock-to-output by 0.44 ps and gave 9.79 ps, still a miss. 12-fin stage-3 pull-downs and 14-fin pin inverters in the divider's four 4 GHz flops, in place of 8 and 10, took td at ff_cold to 7.51 to 8.94 ps and gave 10.94 ps, with the early margin at ss_cold at 13.02 ps, and were adopted.
+   With junction areas and the 16-fin slicer tail the lane at ff_cold missed capture_late: 9.28 ps at the clamp's end (offset 28) against 10 ps (``signoff sim`` of ``lane`` at commit 1ccad62, schematic, 142 bits), and 9.35 ps with both interpolator curves from one deck. The late margin runs from the latest capture to the fastest change of the next edge decision, so it shrinks when the slicer gets faster or the divider slower. The larger tail took the edge slicers' fastest clock-to-output from 16.75 to 15.00 ps, and the junctions took the divider's longest td from 9.89 to 10.64 ps (CI run of commit 1743342 against the run above). Two attempts were run on patched copies of the schematics (``studies/capture_timing/attempt.sh``, lane bench at ff_cold and ss_cold). The NAND SR latch at 4 fins a device in place of 5 slowed the fastest clock-to-output by 0.44 ps and gave 9.79 ps, still a miss. 12-fin stage-3 pull-downs and 14-fin pin inverters in the divider's four 4 GHz flops, in place of 8 and 10, took td at ff_cold to 7.51 to 8.94 ps and gave 10.94 ps, with the early margin at ss_cold at 13.02 ps, and were adopted. The study keeps the first pass's divider as the attempt ``div_first_pass``.
 
 First-rank aperture too wide
    The first-rank flop needed 8.9 ps of setup and 5.3 ps of hold at tt, and 11.1 ps of setup at ss_cold, which left 9.3 ps on the setup side with a 55 ps slicer delay. A 4-fin first-stage pull-up and a 4-fin second-stage pull-down give 7.0 and 3.8 ps at tt and 8.9 and 4.5 ps at ss_cold.
