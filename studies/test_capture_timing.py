@@ -23,7 +23,7 @@ def test_attempt_applies_to_the_schematics(tmp_path, patch):
 
 @pytest.mark.parametrize("patch", ATTEMPTS, ids=lambda patch: patch.stem)
 def test_attempt_changes_fin_counts_only(patch):
-    body = [line for line in patch.read_text().splitlines() if line[:1] in "+-" and line[:3] not in ("---", "+++")]
+    body = [line for line in patch.read_text().splitlines() if line[:1] in ("+", "-") and line[:3] not in ("---", "+++")]
     assert body and len(body) % 2 == 0
     removed = [line[1:].replace("nfin=", "") for line in body if line.startswith("-")]
     added = [line[1:].replace("nfin=", "") for line in body if line.startswith("+")]
