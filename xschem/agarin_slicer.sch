@@ -85,8 +85,10 @@ T {16 fins: discharges the
 junctions on xn, xp within
 the limit. 41.6 ps resolve
 at ss_hot, 37.3 at ss_cold;
-3 sigma offset 24.0 and
-20.6 mV (7 fins: 55.8 ps)} 1010 800 0 0 0.15 0.15 {}
+3 sigma offset 24.3 and
+21.0 mV (7 fins: 55.8 ps;
+slicer and offset benches,
+commit 3036a93)} 1010 800 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2680 100 0 0 {name=Nsrpq1 model=pmos_slvt nfin=5 l=20n spiceprefix=""}
 C {lab_pin.sym} 2700 70 0 1 {name=l_Nsrpq1_q_20_-30 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2660 100 0 0 {name=l_Nsrpq1_outn_-20_0 sig_type=std_logic lab=outn}
