@@ -32,10 +32,10 @@ set_load 1.4 [get_ports {pie_si pie_sq pid_si pid_sq}]
 
 # demux bus, launched on ck2 fall and captured on ck2 rise. The demux is clocked ahead of
 # this block's tree, so q counts from the port. Bus change about the nearest ck2 fall from
-# bus_launch on the lane waveforms of the clean-clone CI run of commit 91f9adf: latest
-# 9.94 ps (ss_hot), earliest -0.59 ps (ff_hot).
-set_input_delay -clock ck2 -clock_fall -max 9.94 [get_ports {q[*]}]
-set_input_delay -clock ck2 -clock_fall -min -0.59 [get_ports {q[*]}]
+# bus_launch on the lane waveforms of the lane benches at commit 09c42cd, with junction areas:
+# latest 11.74 ps (ss_hot), earliest -0.955 ps (ff_hot), rounded outward.
+set_input_delay -clock ck2 -clock_fall -max 11.74 [get_ports {q[*]}]
+set_input_delay -clock ck2 -clock_fall -min -0.96 [get_ports {q[*]}]
 
 # word-clock ports count from the tree's mean arrival
 source /opt/signoff/sdc.tcl
