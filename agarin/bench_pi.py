@@ -3,6 +3,7 @@ import fcntl
 import hashlib
 import os
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -566,6 +567,60 @@ def pi_curves(header, netlists, folder, codes=None, settle_cycles=SETTLE_CYCLES,
                                   label=f"{name} interpolator, ")
         curves[name].stored = stored
     return curves
+
+
+# the codes in two transients side by side, each settling from its own operating point before its
+# first code, so that a corner's curves take half the wall time of one transient
+PARTS = 2
+
+
+def merge_curves(pieces):
+    """One curve from the curves of consecutive code ranges, in order."""
+    if not pieces:
+        raise ValueError("no curve pieces")
+    outputs = set(pieces[0].arrivals)
+    if any(set(piece.arrivals) != outputs or set(piece.falls) != outputs for piece in pieces):
+        raise ValueError("the curve pieces do not hold the same outputs")
+    codes = [code for piece in pieces for code in piece.codes]
+    if len(set(codes)) != len(codes):
+        raise ValueError("the curve pieces overlap in their codes")
+
+    def joined(values):
+        return np.concatenate([np.atleast_1d(np.asarray(value, dtype=float)) for value in values])
+
+    spreads = None
+    if all(piece.spreads for piece in pieces):
+        spreads = {edge: joined([piece.spreads[edge] for piece in pieces]) for edge in pieces[0].spreads}
+    headroom = None
+    if all(piece.tail_headroom is not None for piece in pieces):
+        headroom = joined([piece.tail_headroom for piece in pieces])
+    stored = [piece.stored for piece in pieces if piece.stored is not None]
+    return PiCurve(codes,
+                   {output: joined([piece.arrivals[output] for piece in pieces]) for output in outputs},
+                   {output: joined([piece.falls[output] for piece in pieces]) for output in outputs},
+                   joined([piece.supply_current for piece in pieces]),
+                   stored=stored or None, tail_headroom=headroom, spreads=spreads)
+
+
+def part_folders(folder, parts=PARTS):
+    return [Path(folder) / f"part{index + 1}" for index in range(parts)]
+
+
+def pi_curves_in_parts(header, netlists, folder, parts=PARTS, codes=None, **options):
+    """pi_curves() over the codes split into `parts` consecutive ranges, one transient each, run side by side."""
+    codes = list(range(pi_code.CODES)) if codes is None else [int(code) for code in codes]
+    if not 1 <= parts <= len(codes):
+        raise ValueError(f"cannot split {len(codes)} codes into {parts} parts")
+    ranges = [list(map(int, chunk)) for chunk in np.array_split(codes, parts)]
+    with ThreadPoolExecutor(max_workers=parts) as pool:
+        futures = [pool.submit(pi_curves, header, netlists, part, codes=chunk, **options)
+                   for part, chunk in zip(part_folders(folder, parts), ranges)]
+        try:
+            results = [future.result() for future in futures]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return {name: merge_curves([result[name] for result in results]) for name in LANE}
 
 
 def picoseconds(arrivals, period=PERIOD):

@@ -140,11 +140,12 @@ def earlier_curve_stores(corner):
 
 def pi_curves(corner):
     """Both interpolators' curves from one transient, each with its own slicers (and the divider for data) as load."""
-    curves = bench_pi.pi_curves(corner.header, [corner.netlist], Path(corner.folder) / "pi_curves",
-                                store=curve_store(corner), earlier=earlier_curve_stores(corner))
+    curves = bench_pi.pi_curves_in_parts(corner.header, [corner.netlist], Path(corner.folder) / "pi_curves",
+                                         store=curve_store(corner), earlier=earlier_curve_stores(corner))
     stored = curves["data"].stored
-    if stored is not None:
-        print(f"blocks: the interpolators' transient is {stored}, simulated by another bench of this run")
+    if stored:
+        print(f"blocks: the interpolators' transients {', '.join(str(path) for path in stored)}, simulated by "
+              f"another bench of this run")
     return curves
 
 

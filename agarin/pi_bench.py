@@ -76,14 +76,14 @@ def save(curves, corner, path):
 def measure(corner):
     """Both curves from their one transient, and that run's CPU seconds."""
     folder = corner.folder / "pi_curves"
-    curves = bench_pi.pi_curves(corner.header, [corner.netlist], folder, store=curve_store(corner),
-                                earlier=earlier_curve_stores(corner))
-    stored = {curve.stored for curve in curves.values()}
-    if stored != {None}:
-        print(f"interpolators: transient {', '.join(str(path) for path in stored)}, simulated by another bench "
-              f"of this run, so its CPU seconds are not in this bench")
+    curves = bench_pi.pi_curves_in_parts(corner.header, [corner.netlist], folder, store=curve_store(corner),
+                                         earlier=earlier_curve_stores(corner))
+    stored = [path for curve in curves.values() for path in (curve.stored or [])]
+    if stored:
+        print(f"interpolators: transients {', '.join(sorted({str(path) for path in stored}))}, simulated by "
+              f"another bench of this run, so their CPU seconds are not in this bench")
         return curves, 0.0
-    return curves, spice.run_cpu_seconds(folder, "pi_curves")
+    return curves, sum(spice.run_cpu_seconds(part, "pi_curves") for part in bench_pi.part_folders(folder))
 
 
 def main():

@@ -569,3 +569,67 @@ def test_spread_is_the_farthest_timed_crossing_from_the_mean():
     arrivals, spreads = bench_pi.code_phases(events, ends)
     assert arrivals == pytest.approx([10e-12, 10.15e-12], abs=1e-16)
     assert spreads == pytest.approx([0.0, 0.15e-12], abs=1e-16)
+
+
+# codes in parts
+
+def piece(codes, offset, stored=None):
+    codes = list(codes)
+    arrivals = np.array([offset + code * 1e-12 for code in codes])
+    return bench_pi.PiCurve(codes, {"ckp": arrivals, "ckn": arrivals + 62.5e-12},
+                            {"ckp": arrivals + 62.5e-12, "ckn": arrivals}, np.full(len(codes), 1e-3 + offset),
+                            stored=stored, tail_headroom=np.full(len(codes), 0.08 + offset * 1e9),
+                            spreads={"ckp rise": np.full(len(codes), offset)})
+
+
+def test_merged_curve_keeps_the_pieces_in_order():
+    merged = bench_pi.merge_curves([piece(range(0, 3), 0.0), piece(range(3, 5), 5e-12)])
+    assert merged.codes == [0, 1, 2, 3, 4]
+    assert merged.arrivals["ckp"] == pytest.approx([0, 1e-12, 2e-12, 8e-12, 9e-12], abs=1e-18)
+    assert merged.falls["ckn"] == pytest.approx(merged.arrivals["ckp"], abs=1e-18)
+    assert merged.supply_current[3] == pytest.approx(1e-3 + 5e-12)
+    assert merged.tail_headroom[0] == pytest.approx(0.08) and merged.tail_headroom[4] == pytest.approx(0.085)
+    assert merged.spreads["ckp rise"][4] == pytest.approx(5e-12)
+    assert merged.stored is None
+
+
+def test_merged_curve_names_each_stored_piece(tmp_path):
+    merged = bench_pi.merge_curves([piece(range(2), 0.0), piece(range(2, 4), 0.0, stored=tmp_path / "b.data")])
+    assert merged.stored == [tmp_path / "b.data"]
+
+
+def test_merge_fails_on_overlapping_or_unlike_pieces():
+    with pytest.raises(ValueError):
+        bench_pi.merge_curves([piece(range(3), 0.0), piece(range(2, 4), 0.0)])
+    odd = piece(range(3, 5), 0.0)
+    del odd.arrivals["ckn"]
+    with pytest.raises(ValueError):
+        bench_pi.merge_curves([piece(range(3), 0.0), odd])
+    with pytest.raises(ValueError):
+        bench_pi.merge_curves([])
+
+
+def test_codes_split_into_consecutive_parts(monkeypatch, tmp_path):
+    seen = []
+
+    def fake(header, netlists, folder, codes=None, **options):
+        seen.append((folder.name, list(codes)))
+        return {name: piece(codes, 0.0) for name in bench_pi.LANE}
+
+    monkeypatch.setattr(bench_pi, "pi_curves", fake)
+    curves = bench_pi.pi_curves_in_parts(tmp_path / "corner.spice", [], tmp_path / "pi_curves")
+    assert sorted(seen) == [("part1", list(range(32))), ("part2", list(range(32, 64)))]
+    assert curves["data"].codes == list(range(64)) and curves["edge"].codes == list(range(64))
+    with pytest.raises(ValueError):
+        bench_pi.pi_curves_in_parts(tmp_path / "corner.spice", [], tmp_path / "pi_curves", parts=3, codes=[0, 1])
+
+
+def test_a_failed_part_fails_the_curves(monkeypatch, tmp_path):
+    def fake(header, netlists, folder, codes=None, **options):
+        if folder.name == "part2":
+            raise bench_pi.SpiceError("edge interpolator, code 40: not settled")
+        return {name: piece(codes, 0.0) for name in bench_pi.LANE}
+
+    monkeypatch.setattr(bench_pi, "pi_curves", fake)
+    with pytest.raises(bench_pi.SpiceError, match="code 40"):
+        bench_pi.pi_curves_in_parts(tmp_path / "corner.spice", [], tmp_path / "pi_curves")

@@ -108,7 +108,7 @@ def test_a_failed_curve_fails_the_bench(monkeypatch, tmp_path, capsys):
     def failing(*arguments, **options):
         raise bench_pi.SpiceError("edge interpolator, code 63: 1 crossings before 25000.0 ps, 2 needed")
 
-    monkeypatch.setattr(bench_pi, "pi_curves", failing)
+    monkeypatch.setattr(bench_pi, "pi_curves_in_parts", failing)
     assert pi_bench.main() == 1
     captured = capsys.readouterr()
     assert "code 63" in captured.err
@@ -133,9 +133,10 @@ def test_a_reversing_curve_is_printed_and_not_an_error(monkeypatch, tmp_path, ca
         assert folder.name == "pi_curves"
         return {"data": data, "edge": edge}
 
-    monkeypatch.setattr(bench_pi, "pi_curves", measured)
-    monkeypatch.setitem(pi_bench.spice.RUN_CPU_SECONDS, (str((tmp_path / "run" / "pi_curves").resolve()), "pi_curves"),
-                        12.5)
+    monkeypatch.setattr(bench_pi, "pi_curves_in_parts", measured)
+    for part, seconds in (("part1", 5.0), ("part2", 7.5)):
+        monkeypatch.setitem(pi_bench.spice.RUN_CPU_SECONDS,
+                            (str((tmp_path / "run" / "pi_curves" / part).resolve()), "pi_curves"), seconds)
     assert pi_bench.main() == 0
     printed = capsys.readouterr().out
     assert "curves_cpu_seconds = 12.5\n" in printed and "interpolators: transient" not in printed
@@ -161,8 +162,8 @@ def test_tail_headroom_is_the_lowest_code_of_each_curve(data_low, edge_low):
 def test_a_stored_transient_costs_this_bench_nothing(monkeypatch, tmp_path):
     corner = measure.Corner("nokit_corner", 0.7, tmp_path / "corner.spice", tmp_path / "cells.spice", tmp_path / "run")
     data, edge = curve(), curve(40e-12)
-    data.stored = edge.stored = tmp_path / "curves" / "shared.data"
-    monkeypatch.setattr(bench_pi, "pi_curves", lambda *arguments, **options: {"data": data, "edge": edge})
+    data.stored = edge.stored = [tmp_path / "curves" / "shared.data"]
+    monkeypatch.setattr(bench_pi, "pi_curves_in_parts", lambda *arguments, **options: {"data": data, "edge": edge})
     curves, seconds = pi_bench.measure(corner)
     assert curves == {"data": data, "edge": edge}
     assert seconds == 0.0
