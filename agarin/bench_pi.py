@@ -286,7 +286,8 @@ def code_phases(events, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD, orig
     moved later by the guard, and is timed on its last measure_cycles crossings in that span,
     wherever they fall in the period. The
     last must come within a period of the change, each must follow the one before by a period, and
-    their phases must agree within tolerance, or the code has not settled.
+    their phases must agree within tolerance, or the code has not settled. With tolerance None the
+    spread is only returned, for a bench that judges it as a row of its own.
     """
     events = np.sort(np.asarray(events, dtype=float))
     ends = np.asarray(ends, dtype=float)
@@ -311,7 +312,7 @@ def code_phases(events, ends, measure_cycles=MEASURE_CYCLES, period=PERIOD, orig
         phases = np.mod(timed - origin, period)
         mean = circular_mean(phases, period)
         spread = np.max(np.abs(wrapped(phases - mean, period)))
-        if spread > tolerance:
+        if tolerance is not None and spread > tolerance:
             raise SpiceError(f"code {code}: arrival moves by {spread * 1e12:.2f} ps before "
                              f"{end * 1e12:.1f} ps, not settled")
         arrivals.append(mean)
@@ -480,7 +481,7 @@ def run_curve_deck(deck, header, netlists, folder, data, name, store, earlier):
     return simulate_shared(deck, header, netlists, folder, data, store, earlier, name)
 
 
-def read_curve(waves, data, codes, ends, measure_cycles, outputs, supply, tails, label=""):
+def read_curve(waves, data, codes, ends, measure_cycles, outputs, supply, tails, label="", tolerance=SETTLED):
     """One interpolator's curve from the waveforms of a run, by the names of its vectors.
 
     outputs maps each port (ckp, ckn) to its vector, supply is the vdd pin's voltage and current, and
@@ -500,7 +501,7 @@ def read_curve(waves, data, codes, ends, measure_cycles, outputs, supply, tails,
             edge = f"{output} {'rise' if rising else 'fall'}"
             try:
                 found[output], spreads[edge] = code_phases(crossings(time, waves[vector], threshold, rising), ends,
-                                                           measure_cycles)
+                                                           measure_cycles, tolerance=tolerance)
             except SpiceError as error:
                 raise SpiceError(f"{where}{edge}, {error}") from None
 
@@ -543,7 +544,7 @@ def pi_curve(header, netlists, folder, load, outputs=OUTPUTS, codes=None, settle
 
 
 def pi_curves(header, netlists, folder, codes=None, settle_cycles=SETTLE_CYCLES, dwell_cycles=None,
-              measure_cycles=MEASURE_CYCLES, cell="agarin_pi", step=1e-12, store=None, earlier=()):
+              measure_cycles=MEASURE_CYCLES, cell="agarin_pi", step=1e-12, store=None, earlier=(), tolerance=SETTLED):
     """The data and edge curves, by name, from one transient in which both interpolators step together.
 
     Each interpolator drives its own loads (pi_loads) and has its own code sources and vdd source, so
@@ -564,7 +565,7 @@ def pi_curves(header, netlists, folder, codes=None, settle_cycles=SETTLE_CYCLES,
     curves = {}
     for name in LANE:
         curves[name] = read_curve(waves, data, codes, ends, measure_cycles, *curve_vectors(name),
-                                  label=f"{name} interpolator, ")
+                                  label=f"{name} interpolator, ", tolerance=tolerance)
         curves[name].stored = stored
     return curves
 

@@ -76,8 +76,9 @@ def save(curves, corner, path):
 def measure(corner):
     """Both curves from their one transient, and that run's CPU seconds."""
     folder = corner.folder / "pi_curves"
+    # settling is this bench's own row, so an unsettled code is printed rather than stopping the bench
     curves = bench_pi.pi_curves_in_parts(corner.header, [corner.netlist], folder, store=curve_store(corner),
-                                         earlier=earlier_curve_stores(corner))
+                                         earlier=earlier_curve_stores(corner), tolerance=None)
     stored = [path for curve in curves.values() for path in (curve.stored or [])]
     if stored:
         print(f"interpolators: transients {', '.join(sorted({str(path) for path in stored}))}, simulated by "

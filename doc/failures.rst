@@ -230,6 +230,9 @@ Lane time-out at ff_cold
 Lane cost
    A lane of 199 UI costs about 2 CPU minutes a nanosecond at tt, against about one CPU second a bit planned. Each time step costs about 13 ms of device evaluation for roughly 950 BSIM-CMG devices, and steps average 0.4 ps. Fewer breakpoints in the clock and data sources and a shorter latency window cut the run from 15.9 to 12.4 ns. The cost is not fixed yet.
 
+CI over its hour with one curve transient a corner
+   The clean-clone CI run of commit a705947 passed every row in its sign-off phase (45.5 minutes) but ran past 60 minutes in all. With both interpolators in one curve transient, a corner's curves cost about 520 CPU s in one ngspice process, so the interpolator fault, which the sign-off runs two corners at a time, took two waves of about nine minutes after the rows. The lane's block measurements were the same single process at every corner. The codes now run in two transients side by side (0 to 31 and 32 to 63), each settling from its own operating point, which takes the curve time at a corner to about half for 5 % more CPU (544 CPU s at ss_hot, ``signoff sim`` of ``pi`` at commit eedbf52), with INL 3.22 and 3.20 degrees against 3.20 and 3.19. The same run's ``make test`` also failed, because two attempt patches of the sizing studies no longer applied to the slicer after its notes were rewritten; they are written against the current schematics again.
+
 Benches and tools
 -----------------
 

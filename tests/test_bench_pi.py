@@ -633,3 +633,13 @@ def test_a_failed_part_fails_the_curves(monkeypatch, tmp_path):
     monkeypatch.setattr(bench_pi, "pi_curves", fake)
     with pytest.raises(bench_pi.SpiceError, match="code 40"):
         bench_pi.pi_curves_in_parts(tmp_path / "corner.spice", [], tmp_path / "pi_curves")
+
+
+def test_an_edge_still_moving_is_returned_when_the_bench_judges_it():
+    _, ends = bench_pi.schedule(3, settle_cycles=2)
+    time, value = stepped_clock([20e-12, 22e-12, 24e-12], [PERIOD / 2] * 3, ends)
+    moved = np.interp(time - time / PERIOD * 1.5e-12, time, value)
+    _, spreads = bench_pi.code_phases(bench_pi.crossings(time, moved, 0.35, True), ends, tolerance=None)
+    assert np.max(spreads) > bench_pi.SETTLED
+    _, still = bench_pi.code_phases(bench_pi.crossings(time, value, 0.35, True), ends, tolerance=None)
+    assert np.max(still) < 0.05e-12

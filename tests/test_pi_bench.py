@@ -129,8 +129,8 @@ def test_a_reversing_curve_is_printed_and_not_an_error(monkeypatch, tmp_path, ca
             data.arrivals[output] = bumped(data.arrivals[output], code, 1.5 * 5.625)
     edge.falls["ckp"][21] = edge.falls["ckp"][20]
 
-    def measured(header, netlists, folder, store=None, earlier=()):
-        assert folder.name == "pi_curves"
+    def measured(header, netlists, folder, store=None, earlier=(), tolerance=bench_pi.SETTLED):
+        assert folder.name == "pi_curves" and tolerance is None
         return {"data": data, "edge": edge}
 
     monkeypatch.setattr(bench_pi, "pi_curves_in_parts", measured)
