@@ -233,6 +233,9 @@ Lane cost
 CI over its hour with one curve transient a corner
    The clean-clone CI run of commit a705947 passed every row in its sign-off phase (45.5 minutes) but ran past 60 minutes in all. With both interpolators in one curve transient, a corner's curves cost about 520 CPU s in one ngspice process, so the interpolator fault, which the sign-off runs two corners at a time, took two waves of about nine minutes after the rows. The lane's block measurements were the same single process at every corner. The codes now run in two transients side by side (0 to 31 and 32 to 63), each settling from its own operating point, which takes the curve time at a corner to about half for 5 % more CPU (544 CPU s at ss_hot, ``signoff sim`` of ``pi`` at commit eedbf52), with INL 3.22 and 3.20 degrees against 3.20 and 3.19. The same run's ``make test`` also failed, because two attempt patches of the sizing studies no longer applied to the slicer after its notes were rewritten; they are written against the current schematics again.
 
+Interpolator fault stopped the pi bench
+   In the clean-clone CI run of commit eedbf52 every row was met (37.4 minutes of sign-off, 47.5 minutes in all), but the planted fault ``pi_unit_wrong_gate`` was not counted as caught. At ss_hot the faulty curve's code 17 moved by 0.50 ps between its timed cycles, over the settling check, and the curve measurement raised an error, so the bench gave no figure at that corner and the sign-off took the run as a crash, although the other three corners printed 2 reversals. Settling is now a pair of rows of the pi bench (pi_data_settle and pi_edge_settle, at most 0.5 ps at every corner), so an unsettled code fails its row and the other figures are still printed. The block measurements that the lane, model and margin benches read keep the check as an error.
+
 Benches and tools
 -----------------
 

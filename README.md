@@ -20,65 +20,67 @@ agarin_bias: currents of vdd / (7 kohm x rscale) for the CTLE, both interpolator
 
 ## Results
 
-Every row of the specification at every corner, with its limit, is below, from the clean-clone CI run of commit 1743342 (`.ci/run`, `signoff run signoff/agarin.toml`). The datasheet (doc/datasheet.rst) gives each figure's margin, the kind of simulation and the bits behind it. Lane, eye and capture rows are schematic, with PRBS7 through the channel and the codes that the RTL found on that corner's model. ber and margin rows are model estimates. The flow rows are the routed logic, each corner timed alone on the flow's parasitics, with the slow figure in the slow row and the fast one in the fast row. No analog device in this run carries junction areas yet, so every analog figure is without junction capacitance (see the pending list).
+Every row of the specification at every corner, with its limit, is below, from the clean-clone CI run of commit c0d0857 (`.ci/run`, `signoff run signoff/agarin.toml`), the first on netlists in which every device carries its junction areas and with the clock buffer in the lane. The datasheet (doc/datasheet.rst) gives each figure's margin, the kind of simulation and the bits behind it. Lane, eye and capture rows are schematic, with PRBS7 through the channel and the codes that the RTL found on that corner's model. ber and margin rows are model estimates. The flow rows are the routed logic, each corner timed alone on the flow's parasitics, with the slow figure in the slow row and the fast one in the fast row. The column "before" is the clean-clone CI run of commit 1743342, without junction areas or clock buffer, at the row's worst corner.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | kind |
-|---|---|---|---|---|---|---|---|
-| prbs_tt_errors | ≤ 0 | 0 |  |  |  |  | schematic |
-| prbs_tt_bits | ≥ 127 | 141 |  |  |  |  | schematic |
-| prbs_errors | ≤ 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| prbs_bits | ≥ 127 | 141 | 141 | 137 | 141 | 142 | schematic |
-| eye_height | ≥ 100 mV |  | 402.1 | 344.6 |  |  | schematic |
-| eye_width | ≥ 0.4 UI |  | 0.867 | 0.896 |  |  | schematic |
-| energy | ≤ 1 pJ/bit | 0.193 |  |  |  |  | schematic |
-| model_height | ≤ 20 % | 6.1 | 3.08 | 7.92 | 7.16 | 12.8 | model against schematic |
-| model_width | ≤ 20 % | 4.22 | 11.3 | 4.9 | 4.63 | 1.84 | model against schematic |
-| ber | ≥ 12 | 30 | 30 | 30 | 30 | 30 | model estimate, BER = 10^-x |
-| ber_sj035 (stretch) | ≥ 12 | 30 | 30 | 30 | 30 | 30 | model estimate, BER = 10^-x |
-| margin_bits | ≥ 1,000,000 | 1,048,576 |  |  |  |  | model |
-| margin_scan | ≤ 2 codes | 0.049 |  |  |  |  | model |
-| return_loss | ≥ 10 dB | 16 | 12 | 12.3 | 21.8 | 21.8 | schematic |
-| return_loss_11db (stretch) | ≥ 11 dB | 16 | 12 | 12.3 | 21.8 | 21.8 | schematic |
-| slicer_resolve | ≤ 45 ps |  | 36.4 | 39.2 |  |  | schematic |
-| slicer_offset | ≤ 30 mV |  | 19.6 | 21.8 |  |  | schematic, untrimmed |
-| offset_seeds | ≥ 100 |  | 100 | 100 |  |  | schematic |
-| pi_data_inl | ≤ 20 deg |  | 3.47 | 2.94 | 7.08 | 5.58 | schematic |
-| pi_edge_inl | ≤ 20 deg |  | 3.42 | 2.93 | 7.09 | 5.6 | schematic |
-| pi_data_monotonic | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic |
-| pi_edge_monotonic | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic |
-| logic_bench | ≤ 0 | 0, 2 listed misses |  |  |  |  | RTL self-checking bench in Verilator, loops closed around the model |
-| logic_cases | ≥ 6 | 14 |  |  |  |  | cases run, calibration failure among them |
-| reset_unknowns | ≤ 0 | 0 |  |  |  |  | Icarus reset test |
-| reset_outputs | ≥ 1 | 2,150 |  |  |  |  | Icarus reset test |
-| setup_slack_slow | ≥ 0 ns | 0.0445 |  |  |  |  | routed logic, slow corner alone, 5 % derate |
-| setup_slack_fast | ≥ 0 ns | 0.210 |  |  |  |  | routed logic, fast corner alone, 5 % derate |
-| hold_slack_slow | ≥ 0 ns | 0.0291 |  |  |  |  | routed logic, slow corner alone, 5 % derate |
-| hold_slack_fast | ≥ 0 ns | 0.0175 |  |  |  |  | routed logic, fast corner alone, 5 % derate |
-| route_violations | ≤ 0 | 0 |  |  |  |  | routed logic |
-| flow_derate | ≥ 5 % | 5 |  |  |  |  | derate applied, early and late, in the flow's timing |
-| margin_scan_ppm (project) | ≤ 2 codes | 0.100 |  |  |  |  | model, +200 ppm, 262,144 bits a code |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | before (worst) | kind |
+|---|---|---|---|---|---|---|---|---|
+| prbs_tt_errors | ≤ 0 | 0 |  |  |  |  | 0 | schematic |
+| prbs_tt_bits | ≥ 127 | 141 |  |  |  |  | 141 | schematic |
+| prbs_errors | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| prbs_bits | ≥ 127 | 141 | 141 | 137 | 142 | 141 | 137 | schematic |
+| eye_height | ≥ 100 mV |  | 402.4 | 349.3 |  |  | 344.6 | schematic |
+| eye_width | ≥ 0.4 UI |  | 0.867 | 0.889 |  |  | 0.867 | schematic |
+| energy | ≤ 1 pJ/bit | 0.260 |  |  |  |  | 0.193 | schematic, clock buffer now inside |
+| model_height | ≤ 20 % | 5.06 | 2.75 | 8.29 | 5.26 | 11.3 | 12.8 | model against schematic |
+| model_width | ≤ 20 % | 5.79 | 11.0 | 5.53 | 4.58 | 1.90 | 11.3 | model against schematic |
+| ber | ≥ 12 | 30 | 30 | 30 | 30 | 30 | 30 | model estimate, BER = 10^-x |
+| ber_sj035 (stretch) | ≥ 12 | 30 | 30 | 30 | 30 | 30 | 30 | model estimate, BER = 10^-x |
+| margin_bits | ≥ 1,000,000 | 1,048,576 |  |  |  |  | 1,048,576 | model |
+| margin_scan | ≤ 2 codes | 0.024 |  |  |  |  | 0.049 | model |
+| return_loss | ≥ 10 dB | 16.0 | 12.0 | 12.3 | 21.8 | 21.8 | 12.0 | schematic |
+| return_loss_11db (stretch) | ≥ 11 dB | 16.0 | 12.0 | 12.3 | 21.8 | 21.8 | 12.0 | schematic |
+| slicer_resolve | ≤ 45 ps |  | 37.3 | 41.6 |  |  | 39.2 | schematic, four slicers from the CTLE |
+| slicer_offset | ≤ 30 mV |  | 21.0 | 24.3 |  |  | 21.8 | schematic, four slicers from the CTLE, untrimmed |
+| offset_seeds | ≥ 100 |  | 100 | 100 |  |  | 100 | schematic |
+| pi_data_inl | ≤ 20 deg |  | 3.33 | 3.22 | 6.44 | 4.78 | 7.08 | schematic |
+| pi_edge_inl | ≤ 20 deg |  | 3.32 | 3.20 | 6.45 | 4.81 | 7.09 | schematic |
+| pi_data_monotonic | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
+| pi_edge_monotonic | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
+| logic_bench | ≤ 0 | 0, 2 listed misses |  |  |  |  | 0 | RTL self-checking bench in Verilator, loops closed around the model |
+| logic_cases | ≥ 6 | 14 |  |  |  |  | 14 | cases run, calibration failure among them |
+| reset_unknowns | ≤ 0 | 0 |  |  |  |  | 0 | Icarus reset test |
+| reset_outputs | ≥ 1 | 2,150 |  |  |  |  | 2,150 | Icarus reset test |
+| setup_slack_slow | ≥ 0 ns | 0.0445 |  |  |  |  | 0.0445 | routed logic, slow corner alone, 5 % derate |
+| setup_slack_fast | ≥ 0 ns | 0.209 |  |  |  |  | 0.210 | routed logic, fast corner alone, 5 % derate |
+| hold_slack_slow | ≥ 0 ns | 0.0291 |  |  |  |  | 0.0291 | routed logic, slow corner alone, 5 % derate |
+| hold_slack_fast | ≥ 0 ns | 0.0175 |  |  |  |  | 0.0175 | routed logic, fast corner alone, 5 % derate |
+| route_violations | ≤ 0 | 0 |  |  |  |  | 0 | routed logic |
+| flow_derate | ≥ 5 % | 5 |  |  |  |  | 5 | derate applied, early and late, in the flow's timing |
+| capture_early (project) | ≥ 10 ps | 30.8 | 13.0 | 17.2 | 36.2 | 36.1 | 16.6 | schematic, over the logic's clamp |
+| capture_late (project) | ≥ 10 ps | 14.0 | 16.7 | 17.5 | 10.9 | 12.1 | 11.6 | schematic, over the logic's clamp |
+| margin_scan_ppm (project) | ≤ 2 codes | 0.145 |  |  |  |  | 0.100 | model, +200 ppm, 262,144 bits a code |
+| pi_data_settle (project) | ≤ 0.5 ps | 0.084 | 0.395 | 0.160 | 0.080 | 0.085 | | schematic, worst code of the curve |
+| pi_edge_settle (project) | ≤ 0.5 ps | 0.082 | 0.397 | 0.155 | 0.082 | 0.084 | | schematic, worst code of the curve |
 
-The logic bench's two listed misses are the tracking scans at +-200 ppm, whose end codes come at 1 to 6 % BER instead of the 10 to 50 % they were written for; their logic checks pass (the edge code stays within the drift-line bound), and the item is on the pending list.
+Junction areas cost the slicer most: with the first pass's 7-fin tail it resolved in 51.1 and 54.4 ps at the slow corners, over the 45 ps limit, and the tail is now 16 fins. The faster slicer and the slower divider then left 9.35 ps of late capture margin at ff_cold, and the divider's 4 GHz flops were made faster (doc/failures.rst). The logic bench's two listed misses are the tracking scans at +-200 ppm, whose end codes come at 1 to 6 % BER instead of the 10 to 50 % they were written for; their logic checks pass (the edge code stays within the drift-line bound), and the item is on the pending list.
 
-The lane bench at each corner, from the same run (schematic). Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate. The capture margins are the worst over every edge code and every offset of the logic's clamp, and the bus launch is q's change about the nearest ck2 fall. The CPU a lane bit is from the clean-clone CI run of commit 83b6bcb on an otherwise quiet machine, whose figures equal these; the run of commit 1743342 shared the machine and took 3.11 to 3.35 CPU seconds a bit.
+The lane bench at each corner, from the same run (schematic). Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate. The CTLE tail column is the lowest Vds of its upper stacked tail devices and that less their vdsat. The capture margins are the worst over every edge code and every offset of the logic's clamp, and the bus launch is q's change about the nearest ck2 fall.
 
-| corner | codes (edge, offset) | bits, errors | eye at slicer inputs | model against schematic (height, width) | energy | min tail Vds | td | worst capture margin (early, late) | bus launch | CPU a lane bit (quiet run) |
+| corner | codes (edge, offset) | bits, errors | eye at slicer inputs | model against schematic (height, width) | energy | CTLE upper tail Vds, less vdsat | td | worst capture margin (early, late) | bus launch | CPU a lane bit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14, 15 | 141, 0 | 360.5 mV, 0.915 UI | 6.1 %, 4.2 % | 0.193 pJ/bit | 163 mV | 11.2 ps | 31.4 ps, 14.5 ps | 0.2 to 6.6 ps | 2.43 s |
-| ss_cold | 7, 14 | 141, 0 | 402.1 mV, 0.867 UI | 3.1 %, 11.3 % | 0.150 pJ/bit | 117 mV | 12.6 ps | 17.3 ps, 18.7 ps | 1.1 to 8.6 ps | 2.47 s |
-| ss_hot | 6, 15 | 137, 0 | 344.6 mV, 0.896 UI | 7.9 %, 4.9 % | 0.155 pJ/bit | 149 mV | 14.7 ps | 16.6 ps, 17.4 ps | 0.0 to 9.9 ps | 2.54 s |
-| ff_cold | 52, 14 | 141, 0 | 370.8 mV, 0.923 UI | 7.2 %, 4.6 % | 0.250 pJ/bit | 175 mV | 8.9 ps | 37.5 ps, 11.6 ps | -0.2 to 4.5 ps | 2.63 s |
-| ff_hot | 51, 15 | 142, 0 | 307.6 mV, 0.940 UI | 12.8 %, 1.8 % | 0.258 pJ/bit | 218 mV | 10.4 ps | 36.7 ps, 12.1 ps | -0.6 to 5.3 ps | 2.50 s |
+| tt | 9, 15 | 141, 0 | 360.5 mV, 0.896 UI | 5.1 %, 5.8 % | 0.260 pJ/bit | 142 mV, 71 mV | 10.4 ps | 30.8 ps, 14.0 ps | -0.1 to 7.9 ps | 3.52 s |
+| ss_cold | 2, 14 | 141, 0 | 402.4 mV, 0.867 UI | 2.7 %, 11.0 % | 0.197 pJ/bit | 103 mV, 44 mV | 11.9 ps | 13.0 ps, 16.7 ps | 0.8 to 10.4 ps | 3.46 s |
+| ss_hot | 1, 15 | 137, 0 | 349.3 mV, 0.889 UI | 8.3 %, 5.5 % | 0.203 pJ/bit | 123 mV, 34 mV | 13.6 ps | 17.2 ps, 17.5 ps | -0.6 to 11.7 ps | 3.30 s |
+| ff_cold | 49, 15 | 142, 0 | 367.8 mV, 0.918 UI | 5.3 %, 4.6 % | 0.333 pJ/bit | 158 mV, 99 mV | 8.2 ps | 36.2 ps, 10.9 ps | -0.4 to 5.6 ps | 3.64 s |
+| ff_hot | 15, 15 | 141, 0 | 305.8 mV, 0.934 UI | 11.3 %, 1.9 % | 0.345 pJ/bit | 190 mV, 101 mV | 9.4 ps | 36.1 ps, 12.1 ps | -1.0 to 6.2 ps | 3.41 s |
 
-Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.73 to 0.85 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error. The estimate stops at 1e-30, so 30 is printed at every corner, for +-200 ppm with 0.2 UIpp and with 0.35 UIpp of sinusoidal jitter at 10 MHz (4 closed loops of 110,000 tracked words a corner, phase error 0.16 to 0.21 UIpp at 0.2 UIpp and 0.28 to 0.34 UIpp at 0.35 UIpp). The stretch rows are met: return loss at least 11 dB at every corner (12.04 dB at ss_cold is the least) and the BER estimate under 0.35 UIpp.
+Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.70 to 0.81 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error. The estimate stops at 1e-30, so 30 is printed at every corner, for +-200 ppm with 0.2 UIpp and with 0.35 UIpp of sinusoidal jitter at 10 MHz (4 closed loops of 110,000 tracked words a corner, phase error 0.16 to 0.18 UIpp at 0.2 UIpp and 0.29 to 0.33 UIpp at 0.35 UIpp). The stretch rows are met: return loss at least 11 dB at every corner (12.05 dB at ss_cold is the least) and the BER estimate under 0.35 UIpp.
 
-The logic goes through the kit's stock OpenROAD flow on asap7 by `flow/run.py` (the `flow` bench, `make flow`), with ck2 at 2 GHz, the word clock generated after the divide-by-2 register and a 5 % derate early and late. After the flow the script times the final layout again at each corner in a session of its own, with that corner's library alone and the flow's extracted parasitics, and the slack rows take those figures. With both corners loaded in one session, wck's capture path through its gating register took fast-corner clock delays against slow-corner data, and that mixed session's figures are printed beside the rows (setup -0.066 ns at the slow corner in the run below). Every statistic of the logic (scan counts, the 1 % limit, the checker's error count) is a registered running sum off the loop path, the scan keeps 33 saturating 16-bit counts without reset, the phase detector sums each half of its triples before a register and gives only its vote's sign to the loop, the loop and the interpolator decoders select among prepared next values, and the register read is registered. In the CI run of commit 1743342 the flow routed 11,622 cells on 3,049 um2 with no routing violation, with setup slack +0.0445 ns at the slow corner and +0.210 ns at the fast one and hold slack +0.0291 and +0.0175 ns (21,699 cells and -2.19 and -0.45 ns of setup before the restructuring). That is still over the logic's budget of 7,000 cells, which is on the pending list. The flow's own `make lvs` fails as installed, so it is not run.
+The logic goes through the kit's stock OpenROAD flow on asap7 by `flow/run.py` (the `flow` bench, `make flow`), with ck2 at 2 GHz, the word clock generated after the divide-by-2 register and a 5 % derate early and late. After the flow the script times the final layout again at each corner in a session of its own, with that corner's library alone and the flow's extracted parasitics, and the slack rows take those figures. With both corners loaded in one session, wck's capture path through its gating register took fast-corner clock delays against slow-corner data, and that mixed session's figures are printed beside the rows (setup -0.066 ns at the slow corner in the run above). q's input delays are set from the lane's bus launch with junction areas (11.74 ps at most, -0.96 ps at least). Every statistic of the logic (scan counts, the 1 % limit, the checker's error count) is a registered running sum off the loop path, the scan keeps 33 saturating 16-bit counts without reset, the phase detector sums each half of its triples before a register and gives only its vote's sign to the loop, the loop and the interpolator decoders select among prepared next values, and the register read is registered. The flow routed 11,622 cells on 3,049 um2 with no routing violation. That is still over the logic's budget of 7,000 cells, which is on the pending list. The flow's own `make lvs` fails as installed, so it is not run.
 
-The crossed-corner study (doc/crossed_corners.rst) found the CTLE output common mode outside its 0.45 to 0.52 V design range and the CTLE bias current 6.1 % high at crossings of process, supply and R and C spread. The CTLE tails and diode and the bias mirrors are now series stacks of two l=20n devices, and every study row is met at every crossing. The wire-load study (doc/wire_load.rst, cwire doubled to 0.30 fF) found every row met, with the slow-corner interpolator curves needing five cycles a code to settle, which four design attempts did not mend without other harm.
+The crossed-corner study (doc/crossed_corners.rst) and the wire-load study (doc/wire_load.rst) were run before the junction areas and the clock buffer and have not been run again, so their figures describe the earlier design. No analog layout is drawn on ASAP7, so there is no layout and no layout fault to plant in it. The layout step of the analog blocks is replaced by the wire-load study.
 
-No analog layout is drawn on ASAP7, so there is no layout and no layout fault to plant in it. The layout step of the analog blocks is replaced by the wire-load study.
-
-Three planted faults are patches that `signoff run` applies to a copy, each aimed at a row that it fails: the phase detector's vote inverted (`logic_bench`, 11 of 14 cases fail), the CTLE bias diode (N5 and N8 in series) drawn with 3780 fins a device instead of 378 (`slicer_offset`, 66.8 mV at ss_cold and 54.7 mV at ss_hot against 30 mV, because the CTLE's output common mode, the slicers' input level, rises to 0.645 V; its model eye closes too, with `ber` at an exponent of 0.3), and one interpolator unit's I tail on its Q gate net (`pi_data_monotonic`, 2 reversals a curve at every corner). `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
+Three planted faults are patches that `signoff run` applies to a copy, each aimed at a row that it fails: the phase detector's vote inverted (`logic_bench`, 11 of 14 cases fail), the CTLE bias diode (N5 and N8 in series) drawn with 3780 fins a device instead of 378 (`ber`, an exponent of 0.3 at every corner against 30, because the CTLE's output common mode, the slicers' input level, rises to 0.645 V and the front end's gain halves), and one interpolator unit's I tail on its Q gate net (`pi_data_monotonic`, 2 reversals a curve at every corner). `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
 
 ![tt eye](doc/plots/eye_tt.png)
 
@@ -86,38 +88,28 @@ Three planted faults are patches that `signoff run` applies to a copy, each aime
 
 ## Cost
 
-A transistor lane bit costs 2.43 to 2.63 CPU seconds (199 UI simulated a corner, clean-clone CI run of commit 83b6bcb on an otherwise quiet machine), within the architecture's target of 3. Sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit are used throughout. The block measurements that the model is built from (both interpolator curves, the full-swing step, the slicer instant and the noise) are made once a corner in a sign-off run and shared by the lane, model, margin and pi benches, and a fault's run reads the curves that its patch leaves untouched from the main run. The model costs about 110 us a word and the exchange with the RTL in Verilator about 80 us a word (Icarus took about 2,400 us a word on the same logic).
+A transistor lane bit costs 3.30 to 3.64 CPU seconds (the clean-clone CI run of commit c0d0857, 199 UI simulated a corner), against the architecture's target of 3, which all five corners exceed. In the run of commit eedbf52, with the same design, a lane bit cost 2.71 to 3.27 CPU seconds, and 2.43 to 2.63 in the quiet run of commit 83b6bcb without junction areas. The run above shared its first nine minutes with the tests of a stopped CI run, which raised every bench's CPU seconds by a few tenths against the run of commit eedbf52. Sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit are used throughout. The block measurements that the model is built from (both interpolator curves, the full-swing step, the slicer instant and the noise) are made once a corner in a sign-off run and shared by the lane, model, margin and pi benches, and a fault's run reads the curves that its patch leaves untouched from the main run. Both interpolators step through their codes together on the clock buffer, each with its own code sources, loads and supply, in two transients side by side (codes 0 to 31 and 32 to 63), each settling from its own operating point. The model costs about 120 us a word and the exchange with the RTL in Verilator about 90 us a word.
 
-CPU seconds of each bench and fault in the clean-clone CI run of commit 83b6bcb, on an otherwise quiet machine. Its rows' figures equal those of the run of commit 1743342, which changed only how the logic bench reports a tracking scan that never started, and the inverted-vote fault's run below is the one of commit 1743342, because in the run of 83b6bcb that bench stopped on such a case.
+CPU seconds of each bench and fault in the clean-clone CI run of commit c0d0857, with the tests of a stopped CI run beside it for its first nine minutes:
 
 | bench or fault | runs | CPU seconds a run | note |
 |---|---|---|---|
-| lane | 5 corners | 916 to 967 | 484 to 524 of lane transient, the rest block measurements |
-| model | 5 corners | 137 to 142 | blocks from the lane's measurement at the same corner |
-| margin | tt | 379 | 1.9 million words |
-| margin_ppm | tt | 83 | 0.18 million words |
-| pi | 4 corners | 0.5 | curves from the block measurements |
-| offset | ss_cold, ss_hot | 267, 231 | 100 seeds |
-| logic | one | 184 | 634,589 words |
+| lane | 5 corners | 1,401 to 1,521 | 657 to 725 of lane transient, the rest block measurements and the bring-up |
+| model | 5 corners | 174 to 183 | blocks from the lane's measurement at the same corner |
+| margin | tt | 550 | 1.97 million words |
+| margin_ppm | tt | 104 | 0.16 million words |
+| pi | 5 corners | under 1 | curves from the block measurements |
+| offset | ss_cold, ss_hot | 2,380, 2,326 | 140 transients of the front end and four slicers, three at a time |
+| slicer | ss_cold, ss_hot | 109, 106 | |
+| logic | one | 267 | 634,589 words |
 | reset | one | 0.2 | |
-| flow | one | 3,862 | 850 s of flow steps on 8 threads |
-| rl, slicer | 5 and 2 corners | a few seconds | plain decks |
-| fault ctle_bias_diode_fins (offset bench) | ss_cold, ss_hot | 280, 247 | |
-| fault pi_unit_wrong_gate (pi bench) | 4 corners | 348 to 378 | both curves simulated again |
-| fault logic_inverted_vote (logic bench) | one | 376 | 1.2 million words, run of commit 1743342 beside other simulations |
+| flow | one | 4,520 | 997 s of flow steps on 8 threads |
+| rl | 5 corners | a few seconds | plain deck |
+| fault ctle_bias_diode_fins (model bench) | 5 corners | 228 to 287 | front-end blocks simulated again, curves read from the main run |
+| fault pi_unit_wrong_gate (pi bench) | 4 corners | 575 to 607 | both curves simulated again |
+| fault logic_inverted_vote (logic bench) | one | 447 | |
 
-The rows take about 10,400 CPU seconds, the faults about 2,400 and the tests beside them (`make test`) about 500. By the architecture's rule (the longest chain at one corner, the lane at 967 s, plus the total CPU over 8 cores) the estimate is about 43 minutes. The clean-clone CI run of commit 83b6bcb took 37.4 minutes (the rows 29 minutes, the faults 8) with only short runs beside it, and ended in SIGNOFF FAIL because the logic bench stopped under the inverted-vote fault instead of counting its failures. The run of commit 1743342 passed (SIGNOFF PASS, exit 0) and took 71.1 minutes, because other simulations used four to five more cores of the machine throughout, which also raised every bench's CPU seconds by about a third (the flow took 5,171 CPU seconds and 1,710 s of flow steps). Before CI reaches 60 minutes by the architecture's rule, later work may add about 7,900 CPU seconds at 8 cores, or less where it lengthens the lane's chain. The junction areas, the clock buffer and the four-slicer benches land on the lane, pi and slicer benches (a lane costs 967 CPU seconds at worst now), the capture work on the lane and the margin bench, and the model work on the model and margin benches, and each states what it adds here.
-
-Both interpolator curves now come from one transient, in which the data and edge interpolators step through their codes together on the clock buffer, each with its own code sources, loads and supply. On the pi bench (`signoff sim` at commit 1f71d16, schematic, 64 codes a curve, on a machine shared with other simulations) that transient took 554 CPU seconds at ss_hot and 599 at ff_cold, where the two transients before it took 537 and 427 (ss_hot) and 568 and 413 (ff_cold) on the same netlist. The fault that reruns the pi bench therefore costs about 40 % less, and the lane's block measurements run one curve process beside the front end instead of two, so the lane's chain is about as long as before. ss_cold and ff_hot were not run with the one transient.
-
-| corner | INL data / edge (deg) | reversals | worst settle (ps) | tail headroom (mV) | CPU seconds of the curves |
-|---|---|---|---|---|---|
-| ss_hot, two transients | 3.23 / 3.22 | 0 | 0.25 | 76.6 | 537 + 427 |
-| ss_hot, one transient | 3.20 / 3.19 | 0 | 0.26 | 76.9 | 554 |
-| ff_cold, two transients | 6.83 / 6.84 | 0 | 0.08 | 153.4 | 568 + 413 |
-| ff_cold, one transient | 6.44 / 6.45 | 0 | 0.08 | 154.4 | 599 |
-
-The worst settle is checked against 0.5 ps. In the one transient the other interpolator on the buffer steps with the measured one instead of sitting at code 8, and the INL at ff_cold moved by 0.39 degrees with it. The cause was not traced.
+The rows take about 18,100 CPU seconds, the faults about 4,100 and the tests beside them (`make test`) about 870. The run took 55.2 minutes in all (43.7 of rows and 10.7 of faults). The CTLE-driven offset bench is the largest simulation after the lanes: each of its 100 seeds is a transient of the front end and four slicers, searched in two rounds of eight points, and the kickback study's 20 paired seeds in three rounds of six. The flow takes the most CPU of any bench. In these runs the sign-off started it after most of the simulations (27 minutes into the run above), so its single-threaded steps leave cores idle near the end of the rows. The run before it, of commit eedbf52, took 47.5 minutes with the same rows, and the run of commit a705947, with one curve transient a corner, ran past 60 minutes because the interpolator fault's curves ran two corners at a time for about nine minutes each (doc/failures.rst).
 
 ## Set-up and use
 
@@ -137,7 +129,7 @@ make test     # the tests
 | folder | contents |
 |---|---|
 | `xschem/` | one schematic and symbol a block, the lane top `agarin_lane`, and the project's ASAP7 device, R, C and L symbols |
-| `scripts/netlist.py` | netlists a schematic with xschem and adds 0.15 fF x cscale from every signal net to ground |
+| `scripts/netlist.py` | netlists a schematic with xschem, gives every FinFET its junction areas (geometry in `agarin/finfet.py`) and adds 0.15 fF x cscale from every signal net to ground |
 | `channel/` | the scikit-rf channel description, the fitted RLGC ladder and its generator |
 | `agarin/` | bench sources, block measurements, the lane, model, interpolator, offset and logic benches, and their measurement code |
 | `model/` | statistical eye, word-by-word lane model, jitter and BER estimate |
@@ -145,7 +137,7 @@ make test     # the tests
 | `flow/` | the logic through the stock OpenROAD flow on asap7: its configuration, SDC and run script |
 | `tb/` | the word bench and cocotb loop around the model (built with Verilator), the Icarus reset test and the tt model set's generator |
 | `benches/` | plain ngspice decks (return loss, slicer resolve, block design decks) and the front-end agreement bench |
-| `studies/` | the crossed-corner study, the return-loss attempts and the wire-load study, run outside CI |
-| `tests/` | pytest tests, test inputs in `tests/cases/` and the planted logic fault in `tests/faults/` |
+| `studies/` | the crossed-corner study, the return-loss attempts, the wire-load study, the slicer sizing attempts and the capture-timing attempts, run outside CI |
+| `tests/` | pytest tests, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, logic reference, design review, design failures, studies and plots |
