@@ -1,5 +1,5 @@
 PYTHON ?= .venv/bin/python
-CELLS := term ctle slicer pi div demux bias ckbuf
+CELLS := term ctle slicer pi div ediv demux bias ckbuf
 SCHEMATICS := $(CELLS:%=xschem/agarin_%.sch) xschem/agarin_lane.sch
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 CWIRE ?= 0.15f

@@ -158,6 +158,8 @@ class Result:
     reset_values: dict = field(default_factory=dict)
     reads: dict = field(default_factory=dict)
     folder: Path | None = None
+    stop_low: bool = False
+    stop_high: bool = False
 
     @property
     def state_name(self):
@@ -166,6 +168,13 @@ class Result:
     @property
     def cause_name(self):
         return CAUSE_NAMES.get(self.cause, f"cause {self.cause}")
+
+    def centring_report(self, clamp):
+        """Sides on which the last centring walk reached the clamp's end still passing."""
+        sides = [(name, end) for name, end, stopped in (("low", clamp[0], self.stop_low), ("high", clamp[1], self.stop_high))
+                 if stopped]
+        return [f"centring reached the clamp's {name} end {end} still passing, so the eye's {name} edge there "
+                f"lies beyond the clamp" for name, end in sides]
 
 
 def parse_result(folder):
@@ -197,7 +206,8 @@ def parse_result(folder):
         exchange_us_per_word=1e6 * (data["loop_seconds"] - data["model_seconds"]) / words,
         histogram=histogram, scan_range=scan_range, scan_counts=scan_counts, scan_words=data.get("scan_words", 0),
         after_model_errors=data.get("after_model_errors", 0), after_model_bits=data.get("after_model_bits", 0),
-        reset_values=data["reset_values"], reads=reads, folder=folder)
+        reset_values=data["reset_values"], reads=reads, folder=folder,
+        stop_low=bool(status >> 6 & 1), stop_high=bool(status >> 7 & 1))
 
 
 SIMULATORS = ("verilator", "icarus")

@@ -83,9 +83,10 @@ SLICERS = ("d0", "e90", "d180", "e270")
 CENTRE_OFFSET = 16
 MARGIN_PS = 10.0
 
-# Offsets the logic may set. The lane's late margin falls below MARGIN_PS above offset 28 at both
-# fast corners (9.9 ps at 29, ff_hot), and the early margin stays above 20 ps down to offset 0.
-CLAMP = (0, 28)
+# Offsets the logic may set. Every capture keeps MARGIN_PS over the whole range at every corner
+# once the edge slicers are captured on the edge divider (lane bench), and the margin scan's tt
+# bathtub edges lie at 2.4 and 27.8 codes, so the clamp reaches the ends of the range.
+CLAMP = (0, 32)
 
 
 class Curves(NamedTuple):
@@ -110,59 +111,109 @@ def wrap(value, about, period=PERIOD_PS):
     return about + (np.asarray(value, dtype=float) - about + period / 2) % period - period / 2
 
 
-def check_delays(delays, names, what):
+def check_delays(delays, names, what, limit=PERIOD_PS / 2):
     checked = {}
     for name in names:
         if name not in delays:
             raise ValueError(f"no {what} for {name}")
         fast, slow = (float(value) for value in delays[name])
-        if not (np.isfinite(fast) and np.isfinite(slow)) or not 0 < fast <= slow < PERIOD_PS / 2:
-            raise ValueError(f"{what} of {name} must be 0 < fastest <= slowest < 62.5 ps, not {fast}, {slow}")
+        if not (np.isfinite(fast) and np.isfinite(slow)) or not 0 < fast <= slow < limit:
+            raise ValueError(f"{what} of {name} must be 0 < fastest <= slowest < {limit:g} ps, not {fast}, {slow}")
         checked[name] = (fast, slow)
     return checked
 
 
-def capture_margins(clock_curves, ts, td, offsets=range(MAX_OFFSET + 1)):
-    """Early and late margins (ps) of every demux capture, for each edge code and data offset.
+def check_flop(flop, what):
+    """(setup, hold) of a flop in ps; either may be negative, their sum may not."""
+    try:
+        setup, hold = (float(value) for value in flop)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} must be a (setup, hold) pair of numbers") from None
+    if not (np.isfinite(setup) and np.isfinite(hold)) or setup + hold <= 0 or max(abs(setup), abs(hold)) > PERIOD_PS / 2:
+        raise ValueError(f"{what} setup {setup} and hold {hold} ps are not a flop's aperture")
+    return setup, hold
 
-    ts maps each slicer to its (fastest, slowest) clock-to-output delay and td maps "rise" and
-    "fall" to the divider's delay from ckd rise to the ck4i phases and from ckdb rise to the ck4q
-    phases. The early margin runs from the slowest output change to the earliest capture, the late
-    margin from the latest capture to the fastest change of the next decision. Returns dicts of
-    arrays indexed [edge code, offset position].
-    """
-    ts = check_delays(ts, SLICERS, "ts")
-    td = check_delays(td, ("rise", "fall"), "td")
+
+def offset_grid(offsets):
     offsets = np.asarray(list(offsets), dtype=int)
     if offsets.ndim != 1 or len(offsets) == 0 or offsets.min() < 0 or offsets.max() > MAX_OFFSET:
         raise ValueError(f"offsets must lie within 0 to {MAX_OFFSET}")
-
     edge = np.arange(CODES)[:, None]
-    data = (edge + offsets[None, :]) % CODES
-    lag = offsets[None, :] * PERIOD_PS / CODES
+    return offsets, edge, (edge + offsets[None, :]) % CODES
 
-    # times from the ckd rise that fires D0
-    start = clock_curves.data_rise[data]
-    half = wrap(clock_curves.data_fall[data] - start, PERIOD_PS / 2)
-    fire = {"d0": np.zeros_like(half), "d180": half,
-            "e90": wrap(clock_curves.edge_fall[edge] - start, PERIOD_PS / 2 - lag),
-            "e270": PERIOD_PS + wrap(clock_curves.edge_rise[edge] - start, -lag)}
-    capture = {"d0": (half, "fall"), "e90": (PERIOD_PS, "rise"), "d180": (PERIOD_PS, "rise"),
-               "e270": (PERIOD_PS + half, "fall")}
+
+def edge_lead(clock_curves, offsets=range(MAX_OFFSET + 1)):
+    """How long (ps) each cke rise comes before the ckd rise it serves, [edge code, offset position]."""
+    offsets, edge, data = offset_grid(offsets)
+    nominal = offsets[None, :] * PERIOD_PS / CODES
+    return wrap(clock_curves.data_rise[data] - clock_curves.edge_rise[edge], nominal)
+
+
+def capture_margins(clock_curves, ts, td, flop, offsets=range(MAX_OFFSET + 1)):
+    """Early and late margins (ps) of the demux's first-rank captures, [edge code, offset position].
+
+    ts maps each slicer to its (fastest, slowest) clock-to-output delay. td maps "rise" and "fall" to
+    the data divider's delay from ckd rise to the ck4i phases and from ckdb rise to the ck4q phases,
+    and "edge_rise" and "edge_fall" to the edge divider's delay from cke rise to ck4e and from ckeb
+    rise to ck4eq. flop is the first-rank flop's (setup, hold). Each slicer is captured on the next
+    edge of the other phase of its own clock, so the data captures depend on the data code and the
+    edge captures on the edge code. The early margin runs from the slowest output change to the
+    earliest capture less setup, the late margin from the latest capture plus hold to the fastest
+    change of the next decision.
+    """
+    ts = check_delays(ts, SLICERS, "ts", limit=PERIOD_PS)
+    td = check_delays(td, ("rise", "fall", "edge_rise", "edge_fall"), "td")
+    setup, hold = check_flop(flop, "the first-rank flop's")
+    offsets, edge, data = offset_grid(offsets)
+    shape = np.broadcast(edge, data).shape
+
+    # each slicer fires on one phase of its clock and is captured on the next edge of the other
+    data_high = wrap(clock_curves.data_fall[data] - clock_curves.data_rise[data], PERIOD_PS / 2)
+    edge_high = wrap(clock_curves.edge_fall[edge] - clock_curves.edge_rise[edge], PERIOD_PS / 2)
+    gap = {"d0": data_high, "d180": PERIOD_PS - data_high, "e270": edge_high, "e90": PERIOD_PS - edge_high}
+    phase = {"d0": "fall", "d180": "rise", "e270": "edge_fall", "e90": "edge_rise"}
 
     early, late = {}, {}
     for name in SLICERS:
-        base, phase = capture[name]
         fast, slow = ts[name]
-        early[name] = base + td[phase][0] - (fire[name] + slow)
-        late[name] = fire[name] + PERIOD_PS + fast - (base + td[phase][1])
+        capture = np.broadcast_to(gap[name], shape)
+        early[name] = capture + td[phase[name]][0] - slow - setup
+        late[name] = PERIOD_PS + fast - capture - td[phase[name]][1] - hold
     return early, late
 
 
+def retime_margins(clock_curves, td_rise, flop, offsets=range(MAX_OFFSET + 1)):
+    """Setup and hold margins (ps) of the edge divider's flops that take ck4i and ck4ib on cke rise.
+
+    td_rise is the data divider's (fastest, slowest) delay from ckd rise to ck4i and ck4ib, and flop
+    the (setup, hold) of the edge divider's flop at its ck4ib pin. The sample comes edge_lead before
+    a ckd rise, after the change of the rise before it and before the change of that rise.
+    """
+    fast, slow = check_delays({"rise": td_rise}, ("rise",), "td")["rise"]
+    setup, hold = check_flop(flop, "the edge divider flop's")
+    lead = edge_lead(clock_curves, offsets)
+    return PERIOD_PS - lead - slow - setup, lead + fast - hold
+
+
+def rank2_margins(after, before, lead, trained_lead):
+    """Margins (ps) of the ck2 rank's captures of an edge demux at each edge code and offset.
+
+    after and before are the shortest times from a first-rank change to the next ck2 or ck2b rise
+    and from that rise to the next change, measured at the trained codes, whose cke comes
+    trained_lead before ckd. A cke that comes earlier by some time moves the first-rank changes of
+    the edge demuxes earlier by as much, against ck2 and ck2b, which follow ckd.
+    """
+    values = np.asarray([after, before, trained_lead], dtype=float)
+    if not np.all(np.isfinite(values)) or after <= 0 or before <= 0:
+        raise ValueError(f"the ck2 rank's spans must be positive, not {after}, {before}")
+    shift = np.asarray(lead, dtype=float) - trained_lead
+    return after + shift, before - shift
+
+
 def worst_by_offset(early, late):
-    """Worst early and late margin at each offset over every edge code and slicer."""
-    return (np.min([early[name].min(axis=0) for name in SLICERS], axis=0),
-            np.min([late[name].min(axis=0) for name in SLICERS], axis=0))
+    """Worst early and late margin at each offset over every edge code and capture."""
+    return (np.min([value.min(axis=0) for value in early.values()], axis=0),
+            np.min([value.min(axis=0) for value in late.values()], axis=0))
 
 
 def clamp(early, late, offsets=range(MAX_OFFSET + 1), margin=MARGIN_PS, centre=CENTRE_OFFSET):

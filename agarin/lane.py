@@ -1,10 +1,17 @@
 import argparse
+import contextlib
+import fcntl
+import hashlib
+import io
+import math
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from agarin import bits, clocks, codes, cpu, energy, eye, measure, pi_code, prbs, spice, transmitter, waveform
+from agarin import bits, capture, clocks, codes, cpu, energy, eye, measure, pi_code, prbs, spice, transmitter, waveform
 from agarin.finfet import with_junctions
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,6 +43,10 @@ RSHUNT_DEFAULT = 3e8
 # edge after the previous word's last data bit, so its slot is -1
 BUS_ORDER = ([("data", 2 * k) for k in range(4)] + [("edge", 2 * k) for k in range(4)]
              + [("data", 2 * k + 1) for k in range(4)] + [("edge", 2 * k - 1) for k in range(4)])
+
+# the edge slicers' demuxes, whose first rank runs on the edge divider, and that rank's outputs
+EDGE_DEMUXES = {"e90": "xdme90", "e270": "xdme270"}
+RANK1_OUTPUTS = ("a1", "b2")
 
 LANE_PORTS = (["padp", "padn", "ckip", "ckin", "ckqp", "ckqn"] + [f"wd{k}" for k in range(15, -1, -1)]
               + ["sid", "sqd"] + [f"we{k}" for k in range(15, -1, -1)] + ["sie", "sqe", "rstb"]
@@ -99,7 +110,9 @@ def lane_deck(corner, sent, choice, stop, top=LANE):
     vectors = (["v(xlane.slp)", "v(xlane.sln)", "i(vdd)", "v(ck2)", "v(xlane.xctle.sp)", "v(xlane.xctle.sn)",
                 "v(xlane.xctle.mid_n3)", "v(xlane.xctle.mid_n4)", *UPPER_VDSAT, "v(xlane.vcm)", "v(ckip)", "v(xlane.ckd)", "v(xlane.ckdb)", "v(xlane.cke)", "v(xlane.ckeb)"]
                + [f"v(xlane.{name})" for name in ("ck4i", "ck4ib", "ck4q", "ck4qb", "d0", "e90", "d180", "e270")]
-               + [f"v(q{k})" for k in range(16)])
+               + [f"v(xlane.{name})" for name in ("ck4e", "ck4eb", "ck4eq", "ck4eqb")]
+               + [f"v(xlane.{demux}.{node})" for demux in EDGE_DEMUXES.values() for node in RANK1_OUTPUTS]
+               + ["v(ck2b)"] + [f"v(q{k})" for k in range(16)])
     rshunt = RSHUNT.get(corner.name, RSHUNT_DEFAULT)
     return lines + control(stop, "lane.txt", vectors, rshunt), vectors
 
@@ -273,19 +286,21 @@ def clock_rise(time, wave, start):
 
 
 def capture_timing(time, columns, vdd, start):
-    """ts of each slicer and td of the divider's two phases (fastest, slowest; ps) from the transient.
+    """ts of each slicer and td of the dividers' four phases (fastest, slowest; ps) from the transient.
 
     ts runs from the rise of the slicer's own clock pin to a change of its SR output: ckd for D0,
     ckdb for D180, cke for E270 and ckeb for E90. td runs from ckd rise to a rising edge of ck4i or
-    ck4ib and from ckdb rise to one of ck4q or ck4qb, since the demux's first flops take those rising
-    edges. The model's curves place D180, E90 and the ck4q phases at the complements' rise, so the
+    ck4ib, from ckdb rise to one of ck4q or ck4qb, from cke rise to one of ck4e or ck4eb and from
+    ckeb rise to one of ck4eq or ck4eqb, since the demux's first flops take those rising edges. The
+    model's curves place D180, E90 and the second phases at the complements' rise, so the
     complements' skew against ckd and cke fall must not enter ts or td as well.
     """
     half = vdd / 2
     late = time > start
     time = time[late]
     wave = {name: columns[f"v(xlane.{name})"][late] for name in
-            ("ckd", "ckdb", "cke", "ckeb", "d0", "e90", "d180", "e270", "ck4i", "ck4ib", "ck4q", "ck4qb")}
+            ("ckd", "ckdb", "cke", "ckeb", "d0", "e90", "d180", "e270", "ck4i", "ck4ib", "ck4q", "ck4qb",
+             "ck4e", "ck4eb", "ck4eq", "ck4eqb")}
     edges = {clock: rising(time, wave[clock], half) for clock in ("ckd", "ckdb", "cke", "ckeb")}
 
     def changes(*names):
@@ -299,32 +314,86 @@ def capture_timing(time, columns, vdd, start):
 
     ts = {"d0": span(changes("d0"), "ckd"), "d180": span(changes("d180"), "ckdb"),
           "e270": span(changes("e270"), "cke"), "e90": span(changes("e90"), "ckeb")}
-    td = {"rise": span(changes("ck4i", "ck4ib"), "ckd"), "fall": span(changes("ck4q", "ck4qb"), "ckdb")}
+    td = {"rise": span(changes("ck4i", "ck4ib"), "ckd"), "fall": span(changes("ck4q", "ck4qb"), "ckdb"),
+          "edge_rise": span(changes("ck4e", "ck4eb"), "cke"), "edge_fall": span(changes("ck4eq", "ck4eqb"), "ckeb")}
     return ts, td
+
+
+def rank2_spans(time, columns, vdd, start):
+    """Shortest change-to-clock and clock-to-change spans (ps) of each edge demux's ck2 rank."""
+    late = time > start
+    time = time[late]
+    clocks = np.concatenate([rising(time, columns[f"v({name})"][late], vdd / 2) for name in ("ck2", "ck2b")])
+    found = {}
+    for slicer, demux in EDGE_DEMUXES.items():
+        changes = []
+        for node in RANK1_OUTPUTS:
+            wave = columns[f"v(xlane.{demux}.{node})"][late]
+            changes += [rising(time, wave, vdd / 2), falling(time, wave, vdd / 2)]
+        after, before = capture.spans(np.concatenate(changes), clocks)
+        found[slicer] = (after * 1e12, before * 1e12)
+    return found
 
 
 def block_curves(blocks):
     return codes.curves(blocks.data_rise_ps, blocks.data_fall_ps, blocks.edge_rise_ps, blocks.edge_fall_ps)
 
 
-def margin_figures(clock_curves, ts, td, choice, clamp=codes.CLAMP):
-    """Worst capture margins over the logic's clamp and at the trained codes, and this corner's own clamp."""
+def margin_figures(clock_curves, ts, td, flops, spans, choice, clamp=codes.CLAMP):
+    """Worst capture margins over the logic's clamp and at the trained codes, and this corner's own clamp.
+
+    The first-rank captures and the edge divider's retiming have their flops' setup and hold taken
+    off. The ck2 rank of the edge demuxes is judged on its spans alone, moved by the change of the
+    edge clock's lead over ckd from the trained codes.
+    """
     offsets = list(range(codes.MAX_OFFSET + 1))
-    early, late = codes.capture_margins(clock_curves, ts, td, offsets)
+    early, late = codes.capture_margins(clock_curves, ts, td, flops["demux"], offsets)
+    early["retime"], late["retime"] = codes.retime_margins(clock_curves, td["rise"], flops["ediv"], offsets)
+    lead = codes.edge_lead(clock_curves, offsets)
+    trained_lead = float(lead[choice.edge_code, choice.data_offset])
+    rank2 = {}
+    for name, (after, before) in spans.items():
+        rank2[name] = codes.rank2_margins(after, before, lead, trained_lead)
+
     worst_early, worst_late = codes.worst_by_offset(early, late)
+    rank2_early, rank2_late = codes.worst_by_offset({k: v[0] for k, v in rank2.items()}, {k: v[1] for k, v in rank2.items()})
+    both = dict(early, **{f"rank2_{k}": v[0] for k, v in rank2.items()})
+    low, high = codes.clamp(both, dict(late, **{f"rank2_{k}": v[1] for k, v in rank2.items()}), offsets)
     inside = slice(clamp[0], clamp[1] + 1)
-    low, high = codes.clamp(early, late, offsets)
     trained = {name: (early[name][choice.edge_code, choice.data_offset], late[name][choice.edge_code, choice.data_offset])
-               for name in codes.SLICERS}
+               for name in early}
     found = {
         "capture_early_min_ps": float(worst_early[inside].min()),
         "capture_late_min_ps": float(worst_late[inside].min()),
         "capture_trained_early_min_ps": float(min(value[0] for value in trained.values())),
         "capture_trained_late_min_ps": float(min(value[1] for value in trained.values())),
+        "retime_setup_min_ps": float(early["retime"][:, inside].min()),
+        "retime_hold_min_ps": float(late["retime"][:, inside].min()),
+        "rank2_after_min_ps": float(rank2_early[inside].min()),
+        "rank2_before_min_ps": float(rank2_late[inside].min()),
         "clamp_low": low,
         "clamp_high": high,
     }
-    return found, worst_early, worst_late
+    for name in codes.SLICERS:
+        found[f"capture_{name}_early_min_ps"] = float(early[name][:, inside].min())
+        found[f"capture_{name}_late_min_ps"] = float(late[name][:, inside].min())
+    return found, worst_early, worst_late, early
+
+
+def edge_resolution(early, ts, small, step_mv, slope, spread):
+    """Time left for an edge decision and the chance that one at a transition is not out by its capture."""
+    tau = capture.regeneration(small)
+    available = min(float(early[name].min()) + ts[name][1] for name in ("e90", "e270"))
+    found = {"edge_step_mv": step_mv, "edge_capture_available_ps": available}
+    worst = 0.0
+    for polarity, label in ((1, "rise"), (-1, "fall")):
+        delay = small[capture.SMALL_LEVEL, polarity]
+        threshold = capture.unresolved_input(available, delay, tau[polarity])
+        worst = max(worst, capture.unresolved_probability(threshold, slope, spread))
+        found[f"edge_delay_1mv_{label}_ps"] = delay
+        found[f"edge_regeneration_{label}_ps"] = tau[polarity]
+    found["edge_unresolved_log10"] = math.log10(worst) if worst > 0 else -300.0
+    return found
 
 
 def block_measurements(corner):
@@ -362,16 +431,21 @@ def show(name, value):
         print(f"{name} = {value}")
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="agarin.lane")
-    parser.add_argument("--top", type=Path, default=LANE, help="netlist of agarin_lane")
-    top = parser.parse_args(arguments).top
-    corner = measure.corner_from_environment()
-    corner.folder.mkdir(parents=True, exist_ok=True)
+LANE_STORE = "lane"
 
-    # blocks, model, logic
-    blocks = block_measurements(corner)
-    choice, result = logic_codes(blocks, corner)
+
+def measure_lane(corner, top):
+    """Every figure of the lane bench at this corner, printed as it is found."""
+
+    # blocks, model, logic; the flops' setup and hold and E90's small-input delays beside them
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        flop_runs = {name: pool.submit(capture.flop_timing, corner, name, corner.folder / "flops")
+                     for name in capture.FLOP_DECKS}
+        small_run = pool.submit(capture.small_input_delays, corner, corner.folder / "edge_small")
+        blocks = block_measurements(corner)
+        choice, result = logic_codes(blocks, corner)
+        flops = {name: run.result() for name, run in flop_runs.items()}
+        small, step_mv = small_run.result()
     print(f"codes from the logic on the model of this corner: edge {choice.edge_code}, "
           f"data offset {choice.data_offset}, data {choice.data_code} (bring-up seed {BRING_UP_SEED}, "
           f"done at word {result.done_word}, offset clamp {codes.CLAMP[0]} to {codes.CLAMP[1]})")
@@ -379,6 +453,13 @@ def main(arguments=None):
     show("data_offset", choice.data_offset)
     show("data_code", choice.data_code)
     show("sampling_instant_ps", blocks.sampling_instant_ps)
+    show("centring_stop_low", int(result.stop_low))
+    show("centring_stop_high", int(result.stop_high))
+    for line in result.centring_report(codes.CLAMP):
+        print(line)
+    for name, (setup, hold) in flops.items():
+        show(f"{name}_flop_setup_ps", setup)
+        show(f"{name}_flop_hold_ps", hold)
 
     # transistor lane
     print(f"lane top: {top}")
@@ -391,20 +472,35 @@ def main(arguments=None):
     settled = RESET_RELEASE + SETTLE_WORDS * WORD
     show("clock_rise_10_90_ps", clock_rise(time, columns["v(ckip)"], settled) * 1e12)
 
-    # capture margins over every edge code and offset
+    # capture margins over every edge code and offset, with the edge slicers' small-input delay
     ts, td = capture_timing(time, columns, corner.vdd, settled)
-    found, worst_early, worst_late = margin_figures(block_curves(blocks), ts, td, choice)
-    print("worst capture margin over the 64 edge codes, early/late ps, by data offset")
-    for offset in range(codes.MAX_OFFSET + 1):
-        print(f"  offset {offset:2d}: {worst_early[offset]:6.1f} / {worst_late[offset]:6.1f}")
     for name in codes.SLICERS:
         show(f"slicer_{name}_ts_ps", ts[name][1])
         show(f"slicer_{name}_ts_fastest_ps", ts[name][0])
-    all_td = [value for pair in td.values() for value in pair]
-    show("divider_td_ps", (td["rise"][0] + td["rise"][1] + td["fall"][0] + td["fall"][1]) / 4)
-    show("divider_td_min_ps", min(all_td))
-    show("divider_td_max_ps", max(all_td))
+    small_delay = max(small[capture.SMALL_LEVEL, 1], small[capture.SMALL_LEVEL, -1])
+    ts = dict(ts, **{name: (ts[name][0], max(ts[name][1], small_delay)) for name in ("e90", "e270")})
+    spans = rank2_spans(time, columns, corner.vdd, settled)
+    found, worst_early, worst_late, early = margin_figures(block_curves(blocks), ts, td, flops, spans, choice)
+    print("worst capture margin over the 64 edge codes, early/late ps, by data offset")
+    for offset in range(codes.MAX_OFFSET + 1):
+        print(f"  offset {offset:2d}: {worst_early[offset]:6.1f} / {worst_late[offset]:6.1f}")
+    for name, value in td.items():
+        show(f"divider_td_{name}_min_ps", value[0])
+        show(f"divider_td_{name}_max_ps", value[1])
+    data_td = [value for key in ("rise", "fall") for value in td[key]]
+    show("divider_td_ps", sum(data_td) / 4)
+    show("divider_td_min_ps", min(data_td))
+    show("divider_td_max_ps", max(data_td))
+    for name, (after, before) in spans.items():
+        show(f"rank2_{name}_after_ps", after)
+        show(f"rank2_{name}_before_ps", before)
     for name, value in found.items():
+        show(name, value)
+    differential = columns["v(xlane.slp)"] - columns["v(xlane.sln)"]
+    slope, spread = capture.crossing_statistics(time, differential, UI, settled)
+    show("input_crossing_slope_mv_per_ps", slope * 1e3 * 1e-12)
+    show("input_crossing_spread_ps", spread * 1e12)
+    for name, value in edge_resolution(early, ts, small, step_mv, slope * 1e-12, spread * 1e12).items():
         show(name, value)
     launch_min, launch_max, launches = bus_launch(time, columns, corner.vdd, settled)
     show("bus_launch_min_ps", launch_min)
@@ -413,6 +509,53 @@ def main(arguments=None):
 
     show("lane_cpu_seconds", lane_seconds)
     show("lane_cpu_seconds_per_bit", lane_seconds / LANE_UNITS)
+    cpu.report("lane_bench_cpu_seconds")
+
+
+def shared_lane(corner, top=LANE, store=None):
+    """The lane bench's printed figures at a corner, made once for all the benches of one sign-off run.
+
+    As with the block measurements, the first bench at a corner runs the lane and the others wait
+    on its lock and read its log. Returns the text and the file it was read from, or None when this
+    call made it.
+    """
+    measure.check_corner(corner)
+    folder = Path(store) if store is not None else Path(corner.folder).resolve().parent.parent / LANE_STORE
+    folder.mkdir(parents=True, exist_ok=True)
+    digest = hashlib.sha256((measure.blocks_key(corner) + measure.netlist_text(top)).encode()).hexdigest()[:20]
+    stem = f"{corner.name}_{digest}"
+    path = folder / f"{stem}.log"
+    with open(folder / f"{stem}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            return path.read_text(), path
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            measure_lane(corner, top)
+        partial = folder / f"{stem}.partial"
+        partial.write_text(printed.getvalue())
+        partial.rename(path)
+        return printed.getvalue(), None
+
+
+def lane_figure(text, name):
+    """One `name = value` line of the lane bench's text, as a number."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise RuntimeError(f"lane: expected one line '{name} = value', found {len(found)}")
+    return float(found[0])
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="agarin.lane")
+    parser.add_argument("--top", type=Path, default=LANE, help="netlist of agarin_lane")
+    top = parser.parse_args(arguments).top
+    corner = measure.corner_from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    text, source = shared_lane(corner, top)
+    print(text, end="")
+    if source is not None:
+        print(f"lane: every figure above is read from {source}, made at {corner.name} by another bench of this run")
     cpu.report()
     return 0
 

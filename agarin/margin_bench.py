@@ -24,10 +24,6 @@ SETTLE_WORDS = 8
 WALK_LIMIT = 0.01
 MIN_CAPTURE_PS = 10.0
 
-# late capture margin at the tt corner against the data offset, from the lane's capture table
-# (clean-clone CI run of commit 5bc81b5, schematic); every lower offset keeps more
-TT_LATE_MARGIN_PS = {28: 14.6, 29: 12.9, 30: 11.3, 31: 9.8, 32: 8.2}
-
 # the statistical bathtub is taken this many codes each side of the trained offset, which keeps
 # its phases inside the eye's window of one UI each side of the centre
 MODEL_REACH = 24
@@ -39,7 +35,11 @@ REFERENCE_TIMEOUT = 7
 
 
 def scan_clamp(corner, environment=None):
-    """Offset clamp written for the scan, and the reason for it."""
+    """Offset clamp written for the scan, and the reason for it.
+
+    At tt the clamp is the one the lane bench of this run found from its capture timing (every
+    capture keeps MIN_CAPTURE_PS), narrowed to the logic's reset clamp; elsewhere the reset clamp.
+    """
     environment = os.environ if environment is None else environment
     text = environment.get("AGARIN_MARGIN_CLAMP")
     if text:
@@ -50,11 +50,16 @@ def scan_clamp(corner, environment=None):
         bring_up.clamp_word((low, high))
         return (low, high), "AGARIN_MARGIN_CLAMP, a scan outside CI"
     if corner != "tt":
-        return codes.CLAMP, "the reset clamp, which keeps 10 ps of capture margin at every corner"
-    high = max(offset for offset, margin in TT_LATE_MARGIN_PS.items() if margin >= MIN_CAPTURE_PS)
-    return (codes.CLAMP[0], high), (f"the widest clamp whose late capture margin at tt stays at {MIN_CAPTURE_PS:g} ps "
-                                    f"or more ({TT_LATE_MARGIN_PS[high]:g} ps at offset {high}, "
-                                    f"{TT_LATE_MARGIN_PS[high + 1]:g} ps at {high + 1})")
+        return codes.CLAMP, "the reset clamp"
+    from agarin import lane, measure
+
+    log, source = lane.shared_lane(measure.corner_from_environment(environment))
+    low, high = int(lane.lane_figure(log, "clamp_low")), int(lane.lane_figure(log, "clamp_high"))
+    clamp = (max(low, codes.CLAMP[0]), min(high, codes.CLAMP[1]))
+    where = "run by this bench" if source is None else f"read from {source}"
+    return clamp, (f"the lane bench's capture timing at tt in this run ({where}): every capture keeps "
+                   f"{MIN_CAPTURE_PS:g} ps from offset {low} to {high}, within the reset clamp {codes.CLAMP[0]} "
+                   f"to {codes.CLAMP[1]}")
 
 
 def scan_exponent(environment=None, default=SCAN_EXPONENT):
@@ -157,6 +162,10 @@ def main():
                                trace_every=TRACE_EVERY)
     record, finished = scan_record(scan_folder)
     check_run(result, clamp, exponent, record, finished)
+    print(f"centring_stop_low = {int(result.stop_low)}")
+    print(f"centring_stop_high = {int(result.stop_high)}")
+    for line in result.centring_report(clamp):
+        print(line)
     print(f"trained offset {result.data_offset}, edge code {result.edge_code}, bring-up done at word "
           f"{result.done_word}, scan {result.scan_range[0]} to {result.scan_range[1]} in {result.scan_words} words")
     analyse(blocks, assumptions, result, record, folder, corner, clamp)

@@ -56,6 +56,8 @@ module agarin_logic (
     logic [15:0]        scan_count;
     logic [5:0]         range_low;
     logic [5:0]         range_high;
+    logic               stop_low;
+    logic               stop_high;
     logic [15:0]        integrator_word;
     logic [5:0]         offset;
 
@@ -90,6 +92,8 @@ module agarin_logic (
         .scan_count    (scan_count),
         .range_low     (range_low),
         .range_high    (range_high),
+        .stop_low      (stop_low),
+        .stop_high     (stop_high),
         .integrator    (integrator_word)
     );
 
@@ -289,6 +293,8 @@ module agarin_logic (
         .reference_active (reference_active),
         .range_low        (range_low),
         .range_high       (range_high),
+        .stop_low         (stop_low),
+        .stop_high        (stop_high),
         .count            (scan_count)
     );
 

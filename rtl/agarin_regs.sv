@@ -36,6 +36,8 @@ module agarin_regs (
     input  logic [15:0]        scan_count,
     input  logic [5:0]         range_low,
     input  logic [5:0]         range_high,
+    input  logic               stop_low,
+    input  logic               stop_high,
     input  logic [15:0]        integrator
 );
 
@@ -138,7 +140,7 @@ module agarin_regs (
             MANUAL_OFFSET: read_value = {10'd0, manual_offset};
             OFFSET_CLAMP:  read_value = {2'd0, clamp_high, 2'd0, clamp_low};
             CODES:         read_value = {2'd0, offset, 2'd0, edge_code};
-            STATUS:        read_value = {4'd0, cause, 2'd0, cal_fail, synced, locked, state};
+            STATUS:        read_value = {4'd0, cause, stop_high, stop_low, cal_fail, synced, locked, state};
             ERRORS_LO:     read_value = error_count[15:0];
             ERRORS_HI:     read_value = errors_high;
             SCAN_SETUP:    read_value = {11'd0, dwell_exp};

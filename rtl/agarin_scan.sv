@@ -30,6 +30,8 @@ module agarin_scan #(
     output logic        reference_active,
     output logic [5:0]  range_low,
     output logic [5:0]  range_high,
+    output logic        stop_low,
+    output logic        stop_high,
     output logic [15:0] count
 );
 
@@ -232,6 +234,8 @@ module agarin_scan #(
             written          <= '0;
             range_low        <= '0;
             range_high       <= '0;
+            stop_low         <= 1'b0;
+            stop_high        <= 1'b0;
             done             <= 1'b0;
             pass             <= 1'b0;
             cause            <= CAUSE_NONE;
@@ -257,6 +261,11 @@ module agarin_scan #(
                             measured       <= 1'b0;
                             range_low      <= '0;
                             range_high     <= '0;
+                            // a margin scan keeps the last centring's report
+                            if (!margin) begin
+                                stop_low  <= 1'b0;
+                                stop_high <= 1'b0;
+                            end
                             any_probe      <= 1'b0;
                             any_synced     <= 1'b0;
                             any_timeout    <= 1'b0;
@@ -443,8 +452,10 @@ module agarin_scan #(
                         if (measure_margin) begin
                             result <= home_code;
                         end else begin
-                            result <= 6'(({1'b0, pass_low} + {1'b0, pass_high}) >> 1);
-                            cause  <= any_timeout ? CAUSE_SYNC_TIMEOUT : CAUSE_NONE;
+                            result    <= 6'(({1'b0, pass_low} + {1'b0, pass_high}) >> 1);
+                            cause     <= any_timeout ? CAUSE_SYNC_TIMEOUT : CAUSE_NONE;
+                            stop_low  <= pass_low == clamp_low;
+                            stop_high <= pass_high == ceiling;
                         end
                         walk <= FINAL_MOVE;
                     end

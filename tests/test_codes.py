@@ -113,7 +113,8 @@ def test_non_finite_times_raise():
 # capture margins
 
 TS = {"d0": (30.0, 35.0), "d180": (30.0, 35.0), "e90": (32.0, 40.0), "e270": (32.0, 40.0)}
-TD = {"rise": (14.0, 16.0), "fall": (20.0, 22.0)}
+TD = {"rise": (14.0, 16.0), "fall": (20.0, 22.0), "edge_rise": (11.0, 12.0), "edge_fall": (17.0, 19.0)}
+FLOP = (7.0, 4.0)
 
 
 def ideal_curves(delay=3.0):
@@ -123,76 +124,118 @@ def ideal_curves(delay=3.0):
 
 
 def test_margins_of_ideal_curves_known_answer():
-    early, late = codes.capture_margins(ideal_curves(), TS, TD)
+    early, late = codes.capture_margins(ideal_curves(), TS, TD, FLOP)
 
-    # D0 is taken 62.5 ps + td(fall) after it fires, D180 125 ps + td(rise) after ckd rise
-    assert np.allclose(early["d0"], 62.5 + 20 - 35) and np.allclose(late["d0"], 125 + 30 - 62.5 - 22)
-    assert np.allclose(early["d180"], 125 + 14 - 62.5 - 35) and np.allclose(late["d180"], 62.5 + 125 + 30 - 125 - 16)
+    # each slicer is taken on the next edge of its clock's other phase, 62.5 ps and a td later
+    assert np.allclose(early["d0"], 62.5 + 20 - 35 - 7) and np.allclose(late["d0"], 125 + 30 - 62.5 - 22 - 4)
+    assert np.allclose(early["d180"], 62.5 + 14 - 35 - 7) and np.allclose(late["d180"], 125 + 30 - 62.5 - 16 - 4)
+    assert np.allclose(early["e90"], 62.5 + 11 - 40 - 7) and np.allclose(late["e90"], 125 + 32 - 62.5 - 12 - 4)
+    assert np.allclose(early["e270"], 62.5 + 17 - 40 - 7) and np.allclose(late["e270"], 125 + 32 - 62.5 - 19 - 4)
+    assert early["e90"].shape == (64, 33)
 
-    # E90 fires 62.5 ps less the offset's lag after ckd rise, E270 a half period later
-    lag = np.arange(33) * 125 / 64
-    assert np.allclose(early["e90"], 125 + 14 - (62.5 - lag + 40))
-    assert np.allclose(late["e90"], 62.5 - lag + 125 + 32 - 125 - 16)
-    assert np.allclose(early["e270"], 187.5 + 20 - (125 - lag + 40))
-    assert np.allclose(late["e270"], 125 - lag + 125 + 32 - 187.5 - 22)
+
+def test_setup_and_hold_come_off_the_window_not_the_other_way():
+    early, late = codes.capture_margins(ideal_curves(), TS, TD, (10.0, 1.0))
+    plain_early, plain_late = codes.capture_margins(ideal_curves(), TS, TD, (1.0, 10.0))
+    assert np.allclose(early["d0"] - plain_early["d0"], -9.0)
+    assert np.allclose(late["d0"] - plain_late["d0"], 9.0)
+
+
+@pytest.mark.parametrize("code", [5, 40])
+def test_an_early_edge_fall_sets_the_worst_whichever_code_it_is(code):
+    base = ideal_curves()
+    edge_fall = base.edge_fall.copy()
+    edge_fall[code] = (edge_fall[code] - 4.0) % 125
+    early, late = codes.capture_margins(codes.curves(base.data_rise, base.data_fall, base.edge_rise, edge_fall),
+                                        TS, TD, FLOP)
+    clean_early, clean_late = codes.capture_margins(base, TS, TD, FLOP)
+
+    # E90 of that code fires 4 ps early: 4 ps more time to its capture, E270 4 ps less, at every offset
+    assert np.allclose(early["e90"][code] - clean_early["e90"][code], 4.0)
+    assert np.allclose(early["e270"][code] - clean_early["e270"][code], -4.0)
+    assert np.allclose(np.delete(early["e270"], code, axis=0), np.delete(clean_early["e270"], code, axis=0))
+    worst_early, _ = codes.worst_by_offset(early, late)
+    assert worst_early[0] == pytest.approx(min(62.5 + 17 - 40 - 7 - 4.0, 62.5 + 11 - 40 - 7))
+    even = dict(TD, edge_fall=TD["edge_rise"])
+    early, late = codes.capture_margins(codes.curves(base.data_rise, base.data_fall, base.edge_rise, edge_fall),
+                                        TS, even, FLOP)
+    assert codes.worst_by_offset(early, late)[0][0] == pytest.approx(62.5 + 11 - 40 - 7 - 4.0)
+
+
+def test_duty_error_of_one_data_code_moves_the_data_windows():
+    base = ideal_curves()
+    data_fall = base.data_fall.copy()
+    data_fall[20] = (data_fall[20] + 2.0) % 125
+    early, late = codes.capture_margins(codes.curves(base.data_rise, data_fall, base.edge_rise, base.edge_fall),
+                                        TS, TD, FLOP)
+    hit = (np.arange(64)[:, None] + np.arange(33)[None, :]) % 64 == 20
+    assert np.allclose(early["d180"][hit], 62.5 + 14 - 35 - 7 - 2.0)
+    assert np.allclose(early["d180"][~hit], 62.5 + 14 - 35 - 7)
+    assert np.allclose(early["d0"][hit], 62.5 + 20 - 35 - 7 + 2.0)
+    assert np.allclose(early["e90"], 62.5 + 11 - 40 - 7)
+
+
+def test_edge_lead_follows_the_offset():
+    lead = codes.edge_lead(ideal_curves())
+    assert np.allclose(lead, np.arange(33)[None, :] * 125 / 64)
+    shifted = ideal_curves()
+    edge_rise = (shifted.edge_rise - 3.0) % 125
+    lead = codes.edge_lead(codes.curves(shifted.data_rise, shifted.data_fall, edge_rise, shifted.edge_fall))
+    assert np.allclose(lead, np.arange(33)[None, :] * 125 / 64 + 3.0)
+
+
+def test_retime_margins_known_answer():
+    setup, hold = codes.retime_margins(ideal_curves(), (10.0, 12.0), (30.0, -10.0))
+    lead = np.arange(33)[None, :] * 125 / 64
+    assert np.allclose(setup, 125 - lead - 12 - 30)
+    assert np.allclose(hold, lead + 10 + 10)
+    # the worst setup is at the widest offset and the worst hold at offset 0
+    assert setup[:, 32].max() < setup[:, 0].min() and hold[:, 0].max() < hold[:, 32].min()
+
+
+def test_rank2_margins_move_with_the_lead():
+    lead = np.array([[0.0, 10.0, 40.0]])
+    after, before = codes.rank2_margins(60.0, 120.0, lead, 10.0)
+    assert np.allclose(after, [[50.0, 60.0, 90.0]]) and np.allclose(before, [[130.0, 120.0, 90.0]])
+    with pytest.raises(ValueError):
+        codes.rank2_margins(-1.0, 120.0, lead, 10.0)
+    with pytest.raises(ValueError):
+        codes.rank2_margins(60.0, np.nan, lead, 10.0)
 
 
 def test_clamp_from_both_ends():
-    # E90 early 62.5 + 5 - 60 + 1.953 o keeps 10 ps from offset 2; late 62.5 - 1.953 o + 25 - 30 until 24
-    ts = dict(TS, e90=(25.0, 60.0))
-    td = dict(TD, rise=(5.0, 30.0))
-    early, late = codes.capture_margins(ideal_curves(), ts, td)
-    assert codes.clamp(early, late) == (2, 24)
+    # a retiming hold that needs 3 codes of lead and a setup that runs out past offset 24
+    early, late = codes.capture_margins(ideal_curves(), TS, TD, FLOP)
+    setup, hold = codes.retime_margins(ideal_curves(), (4.0, 40.0), (25.0, 0.0))
+    early["retime"], late["retime"] = setup, hold
+    # hold lead + 4 >= 10 from offset 4 (7.8 ps); setup 125 - lead - 65 >= 10 up to offset 25 (48.8 ps)
+    assert codes.clamp(early, late) == (4, 25)
 
 
 def test_clamp_of_a_closed_centre_raises():
-    early, late = codes.capture_margins(ideal_curves(), dict(TS, e90=(25.0, 60.0)), dict(TD, rise=(5.0, 60.0)))
+    early, late = codes.capture_margins(ideal_curves(), dict(TS, e90=(25.0, 70.0)), TD, FLOP)
     with pytest.raises(ValueError, match="offset 16"):
         codes.clamp(early, late)
 
 
-@pytest.mark.parametrize("code", [5, 40])
-def test_a_late_edge_code_sets_the_worst_whichever_it_is(code):
-    base = ideal_curves()
-    edge_fall = base.edge_fall.copy()
-    edge_fall[code] = (edge_fall[code] - 4.0) % 125
-    early, late = codes.capture_margins(codes.curves(base.data_rise, base.data_fall, base.edge_rise, edge_fall), TS, TD)
-    worst_early, worst_late = codes.worst_by_offset(early, late)
-
-    # E90 of that code fires 4 ps early: 4 ps less late margin at every offset, and only there
-    clean_early, clean_late = codes.capture_margins(base, TS, TD)
-    assert np.allclose(late["e90"][code] - clean_late["e90"][code], -4.0)
-    assert np.allclose(np.delete(late["e90"], code, axis=0), np.delete(clean_late["e90"], code, axis=0))
-    assert worst_late[32] == pytest.approx(min(62.5 - 62.5 + 32 - 16 - 4.0, 62.5 - 62.5 + 32 - 22))
-
-
-def test_duty_error_of_one_data_code_moves_the_d180_window():
-    base = ideal_curves()
-    data_fall = base.data_fall.copy()
-    data_fall[20] = (data_fall[20] + 2.0) % 125
-    early, late = codes.capture_margins(codes.curves(base.data_rise, data_fall, base.edge_rise, base.edge_fall), TS, TD)
-    offsets = np.arange(33)
-    hit = (np.arange(64)[:, None] + offsets[None, :]) % 64 == 20
-    assert np.allclose(early["d180"][hit], 125 + 14 - 62.5 - 35 - 2.0)
-    assert np.allclose(early["d180"][~hit], 125 + 14 - 62.5 - 35)
-    assert np.allclose(early["d0"][hit], 62.5 + 20 - 35 + 2.0)
-
-
-@pytest.mark.parametrize("ts, td", [
-    ({k: v for k, v in TS.items() if k != "e270"}, TD),
-    (dict(TS, d0=(35.0, 30.0)), TD),
-    (dict(TS, d0=(-1.0, 30.0)), TD),
-    (TS, {"rise": (14.0, 16.0)}),
-    (TS, dict(TD, fall=(np.nan, 22.0))),
+@pytest.mark.parametrize("ts, td, flop", [
+    ({k: v for k, v in TS.items() if k != "e270"}, TD, FLOP),
+    (dict(TS, d0=(35.0, 30.0)), TD, FLOP),
+    (dict(TS, d0=(-1.0, 30.0)), TD, FLOP),
+    (TS, {k: v for k, v in TD.items() if k != "edge_fall"}, FLOP),
+    (TS, dict(TD, fall=(np.nan, 22.0)), FLOP),
+    (TS, TD, (5.0, -6.0)),
+    (TS, TD, (np.nan, 3.0)),
+    (TS, TD, "setup"),
 ])
-def test_garbled_delays_raise(ts, td):
+def test_garbled_delays_raise(ts, td, flop):
     with pytest.raises(ValueError):
-        codes.capture_margins(ideal_curves(), ts, td)
+        codes.capture_margins(ideal_curves(), ts, td, flop)
 
 
 def test_offsets_outside_the_range_raise():
     with pytest.raises(ValueError):
-        codes.capture_margins(ideal_curves(), TS, TD, offsets=[16, 33])
-    early, late = codes.capture_margins(ideal_curves(), TS, TD, offsets=range(0, 16))
+        codes.capture_margins(ideal_curves(), TS, TD, FLOP, offsets=[16, 33])
+    early, late = codes.capture_margins(ideal_curves(), TS, TD, FLOP, offsets=range(0, 16))
     with pytest.raises(ValueError):
         codes.clamp(early, late, offsets=range(0, 16))

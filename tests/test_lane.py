@@ -228,7 +228,8 @@ def steps(time, ups, downs):
     return VDD * wave
 
 
-def margin_columns(ts_up=35e-12, ts_down=31e-12, td=(15e-12, 17e-12, 20e-12, 22e-12), lag=31.25e-12, skew=0.0):
+def margin_columns(ts_up=35e-12, ts_down=31e-12, td=(15e-12, 17e-12, 20e-12, 22e-12), lag=31.25e-12, skew=0.0,
+                   edge_td=(11e-12, 12e-12, 13e-12, 14e-12)):
     """Clocks, slicer outputs and divider phases whose delays are known exactly.
 
     The complements ckdb and ckeb rise skew after ckd and cke fall, and D180, E90 and the ck4q
@@ -252,6 +253,11 @@ def margin_columns(ts_up=35e-12, ts_down=31e-12, td=(15e-12, 17e-12, 20e-12, 22e
     columns["v(xlane.ck4ib)"] = steps(time, rise[1::2] + td_ib, rise[2::2] + td_i)
     columns["v(xlane.ck4q)"] = steps(time, data_bar[::2] + td_q, data_bar[1::2] + td_qb)
     columns["v(xlane.ck4qb)"] = steps(time, data_bar[1::2] + td_qb, data_bar[2::2] + td_q)
+    td_e, td_eb, td_eq, td_eqb = edge_td
+    columns["v(xlane.ck4e)"] = steps(time, edge_rise[::2] + td_e, edge_rise[1::2] + td_eb)
+    columns["v(xlane.ck4eb)"] = steps(time, edge_rise[1::2] + td_eb, edge_rise[2::2] + td_e)
+    columns["v(xlane.ck4eq)"] = steps(time, edge_bar[::2] + td_eq, edge_bar[1::2] + td_eqb)
+    columns["v(xlane.ck4eqb)"] = steps(time, edge_bar[1::2] + td_eqb, edge_bar[2::2] + td_eq)
     return time, columns
 
 
@@ -262,6 +268,17 @@ def test_capture_timing_known_delays():
         assert ts[name] == pytest.approx((31.0, 35.0), abs=0.05)
     assert td["rise"] == pytest.approx((15.0, 17.0), abs=0.05)
     assert td["fall"] == pytest.approx((20.0, 22.0), abs=0.05)
+    assert td["edge_rise"] == pytest.approx((11.0, 12.0), abs=0.05)
+    assert td["edge_fall"] == pytest.approx((13.0, 14.0), abs=0.05)
+
+
+def test_capture_timing_times_the_edge_phases_from_the_edge_clock():
+    # the edge divider's phases follow cke, so moving cke against ckd must not move their td
+    for lag in (10e-12, 50e-12):
+        time, columns = margin_columns(lag=lag, edge_td=(18e-12, 19e-12, 9e-12, 10e-12))
+        ts, td = lane.capture_timing(time, columns, VDD, 0.3e-9)
+        assert td["edge_rise"] == pytest.approx((18.0, 19.0), abs=0.05)
+        assert td["edge_fall"] == pytest.approx((9.0, 10.0), abs=0.05)
 
 
 def test_capture_timing_keeps_the_phases_apart():
@@ -350,3 +367,30 @@ def test_bus_launch_needs_a_clock_and_a_bus():
     del columns["v(q7)"]
     with pytest.raises(KeyError):
         lane.bus_launch(time, columns, VDD, 0.3e-9)
+
+
+# the lane's figures shared between the benches of a run
+
+def test_shared_lane_measures_once_and_is_read_after(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+
+    calls = []
+
+    def fake_measure(corner, top):
+        calls.append(corner.name)
+        print("clamp_low = 1")
+        print("clamp_high = 31")
+
+    monkeypatch.setattr(lane, "measure_lane", fake_measure)
+    monkeypatch.setattr(lane.measure, "check_corner", lambda corner: None)
+    monkeypatch.setattr(lane.measure, "blocks_key", lambda corner: corner.name)
+    top = tmp_path / "top.spice"
+    top.write_text("* comment\n.subckt agarin_lane\n.ends\n")
+    corner = SimpleNamespace(name="tt", folder=tmp_path / "spec" / "lane" / "tt")
+    text, source = lane.shared_lane(corner, top, store=tmp_path / "store")
+    assert source is None and calls == ["tt"]
+    again, source = lane.shared_lane(corner, top, store=tmp_path / "store")
+    assert again == text and source is not None and calls == ["tt"]
+    assert lane.lane_figure(again, "clamp_high") == 31.0
+    with pytest.raises(RuntimeError):
+        lane.lane_figure(again, "clamp_middle")

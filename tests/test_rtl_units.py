@@ -336,6 +336,15 @@ def test_bring_up_centres_a_skewed_eye(tmp_path):
     assert (figures["state"], figures["locked"], figures["cal_fail"]) == ("3", "1", "0")
     assert 6 <= int(figures["offset"]) <= 10
     assert figures["errors"] == "0"
+    # the low side passes down to the clamp's end 0, the high side fails before 32
+    assert (figures["stop_low"], figures["stop_high"]) == ("1", "0")
+
+
+def test_centring_reports_both_ends_of_a_narrow_clamp(tmp_path):
+    figures = lane(tmp_path, 20000, noise=6, gains="0a42", seed=5, clamp="140c")
+    assert (figures["state"], figures["locked"], figures["cal_fail"]) == ("3", "1", "0")
+    assert (figures["stop_low"], figures["stop_high"]) == ("1", "1")
+    assert int(figures["offset"]) == 16
 
 
 def test_bring_up_tracks_200_ppm(tmp_path):

@@ -114,6 +114,18 @@ C {lab_pin.sym} 900 1200 0 1 {name=l77 lab=ck2b}
 C {lab_pin.sym} 700 1140 0 0 {name=l78 lab=rstb}
 C {lab_pin.sym} 900 1220 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 900 1240 0 1 {name=l80 lab=vss}
+C {agarin_ediv.sym} 800 1500 0 0 {name=xediv}
+C {lab_pin.sym} 700 1500 0 0 {name=l201 lab=cke}
+C {lab_pin.sym} 700 1520 0 0 {name=l202 lab=ckeb}
+C {lab_pin.sym} 700 1540 0 0 {name=l203 lab=ck4i}
+C {lab_pin.sym} 700 1560 0 0 {name=l204 lab=ck4ib}
+C {lab_pin.sym} 900 1500 0 1 {name=l205 lab=ck4e}
+C {lab_pin.sym} 900 1520 0 1 {name=l206 lab=ck4eb}
+C {lab_pin.sym} 900 1540 0 1 {name=l207 lab=ck4eq}
+C {lab_pin.sym} 900 1560 0 1 {name=l208 lab=ck4eqb}
+C {lab_pin.sym} 900 1580 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 900 1600 0 1 {name=l210 lab=vss}
+T {edge divider: the data divider's ck4i and ck4ib retimed on cke, so the edge captures move with the edge clock and only the 2 GHz rank sees the data offset} 700 1440 0 0 0.25 0.25 {}
 C {agarin_demux.sym} 1300 -200 0 0 {name=xdmd0}
 C {lab_pin.sym} 1200 -200 0 0 {name=l81 lab=d0}
 C {lab_pin.sym} 1200 -180 0 0 {name=l82 lab=ck4qb}
@@ -126,14 +138,14 @@ C {lab_pin.sym} 1400 -160 0 1 {name=l88 lab=vss}
 T {D0 captured on ck4q and ck4qb rise, the phases from ckd fall} 1200 -350 0 0 0.25 0.25 {}
 C {agarin_demux.sym} 1300 100 0 0 {name=xdme90}
 C {lab_pin.sym} 1200 100 0 0 {name=l89 lab=e90}
-C {lab_pin.sym} 1200 120 0 0 {name=l90 lab=ck4i}
-C {lab_pin.sym} 1200 140 0 0 {name=l91 lab=ck4ib}
+C {lab_pin.sym} 1200 120 0 0 {name=l90 lab=ck4e}
+C {lab_pin.sym} 1200 140 0 0 {name=l91 lab=ck4eb}
 C {lab_pin.sym} 1200 160 0 0 {name=l92 lab=ck2}
 C {lab_pin.sym} 1200 180 0 0 {name=l93 lab=ck2b}
 C {lab_pin.sym} 1400 100 0 1 {name=l94 lab=q[7:4]}
 C {lab_pin.sym} 1400 120 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1400 140 0 1 {name=l96 lab=vss}
-T {E90 captured on ck4ib and ck4i rise, the phases from ckd rise} 1200 -50 0 0 0.25 0.25 {}
+T {E90 captured on ck4eb and ck4e rise, the phases from cke rise, so its window does not move with the data offset} 1200 -50 0 0 0.25 0.25 {}
 C {agarin_demux.sym} 1300 400 0 0 {name=xdmd180}
 C {lab_pin.sym} 1200 400 0 0 {name=l97 lab=d180}
 C {lab_pin.sym} 1200 420 0 0 {name=l98 lab=ck4i}
@@ -146,14 +158,14 @@ C {lab_pin.sym} 1400 440 0 1 {name=l104 lab=vss}
 T {D180 captured on ck4ib and ck4i rise, the phases from ckd rise} 1200 250 0 0 0.25 0.25 {}
 C {agarin_demux.sym} 1300 700 0 0 {name=xdme270}
 C {lab_pin.sym} 1200 700 0 0 {name=l105 lab=e270}
-C {lab_pin.sym} 1200 720 0 0 {name=l106 lab=ck4qb}
-C {lab_pin.sym} 1200 740 0 0 {name=l107 lab=ck4q}
+C {lab_pin.sym} 1200 720 0 0 {name=l106 lab=ck4eqb}
+C {lab_pin.sym} 1200 740 0 0 {name=l107 lab=ck4eq}
 C {lab_pin.sym} 1200 760 0 0 {name=l108 lab=ck2}
 C {lab_pin.sym} 1200 780 0 0 {name=l109 lab=ck2b}
 C {lab_pin.sym} 1400 700 0 1 {name=l110 lab=q[15:12]}
 C {lab_pin.sym} 1400 720 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1400 740 0 1 {name=l112 lab=vss}
-T {E270 captured on ck4qb and ck4q rise; ck4 = ck4qb keeps the ck2 rank clear of its first-rank change} 1200 550 0 0 0.25 0.25 {}
+T {E270 captured on ck4eqb and ck4eq rise, the phases from cke fall; ck4 = ck4eqb keeps the ck2 rank clear of its first-rank change} 1200 550 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -400 0 0 {name=p113 lab=padp}
 C {iopin.sym} -400 -370 0 0 {name=p114 lab=padn}
 C {ipin.sym} -400 -340 0 0 {name=p115 lab=ckip}

@@ -14,7 +14,7 @@ cp -r xschem "$work/tree/"
 if [ "$name" != base ]; then
   patch -p1 -d "$work/tree" < "studies/capture_timing/attempts/$name.patch"
 fi
-for cell in term ctle slicer pi div demux bias ckbuf lane; do
+for cell in term ctle slicer pi div ediv demux bias ckbuf lane; do
   python3 scripts/netlist.py "$work/tree/xschem/agarin_$cell.sch" --out "$work/netlist" --cwire 0.15f
 done
 

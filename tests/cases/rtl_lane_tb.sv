@@ -198,6 +198,8 @@ module rtl_lane_tb;
         $display("synced = %0d", value[4]);
         $display("cal_fail = %0d", value[5]);
         $display("cause = %0d", value[11:8]);
+        $display("stop_low = %0d", value[6]);
+        $display("stop_high = %0d", value[7]);
         read_register(6'h04, value);
         $display("edge_code = %0d", value[5:0]);
         $display("offset = %0d", value[13:8]);
