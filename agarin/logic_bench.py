@@ -41,7 +41,7 @@ END_CODE_BER = (0.10, 0.50)
 # to three words, rounded up) and one code for the spread of the crossing it tracks
 DRIFT_LINE_CODES = 3
 
-RESET_VALUES = {"CONTROL": 0x0001, "GAINS": 0x0C42, "MANUAL_OFFSET": 16, "OFFSET_CLAMP": 0x1C00,
+RESET_VALUES = {"CONTROL": 0x0001, "GAINS": 0x0C42, "MANUAL_OFFSET": 16, "OFFSET_CLAMP": 0x2000,
                 "SCAN_SETUP": 16, "SCAN_INDEX": 0}
 
 DEFAULT_KP = 2

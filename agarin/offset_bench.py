@@ -30,9 +30,9 @@ SHIFT_ROUNDS = 3
 HYSTERESIS = 0.002
 LADDER = 8
 
-# data offsets at which the neighbours fire, the ends of the clamp's 0 to 30 codes, where E270 fires
+# data offsets at which the neighbours fire, the ends of the clamp's 0 to 32 codes, where E270 fires
 # with D0 or E90 a few picoseconds after it, and None for the neighbours held in precharge
-OFFSETS = (0, 30)
+OFFSETS = (0, 32)
 IDLE = None
 
 # The kickback shift is a paired difference on the first SHIFT_SEEDS seeds at each offset and idle, so

@@ -8,8 +8,8 @@ import numpy as np
 from agarin import bench_slicer, cpu
 from agarin.bench_slicer import SLICERS, corner_vdd, slowest, transition_times
 
-# the ends of the clamp's 0 to 30 codes, the nominal offset of 16 and the points between
-OFFSETS = (0, 8, 16, 24, 30)
+# the ends of the clamp's 0 to 32 codes, the nominal offset of 16 and the points between
+OFFSETS = (0, 8, 16, 24, 32)
 LEVEL = 0.02
 SMALL_LEVEL = 0.001
 SMALL_SPAN = 0.008

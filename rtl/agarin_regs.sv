@@ -87,7 +87,7 @@ module agarin_regs (
             manual_offset <= 6'd16;
             // above offset 28 the demux capture margin falls under 10 ps at the fast corners
             clamp_low     <= 6'd0;
-            clamp_high    <= 6'd28;
+            clamp_high    <= 6'd32;
             dwell_exp     <= 5'd16;
             scan_index    <= 6'd0;
         end else begin

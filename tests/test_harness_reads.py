@@ -38,7 +38,7 @@ def session(build, folder, read_words):
 
 def test_back_to_back_reads_get_their_own_values(build, tmp_path):
     at_reset, written, after_write = session(build, tmp_path, 1)
-    assert at_reset == {"CONTROL": 0x0001, "GAINS": 0x0C42, "OFFSET_CLAMP": 0x1C00, "MANUAL_OFFSET": 16,
+    assert at_reset == {"CONTROL": 0x0001, "GAINS": 0x0C42, "OFFSET_CLAMP": 0x2000, "MANUAL_OFFSET": 16,
                         "SCAN_SETUP": 16, "SCAN_INDEX": 0}
     assert written == {"MANUAL_OFFSET": 0x2A, "OFFSET_CLAMP": 0x1D03, "GAINS": 0x0A31, "SCAN_SETUP": 5, "SCAN_INDEX": 7}
     assert after_write == {"MANUAL_OFFSET": 0x15, "SCAN_INDEX": 7}
@@ -47,7 +47,7 @@ def test_back_to_back_reads_get_their_own_values(build, tmp_path):
 def test_reads_taken_a_word_late_get_the_next_address(build, tmp_path):
     at_reset, written, after_write = session(build, tmp_path, 2)
     # each value is that of the address given after it
-    assert at_reset["CONTROL"] == 0x0C42 and at_reset["GAINS"] == 0x1C00
+    assert at_reset["CONTROL"] == 0x0C42 and at_reset["GAINS"] == 0x2000
     assert written["MANUAL_OFFSET"] == 0x1D03 and written["OFFSET_CLAMP"] == 0x0A31
 
 

@@ -248,19 +248,19 @@ def test_register_case_passes():
 
 def test_register_case_takes_the_clamp_end_as_a_stop():
     assert verdict(logic_bench.register_port, scan_result([0] * 27 + [90], 0, 27)) == []
-    assert verdict(logic_bench.register_port, scan_result([40] + [0] * 26, 2, 28)) == []
+    assert verdict(logic_bench.register_port, scan_result([40] + [0] * 30, 2, 32)) == []
 
 
-def test_register_case_stopping_at_32_is_past_the_clamp():
-    faults = verdict(logic_bench.register_port, scan_result([40] + [0] * 30, 2, 32))
-    assert faults == ["the scan stopped at 32 above a code that passes", "the scan ran outside the clamp 0 to 28"]
+def test_register_case_stopping_at_33_is_past_the_clamp():
+    faults = verdict(logic_bench.register_port, scan_result([40] + [0] * 31, 2, 33))
+    assert faults == ["the scan stopped at 33 above a code that passes", "the scan ran outside the clamp 0 to 32"]
 
 
 def test_register_case_needs_the_clamp_written():
     result = scan_result([40] + [0] * 25 + [90], 2, 28)
-    result.reads["OFFSET_CLAMP"] = 0x2000
+    result.reads["OFFSET_CLAMP"] = 0x1C00
     faults = verdict(logic_bench.register_port, result)
-    assert faults == ["OFFSET_CLAMP reads 0 to 32, not the clamp written"]
+    assert faults == ["OFFSET_CLAMP reads 0 to 28, not the clamp written"]
 
 
 def test_register_case_reset_value_of_the_clamp():
