@@ -529,13 +529,26 @@ def shared_lane(corner, top=LANE, store=None):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if path.is_file():
             return path.read_text(), path
-        printed = io.StringIO()
+        printed = Tee(sys.stdout)
         with contextlib.redirect_stdout(printed):
             measure_lane(corner, top)
         partial = folder / f"{stem}.partial"
         partial.write_text(printed.getvalue())
         partial.rename(path)
         return printed.getvalue(), None
+
+
+class Tee(io.StringIO):
+    """Keeps what is printed and passes it on, so a long run shows its figures as they come."""
+
+    def __init__(self, through):
+        super().__init__()
+        self.through = through
+
+    def write(self, text):
+        self.through.write(text)
+        self.through.flush()
+        return super().write(text)
 
 
 def lane_figure(text, name):
@@ -553,8 +566,8 @@ def main(arguments=None):
     corner = measure.corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     text, source = shared_lane(corner, top)
-    print(text, end="")
     if source is not None:
+        print(text, end="")
         print(f"lane: every figure above is read from {source}, made at {corner.name} by another bench of this run")
     cpu.report()
     return 0
