@@ -4,14 +4,14 @@ agarin_ediv retiming flop: setup and hold at its ck4ib pin by bisection
 * The flop is fe of the edge divider (ck4ib through four inverters, sampled on
 * ckp rise, output e4), so the figures include the input delay. A pass is the
 * right value at e4 100 ps after the edge with clock-to-q within 10% of its
-* value for data that settled 80 ps early. Setup is the smallest time from
+* value for data that settled 100 ps early. Setup is the smallest time from
 * ck4ib to ckp that passes, hold the smallest time from ckp to ck4ib that passes.
 
 .include header.spice
 .include agarin_ediv.spice
 .include agarin_demux.spice
 
-.param tx=-80p pol=1 hold=0
+.param tx=-100p pol=1 hold=0
 
 vsup vdd 0 {vdd}
 
@@ -53,13 +53,13 @@ foreach kind 0 1
     alterparam pol = $p
     alterparam hold = $kind
     if $kind = 0
-      alterparam tx = -80p
-      set start = -80e-12
+      alterparam tx = -100p
+      set start = -100e-12
       set limit_bad = 20e-12
     else
       alterparam tx = 60p
       set start = 60e-12
-      set limit_bad = -45e-12
+      set limit_bad = -85e-12
     end
     set good = $start
     set bad = $limit_bad
