@@ -186,7 +186,7 @@ def retime_margins(clock_curves, td_rise, flop, offsets=range(MAX_OFFSET + 1)):
     """Setup and hold margins (ps) of the edge divider's flops that take ck4i and ck4ib on cke rise.
 
     td_rise is the data divider's (fastest, slowest) delay from ckd rise to ck4i and ck4ib, and flop
-    the (setup, hold) of the edge divider's flop at its ck4ib pin. The sample comes edge_lead before
+    the (setup, hold) of the edge divider's flop at its input pin. The sample comes edge_lead before
     a ckd rise, after the change of the rise before it and before the change of that rise.
     """
     fast, slow = check_delays({"rise": td_rise}, ("rise",), "td")["rise"]

@@ -201,7 +201,7 @@ Capture margins that left out the flops and moved with the offset
    The capture margins ran from one 50 % crossing to the next, but the first-rank flop needs 8.8 ps of setup and 4.6 ps of hold at tt with junction areas (``setup_hold`` deck, this design's netlists), and the edge slicers' delay in them was the slowest of a few dozen lane decisions, while an edge slicer samples at the crossing. The edge slicers were captured on the data divider's phases, so their windows moved with the data offset. Taking setup and hold off would have left tt's late margin at offset 30 near 7.5 ps, so the logic's clamp would have ended near 28, next to the margin scan's high bathtub edge at 27.8 codes. The edge slicers' first demux rank now runs on ``agarin_ediv``, which retimes the data divider's ck4i and ck4ib on cke and ckeb, so each slicer is captured a half period after it fires on its own clock. The capture margins take off each corner's setup and hold, measured in the lane bench's run, and the edge slicers' delay 1 mV past their threshold. Only the edge divider's retiming flops and the 2 GHz rank still see the offset. At tt the worst first-rank margins are 23.9 ps early (E90 and E270) and 67.8 ps late, the retiming keeps 18.2 ps of setup at offset 32 and 21.5 ps of hold at offset 0, and the clamp widens to 0 to 32 (``signoff sim`` of ``lane`` at commit 90dc81f, schematic, 141 bits).
 
 Edge divider's setup and hold search stopped at its limit
-   The first edge divider had two inverters at its inputs. Its setup and hold deck gave 22.8 ps of setup and -0.8 ps of hold at the ck4ib pin at tt, which with the data divider's td of about 9 ps leaves under 10 ps of hold at offset 0 and about 30 ps of setup at offset 32, so two more inverters went in. The setup and hold deck, copied from the demux's, then reported that its hold bisection found no boundary, because with 20 ps of input delay the flop still takes the right value when the data returns 20 ps before the clock, the deck's assumed failing point. At ss_hot it still ran out with -45 ps. The edge divider's deck searches from -100 ps to +20 ps for setup and from +60 ps to -85 ps for hold, the shortest data pulse its source can make, and finds 33.8 ps and -11.7 ps at its ck4ib pin at tt.
+   The first edge divider had two inverters at its inputs. Its setup and hold deck gave 22.8 ps of setup and -0.8 ps of hold at the ck4ib pin at tt, which with the data divider's td of about 9 ps leaves under 10 ps of hold at offset 0 and about 30 ps of setup at offset 32, so two more inverters went in. With four, the lanes at ss_cold and ss_hot gave the flop 41.9 and 48.7 ps of setup at its pin, which leaves about 1 ps of setup at offset 32 at ss_hot, because the inverters slow down with the corner while the window does not. Three inverters, with a 4-fin stage-1 pull-up in the flop, give 24.8 ps of setup and -8.1 ps of hold at tt, 34.7 and -13.2 ps at ss_hot and 18.1 and -5.4 ps at ff_cold (the deck at each corner on this design's netlists), about 14 ps of setup at ss_hot and 12 ps of hold at ff_cold at the ends of the offset range. The setup and hold deck, copied from the demux's, then reported that its hold bisection found no boundary, because with 20 ps of input delay the flop still takes the right value when the data returns 20 ps before the clock, the deck's assumed failing point. At ss_hot it still ran out with -45 ps. The edge divider's deck searches from -100 ps to +20 ps for setup and from +60 ps to -85 ps for hold, the shortest data pulse its source can make, and finds 33.8 ps and -11.7 ps at its ck4ib pin at tt.
 
 Two-flop ring with two stable states
    A divider whose two flops sample each other locks at both high or both low if the two reset releases fall in different ckd cycles. This was seen on paper before simulation. fi is a self-toggling divider and fib its copy.

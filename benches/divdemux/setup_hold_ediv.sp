@@ -1,11 +1,12 @@
-agarin_ediv retiming flop: setup and hold at its ck4ib pin by bisection
+agarin_ediv retiming flop: setup and hold at its ck4i pin by bisection
 * run in a folder that holds header.spice (corner), agarin_ediv.spice and agarin_demux.spice
 *
-* The flop is fe of the edge divider (ck4ib through four inverters, sampled on
-* ckp rise, output e4), so the figures include the input delay. A pass is the
-* right value at e4 100 ps after the edge with clock-to-q within 10% of its
-* value for data that settled 100 ps early. Setup is the smallest time from
-* ck4ib to ckp that passes, hold the smallest time from ckp to ck4ib that passes.
+* The flop is fe of the edge divider (ck4i through three inverters, sampled
+* on ckp rise, output e4), so the figures include the input delay. ck4i moves
+* to the complement of pol. A pass is the right value at e4 100 ps after the
+* edge with clock-to-q within 10% of its value for data that settled 100 ps
+* early. Setup is the smallest time from ck4i to ckp that passes, hold the
+* smallest time from ckp to ck4i that passes.
 
 .include header.spice
 .include agarin_ediv.spice
@@ -31,14 +32,14 @@ Nb2n ck4b ckb_n 0 0 nmos_lvt nfin=10 l=20n adej=4.59e-15 asej=5.67e-15 pdej=2.7e
 * setup run: to pol at 600 ps + tx; hold run: to pol at 500 ps, back at 600 ps + tx
 .param vnew={pol * vdd} vold={(1 - pol) * vdd}
 .param t1={hold > 0.5 ? 500p : 600p + tx} t2={hold > 0.5 ? 600p + tx : 2n}
-vd d_src 0 pwl(0 {vold} {t1} {vold} {t1 + 10p} {vnew} {t2} {vnew} {t2 + 10p} {vold})
-* the divider's pin inverter drives ck4ib
+vd d_src 0 pwl(0 {vdd - vold} {t1} {vdd - vold} {t1 + 10p} {vdd - vnew} {t2} {vdd - vnew} {t2 + 10p} {vdd - vold})
+* the divider's pin inverter drives ck4i
 Nd1p d_n d_src vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 Nd1n d_n d_src 0 0 nmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 Nd2p d d_n vdd vdd pmos_lvt nfin=14 l=20n adej=7.0308e-15 asej=7.0308e-15 pdej=4.536e-07 psej=4.536e-07
 Nd2n d d_n 0 0 nmos_lvt nfin=14 l=20n adej=7.0308e-15 asej=7.0308e-15 pdej=4.536e-07 psej=4.536e-07
 
-xe ck4 ck4b 0 d e0 e1 e2 e3 vdd 0 agarin_ediv
+xe ck4 ck4b d 0 e0 e1 e2 e3 vdd 0 agarin_ediv
 * ck4e drives one demux in the lane
 xl dl e0 e1 0 0 l3 l2 l1 l0 vdd 0 agarin_demux
 vdl dl 0 0
