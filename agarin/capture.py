@@ -8,7 +8,7 @@ from agarin import bench_slicer, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# setup and hold decks: the demux's first-rank flop, and the edge divider's flop at its ck4ib pin
+# setup and hold decks: the demux's first-rank flop, and the edge divider's flop at its input pin
 FLOP_DECKS = {"demux": ROOT / "benches" / "divdemux" / "setup_hold.sp",
               "ediv": ROOT / "benches" / "divdemux" / "setup_hold_ediv.sp"}
 
