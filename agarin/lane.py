@@ -358,7 +358,11 @@ def margin_figures(clock_curves, ts, td, flops, spans, choice, clamp=codes.CLAMP
     worst_early, worst_late = codes.worst_by_offset(early, late)
     rank2_early, rank2_late = codes.worst_by_offset({k: v[0] for k, v in rank2.items()}, {k: v[1] for k, v in rank2.items()})
     both = dict(early, **{f"rank2_{k}": v[0] for k, v in rank2.items()})
-    low, high = codes.clamp(both, dict(late, **{f"rank2_{k}": v[1] for k, v in rank2.items()}), offsets)
+    try:
+        low, high = codes.clamp(both, dict(late, **{f"rank2_{k}": v[1] for k, v in rank2.items()}), offsets)
+    except ValueError as error:
+        print(f"no clamp keeps every capture's margin at this corner: {error}")
+        low = high = -1
     inside = slice(clamp[0], clamp[1] + 1)
     trained = {name: (early[name][choice.edge_code, choice.data_offset], late[name][choice.edge_code, choice.data_offset])
                for name in early}
@@ -477,8 +481,10 @@ def measure_lane(corner, top):
     for name in codes.SLICERS:
         show(f"slicer_{name}_ts_ps", ts[name][1])
         show(f"slicer_{name}_ts_fastest_ps", ts[name][0])
+    # an edge slicer samples at the crossing, so its slowest lane decision is a draw from the metastable
+    # tail; its margins take the delay 1 mV past its threshold, and the tail below is a probability
     small_delay = max(small[capture.SMALL_LEVEL, 1], small[capture.SMALL_LEVEL, -1])
-    ts = dict(ts, **{name: (ts[name][0], max(ts[name][1], small_delay)) for name in ("e90", "e270")})
+    ts = dict(ts, **{name: (ts[name][0], small_delay) for name in ("e90", "e270")})
     spans = rank2_spans(time, columns, corner.vdd, settled)
     found, worst_early, worst_late, early = margin_figures(block_curves(blocks), ts, td, flops, spans, choice)
     print("worst capture margin over the 64 edge codes, early/late ps, by data offset")
