@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from agarin import clocks, pi_code, spice
+from agarin import clocks, pi_code, reset_state, spice
 from agarin.spice import SpiceError
 from agarin.finfet import with_junctions
 
@@ -164,11 +164,26 @@ def buffer_lines(header, netlists, stop, interpolator_biases):
     return lines
 
 
-def run_lines(saved, lets, vectors, nodesets, stop, data_file, step):
+def start_lines(netlists, loads, clocks):
+    """The loads' TSPC storage nodes and slicer latches at their reset state, so that no node needs a shunt.
+
+    The interpolator outputs sit low at the operating point, and the divider runs (rstb on vddload).
+    """
+    instances = [line for load in loads for line in load.splitlines() if line[:1] in "Xx"]
+    if not instances:
+        return []
+    text = "\n".join(Path(netlist).read_text() for netlist in netlists)
+    levels = {"vddload": 1, **{net: 0 for pair in clocks for net in pair}}
+    state = reset_state.start_state(text, instances, levels, clocks)
+    return ["* start: TSPC storage nodes and slicer SR latch outputs at their reset state by .ic, the other "
+            "flop nodes by .nodeset, for the interpolator outputs low at t = 0"] + state.lines()
+
+
+def run_lines(saved, lets, vectors, nodesets, stop, data_file, step, start=()):
     # start the operating point with each output latch in one state, because the search from no guess
     # failed at ff_cold on a netlist one gate connection away from this one
     lines = [f".save {' '.join(saved)}", f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p",
-             ".option method=gear rshunt=1e7", f".nodeset {' '.join(nodesets)}", "",
+             ".option method=gear", f".nodeset {' '.join(nodesets)}", *start, "",
              ".control", "set wr_singlescale", "set wr_vecnames", "run"]
     lines += [f"let {name} = {value}" for name, value in lets]
     lines += [f"wrdata {data_file} {' '.join(vectors)}", f"echo {spice.DONE}", ".endc", ".end", ""]
@@ -191,7 +206,8 @@ def code_deck(header, netlists, load, codes, change_times, stop, data_file, outp
     lines += ["", "* clock loads", load.strip(), ""]
     probes = [f"v({output})" for output in outputs] + ["v(vdd)", "i(vdd)"]
     lines += run_lines(probes + list(TAIL_VECTORS[:-1]) + [TAIL_VDSAT], [("tail_vdsat", TAIL_VDSAT)],
-                       probes + list(TAIL_VECTORS), ["v(ckp)=0", "v(ckn)={vdd}"], stop, data_file, step)
+                       probes + list(TAIL_VECTORS), ["v(ckp)=0", "v(ckn)={vdd}"], stop, data_file, step,
+                       start_lines(netlists, [load], [outputs]))
     return "\n".join(lines)
 
 
@@ -224,7 +240,8 @@ def curves_deck(header, netlists, codes, change_times, stop, data_file, cell="ag
         lets.append((tails[-1], tail_vdsat(instance)))
         vectors += probes + list(tails)
         nodesets += [f"v({positive})=0", f"v({negative})={{vdd}}"]
-    lines += [""] + run_lines(saved, lets, vectors, nodesets, stop, data_file, step)
+    start = start_lines(netlists, loads.values(), [LANE[name][1:3] for name in LANE])
+    lines += [""] + run_lines(saved, lets, vectors, nodesets, stop, data_file, step, start)
     return "\n".join(lines)
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from agarin import bits, clocks, codes, cpu, energy, eye, measure, pi_code, prbs, spice, transmitter, waveform
+from agarin import bits, clocks, codes, cpu, energy, eye, measure, pi_code, prbs, reset_state, spice, transmitter, waveform
 from agarin.finfet import with_junctions
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,12 +25,12 @@ BRING_UP_SEED = 7
 BRING_UP_WORDS = 60_000
 BLOCK_WORKERS = 3
 
-# A TSPC storage node has no DC path, so the operating point needs rshunt. Its current into the
-# channel's RX-side nodes flows from vcm through the termination and pulls the pad common mode
-# down (0.29 V instead of 0.49 V at tt with 10 Mohm). 300 Mohm costs about 11 mV; the hot corners
-# do not converge above 100 Mohm, which costs about 30 mV there.
-RSHUNT = {"ss_hot": 1e8, "ff_hot": 1e8}
-RSHUNT_DEFAULT = 3e8
+# The interpolators' output chains are AC-coupled and self-biased, so at the operating point their
+# outputs do not follow the bench clocks. They sit low there (0.2 to 7 mV at the five corners of the
+# CI run with rshunt), and the TSPC start is worked out for that and for rstb low. run_lane checks
+# the interpolator outputs at t = 0 and fails if they start high.
+START_LEVELS = {"vdd": 1, "rstb": 0, "xlane.ckd": 0, "xlane.ckdb": 0, "xlane.cke": 0, "xlane.ckeb": 0}
+START_CLOCKS = [("xlane.ckd", "xlane.ckdb"), ("xlane.cke", "xlane.ckeb")]
 
 # realigned bus: q[i] of the lane is (kind, serial slot within the 8-UI word); E270's q[0] is the
 # edge after the previous word's last data bit, so its slot is -1
@@ -55,10 +55,10 @@ UPPER_TAILS = (("p", "n6", "sp", "mid_n3"), ("n", "n7", "sn", "mid_n4"))
 UPPER_VDSAT = [f"ctle_upper_vdsat_{side}" for side, *_ in UPPER_TAILS]
 
 
-def control(stop, data, vectors, rshunt, step=1e-12):
+def control(stop, data, vectors, step=1e-12):
     saved = " ".join(f"@n.xlane.xctle.{device}[vdssat]" for _, device, *_ in UPPER_TAILS)
     derived = [f"let ctle_upper_vdsat_{side} = @n.xlane.xctle.{device}[vdssat]" for side, device, *_ in UPPER_TAILS]
-    return [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p", f".option method=gear rshunt={rshunt:g}",
+    return [f".tran {step * 1e12:g}p {stop * 1e12:.3f}p 0 {step * 1e12:g}p", ".option method=gear",
             ".control", f"save all {saved}", "run", *derived, f"wrdata {data} {' '.join(vectors)}",
             f"echo {spice.DONE}", ".endc", ".end", ""]
 
@@ -87,7 +87,8 @@ def lane_deck(corner, sent, choice, stop, top=LANE):
     release = RESET_RELEASE * 1e12
     lines += [f"Vrstb rstb_source 0 PWL(0 0 {release:.1f}p 0 {release + 20:.1f}p {{vdd}})",
               f"Rrstb rstb_source rstb {CODE_RESISTANCE:g}", ""]
-    lines += ["Xlane " + " ".join(LANE_PORTS) + " agarin_lane", ""]
+    instance = "Xlane " + " ".join(LANE_PORTS) + " agarin_lane"
+    lines += [instance, ""]
 
     # the logic's capture flops, as their input inverters
     for k in range(16):
@@ -100,8 +101,25 @@ def lane_deck(corner, sent, choice, stop, top=LANE):
                 "v(xlane.xctle.mid_n3)", "v(xlane.xctle.mid_n4)", *UPPER_VDSAT, "v(xlane.vcm)", "v(ckip)", "v(xlane.ckd)", "v(xlane.ckdb)", "v(xlane.cke)", "v(xlane.ckeb)"]
                + [f"v(xlane.{name})" for name in ("ck4i", "ck4ib", "ck4q", "ck4qb", "d0", "e90", "d180", "e270")]
                + [f"v(q{k})" for k in range(16)])
-    rshunt = RSHUNT.get(corner.name, RSHUNT_DEFAULT)
-    return lines + control(stop, "lane.txt", vectors, rshunt), vectors
+    lines += start_lines(corner, top, instance) + [""]
+    return lines + control(stop, "lane.txt", vectors), vectors
+
+
+def start_lines(corner, top, instance):
+    """The TSPC storage nodes and slicer latches at their reset state, so that no node needs a shunt."""
+    text = "\n".join(Path(path).read_text() for path in (corner.netlist, top))
+    state = reset_state.start_state(text, [instance], START_LEVELS, START_CLOCKS)
+    return ["* start: TSPC storage nodes and slicer SR latch outputs at their reset state by .ic, the other "
+            "flop nodes by .nodeset, for rstb low and the interpolator outputs low at t = 0"] + state.lines()
+
+
+def check_start(columns, vdd):
+    """The interpolator outputs must start at the levels that the TSPC start was worked out for."""
+    for net in [net for pair in START_CLOCKS for net in pair]:
+        value = float(columns[f"v({net})"][0])
+        if (value > vdd / 2) != bool(START_LEVELS[net]):
+            raise RuntimeError(f"lane: {net} starts at {value:.3f} V, but the TSPC start takes it "
+                               f"{'high' if START_LEVELS[net] else 'low'}")
 
 
 def rising(time, wave, level):
@@ -142,7 +160,9 @@ def run_lane(corner, choice, top=LANE):
     deck, vectors = lane_deck(corner, sent, choice, stop, top)
     spice.run("\n".join(deck), folder, "lane")
     time, values = waveform.read_wrdata(folder / "lane.txt", stop, vectors=len(vectors))
-    return sent, time, {name: values[:, index] for index, name in enumerate(vectors)}
+    columns = {name: values[:, index] for index, name in enumerate(vectors)}
+    check_start(columns, corner.vdd)
+    return sent, time, columns
 
 
 def aligned(stream, first):

@@ -146,7 +146,8 @@ def test_generator_replaces_wrong_values_and_refuses_what_it_cannot_read():
 def corner(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text(".param vdd=0.7\n")
-    netlist.write_text("* cells\n")
+    # the lane and curve decks work out their TSPC start from the cells, so the built netlists stand in
+    netlist.write_text("\n".join(path.read_text() for path in sorted((ROOT / "build" / "netlist").glob("agarin_*.spice"))))
     return Corner("tt", 0.7, header, netlist, tmp_path)
 
 

@@ -12,6 +12,8 @@ CARD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngsp
 PERIOD = 125e-12
 CODE = PERIOD / 64
 ROOT = Path(__file__).resolve().parent.parent
+# the decks work out their TSPC start from the cells
+NETLISTS = [ROOT / "build" / "netlist" / f"agarin_{cell}.spice" for cell in ("pi", "slicer", "div", "bias", "ckbuf")]
 
 
 def ideal(offset=17e-12):
@@ -260,7 +262,7 @@ def test_log_without_a_clean_end_raises(log):
 def test_deck_ends_with_the_runner_marker():
     _, edge_load = bench_pi.pi_loads(None)
     changes, ends = bench_pi.schedule(2)
-    deck = bench_pi.code_deck("corner.spice", ["agarin_pi.spice"], edge_load, [0, 1], changes,
+    deck = bench_pi.code_deck("corner.spice", NETLISTS, edge_load, [0, 1], changes,
                               ends[-1] + 5e-12, "pi_curve.data")
     assert deck.splitlines()[0].startswith("agarin_pi curve")
     assert f"echo {spice.DONE}" in deck
@@ -277,7 +279,7 @@ def test_deck_ends_with_the_runner_marker():
 def test_the_other_interpolator_sits_on_the_buffer_at_code_8():
     _, edge_load = bench_pi.pi_loads(None)
     changes, ends = bench_pi.schedule(2)
-    deck = bench_pi.code_deck("corner.spice", ["agarin_pi.spice"], edge_load, [0, 1], changes,
+    deck = bench_pi.code_deck("corner.spice", NETLISTS, edge_load, [0, 1], changes,
                               ends[-1] + 5e-12, "pi_curve.data")
     other = [line for line in deck.splitlines() if line.startswith("Xother ")]
     assert len(other) == 1
@@ -449,7 +451,7 @@ def test_curve_without_tail_vectors_fails(tmp_path, monkeypatch):
 
 def curves_deck():
     changes, ends = bench_pi.schedule(2)
-    return bench_pi.curves_deck("corner.spice", ["agarin_pi.spice"], [0, 1], changes, ends[-1] + 5e-12,
+    return bench_pi.curves_deck("corner.spice", NETLISTS, [0, 1], changes, ends[-1] + 5e-12,
                                 "pi_curves.data")
 
 
@@ -514,7 +516,7 @@ def fake_curves_run(drop=None, garble=None):
 
 def test_both_curves_are_read_from_the_one_run(tmp_path, monkeypatch):
     monkeypatch.setattr(bench_pi.spice, "run", fake_curves_run())
-    curves = bench_pi.pi_curves(tmp_path / "corner.spice", [], tmp_path, codes=[0, 1])
+    curves = bench_pi.pi_curves(tmp_path / "corner.spice", NETLISTS, tmp_path, codes=[0, 1])
     assert list(curves) == ["data", "edge"]
     data, edge = curves["data"], curves["edge"]
     assert data.arrivals["ckp"] == pytest.approx([10e-12, 10e-12], abs=0.05e-12)
@@ -532,14 +534,14 @@ def test_a_missing_vector_of_either_curve_fails(tmp_path, monkeypatch, vector):
     monkeypatch.setattr(bench_pi.spice, "run", fake_curves_run(drop=vector))
     curve = "data" if "pid" in vector or vector.startswith("v(ckd") else "edge"
     with pytest.raises(bench_pi.SpiceError, match=rf"{curve} interpolator, no vector {re.escape(vector)}"):
-        bench_pi.pi_curves(tmp_path / "corner.spice", [], tmp_path, codes=[0, 1])
+        bench_pi.pi_curves(tmp_path / "corner.spice", NETLISTS, tmp_path, codes=[0, 1])
 
 
 @pytest.mark.parametrize("vector", ["v(ckdb)", "v(cke)"])
 def test_a_garbled_vector_of_either_curve_fails(tmp_path, monkeypatch, vector):
     monkeypatch.setattr(bench_pi.spice, "run", fake_curves_run(garble=vector))
     with pytest.raises(bench_pi.SpiceError, match="garbled"):
-        bench_pi.pi_curves(tmp_path / "corner.spice", [], tmp_path, codes=[0, 1])
+        bench_pi.pi_curves(tmp_path / "corner.spice", NETLISTS, tmp_path, codes=[0, 1])
 
 
 def test_a_stopped_clock_of_either_curve_names_it(tmp_path, monkeypatch):
@@ -560,7 +562,7 @@ def test_a_stopped_clock_of_either_curve_names_it(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench_pi.spice, "run", stopped)
     with pytest.raises(bench_pi.SpiceError, match="edge interpolator, ckp rise, code 1"):
-        bench_pi.pi_curves(tmp_path / "corner.spice", [], tmp_path, codes=[0, 1])
+        bench_pi.pi_curves(tmp_path / "corner.spice", NETLISTS, tmp_path, codes=[0, 1])
 
 
 def test_spread_is_the_farthest_timed_crossing_from_the_mean():
