@@ -345,7 +345,11 @@ def main(arguments=None):
 
     text = "\n".join(path.read_text() for path in args.netlists)
     clocks = [tuple(item.split(":")) if ":" in item else (item, None) for item in args.clock]
-    state = start_state(text, args.instance, pairs(args.level), clocks)
+    try:
+        state = start_state(text, args.instance, pairs(args.level), clocks)
+    except ResetStateError as error:
+        print(f"agarin.reset_state: {error}", file=sys.stderr)
+        return 1
     print("\n".join(state.lines(args.high)))
     return 0
 

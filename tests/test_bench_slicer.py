@@ -168,7 +168,9 @@ INPUT_FALL = 564.0
 
 
 def run_resolve(folder, qmode, tfast=80, tslow=95, cmratio=2.0):
-    body = RESOLVE_DECK.read_text().splitlines()[1:]
+    # the stand-ins have no TSPC nodes, so the deck's start lines are left out
+    body = [line for line in RESOLVE_DECK.read_text().splitlines()[1:]
+            if not line.startswith((".ic ", ".nodeset ", "+ v("))]
     text = ["resolve deck on stand-in cells", f".include {CARD}", ".temp 25",
             f".param vdd=0.7 rscale=1 cscale=1 qmode={qmode} tfast={tfast}p tslow={tslow}p cmratio={cmratio}",
             f".include {STANDINS}", *body, ""]

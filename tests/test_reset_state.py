@@ -125,3 +125,25 @@ def test_lane_checks_the_interpolator_levels_at_t0(level):
             lane.check_start(columns, 0.7)
     else:
         lane.check_start(columns, 0.7)
+
+
+RESOLVE_DECK = ROOT / "benches" / "slicer" / "slicer_resolve.sp"
+
+
+def start_block(text):
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith(".ic "))
+    last = next(index for index in range(first, len(lines)) if not lines[index].strip())
+    return lines[first:last]
+
+
+@pytest.mark.skipif(not (NETLIST / "agarin_div.spice").is_file(), reason="make netlist first")
+def test_resolve_deck_start_matches_the_generator():
+    text = RESOLVE_DECK.read_text()
+    instances = [line for line in text.splitlines()
+                 if line.startswith("x") and line.split()[-1] in ("agarin_slicer", "agarin_div", "agarin_demux")]
+    assert len(instances) == 5
+    cells = "\n".join((NETLIST / f"agarin_{name}.spice").read_text() for name in ("slicer", "div", "demux"))
+    found = reset_state.start_state(cells, instances, {"vdd": 1, "ckd": 0, "ckdb": 1}, [("ckd", "ckdb")])
+    assert start_block(text) == found.lines()
+    assert "rshunt" not in text

@@ -54,12 +54,43 @@ xdiv ckd ckdb ck4i ck4ib ck4q ck4qb ck2 ck2b vdd vdd 0 agarin_div
 xdmd0 d0 ck4qb ck4q ck2 ck2b qd0_3 qd0_2 qd0_1 qd0_0 vdd 0 agarin_demux
 xdmd180 d180 ck4i ck4ib ck2 ck2b qd180_3 qd180_2 qd180_1 qd180_0 vdd 0 agarin_demux
 
-* the tspc storage nodes need a dc path at the operating point
-.option method=gear rshunt=1e7
+* start: the TSPC storage nodes and slicer SR latch outputs at their state at t = 0 (ckd low, ckdb high,
+* divider running) by .ic, the other flop nodes by .nodeset. Written by python -m agarin.reset_state on the
+* three netlists with these five instances, --level vdd=1 --level ckd=0 --level ckdb=1 --clock ckd:ckdb;
+* a test compares them with the generator's lines.
+.ic v(d0)=0 v(d0b)={vdd} v(d180)=0 v(d180b)={vdd} v(xdiv.f2_a)={vdd} v(xdiv.f2_y)=0
++ v(xdiv.f2b_x)=0 v(xdiv.f2b_y)={vdd} v(xdiv.fi_qn)=0 v(xdiv.fib_c)=0 v(xdiv.fib_qn)={vdd} v(xdiv.fq_a)=0
++ v(xdiv.fq_y)={vdd} v(xdiv.fqb_x)={vdd} v(xdmd0.fa_qn)={vdd} v(xdmd0.fb2_qn)={vdd} v(xdmd0.fb_x)={vdd} v(xdmd0.ff2_x)={vdd}
++ v(xdmd0.ff3_x)={vdd} v(xdmd0.fo0_x)={vdd} v(xdmd0.fo1_x)={vdd} v(xdmd0.fr0_qn)={vdd} v(xdmd0.fr1_qn)={vdd} v(xdmd180.fa_x)={vdd}
++ v(xdmd180.fb2_x)={vdd} v(xdmd180.fb_qn)={vdd} v(xdmd180.ff2_x)={vdd} v(xdmd180.ff3_x)={vdd} v(xdmd180.fo0_x)={vdd} v(xdmd180.fo1_x)={vdd}
++ v(xdmd180.fr0_qn)={vdd} v(xdmd180.fr1_qn)={vdd}
+.nodeset v(xdiv.f2_c)=0 v(xdiv.f2_e)={vdd} v(xdiv.f2_qn)={vdd} v(xdiv.f2_x)=0 v(xdiv.f2b_a)={vdd} v(xdiv.f2b_c)=0
++ v(xdiv.f2b_e)=0 v(xdiv.f2b_qn)=0 v(xdiv.fi_a)={vdd} v(xdiv.fi_b)=0 v(xdiv.fi_c)={vdd} v(xdiv.fi_e)=0
++ v(xdiv.fi_x)={vdd} v(xdiv.fi_y)={vdd} v(xdiv.fib_a)=0 v(xdiv.fib_e)=0 v(xdiv.fib_x)=0 v(xdiv.fib_y)={vdd}
++ v(xdiv.fq_c)=0 v(xdiv.fq_e)=0 v(xdiv.fq_qn)=0 v(xdiv.fq_x)=0 v(xdiv.fqb_a)={vdd} v(xdiv.fqb_c)=0
++ v(xdiv.fqb_e)={vdd} v(xdiv.fqb_qn)={vdd} v(xdiv.fqb_y)=0 v(xdmd0.fa_a)={vdd} v(xdmd0.fa_c)={vdd} v(xdmd0.fa_e)=0
++ v(xdmd0.fa_x)={vdd} v(xdmd0.fa_y)={vdd} v(xdmd0.fb2_a)={vdd} v(xdmd0.fb2_c)={vdd} v(xdmd0.fb2_e)=0 v(xdmd0.fb2_x)={vdd}
++ v(xdmd0.fb2_y)={vdd} v(xdmd0.fb_a)={vdd} v(xdmd0.fb_c)=0 v(xdmd0.fb_e)={vdd} v(xdmd0.fb_qn)={vdd} v(xdmd0.fb_y)=0
++ v(xdmd0.ff2_a)={vdd} v(xdmd0.ff2_c)=0 v(xdmd0.ff2_e)={vdd} v(xdmd0.ff2_qn)={vdd} v(xdmd0.ff2_y)=0 v(xdmd0.ff3_a)={vdd}
++ v(xdmd0.ff3_c)=0 v(xdmd0.ff3_e)={vdd} v(xdmd0.ff3_qn)={vdd} v(xdmd0.ff3_y)=0 v(xdmd0.fo0_a)={vdd} v(xdmd0.fo0_c)=0
++ v(xdmd0.fo0_e)={vdd} v(xdmd0.fo0_qn)={vdd} v(xdmd0.fo0_y)=0 v(xdmd0.fo1_a)={vdd} v(xdmd0.fo1_c)=0 v(xdmd0.fo1_e)={vdd}
++ v(xdmd0.fo1_qn)={vdd} v(xdmd0.fo1_y)=0 v(xdmd0.fr0_a)={vdd} v(xdmd0.fr0_c)={vdd} v(xdmd0.fr0_e)=0 v(xdmd0.fr0_x)={vdd}
++ v(xdmd0.fr0_y)={vdd} v(xdmd0.fr1_a)={vdd} v(xdmd0.fr1_c)={vdd} v(xdmd0.fr1_e)=0 v(xdmd0.fr1_x)={vdd} v(xdmd0.fr1_y)={vdd}
++ v(xdmd180.fa_a)={vdd} v(xdmd180.fa_c)=0 v(xdmd180.fa_e)={vdd} v(xdmd180.fa_qn)={vdd} v(xdmd180.fa_y)=0 v(xdmd180.fb2_a)={vdd}
++ v(xdmd180.fb2_c)=0 v(xdmd180.fb2_e)={vdd} v(xdmd180.fb2_qn)={vdd} v(xdmd180.fb2_y)=0 v(xdmd180.fb_a)={vdd} v(xdmd180.fb_c)={vdd}
++ v(xdmd180.fb_e)=0 v(xdmd180.fb_x)={vdd} v(xdmd180.fb_y)={vdd} v(xdmd180.ff2_a)={vdd} v(xdmd180.ff2_c)=0 v(xdmd180.ff2_e)={vdd}
++ v(xdmd180.ff2_qn)={vdd} v(xdmd180.ff2_y)=0 v(xdmd180.ff3_a)={vdd} v(xdmd180.ff3_c)=0 v(xdmd180.ff3_e)={vdd} v(xdmd180.ff3_qn)={vdd}
++ v(xdmd180.ff3_y)=0 v(xdmd180.fo0_a)={vdd} v(xdmd180.fo0_c)=0 v(xdmd180.fo0_e)={vdd} v(xdmd180.fo0_qn)={vdd} v(xdmd180.fo0_y)=0
++ v(xdmd180.fo1_a)={vdd} v(xdmd180.fo1_c)=0 v(xdmd180.fo1_e)={vdd} v(xdmd180.fo1_qn)={vdd} v(xdmd180.fo1_y)=0 v(xdmd180.fr0_a)={vdd}
++ v(xdmd180.fr0_c)={vdd} v(xdmd180.fr0_e)=0 v(xdmd180.fr0_x)={vdd} v(xdmd180.fr0_y)={vdd} v(xdmd180.fr1_a)={vdd} v(xdmd180.fr1_c)={vdd}
++ v(xdmd180.fr1_e)=0 v(xdmd180.fr1_x)={vdd} v(xdmd180.fr1_y)={vdd}
 
+.option method=gear
+
+* .ic holds only at a transient's operating point, so the common mode comes from a one-step transient
 .control
-op
-let cm_v = (v(outp) + v(outn))/2
+tran 1p 1p
+let cm_v = (v(outp)[0] + v(outn)[0])/2
 alter vcm dc = cm_v
 echo "ctle_out_cm_v = $&cm_v"
 
