@@ -1,9 +1,4 @@
-"""Start values of the TSPC flops and slicer SR latches, worked out at switch level from the netlist.
-
-A TSPC storage node has no DC path at the operating point, so a deck that keeps its operating point
-fixes those nodes with .ic at the value they hold in reset, and gives the nodes that the circuit
-drives at t = 0 as .nodeset only.
-"""
+"""Reset state of the TSPC flops and slicer SR latches under a deck's instances, as .ic and .nodeset lines."""
 import argparse
 import re
 import sys
@@ -99,37 +94,31 @@ def flops(cell):
 
 
 def sr_latches(cell):
-    """Cross-coupled NAND2 pairs, each net pulled down by a two-device stack to the nmos bulk."""
+    """Cross-coupled NAND2 pairs: each net pulled up by a pmos gated by the other and pulled down by a
+    two-nmos stack whose upper device the other gates."""
     by_net = defaultdict(list)
     for switch in cell.transistors:
         by_net[switch.drain].append(switch)
         if switch.source != switch.drain:
             by_net[switch.source].append(switch)
 
+    def far_end(switch, net):
+        return switch.source if switch.drain == net else switch.drain
+
     def stack_to_ground(net, gate):
         for first in by_net[net]:
             if first.kind != "n" or first.gate != gate:
                 continue
-            middle = first.source if first.drain == net else first.drain
+            middle = far_end(first, net)
             rest = [switch for switch in by_net[middle] if switch is not first]
-            if len(rest) == 1 and rest[0].kind == "n":
-                far = rest[0].source if rest[0].drain == middle else rest[0].drain
-                if far == rest[0].bulk and far != middle:
-                    return True
+            if len(rest) == 1 and rest[0].kind == "n" and far_end(rest[0], middle) == rest[0].bulk != middle:
+                return True
         return False
 
-    def pulls_up(net, gate):
-        return any(switch.kind == "p" and switch.gate == gate and net in (switch.drain, switch.source)
-                   and switch.bulk in (switch.drain, switch.source) for switch in by_net[net])
-
-    nets = sorted(by_net)
-    pairs = []
-    for index, one in enumerate(nets):
-        for other in nets[index + 1:]:
-            if (pulls_up(one, other) and pulls_up(other, one) and stack_to_ground(one, other)
-                    and stack_to_ground(other, one)):
-                pairs.append(order_latch(cell, one, other))
-    return pairs
+    pull_ups = {(net, switch.gate) for switch in cell.transistors if switch.kind == "p"
+                for net in (switch.drain, switch.source) if far_end(switch, net) == switch.bulk != net}
+    return sorted({order_latch(cell, one, other) for one, other in pull_ups
+                   if (other, one) in pull_ups and stack_to_ground(one, other) and stack_to_ground(other, one)})
 
 
 def order_latch(cell, one, other):
@@ -274,6 +263,11 @@ def start_state(text, instances, levels, clocks):
     A divider without reset takes its phase from that start, and a flop whose clock stops in reset keeps
     it. The clocks then toggle CYCLES times with every other input at its t = 0 level, and stop at their
     t = 0 levels. A flop net left unknown fails.
+
+    For a flop that has taken data d this gives the usual TSPC state: x = !d, y high while the clock is
+    low and !x while it is high, and qn = !d. A node that no conducting path reaches at t = 0 (qn with
+    the clock low, x with the clock high and d low) keeps its level from the other phase and goes
+    into .ic, and the driven ones into .nodeset.
     """
     switches, found_flops, latches = flatten(parse_cells(text), instances)
     network = Network(switches)

@@ -187,7 +187,7 @@ The first lane's netlists, its clean-clone sign-off run and the tt waveforms wer
 Review after the first full pass
 --------------------------------
 
-Once every part existed, the whole design was read again: a clean-clone sign-off run, the schematics and their flattened netlists, the benches, and the RTL with a Yosys synthesis and an OpenSTA run at the slow corner. The logic, model and budget findings that the logic's restructuring answers are below. PL-1, AN-1, AN-3, AN-4 and PR-3 are answered by the junction areas, the clock buffer and the four-slicer benches, in the last rows. The other analog findings of the same review (AN-2, AN-5, PR-1, PR-4) and the model's MD-1, MD-3 and MD-4 belong to work that is not done yet and stand on the pending list.
+Once every part existed, the whole design was read again: a clean-clone sign-off run, the schematics and their flattened netlists, the benches, and the RTL with a Yosys synthesis and an OpenSTA run at the slow corner. The logic, model and budget findings that the logic's restructuring answers are below. PL-1, AN-1, AN-3, AN-4 and PR-3 are answered by the junction areas, the clock buffer and the four-slicer benches, and AN-5 and PR-4 by the lane's start from the reset state, in the last rows. The other analog findings of the same review (AN-2, PR-1) and the model's MD-1, MD-3 and MD-4 belong to work that is not done yet and stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +263,13 @@ Once every part existed, the whole design was read again: a clean-clone sign-off
      - medium
      - The four-slicer benches and the small-input delay came first, and the slicer was sized once against resolve, offset and that delay together, on patched copies (``make slicer-sizing``): tails of 10, 14, 16 and 20 fins, a 14-fin tail with 24-fin latch NMOS, and 8-fin SR latch NMOS. The 16-fin tail was taken, and the input pair kept its 64 fins.
      - ``slicer_resolve``, ``slicer_offset`` and E90's small-input delay at both slow corners, the sizing study's runs in doc/failures.rst (Slicer), and ``studies/test_slicer_sizing.py``.
+   * - AN-5
+     - The lane found its operating point only with rshunt on every node, chosen by corner name (100 Mohm at ss_hot and ff_hot, 300 Mohm elsewhere), which pulled the pad common mode low, and at the crossing ss_low_rc_hot the lane never started.
+     - high
+     - No node carries a shunt. The lane keeps its operating point and starts every TSPC flop and slicer SR latch in its reset state, worked out at switch level from the netlists for rstb low and the interpolator outputs low at t = 0: the nodes without a DC path and the latch outputs by .ic, the other flop nodes by .nodeset. The interpolator curve decks and the slicer resolve deck start the same way. ``make lane-crossed`` runs the lane at every crossed corner of the study that is not locked.
+     - ``tests/test_reset_state.py`` (a small netlist with a known answer at both clock levels, a flop behind a toggle on the same clock, garbled and missing netlists, the lane deck without rshunt, the resolve deck's start against the generator), the lane at tt and ss_hot at commit 8697310 and 6a2078f, and the lane at ss_low_rc_hot in doc/lane_crossed.rst. The other seven crossings are not run yet and stand on the pending list.
+   * - PR-4
+     - A supply ramp cannot start the lane, because the channel's 100 nF coupling capacitors charge through the vcm divider with a time constant of about 1.3 ms.
+     - medium
+     - The lane keeps its operating point, with the TSPC storage nodes at their reset state (AN-5).
+     - As AN-5.
