@@ -91,8 +91,7 @@ class Corner:
 def lane_corner(tmp_path):
     corner = Corner(tmp_path)
     corner.header.write_text("* header\n")
-    cells = [NETLIST / f"agarin_{name}.spice" for name in ("term", "ctle", "slicer", "pi", "div", "demux", "bias",
-                                                            "ckbuf")]
+    cells = [path for path in sorted(NETLIST.glob("agarin_*.spice")) if path.name != "agarin_lane.spice"]
     corner.netlist.write_text("\n".join(path.read_text() for path in cells))
     return corner
 
