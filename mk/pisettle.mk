@@ -19,7 +19,7 @@ wireload-pi-screen: venv
 	    --cwire $(WIRELOAD_CWIRE) > /dev/null || { failed="$$failed $$name"; continue; }; \
 	  for corner in ss_cold ss_hot; do \
 	    echo "wireload-pi-screen: $$name at $$corner"; \
-	    $(PYTHON) studies/wire_load/pi_settle.py build/wireload/sim/pi/$$corner/spec/pi/$$corner --vdd 0.665 --screen \
+	    $(PYTHON) studies/wire_load/pi_settle.py build/wireload/sim/pi/$$corner/spec/pi/$$corner --screen \
 	      --pi $(PI_SCREEN)/$$name/netlist/agarin_pi.spice --out $(PI_SCREEN)/$$name/$$corner \
 	      > $(PI_SCREEN)/$$name/$$corner.log 2>&1 || failed="$$failed $$name/$$corner"; \
 	    grep -h "screen_worst_move_ps\|cpu_seconds" $(PI_SCREEN)/$$name/$$corner.log; \

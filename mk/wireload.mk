@@ -59,16 +59,15 @@ wireload-table: venv $(WIRELOAD)/base/values.csv
 wireload-test: venv
 	$(PYTHON) -m pytest -q studies/wire_load
 
-# the interpolator's settling at ss_cold with the base wire load put back on chosen nets (about 200 CPU
-# seconds), and the worst timed move over the whole slow-corner curves of the study and of the base run
-WIRELOAD_BASE_LANE ?= $(dir $(WIRELOAD_BASE))lane
+# the interpolator's settling over its first codes at ss_cold with the base wire load put back on chosen
+# nets, and the worst settle of every edge over the whole slow-corner curves of the study and of the base run
+WIRELOAD_BASE_PI ?= $(dir $(WIRELOAD_BASE))pi
 
 wireload-pi-settle: venv
-	$(PYTHON) studies/wire_load/pi_settle.py $(WIRELOAD)/sim/lane/ss_cold/spec/lane/ss_cold --vdd 0.665 \
+	$(PYTHON) studies/wire_load/pi_settle.py $(WIRELOAD)/sim/pi/ss_cold/spec/pi/ss_cold \
 	  --out $(WIRELOAD)/pi_settle/ss_cold --curves \
-	  $(WIRELOAD)/sim/lane/ss_cold/spec/lane/ss_cold/pi_data/pi_curve.data \
-	  $(WIRELOAD)/sim/lane/ss_hot/spec/lane/ss_hot/pi_data/pi_curve.data \
-	  $(WIRELOAD_BASE_LANE)/ss_cold/pi_data/pi_curve.data $(WIRELOAD_BASE_LANE)/ss_hot/pi_data/pi_curve.data
+	  $(WIRELOAD)/sim/pi/ss_cold/spec/pi/ss_cold $(WIRELOAD)/sim/pi/ss_hot/spec/pi/ss_hot \
+	  $(WIRELOAD_BASE_PI)/ss_cold $(WIRELOAD_BASE_PI)/ss_hot
 
 # the margin bench again on the blocks of the study's margin run, printing the phases of its pooled
 # comparison (about 15 CPU minutes of RTL and model, no ngspice)

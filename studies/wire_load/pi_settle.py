@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""Interpolator settling after one-code steps, with the doubled wire load taken back off chosen nets,
-and the curve bench's timing on two code windows for a candidate interpolator netlist."""
+"""Interpolator settling at the pi bench's curves, with wire load taken back off chosen nets or a candidate block."""
 import argparse
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -15,12 +13,14 @@ if str(ROOT) not in sys.path:
 
 from agarin import bench_pi, cpu, spice  # noqa: E402
 
-CODES = 5
-# the study's curves and screens held each code three cycles, the curve bench's dwell at the time
+# the study's runs and screens hold each code three cycles, as the sign-off does
 DWELL_CYCLES = 3
 STUDY_WIRE = "0.30f"
 BASE_WIRE = "0.15f"
 CONVERTER = {"ap", "bp", "cp", "dp", "an", "bn", "cn", "dn", "ckp", "ckn"}
+
+# the load variants step through the first codes, which hold the quadrant change from code 0 to 1
+FIRST_CODES = list(range(5))
 
 # nets of agarin_pi put back to the base wire load; None is every net of every cell
 VARIANTS = {
@@ -33,8 +33,8 @@ VARIANTS = {
 }
 WIRE = re.compile(r"^(Cwire_\d+\s+(\S+)\s+0\s+\{)(\S+)(\s*\*cscale\}.*)$")
 
-# screen windows: the worst timed moves sit just after the quadrant changes at codes 0 and 32, and
-# each window is entered from code 0 and jumps, so its first codes only settle that jump
+# screen windows: the worst codes follow the quadrant changes at codes 0 and 32, and each window is
+# entered from code 0 and jumps, so its first codes only settle that jump
 WINDOWS = {"wrap": [0] + list(range(52, 64)) + [0, 1, 2, 3], "middle": [0] + list(range(22, 36))}
 JUMP_CODES = 4
 
@@ -59,71 +59,6 @@ def cells_with(text, keep):
     return "\n".join(out) + "\n"
 
 
-def short_deck(deck, stop):
-    """The curve deck cut to the first codes, saving ckp only."""
-    lines = []
-    for line in deck.splitlines():
-        if line.startswith(".include") and line.endswith("header.spice"):
-            line = ".include header.spice"
-        elif line.startswith(".include") and line.endswith("cells.spice"):
-            line = ".include cells.spice"
-        elif line.startswith(".save"):
-            line = ".save v(ckp)"
-        elif line.startswith(".tran"):
-            line = f".tran 1p {stop * 1e12:.1f}p 0 1p"
-        elif line.startswith("wrdata"):
-            line = "wrdata settle.data v(ckp)"
-        elif line.startswith("echo"):
-            line = f"echo {spice.DONE}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def timed_moves(path, stop, vdd, codes=CODES):
-    """Move of the ckp rise between the two timed cycles of each code, and its last arrival in the period (ps)."""
-    names = path.read_text().split("\n", 1)[0].split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or names[:2] != ["time", "v(ckp)"] or data[-1, 0] < stop - 10e-12:
-        raise spice.SpiceError(f"pi_settle: {path} does not hold ckp up to {stop * 1e12:.0f} ps")
-    rises = bench_pi.crossings(data[:, 0], data[:, 1], vdd / 2, True)
-    _, ends = bench_pi.schedule(bench_pi.pi_code.CODES, dwell_cycles=DWELL_CYCLES)
-    moves, arrivals, start = [], [], -np.inf
-    for end in ends[:codes]:
-        held = rises[(rises > start) & (rises <= end)]
-        if len(held) < 2:
-            raise spice.SpiceError(f"pi_settle: fewer than two ckp rises before {end * 1e12:.1f} ps")
-        moves.append(float(bench_pi.wrapped(held[-1] - held[-2]) * 1e12))
-        arrivals.append(float(np.mod(held[-1], bench_pi.PERIOD) * 1e12))
-        start = end
-    return moves, arrivals
-
-
-def edge_moves(path, vdd, count, skip=0):
-    """Worst move (ps) between the two timed rises or falls of any code after the first skip, and its index,
-    for each output edge of a curve deck that stepped through count codes."""
-    _, ends = bench_pi.schedule(count, dwell_cycles=DWELL_CYCLES)
-    waves = bench_pi.read_waveforms(path, ends[-1] + 5e-12)
-    worst = {}
-    for output in bench_pi.OUTPUTS:
-        for rising in (True, False):
-            events = np.sort(bench_pi.crossings(waves["time"], waves[f"v({output})"], vdd / 2, rising))
-            moves, start = [], -np.inf
-            for end in ends:
-                held = events[(events > start) & (events <= end)]
-                if len(held) < 2:
-                    raise spice.SpiceError(f"pi_settle: {path}: fewer than two {output} edges before {end * 1e12:.1f} ps")
-                moves.append(abs(float(bench_pi.wrapped(held[-1] - held[-2]))) * 1e12)
-                start = end
-            timed = moves[skip:]
-            worst[f"{output}_{'rise' if rising else 'fall'}"] = (max(timed), skip + int(np.argmax(timed)))
-    return worst
-
-
-def curve_moves(path, vdd):
-    """Worst move (ps) between the two timed rises or falls of any code, for each output edge of a whole curve."""
-    return edge_moves(path, vdd, bench_pi.pi_code.CODES)
-
-
 def swap_cell(cells, replacement, name="agarin_pi"):
     """cells text with subckt name replaced by the one in replacement."""
     def span(lines):
@@ -144,32 +79,77 @@ def swap_cell(cells, replacement, name="agarin_pi"):
     return "\n".join(lines[:begin] + new[new_begin:new_end] + lines[end:]) + "\n"
 
 
-def screen(run, out, vdd, pi=None):
-    """The curve deck on each screen window at the bench's dwell, with agarin_pi taken from pi if given."""
+def settling(path, codes, dwell_cycles=DWELL_CYCLES):
+    """Distance (s) of each code's farthest timed crossing from its mean, by interpolator and edge
+    (data_ckp_rise), from a curves transient that stepped both interpolators through codes."""
+    _, ends = bench_pi.schedule(len(codes), dwell_cycles=dwell_cycles)
+    waves = bench_pi.read_waveforms(path, ends[-1] + 5e-12)
+    found = {}
+    for name in bench_pi.LANE:
+        curve = bench_pi.read_curve(waves, path, list(codes), ends, bench_pi.MEASURE_CYCLES,
+                                    *bench_pi.curve_vectors(name), label=f"{name} interpolator, ", tolerance=None)
+        for edge, spreads in curve.spreads.items():
+            found[f"{name}_{edge.replace(' ', '_')}"] = np.asarray(spreads, dtype=float)
+    return found
+
+
+def worst(found, codes, skip=0):
+    """(s, code) of the largest settle of each edge over the codes after the first skip."""
+    codes = list(codes)
+    results = {}
+    for edge, spreads in found.items():
+        timed = spreads[skip:]
+        if len(timed) == 0 or len(spreads) != len(codes):
+            raise ValueError(f"pi_settle: {edge} has {len(spreads)} codes, {len(codes)} expected and more than {skip}")
+        index = skip + int(np.argmax(timed))
+        results[edge] = (float(spreads[index]), codes[index])
+    return results
+
+
+def run_settling(run, codes=None, parts=bench_pi.PARTS):
+    """Settling of every code of a pi bench run (its corner folder), from its curve transients side by side."""
+    codes = list(range(bench_pi.pi_code.CODES)) if codes is None else list(codes)
+    ranges = [list(map(int, chunk)) for chunk in np.array_split(codes, parts)]
+    pieces = [settling(folder / "pi_curves.data", chunk)
+              for folder, chunk in zip(bench_pi.part_folders(Path(run) / "pi_curves", parts), ranges)]
+    return {edge: np.concatenate([piece[edge] for piece in pieces]) for edge in pieces[0]}
+
+
+def stepped(header, cells, folder, codes, name):
+    """The pi bench's curves deck over codes on the given cells text, and its settling."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
+    changes, ends = bench_pi.schedule(len(codes), dwell_cycles=DWELL_CYCLES)
+    deck = bench_pi.curves_deck(header, [folder / "cells.spice"], codes, changes, ends[-1] + 5e-12, f"{name}.data")
+    spice.run(deck, folder, name)
+    return settling(folder / f"{name}.data", codes)
+
+
+def screen(run, out, pi=None):
+    """Worst settle of each edge in each screen window, with agarin_pi taken from pi if given."""
     cells = (run / "cells.spice").read_text()
     if pi is not None:
         cells = swap_cell(cells, pi.read_text())
-    load, _ = bench_pi.pi_loads(None)
     results = {}
     for window, codes in WINDOWS.items():
-        folder = out / window
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "cells.spice").write_text(cells)
-        changes, ends = bench_pi.schedule(len(codes), dwell_cycles=DWELL_CYCLES)
-        deck = bench_pi.code_deck(run / "header.spice", [folder / "cells.spice"], load, codes, changes,
-                                  ends[-1] + 5e-12, "screen.data")
-        spice.run(deck, folder, "screen")
-        for edge, (move, index) in edge_moves(folder / "screen.data", vdd, len(codes), JUMP_CODES).items():
-            results[f"{window}_{edge}"] = (move, codes[index])
+        found = stepped(run / "header.spice", cells, out / window, codes, "screen")
+        for edge, value in worst(found, codes, JUMP_CODES).items():
+            results[f"{window}_{edge}"] = value
     return results
+
+
+def print_worst(prefix, results):
+    for edge, (value, code) in results.items():
+        print(f"{prefix}_{edge}_settle_ps = {value * 1e12:.3f}")
+        print(f"{prefix}_{edge}_code = {code}")
+    print(f"{prefix}_settle_worst_ps = {max(value for value, _ in results.values()) * 1e12:.3f}")
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="pi_settle.py")
-    parser.add_argument("run", type=Path, nargs="?", help="block folder of a study run (holding pi_data, cells.spice)")
-    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("run", type=Path, nargs="?", help="pi bench corner folder (cells.spice, header.spice)")
     parser.add_argument("--out", type=Path)
-    parser.add_argument("--curves", type=Path, nargs="*", default=[], help="pi_curve.data files to scan whole")
+    parser.add_argument("--curves", type=Path, nargs="*", default=[], help="pi bench corner folders to scan whole")
     parser.add_argument("--screen", action="store_true", help="run the screen windows rather than the load variants")
     parser.add_argument("--pi", type=Path, help="agarin_pi netlist for the screen in place of the run's")
     args = parser.parse_args(arguments)
@@ -186,53 +166,40 @@ def main(arguments=None):
     for index, path in enumerate(args.curves):
         print(f"curve {index}: {path}")
         try:
-            worst = curve_moves(path, args.vdd)
+            found = run_settling(path)
+            results = worst(found, range(bench_pi.pi_code.CODES))
         except (spice.SpiceError, OSError, ValueError, KeyError) as error:
             print(f"curve {index}: {error}", file=sys.stderr)
             status = 1
             continue
-        for edge, (move, code) in worst.items():
-            print(f"curve{index}_{edge}_worst_move_ps = {move:.3f}")
-            print(f"curve{index}_{edge}_worst_code = {code}")
+        print_worst(f"curve{index}", results)
     if not args.run:
         cpu.report()
         return status
 
     if args.screen:
         try:
-            results = screen(args.run, args.out, args.vdd, args.pi)
+            results = screen(args.run, args.out, args.pi)
         except (spice.SpiceError, OSError, ValueError) as error:
             print(f"screen: {error}", file=sys.stderr)
             cpu.report()
             return 1
-        for name, (move, code) in results.items():
-            print(f"screen_{name}_worst_move_ps = {move:.3f}")
-            print(f"screen_{name}_worst_code = {code}")
-        print(f"screen_worst_move_ps = {max(move for move, _ in results.values()):.3f}")
+        print_worst("screen", results)
         cpu.report()
         return status
 
-    deck = (args.run / "pi_data" / "pi_curve.sp").read_text()
     cells = (args.run / "cells.spice").read_text()
-    _, ends = bench_pi.schedule(bench_pi.pi_code.CODES, dwell_cycles=DWELL_CYCLES)
-    stop = ends[CODES - 1] + 60e-12
-
     for name, keep in VARIANTS.items():
-        folder = args.out / name
-        folder.mkdir(parents=True, exist_ok=True)
-        shutil.copy(args.run / "header.spice", folder / "header.spice")
-        (folder / "cells.spice").write_text(cells_with(cells, keep))
         try:
-            spice.run(short_deck(deck, stop), folder, "settle")
-            moves, arrivals = timed_moves(folder / "settle.data", stop, args.vdd)
+            found = stepped(args.run / "header.spice", cells_with(cells, keep), args.out / name, FIRST_CODES, "settle")
+            results = worst(found, FIRST_CODES, 1)
         except (spice.SpiceError, OSError, ValueError) as error:
             print(f"{name}: {error}", file=sys.stderr)
             status = 1
             continue
-        for code, (move, arrival) in enumerate(zip(moves, arrivals)):
-            print(f"{name}_code{code}_move_ps = {move:.3f}")
-            print(f"{name}_code{code}_rise_ps = {arrival:.2f}")
-        print(f"{name}_worst_step_move_ps = {max(abs(move) for move in moves[1:]):.3f}")
+        for code in FIRST_CODES[1:]:
+            print(f"{name}_code{code}_settle_ps = {max(spreads[code] for spreads in found.values()) * 1e12:.3f}")
+        print_worst(name, results)
     cpu.report()
     return status
 

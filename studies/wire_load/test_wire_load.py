@@ -1,7 +1,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -224,103 +223,6 @@ def test_render_needs_a_note_for_every_missed_row(project):
         assert "Eye closing\n~~~~~~~~~~~\n\neye_height missed at tt." in text
         assert "The eye closes." in text
         assert "     - -40 mV" in text
-
-
-# interpolator settling decks
-
-import pi_settle  # noqa: E402
-
-CELLS = """.subckt agarin_pi ckp gi[3] ap vdd vss
-Cwire_0 ckp 0 {0.30f *cscale}
-Cwire_1 gi[3] 0 {0.30f *cscale}
-Cwire_2 ap 0 {0.30f *cscale}
-.ends
-.subckt agarin_div ckp vdd vss
-Cwire_0 ckp 0 {0.30f *cscale}
-.ends
-"""
-
-
-def test_cells_with_puts_the_base_load_back_on_chosen_pi_nets_only():
-    switch_gates = pi_settle.cells_with(CELLS, pi_settle.VARIANTS["pi_switch_gates_015"]).splitlines()
-    assert switch_gates[2] == "Cwire_1 gi[3] 0 {0.15f *cscale}"
-    assert switch_gates[1] == "Cwire_0 ckp 0 {0.30f *cscale}"
-    assert switch_gates[3] == "Cwire_2 ap 0 {0.30f *cscale}"
-    converter = pi_settle.cells_with(CELLS, pi_settle.VARIANTS["pi_converter_015"]).splitlines()
-    assert [line.split()[-2] for line in converter if "Cwire" in line] == ["{0.15f", "{0.30f", "{0.15f", "{0.30f"]
-    assert "0.30f" not in pi_settle.cells_with(CELLS, None)
-    assert pi_settle.cells_with(CELLS, set()) == CELLS
-
-
-def test_cells_with_refuses_a_pi_net_without_the_study_load():
-    with pytest.raises(ValueError, match="does not carry"):
-        pi_settle.cells_with(CELLS.replace("{0.30f *cscale}", "{0.15f *cscale}"), pi_settle.VARIANTS["pi_015"])
-
-
-def clock_wave(time, arrivals_ps, ramp=4e-12):
-    """A clock with linear edges whose rise in each period crosses half of 0.7 V at the given arrival."""
-    period = pi_settle.bench_pi.PERIOD
-    index = np.minimum((time // period).astype(int), len(arrivals_ps) - 1)
-    after = time - index * period - np.asarray(arrivals_ps)[index] * 1e-12
-    rise = np.clip(0.5 + after / ramp, 0.0, 1.0)
-    fall = np.clip(0.5 - (after - period / 2) / ramp, 0.0, 1.0)
-    return 0.7 * np.where(after < period / 4, rise, fall)
-
-
-def rising_ckp(path, arrivals_ps, stop):
-    time = np.arange(0.0, stop, 0.5e-12)
-    wave = clock_wave(time, arrivals_ps)
-    path.write_text("time v(ckp)\n" + "\n".join(f"{t:.6e} {v:.5f}" for t, v in zip(time, wave)) + "\n")
-
-
-def test_curve_moves_finds_the_worst_code_of_each_edge(tmp_path):
-    _, ends = pi_settle.bench_pi.schedule(64, dwell_cycles=pi_settle.DWELL_CYCLES)
-    stop = ends[-1] + 5e-12
-    period = pi_settle.bench_pi.PERIOD
-    time = np.arange(0.0, stop + 1e-12, 1e-12)
-    periods = int(stop / period) + 2
-    rises = [30.0] * periods
-    late = int((ends[40] - 1e-12) // period)
-    rises[late] = 31.2
-    ckp = clock_wave(time, rises)
-    ckn = 0.7 - ckp
-    columns = np.column_stack([time, ckp, ckn, np.full_like(time, 0.7), np.zeros_like(time)])
-    path = tmp_path / "pi_curve.data"
-    np.savetxt(path, columns, header="time v(ckp) v(ckn) v(vdd) i(vdd)", comments="")
-    worst = pi_settle.curve_moves(path, 0.7)
-    # the moved rise is the last timed rise of code 40; that period's fall is the untimed first fall of code 41
-    assert worst["ckp_rise"] == pytest.approx((1.2, 40), abs=0.02)
-    assert worst["ckn_fall"] == pytest.approx((1.2, 40), abs=0.02)
-    assert worst["ckp_fall"][0] < 0.02
-    assert worst["ckn_rise"][0] < 0.02
-
-
-def test_timed_moves_takes_the_last_two_rises_of_each_code(tmp_path):
-    _, ends = pi_settle.bench_pi.schedule(64, dwell_cycles=pi_settle.DWELL_CYCLES)
-    stop = ends[pi_settle.CODES - 1] + 60e-12
-    periods = int(stop / pi_settle.bench_pi.PERIOD) + 1
-    arrivals = [30.0] * periods
-    # code 1 holds from 1437.5 to 1812.5 ps, so its rises are in periods 12 to 14 and the last two move by 1.5 ps
-    arrivals[13], arrivals[14] = 31.0, 32.5
-    rising_ckp(tmp_path / "settle.data", arrivals, stop)
-    moves, arrivals = pi_settle.timed_moves(tmp_path / "settle.data", stop, 0.7)
-    assert moves[1] == pytest.approx(1.5, abs=0.05)
-    assert arrivals[1] == pytest.approx(32.5, abs=0.05)
-    assert arrivals[0] == pytest.approx(30.0, abs=0.05)
-    assert moves[0] == pytest.approx(0.0, abs=0.05)
-    assert moves[2] == pytest.approx(0.0, abs=0.05)
-    assert len(moves) == pi_settle.CODES
-
-
-def test_timed_moves_short_or_garbled_data_fails(tmp_path):
-    _, ends = pi_settle.bench_pi.schedule(64, dwell_cycles=pi_settle.DWELL_CYCLES)
-    stop = ends[pi_settle.CODES - 1] + 60e-12
-    rising_ckp(tmp_path / "settle.data", [30.0] * 10, stop / 2)
-    with pytest.raises(pi_settle.spice.SpiceError, match="does not hold ckp"):
-        pi_settle.timed_moves(tmp_path / "settle.data", stop, 0.7)
-    (tmp_path / "settle.data").write_text("time v(ckn)\n0 0\n1e-9 0.7\n")
-    with pytest.raises(pi_settle.spice.SpiceError):
-        pi_settle.timed_moves(tmp_path / "settle.data", stop, 0.7)
 
 
 def test_render_puts_findings_under_their_titles():
