@@ -50,14 +50,14 @@ C {lab_pin.sym} 760 -1050 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 -1080 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {1-fin inverters: w, si and sq are static levels from the code
 sources, so the cell makes its own complements at minimum size.
-A code pin sees 4 fins: this inverter (1n + 1p), Nion 1, Nqoff 1.} 240 -1000 0 0 0.22 0.22 {}
+A code pin sees 5 fins: this inverter (1n + 1p), Nion 2, Nqoff 1.} 240 -1000 0 0 0.22 0.22 {}
 T {bias and unit tail gates} 1040 -1320 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 1100 -1200 0 0 {name=Nbias model=nmos_lvt nfin=32 l=20n spiceprefix=""}
 C {lab_pin.sym} 1120 -1230 0 1 {name=l25 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1080 -1200 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1120 -1170 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 -1200 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1320 -1200 0 0 {name=Nion[15:0] model=nmos_slvt nfin=1 l=20n spiceprefix=""}
+C {asap7_nfet.sym} 1320 -1200 0 0 {name=Nion[15:0] model=nmos_slvt nfin=2 l=20n spiceprefix=""}
 C {lab_pin.sym} 1340 -1230 0 1 {name=l29 sig_type=std_logic lab=gi[15:0]}
 C {lab_pin.sym} 1300 -1200 0 0 {name=l30 sig_type=std_logic lab=w[15:0]}
 C {lab_pin.sym} 1340 -1170 0 1 {name=l31 sig_type=std_logic lab=ibias}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 1340 -1110 0 1 {name=l33 sig_type=std_logic lab=gi[15:0]}
 C {lab_pin.sym} 1300 -1080 0 0 {name=l34 sig_type=std_logic lab=wb[15:0]}
 C {lab_pin.sym} 1340 -1050 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1340 -1080 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1540 -1200 0 0 {name=Nqon[15:0] model=nmos_slvt nfin=1 l=20n spiceprefix=""}
+C {asap7_nfet.sym} 1540 -1200 0 0 {name=Nqon[15:0] model=nmos_slvt nfin=2 l=20n spiceprefix=""}
 C {lab_pin.sym} 1560 -1230 0 1 {name=l37 sig_type=std_logic lab=gq[15:0]}
 C {lab_pin.sym} 1520 -1200 0 0 {name=l38 sig_type=std_logic lab=wb[15:0]}
 C {lab_pin.sym} 1560 -1170 0 1 {name=l39 sig_type=std_logic lab=ibias}
@@ -80,7 +80,11 @@ C {lab_pin.sym} 1560 -1080 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {Nbias 32 fins: ibias (100 uA at tt) at 3.1 uA a fin, the density of
 every 24-fin unit tail, so a unit carries 0.75 ibias and the core 12 ibias.
 Gate switches Nion/Nqon are slvt: they pass the bias (0.31 V at tt) with
-only vdd - 0.31 V of gate drive, so a 1-fin switch moves a held gate slowly.
+only vdd - 0.31 V of gate drive, so a new tail gate charges through its
+switch for most of a cycle. 2 fins each: with 0.30 fF a net the worst code
+settled within 0.64 ps of its mean at ss_cold with 1-fin switches and within
+0.29 ps with 2, and within 0.34 ps at ss_hot either way (pi bench, wire-load
+study at commit 2171df8).
 The curve bench holds each code three cycles and times the last two.
 w[k] = 1 connects unit k to the I pair and grounds its Q gate.
 Cbias 1 pF holds the line while a code step charges a new tail gate from it.
