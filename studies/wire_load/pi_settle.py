@@ -125,15 +125,22 @@ def stepped(header, cells, folder, codes, name):
     return settling(folder / f"{name}.data", codes)
 
 
-def screen(run, out, pi=None):
-    """Worst settle of each edge in each screen window, with agarin_pi taken from pi if given."""
+def screen(run, out, pi=None, codes=None):
+    """Worst settle of each edge in each screen window, with agarin_pi taken from pi if given.
+
+    Given codes, they are the one window, entered from their first code as the bench enters a part,
+    so that only the first is left out.
+    """
     cells = (run / "cells.spice").read_text()
     if pi is not None:
         cells = swap_cell(cells, pi.read_text())
+    windows = {window: (window_codes, JUMP_CODES) for window, window_codes in WINDOWS.items()}
+    if codes:
+        windows = {"codes": (list(codes), 1)}
     results = {}
-    for window, codes in WINDOWS.items():
-        found = stepped(run / "header.spice", cells, out / window, codes, "screen")
-        for edge, value in worst(found, codes, JUMP_CODES).items():
+    for window, (window_codes, skip) in windows.items():
+        found = stepped(run / "header.spice", cells, out / window, window_codes, "screen")
+        for edge, value in worst(found, window_codes, skip).items():
             results[f"{window}_{edge}"] = value
     return results
 
@@ -152,6 +159,7 @@ def main(arguments=None):
     parser.add_argument("--curves", type=Path, nargs="*", default=[], help="pi bench corner folders to scan whole")
     parser.add_argument("--screen", action="store_true", help="run the screen windows rather than the load variants")
     parser.add_argument("--pi", type=Path, help="agarin_pi netlist for the screen in place of the run's")
+    parser.add_argument("--codes", type=int, nargs="+", help="one screen window of these codes in place of the two")
     args = parser.parse_args(arguments)
     if args.run and not args.out:
         parser.error("a run needs --out")
@@ -159,8 +167,10 @@ def main(arguments=None):
         parser.error("give a run, curves or both")
     if (args.screen or args.pi) and not args.run:
         parser.error("the screen needs a run")
-    if args.pi and not args.screen:
-        parser.error("--pi is used by the screen only")
+    if (args.pi or args.codes) and not args.screen:
+        parser.error("--pi and --codes are used by the screen only")
+    if args.codes and (len(args.codes) < 2 or not all(0 <= code < bench_pi.pi_code.CODES for code in args.codes)):
+        parser.error(f"--codes needs two or more codes from 0 to {bench_pi.pi_code.CODES - 1}")
 
     status = 0
     for index, path in enumerate(args.curves):
@@ -179,7 +189,7 @@ def main(arguments=None):
 
     if args.screen:
         try:
-            results = screen(args.run, args.out, args.pi)
+            results = screen(args.run, args.out, args.pi, args.codes)
         except (spice.SpiceError, OSError, ValueError) as error:
             print(f"screen: {error}", file=sys.stderr)
             cpu.report()

@@ -206,3 +206,25 @@ def test_screen_needs_a_run_and_pi_needs_the_screen(tmp_path):
         pi_settle.main([str(tmp_path), "--out", str(tmp_path / "out"), "--pi", str(tmp_path)])
     with pytest.raises(SystemExit):
         pi_settle.main([str(tmp_path)])
+    with pytest.raises(SystemExit):
+        pi_settle.main([str(tmp_path), "--out", str(tmp_path / "out"), "--codes", "0", "1"])
+
+
+@pytest.mark.parametrize("codes", [["1"], ["0", "64"], ["-1", "0"]])
+def test_screen_codes_outside_the_curve_fail(tmp_path, codes):
+    with pytest.raises(SystemExit):
+        pi_settle.main([str(tmp_path), "--out", str(tmp_path / "out"), "--screen", "--codes", *codes])
+
+
+def test_a_screen_of_given_codes_leaves_out_only_the_first(tmp_path, monkeypatch):
+    def run(deck, folder, name):
+        assert "* codes 0 to 2, 3 steps" in deck
+        curves_file(folder / f"{name}.data", 3, {("ckd", "rise", 0): 2.0, ("ckd", "rise", 2): 0.6})
+        return ""
+    monkeypatch.setattr(pi_settle.spice, "run", run)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "header.spice").write_text("* header\n")
+    results = pi_settle.screen(tmp_path, tmp_path / "out", codes=[0, 1, 2])
+    assert results["codes_data_ckp_rise"] == pytest.approx((0.3e-12, 2), abs=0.01e-12)
+    assert set(results) == {f"codes_{edge}" for edge in pi_settle.settling(tmp_path / "out" / "codes" / "screen.data",
+                                                                           range(3))}
