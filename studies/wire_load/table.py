@@ -252,6 +252,9 @@ def cpu_text(run):
     return "deck" if run.deck else "none printed"
 
 
+TABLE_MARK = re.compile(r"\[table (\w+)\]")
+
+
 def paragraphs(text):
     return [part.strip().replace("\n", " ") for part in text.strip().split("\n\n") if part.strip()]
 
@@ -309,9 +312,32 @@ def render(lines, runs, failed, notes, base_run, study_commit):
         out += ["Findings", "--------", ""]
     for title, entry in findings.items():
         out += [title, "~" * len(title), ""]
-        for part in paragraphs(entry["text"]):
-            out += [part, ""]
+        out += finding_text(title, entry)
     return "\n".join(out).rstrip() + "\n"
+
+
+def finding_text(title, entry):
+    """Paragraphs of a finding, with each paragraph [table NAME] replaced by the entry's table of that name."""
+    tables = entry.get("tables", {})
+    out, used = [], set()
+    for part in paragraphs(entry["text"]):
+        match = TABLE_MARK.fullmatch(part)
+        if match is None:
+            out += [part, ""]
+            continue
+        name = match.group(1)
+        table = tables.get(name)
+        if table is None:
+            raise TableError(f"table: finding {title!r} places table {name}, which it does not hold")
+        header, rows = table.get("header"), table.get("rows")
+        if not header or not rows or any(len(row) != len(header) for row in rows):
+            raise TableError(f"table: table {name} of finding {title!r} needs a header and rows of its width")
+        out += list_table(header, rows)
+        used.add(name)
+    unused = sorted(set(tables) - used)
+    if unused:
+        raise TableError(f"table: finding {title!r} holds tables it does not place: {', '.join(unused)}")
+    return out
 
 
 def study_commit(study):

@@ -234,3 +234,25 @@ def test_render_puts_findings_under_their_titles():
     assert lines[at + 1] == "~" * len("Slow settling")
     assert lines[at + 3] == "first line same paragraph"
     assert lines[at + 5] == "second paragraph"
+
+
+def test_a_finding_places_its_tables_where_it_names_them():
+    tables = {"runs": {"header": ["Corner", "Settle (ps)"], "rows": [["ss_cold", "0.290"], ["ss_hot", "0.340"]]}}
+    notes = {"summary": "s", "findings": {"Settling": {"text": "before\n\n[table runs]\n\nafter", "tables": tables}}}
+    lines = table.render([], [], [], notes, "a base run", "0123456789").splitlines()
+    at = lines.index("before")
+    assert lines[at + 2:at + 11] == [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Settle (ps)",
+                                     "   * - ss_cold", "     - 0.290", "   * - ss_hot", "     - 0.340"]
+    assert lines[at + 12] == "after"
+
+
+@pytest.mark.parametrize("text, tables, message", [
+    ("[table runs]", {}, "does not hold"),
+    ("no table", {"runs": {"header": ["a"], "rows": [["1"]]}}, "does not place: runs"),
+    ("[table runs]", {"runs": {"header": ["a", "b"], "rows": [["1"]]}}, "rows of its width"),
+    ("[table runs]", {"runs": {"header": ["a"], "rows": []}}, "rows of its width"),
+])
+def test_a_finding_table_missing_unplaced_or_ragged_fails(text, tables, message):
+    notes = {"summary": "s", "findings": {"Settling": {"text": text, "tables": tables}}}
+    with pytest.raises(table.TableError, match=message):
+        table.render([], [], [], notes, "a base run", "0123456789")
