@@ -91,10 +91,10 @@ Cbias 1 pF holds the line while a code step charges a new tail gate from it.
 Without it the line sagged 2 mV over the cycle after a step at ss_hot, the
 held gates followed through their switches, the core current was still low
 a cycle later, and the AC-coupled converter moved the first timed edge
-1.2 ps from the second. With it the worst code settles within 0.41 ps of
-its mean at ss_cold and 0.26 ps at ss_hot over the timed cycles (pi bench
-at commit 09c42cd). It carries no DC current, so the
-operating point is unchanged.} 1040 -1000 0 0 0.22 0.22 {}
+1.2 ps from the second. With it and the 2-fin switches the worst code
+settles within 0.14 ps of its mean at ss_cold and 0.19 ps at ss_hot over
+the timed cycles (pi bench at commit 8430f87). It carries no DC current,
+so the operating point is unchanged.} 1040 -1000 0 0 0.22 0.22 {}
 C {agarin_cap.sym} 1100 -1080 0 0 {name=Cbias value=1p}
 C {lab_pin.sym} 1100 -1110 0 1 {name=l229 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1100 -1050 0 1 {name=l230 sig_type=std_logic lab=vss}
@@ -234,9 +234,9 @@ T {96-fin pairs: 12 uA a fin with all 16 units on one pair (core 1.16 mA at tt,
 pi_operating_point bench), which keeps the tail node up. Loads 290 ohm x 12 ibias
 = 0.5 vdd of DC swing at every rscale (0.34 V at tt). Clp/Cln 100 fF with 290 ohm
 is a 29 ps time constant: the output edges become near triangles, so the weighted
-sum of I and Q moves linearly with the code (INL of either curve at most 3.3 deg
-at ss_cold, 3.2 deg at ss_hot, 6.4 deg at ff_cold and 4.8 deg at ff_hot, pi bench
-at commit 09c42cd).} 1240 -180 0 0 0.22 0.22 {}
+sum of I and Q moves linearly with the code (INL of either curve at most 3.44 deg
+at ss_cold, 3.45 deg at ss_hot, 6.58 deg at ff_cold and 4.94 deg at ff_hot, pi bench
+at commit 8430f87).} 1240 -180 0 0 0.22 0.22 {}
 T {CML to CMOS and clock buffers} 240 80 0 0 0.3 0.3 {}
 C {agarin_cap.sym} 300 260 0 0 {name=Ccp value=20f}
 C {lab_pin.sym} 300 230 0 1 {name=l141 sig_type=std_logic lab=outp}
