@@ -157,7 +157,7 @@ Curve not settled with junction areas
 
    The operating point of the lane deck at ss_hot (one-off decks cut from the lane bench's deck, its rshunt of 100 Mohm, edge and data codes 6 and 21 and 7 and 22, ``.op`` only) converged by source stepping after both gmin methods failed, as it does without the capacitor, with the pad at 0.431 V in both. The 2-fin variant converged there as well.
 
-   The 2-fin switches on top of the capacitor are kept as a patch (studies/pi_junctions/two_fin_switches.patch). On the pi bench at the slow corners (schematic, both curves of 64 codes, 728 and 776 CPU s) their worst settle was 0.29 ps at ss_cold and 0.28 ps at ss_hot, with INL of 3.33 and 3.32 degrees at ss_cold and 3.18 and 3.16 at ss_hot, no reversal, and tail headroom of 85.4 and 73.8 mV, 4 and 3 mV less than with 1-fin switches. They were not run at the fast corners.
+   The 2-fin switches on top of the capacitor were kept as a patch and adopted later for the doubled wire load (see Interpolator settling at 0.30 fF with junction areas). On the pi bench at the slow corners (schematic, both curves of 64 codes, 728 and 776 CPU s) their worst settle was 0.29 ps at ss_cold and 0.28 ps at ss_hot, with INL of 3.33 and 3.32 degrees at ss_cold and 3.18 and 3.16 at ss_hot, no reversal, and tail headroom of 85.4 and 73.8 mV, 4 and 3 mV less than with 1-fin switches. They were not run at the fast corners.
 
    The remaining worst codes, 1 and 33, are the first steps after a quadrant change, where a pair that carried no unit takes its first one. A trace of codes 0, 1 and 2 at ss_cold (one-off deck, schematic, 62 CPU s) showed that pair's idle tail node at 445 mV, 82 mV above its level with one unit, so the new unit spent part of the first cycle discharging it. The output common mode rose by 2 to 3 mV over that cycle, and the converter inputs were still 1.2 mV below their final level in the next one. A small standing current on each pair's tail, or a converter that does not see the common mode, would address it. Neither was tried.
 
@@ -384,13 +384,16 @@ Wire load
 ---------
 
 Interpolator settling at 0.30 fF
-   With the wire load doubled, the interpolator curve at ss_cold and ss_hot moved by up to 1.47 ps between the two timed cycles of a code held for three, over the curve bench's 0.5 ps check, so the lane, model and pi benches stopped there. Putting 0.15 fF back on the interpolator's nets alone restored 0.69 ps, and the tail-switch gates and code nets, both driven by one-fin devices, account for most of it. The block was not changed. The study ran those corners with five cycles a code, where every row met its limit, and the item is listed in the pending list. Four design attempts followed, described in the wire-load study.
+   With the wire load doubled, the interpolator curve at ss_cold and ss_hot moved by up to 1.47 ps between the two timed cycles of a code held for three, over the curve bench's 0.5 ps check, so the lane, model and pi benches stopped there. Putting 0.15 fF back on the interpolator's nets alone restored 0.69 ps, and the tail-switch gates and code nets, both driven by one-fin devices, account for most of it. The block was not changed then. The study ran those corners with five cycles a code, where every row met its limit, and the item was listed in the pending list until the fix below. Four design attempts followed, described in the wire-load study.
 
 Stronger interpolator code path
    With every code-path inverter and tail-gate switch at 4 fins, the worst move at ss_cold and 0.30 fF grew from 1.47 to 2.07 ps (``make wireload-pi-screen``, schematic), because the held tail gates follow the bias line more closely when a new gate charges from it. A 1 pF capacitor on the bias line with 2-fin switches gave 0.37 ps, and its curves met every pi row, but the lane's operating point at ss_hot did not converge with it, so the block was left as it was.
 
 Curve bench at a code change
    The pi bench at ss_cold on that attempt stopped with "ckp fall, code 34: no crossing in the period before 14187.5 ps", because a fall landed 0.08 ps after the code change and counted as the new code's. An edge within 5 ps after a change now belongs to the old code, since the code source's own RC is slower than that, and the last timed edge is still checked against the change itself (commits 96c68c4 and fa633a0, with tests).
+
+Interpolator settling at 0.30 fF with junction areas
+   With junction areas, the clock buffer and the 1 pF bias-line capacitor, the pi bench at ss_cold with every net at 0.30 fF missed its settle rows with 0.641 and 0.642 ps (data, edge) at codes 1 and 33, and met them at ss_hot with 0.339 ps (schematics of commit 73aceca, both curves of 64 codes, three cycles a code). At those codes a pair that carried no unit takes its first one, and the new unit's tail gate charges from the bias line through its 1-fin slvt switch with about 0.3 V of gate drive. With the doubled load on the code and gate nets that took most of a cycle, so the rise one cycle after the change still came 1.28 ps before the next. Nion and Nqon are now 2 fins (commit 8430f87). At 0.30 fF the worst settle is then 0.290 ps at ss_cold and 0.340 ps at ss_hot, where the falls now take the worst codes. At 0.15 fF every pi row is met at the slow and fast corners, and the worst settle at ss_cold falls from 0.397 to 0.141 ps, while the INL rises by at most 0.23 degrees and the tail headroom falls by 2 to 5 mV. Each code pin sees 5 fins rather than 4. The lane bench has not been run with the change, and an earlier attempt of the same switches on the block without junction areas left the lane's operating point at ss_hot unconverged (see Stronger interpolator code path).
 
 Crossed corners
 ---------------
