@@ -393,7 +393,7 @@ Curve bench at a code change
    The pi bench at ss_cold on that attempt stopped with "ckp fall, code 34: no crossing in the period before 14187.5 ps", because a fall landed 0.08 ps after the code change and counted as the new code's. An edge within 5 ps after a change now belongs to the old code, since the code source's own RC is slower than that, and the last timed edge is still checked against the change itself (commits 96c68c4 and fa633a0, with tests).
 
 Interpolator settling at 0.30 fF with junction areas
-   With junction areas, the clock buffer and the 1 pF bias-line capacitor, the pi bench at ss_cold with every net at 0.30 fF missed its settle rows with 0.641 and 0.642 ps (data, edge) at codes 1 and 33, and met them at ss_hot with 0.339 ps (schematics of commit 73aceca, both curves of 64 codes, three cycles a code). At those codes a pair that carried no unit takes its first one, and the new unit's tail gate charges from the bias line through its 1-fin slvt switch with about 0.3 V of gate drive. With the doubled load on the code and gate nets that took most of a cycle, so the rise one cycle after the change still came 1.28 ps before the next. Nion and Nqon are now 2 fins (commit 8430f87). At 0.30 fF the worst settle is then 0.290 ps at ss_cold and 0.340 ps at ss_hot, where the falls now take the worst codes. At 0.15 fF every pi row is met at the slow and fast corners, and the worst settle at ss_cold falls from 0.397 to 0.141 ps, while the INL rises by at most 0.23 degrees and the tail headroom falls by 2 to 5 mV. Each code pin sees 5 fins rather than 4. The lane bench has not been run with the change, and an earlier attempt of the same switches on the block without junction areas left the lane's operating point at ss_hot unconverged (see Stronger interpolator code path).
+   With junction areas, the clock buffer and the 1 pF bias-line capacitor, the pi bench at ss_cold with every net at 0.30 fF missed its settle rows with 0.641 and 0.642 ps (data, edge) at codes 1 and 33, and met them at ss_hot with 0.339 ps (schematics of commit 73aceca, both curves of 64 codes, three cycles a code). At those codes a pair that carried no unit takes its first one, and the new unit's tail gate charges from the bias line through its 1-fin slvt switch with about 0.3 V of gate drive. With the doubled load on the code and gate nets that took most of a cycle, so the rise one cycle after the change still came 1.28 ps before the next. With 0.15 fF put back on the interpolator's own nets alone, code 1 settled within 0.398 ps. Nion and Nqon are now 2 fins (commit 8430f87). At 0.30 fF the worst settle is then 0.290 ps at ss_cold and 0.340 ps at ss_hot, where the falls now take the worst codes. At 0.15 fF every pi row is met at the slow and fast corners, and the worst settle at ss_cold falls from 0.397 to 0.141 ps, while the INL rises by at most 0.23 degrees and the tail headroom falls by 2 to 5 mV. Each code pin sees 5 fins rather than 4. The lane bench has not been run with the change, and an earlier attempt of the same switches on the block without junction areas left the lane's operating point at ss_hot unconverged (see Stronger interpolator code path).
 
 Crossed corners
 ---------------
