@@ -467,7 +467,7 @@ C {lab_pin.sym} 3947 550 0 1 {name=l344 sig_type=std_logic lab=vss}
 T {matching loads} 4327 -260 0 0 0.5 0.5 {}
 T {gate-only copies of a stage-1 input give every stage-3 node and every internal output the load that fi has} 4327 -220 0 0 0.25 0.25 {}
 T {ck4qb carries a copy of the f2 and f2b clock load on ck4q} 4327 -202 0 0 0.25 0.25 {}
-T {the four 4 GHz outputs agree within 1.5 ps of clock-to-output at tt (div_tran)} 4327 -184 0 0 0.25 0.25 {}
+T {the four 4 GHz outputs agree within 1.4 ps of clock-to-output at tt in the lane (8.8 to 10.1 ps, lane bench at commit 90dc81f)} 4327 -184 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 4387 120 0 0 {name=Nmfib_qn0p model=pmos_lvt nfin=2 l=20n spiceprefix=}
 C {lab_pin.sym} 4407 90 0 1 {name=l345 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4367 120 0 0 {name=l346 sig_type=std_logic lab=fib_qn}
