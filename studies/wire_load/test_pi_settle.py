@@ -222,6 +222,8 @@ def test_a_screen_of_given_codes_leaves_out_only_the_first(tmp_path, monkeypatch
         curves_file(folder / f"{name}.data", 3, {("ckd", "rise", 0): 2.0, ("ckd", "rise", 2): 0.6})
         return ""
     monkeypatch.setattr(pi_settle.spice, "run", run)
+    # the stand-in cells have no TSPC flops to start from their reset state
+    monkeypatch.setattr(pi_settle.bench_pi, "start_lines", lambda *arguments: [])
     (tmp_path / "cells.spice").write_text(CELLS)
     (tmp_path / "header.spice").write_text("* header\n")
     results = pi_settle.screen(tmp_path, tmp_path / "out", codes=[0, 1, 2])
