@@ -187,7 +187,7 @@ The first lane's netlists, its clean-clone sign-off run and the tt waveforms wer
 Review after the first full pass
 --------------------------------
 
-Once every part existed, the whole design was read again: a clean-clone sign-off run, the schematics and their flattened netlists, the benches, and the RTL with a Yosys synthesis and an OpenSTA run at the slow corner. The logic, model and budget findings that the logic's restructuring answers are below. PL-1, AN-1, AN-3, AN-4 and PR-3 are answered by the junction areas, the clock buffer and the four-slicer benches, and AN-5 and PR-4 by the lane's start from the reset state, in the last rows. The other analog findings of the same review (AN-2, PR-1) and the model's MD-1, MD-3 and MD-4 belong to work that is not done yet and stand on the pending list.
+Once every part existed, the whole design was read again: a clean-clone sign-off run, the schematics and their flattened netlists, the benches, and the RTL with a Yosys synthesis and an OpenSTA run at the slow corner. The logic, model and budget findings that the logic's restructuring answers are below. PL-1, AN-1, AN-3, AN-4 and PR-3 are answered by the junction areas, the clock buffer and the four-slicer benches, and AN-5 and PR-4 by the lane's start from the reset state, in the last rows. AN-2 and PR-1 are answered by the edge divider and the capture margins after setup and hold. The model's MD-1, MD-3 and MD-4 belong to work that is not done yet and stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +263,16 @@ Once every part existed, the whole design was read again: a clean-clone sign-off
      - medium
      - The four-slicer benches and the small-input delay came first, and the slicer was sized once against resolve, offset and that delay together, on patched copies (``make slicer-sizing``): tails of 10, 14, 16 and 20 fins, a 14-fin tail with 24-fin latch NMOS, and 8-fin SR latch NMOS. The 16-fin tail was taken, and the input pair kept its 64 fins.
      - ``slicer_resolve``, ``slicer_offset`` and E90's small-input delay at both slow corners, the sizing study's runs in doc/failures.rst (Slicer), and ``studies/test_slicer_sizing.py``.
+   * - AN-2
+     - The capture margins ran from one 50 % crossing to the next, but the first TSPC rank needs its own setup and hold (7.0 and 3.8 ps at tt before junction areas), so 11.7 ps late at ff_cold was about 8 ps. The edge slicers' delay in them was the slowest of a few dozen lane decisions, while an edge slicer samples at the crossing.
+     - high
+     - Every capture margin takes off the flop's setup and hold, measured at each corner in the lane bench's own run (the demux's first rank and the edge divider's retiming flop, each by bisection in its deck). The edge slicers' slow delay is E90's delay 1 mV past its threshold, run at the lane's corner, and the chance that an edge decision at a transition is not out when its capture comes is printed (edge_unresolved_log10), from the regeneration time constant between 1 mV and 10 mV and the slope and spread of the lane's own crossings.
+     - ``capture_early`` and ``capture_late`` at every corner over every edge code and the offsets 0 to 32, the lane bench's printout of each capture (first rank, retiming, ck2 rank spans), ``tests/test_codes.py`` and ``tests/test_capture.py`` (known windows, setup and hold taken off in the right direction, the worst in both orders, a known regeneration constant and crossing spread, garbled logs and inputs).
+   * - PR-1
+     - With setup and hold taken off, tt's late margin at offsets 28 to 30 fell to 10.8, 9.1 and 7.5 ps, so a legal clamp would end near 28 while the margin scan's high 1e-4 edge is at 27.8 codes. The margin bench took its clamp from a table typed from an earlier run, and centring took a clamp end that still passed for the eye's edge.
+     - high
+     - The capture moved, not the clamp. ``agarin_ediv`` retimes the data divider's ck4i and ck4ib on cke and ckeb, and the edge slicers' first demux rank runs on its phases, so every first-rank capture follows its own slicer's clock and only the retiming flops and the 2 GHz rank see the offset. Three inverters at the retiming flops' inputs centre their window over offsets 0 to 32, and three more before each pin inverter move the edge captures about 20 ps later in their window. The reset clamp is 0 to 32. The margin bench takes its clamp from the lane bench of the same run at tt, whose figures it reads from the run's store or measures itself. The scan's status register reports a centring side that reached the clamp still passing (STATUS bits 6 and 7), and the lane and margin benches print it.
+     - ``capture_early``, ``capture_late`` and ``margin_scan`` in the clean-clone CI run named in the README, ``test_centring_reports_both_ends_of_a_narrow_clamp`` and the skewed-eye centring test, ``test_clamp_at_tt_is_the_lane_bench_clamp``, ``test_shared_lane_measures_once_and_is_read_after`` and the logic bench's register case (OFFSET_CLAMP reset 0 to 32).
    * - AN-5
      - The lane found its operating point only with rshunt on every node, chosen by corner name (100 Mohm at ss_hot and ff_hot, 300 Mohm elsewhere), which pulled the pad common mode low, and at the crossing ss_low_rc_hot the lane never started.
      - high
