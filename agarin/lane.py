@@ -1,10 +1,5 @@
 import argparse
-import contextlib
-import fcntl
-import hashlib
-import io
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -456,9 +451,6 @@ def show(name, value):
         print(f"{name} = {value}")
 
 
-LANE_STORE = "lane"
-
-
 def measure_lane(corner, top):
     """Every figure of the lane bench at this corner, printed as it is found."""
 
@@ -536,54 +528,7 @@ def measure_lane(corner, top):
 
     show("lane_cpu_seconds", lane_seconds)
     show("lane_cpu_seconds_per_bit", lane_seconds / LANE_UNITS)
-    cpu.report("lane_bench_cpu_seconds")
-
-
-def shared_lane(corner, top=LANE, store=None):
-    """The lane bench's printed figures at a corner, made once for all the benches of one sign-off run.
-
-    As with the block measurements, the first bench at a corner runs the lane and the others wait
-    on its lock and read its log. Returns the text and the file it was read from, or None when this
-    call made it.
-    """
-    measure.check_corner(corner)
-    folder = Path(store) if store is not None else Path(corner.folder).resolve().parent.parent / LANE_STORE
-    folder.mkdir(parents=True, exist_ok=True)
-    digest = hashlib.sha256((measure.blocks_key(corner) + measure.netlist_text(top)).encode()).hexdigest()[:20]
-    stem = f"{corner.name}_{digest}"
-    path = folder / f"{stem}.log"
-    with open(folder / f"{stem}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.is_file():
-            return path.read_text(), path
-        printed = Tee(sys.stdout)
-        with contextlib.redirect_stdout(printed):
-            measure_lane(corner, top)
-        partial = folder / f"{stem}.partial"
-        partial.write_text(printed.getvalue())
-        partial.rename(path)
-        return printed.getvalue(), None
-
-
-class Tee(io.StringIO):
-    """Keeps what is printed and passes it on, so a long run shows its figures as they come."""
-
-    def __init__(self, through):
-        super().__init__()
-        self.through = through
-
-    def write(self, text):
-        self.through.write(text)
-        self.through.flush()
-        return super().write(text)
-
-
-def lane_figure(text, name):
-    """One `name = value` line of the lane bench's text, as a number."""
-    found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
-    if len(found) != 1:
-        raise RuntimeError(f"lane: expected one line '{name} = value', found {len(found)}")
-    return float(found[0])
+    cpu.report()
 
 
 def main(arguments=None):
@@ -592,11 +537,7 @@ def main(arguments=None):
     top = parser.parse_args(arguments).top
     corner = measure.corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    text, source = shared_lane(corner, top)
-    if source is not None:
-        print(text, end="")
-        print(f"lane: every figure above is read from {source}, made at {corner.name} by another bench of this run")
-    cpu.report()
+    measure_lane(corner, top)
     return 0
 
 

@@ -35,11 +35,7 @@ REFERENCE_TIMEOUT = 7
 
 
 def scan_clamp(corner, environment=None):
-    """Offset clamp written for the scan, and the reason for it.
-
-    At tt the clamp is the one the lane bench of this run found from its capture timing (every
-    capture keeps MIN_CAPTURE_PS), narrowed to the logic's reset clamp; elsewhere the reset clamp.
-    """
+    """Offset clamp written for the scan, and the reason for it."""
     environment = os.environ if environment is None else environment
     text = environment.get("AGARIN_MARGIN_CLAMP")
     if text:
@@ -49,17 +45,8 @@ def scan_clamp(corner, environment=None):
             raise BenchError(f"AGARIN_MARGIN_CLAMP must read LOW,HIGH, not {text!r}") from None
         bring_up.clamp_word((low, high))
         return (low, high), "AGARIN_MARGIN_CLAMP, a scan outside CI"
-    if corner != "tt":
-        return codes.CLAMP, "the reset clamp"
-    from agarin import lane, measure
-
-    log, source = lane.shared_lane(measure.corner_from_environment(environment))
-    low, high = int(lane.lane_figure(log, "clamp_low")), int(lane.lane_figure(log, "clamp_high"))
-    clamp = (max(low, codes.CLAMP[0]), min(high, codes.CLAMP[1]))
-    where = "run by this bench" if source is None else f"read from {source}"
-    return clamp, (f"the lane bench's capture timing at tt in this run ({where}): every capture keeps "
-                   f"{MIN_CAPTURE_PS:g} ps from offset {low} to {high}, within the reset clamp {codes.CLAMP[0]} "
-                   f"to {codes.CLAMP[1]}")
+    return codes.CLAMP, (f"the logic's reset clamp, within which the lane bench of the same sign-off run holds every "
+                         f"capture to {MIN_CAPTURE_PS:g} ps at every corner (capture_early, capture_late)")
 
 
 def scan_exponent(environment=None, default=SCAN_EXPONENT):

@@ -271,8 +271,8 @@ Once every part existed, the whole design was read again: a clean-clone sign-off
    * - PR-1
      - With setup and hold taken off, tt's late margin at offsets 28 to 30 fell to 10.8, 9.1 and 7.5 ps, so a legal clamp would end near 28 while the margin scan's high 1e-4 edge is at 27.8 codes. The margin bench took its clamp from a table typed from an earlier run, and centring took a clamp end that still passed for the eye's edge.
      - high
-     - The capture moved, not the clamp. ``agarin_ediv`` retimes the data divider's ck4i and ck4ib on cke and ckeb, and the edge slicers' first demux rank runs on its phases, so every first-rank capture follows its own slicer's clock and only the retiming flops and the 2 GHz rank see the offset. Three inverters at the retiming flops' inputs centre their window over offsets 0 to 32, and three more before each pin inverter move the edge captures about 20 ps later in their window. The reset clamp is 0 to 32. The margin bench takes its clamp from the lane bench of the same run at tt, whose figures it reads from the run's store or measures itself. The scan's status register reports a centring side that reached the clamp still passing (STATUS bits 6 and 7), and the lane and margin benches print it.
-     - ``capture_early``, ``capture_late`` and ``margin_scan`` in the clean-clone CI run named in the README, ``test_centring_reports_both_ends_of_a_narrow_clamp`` and the skewed-eye centring test, ``test_clamp_at_tt_is_the_lane_bench_clamp``, ``test_shared_lane_measures_once_and_is_read_after`` and the logic bench's register case (OFFSET_CLAMP reset 0 to 32).
+     - The capture moved, not the clamp. ``agarin_ediv`` retimes the data divider's ck4i and ck4ib on cke and ckeb, and the edge slicers' first demux rank runs on its phases, so every first-rank capture follows its own slicer's clock and only the retiming flops and the 2 GHz rank see the offset. Three inverters at the retiming flops' inputs centre their window over offsets 0 to 32, and three more before each pin inverter move the edge captures about 20 ps later in their window. The reset clamp is 0 to 32, and the margin benches scan within it, since the capture rows of the same sign-off run hold every capture to 10 ps over that clamp at every corner, so the typed table of tt margins is gone. The scan's status register reports a centring side that reached the clamp still passing (STATUS bits 6 and 7), and the lane and margin benches print it.
+     - ``capture_early``, ``capture_late`` and ``margin_scan`` in the clean-clone CI run named in the README, ``test_centring_reports_both_ends_of_a_narrow_clamp`` and the skewed-eye centring test, ``test_clamp_is_the_reset_clamp_that_the_capture_rows_hold`` and the logic bench's register case (OFFSET_CLAMP reset 0 to 32).
    * - AN-5
      - The lane found its operating point only with rshunt on every node, chosen by corner name (100 Mohm at ss_hot and ff_hot, 300 Mohm elsewhere), which pulled the pad common mode low, and at the crossing ss_low_rc_hot the lane never started.
      - high

@@ -242,6 +242,9 @@ CI over its hour with one curve transient a corner
 Interpolator fault stopped the pi bench
    In the clean-clone CI run of commit eedbf52 every row was met (37.4 minutes of sign-off, 47.5 minutes in all), but the planted fault ``pi_unit_wrong_gate`` was not counted as caught. At ss_hot the faulty curve's code 17 moved by 0.50 ps between its timed cycles, over the settling check, and the curve measurement raised an error, so the bench gave no figure at that corner and the sign-off took the run as a crash, although the other three corners printed 2 reversals. Settling is now a pair of rows of the pi bench (pi_data_settle and pi_edge_settle, at most 0.5 ps at every corner), so an unsettled code fails its row and the other figures are still printed. The block measurements that the lane, model and margin benches read keep the check as an error.
 
+CI over its hour with the margin bench waiting on the lane
+   The margin bench first took its clamp from the lane bench of the same run at tt, reading the lane's figures from the run's store and waiting on its lock. In the clean-clone run of commit df3fdec the margin bench then held one of the sign-off's eight job slots idle for about 30 minutes, while the five lanes (now with the flop decks and the small-input runs, about 1,900 CPU s each) and the two offset benches held the other seven. The flow, which comes after them in the sign-off's order, started only 37.5 minutes into the run, against 21 to 27 minutes before, so the run would have ended past 60 minutes and was stopped. The margin benches now scan within the logic's reset clamp, which the capture rows of the same run hold to 10 ps at every corner, and the demux's setup and hold deck lost the second demux it carried as clock load, which halves its cost and matches the lane, where each 4 GHz phase drives one demux.
+
 Lane that did not start at the hot crossing
    The lane deck set rshunt by corner name (100 Mohm at ss_hot and ff_hot, 300 Mohm elsewhere), because the TSPC storage nodes have no DC path at the operating point. At the crossing ss_low_rc_hot (ss transistors, 0.665 V, 125 °C, rscale 0.85, cscale 0.90) the lane never started with 300 Mohm: dynamic gmin, true gmin and source stepping all failed with singular matrices at TSPC devices (design review AN-5). On the current netlists an operating-point deck cut from that corner's lane deck converged with 300 Mohm only by source stepping, after both gmin methods failed. The shunt also pulled the pad common mode low through the channel's several hundred nodes a line. A supply ramp cannot stand in for it, because the channel's 100 nF coupling capacitors charge through the vcm divider with a time constant of about 1.3 ms. The lane now carries no shunt and keeps its operating point, with every TSPC flop and slicer SR latch in its reset state. The state is worked out at switch level from the netlists for rstb low and the interpolator outputs low at t = 0 (``agarin.reset_state``). The nodes without a DC path and the latch outputs are set by .ic and the other flop nodes by .nodeset, and the operating point then converges by dynamic gmin stepping. The interpolator curve decks and the slicer resolve deck start the same way, and the divider, demux and setup-and-hold decks keep their ``uic`` start with reset held. The lane then ran with no errors at tt, ss_hot and ss_low_rc_hot (``signoff sim`` of ``lane``, schematic, at commit 8697310 for tt and 6a2078f for the others, 141, 137 and 141 bits). Against the clean-clone CI run of commit c0d0857, the pad common mode rose from 0.479 to 0.490 V at tt and from 0.431 to 0.477 V at ss_hot. At ss_hot the eye height fell from 349.3 to 315.7 mV, its error against the model from 8.3 to 1.5 %, and the CTLE's upper tail headroom rose from 33.5 to 65.8 mV. At tt the early capture margin fell from 30.8 to 23.5 ps, because E90's slowest decision after its clock rose from 38.3 to 49.3 ps. ss_low_rc_hot gave a pad common mode of 0.466 V and capture margins of 17.7 and 18.2 ps (doc/lane_crossed.rst).
 

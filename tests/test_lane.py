@@ -367,30 +367,3 @@ def test_bus_launch_needs_a_clock_and_a_bus():
     del columns["v(q7)"]
     with pytest.raises(KeyError):
         lane.bus_launch(time, columns, VDD, 0.3e-9)
-
-
-# the lane's figures shared between the benches of a run
-
-def test_shared_lane_measures_once_and_is_read_after(tmp_path, monkeypatch):
-    from types import SimpleNamespace
-
-    calls = []
-
-    def fake_measure(corner, top):
-        calls.append(corner.name)
-        print("clamp_low = 1")
-        print("clamp_high = 31")
-
-    monkeypatch.setattr(lane, "measure_lane", fake_measure)
-    monkeypatch.setattr(lane.measure, "check_corner", lambda corner: None)
-    monkeypatch.setattr(lane.measure, "blocks_key", lambda corner: corner.name)
-    top = tmp_path / "top.spice"
-    top.write_text("* comment\n.subckt agarin_lane\n.ends\n")
-    corner = SimpleNamespace(name="tt", folder=tmp_path / "spec" / "lane" / "tt")
-    text, source = lane.shared_lane(corner, top, store=tmp_path / "store")
-    assert source is None and calls == ["tt"]
-    again, source = lane.shared_lane(corner, top, store=tmp_path / "store")
-    assert again == text and source is not None and calls == ["tt"]
-    assert lane.lane_figure(again, "clamp_high") == 31.0
-    with pytest.raises(RuntimeError):
-        lane.lane_figure(again, "clamp_middle")

@@ -10,25 +10,10 @@ from model.histogram import PhaseHistogram
 from model.timedomain import OffsetRecord
 
 
-def test_clamp_at_tt_is_the_lane_bench_clamp(monkeypatch):
-    from agarin import lane, measure
-
-    monkeypatch.setattr(measure, "corner_from_environment", lambda environment=None: "tt corner")
-    monkeypatch.setattr(lane, "shared_lane", lambda corner: ("clamp_low = 2\nclamp_high = 29\n", "store/tt.log"))
+def test_clamp_is_the_reset_clamp_that_the_capture_rows_hold():
     clamp, reason = margin_bench.scan_clamp("tt", {})
-    assert clamp == (2, 29)
-    assert "read from store/tt.log" in reason
-    monkeypatch.setattr(lane, "shared_lane", lambda corner: ("clamp_low = 0\nclamp_high = 40\n", None))
-    assert margin_bench.scan_clamp("tt", {})[0] == (codes.CLAMP[0], min(40, codes.CLAMP[1]))
-
-
-def test_clamp_at_tt_without_the_lane_figures_fails(monkeypatch):
-    from agarin import lane, measure
-
-    monkeypatch.setattr(measure, "corner_from_environment", lambda environment=None: "tt corner")
-    monkeypatch.setattr(lane, "shared_lane", lambda corner: ("clamp_low = 2\n", None))
-    with pytest.raises(RuntimeError, match="clamp_high"):
-        margin_bench.scan_clamp("tt", {})
+    assert clamp == codes.CLAMP
+    assert "capture_early" in reason
 
 
 def test_clamp_at_other_corners_is_the_reset_clamp():

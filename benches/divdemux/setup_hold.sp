@@ -13,7 +13,7 @@ agarin_demux first-rank flop: setup and hold by bisection
 
 vsup vdd 0 {vdd}
 
-* 4 GHz clock with the edge rate of a divider output, loaded by two demuxes
+* 4 GHz clock with the edge rate of a divider output; in the lane each phase drives one demux
 vck ck_src 0 pulse(0 {vdd} 100p 10p 10p 115p 250p)
 vckb ckb_src 0 pulse({vdd} 0 100p 10p 10p 115p 250p)
 Nc1p ck_n ck_src vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
@@ -34,8 +34,6 @@ Ndp d d_src vdd vdd pmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e
 Ndn d d_src 0 0 nmos_lvt nfin=2 l=20n adej=1.35e-15 asej=1.35e-15 pdej=1.08e-07 psej=1.08e-07
 
 xd d ck4 ck4b 0 0 q3 q2 q1 q0 vdd 0 agarin_demux
-xl dl ck4 ck4b 0 0 l3 l2 l1 l0 vdd 0 agarin_demux
-vdl dl 0 0
 
 .tran 1p 750p uic
 
