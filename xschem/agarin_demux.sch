@@ -17,7 +17,7 @@ T {every flop is a TSPC flop (p-latch, precharged stage, n-latch) with an output
 T {fa samples d on ck4 rise, fb on ck4b rise, fb2 moves the fb bit onto ck4 rise} 0 -202 0 0 0.25 0.25 {}
 T {after each ck4 rise b2 and a1 hold two successive bits of this slicer, b2 the earlier, for 250 ps} 0 -184 0 0 0.25 0.25 {}
 T {fins 4/2/2/4/3/3/2/2: 4-fin stage-1 pull-up and 4-fin stage-2 pull-down narrow the aperture} 0 -166 0 0 0.25 0.25 {}
-T {setup 8.8 ps and hold 4.6 ps at tt, 11.8 and 6.1 ps at ss_hot, with junction areas (setup_hold deck in the lane bench, commit 90dc81f)} 0 -148 0 0 0.25 0.25 {}
+T {setup 8.4 ps and hold 3.7 ps at tt, 11.2 and 5.1 ps at ss_hot, with junction areas (setup_hold deck, one demux on the clock, commit 3cf1a4b)} 0 -148 0 0 0.25 0.25 {}
 T {in the lane ck4 is ck4qb for D0, ck4i for D180, ck4e for E90 and ck4eqb for E270} 0 -130 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 60 240 0 0 {name=Nfa1 model=pmos_lvt nfin=4 l=20n spiceprefix=}
 C {lab_pin.sym} 80 210 0 1 {name=l1 sig_type=std_logic lab=fa_a}
