@@ -172,7 +172,7 @@ The first lane's netlists, its clean-clone sign-off run and the tt waveforms wer
      - A scan of 1.7 to 1.9 million words at 0.75 to 1.2 ms a word takes 21 to 38 minutes.
      - medium
      - A Verilog wrapper makes ck2 and takes both bus words of a 1 GHz word, so Python and Icarus exchange once a word, and both benches print the cost a word.
-     - ``logic``, ``model`` and ``margin`` bench printouts (model 100 to 145 us, exchange 345 to 490 us a word, of which Icarus alone takes about 200 to 250 us). The ``margin`` bench writes the clamp 0 to 30 at tt, where the late capture margin is 11.3 ps at offset 30, so both 1e-4 edges (2.37 and 27.84 codes) are resolved, and an edge left at a clamp end prints no width error (``tests/test_margin.py``).
+     - ``logic``, ``model`` and ``margin`` bench printouts (model 100 to 145 us, exchange 345 to 490 us a word, of which Icarus alone takes about 200 to 250 us). The ``margin`` bench scans within the reset clamp of 0 to 32, which the capture rows hold to 10 ps at every corner, so both 1e-4 edges (2.45 and 28.58 codes in the clean-clone CI run of commit e05b823) are resolved, and an edge left at a clamp end prints no width error (``tests/test_margin.py``).
    * - RR-5
      - The plan's CPU figures did not match the measured lane, and the block measurements were unbudgeted.
      - medium

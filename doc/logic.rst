@@ -157,7 +157,7 @@ Lock is judged over windows of 512 words, each in the word after its last. A win
 
 After a centring that passed, the lock check judges the loop again at the trained offset before track is declared. It uses the same windows as acquire, and a single good window is enough when the checker has stayed synchronised through it. The check catches a loop that the walk has pulled off its crossing and a false lock half a UI away, where the mean vote is also near zero but the data samples sit on the crossings. The check times out after 2^(ki - kp + 3) + 1024 words (8 Kp/Ki words and two windows, with the tracking kp), and then ends in the failed state with cause 6. A margin scan returns to track without a lock check.
 
-On a time-out or a failed centring, cal_fail is set and the cause is written. A margin scan that ends with a cause writes it without setting cal_fail. locked stays set from lock until run is cleared.
+On a time-out or a failed centring, cal_fail is set and the cause is written. When centring ends, STATUS[6] and STATUS[7] tell whether its walk reached the clamp's low or high end while still passing, so that the eye's edge on that side lies beyond the clamp; a margin scan leaves them as the last centring set them. A margin scan that ends with a cause writes it without setting cal_fail. locked stays set from lock until run is cleared.
 
 .. list-table::
    :header-rows: 1
