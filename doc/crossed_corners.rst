@@ -3,7 +3,7 @@ Crossed corners
 
 The locked corners move process, supply and the R and C spread together. Slow transistors meet the low supply with rscale 1.15 and cscale 1.10, and fast transistors meet the high supply with rscale 0.85 and cscale 0.90. The crossed corners break these pairings, so that a block which works only because its spreads move together is found. Each block's shortest design bench is run once at each crossing and at the nearest locked corner. The study runs outside CI, with ``make crossed``, and nothing in the sign-off configuration depends on it.
 
-Every figure on this page predates the junction areas, the clock buffer and the 16-fin slicer tail. The crossed-corner runs were made on netlists without ADEJ, ASEJ, PDEJ or PSEJ on any device and have not been run again since, so they describe the earlier design.
+The results below are from runs of commit df3fdec. They are schematic simulations of that commit's netlists, which carry junction areas on every device, the clock buffer and the edge divider, with 0.15 fF of wire load on every net. The study's interpolator benches drive the clock buffer, and the edge divider is simulated only by the lane, whose runs at the crossings are given on their own page (Lane at the crossed corners). The first runs of the study and its attempts, from First runs on, were made on earlier netlists without junction areas, and their figures describe that design.
 
 Corners
 -------
@@ -131,6 +131,15 @@ The data curve steps the data interpolator through its 64 codes in one transient
 Results
 -------
 
+NEW_RESULTS
+
+First runs
+----------
+
+The figures come from ``make crossed``, run in five parts on 2026-12-20 between 08:58 and 11:13 UTC with one ngspice process at a time. The parts started at commits d842907, 0030caf, 995dad3, e3b19bf and 81183bc, and the study's own files changed between them only in their corner lists, the data curve bench and the CTLE transient's time limit. The command benches printed about 7,600 CPU seconds in all, about 1,000 of them in the two CTLE transients that did not finish. The return-loss and slicer decks print no CPU figure.
+
+The termination netlist changed during the study (the series coil of commit 995dad3), and only ``agarin_term`` differed between the parts. The benches that include it (bias, return loss, CTLE and slicer) were therefore run again on the new netlist at every corner, and the table gives those runs. The interpolator, divider and demultiplexer benches do not include the termination and were run once.
+
 All figures are schematic. The table gives the product as it was before ``cm_stack`` was adopted (commit de14bed and earlier). The tail figure at ff_high_rc_low_vdd comes from the ``ctle_tran_shunt`` run of the attempts, and every other figure from ``make crossed``. The demultiplexer bench compares 272 bits (17 words), and 288 bits at ff_high_rc_cold. A result of fails means that a row of the table above was missed or not measured at that crossing.
 
 .. csv-table::
@@ -191,13 +200,6 @@ All figures are schematic. The table gives the product as it was before ``cm_sta
    "demux", "demux_tran, setup_hold", "ff_high_rc_cold", "0 errors, setup 5.6 ps, hold 3.1 ps", "0 errors, setup 5.4 ps, hold 3.1 ps (ff_cold)", "works"
 
 Since commit 6b5675f the product carries ``cm_stack``. With it, the bias, CTLE, slicer and return-loss rows were run again at every corner of the study and are met there, and the data interpolator's curve was run at the five locked corners with no reversal (see Attempts). On the product netlists, ``signoff sim`` of the sign-off configuration then gave a slicer resolve of 36.4 ps at ss_cold and 39.2 ps at ss_hot, a return loss of 12.04 dB at ss_cold, and a slicer offset (mean plus 3 sigma over 100 seeds) of 21.8 mV at ss_hot. The model bench at ss_cold (four closed loops of 110,000 tracked words, 719 CPU seconds, with the interpolator of commit cb267ed) gave a BER exponent of 30 in both jitter cases, the cap of the estimate, with a CTLE output common mode of 0.470 V, a lowest tail Vds of 111 mV and 0.765 mV rms of CTLE output noise. A first run with the interpolator of commit de14bed (608 CPU seconds) gave the same figures. The CTLE bias-diode fault, redrawn for the stacked diode (N5 and N8 at 3780 fins), was run with the model bench at ss_cold on a patched copy of commit 22641e0 (596 CPU seconds, and the first run on a copy with the interpolator of commit de14bed gave the same figures). The CTLE output common mode rose to 0.645 V, the pulse peak fell to 39 mV, and the BER exponent fell to 0.3 in both jitter cases, so the ``ber`` row catches it. The interpolator operating point, divider and demultiplexer rows were not run again. The divider and demultiplexer contain no changed cell, and the interpolators only take their bias from ``agarin_bias``.
-
-Run
----
-
-The figures come from ``make crossed``, run in five parts on 2026-12-20 between 08:58 and 11:13 UTC with one ngspice process at a time. The parts started at commits d842907, 0030caf, 995dad3, e3b19bf and 81183bc, and the study's own files changed between them only in their corner lists, the data curve bench and the CTLE transient's time limit. The command benches printed about 7,600 CPU seconds in all, about 1,000 of them in the two CTLE transients that did not finish. The return-loss and slicer decks print no CPU figure.
-
-The termination netlist changed during the study (the series coil of commit 995dad3), and only ``agarin_term`` differed between the parts. The benches that include it (bias, return loss, CTLE and slicer) were therefore run again on the new netlist at every corner, and the table gives those runs. The interpolator, divider and demultiplexer benches do not include the termination and were run once.
 
 Failures
 --------

@@ -81,6 +81,6 @@ The transistor lane bench is run at the crossed corners of the study that are no
      - 745
      - 1806
 
-Every row of the lane bench in the sign-off configuration is met at each of the five corners: no error in 141 bits, eye heights of 275.5 to 413.8 mV and widths of 0.858 to 0.938 UI, model errors of at most 4.5 % in height and 11.0 % in width, and 0.256 to 0.283 pJ/bit. The lowest early capture margin is 16.25 ps at ss_low_rc_hot and the lowest late margin 14.30 ps at ff_high_rc_cold, against 10 ps.
+Every row of the lane bench in the sign-off configuration is met at each of the five corners: no error in 141 bits, eye heights of 275.5 to 413.8 mV and widths of 0.858 to 0.938 UI, model errors of at most 4.2 % in height and 11.0 % in width, and 0.256 to 0.283 pJ/bit. The lowest early capture margin is 16.25 ps at ss_low_rc_hot and the lowest late margin 14.30 ps at ff_high_rc_cold, against 10 ps.
 
 Not run: ss_low_rc, ss_low_rc_high_vdd and ff_high_rc_low_vdd, for lack of machine time at this commit.
