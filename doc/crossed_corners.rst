@@ -3,7 +3,7 @@ Crossed corners
 
 The locked corners move process, supply and the R and C spread together. Slow transistors meet the low supply with rscale 1.15 and cscale 1.10, and fast transistors meet the high supply with rscale 0.85 and cscale 0.90. The crossed corners break these pairings, so that a block which works only because its spreads move together is found. Each block's shortest design bench is run once at each crossing and at the nearest locked corner. The study runs outside CI, with ``make crossed``, and nothing in the sign-off configuration depends on it.
 
-The results below are from runs of commit df3fdec. They are schematic simulations of that commit's netlists, which carry junction areas on every device, the clock buffer and the edge divider, with 0.15 fF of wire load on every net. The study's interpolator benches drive the clock buffer, and the edge divider is simulated only by the lane, whose runs at the crossings are given on their own page (Lane at the crossed corners). The first runs of the study and its attempts, from First runs on, were made on earlier netlists without junction areas, and their figures describe that design.
+The results below are from runs of commit 1576dc6, whose circuits and benches are those of commit df3fdec. They are schematic simulations of its netlists, which carry junction areas on every device, the clock buffer and the edge divider, with 0.15 fF of wire load on every net. The study's interpolator benches drive the clock buffer, and the edge divider is simulated only by the lane, whose runs at the crossings are given on their own page (Lane at the crossed corners). The first runs of the study and its attempts, from First runs on, were made on earlier netlists without junction areas, and their figures describe that design.
 
 Corners
 -------
