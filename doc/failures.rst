@@ -209,6 +209,9 @@ Two-flop ring with two stable states
 Results lost in the setup and hold deck
    Each ``reset`` and ``run`` in an ngspice control loop opens a new plot, so vectors were lost and the first deck printed placeholder values. Results are kept in control variables.
 
+Divider order after reset in the study's divider deck
+   In the crossed-corner study's runs at commit 1576dc6 (the circuits of df3fdec), the divider deck's order check failed at all ten corners where it ran, the four locked corners among them. It asks for ck4q's first rise after reset to come 62.5 ± 20 ps after ck4i's and for ck2 to fall within 62.5 ps after that rise. ck2 fell 143 to 158 ps after it at eight corners, and at ss_cold and ss_low_rc ck4q first rose 187.6 ps after ck4i. The settled phases and delays met the deck's bounds, and the lane ran without error at every corner where it ran. Whether the divider or the deck's expectation of the first edges is at fault has not been found, and nothing has been changed.
+
 Lane
 ----
 
