@@ -131,7 +131,7 @@ The data curve steps the data interpolator through its 64 codes in one transient
 Results
 -------
 
-The runs are of commit 1576dc6, whose circuits, benches and study files are those of commit df3fdec. Each bench at each corner was run on its own by ``signoff sim studies/crossed.toml BENCH --corner CORNER`` into a folder of its own, up to eight at a time beside the lane runs of the study, and its table and log were copied where ``make crossed`` puts them. The commit and the netlist checksums at the start and at the end are in build/crossed/run.txt. The two supply crossings ss_low_rc_high_vdd and ff_high_rc_low_vdd take the short benches only, as in ``make crossed``, and the divider, setup and hold, demultiplexer and interpolator-curve cells are empty there. The command benches printed 2,566 CPU seconds in all, and the return-loss and slicer decks print no CPU figure. The demultiplexer bench compares its bits through four demultiplexers, and the interpolator cell gives the reversals of ckp and ckn and the INL of ckp.
+The runs are of commit 1576dc6, whose circuits, benches and study files are those of commit df3fdec. Each bench at each corner was run on its own by ``signoff sim studies/crossed.toml BENCH --corner CORNER`` into a folder of its own, up to eight at a time beside the lane runs of the study, and its table and log were copied where ``make crossed`` puts them. The commit and the netlist checksums at the start and at the end are in build/crossed/run.txt. The two supply crossings ss_low_rc_high_vdd and ff_high_rc_low_vdd take the short benches only, as in ``make crossed``, and the divider, setup and hold, demultiplexer and interpolator-curve cells are empty there. The command benches printed 8,803 CPU seconds in all, and the return-loss and slicer decks print no CPU figure. The demultiplexer bench compares its bits through four demultiplexers, and the interpolator cell gives the reversals of ckp and ckn and the INL of ckp.
 
 .. list-table::
    :header-rows: 1
@@ -156,9 +156,9 @@ The runs are of commit 1576dc6, whose circuits, benches and study files are thos
      - 11.99
      - 30.5
      - 123
-     - not run
+     - 0 / 0, 2.47
      - 0
-     - not run
+     - 0 / 272
      - 9.1 / 4.5
    * - ff_low_vdd
      - 1.3
@@ -168,9 +168,9 @@ The runs are of commit 1576dc6, whose circuits, benches and study files are thos
      - 21.82
      - 28.6
      - 97
-     - not run
+     - 0 / 0, 3.16
      - 0
-     - not run
+     - 0 / 272
      - 7.8 / 4.5
    * - ss_low_rc
      - 1.8
@@ -180,9 +180,9 @@ The runs are of commit 1576dc6, whose circuits, benches and study files are thos
      - 21.82
      - 35.9
      - 60
-     - not run
+     - 0 / 0, 3.30
      - 0
-     - not run
+     - 0 / 272
      - 10.2 / 5.1
    * - ss_low_rc_hot
      - 3.7
@@ -192,9 +192,9 @@ The runs are of commit 1576dc6, whose circuits, benches and study files are thos
      - 21.82
      - 39.6
      - 46
-     - not run
+     - 0 / 0, 1.79
      - 0
-     - not run
+     - 0 / 272
      - 11.2 / 6.0
    * - ff_high_rc
      - 1.7
@@ -204,9 +204,9 @@ The runs are of commit 1576dc6, whose circuits, benches and study files are thos
      - 12.11
      - 26.1
      - 157
-     - not run
+     - 0 / 0, 3.20
      - 0
-     - not run
+     - 0 / 272
      - 7.0 / 4.0
    * - ff_high_rc_cold
      - 1.5
@@ -216,9 +216,9 @@ The runs are of commit 1576dc6, whose circuits, benches and study files are thos
      - 11.75
      - 22.5
      - 166
-     - not run
+     - 0 / 0, 3.22
      - 0
-     - not run
+     - 0 / 288
      - 6.6 / 3.4
    * - ss_low_rc_high_vdd
      - 1.0
@@ -252,9 +252,9 @@ The runs are of commit 1576dc6, whose circuits, benches and study files are thos
      - 12.05
      - 36.6
      - 85
-     - not run
+     - 0 / 0, 2.51
      - 0
-     - not run
+     - 0 / 272
      - 10.8 / 5.2
    * - ss_hot
      - 1.8
@@ -264,9 +264,9 @@ The runs are of commit 1576dc6, whose circuits, benches and study files are thos
      - 12.32
      - 40.4
      - 73
-     - not run
+     - 0 / 0, 2.20
      - 0
-     - not run
+     - 0 / 272
      - 11.8 / 6.1
    * - ff_cold
      - 1.2
@@ -276,9 +276,9 @@ The runs are of commit 1576dc6, whose circuits, benches and study files are thos
      - 21.82
      - 22.2
      - 149
-     - not run
+     - 0 / 0, 5.38
      - 0
-     - not run
+     - 0 / 288
      - 6.3 / 3.4
    * - ff_hot
      - 1.3
@@ -288,18 +288,16 @@ The runs are of commit 1576dc6, whose circuits, benches and study files are thos
      - 21.82
      - 25.6
      - 135
-     - not run
+     - 0 / 0, 3.68
      - 0
-     - not run
+     - 0 / 272
      - 6.7 / 3.9
 
 The divider_order row is missed at all ten corners where the divider bench ran, the four locked corners among them. The deck asks, after reset, for ck4q's first rise to come 62.5 ± 20 ps after ck4i's and for ck2 to fall within 62.5 ps after that rise. ck2 fell 143 to 158 ps after it at eight corners, and at ss_cold and ss_low_rc ck4q first rose 187.6 ps after ck4i. The settled phases of ck4q, ck4ib and ck4qb (63.0 to 63.6, 125.1 and 188.1 to 188.7 ps) and the delays are within the deck's bounds, and the lane ran without error at every corner where it ran. The order of the first edges after reset was not looked into further.
 
 Every other row that ran is met at every corner where it ran.
 
-The bias error is at most 3.7 % and the bias margin at least 24 mV, both at ss_low_rc_hot. The CTLE output common mode runs from 0.455 V (ff_high_rc_low_vdd) to 0.518 V (ss_low_rc_high_vdd), within 0.45 to 0.52 V. The CTLE tail keeps at least 169 mV at the operating point (ss_low_rc) and 42 mV over the transient (ss_cold). The return loss is at least 11.75 dB (ff_high_rc_cold). The slicer resolves 20 mV within 40.4 ps at ss_hot and 39.6 ps at ss_low_rc_hot, the slowest crossing, against 39.2 and 38.2 ps in the cm_stack runs without junction areas. The interpolator tail keeps at least 46 mV (ss_low_rc_hot). The first-rank flop's setup and hold at the crossings (6.6 to 11.2 ps and 3.4 to 6.0 ps) lie within those of the four locked corners (6.3 to 11.8 ps and 3.4 to 6.1 ps).
-
-Not run, for lack of machine time at this commit: the demultiplexer bench at all ten corners of its list; the interpolator curve bench at all ten corners of its list.
+The bias error is at most 3.7 % and the bias margin at least 24 mV, both at ss_low_rc_hot. The CTLE output common mode runs from 0.455 V (ff_high_rc_low_vdd) to 0.518 V (ss_low_rc_high_vdd), within 0.45 to 0.52 V. The CTLE tail keeps at least 169 mV at the operating point (ss_low_rc) and 42 mV over the transient (ss_cold). The return loss is at least 11.75 dB (ff_high_rc_cold). The slicer resolves 20 mV within 40.4 ps at ss_hot and 39.6 ps at ss_low_rc_hot, the slowest crossing, against 39.2 and 38.2 ps in the cm_stack runs without junction areas. The interpolator tail keeps at least 46 mV (ss_low_rc_hot). The first-rank flop's setup and hold at the crossings (6.6 to 11.2 ps and 3.4 to 6.0 ps) lie within those of the four locked corners (6.3 to 11.8 ps and 3.4 to 6.1 ps). The data interpolator's curve has no reversal on ckp and ckn and an INL of 1.79 (ss_low_rc_hot) to 5.38 degrees (ff_cold) at the 10 corners where it ran. The demultiplexers made no error in 272 bits at each of the 10 corners where they ran.
 
 First runs
 ----------
