@@ -131,7 +131,7 @@ The data curve steps the data interpolator through its 64 codes in one transient
 Results
 -------
 
-The runs are of commit 1576dc6, whose circuits, benches and study files are those of commit df3fdec. Each bench at each corner was run on its own by ``signoff sim studies/crossed.toml BENCH --corner CORNER`` into a folder of its own, up to eight at a time beside the lane runs of the study, and its table and log were copied where ``make crossed`` puts them. The commit and the netlist checksums at the start and at the end are in build/crossed/run.txt. The two supply crossings ss_low_rc_high_vdd and ff_high_rc_low_vdd take the short benches only, as in ``make crossed``, and the divider, setup and hold, demultiplexer and interpolator-curve cells are empty there. The command benches printed 8,803 CPU seconds in all, and the return-loss and slicer decks print no CPU figure. The demultiplexer bench compares its bits through four demultiplexers, and the interpolator cell gives the reversals of ckp and ckn and the INL of ckp.
+The runs are of commit 1576dc6, whose circuits, benches and study files are those of commit df3fdec. Each bench at each corner was run on its own by ``signoff sim studies/crossed.toml BENCH --corner CORNER`` into a folder of its own, up to eight at a time beside the lane runs of the study, and its table and log were copied where ``make crossed`` puts them. The commit and the netlist checksums at the start and at the end are in build/crossed/run.txt. The two supply crossings ss_low_rc_high_vdd and ff_high_rc_low_vdd take the short benches only, as in ``make crossed``, and the divider, setup and hold, demultiplexer and interpolator-curve cells read not run there. The command benches printed 8,803 CPU seconds in all, and the return-loss and slicer decks print no CPU figure. The demultiplexer bench compares its bits through four demultiplexers, and the interpolator cell gives the reversals of ckp and ckn and the INL of ckp.
 
 .. list-table::
    :header-rows: 1
