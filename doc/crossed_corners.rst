@@ -3,7 +3,7 @@ Crossed corners
 
 The locked corners move process, supply and the R and C spread together. Slow transistors meet the low supply with rscale 1.15 and cscale 1.10, and fast transistors meet the high supply with rscale 0.85 and cscale 0.90. The crossed corners break these pairings, so that a block which works only because its spreads move together is found. Each block's shortest design bench is run once at each crossing and at the nearest locked corner. The study runs outside CI, with ``make crossed``, and nothing in the sign-off configuration depends on it.
 
-Every figure on this page predates the junction areas, the clock buffer and the 16-fin slicer tail. The crossed-corner runs were made on netlists without ADEJ, ASEJ, PDEJ or PSEJ on any device and have not been run again since, so they describe the earlier design.
+The results below are from runs of commit 1576dc6, whose circuits and benches are those of commit df3fdec. They are schematic simulations of its netlists, which carry junction areas on every device, the clock buffer and the edge divider, with 0.15 fF of wire load on every net. The study's interpolator benches drive the clock buffer, and the edge divider is simulated only by the lane, whose runs at the crossings are given on their own page (Lane at the crossed corners). The first runs of the study and its attempts, from First runs on, were made on earlier netlists without junction areas, and their figures describe that design.
 
 Corners
 -------
@@ -131,6 +131,181 @@ The data curve steps the data interpolator through its 64 codes in one transient
 Results
 -------
 
+The runs are of commit 1576dc6, whose circuits, benches and study files are those of commit df3fdec. Each bench at each corner was run on its own by ``signoff sim studies/crossed.toml BENCH --corner CORNER`` into a folder of its own, up to eight at a time beside the lane runs of the study, and its table and log were copied where ``make crossed`` puts them. The commit and the netlist checksums at the start and at the end are in build/crossed/run.txt. The two supply crossings ss_low_rc_high_vdd and ff_high_rc_low_vdd take the short benches only, as in ``make crossed``, and the divider, setup and hold, demultiplexer and interpolator-curve cells read not run there. The command benches printed 8,803 CPU seconds in all, and the return-loss and slicer decks print no CPU figure. The demultiplexer bench compares its bits through four demultiplexers, and the interpolator cell gives the reversals of ckp and ckn and the INL of ckp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias error (%)
+     - Bias margin (mV)
+     - CTLE CM (V)
+     - CTLE tail, op / tran (mV)
+     - Return loss (dB)
+     - Resolve (ps)
+     - PI tail (mV)
+     - PI reversals, INL (deg)
+     - Divider order
+     - Demux errors / bits
+     - Setup / hold (ps)
+   * - ss_high_vdd
+     - 0.6
+     - 190
+     - 0.516
+     - 225 / 70
+     - 11.99
+     - 30.5
+     - 123
+     - 0 / 0, 2.47
+     - 0
+     - 0 / 272
+     - 9.1 / 4.5
+   * - ff_low_vdd
+     - 1.3
+     - 131
+     - 0.458
+     - 225 / 92
+     - 21.82
+     - 28.6
+     - 97
+     - 0 / 0, 3.16
+     - 0
+     - 0 / 272
+     - 7.8 / 4.5
+   * - ss_low_rc
+     - 1.8
+     - 92
+     - 0.472
+     - 169 / 48
+     - 21.82
+     - 35.9
+     - 60
+     - 0 / 0, 3.30
+     - 0
+     - 0 / 272
+     - 10.2 / 5.1
+   * - ss_low_rc_hot
+     - 3.7
+     - 24
+     - 0.467
+     - 192 / 70
+     - 21.82
+     - 39.6
+     - 46
+     - 0 / 0, 1.79
+     - 0
+     - 0 / 272
+     - 11.2 / 6.0
+   * - ff_high_rc
+     - 1.7
+     - 229
+     - 0.499
+     - 281 / 117
+     - 12.11
+     - 26.1
+     - 157
+     - 0 / 0, 3.20
+     - 0
+     - 0 / 272
+     - 7.0 / 4.0
+   * - ff_high_rc_cold
+     - 1.5
+     - 265
+     - 0.510
+     - 253 / 88
+     - 11.75
+     - 22.5
+     - 166
+     - 0 / 0, 3.22
+     - 0
+     - 0 / 288
+     - 6.6 / 3.4
+   * - ss_low_rc_high_vdd
+     - 1.0
+     - 145
+     - 0.518
+     - 213 / 81
+     - 21.82
+     - 30.0
+     - 97
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff_high_rc_low_vdd
+     - 1.2
+     - 173
+     - 0.455
+     - 238 / 79
+     - 12.17
+     - 29.1
+     - 118
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ss_cold
+     - 1.1
+     - 134
+     - 0.470
+     - 181 / 42
+     - 12.05
+     - 36.6
+     - 85
+     - 0 / 0, 2.51
+     - 0
+     - 0 / 272
+     - 10.8 / 5.2
+   * - ss_hot
+     - 1.8
+     - 78
+     - 0.463
+     - 207 / 60
+     - 12.32
+     - 40.4
+     - 73
+     - 0 / 0, 2.20
+     - 0
+     - 0 / 272
+     - 11.8 / 6.1
+   * - ff_cold
+     - 1.2
+     - 232
+     - 0.512
+     - 243 / 104
+     - 21.82
+     - 22.2
+     - 149
+     - 0 / 0, 5.38
+     - 0
+     - 0 / 288
+     - 6.3 / 3.4
+   * - ff_hot
+     - 1.3
+     - 184
+     - 0.503
+     - 268 / 130
+     - 21.82
+     - 25.6
+     - 135
+     - 0 / 0, 3.68
+     - 0
+     - 0 / 272
+     - 6.7 / 3.9
+
+The divider_order row is missed at all ten corners where the divider bench ran, the four locked corners among them. The deck asks, after reset, for ck4q's first rise to come 62.5 ± 20 ps after ck4i's and for ck2 to fall within 62.5 ps after that rise. ck2 fell 143 to 158 ps after it at eight corners, and at ss_cold and ss_low_rc ck4q first rose 187.6 ps after ck4i. The settled phases of ck4q, ck4ib and ck4qb (63.0 to 63.6, 125.1 and 188.1 to 188.7 ps) and the delays are within the deck's bounds, and the lane ran without error at every corner where it ran. The order of the first edges after reset was not looked into further.
+
+Every other row that ran is met at every corner where it ran.
+
+The bias error is at most 3.7 % and the bias margin at least 24 mV, both at ss_low_rc_hot. The CTLE output common mode runs from 0.455 V (ff_high_rc_low_vdd) to 0.518 V (ss_low_rc_high_vdd), within 0.45 to 0.52 V. The CTLE tail keeps at least 169 mV at the operating point (ss_low_rc) and 42 mV over the transient (ss_cold). The return loss is at least 11.75 dB (ff_high_rc_cold). The slicer resolves 20 mV within 40.4 ps at ss_hot and 39.6 ps at ss_low_rc_hot, the slowest crossing, against 39.2 and 38.2 ps in the cm_stack runs without junction areas. The interpolator tail keeps at least 46 mV (ss_low_rc_hot). The first-rank flop's setup and hold at the crossings (6.6 to 11.2 ps and 3.4 to 6.0 ps) lie within those of the four locked corners (6.3 to 11.8 ps and 3.4 to 6.1 ps). The data interpolator's curve has no reversal on ckp and ckn and an INL of 1.79 (ss_low_rc_hot) to 5.38 degrees (ff_cold) at the 10 corners where it ran. The demultiplexers made no error in 272 bits at each of the 10 corners where they ran.
+
+First runs
+----------
+
+The figures come from ``make crossed``, run in five parts on 2026-12-20 between 08:58 and 11:13 UTC with one ngspice process at a time. The parts started at commits d842907, 0030caf, 995dad3, e3b19bf and 81183bc, and the study's own files changed between them only in their corner lists, the data curve bench and the CTLE transient's time limit. The command benches printed about 7,600 CPU seconds in all, about 1,000 of them in the two CTLE transients that did not finish. The return-loss and slicer decks print no CPU figure.
+
+The termination netlist changed during the study (the series coil of commit 995dad3), and only ``agarin_term`` differed between the parts. The benches that include it (bias, return loss, CTLE and slicer) were therefore run again on the new netlist at every corner, and the table gives those runs. The interpolator, divider and demultiplexer benches do not include the termination and were run once.
+
 All figures are schematic. The table gives the product as it was before ``cm_stack`` was adopted (commit de14bed and earlier). The tail figure at ff_high_rc_low_vdd comes from the ``ctle_tran_shunt`` run of the attempts, and every other figure from ``make crossed``. The demultiplexer bench compares 272 bits (17 words), and 288 bits at ff_high_rc_cold. A result of fails means that a row of the table above was missed or not measured at that crossing.
 
 .. csv-table::
@@ -191,13 +366,6 @@ All figures are schematic. The table gives the product as it was before ``cm_sta
    "demux", "demux_tran, setup_hold", "ff_high_rc_cold", "0 errors, setup 5.6 ps, hold 3.1 ps", "0 errors, setup 5.4 ps, hold 3.1 ps (ff_cold)", "works"
 
 Since commit 6b5675f the product carries ``cm_stack``. With it, the bias, CTLE, slicer and return-loss rows were run again at every corner of the study and are met there, and the data interpolator's curve was run at the five locked corners with no reversal (see Attempts). On the product netlists, ``signoff sim`` of the sign-off configuration then gave a slicer resolve of 36.4 ps at ss_cold and 39.2 ps at ss_hot, a return loss of 12.04 dB at ss_cold, and a slicer offset (mean plus 3 sigma over 100 seeds) of 21.8 mV at ss_hot. The model bench at ss_cold (four closed loops of 110,000 tracked words, 719 CPU seconds, with the interpolator of commit cb267ed) gave a BER exponent of 30 in both jitter cases, the cap of the estimate, with a CTLE output common mode of 0.470 V, a lowest tail Vds of 111 mV and 0.765 mV rms of CTLE output noise. A first run with the interpolator of commit de14bed (608 CPU seconds) gave the same figures. The CTLE bias-diode fault, redrawn for the stacked diode (N5 and N8 at 3780 fins), was run with the model bench at ss_cold on a patched copy of commit 22641e0 (596 CPU seconds, and the first run on a copy with the interpolator of commit de14bed gave the same figures). The CTLE output common mode rose to 0.645 V, the pulse peak fell to 39 mV, and the BER exponent fell to 0.3 in both jitter cases, so the ``ber`` row catches it. The interpolator operating point, divider and demultiplexer rows were not run again. The divider and demultiplexer contain no changed cell, and the interpolators only take their bias from ``agarin_bias``.
-
-Run
----
-
-The figures come from ``make crossed``, run in five parts on 2026-12-20 between 08:58 and 11:13 UTC with one ngspice process at a time. The parts started at commits d842907, 0030caf, 995dad3, e3b19bf and 81183bc, and the study's own files changed between them only in their corner lists, the data curve bench and the CTLE transient's time limit. The command benches printed about 7,600 CPU seconds in all, about 1,000 of them in the two CTLE transients that did not finish. The return-loss and slicer decks print no CPU figure.
-
-The termination netlist changed during the study (the series coil of commit 995dad3), and only ``agarin_term`` differed between the parts. The benches that include it (bias, return loss, CTLE and slicer) were therefore run again on the new netlist at every corner, and the table gives those runs. The interpolator, divider and demultiplexer benches do not include the termination and were run once.
 
 Failures
 --------

@@ -209,6 +209,9 @@ Two-flop ring with two stable states
 Results lost in the setup and hold deck
    Each ``reset`` and ``run`` in an ngspice control loop opens a new plot, so vectors were lost and the first deck printed placeholder values. Results are kept in control variables.
 
+Divider order after reset in the study's divider deck
+   In the crossed-corner study's runs at commit 1576dc6 (the circuits of df3fdec), the divider deck's order check failed at all ten corners where it ran, the four locked corners among them. It asks for ck4q's first rise after reset to come 62.5 ± 20 ps after ck4i's and for ck2 to fall within 62.5 ps after that rise. ck2 fell 143 to 158 ps after it at eight corners, and at ss_cold and ss_low_rc ck4q first rose 187.6 ps after ck4i. The settled phases and delays met the deck's bounds, and the lane ran without error at every corner where it ran. Whether the divider or the deck's expectation of the first edges is at fault has not been found, and nothing has been changed.
+
 Lane
 ----
 
@@ -421,3 +424,6 @@ Stalled CTLE transient
 
 Long devices that the kit cannot draw
    The first attempts on the CTLE common mode and the bias current put the bias mirrors and the CTLE tails and diode at l=40n. ASAP7 has one drawn gate length, so those devices cannot be drawn. The adopted design stacks two l=20n devices in series in their place (crossed-corner study, attempt cm_stack).
+
+Lane bench of the study without the edge divider
+   The study's lane bench lists the cells that its runs are given, and agarin_ediv was not added to that list when the edge divider went into the lane top (commit ece4e3e). At commit df3fdec every lane run of ``make lane-crossed`` lost the edge divider's setup and hold deck to "unknown subckt ... agarin_ediv", and the lane bench raises on that deck once its block measurements are done, so no crossed corner can give a lane figure that way. The lanes on the crossed-corner lane page were run instead with the sign-off configuration's lane bench, whose list holds agarin_ediv, at the locked corner of the same process with the crossing's supply, temperature, rscale and cscale set by ``--at``. The study's list has not been corrected.
