@@ -367,3 +367,41 @@ def test_bus_launch_needs_a_clock_and_a_bus():
     del columns["v(q7)"]
     with pytest.raises(KeyError):
         lane.bus_launch(time, columns, VDD, 0.3e-9)
+
+
+# edge decisions left unresolved, and the ck2 rank's spans
+
+def test_edge_resolution_known_answer():
+    small = {(0.001, 1): 45.0, (0.010, 1): 45.0 - 4.0 * np.log(10),
+             (0.001, -1): 50.0, (0.010, -1): 50.0 - 5.0 * np.log(10)}
+    early = {"e90": np.full((64, 33), 20.0), "e270": np.full((64, 33), 25.0)}
+    ts = {"e90": (20.0, 50.0), "e270": (20.0, 50.0)}
+    found = lane.edge_resolution(early, ts, small, 0.2, 0.02, 2.0)
+    assert found["edge_capture_available_ps"] == pytest.approx(70.0)
+    assert found["edge_regeneration_rise_ps"] == pytest.approx(4.0)
+    assert found["edge_regeneration_fall_ps"] == pytest.approx(5.0)
+    # the falling decision leaves 20 ps = 4 tau: 1 mV / e^4 within a density of 1 / (0.02 V/ps 2 ps sqrt(2 pi))
+    worst = 2 * 1e-3 * np.exp(-4.0) / (0.02 * 2.0 * np.sqrt(2 * np.pi))
+    assert found["edge_unresolved_log10"] == pytest.approx(np.log10(worst), abs=1e-6)
+    # the other polarity slower picks that one instead
+    swapped = {(level, -polarity): value for (level, polarity), value in small.items()}
+    assert lane.edge_resolution(early, ts, swapped, 0.2, 0.02, 2.0)["edge_unresolved_log10"] == pytest.approx(
+        np.log10(worst), abs=1e-6)
+
+
+def test_rank2_spans_known_answer():
+    time = np.arange(0, 3e-9, 0.25e-12)
+    # first-rank changes every 250 ps from 100 ps; ck2 and ck2b rise 60 ps after alternate changes
+    changes = 100e-12 + 250e-12 * np.arange(12)
+    clocks = changes + 60e-12
+    columns = {"v(ck2)": steps(time, clocks[0::2], clocks[0::2] + 250e-12),
+               "v(ck2b)": steps(time, clocks[1::2], clocks[1::2] + 250e-12)}
+    for demux, shift in (("xdme90", 0.0), ("xdme270", -20e-12)):
+        columns[f"v(xlane.{demux}.a1)"] = steps(time, changes[0::2] + shift, changes[1::2] + shift)
+        columns[f"v(xlane.{demux}.b2)"] = steps(time, changes[1::2] + shift, changes[2::2] + shift)
+    found = lane.rank2_spans(time, columns, VDD, 0.05e-9)
+    assert found["e90"] == pytest.approx((60.0, 190.0), abs=0.1)
+    assert found["e270"] == pytest.approx((80.0, 170.0), abs=0.1)
+    del columns["v(xlane.xdme270.b2)"]
+    with pytest.raises(KeyError):
+        lane.rank2_spans(time, columns, VDD, 0.05e-9)
