@@ -8,8 +8,8 @@ WIRELOAD_NETLISTS := $(SCHEMATICS:xschem/%.sch=$(WIRELOAD)/netlist/%.spice)
 # each bench at the corners of its rows, longest first so that make -j starts them early
 WIRELOAD_RUNS ?= $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,lane/$(corner)) \
                  $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,model/$(corner)) \
-                 margin/tt \
-                 $(foreach corner,ss_cold ss_hot ff_cold ff_hot,pi/$(corner)) \
+                 margin/tt margin_ppm/tt \
+                 $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,pi/$(corner)) \
                  $(foreach corner,ss_cold ss_hot,offset/$(corner)) \
                  $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,rl/$(corner)) \
                  $(foreach corner,ss_cold ss_hot,slicer/$(corner))

@@ -73,7 +73,7 @@ def basis(row, corner, folder, values):
     if row.startswith("return_loss"):
         return "schematic, AC"
     if row == "slicer_resolve":
-        return "schematic, four slicers from the CTLE, slowest 20 mV decision at offsets 0 to 30"
+        return "schematic, four slicers from the CTLE, slowest 20 mV decision at offsets 0 to 32"
     if row in ("slicer_offset", "offset_seeds"):
         return f"schematic, four slicers from the CTLE, {values.get(('offset_seeds', corner), 0):.0f} seeds"
     if row.startswith("pi_"):

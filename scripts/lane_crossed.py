@@ -102,7 +102,7 @@ def page(runs, corners):
     commits = sorted({row[1] for row in done})
     lines = ["Lane at the crossed corners", "===========================", "",
              "The transistor lane bench (``signoff sim studies/crossed.toml lane``) is run at each crossed corner of "
-             "the study that is not a locked corner, one corner at a time, by ``make lane-crossed``. The lane starts "
+             "the study that is not a locked corner by ``make lane-crossed``, each corner in its own folder. The lane starts "
              "without rshunt, from the reset state of its TSPC flops and slicer latches. The figures are schematic, "
              "from PRBS7 through the channel with the codes that the logic found on that corner's model, and the "
              f"bits column gives the bits compared. The runs are of commit {', '.join(commits)}, and the commit and "

@@ -150,3 +150,18 @@ def test_missing_header_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(study.StudyError, match="no file"):
         study.corner_from_environment()
+
+
+# the study's lane against the sign-off's
+
+def test_study_lane_lists_the_sign_off_lane_cells():
+    import tomllib
+    root = Path(__file__).resolve().parent.parent
+
+    def lane(path):
+        data = tomllib.loads((root / path).read_text())
+        return next(bench for bench in data["bench"] if bench["name"] == "lane")
+
+    study_lane, sign_off_lane = lane("studies/crossed.toml"), lane("signoff/agarin.toml")
+    assert sorted(study_lane["cell"]) == sorted(sign_off_lane["cell"])
+    assert study_lane["command"] == sign_off_lane["command"]

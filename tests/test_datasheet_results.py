@@ -38,7 +38,7 @@ def test_a_document_without_its_markers_fails(tmp_path):
 
 def test_a_later_run_takes_its_rows(tmp_path):
     _, found = rows(tmp_path, ("run A", CASES / "run_a"), ("run B", CASES / "run_b"))
-    assert '"39", "at most 45 ps", "6", "met", "schematic, four slicers from the CTLE, slowest 20 mV decision at offsets 0 to 30", "2"' in found['"slicer_resolve', "ss_hot"]
+    assert '"39", "at most 45 ps", "6", "met", "schematic, four slicers from the CTLE, slowest 20 mV decision at offsets 0 to 32", "2"' in found['"slicer_resolve', "ss_hot"]
     assert found['"slicer_resolve', "tt"].endswith('"1"')
 
 
