@@ -277,7 +277,7 @@ Once every part existed, the whole design was read again: a clean-clone sign-off
      - The lane found its operating point only with rshunt on every node, chosen by corner name (100 Mohm at ss_hot and ff_hot, 300 Mohm elsewhere), which pulled the pad common mode low, and at the crossing ss_low_rc_hot the lane never started.
      - high
      - No node carries a shunt. The lane keeps its operating point and starts every TSPC flop and slicer SR latch in its reset state, worked out at switch level from the netlists for rstb low and the interpolator outputs low at t = 0: the nodes without a DC path and the latch outputs by .ic, the other flop nodes by .nodeset. The interpolator curve decks and the slicer resolve deck start the same way. ``make lane-crossed`` runs the lane at every crossed corner of the study that is not locked.
-     - ``tests/test_reset_state.py`` (a small netlist with a known answer at both clock levels, a flop behind a toggle on the same clock, garbled and missing netlists, the lane deck without rshunt, the resolve deck's start against the generator), the lane at tt and ss_hot at commit 8697310 and 6a2078f, and the lane at ss_low_rc_hot in doc/lane_crossed.rst. The other seven crossings are not run yet and stand on the pending list.
+     - ``tests/test_reset_state.py`` (a small netlist with a known answer at both clock levels, a flop behind a toggle on the same clock, garbled and missing netlists, the lane deck without rshunt, the resolve deck's start against the generator), the lane at tt and ss_hot at commit 8697310 and 6a2078f, and the lane at all eight crossed corners that are not locked (``make lane-crossed`` at commit 89e1f58, doc/lane_crossed.rst): no errors in 140 or 141 bits at each, capture margins of at least 16.3 ps early and 14.3 ps late.
    * - PR-4
      - A supply ramp cannot start the lane, because the channel's 100 nF coupling capacitors charge through the vcm divider with a time constant of about 1.3 ms.
      - medium

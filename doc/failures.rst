@@ -426,4 +426,4 @@ Long devices that the kit cannot draw
    The first attempts on the CTLE common mode and the bias current put the bias mirrors and the CTLE tails and diode at l=40n. ASAP7 has one drawn gate length, so those devices cannot be drawn. The adopted design stacks two l=20n devices in series in their place (crossed-corner study, attempt cm_stack).
 
 Lane bench of the study without the edge divider
-   The study's lane bench lists the cells that its runs are given, and agarin_ediv was not added to that list when the edge divider went into the lane top (commit ece4e3e). At commit df3fdec every lane run of ``make lane-crossed`` lost the edge divider's setup and hold deck to "unknown subckt ... agarin_ediv", and the lane bench raises on that deck once its block measurements are done, so no crossed corner can give a lane figure that way. The lanes on the crossed-corner lane page were run instead with the sign-off configuration's lane bench, whose list holds agarin_ediv, at the locked corner of the same process with the crossing's supply, temperature, rscale and cscale set by ``--at``. The study's list has not been corrected.
+   The study's lane bench lists the cells that its runs are given, and agarin_ediv was not added to that list when the edge divider went into the lane top (commit ece4e3e). At commit df3fdec every lane run of ``make lane-crossed`` lost the edge divider's setup and hold deck to "unknown subckt ... agarin_ediv", and the lane bench raises on that deck once its block measurements are done, so no crossed corner can give a lane figure that way. The lanes on the crossed-corner lane page were run instead with the sign-off configuration's lane bench, whose list holds agarin_ediv, at the locked corner of the same process with the crossing's supply, temperature, rscale and cscale set by ``--at``. From commit 89e1f58 the study's list holds agarin_ediv, a test holds it to the sign-off lane bench's list, and ``make lane-crossed`` runs every crossed corner with the study's own bench (Lane at the crossed corners).
