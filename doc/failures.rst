@@ -305,6 +305,9 @@ Threshold moving between rounds
 Reading an unresolved decision
    The offset bench stopped at ss_hot on a q at 0.31 V when it was read 110 ps after its clock (SR latch left between the rails, under Slicer). Such a decision lies at the threshold within the sweep's spacing, so one a copy is now read by its side of vdd / 2 and counted (unresolved_reads), and a second in the same copy still fails the run.
 
+CI run stopped by the lane's time-out
+   One CI run of commit 75314ca failed after 78.8 minutes: the lane bench at ff_cold had not finished within its 45-minute time-out, so six rows had no figure at that corner, while every other item passed. Its logs were not kept, so its cause was not read from them. A clean-clone run of the same commit started by hand about an hour earlier may still have been running beside it, and lane benches then took 1,473 to 2,229 CPU seconds each. A later clean-clone run of the same commit passed in 33.1 minutes, with the lane benches at 934 to 1,096 CPU seconds. A lane bench's wall time is therefore the first figure that a loaded machine pushes past its limit, and the benches' own cost is reduced by the work on benches that simulate what they measure, not by a longer time-out.
+
 Termination
 -----------
 

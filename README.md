@@ -20,7 +20,7 @@ agarin_bias: currents of vdd / (7 kohm x rscale) for the CTLE, both interpolator
 
 ## Results
 
-Every row of the specification at every corner, with its limit, is below, from the clean-clone CI run of commit e05b823 (`.ci/run`, `signoff run signoff/agarin.toml`), with the edge slicers captured on the edge divider, capture margins after the flops' setup and hold, the lane started without node shunts and the interpolator's 2-fin tail-gate switches. The datasheet (doc/datasheet.rst) gives each figure's margin, the kind of simulation and the bits behind it for the run of commit c0d0857, and its capture section gives this run's capture figures. Lane, eye and capture rows are schematic, with PRBS7 through the channel and the codes that the RTL found on that corner's model. ber and margin rows are model estimates. The flow rows are the routed logic, each corner timed alone on the flow's parasitics, with the slow figure in the slow row and the fast one in the fast row. The column "before" is the clean-clone CI run of commit c0d0857 at the row's worst corner.
+Every row of the specification at every corner, with its limit, is below, from the clean-clone CI run of commit 75314ca (`.ci/run`, `signoff run signoff/agarin.toml`), whose figures equal those of the run of commit e05b823 row for row, with the edge slicers captured on the edge divider, capture margins after the flops' setup and hold, the lane started without node shunts and the interpolator's 2-fin tail-gate switches. The datasheet (doc/datasheet.rst) gives each figure's margin, the kind of simulation and the bits behind it for the same run, and its capture section gives the capture figures. Lane, eye and capture rows are schematic, with PRBS7 through the channel and the codes that the RTL found on that corner's model. ber and margin rows are model estimates. The flow rows are the routed logic, each corner timed alone on the flow's parasitics, with the slow figure in the slow row and the fast one in the fast row. The column "before" is the clean-clone CI run of commit c0d0857 at the row's worst corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | before (worst) | kind |
 |---|---|---|---|---|---|---|---|---|
@@ -64,15 +64,15 @@ Every row of the specification at every corner, with its limit, is below, from t
 
 The capture rows now take off the first demux rank's setup and hold and use the edge slicers' delay 1 mV past their threshold, over the logic's reset clamp of 0 to 32 (0 to 28 before). Their least figures are the edge divider's retiming flops, 14.0 ps of setup at offset 32 at ss_hot and 13.6 ps of hold at offset 0 at ff_cold; the first-rank captures keep 26.6 ps or more. Without the node shunts the pads' common mode rose by 11 to 46 mV, which lowered the slow-corner eyes (325.6 mV at ss_hot against 349.3) and brought the model's height error at every corner under 5 %. The 2-fin tail-gate switches let the interpolator settle within three cycles a code at 0.30 fF of wire load, and added up to 0.2 degrees of INL. The logic bench's two listed misses are the tracking scans at +-200 ppm, whose end codes come at 1 to 6 % BER instead of the 10 to 50 % they were written for; their logic checks pass (the edge code stays within the drift-line bound), and the item is on the pending list.
 
-The lane bench at each corner, from the same run (schematic). Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate. The CTLE tail column is the lowest Vds of its upper stacked tail devices and that less their vdsat. The capture margins are the worst over every edge code and every offset of the logic's clamp, after setup and hold (the datasheet's capture section gives each capture), td is the data divider's, and the bus launch is q's change about the nearest ck2 fall.
+The lane bench at each corner, from the same run (schematic; the CPU column is the clean-clone CI run of commit 75314ca, the rest equal in both runs). Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate. The CTLE tail column is the lowest Vds of its upper stacked tail devices and that less their vdsat. The capture margins are the worst over every edge code and every offset of the logic's clamp, after setup and hold (the datasheet's capture section gives each capture), td is the data divider's, and the bus launch is q's change about the nearest ck2 fall.
 
 | corner | codes (edge, offset) | bits, errors | eye at slicer inputs | model against schematic (height, width) | energy | CTLE upper tail Vds, less vdsat | td | worst capture margin (early, late) | bus launch | CPU a lane bit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9, 15 | 141, 0 | 353.4 mV, 0.902 UI | 3.2 %, 5.0 % | 0.266 pJ/bit | 151 mV, 80 mV | 9.5 ps | 27.3 ps, 18.4 ps | -0.2 to 7.8 ps | 3.45 s |
-| ss_cold | 2, 15 | 141, 0 | 387.5 mV, 0.875 UI | 1.0 %, 10.0 % | 0.202 pJ/bit | 122 mV, 62 mV | 10.9 ps | 19.7 ps, 23.1 ps | 0.8 to 10.2 ps | 3.78 s |
-| ss_hot | 1, 15 | 137, 0 | 325.6 mV, 0.895 UI | 1.6 %, 4.9 % | 0.208 pJ/bit | 146 mV, 57 mV | 12.4 ps | 14.0 ps, 26.6 ps | -0.7 to 11.5 ps | 3.06 s |
-| ff_cold | 49, 15 | 141, 0 | 361.5 mV, 0.920 UI | 3.6 %, 4.3 % | 0.341 pJ/bit | 166 mV, 107 mV | 7.5 ps | 36.1 ps, 13.6 ps | -0.6 to 5.3 ps | 4.08 s |
-| ff_hot | 15, 15 | 141, 0 | 284.4 mV, 0.937 UI | 4.6 %, 1.5 % | 0.352 pJ/bit | 213 mV, 124 mV | 8.6 ps | 32.1 ps, 15.4 ps | -1.1 to 6.0 ps | 3.43 s |
+| tt | 9, 15 | 141, 0 | 353.4 mV, 0.902 UI | 3.2 %, 5.0 % | 0.266 pJ/bit | 151 mV, 80 mV | 9.5 ps | 27.3 ps, 18.4 ps | -0.2 to 7.8 ps | 2.18 s |
+| ss_cold | 2, 15 | 141, 0 | 387.5 mV, 0.875 UI | 1.0 %, 10.0 % | 0.202 pJ/bit | 122 mV, 62 mV | 10.9 ps | 19.7 ps, 23.1 ps | 0.8 to 10.2 ps | 2.34 s |
+| ss_hot | 1, 15 | 137, 0 | 325.6 mV, 0.895 UI | 1.6 %, 4.9 % | 0.208 pJ/bit | 146 mV, 57 mV | 12.4 ps | 14.0 ps, 26.6 ps | -0.7 to 11.5 ps | 1.95 s |
+| ff_cold | 49, 15 | 141, 0 | 361.5 mV, 0.920 UI | 3.6 %, 4.3 % | 0.341 pJ/bit | 166 mV, 107 mV | 7.5 ps | 36.1 ps, 13.6 ps | -0.6 to 5.3 ps | 2.63 s |
+| ff_hot | 15, 15 | 141, 0 | 284.4 mV, 0.937 UI | 4.6 %, 1.5 % | 0.352 pJ/bit | 213 mV, 124 mV | 8.6 ps | 32.1 ps, 15.4 ps | -1.1 to 6.0 ps | 2.14 s |
 
 Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.70 to 0.81 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error. The estimate stops at 1e-30, so 30 is printed at every corner, for +-200 ppm with 0.2 UIpp and with 0.35 UIpp of sinusoidal jitter at 10 MHz (4 closed loops of 110,000 tracked words a corner, phase error 0.16 to 0.18 UIpp at 0.2 UIpp and 0.29 to 0.33 UIpp at 0.35 UIpp). The stretch rows are met: return loss at least 11 dB at every corner (12.05 dB at ss_cold is the least) and the BER estimate under 0.35 UIpp.
 
@@ -88,28 +88,28 @@ Three planted faults are patches that `signoff run` applies to a copy, each aime
 
 ## Cost
 
-A transistor lane bit costs 3.06 to 4.08 CPU seconds (the clean-clone CI run of commit e05b823, 199 UI simulated a corner), against the architecture's target of 3, which all five corners exceed. The same design's lane benches at commit bf1fefb, run five at a time beside other simulations, gave 3.4 to 4.6 CPU seconds a bit, and the quiet run of commit 83b6bcb, without junction areas, 2.43 to 2.63. Sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit are used throughout. The block measurements that the model is built from (both interpolator curves, the full-swing step, the slicer instant and the noise) are made once a corner in a sign-off run and shared by the lane, model, margin and pi benches, and a fault's run reads the curves that its patch leaves untouched from the main run. Both interpolators step through their codes together on the clock buffer, each with its own code sources, loads and supply, in two transients side by side (codes 0 to 31 and 32 to 63), each settling from its own operating point. Beside its block measurements each lane bench now runs the two setup and hold decks (the demux's first rank and the edge divider's retiming flop, 40 short transients each) and E90's small-input runs at its corner, on two threads. The model costs about 120 us a word and the exchange with the RTL in Verilator about 90 us a word.
+A transistor lane bit costs 1.95 to 2.63 CPU seconds in the clean-clone CI run of commit 75314ca (199 UI simulated a corner), within the architecture's target of 3. The same design took 3.06 to 4.08 CPU seconds a bit in the run of commit e05b823, on the machine of that session, where every bench of the same commit's design took about 1.6 times the CPU seconds it takes on this one, so the target is met only on this machine. Sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit are used throughout. The block measurements that the model is built from (both interpolator curves, the full-swing step, the slicer instant and the noise) are made once a corner in a sign-off run and shared by the lane, model, margin and pi benches, and a fault's run reads the curves that its patch leaves untouched from the main run. Both interpolators step through their codes together on the clock buffer, each with its own code sources, loads and supply, in two transients side by side (codes 0 to 31 and 32 to 63), each settling from its own operating point. Beside its block measurements each lane bench now runs the two setup and hold decks (the demux's first rank and the edge divider's retiming flop, 40 short transients each) and E90's small-input runs at its corner, on two threads. The model costs about 120 us a word and the exchange with the RTL in Verilator about 90 us a word.
 
-CPU seconds of each bench and fault in the clean-clone CI run of commit e05b823:
+CPU seconds of each bench and fault in the clean-clone CI run of commit 75314ca:
 
 | bench or fault | runs | CPU seconds a run | note |
 |---|---|---|---|
-| lane | 5 corners | 1,473 to 1,725 | 609 to 813 of lane transient, the rest block measurements, the bring-up, the flops' setup and hold and E90's small-input runs |
-| model | 5 corners | 155 to 156 | blocks from the lane's measurement at the same corner |
-| margin | tt | 469 | 1.98 million words |
-| margin_ppm | tt | 92 | 0.16 million words |
+| lane | 5 corners | 934 to 1,096 | block measurements, the bring-up, the flops' setup and hold, E90's small-input runs and the lane transient |
+| model | 5 corners | 85 to 93 | blocks from the lane's measurement at the same corner |
+| margin | tt | 260 | 1.97 million words |
+| margin_ppm | tt | 52 | 0.16 million words |
 | pi | 5 corners | under 1 | curves from the block measurements |
-| offset | ss_cold, ss_hot | 1,947, 1,829 | 140 transients of the front end and four slicers, three at a time |
-| slicer | ss_cold, ss_hot | 97, 90 | |
-| logic | one | 218 | |
-| reset | one | 0.2 | |
-| flow | one | 4,102 | 891 s of flow wall time on 8 threads |
+| offset | ss_cold, ss_hot | 1,213, 1,133 | 140 transients of the front end and four slicers, three at a time |
+| slicer | ss_cold, ss_hot | 63, 63 | |
+| logic | one | 118 | |
+| reset | one | 0.1 | |
+| flow | one | 2,634 | |
 | rl | 5 corners | a few seconds | plain deck |
-| fault ctle_bias_diode_fins (model bench) | 5 corners | 183 to 216 | front-end blocks simulated again, curves read from the main run |
-| fault pi_unit_wrong_gate (pi bench) | 4 corners | 433 to 522 | both curves simulated again |
-| fault logic_inverted_vote (logic bench) | one | 364 | |
+| fault ctle_bias_diode_fins (model bench) | 5 corners | 124 to 133 | front-end blocks simulated again, curves read from the main run |
+| fault pi_unit_wrong_gate (pi bench) | 4 corners | 283 to 324 | both curves simulated again |
+| fault logic_inverted_vote (logic bench) | one | 214 | |
 
-The rows take about 17,600 CPU seconds, the faults about 3,300 and the tests beside them (`make test`, 1,209 tests) about 960 seconds of wall time. The run took 51.0 minutes in all (41.5 of rows and 8.8 of faults). The capture work adds about 2,000 CPU seconds to the five lane benches (the flop decks and the small-input runs), and the start without node shunts took some back. The CTLE-driven offset bench is the largest simulation after the lanes: each of its 100 seeds is a transient of the front end and four slicers, searched in two rounds of eight points, and the kickback study's 20 paired seeds in three rounds of six. The flow takes the most CPU of any bench, and the sign-off starts it after most of the simulations (26.5 minutes into the run above), so its single-threaded steps leave cores idle near the end of the rows. The run of commit df3fdec, in which the margin bench waited on the lane bench at tt for the lane's clamp, held a job slot idle for half an hour, started the flow 37.5 minutes in and was stopped before its hour ran out (doc/failures.rst).
+The rows take about 11,000 CPU seconds, the faults about 2,100 and the tests beside them (`make test`, 1,212 tests) about 560 seconds of wall time. The run took 33.1 minutes in all (26.3 of rows and 6.2 of faults), with other simulations under nice 19 beside it for part of the run. The clean-clone CI run of commit e05b823 took 51.0 minutes on the machine of that run (17,600 CPU seconds of rows and 3,300 of faults). An earlier CI run of commit 75314ca failed after 78.8 minutes because the lane bench at ff_cold had not finished at its 45-minute time-out (doc/failures.rst). The CTLE-driven offset bench is the largest simulation after the lanes: each of its 100 seeds is a transient of the front end and four slicers, searched in two rounds of eight points, and the kickback study's 20 paired seeds in three rounds of six. The flow takes the most CPU of any bench, and the sign-off starts it after most of the simulations (26.5 minutes into the run of commit e05b823), so its single-threaded steps leave cores idle near the end of the rows. The run of commit df3fdec, in which the margin bench waited on the lane bench at tt for the lane's clamp, held a job slot idle for half an hour, started the flow 37.5 minutes in and was stopped before its hour ran out (doc/failures.rst).
 
 ## Set-up and use
 
