@@ -78,7 +78,7 @@ Every BER is a model estimate under the noise and jitter that the model assumes 
 
 The logic goes through the kit's stock OpenROAD flow on asap7 by `flow/run.py` (the `flow` bench, `make flow`), with ck2 at 2 GHz, the word clock generated after the divide-by-2 register and a 5 % derate early and late. After the flow the script times the final layout again at each corner in a session of its own, with that corner's library alone and the flow's extracted parasitics, and the slack rows take those figures. With both corners loaded in one session, wck's capture path through its gating register took fast-corner clock delays against slow-corner data, and that mixed session's figures are printed beside the rows (setup -0.068 ns at the slow corner in the run above). q's input delays are set from the lane's bus launch with junction areas (11.74 ps at most, -0.96 ps at least). Every statistic of the logic (scan counts, the 1 % limit, the checker's error count) is a registered running sum off the loop path, the scan keeps 33 saturating 16-bit counts without reset, the phase detector sums each half of its triples before a register and gives only its vote's sign to the loop, the loop and the interpolator decoders select among prepared next values, and the register read is registered. The flow routed 11,817 cells on 3,097 um2 (11,622 in the run of commit c0d0857) with no routing violation. That is still over the logic's budget of 7,000 cells, which is on the pending list. The flow's own `make lvs` fails as installed, so it is not run.
 
-The crossed-corner study (doc/crossed_corners.rst) was run again on the netlists of commit df3fdec, which are those of the CI run above, and every row but the divider deck's order check after reset met its limit at every corner; that check failed at all ten corners where it ran, the locked ones among them, while the settled phases and the lanes were right (doc/failures.rst). The lane ran without error at all eight crossed corners that are not locked (``make lane-crossed`` at commit 89e1f58, 140 or 141 bits a corner, doc/lane_crossed.rst), with capture margins of at least 16.3 ps early and 14.3 ps late. The wire-load study (doc/wire_load.rst) was run before the junction areas and the clock buffer and has not been run again, so its figures describe the earlier design, except the interpolator's settling at 0.30 fF, which was run on this design. No analog layout is drawn on ASAP7, so there is no layout and no layout fault to plant in it. The layout step of the analog blocks is replaced by the wire-load study.
+The crossed-corner study (doc/crossed_corners.rst) was run again on the netlists of commit df3fdec, which are those of the CI run above, and every row but the divider deck's order check after reset met its limit at every corner; that check failed at all ten corners where it ran, the locked ones among them, while the settled phases and the lanes were right (doc/failures.rst). The lane ran without error at all eight crossed corners that are not locked (``make lane-crossed`` at commit 89e1f58, 140 or 141 bits a corner, doc/lane_crossed.rst), with capture margins of at least 16.3 ps early and 14.3 ps late. The wire-load study (doc/wire_load.rst, ``make wireload`` on a clean clone of commit 75314ca) ran every bench again with 0.30 fF on every net. Every row met its limit at every corner except capture_early at the slow corners (8.16 ps at ss_cold and 0.41 ps at ss_hot, the edge divider's retiming setup at offset 32), which is on the pending list, and every lane ran without error. No analog layout is drawn on ASAP7, so there is no layout and no layout fault to plant in it. The layout step of the analog blocks is replaced by the wire-load study.
 
 Three planted faults are patches that `signoff run` applies to a copy, each aimed at a row that it fails: the phase detector's vote inverted (`logic_bench`, 11 of 14 cases fail), the CTLE bias diode (N5 and N8 in series) drawn with 3780 fins a device instead of 378 (`ber`, an exponent of 0.3 at every corner against 30, because the CTLE's output common mode, the slicers' input level, rises to 0.645 V and the front end's gain halves), and one interpolator unit's I tail on its Q gate net (`pi_data_monotonic`, 2 reversals a curve at every corner). `signoff/pending` lists every open item with its reason, and it is printed by every CI run.
 
@@ -122,7 +122,7 @@ make lane     # the transistor lane at tt with its block measurements, model and
 make test     # the tests
 ```
 
-`make signoff` runs `signoff run signoff/agarin.toml` on every row and corner, and `.ci/run` does all of the above on a clean clone. Longer sweeps run outside CI and record their results: `make lane-corners` (the lane at every corner), `make lane-crossed` (the lane at the crossed corners that are not locked, doc/lane_crossed.rst), `make crossed` (each block's shortest bench at the crossed corners, doc/crossed_corners.rst), `make rl-study` (the return-loss attempts, doc/return_loss.rst), `make wireload` (every bench again with the wire load doubled to 0.30 fF, doc/wire_load.rst, about 2.5 CPU hours at three benches at a time) `make margin-full` (the margin scan over the whole offset range 0 to 32 at tt), `make crossed-attempts` (the crossed-corner design attempts) and `make wireload-pi-screen` (the interpolator settling attempts). `make flow` runs the logic through the flow on its own. The flow's own `make lvs` fails as installed, so the script does not call it, and the routed logic has no LVS.
+`make signoff` runs `signoff run signoff/agarin.toml` on every row and corner, and `.ci/run` does all of the above on a clean clone. Longer sweeps run outside CI and record their results: `make lane-corners` (the lane at every corner), `make lane-crossed` (the lane at the crossed corners that are not locked, doc/lane_crossed.rst), `make crossed` (each block's shortest bench at the crossed corners, doc/crossed_corners.rst), `make rl-study` (the return-loss attempts, doc/return_loss.rst), `make wireload` (every bench again with the wire load doubled to 0.30 fF, doc/wire_load.rst, about 12,700 CPU seconds at three benches at a time in its last run) `make margin-full` (the margin scan over the whole offset range 0 to 32 at tt), `make crossed-attempts` (the crossed-corner design attempts) and `make wireload-pi-screen` (the interpolator settling attempts). `make flow` runs the logic through the flow on its own. The flow's own `make lvs` fails as installed, so the script does not call it, and the routed logic has no LVS.
 
 ## Tree
 
