@@ -6,7 +6,7 @@ import numpy as np
 
 from agarin import prbs
 from model.assumptions import Assumptions
-from model.blocks import CODES, PERIOD_PS, UI_PS
+from model.blocks import CODES, PERIOD_PS, STEPS, UI_PS
 from model.histogram import PhaseHistogram
 from model.jitter import Jitter, generator
 from model.stateye import PHASES_PER_UI, CursorTable, eye_centre_ps
@@ -60,6 +60,18 @@ def worse_offset_sign(bits, lags, cursors):
     for lag, cursor in zip(lags, cursors):
         level += cursor * np.roll(signs, lag)
     return 1 if level[bits].min() <= -level[~bits].max() else -1
+
+
+def step_from_pulse(pulse, per_ui):
+    """g[i] = sum over k >= 0 of pulse[i - k per_ui], on the pulse's own grid and span."""
+    # the pulse is the measured large-signal step less itself one UI later, so these sums give
+    # back that step less its starting level, with no simulation of its own
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse.ndim != 1 or len(pulse) == 0 or per_ui < 1:
+        raise ValueError("the pulse must be a non-empty 1-D array and a UI at least one point")
+    padded = np.zeros(-(-len(pulse) // per_ui) * per_ui)
+    padded[:len(pulse)] = pulse
+    return np.cumsum(padded.reshape(-1, per_ui), axis=0).ravel()[:len(pulse)]
 
 
 def unwrapped(curve):
@@ -135,7 +147,7 @@ class LaneModel:
         self._noise = generator(seed, "noise")
         self._band = generator(seed, "band")
 
-        # the pulse is looked up at the nearest 1/4096 UI point (0.008 ps at most), without the
+        # the step is looked up at the nearest 1/4096 UI point (0.008 ps at most), without the
         # channel delay before it arrives, so fewer bits reach each sample
         fine = CursorTable(blocks, amplitude, LOOKUP_STEPS)
         alive = np.flatnonzero(np.abs(fine.values) > NEGLIGIBLE_MV)
@@ -146,7 +158,13 @@ class LaneModel:
         self._clock_reach = 12 * self.assumptions.clock_rj_ps_rms
         spread = 4 * PERIODS * PERIOD_PS + abs(self.data_skew_ps) + 2 * self._clock_reach + self.jitter.sj_amplitude_ps
         pad = int(np.ceil(spread / fine.step_ps)) + 2
-        self._fine = np.concatenate([np.zeros(pad), fine.values[alive[0]:alive[-1] + 1], np.zeros(pad)])
+        step = step_from_pulse(fine.values[alive[0]:alive[-1] + 1], STEPS * LOOKUP_STEPS)
+
+        # past its reach the step repeats its last UI, not zero, because a pulse taken with the
+        # slicers clocking settles to a level that ripples with the phase
+        per_ui = STEPS * LOOKUP_STEPS
+        self.settled_mv = float(np.mean(step[-per_ui:]))
+        self._step = np.concatenate([np.zeros(pad), step, np.resize(step[-per_ui:], pad)])
         self._scale = 1 / fine.step_ps
         self._shift = pad + 0.5 - self._reach_start_ps / fine.step_ps
 
@@ -156,6 +174,7 @@ class LaneModel:
         self._first_bit = self._next_bit
         self._bits = np.zeros(0, dtype=bool)
         self._times = np.zeros(0)
+        self._grid = np.zeros(0)
         self._cover(self._first_bit, self._first_bit + 1)
         self._draw = self.block_words
         self._patterns = {}
@@ -178,19 +197,23 @@ class LaneModel:
         index = self._next_bit + np.arange(count)
         bits = self.period_bits[index % len(self.period_bits)].astype(bool)
         times = self.jitter.bit_times_ps(self._next_bit, count, self.assumptions.tx_rj_ps_rms, self._tx_rj)
+        grid = self.jitter.bit_times_ps(self._next_bit, count)
         self._next_bit += count
-        return bits, times
+        return bits, times, grid
 
     def _cover(self, low, high):
         """Keep bits low to high - 1 in the buffer, dropping bits well before low."""
         if high > self._next_bit:
-            bits, times = self._more_bits(max(high - self._next_bit, 16 * self.block_words) + BACKLOG_UIS)
+            bits, times, grid = self._more_bits(max(high - self._next_bit, 16 * self.block_words) + BACKLOG_UIS)
             keep = max(0, low - BACKLOG_UIS - self._first_bit)
             self._first_bit += keep
             self._bits = np.concatenate([self._bits[keep:], bits])
             self._times = np.concatenate([self._times[keep:], times])
+            self._grid = np.concatenate([self._grid[keep:], grid])
             self._signs = 2.0 * self._bits - 1.0
+            self._changes = np.diff(self._signs, prepend=self._signs[0])
             self._ticks = np.rint(self._times * self._scale).astype(np.int64)
+            self._grid_ticks = np.rint(self._grid * self._scale).astype(np.int64)
         if low < self._first_bit:
             raise RuntimeError("the data clock moved back beyond the bits kept")
 
@@ -261,13 +284,8 @@ class LaneModel:
 
         # slicer inputs, with spare bits each side of those that reach the samples
         delay = self._delay_at(self._nominal(start))
-        low = math.floor((start + first - self._clock_reach - self._reach_end_ps - delay) / UI_PS) - 2
-        high = math.ceil((start + last + self._clock_reach - self._reach_start_ps - delay) / UI_PS) + 3
-        if high > self._next_bit or low < self._first_bit:
-            self._cover(low, high)
-        low, high = low - self._first_bit, high - self._first_bit
         ticks = ((pattern + start * self._scale) + clock).astype(np.int64)
-        level = self._fine[ticks[:, None] - self._ticks[low:high]] @ self._signs[low:high]
+        level = self._levels(ticks, start + first - self._clock_reach, start + last + self._clock_reach, delay)
         level += noise
 
         # decisions, against 0 because the noise draws carry the offset
@@ -298,6 +316,41 @@ class LaneModel:
         self.words += 1
         both = int.from_bytes(np.packbits(decision, bitorder="little").tobytes(), "little")
         return both & 0xFFFF, both >> 16
+
+    # slicer inputs
+
+    def _levels(self, ticks, early_ps, late_ps, delay_ps):
+        """Noiseless slicer inputs at lookup positions ticks, which lie from early_ps to late_ps."""
+        low = math.floor((early_ps - self._reach_end_ps - delay_ps) / UI_PS) - 2
+        high = math.ceil((late_ps - self._reach_start_ps - delay_ps) / UI_PS) + 3
+        if high > self._next_bit or low < self._first_bit:
+            self._cover(low, high)
+        low, high = low - self._first_bit, high - self._first_bit
+
+        # each bit adds its change of level from the one before it. The first bit of the window stands
+        # for every settled bit before it and adds its whole level, read at its send time without RJ,
+        # so the RJ of long-settled bits does not move the ripple of the settled level.
+        sent = self._ticks[low:high].copy()
+        sent[0] = self._grid_ticks[low]
+        weights = self._changes[low:high].copy()
+        weights[0] = self._signs[low]
+        return self._step[ticks[:, None] - sent] @ weights
+
+    def levels(self, times_ps):
+        """Slicer inputs (mV) without noise or offset at receive times (ps) from the transmitter origin."""
+        times = np.asarray(times_ps, dtype=float)
+        if times.ndim != 1 or len(times) == 0 or not np.all(np.isfinite(times)):
+            raise ValueError("times must be a non-empty 1-D array of finite values")
+
+        # one word's span at a time, which the step table's padding covers
+        levels = np.empty(len(times))
+        groups = np.floor((times - times.min()) / (2 * PERIODS * PERIOD_PS)).astype(np.int64)
+        for group in np.unique(groups):
+            chosen = np.flatnonzero(groups == group)
+            early, late = float(times[chosen].min()), float(times[chosen].max())
+            ticks = (times[chosen] * self._scale + self._shift).astype(np.int64)
+            levels[chosen] = self._levels(ticks, early, late, self._delay_at(self._nominal(early)))
+        return levels
 
     # phase histograms
 
