@@ -22,6 +22,24 @@ class Eye(NamedTuple):
         return self.origin + self.centre_ui * self.ui
 
 
+class Folded(NamedTuple):
+    """Samples of one UI a row, column j at (j - lead) / steps UI after the row's start, and each row's bit."""
+    samples: np.ndarray
+    ones: np.ndarray
+    origin: float
+    ui: float
+    lead: int
+
+    @property
+    def steps(self):
+        return self.samples.shape[1] - 1 - 2 * self.lead
+
+
+class Opening(NamedTuple):
+    width_ui: float
+    centre_time: float
+
+
 def check_waveform(time, voltage):
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
@@ -116,6 +134,79 @@ def measure(time, voltage, ui, origin, *, skip=0, bits=None, latency=0, threshol
     return eye_of(samples, ones, threshold, origin, ui)
 
 
+def fold_bits(time, voltage, ui, origin, bits, *, skip=0, latency=0, lead=STEPS // 4, steps=STEPS):
+    """Folded eye of a waveform whose UI k after the origin carries bits[k - latency].
+
+    Each row reaches lead samples before its UI and lead samples after it, so an eye that sits
+    off the origin by up to lead samples still closes inside the window.
+    """
+    time, voltage = check_waveform(time, voltage)
+    bits = check_bits(bits)
+    if ui <= 0 or skip < 0 or lead < 0 or steps < 2:
+        raise EyeError("UI and steps must be positive, skip and lead not negative")
+    before = lead * ui / steps
+    first = origin + skip * ui
+    units = int(np.floor((time[-1] - first - before) / ui + 1e-9))
+    if first - before < time[0] or units < 1:
+        raise EyeError("waveform does not cover one UI after the skipped ones")
+    phase = (np.arange(steps + 1 + 2 * lead) - lead) / steps
+    index = skip + np.arange(units) - latency
+    known = (index >= 0) & (index < len(bits))
+    if not known.any():
+        raise EyeError("no UI of the waveform carries a known bit")
+    rows = np.arange(units)[known]
+    samples = np.interp(first + (rows[:, None] + phase) * ui, time, voltage)
+    return Folded(samples, bits[index[known]], float(origin), float(ui), int(lead))
+
+
+def decisions(folded):
+    ones = np.asarray(folded.ones, dtype=bool)
+    if ones.all() or not ones.any():
+        raise EyeError("the decisions need both ones and zeros")
+    return ones
+
+
+def level_extremes(folded):
+    """Lowest '1' and highest '0' at each column."""
+    ones = decisions(folded)
+    return folded.samples[ones].min(axis=0), folded.samples[~ones].max(axis=0)
+
+
+def height_at(folded, time):
+    """Height (mV) at one sampling time, folded onto the eye's UI; each row is interpolated first."""
+    if not np.isfinite(time):
+        raise EyeError("the sampling time must be finite")
+    phase = ((time - folded.origin) / folded.ui) % 1.0
+    column = folded.lead + phase * folded.steps
+    low = min(int(np.floor(column)), folded.samples.shape[1] - 2)
+    fraction = column - low
+    values = folded.samples[:, low] * (1 - fraction) + folded.samples[:, low + 1] * fraction
+    ones = decisions(folded)
+    return 1e3 * float(values[ones].min() - values[~ones].max())
+
+
+def opening_at(folded, level):
+    """Width and centre of the span where every '1' is above +level and every '0' below -level.
+
+    The span is the open run around the phase with the most margin in the eye's own UI. A closed
+    eye has width 0 and no centre (nan).
+    """
+    if not level >= 0:
+        raise EyeError("the level must not be negative")
+    low_one, high_zero = level_extremes(folded)
+    margin = np.minimum(low_one - level, -level - high_zero)
+    best = folded.lead + int(np.argmax(margin[folded.lead:folded.lead + folded.steps + 1]))
+    span = open_span(margin, 0.0, best)
+    if span is None:
+        return Opening(0.0, float("nan"))
+    centre = ((span[0] + span[1]) / 2 - folded.lead) / folded.steps
+    return Opening(float((span[1] - span[0]) / folded.steps), folded.origin + centre * folded.ui)
+
+
+def eye_of_folded(folded, threshold=0.0):
+    return eye_of(folded.samples, folded.ones, threshold, folded.origin, folded.ui, folded.lead)
+
+
 def superposed(pulse, bits, steps=STEPS):
     """One period of sum_n s_n h(t - n UI) / 2, with s_n = 2 b_n - 1.
 
@@ -157,12 +248,12 @@ def periodic_crossing(wave, steps):
     return crossing_time(samples, np.append(wave, wave[0]), steps, 0.0)
 
 
-def superposition_eye(pulse, bits, ui, start, *, threshold=0.0, steps=STEPS):
-    """Noiseless eye of the bits through the pulse response.
+def superposition_fold(pulse, bits, ui, start, *, steps=STEPS):
+    """Folded noiseless eye of the bits through the pulse response.
 
     pulse[m] is taken at start + m ui / steps for a pulse sent at time 0 of
-    the same scale. The fold window opens at the mean crossing just before
-    the pulse peak, so the eye returned is bit 0's and its times are absolute.
+    the same scale. The fold origin is the mean crossing just before the pulse
+    peak, so row 0 is bit 0's and the origin is an absolute time.
     """
     wave = superposed(pulse, bits, steps)
     peak = int(np.argmax(np.asarray(pulse) - pulse[0]))
@@ -173,7 +264,12 @@ def superposition_eye(pulse, bits, ui, start, *, threshold=0.0, steps=STEPS):
     # open, so the window reaches a quarter UI past each end.
     lead = steps // 4
     index = (first - lead + steps * np.arange(units)[:, None] + np.arange(steps + 1 + 2 * lead)) % len(wave)
-    return eye_of(wave[index], check_bits(bits), threshold, start + first * ui / steps, ui, lead)
+    return Folded(wave[index], check_bits(bits), float(start + first * ui / steps), float(ui), lead)
+
+
+def superposition_eye(pulse, bits, ui, start, *, threshold=0.0, steps=STEPS):
+    """Noiseless eye of the bits through the pulse response, on the origin of superposition_fold."""
+    return eye_of_folded(superposition_fold(pulse, bits, ui, start, steps=steps), threshold)
 
 
 def superposition_crossing(pulse, bits, ui, start, steps=STEPS):
@@ -181,11 +277,23 @@ def superposition_crossing(pulse, bits, ui, start, steps=STEPS):
     return start + periodic_crossing(superposed(pulse, bits, steps), steps) * ui / steps
 
 
-def error_pct(model, transistor):
-    """Magnitude of the model's error in percent of the transistor figure."""
+def signed_error_pct(model, transistor):
+    """Model minus transistor, in percent of the transistor figure."""
     if not (np.isfinite(model) and np.isfinite(transistor)) or transistor <= 0:
         raise EyeError(f"no agreement figure against a transistor figure of {transistor}")
-    return abs(model - transistor) / transistor * 100
+    return (model - transistor) / transistor * 100
+
+
+def error_pct(model, transistor):
+    """Magnitude of the model's error in percent of the transistor figure."""
+    return abs(signed_error_pct(model, transistor))
+
+
+def centre_offset(model, transistor):
+    """Transistor centre minus model centre (s); both eyes must be open."""
+    if not (np.isfinite(model.centre_time) and np.isfinite(transistor.centre_time)):
+        raise EyeError("an eye is closed, so it has no centre")
+    return transistor.centre_time - model.centre_time
 
 
 def agreement(model, transistor):

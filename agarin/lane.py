@@ -28,6 +28,9 @@ BRING_UP_SEED = 7
 BRING_UP_WORDS = 60_000
 BLOCK_WORKERS = 3
 
+# eye widths are taken where every decision clears the assumed 30 mV slicer offset plus half the 20 mV band
+WIDTH_LEVEL = 0.030 + 0.020 / 2
+
 # The interpolators' output chains are AC-coupled and self-biased, so at the operating point their
 # outputs do not follow the bench clocks. They sit low there (0.2 to 7 mV at the five corners of the
 # CI run with rshunt), and the TSPC start is worked out for that and for rstb low. run_lane checks
@@ -202,16 +205,21 @@ def figures(corner, sent, time, columns, pulse, choice):
     shift = MAX_LATENCY - compared.latency
     checked, edge_errors = bits.edge_errors(sent[shift:], edge_bits[MAX_LATENCY:], 0)
 
+    # both eyes on the model's origin, so a timing offset between them shows
     differential = columns["v(xlane.slp)"] - columns["v(xlane.sln)"]
-    noiseless = eye.superposition_eye(pulse, sent[:LANE_BITS], UI, transmitter.T0)
+    model_fold = eye.superposition_fold(pulse, sent[:LANE_BITS], UI, transmitter.T0)
     skip = int(np.ceil((RESET_RELEASE + 2 * WORD - transmitter.T0) / UI))
+    transistor_fold = eye.fold_bits(time, differential, UI, model_fold.origin, sent, skip=skip)
+    noiseless, measured = eye.eye_of_folded(model_fold), eye.eye_of_folded(transistor_fold)
 
-    # fold the transistor eye on its own mean crossing, the one nearest the model's
-    settled = time > noiseless.origin + skip * UI
-    crossing = eye.crossing_time(time[settled], differential[settled], UI, noiseless.origin)
-    origin = crossing - UI if crossing - noiseless.origin > UI / 2 else crossing
-    measured = eye.measure(time, differential, UI, origin, skip=skip, bits=sent)
-    height_error, width_error = eye.agreement(noiseless, measured)
+    # The centres are those of the spans open at 0 V, which a gain difference does not move. Heights are
+    # taken where D0 sampled and widths at the offset plus half the band.
+    trained = choice.data_time_ps * 1e-12
+    model_height, transistor_height = eye.height_at(model_fold, trained), eye.height_at(transistor_fold, trained)
+    model_span, transistor_span = eye.opening_at(model_fold, WIDTH_LEVEL), eye.opening_at(transistor_fold, WIDTH_LEVEL)
+    height_error = eye.signed_error_pct(model_height, transistor_height)
+    width_error = eye.signed_error_pct(model_span.width_ui, transistor_span.width_ui)
+    offset = eye.centre_offset(noiseless, measured)
 
     start = edges[0]
     count = int((edges[-1] - start) / UI)
@@ -233,8 +241,18 @@ def figures(corner, sent, time, columns, pulse, choice):
         "eye_width_ui": measured.width_ui,
         "model_eye_height_mv": noiseless.height_mv,
         "model_eye_width_ui": noiseless.width_ui,
-        "model_height_error_pct": height_error,
-        "model_width_error_pct": width_error,
+        "trained_time_ps": (model_fold.origin + ((trained - model_fold.origin) / UI % 1.0) * UI) * 1e12,
+        "model_eye_centre_ps": noiseless.centre_time * 1e12,
+        "eye_centre_ps": measured.centre_time * 1e12,
+        "eye_centre_offset_ps": offset * 1e12,
+        "eye_height_trained_mv": transistor_height,
+        "model_eye_height_trained_mv": model_height,
+        "eye_width_40mv_ui": transistor_span.width_ui,
+        "model_eye_width_40mv_ui": model_span.width_ui,
+        "model_height_error_pct": abs(height_error),
+        "model_height_error_signed_pct": height_error,
+        "model_width_error_pct": abs(width_error),
+        "model_width_error_signed_pct": width_error,
         "energy_pj_per_bit": per_bit,
         "ctle_tail_vds_min_mv": tail * 1e3,
         "ctle_upper_tail_vds_min_mv": upper_vds * 1e3,

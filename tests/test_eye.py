@@ -183,3 +183,118 @@ def test_clean_superposition_eye_closing_within_a_sample(fraction):
     assert result.height_mv == pytest.approx(400.0, abs=0.5)
     assert result.width_ui == pytest.approx(1.0, abs=1 / 32 + 1e-9)
     assert result.centre_time / UI == pytest.approx(delay + 0.5, abs=1 / 32)
+
+
+# one time origin for model and transistor eyes
+
+LEFT_40 = np.arccos(-0.7) / np.pi
+RIGHT_40 = 1 + np.arccos(0.4) / np.pi
+
+
+def e(x):
+    return (1 - np.cos(np.pi * x)) / 2
+
+
+def delayed(time, volts, delay):
+    return np.interp(time - delay, time, volts)
+
+
+def test_height_at_a_given_time_folds_onto_the_eye(isi_wave):
+    # left of the peak the worst '1' is A (2e - 1) - a, right of it (A - a)(1 - 2e)
+    time, volts = isi_wave
+    folded = eye.fold_bits(time, volts, UI, 0.6 * UI, TILED, skip=3)
+    assert eye.height_at(folded, 0.8 * UI) == pytest.approx(2e3 * (0.2 * (2 * e(0.8) - 1) - 0.1), abs=1.0)
+    assert eye.height_at(folded, 17.8 * UI) == pytest.approx(2e3 * (0.2 * (2 * e(0.8) - 1) - 0.1), abs=1.0)
+    assert eye.height_at(folded, 41.25 * UI) == pytest.approx(2e3 * 0.1 * (1 - 2 * e(0.25)), abs=1.0)
+
+
+def test_width_at_40_mv_and_its_centre(isi_wave):
+    time, volts = isi_wave
+    opening = eye.opening_at(eye.fold_bits(time, volts, UI, 0.6 * UI, TILED, skip=3), 0.04)
+    assert opening.width_ui == pytest.approx(RIGHT_40 - LEFT_40, abs=0.003)
+    assert opening.centre_time / UI == pytest.approx((LEFT_40 + RIGHT_40) / 2, abs=0.003)
+
+
+def test_width_holds_each_side_to_its_own_level(isi_wave):
+    # 20 mV of offset: the zeros must reach 60 mV below it, so the width is that of a 60 mV level
+    time, volts = isi_wave
+    opening = eye.opening_at(eye.fold_bits(time, volts + 0.02, UI, 0.6 * UI, TILED, skip=3), 0.04)
+    assert opening.width_ui == pytest.approx((1 + np.arccos(0.6) / np.pi) - np.arccos(-0.8) / np.pi, abs=0.003)
+    assert opening.width_ui == pytest.approx(0.5, abs=0.003)
+
+
+def test_eye_closed_at_the_level_has_no_width_and_no_centre(isi_wave):
+    time, volts = isi_wave
+    small = eye.fold_bits(time, volts / 4, UI, 0.6 * UI, TILED, skip=3)
+    opening = eye.opening_at(small, 0.04)
+    assert opening.width_ui == 0.0 and np.isnan(opening.centre_time)
+    wide = eye.opening_at(eye.fold_bits(time, volts, UI, 0.6 * UI, TILED, skip=3), 0.04)
+    with pytest.raises(eye.EyeError, match="closed"):
+        eye.centre_offset(wide, opening)
+
+
+@pytest.mark.parametrize("shift", [3e-12, -3e-12])
+def test_known_offset_against_the_model_on_its_origin(shift):
+    # the transistor wave is the model's bits through the same pulse, `shift` later
+    model = eye.superposition_fold(pulse_response(3.3), BITS, UI, 0.0)
+    time, volts = nrz(TILED, 0.2, 0.1)
+    transistor = eye.fold_bits(time, delayed(time, volts, 3.3 * UI + shift), UI, model.origin, TILED, skip=3)
+    model_opening, transistor_opening = eye.opening_at(model, 0.04), eye.opening_at(transistor, 0.04)
+    assert eye.centre_offset(model_opening, transistor_opening) == pytest.approx(shift, abs=0.05e-12)
+    assert eye.centre_offset(transistor_opening, model_opening) == pytest.approx(-shift, abs=0.05e-12)
+    assert transistor_opening.width_ui == pytest.approx(model_opening.width_ui, abs=0.003)
+    assert model_opening.width_ui == pytest.approx(RIGHT_40 - LEFT_40, abs=0.005)
+
+    # a late eye is lower than the model's on the rising side, an early one higher
+    centre = model_opening.centre_time
+    assert eye.height_at(transistor, centre + shift) == pytest.approx(eye.height_at(model, centre), abs=0.5)
+    rising = centre - 0.2 * UI
+    assert np.sign(eye.height_at(transistor, rising) - eye.height_at(model, rising)) == -np.sign(shift)
+
+
+def test_model_and_transistor_fold_alike():
+    model = eye.superposition_fold(pulse_response(3.3), BITS, UI, 0.0)
+    time, volts = nrz(TILED, 0.2, 0.1)
+    transistor = eye.fold_bits(time, delayed(time, volts, 3.3 * UI), UI, model.origin, TILED, skip=3)
+    for phase in (0.2, 0.5, 0.7):
+        moment = model.origin + phase * UI
+        assert eye.height_at(transistor, moment) == pytest.approx(eye.height_at(model, moment), abs=0.5)
+    assert eye.eye_of_folded(model) == eye.superposition_eye(pulse_response(3.3), BITS, UI, 0.0)
+
+
+def test_signed_error_in_both_orders():
+    assert eye.signed_error_pct(112.0, 100.0) == pytest.approx(12.0)
+    assert eye.signed_error_pct(100.0, 112.0) == pytest.approx(-100 * 12 / 112)
+    assert eye.signed_error_pct(0.45, 0.50) == pytest.approx(-10.0)
+    assert eye.error_pct(100.0, 112.0) == pytest.approx(100 * 12 / 112)
+    assert eye.error_pct(112.0, 100.0) == pytest.approx(12.0)
+    with pytest.raises(eye.EyeError):
+        eye.signed_error_pct(50.0, 0.0)
+    with pytest.raises(eye.EyeError):
+        eye.signed_error_pct(float("nan"), 50.0)
+
+
+def test_garbled_or_missing_input_to_the_common_origin_fails(isi_wave):
+    time, volts = isi_wave
+    broken = volts.copy()
+    broken[700] = np.nan
+    with pytest.raises(eye.EyeError, match="non-finite"):
+        eye.fold_bits(time, broken, UI, 0.6 * UI, TILED, skip=3)
+    with pytest.raises(eye.EyeError, match="0 and 1"):
+        eye.fold_bits(time, volts, UI, 0.6 * UI, 2 * TILED, skip=3)
+    with pytest.raises(eye.EyeError, match="cover"):
+        eye.fold_bits(time, volts, UI, 0.0, TILED)
+    with pytest.raises(eye.EyeError, match="known bit"):
+        eye.fold_bits(time, volts, UI, 0.6 * UI, TILED[:3], skip=10)
+    folded = eye.fold_bits(time, volts, UI, 0.6 * UI, TILED, skip=3)
+    with pytest.raises(eye.EyeError, match="finite"):
+        eye.height_at(folded, float("nan"))
+    with pytest.raises(eye.EyeError):
+        eye.opening_at(folded, -0.04)
+    ones = folded._replace(ones=np.ones_like(folded.ones))
+    with pytest.raises(eye.EyeError, match="ones and zeros"):
+        eye.height_at(ones, 0.8 * UI)
+    with pytest.raises(eye.EyeError, match="ones and zeros"):
+        eye.opening_at(ones, 0.04)
+    with pytest.raises(eye.EyeError):
+        eye.superposition_fold(np.zeros(10), BITS, UI, 0.0)

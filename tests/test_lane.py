@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from agarin import lane, prbs, transmitter
+from agarin import codes, eye, lane, prbs, transmitter
 
 UI = lane.UI
 VDD = 0.7
@@ -71,9 +71,21 @@ def synthetic(latency=20, flips=(), edge_flips=(), order=lane.BUS_ORDER, swing=0
     return sent, time, columns, pulse(swing)
 
 
+def trained(shape, lag=0.0):
+    """Codes whose D0 samples lag after the noiseless eye's centre."""
+    centre = eye.superposition_eye(shape, prbs.prbs7(lane.LANE_BITS), UI, transmitter.T0).centre_time
+    return codes.Choice(9, 16, 25, 0.0, ((centre + lag) * 1e12) % codes.PERIOD_PS)
+
+
+def delayed(columns, time, delay):
+    for name in ("v(xlane.slp)", "v(xlane.sln)"):
+        columns[name] = np.interp(time - delay, time, columns[name])
+    return columns
+
+
 def test_clean_lane_has_no_errors_and_finds_the_latency():
     sent, time, columns, pulse = synthetic(latency=20)
-    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    found = lane.figures(Corner, sent, time, columns, pulse, trained(pulse))
     assert found["errors"] == 0
     assert found["latency_ui"] == 20
     assert found["bits"] >= 127
@@ -82,14 +94,14 @@ def test_clean_lane_has_no_errors_and_finds_the_latency():
 
 def test_planted_data_and_edge_errors_are_counted_exactly():
     sent, time, columns, pulse = synthetic(latency=20, flips=(70, 91, 130))
-    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    found = lane.figures(Corner, sent, time, columns, pulse, trained(pulse))
     assert found["data_errors"] == 3
 
     # an edge bit between two equal sent bits that disagrees with them is an error
     shifted = np.concatenate([np.zeros(20, dtype=np.uint8), sent])
     steady = [k for k in range(60, 150) if shifted[k] == shifted[k + 1]][:2]
     sent, time, columns, pulse = synthetic(latency=20, edge_flips=steady)
-    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    found = lane.figures(Corner, sent, time, columns, pulse, trained(pulse))
     assert found["data_errors"] == 0
     assert found["edge_errors"] == 2
     assert found["errors"] == 2
@@ -99,21 +111,21 @@ def test_swapped_data_slicers_fail():
     order = list(lane.BUS_ORDER)
     order[0:4], order[8:12] = order[8:12], order[0:4]
     sent, time, columns, pulse = synthetic(order=order)
-    assert lane.figures(Corner, sent, time, columns, pulse, None)["errors"] > 20
+    assert lane.figures(Corner, sent, time, columns, pulse, trained(pulse))["errors"] > 20
 
 
 def test_swapped_edge_slicers_fail():
     order = list(lane.BUS_ORDER)
     order[4:8], order[12:16] = order[12:16], order[4:8]
     sent, time, columns, pulse = synthetic(order=order)
-    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    found = lane.figures(Corner, sent, time, columns, pulse, trained(pulse))
     assert found["data_errors"] == 0
     assert found["edge_errors"] > 5
 
 
 def test_energy_tail_and_common_mode():
     sent, time, columns, pulse = synthetic()
-    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    found = lane.figures(Corner, sent, time, columns, pulse, trained(pulse))
     assert found["energy_pj_per_bit"] == pytest.approx(10e-3 * VDD * UI * 1e12, rel=1e-3)
     assert found["ctle_tail_vds_min_mv"] == pytest.approx(120.0)
     assert found["ctle_output_cm_v"] == pytest.approx(0.48)
@@ -121,7 +133,7 @@ def test_energy_tail_and_common_mode():
 
 def test_upper_tail_headroom_takes_the_upper_device_alone():
     sent, time, columns, pulse = synthetic()
-    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    found = lane.figures(Corner, sent, time, columns, pulse, trained(pulse))
     # sp side 0.15 - 0.07 - 0.05, sn side 0.12 - 0.06 - 0.03
     assert found["ctle_upper_tail_vds_min_mv"] == pytest.approx(60.0)
     assert found["ctle_upper_tail_headroom_mv"] == pytest.approx(30.0)
@@ -134,7 +146,7 @@ def test_upper_tail_headroom_is_the_worse_side(low_side):
         columns[f"v(xlane.xctle.{middle})"] = np.full_like(time, 0.05)
         columns[f"v(xlane.xctle.{'sp' if side == 'p' else 'sn'})"] = np.full_like(time, 0.15)
         columns[f"ctle_upper_vdsat_{side}"] = np.full_like(time, 0.07 if side == low_side else 0.02)
-    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    found = lane.figures(Corner, sent, time, columns, pulse, trained(pulse))
     assert found["ctle_upper_tail_headroom_mv"] == pytest.approx(30.0)
 
 
@@ -142,7 +154,7 @@ def test_upper_tail_headroom_needs_its_vectors():
     sent, time, columns, pulse = synthetic()
     del columns["ctle_upper_vdsat_n"]
     with pytest.raises(KeyError):
-        lane.figures(Corner, sent, time, columns, pulse, None)
+        lane.figures(Corner, sent, time, columns, pulse, trained(pulse))
 
 
 def test_tail_and_common_mode_leave_out_the_reset_interval():
@@ -152,39 +164,97 @@ def test_tail_and_common_mode_leave_out_the_reset_interval():
     columns["v(xlane.xctle.sp)"] = np.where(before, 0.01, columns["v(xlane.xctle.sp)"])
     columns["v(xlane.slp)"] = np.where(before, 0.70, columns["v(xlane.slp)"])
     columns["v(xlane.sln)"] = np.where(before, 0.70, columns["v(xlane.sln)"])
-    found = lane.figures(Corner, sent, time, columns, pulse, None)
+    found = lane.figures(Corner, sent, time, columns, pulse, trained(pulse))
     assert found["ctle_tail_vds_min_mv"] == pytest.approx(120.0)
     assert found["ctle_output_cm_v"] == pytest.approx(0.48, abs=1e-6)
 
 
 def test_eye_of_the_slicer_inputs():
     sent, time, columns, small = synthetic(swing=0.2)
-    found = lane.figures(Corner, sent, time, columns, small, None)
+    found = lane.figures(Corner, sent, time, columns, small, trained(small))
     assert found["eye_height_mv"] == pytest.approx(found["model_eye_height_mv"], rel=0.02)
-    assert found["model_height_error_pct"] < 2
-    assert found["model_width_error_pct"] < 3
+    assert found["model_height_error_pct"] < 1
+    assert found["model_width_error_pct"] < 1
+    assert found["eye_centre_offset_ps"] == pytest.approx(0, abs=0.05)
     assert 0.6 < found["eye_width_ui"] < 1.0
+    assert 0.3 < found["eye_width_40mv_ui"] < found["eye_width_ui"]
 
     # the pulse's cursor less its largest ISI term sets the height
     assert 0.2 * (1 - 0.3) * 1e3 * 0.9 < found["eye_height_mv"] < 0.2 * 1e3
+    assert found["eye_height_trained_mv"] == pytest.approx(found["eye_height_mv"], abs=2)
 
     sent, time, columns, large = synthetic(swing=0.4)
-    assert lane.figures(Corner, sent, time, columns, large, None)["eye_height_mv"] == pytest.approx(
+    assert lane.figures(Corner, sent, time, columns, large, trained(large))["eye_height_mv"] == pytest.approx(
         2 * found["eye_height_mv"], rel=0.02)
+
+
+@pytest.mark.parametrize("delay", [5e-12, -5e-12])
+def test_transistor_eye_late_or_early_against_the_model(delay):
+    sent, time, columns, shape = synthetic()
+    found = lane.figures(Corner, sent, time, delayed(columns, time, delay), shape, trained(shape))
+    assert found["eye_centre_offset_ps"] == pytest.approx(delay * 1e12, abs=0.05)
+    assert found["eye_centre_ps"] - found["model_eye_centre_ps"] == pytest.approx(delay * 1e12, abs=0.05)
+    assert found["model_width_error_pct"] < 1
+
+    # D0's time on the late eye is the model's eye that much earlier
+    model = eye.superposition_fold(shape, sent[:lane.LANE_BITS], UI, transmitter.T0)
+    moment = trained(shape).data_time_ps * 1e-12
+    assert found["model_eye_height_trained_mv"] == pytest.approx(eye.height_at(model, moment), abs=1e-6)
+    assert found["eye_height_trained_mv"] == pytest.approx(eye.height_at(model, moment - delay), abs=0.5)
+    assert abs(found["eye_height_trained_mv"] - found["model_eye_height_trained_mv"]) > 1
+    assert found["model_height_error_pct"] == pytest.approx(abs(found["model_height_error_signed_pct"]))
+
+
+def test_height_is_taken_at_the_trained_phase():
+    sent, time, columns, shape = synthetic()
+    centred = lane.figures(Corner, sent, time, columns, shape, trained(shape))
+    late = lane.figures(Corner, sent, time, columns, shape, trained(shape, lag=10e-12))
+    folded = lane.figures(Corner, sent, time, columns, shape, trained(shape, lag=10e-12 + 7 * UI))
+    assert late["eye_height_trained_mv"] < centred["eye_height_trained_mv"] - 5
+    assert late["model_eye_height_trained_mv"] == pytest.approx(late["eye_height_trained_mv"], abs=0.5)
+    assert folded["eye_height_trained_mv"] == pytest.approx(late["eye_height_trained_mv"], abs=1e-6)
+    assert late["trained_time_ps"] - centred["trained_time_ps"] == pytest.approx(10, abs=1e-6)
+
+
+@pytest.mark.parametrize("scale, sign", [(0.9, 1), (1.1, -1)])
+def test_unequal_eyes_give_signed_errors_either_way(scale, sign):
+    sent, time, columns, shape = synthetic()
+    for name in ("v(xlane.slp)", "v(xlane.sln)"):
+        columns[name] = 0.48 + scale * (columns[name] - 0.48)
+    found = lane.figures(Corner, sent, time, columns, shape, trained(shape))
+    assert found["model_height_error_signed_pct"] == pytest.approx(100 * (1 / scale - 1), abs=0.3)
+    assert np.sign(found["model_width_error_signed_pct"]) == sign
+    assert found["model_width_error_pct"] == pytest.approx(abs(found["model_width_error_signed_pct"]))
+    assert found["model_height_error_pct"] == pytest.approx(abs(found["model_height_error_signed_pct"]))
+
+    # a gain difference moves no crossing, so the centres stay together
+    assert found["eye_centre_offset_ps"] == pytest.approx(0, abs=0.05)
+
+
+def test_eye_comparison_needs_its_inputs():
+    sent, time, columns, shape = synthetic()
+    with pytest.raises(AttributeError):
+        lane.figures(Corner, sent, time, columns, shape, None)
+    with pytest.raises(eye.EyeError):
+        lane.figures(Corner, sent, time, columns, shape, trained(shape)._replace(data_time_ps=float("nan")))
+    columns["v(xlane.slp)"] = columns["v(xlane.slp)"].copy()
+    columns["v(xlane.slp)"][len(time) // 2] = np.nan
+    with pytest.raises(eye.EyeError, match="non-finite"):
+        lane.figures(Corner, sent, time, columns, shape, trained(shape))
 
 
 def test_dead_clock_raises():
     sent, time, columns, pulse = synthetic()
     columns["v(ck2)"] = np.zeros_like(time)
     with pytest.raises(RuntimeError, match="ck2"):
-        lane.figures(Corner, sent, time, columns, pulse, None)
+        lane.figures(Corner, sent, time, columns, pulse, trained(pulse))
 
 
 def test_missing_vector_raises():
     sent, time, columns, pulse = synthetic()
     del columns["v(q5)"]
     with pytest.raises(KeyError):
-        lane.figures(Corner, sent, time, columns, pulse, None)
+        lane.figures(Corner, sent, time, columns, pulse, trained(pulse))
 
 
 def test_crossings_and_delays():

@@ -97,3 +97,11 @@ def test_environment(tmp_path):
     with pytest.raises(MeasureError):
         measure.corner_from_environment(told | {"SIGNOFF_VDD": "low"})
 
+
+
+def test_noise_deck_keeps_the_slicers_in_precharge(tmp_path):
+    header, netlist = corner_files(tmp_path)
+    deck = measure.noise_deck(Corner("tt", 0.7, header, netlist, tmp_path), "noise.txt")
+    assert "Rclk clk 0 100" in deck
+    assert sum(line.startswith("Xslicer") and " clk " in line for line in deck) == 4
+    assert not any("PULSE" in line or "ckd" in line for line in deck)
