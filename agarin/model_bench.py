@@ -2,9 +2,10 @@ import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
-from agarin import bring_up, codes, cpu
+from agarin import bring_up, codes, cpu, pi_step
 from agarin.bring_up import TRACK, HarnessError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +17,7 @@ AFTER_WORDS = SJ_PERIOD_WORDS + 10_000
 MAX_WORDS = 60_000
 TRACE_EVERY = 16
 SIMULATORS = 2
+WIDE_CLOCK_RJ_PS = 1.0
 
 # (name, ppm, sj_uipp, seed)
 RUNS = [
@@ -72,6 +74,52 @@ def run_log_ber(eye_log_ber, errors, bits):
     return max(eye_log_ber, math.log10(errors / bits))
 
 
+def step_settling(corner, folder):
+    """The data interpolator's errors after one-code steps, from this corner's own step deck."""
+    from agarin import measure
+
+    try:
+        site = measure.corner_from_environment()
+        measure.check_corner(site)
+        if site.name != corner:
+            raise BenchError(f"the step deck's corner {site.name} is not {corner}")
+        return pi_step.measure(site, folder / "pi_step")
+    except (measure.MeasureError, pi_step.SpiceError, ValueError) as error:
+        raise BenchError(f"interpolator step: {error}") from None
+
+
+def print_margin(label, name, margin, unit):
+    low, high = ("early", "late") if unit == "ps" else ("down", "up")
+    if margin.shut:
+        print(f"{name}: the eye misses 1e-12 at every {'shift' if unit == 'ps' else 'threshold'}, "
+              f"so {label} is taken as {margin.worst:g} {unit} a side")
+    print(f"{label}_{low}_{unit.lower()}_{name} = {margin.low:.3f}")
+    print(f"{label}_{high}_{unit.lower()}_{name} = {margin.high:.3f}")
+    print(f"{label}_{unit.lower()}_{name} = {margin.worst:.3f}")
+
+
+def run_margins(eye, wide_eye, settling, histogram):
+    """Timing and voltage margins at 1e-12 of one loop's phases, and the timing margin with wider clock
+    jitter and with the interpolator's settling."""
+    from model import margins
+
+    return {"timing_margin": (margins.timing_margin(eye.curve, histogram), "ps"),
+            "voltage_margin": (margins.voltage_margin(eye, histogram), "mV"),
+            "timing_margin_rj1": (margins.timing_margin(wide_eye.curve, histogram), "ps"),
+            "timing_margin_settle": (margins.timing_margin(eye.curve, margins.with_settling(
+                histogram, settling.values_ps())), "ps")}
+
+
+def print_settling(settling):
+    print(f"interpolator settling: {settling.source}; the curve transient of the blocks times only the last two "
+          f"of each code's three cycles, and its waveforms stay with whichever bench measured the blocks")
+    for cycle, value in enumerate(settling.worst_ps(), start=1):
+        print(f"pi_step_error_cycle{cycle}_ps = {value:.3f}")
+    print(f"pi_step_cpu_seconds = {settling.cpu_seconds:.1f}")
+    print("timing_margin_settle: every word is taken to follow a one-code step, each of its cycles with the "
+          "error measured in that cycle after each step, on either output")
+
+
 def settled(result):
     return result.state == TRACK and result.locked and not result.cal_fail
 
@@ -88,6 +136,7 @@ def closed_loop(blocks, folder, build, name, ppm, sj_uipp, seed):
 
 
 def main():
+    from model import margins
     from model.assumptions import Assumptions
     from model.stateye import StatEye, ber_estimate
 
@@ -98,13 +147,17 @@ def main():
     blocks = block_measurements(corner, folder)
     assumptions = Assumptions()
     eye = StatEye(blocks, assumptions)
+    wide_eye = StatEye(blocks, replace(assumptions, clock_rj_ps_rms=WIDE_CLOCK_RJ_PS))
     build = bring_up.compile_rtl(folder)
 
-    with ThreadPoolExecutor(SIMULATORS) as pool:
+    with ThreadPoolExecutor(1) as step_pool, ThreadPoolExecutor(SIMULATORS) as pool:
+        step = step_pool.submit(step_settling, corner, folder)
         jobs = [pool.submit(closed_loop, blocks, folder, build, *run) for run in RUNS]
         results = [job.result() for job in jobs]
+        settling = step.result()
 
     estimates = {}
+    found = {}
     for (name, ppm, sj_uipp, seed), result in zip(RUNS, results):
         eye_log_ber = ber_estimate(blocks, assumptions, result.histogram, eye)
         log_ber = run_log_ber(eye_log_ber, result.after_model_errors, result.after_model_bits)
@@ -127,19 +180,33 @@ def main():
         print(f"model_bits_{name} = {result.after_model_bits}")
         print(f"log10_ber_eye_{name} = {eye_log_ber:.2f}")
         print(f"log10_ber_{name} = {log_ber:.2f}")
+        found[name] = run_margins(eye, wide_eye, settling, result.histogram)
+
+    print_settling(settling)
+    for name in found:
+        for label, (margin, unit) in found[name].items():
+            print_margin(label, name, margin, unit)
 
     for line in assumptions.lines(blocks):
         print(line)
+    print(f"assumed_wide_clock_rj_ps_rms = {WIDE_CLOCK_RJ_PS:g}")
     print(f"ber_exponent = {worse_exponent(estimates[name] for name in estimates if name.endswith('sj020')):.2f}")
     print(f"ber_exponent_sj035 = {worse_exponent(estimates[name] for name in estimates if name.endswith('sj035')):.2f}")
+    for label in ("timing_margin", "voltage_margin", "timing_margin_rj1", "timing_margin_settle"):
+        for amplitude, suffix in (("sj020", ""), ("sj035", "_sj035")):
+            pair = [found[name][label] for name in found if name.endswith(amplitude)]
+            unit = pair[0][1]
+            print(f"{label}{suffix}_{unit.lower()} = {margins.worst(margin.worst for margin, _ in pair):.3f}")
     bring_up.print_costs(results)
     cpu.report()
 
 
 if __name__ == "__main__":
+    from model.stateye import EyeError
+
     try:
         main()
-    except (BenchError, HarnessError) as error:
+    except (BenchError, HarnessError, EyeError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         cpu.report()
         sys.exit(1)

@@ -244,6 +244,21 @@ class StatEye:
             result.append(10 ** (low + fraction * (high - low)))
         return result[0] if np.ndim(phase_ps) == 0 else np.array(result)
 
+    def phase_ber(self, phases_ps, threshold_mv=0.0):
+        """BER at each phase with the slicer moved by threshold_mv, interpolated in log BER between grid
+        points as the phase curve is, over only the grid points that the phases reach."""
+        position = (np.atleast_1d(np.asarray(phases_ps, dtype=float)) - self.table.start_ps) / self.table.step_ps
+        if len(position) == 0 or not np.all(np.isfinite(position)):
+            raise EyeError("phases must be finite and at least one")
+        below = np.floor(position).astype(int)
+        first, last = int(below.min()), int(below.max()) + 1
+        offsets, weights = self.jitter
+        extended = np.arange(first + offsets[0], last + offsets[-1] + 1)
+        without = np.array([self._ber_without_rj(index, threshold_mv)[0] for index in extended])
+        log_ber = np.log10(np.maximum(np.convolve(without, weights[::-1], mode="valid"), SMALLEST))
+        low, high = log_ber[below - first], log_ber[below + 1 - first]
+        return 10 ** (low + (position - below) * (high - low))
+
     def width_ui(self, target=1e-12):
         return self.curve.width_ui(target)
 

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from agarin import model_bench
+from agarin import model_bench, pi_step
 from agarin.bring_up import ACQUIRE, FAILED, STATE_NAMES, TRACK
 from model import synthetic
 from model.histogram import PhaseHistogram
@@ -71,9 +71,17 @@ def loop_result(blocks, *, state=TRACK, locked=True, cal_fail=False, errors=0, b
         model_us_per_word=100.0, exchange_us_per_word=400.0)
 
 
-def run_bench(tmp_path, monkeypatch, capsys, blocks, results):
+def step_result(errors_ps=(0.0,)):
+    errors = np.zeros((len(pi_step.STEP_CODES) - 1, 2, pi_step.DWELL_CYCLES))
+    errors.flat[:len(errors_ps)] = errors_ps
+    return pi_step.StepSettling(pi_step.STEP_CODES, ("ckp", "ckn"), errors, source="synthetic steps")
+
+
+def run_bench(tmp_path, monkeypatch, capsys, blocks, results, settling=None):
     saved = tmp_path / "saved.json"
     blocks.save(saved)
+    settling = settling or step_result()
+    monkeypatch.setattr(model_bench, "step_settling", lambda corner, folder: settling)
     monkeypatch.setenv("AGARIN_BLOCKS", str(saved))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
@@ -130,3 +138,73 @@ def test_missing_phase_record_fails(tmp_path, monkeypatch, capsys, histogram):
     results = {name: loop_result(blocks, histogram=histogram) for name, *_ in model_bench.RUNS}
     with pytest.raises(model_bench.BenchError):
         run_bench(tmp_path, monkeypatch, capsys, blocks, results)
+
+
+def test_margins_of_every_run_and_of_each_pair(tmp_path, monkeypatch, capsys):
+    blocks = synthetic.rectangle(200.0)
+    results = {name: loop_result(blocks) for name, *_ in model_bench.RUNS}
+    values, lines = run_bench(tmp_path, monkeypatch, capsys, blocks, results, step_result([1.5, -1.5]))
+    for name, *_ in model_bench.RUNS:
+        early = float(values[f"timing_margin_early_ps_{name}"])
+        late = float(values[f"timing_margin_late_ps_{name}"])
+        assert float(values[f"timing_margin_ps_{name}"]) == min(early, late)
+        assert 20.0 < early < 31.25 and 20.0 < late < 31.25
+        assert float(values[f"timing_margin_rj1_ps_{name}"]) < float(values[f"timing_margin_ps_{name}"])
+        assert float(values[f"timing_margin_settle_ps_{name}"]) < float(values[f"timing_margin_ps_{name}"])
+        down = float(values[f"voltage_margin_down_mv_{name}"])
+        up = float(values[f"voltage_margin_up_mv_{name}"])
+        assert down - up == pytest.approx(60.0, abs=0.01)
+        assert float(values[f"voltage_margin_mv_{name}"]) == up
+    assert float(values["timing_margin_ps"]) > 0
+    assert float(values["voltage_margin_sj035_mv"]) > 0
+    assert values["pi_step_error_cycle1_ps"] == "1.500"
+    assert any(line.startswith("interpolator settling: synthetic steps") for line in lines)
+
+
+@pytest.mark.parametrize("worse", ["plus200_sj035", "minus200_sj035"])
+def test_the_worse_run_of_a_pair_sets_the_margin(tmp_path, monkeypatch, capsys, worse):
+    blocks = synthetic.rectangle(200.0)
+    results = {name: loop_result(blocks) for name, *_ in model_bench.RUNS}
+    centre = eye_centre_ps(blocks)
+    results[worse].histogram = PhaseHistogram.of(centre + 8.0 + np.linspace(-2.0, 2.0, 2 * model_bench.AFTER_WORDS))
+    values, _ = run_bench(tmp_path, monkeypatch, capsys, blocks, results)
+    other = "minus200_sj035" if worse == "plus200_sj035" else "plus200_sj035"
+    assert float(values["timing_margin_sj035_ps"]) == float(values[f"timing_margin_ps_{worse}"])
+    assert float(values[f"timing_margin_ps_{worse}"]) == pytest.approx(
+        float(values[f"timing_margin_ps_{other}"]) - 8.0, abs=0.3)
+    assert float(values[f"timing_margin_late_ps_{worse}"]) < float(values[f"timing_margin_early_ps_{worse}"])
+
+
+def test_closed_eye_gives_negative_margins(tmp_path, monkeypatch, capsys):
+    blocks = synthetic.rectangle(10.0)
+    results = {name: loop_result(blocks, state=FAILED, locked=False, cal_fail=True) for name, *_ in model_bench.RUNS}
+    values, lines = run_bench(tmp_path, monkeypatch, capsys, blocks, results)
+    assert float(values["timing_margin_ps"]) == pytest.approx(-31.25)
+    assert float(values["voltage_margin_mv"]) == pytest.approx(-30.0)
+    assert any("misses 1e-12 at every shift" in line for line in lines)
+
+
+def test_a_failed_step_deck_fails_the_bench(tmp_path, monkeypatch, capsys):
+    blocks = synthetic.rectangle(200.0)
+    results = {name: loop_result(blocks) for name, *_ in model_bench.RUNS}
+
+    def broken(corner, folder):
+        raise model_bench.BenchError("interpolator step: no crossings")
+
+    saved = tmp_path / "saved.json"
+    blocks.save(saved)
+    monkeypatch.setenv("AGARIN_BLOCKS", str(saved))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(model_bench, "step_settling", broken)
+    monkeypatch.setattr(model_bench.bring_up, "compile_rtl", lambda folder: tmp_path)
+    monkeypatch.setattr(model_bench.bring_up, "bring_up", lambda *args, folder, **kwargs: results[folder.name])
+    with pytest.raises(model_bench.BenchError, match="interpolator step"):
+        model_bench.main()
+
+
+def test_step_deck_outside_signoff_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(model_bench.BenchError, match="interpolator step"):
+        model_bench.step_settling("tt", tmp_path)
