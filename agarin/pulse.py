@@ -239,11 +239,13 @@ def placement_error(rises, target, period=CLOCK_PERIOD):
 
 
 def eye_centre(pulse, start=T0):
-    """Centre (s) of the noiseless PRBS7 eye of bit 0 through the pulse, in the lane's time."""
+    """Centre (s) of the noiseless PRBS7 eye of bit 0 through the pulse, in the lane's time, and whether
+    the eye is open. A shut eye gives its best point, so a front end that closes the eye (a circuit
+    fault) still has a pulse whose BER the model can show."""
     noiseless = eye.superposition_eye(pulse, prbs.prbs7(), UI, start)
-    if noiseless.width_ui <= 0:
-        raise PulseError("the noiseless eye of the held step is closed, so D0 has no place")
-    return noiseless.centre_time
+    if not np.isfinite(noiseless.centre_time):
+        raise PulseError("the noiseless eye of the held step has no centre")
+    return noiseless.centre_time, noiseless.width_ui > 0
 
 
 class Step(NamedTuple):
@@ -285,7 +287,9 @@ def measure_step(corner, settle=SETTLE_UIS, length=PULSE_UIS):
     output_cm = float((values[0, 0] + values[0, 1]) / 2)
     timing = bench_slicer.sampling_instant(corner.header, corner.netlist, folder / "instant", output_cm,
                                            PLACEMENT_LEVEL, rounds=PLACEMENT_ROUNDS)
-    centre = eye_centre(held)
+    centre, is_open = eye_centre(held)
+    if not is_open:
+        print(f"pulse {corner.name}: the held step's noiseless eye is shut, so D0 is placed at its best point")
     data_rise = centre - timing.instant
 
     # clocked step

@@ -308,8 +308,18 @@ def test_rise_10_90_known_answer():
 def test_d0_place_is_the_held_eye_centre():
     time, step = rc_step()
     shape = pulse.pulse_from_step(time, step, EDGE)
-    centre = pulse.eye_centre(shape)
+    centre, is_open = pulse.eye_centre(shape)
+    assert is_open
     assert centre == pytest.approx(eye.superposition_eye(shape, prbs.prbs7(), UI, pulse.T0).centre_time)
     assert UI / 2 < centre < 2 * UI
-    with pytest.raises(pulse.PulseError, match="closed"):
-        pulse.eye_centre(-shape)
+
+
+def test_d0_place_of_a_shut_eye_is_its_best_point():
+    time, step = rc_step()
+    shape = pulse.pulse_from_step(time, step, EDGE)
+    shut = eye.superposition_eye(-shape, prbs.prbs7(), UI, pulse.T0)
+    centre, is_open = pulse.eye_centre(-shape)
+    assert not is_open
+    assert centre == pytest.approx(shut.origin + shut.best_ui * UI)
+    with pytest.raises(Exception):
+        pulse.eye_centre(np.full_like(shape, np.nan))
