@@ -187,7 +187,7 @@ The first lane's netlists, its clean-clone sign-off run and the tt waveforms wer
 Review after the first full pass
 --------------------------------
 
-Once every part existed, the whole design was read again: a clean-clone sign-off run, the schematics and their flattened netlists, the benches, and the RTL with a Yosys synthesis and an OpenSTA run at the slow corner. The logic, model and budget findings that the logic's restructuring answers are below. PL-1, AN-1, AN-3, AN-4 and PR-3 are answered by the junction areas, the clock buffer and the four-slicer benches, and AN-5 and PR-4 by the lane's start from the reset state, in the last rows. AN-2 and PR-1 are answered by the edge divider and the capture margins after setup and hold. The model's MD-1, MD-3 and MD-4 belong to work that is not done yet and stand on the pending list.
+Once every part existed, the whole design was read again: a clean-clone sign-off run, the schematics and their flattened netlists, the benches, and the RTL with a Yosys synthesis and an OpenSTA run at the slow corner. The logic, model and budget findings that the logic's restructuring answers are below. PL-1, AN-1, AN-3, AN-4 and PR-3 are answered by the junction areas, the clock buffer and the four-slicer benches, and AN-5 and PR-4 by the lane's start from the reset state, in the last rows. AN-2 and PR-1 are answered by the edge divider and the capture margins after setup and hold. The model's MD-1, MD-3 and MD-4 are answered by the margin rows at 1e-12, the word model's steps at each transition and the eyes on one time origin, in the last rows.
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +226,23 @@ Once every part existed, the whole design was read again: a clean-clone sign-off
    * - MD-2
      - The scan's end codes were counted while the loop coasted on the held integrator, so their counts were not of a tracked phase, and the scan ran at 0 ppm only.
      - medium
-     - During a walk the phase detector takes its data bits from a reference, so the proportional path stays on at every code. A short bench scans about 11 codes near the two edges at +200 ppm. The make target that would run the transistor lane at codes where the bathtub predicts errors and at codes where it predicts none is not built, and stands on the pending list.
+     - During a walk the phase detector takes its data bits from a reference, so the proportional path stays on at every code. A short bench scans about 11 codes near the two edges at +200 ppm. ``make scan-lane`` runs the transistor lane at tt at the data offsets where the model's bathtub predicts a BER above 1e-1 and below 1e-9 on each side (doc/scan_lane.rst).
      - ``test_latency_in_scan_mode``, logic bench cases ``tracking_scan_plus_200ppm`` and ``tracking_scan_minus_200ppm`` (edge code within the drift-line bound of 3 codes; their end-code band is a listed miss), the ``margin`` bench and the ``margin_ppm`` bench (``margin_scan_ppm`` row).
+   * - MD-1
+     - ber_exponent printed its 1e-30 floor at every corner for both jitter amplitudes, so it showed no margin and no regression, and a fault had to close about 16 ps of the eye before the row moved.
+     - high
+     - Beside the locked exponents the model bench prints, for each closed loop, the shift of the loop's data phases early and late that keeps the BER at 1e-12 or below, and the threshold shift beyond the assumed offset and band that does the same, as the project's rows model_timing_margin, model_voltage_margin and their 0.35 UIpp pairs. It also prints the timing margin with 1 ps rms of clock-path jitter and with the interpolator's error after a one-code step, from a step deck at the corner, added to every word's phase.
+     - The four margin rows at every corner (at least 12.7 ps and 76.9 mV in the clean-clone CI run of commit 7e5cd5e), and ``tests/test_model_margins.py`` (known margins on both sides in both orders, a shut eye, garbled histograms) and ``tests/test_pi_step.py``.
+   * - MD-3
+     - The word model moved each bit's whole pulse by its transmitter jitter, which put energy inside runs of equal bits (1.76 mV rms at the tt eye centre).
+     - medium
+     - The word model builds each slicer input from the step at each transition, v = sum (s_n - s_n-1)/2 u(t - t_n), with the step taken from the measured pulse. The statistical eye still applies transmitter jitter as a sampling shift. The clocked pulse's kickback ripple now moves with each transition's jitter, which stands on the pending list.
+     - ``tests/test_model_steps.py`` (a jittered run of equal bits with no noise has no spread, the no-jitter waveform equals the pulse superposition, a single transition moves by its jitter), and ``margin_scan`` and ``margin_scan_ppm`` (0.184 and 0.215 codes in the clean-clone CI run of commit 7e5cd5e).
+   * - MD-4
+     - Model and transistor eyes were each folded on their own mean crossing and compared by magnitude, so a timing offset between them, which carries the RTL's codes to the lane, was never seen, and the pulse was taken with the slicers in precharge, without their kickback.
+     - medium
+     - Both eyes are folded on the model's time origin. The lane prints the signed offset of their centres, the heights at the trained phase (the data code on the curve plus the sampling instant) and the widths at +-40 mV, with the signed errors beside the magnitudes that model_height and model_width judge. The pulse is taken with the four slicers clocking on their own phases, with D0 at the noiseless eye centre of a first step with the slicers held.
+     - model_height and model_width at every corner (at most 3.1 % and 11.9 %, centre offsets of -2.0 to +1.1 ps, in the clean-clone CI run of commit 7e5cd5e), and the tests of ``agarin/eye.py`` and ``agarin/pulse.py`` (a known signed offset in both orders, heights at a time and widths at +-40 mV with an offset, the clocked deck's phases).
    * - PR-2
      - The checker drops sync at 6 errors a word and needs 64 clean words to regain it, so it cannot be the detector's reference at a failing code.
      - high

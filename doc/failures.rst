@@ -326,6 +326,18 @@ Word start moved at a data-code wrap
 Scan bathtub from one pooled phase histogram
    The first full tt run of the margin bench (``signoff sim`` at commit 870324a) stopped with "the statistical bathtub's phases leave the eye's window". At the walk's end codes the logic stops the proportional path for the rest of the 2^16-word dwell, the phase coasted on the held integrator (67 codes at offset 29), and a histogram pooled over the whole scan spread across a UI. Each code's statistical BER is now taken from the phases recorded at that code, and the pooled width is printed beside it. The rerun at commit ef62496 gives a width error of 0.015 codes.
 
+Step model held one settled value
+   The first version of the word model built from steps held the step's last value past the pulse's reach. With the pulse taken with the slicers clocking, the settled step ripples by about 12 mV peak to peak every half UI (the slicers' kickback), so one held value put the model up to 10.3 mV off the pulse superposition with no jitter, and the margin bench's width error at tt rose to 0.372 codes (0.714 at +200 ppm). The step's tail now repeats its last UI, which makes the no-jitter waveform equal the superposition, and the width errors are 0.184 and 0.215 codes. The ripple still moves with each transition's transmitter jitter, which is on the pending list.
+
+Settling check failed by the clocked slicers' kickback
+   Once the pulse deck clocked the four slicers, the step's check that its low level holds within 1 % of the swing over the 4 UIs before the edge read 12.1 mV against 3.8 mV at tt, because the kickback repeats every half UI. The drift is now taken at one phase of the UI, as the worst spread of s(t - k UI) for k = 0 to 4, which gives the old figure for a drifting level, and it reads 0.30 to 0.48 mV. The 1 % limit is unchanged.
+
+Clocked pulse without a place under the CTLE fault
+   In the clean-clone CI run of commit 5c50a68 the planted CTLE bias-diode fault was not caught. At ss_cold the fault shuts the held step's noiseless eye, and the pulse measurement stopped with "the noiseless eye of the held step is closed, so D0 has no place", so the model bench gave no ber figure there, and a row with no figure at one corner is not a catch. A shut eye now places D0 at its best point, as the model's own eye centre does, and prints that it did. The fault's model bench at ss_cold then gives a ber exponent of 0.30 (``signoff sim`` on a patched copy of the tree of commit 7e5cd5e).
+
+Jitter tolerance limited by lock at low frequency
+   ``make jtol-curve`` bisects the sinusoidal jitter at which the loop at +200 ppm keeps the BER estimate at 1e-12. From 0.1 to 3 MHz every failing step ended with the sequencer's cause "no lock" while the phase record still gave an estimate of 1e-30, because the jitter is applied from the start of bring-up. Those points are the lock's limit, not the BER's, and the item is on the pending list. The 10 MHz point of the jtol_10mhz row is limited by the BER estimate.
+
 Logic
 -----
 

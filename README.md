@@ -20,61 +20,66 @@ agarin_bias: currents of vdd / (7 kohm x rscale) for the CTLE, both interpolator
 
 ## Results
 
-Every row of the specification at every corner, with its limit, is below, from the clean-clone CI run of commit 75314ca (`.ci/run`, `signoff run signoff/agarin.toml`), whose figures equal those of the run of commit e05b823 row for row, with the edge slicers captured on the edge divider, capture margins after the flops' setup and hold, the lane started without node shunts and the interpolator's 2-fin tail-gate switches. The datasheet (doc/datasheet.rst) gives each figure's margin, the kind of simulation and the bits behind it for the same run, and its capture section gives the capture figures. Lane, eye and capture rows are schematic, with PRBS7 through the channel and the codes that the RTL found on that corner's model. ber and margin rows are model estimates. The flow rows are the routed logic, each corner timed alone on the flow's parasitics, with the slow figure in the slow row and the fast one in the fast row. The column "before" is the clean-clone CI run of commit c0d0857 at the row's worst corner.
+Every row of the specification at every corner, with its limit, is below, from the clean-clone CI run of commit 7e5cd5e (`.ci/run`, `signoff run signoff/agarin.toml`), with the pulse taken with the slicers clocking, the model's eye compared with the lane's on the model's time origin, the word model built from steps at each transition, and the model's margins at 1e-12 and jitter tolerance as the project's rows. The datasheet (doc/datasheet.rst) gives each figure's margin, the kind of simulation and the bits behind it for the same run, and its capture section gives the capture figures. Lane, eye and capture rows are schematic, with PRBS7 through the channel and the codes that the RTL found on that corner's model. ber and margin rows are model estimates. The flow rows are the routed logic, each corner timed alone on the flow's parasitics, with the slow figure in the slow row and the fast one in the fast row. The column "before" is the clean-clone CI run of commit 75314ca at the row's worst corner, before that work.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | before (worst) | kind |
 |---|---|---|---|---|---|---|---|---|
 | prbs_tt_errors | ≤ 0 | 0 |  |  |  |  | 0 | schematic |
 | prbs_tt_bits | ≥ 127 | 141 |  |  |  |  | 141 | schematic |
 | prbs_errors | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| prbs_bits | ≥ 127 | 141 | 141 | 137 | 141 | 141 | 137 | schematic |
-| eye_height | ≥ 100 mV |  | 387.5 | 325.6 |  |  | 349.3 | schematic |
-| eye_width | ≥ 0.4 UI |  | 0.875 | 0.895 |  |  | 0.867 | schematic |
-| energy | ≤ 1 pJ/bit | 0.266 |  |  |  |  | 0.260 | schematic |
-| model_height | ≤ 20 % | 3.17 | 0.99 | 1.62 | 3.62 | 4.6 | 11.3 | model against schematic |
-| model_width | ≤ 20 % | 5.03 | 10.0 | 4.86 | 4.31 | 1.53 | 11.0 | model against schematic |
+| prbs_bits | ≥ 127 | 141 | 141 | 141 | 141 | 141 | 137 | schematic |
+| eye_height | ≥ 100 mV |  | 385.0 | 326.2 |  |  | 325.6 | schematic |
+| eye_width | ≥ 0.4 UI |  | 0.878 | 0.895 |  |  | 0.875 | schematic |
+| energy | ≤ 1 pJ/bit | 0.266 |  |  |  |  | 0.266 | schematic |
+| model_height | ≤ 20 % | 1.19 | 3.11 | 0.733 | 1.61 | 1.48 | 4.60 | model against schematic |
+| model_width | ≤ 20 % | 5.04 | 11.9 | 4.88 | 4.50 | 0.492 | 9.99 | model against schematic |
 | ber | ≥ 12 | 30 | 30 | 30 | 30 | 30 | 30 | model estimate, BER = 10^-x |
 | ber_sj035 (stretch) | ≥ 12 | 30 | 30 | 30 | 30 | 30 | 30 | model estimate, BER = 10^-x |
 | margin_bits | ≥ 1,000,000 | 1,048,576 |  |  |  |  | 1,048,576 | model |
-| margin_scan | ≤ 2 codes | 0.014 |  |  |  |  | 0.024 | model |
+| margin_scan | ≤ 2 codes | 0.184 |  |  |  |  | 0.014 | model |
 | return_loss | ≥ 10 dB | 16.0 | 12.0 | 12.3 | 21.8 | 21.8 | 12.0 | schematic |
 | return_loss_11db (stretch) | ≥ 11 dB | 16.0 | 12.0 | 12.3 | 21.8 | 21.8 | 12.0 | schematic |
-| slicer_resolve | ≤ 45 ps |  | 37.3 | 41.5 |  |  | 41.6 | schematic, four slicers from the CTLE |
+| slicer_resolve | ≤ 45 ps |  | 37.3 | 41.5 |  |  | 41.5 | schematic, four slicers from the CTLE |
 | slicer_offset | ≤ 30 mV |  | 21.0 | 24.3 |  |  | 24.3 | schematic, four slicers from the CTLE, untrimmed |
 | offset_seeds | ≥ 100 |  | 100 | 100 |  |  | 100 | schematic |
-| pi_data_inl | ≤ 20 deg |  | 3.46 | 3.41 | 6.54 | 4.91 | 6.44 | schematic |
-| pi_edge_inl | ≤ 20 deg |  | 3.45 | 3.40 | 6.56 | 4.93 | 6.45 | schematic |
+| pi_data_inl | ≤ 20 deg |  | 3.46 | 3.41 | 6.54 | 4.91 | 6.54 | schematic |
+| pi_edge_inl | ≤ 20 deg |  | 3.45 | 3.40 | 6.56 | 4.93 | 6.56 | schematic |
 | pi_data_monotonic | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
 | pi_edge_monotonic | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
 | logic_bench | ≤ 0 | 0, 2 listed misses |  |  |  |  | 0 | RTL self-checking bench in Verilator, loops closed around the model |
 | logic_cases | ≥ 6 | 14 |  |  |  |  | 14 | cases run, calibration failure among them |
 | reset_unknowns | ≤ 0 | 0 |  |  |  |  | 0 | Icarus reset test |
 | reset_outputs | ≥ 1 | 2,150 |  |  |  |  | 2,150 | Icarus reset test |
-| setup_slack_slow | ≥ 0 ns | 0.0211 |  |  |  |  | 0.0445 | routed logic, slow corner alone, 5 % derate |
-| setup_slack_fast | ≥ 0 ns | 0.200 |  |  |  |  | 0.209 | routed logic, fast corner alone, 5 % derate |
-| hold_slack_slow | ≥ 0 ns | 0.0328 |  |  |  |  | 0.0291 | routed logic, slow corner alone, 5 % derate |
-| hold_slack_fast | ≥ 0 ns | 0.0184 |  |  |  |  | 0.0175 | routed logic, fast corner alone, 5 % derate |
+| setup_slack_slow | ≥ 0 ns | 0.0211 |  |  |  |  | 0.0211 | routed logic, slow corner alone, 5 % derate |
+| setup_slack_fast | ≥ 0 ns | 0.200 |  |  |  |  | 0.200 | routed logic, fast corner alone, 5 % derate |
+| hold_slack_slow | ≥ 0 ns | 0.0328 |  |  |  |  | 0.0328 | routed logic, slow corner alone, 5 % derate |
+| hold_slack_fast | ≥ 0 ns | 0.0184 |  |  |  |  | 0.0184 | routed logic, fast corner alone, 5 % derate |
 | route_violations | ≤ 0 | 0 |  |  |  |  | 0 | routed logic |
 | flow_derate | ≥ 5 % | 5 |  |  |  |  | 5 | derate applied, early and late, in the flow's timing |
-| capture_early (project) | ≥ 10 ps | 27.3 | 19.7 | 14.0 | 36.1 | 32.1 | 13.0 | schematic, over the logic's clamp |
-| capture_late (project) | ≥ 10 ps | 18.4 | 23.1 | 26.6 | 13.6 | 15.4 | 10.9 | schematic, over the logic's clamp |
-| margin_scan_ppm (project) | ≤ 2 codes | 0.168 |  |  |  |  | 0.145 | model, +200 ppm, 262,144 bits a code |
-| pi_data_settle (project) | ≤ 0.5 ps | 0.090 | 0.136 | 0.191 | 0.109 | 0.098 | 0.395 | schematic, worst code of the curve |
-| pi_edge_settle (project) | ≤ 0.5 ps | 0.088 | 0.136 | 0.181 | 0.106 | 0.098 | 0.397 | schematic, worst code of the curve |
+| capture_early (project) | ≥ 10 ps | 27.4 | 19.7 | 14.0 | 36.1 | 32.1 | 14.0 | schematic, over the logic's clamp |
+| capture_late (project) | ≥ 10 ps | 18.4 | 23.1 | 26.6 | 13.6 | 15.4 | 13.6 | schematic, over the logic's clamp |
+| margin_scan_ppm (project) | ≤ 2 codes | 0.215 |  |  |  |  | 0.168 | model, +200 ppm, 262,144 bits a code |
+| pi_data_settle (project) | ≤ 0.5 ps | 0.090 | 0.136 | 0.191 | 0.109 | 0.098 | 0.191 | schematic, worst code of the curve |
+| pi_edge_settle (project) | ≤ 0.5 ps | 0.088 | 0.136 | 0.181 | 0.106 | 0.098 | 0.181 | schematic, worst code of the curve |
+| model_timing_margin (project) | ≥ 0 ps | 19.4 | 20.2 | 18.3 | 18.1 | 16.2 | new | model estimate, 1e-12, 0.2 UIpp |
+| model_timing_margin_sj035 (project) | ≥ 0 ps | 12.8 | 14.3 | 12.7 | 13.7 | 12.9 | new | model estimate, 1e-12, 0.35 UIpp |
+| model_voltage_margin (project) | ≥ 0 mV | 113.7 | 141.2 | 105.0 | 111.8 | 76.9 | new | model estimate, 1e-12, 0.2 UIpp |
+| model_voltage_margin_sj035 (project) | ≥ 0 mV | 113.9 | 140.8 | 105.3 | 112.1 | 77.2 | new | model estimate, 1e-12, 0.35 UIpp |
+| jtol_10mhz (project) | ≥ 0.35 UIpp | 0.656 |  |  |  |  | new | model estimate, +200 ppm, 10 MHz |
 
 The capture rows now take off the first demux rank's setup and hold and use the edge slicers' delay 1 mV past their threshold, over the logic's reset clamp of 0 to 32 (0 to 28 before). Their least figures are the edge divider's retiming flops, 14.0 ps of setup at offset 32 at ss_hot and 13.6 ps of hold at offset 0 at ff_cold; the first-rank captures keep 26.6 ps or more. Without the node shunts the pads' common mode rose by 11 to 46 mV, which lowered the slow-corner eyes (325.6 mV at ss_hot against 349.3) and brought the model's height error at every corner under 5 %. The 2-fin tail-gate switches let the interpolator settle within three cycles a code at 0.30 fF of wire load, and added up to 0.2 degrees of INL. The logic bench's two listed misses are the tracking scans at +-200 ppm, whose end codes come at 1 to 6 % BER instead of the 10 to 50 % they were written for; their logic checks pass (the edge code stays within the drift-line bound), and the item is on the pending list.
 
-The lane bench at each corner, from the same run (schematic; the CPU column is the clean-clone CI run of commit 75314ca, the rest equal in both runs). Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI), and the model's eye is the superposition of its step-built pulse on the 127 bits of PRBS7. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate. The CTLE tail column is the lowest Vds of its upper stacked tail devices and that less their vdsat. The capture margins are the worst over every edge code and every offset of the logic's clamp, after setup and hold (the datasheet's capture section gives each capture), td is the data divider's, and the bus launch is q's change about the nearest ck2 fall.
+The lane bench at each corner, from the same run (schematic). Bits are those compared at the demux output. The eye is folded on the UIs after the first 1.4 ns (about 170 UI) from the model's time origin, and the model's eye is the superposition of its step-built pulse, taken with the slicers clocking, on the 127 bits of PRBS7. The model's errors are signed (model less transistor, height at the trained phase and width at +-40 mV), and the centre offset is the transistor eye's centre less the model's. The transistors are noiseless in ngspice's transient, so no figure here shows a low error rate. The CTLE tail column is the lowest Vds of its upper stacked tail devices and that less their vdsat. The capture margins are the worst over every edge code and every offset of the logic's clamp, after setup and hold (the datasheet's capture section gives each capture), td is the data divider's, and the bus launch is q's change about the nearest ck2 fall.
 
-| corner | codes (edge, offset) | bits, errors | eye at slicer inputs | model against schematic (height, width) | energy | CTLE upper tail Vds, less vdsat | td | worst capture margin (early, late) | bus launch | CPU a lane bit |
+| corner | codes (edge, offset) | bits, errors | eye at slicer inputs | model against schematic (height, width, centre offset) | energy | CTLE upper tail Vds, less vdsat | td | worst capture margin (early, late) | bus launch | CPU a lane bit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9, 15 | 141, 0 | 353.4 mV, 0.902 UI | 3.2 %, 5.0 % | 0.266 pJ/bit | 151 mV, 80 mV | 9.5 ps | 27.3 ps, 18.4 ps | -0.2 to 7.8 ps | 2.18 s |
-| ss_cold | 2, 15 | 141, 0 | 387.5 mV, 0.875 UI | 1.0 %, 10.0 % | 0.202 pJ/bit | 122 mV, 62 mV | 10.9 ps | 19.7 ps, 23.1 ps | 0.8 to 10.2 ps | 2.34 s |
-| ss_hot | 1, 15 | 137, 0 | 325.6 mV, 0.895 UI | 1.6 %, 4.9 % | 0.208 pJ/bit | 146 mV, 57 mV | 12.4 ps | 14.0 ps, 26.6 ps | -0.7 to 11.5 ps | 1.95 s |
-| ff_cold | 49, 15 | 141, 0 | 361.5 mV, 0.920 UI | 3.6 %, 4.3 % | 0.341 pJ/bit | 166 mV, 107 mV | 7.5 ps | 36.1 ps, 13.6 ps | -0.6 to 5.3 ps | 2.63 s |
-| ff_hot | 15, 15 | 141, 0 | 284.4 mV, 0.937 UI | 4.6 %, 1.5 % | 0.352 pJ/bit | 213 mV, 124 mV | 8.6 ps | 32.1 ps, 15.4 ps | -1.1 to 6.0 ps | 2.14 s |
+| tt | 10, 16 | 141, 0 | 354.2 mV, 0.904 UI | +1.2 %, +5.0 %, -0.56 ps | 0.266 pJ/bit | 151 mV, 79 mV | 9.5 ps | 27.4 ps, 18.4 ps | -0.4 to 7.7 ps | 2.41 s |
+| ss_cold | 3, 15 | 141, 0 | 385.0 mV, 0.878 UI | +3.1 %, +11.9 %, +1.08 ps | 0.203 pJ/bit | 122 mV, 63 mV | 10.9 ps | 19.7 ps, 23.1 ps | 0.7 to 10.3 ps | 2.65 s |
+| ss_hot | 2, 15 | 141, 0 | 326.2 mV, 0.895 UI | -0.7 %, +4.9 %, -0.01 ps | 0.209 pJ/bit | 148 mV, 59 mV | 12.4 ps | 14.0 ps, 26.6 ps | -0.6 to 11.4 ps | 2.24 s |
+| ff_cold | 49, 15 | 141, 0 | 361.6 mV, 0.920 UI | -1.6 %, +4.5 %, -1.97 ps | 0.341 pJ/bit | 166 mV, 107 mV | 7.5 ps | 36.1 ps, 13.6 ps | -0.6 to 5.3 ps | 2.94 s |
+| ff_hot | 15, 15 | 141, 0 | 284.4 mV, 0.937 UI | -1.5 %, -0.5 %, -1.65 ps | 0.352 pJ/bit | 213 mV, 124 mV | 8.6 ps | 32.1 ps, 15.4 ps | -1.1 to 6.0 ps | 2.44 s |
 
-Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.70 to 0.81 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error. The estimate stops at 1e-30, so 30 is printed at every corner, for +-200 ppm with 0.2 UIpp and with 0.35 UIpp of sinusoidal jitter at 10 MHz (4 closed loops of 110,000 tracked words a corner, phase error 0.16 to 0.18 UIpp at 0.2 UIpp and 0.29 to 0.33 UIpp at 0.35 UIpp). The stretch rows are met: return loss at least 11 dB at every corner (12.05 dB at ss_cold is the least) and the BER estimate under 0.35 UIpp.
+Every BER is a model estimate under the noise and jitter that the model assumes and prints: transmitter and clock-path random jitter of 0.3 ps rms each, 1.0 mV rms of slicer noise on top of the CTLE's measured output noise (0.70 to 0.81 mV rms over 1 MHz to 32 GHz), a static slicer offset of 30 mV in the worse direction, and a 20 mV band about the threshold inside which a decision counts as an error. The estimate stops at 1e-30, so 30 is printed at every corner, for +-200 ppm with 0.2 UIpp and with 0.35 UIpp of sinusoidal jitter at 10 MHz (4 closed loops of 110,000 tracked words a corner, phase error 0.16 to 0.18 UIpp at 0.2 UIpp and 0.29 to 0.33 UIpp at 0.35 UIpp). The stretch rows are met: return loss at least 11 dB at every corner (12.05 dB at ss_cold is the least) and the BER estimate under 0.35 UIpp. Because the exponent stops at its floor, the model bench also gives the margins at 1e-12 as the project's rows: the smaller shift a side of the loop's data phases that keeps the BER at 1e-12 is 16.2 to 20.2 ps at 0.2 UIpp and 12.7 to 14.4 ps at 0.35 UIpp, and the threshold shift beyond the assumed offset and band is 76.9 to 141.2 mV (least at ff_hot). With 1 ps rms of clock-path jitter the timing margin falls by about 3 ps, and with the interpolator's error after a one-code step on every word by about 1.5 ps. The jitter tolerance at 10 MHz and +200 ppm is 0.656 UIpp at tt (row jtol_10mhz), and ``make jtol-curve`` gives the curve from 100 kHz to 100 MHz (doc/plots/jitter_tolerance.png). The word model builds its waveform from steps at each transition, so transmitter jitter moves edges only, and the pulse is taken with the slicers clocking. The model and transistor eyes are compared on the model's time origin, with heights at the trained phase and widths at +-40 mV: their centres lie within 2.0 ps of each other, and the largest error is the width at ss_cold (+11.9 %). ``make scan-lane`` ran the transistor lane at tt at the data offsets where the model's bathtub predicts a BER above 1e-1 and below 1e-9 on each side, and all four counts agreed (doc/scan_lane.rst).
 
 The logic goes through the kit's stock OpenROAD flow on asap7 by `flow/run.py` (the `flow` bench, `make flow`), with ck2 at 2 GHz, the word clock generated after the divide-by-2 register and a 5 % derate early and late. After the flow the script times the final layout again at each corner in a session of its own, with that corner's library alone and the flow's extracted parasitics, and the slack rows take those figures. With both corners loaded in one session, wck's capture path through its gating register took fast-corner clock delays against slow-corner data, and that mixed session's figures are printed beside the rows (setup -0.068 ns at the slow corner in the run above). q's input delays are set from the lane's bus launch with junction areas (11.74 ps at most, -0.96 ps at least). Every statistic of the logic (scan counts, the 1 % limit, the checker's error count) is a registered running sum off the loop path, the scan keeps 33 saturating 16-bit counts without reset, the phase detector sums each half of its triples before a register and gives only its vote's sign to the loop, the loop and the interpolator decoders select among prepared next values, and the register read is registered. The flow routed 11,817 cells on 3,097 um2 (11,622 in the run of commit c0d0857) with no routing violation. That is still over the logic's budget of 7,000 cells, which is on the pending list. The flow's own `make lvs` fails as installed, so it is not run.
 
@@ -88,28 +93,29 @@ Three planted faults are patches that `signoff run` applies to a copy, each aime
 
 ## Cost
 
-A transistor lane bit costs 1.95 to 2.63 CPU seconds in the clean-clone CI run of commit 75314ca (199 UI simulated a corner), within the architecture's target of 3. The same design took 3.06 to 4.08 CPU seconds a bit in the run of commit e05b823, on the machine of that session, where every bench of the same commit's design took about 1.6 times the CPU seconds it takes on this one, so the target is met only on this machine. Sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit are used throughout. The block measurements that the model is built from (both interpolator curves, the full-swing step, the slicer instant and the noise) are made once a corner in a sign-off run and shared by the lane, model, margin and pi benches, and a fault's run reads the curves that its patch leaves untouched from the main run. Both interpolators step through their codes together on the clock buffer, each with its own code sources, loads and supply, in two transients side by side (codes 0 to 31 and 32 to 63), each settling from its own operating point. Beside its block measurements each lane bench now runs the two setup and hold decks (the demux's first rank and the edge divider's retiming flop, 40 short transients each) and E90's small-input runs at its corner, on two threads. The model costs about 120 us a word and the exchange with the RTL in Verilator about 90 us a word.
+A transistor lane bit costs 2.24 to 2.94 CPU seconds in the clean-clone CI run of commit 7e5cd5e (199 UI simulated a corner), within the architecture's target of 3, and 1.95 to 2.63 in the run of commit 75314ca on a machine with less else running. The same design took 3.06 to 4.08 CPU seconds a bit in the run of commit e05b823, on the machine of that session, where every bench of the same commit's design took about 1.6 times the CPU seconds it takes on this one, so the target is met only on this machine. Sharp sources behind their own 50 ohm and shunt capacitor and a 1 ps step limit are used throughout. The block measurements that the model is built from (both interpolator curves, the full-swing step, the slicer instant and the noise) are made once a corner in a sign-off run and shared by the lane, model, margin, pi and jtol benches, and a fault's run reads the curves that its patch leaves untouched from the main run. The full-swing step is taken three times: with the slicers held, to place D0 at its eye centre, then the slicer's sampling instant at that level, then the step with the slicers clocking, about 23 CPU seconds more a corner than one step. Both interpolators step through their codes together on the clock buffer, each with its own code sources, loads and supply, in two transients side by side (codes 0 to 31 and 32 to 63), each settling from its own operating point. Beside its block measurements each lane bench runs the two setup and hold decks (the demux's first rank and the edge divider's retiming flop, 40 short transients each) and E90's small-input runs at its corner, on two threads. The model bench runs the data interpolator's step deck beside its closed loops. The model costs about 80 us a word and the exchange with the RTL in Verilator about 60 us a word.
 
-CPU seconds of each bench and fault in the clean-clone CI run of commit 75314ca:
+CPU seconds of each bench and fault in the clean-clone CI run of commit 7e5cd5e:
 
 | bench or fault | runs | CPU seconds a run | note |
 |---|---|---|---|
-| lane | 5 corners | 934 to 1,096 | block measurements, the bring-up, the flops' setup and hold, E90's small-input runs and the lane transient |
-| model | 5 corners | 85 to 93 | blocks from the lane's measurement at the same corner |
-| margin | tt | 260 | 1.97 million words |
-| margin_ppm | tt | 52 | 0.16 million words |
+| lane | 5 corners | 1,055 to 1,232 | block measurements, the bring-up, the flops' setup and hold, E90's small-input runs and the lane transient |
+| model | 5 corners | 203 to 221 | blocks from the lane's measurement at the same corner; the interpolator step deck 94 to 112 |
+| jtol | tt | 239 | 9 closed loops of the bisection |
+| margin | tt | 298 | 1.97 million words |
+| margin_ppm | tt | 63 | 0.16 million words |
 | pi | 5 corners | under 1 | curves from the block measurements |
-| offset | ss_cold, ss_hot | 1,213, 1,133 | 140 transients of the front end and four slicers, three at a time |
-| slicer | ss_cold, ss_hot | 63, 63 | |
-| logic | one | 118 | |
+| offset | ss_cold, ss_hot | 1,590, 1,488 | 140 transients of the front end and four slicers, three at a time |
+| slicer | ss_cold, ss_hot | 72, 68 | |
+| logic | one | 140 | |
 | reset | one | 0.1 | |
-| flow | one | 2,634 | |
+| flow | one | 2,820 | |
 | rl | 5 corners | a few seconds | plain deck |
-| fault ctle_bias_diode_fins (model bench) | 5 corners | 124 to 133 | front-end blocks simulated again, curves read from the main run |
-| fault pi_unit_wrong_gate (pi bench) | 4 corners | 283 to 324 | both curves simulated again |
-| fault logic_inverted_vote (logic bench) | one | 214 | |
+| fault ctle_bias_diode_fins (model bench) | 5 corners | 232 to 264 | front-end blocks and the step deck simulated again, curves read from the main run |
+| fault pi_unit_wrong_gate (pi bench) | 4 corners | 272 to 303 | both curves simulated again |
+| fault logic_inverted_vote (logic bench) | one | 207 | |
 
-The rows take about 11,000 CPU seconds, the faults about 2,100 and the tests beside them (`make test`, 1,212 tests) about 560 seconds of wall time. The run took 33.1 minutes in all (26.3 of rows and 6.2 of faults), with other simulations under nice 19 beside it for part of the run. The clean-clone CI run of commit e05b823 took 51.0 minutes on the machine of that run (17,600 CPU seconds of rows and 3,300 of faults). An earlier CI run of commit 75314ca failed after 78.8 minutes because the lane bench at ff_cold had not finished at its 45-minute time-out (doc/failures.rst). The CTLE-driven offset bench is the largest simulation after the lanes: each of its 100 seeds is a transient of the front end and four slicers, searched in two rounds of eight points, and the kickback study's 20 paired seeds in three rounds of six. The flow takes the most CPU of any bench, and the sign-off starts it after most of the simulations (26.5 minutes into the run of commit e05b823), so its single-threaded steps leave cores idle near the end of the rows. The run of commit df3fdec, in which the margin bench waited on the lane bench at tt for the lane's clamp, held a job slot idle for half an hour, started the flow 37.5 minutes in and was stopped before its hour ran out (doc/failures.rst).
+The rows take about 13,500 CPU seconds, the faults about 2,600 and the tests beside them (`make test`, 1,367 tests) about 650 seconds of wall time. The run took 39.2 minutes in all (30.6 of rows and 8.1 of faults), with the jitter-tolerance curve and the scan against the lane running under nice 19 beside it. Against the run of commit 75314ca (33.1 minutes, about 11,000 and 2,100 CPU seconds), this work adds the jtol bench (239 CPU seconds at tt), the step deck in the model bench and its fault (about 100 CPU seconds a run, ten runs), the two extra steps of each pulse measurement (about 23 CPU seconds a corner) and the margins (a few seconds a corner); the rest of the difference is the load that ran beside it. The clean-clone CI run of commit e05b823 took 51.0 minutes on the machine of that run (17,600 CPU seconds of rows and 3,300 of faults). An earlier CI run of commit 75314ca failed after 78.8 minutes because the lane bench at ff_cold had not finished at its 45-minute time-out (doc/failures.rst). The CTLE-driven offset bench is the largest simulation after the lanes: each of its 100 seeds is a transient of the front end and four slicers, searched in two rounds of eight points, and the kickback study's 20 paired seeds in three rounds of six. The flow takes the most CPU of any bench, and the sign-off starts it after most of the simulations (26.5 minutes into the run of commit e05b823), so its single-threaded steps leave cores idle near the end of the rows. The run of commit df3fdec, in which the margin bench waited on the lane bench at tt for the lane's clamp, held a job slot idle for half an hour, started the flow 37.5 minutes in and was stopped before its hour ran out (doc/failures.rst).
 
 ## Set-up and use
 
@@ -122,7 +128,7 @@ make lane     # the transistor lane at tt with its block measurements, model and
 make test     # the tests
 ```
 
-`make signoff` runs `signoff run signoff/agarin.toml` on every row and corner, and `.ci/run` does all of the above on a clean clone. Longer sweeps run outside CI and record their results: `make lane-corners` (the lane at every corner), `make lane-crossed` (the lane at the crossed corners that are not locked, doc/lane_crossed.rst), `make crossed` (each block's shortest bench at the crossed corners, doc/crossed_corners.rst), `make rl-study` (the return-loss attempts, doc/return_loss.rst), `make wireload` (every bench again with the wire load doubled to 0.30 fF, doc/wire_load.rst, about 12,700 CPU seconds at three benches at a time in its last run) `make margin-full` (the margin scan over the whole offset range 0 to 32 at tt), `make crossed-attempts` (the crossed-corner design attempts) and `make wireload-pi-screen` (the interpolator settling attempts). `make flow` runs the logic through the flow on its own. The flow's own `make lvs` fails as installed, so the script does not call it, and the routed logic has no LVS.
+`make signoff` runs `signoff run signoff/agarin.toml` on every row and corner, and `.ci/run` does all of the above on a clean clone. Longer sweeps run outside CI and record their results: `make lane-corners` (the lane at every corner), `make lane-crossed` (the lane at the crossed corners that are not locked, doc/lane_crossed.rst), `make crossed` (each block's shortest bench at the crossed corners, doc/crossed_corners.rst), `make rl-study` (the return-loss attempts, doc/return_loss.rst), `make wireload` (every bench again with the wire load doubled to 0.30 fF, doc/wire_load.rst, about 12,700 CPU seconds at three benches at a time in its last run) `make margin-full` (the margin scan over the whole offset range 0 to 32 at tt), `make jtol-curve` (the jitter tolerance at seven frequencies from 100 kHz to 100 MHz at tt, doc/plots/jitter_tolerance.png), `make scan-lane` (the transistor lane at the scan's codes, doc/scan_lane.rst), `make crossed-attempts` (the crossed-corner design attempts) and `make wireload-pi-screen` (the interpolator settling attempts). `make flow` runs the logic through the flow on its own. The flow's own `make lvs` fails as installed, so the script does not call it, and the routed logic has no LVS.
 
 ## Tree
 
@@ -137,7 +143,7 @@ make test     # the tests
 | `flow/` | the logic through the stock OpenROAD flow on asap7: its configuration, SDC and run script |
 | `tb/` | the word bench and cocotb loop around the model (built with Verilator), the Icarus reset test and the tt model set's generator |
 | `benches/` | plain ngspice decks (return loss, slicer resolve, block design decks) and the front-end agreement bench |
-| `studies/` | the crossed-corner study, the return-loss attempts, the wire-load study, the slicer sizing attempts and the capture-timing attempts, run outside CI |
+| `studies/` | the crossed-corner study, the return-loss attempts, the wire-load study, the slicer sizing attempts, the capture-timing attempts and the scan against the lane, run outside CI |
 | `tests/` | pytest tests, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, logic reference, design review, design failures, studies and plots |

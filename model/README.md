@@ -46,7 +46,7 @@ A bus word is four 125 ps clock periods. In period c the slicers decide at the t
 | E90 | cke fall after D0 | edge 2c | q[4 + c] |
 | D180 | ckd fall + sampling instant | data 2c + 1 | q[8 + c] |
 
-The data code is unwrapped over the run, so a wrap from 63 to 0 moves ckd on by one code and keeps every clock period. `data_skew_ps` delays both data samples. The voltage at a decision is the sum over the sent bits of s_n h(t - t_n), where t_n is the bit's send time moved by the transmitter jitter, plus Gaussian noise. The pulse is looked up at 1/4096 UI.
+The data code is unwrapped over the run, so a wrap from 63 to 0 moves ckd on by one code and keeps every clock period. `data_skew_ps` delays both data samples. The voltage at a decision is built from the step at each transition, sum over the sent bits of (s_n - s_n-1) g(t - t_n), where g(t) = sum over k >= 0 of h(t - k UI) is the measured step less its starting level and t_n is the bit's send time moved by the transmitter jitter, plus Gaussian noise. Transmitter jitter therefore moves edges, and a run of equal bits carries none. The settled bits before the window enter as one step of the window's first bit at its send time without random jitter. Past the pulse's reach the step repeats its last UI, because the clocked slicers' kickback leaves a ripple on the settled level, so with no jitter the waveform equals the pulse superposition exactly. The step is looked up at 1/4096 UI.
 
 A data decision inside the sensitivity band is made wrong, and an edge decision inside it is a coin toss from its own seeded stream. The slicer offset takes the sign that brings the threshold nearer the pattern's closer level at the eye centre (negative for the zeros pattern). The model counts its own data errors against the bits sent (`errors`, `bits_checked`), and records the sampling phase of D0 and D180 in each word's first period, as a phase of bit 0, into a histogram per data offset (`histogram()` and `histogram(offset)`). `clear()` starts the counts and histograms again, for example after bring-up.
 
@@ -55,6 +55,10 @@ A data decision inside the sensitivity band is made wrong, and an edge decision 
 ## Jitter
 
 The transmitter's bit n is sent at n UI + delay(n UI), with delay(t) = base + A sin(2 pi f t) + ppm 1e-6 t and A = sj_uipp UI / 2. A positive ppm is a slower transmitter. Random draws come from numpy generators seeded with (seed, stream), one stream each for transmitter RJ, clock RJ, noise and the band's coin.
+
+## Margins
+
+`model.margins` gives the margins at 1e-12 of a closed loop's phase histogram: `timing_margin(curve, histogram)` shifts the whole histogram early and late and bisects each side's largest shift that keeps the mean BER at or below 1e-12, and `voltage_margin(eye, histogram)` does the same for a threshold shift beyond the assumed offset and band, in the worse direction. A histogram that fails at its own phases is first moved to its best shift, so one side comes out negative, and an eye shut everywhere gives minus half a UI or minus the offset. `with_settling(histogram, errors)` adds measured interpolator errors to every phase.
 
 ## Use
 
