@@ -194,14 +194,24 @@ def strobed_drift(time, step, stop, ui=UI, units=4):
     return float(np.max(np.ptp(strobes, axis=1)))
 
 
-def settled_swing(time, step, edge, ui=UI, tolerance=0.01):
+def settled_swing(time, step, edge, ui=UI, tolerance=0.01, clocked=False):
     """Swing of the step from its level at the edge to the same phase of its last whole UI, and how far
-    the low level moved over the 4 UIs before the edge (strobed_drift). A level that moves more than
-    tolerance of the swing fails."""
+    the low level moved over the 4 UIs before the edge. A level that moves more than tolerance of the
+    swing fails.
+
+    With the slicers held the movement is the level's whole spread over those UIs. With them clocked
+    it is strobed_drift, because their kickback repeats every UI and is no movement of the level.
+    """
     time, step = np.asarray(time, dtype=float), np.asarray(step, dtype=float)
     if time[-1] < edge + ui:
         raise PulseError("the step waveform does not cover the edge")
-    drift = strobed_drift(time, step, edge, ui)
+    if clocked:
+        drift = strobed_drift(time, step, edge, ui)
+    else:
+        before = (time > edge - 4 * ui) & (time <= edge)
+        if not before.any():
+            raise PulseError("the step waveform does not cover the UIs before the edge")
+        drift = float(np.ptp(step[before]))
     units = int(np.floor((time[-1] - edge) / ui + 1e-9))
     swing = float(np.interp(edge + units * ui, time, step) - np.interp(edge, time, step))
     if swing <= 0 or drift > tolerance * swing:
@@ -304,7 +314,7 @@ def measure_step(corner, settle=SETTLE_UIS, length=PULSE_UIS):
     rise = rise_10_90(time, clock, vdd, late)
 
     pulse = pulse_from_step(time, differential, edge, UI, length)
-    swing, drift = settled_swing(time, differential, edge)
+    swing, drift = settled_swing(time, differential, edge, clocked=True)
     ripple = float(np.ptp(differential[(time > edge - 4 * UI) & (time <= edge)]))
     end = strobed_drift(time, differential, time[-1])
     sampling = (data_rise + timing.instant + error) % CLOCK_PERIOD

@@ -255,7 +255,7 @@ def kicked(time, step, edge=EDGE, every=UI / 2, size=0.012):
 def test_kickback_that_repeats_every_ui_is_settled():
     time, step = rc_step()
     wave = kicked(time, step)
-    swing, drift = pulse.settled_swing(time, wave, EDGE)
+    swing, drift = pulse.settled_swing(time, wave, EDGE, clocked=True)
     assert swing == pytest.approx(2 * LEVEL, rel=1e-4)
     assert drift == pytest.approx(0, abs=1e-6)
     assert np.ptp(wave[(time > EDGE - 4 * UI) & (time <= EDGE)]) > 0.01
@@ -270,8 +270,16 @@ def test_kickback_that_differs_between_d0_and_d180_is_not_settled():
     time, step = rc_step()
     odd = kicked(time, step, every=2 * UI, size=0.02)
     with pytest.raises(pulse.PulseError, match="moves"):
-        pulse.settled_swing(time, odd, EDGE)
+        pulse.settled_swing(time, odd, EDGE, clocked=True)
     assert pulse.strobed_drift(time, odd, EDGE) == pytest.approx(0.02, rel=0.05)
+
+
+def test_held_step_takes_any_movement_before_the_edge():
+    time, step = rc_step()
+    with pytest.raises(pulse.PulseError, match="moves"):
+        pulse.settled_swing(time, kicked(time, step), EDGE)
+    swing, drift = pulse.settled_swing(time, step, EDGE)
+    assert drift == pytest.approx(np.ptp(step[(time > EDGE - 4 * UI) & (time <= EDGE)]))
 
 
 def test_drift_is_seen_at_every_phase():
