@@ -115,7 +115,7 @@ CPU seconds of each bench and fault in the clean-clone CI run of commit 7e5cd5e:
 | fault pi_unit_wrong_gate (pi bench) | 4 corners | 272 to 303 | both curves simulated again |
 | fault logic_inverted_vote (logic bench) | one | 207 | |
 
-The rows take about 13,500 CPU seconds, the faults about 2,600 and the tests beside them (`make test`, 1,367 tests) about 650 seconds of wall time. The run took 39.2 minutes in all (30.6 of rows and 8.1 of faults), with the jitter-tolerance curve and the scan against the lane running under nice 19 beside it. Against the run of commit 75314ca (33.1 minutes, about 11,000 and 2,100 CPU seconds), this work adds the jtol bench (239 CPU seconds at tt), the step deck in the model bench and its fault (about 100 CPU seconds a run, ten runs), the two extra steps of each pulse measurement (about 23 CPU seconds a corner) and the margins (a few seconds a corner); the rest of the difference is the load that ran beside it. The clean-clone CI run of commit e05b823 took 51.0 minutes on the machine of that run (17,600 CPU seconds of rows and 3,300 of faults). An earlier CI run of commit 75314ca failed after 78.8 minutes because the lane bench at ff_cold had not finished at its 45-minute time-out (doc/failures.rst). The CTLE-driven offset bench is the largest simulation after the lanes: each of its 100 seeds is a transient of the front end and four slicers, searched in two rounds of eight points, and the kickback study's 20 paired seeds in three rounds of six. The flow takes the most CPU of any bench, and the sign-off starts it after most of the simulations (26.5 minutes into the run of commit e05b823), so its single-threaded steps leave cores idle near the end of the rows. The run of commit df3fdec, in which the margin bench waited on the lane bench at tt for the lane's clamp, held a job slot idle for half an hour, started the flow 37.5 minutes in and was stopped before its hour ran out (doc/failures.rst).
+The rows take about 13,500 CPU seconds, the faults about 2,600 and the tests beside them (`make test`, 1,367 tests) about 650 seconds of wall time. The run took 39.2 minutes in all (30.6 of rows and 8.1 of faults), with the jitter-tolerance curve and the scan against the lane running under nice 19 beside it. A clean-clone run of commit 4e7716d, which restores the held step's whole-spread check, gave the same figures in 37.1 minutes on a quiet machine. Against the run of commit 75314ca (33.1 minutes, about 11,000 and 2,100 CPU seconds), this work adds the jtol bench (239 CPU seconds at tt), the step deck in the model bench and its fault (about 100 CPU seconds a run, ten runs), the two extra steps of each pulse measurement (about 23 CPU seconds a corner) and the margins (a few seconds a corner); the rest of the difference is the load that ran beside it. The clean-clone CI run of commit e05b823 took 51.0 minutes on the machine of that run (17,600 CPU seconds of rows and 3,300 of faults). An earlier CI run of commit 75314ca failed after 78.8 minutes because the lane bench at ff_cold had not finished at its 45-minute time-out (doc/failures.rst). The CTLE-driven offset bench is the largest simulation after the lanes: each of its 100 seeds is a transient of the front end and four slicers, searched in two rounds of eight points, and the kickback study's 20 paired seeds in three rounds of six. The flow takes the most CPU of any bench, and the sign-off starts it after most of the simulations (26.5 minutes into the run of commit e05b823), so its single-threaded steps leave cores idle near the end of the rows. The run of commit df3fdec, in which the margin bench waited on the lane bench at tt for the lane's clamp, held a job slot idle for half an hour, started the flow 37.5 minutes in and was stopped before its hour ran out (doc/failures.rst).
 
 ## Set-up and use
 
