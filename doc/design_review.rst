@@ -223,6 +223,11 @@ Once every part existed, the whole design was read again: a clean-clone sign-off
      - medium
      - A word-reset synchroniser on wck, released on the first wck rise, the word reset on control state only, the word reset taken out of the hold multicycle, and both code groups' output delays at 500 ps, so the sign-before-weight order is timed. The interpolator decoders are cleared by word_clear_n, the ck2 copy of rstb that is released while wck is stopped, so their falling-edge weight registers have no half-word recovery path.
      - The reset test (``reset_unknowns``), ``test_pi_decode_changes_sign_only_without_weight``, and the ``flow`` bench's hold rows (+29.1 ps slow, +17.5 ps fast, each corner timed alone, flow run at commit 95d5527).
+   * - LG-6
+     - A four-state simulation leaving CONTROL.run at 1 after reset never locks: the detector's history has no reset, so the lock streak stays unknown.
+     - low
+     - Stated in the logic reference with its remedy, clearing and setting run.
+     - Nothing run here.
    * - MD-2
      - The scan's end codes were counted while the loop coasted on the held integrator, so their counts were not of a tracked phase, and the scan ran at 0 ppm only.
      - medium

@@ -57,7 +57,7 @@ Two bus words make one word. The bus word captured on the ck2 rise where wck ris
 
 rstb clears every ck2 register at once. The word-clock reset is a wck register, cleared by the ck2 copy of rstb and released on the first wck rise. The copy runs on ck2, so the word-clock registers are reset while wck is stopped and every output is known while rstb is low. The first wck rise still finds the reset asserted, and the word-clock logic runs from the second rise.
 
-The word-clock reset clears only control state, that is every register whose value reaches an output or steers control. The phase detector's history and registered triples and the loop's step candidates have no reset. They are loaded from cleared registers on the first wck rise, while every register that uses them is still held in reset. The reset bench (``tb/reset.py``) finds no unknown bit in 2150 output bits, with rstb held and after its release, rdata included at all 64 addresses (each read a word after its address).
+The word-clock reset clears every register whose value reaches an output or steers control, except the phase detector's history and registered triples and the loop's step candidates, which have no reset. The step candidates are loaded from cleared registers on the first wck rise, while every register that uses them is still held in reset. The detector's history, last_data, is first loaded on that rise, so in a four-state simulation early_seen[15] and late_seen[15] are unknown when the transition count leaves reset, and the lock streak stays unknown until a window is judged bad. A four-state simulation of a clean lane that leaves CONTROL.run at 1 after reset therefore fails with cause 1 (acquire time-out), although silicon, whose flops hold 0 or 1, locks. Clearing run and setting it again after the first two words removes the unknown. The reset bench (``tb/reset.py``) finds no unknown bit in 2150 output bits, with rstb held and after its release, rdata included at all 64 addresses (each read a word after its address).
 
 Word order
 ----------
